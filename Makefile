@@ -1,0 +1,46 @@
+# RUDI build and test
+
+CXX := g++
+CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -Imodel
+BIN := build/bin
+CONFIG := signoff/rudi.toml
+
+MEASURE_SOURCES := model/measure.cpp
+MEASURE_HEADERS := model/measure.h
+
+.PHONY: all test lane lane-short check pending plots clean
+
+all: $(BIN)/rudi_measure $(BIN)/test_measure
+
+$(BIN):
+	mkdir -p $@
+
+$(BIN)/rudi_measure: $(MEASURE_SOURCES) model/rudi_measure.cpp $(MEASURE_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) model/rudi_measure.cpp -o $@
+
+$(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_measure.cpp -o $@
+
+# g++ and script tests
+test: all
+	$(BIN)/test_measure
+	python3 tests/channel_pulse.py
+
+# lane at the typical corner
+lane: all
+	signoff sim $(CONFIG) lane_long --corner tt
+
+# whole sign-off, then the open items
+check: all test
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+plots:
+	python3 doc/plots/plot_channels.py
+
+clean:
+	rm -rf build
