@@ -1,0 +1,114 @@
+# Lane bench
+
+The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver, and it compares the bits on `dat` with those sent. It first finds, at its own corner and on the blocks it is given, the codes that the logic would otherwise supply: the CTLE code, the DCO band and fine code, the slicer trim and the start-delay code. It then runs the wake sequence once on the full deck and measures the bits, the eye at the slicer inputs, the sampling phase and the energy per bit.
+
+The bench is `benches/lane.sh`, which checks its environment and runs `benches/lane_bench.py`. The decks are written by `benches/lane_decks.py`. The analog top that the decks instantiate is `spice/rudi_rx.sp`.
+
+## Running it
+
+signoff runs the bench as `bash benches/lane.sh long` (bench lane_long) or `bash benches/lane.sh short` (lane_short) from the project root. While you work on a block, run it through signoff at one corner:
+
+```
+cd /work/main && signoff sim signoff/rudi.toml lane_long --corner tt
+```
+
+You can also run it without signoff. Concatenate the leaf blocks into one netlist and set the variables that signoff would set:
+
+```
+cat spice/{rx_term,bias,ctle,wakedet,start_delay,dco_dac,dco_ring,clkbuf,slicer,retimer}.sp > /tmp/leaf.sp
+export SIGNOFF_HEADER=/tmp/rudi_headers/tt.spice SIGNOFF_NETLIST=/tmp/leaf.sp
+export SIGNOFF_DIR=/tmp/lane_tt SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25
+bash benches/lane.sh long
+```
+
+`build/bin/rudi_measure` must be built first (`make build/bin/rudi_measure`).
+
+| Variable | Meaning |
+|---|---|
+| `SIGNOFF_HEADER` | Model header of the corner. Every deck includes it. |
+| `SIGNOFF_NETLIST` | Leaf blocks. Every deck includes it, or its behavioural copy. |
+| `SIGNOFF_DIR` | Work folder. Decks, logs, waveforms and the `.spiceinit` are written here and nowhere else. |
+| `SIGNOFF_CORNER`, `SIGNOFF_VDD` | Corner name and supply. Without `SIGNOFF_VDD` the supply is read from the header's `vdd` parameter. |
+| `RUDI_BEHAVIOURAL` | Development only. A space-separated list of leaf blocks, or `all`, whose subcircuits are replaced by the models in `benches/behavioural/`. |
+| `RUDI_MEASURE` | Development only. Another `rudi_measure` program to use. |
+
+When `RUDI_BEHAVIOURAL` is set, the bench removes those subcircuits from a copy of the netlist, appends the behavioural files, and prints `behavioural blocks: ...` on stderr. A figure from such a run is not a transistor figure.
+
+Progress goes to stderr, with the CPU time of each ngspice run. The figures go to stdout as `name = number`. The bench exits with 1 when a simulation, a measurement or a check fails, and with 2 when it is called wrongly.
+
+## Codes
+
+No logic drives the deck, so the bench chooses the codes itself. It simulates every code it uses at the corner it runs in, and it keeps no result from one run to the next.
+
+| Code | How it is chosen |
+|---|---|
+| CTLE code | One deck holds four copies of transmitter, channel, rx_term, bias and CTLE, each loaded with a `slicer_bank`, a `wakedet` and the top's wire estimate. The codes are 15, 13, 11 and 9 on the long channel and 9, 7, 5 and 3 on the short one. A 64-bit burst (seed 3) is sent, and the code with the highest eye at the CTLE output over bits 16 to 55 is kept. The eye delay and centre of that code are kept for the start-delay search. |
+| DCO band | bias, dco_dac, dco_ring and clkbuf are simulated at fine code 512, with each clock output loaded by a capacitor for one slicer clock pin or two retimers and the top's wire. A binary search finds the lowest band that reaches 500 MHz, and the band below is taken instead when its frequency is nearer. The frequency is counted on `ck_d0` from 3 ns after start to 14 ns. |
+| DCO code | A second code (256 or 768) is simulated in that band, and up to two secant steps follow. The simulated code nearest 500 MHz is kept, and the bench fails if it is more than 2000 ppm away. |
+| Slicer trim | Two slicers, at trim 0 and trim +4, see a differential ramp of ±20 mV over 64 clock cycles at a 1.45 V common mode, through 500 Ω per side, with q loaded by a retimer input. The switching points give the offset and the trim step, and the trim that cancels the offset is rounded. The deck has no mismatch, so one slicer stands for all eight and every slicer gets the same trim. |
+| Start-delay code | The whole lane deck below runs twice, at start-delay codes 32 and 96, up to 16 ns after the wake edge reaches the receiver. The edges of `ck_d0` give the ring period and, extrapolated back past the first edge, the start phase against the eye centre found with the CTLE code. The phase is taken at bit 83, the middle of bits 40 to 127, so the residual frequency error of the DCO is shared over the judged bits. The code is interpolated to a whole number of UI, and of the codes that do so the one nearest 64 is kept to leave range for temperature. |
+
+The chosen codes are printed as `ctle_code`, `dco_band`, `dco_code`, `sd_code` and `slicer_trim`.
+
+## Lane deck
+
+The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the channel of `benches/channel.sp` and `rudi_rx`. Each of the seven supplies of `rudi_rx` has its own `{vdd}` source, so every block current can be read. Logic inputs come from kit standard cells: static levels from a `sky130_fd_sc_hd__conb_1` tie cell, and `en_clk` and `arm` from `sky130_fd_sc_hd__buf_2` cells whose inputs step with a 50 ps edge. Every output of `rudi_rx` is loaded with 2.5 fF, one standard-cell input.
+
+| Time | Event |
+|---|---|
+| 0 | en_bias and en_ctle high, settled in the operating point. en_clk, arm, force and cal low. |
+| 3 ns | en_clk rises |
+| 5 ns | arm rises |
+| 12 ns | wake edge at the transmitter |
+| 12 ns + flight | wake edge at the receiver (about 14.3 ns on the long channel) |
+| end | 27 UI after sent bit 127 reaches the slicer inputs |
+
+The wake edge is taken to reach the receiver when the pad voltage `rxp - rxn` has risen by 10% of its idle level. The bench fails when arm rises less than 5 ns before that instant, when `fire`, `p0` or `clk_div` swings by more than vdd/2 before it, or when `fire` is low at the end of the run.
+
+The bits are then measured with `rudi_measure` (see "Lane measurements"). `words` reads `dat0` to `dat7` at each rising edge of `clk_div`, `align` finds the latency and compares sent bits 40 to 127, `eye` measures the CTLE output over the same bits, and `phase` compares the rising edges of `ck_d0` to `ck_d3` with the eye centre at bits 40 and 127. The energy is the average of the summed supply power of `rudi_rx` from the arrival of the wake edge to the end, divided by 2 Gb/s.
+
+| Figure | Meaning |
+|---|---|
+| `bits_matched` | Sent bits 40 to 127 that match on `dat` |
+| `first_good_ui` | First sent bit from which every bit up to 127 matches |
+| `eye_height_mv`, `eye_width_ui` | Eye at the slicer inputs over bits 40 to 127 |
+| `energy_pj_per_bit` | Supply energy of the analog blocks per bit, after the wake edge |
+| `simulated_ui` | UI simulated after the wake edge at the transmitter |
+| `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | Data clock edge less the eye centre, in UI, positive when late |
+
+## Analog top
+
+`spice/rudi_rx.sp` holds only instances and wire estimates. The CTLE outputs (`ctlep`, `ctlen`) feed the slicer bank and the wake detector. `fire` drives `start_delay`, whose output `start` releases the ring. clkbuf drives the slicer clocks and both retimers, and the data and edge retimers give `dat` and `edg`.
+
+The DAC is enabled by `en_bias`, as in the WARMUP state, so `iout` has settled before the ring starts. `start_delay` and clkbuf are enabled by `en_clk`. `start_delay` belongs to the start path and takes its supply from `vdd_det`. The wire capacitors `Ccw_` assume 0.15 fF/µm, with the length of each net in its comment.
+
+## Behavioural models
+
+Each leaf block has a model in `benches/behavioural/` with the same subcircuit name and ports. They are built from B sources, resistors and capacitors, and every state node has a 1 GΩ path to `vss` for the operating point. Their digital thresholds are at vdd/2.
+
+| Block | Model |
+|---|---|
+| rx_term | Two 50 Ω legs and 2 pF on the centre tap |
+| bias | 50 µA from each output, settling with a 2 ns pole |
+| ctle | DC gain 0.3, a 1.5 GHz high-pass branch added with a gain of 10.3 × code/15, a 4 GHz pole, 1 Vppd soft limit, 1.45 V common mode and 300 Ω outputs |
+| wakedet | Comparator with a 50 ps pole setting a latch that arm clears. force sets it too. |
+| start_delay | A 1 V/ns ramp compared with 0.25 V + 10 mV × code, so 250 ps plus 10 ps a step |
+| dco_dac | 392 µA × 1.15^(band − 7) × (1 + 0.24 (code − 512)/1024) |
+| dco_ring | A phase accumulator at 1.25 MHz/µA held at −0.1 period while start is low |
+| clkbuf | Each clock from a phase against its complement, and a master-slave divider on p0 reset by en |
+| slicer | The decision tracks the input while clk is low and is copied to q while clk is high, with a 2 mV trim step |
+| retimer | Rising-edge flip-flops: slicers 0 and 1 on ck_ret0, 2 and 3 on ck_ret1, one more ck_ret0 and ck_ret1 stage, and the word launched on the falling edge of clk_div |
+
+## Results
+
+| Run | Blocks | bits_matched | first_good_ui | Eye | Energy | Phase at 40 and 127 | ngspice CPU |
+|---|---|---|---|---|---|---|---|
+| lane_long, tt, `RUDI_BEHAVIOURAL=all` | all behavioural | 88 | 1 | 251 mV, 0.88 UI | 2.84 pJ/bit | −0.013, −0.007 UI | 266 s |
+
+## Failures met
+
+**Singular matrix in the behavioural slicer.** The state nodes of the behavioural flip-flops were fed only by B current sources that switch off in the hold phase, so the operating point had no DC path. Each state node now has 1 GΩ to vss, which holds a state for milliseconds.
+
+**Slow deck from logic loads.** Standard-cell buffers on every output and on each tie level doubled the matrix load time of the behavioural lane, because their devices switch with the data. The outputs are now loaded with 2.5 fF each, and the static levels come from one `conb_1` tie cell.
+
+**Slicer trim step read at half its value.** The two sides of the slicer ramp each moved by the full ramp, so the differential ramp was twice the intended one. Each side now moves by a quarter of the ramp, which spans ±20 mV differential.
