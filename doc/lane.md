@@ -101,9 +101,10 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 
 ## Results
 
-| Run | Blocks | bits_matched | first_good_ui | Eye | Energy | Phase at 40 and 127 | ngspice CPU |
+| Run | Transistor blocks | bits_matched | first_good_ui | Eye | Energy | Phase at 40 and 127 | ngspice CPU |
 |---|---|---|---|---|---|---|---|
-| lane_long, tt, `RUDI_BEHAVIOURAL=all` | all behavioural | 88 | 1 | 251 mV, 0.88 UI | 2.84 pJ/bit | −0.013, −0.007 UI | 266 s |
+| lane_long, tt, `RUDI_BEHAVIOURAL=all` | none | 88 | 1 | 251 mV, 0.88 UI | 2.84 pJ/bit | −0.013, −0.007 UI | 266 s |
+| lane_long, tt | rx_term | 88 | 1 | 252 mV, 0.88 UI | 2.84 pJ/bit | −0.012, −0.006 UI | 289 s |
 
 ## Failures met
 
