@@ -107,7 +107,8 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 | lane_long, tt | rx_term | 88 | 1 | 252 mV, 0.88 UI | 2.84 pJ/bit | −0.012, −0.006 UI | 289 s |
 | lane_long, tt | rx_term, bias | 88 | 1 | 252 mV, 0.88 UI | 2.86 pJ/bit | 0.008, 0.013 UI | 213 s |
 | lane_long, tt | rx_term, bias, ctle | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.001, 0.006 UI | 368 s |
-| lane_long, tt | rx_term, bias, ctle, wakedet | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.011, 0.016 UI | 391 s |
+| lane_long, tt | rx_term, bias, ctle and wakedet | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.011, 0.016 UI | 391 s |
+| lane_long, tt | and start_delay | 88 | 5 | 525 mV, 0.92 UI | 2.84 pJ/bit | 0.008, 0.014 UI | 765 s |
 
 ## Failures met
 
