@@ -13,6 +13,10 @@ import lane_decks as decks
 from lane_decks import UI
 
 CTLE_CODES = {"long": [15, 13, 11, 9], "short": [9, 7, 5, 3]}
+AC_STEP = 62.5e6
+AC_POINTS = 192
+FINE_POINTS = 4096
+EDGE = 60e-12
 TARGET_HZ = 500e6
 MAIN_SEED = 1
 SEARCH_SEED = 3
@@ -163,35 +167,37 @@ class Lane:
             raise BenchError(f"tx.py failed: {result.stderr.strip()}")
         return os.path.join(folder, "tx_pwl.sp"), os.path.join(folder, "sent_bits.txt")
 
-    # CTLE code with the best eye at the slicer inputs
+    # CTLE code with the best linear eye at the slicer inputs
     def choose_ctle_code(self):
         codes = CTLE_CODES[self.channel]
-        idle, first, last = 6e-9, 16, 55
-        self.setup["tx"], sent = self.transmitter("tx_search", SEARCH_SEED, idle, last + 9)
-        tstop = idle + (last + 1) * UI + 8e-9
-        outputs = [f"ctle{index}.txt" for index in range(len(codes))]
-        self.simulate(decks.ctle_deck(self.setup, self.channel, codes, tstop), "ctle_search", outputs)
+        deck = decks.ctle_deck(self.setup, self.channel, codes, AC_POINTS, AC_STEP)
+        self.simulate(deck, "ctle_search", ["ctle_dc.txt", "ctle_ac.txt"])
+        dc = np.loadtxt(os.path.join(self.workdir, "ctle_dc.txt"), ndmin=2)
+        ac = np.loadtxt(os.path.join(self.workdir, "ctle_ac.txt"), ndmin=2)
+        grid = AC_STEP * np.arange(1, AC_POINTS + 1)
+        if ac.shape != (AC_POINTS, 4 * len(codes)) or np.max(np.abs(ac[:, 0] - grid)) > 1e3:
+            raise BenchError("ctle_ac.txt does not hold the expected frequency grid")
 
         best = None
         for index, code in enumerate(codes):
-            self.wave(outputs[index], tstop)
-            eye = self.measure("eye", "--wave", outputs[index], "--sent", sent, "--t-wake", idle,
-                               "--ui", UI, "--first", first, "--last", last, "--max-delay-ui", 16)
-            log(f"ctle code {code}: eye {eye['eye_height_mv']:.1f} mV, {eye['eye_width_ui']:.3f} UI")
-            score = (eye["eye_height_mv"], eye["eye_width_ui"])
-            if best is None or score > best[0]:
-                best = (score, code, eye)
+            response = np.concatenate([dc[:1, 4 * index + 1] + 1j * dc[:1, 4 * index + 3],
+                                       ac[:, 4 * index + 1] + 1j * ac[:, 4 * index + 3]])
+            height, width, centre = linear_eye(response)
+            log(f"ctle code {code}: DC gain {abs(response[0]):.3f}, linear eye {height * 1e3:.1f} mV, "
+                f"{width:.3f} UI, centre of bit 0 at {centre * 1e9:.3f} ns")
+            if best is None or (height, width) > best[0]:
+                best = ((height, width), code, centre)
         return best[1], best[2]
 
     # DCO frequency at one band and code, from ck_d0
     def dco_frequency(self, band, code):
-        start, tstop = 2e-9, 16e-9
+        start, tstop = 2e-9, 12e-9
         name = f"dco_b{band}_c{code}"
         self.simulate(decks.dco_deck(self.setup, band, code, start, tstop), name, ["dco.txt"])
         time, values = self.wave("dco.txt", tstop)
         edges = rising_edges(time, values[:, 0], self.vdd / 2)
         edges = edges[edges > start + 3e-9]
-        if len(edges) < 4:
+        if len(edges) < 3:
             raise BenchError(f"{name}: ck_d0 has {len(edges)} edges after start, the ring does not run")
         frequency = (len(edges) - 1) / (edges[-1] - edges[0])
         log(f"dco band {band} code {code}: {frequency / 1e6:.3f} MHz")
@@ -238,7 +244,7 @@ class Lane:
 
     # slicer offset and trim step on one slicer, which stands for all eight
     def choose_trim(self):
-        trims, ramp, tstop, period = [0, 4], 40e-3, 128e-9, 2e-9
+        trims, ramp, tstop, period = [0, 3], 24e-3, 96e-9, 2e-9
         outputs = ["slicer0.txt", "slicer1.txt", "slicer_clk.txt"]
         self.simulate(decks.slicer_deck(self.setup, trims, ramp, tstop, period), "slicer_trim", outputs)
         time, clock = self.wave("slicer_clk.txt", tstop)
@@ -261,33 +267,36 @@ class Lane:
         log(f"slicer offset {offset * 1e3:.2f} mV, trim step {step * 1e3:.2f} mV, trim {trim}")
         return trim, offset, step
 
-    # the first data clock edges for one start-delay code
-    def start_phase(self, codes, eye):
-        tstop = IDLE + eye["eye_delay_s"] + 16e-9
+    # data clock edges for one start-delay code
+    def start_phase(self, codes, centre):
+        tstop = IDLE + centre + 12e-9
         name = f"start_sd{codes['sd_code']}"
-        clocks = [f"v(xrx.ck_d{k})" for k in range(4)]
-        deck = decks.lane_deck(self.setup, self.channel, codes, tstop, [("start_clocks.txt", clocks)],
+        writes = [("start_clocks.txt", [f"v(xrx.ck_d{k})" for k in range(4)])]
+        deck = decks.lane_deck(self.setup, self.channel, codes, tstop, writes,
                                {"en_clk": EN_CLK_TIME, "arm": ARM_TIME})
         self.simulate(deck, name, ["start_clocks.txt"])
+
+        # fit the data clock edges after the first ring cycle
         time, values = self.wave("start_clocks.txt", tstop)
-        edges = rising_edges(time, values[:, 0], self.vdd / 2)
-        edges = edges[edges > IDLE]
-        if len(edges) < 5:
-            raise BenchError(f"{name}: ck_d0 has {len(edges)} edges after the wake edge")
-        period = np.mean(np.diff(edges[1:]))
-        first = np.mean([edges[k] - k * period for k in range(1, len(edges))])
-        ideal = IDLE + eye["eye_delay_s"] + eye["eye_centre_ui"] * UI
-        phase = (first - ideal) / UI + CENTRE_BIT * (period / (4 * UI) - 1)
-        log(f"start delay code {codes['sd_code']}: first ck_d0 edge {(first - IDLE) * 1e9:.3f} ns "
-            f"after the wake edge, phase {phase:.3f} UI at bit {CENTRE_BIT}")
-        return phase
+        edges = np.sort(np.concatenate([rising_edges(time, values[:, k], self.vdd / 2) for k in range(4)]))
+        edges = edges[edges > IDLE][4:]
+        if len(edges) < 6:
+            raise BenchError(f"{name}: the data clocks give {len(edges)} edges after the first ring cycle")
+        slope, first = np.polyfit(np.arange(len(edges)), edges, 1)
+        residual = np.max(np.abs(edges - first - slope * np.arange(len(edges))))
+        if residual > 50e-12:
+            raise BenchError(f"{name}: data clock edges stray {residual * 1e12:.0f} ps from even spacing")
+        return first, slope
 
     # start-delay code that puts the data clocks at the eye centre
-    def choose_start_code(self, codes, eye):
+    def choose_start_code(self, codes, centre):
         low, high = 32, 96
         phases = {}
         for code in (low, high):
-            phases[code] = self.start_phase(dict(codes, sd_code=code), eye)
+            first, spacing = self.start_phase(dict(codes, sd_code=code), centre)
+            phases[code] = (first - IDLE - centre) / UI + CENTRE_BIT * (spacing / UI - 1)
+            log(f"start delay code {code}: data clocks {(first - IDLE) * 1e9:.3f} ns after the wake edge, "
+                f"ring period {4 * spacing * 1e9:.4f} ns, phase {phases[code]:.3f} UI at bit {CENTRE_BIT}")
         slope = (phases[high] - phases[low]) / (high - low)
         if slope <= 0:
             raise BenchError("start delay does not grow with its code")
@@ -303,9 +312,9 @@ class Lane:
         return code
 
     # whole lane
-    def run_lane(self, codes, eye):
-        tstop = IDLE + eye["eye_delay_s"] + (LAST_BIT + 27) * UI
-        self.setup["tx"], sent = self.transmitter("tx_lane", MAIN_SEED, IDLE, LAST_BIT + 40)
+    def run_lane(self, codes, centre):
+        tstop = IDLE + centre + (LAST_BIT + 27) * UI
+        sent = self.sent
         writes = [("checks.txt", ["v(rxp,rxn)", "v(fire)", "v(xrx.p0)", "v(clk_div)"]),
                   ("words_clock.txt", ["v(clk_div)"]),
                   ("words_data.txt", [f"v(dat{k})" for k in range(8)]),
@@ -365,6 +374,55 @@ class Lane:
             figure(f"sampling_phase_bit{bit}_ui", f"{phase[f'sampling_phase_bit{bit}_ui']:.3f}")
 
 
+def prbs7():
+    state, bits = 0x7f, []
+    for _ in range(127):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7f
+        bits.append(bit)
+    return np.array(bits)
+
+
+def linear_eye(response):
+    """Eye of a repeating PRBS7 by superposition of the pulse response.
+
+    response holds the differential output for 1 V open-circuit differential at the transmitter,
+    at 0, AC_STEP, ... AC_POINTS * AC_STEP. The pulse is one UI with the transmitter's edges.
+    """
+    frequency = AC_STEP * np.arange(AC_POINTS + 1)
+    pulse = UI * np.sinc(frequency * UI) * np.sinc(frequency * EDGE) * np.exp(-1j * np.pi * frequency * UI)
+    samples = FINE_POINTS * AC_STEP * np.fft.irfft(response * pulse, FINE_POINTS)
+    step = 1 / (FINE_POINTS * AC_STEP)
+    per_ui = int(round(UI / step))
+    peak = int(np.argmax(samples))
+
+    # repeat the pattern, one impulse a UI
+    bits = prbs7()
+    length = len(bits) * per_ui
+    train = np.zeros(length)
+    train[::per_ui] = 2 * bits - 1
+    kernel = np.zeros(length)
+    kernel[:FINE_POINTS] = samples
+    wave = np.fft.irfft(np.fft.rfft(train) * np.fft.rfft(kernel), length)
+
+    heights, open_bins = [], []
+    for offset in range(-per_ui // 2, per_ui // 2):
+        values = wave[(np.arange(len(bits)) * per_ui + peak + offset) % length]
+        low_one, high_zero = values[bits == 1].min(), values[bits == 0].max()
+        heights.append(low_one - high_zero)
+        open_bins.append(low_one > 0 and high_zero < 0)
+    best = int(np.argmax(heights))
+    left = right = best
+    width = 0
+    if open_bins[best]:
+        while left > 0 and open_bins[left - 1]:
+            left -= 1
+        while right < per_ui - 1 and open_bins[right + 1]:
+            right += 1
+        width = (right - left + 1) / per_ui
+    return heights[best], width, (peak + 0.5 * (left + right) - per_ui // 2) * step
+
+
 def subckt_names(text):
     return [match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)]
 
@@ -401,22 +459,22 @@ def main():
         lane = Lane(arguments.channel)
         log(f"{lane.corner} corner, {lane.vdd:g} V, {arguments.channel} channel, work in {lane.workdir}")
 
-        ctle_code, eye = lane.choose_ctle_code()
+        ctle_code, centre = lane.choose_ctle_code()
         log(f"chose ctle code {ctle_code}")
         band, code, frequency = lane.choose_dco_codes()
         log(f"chose dco band {band} code {code} ({frequency / 1e6:.3f} MHz)")
         trim, _, _ = lane.choose_trim()
         log(f"chose slicer trim {trim} for all eight slicers")
         codes = {"ctle_code": ctle_code, "dco_band": band, "dco_code": code, "trim": trim}
-        lane.setup["tx"], _ = lane.transmitter("tx_lane", MAIN_SEED, IDLE, LAST_BIT + 40)
-        codes["sd_code"] = lane.choose_start_code(codes, eye)
+        lane.setup["tx"], lane.sent = lane.transmitter("tx_lane", MAIN_SEED, IDLE, LAST_BIT + 40)
+        codes["sd_code"] = lane.choose_start_code(codes, centre)
         log(f"chose start delay code {codes['sd_code']}")
 
         for name in ("ctle_code", "dco_band", "dco_code", "sd_code"):
             figure(name, codes[name])
         figure("slicer_trim", trim)
 
-        lane.run_lane(codes, eye)
+        lane.run_lane(codes, centre)
     except (BenchError, OSError, ValueError, KeyError) as error:
         log(f"FAIL: {error}")
         return 1

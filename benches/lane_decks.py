@@ -74,7 +74,7 @@ class Deck:
 
     def control(self, tstop, maxstep, writes, extra=()):
         self.add("",
-                 ".options method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15",
+                 ".options klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
                  ".control",
                  f"tran 2p {tstop:.6g} 0 {maxstep:.3g}")
         for name, vectors in writes:
@@ -131,18 +131,23 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
     return deck
 
 
-def ctle_deck(setup, channel, codes, tstop):
-    """One transmitter, channel, termination and CTLE per code, each with its own load."""
+def ctle_deck(setup, channel, codes, points, step):
+    """One channel, termination and CTLE per code, each with its own load, for an AC sweep.
+
+    Each source is 1 V open-circuit differential at the transmitter's common mode, behind 50 ohm a side.
+    """
     deck = Deck(f"RUDI CTLE code search, {channel} channel", setup)
-    deck.add(f".include {setup['tx']}",
-             f".include {setup['channel']}",
+    deck.add(f".include {setup['channel']}",
              "",
-             "Vdd_a vdd_a 0 {vdd}")
-    deck.add("")
-    writes = []
+             "Vdd_a vdd_a 0 {vdd}",
+             "")
+    responses = []
     for index, code in enumerate(codes):
         deck.add(f"* code {code}",
-                 f"Xtx{index} txp{index} txn{index} 0 tx",
+                 f"Vsrcp{index} srcp{index} 0 dc 1.2 ac 0.5",
+                 f"Vsrcn{index} srcn{index} 0 dc 1.2 ac 0.5 180",
+                 f"Rsrcp{index} srcp{index} txp{index} 50 $ transmitter source",
+                 f"Rsrcn{index} srcn{index} txn{index} 50 $ transmitter source",
                  f"Xchannel{index} txp{index} txn{index} rxp{index} rxn{index} 0 {CHANNELS[channel]}",
                  f"Xterm{index} rxp{index} rxn{index} vcm{index} 0 rx_term",
                  f"Xbias{index} vdd_a 0 tie_hi ib_ctle{index} ib_det{index} ib_dac{index} bias",
@@ -155,8 +160,13 @@ def ctle_deck(setup, channel, codes, tstop):
                  f"Ccw_outp{index} outp{index} 0 22.5f $ 150 um, as in the top",
                  f"Ccw_outn{index} outn{index} 0 22.5f $ 150 um, as in the top",
                  "")
-        writes.append((f"ctle{index}.txt", [f"v(outp{index},outn{index})"]))
-    deck.control(tstop, 20e-12, writes)
+        responses += [f"real(v(outp{index},outn{index}))", f"imag(v(outp{index},outn{index}))"]
+    deck.add(".control",
+             "ac lin 1 100k 100k",
+             wrap(["wrdata ctle_dc.txt"] + responses),
+             f"ac lin {points} {step:.6g} {points * step:.6g}",
+             wrap(["wrdata ctle_ac.txt"] + responses),
+             "quit", ".endc", ".end")
     return deck
 
 
@@ -202,11 +212,12 @@ def slicer_deck(setup, trims, ramp, tstop, period=2e-9):
         deck.add(f"* trim {trim}",
                  wrap([f"Xslicer{index} vdd_a 0 inp inn clk q{index} qb{index}"] + tie(trim_bits(trim))
                       + ["slicer"]),
-                 f"Xret{index} vdd_a 0 tie_lo tie_lo tie_lo q{index} tie_lo tie_lo tie_lo "
-                 + " ".join(f"r{index}_{k}" for k in range(8)) + " retimer",
                  f"Ccw_q{index} q{index} 0 12f $ 80 um, as in the top",
                  "")
         writes.append((f"slicer{index}.txt", [f"v(q{index})"]))
+    deck.add("* one retimer loads both outputs, its clocks held low",
+             "Xret vdd_a 0 tie_lo tie_lo q1 q0 tie_lo tie_lo tie_lo " + " ".join(f"r{k}" for k in range(8))
+             + " retimer")
     writes.append(("slicer_clk.txt", ["v(clk)"]))
     deck.control(tstop, 20e-12, writes)
     return deck

@@ -42,13 +42,13 @@ No logic drives the deck, so the bench chooses the codes itself. It simulates ev
 
 | Code | How it is chosen |
 |---|---|
-| CTLE code | One deck holds four copies of transmitter, channel, rx_term, bias and CTLE, each loaded with a `slicer_bank`, a `wakedet` and the top's wire estimate. The codes are 15, 13, 11 and 9 on the long channel and 9, 7, 5 and 3 on the short one. A 64-bit burst (seed 3) is sent, and the code with the highest eye at the CTLE output over bits 16 to 55 is kept. The eye delay and centre of that code are kept for the start-delay search. |
-| DCO band | bias, dco_dac, dco_ring and clkbuf are simulated at fine code 512, with each clock output loaded by a capacitor for one slicer clock pin or two retimers and the top's wire. A binary search finds the lowest band that reaches 500 MHz, and the band below is taken instead when its frequency is nearer. The frequency is counted on `ck_d0` from 3 ns after start to 14 ns. |
+| CTLE code | One AC deck holds four copies of channel, rx_term, bias and CTLE, each loaded with a `slicer_bank` (clocks low), a `wakedet` and the top's wire estimate, and each driven by 1 V open-circuit differential behind 50 Ω a side at a 1.2 V common mode. The codes are 15, 13, 11 and 9 on the long channel and 9, 7, 5 and 3 on the short one. The response from 62.5 MHz to 12 GHz in steps of 62.5 MHz, with a point at 100 kHz for DC, gives the pulse response to one UI with 60 ps edges, and a repeating PRBS7 built from it by superposition gives a linear eye. The code with the highest linear eye is kept, and the middle of its open eye is taken as the centre of bit 0 at the slicer inputs. |
+| DCO band | bias, dco_dac, dco_ring and clkbuf are simulated at fine code 512, with each clock output loaded by a capacitor for one slicer clock pin or two retimers and the top's wire. A binary search finds the lowest band that reaches 500 MHz, and the band below is taken instead when its frequency is nearer. The frequency is counted on `ck_d0` from 3 ns after start to 12 ns. |
 | DCO code | A second code (256 or 768) is simulated in that band, and up to two secant steps follow. The simulated code nearest 500 MHz is kept, and the bench fails if it is more than 2000 ppm away. |
-| Slicer trim | Two slicers, at trim 0 and trim +4, see a differential ramp of ±20 mV over 64 clock cycles at a 1.45 V common mode, through 500 Ω per side, with q loaded by a retimer input. The switching points give the offset and the trim step, and the trim that cancels the offset is rounded. The deck has no mismatch, so one slicer stands for all eight and every slicer gets the same trim. |
-| Start-delay code | The whole lane deck below runs twice, at start-delay codes 32 and 96, up to 16 ns after the wake edge reaches the receiver. The edges of `ck_d0` give the ring period and, extrapolated back past the first edge, the start phase against the eye centre found with the CTLE code. The phase is taken at bit 83, the middle of bits 40 to 127, so the residual frequency error of the DCO is shared over the judged bits. The code is interpolated to a whole number of UI, and of the codes that do so the one nearest 64 is kept to leave range for temperature. |
+| Slicer trim | Two slicers, at trim 0 and trim +3, see a differential ramp of ±12 mV over 48 clock cycles at a 1.45 V common mode, through 500 Ω per side, and both outputs load one retimer. The switching points give the offset and the trim step, and the trim that cancels the offset is rounded. The deck has no mismatch, so one slicer stands for all eight and every slicer gets the same trim. |
+| Start-delay code | The whole lane deck below runs at start-delay codes 32 and 96, until 12 ns after the eye centre of bit 0 reaches the slicer inputs. In each run the rising edges of `ck_d0` to `ck_d3` after the first ring cycle are fitted to a line, which gives the clock spacing and the phase against the centre of the linear eye. The phase is taken at bit 83, the middle of bits 40 to 127, so the residual frequency error of the DCO is shared over the judged bits. The code is interpolated to a whole number of UI, and of the codes that do so the one nearest 64 is kept to leave range for temperature. |
 
-The chosen codes are printed as `ctle_code`, `dco_band`, `dco_code`, `sd_code` and `slicer_trim`.
+The chosen codes are printed as `ctle_code`, `dco_band`, `dco_code`, `sd_code` and `slicer_trim`. The eye figures of the bench come from the transient lane run, not from the linear eye. On the long channel at tt the linear eye centre fell within 1 ps of the centre measured on the transient CTLE output over bits 16 to 39.
 
 ## Lane deck
 
@@ -109,6 +109,11 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 | lane_long, tt | rx_term, bias, ctle | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.001, 0.006 UI | 368 s |
 | lane_long, tt | rx_term, bias, ctle and wakedet | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.011, 0.016 UI | 391 s |
 | lane_long, tt | and start_delay | 88 | 5 | 525 mV, 0.92 UI | 2.84 pJ/bit | 0.008, 0.014 UI | 765 s |
+| lane_long, tt, `signoff sim` | all ten | 88 | 6 | 513 mV, 0.92 UI | 3.30 pJ/bit | −0.078, −0.015 UI | 864 s |
+
+Every figure in this table comes from the schematic (no block is drawn yet). The first six rows used the earlier code search (a transient PRBS burst for the CTLE code and a transient eye for the start-delay reference). The last row is the bench as it stands, and it chose CTLE code 11, DCO band 7 and code 476 (499.98 MHz on the DCO deck), start-delay code 41 and trim 0. Runs with slicers in transistors and the clock blocks still behavioural were slower than the all-transistor deck, so slicer, retimer, dco_dac, dco_ring and clkbuf were checked together by that last run only.
+
+The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from the linear eye centre, which lies 27 ps before the centre of the transient eye at this code, and the rest from the ring running slightly slow in the full deck (the drift to bit 127 is 0.06 UI).
 
 ## Failures met
 
@@ -117,3 +122,7 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 **Slow deck from logic loads.** Standard-cell buffers on every output and on each tie level doubled the matrix load time of the behavioural lane, because their devices switch with the data. The outputs are now loaded with 2.5 fF each, and the static levels come from one `conb_1` tie cell.
 
 **Slicer trim step read at half its value.** The two sides of the slicer ramp each moved by the full ramp, so the differential ramp was twice the intended one. Each side now moves by a quarter of the ramp, which spans ±20 mV differential.
+
+**CTLE code search too slow with transistor slicers.** The first search ran a transient PRBS burst through four CTLE copies, each loaded with a transistor `slicer_bank`, and cost about 30 ms of CPU per iteration. It now runs one AC sweep of the same four loaded copies and builds the eye from the pulse response, which ranks the codes the same way and costs well under a minute.
+
+**Lane deck slow on transistors.** With the slicers in transistors, a start-delay run of 25 ns cost 417 s of CPU, and about a third of the analysis time went to the sparse solver. The decks now use KLU and the default charge tolerance (the tighter `chgtol=1e-15` had added a quarter more time points), which halves the time of the same deck.
