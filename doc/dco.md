@@ -1,0 +1,186 @@
+# DCO, start gate and clock buffers
+
+The clock of the lane comes from three blocks. dco_dac turns the 50 µA reference from the bias block into the ring current set by band and code. dco_ring is a current-fed ring of four pseudo-differential stages that runs at 500 MHz and gives eight phases 250 ps apart, restored to full swing inside the block. clkbuf buffers the phases to the slicer and retimer clock pins and divides p0 by two for clk_div.
+
+Every figure in this note comes from the schematic (spice/dco_dac.sp, spice/dco_ring.sp and spice/clkbuf.sp), simulated with junction areas and estimated wire loads. The testbench drives band, code and en through sky130_fd_sc_hd__buf_2 cells, feeds start through the same cell, and takes ib through a 2.6 µm res_xhigh_po from vdd (49 µA at tt). Each ck_d and ck_e output is loaded with 20 fF for the slicer clock pin (spice/slicer.sp) plus 18 fF of wire. ck_ret0, ck_ret1 and clk_div carry the clock pins of two retimers from spice/retimer.sp (10 fF, 5 fF and 9 fF) plus 30 fF of wire. The frequency and stop runs were made with an earlier clkbuf (wider second gates, retimer paths sized for 100 fF), which loads the level shifters slightly more but leaves the ring nodes unchanged. The runs are named in the tables.
+
+## Ring
+
+Each stage is a pair of inverters with a cross-coupled keeper pair between the two outputs. The PMOS sources sit on iout, which the DAC feeds as a current, so iout settles at the voltage where the ring draws exactly the DAC current (1.11 V at 500 MHz, tt). The pull-downs are nfet_01v8_lvt because the gate drive is only about 1.1 V. Stage 3 is crossed back to stage 0, which gives the inversion the loop needs.
+
+| Device (every stage, both halves) | W/L (µm) | Reason |
+|---|---|---|
+| Input PMOS | 2 / 0.15 | sets the delay at the ring current |
+| Gating PMOS in series | 4 / 0.15 | keeps the stack fast |
+| Input NMOS (lvt) | 1 / 0.15 | drive at a 1.1 V supply |
+| Gating NMOS in series (lvt) | 2 / 0.15 | keeps the stack fast |
+| Keeper PMOS / NMOS (lvt) | 1 / 0.15, 0.84 / 0.15 | about half the stage strength |
+| Force NMOS (lvt) and PMOS | 1.68 / 0.15, 2 / 0.15 | hold stage 0, load dummies elsewhere |
+
+Stages 1 to 3 carry the same gating and force devices as stage 0, tied on or off, so every ring node sees the same load. The phases map onto the ring nodes as follows: p0 = a0, p1 = b1, p2 = a2, p3 = b3, and p(k+4) is the other half of the same stage.
+
+The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
+
+## Start and stop
+
+While start is low, hold is high. Stage 0 is then switched off by its series gating devices, and its outputs are forced to a1 = 0 and b1 = 1. The rest of the ring settles into the matching static state (p0, p5, p6 and p7 low, p1 to p4 high), and the ring draws no current of its own.
+
+A clamp (a 1.4/0.3 µm diode-connected NMOS behind a switch on holdg) takes the DAC current while the ring is held. It holds iout within 0.04 V of its running level from band 2 to band 13 at tt, so the DAC output stays in saturation and the first cycle after start is within 0.7% of the settled period.
+
+When start rises, hold falls through one NOR gate and the buffered holdg and rung release stage 0. The first rising edge of p0 follows after about four stage delays plus the level shifter.
+
+When start falls, hold is set only while p1 and p7 are both high. In that window a1 has already fallen and b1 has already risen, so forcing them changes nothing, and the ring stops at the next point where a1 would rise. No phase is cut to a runt pulse. The window is closed again well before a0 falls, so the stop cannot race the next a1 edge. The results of a testbench that drops start at four phases are given under Start latency.
+
+## Current DAC
+
+The band is a chain of four current mirrors. Each mirror multiplies by 1 or by a factor set by one band bit, so the band current is geometric in the band code.
+
+| Bit | Factor | Units (base : extra) |
+|---|---|---|
+| band0 | 1.15 | 20 : 3 |
+| band1 | 1.3226 | 31 : 10 |
+| band2 | 1.75 | 12 : 9 |
+| band3 | 3.059 | 17 : 35, on the output and on the fine reference |
+
+The output leg sources 1.17 times the band current into iout. The fine DAC subtracts from it, so iout rises with code. A fine cell is switched in while its bit is low, and the full fine range is 0.296 of the output leg, which is ±17.4% of the current at code 512. The upper five bits are binary cells of one upper unit (1/108 of the output leg). The lower five bits come from a second reference divided by 32 through two mirrors. Every switch is built from unit devices repeated with its cell, so the drop across every switch is equal.
+
+This is a binary first cut. The plan asks for thermometer-coded upper bits on a unit cell, which is needed once mismatch is simulated, because the code-512 carry of a binary DAC depends on a 0.1% ratio between one cell and the rest.
+
+The mirrors use unit devices of 0.5/2 µm (NMOS) and 1/2 µm (PMOS). en low clamps every mirror gate to its rail and opens the ib switch, which leaves leakage only.
+
+Note that the ring frequency rises more slowly than the current (about as its 0.7 to 0.8 power), so the fine range at band 7 is about −14% to +13.5% of frequency and the mean step is 0.027%. Adjacent bands are 11% to 17% apart in frequency at tt from band 1 to band 12, so they overlap by roughly 40% to 60%, not by a quarter. A quarter over sixteen bands would need a 16:1 frequency range, and bands above 12 already run out of DAC headroom.
+
+Run dacop measures iout into 1.15 V at band 7 with an ideal 50 µA on ib (op analysis, schematic). The DAC is monotonic at every carry measured.
+
+| Corner | One code (µA) | Carry 31 to 32 (codes) | Carry 511 to 512 (codes) |
+|---|---|---|---|
+| tt | 0.0290 | 0.73 | 0.73 |
+| ss | 0.0290 | 0.36 | 0.36 |
+| ff | 0.0298 | 0.83 | 0.83 |
+
+## Clock buffers
+
+Every path is a NAND2 with en, then two inverters. A path therefore inverts three times, and each output is fed from the opposite phase (ck_d0 from p4, ck_e0 from p5, ck_ret0 from p2, ck_ret1 from p6). Every phase drives two equal NAND gates, real or dummy, so the ring sees the same load on all eight phases.
+
+| Path | NAND | Inverter 1 | Inverter 2 | Load |
+|---|---|---|---|---|
+| ck_d, ck_e | 0.84 / 0.84 | 0.5 / 1.0 | 1.6 / 3.2 | 38 fF |
+| ck_ret | 0.84 / 0.84 | 0.5 / 1.0 | 1.6 / 3.2 | 35 to 40 fF |
+
+clk_div comes from a transmission-gate master-slave flop clocked by p0, with its data taken from its own inverted output. en low resets the flop (clk_div low), holds every NAND output high and therefore every clock output low, and stops the clkbuf current apart from leakage. After en rises, the first rising edge of p0 raises clk_div.
+
+## Results
+
+Run check_clocks, tt, band 7, code 512, 30 ns with start at 6 ns, en at 3 ns (schematic):
+
+| Figure | Value |
+|---|---|
+| Frequency | 498.8 MHz |
+| Ring phase spacing error, p0 to p7 | within 0.2 ps |
+| ck_d and ck_e spacing error | within 0.7 ps |
+| ck_ret1 against ck_d1 | −5.8 ps |
+| ck_ret0 against ck_d3 | +2.8 ps |
+| Duty, every ck_d, ck_e and ck_ret | 49.6% to 49.7% |
+| Duty, clk_div | 50.9% |
+| p0 to ck_d0 delay | 186 ps |
+| p0 rising to clk_div rising | 369 ps |
+| p0 or clk_div edges before start | none |
+| dco_dac current, running and held | 173.9 µA (0.313 mW) |
+| dco_ring current, running | 244.1 µA (0.439 mW) |
+| dco_ring current, held | 0.01 µA |
+| clkbuf current, running | 540.5 µA (0.973 mW) |
+| clkbuf current, en low | 0.14 µA |
+
+The DCO (dco_dac and dco_ring) takes 0.75 mW against its 1.4 mW budget. clkbuf takes 0.97 mW against 0.8 mW. About 0.5 mW of that charges the loads themselves (eight slicer clocks of 38 fF and two retimer clocks of about 38 fF at 500 MHz), and the rest is the buffers and the divider.
+
+## Frequency
+
+Run fsweep, 11 ns with start at 1 ns (14 ns for bands below 3), p0 frequency averaged over the cycles after 3.5 ns, code 512 (schematic). At ss and ff only the bands in the table were run. A band marked "no start" gave no p0 edge.
+
+| Band | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|
+| 0 | no start | | |
+| 1 | 260.2 | | |
+| 2 | 288.0 | no start | 382.8 |
+| 3 | 321.1 | | |
+| 4 | 360.3 | | 480.9 |
+| 5 | 401.7 | 323.9 | 535.8 |
+| 6 | 448.4 | | |
+| 7 | 498.6 | 392.5 | 662.2 |
+| 8 | 563.0 | | |
+| 9 | 644.1 | 488.5 | 821.1 |
+| 10 | 689.5 | 538.5 | |
+| 11 | 759.3 | | |
+| 12 | 889.5 | | |
+| 13 | 916.9 | 713.8 | 1191.8 |
+| 14 | 1026.1 | | |
+| 15 | 1044.5 | | |
+
+Above band 12 the DAC output runs out of headroom at iout near 1.4 V, so bands 13 to 15 add little. The fine range was measured on band 7 at each corner (same run). The step is the mean over all 1023 codes.
+
+| Corner | f at code 0 (MHz) | f at code 512 (MHz) | f at code 1023 (MHz) | Range | Mean step |
+|---|---|---|---|---|---|
+| tt | 426.9 | 498.6 | 565.8 | −14.4% / +13.5% | 0.027% |
+| ss | 338.0 | 392.5 | 443.0 | −13.9% / +12.8% | 0.026% |
+| ff | 569.1 | 662.2 | 748.8 | −14.1% / +13.1% | 0.027% |
+
+Most of the spread between corners comes from ib, which the testbench takes through a resistor (lower at ss, higher at ff). The real bias block will move these figures.
+
+## Settings for the lane
+
+The code for 500 MHz is interpolated from the code-512 frequency with the mean step of band 7 at the same corner, so expect it to be off by a few tens of codes. 500 MHz falls inside bands 2 to 13 at every corner.
+
+| Corner | Band | Code | f at code 512 of that band (MHz) |
+|---|---|---|---|
+| tt, 1.8 V, 25 °C | 7 | 522 | 498.6 |
+| ss, 1.71 V, 105 °C | 9 | 602 | 488.5 |
+| ff, 1.89 V, 0 °C | 4 | 662 | 480.9 |
+
+| Power at tt, band 7, code 512 | mW |
+|---|---|
+| dco_dac | 0.313 |
+| dco_ring | 0.439 |
+| clkbuf | 0.973 |
+| Start latency, start to p0 | 1.76 ns (−3.5 ps/°C) |
+
+## Start latency
+
+Run latency, band 7, code 512, start rising at 2 ns through a buf_2 cell, latency measured from the 50% point of start (schematic). At ss and ff band 7 is not the 500 MHz setting, so the ring part of the latency differs from what the lane will see there.
+
+| Corner | f (MHz) | start to p0 (ps) | start to ck_d0 (ps) | start to clk_div (ps) |
+|---|---|---|---|---|
+| tt, 25 °C | 498.6 | 1755.8 | 1941.9 | 2125.0 |
+| tt, 35 °C | not measured | 1720.5 | 1906.4 | 2090.5 |
+| ss, 105 °C | 392.5 | 2302.5 | 2538.8 | 2798.3 |
+| ff, 0 °C | 662.2 | 1292.7 | 1440.0 | 1580.5 |
+
+The slope at tt is −3.5 ps/°C from start to p0. No p0 or clk_div edge appeared before start at any corner, and the first period after start is within 0.7% of the settled period (2013 ps at tt).
+
+Run stoptest drops start at four phases of a running ring at tt (band 7, code 512) and reports the narrowest interval between two edges of p0 to p7, ck_d0, ck_e0, ck_ret0 and clk_div.
+
+| start falls at | Narrowest interval | On | Ring edges later than 2.5 ns after the stop |
+|---|---|---|---|
+| 8.30 ns | 986.0 ps | p0 | none |
+| 8.80 ns | 946.1 ps | p0 | none |
+| 9.30 ns | 946.1 ps | p0 | none |
+| 9.80 ns | 946.1 ps | p0 | none |
+
+The half period is 1002 ps. No runt pulse appears, and the ring always stops. One p0 pulse near the stop is 56 ps short in three of the four cases. The clamp switching on while the last transitions are still in flight is the likely cause, and it has not been checked. Every clock still carries at least 94% of its half period.
+
+## Design failures and fixes
+
+**Frequency drift after start.** The first build let iout rise to vdd while the ring was held. The DAC output legs then left saturation and pulled the 6.5 pF gate line of the output mirror (pref3) through their gate capacitance. After start the line recovered with a time constant of about 20 ns, so the period grew from 1790 ps to 1940 ps over 50 ns, which also showed up as a false 16 ps skew in the phase spacing. The supply clamp now holds iout near its running level, and the period settles within two cycles (2018 ps, then 2005.7 ps).
+
+**Fine DAC carries.** The lower fine reference ran 11% high, because MPG sits at a much larger drain voltage than its diode MP7 and both work in weak inversion. The code 31 to 32 carry then went backwards. MP7 was made 9 units instead of 8. The 511 to 512 carry was then 2.5 codes wide, because the single wide switch of the large cells had another threshold than the narrow one. Every switch is now built from unit devices repeated with its cell, and both carries are 0.73 of a code.
+
+**Retimer clocks late.** With 100 fF assumed on the retimer clocks, ck_ret ran 43 ps behind the slicer clocks. Wider retimer paths brought it to 1 ps, but the real retimer and slicer pins then showed that both loads are close to 38 fF. The retimer paths are now copies of the slicer paths, and the spacing holds within 6 ps. A dummy NAND with its second input at vss gave p7 a 3 ps error, because its input capacitance differs from a gate that is enabled. The dummies are tied to en like the real gates.
+
+**Clock buffer power.** The first chains were a NAND and three inverters per output. Feeding each output from the opposite phase removed one inverter from every path and 45 µA of current.
+
+## Open items
+
+- The level shifter takes about 460 ps from the ring node to p0, which makes up most of the start latency and of its temperature slope. A faster shifter (a PMOS-input comparator per phase) is the next step.
+- The fine DAC has no thermometer segment yet, and no mismatch run was made.
+- Band 0 at tt and band 2 at ss gave no p0 edge. The cause has not been found, and iout near 0.85 V at the level shifter gates is the first suspect. Use band 3 or above.
+- clkbuf is over its 0.8 mW budget by 0.17 mW.
+- The frequency and stop runs were not repeated with the final clkbuf.
