@@ -8,7 +8,7 @@ CONFIG := signoff/rudi.toml
 MEASURE_SOURCES := model/measure.cpp
 MEASURE_HEADERS := model/measure.h
 
-.PHONY: all test lane lane-short check pending plots clean
+.PHONY: all test lane check pending plots clean
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure
 
@@ -39,8 +39,12 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# plots for the docs (matplotlib); the eye comes from the last make lane
+LANE_RUN := build/signoff/rudi.sim.lane_long/spec/lane_long/tt
+
 plots:
 	python3 doc/plots/plot_channels.py
+	python3 doc/plots/plot_eye.py $(LANE_RUN) --label "lane_long tt, transistor schematic, signoff sim"
 
 clean:
 	rm -rf build
