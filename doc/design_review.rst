@@ -117,6 +117,39 @@ covering run in the project yet, and its bench or logic case stands in
      - *later*: the logic bench's frequency-acquisition case.
      - 2
 
+Runs of step 1
+--------------
+
+The findings of step 1 are covered by these runs, all on the schematic with
+every leaf block in transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Run
+     - Result
+   * - R1
+     - ``lane_long`` at tt (``signoff sim``), ss and ff (``benches/lane.sh``)
+     - 159.4 UI simulated, bit 127 captured, 88 of 88 bits matched at every
+       corner. ``lane_short`` at tt also matched 88.
+   * - R2
+     - the same runs
+     - sampling phase at bits 40 and 127: −0.078 and −0.015 UI at tt, −0.099
+       and +0.024 UI at ss, −0.072 and −0.006 UI at ff.
+   * - R4
+     - ``lane_long`` step 1, start path on the preamble at start-delay codes
+       32 and 96
+     - code 41 at tt (10.3 ps a step), 58 at ss (15.0 ps), 90 at ff (8.5 ps).
+   * - R9
+     - ``lane_long`` at tt
+     - before the wake edge arrived, fire moved 14 mV, p0 2 mV and clk_div
+       0 mV, and arm rose 9.3 ns ahead of it.
+   * - R10
+     - ``ctle_ac`` at ss (``signoff sim``)
+     - 22.62 dB at code 15 and 1.14 dB at code 0 with eight slicers, the wake
+       detector and 22.5 fF of wire on each output.
+
 Second review
 -------------
 

@@ -11,7 +11,25 @@ RUDI is a rapid-on/off 2 Gb/s NRZ receiver slice on SKY130 for the SerDes ports 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice on the schematic, with junction areas and estimated wire loads. No block is drawn yet, and the link model does not exist yet, so no figure comes from an extracted layout or the model. The lane figures are from one burst of 160 UI each, of which bits 40 to 127 (88 bits) are compared, so they prove no error rate.
+
+| Figure | Limit | tt | ss | ff | Bench and run |
+|---|---|---|---|---|---|
+| Long channel loss at 1 GHz | at least 14 dB | 14.42 dB | | | channels, `signoff sim` at tt (bench model) |
+| Short channel loss at 1 GHz | at least 4 dB | 4.23 dB | | | channels, `signoff sim` at tt (bench model) |
+| CTLE peaking at 1 GHz, code 15 | at least 14 dB at ss | | 22.62 dB | | ctle_ac, `signoff sim` at ss |
+| CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac, `signoff sim` at ss |
+| PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 | 88 | 88 | lane_long |
+| PRBS7 bits 40 to 127 matched, short channel | 88 bits at tt | 88 | | | lane_short |
+| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 6 | 8 | 6 | lane_long |
+| Eye height at the slicer inputs, long channel | at least 60 mV at ss | 513 mV | 638 mV | 334 mV | lane_long |
+| Eye width at the slicer inputs, long channel | at least 0.40 UI at ss | 0.92 UI | 0.90 UI | 0.84 UI | lane_long |
+| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.30 pJ/bit | 2.82 pJ/bit | 3.99 pJ/bit | lane_long |
+| Sampling phase at bits 40 and 127 | | −0.08, −0.02 UI | −0.10, +0.02 UI | −0.07, −0.01 UI | lane_long |
+
+The tt figures of lane_long come from `signoff sim signoff/rudi.toml lane_long --corner tt`. The ss and ff figures of lane_long and the tt figures of lane_short come from `bash benches/lane.sh` run directly with the model headers that signoff writes for those corners. CI makes all of them again in `make check`. The slicer offset, sleep power, jitter tolerance, the model's agreement, and the logic's bench and flow are not built yet, and `signoff/pending` lists them with every other open item.
+
+![Eye at the slicer inputs, lane_long at tt](doc/plots/eye_long_tt.png)
 
 ## Use
 
@@ -21,5 +39,19 @@ You need the sign-off tool `signoff`, ngspice 45, g++ and Python 3 with NumPy, w
 |---|---|
 | `make lane` | builds the measurement tool and runs the lane bench `lane_long` at the typical corner |
 | `make check` | builds everything, runs the g++ and script tests, runs `signoff run signoff/rudi.toml` and prints `signoff/pending` |
+| `make plots` | remakes the channel-loss plot and, from the last `make lane`, the eye plot (needs matplotlib) |
 
-`make check` is the test command, and CI runs it through `.ci/run`.
+`make check` is the test command, and CI runs it through `.ci/run`. A whole run takes about 40 minutes on 8 cores, because each lane bench simulates about 14 CPU minutes a corner.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/lane.md | the lane bench, its code search, and the lane's design notes |
+| doc/channels.md | the channel models and the bench transmitter |
+| doc/ctle.md | termination, bias and CTLE |
+| doc/start_path.md | wake detector and start-delay line |
+| doc/dco.md | DCO current DAC, ring and clock buffers |
+| doc/slicer.md | slicers, slicer bank and retimer |
+| doc/measurements.md | the `rudi_measure` tool |
+| doc/design_review.rst | the review findings and the runs that cover them |

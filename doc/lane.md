@@ -9,14 +9,14 @@ The bench is `benches/lane.sh`, which checks its environment and runs `benches/l
 signoff runs the bench as `bash benches/lane.sh long` (bench lane_long) or `bash benches/lane.sh short` (lane_short) from the project root. While you work on a block, run it through signoff at one corner:
 
 ```
-cd /work/main && signoff sim signoff/rudi.toml lane_long --corner tt
+signoff sim signoff/rudi.toml lane_long --corner tt
 ```
 
-You can also run it without signoff. Concatenate the leaf blocks into one netlist and set the variables that signoff would set:
+You can also run it without signoff. Concatenate the leaf blocks into one netlist and set the variables that signoff would set, with a model header of the corner in place of `tt.spice`:
 
 ```
 cat spice/{rx_term,bias,ctle,wakedet,start_delay,dco_dac,dco_ring,clkbuf,slicer,retimer}.sp > /tmp/leaf.sp
-export SIGNOFF_HEADER=/tmp/rudi_headers/tt.spice SIGNOFF_NETLIST=/tmp/leaf.sp
+export SIGNOFF_HEADER=$PWD/tt.spice SIGNOFF_NETLIST=/tmp/leaf.sp
 export SIGNOFF_DIR=/tmp/lane_tt SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=25
 bash benches/lane.sh long
 ```
@@ -109,9 +109,18 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 | lane_long, tt | rx_term, bias, ctle | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.001, 0.006 UI | 368 s |
 | lane_long, tt | rx_term, bias, ctle and wakedet | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.011, 0.016 UI | 391 s |
 | lane_long, tt | and start_delay | 88 | 5 | 525 mV, 0.92 UI | 2.84 pJ/bit | 0.008, 0.014 UI | 765 s |
+| lane_long, tt | and slicer, dco_dac | fails: the behavioural ring never starts on the DAC's current | | | | | |
+| lane_long, tt | and dco_ring | 88 | 7 | 517 mV, 0.91 UI | 3.22 pJ/bit | −0.078, +0.012 UI | 1087 s |
+| lane_long, tt | and clkbuf (all but retimer) | 88 | 6 | 513 mV, 0.93 UI | 3.34 pJ/bit | −0.057, −0.030 UI | 880 s |
+| lane_long, tt | all ten | 88 | 6 | 513 mV, 0.92 UI | 3.30 pJ/bit | −0.078, −0.015 UI | 861 s |
 | lane_long, tt, `signoff sim` | all ten | 88 | 6 | 513 mV, 0.92 UI | 3.30 pJ/bit | −0.078, −0.015 UI | 864 s |
+| lane_long, ss | all ten | 88 | 8 | 638 mV, 0.90 UI | 2.82 pJ/bit | −0.099, +0.024 UI | 842 s |
+| lane_long, ff | all ten | 88 | 6 | 334 mV, 0.84 UI | 3.99 pJ/bit | −0.072, −0.006 UI | 969 s |
+| lane_short, tt | all ten | 88 | 5 | 1098 mV, 0.96 UI | 3.32 pJ/bit | 0.005, 0.051 UI | 830 s |
 
-Every figure in this table comes from the schematic (no block is drawn yet). The first six rows used the earlier code search (a transient PRBS burst for the CTLE code and a transient eye for the start-delay reference). The last row is the bench as it stands, and it chose CTLE code 11, DCO band 7 and code 476 (499.98 MHz on the DCO deck), start-delay code 41 and trim 0. Runs with slicers in transistors and the clock blocks still behavioural were slower than the all-transistor deck, so slicer, retimer, dco_dac, dco_ring and clkbuf were checked together by that last run only.
+Every figure in this table comes from the schematic (no block is drawn yet). The first six rows used the earlier code search (a transient PRBS burst for the CTLE code and a transient eye for the start-delay reference). The last two rows are the bench as it stands. On the long channel it chose CTLE code 11, DCO band 7 and code 476 (499.98 MHz on the DCO deck), start-delay code 41 and trim 0, and on the short channel CTLE code 3 and start-delay code 50 with the same DCO codes and trim. The runs from the slicer swap on were made with the bench as it stands, each from the project root with `benches/lane.sh` and `RUDI_BEHAVIOURAL` naming the blocks still behavioural. With the slicers in transistors and the clock blocks behavioural, the run is about three times slower than the all-transistor deck, and its figures are given in the slicer swap's commit message. The transistor DAC cannot be swapped alone: the behavioural ring takes its current as an ideal control input, and with the DAC's output node left to float it never starts, so the lane fails until dco_ring is swapped in too. The ss and ff rows used the model headers that signoff writes for those corners.
+
+The all-transistor run at tt takes 864 s of ngspice CPU and 14.5 minutes of wall time, against about 9 CPU minutes planned. The main transient takes about half of it and each start-delay run about 110 s.
 
 The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from the linear eye centre, which lies 27 ps before the centre of the transient eye at this code, and the rest from the ring running slightly slow in the full deck (the drift to bit 127 is 0.06 UI).
 
@@ -126,3 +135,5 @@ The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from th
 **CTLE code search too slow with transistor slicers.** The first search ran a transient PRBS burst through four CTLE copies, each loaded with a transistor `slicer_bank`, and cost about 30 ms of CPU per iteration. It now runs one AC sweep of the same four loaded copies and builds the eye from the pulse response, which ranks the codes the same way and costs well under a minute.
 
 **Lane deck slow on transistors.** With the slicers in transistors, a start-delay run of 25 ns cost 417 s of CPU, and about a third of the analysis time went to the sparse solver. The decks now use KLU and the default charge tolerance (the tighter `chgtol=1e-15` had added a quarter more time points), which halves the time of the same deck.
+
+**Start-delay reference taken at the top of a flat eye.** The linear eye of the chosen code is about 0.9 UI wide and nearly flat on top, so its highest bin lay 86 ps before the centre of the transient eye, and the clocks would have been placed 0.17 UI early. The reference is now the middle of the open run of bins, as in the eye measurement, which puts it within 27 ps of the transient centre.
