@@ -41,7 +41,7 @@ You need the sign-off tool `signoff`, ngspice 45, g++ and Python 3 with NumPy, w
 | `make check` | builds everything, runs the g++ and script tests, runs `signoff run signoff/rudi.toml` and prints `signoff/pending` |
 | `make plots` | remakes the channel-loss plot and, from the last `make lane`, the eye plot (needs matplotlib) |
 
-`make check` is the test command, and CI runs it through `.ci/run`. A whole run takes about 40 minutes on 8 cores, because each lane bench simulates about 14 CPU minutes a corner.
+`make check` is the test command, and CI runs it through `.ci/run`. A whole run took about 23 minutes on 8 cores, because each lane bench simulates about 14 CPU minutes a corner and the corners run in parallel.
 
 ## Documents
 
