@@ -109,7 +109,8 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 | lane_long, tt | rx_term, bias, ctle | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.001, 0.006 UI | 368 s |
 | lane_long, tt | rx_term, bias, ctle and wakedet | 88 | 1 | 525 mV, 0.92 UI | 2.85 pJ/bit | 0.011, 0.016 UI | 391 s |
 | lane_long, tt | and start_delay | 88 | 5 | 525 mV, 0.92 UI | 2.84 pJ/bit | 0.008, 0.014 UI | 765 s |
-| lane_long, tt | and slicer, dco_dac | fails: no clock edge from the behavioural ring on the transistor DAC | | | | | |
+| lane_long, tt | and slicer | 88 | 5 | 522 mV, 0.92 UI | 3.22 pJ/bit | −0.054, −0.051 UI | 2702 s |
+| lane_long, tt | and dco_dac | fails: no clock edge from the behavioural ring on the transistor DAC | | | | | |
 | lane_long, tt | and dco_ring | 88 | 7 | 517 mV, 0.91 UI | 3.22 pJ/bit | −0.078, +0.012 UI | 1087 s |
 | lane_long, tt | and clkbuf (all but retimer) | 88 | 6 | 513 mV, 0.93 UI | 3.34 pJ/bit | −0.057, −0.030 UI | 880 s |
 | lane_long, tt | all ten | 88 | 6 | 513 mV, 0.92 UI | 3.30 pJ/bit | −0.078, −0.015 UI | 861 s |
@@ -118,7 +119,7 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 | lane_long, ff | all ten | 88 | 6 | 334 mV, 0.84 UI | 3.99 pJ/bit | −0.072, −0.006 UI | 969 s |
 | lane_short, tt | all ten | 88 | 5 | 1098 mV, 0.96 UI | 3.32 pJ/bit | 0.005, 0.051 UI | 830 s |
 
-Every figure in this table comes from the schematic (no block is drawn yet). The first six rows used the earlier code search (a transient PRBS burst for the CTLE code and a transient eye for the start-delay reference). On the long channel at tt the bench chose CTLE code 11, DCO band 7 and code 476 (499.98 MHz on the DCO deck), start-delay code 41 and trim 0, and on the short channel CTLE code 3 and start-delay code 50 with the same DCO codes and trim. The runs from the slicer swap on were made with the bench as it stands, each from the project root with `benches/lane.sh` and `RUDI_BEHAVIOURAL` naming the blocks still behavioural. With the slicers in transistors and the clock blocks behavioural, the run is about three times slower than the all-transistor deck, and its figures are given in the slicer swap's commit message. With the transistor DAC and the behavioural ring, the DCO characterisation saw no clock edge after start and the bench failed. The cause was not looked into, because the behavioural ring leaves the lane once dco_ring is swapped in, and the lane passes again from then on. The ss and ff rows used the model headers that signoff writes for those corners.
+Every figure in this table comes from the schematic (no block is drawn yet). The first six rows used the earlier code search (a transient PRBS burst for the CTLE code and a transient eye for the start-delay reference). On the long channel at tt the bench chose CTLE code 11, DCO band 7 and code 476 (499.98 MHz on the DCO deck), start-delay code 41 and trim 0, and on the short channel CTLE code 3 and start-delay code 50 with the same DCO codes and trim. The runs from the slicer swap on were made with the bench as it stands, each with `benches/lane.sh` on a copy of the project tree and `RUDI_BEHAVIOURAL` naming the blocks still behavioural. With the slicers in transistors and the clock blocks behavioural, the run took about three times the CPU of the all-transistor deck. With the transistor DAC and the behavioural ring, the DCO characterisation saw no clock edge after start and the bench failed. The cause was not looked into, because the behavioural ring leaves the lane once dco_ring is swapped in, and the lane passes again from then on. The ss and ff rows used the model headers that signoff writes for those corners.
 
 The all-transistor run at tt takes 864 s of ngspice CPU and 14.5 minutes of wall time, against about 9 CPU minutes planned. The main transient takes about half of it and each start-delay run about 110 s.
 
