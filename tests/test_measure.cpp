@@ -231,6 +231,19 @@ std::vector<double> time_axis(double end, double step)
     return time;
 }
 
+// Only the corners of each ramp, so every other value comes from interpolation
+std::vector<double> breakpoint_times(const NrzWave& nrz, size_t bits, double end)
+{
+    std::vector<double> time = {0.0};
+    for (size_t n = 1; n < bits; ++n) {
+        double begin = nrz.ramp_start(static_cast<long>(n));
+        for (double t : {begin, begin + nrz.ramp_ui * ui})
+            time.push_back(t);
+    }
+    time.push_back(end);
+    return time;
+}
+
 void write_wave(const std::string& path, const Waveform& wave)
 {
     std::ofstream file(path);
@@ -574,13 +587,7 @@ void eye_sparse_points()
 {
     std::vector<int> sent = sent_stream(160);
     NrzWave nrz = standard_nrz(sent);
-    std::vector<double> time = {0.0};
-    for (size_t n = 1; n < sent.size(); ++n) {
-        double begin = nrz.ramp_start(static_cast<long>(n));
-        for (double t : {begin, begin + nrz.ramp_ui * ui})
-            time.push_back(t);
-    }
-    time.push_back(110e-9);
+    std::vector<double> time = breakpoint_times(nrz, sent.size(), 110e-9);
     std::vector<double> values;
     for (double t : time)
         values.push_back(nrz.value(t));
@@ -599,13 +606,7 @@ void eye_narrow_dip()
     while (!sent[dipped] || !sent[dipped + 1] || !sent[dipped - 1])
         ++dipped;
     double dip_time = t_wake + true_delay + (dipped + 0.503) * ui;
-    std::vector<double> time = {0.0};
-    for (size_t n = 1; n < sent.size(); ++n) {
-        double begin = nrz.ramp_start(static_cast<long>(n));
-        for (double t : {begin, begin + nrz.ramp_ui * ui})
-            time.push_back(t);
-    }
-    time.push_back(110e-9);
+    std::vector<double> time = breakpoint_times(nrz, sent.size(), 110e-9);
     for (double t : {dip_time - 1e-12, dip_time, dip_time + 1e-12})
         time.push_back(t);
     std::sort(time.begin(), time.end());
