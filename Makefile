@@ -7,10 +7,13 @@ CONFIG := signoff/rudi.toml
 
 MEASURE_SOURCES := model/measure.cpp
 MEASURE_HEADERS := model/measure.h
+LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
+	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp
+LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
 .PHONY: all test lane check pending plots clean
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_link
 
 $(BIN):
 	mkdir -p $@
@@ -21,9 +24,13 @@ $(BIN)/rudi_measure: $(MEASURE_SOURCES) model/rudi_measure.cpp $(MEASURE_HEADERS
 $(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_measure.cpp -o $@
 
+$(BIN)/test_link: $(MEASURE_SOURCES) $(LINK_SOURCES) tests/test_link.cpp $(MEASURE_HEADERS) $(LINK_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) $(LINK_SOURCES) tests/test_link.cpp -o $@
+
 # g++ and script tests
 test: all
 	$(BIN)/test_measure
+	$(BIN)/test_link
 	python3 tests/channel_pulse.py
 
 # lane at the typical corner

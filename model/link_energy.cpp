@@ -1,0 +1,33 @@
+// Burst energy of the link model
+#include "link_energy.h"
+
+#include "measure.h"
+
+namespace rudi {
+
+BurstEnergy burst_energy(double power_active, double power_sleep, double warmup, double ui, double burst,
+                         double utilisation, double first_good_ui)
+{
+    if (!(power_active > 0.0 && power_sleep >= 0.0 && warmup >= 0.0 && ui > 0.0 && burst > 0.0))
+        throw InputError("burst energy needs positive active power, UI and burst, and no negative sleep power");
+    if (!(utilisation > 0.0 && utilisation <= 1.0))
+        throw InputError("utilisation must lie in (0, 1]");
+
+    BurstEnergy result;
+    result.burst = burst;
+    result.utilisation = utilisation;
+    result.first_good_ui = first_good_ui;
+    result.period = burst / utilisation;
+    result.overhead = warmup + first_good_ui * ui;
+    double awake = burst + result.overhead;
+    if (awake > result.period)
+        throw InputError("the burst and its wake overhead do not fit in the period");
+    result.bits = burst / ui;
+    result.energy = power_active * awake + power_sleep * (result.period - awake);
+    result.per_bit = result.energy / result.bits;
+    result.active_per_bit = power_active * ui;
+    result.ratio = result.per_bit / result.active_per_bit;
+    return result;
+}
+
+}  // namespace rudi

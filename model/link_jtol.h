@@ -1,0 +1,24 @@
+// Error-rate extrapolation of the link model
+#pragma once
+
+#include "measure.h"
+
+#include <vector>
+
+namespace rudi {
+
+double q_function(double x);
+double q_inverse(double probability);
+
+// Half-widths of the eye, left and right of its centre, where it is open by at least margin either side of zero
+struct EyeOpening {
+    double left_ui = 0.0;
+    double right_ui = 0.0;
+};
+EyeOpening eye_opening(const Eye& eye, double margin);
+
+// Error rate of a record of sampling-phase errors, each widened by Gaussian random jitter
+double extrapolated_ber(const std::vector<double>& errors_ui, const EyeOpening& opening, double random_ui,
+                        double transition_density = 0.5);
+
+}  // namespace rudi

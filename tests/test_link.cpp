@@ -1,0 +1,449 @@
+// RUDI link model tests
+#include "link_channel.h"
+#include "link_dco.h"
+#include "link_energy.h"
+#include "link_eye.h"
+#include "link_jtol.h"
+#include "link_params.h"
+#include "link_sim.h"
+#include "measure.h"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using rudi::InputError;
+
+const std::string cases_dir = "tests/cases/";
+
+class CaseFailure : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+void check(bool condition, const std::string& message)
+{
+    if (!condition)
+        throw CaseFailure(message);
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& name)
+{
+    if (!(std::fabs(value - expected) <= tolerance)) {
+        std::ostringstream text;
+        text.precision(12);
+        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
+        throw CaseFailure(text.str());
+    }
+}
+
+void check_error(const std::function<void()>& action, const std::string& needle, const std::string& name)
+{
+    try {
+        action();
+    } catch (const InputError& error) {
+        std::string message = error.what();
+        check(message.find(needle) != std::string::npos,
+              name + ": message '" + message + "' does not contain '" + needle + "'");
+        return;
+    }
+    throw CaseFailure(name + ": no error raised");
+}
+
+rudi::LinkParams good_params()
+{
+    return rudi::read_link_params(cases_dir + "link_good.txt");
+}
+
+// Logic with fixed outputs that logs the clk_div edges it is given
+class FixedLogic : public rudi::LogicPort {
+public:
+    rudi::LogicOutputs fixed;
+    std::vector<double> rise_times;
+    std::vector<unsigned> rise_words;
+    std::vector<unsigned> rise_edges;
+    double clock = 0.0;
+    const rudi::LinkSim* sim = nullptr;
+
+    rudi::LogicOutputs evaluate(const rudi::LogicInputs& inputs) override
+    {
+        if (inputs.clk_div && !last_clk_div_) {
+            rise_times.push_back(sim ? sim->now() : 0.0);
+            rise_words.push_back(inputs.dat);
+            rise_edges.push_back(inputs.edg);
+        }
+        last_clk_div_ = inputs.clk_div;
+        return fixed;
+    }
+
+private:
+    bool last_clk_div_ = false;
+};
+
+FixedLogic awake_logic(int band, int code, int sd_code)
+{
+    FixedLogic logic;
+    logic.fixed.en_bias = logic.fixed.en_ctle = logic.fixed.en_clk = logic.fixed.arm = true;
+    logic.fixed.ctle_code = 15;
+    logic.fixed.dco_band = band;
+    logic.fixed.dco_code = code;
+    logic.fixed.sd_code = sd_code;
+    return logic;
+}
+
+// Parameter reader
+
+void params_good()
+{
+    rudi::LinkParams params = good_params();
+    check(params.corner == "test", "corner is '" + params.corner + "'");
+    check_near(params.ui, 500e-12, 1e-20, "ui");
+    check_near(params.slicer_trim_step, 2e-3, 1e-12, "slicer_trim_step");
+    check(params.pulse("long", 15).samples.size() == 6, "pulse long 15 should hold 6 samples");
+    check_near(params.baseline("long", 3), -0.2, 1e-12, "baseline long 3");
+    check_near(params.start_cycles[0], 1.02, 1e-12, "start_cycle 1");
+    check_near(params.start_cycles[39], 1.0, 1e-12, "start_cycle 40");
+    check_near(params.warmup, 24e-9, 1e-18, "warmup");
+    check(params.ctle_codes("long") == std::vector<int>({3, 15}), "long channel codes should be 3 and 15");
+}
+
+void params_missing_record()
+{
+    check_error([] { rudi::read_link_params(cases_dir + "link_missing.txt"); }, "record warmup is missing",
+                "missing warmup");
+}
+
+void params_garbled_number()
+{
+    check_error([] { rudi::read_link_params(cases_dir + "link_garbled.txt"); },
+                "link_garbled.txt:14: slicer_trim_step: '2e-3x' is not a finite number", "garbled number");
+}
+
+void params_unknown_record()
+{
+    check_error([] { rudi::read_link_params(cases_dir + "link_unknown.txt"); }, "unknown record 'slicer_noise'",
+                "unknown record");
+}
+
+void params_short_pulse()
+{
+    check_error([] { rudi::read_link_params(cases_dir + "link_short_pulse.txt"); }, "pulse takes 10 fields, found 9",
+                "short pulse");
+}
+
+void params_missing_file()
+{
+    check_error([] { rudi::read_link_params(cases_dir + "no_such_params.txt"); }, "cannot be opened", "missing file");
+}
+
+void params_missing_lookups()
+{
+    rudi::LinkParams params = good_params();
+    check_error([&] { params.pulse("short", 15); }, "no pulse record for short code 15", "pulse lookup");
+    check_error([&] { params.dco_hz(3, 512); }, "no dco record for band 3", "dco band lookup");
+    check_error([&] { params.dco_hz(8, 100); }, "one point only", "dco single point");
+    check_error([&] { params.start_latency("long", 3, 64); }, "no start_latency record for long code 3",
+                "start latency lookup");
+}
+
+// Channel
+
+void pulse_superposition()
+{
+    rudi::LinkParams params = good_params();
+    rudi::Channel channel(params, "long");
+    channel.add_burst(0.0, 40, 0.0);
+
+    // Preamble 1010: bit 0 and bit 2 are ones
+    check_near(channel.value(-1e-9, 15), -0.275, 1e-12, "idle level");
+    check_near(channel.value(1.375e-9, 15), -0.275 + 0.2, 1e-12, "bit 0 alone, between samples");
+    check_near(channel.value(1.5e-9, 15), -0.275 + 0.3, 1e-12, "bit 0 main cursor");
+    check_near(channel.value(2.0e-9, 15), -0.275 + 0.05, 1e-12, "bit 0 tail, bit 2 not arrived");
+    check_near(channel.value(2.5e-9, 15), -0.275 + 0.3, 1e-12, "bit 2 main cursor, bit 0 gone");
+    check_near(channel.value(2.25e-9, 15), -0.275 + 0.0 + 0.1, 1e-12, "bit 0 last sample and bit 2 second");
+
+    // A faster transmitter brings bit 2 earlier by 2 UI x 1000 ppm
+    rudi::Channel fast(params, "long");
+    fast.add_burst(0.0, 40, 1000.0);
+    double early = 2 * 500e-12 * (1.0 - 1.0 / 1.001);
+    check_near(fast.value(2.5e-9, 15), -0.275 + 0.3 - 0.8e9 * early, 1e-9, "bit 2 of a fast transmitter");
+
+    check(channel.quiet(-5e-9, 0.9e-9, 15), "the line should be quiet before the first pulse arrives");
+    check(!channel.quiet(-5e-9, 1.1e-9, 15), "the line should not be quiet once bit 0 arrives");
+}
+
+void burst_pattern_matches_transmitter()
+{
+    // First PRBS7 bits from state 1, as benches/tx.py sends with seed 1
+    std::vector<int> bits = rudi::burst_pattern(30);
+    std::string text;
+    for (int bit : bits)
+        text += static_cast<char>('0' + bit);
+    check(text == "101010101010101000000110000101", "pattern is " + text);
+}
+
+// DCO and start path
+
+void dco_frequency_and_slopes()
+{
+    rudi::LinkParams params = good_params();
+    double table = 440e6 + 120e6 * 512.0 / 1023.0;
+    check_near(rudi::dco_frequency(params, 7, 512, 1.8, 25.0), table, 1e-3, "band 7 code 512");
+    check_near(rudi::dco_frequency(params, 7, 512, 1.81, 25.0), table * (1 + 200e-6), 1e-3, "10 mV up");
+    check_near(rudi::dco_frequency(params, 7, 512, 1.8, 35.0), table * (1 - 1000e-6), 1e-3, "10 C up");
+    check_near(rudi::start_delay(params, "long", 15, 64, 25.0), 1.32e-9, 1e-18, "start latency, code 64");
+    check_near(rudi::start_delay(params, "long", 15, 64, 35.0), 1.335e-9, 1e-18, "start latency, 10 C up");
+    check_near(rudi::start_delay(params, "long", 15, 0, 25.0), 0.68e-9, 1e-18, "start latency, extrapolated");
+}
+
+void ring_accumulator_start_cycles()
+{
+    rudi::LinkParams params = good_params();
+    rudi::Ring ring(params);
+    double hz = 500e6;
+    ring.start(1e-9);
+
+    // Walk 41 cycles: the first two are 2% and 1% long
+    double time = 1e-9;
+    for (int eighth = 0; eighth < 8 * 41; ++eighth) {
+        time = ring.next_event(hz);
+        ring.reach_event(time);
+    }
+    check_near(time, 1e-9 + (41 + 0.02 + 0.01) / hz, 1e-17, "41 cycles after start");
+
+    // Advancing part way keeps the event time
+    rudi::Ring other(params);
+    other.start(0.0);
+    double first = other.next_event(hz);
+    other.advance(0.4 * first, hz);
+    check_near(other.next_event(hz), first, 1e-20, "event after a partial advance");
+    check_near(first, 1.02 / hz / 8, 1e-20, "first eighth of cycle 1");
+}
+
+void link_start_latency_and_clock()
+{
+    rudi::LinkParams params = good_params();
+    params.slicer_offset_sigma = params.slicer_noise_rms = params.ctle_offset_sigma = 0.0;
+    FixedLogic logic = awake_logic(7, 512, 64);
+    rudi::LinkSim sim(params, "long", logic, 1);
+    logic.sim = &sim;
+    sim.settle();
+    sim.transmitter().add_burst(10e-9, 2000, 0.0);
+    sim.run_until(1e-6);
+
+    // First upward crossing 1.46875 ns into bit 0, then 1.32 ns of start latency
+    double start = 10e-9 + 1.46875e-9 + 1.32e-9;
+    double hz = 440e6 + 120e6 * 512.0 / 1023.0;
+    check(sim.events().ring_starts == 1, "the ring should start once");
+    check_near(sim.ring_start_time(), start, 1e-15, "ring start");
+    check(logic.rise_times.size() > 200, "too few clk_div edges");
+    check_near(logic.rise_times[0], start, 1e-15, "first clk_div edge");
+    check_near(logic.rise_times[100], start + (200 + 0.03) / hz, 1e-15, "clk_div edge 100");
+
+    // Word at clk_div edge m holds cycles 2m-4 and 2m-3, bit 0 earliest
+    int mismatches = 0;
+    for (int m = 10; m < 200; ++m) {
+        for (int k = 0; k < 8; ++k) {
+            double cycle = 2.0 * m - 4 + k / 4;
+            double data_time = start + (cycle + 0.03 + 0.25 * (k % 4)) / hz;
+            double edge_time = data_time + 0.125 / hz;
+            mismatches += ((logic.rise_words[static_cast<size_t>(m)] >> k) & 1u) !=
+                          (sim.transmitter().value(data_time, 15) > 0.0 ? 1u : 0u);
+            mismatches += ((logic.rise_edges[static_cast<size_t>(m)] >> k) & 1u) !=
+                          (sim.transmitter().value(edge_time, 15) > 0.0 ? 1u : 0u);
+        }
+    }
+    check(mismatches == 0, std::to_string(mismatches) + " retimed bits differ from the slicer inputs");
+}
+
+void link_temperature_moves_start()
+{
+    rudi::LinkParams params = good_params();
+    FixedLogic logic = awake_logic(7, 512, 64);
+    rudi::LinkSim sim(params, "long", logic, 1);
+    logic.sim = &sim;
+    sim.set_conditions(1.8, 35.0);
+    sim.settle();
+    sim.transmitter().add_burst(10e-9, 100, 0.0);
+    sim.run_until(100e-9);
+    check_near(sim.ring_start_time(), 10e-9 + 1.46875e-9 + 1.335e-9, 1e-15, "ring start at 35 C");
+}
+
+void slicer_trim_sign()
+{
+    rudi::LinkParams params = good_params();
+    FixedLogic logic = awake_logic(7, 512, 64);
+    logic.fixed.cal = true;
+    rudi::LinkSim sim(params, "long", logic, 7);
+    sim.settle();
+    double raw = sim.slicer_input(2, 0.0);
+    check_near(raw, sim.slicer_offset(2), 1e-15, "cal input is the slicer offset alone");
+
+    // +5 adds 10 mV, sign bit set subtracts
+    logic.fixed.trim = rudi::unpack_trims((uint64_t{5} << 12) | (uint64_t{0x20 | 3} << 42));
+    sim.settle();
+    check(logic.fixed.trim[2] == 5 && logic.fixed.trim[7] == -3, "unpacked trims are wrong");
+    check_near(sim.slicer_input(2, 0.0) - raw, 10e-3, 1e-12, "trim +5");
+    check_near(sim.slicer_input(7, 0.0) - sim.slicer_offset(7), -6e-3, 1e-12, "trim -3");
+
+    // Without cal the first-stage offset and the line are added
+    logic.fixed.cal = false;
+    logic.fixed.trim = {};
+    sim.settle();
+    check_near(sim.slicer_input(0, -1e-9), -0.275 + sim.ctle_offset() + sim.slicer_offset(0), 1e-12, "idle input");
+}
+
+// Jitter tolerance extrapolation
+
+void q_function_known_values()
+{
+    check_near(rudi::q_function(0.0), 0.5, 1e-15, "Q(0)");
+    check_near(rudi::q_function(3.0), 1.3498980316e-3, 1e-12, "Q(3)");
+    check_near(rudi::q_inverse(1e-12), 7.034483825, 1e-6, "Q inverse of 1e-12");
+}
+
+void ber_known_gaussian()
+{
+    rudi::EyeOpening symmetric{0.02 * rudi::q_inverse(1e-12), 0.02 * rudi::q_inverse(1e-12)};
+    std::vector<double> centred(1000, 0.0);
+    check_near(rudi::extrapolated_ber(centred, symmetric, 0.02) / 1e-12, 1.0, 1e-6, "centred, 1e-12 either side");
+
+    // Off centre towards the wider side, and the same error the other way
+    rudi::EyeOpening lopsided{0.15, 0.25};
+    std::vector<double> late(500, 0.05);
+    std::vector<double> early(500, -0.05);
+    check_near(rudi::extrapolated_ber(late, lopsided, 0.02) / rudi::q_function(10.0), 1.0, 1e-9, "late");
+    double expected = 0.5 * (rudi::q_function(15.0) + rudi::q_function(5.0));
+    check_near(rudi::extrapolated_ber(early, lopsided, 0.02) / expected, 1.0, 1e-9, "early");
+
+    // Half the samples at each error average the two
+    std::vector<double> mixed = late;
+    mixed.insert(mixed.end(), early.begin(), early.end());
+    check_near(rudi::extrapolated_ber(mixed, lopsided, 0.02) / (0.5 * (rudi::q_function(10.0) + expected)), 1.0,
+               1e-9, "mixed");
+}
+
+void eye_opening_with_margin()
+{
+    rudi::Eye eye;
+    eye.centre_ui = 0.45;
+    eye.low_one = {0.02, 0.05, 0.1, 0.2, 0.2, 0.2, 0.1, 0.08, 0.03, 0.0};
+    eye.high_zero = {-0.1, -0.1, -0.1, -0.2, -0.2, -0.2, -0.1, -0.01, -0.1, 0.05};
+    rudi::EyeOpening zero = rudi::eye_opening(eye, 0.0);
+    check_near(zero.left_ui, 0.45, 1e-12, "left at zero margin");
+    check_near(zero.right_ui, 0.45, 1e-12, "right at zero margin");
+    rudi::EyeOpening margin = rudi::eye_opening(eye, 0.04);
+    check_near(margin.left_ui, 0.35, 1e-12, "left at 40 mV");
+    check_near(margin.right_ui, 0.25, 1e-12, "right at 40 mV");
+    check_error([] { rudi::eye_opening(rudi::Eye(), 0.0); }, "no phase bins", "empty eye");
+}
+
+// Model eye, clocks and energy
+
+void model_detection_and_clocks()
+{
+    rudi::LinkParams params = good_params();
+    rudi::Waveform wave = rudi::model_wave(params, "long", 15, 60);
+    check_near(rudi::first_detection(wave), 1.46875e-9, 1e-15, "first detection");
+
+    // Band 7 code 512, sd code 64: ck_d1 edge 3 of the ring is 3 periods and a quarter after start, plus 3%
+    rudi::LinkCodes codes{15, 7, 512, 64};
+    double hz = 440e6 + 120e6 * 512.0 / 1023.0;
+    rudi::Waveform clocks = rudi::model_clocks(params, "long", codes, 1.8, 25.0, 1.46875e-9, 20e-9);
+    double start = 1.46875e-9 + 1.32e-9;
+    std::vector<double> ck_d0 = rudi::rising_crossings(clocks.time, clocks.vectors[0], 0.5);
+    std::vector<double> ck_d1 = rudi::rising_crossings(clocks.time, clocks.vectors[1], 0.5);
+    check_near(ck_d0.at(0), start, 1e-15, "first ck_d0 edge");
+    check_near(ck_d1.at(0), start + 0.25 * 1.02 / hz, 1e-15, "first ck_d1 edge");
+    check_near(ck_d1.at(3), start + (3.25 + 0.03) / hz, 1e-15, "fourth ck_d1 edge");
+    std::vector<double> ck_d3 = rudi::rising_crossings(clocks.time, clocks.vectors[3], 0.5);
+    check(ck_d3.at(0) > ck_d1.at(0), "ck_d3 must follow ck_d1");
+}
+
+void best_ctle_code_both_orders()
+{
+    rudi::LinkParams params = good_params();
+    rudi::EyeSettings settings = rudi::model_eye_settings(params);
+    rudi::CodeChoice first = rudi::best_ctle_code(params, "long", settings);
+
+    // Scale the other code's pulse above the winner's and the choice must follow
+    int other = first.ctle_code == 15 ? 3 : 15;
+    rudi::LinkParams swapped = params;
+    for (double& sample : swapped.pulses[{"long", other}].samples)
+        sample *= 4.0;
+    swapped.baselines[{"long", other}] *= 4.0;
+    rudi::CodeChoice second = rudi::best_ctle_code(swapped, "long", settings);
+    check(second.ctle_code == other, "the larger eye should win after the swap");
+    check(first.eye.height > 0.0 && second.eye.height > first.eye.height, "eye heights should grow");
+}
+
+void burst_energy_budget()
+{
+    // 6.2 mW active, 50 uW asleep and 24 ns warm-up give about 1.84 times the active energy
+    rudi::BurstEnergy energy = rudi::burst_energy(6.2e-3, 50e-6, 24e-9, 500e-12);
+    check_near(energy.overhead, 44e-9, 1e-18, "overhead");
+    check_near(energy.bits, 2000.0, 1e-9, "bits");
+    double expected = (6.2e-3 * 1.044e-6 + 50e-6 * (100e-6 - 1.044e-6)) / 2000.0 / (6.2e-3 * 500e-12);
+    check_near(energy.ratio, expected, 1e-9, "ratio");
+    check_near(energy.ratio, 1.84, 0.01, "ratio near the budget");
+    check_error([] { rudi::burst_energy(6.2e-3, 50e-6, 24e-9, 500e-12, 1e-6, 1.5); }, "utilisation", "bad use");
+}
+
+}  // namespace
+
+int main()
+{
+    struct Case {
+        const char* name;
+        std::function<void()> body;
+    };
+    std::vector<Case> cases = {
+        {"params_good", params_good},
+        {"params_missing_record", params_missing_record},
+        {"params_garbled_number", params_garbled_number},
+        {"params_unknown_record", params_unknown_record},
+        {"params_short_pulse", params_short_pulse},
+        {"params_missing_file", params_missing_file},
+        {"params_missing_lookups", params_missing_lookups},
+        {"pulse_superposition", pulse_superposition},
+        {"burst_pattern_matches_transmitter", burst_pattern_matches_transmitter},
+        {"dco_frequency_and_slopes", dco_frequency_and_slopes},
+        {"ring_accumulator_start_cycles", ring_accumulator_start_cycles},
+        {"link_start_latency_and_clock", link_start_latency_and_clock},
+        {"link_temperature_moves_start", link_temperature_moves_start},
+        {"slicer_trim_sign", slicer_trim_sign},
+        {"q_function_known_values", q_function_known_values},
+        {"ber_known_gaussian", ber_known_gaussian},
+        {"eye_opening_with_margin", eye_opening_with_margin},
+        {"model_detection_and_clocks", model_detection_and_clocks},
+        {"best_ctle_code_both_orders", best_ctle_code_both_orders},
+        {"burst_energy_budget", burst_energy_budget},
+    };
+
+    int passed = 0;
+    int failed = 0;
+    for (const auto& test : cases) {
+        std::string error;
+        try {
+            test.body();
+        } catch (const std::exception& failure) {
+            error = failure.what();
+            if (error.empty())
+                error = "failed";
+        }
+        if (error.empty()) {
+            ++passed;
+            std::cout << "pass  " << test.name << std::endl;
+        } else {
+            ++failed;
+            std::cout << "FAIL  " << test.name << ": " << error << std::endl;
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed" << std::endl;
+    return failed == 0 ? 0 : 1;
+}
