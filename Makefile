@@ -8,7 +8,7 @@ CONFIG := signoff/rudi.toml
 MEASURE_SOURCES := model/measure.cpp
 MEASURE_HEADERS := model/measure.h
 LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
-	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp
+	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
 .PHONY: all test lane check pending plots clean
@@ -26,6 +26,25 @@ $(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS
 
 $(BIN)/test_link: $(MEASURE_SOURCES) $(LINK_SOURCES) tests/test_link.cpp $(MEASURE_HEADERS) $(LINK_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) $(LINK_SOURCES) tests/test_link.cpp -o $@
+
+# Verilated logic; Verilator's own make builds it with its default flags
+RTL := $(wildcard rtl/*.sv)
+VERILATED := build/verilated
+VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)/include
+LOGIC_CXXFLAGS := $(CXXFLAGS) -isystem $(VERILATED) -isystem $(VERILATOR_INCLUDE) -isystem $(VERILATOR_INCLUDE)/vltstd
+LOGIC_LIBS := $(VERILATED)/Vrudi_logic__ALL.a $(VERILATED)/libverilated.a -pthread
+LOGIC_SOURCES := $(MEASURE_SOURCES) $(LINK_SOURCES) model/link_logic.cpp
+LOGIC_HEADERS := $(MEASURE_HEADERS) $(LINK_HEADERS) model/link_logic.h
+
+$(VERILATED)/Vrudi_logic__ALL.a: $(RTL)
+	@test -n "$(RTL)" || { echo "make: rtl/*.sv holds no logic to Verilate" >&2; exit 1; }
+	verilator --cc --build -j 2 --top-module rudi_logic -Mdir $(VERILATED) $(RTL)
+
+$(BIN)/rudi_link: $(LOGIC_SOURCES) model/rudi_link.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)
+	$(CXX) $(LOGIC_CXXFLAGS) $(LOGIC_SOURCES) model/rudi_link.cpp $(LOGIC_LIBS) -o $@
+
+$(BIN)/logic_bench: $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)
+	$(CXX) $(LOGIC_CXXFLAGS) $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_LIBS) -o $@
 
 # g++ and script tests
 test: all

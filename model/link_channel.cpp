@@ -55,11 +55,14 @@ double Channel::value(double time, int ctle_code) const
     const PulseResponse& pulse = params_.pulse(name_, ctle_code);
     double sum = params_.baseline(name_, ctle_code);
 
-    // Add the pulse of every 1 whose response reaches this instant
-    for (const Burst& burst : bursts_) {
+    // Add the pulse of every 1 whose response reaches this instant, latest burst first
+    for (auto burst_it = bursts_.rbegin(); burst_it != bursts_.rend(); ++burst_it) {
+        const Burst& burst = *burst_it;
         double since = time - burst.start;
-        if (since < pulse.t0 || since > burst.ui * static_cast<double>(burst.bits.size()) + pulse.end())
+        if (since < pulse.t0)
             continue;
+        if (since > burst.ui * static_cast<double>(burst.bits.size()) + pulse.end())
+            break;
         long last = static_cast<long>(std::floor((since - pulse.t0) / burst.ui));
         long first = static_cast<long>(std::ceil((since - pulse.end()) / burst.ui));
         first = std::max(first, 0L);
@@ -74,9 +77,12 @@ double Channel::value(double time, int ctle_code) const
 bool Channel::quiet(double from, double to, int ctle_code) const
 {
     const PulseResponse& pulse = params_.pulse(name_, ctle_code);
-    for (const Burst& burst : bursts_)
-        if (to >= burst.start + pulse.t0 && from <= burst.end() + pulse.end())
+    for (auto burst = bursts_.rbegin(); burst != bursts_.rend(); ++burst) {
+        if (to >= burst->start + pulse.t0 && from <= burst->end() + pulse.end())
             return false;
+        if (from > burst->end() + pulse.end())
+            break;
+    }
     return true;
 }
 

@@ -69,7 +69,9 @@ public:
         errno = 0;
         char* end = nullptr;
         double value = std::strtod(token.c_str(), &end);
-        if (token.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        // An underflow reads as the nearest tiny number, an overflow fails
+        bool overflow = errno == ERANGE && std::fabs(value) > 1.0;
+        if (token.empty() || *end != '\0' || overflow || !std::isfinite(value))
             fail(keyword() + ": '" + token + "' is not a finite number");
         return value;
     }

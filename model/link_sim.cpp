@@ -88,8 +88,12 @@ double LinkSim::slicer_input(int slicer, double time) const
 {
     size_t index = static_cast<size_t>(slicer);
     double input = slicer_offsets_[index] + outputs_.trim[index] * params_.slicer_trim_step;
-    if (outputs_.en_ctle && !outputs_.cal)
-        input += channel_.value(time, outputs_.ctle_code) + ctle_offset_;
+    if (outputs_.en_ctle && !outputs_.cal) {
+        double line = channel_.quiet(time, time, outputs_.ctle_code)
+                          ? params_.baseline(channel_.name(), outputs_.ctle_code)
+                          : channel_.value(time, outputs_.ctle_code);
+        input += line + ctle_offset_;
+    }
     return input;
 }
 
@@ -320,6 +324,7 @@ void LinkSim::record_phase(double instant)
     if (bit < phase_record_.first_bit || bit >= static_cast<double>(burst.bits.size()))
         return;
     phase_record_.errors_ui.push_back(position - bit);
+    phase_record_.bit_numbers.push_back(static_cast<long>(bit));
 }
 
 }  // namespace rudi

@@ -88,6 +88,7 @@ struct PhaseRecord {
     double centre_ui = 0.5;
     int first_bit = 40;
     std::vector<double> errors_ui;
+    std::vector<long> bit_numbers;
 };
 
 class LinkSim {
