@@ -8,7 +8,7 @@ CONFIG := signoff/rudi.toml
 MEASURE_SOURCES := model/measure.cpp
 MEASURE_HEADERS := model/measure.h
 
-.PHONY: all test lane check pending plots clean
+.PHONY: all test lane check pending plots clean rtl
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure
 
@@ -25,6 +25,10 @@ $(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS
 test: all
 	$(BIN)/test_measure
 	python3 tests/channel_pulse.py
+
+# logic lint, synthesis, reset test and directed testbenches
+rtl:
+	bash tb/run_rtl_checks.sh
 
 # lane at the typical corner
 lane: all

@@ -1,0 +1,177 @@
+// Bang-bang clock and data recovery
+
+module rudi_cdr (
+  input  logic              word_clk,
+  input  logic              rst_word_n,
+  input  logic              release_req,
+  input  logic              freeze_req,
+  input  logic              cdr_enable,
+  input  logic [3:0]        gain_proportional,
+  input  logic [3:0]        gain_integral,
+  input  logic [9:0]        held_code,
+  input  logic [15:0]       data_word,
+  input  logic [15:0]       edge_word,
+  output logic              running,
+  output logic              start,
+  output logic              owns,
+  output logic              freeze_ack,
+  output logic [9:0]        code,
+  output logic signed [5:0] phase_count,
+  output logic [15:0]       word_count
+);
+
+  localparam int FRACTION = 12;
+  localparam int WIDTH = 10 + FRACTION;
+  localparam logic signed [WIDTH+1:0] TOP = (WIDTH+2)'((1 << WIDTH) - 1);
+
+  logic release_sync;
+  logic freeze_sync;
+  logic go;
+
+  logic        data_last;
+  logic        edge_last;
+  logic [16:0] data_bits;
+  logic [15:0] edge_bits;
+  logic [15:0] late;
+  logic [15:0] early;
+  logic [4:0]  late_count;
+  logic [4:0]  early_count;
+
+  logic [WIDTH-1:0]        integral;
+  logic [FRACTION-1:0]     sigma;
+  logic signed [WIDTH+1:0] integral_step;
+  logic signed [WIDTH+1:0] proportional;
+  logic signed [WIDTH+1:0] integral_sum;
+  logic [WIDTH-1:0]        integral_next;
+  logic signed [WIDTH+1:0] total_sum;
+  logic [WIDTH-1:0]        total;
+  logic [FRACTION:0]       sigma_sum;
+  logic [10:0]             code_sum;
+
+  // synchronise the sequencer's requests
+  rudi_sync #(.WIDTH(2)) request_sync (
+    .clk(word_clk), .rst_n(rst_word_n),
+    .async_in({release_req, freeze_req}),
+    .sync_out({release_sync, freeze_sync})
+  );
+
+  assign go    = release_sync & ~freeze_sync;
+  assign start = go & ~running;
+
+  // Freeze handshake. The acknowledge rises one word after the loop stops,
+  // so the frozen code has settled before the sequencer copies it, and
+  // ownership of the DCO code returns only when the request is released.
+  always_ff @(posedge word_clk or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      running    <= 1'b0;
+      owns       <= 1'b0;
+      freeze_ack <= 1'b0;
+    end else begin
+      running    <= go;
+      freeze_ack <= freeze_sync & ~running;
+      if (start)
+        owns <= 1'b1;
+      else if (freeze_ack && !freeze_sync)
+        owns <= 1'b0;
+    end
+  end
+
+  // detect early and late transitions
+  assign data_bits = {data_word, data_last};
+
+  assign edge_bits = {edge_word[14:0], edge_last};
+
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      late[i]  = (data_bits[i] != data_bits[i+1]) && (edge_bits[i] == data_bits[i+1]);
+      early[i] = (data_bits[i] != data_bits[i+1]) && (edge_bits[i] == data_bits[i]);
+    end
+  end
+
+  always_comb begin
+    late_count  = '0;
+    early_count = '0;
+    for (int i = 0; i < 16; i++) begin
+      late_count  = late_count + 5'(late[i]);
+      early_count = early_count + 5'(early[i]);
+    end
+  end
+
+  always_ff @(posedge word_clk or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      data_last   <= 1'b0;
+      edge_last   <= 1'b0;
+      phase_count <= '0;
+    end else begin
+      data_last <= data_word[15];
+      edge_last <= edge_word[15];
+      if (go && running)
+        phase_count <= 6'(signed'({1'b0, late_count})) - 6'(signed'({1'b0, early_count}));
+      else
+        phase_count <= '0;
+    end
+  end
+
+  // Loop filter. A late majority speeds the ring up (code rises). Both
+  // gains are powers of two in units of 2^-12 of a fine code step.
+  always_comb begin
+    integral_step = (WIDTH+2)'(1) << gain_integral;
+    proportional  = (WIDTH+2)'(1) << gain_proportional;
+
+    if (phase_count > 0)
+      integral_sum = signed'({2'b00, integral}) + integral_step;
+    else if (phase_count < 0)
+      integral_sum = signed'({2'b00, integral}) - integral_step;
+    else
+      integral_sum = signed'({2'b00, integral});
+
+    if (integral_sum < 0)
+      integral_next = '0;
+    else if (integral_sum > TOP)
+      integral_next = TOP[WIDTH-1:0];
+    else
+      integral_next = integral_sum[WIDTH-1:0];
+
+    if (phase_count > 0)
+      total_sum = signed'({2'b00, integral_next}) + proportional;
+    else if (phase_count < 0)
+      total_sum = signed'({2'b00, integral_next}) - proportional;
+    else
+      total_sum = signed'({2'b00, integral_next});
+
+    if (total_sum < 0)
+      total = '0;
+    else if (total_sum > TOP)
+      total = TOP[WIDTH-1:0];
+    else
+      total = total_sum[WIDTH-1:0];
+
+    // first-order sigma-delta on the fractional part
+    sigma_sum = {1'b0, sigma} + {1'b0, total[FRACTION-1:0]};
+    code_sum  = {1'b0, total[WIDTH-1:FRACTION]} + 11'(sigma_sum[FRACTION]);
+  end
+
+  always_ff @(posedge word_clk or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      integral   <= '0;
+      sigma      <= '0;
+      code       <= '0;
+      word_count <= '0;
+    end else if (start) begin
+      integral   <= {held_code, integral[FRACTION-1:0]};
+      code       <= held_code;
+      word_count <= '0;
+    end else if (running) begin
+      if (word_count != 16'hffff)
+        word_count <= word_count + 16'd1;
+      if (go && cdr_enable) begin
+        integral <= integral_next;
+        sigma    <= sigma_sum[FRACTION-1:0];
+        code     <= code_sum[10] ? 10'd1023 : code_sum[9:0];
+      end else begin
+        code <= integral[WIDTH-1:FRACTION];
+      end
+    end
+  end
+
+endmodule

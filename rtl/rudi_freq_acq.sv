@@ -1,0 +1,290 @@
+// Frequency acquisition
+
+module rudi_freq_acq (
+  input  logic               ref_clk,
+  input  logic               rst_ref_n,
+  input  logic [15:0]        edge_count_gray,
+  input  logic               start_full,
+  input  logic               start_track,
+  input  logic               abort,
+  input  logic [15:0]        target,
+  input  logic [3:0]         band_in,
+  input  logic [9:0]         code_in,
+  output logic               done,
+  output logic               write,
+  output logic [3:0]         band_out,
+  output logic [9:0]         code_out,
+  output logic signed [15:0] error
+);
+
+  localparam int SETTLE_CYCLES = 16;
+  localparam int SHORT_WINDOW  = 1024;
+  localparam int LONG_WINDOW   = 8192;
+  localparam int TRACK_STEPS   = 16;
+  localparam int BAND_HOPS     = 2;
+  localparam logic [9:0] CODE_LOW  = 10'd64;
+  localparam logic [9:0] CODE_HIGH = 10'd959;
+
+  typedef enum logic [2:0] {IDLE, SETTLE, OPEN, WINDOW, DECIDE} state_t;
+  typedef enum logic [2:0] {BAND_SEARCH, BAND_LOW, BAND_HIGH, FINE_SEARCH, TRACK} phase_t;
+
+  state_t state;
+  phase_t phase;
+
+  logic [15:0] count_gray;
+  logic [15:0] count_now;
+  logic [15:0] count_start;
+  logic [15:0] count;
+  logic [13:0] cycles;
+  logic        long_window;
+  logic [3:0]  bit_index;
+  logic [3:0]  band_accepted;
+  logic [9:0]  code_accepted;
+  logic [15:0] count_low;
+  logic [1:0]  hops;
+  logic [4:0]  steps;
+  logic        have_previous;
+  logic [9:0]  previous_code;
+  logic signed [17:0] previous_error;
+
+  logic [15:0]        target_short;
+  logic signed [17:0] track_error;
+  logic [17:0]        track_magnitude;
+  logic [17:0]        previous_magnitude;
+  logic signed [17:0] jump;
+  logic signed [17:0] delta;
+  logic signed [17:0] code_moved;
+  logic [15:0]        low_distance;
+  logic [15:0]        high_distance;
+
+  // read the clk_div edge count
+  rudi_sync #(.WIDTH(16)) count_synchroniser (
+    .clk(ref_clk), .rst_n(rst_ref_n),
+    .async_in(edge_count_gray), .sync_out(count_gray)
+  );
+
+  always_comb begin
+    for (int i = 0; i < 16; i++)
+      count_now[i] = ^(count_gray >> i);
+  end
+
+  assign target_short = {3'b000, target[15:3]};
+
+  // tracking step from the long count
+  always_comb begin
+    track_error        = signed'({2'b00, target}) - signed'({2'b00, count});
+    track_magnitude    = track_error < 0 ? 18'(-track_error) : 18'(track_error);
+    previous_magnitude = previous_error < 0 ? 18'(-previous_error) : 18'(previous_error);
+    jump               = track_error >>> 2;
+    if (track_magnitude < 18'd8)
+      delta = track_error < 0 ? -18'sd1 : 18'sd1;
+    else if (jump > 18'sd64)
+      delta = 18'sd64;
+    else if (jump < -18'sd64)
+      delta = -18'sd64;
+    else
+      delta = jump;
+    code_moved = signed'({8'b0, code_out}) + delta;
+  end
+
+  assign low_distance  = target_short > count_low ? target_short - count_low : count_low - target_short;
+  assign high_distance = count > target_short ? count - target_short : target_short - count;
+
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      state          <= IDLE;
+      phase          <= BAND_SEARCH;
+      done           <= 1'b0;
+      write          <= 1'b0;
+      band_out       <= '0;
+      code_out       <= '0;
+      error          <= '0;
+      count_start    <= '0;
+      count          <= '0;
+      cycles         <= '0;
+      long_window    <= 1'b0;
+      bit_index      <= '0;
+      band_accepted  <= '0;
+      code_accepted  <= '0;
+      count_low      <= '0;
+      hops           <= '0;
+      steps          <= '0;
+      have_previous  <= 1'b0;
+      previous_code  <= '0;
+      previous_error <= '0;
+    end else begin
+      done  <= 1'b0;
+      write <= 1'b0;
+
+      case (state)
+        IDLE: begin
+          if (start_full) begin
+            // try the top band bit at the middle code
+            phase         <= BAND_SEARCH;
+            bit_index     <= 4'd3;
+            band_accepted <= '0;
+            band_out      <= 4'd8;
+            code_out      <= 10'd512;
+            long_window   <= 1'b0;
+            hops          <= '0;
+            write         <= 1'b1;
+            cycles        <= '0;
+            state         <= SETTLE;
+          end else if (start_track) begin
+            phase         <= TRACK;
+            band_out      <= band_in;
+            code_out      <= code_in;
+            long_window   <= 1'b1;
+            hops          <= '0;
+            steps         <= '0;
+            have_previous <= 1'b0;
+            cycles        <= '0;
+            state         <= SETTLE;
+          end
+        end
+
+        SETTLE: begin
+          cycles <= cycles + 14'd1;
+          if (cycles == 14'(SETTLE_CYCLES - 1))
+            state <= OPEN;
+        end
+
+        OPEN: begin
+          count_start <= count_now;
+          cycles      <= '0;
+          state       <= WINDOW;
+        end
+
+        WINDOW: begin
+          cycles <= cycles + 14'd1;
+          if (cycles == (long_window ? 14'(LONG_WINDOW - 1) : 14'(SHORT_WINDOW - 1))) begin
+            count <= count_now - count_start;
+            state <= DECIDE;
+          end
+        end
+
+        DECIDE: begin
+          cycles <= '0;
+          state  <= SETTLE;
+          write  <= 1'b1;
+
+          case (phase)
+            BAND_SEARCH: begin
+              // keep the bit when the ring is still at or below the target
+              if (count <= target_short)
+                band_accepted <= band_out;
+              if (bit_index == 0) begin
+                phase    <= BAND_LOW;
+                band_out <= count <= target_short ? band_out : band_accepted;
+              end else begin
+                bit_index <= bit_index - 4'd1;
+                band_out  <= (count <= target_short ? band_out : band_accepted)
+                             | (4'd1 << (bit_index - 4'd1));
+              end
+            end
+
+            BAND_LOW: begin
+              // compare the band found with the next one up
+              count_low <= count;
+              if (band_out == 4'd15) begin
+                phase         <= FINE_SEARCH;
+                bit_index     <= 4'd9;
+                code_accepted <= '0;
+                code_out      <= 10'd512;
+              end else begin
+                phase    <= BAND_HIGH;
+                band_out <= band_out + 4'd1;
+              end
+            end
+
+            BAND_HIGH: begin
+              if (!(high_distance < low_distance))
+                band_out <= band_out - 4'd1;
+              phase         <= FINE_SEARCH;
+              bit_index     <= 4'd9;
+              code_accepted <= '0;
+              code_out      <= 10'd512;
+            end
+
+            FINE_SEARCH: begin
+              if (bit_index == 0) begin
+                phase         <= TRACK;
+                long_window   <= 1'b1;
+                steps         <= '0;
+                have_previous <= 1'b0;
+                code_out      <= count <= target_short ? code_out : code_accepted;
+              end else begin
+                if (count <= target_short)
+                  code_accepted <= code_out;
+                bit_index <= bit_index - 4'd1;
+                code_out  <= (count <= target_short ? code_out : code_accepted)
+                             | (10'd1 << (bit_index - 4'd1));
+              end
+            end
+
+            TRACK: begin
+              steps <= steps + 5'd1;
+              if (track_error == 0) begin
+                error <= 16'(track_error);
+                done  <= 1'b1;
+                state <= IDLE;
+              end else if (have_previous && ((track_error < 0) != (previous_error < 0))) begin
+                // the step crossed the target, so keep the nearer code
+                if (previous_magnitude < track_magnitude) begin
+                  code_out <= previous_code;
+                  error    <= 16'(previous_error);
+                end else begin
+                  error <= 16'(track_error);
+                end
+                done  <= 1'b1;
+                state <= IDLE;
+              end else if (steps == 5'(TRACK_STEPS - 1)) begin
+                error <= 16'(track_error);
+                done  <= 1'b1;
+                state <= IDLE;
+              end else if (code_moved < signed'({8'b0, CODE_LOW}) && band_out != 4'd0
+                           && hops != 2'(BAND_HOPS)) begin
+                // leave a band near its end and search the next one
+                hops          <= hops + 2'd1;
+                band_out      <= band_out - 4'd1;
+                phase         <= FINE_SEARCH;
+                long_window   <= 1'b0;
+                bit_index     <= 4'd9;
+                code_accepted <= '0;
+                code_out      <= 10'd512;
+              end else if (code_moved > signed'({8'b0, CODE_HIGH}) && band_out != 4'd15
+                           && hops != 2'(BAND_HOPS)) begin
+                hops          <= hops + 2'd1;
+                band_out      <= band_out + 4'd1;
+                phase         <= FINE_SEARCH;
+                long_window   <= 1'b0;
+                bit_index     <= 4'd9;
+                code_accepted <= '0;
+                code_out      <= 10'd512;
+              end else begin
+                have_previous  <= delta == 18'sd1 || delta == -18'sd1;
+                previous_code  <= code_out;
+                previous_error <= track_error;
+                if (code_moved < 0)
+                  code_out <= '0;
+                else if (code_moved > 18'sd1023)
+                  code_out <= 10'd1023;
+                else
+                  code_out <= code_moved[9:0];
+              end
+            end
+
+            default: phase <= BAND_SEARCH;
+          endcase
+        end
+
+        default: state <= IDLE;
+      endcase
+
+      if (abort && state != IDLE) begin
+        state <= IDLE;
+      end
+    end
+  end
+
+endmodule

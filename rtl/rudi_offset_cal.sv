@@ -1,0 +1,163 @@
+// Slicer offset calibration
+
+module rudi_offset_cal (
+  input  logic        word_clk,
+  input  logic        rst_word_n,
+  input  logic        cal_req,
+  input  logic [4:0]  step_words,
+  input  logic [15:0] data_word,
+  input  logic [15:0] edge_word,
+  output logic        owns,
+  output logic        done,
+  output logic [47:0] trim,
+  output logic [7:0]  flags
+);
+
+  localparam int SETTLE_WORDS = 3;
+
+  typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, FINISHED} state_t;
+
+  state_t      state;
+  logic        cal_sync;
+  logic [4:0]  word_index;
+  logic        first;
+  logic [7:0]  polarity;
+  logic [7:0]  finished;
+  logic [4:0]  magnitude [8];
+  logic [7:0]  ones [8];
+  logic [2:0]  word_ones [8];
+  logic [7:0]  majority;
+  logic [7:0]  finished_next;
+  logic [7:0]  flags_next;
+  logic [15:0] samples [2];
+
+  rudi_sync cal_synchroniser (
+    .clk(word_clk), .rst_n(rst_word_n),
+    .async_in(cal_req), .sync_out(cal_sync)
+  );
+
+  // Data slicer k takes bits k, k+4, k+8 and k+12 of a word, and the edge
+  // slicers follow the same pattern.
+  assign samples[0] = data_word;
+  assign samples[1] = edge_word;
+
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      word_ones[k] = 3'(samples[k/4][k%4]) + 3'(samples[k/4][k%4+4])
+                   + 3'(samples[k/4][k%4+8]) + 3'(samples[k/4][k%4+12]);
+      majority[k]  = ones[k] > {2'b00, step_words, 1'b0};
+    end
+  end
+
+  // A slicer is done when its decisions change sign, and flagged when the
+  // magnitude is at full scale and they still have not.
+  always_comb begin
+    finished_next = finished;
+    flags_next    = flags;
+    for (int k = 0; k < 8; k++) begin
+      if (!finished[k] && !first) begin
+        if (majority[k] != polarity[k])
+          finished_next[k] = 1'b1;
+        else if (magnitude[k] == 5'd31) begin
+          finished_next[k] = 1'b1;
+          flags_next[k]    = 1'b1;
+        end
+      end
+    end
+  end
+
+  always_comb begin
+    for (int k = 0; k < 8; k++)
+      trim[6*k +: 6] = {polarity[k], magnitude[k]};
+  end
+
+  always_ff @(posedge word_clk or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      state      <= IDLE;
+      owns       <= 1'b0;
+      done       <= 1'b0;
+      word_index <= '0;
+      first      <= 1'b0;
+      polarity   <= '0;
+      finished   <= '0;
+      flags      <= '0;
+      for (int k = 0; k < 8; k++) begin
+        magnitude[k] <= '0;
+        ones[k]      <= '0;
+      end
+    end else begin
+      case (state)
+        IDLE: begin
+          if (cal_sync) begin
+            // start every slicer from a zero trim
+            state      <= SETTLE;
+            owns       <= 1'b1;
+            word_index <= '0;
+            first      <= 1'b1;
+            polarity   <= '0;
+            finished   <= '0;
+            flags      <= '0;
+            for (int k = 0; k < 8; k++)
+              magnitude[k] <= '0;
+          end
+        end
+
+        SETTLE: begin
+          // wait out the retimer and deserialiser latency
+          word_index <= word_index + 5'd1;
+          if (word_index == 5'(SETTLE_WORDS - 1)) begin
+            state      <= MEASURE;
+            word_index <= '0;
+            for (int k = 0; k < 8; k++)
+              ones[k] <= '0;
+          end
+        end
+
+        MEASURE: begin
+          for (int k = 0; k < 8; k++)
+            ones[k] <= ones[k] + 8'(word_ones[k]);
+          word_index <= word_index + 5'd1;
+
+          if (word_index == step_words) begin
+            state      <= SETTLE;
+            word_index <= '0;
+            first      <= 1'b0;
+            finished   <= finished_next;
+            flags      <= flags_next;
+
+            // the first count at zero trim sets the sign
+            if (first)
+              polarity <= majority;
+
+            for (int k = 0; k < 8; k++)
+              if (!finished_next[k])
+                magnitude[k] <= magnitude[k] + 5'd1;
+
+            if (&finished_next) begin
+              state <= FINISHED;
+              done  <= 1'b1;
+            end
+          end
+        end
+
+        FINISHED: begin
+          if (!cal_sync) begin
+            state <= IDLE;
+            owns  <= 1'b0;
+            done  <= 1'b0;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+
+      // an early release abandons the calibration
+      if (state != IDLE && state != FINISHED && !cal_sync) begin
+        state <= IDLE;
+        owns  <= 1'b0;
+        done  <= 1'b0;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,80 @@
+// PRBS7 checker
+
+module rudi_prbs7_chk (
+  input  logic        word_clk,
+  input  logic        rst_word_n,
+  input  logic        running,
+  input  logic        start,
+  input  logic [15:0] data_word,
+  output logic [15:0] error_count,
+  output logic        locked
+);
+
+  localparam int LOCK_BITS = 64;
+  localparam int UNLOCK_ERRORS = 8;
+
+  logic [6:0]  history;
+  logic [22:0] stream;
+  logic [15:0] checked;
+  logic [15:0] wrong;
+  logic [4:0]  checked_count;
+  logic [4:0]  wrong_count;
+  logic [6:0]  good_bits;
+  logic [16:0] error_sum;
+
+  // Predict every bit from bits n-7 and n-6 (x^7 + x^6 + 1). A bit whose
+  // seven predecessors are all zero is not checked, because the idle line
+  // and the stale retimer bits at the start of a burst are steady zeros.
+  assign stream = {data_word, history};
+
+  always_comb begin
+    for (int i = 0; i < 16; i++) begin
+      checked[i] = |stream[i+:7];
+      wrong[i]   = checked[i] && (stream[i+7] != (stream[i] ^ stream[i+1]));
+    end
+  end
+
+  always_comb begin
+    checked_count = '0;
+    wrong_count   = '0;
+    for (int i = 0; i < 16; i++) begin
+      checked_count = checked_count + 5'(checked[i]);
+      wrong_count   = wrong_count + 5'(wrong[i]);
+    end
+  end
+
+  assign error_sum = {1'b0, error_count} + 17'(wrong_count);
+
+  always_ff @(posedge word_clk or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      history     <= '0;
+      error_count <= '0;
+      locked      <= 1'b0;
+      good_bits   <= '0;
+    end else begin
+      history <= data_word[15:9];
+
+      if (start) begin
+        error_count <= '0;
+        locked      <= 1'b0;
+        good_bits   <= '0;
+      end else if (running) begin
+        if (locked) begin
+          // count errors, and drop lock on a burst of them
+          error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];
+          if (wrong_count >= 5'(UNLOCK_ERRORS)) begin
+            locked    <= 1'b0;
+            good_bits <= '0;
+          end
+        end else if (wrong_count != 0) begin
+          good_bits <= '0;
+        end else if (7'(good_bits + 7'(checked_count)) >= 7'(LOCK_BITS)) begin
+          locked <= 1'b1;
+        end else begin
+          good_bits <= good_bits + 7'(checked_count);
+        end
+      end
+    end
+  end
+
+endmodule

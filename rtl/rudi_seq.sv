@@ -1,0 +1,378 @@
+// Wake and sleep sequencer
+
+module rudi_seq (
+  input  logic        ref_clk,
+  input  logic        rst_ref_n,
+  input  logic        fire,
+  input  logic        wake,
+  input  logic        train,
+  input  logic        refresh_en,
+  input  logic [15:0] refresh_period,
+  input  logic [15:0] warmup_cycles,
+  input  logic [15:0] arm_timeout,
+  input  logic        freeze_ack,
+  input  logic        cal_ack,
+  input  logic        freq_done,
+  input  logic        start_searching,
+  input  logic        start_served_token,
+  output logic        en_bias,
+  output logic        en_ctle,
+  output logic        en_clk,
+  output logic        arm,
+  output logic        force_fire,
+  output logic        cal,
+  output logic        release_req,
+  output logic        freeze_req,
+  output logic        cal_req,
+  output logic        search_token,
+  output logic        word_reset,
+  output logic        freq_start_full,
+  output logic        freq_start_track,
+  output logic        freq_abort,
+  output logic        capture_stop,
+  output logic        capture_cal,
+  output logic        wake_clear,
+  output logic        arm_timeout_set,
+  output logic        stop_timeout_set,
+  output logic        sd_restart,
+  output logic [1:0]  state_code,
+  output logic        stopping,
+  output logic        calibrating,
+  output logic        refreshing,
+  output logic        freq_done_flag,
+  output logic        offset_done_flag,
+  output logic        start_done_flag
+);
+
+  localparam logic [15:0] STOP_LIMIT = 16'd64;
+  localparam logic [15:0] CAL_LIMIT  = 16'd16384;
+
+  typedef enum logic [3:0] {
+    SLEEP, WARMUP, FREQ, OFFSET, OFFSET_RELEASE, ARMED, RUN, STOP_CHECK,
+    STOP_FREEZE, STOP_RELEASE, RING_STOP, CLOCK_STOP, REFRESH_WARMUP, REFRESH
+  } state_t;
+
+  state_t      state;
+  state_t      next;
+  logic [15:0] count;
+  logic [25:0] refresh_count;
+  logic        return_to_warmup;
+  logic        return_next;
+  logic        freq_pending;
+  logic        offset_pending;
+  logic        search_pending;
+  logic        fire_sync;
+  logic        freeze_ack_sync;
+  logic        cal_ack_sync;
+  logic        warm;
+  logic        timed_out;
+  logic        stop_limit_hit;
+  logic        word_reset_set;
+  logic [4:0]  enables;
+
+  rudi_sync #(.WIDTH(3)) input_sync (
+    .clk(ref_clk), .rst_n(rst_ref_n),
+    .async_in({fire, freeze_ack, cal_ack}),
+    .sync_out({fire_sync, freeze_ack_sync, cal_ack_sync})
+  );
+
+  assign warm           = 17'(count) + 17'd1 >= 17'(warmup_cycles);
+  assign timed_out      = arm_timeout != 0 && 17'(count) + 17'd1 >= 17'(arm_timeout);
+  assign stop_limit_hit = count == STOP_LIMIT;
+
+  // next state
+  always_comb begin
+    next             = state;
+    return_next      = return_to_warmup;
+    freq_start_full  = 1'b0;
+    freq_start_track = 1'b0;
+    freq_abort       = 1'b0;
+    capture_stop     = 1'b0;
+    capture_cal      = 1'b0;
+    wake_clear       = 1'b0;
+    arm_timeout_set  = 1'b0;
+    stop_timeout_set = 1'b0;
+    word_reset_set   = 1'b0;
+
+    case (state)
+      SLEEP: begin
+        if (wake)
+          next = WARMUP;
+        else if (refresh_en && refresh_count + 26'd1 == {refresh_period, 10'd0})
+          next = REFRESH_WARMUP;
+      end
+
+      WARMUP: begin
+        if (!wake) begin
+          return_next = 1'b0;
+          next        = CLOCK_STOP;
+        end else if (warm) begin
+          if (freq_pending) begin
+            next            = FREQ;
+            freq_start_full = 1'b1;
+          end else if (offset_pending) begin
+            next = OFFSET;
+          end else begin
+            next = ARMED;
+          end
+        end
+      end
+
+      FREQ: begin
+        if (!wake) begin
+          freq_abort  = 1'b1;
+          return_next = 1'b0;
+          next        = RING_STOP;
+        end else if (freq_done) begin
+          if (offset_pending) begin
+            next = OFFSET;
+          end else begin
+            return_next = 1'b1;
+            next        = RING_STOP;
+          end
+        end
+      end
+
+      OFFSET: begin
+        if (cal_ack_sync) begin
+          capture_cal = 1'b1;
+          next        = OFFSET_RELEASE;
+        end else if (count == CAL_LIMIT) begin
+          next = OFFSET_RELEASE;
+        end
+      end
+
+      OFFSET_RELEASE: begin
+        return_next = 1'b1;
+        if (!cal_ack_sync) begin
+          next = RING_STOP;
+        end else if (stop_limit_hit) begin
+          word_reset_set = 1'b1;
+          next           = RING_STOP;
+        end
+      end
+
+      ARMED: begin
+        // fire has priority over every other way out
+        return_next = 1'b0;
+        if (fire_sync) begin
+          next = RUN;
+        end else if (!wake) begin
+          next = RING_STOP;
+        end else if (timed_out) begin
+          arm_timeout_set = 1'b1;
+          wake_clear      = 1'b1;
+          next            = RING_STOP;
+        end
+      end
+
+      RUN: begin
+        return_next = 1'b0;
+        if (!wake)
+          next = STOP_CHECK;
+      end
+
+      STOP_CHECK: begin
+        // Request only after the acknowledge is seen low in this run, so a
+        // level left from an earlier handshake can never complete this one.
+        if (!freeze_ack_sync) begin
+          next = STOP_FREEZE;
+        end else if (stop_limit_hit) begin
+          stop_timeout_set = 1'b1;
+          word_reset_set   = 1'b1;
+          next             = RING_STOP;
+        end
+      end
+
+      STOP_FREEZE: begin
+        if (freeze_ack_sync) begin
+          capture_stop = 1'b1;
+          next         = STOP_RELEASE;
+        end else if (stop_limit_hit) begin
+          stop_timeout_set = 1'b1;
+          word_reset_set   = 1'b1;
+          next             = RING_STOP;
+        end
+      end
+
+      STOP_RELEASE: begin
+        if (!freeze_ack_sync) begin
+          next = RING_STOP;
+        end else if (stop_limit_hit) begin
+          stop_timeout_set = 1'b1;
+          word_reset_set   = 1'b1;
+          next             = RING_STOP;
+        end
+      end
+
+      RING_STOP: next = CLOCK_STOP;
+
+      CLOCK_STOP: begin
+        if (return_to_warmup && wake)
+          next = WARMUP;
+        else
+          next = SLEEP;
+      end
+
+      REFRESH_WARMUP: begin
+        if (wake) begin
+          next = WARMUP;
+        end else if (warm) begin
+          next             = REFRESH;
+          freq_start_track = 1'b1;
+        end
+      end
+
+      REFRESH: begin
+        if (wake) begin
+          freq_abort  = 1'b1;
+          return_next = 1'b1;
+          next        = RING_STOP;
+        end else if (freq_done) begin
+          return_next = 1'b0;
+          next        = RING_STOP;
+        end
+      end
+
+      default: next = SLEEP;
+    endcase
+  end
+
+  // enables of each state: bias, clock, arm, force, cal
+  always_comb begin
+    case (next)
+      WARMUP, REFRESH_WARMUP, RING_STOP:                enables = 5'b11000;
+      CLOCK_STOP:                                       enables = 5'b10000;
+      FREQ, REFRESH:                                    enables = 5'b11110;
+      OFFSET, OFFSET_RELEASE:                           enables = 5'b11111;
+      ARMED, RUN, STOP_CHECK, STOP_FREEZE, STOP_RELEASE: enables = 5'b11100;
+      default:                                          enables = 5'b00000;
+    endcase
+  end
+
+  // state, counters and enables
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      state            <= SLEEP;
+      count            <= '0;
+      refresh_count    <= '0;
+      return_to_warmup <= 1'b0;
+      en_bias          <= 1'b0;
+      en_ctle          <= 1'b0;
+      en_clk           <= 1'b0;
+      arm              <= 1'b0;
+      force_fire       <= 1'b0;
+      cal              <= 1'b0;
+      release_req      <= 1'b0;
+      freeze_req       <= 1'b0;
+      cal_req          <= 1'b0;
+      word_reset       <= 1'b0;
+    end else begin
+      state            <= next;
+      return_to_warmup <= return_next;
+
+      if (next != state)
+        count <= '0;
+      else if (count != 16'hffff)
+        count <= count + 16'd1;
+
+      if (state == SLEEP && next == SLEEP && refresh_en)
+        refresh_count <= refresh_count + 26'd1;
+      else
+        refresh_count <= '0;
+
+      // enables follow the next state, so every output is a flop
+      en_bias     <= enables[4];
+      en_ctle     <= enables[4];
+      en_clk      <= enables[3];
+      arm         <= enables[2];
+      force_fire  <= enables[1];
+      cal         <= enables[0];
+      release_req <= next == RUN || next == STOP_CHECK;
+      freeze_req  <= next == STOP_FREEZE;
+      cal_req     <= next == OFFSET;
+
+      // hold the word domain in reset after a lost handshake until the next start
+      if (word_reset_set)
+        word_reset <= 1'b1;
+      else if (next == FREQ || next == OFFSET || next == ARMED)
+        word_reset <= 1'b0;
+    end
+  end
+
+  // calibration bookkeeping
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      freq_pending     <= 1'b1;
+      offset_pending   <= 1'b1;
+      search_pending   <= 1'b1;
+      search_token     <= 1'b1;
+      freq_done_flag   <= 1'b0;
+      offset_done_flag <= 1'b0;
+      start_done_flag  <= 1'b0;
+      sd_restart       <= 1'b0;
+    end else begin
+      sd_restart <= 1'b0;
+
+      if (train) begin
+        freq_pending     <= 1'b1;
+        offset_pending   <= 1'b1;
+        search_pending   <= 1'b1;
+        search_token     <= ~search_token;
+        freq_done_flag   <= 1'b0;
+        offset_done_flag <= 1'b0;
+        start_done_flag  <= 1'b0;
+        sd_restart       <= 1'b1;
+      end else begin
+        if (state == FREQ && freq_done) begin
+          freq_pending   <= 1'b0;
+          freq_done_flag <= 1'b1;
+        end
+
+        if (state == OFFSET && next == OFFSET_RELEASE) begin
+          offset_pending   <= 1'b0;
+          offset_done_flag <= capture_cal;
+        end
+
+        // The word domain's search state is stable here, because it is
+        // frozen and has acknowledged.
+        if (capture_stop && search_pending && !start_searching
+            && start_served_token == search_token) begin
+          search_pending  <= 1'b0;
+          start_done_flag <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // status
+  always_comb begin
+    stopping    = 1'b0;
+    calibrating = 1'b0;
+    refreshing  = 1'b0;
+    case (state)
+      SLEEP:                   state_code = 2'd0;
+      WARMUP:                  state_code = 2'd1;
+      ARMED:                   state_code = 2'd2;
+      RUN:                     state_code = 2'd3;
+      FREQ, OFFSET, OFFSET_RELEASE: begin
+        state_code  = 2'd1;
+        calibrating = 1'b1;
+      end
+      STOP_CHECK, STOP_FREEZE, STOP_RELEASE: begin
+        state_code = 2'd3;
+        stopping   = 1'b1;
+      end
+      RING_STOP, CLOCK_STOP: begin
+        state_code = return_to_warmup ? 2'd1 : 2'd0;
+        stopping   = 1'b1;
+      end
+      REFRESH_WARMUP, REFRESH: begin
+        state_code = 2'd0;
+        refreshing = 1'b1;
+      end
+      default:                 state_code = 2'd0;
+    endcase
+  end
+
+endmodule
