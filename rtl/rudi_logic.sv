@@ -43,6 +43,8 @@ module rudi_logic (
   // reference domain
   logic        wake;
   logic        train;
+  logic        pending_write;
+  logic [2:0]  pending;
   logic        refresh_en;
   logic [3:0]  band_held;
   logic [9:0]  code_held;
@@ -115,11 +117,11 @@ module rudi_logic (
     .freq_done_flag, .offset_done_flag, .start_done_flag,
     .wake_clear, .arm_timeout_set, .stop_timeout_set,
     .capture_stop, .capture_cal, .sd_restart,
-    .word_busy(release_req | freeze_req | cal_req),
+    .word_busy(release_req | freeze_req | cal_req), .pending,
     .freq_write, .freq_band, .freq_code, .freq_error,
     .cdr_code, .start_proposal, .burst_words, .burst_errors, .burst_locked,
     .cal_trim, .cal_flags,
-    .wake, .train, .refresh_en, .ctle_code,
+    .wake, .train, .pending_write, .refresh_en, .ctle_code,
     .dco_band(band_held), .dco_code(code_held), .sd_code, .trim(trim_held),
     .warmup_cycles, .arm_timeout, .refresh_period, .freq_target,
     .word_cdr_enable, .word_cdr_gain, .word_dco_code, .word_sd_code,
@@ -127,7 +129,8 @@ module rudi_logic (
   );
 
   rudi_seq seq (
-    .ref_clk, .rst_ref_n, .fire, .wake, .train, .refresh_en,
+    .ref_clk, .rst_ref_n, .fire, .wake, .train, .pending_write,
+    .pending_value(wdata[2:0]), .refresh_en,
     .refresh_period, .warmup_cycles, .arm_timeout,
     .freeze_ack, .cal_ack, .freq_done, .start_searching, .start_served_token,
     .en_bias, .en_ctle, .en_clk, .arm, .force_fire(\force ), .cal,
@@ -135,7 +138,7 @@ module rudi_logic (
     .freq_start_full, .freq_start_track, .freq_abort,
     .capture_stop, .capture_cal, .wake_clear, .arm_timeout_set, .stop_timeout_set,
     .sd_restart, .state_code, .stopping, .calibrating, .refreshing,
-    .freq_done_flag, .offset_done_flag, .start_done_flag
+    .freq_done_flag, .offset_done_flag, .start_done_flag, .pending
   );
 
   rudi_freq_acq freq_acq (

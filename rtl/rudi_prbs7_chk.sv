@@ -20,6 +20,8 @@ module rudi_prbs7_chk (
   logic [4:0]  checked_count;
   logic [4:0]  wrong_count;
   logic [6:0]  good_bits;
+  logic [4:0]  pending_errors;
+  logic        idle_word;
   logic [16:0] error_sum;
 
   // Predict every bit from bits n-7 and n-6 (x^7 + x^6 + 1). A bit whose
@@ -43,22 +45,29 @@ module rudi_prbs7_chk (
     end
   end
 
-  assign error_sum = {1'b0, error_count} + 17'(wrong_count);
+  // Errors of a word are counted one word later, and dropped when that
+  // word is all zeros. PRBS7 never sends more than six zeros in a row, so
+  // only the return of the idle line at the end of a burst is excused.
+  assign idle_word = data_word == 16'h0000;
+  assign error_sum = {1'b0, error_count} + (idle_word ? 17'd0 : 17'(pending_errors));
 
   always_ff @(posedge word_clk or negedge rst_word_n) begin
     if (!rst_word_n) begin
-      history     <= '0;
-      error_count <= '0;
-      locked      <= 1'b0;
-      good_bits   <= '0;
+      history        <= '0;
+      error_count    <= '0;
+      locked         <= 1'b0;
+      good_bits      <= '0;
+      pending_errors <= '0;
     end else begin
       history <= data_word[15:9];
 
       if (start) begin
-        error_count <= '0;
-        locked      <= 1'b0;
-        good_bits   <= '0;
+        error_count    <= '0;
+        locked         <= 1'b0;
+        good_bits      <= '0;
+        pending_errors <= '0;
       end else if (running) begin
+        pending_errors <= (locked && !idle_word) ? wrong_count : 5'd0;
         if (locked) begin
           // count errors, and drop lock on a burst of them
           error_count <= error_sum[16] ? 16'hffff : error_sum[15:0];

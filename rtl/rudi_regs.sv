@@ -23,6 +23,7 @@ module rudi_regs (
   input  logic               capture_cal,
   input  logic               sd_restart,
   input  logic               word_busy,
+  input  logic [2:0]         pending,
 
   // frequency acquisition
   input  logic               freq_write,
@@ -42,6 +43,7 @@ module rudi_regs (
   // control
   output logic               wake,
   output logic               train,
+  output logic               pending_write,
   output logic               refresh_en,
   output logic [3:0]         ctle_code,
   output logic [3:0]         dco_band,
@@ -82,6 +84,7 @@ module rudi_regs (
   localparam logic [4:0] START_CAL      = 5'd22;
   localparam logic [4:0] OFFSET_CAL     = 5'd23;
   localparam logic [4:0] FREQ_ERROR     = 5'd24;
+  localparam logic [4:0] CAL_PENDING    = 5'd25;
 
   localparam logic [6:0] SD_MIDDLE = 7'd64;
 
@@ -101,7 +104,8 @@ module rudi_regs (
   logic        write_trim;
   logic [2:0]  trim_index;
 
-  assign error_sum  = {1'b0, prbs_errors} + {1'b0, burst_errors};
+  assign error_sum     = {1'b0, prbs_errors} + {1'b0, burst_errors};
+  assign pending_write = we && addr == CAL_PENDING;
   assign write_trim = we && addr >= TRIM_FIRST && addr <= TRIM_LAST;
   assign trim_index = 3'(addr - TRIM_FIRST);
 
@@ -250,6 +254,7 @@ module rudi_regs (
       START_CAL:      rdata = {4'b0, deadband, observe_words};
       OFFSET_CAL:     rdata = {11'b0, step_words};
       FREQ_ERROR:     rdata = freq_error_held;
+      CAL_PENDING:    rdata = {13'b0, pending};
       default: begin
         if (addr >= TRIM_FIRST && addr <= TRIM_LAST)
           rdata = {10'b0, trim[6*trim_index +: 6]};

@@ -6,6 +6,8 @@ module rudi_seq (
   input  logic        fire,
   input  logic        wake,
   input  logic        train,
+  input  logic        pending_write,
+  input  logic [2:0]  pending_value,
   input  logic        refresh_en,
   input  logic [15:0] refresh_period,
   input  logic [15:0] warmup_cycles,
@@ -41,7 +43,8 @@ module rudi_seq (
   output logic        refreshing,
   output logic        freq_done_flag,
   output logic        offset_done_flag,
-  output logic        start_done_flag
+  output logic        start_done_flag,
+  output logic [2:0]  pending
 );
 
   localparam logic [15:0] STOP_LIMIT = 16'd64;
@@ -323,6 +326,13 @@ module rudi_seq (
         offset_done_flag <= 1'b0;
         start_done_flag  <= 1'b0;
         sd_restart       <= 1'b1;
+      end else if (pending_write) begin
+        // let the host ask for or cancel each calibration
+        freq_pending   <= pending_value[0];
+        offset_pending <= pending_value[1];
+        search_pending <= pending_value[2];
+        if (pending_value[2] && !search_pending)
+          search_token <= ~search_token;
       end else begin
         if (state == FREQ && freq_done) begin
           freq_pending   <= 1'b0;
@@ -344,6 +354,8 @@ module rudi_seq (
       end
     end
   end
+
+  assign pending = {search_pending, offset_pending, freq_pending};
 
   // status
   always_comb begin

@@ -1,0 +1,56 @@
+// Burst testbench: one burst from SLEEP with held codes
+
+`timescale 1ns / 1ps
+
+module burst_tb;
+
+  rudi_harness h ();
+
+  logic [15:0] value;
+  logic        reached;
+  real         wake_time;
+  real         arrival;
+  int          bits;
+
+  initial begin
+    $display("burst_tb: reset, calibrations cancelled, DCO at the stub's 500 MHz code");
+    h.reset();
+    h.write(h.CAL_PENDING, 16'h0000);
+    h.write(h.DCO_BAND, 16'd8);
+    h.write(h.DCO_CODE, 16'd673);
+    h.write(h.SD_CODE, 16'd70);
+
+    // wake and arm
+    h.write(h.CTRL, h.WAKE | h.CDR_EN);
+    wake_time = $realtime;
+    h.wait_state(2'd2, 1'b0, 20, reached);
+    h.check(reached, "ARMED reached after warm-up");
+    h.check($realtime - wake_time < 48.0, "warm-up takes the default 3 reference cycles");
+
+    // send a burst of 4000 bits
+    arrival = $realtime + 20.0;
+    bits    = 4000;
+    h.lane.send_burst(arrival, bits);
+    h.wait_state(2'd3, 1'b0, 20, reached);
+    h.check(reached, "RUN entered on fire");
+
+    #(bits * 0.5 + 40.0);
+    h.write(h.CTRL, h.CDR_EN);
+    h.wait_sleep(200, reached);
+    h.check(reached, "SLEEP reached after the sleep request");
+
+    h.read(h.PRBS_ERRORS, value);
+    $display("burst_tb: PRBS errors %0d", value);
+    h.check(value == 0, "no PRBS error in the burst");
+    h.read(h.STATUS, value);
+    h.check(value[9], "PRBS checker locked");
+    h.read(h.WORD_COUNT, value);
+    $display("burst_tb: words %0d for %0d bits", value, bits);
+    h.check(value >= 16'(bits / 16) && value <= 16'(bits / 16 + 12), "word count covers the burst");
+    h.read(h.DCO_CODE, value);
+    $display("burst_tb: DCO code after the burst %0d", value);
+
+    h.finish("burst_tb");
+  end
+
+endmodule
