@@ -28,7 +28,7 @@ grep -E '^ +[0-9]+ cells$' "$out/yosys.log" | tail -1 | sed 's/^ */rtl: generic 
 # Run one Icarus testbench and return its figure lines
 run_tb() {
     local name=$1
-    iverilog -g2012 -o "$out/$name.vvp" "${sources[@]}" "tb/$name.sv" 2> "$out/$name.compile.log" || {
+    iverilog -g2012 -s "$name" -o "$out/$name.vvp" "${sources[@]}" tb/lib/*.sv "tb/$name.sv" 2> "$out/$name.compile.log" || {
         cat "$out/$name.compile.log" >&2
         echo "rtl: $name does not compile" >&2
         exit 1
