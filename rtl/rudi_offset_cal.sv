@@ -25,6 +25,11 @@ module rudi_offset_cal (
   logic [7:0]  finished;
   logic [4:0]  magnitude [8];
   logic [7:0]  ones [8];
+  logic [7:0]  ones_previous [8];
+  logic [7:0]  half;
+  logic [7:0]  distance [8];
+  logic [7:0]  distance_previous [8];
+  logic [7:0]  step_back;
   logic [2:0]  word_ones [8];
   logic [7:0]  majority;
   logic [7:0]  finished_next;
@@ -41,23 +46,37 @@ module rudi_offset_cal (
   assign samples[0] = data_word;
   assign samples[1] = edge_word;
 
+  assign half = {2'b00, step_words, 1'b0};
+
+  always_comb begin
+    for (int k = 0; k < 8; k++) begin
+      distance[k]          = ones[k] > half ? ones[k] - half : half - ones[k];
+      distance_previous[k] = ones_previous[k] > half ? ones_previous[k] - half
+                                                     : half - ones_previous[k];
+    end
+  end
+
   always_comb begin
     for (int k = 0; k < 8; k++) begin
       word_ones[k] = 3'(samples[k/4][k%4]) + 3'(samples[k/4][k%4+4])
                    + 3'(samples[k/4][k%4+8]) + 3'(samples[k/4][k%4+12]);
-      majority[k]  = ones[k] > {2'b00, step_words, 1'b0};
+      majority[k]  = ones[k] > half;
     end
   end
 
-  // A slicer is done when its decisions change sign, and flagged when the
-  // magnitude is at full scale and they still have not.
+  // A slicer is done when its decisions change sign, and it keeps the last
+  // step or the one before, whichever split its decisions more evenly. It
+  // is flagged when the magnitude is at full scale and they still have not.
   always_comb begin
     finished_next = finished;
     flags_next    = flags;
+    step_back     = '0;
     for (int k = 0; k < 8; k++) begin
       if (!finished[k] && !first) begin
-        if (majority[k] != polarity[k])
+        if (majority[k] != polarity[k]) begin
           finished_next[k] = 1'b1;
+          step_back[k]     = distance_previous[k] < distance[k];
+        end
         else if (magnitude[k] == 5'd31) begin
           finished_next[k] = 1'b1;
           flags_next[k]    = 1'b1;
@@ -82,8 +101,9 @@ module rudi_offset_cal (
       finished   <= '0;
       flags      <= '0;
       for (int k = 0; k < 8; k++) begin
-        magnitude[k] <= '0;
-        ones[k]      <= '0;
+        magnitude[k]     <= '0;
+        ones[k]          <= '0;
+        ones_previous[k] <= '0;
       end
     end else begin
       case (state)
@@ -129,9 +149,13 @@ module rudi_offset_cal (
             if (first)
               polarity <= majority;
 
-            for (int k = 0; k < 8; k++)
+            for (int k = 0; k < 8; k++) begin
+              ones_previous[k] <= ones[k];
               if (!finished_next[k])
                 magnitude[k] <= magnitude[k] + 5'd1;
+              else if (step_back[k])
+                magnitude[k] <= magnitude[k] - 5'd1;
+            end
 
             if (&finished_next) begin
               state <= FINISHED;
