@@ -47,6 +47,8 @@ module rudi_cdr (
   logic [WIDTH-1:0]        total;
   logic [FRACTION:0]       sigma_sum;
   logic [10:0]             code_sum;
+  logic [10:0]             code_rounded;
+  logic [WIDTH-1:0]        integral_loaded;
 
   // synchronise the sequencer's requests
   rudi_sync #(.WIDTH(2)) request_sync (
@@ -151,6 +153,17 @@ module rudi_cdr (
     code_sum  = {1'b0, total[WIDTH-1:FRACTION]} + 11'(sigma_sum[FRACTION]);
   end
 
+  // The frozen code is the integral rounded to the nearest step. The
+  // fraction stays here, and a load takes the rounding back out, so a code
+  // handed back unchanged restores the integral exactly.
+  assign code_rounded = {1'b0, integral[WIDTH-1:FRACTION]} + 11'(integral[FRACTION-1]);
+
+  always_comb begin
+    integral_loaded = {held_code, integral[FRACTION-1:0]};
+    if (integral[FRACTION-1])
+      integral_loaded = (held_code == 10'd0) ? '0 : integral_loaded - WIDTH'(1 << FRACTION);
+  end
+
   always_ff @(posedge word_clk or negedge rst_word_n) begin
     if (!rst_word_n) begin
       integral   <= '0;
@@ -158,7 +171,7 @@ module rudi_cdr (
       code       <= '0;
       word_count <= '0;
     end else if (start) begin
-      integral   <= {held_code, integral[FRACTION-1:0]};
+      integral   <= integral_loaded;
       code       <= held_code;
       word_count <= '0;
     end else if (running) begin
@@ -169,7 +182,7 @@ module rudi_cdr (
         sigma    <= sigma_sum[FRACTION-1:0];
         code     <= code_sum[10] ? 10'd1023 : code_sum[9:0];
       end else begin
-        code <= integral[WIDTH-1:FRACTION];
+        code <= code_rounded[10] ? 10'd1023 : code_rounded[9:0];
       end
     end
   end

@@ -49,6 +49,7 @@ module sleep_phase_tb;
     int phase_ps;
     int ppm;
     int expected;
+    int rounded;
 
     $display("sleep_phase_tb: reset, calibrations cancelled, seed %0d", seed);
     h.reset();
@@ -75,10 +76,11 @@ module sleep_phase_tb;
       h.wait_sleep(200, reached);
       h.check(reached, $sformatf("burst %0d: SLEEP reached", burst));
 
-      // the held code is the frozen integral, without the proportional term
+      // the held code is the frozen integral rounded, without the proportional term
       h.read(h.DCO_CODE, value);
-      h.check(value[9:0] == h.dut.cdr.integral[21:12],
-              $sformatf("burst %0d: held code %0d is the integral %0d", burst, value, h.dut.cdr.integral[21:12]));
+      rounded = int'(h.dut.cdr.integral[21:12]) + int'(h.dut.cdr.integral[11]);
+      h.check(int'(value[9:0]) == (rounded > 1023 ? 1023 : rounded),
+              $sformatf("burst %0d: held code %0d is the rounded integral %0d", burst, value, rounded));
       h.check(value[9:0] == frozen_code, $sformatf("burst %0d: held code equals the frozen output", burst));
 
       // the word count covers the time the word domain ran

@@ -1,6 +1,8 @@
 // Behavioural lane for the logic testbenches
 
-`timescale 1ns / 1ps
+// Femtosecond precision keeps the ring period exact to a few ppm
+
+`timescale 1ns / 1fs
 
 module rudi_lane_stub (
   input  logic        en_bias,
@@ -143,8 +145,12 @@ module rudi_lane_stub (
       while (fire && en_clk) begin
         period = 1.0 / ring_ghz();
         t0     = $realtime;
+        // skip the slicers on an idle line
         for (int j = 0; j < 4; j++) begin
-          if (cal) begin
+          if (!cal && (tx_arrival < 0.0 || t0 > tx_arrival + 0.5 * tx_bits + 1.0)) begin
+            data_bits[4*parity + j] = 1'b0;
+            edge_bits[4*parity + j] = 1'b0;
+          end else if (cal) begin
             data_bits[4*parity + j] = cal_decision(j);
             edge_bits[4*parity + j] = cal_decision(j + 4);
           end else begin
