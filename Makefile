@@ -11,7 +11,7 @@ LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp 
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
-.PHONY: all test lane check pending plots clean
+.PHONY: all test lane check pending plots clean rtl
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_link
 
@@ -51,6 +51,10 @@ test: all
 	$(BIN)/test_measure
 	$(BIN)/test_link
 	python3 tests/channel_pulse.py
+
+# logic lint, synthesis, reset test and directed testbenches
+rtl:
+	bash tb/run_rtl_checks.sh
 
 # lane at the typical corner
 lane: all
