@@ -38,6 +38,7 @@ LOGIC_HEADERS := $(MEASURE_HEADERS) $(LINK_HEADERS) model/link_logic.h
 
 $(VERILATED)/Vrudi_logic__ALL.a: $(RTL)
 	@test -n "$(RTL)" || { echo "make: rtl/*.sv holds no logic to Verilate" >&2; exit 1; }
+	mkdir -p $(VERILATED)
 	verilator --cc --build -j 2 --top-module rudi_logic -Mdir $(VERILATED) $(RTL)
 
 $(BIN)/rudi_link: $(LOGIC_SOURCES) model/rudi_link.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)

@@ -25,6 +25,15 @@ std::vector<int> word_bits(const std::vector<unsigned>& words)
 
 }  // namespace
 
+Alignment align_received(const std::vector<int>& sent, const std::vector<int>& received, int first, int& first_carried)
+{
+    // word_valid rises only once the word domain runs, so the stream may begin after bit first
+    int last = static_cast<int>(sent.size()) - 1;
+    Alignment coarse = align_bits(sent, received, std::max(first, last / 2), last, 1000);
+    first_carried = std::max(0, -coarse.latency_bits);
+    return align_bits(sent, received, std::max(first, first_carried), last, 1000);
+}
+
 LinkSession::LinkSession(const LinkParams& params, const std::string& channel, LogicPort& logic, BusPort& bus,
                          uint64_t seed)
     : params_(params), channel_(channel), sim_(params, channel, logic, seed), host_(sim_, bus)
@@ -96,8 +105,12 @@ TrainResult LinkSession::read_codes()
 
 TrainResult LinkSession::calibrate()
 {
-    // FREQ and OFFSET run at the first wake after training is asked for
-    host_.write(reg::ctrl, ctrl::wake | ctrl::train | ctrl::cdr_en);
+    // FREQ and OFFSET run at the first wake after reset or after a train request. Writing train straight
+    // after reset would hand start_cal a search token equal to the one it served, so it is written only
+    // once the lane has trained.
+    unsigned status = host_.read(reg::status);
+    unsigned request = (status & status::trained) ? ctrl::train : 0u;
+    host_.write(reg::ctrl, ctrl::wake | request | ctrl::cdr_en);
     host_.wait_for([](unsigned status) { return (status & status::state_mask) == armed_state; }, 20e-3, 1e-6);
     return read_codes();
 }
@@ -166,7 +179,7 @@ void LinkSession::finish(BurstResult& result, unsigned extra_ctrl, double sleep_
     // Compare from bit 40 with the bits sent
     result.received = word_bits(words_);
     try {
-        result.alignment = align_bits(sent.bits, result.received, 40, result.bits - 1, 400);
+        result.alignment = align_received(sent.bits, result.received, 40, result.first_carried);
         result.aligned = true;
     } catch (const std::exception& error) {
         result.alignment_error = error.what();
@@ -216,7 +229,8 @@ JitterPoint LinkSession::jitter_point(double ppm, double amplitude_uipp, const E
     // Count errors after the settling bits, then extrapolate
     const Burst& sent = sim_.transmitter().bursts().back();
     try {
-        Alignment alignment = align_bits(sent.bits, result.received, settle_bits, bits - 1, 400);
+        int first_carried = 0;
+        Alignment alignment = align_received(sent.bits, result.received, settle_bits, first_carried);
         point.bit_errors = alignment.bit_errors;
     } catch (const std::exception&) {
         point.bit_errors = bits - settle_bits;

@@ -19,6 +19,9 @@ struct TraceRow {
     LogicOutputs outputs;
 };
 
+// Received bits against a burst: the latency from the later half, then every bit from first on that a word carried
+Alignment align_received(const std::vector<int>& sent, const std::vector<int>& received, int first, int& first_carried);
+
 struct BurstResult {
     int bits = 0;
     double ppm = 0.0;
@@ -31,6 +34,7 @@ struct BurstResult {
     unsigned prbs_errors = 0;
     unsigned status = 0;
     Alignment alignment;
+    int first_carried = 0;
     bool aligned = false;
     std::string alignment_error;
     std::vector<int> received;

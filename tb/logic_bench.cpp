@@ -99,7 +99,8 @@ void check_burst(Check& check, const BurstResult& result, const std::string& lab
         if (result.aligned)
             check.expect(result.alignment.bit_errors == 0,
                          label + ": " + std::to_string(result.alignment.bit_errors) + " of " +
-                             std::to_string(result.alignment.bits_compared) + " bits wrong from bit 40");
+                             std::to_string(result.alignment.bits_compared) + " bits wrong from bit " +
+                             std::to_string(std::max(40, result.first_carried)));
         else
             check.expect(false, label + ": the received words do not cover the burst (" + result.alignment_error + ")");
     }
