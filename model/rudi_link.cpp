@@ -100,6 +100,13 @@ void figure(const std::string& name, double value)
     std::cout << name << " = " << text << std::endl;
 }
 
+std::string real(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.4g", value);
+    return text;
+}
+
 void note(const std::string& text)
 {
     std::cerr << "rudi_link: " << text << std::endl;
@@ -126,13 +133,13 @@ Trained train_lane(rudi::LinkSession& session, const rudi::LinkParams& params)
     trained.choice = rudi::best_ctle_code(params, session.channel(), settings);
     for (const auto& entry : trained.choice.eyes)
         note("ctle code " + std::to_string(entry.first) + ": model eye " +
-             std::to_string(entry.second.height * 1e3) + " mV, " + std::to_string(entry.second.width_ui) + " UI");
+             real(entry.second.height * 1e3) + " mV, " + real(entry.second.width_ui) + " UI");
     note("chose ctle code " + std::to_string(trained.choice.ctle_code));
 
     session.power_up(trained.choice.ctle_code);
     trained.result = session.train();
     note("training took " + std::to_string(trained.result.bursts) + " bursts and " +
-         std::to_string(trained.result.time * 1e6) + " us");
+         real(trained.result.time * 1e6) + " us");
     if (!trained.result.trained)
         throw rudi::MeasureError("training did not finish (status " + std::to_string(trained.result.status) + ")");
     return trained;
@@ -194,7 +201,7 @@ int run_eye(const Options& options)
     rudi::Waveform clocks = rudi::model_clocks(params, channel, codes, vdd, temp, detection, end);
     std::vector<double> phases = rudi::sampling_phases(clocks, 0.5, 0.0, params.ui, eye.delay, eye.centre_ui,
                                                        {settings.first, settings.last});
-    note("wake edge detected " + std::to_string(detection * 1e9) + " ns after it was sent");
+    note("wake edge detected " + real(detection * 1e9) + " ns after it was sent");
 
     figure("model_eye_height_mv", eye.height * 1e3);
     figure("model_eye_width_ui", eye.width_ui);
@@ -218,8 +225,8 @@ int run_jtol(const Options& options)
     double q = rudi::q_inverse(jtol_ber);
     double margin = 3.0 * params.ctle_offset_sigma + 0.5 * params.slicer_trim_step + q * params.slicer_noise_rms;
     rudi::EyeOpening opening = rudi::eye_opening(trained.choice.eye, margin);
-    note("eye opening at +-" + std::to_string(margin * 1e3) + " mV: " + std::to_string(opening.left_ui) +
-         " UI early, " + std::to_string(opening.right_ui) + " UI late of the centre");
+    note("eye opening at +-" + real(margin * 1e3) + " mV: " + real(opening.left_ui) + " UI early, " +
+         real(opening.right_ui) + " UI late of the centre");
 
     std::ofstream points_file;
     if (options.has("points")) {
@@ -237,9 +244,8 @@ int run_jtol(const Options& options)
                 session.jitter_point(ppm, amplitude, trained.choice.eye, opening, jtol_rj_ui, jtol_bits,
                                      jtol_settle_bits);
             bits_simulated += point.bits;
-            note("ppm " + std::to_string(static_cast<int>(ppm)) + ", " + std::to_string(amplitude) +
-                 " UIpp: " + std::to_string(point.bit_errors) + " bit errors, BER estimate " +
-                 std::to_string(point.ber) + (point.pass ? ", pass" : ", fail"));
+            note("ppm " + real(ppm) + ", " + real(amplitude) + " UIpp: " + std::to_string(point.bit_errors) +
+                 " bit errors, BER estimate " + real(point.ber) + (point.pass ? ", pass" : ", fail"));
             if (points_file.is_open())
                 points_file << ppm << ',' << amplitude << ',' << point.bits << ',' << point.recorded << ','
                             << point.bit_errors << ',' << point.ber << ',' << point.pass << '\n';
