@@ -11,9 +11,9 @@ LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp 
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
-.PHONY: all test lane check pending plots clean rtl
+.PHONY: all test lane check pending plots model-plots clean rtl
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_link
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_link $(BIN)/rudi_link $(BIN)/logic_bench
 
 $(BIN):
 	mkdir -p $@
@@ -76,6 +76,19 @@ LANE_RUN := build/signoff/rudi.sim.lane_long/spec/lane_long/tt
 plots:
 	python3 doc/plots/plot_channels.py
 	python3 doc/plots/plot_eye.py $(LANE_RUN) --label "lane_long tt, transistor schematic, signoff sim"
+	$(MAKE) --no-print-directory model-plots
+
+# training trace and jitter tolerance of the link model at tt
+MODEL_PLOTS := build/model_plots
+
+model-plots: $(BIN)/rudi_link
+	mkdir -p $(MODEL_PLOTS)
+	$(BIN)/rudi_link train --params model/params/tt.txt --channel long --trace $(MODEL_PLOTS)/training_tt.csv
+	$(BIN)/rudi_link jtol --params model/params/tt.txt --channel long --points $(MODEL_PLOTS)/jtol_tt.csv
+	python3 doc/plots/plot_training.py $(MODEL_PLOTS)/training_tt.csv \
+	  --label "model, rudi_link train --params model/params/tt.txt --channel long"
+	python3 doc/plots/plot_jtol.py $(MODEL_PLOTS)/jtol_tt.csv \
+	  --label "model, rudi_link jtol --params model/params/tt.txt --channel long"
 
 clean:
 	rm -rf build

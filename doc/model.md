@@ -1,0 +1,130 @@
+# Link model
+
+The link model simulates the receiver bit by bit around the real logic. The logic is `rtl/rudi_logic.sv` compiled by Verilator, and the analog side is a few equations fed by a parameter file that the characterisation writes for each corner from the transistor schematics. The model trains the lane as the logic would on silicon, runs bursts, sleeps and temperature drift, and estimates the jitter tolerance and the energy of a burst. Its eye and sampling-phase figures are measured with the same code as the transistor lane, so the two compare like for like.
+
+Every figure of the model is a model figure. It is exactly as good as the parameter file that it was given and the assumptions listed below.
+
+## Running it
+
+`make` builds `build/bin/rudi_link` and `build/bin/logic_bench`. Both link the Verilated logic from `build/verilated/`, which `make` builds from `rtl/*.sv` with Verilator's own flags.
+
+| Command | What it does | Figures |
+|---|---|---|
+| `rudi_link train --params P --channel long [--trace T.csv] [--seed 1]` | Chooses the CTLE code with the highest model eye, resets the logic, writes the code, wakes the lane and sends training bursts until STATUS shows `start_done` | `ctle_code`, `dco_band`, `dco_code`, `sd_code`, `trim_d0` to `trim_e3`, `offset_flags`, `training_time_us` |
+| `rudi_link eye --params P --channel long --ctle-code C --dco-band B --dco-code D --sd-code S [--vdd V] [--temp T]` | Model eye at the slicer inputs over bits 40 to 127, and the sampling phase of the open-loop ring at bits 40 and 127 | `model_eye_height_mv`, `model_eye_width_ui`, `model_eye_delay_s`, `model_eye_centre_ui`, `model_sampling_phase_bit40_ui`, `model_sampling_phase_bit127_ui` |
+| `rudi_link jtol --params P --channel long [--points J.csv]` | Trains, then sweeps sinusoidal jitter at 1 MHz with the transmitter at +200 and −200 ppm | `jtol_plus200_uipp`, `jtol_minus200_uipp`, `jtol_bits_simulated`, `jtol_1mhz_uipp` |
+| `rudi_link burst --params P` | Energy per bit at 1% utilisation in 1 µs bursts | the formula inputs and `burst_energy_ratio` |
+
+Progress goes to stderr and figures to stdout as `name = number`. The tool exits with 2 on a bad argument or parameter file, 3 when a figure can't be made (training that does not finish, an eye that never opens) and 1 on an internal error. The training trace holds one row each time an enable, a code or a trim changes, and `dco_code` at most every 20 ns. `make model-plots` runs `train` and `jtol` at tt and draws the two plots below.
+
+## Parameter file
+
+`model/params/CORNER.txt` holds one record a line, and `#` starts a comment. The reader rejects an unknown record, a record given twice, a field that is not a number and a file that lacks any scalar record, a `start_cycle` or a baseline for a pulse. A lookup that the run needs and the file lacks (a CTLE code, a DCO band, a start latency) fails with the record's name.
+
+| Record | Meaning |
+|---|---|
+| `corner NAME`, `vdd V`, `temp C`, `ui S` | Corner, its supply and temperature, and the UI |
+| `pulse CHANNEL CODE T0 STEP N v1 .. vN` | Differential volts at the slicer inputs for one transmitted 1 (1.0 Vppd) amid steady 0s, less the steady-0 level, sampled from T0 after the transmitter's edge, STEP apart |
+| `baseline CHANNEL CODE V` | Differential level at the slicer inputs for a steady 0 |
+| `slicer_offset_sigma V`, `slicer_trim_step V`, `slicer_trim_range V`, `slicer_noise_rms V`, `ctle_offset_sigma V` | Slicer offset spread, trim step and range, noise at the slicer inputs, the first CTLE stage's offset at the slicer inputs |
+| `dco BAND CODE HZ` | Measured points of the DCO table |
+| `dco_supply_ppm_per_mv X`, `dco_temp_ppm_per_c X` | DCO slopes |
+| `start_latency CHANNEL CTLE_CODE SD_CODE S` | First upward zero crossing at the slicer inputs to the first rising edge of ck_d0, end to end on the preamble |
+| `start_slope_ps_per_c X` | Start latency slope |
+| `start_cycle K RATIO` | K = 1 to 40, period of ring cycle K after start over the settled period |
+| `power_active W`, `power_sleep W`, `warmup S` | Supply power awake and asleep, and the warm-up time from SLEEP |
+
+## Equations
+
+Time t = 0 is the crossing of a burst's wake edge at the transmitter, and transmitted bit n starts at n·UI_tx. A transmitter offset of p ppm gives UI_tx = UI / (1 + p·10⁻⁶).
+
+**Slicer inputs.** With b_n the transmitted bits and h the pulse at the CTLE code,
+
+v(t) = baseline + Σ_n b_n · h(t − n·UI_tx),
+
+with h interpolated linearly between its samples and zero outside them. The burst is 16 UI of 1010, then PRBS7 (x⁷ + x⁶ + 1) from state 1, as the bench transmitter sends with seed 1, and steady 0s before and after.
+
+**Slicers.** Slicer k (d0 to d3, e0 to e3) decides 1 when
+
+v(t_s) + o_ctle + o_k + c_k · trim_step + n > 0,
+
+where o_k is drawn once from N(0, slicer_offset_sigma) and o_ctle from N(0, ctle_offset_sigma) with a fixed seed, c_k is the signed trim (bit 5 set is negative), and n is drawn from N(0, slicer_noise_rms) for every decision. A positive trim raises the input, as on the slicer schematic. While `cal` is high the first CTLE stage is off, so v and o_ctle drop out and calibration sees o_k alone. While `en_ctle` is low v and o_ctle drop out as well.
+
+**Wake detector.** `fire = force + arm · (detection + fire)`. Detection is v(t) ≥ 0 while arm is high and fire low, so fire rises at once if the input is already positive when arm rises. The detector's own delay is inside the start latency, so fire is placed at the zero crossing itself.
+
+**Ring.** The settled frequency is
+
+f = f_table(band, code) · (1 + dco_supply_ppm_per_mv · 10⁻⁶ · ΔV_mV + dco_temp_ppm_per_c · 10⁻⁶ · ΔT),
+
+with f_table linear in code between the measured points of the band and ΔV, ΔT taken from the corner's vdd and temp. The phase φ counts ring periods from the first rising edge of ck_d0, and dφ/dt = f / r_K in cycle K = ⌊φ⌋ + 1 for K ≤ 40 (the `start_cycle` ratios) and f after. The first edge of ck_d0 comes
+
+t_start = t_fire + start_latency(channel, ctle_code, sd_code) + start_slope_ps_per_c · 10⁻¹² · ΔT
+
+after fire, with the latency linear in sd_code between the measured codes. Data slicer k samples at φ = m + k/4 and edge slicer k at φ = m + k/4 + 1/8. Sinusoidal jitter A_pp/2 · UI · sin(2π f_sj t) and Gaussian jitter of σ_rj UI are added to each sampling instant. When fire falls the ring stops at the next whole period, before that ck_d0 edge, as the start gate holds stage 0. A ring start while `en_bias` is low, or sooner than `warmup` after it rose, is counted.
+
+**Retimer and clk_div.** clk_div toggles on every ck_d0 edge while `en_clk` is high and is held low while it is low. dat and edg change 1.5 ns after each rising edge of clk_div and then hold the decisions of the two ring periods that began 4 ns and 2 ns before that edge, d0 to d3 of the earlier period in bits 0 to 3. The logic therefore reads at clk_div edge m the periods 2m − 4 and 2m − 3, as the retimer schematic delivers them.
+
+**Reference clock.** ref_clk is 125 MHz, rising at 4 ns and every 8 ns after, and independent of the ring.
+
+The simulator steps from event to event: reference edges, eighths of a ring period, ring starts and detections. The logic is evaluated after every input change and the analog side reacts to its outputs until both settle.
+
+## Estimates
+
+**Eye and phase.** `eye` builds v(t) on a 5 ps grid for bits 0 to 166 at the given CTLE code, with no offset, noise or jitter, and measures it with the lane's own `measure_eye` (bits 40 to 127, 100 phase bins, up to 16 UI of delay). The open-loop ring of the given codes starts from the first detection, and `sampling_phases` compares the ck_d0 to ck_d3 edges with the eye centre at bits 40 and 127. Both are the definitions of `rudi_measure eye` and `phase`.
+
+**Jitter tolerance.** `jtol` trains the lane on the Verilated logic, then runs one burst of 6000 bits for each amplitude and offset, with 0.02 UI rms random jitter and the slicer noise and offsets active. After bit 2000 each data sample's deterministic phase against the model eye centre, e_i, is recorded (about 4000 samples, two periods of the jitter). The estimate is
+
+BER = 0.5 · mean_i [Q((w_r − e_i)/σ) + Q((w_l + e_i)/σ)], σ = 0.02 UI,
+
+where w_l and w_r are the half-widths of the noise-free eye where it is open by at least 3 · ctle_offset_sigma + trim_step/2 + 7.03 · slicer_noise_rms either side of zero, and 0.5 is the transition density. An amplitude passes when the burst has no wrong bit from bit 2000 and the estimate is at most 10⁻¹². The amplitude rises by 0.1 UIpp to the first failure, then three halvings narrow the edge. The figure is the worst of the two offsets. The count of bits simulated is printed, and the error rate is an extrapolation of these bits, not a count.
+
+**Burst energy.** With a 1 µs burst every 100 µs,
+
+E = P_active · (1 µs + warmup + 40 UI) + P_sleep · (100 µs − 1 µs − warmup − 40 UI),
+
+and `burst_energy_ratio` is E / 2000 bits over P_active · UI. The 40 UI are the bits before data must be correct.
+
+## Assumptions
+
+- The channel and CTLE are linear about the steady-0 level. The characterisation shows compression below about code 9, where the pulses overstate the eye.
+- The DCO follows a code change at once, and its DAC settling is not modelled. The supply and temperature slopes are linear.
+- The wake detector has no offset of its own, and its latency spread is inside the start latency.
+- Slicer noise is white and independent from decision to decision. Slicer memory and metastability are not modelled.
+- The pulse is characterised at 500 ps. At ±200 ppm only the bit spacing changes.
+
+## Logic bench
+
+`benches/logic_bench.sh` is the command bench `logic_bench`. It runs the reset test `tb/reset_tb.sv` in Icarus, then `build/bin/logic_bench` on `model/params/tt.txt`, `ss.txt` and `ff.txt`, and prints `failures` (failed cases), `cases_run` and `reset_unknown_outputs`. It exits non-zero when a file, a tool or a figure is missing. Each case prints its name, its notes and `PASS` or `FAIL` with every reason.
+
+```
+make
+signoff sim signoff/rudi.toml logic_bench --corner tt
+```
+
+A lane is the Verilated logic and the model on the long channel with the mismatch of seed 1. The lanes at tt, ss and ff are trained once (FREQ and OFFSET at the first wake, then bursts of 400 bits until `start_done`) and reused by the cases in the order below. Every burst is judged the same way: ARMED reached, RUN when the burst ends, SLEEP after the sleep request, every bit right from bit 40 or from the first bit that a valid word carried, no ring start before the warm-up or without bias, no clock cut while the ring runs, and the PRBS checker locked with no error.
+
+| Case | Lane | Passes when |
+|---|---|---|
+| reset_defaults | new, tt | enables, arm, force, cal and word_valid are low, the ring is stopped, and every register reads its documented reset value |
+| register_access | new, tt | every writable register reads back 0x5555, 0xaaaa and 0xffff within its width, the code outputs follow, each trim reaches its own slicer, and STATUS ignores writes |
+| frequency_acquisition | tt, ss, ff | freq_done is set and the settled DCO frequency at the acquired band and code is within 100 ppm of FREQ_TARGET |
+| offset_calibration | tt, ss, ff | offset_done is set and every slicer's offset plus trim is within one trim step plus 3 sigma of noise |
+| offset_out_of_range | new, tt | slicer e1 given 1.5 times the trim range is flagged alone in OFFSET_FLAGS and STATUS and left at −31, and the others calibrate |
+| start_calibration | tt, ss, ff | training finishes with the start-delay code off its ends, and the sampling phase of bits 40 to 47 on the next burst is within 0.16 UI |
+| burst_plus_200ppm, burst_minus_200ppm | tt | a 2000-bit burst at +200 and at −200 ppm passes |
+| arm_timeout_idle | tt | with ARM_TIMEOUT 64 and an idle line, the lane is back in SLEEP with arm_timeout set, wake cleared, the ring never started and every code unchanged, the flag clears on a write, and the next burst passes |
+| fire_before_timeout | tt | with the wake edge placed so that fire comes 0, 1, 2 and 3 reference cycles before the time-out, each either runs as a burst that passes or returns to SLEEP with arm_timeout set and the codes unchanged, with no clock cut, and the next burst passes |
+| sleep_random_phase | tt | eight bursts with the sleep request 40 to 56 ns after the last bit pass, and the held DCO code stays within 16 of the trained one |
+| temperature_step_ss, temperature_step_ff | ss, ff | a burst, a sleep across 3 °C (102 °C at ss, 3 °C at ff) and back, each followed by a burst that passes |
+| long_sleep_drift | new, tt at 0 °C | after training at 0 °C the DCO restarts from the edge of the neighbouring band nearest the trained frequency, REFRESH_PERIOD is 1 and the refresh is on, and after each 150 µs sleep of a 0 to 105 °C drift in 3 °C steps a burst passes (36 bursts) |
+| word_count | all bursts | WORD_COUNT is within one of the words delivered with word_valid, and a burst gets at least as many words as it has bits over 16 |
+
+The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. Its `[[fault]]` entry rebuilds the bench with `make build/bin/logic_bench` in the patched copy.
+
+## Design notes
+
+**Words before word_valid.** The first bursts were judged from bit 40 and failed by 64 bits each. word_valid rises only once the word domain has left reset and synchronised its release, about bit 60 to 75 of a burst, and the alignment could not reach back that far. Bursts are now aligned on their later half and judged from bit 40 or from the first bit that a valid word carried, whichever is later. The bench prints that bit.
+
+**Training straight after reset.** Writing CTRL with train set right after reset toggled the start search token back to the value that start_cal had already served, so START ended after one burst with the middle code. Reset already sets every calibration pending, so `rudi_link` and the bench write train only to retrain a lane that has trained.
+
+**Underflow in a parameter.** A pulse sample of −1.5·10⁻³⁰⁸ made strtod report a range error, and the reader refused the file. Underflow now reads as the tiny number, and only an overflow fails.
