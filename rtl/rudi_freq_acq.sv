@@ -72,7 +72,10 @@ module rudi_freq_acq (
 
   // tracking step from the long count
   always_comb begin
-    track_error        = signed'({2'b00, target}) - signed'({2'b00, count});
+    if (long_window)
+      track_error = signed'({2'b00, target}) - signed'({2'b00, count});
+    else
+      track_error = (signed'({2'b00, target_short}) - signed'({2'b00, count})) <<< 3;
     track_magnitude    = track_error < 0 ? 18'(-track_error) : 18'(track_error);
     previous_magnitude = previous_error < 0 ? 18'(-previous_error) : 18'(previous_error);
     jump               = track_error >>> 2;
@@ -131,10 +134,11 @@ module rudi_freq_acq (
             cycles        <= '0;
             state         <= SETTLE;
           end else if (start_track) begin
+            // a refresh starts with a short count to catch large drifts
             phase         <= TRACK;
             band_out      <= band_in;
             code_out      <= code_in;
-            long_window   <= 1'b1;
+            long_window   <= 1'b0;
             hops          <= '0;
             steps         <= '0;
             have_previous <= 1'b0;
@@ -224,11 +228,16 @@ module rudi_freq_acq (
 
             TRACK: begin
               steps <= steps + 5'd1;
-              if (track_error == 0) begin
+              if (!long_window && track_magnitude < 18'd16) begin
+                // close enough for the long count
+                long_window   <= 1'b1;
+                have_previous <= 1'b0;
+              end else if (long_window && track_magnitude <= 18'd1) begin
                 error <= 16'(track_error);
                 done  <= 1'b1;
                 state <= IDLE;
-              end else if (have_previous && ((track_error < 0) != (previous_error < 0))) begin
+              end else if (long_window && have_previous
+                           && ((track_error < 0) != (previous_error < 0))) begin
                 // the step crossed the target, so keep the nearer code
                 if (previous_magnitude < track_magnitude) begin
                   code_out <= previous_code;

@@ -65,7 +65,7 @@ module rudi_start_cal (
       if (token_sync != served_token) begin
         served_token <= token_sync;
         searching    <= 1'b1;
-        step         <= 7'd32;
+        step         <= 7'd16;
       end else if (!searching) begin
         step <= 7'd1;
       end
