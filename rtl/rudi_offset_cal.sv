@@ -157,18 +157,20 @@ module rudi_offset_cal (
                 magnitude[k] <= magnitude[k] - 5'd1;
             end
 
-            if (&finished_next) begin
+            if (&finished_next)
               state <= FINISHED;
-              done  <= 1'b1;
-            end
           end
         end
 
         FINISHED: begin
+          // acknowledge a word after the last trim update, so the trims
+          // have settled before the sequencer copies them
           if (!cal_sync) begin
             state <= IDLE;
             owns  <= 1'b0;
             done  <= 1'b0;
+          end else begin
+            done <= 1'b1;
           end
         end
 

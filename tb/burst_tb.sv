@@ -10,6 +10,8 @@ module burst_tb;
   logic        reached;
   real         wake_time;
   real         arrival;
+  real         request_time;
+  real         arm_time;
   int          bits;
 
   initial begin
@@ -36,8 +38,14 @@ module burst_tb;
 
     #(bits * 0.5 + 40.0);
     h.write(h.CTRL, h.CDR_EN);
+    request_time = $realtime;
+    @(negedge h.arm);
+    arm_time = $realtime;
     h.wait_sleep(200, reached);
     h.check(reached, "SLEEP reached after the sleep request");
+    $display("burst_tb: sleep request to arm low %0.1f ns, to SLEEP %0.1f ns",
+             arm_time - request_time, $realtime - request_time);
+    h.check(arm_time - request_time < 160.0, "stop handshake within 20 reference cycles");
 
     h.read(h.PRBS_ERRORS, value);
     $display("burst_tb: PRBS errors %0d", value);

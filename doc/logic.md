@@ -1,0 +1,177 @@
+# Logic
+
+The receiver logic is synthesisable SystemVerilog in rtl/, one module a file, under the top rudi_logic. It wakes and stops the lane, calibrates the DCO frequency, the slicer offsets and the start delay, deserialises the retimed slicer bits into 16-bit words, closes the bang-bang CDR onto the DCO fine code and checks PRBS7. Every code that the analog blocks need is held in a register, so a burst from SLEEP needs no acquisition.
+
+| Module | Clock | Function |
+|---|---|---|
+| rudi_logic | | top, code multiplexers, received word |
+| rudi_regs | ref | register bus, held codes, word-domain copies |
+| rudi_seq | ref | SLEEP, WARMUP, ARMED, RUN, stop sequence, calibration order, refresh |
+| rudi_freq_acq | ref | band and fine-code search against the reference, refresh tracking |
+| rudi_deser | clk_div | 8:16 for data and edges, word clock, clk_div edge counter |
+| rudi_cdr | word | phase detector, vote, loop filter, sigma-delta, freeze handshake, word count |
+| rudi_prbs7_chk | word | self-synchronising PRBS7 checker |
+| rudi_offset_cal | word | slicer trim search |
+| rudi_start_cal | word | start-delay search and tracking |
+| rudi_sync, rudi_reset_sync | any | two-flop synchroniser, reset synchroniser |
+
+## Clock domains and crossings
+
+There are three clock domains. The reference clock (ref_clk, 125 MHz) always runs. clk_div (250 MHz) comes from the ring through clkbuf and stops whenever the ring is held, and the word clock (125 MHz) is clk_div divided by two in rudi_deser. No crossing waits on clk_div or the word clock to finish a transfer that the reference domain depends on, except the handshakes, which are started only while the ring runs and have time-outs.
+
+rst_n is asynchronous and active low. Each domain has its own reset synchroniser that asserts at once and releases on the second edge of its clock, so a domain whose clock is stopped stays in reset. The word domain's reset also asserts when the sequencer abandons a handshake (see below).
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| fire | wakedet (asynchronous) | ref | two-flop synchroniser |
+| clk_div edge count | clk_div | ref | 16-bit Gray counter, two-flop synchroniser |
+| release, freeze request | ref | word | two-flop synchronisers |
+| freeze acknowledge | word | ref | two-flop synchroniser |
+| cal request, cal acknowledge | ref, word | word, ref | two-flop synchronisers |
+| search token | ref | word | two-flop synchroniser |
+| CDR code, start-delay proposal, word count, PRBS errors and lock, search state | word | ref | read only while the freeze acknowledge is high |
+| calibrated trims and flags | word | ref | read only while the cal acknowledge is high |
+| held DCO and start-delay codes, CDR gains, cdr_en, START_CAL, OFFSET_CAL | ref | word | copies frozen from the edge that raises a request |
+| data and edge words | clk_div | word | same source, word changes on the falling word clock |
+| dco_code, trim outputs | word or ref | analog | multiplexer selected by a word-domain owner flag |
+
+The word domain owns dco_code while the CDR runs and the trims while the offset calibration runs. It hands a code back only after the reference domain has copied its value, so the multiplexer never changes the output value. For the logic flow, ref_clk and clk_div are asynchronous to each other, and the word clock is a generated clock of clk_div divided by two. The word-domain results, the copies for the word domain and the code multiplexers are quasi-static, so they can be constrained as false paths with a maximum delay of one reference period.
+
+## Register map
+
+Registers are 16 bits in the reference domain. A write takes effect at the next ref_clk edge, and rdata is combinational from addr. Updates made by the logic win over a bus write in the same cycle.
+
+| Addr | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0x0010 | [0] wake (1 = be awake, 0 = sleep request), [1] train (write 1, reads 0), [2] prbs_clear (write 1, reads 0), [3] refresh_en, [4] cdr_en |
+| 1 | STATUS | r, w1c | 0 | [1:0] state (0 SLEEP, 1 WARMUP, 2 ARMED, 3 RUN), [2] stopping, [3] trained, [4] freq_done, [5] offset_done, [6] start_done, [7] arm_timeout (sticky, write 1 to clear), [8] offset_out_of_range, [9] prbs_locked, [10] stop_timeout (sticky, write 1 to clear), [11] calibrating, [12] refreshing |
+| 2 | CTLE_CODE | rw | 8 | [3:0] |
+| 3 | DCO_BAND | rw | 7 | [3:0], written by frequency acquisition |
+| 4 | DCO_CODE | rw | 512 | [9:0], written by frequency acquisition and at every stop |
+| 5 | CDR_GAIN | rw | 0x6e | [3:0] proportional shift P, [7:4] integral shift I |
+| 6 | SD_CODE | rw | 64 | [6:0] start-delay code, written at every stop; train sets 64 |
+| 7..14 | TRIM d0..d3, e0..e3 | rw | 0 | [5] sign (1 raises the threshold), [4:0] magnitude |
+| 15 | WARMUP_CYCLES | rw | 3 | reference cycles from the enables to arm; 0 is taken as 1 |
+| 16 | ARM_TIMEOUT | rw | 2048 | reference cycles in ARMED; 0 disables the time-out |
+| 17 | OFFSET_FLAGS | r | 0 | [7:0] one bit a slicer, in the order of TRIM |
+| 18 | PRBS_ERRORS | r | 0 | errors of every burst since prbs_clear, saturating |
+| 19 | WORD_COUNT | r | 0 | words of the last burst, saturating |
+| 20 | REFRESH_PERIOD | rw | 128 | sleep between refreshes in units of 1024 reference cycles; 0 never refreshes |
+| 21 | FREQ_TARGET | rw | 16384 | clk_div edges in 8192 reference cycles |
+| 22 | START_CAL | rw | 0x044 | [3:0] words summed after the first of a burst, [11:4] deadband in transitions |
+| 23 | OFFSET_CAL | rw | 16 | [4:0] words counted a trim step; 0 is taken as 1 |
+| 24 | FREQ_ERROR | r | 0 | FREQ_TARGET less the last long count (two's complement, 61 ppm a count) |
+| 25 | CAL_PENDING | rw | 7 | [0] FREQ, [1] OFFSET, [2] START pending; write to ask for or cancel each |
+
+## Wake and stop
+
+The enables are flops set from the sequencer's next state, so they never glitch.
+
+| State | en_bias, en_ctle | en_clk | arm | force | cal | Leaves on |
+|---|---|---|---|---|---|---|
+| SLEEP | 0 | 0 | 0 | 0 | 0 | wake, or the refresh period |
+| WARMUP | 1 | 1 | 0 | 0 | 0 | WARMUP_CYCLES, then FREQ, OFFSET or ARMED |
+| FREQ | 1 | 1 | 1 | 1 | 0 | acquisition done |
+| OFFSET | 1 | 1 | 1 | 1 | 1 | calibration acknowledged |
+| ARMED | 1 | 1 | 1 | 0 | 0 | synchronised fire, sleep request or ARM_TIMEOUT |
+| RUN | 1 | 1 | 1 | 0 | 0 | sleep request |
+| stop handshake | 1 | 1 | 1 | 0 | 0 | acknowledge low |
+| ring stop | 1 | 1 | 0 | 0 | 0 | next cycle |
+| clock stop | 1 | 0 | 0 | 0 | 0 | next cycle |
+
+en_clk rises with the bias at the start of WARMUP while the ring is held, so the clk_div divider leaves reset with no clock, and arm rises WARMUP_CYCLES later (24 ns by default), so fire starts cleared. arm stays high through RUN, because arm low resets fire and stops the ring.
+
+The word domain stays frozen from each stop until the sequencer releases it on entering RUN. On release the CDR loads the held DCO code, and the PRBS checker, word count and start calibration start afresh. The stop sequence runs on every way out of RUN:
+
+1. The sequencer waits until it sees the freeze acknowledge low in this run, so a level left from an earlier handshake cannot end this one.
+2. It drops the release and raises the freeze request. The CDR drops the proportional term, freezes the integral, the sigma-delta and start_cal, and a word later raises the acknowledge.
+3. On the synchronised acknowledge the sequencer copies the frozen code, the start-delay proposal, the word count and the PRBS results, and releases the request.
+4. The word domain lowers the acknowledge and hands the code back. All of this happens while the ring still runs.
+5. arm falls, en_clk one reference cycle later, and the bias one cycle after that.
+
+A stop takes about 100 ns from the sleep request to arm low (burst_tb). If the acknowledge does not arrive within 64 reference cycles, the sequencer sets stop_timeout, holds the word domain in reset until the next start and stops the ring with the held codes unchanged.
+
+An ARMED exit that finds the synchronised fire high is taken as RUN, whatever made the sequencer leave. Fire must rise two reference cycles before the time-out edge to be seen. An exit with fire low skips the handshake, because the word domain has not run, and goes through ring stop and clock stop to SLEEP with every code unchanged. A time-out also sets arm_timeout and clears CTRL.wake, so the lane stays asleep until you write wake again.
+
+## Calibration
+
+After reset all three calibrations are pending, and writing train asks for all of them again. They run in the order FREQ, OFFSET, START. FREQ and OFFSET run at the next wake, after the warm-up, with the ring forced. The ring then stops and the lane warms up again into ARMED. START runs over the following bursts. You can ask for or cancel each with CAL_PENDING, for example to load characterised codes.
+
+Frequency acquisition counts clk_div edges over reference windows. It searches the band by successive approximation at fine code 512 with 1024-cycle windows, compares the band found with the next one up, and keeps the one whose code-512 count is nearer the target. It then searches the fine code by successive approximation with 1024-cycle windows and finishes with 8192-cycle windows (61 ppm a count), stepping one code at a time until the count crosses the target, and keeps the nearer code. The result is the nearest code to within one long count, so its error is at most half a fine step plus 61 ppm, and the CDR's integral path removes the rest in the first bursts. A full acquisition takes about 270 to 330 µs.
+
+Offset calibration starts every slicer at zero trim, with cal set and the ring forced. It counts each slicer's decisions over OFFSET_CAL words (four decisions a word), sets the sign so that the trim opposes the majority, and raises the magnitude one step at a time until the majority changes. It then keeps that step or the one before, whichever split the decisions more evenly. A slicer that still has not changed at magnitude 31 is flagged in OFFSET_FLAGS and left at full scale. Data slicer k gives word bits k, k+4, k+8 and k+12, and the edge slicers follow the same pattern.
+
+Start calibration sums the CDR's phase votes (late minus early transitions) over the first words of each burst. Late sampling means the ring started late, so the code falls. A search starts from the current code (64 after train) with a step of 16 codes, less than half a UI at every corner, and halves the step every burst down to one. It is done after five bursts. From then on every burst moves the code by one step at most, and only when the sum is outside the deadband. The new code is taken at the stop and applies to the next burst.
+
+## CDR and PRBS checker
+
+The phase detector compares each edge sample with the data bits on either side of it (edg[k] lies between dat[k] and dat[k+1]). An edge sample equal to the later bit means late sampling, equal to the earlier one early sampling. The majority over the 16 transitions of a word gives one vote. A late vote raises the fine code, because the ring then runs faster.
+
+The integral path holds the fine code with 12 fractional bits. A vote adds 2^I/4096 of a step to the integral and 2^P/4096 of a step of proportional term, so the default gains (P = 14, I = 6) are 4 steps and 1/64 step. A first-order sigma-delta turns the fraction into a dither of the code LSB. A frozen CDR drives the integral rounded to the nearest step, and it keeps the fraction, so a code handed back unchanged restores the integral exactly at the next release.
+
+The PRBS7 checker predicts every bit from bits n−7 and n−6. It locks after 64 correct bits, counts errors only while locked, and drops lock on a word with eight errors or more. A bit whose seven predecessors are all zero is not checked. Errors of a word are counted a word later and dropped if that word is all zero, because the idle line at the end of a burst breaks the recurrence for up to seven bits while PRBS7 never sends more than six zeros in a row.
+
+## Refresh
+
+With refresh_en set, the sequencer leaves SLEEP every REFRESH_PERIOD × 1024 reference cycles, warms up the bias, CTLE and clkbuf, forces the ring with arm and force, and lets frequency acquisition track from the held band and code. Tracking starts with 1024-cycle counts and jumps by a quarter of the error in long counts, then uses 8192-cycle counts and single steps until the count crosses the target. When the code would leave codes 64 to 959 it moves to the next band and searches its fine code again. The CTLE is enabled because the DCO table is measured with the bias loaded as in the top. A wake request during a refresh abandons it, stops the ring and goes on to WARMUP.
+
+## Checks
+
+`make rtl` runs every check below and fails if any of them fails or cannot run. It takes about 95 s.
+
+| Check | Command |
+|---|---|
+| Lint | `verilator --lint-only -Wall -Irtl rtl/*.sv --top-module rudi_logic` |
+| Synthesis | `yosys -p "read_slang rtl/*.sv --top rudi_logic; hierarchy -check -top rudi_logic; proc; select -assert-none t:$dlatch t:$adlatch t:$dlatchsr; synth -top rudi_logic; select -assert-none t:$_DLATCH_* t:$_DLATCHSR_*; check -assert"` |
+| Reset test | `iverilog -g2012 -s reset_tb -o build/rtl/reset_tb.vvp rtl/*.sv tb/lib/*.sv tb/reset_tb.sv && vvp -n build/rtl/reset_tb.vvp` |
+| Directed testbenches | the same for each tb/*_tb.sv |
+
+The reset test asserts rst_n with an edge, holds clk_div and fire idle as in SLEEP, releases the reset and counts the output bits that are X or Z, reading rdata at all 32 addresses. It prints `reset_unknown_outputs = N`.
+
+The directed testbenches run the logic against a behavioural lane (tb/lib/rudi_lane_stub.sv) with a ring whose frequency follows band, code, temperature and a process scale, a start path whose eye centre lies at start-delay code 70, a PRBS7 transmitter, and slicers with offsets and trims. tb/lib/rudi_harness.sv holds the bus tasks and monitors that every testbench shares. Its monitors check that the freeze handshake is complete whenever arm falls, that en_clk falls a cycle after arm and the bias a cycle after en_clk, and that arm and en_clk stay high through RUN. Each testbench prints its progress and ends with `NAME: checks = C failures = F`.
+
+| Testbench | Cases | Checks |
+|---|---|---|
+| reset_tb | reset with clk_div and fire idle | 113 output bits |
+| regs_tb | reset value of every register, two patterns written to every register, train | 81 |
+| burst_tb | one 4000-bit burst from SLEEP with held codes, stop time | 11 |
+| cdr_tb | 16000-bit bursts at +200 and −200 ppm, starts at both data edges | 30 |
+| arm_timeout_tb | time-out on an idle line: no RUN, no release, no ring start, every register and code output unchanged, flag, wake cleared, then a clean burst | 60 |
+| stop_race_tb | fire 0 to 3 reference cycles and 0.5 to 6.5 ns before the time-out, each followed by a clean burst | 244 |
+| sleep_phase_tb | 24 bursts with sleep requests at random times (seed 20261) and random offsets within ±200 ppm: held code equals the rounded frozen integral, word count equals the running time, the code never moves while frozen, the ring never stops in RUN | 194 |
+| offset_cal_tb | eight slicers in range, then two beyond the trim range | 54 |
+| freq_acq_tb | acquisition at process scales 1.00, 0.91 and 1.09 | 33 |
+| start_cal_tb | search from code 64, then 20 bursts of 6 ps start-path drift | 167 |
+| refresh_tb | 0 to 105 °C from band 8 code 940 in 15 °C steps with bursts between, and a wake during a refresh | 92 |
+
+## Results
+
+Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane stub, no transistor corner:
+
+| Figure | Result |
+|---|---|
+| Verilator lint warnings | 0 |
+| Latches, check problems | 0, 0 |
+| Generic cells after synth | about 7700 |
+| reset_unknown_outputs | 0 |
+| Directed checks | 969, no failure |
+| Frequency acquisition at scales 1.00, 0.91, 1.09 | −39, +15, +102 ppm from 500 MHz |
+| Offset residual, slicers in range | at most 1.1 mV with a 2 mV step and 0.3 mV noise |
+| Start-delay search | within two codes of the eye centre after five bursts |
+| Refresh from band 8 code 940 over 0 to 105 °C | within 119 ppm after every refresh, band 9 code 732 at 105 °C |
+
+The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails: burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb and refresh_tb.
+
+## Design notes
+
+Each entry gives a failure met while the logic was written, its cause and the fix.
+
+**PRBS errors at the end of a burst.** burst_tb counted four errors on a clean burst. When the transmitter returns to a steady 0, the self-synchronising checker predicts ones from the last PRBS bits. Errors are now counted a word late and dropped when that word is all zero.
+
+**Frozen code one step low.** cdr_tb at +200 ppm ended with the held code unchanged, because the frozen code truncated the integral. The frozen code is now rounded, and the load at the next release takes the rounding back out.
+
+**Offset residual of a whole step.** Stopping at the first trim step that changed the majority left up to one step of residual. The calibration now keeps the nearer of the last two steps, judged by how evenly each split the decisions.
+
+**Ring period rounded in the stub.** freq_acq_tb first reported a 187 ppm error where the logic saw none, because the stub's ring period was rounded to 1 ps (500 ppm of a 2 ns period). The stub runs at femtosecond precision.
+
+**No reset at time zero.** The first reset test found 76 unknown outputs. The reset was held low from time zero without an edge, so the flops of the stopped clk_div and word domains never saw it. A power-up reset is an edge in the event-driven simulators, and the test now asserts it as one.
