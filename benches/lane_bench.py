@@ -15,7 +15,7 @@ from lane_decks import UI
 CTLE_CODES = {"long": [15, 13, 11, 9], "short": [9, 7, 5, 3]}
 AC_STEP = 62.5e6
 AC_POINTS = 192
-FINE_POINTS = 4096
+LINEAR_EYE_BINS = 128
 EDGE = 60e-12
 TARGET_HZ = 500e6
 MAIN_SEED = 1
@@ -171,19 +171,17 @@ class Lane:
     def choose_ctle_code(self):
         codes = CTLE_CODES[self.channel]
         deck = decks.ctle_deck(self.setup, self.channel, codes, AC_POINTS, AC_STEP)
-        self.simulate(deck, "ctle_search", ["ctle_dc.txt", "ctle_ac.txt"])
-        dc = np.loadtxt(os.path.join(self.workdir, "ctle_dc.txt"), ndmin=2)
-        ac = np.loadtxt(os.path.join(self.workdir, "ctle_ac.txt"), ndmin=2)
-        grid = AC_STEP * np.arange(1, AC_POINTS + 1)
-        if ac.shape != (AC_POINTS, 4 * len(codes)) or np.max(np.abs(ac[:, 0] - grid)) > 1e3:
-            raise BenchError("ctle_ac.txt does not hold the expected frequency grid")
+        self.simulate(deck, "ctle_search", ["ctle_ac.txt"])
 
+        # The AC source is 1 V open-circuit differential and a transmitted 1 moves it by 2 V.
         best = None
         for index, code in enumerate(codes):
-            response = np.concatenate([dc[:1, 4 * index + 1] + 1j * dc[:1, 4 * index + 3],
-                                       ac[:, 4 * index + 1] + 1j * ac[:, 4 * index + 3]])
-            height, width, centre = linear_eye(response)
-            log(f"ctle code {code}: DC gain {abs(response[0]):.3f}, linear eye {height * 1e3:.1f} mV, "
+            pulse_file = f"ctle_pulse_c{code}.txt"
+            pulse = self.measure("pulse", "--ac", "ctle_ac.txt", "--pair", index, "--ui", UI, "--edge", EDGE,
+                                 "--amplitude", 2, "--step", UI / LINEAR_EYE_BINS, "--out", pulse_file)
+            eye = self.measure("linear-eye", "--pulse", pulse_file, "--ui", UI, "--bins", LINEAR_EYE_BINS)
+            height, width, centre = eye["eye_height_v"], eye["eye_width_ui"], eye["eye_centre_s"]
+            log(f"ctle code {code}: pulse peak {pulse['pulse_peak_v'] * 1e3:.1f} mV, linear eye {height * 1e3:.1f} mV, "
                 f"{width:.3f} UI, centre of bit 0 at {centre * 1e9:.3f} ns")
             if best is None or (height, width) > best[0]:
                 best = ((height, width), code, centre)
@@ -372,55 +370,6 @@ class Lane:
                              "--bits", f"{FIRST_BIT},{LAST_BIT}", "--threshold", self.vdd / 2)
         for bit in (FIRST_BIT, LAST_BIT):
             figure(f"sampling_phase_bit{bit}_ui", f"{phase[f'sampling_phase_bit{bit}_ui']:.3f}")
-
-
-def prbs7():
-    state, bits = 0x7f, []
-    for _ in range(127):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7f
-        bits.append(bit)
-    return np.array(bits)
-
-
-def linear_eye(response):
-    """Eye of a repeating PRBS7 by superposition of the pulse response.
-
-    response holds the differential output for 1 V open-circuit differential at the transmitter,
-    at 0, AC_STEP, ... AC_POINTS * AC_STEP. The pulse is one UI with the transmitter's edges.
-    """
-    frequency = AC_STEP * np.arange(AC_POINTS + 1)
-    pulse = UI * np.sinc(frequency * UI) * np.sinc(frequency * EDGE) * np.exp(-1j * np.pi * frequency * UI)
-    samples = FINE_POINTS * AC_STEP * np.fft.irfft(response * pulse, FINE_POINTS)
-    step = 1 / (FINE_POINTS * AC_STEP)
-    per_ui = int(round(UI / step))
-    peak = int(np.argmax(samples))
-
-    # repeat the pattern, one impulse a UI
-    bits = prbs7()
-    length = len(bits) * per_ui
-    train = np.zeros(length)
-    train[::per_ui] = 2 * bits - 1
-    kernel = np.zeros(length)
-    kernel[:FINE_POINTS] = samples
-    wave = np.fft.irfft(np.fft.rfft(train) * np.fft.rfft(kernel), length)
-
-    heights, open_bins = [], []
-    for offset in range(-per_ui // 2, per_ui // 2):
-        values = wave[(np.arange(len(bits)) * per_ui + peak + offset) % length]
-        low_one, high_zero = values[bits == 1].min(), values[bits == 0].max()
-        heights.append(low_one - high_zero)
-        open_bins.append(low_one > 0 and high_zero < 0)
-    best = int(np.argmax(heights))
-    left = right = best
-    width = 0
-    if open_bins[best]:
-        while left > 0 and open_bins[left - 1]:
-            left -= 1
-        while right < per_ui - 1 and open_bins[right + 1]:
-            right += 1
-        width = (right - left + 1) / per_ui
-    return heights[best], width, (peak + 0.5 * (left + right) - per_ui // 2) * step
 
 
 def subckt_names(text):

@@ -162,9 +162,7 @@ def ctle_deck(setup, channel, codes, points, step):
                  "")
         responses += [f"real(v(outp{index},outn{index}))", f"imag(v(outp{index},outn{index}))"]
     deck.add(".control",
-             "ac lin 1 100k 100k",
-             wrap(["wrdata ctle_dc.txt"] + responses),
-             f"ac lin {points} {step:.6g} {points * step:.6g}",
+             f"ac lin {points + 1} 0 {points * step:.6g}",
              wrap(["wrdata ctle_ac.txt"] + responses),
              "quit", ".endc", ".end")
     return deck

@@ -1,5 +1,7 @@
 // RUDI measurement tool
 #include "measure.h"
+#include "pulse.h"
+#include "start_path.h"
 
 #include <cerrno>
 #include <cmath>
@@ -23,7 +25,12 @@ const char* usage_text =
     "  rudi_measure eye --wave V.txt --sent SENT.txt --t-wake T --ui 5e-10 --first 40 --last 127"
     " [--bins 100] [--max-delay-ui 40]\n"
     "  rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --bits 40,127"
-    " [--threshold V]\n";
+    " [--threshold V]\n"
+    "  rudi_measure pulse (--ac AC.txt --pair K | --tran V.txt --t-edge T) --out PULSE.txt [--ui 5e-10]"
+    " [--edge 6e-11] [--amplitude 2] [--step 3.125e-11] [--trim 0] [--tail-limit 0.01]\n"
+    "  rudi_measure linear-eye --pulse PULSE.txt [--reference PULSE.txt] [--ui 5e-10] [--bins 128] [--baseline V]\n"
+    "  rudi_measure start-latency --wave V.txt --clock CK.txt --after T [--threshold V]\n"
+    "  rudi_measure average --wave P.txt --from T --to T\n";
 
 class Options {
 public:
@@ -210,6 +217,105 @@ Figures run_phase(const Options& options)
     return figures;
 }
 
+Figures run_pulse(const Options& options)
+{
+    rudi::PulseSettings settings;
+    settings.ui = options.number("ui", settings.ui);
+    settings.edge = options.number("edge", settings.edge);
+    settings.amplitude = options.number("amplitude", settings.amplitude);
+    settings.step = options.number("step", settings.step);
+    settings.trim = options.number("trim", 0.0);
+    settings.tail_limit = options.number("tail-limit", settings.tail_limit);
+    std::string out_path = options.text("out");
+    if (options.has("ac") == options.has("tran"))
+        throw rudi::InputError("give exactly one of --ac and --tran");
+
+    // Transform or resample
+    rudi::Pulse pulse;
+    if (options.has("ac")) {
+        rudi::Response response = rudi::read_response(options.text("ac"), options.integer("pair"));
+        std::cerr << "pulse: " << response.value.size() << " frequencies, " << response.step << " Hz apart\n";
+        pulse = rudi::pulse_from_response(response, settings);
+    } else {
+        rudi::Waveform wave = rudi::read_wrdata(options.text("tran"), 1);
+        std::cerr << "pulse: " << wave.time.size() << " transient points\n";
+        pulse = rudi::pulse_from_transient(wave, options.number("t-edge"), settings);
+    }
+    rudi::write_pulse(out_path, pulse);
+
+    size_t peak = pulse.peak_index();
+    double largest = 0.0;
+    for (double value : pulse.values)
+        if (std::fabs(value) > std::fabs(largest))
+            largest = value;
+    return {
+        {"pulse_peak_v", real_text(pulse.values[peak])},
+        {"pulse_peak_s", real_text(pulse.time(peak))},
+        {"pulse_extreme_v", real_text(largest)},
+        {"pulse_t0_s", real_text(pulse.t0)},
+        {"pulse_step_s", real_text(pulse.step)},
+        {"pulse_points", integer_text(static_cast<long>(pulse.values.size()))},
+    };
+}
+
+Figures run_linear_eye(const Options& options)
+{
+    rudi::LinearEyeSettings settings;
+    settings.ui = options.number("ui", settings.ui);
+    settings.bins = options.integer("bins", settings.bins);
+    if (options.has("baseline")) {
+        settings.fixed_baseline = true;
+        settings.baseline = options.number("baseline");
+    }
+
+    rudi::Pulse pulse = rudi::read_pulse(options.text("pulse"));
+    std::cerr << "linear-eye: " << pulse.values.size() << " samples, " << settings.bins << " bins a UI\n";
+    rudi::LinearEye eye = rudi::linear_eye(pulse, settings);
+    Figures figures = {
+        {"eye_height_v", real_text(eye.height)},
+        {"eye_width_ui", real_text(eye.width_ui)},
+        {"eye_centre_s", real_text(eye.centre)},
+        {"eye_baseline_v", real_text(eye.baseline)},
+    };
+
+    // Compare with a reference pulse under the same settings
+    if (options.has("reference")) {
+        rudi::Pulse reference = rudi::read_pulse(options.text("reference"));
+        rudi::LinearEye other = rudi::linear_eye(reference, settings);
+        if (other.height <= 0.0 || other.width_ui <= 0.0)
+            throw rudi::MeasureError("the reference eye is closed, so no error can be given against it");
+        double peak = pulse.values[pulse.peak_index()];
+        double reference_peak = reference.values[reference.peak_index()];
+        figures.emplace_back("reference_eye_height_v", real_text(other.height));
+        figures.emplace_back("reference_eye_width_ui", real_text(other.width_ui));
+        figures.emplace_back("eye_height_error_pct", real_text(100.0 * (eye.height - other.height) / other.height));
+        figures.emplace_back("eye_width_error_pct", real_text(100.0 * (eye.width_ui - other.width_ui) / other.width_ui));
+        figures.emplace_back("peak_error_pct", real_text(100.0 * (peak - reference_peak) / std::fabs(reference_peak)));
+        figures.emplace_back("centre_difference_s", real_text(eye.centre - other.centre));
+    }
+    return figures;
+}
+
+Figures run_start_latency(const Options& options)
+{
+    rudi::Waveform input = rudi::read_wrdata(options.text("wave"), 1);
+    rudi::Waveform clock = rudi::read_wrdata(options.text("clock"), 1);
+    double threshold = options.number("threshold", 0.5 * clock.max_value());
+    std::cerr << "start-latency: clock threshold " << threshold << " V\n";
+    rudi::StartLatency result = rudi::start_latency(input, clock, threshold, options.number("after"));
+    return {
+        {"crossing_s", real_text(result.crossing)},
+        {"clock_edge_s", real_text(result.clock_edge)},
+        {"start_latency_s", real_text(result.latency)},
+    };
+}
+
+Figures run_average(const Options& options)
+{
+    rudi::Waveform wave = rudi::read_wrdata(options.text("wave"), 1);
+    return {{"average", real_text(rudi::window_average(wave, options.number("from"), options.number("to")))}};
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -233,6 +339,17 @@ int main(int argc, char** argv)
         } else if (command == "phase") {
             figures = run_phase(
                 Options(argc, argv, {"clock", "t-wake", "ui", "delay", "centre", "bits", "threshold"}, {}));
+        } else if (command == "pulse") {
+            figures = run_pulse(Options(argc, argv,
+                                        {"ac", "pair", "tran", "t-edge", "out", "ui", "edge", "amplitude", "step",
+                                         "trim", "tail-limit"},
+                                        {}));
+        } else if (command == "linear-eye") {
+            figures = run_linear_eye(Options(argc, argv, {"pulse", "reference", "ui", "bins", "baseline"}, {}));
+        } else if (command == "start-latency") {
+            figures = run_start_latency(Options(argc, argv, {"wave", "clock", "after", "threshold"}, {}));
+        } else if (command == "average") {
+            figures = run_average(Options(argc, argv, {"wave", "from", "to"}, {}));
         } else {
             std::cerr << "rudi_measure: unknown command '" << command << "'\n" << usage_text;
             return 2;
