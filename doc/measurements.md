@@ -1,6 +1,6 @@
 # Lane measurements
 
-`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has four subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. The measurements are in `model/measure.cpp` and the command line is in `model/rudi_measure.cpp`.
+`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has eight subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. For the characterisation that feeds the link model, `pulse` turns an AC response into a sampled pulse response, `linear-eye` builds the eye of a repeating PRBS7 from a pulse, `start-latency` measures the start path, and `average` gives the mean of a waveform over a window. The lane measurements are in `model/measure.cpp`, the pulse and linear eye in `model/pulse.cpp`, the start path in `model/start_path.cpp`, and the command line is in `model/rudi_measure.cpp`.
 
 Every result is printed on stdout as a `name = number` line. Progress goes to stderr. When a subcommand fails, nothing is printed on stdout.
 
@@ -9,11 +9,12 @@ Every result is printed on stdout as a `name = number` line. Progress goes to st
 You build the tool and its tests with `make`, or with these two lines from the project root:
 
 ```
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp tests/test_measure.cpp -o build/bin/test_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp tests/test_measure.cpp -o build/bin/test_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp tests/test_pulse.cpp -o build/bin/test_pulse
 ```
 
-`make test` runs `build/bin/test_measure` from the project root. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
+`make test` runs `build/bin/test_measure` and `build/bin/test_pulse` from the project root. `test_pulse` writes under `build/test_pulse/` and prints its cases in the same way, without a list of known misses. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
 
 ## Input files
 
@@ -113,6 +114,72 @@ rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --b
 | `sampling_phase_bit<n>_ui` | (edge − ideal)/UI, positive when the clock is late |
 
 The subcommand fails when no rising edge lies within one UI of the ideal instant of a listed bit.
+
+## pulse
+
+```
+rudi_measure pulse (--ac AC.txt --pair K | --tran V.txt --t-edge T) --out PULSE.txt [--ui 5e-10] [--edge 6e-11] [--amplitude 2] [--step 3.125e-11] [--trim 0] [--tail-limit 0.01]
+```
+
+With `--ac`, `AC.txt` is the `wrdata` output of an `ac lin` sweep that starts at 0 Hz, and pair K is the K-th pair of vectors, counted from 0, holding the real and the imaginary part of the response. The grid must be evenly spaced to 1 part in 10^6 of its step and hold at least three frequencies. The response is multiplied by the spectrum of a trapezoid of height `amplitude`, one UI long, with linear edges of width `edge` centred on 0 and on one UI, and the real inverse transform is summed directly at every multiple of `step` over one period (the inverse of the frequency step). The DC and the last point have half the weight of the others. Time 0 is the middle of the transmitter's rising edge.
+
+A response that has not decayed within the period wraps round onto its own start. The subcommand therefore fails when any sample of the last UI of the period exceeds `tail-limit` times the largest magnitude of the pulse, and asks for a finer frequency step.
+
+With `--tran`, `V.txt` holds one vector, a transient answer to one pulse that leaves the transmitter at `t-edge`. The value at `t-edge` is subtracted, and the wave is resampled from `t-edge` at `step` to its end. `amplitude` and `edge` are not used.
+
+With `--trim F` above 0, the pulse keeps one UI either side of the samples whose magnitude is at least F times the largest, so the leading and trailing quiet parts are dropped. `PULSE.txt` is written as a two-column waveform file (time after the edge, value), which `linear-eye` reads.
+
+| Result | Meaning |
+|---|---|
+| `pulse_peak_v`, `pulse_peak_s` | Largest value of the pulse and its time after the edge |
+| `pulse_extreme_v` | Value of largest magnitude, negative for an inverted response |
+| `pulse_t0_s`, `pulse_step_s`, `pulse_points` | First sample time, step and number of samples written |
+
+## linear-eye
+
+```
+rudi_measure linear-eye --pulse PULSE.txt [--reference PULSE.txt] [--ui 5e-10] [--bins 128] [--baseline V]
+```
+
+The pulse is superposed over the 127-bit PRBS7 sequence (x^7 + x^6 + 1, start state all ones), repeated without end, so the wave at bit n and phase φ is the baseline plus the sum of b(n−m)·p(φ + m·UI) over every cursor m that the pulse covers. The pulse is interpolated linearly between its samples. The phases are `bins` equal steps across one UI, from half a UI before the pulse's largest sample to half a UI after it. Without `--baseline`, the baseline at each phase is minus half the sum of the cursors, which is the level that a linear, offset-free receiver sees for a steady 0. With `--baseline` it is the given level, such as the steady-0 level measured on transistors.
+
+At each phase, low1 is the lowest value over the bits that are 1, high0 the highest over the bits that are 0, the height is low1 − high0, and the phase is open when low1 > 0 and high0 < 0. The width is the run of open phases that holds the tallest phase, without wrapping round the UI. With `--reference`, the eye of a second pulse is built with the same settings and the differences are printed.
+
+| Result | Meaning |
+|---|---|
+| `eye_height_v` | Largest height, negative for a closed eye |
+| `eye_width_ui` | Length of that open run in UI, 0 when the tallest phase is not open |
+| `eye_centre_s` | Middle of the open run, as a time after the transmitter's edge of the bit |
+| `eye_baseline_v` | Baseline at the tallest phase |
+| `reference_eye_height_v`, `reference_eye_width_ui` | The reference pulse's eye, with `--reference` only |
+| `eye_height_error_pct`, `eye_width_error_pct` | (pulse − reference)/reference in percent; the subcommand fails when the reference eye is closed |
+| `peak_error_pct` | Difference of the largest samples over the magnitude of the reference's |
+| `centre_difference_s` | Eye centre of the pulse less that of the reference |
+
+## start-latency
+
+```
+rudi_measure start-latency --wave V.txt --clock CK.txt --after T [--threshold V]
+```
+
+`V.txt` holds the differential voltage at the slicer inputs and `CK.txt` the clock pin `ck_d0`. The first rising crossing of zero in `V.txt` after `after` is the crossing, and the first rising crossing of the threshold in `CK.txt` after it is the clock edge. The subcommand fails when the clock rises between `after` and the crossing, because the ring then started without data, and when either crossing is missing.
+
+| Result | Meaning |
+|---|---|
+| `crossing_s`, `clock_edge_s` | Both instants |
+| `start_latency_s` | Clock edge less crossing |
+
+## average
+
+```
+rudi_measure average --wave P.txt --from T --to T
+```
+
+`P.txt` holds one vector. The mean over the window is the trapezoidal integral, with both ends interpolated, divided by the window's length. The window must lie inside the waveform and end after it starts.
+
+| Result | Meaning |
+|---|---|
+| `average` | Mean value over the window |
 
 ## Exit codes
 

@@ -1,0 +1,104 @@
+# Link model characterisation
+
+The link model simulates the lane bit by bit from a parameter file for each corner. `benches/characterise.py` measures the analog part of that file on the transistor schematics at one corner: the pulse response of channel and CTLE at every CTLE code, the steady-0 level at the slicer inputs, the noise at the slicer inputs, the start latency of the whole start path on the real preamble, and the supply power of the running lane. It merges the records that other benches measure (the DCO table, the DCO and start-path slopes, the first ring cycles, the offsets, the sleep power and the warm-up) and writes `params.txt` in its run folder. The format of the file is given in the section on the model parameter file below.
+
+Every figure on this page comes from the transistor schematic (no block is drawn yet) and names the run that made it.
+
+## Running it
+
+The characterisation is the first step of `benches/lane.sh`, and it can also run alone as the command bench `characterise`:
+
+```
+make                                                  # builds rudi_measure
+signoff sim signoff/rudi.toml characterise --corner tt
+make params                                           # tt, ss and ff in turn
+```
+
+`make params` runs the bench at tt, ss and ff one after the other. When a run writes a complete `params.txt`, the target copies it to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree (`git describe --always --dirty`). When a record is missing, the run fails with the list of missing records, and what was measured is kept in `build/params/CORNER.partial.txt`. The log of each run is copied to `build/params/CORNER.log`. The target fails when any corner is incomplete.
+
+Each run uses at most two ngspice processes at once. The bench prints its figures as `name = number` and its progress, with the CPU time of every ngspice run, on stderr.
+
+## Decks
+
+All decks include the corner header, the netlist and the hierarchy files that signoff supplies, drive every logic input through a kit standard cell and load the CTLE as in the top: a `slicer_bank` with its clocks low, a `wakedet`, the DAC's bias input and the 22.5 fF wire estimate on each output.
+
+| Deck | Contents | Analysis |
+|---|---|---|
+| `ac_long`, `ac_short` | Transmitter source (50 Ω a side, 1.2 V common mode), one channel, rx_term, bias and the loaded CTLE, with the four code bits driven through `sky130_fd_sc_hd__buf_2` from sources that `alter` sets | For each of the 16 codes: an operating point with the transmitter at a steady 0 (0.7 V and 1.7 V open circuit), then `ac lin 257 0 8G` at the balanced common mode with 1 V open-circuit differential |
+| `pulse_tran` | As `ac_long` at the chosen code, the transmitter sending one 1 amid 0s with 60 ps edges | Transient to the end of the AC pulse, 10 ps maximum step, at tt only |
+| `noise` | As `ac_long` at the chosen code | `.noise` of v(outp, outn) from 1 MHz to 20 GHz, without KLU |
+| `dco_b*_c*` | The lane bench's DCO deck, bias, DAC, ring and clkbuf with loaded clocks | The lane bench's band and code search for 500 MHz |
+| `start_long_sd32`, `start_long_sd96` | The lane deck: transmitter with the preamble and PRBS7, long channel, the whole `rudi_rx` top at the chosen CTLE code, the DCO codes found above and trim 0 | Transient from the operating point with en_clk and arm low; en_clk rises at 1 ns, arm at 2 ns, and the wake edge reaches the receiver at least 5.5 ns after arm |
+
+The two AC decks run in parallel, and so do the two start-path decks. Each AC deck holds one channel copy and takes under 1 GB (0.82 GB at ss), because the codes are stepped by `alter` and every analysis is destroyed once written.
+
+## Records
+
+| Record | How it is measured |
+|---|---|
+| `corner`, `vdd`, `temp`, `ui` | From the corner that signoff gives the run |
+| `pulse CHANNEL CODE ...` | `rudi_measure pulse` on the AC response of `ac_CHANNEL` at the code, for a trapezoid of 2 V open-circuit differential (a transmitted 1 amid 0s), one UI long with 60 ps edges, sampled every UI/16 and trimmed to one UI either side of the samples above 0.1% of the peak |
+| `baseline CHANNEL CODE` | v(outp) − v(outn) at the operating point with the transmitter at a steady 0 |
+| `slicer_noise_rms` | Output noise of v(outp, outn) of the `noise` deck, integrated from 1 MHz to 20 GHz |
+| `start_latency long CODE SD` | `rudi_measure start-latency` on `start_long_sdSD`, from the first upward zero crossing of v(ctlep, ctlen) after 3 ns to the first rising edge of ck_d0 through vdd/2 |
+| `power_active` | `rudi_measure average` of the summed supply power of the seven block supplies of `rudi_rx` in `start_long_sd32`, over one ring period from 1 ns after the first ck_d0 edge |
+| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c`, `start_cycle` | From the DCO-path benches, merged by calling `param_records(lane)` in every bench module that defines it |
+| `slicer_offset_sigma`, `slicer_trim_step`, `slicer_trim_range`, `ctle_offset_sigma` | From the offset benches, merged the same way |
+| `power_sleep`, `warmup` | From the sleep bench, merged the same way |
+
+A scalar record is written under a comment line that names its source. The writer knows every record of the format and refuses to write `params.txt` while any of them is missing, so the model never runs on a guessed number.
+
+The pulse and baseline together give the slicer input for any bit pattern as the baseline plus the sum of the pulse over the transmitted 1s. The chosen code of each channel is the one with the tallest linear eye (`rudi_measure linear-eye`, ties to the wider eye), and the start path, the noise and the transient check use the long channel's.
+
+## AC response against a transient pulse
+
+The AC response is taken at the balanced operating point, so it ignores the limiting of the CTLE. It is checked once at tt on the long channel at its chosen code against a transient pulse through the same deck, with both pulses sampled every UI/16 and compared by their linear eyes.
+
+| Figure (schematic, tt, long channel, code 10) | AC | Transient | Difference |
+|---|---|---|---|
+| Pulse peak | 661 mV | 615 mV | +7.6% |
+| Linear eye height, linear baseline | 512 mV | 508 mV | +0.9% |
+| Linear eye width, linear baseline | 0.867 UI | 0.898 UI | −3.5% |
+| Linear eye width, steady-0 baseline (−428 mV) | 0.813 UI | 0.813 UI | 0 |
+| Eye centre | | | −7.8 ps |
+
+The eye agrees within 4%, well inside the 20% that the model must meet against the transistors, so the AC response is used at every code and corner. The run was `signoff sim signoff/rudi.toml characterise --corner tt`. The lane bench measured a transient eye of 513 mV and 0.92 UI at code 11 on the same channel.
+
+Note that the small-signal response holds only where the CTLE stays linear. The ratio of the measured steady-0 level to the linear one (minus half the sum of the pulse's cursors) shows how far a code is in compression:
+
+| Code | Long, steady-0 level | Long, linear level | Short, steady-0 level | Short, linear level |
+|---|---|---|---|---|
+| 0 | −642 mV | −1129 mV | −642 mV | −1156 mV |
+| 3 | −629 mV | −937 mV | −631 mV | −959 mV |
+| 6 | −582 mV | −732 mV | −589 mV | −749 mV |
+| 10 | −428 mV | −462 mV | −439 mV | −473 mV |
+| 15 | −149 mV | −144 mV | −154 mV | −149 mV |
+
+Below about code 9 the steady levels are compressed by 10 to 45%, so the pulses of those codes overstate the eye. The short channel's tallest linear eye is at code 0 (1583 mV against about 1.1 V of real swing), which the lane bench on transistors does not reach. The transient check was not repeated on the short channel.
+
+## Noise
+
+The noise record is the output noise at the slicer inputs from the `.noise` run: the thermal noise of the transmitter's source resistors, the channel, the termination and the CTLE, shaped by the CTLE at its chosen code and loaded by the slicers in reset. It is integrated from 1 MHz to 20 GHz, beyond the CTLE's own bandwidth, because a slicer samples within a few tens of picoseconds and so sees nearly all of the noise at its inputs. At tt on the long channel at code 10 it is 1.08 mV rms.
+
+The slicer's own input-referred noise is not in the record. ngspice has no periodic noise analysis and no device noise in a transient, and the noise analysis of a slicer with its clock held high is taken at a latched operating point (integrating nodes at 18 mV, input pair in triode), which says nothing about the integration phase.
+
+## Cost
+
+CPU seconds of each step at tt, from `signoff sim signoff/rudi.toml characterise --corner tt` (ngspice and `rudi_measure`):
+
+| Step | CPU (s) |
+|---|---|
+| CTLE responses, 16 codes on two channels | 124 |
+| Transient check (tt only) | 61 |
+| Noise | 7 |
+| DCO band and code for the start path (lane bench search, 7 runs) | 100 |
+| Start path, two runs | 156 |
+| In all | 448 |
+
+Without the transient check and the DCO search, which the DCO table of the DCO-path benches will replace, a corner costs about 290 CPU seconds against the 5 CPU minutes planned.
+
+## Design notes
+
+**Pulses at half height.** The first run passed the open-circuit swing of one side (1 V) as the pulse amplitude, so every pulse was half its real height. The transient check showed it at once (peak −46%, eye height −50%). The open-circuit differential step of a transmitted 1 is twice the swing of one side, 2 V, and the script now says so by name.
+
+**Slicer noise from a held clock.** A noise analysis of one slicer with its clock tied high gave 47 mV rms input-referred to 10 GHz. Its operating point is the latched state, not the integration, so the approach was dropped and the record holds the noise at the slicer inputs alone.
