@@ -381,6 +381,25 @@ void offset_out_of_range(Check& check, const LinkParams& params)
                                                                                     : ", not handled as required"));
 }
 
+void train_request(Check& check, const LinkParams& params, int expected_bursts)
+{
+    // Ask for training at the first wake after reset, then again on the trained lane
+    Lane lane(params, "long", params.temp);
+    rudi::LinkHost& host = lane.host();
+    for (const char* when : {"after reset", "on a trained lane"}) {
+        host.write(rudi::reg::ctrl, rudi::ctrl::wake | rudi::ctrl::train | rudi::ctrl::cdr_en);
+        host.wait_for([](unsigned status) { return (status & rudi::status::state_mask) == rudi::armed_state; }, 20e-3,
+                      1e-6);
+        TrainResult trained = lane.session().search_start();
+        check.note(std::string("train ") + when + ": START took " + std::to_string(trained.bursts) +
+                   " bursts, sd code " + std::to_string(trained.codes.sd_code));
+        check.expect(trained.trained, std::string("train ") + when + ": training did not finish");
+        check.expect(trained.bursts == expected_bursts,
+                     std::string("train ") + when + ": START took " + std::to_string(trained.bursts) +
+                         " bursts, " + std::to_string(expected_bursts) + " at power-up");
+    }
+}
+
 void arm_timeout_idle(Check& check, Lane& lane)
 {
     rudi::LinkHost& host = lane.host();
@@ -586,6 +605,8 @@ int main(int argc, char** argv)
         for (const char* corner : {"tt", "ss", "ff"})
             check_start(check, bench.lane(corner), corner);
     });
+    bench.run("train_request",
+              [&](Check& check) { train_request(check, bench.params("tt"), bench.lane("tt").trained.bursts); });
     bench.run("burst_plus_200ppm", [&](Check& check) {
         check_burst(check, bench.lane("tt").session().burst(2000, 200.0), "+200 ppm");
     });

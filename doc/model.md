@@ -111,6 +111,7 @@ A lane is the Verilated logic and the model on the long channel with the mismatc
 | offset_calibration | tt, ss, ff | offset_done is set and every slicer's offset plus trim is within one trim step plus 3 sigma of noise |
 | offset_out_of_range | new, tt | slicer e1 given 1.5 times the trim range is flagged alone in OFFSET_FLAGS and STATUS and left at −31, and the others calibrate |
 | start_calibration | tt, ss, ff | training finishes with the start-delay code off its ends, and the sampling phase of bits 40 to 47 on the next burst is within 0.16 UI |
+| train_request | new, tt | training asked for with CTRL train at the first wake after reset, and again on the trained lane, finishes and takes as many START bursts as the power-up training of the tt lane |
 | burst_plus_200ppm, burst_minus_200ppm | tt | a 2000-bit burst at +200 and at −200 ppm passes |
 | arm_timeout_idle | tt | with ARM_TIMEOUT 64 and an idle line, the lane is back in SLEEP with arm_timeout set, wake cleared, the ring never started and every code unchanged, the flag clears on a write, and the next burst passes |
 | fire_before_timeout | tt | with the wake edge placed so that fire comes 0, 1, 2 and 3 reference cycles before the time-out, each either runs as a burst that passes or returns to SLEEP with arm_timeout set and the codes unchanged, with no clock cut, and the next burst passes |
@@ -125,6 +126,6 @@ The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. 
 
 **Words before word_valid.** The first bursts were judged from bit 40 and failed by 64 bits each. word_valid rises only once the word domain has left reset and synchronised its release, about bit 60 to 75 of a burst, and the alignment could not reach back that far. Bursts are now aligned on their later half and judged from bit 40 or from the first bit that a valid word carried, whichever is later. The bench prints that bit.
 
-**Training straight after reset.** Writing CTRL with train set right after reset toggled the start search token back to the value that start_cal had already served, so START ended after one burst with the middle code. Reset already sets every calibration pending, so `rudi_link` and the bench write train only to retrain a lane that has trained.
+**Training straight after reset.** Writing CTRL with train set at the first wake after reset toggles the start search token back to the value that start_cal has already served, so START ends after one burst without a search and leaves the code near 64. The case train_request shows it. `rudi_link` and the other cases train from reset without the train bit, because reset already sets every calibration pending.
 
 **Underflow in a parameter.** A pulse sample of −1.5·10⁻³⁰⁸ made strtod report a range error, and the reader refused the file. Underflow now reads as the tiny number, and only an overflow fails.
