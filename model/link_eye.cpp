@@ -54,13 +54,18 @@ Eye model_eye(const LinkParams& params, const std::string& channel, int ctle_cod
     return measure_eye(wave, burst_pattern(bits), settings);
 }
 
-CodeChoice best_ctle_code(const LinkParams& params, const std::string& channel, const EyeSettings& settings)
+CodeChoice best_ctle_code(const LinkParams& params, const std::string& channel, const EyeSettings& settings,
+                          bool trainable)
 {
     CodeChoice choice;
     bool any = false;
     for (int code : params.ctle_codes(channel)) {
         Eye eye = model_eye(params, channel, code, settings);
         choice.eyes.emplace_back(code, eye);
+        if (trainable && !params.start_latencies.count({channel, code})) {
+            choice.skipped.push_back(code);
+            continue;
+        }
         bool better = eye.height > choice.eye.height ||
                       (eye.height == choice.eye.height && eye.width_ui > choice.eye.width_ui);
         if (!any || better) {
@@ -69,6 +74,8 @@ CodeChoice best_ctle_code(const LinkParams& params, const std::string& channel, 
             any = true;
         }
     }
+    if (!any)
+        throw MeasureError(params.source + ": no CTLE code of channel " + channel + " has a start_latency record");
     return choice;
 }
 

@@ -23,13 +23,16 @@ Waveform model_wave(const LinkParams& params, const std::string& channel, int ct
 EyeSettings model_eye_settings(const LinkParams& params);
 Eye model_eye(const LinkParams& params, const std::string& channel, int ctle_code, const EyeSettings& settings);
 
-// CTLE code of the highest model eye, the wider one on a tie
+// CTLE code of the highest model eye, the wider one on a tie. A lane that trains needs a start latency, so
+// with trainable set the codes without one are measured and listed but not chosen.
 struct CodeChoice {
     int ctle_code = 0;
     Eye eye;
     std::vector<std::pair<int, Eye>> eyes;
+    std::vector<int> skipped;
 };
-CodeChoice best_ctle_code(const LinkParams& params, const std::string& channel, const EyeSettings& settings);
+CodeChoice best_ctle_code(const LinkParams& params, const std::string& channel, const EyeSettings& settings,
+                          bool trainable = false);
 
 // First instant from t = 0 at which the slicer inputs reach zero
 double first_detection(const Waveform& wave);

@@ -130,10 +130,12 @@ Trained train_lane(rudi::LinkSession& session, const rudi::LinkParams& params)
 {
     Trained trained;
     rudi::EyeSettings settings = rudi::model_eye_settings(params);
-    trained.choice = rudi::best_ctle_code(params, session.channel(), settings);
+    trained.choice = rudi::best_ctle_code(params, session.channel(), settings, true);
     for (const auto& entry : trained.choice.eyes)
         note("ctle code " + std::to_string(entry.first) + ": model eye " +
              real(entry.second.height * 1e3) + " mV, " + real(entry.second.width_ui) + " UI");
+    for (int code : trained.choice.skipped)
+        note("ctle code " + std::to_string(code) + " has no start_latency record, so it is not chosen");
     note("chose ctle code " + std::to_string(trained.choice.ctle_code));
 
     session.power_up(trained.choice.ctle_code);

@@ -65,7 +65,7 @@ public:
     {
         session_.reset(new LinkSession(params, channel, *logic_, *logic_, lane_seed));
         session_->sim().set_conditions(params.vdd, temp);
-        choice = rudi::best_ctle_code(params, channel, rudi::model_eye_settings(params));
+        choice = rudi::best_ctle_code(params, channel, rudi::model_eye_settings(params), true);
         session_->power_up(choice.ctle_code);
     }
 

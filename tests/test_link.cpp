@@ -380,6 +380,17 @@ void best_ctle_code_both_orders()
     rudi::CodeChoice second = rudi::best_ctle_code(swapped, "long", settings);
     check(second.ctle_code == other, "the larger eye should win after the swap");
     check(first.eye.height > 0.0 && second.eye.height > first.eye.height, "eye heights should grow");
+
+    // Only code 15 has a start latency, so a lane that trains keeps it and lists code 3 as skipped
+    rudi::LinkParams big3 = params;
+    for (double& sample : big3.pulses[{"long", 3}].samples)
+        sample *= 4.0;
+    big3.baselines[{"long", 3}] *= 4.0;
+    rudi::CodeChoice free = rudi::best_ctle_code(big3, "long", settings);
+    rudi::CodeChoice trainable = rudi::best_ctle_code(big3, "long", settings, true);
+    check(free.ctle_code == 3, "code 3 should have the larger eye");
+    check(trainable.ctle_code == 15 && trainable.skipped == std::vector<int>({3}),
+          "a trainable choice must skip code 3, which has no start latency");
 }
 
 void burst_energy_budget()
