@@ -38,6 +38,8 @@ module rudi_cdr (
   logic [4:0]  early_count;
 
   logic [WIDTH-1:0]        integral;
+  logic                    vote_up;
+  logic                    vote_down;
   logic [FRACTION-1:0]     sigma;
   logic signed [WIDTH+1:0] integral_step;
   logic signed [WIDTH+1:0] proportional;
@@ -116,53 +118,34 @@ module rudi_cdr (
 
   // Loop filter. A late majority speeds the ring up (code rises). Both
   // gains are powers of two in units of 2^-12 of a fine code step.
-  always_comb begin
-    integral_step = (WIDTH+2)'(1) << gain_integral;
-    proportional  = (WIDTH+2)'(1) << gain_proportional;
+  assign vote_up       = phase_count > 0;
+  assign vote_down     = phase_count < 0;
+  assign integral_step = (WIDTH+2)'(1) << gain_integral;
+  assign proportional  = (WIDTH+2)'(1) << gain_proportional;
 
-    if (phase_count > 0)
-      integral_sum = signed'({2'b00, integral}) + integral_step;
-    else if (phase_count < 0)
-      integral_sum = signed'({2'b00, integral}) - integral_step;
-    else
-      integral_sum = signed'({2'b00, integral});
+  assign integral_sum  = signed'({2'b00, integral})
+                       + (vote_up ? integral_step : vote_down ? -integral_step : '0);
+  assign integral_next = integral_sum < 0   ? '0
+                       : integral_sum > TOP ? TOP[WIDTH-1:0]
+                       : integral_sum[WIDTH-1:0];
 
-    if (integral_sum < 0)
-      integral_next = '0;
-    else if (integral_sum > TOP)
-      integral_next = TOP[WIDTH-1:0];
-    else
-      integral_next = integral_sum[WIDTH-1:0];
+  assign total_sum     = signed'({2'b00, integral_next})
+                       + (vote_up ? proportional : vote_down ? -proportional : '0);
+  assign total         = total_sum < 0   ? '0
+                       : total_sum > TOP ? TOP[WIDTH-1:0]
+                       : total_sum[WIDTH-1:0];
 
-    if (phase_count > 0)
-      total_sum = signed'({2'b00, integral_next}) + proportional;
-    else if (phase_count < 0)
-      total_sum = signed'({2'b00, integral_next}) - proportional;
-    else
-      total_sum = signed'({2'b00, integral_next});
-
-    if (total_sum < 0)
-      total = '0;
-    else if (total_sum > TOP)
-      total = TOP[WIDTH-1:0];
-    else
-      total = total_sum[WIDTH-1:0];
-
-    // first-order sigma-delta on the fractional part
-    sigma_sum = {1'b0, sigma} + {1'b0, total[FRACTION-1:0]};
-    code_sum  = {1'b0, total[WIDTH-1:FRACTION]} + 11'(sigma_sum[FRACTION]);
-  end
+  // first-order sigma-delta on the fractional part
+  assign sigma_sum = {1'b0, sigma} + {1'b0, total[FRACTION-1:0]};
+  assign code_sum  = {1'b0, total[WIDTH-1:FRACTION]} + 11'(sigma_sum[FRACTION]);
 
   // The frozen code is the integral rounded to the nearest step. The
   // fraction stays here, and a load takes the rounding back out, so a code
   // handed back unchanged restores the integral exactly.
-  assign code_rounded = {1'b0, integral[WIDTH-1:FRACTION]} + 11'(integral[FRACTION-1]);
-
-  always_comb begin
-    integral_loaded = {held_code, integral[FRACTION-1:0]};
-    if (integral[FRACTION-1])
-      integral_loaded = (held_code == 10'd0) ? '0 : integral_loaded - WIDTH'(1 << FRACTION);
-  end
+  assign code_rounded    = {1'b0, integral[WIDTH-1:FRACTION]} + 11'(integral[FRACTION-1]);
+  assign integral_loaded = !integral[FRACTION-1] ? {held_code, integral[FRACTION-1:0]}
+                         : held_code == 10'd0    ? '0
+                         : {held_code, integral[FRACTION-1:0]} - WIDTH'(1 << FRACTION);
 
   always_ff @(posedge word_clk or negedge rst_word_n) begin
     if (!rst_word_n) begin

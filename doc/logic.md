@@ -152,15 +152,15 @@ Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane s
 |---|---|
 | Verilator lint warnings | 0 |
 | Latches, check problems | 0, 0 |
-| Generic cells after synth | about 7700 |
+| Generic cells after synth | about 7400 |
 | reset_unknown_outputs | 0 |
-| Directed checks | 969, no failure |
+| Directed checks | 966, no failure |
 | Frequency acquisition at scales 1.00, 0.91, 1.09 | −39, +15, +102 ppm from 500 MHz |
 | Offset residual, slicers in range | at most 1.1 mV with a 2 mV step and 0.3 mV noise |
 | Start-delay search | within two codes of the eye centre after five bursts |
 | Refresh from band 8 code 940 over 0 to 105 °C | within 119 ppm after every refresh, band 9 code 732 at 105 °C |
 
-The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails: burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb and refresh_tb.
+The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails (81 failed checks in all): burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb and refresh_tb.
 
 ## Design notes
 
