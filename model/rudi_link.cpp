@@ -194,9 +194,20 @@ int run_eye(const Options& options)
     double vdd = options.number("vdd", params.vdd);
     double temp = options.number("temp", params.temp);
 
-    // Eye at the slicer inputs, then the open-loop ring started by the wake edge
+    // Eye at the slicer inputs
     rudi::EyeSettings settings = rudi::model_eye_settings(params);
     rudi::Eye eye = rudi::model_eye(params, channel, codes.ctle_code, settings);
+    figure("model_eye_height_mv", eye.height * 1e3);
+    figure("model_eye_width_ui", eye.width_ui);
+    figure("model_eye_delay_s", eye.delay);
+    figure("model_eye_centre_ui", eye.centre_ui);
+
+    // Sampling phase of the open-loop ring started by the wake edge, where the start path was measured
+    if (!params.start_latencies.count({channel, codes.ctle_code})) {
+        note("no start_latency record for " + channel + " code " + std::to_string(codes.ctle_code) +
+             ", so no sampling phase");
+        return 0;
+    }
     rudi::Waveform wave = rudi::model_wave(params, channel, codes.ctle_code, settings.last + 40);
     double detection = rudi::first_detection(wave);
     double end = eye.delay + (settings.last + 4) * params.ui;
@@ -204,11 +215,6 @@ int run_eye(const Options& options)
     std::vector<double> phases = rudi::sampling_phases(clocks, 0.5, 0.0, params.ui, eye.delay, eye.centre_ui,
                                                        {settings.first, settings.last});
     note("wake edge detected " + real(detection * 1e9) + " ns after it was sent");
-
-    figure("model_eye_height_mv", eye.height * 1e3);
-    figure("model_eye_width_ui", eye.width_ui);
-    figure("model_eye_delay_s", eye.delay);
-    figure("model_eye_centre_ui", eye.centre_ui);
     figure("model_sampling_phase_bit" + std::to_string(settings.first) + "_ui", phases[0]);
     figure("model_sampling_phase_bit" + std::to_string(settings.last) + "_ui", phases[1]);
     return 0;

@@ -11,7 +11,7 @@ Every figure of the model is a model figure. It is exactly as good as the parame
 | Command | What it does | Figures |
 |---|---|---|
 | `rudi_link train --params P --channel long [--trace T.csv] [--seed 1]` | Chooses the CTLE code with the highest model eye among those with a start latency, resets the logic, writes the code, wakes the lane and sends training bursts until STATUS shows `start_done` | `ctle_code`, `dco_band`, `dco_code`, `sd_code`, `trim_d0` to `trim_e3`, `offset_flags`, `training_time_us` |
-| `rudi_link eye --params P --channel long --ctle-code C --dco-band B --dco-code D --sd-code S [--vdd V] [--temp T]` | Model eye at the slicer inputs over bits 40 to 127, and the sampling phase of the open-loop ring at bits 40 and 127 | `model_eye_height_mv`, `model_eye_width_ui`, `model_eye_delay_s`, `model_eye_centre_ui`, `model_sampling_phase_bit40_ui`, `model_sampling_phase_bit127_ui` |
+| `rudi_link eye --params P --channel long --ctle-code C --dco-band B --dco-code D --sd-code S [--vdd V] [--temp T]` | Model eye at the slicer inputs over bits 40 to 127, and the sampling phase of the open-loop ring at bits 40 and 127 where the parameter file holds a start latency for the code (otherwise stderr says so and the phase figures are left out) | `model_eye_height_mv`, `model_eye_width_ui`, `model_eye_delay_s`, `model_eye_centre_ui`, `model_sampling_phase_bit40_ui`, `model_sampling_phase_bit127_ui` |
 | `rudi_link jtol --params P --channel long [--points J.csv]` | Trains, then sweeps sinusoidal jitter at 1 MHz with the transmitter at +200 and −200 ppm | `jtol_plus200_uipp`, `jtol_minus200_uipp`, `jtol_bits_simulated`, `jtol_1mhz_uipp` |
 | `rudi_link burst --params P` | Energy per bit at 1% utilisation in 1 µs bursts | the formula inputs and `burst_energy_ratio` |
 
