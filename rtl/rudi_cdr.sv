@@ -22,7 +22,7 @@ module rudi_cdr (
 
   localparam int FRACTION = 12;
   localparam int WIDTH = 10 + FRACTION;
-  localparam logic signed [WIDTH+1:0] TOP = (WIDTH+2)'((1 << WIDTH) - 1);
+  localparam int SIGMA = 6;
 
   logic release_sync;
   logic freeze_sync;
@@ -34,23 +34,28 @@ module rudi_cdr (
   logic [15:0] edge_bits;
   logic [15:0] late;
   logic [15:0] early;
+  logic [4:0]  late_sum;
+  logic [4:0]  early_sum;
   logic [4:0]  late_count;
   logic [4:0]  early_count;
 
-  logic [WIDTH-1:0]        integral;
-  logic                    vote_up;
-  logic                    vote_down;
-  logic [FRACTION-1:0]     sigma;
-  logic signed [WIDTH+1:0] integral_step;
-  logic signed [WIDTH+1:0] proportional;
-  logic signed [WIDTH+1:0] integral_sum;
-  logic [WIDTH-1:0]        integral_next;
-  logic signed [WIDTH+1:0] total_sum;
-  logic [WIDTH-1:0]        total;
-  logic [FRACTION:0]       sigma_sum;
-  logic [10:0]             code_sum;
-  logic [10:0]             code_rounded;
-  logic [WIDTH-1:0]        integral_loaded;
+  logic             vote_up;
+  logic             vote_down;
+  logic             vote_up_held;
+  logic             vote_down_held;
+  logic [WIDTH-1:0] integral_mask;
+  logic [WIDTH-1:0] proportional_mask;
+  logic [WIDTH-1:0] integral;
+  logic [WIDTH-1:0] integral_next;
+  logic [WIDTH-1:0] integral_loaded;
+  // the dither uses only the upper fraction bits of the total
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [WIDTH-1:0] total;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [SIGMA-1:0] sigma;
+  logic [SIGMA:0]   sigma_sum;
+  logic [10:0]      code_sum;
+  logic [10:0]      code_rounded;
 
   // synchronise the sequencer's requests
   rudi_sync #(.WIDTH(2)) request_sync (
@@ -80,9 +85,33 @@ module rudi_cdr (
     end
   end
 
+  // Step a value up or down by the power of two whose lower bits are set in
+  // below, and saturate. Setting the bits below the step first turns the
+  // add into a plain increment, which keeps the carry path short.
+  function automatic logic [WIDTH-1:0] nudge(input logic [WIDTH-1:0] value,
+                                             input logic [WIDTH-1:0] below,
+                                             input logic up, input logic down);
+    logic [WIDTH:0] raised;
+    logic [WIDTH:0] lowered;
+    raised  = {1'b0, value | below} + 1'b1;
+    lowered = {1'b0, value & ~below} - 1'b1;
+    if (up)
+      return raised[WIDTH] ? '1 : (raised[WIDTH-1:0] & ~below) | (value & below);
+    else if (down)
+      return lowered[WIDTH] ? '0 : (lowered[WIDTH-1:0] & ~below) | (value & below);
+    else
+      return value;
+  endfunction
+
+  always_comb begin
+    for (int i = 0; i < WIDTH; i++) begin
+      integral_mask[i]     = i < int'(gain_integral);
+      proportional_mask[i] = i < int'(gain_proportional);
+    end
+  end
+
   // detect early and late transitions
   assign data_bits = {data_word, data_last};
-
   assign edge_bits = {edge_word[14:0], edge_last};
 
   always_comb begin
@@ -93,51 +122,27 @@ module rudi_cdr (
   end
 
   always_comb begin
-    late_count  = '0;
-    early_count = '0;
+    late_sum  = '0;
+    early_sum = '0;
     for (int i = 0; i < 16; i++) begin
-      late_count  = late_count + 5'(late[i]);
-      early_count = early_count + 5'(early[i]);
+      late_sum  = late_sum + 5'(late[i]);
+      early_sum = early_sum + 5'(early[i]);
     end
   end
 
-  always_ff @(posedge word_clk or negedge rst_word_n) begin
-    if (!rst_word_n) begin
-      data_last   <= 1'b0;
-      edge_last   <= 1'b0;
-      phase_count <= '0;
-    end else begin
-      data_last <= data_word[15];
-      edge_last <= edge_word[15];
-      if (go && running)
-        phase_count <= 6'(signed'({1'b0, late_count})) - 6'(signed'({1'b0, early_count}));
-      else
-        phase_count <= '0;
-    end
-  end
+  // Loop filter, one stage a word: count, then vote and integrate, then add
+  // the proportional term and dither the fraction. A late majority speeds
+  // the ring up (code rises). Both gains are powers of two in units of
+  // 2^-12 of a fine code step.
+  assign vote_up   = late_count > early_count;
+  assign vote_down = early_count > late_count;
 
-  // Loop filter. A late majority speeds the ring up (code rises). Both
-  // gains are powers of two in units of 2^-12 of a fine code step.
-  assign vote_up       = phase_count > 0;
-  assign vote_down     = phase_count < 0;
-  assign integral_step = (WIDTH+2)'(1) << gain_integral;
-  assign proportional  = (WIDTH+2)'(1) << gain_proportional;
+  assign integral_next = nudge(integral, integral_mask, vote_up, vote_down);
+  assign total         = nudge(integral, proportional_mask, vote_up_held, vote_down_held);
 
-  assign integral_sum  = signed'({2'b00, integral})
-                       + (vote_up ? integral_step : vote_down ? -integral_step : '0);
-  assign integral_next = integral_sum < 0   ? '0
-                       : integral_sum > TOP ? TOP[WIDTH-1:0]
-                       : integral_sum[WIDTH-1:0];
-
-  assign total_sum     = signed'({2'b00, integral_next})
-                       + (vote_up ? proportional : vote_down ? -proportional : '0);
-  assign total         = total_sum < 0   ? '0
-                       : total_sum > TOP ? TOP[WIDTH-1:0]
-                       : total_sum[WIDTH-1:0];
-
-  // first-order sigma-delta on the fractional part
-  assign sigma_sum = {1'b0, sigma} + {1'b0, total[FRACTION-1:0]};
-  assign code_sum  = {1'b0, total[WIDTH-1:FRACTION]} + 11'(sigma_sum[FRACTION]);
+  // first-order sigma-delta on the upper fraction bits
+  assign sigma_sum = {1'b0, sigma} + {1'b0, total[FRACTION-1 -: SIGMA]};
+  assign code_sum  = {1'b0, total[WIDTH-1:FRACTION]} + 11'(sigma_sum[SIGMA]);
 
   // The frozen code is the integral rounded to the nearest step. The
   // fraction stays here, and a load takes the rounding back out, so a code
@@ -149,23 +154,48 @@ module rudi_cdr (
 
   always_ff @(posedge word_clk or negedge rst_word_n) begin
     if (!rst_word_n) begin
-      integral   <= '0;
-      sigma      <= '0;
-      code       <= '0;
-      word_count <= '0;
-    end else if (start) begin
-      integral   <= integral_loaded;
-      code       <= held_code;
-      word_count <= '0;
-    end else if (running) begin
-      if (word_count != 16'hffff)
-        word_count <= word_count + 16'd1;
-      if (go && cdr_enable) begin
-        integral <= integral_next;
-        sigma    <= sigma_sum[FRACTION-1:0];
-        code     <= code_sum[10] ? 10'd1023 : code_sum[9:0];
+      data_last      <= 1'b0;
+      edge_last      <= 1'b0;
+      late_count     <= '0;
+      early_count    <= '0;
+      vote_up_held   <= 1'b0;
+      vote_down_held <= 1'b0;
+      phase_count    <= '0;
+      integral       <= '0;
+      sigma          <= '0;
+      code           <= '0;
+      word_count     <= '0;
+    end else begin
+      data_last <= data_word[15];
+      edge_last <= edge_word[15];
+
+      if (go && running && cdr_enable) begin
+        late_count  <= late_sum;
+        early_count <= early_sum;
       end else begin
-        code <= code_rounded[10] ? 10'd1023 : code_rounded[9:0];
+        late_count  <= '0;
+        early_count <= '0;
+      end
+      vote_up_held   <= vote_up;
+      vote_down_held <= vote_down;
+      phase_count    <= 6'(late_count) - 6'(early_count);
+
+      if (start) begin
+        integral       <= integral_loaded;
+        code           <= held_code;
+        word_count     <= '0;
+        vote_up_held   <= 1'b0;
+        vote_down_held <= 1'b0;
+      end else if (running) begin
+        if (word_count != 16'hffff)
+          word_count <= word_count + 16'd1;
+        if (go && cdr_enable) begin
+          integral <= integral_next;
+          sigma    <= sigma_sum[SIGMA-1:0];
+          code     <= code_sum[10] ? 10'd1023 : code_sum[9:0];
+        end else begin
+          code <= code_rounded[10] ? 10'd1023 : code_rounded[9:0];
+        end
       end
     end
   end

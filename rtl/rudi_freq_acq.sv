@@ -25,13 +25,14 @@ module rudi_freq_acq (
   localparam logic [9:0] CODE_LOW  = 10'd64;
   localparam logic [9:0] CODE_HIGH = 10'd959;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, OPEN, WINDOW, DECIDE} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, OPEN, WINDOW, EVALUATE, MEASURE_ERROR, STEP, DECIDE} state_t;
   typedef enum logic [2:0] {BAND_SEARCH, BAND_LOW, BAND_HIGH, FINE_SEARCH, TRACK} phase_t;
 
   state_t state;
   phase_t phase;
 
   logic [15:0] count_gray;
+  logic [15:0] count_binary;
   logic [15:0] count_now;
   logic [15:0] count_start;
   logic [15:0] count;
@@ -50,12 +51,21 @@ module rudi_freq_acq (
   logic [15:0]        target_short;
   logic signed [17:0] track_error;
   logic [17:0]        track_magnitude;
-  logic [17:0]        previous_magnitude;
   logic signed [17:0] jump;
   logic signed [17:0] delta;
   logic signed [17:0] code_moved;
   logic [15:0]        low_distance;
   logic [15:0]        high_distance;
+
+  logic               fits_held;
+  logic signed [17:0] error_held;
+  logic [17:0]        magnitude_held;
+  logic [17:0]        previous_magnitude_held;
+  logic               nearer_high_held;
+  logic [15:0]        low_held;
+  logic [15:0]        high_held;
+  logic signed [17:0] delta_held;
+  logic signed [17:0] moved_held;
 
   // read the clk_div edge count
   rudi_sync #(.WIDTH(16)) count_synchroniser (
@@ -65,22 +75,25 @@ module rudi_freq_acq (
 
   always_comb begin
     for (int i = 0; i < 16; i++)
-      count_now[i] = ^(count_gray >> i);
+      count_binary[i] = ^(count_gray >> i);
   end
 
   assign target_short = {3'b000, target[15:3]};
 
-  // tracking step from the long count
+  // Judge a count over four cycles: the error, its magnitude, the step and
+  // the decision, so no cycle holds more than one wide add.
   always_comb begin
     if (long_window)
       track_error = signed'({2'b00, target}) - signed'({2'b00, count});
     else
       track_error = (signed'({2'b00, target_short}) - signed'({2'b00, count})) <<< 3;
-    track_magnitude    = track_error < 0 ? 18'(-track_error) : 18'(track_error);
-    previous_magnitude = previous_error < 0 ? 18'(-previous_error) : 18'(previous_error);
-    jump               = track_error >>> 2;
-    if (track_magnitude < 18'd8)
-      delta = track_error < 0 ? -18'sd1 : 18'sd1;
+    track_magnitude = error_held < 0 ? 18'(-error_held) : 18'(error_held);
+  end
+
+  always_comb begin
+    jump = error_held >>> 2;
+    if (magnitude_held < 18'd8)
+      delta = error_held < 0 ? -18'sd1 : 18'sd1;
     else if (jump > 18'sd64)
       delta = 18'sd64;
     else if (jump < -18'sd64)
@@ -103,6 +116,16 @@ module rudi_freq_acq (
       code_out       <= '0;
       error          <= '0;
       count_start    <= '0;
+      count_now      <= '0;
+      fits_held      <= 1'b0;
+      error_held     <= '0;
+      magnitude_held <= '0;
+      previous_magnitude_held <= '0;
+      nearer_high_held <= 1'b0;
+      low_held       <= '0;
+      high_held      <= '0;
+      delta_held     <= '0;
+      moved_held     <= '0;
       count          <= '0;
       cycles         <= '0;
       long_window    <= 1'b0;
@@ -116,8 +139,9 @@ module rudi_freq_acq (
       previous_code  <= '0;
       previous_error <= '0;
     end else begin
-      done  <= 1'b0;
-      write <= 1'b0;
+      done      <= 1'b0;
+      write     <= 1'b0;
+      count_now <= count_binary;
 
       case (state)
         IDLE: begin
@@ -163,8 +187,28 @@ module rudi_freq_acq (
           cycles <= cycles + 14'd1;
           if (cycles == (long_window ? 14'(LONG_WINDOW - 1) : 14'(SHORT_WINDOW - 1))) begin
             count <= count_now - count_start;
-            state <= DECIDE;
+            state <= EVALUATE;
           end
+        end
+
+        EVALUATE: begin
+          fits_held      <= count <= target_short;
+          error_held     <= track_error;
+          low_held       <= low_distance;
+          high_held      <= high_distance;
+          state          <= MEASURE_ERROR;
+        end
+
+        MEASURE_ERROR: begin
+          magnitude_held   <= track_magnitude;
+          nearer_high_held <= high_held < low_held;
+          state            <= STEP;
+        end
+
+        STEP: begin
+          delta_held <= delta;
+          moved_held <= code_moved;
+          state      <= DECIDE;
         end
 
         DECIDE: begin
@@ -175,14 +219,14 @@ module rudi_freq_acq (
           case (phase)
             BAND_SEARCH: begin
               // keep the bit when the ring is still at or below the target
-              if (count <= target_short)
+              if (fits_held)
                 band_accepted <= band_out;
               if (bit_index == 0) begin
                 phase    <= BAND_LOW;
-                band_out <= count <= target_short ? band_out : band_accepted;
+                band_out <= fits_held ? band_out : band_accepted;
               end else begin
                 bit_index <= bit_index - 4'd1;
-                band_out  <= (count <= target_short ? band_out : band_accepted)
+                band_out  <= (fits_held ? band_out : band_accepted)
                              | (4'd1 << (bit_index - 4'd1));
               end
             end
@@ -202,7 +246,7 @@ module rudi_freq_acq (
             end
 
             BAND_HIGH: begin
-              if (!(high_distance < low_distance))
+              if (!nearer_high_held)
                 band_out <= band_out - 4'd1;
               phase         <= FINE_SEARCH;
               bit_index     <= 4'd9;
@@ -216,42 +260,42 @@ module rudi_freq_acq (
                 long_window   <= 1'b1;
                 steps         <= '0;
                 have_previous <= 1'b0;
-                code_out      <= count <= target_short ? code_out : code_accepted;
+                code_out      <= fits_held ? code_out : code_accepted;
               end else begin
-                if (count <= target_short)
+                if (fits_held)
                   code_accepted <= code_out;
                 bit_index <= bit_index - 4'd1;
-                code_out  <= (count <= target_short ? code_out : code_accepted)
+                code_out  <= (fits_held ? code_out : code_accepted)
                              | (10'd1 << (bit_index - 4'd1));
               end
             end
 
             TRACK: begin
               steps <= steps + 5'd1;
-              if (!long_window && track_magnitude < 18'd16) begin
+              if (!long_window && magnitude_held < 18'd16) begin
                 // close enough for the long count
                 long_window   <= 1'b1;
                 have_previous <= 1'b0;
-              end else if (long_window && track_magnitude <= 18'd1) begin
-                error <= 16'(track_error);
+              end else if (long_window && magnitude_held <= 18'd1) begin
+                error <= 16'(error_held);
                 done  <= 1'b1;
                 state <= IDLE;
               end else if (long_window && have_previous
-                           && ((track_error < 0) != (previous_error < 0))) begin
+                           && ((error_held < 0) != (previous_error < 0))) begin
                 // the step crossed the target, so keep the nearer code
-                if (previous_magnitude < track_magnitude) begin
+                if (previous_magnitude_held < magnitude_held) begin
                   code_out <= previous_code;
                   error    <= 16'(previous_error);
                 end else begin
-                  error <= 16'(track_error);
+                  error <= 16'(error_held);
                 end
                 done  <= 1'b1;
                 state <= IDLE;
               end else if (steps == 5'(TRACK_STEPS - 1)) begin
-                error <= 16'(track_error);
+                error <= 16'(error_held);
                 done  <= 1'b1;
                 state <= IDLE;
-              end else if (code_moved < signed'({8'b0, CODE_LOW}) && band_out != 4'd0
+              end else if (moved_held < signed'({8'b0, CODE_LOW}) && band_out != 4'd0
                            && hops != 2'(BAND_HOPS)) begin
                 // leave a band near its end and search the next one
                 hops          <= hops + 2'd1;
@@ -261,7 +305,7 @@ module rudi_freq_acq (
                 bit_index     <= 4'd9;
                 code_accepted <= '0;
                 code_out      <= 10'd512;
-              end else if (code_moved > signed'({8'b0, CODE_HIGH}) && band_out != 4'd15
+              end else if (moved_held > signed'({8'b0, CODE_HIGH}) && band_out != 4'd15
                            && hops != 2'(BAND_HOPS)) begin
                 hops          <= hops + 2'd1;
                 band_out      <= band_out + 4'd1;
@@ -271,15 +315,16 @@ module rudi_freq_acq (
                 code_accepted <= '0;
                 code_out      <= 10'd512;
               end else begin
-                have_previous  <= delta == 18'sd1 || delta == -18'sd1;
+                have_previous  <= delta_held == 18'sd1 || delta_held == -18'sd1;
                 previous_code  <= code_out;
-                previous_error <= track_error;
-                if (code_moved < 0)
+                previous_error <= error_held;
+                previous_magnitude_held <= magnitude_held;
+                if (moved_held < 0)
                   code_out <= '0;
-                else if (code_moved > 18'sd1023)
+                else if (moved_held > 18'sd1023)
                   code_out <= 10'd1023;
                 else
-                  code_out <= code_moved[9:0];
+                  code_out <= moved_held[9:0];
               end
             end
 

@@ -15,7 +15,7 @@ module rudi_offset_cal (
 
   localparam int SETTLE_WORDS = 3;
 
-  typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, FINISHED} state_t;
+  typedef enum logic [2:0] {IDLE, SETTLE, MEASURE, EVALUATE, APPLY, FINISHED} state_t;
 
   state_t      state;
   logic        cal_sync;
@@ -34,6 +34,10 @@ module rudi_offset_cal (
   logic [7:0]  majority;
   logic [7:0]  finished_next;
   logic [7:0]  flags_next;
+  logic [7:0]  majority_held;
+  logic [7:0]  finished_held;
+  logic [7:0]  flags_held;
+  logic [7:0]  step_back_held;
   logic [15:0] samples [2];
 
   rudi_sync cal_synchroniser (
@@ -100,6 +104,10 @@ module rudi_offset_cal (
       polarity   <= '0;
       finished   <= '0;
       flags      <= '0;
+      majority_held  <= '0;
+      finished_held  <= '0;
+      flags_held     <= '0;
+      step_back_held <= '0;
       for (int k = 0; k < 8; k++) begin
         magnitude[k]     <= '0;
         ones[k]          <= '0;
@@ -137,28 +145,39 @@ module rudi_offset_cal (
           for (int k = 0; k < 8; k++)
             ones[k] <= ones[k] + 8'(word_ones[k]);
           word_index <= word_index + 5'd1;
+          if (word_index == step_words - 5'd1)
+            state <= EVALUATE;
+        end
 
-          if (word_index == step_words) begin
-            state      <= SETTLE;
-            word_index <= '0;
-            first      <= 1'b0;
-            finished   <= finished_next;
-            flags      <= flags_next;
+        EVALUATE: begin
+          // judge the counts a word before acting on them
+          majority_held  <= majority;
+          finished_held  <= finished_next;
+          flags_held     <= flags_next;
+          step_back_held <= step_back;
+          state          <= APPLY;
+        end
 
-            // the first count at zero trim sets the sign
-            if (first)
-              polarity <= majority;
+        APPLY: begin
+          if (&finished_held)
+            state <= FINISHED;
+          else
+            state <= SETTLE;
+          word_index <= '0;
+          first      <= 1'b0;
+          finished   <= finished_held;
+          flags      <= flags_held;
 
-            for (int k = 0; k < 8; k++) begin
-              ones_previous[k] <= ones[k];
-              if (!finished_next[k])
-                magnitude[k] <= magnitude[k] + 5'd1;
-              else if (step_back[k])
-                magnitude[k] <= magnitude[k] - 5'd1;
-            end
+          // the first count at zero trim sets the sign
+          if (first)
+            polarity <= majority_held;
 
-            if (&finished_next)
-              state <= FINISHED;
+          for (int k = 0; k < 8; k++) begin
+            ones_previous[k] <= ones[k];
+            if (!finished_held[k])
+              magnitude[k] <= magnitude[k] + 5'd1;
+            else if (step_back_held[k])
+              magnitude[k] <= magnitude[k] - 5'd1;
           end
         end
 

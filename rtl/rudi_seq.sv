@@ -57,7 +57,9 @@ module rudi_seq (
 
   state_t      state;
   state_t      next;
-  logic [15:0] count;
+  logic [15:0] timer;
+  logic [15:0] timer_limit;
+  logic        expired;
   logic [25:0] refresh_count;
   logic        return_to_warmup;
   logic        return_next;
@@ -79,9 +81,23 @@ module rudi_seq (
     .sync_out({fire_sync, freeze_ack_sync, cal_ack_sync})
   );
 
-  assign warm           = 17'(count) + 17'd1 >= 17'(warmup_cycles);
-  assign timed_out      = arm_timeout != 0 && 17'(count) + 17'd1 >= 17'(arm_timeout);
-  assign stop_limit_hit = count == STOP_LIMIT;
+  // Each state that waits loads the timer with its limit less one on entry,
+  // so expired is high in the limit-th cycle of the state.
+  always_comb begin
+    case (next)
+      WARMUP, REFRESH_WARMUP:                     timer_limit = warmup_cycles - 16'd1;
+      ARMED:                                      timer_limit = arm_timeout - 16'd1;
+      OFFSET:                                     timer_limit = CAL_LIMIT - 16'd1;
+      OFFSET_RELEASE, STOP_CHECK, STOP_FREEZE,
+      STOP_RELEASE:                               timer_limit = STOP_LIMIT - 16'd1;
+      default:                                    timer_limit = '0;
+    endcase
+  end
+
+  assign expired        = timer == 0;
+  assign warm           = expired;
+  assign timed_out      = arm_timeout != 0 && expired;
+  assign stop_limit_hit = expired;
 
   // next state
   always_comb begin
@@ -101,7 +117,7 @@ module rudi_seq (
       SLEEP: begin
         if (wake)
           next = WARMUP;
-        else if (refresh_en && refresh_count + 26'd1 == {refresh_period, 10'd0})
+        else if (refresh_en && refresh_count == {refresh_period, 10'd0})
           next = REFRESH_WARMUP;
       end
 
@@ -140,7 +156,7 @@ module rudi_seq (
         if (cal_ack_sync) begin
           capture_cal = 1'b1;
           next        = OFFSET_RELEASE;
-        end else if (count == CAL_LIMIT) begin
+        end else if (expired) begin
           next = OFFSET_RELEASE;
         end
       end
@@ -257,8 +273,8 @@ module rudi_seq (
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       state            <= SLEEP;
-      count            <= '0;
-      refresh_count    <= '0;
+      timer            <= '0;
+      refresh_count    <= 26'd1;
       return_to_warmup <= 1'b0;
       en_bias          <= 1'b0;
       en_ctle          <= 1'b0;
@@ -275,14 +291,14 @@ module rudi_seq (
       return_to_warmup <= return_next;
 
       if (next != state)
-        count <= '0;
-      else if (count != 16'hffff)
-        count <= count + 16'd1;
+        timer <= timer_limit;
+      else if (!expired)
+        timer <= timer - 16'd1;
 
       if (state == SLEEP && next == SLEEP && refresh_en)
         refresh_count <= refresh_count + 26'd1;
       else
-        refresh_count <= '0;
+        refresh_count <= 26'd1;
 
       // enables follow the next state, so every output is a flop
       en_bias     <= enables[4];

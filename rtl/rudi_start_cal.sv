@@ -24,6 +24,9 @@ module rudi_start_cal (
   logic [6:0]        step;
   logic signed [9:0] limit;
   logic signed [8:0] moved;
+  logic              late_start;
+  logic              early_start;
+  logic [4:0]        judge_word;
 
   rudi_sync token_synchroniser (
     .clk(word_clk), .rst_n(rst_word_n),
@@ -33,13 +36,14 @@ module rudi_start_cal (
   // A search ignores the deadband
   assign limit = searching ? 10'sd0 : signed'({2'b00, deadband});
 
-  assign phase_total = (words_seen != 0) ? phase_sum + 10'(phase_count) : phase_sum;
+  assign phase_total = phase_sum + 10'(phase_count);
+  assign judge_word  = {1'b0, observe_words} + 5'd1;
 
   // Late sampling means the ring starts late, so the delay code falls.
   always_comb begin
-    if (phase_total > limit)
+    if (late_start)
       moved = signed'({2'b00, base}) - signed'({2'b00, step});
-    else if (phase_total < -limit)
+    else if (early_start)
       moved = signed'({2'b00, base}) + signed'({2'b00, step});
     else
       moved = signed'({2'b00, base});
@@ -50,6 +54,8 @@ module rudi_start_cal (
       words_seen   <= '0;
       decided      <= 1'b0;
       phase_sum    <= '0;
+      late_start   <= 1'b0;
+      early_start  <= 1'b0;
       base         <= '0;
       step         <= 7'd1;
       proposal     <= '0;
@@ -72,9 +78,16 @@ module rudi_start_cal (
     end else if (running && !decided) begin
       // sum the phase corrections of the first words, the first one skipped
       words_seen <= words_seen + 5'd1;
-      phase_sum  <= phase_total;
+      if (words_seen != 0 && words_seen < judge_word)
+        phase_sum <= phase_total;
 
-      if (words_seen == {1'b0, observe_words}) begin
+      // judge the sum, then move the code a word later
+      if (words_seen == judge_word) begin
+        late_start  <= phase_sum > limit;
+        early_start <= phase_sum < -limit;
+      end
+
+      if (words_seen == judge_word + 5'd1) begin
         decided <= 1'b1;
         if (moved < 0)
           proposal <= '0;
