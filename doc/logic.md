@@ -32,7 +32,7 @@ rst_n is asynchronous and active low. Each domain has its own reset synchroniser
 | CDR code, start-delay proposal, word count, PRBS errors and lock, search state | word | ref | read only while the freeze acknowledge is high |
 | calibrated trims and flags | word | ref | read only while the cal acknowledge is high |
 | held DCO and start-delay codes, CDR gains, cdr_en, START_CAL, OFFSET_CAL | ref | word | copies frozen from the edge that raises a request |
-| data and edge words | clk_div | word | same source, word changes on the falling word clock |
+| data and edge words | clk_div | word | same source, the first half held on clk_div and the word taken on the rising word clock |
 | dco_code, trim outputs | word or ref | analog | multiplexer selected by a word-domain owner flag |
 
 The word domain owns dco_code while the CDR runs and the trims while the offset calibration runs. It hands a code back only after the reference domain has copied its value, so the multiplexer never changes the output value. For the logic flow, ref_clk and clk_div are asynchronous to each other, and the word clock is a generated clock of clk_div divided by two. The word-domain results, the copies for the word domain and the code multiplexers are quasi-static, so they can be constrained as false paths with a maximum delay of one reference period.
@@ -107,9 +107,11 @@ Start calibration sums the CDR's phase votes (late minus early transitions) over
 
 The phase detector compares each edge sample with the data bits on either side of it (edg[k] lies between dat[k] and dat[k+1]). An edge sample equal to the later bit means late sampling, equal to the earlier one early sampling. The majority over the 16 transitions of a word gives one vote. A late vote raises the fine code, because the ring then runs faster.
 
-The integral path holds the fine code with 12 fractional bits. A vote adds 2^I/4096 of a step to the integral and 2^P/4096 of a step of proportional term, so the default gains (P = 14, I = 6) are 4 steps and 1/64 step. A first-order sigma-delta turns the fraction into a dither of the code LSB. A frozen CDR drives the integral rounded to the nearest step, and it keeps the fraction, so a code handed back unchanged restores the integral exactly at the next release.
+The integral path holds the fine code with 12 fractional bits. A vote adds 2^I/4096 of a step to the integral and 2^P/4096 of a step of proportional term, so the default gains (P = 14, I = 6) are 4 steps and 1/64 step. A first-order sigma-delta on the upper six fraction bits turns the fraction into a dither of the code LSB. A frozen CDR drives the integral rounded to the nearest step, and it keeps the fraction, so a code handed back unchanged restores the integral exactly at the next release.
 
-The PRBS7 checker predicts every bit from bits n−7 and n−6. It locks after 64 correct bits, counts errors only while locked, and drops lock on a word with eight errors or more. A bit whose seven predecessors are all zero is not checked. Errors of a word are counted a word later and dropped if that word is all zero, because the idle line at the end of a burst breaks the recurrence for up to seven bits while PRBS7 never sends more than six zeros in a row.
+The loop runs one stage a word period: the transitions are counted, then the vote updates the integral, then the proportional term and the dither give the code. The code therefore moves three word periods after the word that caused the vote is taken, which adds about 0.03 UI to the bang-bang dither at the default gains. Every add is a plain increment or decrement, because a power-of-two step is added by first setting the bits below it.
+
+The PRBS7 checker predicts every bit from bits n−7 and n−6. It registers the checks of a word, counts them a word later and acts on the counts a word after that. It locks after 64 correct bits, counts errors only while locked, and drops lock on a word with eight errors or more. A bit whose seven predecessors are all zero is not checked. Errors of a word are counted a word later and dropped if that word is all zero, because the idle line at the end of a burst breaks the recurrence for up to seven bits while PRBS7 never sends more than six zeros in a row.
 
 ## Refresh
 
@@ -125,6 +127,9 @@ With refresh_en set, the sequencer leaves SLEEP every REFRESH_PERIOD × 1024 ref
 | Synthesis | `yosys -p "read_slang rtl/*.sv --top rudi_logic; hierarchy -check -top rudi_logic; proc; select -assert-none t:$dlatch t:$adlatch t:$dlatchsr; synth -top rudi_logic; select -assert-none t:$_DLATCH_* t:$_DLATCHSR_*; check -assert"` |
 | Reset test | `iverilog -g2012 -s reset_tb -o build/rtl/reset_tb.vvp rtl/*.sv tb/lib/*.sv tb/reset_tb.sv && vvp -n build/rtl/reset_tb.vvp` |
 | Directed testbenches | the same for each tb/*_tb.sv |
+| Timing estimate (not in `make rtl`) | `bash tb/estimate_timing.sh` |
+
+The timing estimate maps the logic onto sky130_fd_sc_hd at ss_100C_1v60 with the flow's adder map and speed script, then runs OpenSTA with ideal clocks, no wires and no sizing, and prints the worst setup slack into the flops of each clock. It leaves reset recovery to the flow, which buffers the reset nets. It is a guide for design and no substitute for the logic flow.
 
 The reset test asserts rst_n with an edge, holds clk_div and fire idle as in SLEEP, releases the reset and counts the output bits that are X or Z, reading rdata at all 32 addresses. It prints `reset_unknown_outputs = N`.
 
@@ -152,13 +157,14 @@ Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane s
 |---|---|
 | Verilator lint warnings | 0 |
 | Latches, check problems | 0, 0 |
-| Generic cells after synth | about 7400 |
+| Generic cells after synth | about 7700 |
 | reset_unknown_outputs | 0 |
 | Directed checks | 966, no failure |
-| Frequency acquisition at scales 1.00, 0.91, 1.09 | −39, +15, +102 ppm from 500 MHz |
+| Frequency acquisition at scales 1.00, 0.91, 1.09 | −39, +15, −126 ppm from 500 MHz (234 ppm a step) |
 | Offset residual, slicers in range | at most 1.1 mV with a 2 mV step and 0.3 mV noise |
 | Start-delay search | within two codes of the eye centre after five bursts |
 | Refresh from band 8 code 940 over 0 to 105 °C | within 119 ppm after every refresh, band 9 code 732 at 105 °C |
+| Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.25, +0.52, +0.41 ns (tb/estimate_timing.sh, no sizing) |
 
 The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails (81 failed checks in all): burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb and refresh_tb.
 
@@ -173,5 +179,7 @@ Each entry gives a failure met while the logic was written, its cause and the fi
 **Offset residual of a whole step.** Stopping at the first trim step that changed the majority left up to one step of residual. The calibration now keeps the nearer of the last two steps, judged by how evenly each split the decisions.
 
 **Ring period rounded in the stub.** freq_acq_tb first reported a 187 ppm error where the logic saw none, because the stub's ring period was rounded to 1 ps (500 ppm of a 2 ns period). The stub runs at femtosecond precision.
+
+**Word-domain paths three times too long.** A first timing estimate (tb/estimate_timing.sh) gave −7.5 ns in the word domain, −4.3 ns in the reference domain and −1.1 ns on clk_div. The word reached the word domain half a word period before its clock edge, the PRBS checker and the loop filter chained several wide adds in one cycle, and the acquisition decision and the sequencer's time-out compares did the same. The word is now taken on the word clock, the checker, loop filter, offset decision and start-delay decision are pipelined, the acquisition judges a count over four cycles, the sequencer uses a down-counting timer, and the clk_div edge counter steps its upper bits on a carry decided a cycle ahead. The estimate then met at every clock.
 
 **No reset at time zero.** The first reset test found 76 unknown outputs. The reset was held low from time zero without an edge, so the flops of the stopped clk_div and word domains never saw it. A power-up reset is an edge in the event-driven simulators, and the test now asserts it as one.
