@@ -75,6 +75,8 @@ The enables are flops set from the sequencer's next state, so they never glitch.
 | OFFSET | 1 | 1 | 1 | 1 | 1 | calibration acknowledged |
 | ARMED | 1 | 1 | 1 | 0 | 0 | synchronised fire, sleep request or ARM_TIMEOUT |
 | RUN | 1 | 1 | 1 | 0 | 0 | sleep request |
+| refresh warm-up | 1 | 1 | 0 | 0 | 0 | WARMUP_CYCLES, or wake |
+| refresh | 1 | 1 | 1 | 1 | 0 | tracking done, or wake |
 | stop handshake | 1 | 1 | 1 | 0 | 0 | acknowledge low |
 | ring stop | 1 | 1 | 0 | 0 | 0 | next cycle |
 | clock stop | 1 | 0 | 0 | 0 | 0 | next cycle |
@@ -101,7 +103,7 @@ Frequency acquisition counts clk_div edges over reference windows. It searches t
 
 Offset calibration starts every slicer at zero trim, with cal set and the ring forced. It counts each slicer's decisions over OFFSET_CAL words (four decisions a word), sets the sign so that the trim opposes the majority, and raises the magnitude one step at a time until the majority changes. It then keeps that step or the one before, whichever split the decisions more evenly. A slicer that still has not changed at magnitude 31 is flagged in OFFSET_FLAGS and left at full scale. Data slicer k gives word bits k, k+4, k+8 and k+12, and the edge slicers follow the same pattern.
 
-Start calibration sums the CDR's phase votes (late minus early transitions) over the first words of each burst. Late sampling means the ring started late, so the code falls. A search starts from the current code (64 after train) with a step of 16 codes, less than half a UI at every corner, and halves the step every burst down to one. It is done after five bursts. From then on every burst moves the code by one step at most, and only when the sum is outside the deadband. The new code is taken at the stop and applies to the next burst.
+Start calibration sums the CDR's phase votes (late minus early transitions) over the first words of each burst. Late sampling means the ring started late, so the code falls. A search starts from the current code (64 after train) with a step of 16 codes (about 240 ps at the slow corner, less than half a UI), and halves the step every burst down to one. It is done after five bursts. From then on every burst moves the code by one step at most, and only when the sum is outside the deadband. The new code is taken at the stop and applies to the next burst.
 
 ## CDR and PRBS checker
 
@@ -109,7 +111,7 @@ The phase detector compares each edge sample with the data bits on either side o
 
 The integral path holds the fine code with 12 fractional bits. A vote adds 2^I/4096 of a step to the integral and 2^P/4096 of a step of proportional term, so the default gains (P = 14, I = 6) are 4 steps and 1/64 step. A first-order sigma-delta on the upper six fraction bits turns the fraction into a dither of the code LSB. A frozen CDR drives the integral rounded to the nearest step, and it keeps the fraction, so a code handed back unchanged restores the integral exactly at the next release.
 
-The loop runs one stage a word period: the transitions are counted, then the vote updates the integral, then the proportional term and the dither give the code. The code therefore moves three word periods after the word that caused the vote is taken, which adds about 0.03 UI to the bang-bang dither at the default gains. Every add is a plain increment or decrement, because a power-of-two step is added by first setting the bits below it.
+The loop runs one stage a word period: the transitions are counted, then the vote updates the integral, then the proportional term and the dither give the code. The code therefore moves three word periods after the word that caused the vote is taken. Each word of delay widens the bang-bang dither by one proportional step of phase, which is 0.015 UI at the default 4 steps of 0.023%. The integral and proportional steps are plain increments or decrements, because a power-of-two step is added by first setting the bits below it.
 
 The PRBS7 checker predicts every bit from bits n−7 and n−6. It registers the checks of a word, counts them a word later and acts on the counts a word after that. It locks after 64 correct bits, counts errors only while locked, and drops lock on a word with eight errors or more. A bit whose seven predecessors are all zero is not checked. Errors of a word are counted a word later and dropped if that word is all zero, because the idle line at the end of a burst breaks the recurrence for up to seven bits while PRBS7 never sends more than six zeros in a row.
 
