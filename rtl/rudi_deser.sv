@@ -13,37 +13,44 @@ module rudi_deser (
 
   logic [7:0]  data_first;
   logic [7:0]  edge_first;
+  logic [15:0] data_div;
+  logic [15:0] edge_div;
   logic [3:0]  count_low;
   logic [11:0] count_high;
   logic        low_full;
   logic [15:0] edge_count;
 
-  // word clock, and the first half of each word
+  // word clock, and both halves of each word on clk_div
   always_ff @(posedge clk_div or negedge rst_div_n) begin
     if (!rst_div_n) begin
       word_clk   <= 1'b0;
       data_first <= '0;
       edge_first <= '0;
+      data_div   <= '0;
+      edge_div   <= '0;
     end else begin
       word_clk <= ~word_clk;
-      if (word_clk) begin
+      if (!word_clk) begin
         data_first <= dat;
         edge_first <= edg;
+      end else begin
+        data_div <= {dat, data_first};
+        edge_div <= {edg, edge_first};
       end
     end
   end
 
-  // The word clock rises on the clk_div edge that brings the second half,
-  // so the word is taken in the word domain and its logic gets a whole word
-  // period. The retimer holds dat for 1.5 ns after clk_div, which covers
-  // the word clock's delay behind clk_div.
+  // The word changes on the clk_div edge where the word clock falls. A plain
+  // register takes it half a word period later on the rising word clock,
+  // so the word logic gets a whole word period, and only clk_div samples
+  // the retimer outputs.
   always_ff @(posedge word_clk or negedge rst_div_n) begin
     if (!rst_div_n) begin
       data_word <= '0;
       edge_word <= '0;
     end else begin
-      data_word <= {dat, data_first};
-      edge_word <= {edg, edge_first};
+      data_word <= data_div;
+      edge_word <= edge_div;
     end
   end
 

@@ -32,7 +32,7 @@ rst_n is asynchronous and active low. Each domain has its own reset synchroniser
 | CDR code, start-delay proposal, word count, PRBS errors and lock, search state | word | ref | read only while the freeze acknowledge is high |
 | calibrated trims and flags | word | ref | read only while the cal acknowledge is high |
 | held DCO and start-delay codes, CDR gains, cdr_en, START_CAL, OFFSET_CAL | ref | word | copies frozen from the edge that raises a request |
-| data and edge words | clk_div | word | same source, the first half held on clk_div and the word taken on the rising word clock |
+| data and edge words | clk_div | word | same source, the word assembled on clk_div as the word clock falls and registered on its next rise |
 | dco_code, trim outputs | word or ref | analog | multiplexer selected by a word-domain owner flag |
 
 The word domain owns dco_code while the CDR runs and the trims while the offset calibration runs. It hands a code back only after the reference domain has copied its value, so the multiplexer never changes the output value. For the logic flow, ref_clk and clk_div are asynchronous to each other, and the word clock is a generated clock of clk_div divided by two. The word-domain results, the copies for the word domain and the code multiplexers are quasi-static, so they can be constrained as false paths with a maximum delay of one reference period.
@@ -166,7 +166,7 @@ Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane s
 | Offset residual, slicers in range | at most 1.1 mV with a 2 mV step and 0.3 mV noise |
 | Start-delay search | within two codes of the eye centre after five bursts |
 | Refresh from band 8 code 940 over 0 to 105 °C | within 119 ppm after every refresh, band 9 code 732 at 105 °C |
-| Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.25, +0.52, +0.41 ns (tb/estimate_timing.sh, no sizing) |
+| Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.93, +0.35, +0.79 ns (tb/estimate_timing.sh, no sizing) |
 
 The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails (81 failed checks in all): burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb and refresh_tb.
 
@@ -182,6 +182,6 @@ Each entry gives a failure met while the logic was written, its cause and the fi
 
 **Ring period rounded in the stub.** freq_acq_tb first reported a 187 ppm error where the logic saw none, because the stub's ring period was rounded to 1 ps (500 ppm of a 2 ns period). The stub runs at femtosecond precision.
 
-**Word-domain paths three times too long.** A first timing estimate (tb/estimate_timing.sh) gave −7.5 ns in the word domain, −4.3 ns in the reference domain and −1.1 ns on clk_div. The word reached the word domain half a word period before its clock edge, the PRBS checker and the loop filter chained several wide adds in one cycle, and the acquisition decision and the sequencer's time-out compares did the same. The word is now taken on the word clock, the checker, loop filter, offset decision and start-delay decision are pipelined, the acquisition judges a count over four cycles, the sequencer uses a down-counting timer, and the clk_div edge counter steps its upper bits on a carry decided a cycle ahead. The estimate then met at every clock.
+**Word-domain paths three times too long.** A first timing estimate (tb/estimate_timing.sh) gave −7.5 ns in the word domain, −4.3 ns in the reference domain and −1.1 ns on clk_div. The word reached the word domain half a word period before its clock edge, the PRBS checker and the loop filter chained several wide adds in one cycle, and the acquisition decision and the sequencer's time-out compares did the same. A plain register now takes the word into the word domain before any logic, the checker, loop filter, offset decision and start-delay decision are pipelined, the acquisition judges a count over four cycles, the sequencer uses a down-counting timer, and the clk_div edge counter steps its upper bits on a carry decided a cycle ahead. The estimate then met at every clock.
 
 **No reset at time zero.** The first reset test found 76 unknown outputs. The reset was held low from time zero without an edge, so the flops of the stopped clk_div and word domains never saw it. A power-up reset is an edge in the event-driven simulators, and the test now asserts it as one.
