@@ -85,6 +85,27 @@ module arm_timeout_tb;
       h.check(h.trim[6*k +: 6] == 6'(k * 5 + 1), $sformatf("trim output %0d unchanged", k));
     h.check(!h.en_bias && !h.en_ctle && !h.en_clk && !h.arm && !h.force_fire && !h.cal, "every enable low");
 
+    // a sleep request in ARMED on an idle line is no time-out
+    h.write(h.STATUS, 16'h0080);
+    h.write(h.ARM_TIMEOUT, 16'd0);
+    snapshot(1'b1);
+    saw_run     = 1'b0;
+    saw_release = 1'b0;
+    h.write(h.CTRL, h.WAKE | h.CDR_EN);
+    h.wait_state(2'd2, 1'b0, 20, reached);
+    repeat (50) @(posedge h.ref_clk);
+    h.write(h.CTRL, h.CDR_EN);
+    h.wait_sleep(20, reached);
+    h.check(reached, "SLEEP reached after a sleep request in ARMED");
+    h.check(!saw_run && !saw_release, "no RUN and no release after a sleep request in ARMED");
+    h.read(h.STATUS, value);
+    h.check(!value[7], "no arm_timeout after a sleep request in ARMED");
+    snapshot(1'b0);
+    for (int a = 2; a < 32; a++)
+      if (a != 24)
+        h.check(now_regs[a] == held[a], $sformatf("register %0d unchanged by a sleep request in ARMED", a));
+    h.write(h.ARM_TIMEOUT, 16'd100);
+
     // clear the flag, then a normal burst still completes its handshake
     h.write(h.STATUS, 16'h0080);
     h.read(h.STATUS, value);

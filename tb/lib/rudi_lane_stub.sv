@@ -47,6 +47,9 @@ module rudi_lane_stub (
   real noise_mv      = 0.3;
   int  seed          = 7;
 
+  // a dead ring gives no clock even when started
+  logic ring_dead    = 1'b0;
+
   // observations
   int  ring_starts   = 0;
   int  ring_cycles   = 0;
@@ -136,13 +139,13 @@ module rudi_lane_stub (
     dat     = '0;
     edg     = '0;
     forever begin
-      wait (fire && en_clk && en_bias);
+      wait (fire && en_clk && en_bias && !ring_dead);
       #(ring_latency + sd_step * real'(int'(sd_code)));
       ring_starts++;
       last_start   = $realtime;
       ring_running = 1'b1;
       parity       = 0;
-      while (fire && en_clk) begin
+      while (fire && en_clk && !ring_dead) begin
         period = 1.0 / ring_ghz();
         t0     = $realtime;
         // skip the slicers on an idle line

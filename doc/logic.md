@@ -135,7 +135,7 @@ The timing estimate maps the logic onto sky130_fd_sc_hd at ss_100C_1v60 with the
 
 The reset test asserts rst_n with an edge, holds clk_div and fire idle as in SLEEP, releases the reset and counts the output bits that are X or Z, reading rdata at all 32 addresses. It prints `reset_unknown_outputs = N`.
 
-The directed testbenches run the logic against a behavioural lane (tb/lib/rudi_lane_stub.sv) with a ring whose frequency follows band, code, temperature and a process scale, a start path whose eye centre lies at start-delay code 70, a PRBS7 transmitter, and slicers with offsets and trims. tb/lib/rudi_harness.sv holds the bus tasks and monitors that every testbench shares. Its monitors check that the freeze handshake is complete whenever arm falls, that en_clk falls a cycle after arm and the bias a cycle after en_clk, and that arm and en_clk stay high through RUN. Each testbench prints its progress and ends with `NAME: checks = C failures = F`.
+The directed testbenches run the logic against a behavioural lane (tb/lib/rudi_lane_stub.sv) with a ring whose frequency follows band, code, temperature and a process scale, a start path whose eye centre lies at start-delay code 70, a PRBS7 transmitter, and slicers with offsets and trims. tb/lib/rudi_harness.sv holds the bus tasks and monitors that every testbench shares. Its monitors check that the freeze handshake is complete whenever arm falls (except after a handshake time-out), that en_clk falls a cycle after arm and the bias a cycle after en_clk, and that arm and en_clk stay high through RUN. Each testbench prints its progress and ends with `NAME: checks = C failures = F`.
 
 | Testbench | Cases | Checks |
 |---|---|---|
@@ -143,13 +143,15 @@ The directed testbenches run the logic against a behavioural lane (tb/lib/rudi_l
 | regs_tb | reset value of every register, two patterns written to every register, train | 81 |
 | burst_tb | one 4000-bit burst from SLEEP with held codes, stop time | 11 |
 | cdr_tb | 16000-bit bursts at +200 and −200 ppm, starts at both data edges | 30 |
-| arm_timeout_tb | time-out on an idle line: no RUN, no release, no ring start, every register and code output unchanged, flag, wake cleared, then a clean burst | 60 |
+| arm_timeout_tb | time-out on an idle line: no RUN, no release, no ring start, every register and code output unchanged, flag, wake cleared; a sleep request in ARMED on an idle line; then a clean burst | 95 |
 | stop_race_tb | fire 0 to 3 reference cycles and 0.5 to 6.5 ns before the time-out, each followed by a clean burst | 244 |
 | sleep_phase_tb | 24 bursts with sleep requests at random times (seed 20261) and random offsets within ±200 ppm: held code equals the rounded frozen integral, word count equals the running time, the code never moves while frozen, the ring never stops in RUN | 194 |
 | offset_cal_tb | eight slicers in range, then two beyond the trim range | 54 |
 | freq_acq_tb | acquisition at process scales 1.00, 0.91 and 1.09 | 33 |
 | start_cal_tb | search from code 64, then 20 bursts of 6 ps start-path drift | 167 |
 | refresh_tb | 0 to 105 °C from band 8 code 940 in 15 °C steps with bursts between, and a wake during a refresh | 92 |
+| stop_timeout_tb | the ring dies in RUN: the stop times out, flags stop_timeout, keeps the held code and resets the word domain, and the next burst runs cleanly | 18 |
+| training_tb | power-up training: states in the order WARMUP, FREQ, OFFSET, ring stop, WARMUP, ARMED, then START over seven bursts until trained | 49 |
 
 ## Results
 
@@ -161,14 +163,14 @@ Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane s
 | Latches, check problems | 0, 0 |
 | Generic cells after synth | about 7700 |
 | reset_unknown_outputs | 0 |
-| Directed checks | 966, no failure |
+| Directed checks | 1078, no failure |
 | Frequency acquisition at scales 1.00, 0.91, 1.09 | −39, +15, −126 ppm from 500 MHz (234 ppm a step) |
 | Offset residual, slicers in range | at most 1.1 mV with a 2 mV step and 0.3 mV noise |
 | Start-delay search | within two codes of the eye centre after five bursts |
 | Refresh from band 8 code 940 over 0 to 105 °C | within 119 ppm after every refresh, band 9 code 732 at 105 °C |
 | Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.93, +0.35, +0.79 ns (tb/estimate_timing.sh, no sizing) |
 
-The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails (81 failed checks in all): burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb and refresh_tb.
+The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails (83 failed checks in all): burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb, refresh_tb, stop_timeout_tb and training_tb.
 
 ## Design notes
 
