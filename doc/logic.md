@@ -163,7 +163,7 @@ Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane s
 | Latches, check problems | 0, 0 |
 | Generic cells after synth | about 7700 |
 | reset_unknown_outputs | 0 |
-| Directed checks | 1078, no failure |
+| Directed checks | 1068, no failure |
 | Frequency acquisition at scales 1.00, 0.91, 1.09 | −39, +15, −126 ppm from 500 MHz (234 ppm a step) |
 | Offset residual, slicers in range | at most 1.1 mV with a 2 mV step and 0.3 mV noise |
 | Start-delay search | within two codes of the eye centre after five bursts |
