@@ -50,7 +50,7 @@ def figure(name, value):
 class Characterisation:
     def __init__(self, lane):
         self.lane = lane
-        self.records = {"header": [], "pulse": [], "baseline": [], "dco": [], "start_latency": [],
+        self.records = {"pulse": [], "baseline": [], "dco": [], "start_latency": [],
                         "start_cycle": []}
         self.scalars = {}
         self.sources = {}
@@ -453,9 +453,13 @@ def noise_deck(setup, channel, code):
 
 def main():
     parser = argparse.ArgumentParser(description="RUDI link model characterisation")
-    parser.add_argument("--check", choices=["auto", "yes", "no"], default="auto",
-                        help="transient check of the AC pulse (auto: at the tt corner only)")
+    parser.add_argument("--check", choices=["auto", "yes", "no"],
+                        default=os.environ.get("RUDI_CHARACTERISE_CHECK", "auto"),
+                        help="transient check of the AC pulse (auto: at the tt corner only); "
+                             "RUDI_CHARACTERISE_CHECK sets the default")
     arguments = parser.parse_args()
+    if arguments.check not in ("auto", "yes", "no"):
+        parser.error(f"RUDI_CHARACTERISE_CHECK is '{arguments.check}', not auto, yes or no")
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     import lane_bench
     try:
