@@ -1,6 +1,6 @@
 # Link model characterisation
 
-The link model simulates the lane bit by bit from a parameter file for each corner. `benches/characterise.py` measures the analog part of that file on the transistor schematics at one corner: the pulse response of channel and CTLE at every CTLE code, the steady-0 level at the slicer inputs, the noise at the slicer inputs, the start latency of the whole start path on the real preamble, and the supply power of the running lane. It merges the records that other benches measure (the DCO table, the DCO and start-path slopes, the first ring cycles, the offsets, the sleep power and the warm-up) and writes `params.txt` in its run folder. The format of the file is given in the section on the model parameter file below.
+The link model simulates the lane bit by bit from a parameter file for each corner. `benches/characterise.py` measures the analog part of that file on the transistor schematics at one corner: the pulse response of channel and CTLE at every CTLE code, the steady-0 level at the slicer inputs, the noise at the slicer inputs, the start latency of the whole start path on the real preamble, and the supply power of the running lane. It merges the records that other benches measure (the DCO table, the DCO and start-path slopes, the first ring cycles, the offsets, the sleep power and the warm-up) and writes `params.txt` in its run folder. Every record is listed under Records below.
 
 Every figure on this page comes from the transistor schematic (no block is drawn yet) and names the run that made it.
 
@@ -50,21 +50,40 @@ A scalar record is written under a comment line that names its source. The write
 
 The pulse and baseline together give the slicer input for any bit pattern as the baseline plus the sum of the pulse over the transmitted 1s. The chosen code of each channel is the one with the tallest linear eye (`rudi_measure linear-eye`, ties to the wider eye), and the start path, the noise and the transient check use the long channel's.
 
+## Results
+
+Each column is one run of `make params` (`signoff sim signoff/rudi.toml characterise --corner C` for C = tt, ss, ff), on the schematic. None of them wrote `params.txt`, because the records of the DCO-path, offset and sleep benches are still missing, and the measured records are in `build/params/CORNER.partial.txt`.
+
+| Figure (schematic) | tt | ss | ff |
+|---|---|---|---|
+| Chosen long-channel CTLE code | 10 | 9 | 12 |
+| Its linear eye, from the AC pulse | 512 mV, 0.867 UI | 753 mV, 0.883 UI | 367 mV, 0.898 UI |
+| Its steady-0 level at the slicer inputs | −428 mV | −507 mV | −298 mV |
+| Chosen short-channel CTLE code | 0 | 2 | 0 |
+| `slicer_noise_rms` | 1.082 mV | 1.284 mV | 1.079 mV |
+| DCO band and code used for the start path | 7, 476 (499.98 MHz) | 9, 363 (499.98 MHz) | 5, 359 (499.98 MHz) |
+| `start_latency` at start-delay code 32 | 4051 ps | 4720 ps | 3594 ps |
+| `start_latency` at start-delay code 96 | 4721 ps | 5667 ps | 4157 ps |
+| `power_active` | 6.60 mW | 5.65 mW | 7.93 mW |
+| CPU of the whole run | 448 s | 394 s | 435 s |
+
+The start latency runs from the first upward zero crossing at the slicer inputs to the first rising edge of ck_d0. It holds the wake detector, the start delay, the ring's first cycle and the clock buffer, and at tt it is about 4 ns. Between codes 32 and 96 it grows by 670 ps at tt, 946 ps at ss and 563 ps at ff.
+
 ## AC response against a transient pulse
 
-The AC response is taken at the balanced operating point, so it ignores the limiting of the CTLE. It is checked once at tt on the long channel at its chosen code against a transient pulse through the same deck, with both pulses sampled every UI/16 and compared by their linear eyes.
+The AC response is taken at the balanced operating point, so it ignores the limiting of the CTLE. It is checked against a transient pulse through the same deck on the long channel at the chosen code, with both pulses sampled every UI/16 and compared by their linear eyes. The bench runs the check at tt, and `RUDI_CHARACTERISE_CHECK=yes` runs it at any corner.
 
-| Figure (schematic, tt, long channel, code 10) | AC | Transient | Difference |
-|---|---|---|---|
-| Pulse peak | 661 mV | 615 mV | +7.6% |
-| Linear eye height, linear baseline | 512 mV | 508 mV | +0.9% |
-| Linear eye width, linear baseline | 0.867 UI | 0.898 UI | −3.5% |
-| Linear eye width, steady-0 baseline (−428 mV) | 0.813 UI | 0.813 UI | 0 |
-| Eye centre | | | −7.8 ps |
+| Figure (schematic, long channel) | tt, code 10: AC | Transient | Difference | ss, code 9: AC | Transient | Difference |
+|---|---|---|---|---|---|---|
+| Pulse peak | 661 mV | 615 mV | +7.6% | 908 mV | 771 mV | +17.8% |
+| Linear eye height, linear baseline | 512 mV | 508 mV | +0.9% | 753 mV | 698 mV | +8.0% |
+| Linear eye width, linear baseline | 0.867 UI | 0.898 UI | −3.5% | 0.883 UI | 0.906 UI | −2.6% |
+| Linear eye width, steady-0 baseline | 0.813 UI | 0.813 UI | 0 | | | 0 |
+| Eye centre, AC less transient | | | −7.8 ps | | | −25.4 ps |
 
-The eye agrees within 4%, well inside the 20% that the model must meet against the transistors, so the AC response is used at every code and corner. The run was `signoff sim signoff/rudi.toml characterise --corner tt`. The lane bench measured a transient eye of 513 mV and 0.92 UI at code 11 on the same channel.
+The eye agrees within 4% at tt and 8% at ss, inside the 20% that the model must meet against the transistors, so the AC response is used at every code and corner. The runs were `signoff sim signoff/rudi.toml characterise --corner tt` and `RUDI_CHARACTERISE_CHECK=yes signoff sim signoff/rudi.toml characterise --corner ss`. The lane bench measured transient eyes of 513 mV and 0.92 UI at tt (code 11) and 638 mV and 0.90 UI at ss on the same channel. The error grows where the CTLE limits more, as at ss, where the single pulse peaks 18% below its small-signal height.
 
-Note that the small-signal response holds only where the CTLE stays linear. The ratio of the measured steady-0 level to the linear one (minus half the sum of the pulse's cursors) shows how far a code is in compression:
+Note that the small-signal response holds only where the CTLE stays linear. The measured steady-0 level against the linear one (minus half the sum of the pulse's cursors) shows how far a code is in compression (tt):
 
 | Code | Long, steady-0 level | Long, linear level | Short, steady-0 level | Short, linear level |
 |---|---|---|---|---|
@@ -95,7 +114,7 @@ CPU seconds of each step at tt, from `signoff sim signoff/rudi.toml characterise
 | Start path, two runs | 156 |
 | In all | 448 |
 
-Without the transient check and the DCO search, which the DCO table of the DCO-path benches will replace, a corner costs about 290 CPU seconds against the 5 CPU minutes planned.
+The CTLE responses took 138 s at ss and 190 s at ff. Without the transient check and the DCO search, which the DCO table of the DCO-path benches will replace, a corner costs about 290 CPU seconds at tt, 300 at ss and 350 at ff, against the 5 CPU minutes planned.
 
 ## Design notes
 
