@@ -42,7 +42,7 @@ No logic drives the deck, so the bench chooses the codes itself. It simulates ev
 
 | Code | How it is chosen |
 |---|---|
-| CTLE code | One AC deck holds four copies of channel, rx_term, bias and CTLE, each loaded with a `slicer_bank` (clocks low), a `wakedet` and the top's wire estimate, and each driven by 1 V open-circuit differential behind 50 Ω a side at a 1.2 V common mode. The codes are 15, 13, 11 and 9 on the long channel and 9, 7, 5 and 3 on the short one. The response from 62.5 MHz to 12 GHz in steps of 62.5 MHz, with a point at 100 kHz for DC, gives the pulse response to one UI with 60 ps edges, and a repeating PRBS7 built from it by superposition gives a linear eye. The code with the highest linear eye is kept, and the middle of its open eye is taken as the centre of bit 0 at the slicer inputs. |
+| CTLE code | One AC deck holds four copies of channel, rx_term, bias and CTLE, each loaded with a `slicer_bank` (clocks low), a `wakedet` and the top's wire estimate, and each driven by 1 V open-circuit differential behind 50 Ω a side at a 1.2 V common mode. The codes are 15, 13, 11 and 9 on the long channel and 9, 7, 5 and 3 on the short one. The response from 0 Hz to 12 GHz in steps of 62.5 MHz gives the pulse response to one UI with 60 ps edges (`rudi_measure pulse`), and a repeating PRBS7 built from it by superposition gives a linear eye (`rudi_measure linear-eye`). The code with the highest linear eye is kept, and the middle of its open eye is taken as the centre of bit 0 at the slicer inputs. |
 | DCO band | bias, dco_dac, dco_ring and clkbuf are simulated at fine code 512, with each clock output loaded by a capacitor for one slicer clock pin or two retimers and the top's wire. A binary search finds the lowest band that reaches 500 MHz, and the band below is taken instead when its frequency is nearer. The frequency is counted on `ck_d0` from 3 ns after start to 12 ns. |
 | DCO code | A second code (256 or 768) is simulated in that band, and up to two secant steps follow. The simulated code nearest 500 MHz is kept, and the bench fails if it is more than 2000 ppm away. |
 | Slicer trim | Two slicers, at trim 0 and trim +3, see a differential ramp of ±12 mV over 48 clock cycles at a 1.45 V common mode, through 500 Ω per side, and both outputs load one retimer. The switching points give the offset and the trim step, and the trim that cancels the offset is rounded. The deck has no mismatch, so one slicer stands for all eight and every slicer gets the same trim. |
