@@ -5,12 +5,12 @@ CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -Imodel
 BIN := build/bin
 CONFIG := signoff/rudi.toml
 
-MEASURE_SOURCES := model/measure.cpp
-MEASURE_HEADERS := model/measure.h
+MEASURE_SOURCES := model/measure.cpp model/offset_measure.cpp
+MEASURE_HEADERS := model/measure.h model/offset_measure.h
 
 .PHONY: all test lane check pending plots clean
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_offset
 
 $(BIN):
 	mkdir -p $@
@@ -21,9 +21,13 @@ $(BIN)/rudi_measure: $(MEASURE_SOURCES) model/rudi_measure.cpp $(MEASURE_HEADERS
 $(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_measure.cpp -o $@
 
+$(BIN)/test_offset: $(MEASURE_SOURCES) tests/test_offset.cpp $(MEASURE_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_offset.cpp -o $@
+
 # g++ and script tests
 test: all
 	$(BIN)/test_measure
+	$(BIN)/test_offset
 	python3 tests/channel_pulse.py
 
 # lane at the typical corner

@@ -1,6 +1,8 @@
 // RUDI measurement tool
 #include "measure.h"
+#include "offset_measure.h"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -23,7 +25,12 @@ const char* usage_text =
     "  rudi_measure eye --wave V.txt --sent SENT.txt --t-wake T --ui 5e-10 --first 40 --last 127"
     " [--bins 100] [--max-delay-ui 40]\n"
     "  rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --bits 40,127"
-    " [--threshold V]\n";
+    " [--threshold V]\n"
+    "  rudi_measure offset --wave OFFSET.txt [--per-step 4] [--read-delay 1e-9] [--input-lead 5e-11]"
+    " [--guard 5e-4] [--max-gap 6e-4] [--threshold V]\n"
+    "  rudi_measure trim --clock CLK.txt --slicers Q0.txt,Q1.txt --trims 0,3 --ramp FROM,TO --tstop T"
+    " [--read-delay 9e-10] [--guard 5e-4] [--max-gap 6e-4] [--threshold V]\n"
+    "  rudi_measure stats --values VALUES.txt\n";
 
 class Options {
 public:
@@ -210,6 +217,105 @@ Figures run_phase(const Options& options)
     return figures;
 }
 
+std::vector<std::string> split_list(const Options& options, const std::string& name, size_t count)
+{
+    std::vector<std::string> items;
+    std::stringstream list(options.text(name));
+    std::string item;
+    while (std::getline(list, item, ','))
+        items.push_back(item);
+    if (items.size() != count)
+        throw rudi::InputError("--" + name + " needs " + std::to_string(count) + " comma-separated items");
+    return items;
+}
+
+rudi::ThresholdSettings threshold_settings(const Options& options)
+{
+    rudi::ThresholdSettings settings;
+    settings.guard = options.number("guard", settings.guard);
+    settings.max_gap = options.number("max-gap", settings.max_gap);
+    if (settings.guard < 0.0 || settings.max_gap <= 0.0)
+        throw rudi::InputError("--guard must not be negative and --max-gap must be positive");
+    return settings;
+}
+
+Figures run_offset(const Options& options)
+{
+    rudi::DecisionSettings decision_settings;
+    decision_settings.threshold = options.number("threshold", 0.0);
+    decision_settings.read_delay = options.number("read-delay", decision_settings.read_delay);
+    decision_settings.input_lead = options.number("input-lead", decision_settings.input_lead);
+    int per_step = options.integer("per-step", 4);
+
+    rudi::Waveform record = rudi::read_wrdata(options.text("wave"));
+    std::vector<rudi::Decision> decisions = rudi::record_decisions(record, decision_settings);
+    std::cerr << "offset: " << decisions.size() << " decisions\n";
+
+    rudi::SlicerOffset result = rudi::measure_slicer_offset(decisions, per_step, threshold_settings(options));
+    std::cerr << "offset: calibration chose trim " << result.calibration.trim << " in "
+              << result.calibration.steps << " steps\n";
+    return {
+        {"offset_raw_mv", real_text(result.raw.offset * 1e3)},
+        {"offset_trimmed_mv", real_text(result.trimmed.offset * 1e3)},
+        {"memory_raw_mv", real_text(result.raw.memory * 1e3)},
+        {"memory_trimmed_mv", real_text(result.trimmed.memory * 1e3)},
+        {"centre_raw_mv", real_text(result.raw.centre * 1e3)},
+        {"centre_trimmed_mv", real_text(result.trimmed.centre * 1e3)},
+        {"trim_code", integer_text(result.calibration.trim)},
+        {"trim_out_of_range", integer_text(result.calibration.out_of_range ? 1 : 0)},
+        {"search_steps", integer_text(result.calibration.steps)},
+        {"decisions", integer_text(result.decisions)},
+    };
+}
+
+Figures run_trim(const Options& options)
+{
+    rudi::DecisionSettings decision_settings;
+    decision_settings.threshold = options.number("threshold", 0.0);
+    decision_settings.read_delay = options.number("read-delay", 0.9e-9);
+    decision_settings.input_lead = 0.0;
+    std::vector<std::string> slicers = split_list(options, "slicers", 2);
+    std::vector<std::string> trims = split_list(options, "trims", 2);
+    std::vector<std::string> ramp = split_list(options, "ramp", 2);
+    double from = Options::to_number("ramp", ramp[0]);
+    double to = Options::to_number("ramp", ramp[1]);
+    double tstop = options.number("tstop");
+    if (Options::to_integer("trims", trims[0]) != 0)
+        throw rudi::InputError("--trims must start with 0");
+    int other_trim = Options::to_integer("trims", trims[1]);
+
+    // Thresholds of the two slicers on the same ramp
+    rudi::Waveform clock = rudi::read_wrdata(options.text("clock"), 1);
+    std::vector<rudi::Threshold> thresholds;
+    for (const auto& path : slicers) {
+        rudi::Waveform q = rudi::read_wrdata(path, 1);
+        auto decisions = rudi::ramp_decisions(clock, q, from, to, tstop, decision_settings);
+        thresholds.push_back(rudi::find_threshold(decisions, threshold_settings(options)));
+        std::cerr << "trim: " << path << ": threshold " << thresholds.back().centre * 1e3 << " mV over "
+                  << decisions.size() << " decisions\n";
+    }
+
+    rudi::TrimChoice choice = rudi::choose_trim(thresholds[0], thresholds[1], other_trim);
+    return {
+        {"offset_mv", real_text(choice.offset * 1e3)},
+        {"step_mv", real_text(choice.step * 1e3)},
+        {"trim", integer_text(choice.trim)},
+        {"memory_mv", real_text(std::max(thresholds[0].memory, thresholds[1].memory) * 1e3)},
+    };
+}
+
+Figures run_stats(const Options& options)
+{
+    std::vector<double> values = rudi::read_values(options.text("values"));
+    rudi::Statistics result = rudi::summarise(values);
+    return {
+        {"count", integer_text(result.count)},
+        {"mean", real_text(result.mean)},
+        {"sigma", real_text(result.sigma)},
+        {"worst", real_text(result.worst)},
+    };
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -233,6 +339,18 @@ int main(int argc, char** argv)
         } else if (command == "phase") {
             figures = run_phase(
                 Options(argc, argv, {"clock", "t-wake", "ui", "delay", "centre", "bits", "threshold"}, {}));
+        } else if (command == "offset") {
+            figures = run_offset(Options(argc, argv,
+                                         {"wave", "per-step", "read-delay", "input-lead", "guard", "max-gap",
+                                          "threshold"},
+                                         {}));
+        } else if (command == "trim") {
+            figures = run_trim(Options(argc, argv,
+                                       {"clock", "slicers", "trims", "ramp", "tstop", "read-delay", "guard",
+                                        "max-gap", "threshold"},
+                                       {}));
+        } else if (command == "stats") {
+            figures = run_stats(Options(argc, argv, {"values"}, {}));
         } else {
             std::cerr << "rudi_measure: unknown command '" << command << "'\n" << usage_text;
             return 2;
