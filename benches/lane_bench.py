@@ -247,23 +247,11 @@ class Lane:
         trims, ramp, tstop, period = [0, 3], 24e-3, 96e-9, 2e-9
         outputs = ["slicer0.txt", "slicer1.txt", "slicer_clk.txt"]
         self.simulate(decks.slicer_deck(self.setup, trims, ramp, tstop, period), "slicer_trim", outputs)
-        time, clock = self.wave("slicer_clk.txt", tstop)
-        edges = rising_edges(time, clock[:, 0], self.vdd / 2)
-        flips = []
-        for index, trim in enumerate(trims):
-            qtime, q = self.wave(f"slicer{index}.txt", tstop)
-            decisions = np.interp(edges + 0.45 * period, qtime, q[:, 0]) > self.vdd / 2
-            if decisions[0] or not decisions[-1]:
-                raise BenchError(f"slicer with trim {trim} does not switch within +-{ramp / 2 * 1e3:.0f} mV")
-            last_low = np.where(~decisions)[0][-1]
-            flip_time = 0.5 * (edges[last_low] + edges[last_low + 1])
-            flips.append(-ramp / 2 + ramp * flip_time / tstop)
-        offset = flips[0]
-        step = (flips[1] - flips[0]) / trims[1]
-        if abs(step) < 0.5e-3:
-            raise BenchError(f"slicer trim step is {step * 1e3:.2f} mV")
-        trim = int(round(-offset / step))
-        trim = min(max(trim, -31), 31)
+        result = self.measure("trim", "--clock", "slicer_clk.txt", "--slicers", "slicer0.txt,slicer1.txt",
+                              "--trims", ",".join(str(trim) for trim in trims),
+                              "--ramp", f"{-ramp / 2:g},{ramp / 2:g}", "--tstop", f"{tstop:g}",
+                              "--read-delay", f"{0.45 * period:g}", "--threshold", self.vdd / 2)
+        offset, step, trim = result["offset_mv"] * 1e-3, result["step_mv"] * 1e-3, int(result["trim"])
         log(f"slicer offset {offset * 1e3:.2f} mV, trim step {step * 1e3:.2f} mV, trim {trim}")
         return trim, offset, step
 
