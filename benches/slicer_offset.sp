@@ -50,8 +50,9 @@ Rphase phase 0 1meg
 .control
 save v(clk) v(inp) v(inn) v(q) v(vdd) v(phase) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * Trapezoidal integration at the default tolerance gave the slicer a false memory of more than 10 mV
-* after a large decision, so the run uses Gear integration.
-option method=gear
+* after a large decision, so the run uses Gear integration. Against reltol 1e-4 the thresholds at 3e-4
+* moved by at most 0.4 mV.
+option method=gear reltol=3e-4
 
 * The script runs one transient and pauses it 100 ps after each falling clock edge, while the slicer precharges.
 * At each pause it reads the decision of the last rising edge (held on q) and sets the input and the trim for
