@@ -245,8 +245,7 @@ Calibration replay_calibration(const std::vector<Decision>& search, int per_step
                        " before the calibration would stop");
 }
 
-SlicerOffset measure_slicer_offset(const std::vector<Decision>& decisions, int per_step,
-                                   const ThresholdSettings& settings)
+SearchResult measure_search(const std::vector<Decision>& decisions, int per_step)
 {
     std::vector<Decision> search;
     for (const auto& decision : decisions) {
@@ -258,8 +257,19 @@ SlicerOffset measure_slicer_offset(const std::vector<Decision>& decisions, int p
     if (search.empty() || decisions.front().phase != 0)
         throw MeasureError("the record does not start with the trim search");
 
-    SlicerOffset result;
+    SearchResult result;
     result.calibration = replay_calibration(search, per_step);
+    result.decisions = static_cast<int>(search.size());
+    for (const auto& decision : search)
+        result.input_mean += decision.input / result.decisions;
+    return result;
+}
+
+SlicerOffset measure_slicer_offset(const std::vector<Decision>& decisions, int per_step,
+                                   const ThresholdSettings& settings)
+{
+    SlicerOffset result;
+    result.calibration = measure_search(decisions, per_step).calibration;
     result.decisions = static_cast<int>(decisions.size());
 
     // Pool every decision at trim zero and at the chosen trim
@@ -273,6 +283,31 @@ SlicerOffset measure_slicer_offset(const std::vector<Decision>& decisions, int p
     }
     result.raw = find_threshold(raw, settings);
     result.trimmed = find_threshold(trimmed, settings);
+    return result;
+}
+
+TrimSpan trim_span(const std::vector<Decision>& decisions, const ThresholdSettings& settings)
+{
+    auto pool = [&](int trim) {
+        std::vector<Decision> selected;
+        for (const auto& decision : decisions)
+            if (decision.trim == trim)
+                selected.push_back(decision);
+        if (selected.empty())
+            throw MeasureError("the record holds no decision at trim " + std::to_string(trim));
+        return find_threshold(selected, settings);
+    };
+
+    TrimSpan result;
+    result.at_zero = pool(0);
+    result.at_positive = pool(trim_limit);
+    result.at_negative = pool(-trim_limit);
+    result.step = (result.at_negative.centre - result.at_positive.centre) / (2 * trim_limit);
+    if (result.step <= 0.0)
+        throw MeasureError("full-scale trims move the threshold the wrong way, " + millivolts(result.step) +
+                           " a step");
+    result.range = std::min(result.at_negative.centre - result.at_zero.centre,
+                            result.at_zero.centre - result.at_positive.centre);
     return result;
 }
 

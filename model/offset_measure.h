@@ -69,6 +69,26 @@ struct SlicerOffset {
 SlicerOffset measure_slicer_offset(const std::vector<Decision>& decisions, int per_step,
                                    const ThresholdSettings& settings);
 
+// The calibration alone, with the mean input over its search
+struct SearchResult {
+    Calibration calibration;
+    double input_mean = 0.0;
+    int decisions = 0;
+};
+
+SearchResult measure_search(const std::vector<Decision>& decisions, int per_step);
+
+// Thresholds at trims 0, +31 and -31: mean step and the smaller reach of full scale
+struct TrimSpan {
+    Threshold at_zero;
+    Threshold at_positive;
+    Threshold at_negative;
+    double step = 0.0;
+    double range = 0.0;
+};
+
+TrimSpan trim_span(const std::vector<Decision>& decisions, const ThresholdSettings& settings);
+
 // Trim that cancels the offset, from thresholds at trim zero and one other trim
 struct TrimChoice {
     double offset = 0.0;

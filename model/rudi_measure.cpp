@@ -27,9 +27,11 @@ const char* usage_text =
     "  rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --bits 40,127"
     " [--threshold V]\n"
     "  rudi_measure offset --wave OFFSET.txt [--per-step 4] [--read-delay 1e-9] [--input-lead 5e-11]"
-    " [--guard 5e-4] [--max-gap 6e-4] [--threshold V]\n"
+    " [--guard 5e-4] [--max-gap 6e-4] [--threshold V] [--search-only]\n"
     "  rudi_measure trim --clock CLK.txt --slicers Q0.txt,Q1.txt --trims 0,3 --ramp FROM,TO --tstop T"
     " [--read-delay 9e-10] [--guard 5e-4] [--max-gap 6e-4] [--threshold V]\n"
+    "  rudi_measure thresholds --wave TRIM.txt [--read-delay 1e-9] [--input-lead 5e-11] [--guard 5e-4]"
+    " [--max-gap 6e-4] [--threshold V]\n"
     "  rudi_measure stats --values VALUES.txt\n";
 
 class Options {
@@ -251,6 +253,17 @@ Figures run_offset(const Options& options)
     std::vector<rudi::Decision> decisions = rudi::record_decisions(record, decision_settings);
     std::cerr << "offset: " << decisions.size() << " decisions\n";
 
+    if (options.has("search-only")) {
+        rudi::SearchResult search = rudi::measure_search(decisions, per_step);
+        return {
+            {"trim_code", integer_text(search.calibration.trim)},
+            {"trim_out_of_range", integer_text(search.calibration.out_of_range ? 1 : 0)},
+            {"search_steps", integer_text(search.calibration.steps)},
+            {"search_input_mv", real_text(search.input_mean * 1e3)},
+            {"decisions", integer_text(search.decisions)},
+        };
+    }
+
     rudi::SlicerOffset result = rudi::measure_slicer_offset(decisions, per_step, threshold_settings(options));
     std::cerr << "offset: calibration chose trim " << result.calibration.trim << " in "
               << result.calibration.steps << " steps\n";
@@ -304,6 +317,28 @@ Figures run_trim(const Options& options)
     };
 }
 
+Figures run_thresholds(const Options& options)
+{
+    rudi::DecisionSettings decision_settings;
+    decision_settings.threshold = options.number("threshold", 0.0);
+    decision_settings.read_delay = options.number("read-delay", decision_settings.read_delay);
+    decision_settings.input_lead = options.number("input-lead", decision_settings.input_lead);
+
+    rudi::Waveform record = rudi::read_wrdata(options.text("wave"));
+    std::vector<rudi::Decision> decisions = rudi::record_decisions(record, decision_settings);
+    std::cerr << "thresholds: " << decisions.size() << " decisions\n";
+    rudi::TrimSpan span = rudi::trim_span(decisions, threshold_settings(options));
+    return {
+        {"trim_step_mv", real_text(span.step * 1e3)},
+        {"trim_range_mv", real_text(span.range * 1e3)},
+        {"threshold_zero_mv", real_text(span.at_zero.centre * 1e3)},
+        {"threshold_positive_mv", real_text(span.at_positive.centre * 1e3)},
+        {"threshold_negative_mv", real_text(span.at_negative.centre * 1e3)},
+        {"memory_mv", real_text(std::max({span.at_zero.memory, span.at_positive.memory, span.at_negative.memory}) *
+                                1e3)},
+    };
+}
+
 Figures run_stats(const Options& options)
 {
     std::vector<double> values = rudi::read_values(options.text("values"));
@@ -343,12 +378,15 @@ int main(int argc, char** argv)
             figures = run_offset(Options(argc, argv,
                                          {"wave", "per-step", "read-delay", "input-lead", "guard", "max-gap",
                                           "threshold"},
-                                         {}));
+                                         {"search-only"}));
         } else if (command == "trim") {
             figures = run_trim(Options(argc, argv,
                                        {"clock", "slicers", "trims", "ramp", "tstop", "read-delay", "guard",
                                         "max-gap", "threshold"},
                                        {}));
+        } else if (command == "thresholds") {
+            figures = run_thresholds(Options(
+                argc, argv, {"wave", "read-delay", "input-lead", "guard", "max-gap", "threshold"}, {}));
         } else if (command == "stats") {
             figures = run_stats(Options(argc, argv, {"values"}, {}));
         } else {

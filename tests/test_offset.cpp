@@ -69,11 +69,13 @@ struct ModelSlicer {
     double offset = 0.0;
     double step = 2e-3;
     double memory = 0.0;
+    double negative_step = 0.0;
     int previous = 0;
 
     int decide(double input, int trim)
     {
-        double threshold = offset - trim * step + (previous ? 0.5 : -0.5) * memory;
+        double unit = trim < 0 && negative_step > 0.0 ? negative_step : step;
+        double threshold = offset - trim * unit + (previous ? 0.5 : -0.5) * memory;
         previous = input > threshold ? 1 : 0;
         return previous;
     }
@@ -558,6 +560,35 @@ void record_trim_between_levels()
     check_throws<MeasureError>([&] { rudi::record_decisions(record, {}); }, "trim0", "trim0 at 0.7 V");
 }
 
+// Step and range from full-scale thresholds, with either side the shorter
+void trim_span_both_sides()
+{
+    ModelSlicer slicer;
+    slicer.offset = 1e-3;
+    slicer.step = 2e-3;
+    slicer.negative_step = 1.5e-3;
+    auto record = [&] {
+        std::vector<Decision> decisions;
+        for (int trim : {0, 31, -31}) {
+            auto part = ramp(slicer, 80e-3, 0.25e-3, trim);
+            decisions.insert(decisions.end(), part.begin(), part.end());
+        }
+        return decisions;
+    };
+    rudi::TrimSpan span = rudi::trim_span(record(), {});
+    check_near(span.step, (46.5e-3 + 62e-3) / 62, 0.01e-3, "step");
+    check_near(span.range, 46.5e-3, 0.26e-3, "range, negative side shorter");
+    slicer.step = 1.5e-3;
+    slicer.negative_step = 2e-3;
+    span = rudi::trim_span(record(), {});
+    check_near(span.range, 46.5e-3, 0.26e-3, "range, positive side shorter");
+    slicer.step = -2e-3;
+    slicer.negative_step = 0.0;
+    check_throws<MeasureError>([&] { rudi::trim_span(record(), {}); }, "wrong way", "reversed trim");
+    auto partial = ramp(slicer, 80e-3, 0.25e-3, 0);
+    check_throws<MeasureError>([&] { rudi::trim_span(partial, {}); }, "trim 31", "missing full scale");
+}
+
 void choose_trim_signs()
 {
     rudi::Threshold zero;
@@ -609,6 +640,34 @@ void tool_offset_end_to_end()
     check_near(figure(table, "offset_trimmed_mv"), std::fabs(residual) * 1e3 + 0.5, 0.26, "offset_trimmed_mv");
     check_near(figure(table, "memory_trimmed_mv"), 1.0, 0.26, "memory_trimmed_mv");
     check(figure(table, "trim_out_of_range") == 0, "trim_out_of_range");
+}
+
+// The search alone, on a CTLE output of 4 mV held through the search
+void tool_search_only()
+{
+    ModelSlicer slicer;
+    slicer.offset = -5e-3;
+    std::vector<Cycle> cycles = run_sequence(slicer);
+    std::vector<Cycle> search;
+    for (auto cycle : cycles) {
+        if (cycle.phase > 0)
+            break;
+        cycle.input = 4e-3;
+        search.push_back(cycle);
+    }
+    for (int k = 0; k < 3; ++k) {
+        Cycle tail = search.back();
+        tail.phase = 1;
+        search.push_back(tail);
+    }
+    std::string path = work_dir + "search_record.txt";
+    write_wave(path, make_record(search));
+    auto run = run_tool("offset --search-only --wave " + path);
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    auto table = figures(run.out);
+    check(figure(table, "trim_code") == -3, "trim_code " + std::to_string(figure(table, "trim_code")));
+    check_near(figure(table, "search_input_mv"), 4.0, 1e-6, "search_input_mv");
+    check(figure(table, "decisions") == 16, "decisions");
 }
 
 void tool_trim_ramp()
@@ -686,9 +745,11 @@ int main()
         {"record_out_of_range", record_out_of_range},
         {"record_unresolved_decision", record_unresolved_decision},
         {"record_trim_between_levels", record_trim_between_levels},
+        {"trim_span_both_sides", trim_span_both_sides},
         {"choose_trim_signs", choose_trim_signs},
         {"stats_known_answer", stats_known_answer},
         {"tool_offset_end_to_end", tool_offset_end_to_end},
+        {"tool_search_only", tool_search_only},
         {"tool_trim_ramp", tool_trim_ramp},
         {"tool_stats", tool_stats},
         {"tool_bad_records", tool_bad_records},

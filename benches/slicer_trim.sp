@@ -1,0 +1,180 @@
+Slicer trim step and range
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* supplies and tie cells
+Vdd vdd 0 {vdd}
+Vlogic vlogic 0 {vdd}
+Xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
+
+* drive the inputs through the CTLE's output resistance
+* The CTLE's loads drop 0.32 V at every corner (1.48, 1.39 and 1.55 V at tt, ss and ff in its operating point),
+* so the common mode follows the supply. The control script steps the differential sources.
+Vcm cm 0 {vdd - 0.32}
+Vdiffp srcp cm dc 0
+Vdiffn cm srcn dc 0
+XRsrcp srcp inp 0 sky130_fd_pr__res_high_po w=4 l=7.36 $ 700 ohm, the CTLE's second-stage load
+XRsrcn srcn inn 0 sky130_fd_pr__res_high_po w=4 l=7.36 $ 700 ohm, the CTLE's second-stage load
+Ccw_inp inp 0 18f $ 120 um, input line along the bank
+Ccw_inn inn 0 18f $ 120 um, input line along the bank
+
+* clock at 500 MHz through a kit clock buffer
+Vclk clk_in 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
+Xclk clk_in 0 0 vlogic vlogic clk sky130_fd_sc_hd__clkbuf_4
+Ccw_clk clk 0 9f $ 60 um from the bank edge
+
+* drive the trim through kit buffers
+Vt5 t5_in 0 dc 0
+Vt4 t4_in 0 dc 0
+Vt3 t3_in 0 dc 0
+Vt2 t2_in 0 dc 0
+Vt1 t1_in 0 dc 0
+Vt0 t0_in 0 dc 0
+Xt5 t5_in 0 0 vlogic vlogic trim5 sky130_fd_sc_hd__buf_2
+Xt4 t4_in 0 0 vlogic vlogic trim4 sky130_fd_sc_hd__buf_2
+Xt3 t3_in 0 0 vlogic vlogic trim3 sky130_fd_sc_hd__buf_2
+Xt2 t2_in 0 0 vlogic vlogic trim2 sky130_fd_sc_hd__buf_2
+Xt1 t1_in 0 0 vlogic vlogic trim1 sky130_fd_sc_hd__buf_2
+Xt0 t0_in 0 0 vlogic vlogic trim0 sky130_fd_sc_hd__buf_2
+
+* slicer under test, loaded by a retimer input
+Xslicer vdd 0 inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 slicer
+Ccw_q q 0 6f $ 40 um to the retimer
+Xret vdd 0 tie_lo tie_lo tie_lo q tie_lo tie_lo tie_lo r7 r6 r5 r4 r3 r2 r1 r0 retimer
+
+* mark the step of the sequence for the measurement
+* Vphase drives nothing. Its level is the number of the step that the control script is in.
+Vphase phase 0 dc 0
+Rphase phase 0 1meg
+
+.control
+save v(clk) v(inp) v(inn) v(q) v(vdd) v(phase) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+* Trapezoidal integration at the default tolerance gave the slicer a false memory of more than 10 mV
+* after a large decision, so the run uses Gear integration.
+option method=gear reltol=3e-4
+
+* The script runs one transient and pauses it 100 ps after each falling clock edge, as in slicer_offset.
+* At trims 0, +31 and -31 in turn it searches for the threshold by halving steps and then ramps the input
+* down past the threshold, up past it and down again.
+
+* settings of the sequence
+let period = 2n
+let beyond = 4
+let first_increment = 64m
+let last_increment = 0.25m
+let cycle_limit = 300
+
+* state of the sequence
+let step = 1
+let trim = 0
+let input = 0
+let increment = first_increment
+let leg = 0
+let run = 0
+let cycle = 0
+let pause = 2.1n
+
+stop when time = 2.1n
+tran 5p 1u 0 50p
+
+while step lt 7
+  let cycle = cycle + 1
+  let last = length(time) - 1
+  let supply = v(vdd)[last]
+  let decision = v(q)[last] gt 0.5 * supply
+  let next_trim = trim
+
+  * search for the threshold by halving steps
+  if (step eq 1) or (step eq 3) or (step eq 5)
+    if decision eq 1
+      let input = input - increment
+    else
+      let input = input + increment
+    end
+    if increment le last_increment
+      let step = step + 1
+      let leg = 0
+      let run = 0
+    end
+    let increment = increment / 2
+  else
+    * ramp down past the threshold, up past it and down again
+    if leg eq 1
+      let run = (run + 1) * decision
+    else
+      let run = (run + 1) * (1 - decision)
+    end
+    if run ge beyond
+      let leg = leg + 1
+      let run = 0
+    end
+    if leg eq 1
+      let input = input + last_increment
+    else
+      let input = input - last_increment
+    end
+    if leg eq 3
+      let step = step + 1
+      let input = 0
+      let increment = first_increment
+      if step eq 3
+        let next_trim = 31
+      end
+      if step eq 5
+        let next_trim = -31
+      end
+      echo "slicer_trim: step $&step after $&cycle cycles"
+    end
+  end
+
+  * apply the trim, sign and magnitude
+  if next_trim ne trim
+    let trim = next_trim
+    let magnitude = abs(trim)
+    let level = (trim lt 0) * supply
+    alter vt5 dc = $&level
+    let bit = floor(magnitude / 16)
+    let magnitude = magnitude - 16 * bit
+    let level = bit * supply
+    alter vt4 dc = $&level
+    let bit = floor(magnitude / 8)
+    let magnitude = magnitude - 8 * bit
+    let level = bit * supply
+    alter vt3 dc = $&level
+    let bit = floor(magnitude / 4)
+    let magnitude = magnitude - 4 * bit
+    let level = bit * supply
+    alter vt2 dc = $&level
+    let bit = floor(magnitude / 2)
+    let magnitude = magnitude - 2 * bit
+    let level = bit * supply
+    alter vt1 dc = $&level
+    let level = magnitude * supply
+    alter vt0 dc = $&level
+  end
+
+  * apply the input and the step marker
+  let half_input = input / 2
+  alter vdiffp dc = $&half_input
+  alter vdiffn dc = $&half_input
+  alter vphase dc = $&step
+
+  if cycle ge cycle_limit
+    echo "slicer_trim: sequence not finished after $&cycle cycles"
+    let step = 8
+  end
+  if step lt 7
+    let pause = pause + period
+    delete all
+    stop when time = $&pause
+    resume
+  end
+end
+
+wrdata trim.txt v(clk) v(inp,inn) v(q) v(phase) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+echo "slicer_trim: $&cycle cycles simulated"
+quit
+.endc
+
+.end
