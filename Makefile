@@ -8,7 +8,7 @@ CONFIG := signoff/rudi.toml
 MEASURE_SOURCES := model/measure.cpp model/offset_measure.cpp
 MEASURE_HEADERS := model/measure.h model/offset_measure.h
 
-.PHONY: all test lane check pending plots clean
+.PHONY: all test lane check pending plots clean slicer-offset ctle-offset lane-offset slicer-trim offset-record
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_offset
 
@@ -33,6 +33,34 @@ test: all
 # lane at the typical corner
 lane: all
 	signoff sim $(CONFIG) lane_long --corner tt
+
+# offset runs, outside CI; JOBS sets signoff's cores
+JOBS ?= 1
+OFFSET_CONFIG := signoff/rudi_offset_runs.toml
+OFFSET_RUNS := build/offset_runs
+CORNERS := tt ss ff
+
+slicer-offset: all
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) slicer_offset --corner $$corner --samples 12 -j $(JOBS) \
+	    --out $(OFFSET_RUNS)/slicer_offset_$$corner || exit 1; done
+
+ctle-offset: all
+	for corner in $(CORNERS); do \
+	  signoff sim $(OFFSET_CONFIG) ctle_offset --corner $$corner --samples 12 -j $(JOBS) \
+	    --out $(OFFSET_RUNS)/ctle_offset_$$corner || exit 1; done
+
+slicer-trim: all
+	for corner in $(CORNERS); do \
+	  signoff sim $(OFFSET_CONFIG) slicer_trim --corner $$corner --samples 0 -j $(JOBS) \
+	    --out $(OFFSET_RUNS)/slicer_trim_$$corner || exit 1; done
+
+lane-offset: all
+	signoff sim $(OFFSET_CONFIG) lane_offset --corner tt -j 1 --out $(OFFSET_RUNS)/lane_offset_tt
+
+# record of the slicer-offset and ctle-offset runs, for the model's offset records
+offset-record:
+	python3 benches/offset_record.py --runs $(OFFSET_RUNS)
 
 # whole sign-off, then the open items
 check: all test

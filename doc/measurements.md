@@ -1,6 +1,6 @@
 # Lane measurements
 
-`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has four subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. The measurements are in `model/measure.cpp` and the command line is in `model/rudi_measure.cpp`.
+`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. `offset`, `trim` and `thresholds` measure slicer offsets from the slicer's decisions, and `stats` summarises mismatch samples. The lane measurements are in `model/measure.cpp`, the offset measurements in `model/offset_measure.cpp`, and the command line is in `model/rudi_measure.cpp`.
 
 Every result is printed on stdout as a `name = number` line. Progress goes to stderr. When a subcommand fails, nothing is printed on stdout.
 
@@ -9,11 +9,12 @@ Every result is printed on stdout as a `name = number` line. Progress goes to st
 You build the tool and its tests with `make`, or with these two lines from the project root:
 
 ```
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp tests/test_measure.cpp -o build/bin/test_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/offset_measure.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/offset_measure.cpp tests/test_measure.cpp -o build/bin/test_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/offset_measure.cpp tests/test_offset.cpp -o build/bin/test_offset
 ```
 
-`make test` runs `build/bin/test_measure` from the project root. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
+`make test` runs `build/bin/test_measure` and `build/bin/test_offset` from the project root. The offset tests write only under `build/test_offset/`. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
 
 ## Input files
 
@@ -113,6 +114,90 @@ rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --b
 | `sampling_phase_bit<n>_ui` | (edge − ideal)/UI, positive when the clock is late |
 
 The subcommand fails when no rising edge lies within one UI of the ideal instant of a listed bit.
+
+## Slicer decisions
+
+The offset subcommands work on the decisions of one slicer. A decision belongs to a rising crossing of the clock through the threshold (half the clock's maximum unless `--threshold` is given). Its input is the differential input `--input-lead` before the edge, and its value is q at `--read-delay` after the edge, which must lie above 80% or below 20% of twice the threshold. A q between those levels is an unresolved decision and fails the measurement. The first decision of a record is dropped, because it follows the operating point rather than a precharge, and so is any edge whose read instant falls after the end of the record. Two edges closer than the read delay fail the measurement.
+
+An offset record (`offset`, `thresholds`) holds ten vectors: clk at the slicer pin, the differential input, q, the step marker, and trim5 to trim0. The step marker is an integer level that says which part of the bench's sequence a decision belongs to, with 0 for the calibration's trim search. The trim of a decision is decoded from the six trim bits at its edge, in sign and magnitude with trim5 = 1 for a negative code, and a bit between the logic levels fails the measurement.
+
+### Threshold of a set of decisions
+
+For a set of decisions, L is the lowest input that gave a 1 and H is the highest input that gave a 0. A slicer without memory has H < L, and its threshold lies between them. A slicer whose decision depends on the decisions before it gives a band where both answers occur, and H > L.
+
+| Result | Meaning |
+|---|---|
+| offset | max(\|L\|, \|H\|), the input magnitude that the slicer may need before it decides reliably, memory included |
+| centre | (L + H)/2, the signed threshold |
+| memory | max(0, H − L), the width of the band where the decision depends on history |
+
+The band ends are known to one input step of the sweep, so offset and memory are exact to within that step. The measurement fails when there is no 0 at least `--guard` below the band or no 1 at least `--guard` above it, and when two neighbouring inputs within guard of the band are more than `--max-gap` apart. A threshold outside the sweep therefore fails rather than reading as the end of the sweep.
+
+### Calibration replay
+
+The decisions marked 0 are the offset calibration's trim search at zero input, replayed as the offset calibration does it. The search is cut into runs of equal trim, and each run must hold exactly `--per-step` decisions. A run's sign is +1 when more than half of its decisions are 1, −1 when fewer are, and 0 on a tie. The first run must be at trim 0. A sign of 0 there ends the search at trim 0. Otherwise the trim steps by one code a run against the sign (a slicer that decides 1 at zero input has its threshold below zero and gets negative codes, which raise the threshold), until a run's sign differs from the first run's, where the search ends at that run's trim. When code ±31 still gives the first sign, the search ends there and the slicer is out of range. Any run whose trim differs from that order, or a run after the end, fails the measurement, so a bench's sequence that strays from the calibration is caught.
+
+## offset
+
+```
+rudi_measure offset --wave OFFSET.txt [--per-step 4] [--read-delay 1e-9] [--input-lead 5e-11] [--guard 5e-4] [--max-gap 6e-4] [--threshold V] [--search-only]
+```
+
+`offset` replays the calibration, then takes the threshold of every decision at trim 0 and of every decision at the chosen trim, whatever their step marker.
+
+| Result | Meaning |
+|---|---|
+| `offset_raw_mv`, `offset_trimmed_mv` | offset at trim 0 and at the chosen trim |
+| `memory_raw_mv`, `memory_trimmed_mv` | memory at those trims |
+| `centre_raw_mv`, `centre_trimmed_mv` | signed thresholds |
+| `trim_code` | the chosen trim, signed |
+| `trim_out_of_range` | 1 when the search ended at full scale without a change of sign |
+| `search_steps` | runs of the search |
+| `decisions` | decisions in the record |
+
+With `--search-only` only the replay is made, and the results are `trim_code`, `trim_out_of_range`, `search_steps`, `decisions` (of the search) and `search_input_mv`, the mean input over the search. The lane offset bench uses it, where each slicer's input is the CTLE output.
+
+## trim
+
+```
+rudi_measure trim --clock CLK.txt --slicers Q0.txt,Q1.txt --trims 0,3 --ramp FROM,TO --tstop T [--read-delay 9e-10] [--guard 5e-4] [--max-gap 6e-4] [--threshold V]
+```
+
+`trim` serves the lane bench, whose slicer deck ramps one input linearly from FROM at t = 0 to TO at T under two slicers with the trims given. The input of a decision is the ramp's value at its edge, and q of each slicer is read from its own file. The first trim must be 0.
+
+| Result | Meaning |
+|---|---|
+| `offset_mv` | centre at trim 0 |
+| `step_mv` | change of the centre per code, signed (negative, because positive codes lower the threshold) |
+| `trim` | round(−offset/step), limited to ±31 |
+| `memory_mv` | the larger memory of the two slicers |
+
+A step under 0.5 mV a code fails the measurement.
+
+## thresholds
+
+```
+rudi_measure thresholds --wave TRIM.txt [--read-delay 1e-9] [--input-lead 5e-11] [--guard 5e-4] [--max-gap 6e-4] [--threshold V]
+```
+
+`thresholds` reads an offset record with decisions at trims 0, +31 and −31, as the slicer_trim deck writes it.
+
+| Result | Meaning |
+|---|---|
+| `trim_step_mv` | (centre at −31 − centre at +31)/62, the mean step |
+| `trim_range_mv` | the smaller of centre at −31 − centre at 0 and centre at 0 − centre at +31 |
+| `threshold_zero_mv`, `threshold_positive_mv`, `threshold_negative_mv` | the three centres |
+| `memory_mv` | the largest memory of the three |
+
+A missing trim, or full-scale codes that move the threshold the wrong way, fail the measurement.
+
+## stats
+
+```
+rudi_measure stats --values VALUES.txt
+```
+
+`VALUES.txt` holds numbers separated by whitespace or line breaks, and `#` starts a comment. The results are `count`, `mean`, `sigma` (with n − 1) and `worst`, the largest magnitude. A file without numbers, or with a token that is not a finite number, is an input error, and a single value cannot give a sigma.
 
 ## Exit codes
 
