@@ -5,15 +5,15 @@ CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -Imodel
 BIN := build/bin
 CONFIG := signoff/rudi.toml
 
-MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp
-MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h
+MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp
+MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset_measure.h
 LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
-.PHONY: all test lane params check pending plots model-plots clean rtl
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/rudi_link $(BIN)/logic_bench
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/rudi_link $(BIN)/logic_bench
 
 $(BIN):
 	mkdir -p $@
@@ -50,11 +50,15 @@ $(BIN)/rudi_link: $(LOGIC_SOURCES) model/rudi_link.cpp $(LOGIC_HEADERS) $(VERILA
 $(BIN)/logic_bench: $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)
 	$(CXX) $(LOGIC_CXXFLAGS) $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_LIBS) -o $@
 
+$(BIN)/test_offset: $(MEASURE_SOURCES) tests/test_offset.cpp $(MEASURE_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_offset.cpp -o $@
+
 # g++ and script tests
 test: all
 	$(BIN)/test_measure
 	$(BIN)/test_pulse
 	$(BIN)/test_link
+	$(BIN)/test_offset
 	python3 tests/channel_pulse.py
 
 # logic lint, synthesis, reset test and directed testbenches
@@ -86,6 +90,34 @@ params: all
 	    status=1; \
 	  fi; \
 	done; exit $$status
+
+# offset runs, outside CI; JOBS sets signoff's cores
+JOBS ?= 1
+OFFSET_CONFIG := signoff/rudi_offset_runs.toml
+OFFSET_RUNS := build/offset_runs
+CORNERS := tt ss ff
+
+slicer-offset: all
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) slicer_offset --corner $$corner --samples 12 -j $(JOBS) \
+	    --out $(OFFSET_RUNS)/slicer_offset_$$corner || exit 1; done
+
+ctle-offset: all
+	for corner in $(CORNERS); do \
+	  signoff sim $(OFFSET_CONFIG) ctle_offset --corner $$corner --samples 12 -j $(JOBS) \
+	    --out $(OFFSET_RUNS)/ctle_offset_$$corner || exit 1; done
+
+slicer-trim: all
+	for corner in $(CORNERS); do \
+	  signoff sim $(OFFSET_CONFIG) slicer_trim --corner $$corner --samples 0 -j $(JOBS) \
+	    --out $(OFFSET_RUNS)/slicer_trim_$$corner || exit 1; done
+
+lane-offset: all
+	signoff sim $(OFFSET_CONFIG) lane_offset --corner tt -j 1 --out $(OFFSET_RUNS)/lane_offset_tt
+
+# record of the slicer-offset and ctle-offset runs, for the model's offset records
+offset-record:
+	python3 benches/offset_record.py --runs $(OFFSET_RUNS)
 
 # whole sign-off, then the open items
 check: all test
