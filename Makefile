@@ -5,12 +5,12 @@ CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -Imodel
 BIN := build/bin
 CONFIG := signoff/rudi.toml
 
-MEASURE_SOURCES := model/measure.cpp
-MEASURE_HEADERS := model/measure.h
+MEASURE_SOURCES := model/measure.cpp model/clock_measure.cpp
+MEASURE_HEADERS := model/measure.h model/clock_measure.h
 
 .PHONY: all test lane check pending plots clean
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_clock_measure
 
 $(BIN):
 	mkdir -p $@
@@ -21,9 +21,13 @@ $(BIN)/rudi_measure: $(MEASURE_SOURCES) model/rudi_measure.cpp $(MEASURE_HEADERS
 $(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_measure.cpp -o $@
 
+$(BIN)/test_clock_measure: $(MEASURE_SOURCES) tests/test_clock_measure.cpp $(MEASURE_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_clock_measure.cpp -o $@
+
 # g++ and script tests
 test: all
 	$(BIN)/test_measure
+	$(BIN)/test_clock_measure
 	python3 tests/channel_pulse.py
 
 # lane at the typical corner

@@ -72,10 +72,11 @@ class Deck:
         self.add(f"V{net} {net}_in 0 pwl(0 0 {rise_time:.4g} 0 {rise_time + 50e-12:.4g} {{vdd}})",
                  f"X{net} {net}_in 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
 
-    def control(self, tstop, maxstep, writes, extra=()):
+    def control(self, tstop, maxstep, writes, extra=(), options="reltol=1e-3", first=()):
         self.add("",
-                 ".options klu method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5",
+                 f".options klu method=gear {options} abstol=1e-10 vntol=1e-5",
                  ".control",
+                 *first,
                  f"tran 2p {tstop:.6g} 0 {maxstep:.3g}")
         for name, vectors in writes:
             self.add(wrap([f"wrdata {name}"] + vectors))
@@ -186,14 +187,18 @@ def dco_deck(setup, band, code, start_time, tstop):
                   + [f"ck_d{k}" for k in (3, 2, 1, 0)] + [f"ck_e{k}" for k in (3, 2, 1, 0)]
                   + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
              "")
+    clock_loads(deck)
+    deck.control(tstop, 10e-12, [("dco.txt", ["v(ck_d0)"])])
+    return deck
+
+
+def clock_loads(deck):
     deck.add("* clock loads, one slicer clock pin or two retimers and the top's wires")
     for k in range(4):
         deck.add(f"Cload_d{k} ck_d{k} 0 28f $ slicer clock pin and 120 um",
                  f"Cload_e{k} ck_e{k} 0 28f $ slicer clock pin and 120 um")
     for net in ("ck_ret1", "ck_ret0", "clk_div"):
         deck.add(f"Cload_{net} {net} 0 110f $ two retimers and 200 um")
-    deck.control(tstop, 10e-12, [("dco.txt", ["v(ck_d0)"])])
-    return deck
 
 
 def slicer_deck(setup, trims, ramp, tstop, period=2e-9):

@@ -1,0 +1,233 @@
+// RUDI clock and settling measurements
+#include "clock_measure.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+namespace rudi {
+
+namespace {
+
+std::string text(double number)
+{
+    std::ostringstream stream;
+    stream << number;
+    return stream.str();
+}
+
+// Least-squares slope and intercept of values against their index
+void fit_line(const std::vector<double>& values, size_t begin, size_t end, double& slope, double& intercept)
+{
+    double count = static_cast<double>(end - begin);
+    double mean_index = 0.5 * (count - 1.0);
+    double mean_value = 0.0;
+    for (size_t i = begin; i < end; ++i)
+        mean_value += values[i];
+    mean_value /= count;
+
+    double covariance = 0.0;
+    double variance = 0.0;
+    for (size_t i = begin; i < end; ++i) {
+        double index = static_cast<double>(i - begin) - mean_index;
+        covariance += index * (values[i] - mean_value);
+        variance += index * index;
+    }
+    slope = covariance / variance;
+    intercept = mean_value - slope * mean_index;
+}
+
+std::vector<double> edges_after(const std::vector<double>& edges, double after, int count)
+{
+    if (count < 1)
+        throw InputError("the cycle count must be at least 1");
+    std::vector<double> later;
+    for (double edge : edges)
+        if (edge > after)
+            later.push_back(edge);
+    if (static_cast<int>(later.size()) < count + 1)
+        throw MeasureError(std::to_string(count) + " cycles after " + text(after) + " s need " +
+                           std::to_string(count + 1) + " rising edges, found " + std::to_string(later.size()));
+    later.resize(count + 1);
+    return later;
+}
+
+}  // namespace
+
+std::vector<double> rising_edges(const Waveform& wave, int vector, double threshold)
+{
+    if (vector < 0 || vector >= static_cast<int>(wave.vectors.size()))
+        throw InputError(wave.source + ": no vector " + std::to_string(vector) + " (it holds " +
+                         std::to_string(wave.vectors.size()) + ")");
+    return rising_crossings(wave.time, wave.vectors[vector], threshold);
+}
+
+FrequencyFit fit_frequency(const std::vector<double>& edges, double from, double to)
+{
+    if (!(to > from))
+        throw InputError("window " + text(from) + " to " + text(to) + " s is empty");
+    std::vector<double> inside;
+    for (double edge : edges)
+        if (edge >= from && edge <= to)
+            inside.push_back(edge);
+    if (inside.size() < 3)
+        throw MeasureError("only " + std::to_string(inside.size()) + " rising edges between " + text(from) +
+                           " and " + text(to) + " s");
+
+    FrequencyFit fit;
+    fit.edges = static_cast<int>(inside.size());
+    double period = 0.0;
+    double intercept = 0.0;
+    fit_line(inside, 0, inside.size(), period, intercept);
+    fit.frequency = 1.0 / period;
+
+    // Compare the two halves, which share the middle edge
+    size_t middle = (inside.size() - 1) / 2;
+    double first_period = 0.0;
+    double second_period = 0.0;
+    fit_line(inside, 0, middle + 1, first_period, intercept);
+    fit_line(inside, middle, inside.size(), second_period, intercept);
+    fit.drift_ppm = (first_period / second_period - 1.0) * 1e6;
+    return fit;
+}
+
+std::vector<double> cycle_periods(const std::vector<double>& edges, double after, int count)
+{
+    std::vector<double> later = edges_after(edges, after, count);
+    std::vector<double> periods;
+    for (int k = 0; k < count; ++k)
+        periods.push_back(later[k + 1] - later[k]);
+    return periods;
+}
+
+double start_frequency(const std::vector<double>& edges, double after, int count)
+{
+    std::vector<double> later = edges_after(edges, after, count);
+    return count / (later[count] - later[0]);
+}
+
+double error_ppm(double value, double reference)
+{
+    if (!(std::fabs(reference) > 0.0) || !std::isfinite(reference) || !std::isfinite(value))
+        throw MeasureError("a relative error needs a finite, non-zero reference");
+    return (value / reference - 1.0) * 1e6;
+}
+
+double first_crossing(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                      double after)
+{
+    for (size_t i = 1; i < time.size(); ++i) {
+        if (value[i - 1] < threshold && value[i] >= threshold) {
+            double fraction = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
+            double crossing = time[i - 1] + fraction * (time[i] - time[i - 1]);
+            if (crossing > after)
+                return crossing;
+        }
+    }
+    throw MeasureError("no rising crossing of " + text(threshold) + " after " + text(after) + " s");
+}
+
+Latency start_latency(const Waveform& input, int input_vector, double input_threshold, const std::vector<double>& edges,
+                      double after)
+{
+    if (input_vector < 0 || input_vector >= static_cast<int>(input.vectors.size()))
+        throw InputError(input.source + ": no vector " + std::to_string(input_vector));
+    Latency result;
+    result.crossing = first_crossing(input.time, input.vectors[input_vector], input_threshold, after);
+    auto later = std::upper_bound(edges.begin(), edges.end(), result.crossing);
+    if (later == edges.end())
+        throw MeasureError("the clock has no rising edge after the input crossing at " + text(result.crossing) +
+                           " s");
+    result.edge = *later;
+    result.latency = result.edge - result.crossing;
+    return result;
+}
+
+Settling settling_time(const std::vector<double>& time, const std::vector<double>& value, double from,
+                       double settled_value, double band_ppm)
+{
+    if (!(band_ppm > 0.0))
+        throw InputError("the settling band must be positive");
+    if (!(std::fabs(settled_value) > 0.0) || !std::isfinite(settled_value))
+        throw InputError("the settled value must be finite and non-zero");
+    if (time.empty() || from < time.front() || from >= time.back())
+        throw MeasureError("start " + text(from) + " s lies outside the waveform");
+
+    double band = band_ppm * 1e-6;
+    auto error = [&](size_t i) { return value[i] / settled_value - 1.0; };
+
+    // Find the last sample outside the band
+    size_t first = static_cast<size_t>(std::lower_bound(time.begin(), time.end(), from) - time.begin());
+    size_t last_out = time.size();
+    for (size_t i = time.size(); i-- > first;) {
+        if (std::fabs(error(i)) > band) {
+            last_out = i;
+            break;
+        }
+    }
+
+    Settling result;
+    result.final_error_ppm = error(time.size() - 1) * 1e6;
+    if (last_out == time.size()) {
+        result.settled = true;
+        return result;
+    }
+    if (last_out == time.size() - 1) {
+        result.time = time.back() - from;
+        return result;
+    }
+
+    // Interpolate the band crossing after it
+    double outside = error(last_out);
+    double inside = error(last_out + 1);
+    double edge = outside > 0.0 ? band : -band;
+    double fraction = (outside - edge) / (outside - inside);
+    result.time = time[last_out] + fraction * (time[last_out + 1] - time[last_out]) - from;
+    result.settled = true;
+    return result;
+}
+
+double window_average(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+{
+    if (!(to > from))
+        throw InputError("window " + text(from) + " to " + text(to) + " s is empty");
+    double start_value = value_at(time, value, from);
+    double end_value = value_at(time, value, to);
+
+    // Integrate the samples inside, then the two end pieces
+    double area = 0.0;
+    double previous_time = from;
+    double previous_value = start_value;
+    for (size_t i = 0; i < time.size(); ++i) {
+        if (time[i] <= from || time[i] >= to)
+            continue;
+        area += 0.5 * (previous_value + value[i]) * (time[i] - previous_time);
+        previous_time = time[i];
+        previous_value = value[i];
+    }
+    area += 0.5 * (previous_value + end_value) * (to - previous_time);
+    return area / (to - from);
+}
+
+Slope two_point_slope(double x1, double y1, double x2, double y2)
+{
+    if (x1 == x2)
+        throw InputError("a slope needs two different abscissae");
+    Slope result;
+    result.slope = (y2 - y1) / (x2 - x1);
+    result.relative_ppm = error_ppm(y2, y1) / (x2 - x1);
+    return result;
+}
+
+EdgeLine fit_edge_line(const std::vector<double>& edges)
+{
+    if (edges.size() < 3)
+        throw MeasureError("a line through the edges needs at least 3 edges, found " + std::to_string(edges.size()));
+    EdgeLine line;
+    fit_line(edges, 0, edges.size(), line.spacing, line.first);
+    for (size_t i = 0; i < edges.size(); ++i)
+        line.residual = std::max(line.residual, std::fabs(edges[i] - line.first - line.spacing * i));
+    return line;
+}
+
+}  // namespace rudi

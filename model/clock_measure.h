@@ -1,0 +1,75 @@
+// RUDI clock and settling measurements
+#pragma once
+
+#include "measure.h"
+
+#include <vector>
+
+namespace rudi {
+
+// Rising edges of one vector, in time order
+std::vector<double> rising_edges(const Waveform& wave, int vector, double threshold);
+
+// Frequency from a straight line through the edges inside a window
+struct FrequencyFit {
+    double frequency = 0.0;
+    int edges = 0;
+    double drift_ppm = 0.0;  // second half of the window against the first
+};
+
+FrequencyFit fit_frequency(const std::vector<double>& edges, double from, double to);
+
+// Periods of the first count cycles that start after a time
+std::vector<double> cycle_periods(const std::vector<double>& edges, double after, int count);
+
+// Frequency over the first count cycles after a time, from the end edges
+double start_frequency(const std::vector<double>& edges, double after, int count);
+
+// Relative error of one frequency against another, in ppm
+double error_ppm(double value, double reference);
+
+// First rising crossing after a time
+double first_crossing(const std::vector<double>& time, const std::vector<double>& value, double threshold,
+                      double after);
+
+// Time from the first rising input crossing after a time to the first later clock edge
+struct Latency {
+    double crossing = 0.0;
+    double edge = 0.0;
+    double latency = 0.0;
+};
+
+Latency start_latency(const Waveform& input, int input_vector, double input_threshold, const std::vector<double>& edges,
+                      double after);
+
+// Time from a start until a signal stays within a relative band of its settled value
+struct Settling {
+    double time = 0.0;
+    bool settled = false;
+    double final_error_ppm = 0.0;
+};
+
+Settling settling_time(const std::vector<double>& time, const std::vector<double>& value, double from,
+                       double settled_value, double band_ppm);
+
+// Trapezoid average over a window, the ends interpolated
+double window_average(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
+
+// Slope between two points, also relative to the first value in ppm
+struct Slope {
+    double slope = 0.0;
+    double relative_ppm = 0.0;
+};
+
+Slope two_point_slope(double x1, double y1, double x2, double y2);
+
+// Straight line through edge times against their index
+struct EdgeLine {
+    double first = 0.0;
+    double spacing = 0.0;
+    double residual = 0.0;  // largest distance of an edge from the line
+};
+
+EdgeLine fit_edge_line(const std::vector<double>& edges);
+
+}  // namespace rudi

@@ -1,0 +1,406 @@
+// RUDI clock measurement tests
+#include "clock_measure.h"
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using rudi::InputError;
+using rudi::MeasureError;
+using rudi::Waveform;
+
+const std::string cases_dir = "tests/cases/";
+const std::string work_dir = "build/test_clock_measure/";
+const std::string tool = "build/bin/rudi_measure";
+const double pi = 3.14159265358979323846;
+
+class CaseFailure : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+void check(bool condition, const std::string& message)
+{
+    if (!condition)
+        throw CaseFailure(message);
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& name)
+{
+    if (!(std::fabs(value - expected) <= tolerance)) {
+        std::ostringstream text;
+        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
+        throw CaseFailure(text.str());
+    }
+}
+
+template <class Error>
+void check_throws(const std::function<void()>& action, const std::string& needle, const std::string& name)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        std::string message = error.what();
+        check(message.find(needle) != std::string::npos,
+              name + ": message '" + message + "' does not contain '" + needle + "'");
+        return;
+    }
+    throw CaseFailure(name + ": no error raised");
+}
+
+// Signal builders
+
+// Edges of a clock whose period runs from first_period to period with time constant tau cycles
+std::vector<double> edge_train(double start, double period, int count, double first_period = 0.0, double tau = 1.0)
+{
+    std::vector<double> edges = {start};
+    for (int k = 1; k < count; ++k) {
+        double this_period = period;
+        if (first_period > 0.0)
+            this_period += (first_period - period) * std::exp(-(k - 1) / tau);
+        edges.push_back(edges.back() + this_period);
+    }
+    return edges;
+}
+
+// Rail-to-rail sine sampled on a fixed step, 1.8 V swing
+Waveform sine_clock(double frequency, double delay, double end, double step)
+{
+    Waveform wave;
+    wave.source = "sine";
+    wave.vectors.resize(1);
+    for (int i = 0; i * step <= end; ++i) {
+        double t = i * step;
+        wave.time.push_back(t);
+        double v = t < delay ? 0.0 : 0.9 - 0.9 * std::cos(2.0 * pi * frequency * (t - delay));
+        wave.vectors[0].push_back(v);
+    }
+    return wave;
+}
+
+void write_wave(const std::string& path, const Waveform& wave)
+{
+    std::ofstream file(path);
+    char text[80];
+    for (size_t i = 0; i < wave.time.size(); ++i) {
+        for (const auto& vector : wave.vectors) {
+            std::snprintf(text, sizeof text, " %.12e  %.12e ", wave.time[i], vector[i]);
+            file << text;
+        }
+        file << '\n';
+    }
+}
+
+// Tool runs
+
+struct ToolRun {
+    int status = -1;
+    std::map<std::string, double> figures;
+    std::string err;
+};
+
+ToolRun run_tool(const std::string& arguments)
+{
+    check(std::filesystem::exists(tool), tool + " is not built");
+    std::string out_path = work_dir + "stdout.txt";
+    std::string err_path = work_dir + "stderr.txt";
+    int raw = std::system((tool + " " + arguments + " >" + out_path + " 2>" + err_path).c_str());
+    ToolRun run;
+    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    std::ifstream out(out_path);
+    std::string name;
+    std::string equals;
+    double value = 0.0;
+    while (out >> name >> equals >> value)
+        run.figures[name] = value;
+    std::ifstream err(err_path);
+    std::stringstream text;
+    text << err.rdbuf();
+    run.err = text.str();
+    return run;
+}
+
+double figure(const ToolRun& run, const std::string& name)
+{
+    auto found = run.figures.find(name);
+    check(found != run.figures.end(), "no figure " + name + " (stderr: " + run.err + ")");
+    return found->second;
+}
+
+void check_tool_fails(const std::string& arguments, int status, const std::string& needle)
+{
+    ToolRun run = run_tool(arguments);
+    check(run.status == status, "exit " + std::to_string(run.status) + ", expected " + std::to_string(status) +
+                                    " for: " + arguments);
+    check(run.figures.empty(), "figures printed on failure: " + arguments);
+    check(run.err.find(needle) != std::string::npos, "stderr '" + run.err + "' does not name '" + needle + "'");
+}
+
+// Frequency cases
+
+void frequency_of_sampled_sine()
+{
+    Waveform wave = sine_clock(500e6, 1e-9, 40e-9, 20e-12);
+    std::vector<double> edges = rudi::rising_edges(wave, 0, 0.9);
+    rudi::FrequencyFit fit = rudi::fit_frequency(edges, 10e-9, 40e-9);
+    check_near(fit.frequency, 500e6, 500e6 * 20e-6, "frequency");
+    check(fit.edges == 15, "edges " + std::to_string(fit.edges));
+    check_near(fit.drift_ppm, 0.0, 20.0, "drift_ppm");
+}
+
+void frequency_window_picks_edges()
+{
+    // 400 MHz then 600 MHz, each window must see only its own part
+    std::vector<double> edges = edge_train(0.0, 2.5e-9, 9);
+    std::vector<double> fast = edge_train(edges.back() + 1e-9 / 0.6, 1e-9 / 0.6, 12);
+    edges.insert(edges.end(), fast.begin(), fast.end());
+    check_near(rudi::fit_frequency(edges, 0.0, 20.1e-9).frequency, 400e6, 1.0, "slow part");
+    check_near(rudi::fit_frequency(edges, 21e-9, 40e-9).frequency, 600e6, 1.0, "fast part");
+}
+
+void frequency_drift_sign()
+{
+    // A period that shortens is a frequency that rises, so drift is positive, and the other way round
+    std::vector<double> rising = edge_train(0.0, 2.0e-9, 11, 2.01e-9, 3.0);
+    std::vector<double> falling = edge_train(0.0, 2.0e-9, 11, 1.99e-9, 3.0);
+    double up = rudi::fit_frequency(rising, 0.0, 1e-6).drift_ppm;
+    double down = rudi::fit_frequency(falling, 0.0, 1e-6).drift_ppm;
+    check(up > 100.0, "drift of a rising frequency " + std::to_string(up));
+    check(down < -100.0, "drift of a falling frequency " + std::to_string(down));
+}
+
+void frequency_too_few_edges()
+{
+    std::vector<double> edges = edge_train(0.0, 2e-9, 10);
+    check_throws<MeasureError>([&] { rudi::fit_frequency(edges, 0.5e-9, 4.5e-9); }, "only 2 rising edges",
+                               "two edges");
+    check_throws<InputError>([&] { rudi::fit_frequency(edges, 4e-9, 4e-9); }, "is empty", "empty window");
+}
+
+// Start cases
+
+void periods_of_first_cycles()
+{
+    // First period 1% long, settling over 4 cycles
+    std::vector<double> edges = edge_train(5e-9, 2e-9, 60, 2.02e-9, 4.0);
+    std::vector<double> periods = rudi::cycle_periods(edges, 4e-9, 40);
+    check(periods.size() == 40, "count");
+    check_near(periods[0], 2.02e-9, 1e-16, "period 1");
+    check_near(periods[1], 2e-9 + 0.02e-9 * std::exp(-0.25), 1e-16, "period 2");
+    check(periods[0] > periods[1] && periods[1] > periods[2], "periods do not fall in order");
+    check_near(periods[39], 2e-9 + 0.02e-9 * std::exp(-9.75), 1e-16, "period 40");
+    check_throws<MeasureError>([&] { rudi::cycle_periods(edges, 110e-9, 10); }, "need 11 rising edges",
+                               "past the end");
+}
+
+void ppm_both_orders()
+{
+    std::vector<double> slow = edge_train(10e-9, 2e-9, 30);
+    std::vector<double> fast = edge_train(30e-9, 2e-9 / 1.0001, 30);
+    double up = rudi::error_ppm(rudi::start_frequency(fast, 29e-9, 20), rudi::start_frequency(slow, 9e-9, 20));
+    double down = rudi::error_ppm(rudi::start_frequency(slow, 9e-9, 20), rudi::start_frequency(fast, 29e-9, 20));
+    check_near(up, 100.0, 0.01, "fast against slow");
+    check_near(down, -1e6 * (1.0 - 1.0 / 1.0001), 0.01, "slow against fast");
+    check_throws<MeasureError>([] { rudi::error_ppm(1.0, 0.0); }, "non-zero reference", "zero reference");
+}
+
+void latency_rising_crossing_only()
+{
+    // The input falls through zero at 1 ns and rises through it at 3 ns; the clock rises at 2.5 and 7.25 ns
+    Waveform input;
+    input.source = "input";
+    input.time = {0.0, 0.5e-9, 1.5e-9, 2.9e-9, 3.1e-9, 10e-9};
+    input.vectors = {{0.05, 0.05, -0.05, -0.05, 0.05, 0.05}};
+    std::vector<double> edges = {2.5e-9, 7.25e-9, 9e-9};
+    rudi::Latency latency = rudi::start_latency(input, 0, 0.0, edges, 0.0);
+    check_near(latency.crossing, 3e-9, 1e-15, "crossing");
+    check_near(latency.latency, 4.25e-9, 1e-15, "latency");
+
+    check_throws<MeasureError>([&] { rudi::start_latency(input, 0, 0.0, edges, 3.5e-9); }, "no rising crossing",
+                               "no crossing");
+    std::vector<double> early = {2.5e-9};
+    check_throws<MeasureError>([&] { rudi::start_latency(input, 0, 0.0, early, 0.0); }, "no rising edge after",
+                               "no edge");
+}
+
+// Settling cases
+
+void settle_exponential_both_sides()
+{
+    // A single pole of 2.5 ns reaches 75 ppm after ln(1 / 75e-6) time constants, from below and from above
+    const double tau = 2.5e-9;
+    const double from = 2e-9;
+    const double expected = tau * std::log(1.0 / 75e-6);
+    for (double sign : {-1.0, 1.0}) {
+        std::vector<double> time;
+        std::vector<double> value;
+        for (int i = 0; i <= 60000; ++i) {
+            double t = i * 1e-12;
+            time.push_back(t);
+            value.push_back(t < from ? 0.0 : 50e-6 * (1.0 + sign * std::exp(-(t - from) / tau)));
+        }
+        if (sign < 0)
+            value[0] = 0.0;
+        rudi::Settling result = rudi::settling_time(time, value, from, 50e-6, 75.0);
+        check(result.settled, "not settled");
+        check_near(result.time, expected, 2e-12, sign < 0 ? "settle from below" : "settle from above");
+        check_near(rudi::settling_time(time, value, from, 50e-6, 150.0).time, tau * std::log(1.0 / 150e-6), 2e-12,
+                   "wider band");
+    }
+}
+
+void settle_not_reached()
+{
+    std::vector<double> time = {0.0, 10e-9, 20e-9, 30e-9};
+    std::vector<double> value = {0.0, 0.9, 0.99, 0.999};
+    rudi::Settling result = rudi::settling_time(time, value, 0.0, 1.0, 75.0);
+    check(!result.settled, "a signal 1000 ppm off at the end is settled");
+    check_near(result.time, 30e-9, 1e-15, "lower bound");
+    check_near(result.final_error_ppm, -1000.0, 1e-6, "final error");
+    check_throws<InputError>([&] { rudi::settling_time(time, value, 0.0, 0.0, 75.0); }, "non-zero", "zero value");
+    check_throws<MeasureError>([&] { rudi::settling_time(time, value, 40e-9, 1.0, 75.0); }, "outside", "late start");
+}
+
+void average_of_sparse_triangle()
+{
+    // 0 to 2 mW and back over 10 ns, given only at its corners; the window cuts both ends
+    std::vector<double> time = {0.0, 5e-9, 10e-9};
+    std::vector<double> power = {0.0, 2e-3, 0.0};
+    check_near(rudi::window_average(time, power, 0.0, 10e-9), 1e-3, 1e-12, "whole");
+    check_near(rudi::window_average(time, power, 2.5e-9, 7.5e-9), 1.5e-3, 1e-12, "middle");
+    check_near(rudi::window_average(time, power, 0.0, 2.5e-9), 0.5e-3, 1e-12, "rise");
+    check_throws<MeasureError>([&] { rudi::window_average(time, power, 0.0, 11e-9); }, "outside", "past the end");
+}
+
+void slope_both_orders()
+{
+    rudi::Slope up = rudi::two_point_slope(25.0, 500e6, 35.0, 500.5e6);
+    rudi::Slope down = rudi::two_point_slope(35.0, 500.5e6, 25.0, 500e6);
+    check_near(up.slope, 50e3, 1e-6, "slope");
+    check_near(down.slope, 50e3, 1e-6, "slope, swapped");
+    check_near(up.relative_ppm, 100.0, 1e-9, "relative");
+    check_near(down.relative_ppm, 1e6 * (1.0 - 500e6 / 500.5e6) / 10.0, 1e-9, "relative, swapped");
+    check_throws<InputError>([] { rudi::two_point_slope(1.0, 1.0, 1.0, 2.0); }, "two different", "same x");
+}
+
+void edge_line_with_outlier()
+{
+    std::vector<double> edges;
+    for (int k = 0; k < 8; ++k)
+        edges.push_back(12e-9 + k * 250e-12);
+    rudi::EdgeLine line = rudi::fit_edge_line(edges);
+    check_near(line.first, 12e-9, 1e-18, "first");
+    check_near(line.spacing, 250e-12, 1e-18, "spacing");
+    check_near(line.residual, 0.0, 1e-18, "residual");
+    edges[7] += 40e-12;
+    check(rudi::fit_edge_line(edges).residual > 20e-12, "a late edge leaves no residual");
+    check_throws<MeasureError>([] { rudi::fit_edge_line({1e-9, 2e-9}); }, "at least 3", "two edges");
+}
+
+// Tool cases
+
+void tool_frequency_and_cycles()
+{
+    write_wave(work_dir + "clock.txt", sine_clock(500e6, 5e-9, 60e-9, 10e-12));
+    ToolRun run = run_tool("frequency --clock " + work_dir + "clock.txt --windows 10e-9:30e-9,30e-9:60e-9");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "frequency_hz_0"), 500e6, 5e3, "frequency_hz_0");
+    check_near(figure(run, "frequency_hz_1"), 500e6, 5e3, "frequency_hz_1");
+
+    run = run_tool("cycles --clock " + work_dir + "clock.txt --after 5e-9 --cycles 3 --settled 30e-9:60e-9");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "ratio_3"), 1.0, 1e-4, "ratio_3");
+    check_near(figure(run, "settled_period_s"), 2e-9, 1e-14, "settled period");
+}
+
+void tool_stopped_clock()
+{
+    write_wave(work_dir + "stopped.txt", sine_clock(500e6, 50e-9, 60e-9, 10e-12));
+    check_tool_fails("frequency --clock " + work_dir + "stopped.txt --windows 10e-9:40e-9", 3, "only 0 rising edges");
+    ToolRun run = run_tool("frequency --clock " + work_dir + "stopped.txt --windows 10e-9:40e-9 --allow-stopped");
+    check(run.status == 0, "exit " + std::to_string(run.status));
+    check_near(figure(run, "frequency_hz_0"), 0.0, 0.0, "frequency of a stopped clock");
+    check_near(figure(run, "edges_0"), 0.0, 0.0, "edges of a stopped clock");
+}
+
+void tool_slope_and_latency()
+{
+    ToolRun run = run_tool("slope --x 1.8,1.81 --y 500e6,500.5e6 --scale 1e-3");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "relative_ppm"), 1e5, 1e-3, "relative ppm per volt");
+    check_near(figure(run, "slope"), 5e4, 1e-3, "hertz per millivolt");
+
+    write_wave(work_dir + "input.txt", Waveform{"input", {0.0, 5e-9, 5.1e-9, 20e-9}, {{-0.06, -0.06, 0.04, 0.04}}});
+    write_wave(work_dir + "latency_clock.txt", sine_clock(500e6, 10e-9, 20e-9, 5e-12));
+    run = run_tool("latency --input " + work_dir + "input.txt --clock " + work_dir + "latency_clock.txt --after 1e-9");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "crossing_s"), 5.06e-9, 1e-14, "crossing");
+    check_near(figure(run, "latency_s"), 10.5e-9 - 5.06e-9, 1e-13, "latency");
+}
+
+void tool_bad_inputs()
+{
+    check_tool_fails("frequency --clock " + cases_dir + "no_such_clock.txt --windows 0:1", 2, "no_such_clock.txt");
+    check_tool_fails("frequency --clock " + cases_dir + "clock_garbled.txt --windows 0:1", 2, "clock_garbled.txt:3:");
+    check_tool_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2e-9", 2, "is not FROM:TO");
+    check_tool_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2:1", 2, "is empty");
+    check_tool_fails("slope --x 1 --y 1,2", 2, "is not two numbers");
+    check_tool_fails("settle --wave " + cases_dir + "clock_small.txt --from 0 --band-ppm 75", 2, "--reference is required");
+    check_tool_fails("cycles --clock " + cases_dir + "clock_small.txt --after 0 --cycles 0 --settled 0:1", 3,
+                     "only");
+}
+
+struct Case {
+    std::string name;
+    std::function<void()> body;
+};
+
+}  // namespace
+
+int main()
+{
+    const std::vector<Case> cases = {
+        {"frequency_of_sampled_sine", frequency_of_sampled_sine},
+        {"frequency_window_picks_edges", frequency_window_picks_edges},
+        {"frequency_drift_sign", frequency_drift_sign},
+        {"frequency_too_few_edges", frequency_too_few_edges},
+        {"periods_of_first_cycles", periods_of_first_cycles},
+        {"ppm_both_orders", ppm_both_orders},
+        {"latency_rising_crossing_only", latency_rising_crossing_only},
+        {"settle_exponential_both_sides", settle_exponential_both_sides},
+        {"settle_not_reached", settle_not_reached},
+        {"average_of_sparse_triangle", average_of_sparse_triangle},
+        {"slope_both_orders", slope_both_orders},
+        {"edge_line_with_outlier", edge_line_with_outlier},
+        {"tool_frequency_and_cycles", tool_frequency_and_cycles},
+        {"tool_stopped_clock", tool_stopped_clock},
+        {"tool_slope_and_latency", tool_slope_and_latency},
+        {"tool_bad_inputs", tool_bad_inputs},
+    };
+
+    std::filesystem::create_directories(work_dir);
+    int failed = 0;
+    for (const auto& test : cases) {
+        try {
+            test.body();
+            std::cout << "pass  " << test.name << std::endl;
+        } catch (const std::exception& failure) {
+            ++failed;
+            std::cout << "FAIL  " << test.name << ": " << failure.what() << std::endl;
+        }
+    }
+    std::cout << cases.size() - failed << " passed, " << failed << " failed" << std::endl;
+    return failed == 0 ? 0 : 1;
+}
