@@ -42,7 +42,8 @@ def pwl_text(points):
 def drive(deck, net, levels):
     """Drive net from a kit buffer whose input follows levels, a list of (time, 0 or 1)."""
     points = [(time, "{vdd}" if bit else "0") for time, bit in levels]
-    deck.add(f"V{net} {net}_in 0 {pwl_text(points)}",
+    source = f"dc {points[0][1]}" if len({value for _, value in points}) == 1 else pwl_text(points)
+    deck.add(f"V{net} {net}_in 0 {source}",
              f"X{net} {net}_in 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
 
 
@@ -127,5 +128,384 @@ def path_deck(setup, title, plan):
     deck.add("Cload_fire_logic fire 0 2.5f $ one standard-cell input")
 
     deck.add(*plan.get("before", []))
-    deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []))
+    deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
+                 first=plan.get("first", []))
     return deck
+
+
+
+# start sequence and schedules
+EN_CLK_TIME = 1e-9
+ARM_TIME = 2e-9
+WAKE_TIME = 4e-9
+START_BAND, START_CODE = 7, 512
+RUNNING = (12e-9, 20e-9)
+FREQUENCY_EXPONENT = 0.75
+CANDIDATE_MARGIN = 1.2
+MAX_CANDIDATES = 2
+CODE_DWELL = 8e-9
+CODE_SETTLE = 2e-9
+BAND_SETTLE = 12e-9
+BAND0_WINDOW = 14e-9
+SUPPLY_SETTLE = 4e-9
+CARRIES = [(511, 512), (255, 256), (767, 768)]
+TABLE_CODES = [0, 256, 512, 768, 1023]
+SLEEP_EN = 2e-9
+WAKE_CYCLES = 20
+WAKE_BAND_PPM = 75.0
+
+
+class PathBench(Lane):
+    """Work folder, netlist and measurement tool of a DCO path bench."""
+
+    def __init__(self, blocks, top=False):
+        self.blocks = blocks
+        self.top = top
+        super().__init__("long")
+        self.vdd = float(self.vdd)
+        self.temp = float(os.environ.get("SIGNOFF_TEMP") or self.header_temp())
+        self.maxstep = 20e-12
+
+    def header_temp(self):
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            match = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", handle.read(), re.M)
+        if not match:
+            raise BenchError("no .temp in SIGNOFF_HEADER and SIGNOFF_TEMP is not set")
+        return float(match.group(1))
+
+    # netlist as signoff gives it, with the DAC's iout port number for the current probe
+    def prepare_netlist(self):
+        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        with open(netlist) as handle:
+            text = handle.read()
+        self.defined = set(subckt_names(text))
+        missing = [name for name in self.blocks if name not in self.defined]
+        if missing:
+            raise BenchError(f"the netlist defines no {' '.join(missing)}")
+        match = re.search(r"^\s*\.subckt\s+dco_dac\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.I | re.M)
+        ports = match.group(1).replace("\n+", " ").split() if match else []
+        if "iout" not in ports:
+            raise BenchError("dco_dac has no port iout")
+        self.iout_port = ports.index("iout") + 1
+        return netlist
+
+    def hierarchy(self):
+        return super().hierarchy() if self.top else []
+
+    def measure_running(self, *arguments):
+        """rudi_measure, or None where the signal gives no figure (exit 3, such as a stopped clock)."""
+        import subprocess
+        result = subprocess.run([self.tool] + [str(item) for item in arguments], cwd=self.workdir,
+                                capture_output=True, text=True)
+        if result.returncode == 3:
+            log(f"rudi_measure {arguments[0]}: {result.stderr.strip().splitlines()[-1]}")
+            return None
+        if result.returncode != 0:
+            raise BenchError(f"rudi_measure {arguments[0]} failed: {result.stderr.strip()}")
+        return {match.group(1): float(match.group(2))
+                for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.M)}
+
+    # 10 C toward the middle of the 0 to 105 C range
+    def other_temp(self):
+        return self.temp + TEMP_STEP if self.temp <= 52.5 else self.temp - TEMP_STEP
+
+    def plan(self, band, code, tstop, writes, enables_from=None, armed=None, temp=None, supply=None):
+        """A start through the wakedet input edge; enables_from None starts with bias and CTLE on."""
+        armed = ARM_TIME if armed is None else armed
+        enable = [(0, 1)] if enables_from is None else [(0, 0), (enables_from, 1)]
+        en_clk = EN_CLK_TIME if enables_from is None else armed
+        return {"levels": {"en_bias": enable, "en_ctle": enable, "en_clk": [(0, 0), (en_clk, 1)],
+                           "arm": [(0, 0), (armed, 1)], "force": [(0, 0)]},
+                "band": band, "code": code, "sd_code": [(0, SD_MID)],
+                "wake": armed + WAKE_TIME - ARM_TIME, "tstop": tstop, "maxstep": self.maxstep,
+                "writes": writes, "supply": supply or [(0.0, 0.0)],
+                "first": [f"option temp={temp:g}"] if temp is not None else [],
+                "before": [f".probe i(xdac,{self.iout_port}) $ DAC output current"]}
+
+    def run(self, name, plan, title):
+        self.simulate(path_deck(self.setup, title, plan), name, [output for output, _ in plan["writes"]])
+
+    def latency(self, prefix, reference=None):
+        arguments = ["latency", "--input", f"{prefix}_wake.txt", "--clock", f"{prefix}_clock.txt",
+                     "--after", 0, "--threshold", self.vdd / 2]
+        if reference:
+            arguments += ["--reference-input", f"{reference}_wake.txt", "--reference-clock",
+                          f"{reference}_clock.txt", "--reference-after", 0]
+        return self.measure(*arguments)
+
+
+def start_writes(prefix):
+    return [(f"{prefix}_clock.txt", ["v(ck_d0)"]),
+            (f"{prefix}_clocks.txt", [f"v(ck_d{k})" for k in range(4)]),
+            (f"{prefix}_wake.txt", ["v(detp,detn)"]),
+            (f"{prefix}_nodes.txt", ["v(fire)", "v(start)", "v(iout)", "v(p0)", "v(clk_div)"]),
+            (f"{prefix}_iout.txt", ["xdac:iout#branch"])]
+
+
+def mhz(value):
+    return f"{value / 1e6:.4f}"
+
+
+# DAC current of every band at the start code, then the ring started at band 7
+def calibrate(bench):
+    sweeps = []
+    for upper in range(4):
+        sweeps += [f"alter vdco_band2 dc = {bench.vdd * (upper & 1):g}",
+                   f"alter vdco_band3 dc = {bench.vdd * (upper >> 1):g}",
+                   f"dc vdco_band0 0 {bench.vdd:g} {bench.vdd:g} vdco_band1 0 {bench.vdd:g} {bench.vdd:g}",
+                   f"wrdata survey_dc{upper}.txt xdac:iout#branch"]
+    sweeps += [f"alter vdco_band{bit} dc = {bench.vdd * ((START_BAND >> bit) & 1):g}" for bit in range(4)]
+    plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], RUNNING[1], start_writes("calibrate"))
+    plan["first"] = sweeps
+    bench.run("dco_calibrate", plan, f"RUDI DCO path, DAC current of every band, then a start at band {START_BAND}")
+
+    import numpy as np
+    current = {}
+    for upper in range(4):
+        rows = np.loadtxt(os.path.join(bench.workdir, f"survey_dc{upper}.txt"), ndmin=2)
+        if rows.shape[0] != 4:
+            raise BenchError(f"survey_dc{upper}.txt holds {rows.shape[0]} rows, not 4")
+        for lower in range(4):
+            current[4 * upper + lower] = abs(rows[lower, 1])
+    running = bench.measure("frequency", "--clock", "calibrate_clock.txt", "--windows",
+                            f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}", "--threshold", bench.vdd / 2)
+    return current, running["frequency_hz_0"]
+
+
+def candidate_bands(current, frequency):
+    """Bands whose code-512 frequency, scaled from band 7 by current to the 0.75 power, lies near 500 MHz."""
+    estimate = {band: frequency * (current[band] / current[START_BAND]) ** FREQUENCY_EXPONENT for band in current}
+    for band in sorted(current):
+        log(f"band {band} code {START_CODE}: DAC current {current[band] * 1e6:.2f} uA, "
+            f"about {estimate[band] / 1e6:.0f} MHz")
+    ranked = sorted(current, key=lambda band: abs(estimate[band] / TARGET_HZ - 1))
+    near = [band for band in ranked if 1 / CANDIDATE_MARGIN <= estimate[band] / TARGET_HZ <= CANDIDATE_MARGIN]
+    return (near or ranked)[:MAX_CANDIDATES]
+
+
+class Schedule:
+    """Band and code steps with their measurement windows."""
+
+    def __init__(self, band, code, start):
+        self.bands, self.codes, self.points, self.time = [(0, band)], [(0, code)], [], start
+
+    def hold(self, band, code, window, settle, label=None):
+        if band != self.bands[-1][1]:
+            self.bands.append((self.time, band))
+        if code != self.codes[-1][1]:
+            self.codes.append((self.time, code))
+        self.points.append((label or (band, code), self.time + settle, self.time + settle + window))
+        self.time += settle + window
+
+    def windows(self):
+        return ",".join(f"{begin:.6g}:{end:.6g}" for _, begin, end in self.points)
+
+
+def table_schedule(bands):
+    best = bands[0]
+    schedule = Schedule(best, START_CODE, RUNNING[1])
+    schedule.points.append(("running", RUNNING[0], RUNNING[1]))
+    window = CODE_DWELL - CODE_SETTLE
+    for low, high in CARRIES:
+        schedule.hold(best, low, window, CODE_SETTLE)
+        schedule.hold(best, high, window, CODE_SETTLE)
+    for code in (0, 1023):
+        schedule.hold(best, code, window, CODE_SETTLE)
+
+    # supply step at the best band's start code
+    schedule.hold(best, START_CODE, window, CODE_SETTLE, label="supply_low")
+    step = schedule.time
+    schedule.time += 1e-9
+    schedule.hold(best, START_CODE, window, SUPPLY_SETTLE, label="supply_high")
+    supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
+
+    for band in bands[1:]:
+        schedule.hold(band, 0, window, BAND_SETTLE)
+        schedule.hold(band, 1023, window, CODE_SETTLE)
+        for low, high in CARRIES:
+            schedule.hold(band, low, window, CODE_SETTLE)
+            schedule.hold(band, high, window, CODE_SETTLE)
+    schedule.hold(0, 0, BAND0_WINDOW, BAND_SETTLE)
+    return schedule, supply
+
+
+def dco_bench():
+    bench = PathBench(PATH_BLOCKS)
+    log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
+    current, calibration = calibrate(bench)
+    log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz")
+    bands = candidate_bands(current, calibration)
+    best = bands[0]
+    log(f"table bands {' '.join(map(str, bands))}")
+
+    # codes stepped after one start at the best band, and the same start 10 C away
+    schedule, supply = table_schedule(bands)
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("table"), supply=supply)
+    bench.run("dco_table", plan, f"RUDI DCO path, codes of bands {' '.join(map(str, bands))}, band 0 code 0 "
+              "and a supply step after one start")
+    other = bench.other_temp()
+    bench.run("dco_temp", bench.plan([(0, best)], [(0, START_CODE)], RUNNING[1], start_writes("temp"), temp=other),
+              f"RUDI DCO path at {other:g} C, start at band {best} code {START_CODE}")
+
+    values = bench.measure("frequency", "--clock", "table_clock.txt", "--windows", schedule.windows(),
+                           "--allow-stopped", "--threshold", bench.vdd / 2)
+    frequency, edges = {}, {}
+    for index, (label, begin, end) in enumerate(schedule.points):
+        frequency[label] = values[f"frequency_hz_{index}"]
+        edges[label] = int(values[f"edges_{index}"])
+        drift = values[f"drift_ppm_{index}"]
+        log(f"{label} from {begin * 1e9:.1f} to {end * 1e9:.1f} ns: {frequency[label] / 1e6:.4f} MHz, "
+            f"{edges[label]} edges" + (f", {drift:+.0f} ppm from the first half to the second" if edges[label] >= 3
+                                       else ""))
+
+    # bands that hold 500 MHz, frequencies and steps at the carries
+    holding = [band for band in bands if 0 < frequency[(band, 0)] <= TARGET_HZ <= frequency[(band, 1023)]]
+    log(f"bands holding 500 MHz: {' '.join(map(str, holding)) or 'none'}")
+    figure("bands_holding_500mhz", len(holding))
+    for band in bands:
+        for code in (0, 1023):
+            figure(f"f_b{band}_c{code}_mhz", mhz(frequency[(band, code)]))
+        for low, high in CARRIES:
+            figure(f"f_b{band}_c{high}_mhz", mhz(frequency[(band, high)]))
+            if frequency[(band, low)] > 0 and frequency[(band, high)] > 0:
+                step = bench.measure("slope", "--x", f"{low},{high}",
+                                     "--y", f"{frequency[(band, low)]:.12g},{frequency[(band, high)]:.12g}")
+                figure(f"step_b{band}_c{high}_ppm", f"{step['relative_ppm']:.1f}")
+
+    # band 0 at its lowest code
+    oscillates = edges[(0, 0)] >= 3
+    figure("band0_code0_mhz", mhz(frequency[(0, 0)]) if oscillates else 0)
+    figure("band0_oscillates", 1 if oscillates else 0)
+
+    # supply and temperature
+    millivolts = bench.vdd * 1e3
+    supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
+                                 "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
+    figure("supply_ppm_per_mv", f"{supply_slope['relative_ppm_magnitude']:.2f}")
+    there = bench.measure("frequency", "--clock", "temp_clock.txt", "--windows", f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}",
+                          "--threshold", bench.vdd / 2)
+    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                               "--y", f"{frequency['running']:.12g},{there['frequency_hz_0']:.12g}")
+    figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
+
+    # start latency and its slope
+    start = bench.latency("table", reference="temp")
+    log(f"start latency at band {best} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at {bench.temp:g} C, "
+        f"{start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
+    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
+                                  "--scale", 1e12)
+    figure("start_band", best)
+    figure("start_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
+    figure("start_slope_ps_per_c", f"{latency_slope['slope_magnitude']:.3f}")
+    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+
+
+# the whole receiver in SLEEP
+SLEEP_CODES = {"ctle_code": CTLE_CODE, "dco_band": START_BAND, "dco_code": START_CODE, "sd_code": SD_MID, "trim": 0}
+SLEEP_TSTOP = 2e-9
+
+
+def sleep_top_deck(setup, codes):
+    deck = decks.Deck("RUDI receiver in SLEEP, every enable low and the codes held", setup)
+    deck.add("* transmitter holding a steady 0, 1.0 Vppd behind 50 ohm a side at 1.2 V",
+             "Vtxp txp 0 0.7",
+             "Vtxn txn 0 1.7",
+             "Rtxp txp rxp 50",
+             "Rtxn txn rxn 50",
+             "")
+    deck.add("* block supplies")
+    for name in decks.SUPPLIES:
+        deck.add(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
+    deck.add("", "* every enable low")
+    for net in ("en_bias", "en_ctle", "en_clk", "arm", "force", "cal"):
+        drive(deck, net, [(0, 0)])
+    deck.add("")
+
+    trims = []
+    for _ in range(8):
+        trims += decks.tie(decks.trim_bits(codes["trim"]))
+    ports = (["rxp", "rxn", "0"] + [f"vdd_{name}" for name in decks.SUPPLIES]
+             + ["en_bias", "en_ctle", "en_clk", "arm", "force", "cal"]
+             + decks.tie(decks.code_bits(codes["ctle_code"], 4))
+             + decks.tie(decks.code_bits(codes["dco_band"], 4))
+             + decks.tie(decks.code_bits(codes["dco_code"], 10))
+             + decks.tie(decks.code_bits(codes["sd_code"], 7))
+             + trims + decks.bus("dat", 7) + decks.bus("edg", 7) + ["clk_div", "fire"])
+    deck.add("* receiver, codes held by tie cells", decks.wrap(["Xrx"] + ports + ["rudi_rx"]), "")
+    deck.add("* logic inputs on the outputs")
+    for net in decks.bus("dat", 7) + decks.bus("edg", 7) + ["clk_div", "fire"]:
+        deck.add(f"Cload_{net} {net} 0 2.5f $ one standard-cell input")
+
+    power = " + ".join(f"v(vdd_{name})*i(vdd_{name})" for name in decks.SUPPLIES)
+    deck.control(SLEEP_TSTOP, 0.2e-9, [], extra=[f"let supply_power = -({power})",
+                                                 "wrdata sleep_power.txt supply_power"])
+    return deck
+
+
+def sleep_bench():
+    bench = PathBench(decks.LEAF_BLOCKS, top=True)
+    log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
+
+    # power of the whole receiver with every enable low
+    bench.simulate(sleep_top_deck(bench.setup, SLEEP_CODES), "sleep_power", ["sleep_power.txt"])
+    power = bench.measure("average", "--wave", "sleep_power.txt", "--from", SLEEP_TSTOP / 2, "--to", SLEEP_TSTOP,
+                          "--scale", 1e3)
+    figure("power_mw", f"{power['average']:.6f}")
+
+    # wake from SLEEP through the default warm-up, and the same start from settled blocks
+    armed = SLEEP_EN + WARMUP
+    wake_edge = armed + WAKE_TIME - ARM_TIME
+    bands, codes = [(0, START_BAND)], [(0, START_CODE)]
+    tstop = wake_edge + 48e-9
+    bench.run("wake", bench.plan(bands, codes, tstop, start_writes("wake"), enables_from=SLEEP_EN, armed=armed),
+              f"RUDI DCO path waking from SLEEP, band {START_BAND} code {START_CODE}")
+    bench.run("settled", bench.plan(bands, codes, WAKE_TIME + 48e-9, start_writes("settled")),
+              f"RUDI DCO path started settled, band {START_BAND} code {START_CODE}")
+
+    # warm-up: iout against its settled value while the ring is still held
+    settle = bench.measure("settle", "--wave", "wake_iout.txt", "--from", SLEEP_EN, "--to", wake_edge,
+                           "--band-ppm", WAKE_BAND_PPM, "--reference", "settled_iout.txt",
+                           "--reference-window", f"{EN_CLK_TIME / 2:.6g}:{WAKE_TIME:.6g}")
+    if not settle["settled"]:
+        log(f"iout is still {settle['final_error_ppm']:.0f} ppm from its settled value when the wake edge "
+            f"arrives, so warmup_ns is only a lower bound")
+    log(f"iout settled value {abs(settle['settled_value']) * 1e6:.3f} uA, error at the wake edge "
+        f"{settle['final_error_ppm']:.0f} ppm")
+    figure("warmup_ns", f"{settle['settle_s'] * 1e9:.3f}")
+    figure("warmup_settled", int(settle["settled"]))
+    if settle["settle_s"] > WARMUP:
+        log(f"FAIL: the warm-up measured ({settle['settle_s'] * 1e9:.1f} ns) exceeds the default {WARMUP * 1e9:.0f} ns")
+
+    # frequency of the first cycles and the start latency against the settled deck
+    start = bench.latency("wake", reference="settled")
+    error = bench.measure("ppm", "--clock", "wake_clock.txt", "--after", start["crossing_s"],
+                          "--reference", "settled_clock.txt", "--reference-after",
+                          start["reference_crossing_s"], "--cycles", WAKE_CYCLES, "--threshold", bench.vdd / 2)
+    log(f"first {WAKE_CYCLES} cycles: {error['frequency_hz'] / 1e6:.4f} MHz from SLEEP, "
+        f"{error['reference_frequency_hz'] / 1e6:.4f} MHz settled")
+    log(f"start latency {start['latency_s'] * 1e9:.4f} ns from SLEEP, "
+        f"{start['reference_latency_s'] * 1e9:.4f} ns settled")
+    figure("wake_freq_error_ppm", f"{error['error_ppm_magnitude']:.1f}")
+    figure("wake_start_error_ps", f"{start['latency_error_ps_magnitude']:.2f}")
+    figure("wake_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
+    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="RUDI DCO path benches")
+    parser.add_argument("bench", choices=["dco", "sleep"])
+    arguments = parser.parse_args()
+    try:
+        if arguments.bench == "dco":
+            dco_bench()
+        else:
+            sleep_bench()
+    except (BenchError, OSError, ValueError, KeyError) as error:
+        log(f"FAIL: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -194,12 +194,10 @@ class Lane:
         start, tstop = 2e-9, 12e-9
         name = f"dco_b{band}_c{code}"
         self.simulate(decks.dco_deck(self.setup, band, code, start, tstop), name, ["dco.txt"])
-        time, values = self.wave("dco.txt", tstop)
-        edges = rising_edges(time, values[:, 0], self.vdd / 2)
-        edges = edges[edges > start + 3e-9]
-        if len(edges) < 3:
-            raise BenchError(f"{name}: ck_d0 has {len(edges)} edges after start, the ring does not run")
-        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+        self.wave("dco.txt", tstop)
+        fit = self.measure("frequency", "--clock", "dco.txt", "--windows", f"{start + 3e-9:.6g}:{tstop:.6g}",
+                           "--threshold", self.vdd / 2)
+        frequency = fit["frequency_hz_0"]
         log(f"dco band {band} code {code}: {frequency / 1e6:.3f} MHz")
         return frequency
 
@@ -277,13 +275,12 @@ class Lane:
         self.simulate(deck, name, ["start_clocks.txt"])
 
         # fit the data clock edges after the first ring cycle
-        time, values = self.wave("start_clocks.txt", tstop)
-        edges = np.sort(np.concatenate([rising_edges(time, values[:, k], self.vdd / 2) for k in range(4)]))
-        edges = edges[edges > IDLE][4:]
-        if len(edges) < 6:
-            raise BenchError(f"{name}: the data clocks give {len(edges)} edges after the first ring cycle")
-        slope, first = np.polyfit(np.arange(len(edges)), edges, 1)
-        residual = np.max(np.abs(edges - first - slope * np.arange(len(edges))))
+        self.wave("start_clocks.txt", tstop)
+        fit = self.measure("edgefit", "--clock", "start_clocks.txt", "--after", IDLE, "--skip", 4,
+                           "--threshold", self.vdd / 2)
+        if fit["edges"] < 6:
+            raise BenchError(f"{name}: the data clocks give {fit['edges']:.0f} edges after the first ring cycle")
+        first, slope, residual = fit["first_edge_s"], fit["spacing_s"], fit["residual_s"]
         if residual > 50e-12:
             raise BenchError(f"{name}: data clock edges stray {residual * 1e12:.0f} ps from even spacing")
         return first, slope

@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -33,11 +34,11 @@ const char* usage_text =
     " [--vector 0] [--threshold V]\n"
     "  rudi_measure latency --input IN.txt --clock CK.txt --after T [--input-threshold 0] [--threshold V]"
     " [--reference-input IN.txt --reference-clock CK.txt --reference-after T]\n"
-    "  rudi_measure settle --wave W.txt --from T --band-ppm B --reference REF.txt --reference-window T0:T1"
-    " [--vector 0]\n"
+    "  rudi_measure settle --wave W.txt --from T [--to T] --band-ppm B --reference REF.txt"
+    " --reference-window T0:T1 [--vector 0]\n"
     "  rudi_measure average --wave W.txt --from T0 --to T1 [--vector 0] [--scale S]\n"
     "  rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]\n"
-    "  rudi_measure edgefit --clock CK.txt --after T [--skip K] [--threshold V]\n";
+    "  rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]\n";
 
 class Options {
 public:
@@ -359,6 +360,7 @@ Figures run_latency(const Options& options)
         rudi::Latency reference = latency_of(options, "reference-");
         double error = latency.latency - reference.latency;
         figures.emplace_back("reference_latency_s", real_text(reference.latency));
+        figures.emplace_back("reference_crossing_s", real_text(reference.crossing));
         figures.emplace_back("latency_error_s", real_text(error));
         figures.emplace_back("latency_error_ps_magnitude", real_text(std::fabs(error) * 1e12));
     }
@@ -378,7 +380,16 @@ Figures run_settle(const Options& options)
         throw rudi::InputError("--vector " + std::to_string(vector) + " is not in both files");
 
     double settled = rudi::window_average(reference.time, reference.vectors[vector], window[0].first, window[0].second);
-    rudi::Settling result = rudi::settling_time(wave.time, wave.vectors[vector], options.number("from"), settled,
+
+    // Judge only the samples up to --to
+    std::vector<double> time;
+    std::vector<double> value;
+    double to = options.number("to", wave.time.back());
+    for (size_t i = 0; i < wave.time.size() && wave.time[i] <= to; ++i) {
+        time.push_back(wave.time[i]);
+        value.push_back(wave.vectors[vector][i]);
+    }
+    rudi::Settling result = rudi::settling_time(time, value, options.number("from"), settled,
                                                 options.number("band-ppm"));
     std::cerr << "settle: settled value " << settled << (result.settled ? "" : ", still outside the band at the end")
               << '\n';
@@ -419,7 +430,11 @@ Figures run_edgefit(const Options& options)
     rudi::Waveform clocks = rudi::read_wrdata(options.text("clock"));
     double threshold = options.number("threshold", 0.5 * clocks.max_value());
     double after = options.number("after");
+    double before = options.number("before", std::numeric_limits<double>::infinity());
+    int phases = options.integer("phases", 1);
     int skip = options.integer("skip", 0);
+    if (phases < 1)
+        throw rudi::InputError("--phases must be at least 1");
     if (skip < 0)
         throw rudi::InputError("--skip must not be negative");
 
@@ -427,7 +442,7 @@ Figures run_edgefit(const Options& options)
     std::vector<double> edges;
     for (size_t k = 0; k < clocks.vectors.size(); ++k)
         for (double edge : rudi::rising_edges(clocks, static_cast<int>(k), threshold))
-            if (edge > after)
+            if (edge > after && edge < before)
                 edges.push_back(edge);
     std::sort(edges.begin(), edges.end());
     if (static_cast<int>(edges.size()) <= skip)
@@ -441,6 +456,7 @@ Figures run_edgefit(const Options& options)
         {"spacing_s", real_text(line.spacing)},
         {"residual_s", real_text(line.residual)},
         {"edges", integer_text(static_cast<long>(edges.size()))},
+        {"frequency_hz", real_text(1.0 / (phases * line.spacing))},
     };
 }
 
@@ -483,13 +499,13 @@ int main(int argc, char** argv)
                                           {}));
         } else if (command == "settle") {
             figures = run_settle(
-                Options(argc, argv, {"wave", "from", "band-ppm", "reference", "reference-window", "vector"}, {}));
+                Options(argc, argv, {"wave", "from", "to", "band-ppm", "reference", "reference-window", "vector"}, {}));
         } else if (command == "average") {
             figures = run_average(Options(argc, argv, {"wave", "from", "to", "vector", "scale"}, {}));
         } else if (command == "slope") {
             figures = run_slope(Options(argc, argv, {"x", "y", "scale"}, {}));
         } else if (command == "edgefit") {
-            figures = run_edgefit(Options(argc, argv, {"clock", "after", "skip", "threshold"}, {}));
+            figures = run_edgefit(Options(argc, argv, {"clock", "after", "before", "skip", "phases", "threshold"}, {}));
         } else {
             std::cerr << "rudi_measure: unknown command '" << command << "'\n" << usage_text;
             return 2;

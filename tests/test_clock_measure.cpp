@@ -350,6 +350,52 @@ void tool_slope_and_latency()
     check_near(figure(run, "latency_s"), 10.5e-9 - 5.06e-9, 1e-13, "latency");
 }
 
+void tool_edgefit_four_clocks()
+{
+    // Four clocks a quarter period apart at 400 MHz, and a stop after 30 ns
+    Waveform clocks;
+    clocks.source = "clocks";
+    for (int k = 0; k < 4; ++k) {
+        Waveform one = sine_clock(400e6, 5e-9 + k * 0.625e-9, 40e-9, 5e-12);
+        clocks.time = one.time;
+        clocks.vectors.push_back(one.vectors[0]);
+    }
+    write_wave(work_dir + "four_clocks.txt", clocks);
+    ToolRun run = run_tool("edgefit --clock " + work_dir + "four_clocks.txt --after 10e-9 --before 20e-9 --phases 4");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "frequency_hz"), 400e6, 40.0, "frequency_hz");
+    check_near(figure(run, "spacing_s"), 0.625e-9, 1e-15, "spacing_s");
+    check_near(figure(run, "edges"), 15.0, 0.0, "edges");
+}
+
+void tool_settle_until()
+{
+    // iout 2 ns pole from 2 ns, then a jump at 30 ns that --to must leave out
+    Waveform wave;
+    wave.source = "iout";
+    wave.vectors.resize(1);
+    Waveform reference = wave;
+    for (int i = 0; i <= 4000; ++i) {
+        double t = i * 10e-12;
+        wave.time.push_back(t);
+        reference.time.push_back(t);
+        double v = t < 2e-9 ? 0.0 : 80e-6 * (1.0 - std::exp(-(t - 2e-9) / 2e-9));
+        wave.vectors[0].push_back(t > 30e-9 ? 40e-6 : v);
+        reference.vectors[0].push_back(80e-6);
+    }
+    write_wave(work_dir + "iout.txt", wave);
+    write_wave(work_dir + "iout_settled.txt", reference);
+    std::string common = "settle --wave " + work_dir + "iout.txt --from 2e-9 --band-ppm 75 --reference " + work_dir +
+                         "iout_settled.txt --reference-window 1e-9:3e-9";
+    ToolRun run = run_tool(common + " --to 29e-9");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "settle_s"), 2e-9 * std::log(1.0 / 75e-6), 10e-12, "settle_s");
+    check_near(figure(run, "settled"), 1.0, 0.0, "settled");
+    run = run_tool(common);
+    check_near(figure(run, "settled"), 0.0, 0.0, "settled with the jump");
+    check_near(figure(run, "final_error_ppm"), -5e5, 1.0, "final error with the jump");
+}
+
 void tool_bad_inputs()
 {
     check_tool_fails("frequency --clock " + cases_dir + "no_such_clock.txt --windows 0:1", 2, "no_such_clock.txt");
@@ -387,6 +433,8 @@ int main()
         {"tool_frequency_and_cycles", tool_frequency_and_cycles},
         {"tool_stopped_clock", tool_stopped_clock},
         {"tool_slope_and_latency", tool_slope_and_latency},
+        {"tool_edgefit_four_clocks", tool_edgefit_four_clocks},
+        {"tool_settle_until", tool_settle_until},
         {"tool_bad_inputs", tool_bad_inputs},
     };
 
