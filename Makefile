@@ -8,7 +8,7 @@ CONFIG := signoff/rudi.toml
 MEASURE_SOURCES := model/measure.cpp model/clock_measure.cpp
 MEASURE_HEADERS := model/measure.h model/clock_measure.h
 
-.PHONY: all test lane check pending plots clean
+.PHONY: all test lane check pending plots clean dco_table
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_clock_measure
 
@@ -49,6 +49,18 @@ LANE_RUN := build/signoff/rudi.sim.lane_long/spec/lane_long/tt
 plots:
 	python3 doc/plots/plot_channels.py
 	python3 doc/plots/plot_eye.py $(LANE_RUN) --label "lane_long tt, transistor schematic, signoff sim"
+
+# DCO table over every band at tt, ss and ff, outside CI (about 17 CPU minutes a corner)
+DCO_TABLE_RUN := build/signoff/dco_table.sim.dco_table/spec/dco_table
+
+dco_table: all
+	@mkdir -p build/dco_table; status=0; for corner in tt ss ff; do \
+	  echo "dco_table: $$corner"; \
+	  signoff sim benches/dco_table.toml dco_table --corner $$corner || status=1; \
+	  cp $(DCO_TABLE_RUN)/$$corner/command.log build/dco_table/$$corner.log || status=1; \
+	done; \
+	python3 benches/dco_path.py collect build/dco_table tt ss ff > build/dco_table/table.md || status=1; \
+	cat build/dco_table/table.md; exit $$status
 
 clean:
 	rm -rf build

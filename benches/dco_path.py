@@ -143,9 +143,11 @@ RUNNING = (12e-9, 20e-9)
 FREQUENCY_EXPONENT = 0.75
 CANDIDATE_MARGIN = 1.2
 MAX_CANDIDATES = 2
-CODE_DWELL = 8e-9
-CODE_SETTLE = 2e-9
+CODE_SETTLE = 4e-9
+CODE_WINDOW = 7e-9
+LOW_WINDOW = 8e-9
 BAND_SETTLE = 12e-9
+BAND0_END = 30e-9
 BAND0_WINDOW = 14e-9
 SUPPLY_SETTLE = 4e-9
 CARRIES = [(511, 512), (255, 256), (767, 768)]
@@ -246,8 +248,8 @@ def mhz(value):
     return f"{value / 1e6:.4f}"
 
 
-# DAC current of every band at the start code, then the ring started at band 7
-def calibrate(bench):
+# DAC current of every band 10 C away, then the ring started there at band 7
+def survey_and_start_away(bench, other):
     sweeps = []
     for upper in range(4):
         sweeps += [f"alter vdco_band2 dc = {bench.vdd * (upper & 1):g}",
@@ -255,9 +257,10 @@ def calibrate(bench):
                    f"dc vdco_band0 0 {bench.vdd:g} {bench.vdd:g} vdco_band1 0 {bench.vdd:g} {bench.vdd:g}",
                    f"wrdata survey_dc{upper}.txt xdac:iout#branch"]
     sweeps += [f"alter vdco_band{bit} dc = {bench.vdd * ((START_BAND >> bit) & 1):g}" for bit in range(4)]
-    plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], RUNNING[1], start_writes("calibrate"))
-    plan["first"] = sweeps
-    bench.run("dco_calibrate", plan, f"RUDI DCO path, DAC current of every band, then a start at band {START_BAND}")
+    plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], RUNNING[1], start_writes("temp"), temp=other)
+    plan["first"] += sweeps
+    bench.run("dco_temp", plan, f"RUDI DCO path at {other:g} C, DAC current of every band, then a start at band "
+              f"{START_BAND} code {START_CODE}")
 
     import numpy as np
     current = {}
@@ -267,7 +270,7 @@ def calibrate(bench):
             raise BenchError(f"survey_dc{upper}.txt holds {rows.shape[0]} rows, not 4")
         for lower in range(4):
             current[4 * upper + lower] = abs(rows[lower, 1])
-    running = bench.measure("frequency", "--clock", "calibrate_clock.txt", "--windows",
+    running = bench.measure("frequency", "--clock", "temp_clock.txt", "--windows",
                             f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}", "--threshold", bench.vdd / 2)
     return current, running["frequency_hz_0"]
 
@@ -302,50 +305,49 @@ class Schedule:
 
 
 def table_schedule(bands):
+    """Start at band 7, then the carries and end codes of the best band, a supply step, the next band."""
     best = bands[0]
-    schedule = Schedule(best, START_CODE, RUNNING[1])
+    schedule = Schedule(START_BAND, START_CODE, RUNNING[1])
     schedule.points.append(("running", RUNNING[0], RUNNING[1]))
-    window = CODE_DWELL - CODE_SETTLE
-    for low, high in CARRIES:
-        schedule.hold(best, low, window, CODE_SETTLE)
-        schedule.hold(best, high, window, CODE_SETTLE)
-    for code in (0, 1023):
-        schedule.hold(best, code, window, CODE_SETTLE)
+    first_settle = BAND_SETTLE if best != START_BAND else CODE_SETTLE
+    for index, (low, high) in enumerate(CARRIES):
+        schedule.hold(best, low, CODE_WINDOW, first_settle if index == 0 else CODE_SETTLE)
+        schedule.hold(best, high, CODE_WINDOW, CODE_SETTLE)
+    schedule.hold(best, 0, LOW_WINDOW, CODE_SETTLE)
+    schedule.hold(best, 1023, CODE_WINDOW, CODE_SETTLE)
 
     # supply step at the best band's start code
-    schedule.hold(best, START_CODE, window, CODE_SETTLE, label="supply_low")
+    schedule.hold(best, START_CODE, CODE_WINDOW, CODE_SETTLE, label="supply_low")
     step = schedule.time
     schedule.time += 1e-9
-    schedule.hold(best, START_CODE, window, SUPPLY_SETTLE, label="supply_high")
+    schedule.hold(best, START_CODE, CODE_WINDOW, CODE_SETTLE, label="supply_high")
     supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
 
     for band in bands[1:]:
-        schedule.hold(band, 0, window, BAND_SETTLE)
-        schedule.hold(band, 1023, window, CODE_SETTLE)
-        for low, high in CARRIES:
-            schedule.hold(band, low, window, CODE_SETTLE)
-            schedule.hold(band, high, window, CODE_SETTLE)
-    schedule.hold(0, 0, BAND0_WINDOW, BAND_SETTLE)
+        schedule.hold(band, 0, LOW_WINDOW, BAND_SETTLE)
+        schedule.hold(band, 1023, CODE_WINDOW, CODE_SETTLE)
+        schedule.hold(band, 511, CODE_WINDOW, CODE_SETTLE)
+        schedule.hold(band, 512, CODE_WINDOW, CODE_SETTLE)
     return schedule, supply
 
 
 def dco_bench():
     bench = PathBench(PATH_BLOCKS)
     log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
-    current, calibration = calibrate(bench)
-    log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz")
+    other = bench.other_temp()
+    current, calibration = survey_and_start_away(bench, other)
+    log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz at {other:g} C")
     bands = candidate_bands(current, calibration)
     best = bands[0]
     log(f"table bands {' '.join(map(str, bands))}")
 
-    # codes stepped after one start at the best band, and the same start 10 C away
+    # codes stepped after one start at band 7, and band 0 started at its lowest code
     schedule, supply = table_schedule(bands)
     plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("table"), supply=supply)
-    bench.run("dco_table", plan, f"RUDI DCO path, codes of bands {' '.join(map(str, bands))}, band 0 code 0 "
-              "and a supply step after one start")
-    other = bench.other_temp()
-    bench.run("dco_temp", bench.plan([(0, best)], [(0, START_CODE)], RUNNING[1], start_writes("temp"), temp=other),
-              f"RUDI DCO path at {other:g} C, start at band {best} code {START_CODE}")
+    bench.run("dco_table", plan, f"RUDI DCO path, start at band {START_BAND}, codes of bands "
+              f"{' '.join(map(str, bands))} and a supply step")
+    bench.run("dco_band0", bench.plan([(0, 0)], [(0, 0)], BAND0_END, start_writes("band0")),
+              "RUDI DCO path, start at band 0 code 0")
 
     values = bench.measure("frequency", "--clock", "table_clock.txt", "--windows", schedule.windows(),
                            "--allow-stopped", "--threshold", bench.vdd / 2)
@@ -366,15 +368,22 @@ def dco_bench():
         for code in (0, 1023):
             figure(f"f_b{band}_c{code}_mhz", mhz(frequency[(band, code)]))
         for low, high in CARRIES:
+            if (band, high) not in frequency:
+                continue
             figure(f"f_b{band}_c{high}_mhz", mhz(frequency[(band, high)]))
             if frequency[(band, low)] > 0 and frequency[(band, high)] > 0:
                 step = bench.measure("slope", "--x", f"{low},{high}",
                                      "--y", f"{frequency[(band, low)]:.12g},{frequency[(band, high)]:.12g}")
                 figure(f"step_b{band}_c{high}_ppm", f"{step['relative_ppm']:.1f}")
 
-    # band 0 at its lowest code
-    oscillates = edges[(0, 0)] >= 3
-    figure("band0_code0_mhz", mhz(frequency[(0, 0)]) if oscillates else 0)
+    # band 0 at its lowest code, from a start
+    band0 = bench.measure("frequency", "--clock", "band0_clock.txt", "--windows",
+                          f"{BAND0_END - BAND0_WINDOW:.6g}:{BAND0_END:.6g}", "--allow-stopped",
+                          "--threshold", bench.vdd / 2)
+    oscillates = band0["edges_0"] >= 3
+    log(f"band 0 code 0: {band0['edges_0']:.0f} rising edges of ck_d0 from {(BAND0_END - BAND0_WINDOW) * 1e9:.0f} "
+        f"to {BAND0_END * 1e9:.0f} ns after a start")
+    figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
     figure("band0_oscillates", 1 if oscillates else 0)
 
     # supply and temperature
@@ -382,20 +391,17 @@ def dco_bench():
     supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
                                  "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
     figure("supply_ppm_per_mv", f"{supply_slope['relative_ppm_magnitude']:.2f}")
-    there = bench.measure("frequency", "--clock", "temp_clock.txt", "--windows", f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}",
-                          "--threshold", bench.vdd / 2)
     temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                               "--y", f"{frequency['running']:.12g},{there['frequency_hz_0']:.12g}")
+                               "--y", f"{frequency['running']:.12g},{calibration:.12g}")
     figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
 
     # start latency and its slope
     start = bench.latency("table", reference="temp")
-    log(f"start latency at band {best} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at {bench.temp:g} C, "
-        f"{start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
+    log(f"start latency at band {START_BAND} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
+        f"{bench.temp:g} C, {start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
     latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
                                   "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
                                   "--scale", 1e12)
-    figure("start_band", best)
     figure("start_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
     figure("start_slope_ps_per_c", f"{latency_slope['slope_magnitude']:.3f}")
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
@@ -406,8 +412,15 @@ SLEEP_CODES = {"ctle_code": CTLE_CODE, "dco_band": START_BAND, "dco_code": START
 SLEEP_TSTOP = 2e-9
 
 
-def sleep_top_deck(setup, codes):
+def sleep_top_deck(setup, codes, vdd, resolved=True):
     deck = decks.Deck("RUDI receiver in SLEEP, every enable low and the codes held", setup)
+    if resolved:
+        # The slicer latches evaluate equal inputs while the clocks are held high, and the operating
+        # point then settles on their balanced state, which a real latch leaves on its mismatch.
+        # Hold each latch resolved for the operating point and release it at the start of the run.
+        for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
+            deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
+        deck.add("")
     deck.add("* transmitter holding a steady 0, 1.0 Vppd behind 50 ohm a side at 1.2 V",
              "Vtxp txp 0 0.7",
              "Vtxn txn 0 1.7",
@@ -448,10 +461,15 @@ def sleep_bench():
     log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
 
     # power of the whole receiver with every enable low
-    bench.simulate(sleep_top_deck(bench.setup, SLEEP_CODES), "sleep_power", ["sleep_power.txt"])
+    bench.simulate(sleep_top_deck(bench.setup, SLEEP_CODES, bench.vdd), "sleep_power", ["sleep_power.txt"])
     power = bench.measure("average", "--wave", "sleep_power.txt", "--from", SLEEP_TSTOP / 2, "--to", SLEEP_TSTOP,
                           "--scale", 1e3)
     figure("power_mw", f"{power['average']:.6f}")
+    bench.simulate(sleep_top_deck(bench.setup, SLEEP_CODES, bench.vdd, resolved=False), "sleep_power_balanced",
+                   ["sleep_power.txt"])
+    balanced = bench.measure("average", "--wave", "sleep_power.txt", "--from", SLEEP_TSTOP / 2, "--to", SLEEP_TSTOP,
+                             "--scale", 1e3)
+    log(f"with the slicer latches left to the solver, {balanced['average']:.4f} mW")
 
     # wake from SLEEP through the default warm-up, and the same start from settled blocks
     armed = SLEEP_EN + WARMUP
@@ -478,6 +496,11 @@ def sleep_bench():
         log(f"FAIL: the warm-up measured ({settle['settle_s'] * 1e9:.1f} ns) exceeds the default {WARMUP * 1e9:.0f} ns")
 
     # frequency of the first cycles and the start latency against the settled deck
+    clock = bench.measure_running("latency", "--input", "wake_wake.txt", "--clock", "wake_clock.txt",
+                                  "--after", 0, "--threshold", bench.vdd / 2)
+    if clock is None:
+        raise BenchError(f"the ring gives no clock within {(tstop - wake_edge) * 1e9:.0f} ns of the wake edge "
+                         "from SLEEP, so wake_freq_error_ppm and wake_start_error_ps do not exist")
     start = bench.latency("wake", reference="settled")
     error = bench.measure("ppm", "--clock", "wake_clock.txt", "--after", start["crossing_s"],
                           "--reference", "settled_clock.txt", "--reference-after",
@@ -492,15 +515,137 @@ def sleep_bench():
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
 
 
+# full table over every band, outside CI
+TABLE_WINDOW = 5e-9
+TABLE_BAND_SETTLE = 12e-9
+
+
+def table_bench():
+    bench = PathBench(PATH_BLOCKS)
+    log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
+    schedule = Schedule(0, TABLE_CODES[0], RUNNING[1])
+    for band in range(16):
+        for index, code in enumerate(TABLE_CODES):
+            schedule.hold(band, code, TABLE_WINDOW, TABLE_BAND_SETTLE if index == 0 and band else CODE_SETTLE)
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("full"))
+    bench.run("dco_full_table", plan, "RUDI DCO path, every band at five codes after one start")
+
+    # four data clocks a quarter period apart give enough edges in a short window
+    records = []
+    for (band, code), begin, end in schedule.points:
+        values = bench.measure_running("edgefit", "--clock", "full_clocks.txt", "--after", begin, "--before", end,
+                                       "--phases", 4, "--threshold", bench.vdd / 2)
+        frequency = values["frequency_hz"] if values else 0.0
+        log(f"band {band} code {code}: " + (f"{frequency / 1e6:.3f} MHz" if values else "no clock"))
+        figure(f"f_b{band}_c{code}_mhz", mhz(frequency))
+        if values:
+            records.append(f"dco {band} {code} {frequency:.9g}")
+    with open(os.path.join(bench.workdir, "dco_table.txt"), "w") as handle:
+        handle.write("\n".join(records) + "\n")
+    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+
+
+# records of the model parameter file, from one deck with two transients
+RECORD_CYCLES = 40
+
+
+def model_records(band, code, table_bands=None):
+    """Records dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle.
+
+    Runs one deck in $SIGNOFF_DIR: a start at band and code through the wakedet input edge, 40 cycles
+    and a settled window, a 10 mV supply step, codes 0, 512 and 1023 of table_bands (default the
+    band and its neighbours), and then the same start 10 C away.
+    """
+    bench = PathBench(PATH_BLOCKS)
+    table_bands = table_bands if table_bands is not None else [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
+    running_end = WAKE_TIME + 12e-9 + (RECORD_CYCLES + 6) * 2.2e-9
+    schedule = Schedule(band, code, running_end)
+    schedule.points.append(("settled", running_end - 5 * 2.2e-9, running_end))
+    window = CODE_WINDOW
+    schedule.hold(band, code, window, CODE_SETTLE, label="supply_low")
+    step = schedule.time
+    schedule.time += 1e-9
+    schedule.hold(band, code, window, SUPPLY_SETTLE, label="supply_high")
+    supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
+    for table_band in table_bands:
+        for index, table_code in enumerate((0, 512, 1023)):
+            schedule.hold(table_band, table_code, LOW_WINDOW if table_code == 0 else window,
+                          BAND_SETTLE if index == 0 else CODE_SETTLE)
+
+    # both temperatures in one deck, the second transient after option temp
+    other = bench.other_temp()
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("records"), supply=supply)
+    plan["extra"] = [f"option temp={other:g}", f"tran 2p {RUNNING[1]:.6g} 0 {bench.maxstep:.3g}"] + [
+        decks.wrap([f"wrdata {name.replace('records', 'records_other')}"] + vectors)
+        for name, vectors in start_writes("records")]
+    bench.simulate(path_deck(bench.setup, f"RUDI DCO path records, band {band} code {code}", plan), "dco_records",
+                   [name for name, _ in start_writes("records")] + ["records_other_clock.txt"])
+
+    values = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", schedule.windows(),
+                           "--allow-stopped", "--threshold", bench.vdd / 2)
+    frequency = {label: values[f"frequency_hz_{index}"] for index, (label, _, _) in enumerate(schedule.points)}
+    start = bench.latency("records", reference="records_other")
+    cycles = bench.measure("cycles", "--clock", "records_clock.txt", "--after", start["crossing_s"],
+                           "--cycles", RECORD_CYCLES, "--settled",
+                           f"{schedule.points[0][1]:.6g}:{schedule.points[0][2]:.6g}", "--threshold", bench.vdd / 2)
+    millivolts = bench.vdd * 1e3
+    supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
+                                 "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
+    window = f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}"
+    here = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", window, "--threshold", bench.vdd / 2)
+    there = bench.measure("frequency", "--clock", "records_other_clock.txt", "--windows", window,
+                          "--threshold", bench.vdd / 2)
+    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                               "--y", f"{here['frequency_hz_0']:.12g},{there['frequency_hz_0']:.12g}")
+    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
+                                  "--scale", 1e12)
+
+    records = [f"dco {band} {code} {frequency['settled']:.9g}"]
+    for label, value in frequency.items():
+        if isinstance(label, tuple) and label != (band, code):
+            records.append(f"dco {label[0]} {label[1]} {value:.9g}")
+    records += [f"dco_supply_ppm_per_mv {supply_slope['relative_ppm']:.4g}",
+                f"dco_temp_ppm_per_c {temp_slope['relative_ppm']:.4g}",
+                f"start_slope_ps_per_c {latency_slope['slope']:.4g}"]
+    records += [f"start_cycle {k} {cycles[f'ratio_{k}']:.7f}" for k in range(1, RECORD_CYCLES + 1)]
+    return records
+
+
+def collect(folder, corners):
+    """Markdown table of the dco_table logs, one column a corner."""
+    found = {}
+    for corner in corners:
+        with open(os.path.join(folder, f"{corner}.log")) as handle:
+            for match in re.finditer(r"^f_b(\d+)_c(\d+)_mhz = (\S+)$", handle.read(), re.M):
+                found[(int(match.group(1)), int(match.group(2)), corner)] = match.group(3)
+    lines = [f"| Band | Code | {' | '.join(f'{corner} (MHz)' for corner in corners)} |",
+             "|---|---|" + "---|" * len(corners)]
+    for band in range(16):
+        for code in TABLE_CODES:
+            cells = [found.get((band, code, corner), "missing") for corner in corners]
+            if all(cell == "missing" for cell in cells):
+                raise BenchError(f"no corner has band {band} code {code}")
+            lines.append(f"| {band} | {code} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description="RUDI DCO path benches")
-    parser.add_argument("bench", choices=["dco", "sleep"])
+    parser.add_argument("bench", choices=["dco", "sleep", "table", "collect"])
+    parser.add_argument("rest", nargs="*", help="collect: the log folder, then the corners")
     arguments = parser.parse_args()
     try:
+        if arguments.bench == "collect":
+            print(f"<!-- generated by make dco_table from the logs in {arguments.rest[0]} -->")
+            print(collect(arguments.rest[0], arguments.rest[1:]))
+            return 0
         if arguments.bench == "dco":
             dco_bench()
-        else:
+        elif arguments.bench == "sleep":
             sleep_bench()
+        else:
+            table_bench()
     except (BenchError, OSError, ValueError, KeyError) as error:
         log(f"FAIL: {error}")
         return 1
