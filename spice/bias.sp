@@ -2,30 +2,47 @@
 
 .subckt bias vdd vss en ib_ctle ib_det ib_dac
 
-* Invert enable
-XIen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the kick capacitor
-XIen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the kick capacitor
+* set the PTAT core current, delta Vgs of XM1 and XM2 over XRref
+* The core stays on in SLEEP. Nothing switches on its nodes, so it is never kicked and needs no
+* settling at a wake.
+XM1 core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, weak inversion
+XM2 core_p core_n core_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ eight units
+XRref core_s vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 23 kohm
+XMP1 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ long for supply rejection, wide for headroom at 1.71 V
+XMP2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ long for supply rejection, wide for headroom at 1.71 V
 
-* Set 25 uA through the reference resistor
-* The resistor runs from the supply into a diode, so the branch has one operating point and needs no
-* separate start-up circuit. Its current follows vdd - Vgs, and the CTLE loads of the same poly track it.
-XMsw top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 20 mV drop at 25 uA
-XRref top nref vss sky130_fd_pr__res_high_po w=1 l=120 $ 44 kohm, same poly as the CTLE loads
-XMnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching to XMnm
+* stack two diodes for the cascode line
+XMP3 core_c core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the core current
+XMc1 core_c core_c cas_m vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ upper diode
+XMc2 cas_m cas_m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower diode
 
-* Copy into the PMOS gate line
-XMnm pgate nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice XMnd, 50 uA for a fast gate line
-XMpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short to keep the gate line light
-XMoff pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sleep clamp, minimum size
+* start the core from its zero state
+XMst1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 0.1 uA once started
+XMst2 start core_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the start node low once the core runs
+XMst3 core_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only from zero
 
-* Kick the gate line down when enabled
-* enb falls with en and couples about 0.6 V down onto pgate, which the 50 uA of XMnm would
-* otherwise slew in 6 ns. The step stays above the settled level at every corner.
-XCkick enb pgate sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against about 300 fF of PMOS gates
+* sink the DAC reference, PTAT part plus Vgs over XRdac
+* ib_dac stays on in SLEEP, so the DAC input diode is never kicked either.
+XMdac dac_s core_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ 0.65 of a core unit
+XMdacc ib_dac core_c dac_s vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, holds the drain against the supply
+XMdct ib_dac core_c dct_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ near the density of XMc1, so its source sits about one Vgs up
+XRdac dct_s vss vss sky130_fd_pr__res_high_po w=0.35 l=55 $ about 68 kohm, mixes PTAT and CTAT for a low DCO drift
 
-* Source the outputs
-XMo1 ib_ctle pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 with XMpd, 50 uA
-XMo2 ib_det pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 with XMpd, 50 uA
-XMo3 ib_dac pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 with XMpd, 50 uA
+* copy into the output gate line
+XMx pc_s core_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter core unit
+XMxc pgate core_c pc_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
+XMxct pgate core_c xct_s vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMdct
+XRx xct_s vss vss sky130_fd_pr__res_high_po w=0.35 l=283 $ about 270 kohm, same mix as the DAC reference
+XMpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one unit, stays on in SLEEP
+
+* invert enable
+XIen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum static logic
+XIen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum static logic
+
+* source the outputs through drain switches
+XMo1 o1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=19 $ 19 units of XMpd, 50 uA
+XMs1 ib_ctle enb o1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 50 mV at 50 uA
+XMo2 o2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=19 $ 19 units of XMpd, 50 uA
+XMs2 ib_det enb o2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 50 mV at 50 uA
 
 .ends bias
