@@ -1,6 +1,6 @@
 # Lane measurements
 
-`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has four subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. The measurements are in `model/measure.cpp` and the command line is in `model/rudi_measure.cpp`.
+`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and its subcommands fall into two groups. For the lane, `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. For the DCO path, `frequency`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average` and `slope` measure clocks, settling and supply power (see Clock and settling measurements). The lane measurements are in `model/measure.cpp`, the clock measurements in `model/clock_measure.cpp`, and the command line is in `model/rudi_measure.cpp`.
 
 Every result is printed on stdout as a `name = number` line. Progress goes to stderr. When a subcommand fails, nothing is printed on stdout.
 
@@ -9,11 +9,12 @@ Every result is printed on stdout as a `name = number` line. Progress goes to st
 You build the tool and its tests with `make`, or with these two lines from the project root:
 
 ```
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp tests/test_measure.cpp -o build/bin/test_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/clock_measure.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/clock_measure.cpp tests/test_measure.cpp -o build/bin/test_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/clock_measure.cpp tests/test_clock_measure.cpp -o build/bin/test_clock_measure
 ```
 
-`make test` runs `build/bin/test_measure` from the project root. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
+`make test` runs `build/bin/test_measure` and `build/bin/test_clock_measure` from the project root. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
 
 ## Input files
 
@@ -113,6 +114,45 @@ rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --b
 | `sampling_phase_bit<n>_ui` | (edge − ideal)/UI, positive when the clock is late |
 
 The subcommand fails when no rising edge lies within one UI of the ideal instant of a listed bit.
+
+## Clock and settling measurements
+
+These subcommands serve the dco and sleep benches (see the DCO note) and the DCO frequency and start-phase steps of the lane bench. A clock file holds one or more vectors, and unless `--vector` says otherwise the first one is used. A rising edge is a rising crossing of `--threshold` (default half of the largest value in the file), placed by linear interpolation as in `words`.
+
+```
+rudi_measure frequency --clock CK.txt --windows T0:T1[,T2:T3..] [--vector 0] [--threshold V] [--allow-stopped]
+rudi_measure cycles --clock CK.txt --after T --cycles N --settled T0:T1 [--vector 0] [--threshold V]
+rudi_measure ppm --clock CK.txt --after T --reference REF.txt --reference-after T --cycles N [--threshold V]
+rudi_measure latency --input IN.txt --clock CK.txt --after T [--input-threshold 0] [--threshold V]
+                     [--reference-input IN.txt --reference-clock CK.txt --reference-after T]
+rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]
+rudi_measure settle --wave W.txt --from T [--to T] --band-ppm B --reference REF.txt --reference-window T0:T1
+rudi_measure average --wave W.txt --from T0 --to T1 [--vector 0] [--scale S]
+rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]
+```
+
+`frequency` fits a straight line through the edge times against their index, for the edges inside each window, and takes the inverse of its slope. The line uses every edge, so the error of a single crossing counts far less than in a first-to-last count. The fit is repeated on each half of the window (the halves share the middle edge), and the drift is the frequency of the second half against the first. A window needs at least three edges. With `--allow-stopped` a window with fewer edges gives a frequency of 0 and its edge count, otherwise the subcommand fails.
+
+`cycles` gives the period of each of the first N cycles that begin after `--after`, and each period divided by the settled period, which is the inverse of the `frequency` fit over the `--settled` window. These ratios are the `start_cycle` records of the model's parameter file.
+
+`ppm` counts N cycles from the first edge after `--after` in each file, takes N over their length as the frequency, and gives the error of the first file against the reference in ppm. `latency` finds the first rising crossing of the input vector through `--input-threshold` after `--after` and the first rising clock edge after that crossing. With the reference options it also measures a second pair of files and gives the difference. `edgefit` merges the rising edges of every vector in the file between `--after` and `--before`, drops the first `--skip`, and fits a line through them. Its frequency is the inverse of `--phases` times the spacing, so four clocks a quarter period apart give the ring frequency.
+
+`settle` averages the reference file over its window (the settled value, normally from the same deck started settled), then looks at the samples of the wave from `--from` to `--to`. The settling time is the time from `--from` to the last crossing out of the band of ±B ppm around the settled value, interpolated. When the last sample judged is still outside the band, the result is the whole span and `settled` is 0, so the time is a lower bound. `average` integrates a vector over a window by the trapezoid rule, with both ends interpolated. `slope` gives (Y2 − Y1)/(X2 − X1) and, relative to Y1, (Y2/Y1 − 1)·10^6/(X2 − X1), which is ppm per unit of X.
+
+| Subcommand | Results |
+|---|---|
+| `frequency` | `frequency_hz_K`, `edges_K`, `drift_ppm_K` for window K, counted from 0 |
+| `cycles` | `settled_period_s`, `period_s_K` and `ratio_K` for K = 1 to N |
+| `ppm` | `frequency_hz`, `reference_frequency_hz`, `error_ppm`, `error_ppm_magnitude` |
+| `latency` | `latency_s`, `crossing_s`, `edge_s`; with a reference also `reference_latency_s`, `reference_crossing_s`, `latency_error_s`, `latency_error_ps_magnitude` |
+| `edgefit` | `first_edge_s`, `spacing_s`, `residual_s` (largest distance of an edge from the line), `edges`, `frequency_hz` |
+| `settle` | `settle_s`, `settled` (1 or 0), `settled_value`, `final_error_ppm` |
+| `average` | `average`, times `--scale` |
+| `slope` | `slope` and `slope_magnitude`, times `--scale`; `relative_ppm` and `relative_ppm_magnitude` |
+
+A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
+
+The g++ tests in `tests/test_clock_measure.cpp` check each function on signals with a known answer: a sampled 500 MHz sine and edge trains whose period changes (frequency, drift sign, both halves of a window), periods that settle over four cycles, two trains 100 ppm apart in both orders, an input that falls through zero before it rises (only the rising crossing counts), a 2.5 ns pole settling from below and from above to 75 ppm in ln(1/75e-6) time constants, a triangle averaged over parts of its span, slopes in both orders, and a line with one late edge. They also check the command line on written files, a stopped clock, a jump after `--to`, and missing, garbled and malformed inputs, each of which must fail.
 
 ## Exit codes
 
