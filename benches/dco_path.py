@@ -159,6 +159,10 @@ SLEEP_EN = 2e-9
 WAKE_CYCLES = 20
 WAKE_BAND_PPM = 75.0
 
+# Every run goes a little past its last window, because a run whose last step landed next to
+# tstop once stopped there with a vanishing time step.
+END_SLACK = 0.5e-9
+
 
 class PathBench(Lane):
     """Work folder, netlist and measurement tool of a DCO path bench."""
@@ -222,7 +226,7 @@ class PathBench(Lane):
         return {"levels": {"en_bias": enable, "en_ctle": enable, "en_clk": [(0, 0), (en_clk, 1)],
                            "arm": [(0, 0), (armed, 1)], "force": [(0, 0)]},
                 "band": band, "code": code, "sd_code": [(0, SD_MID)],
-                "wake": armed + WAKE_TIME - ARM_TIME, "tstop": tstop, "maxstep": self.maxstep,
+                "wake": armed + WAKE_TIME - ARM_TIME, "tstop": tstop + END_SLACK, "maxstep": self.maxstep,
                 "writes": writes, "supply": supply or [(0.0, 0.0)],
                 "first": [f"option temp={temp:g}"] if temp is not None else [],
                 "before": [f".probe i(xdac,{self.iout_port}) $ DAC output current"]}
@@ -610,8 +614,12 @@ def model_records(band, code, table_bands=None):
 
     records = [f"dco {band} {code} {frequency['settled']:.9g}"]
     for label, value in frequency.items():
-        if isinstance(label, tuple) and label != (band, code):
+        if not isinstance(label, tuple) or label == (band, code):
+            continue
+        if value > 0:
             records.append(f"dco {label[0]} {label[1]} {value:.9g}")
+        else:
+            log(f"band {label[0]} code {label[1]} gives no clock and has no dco record")
     records += [f"dco_supply_ppm_per_mv {supply_slope['relative_ppm']:.4g}",
                 f"dco_temp_ppm_per_c {temp_slope['relative_ppm']:.4g}",
                 f"start_slope_ps_per_c {latency_slope['slope']:.4g}"]
@@ -639,8 +647,8 @@ def collect(folder, corners):
 
 def main():
     parser = argparse.ArgumentParser(description="RUDI DCO path benches")
-    parser.add_argument("bench", choices=["dco", "sleep", "table", "collect"])
-    parser.add_argument("rest", nargs="*", help="collect: the log folder, then the corners")
+    parser.add_argument("bench", choices=["dco", "sleep", "table", "records", "collect"])
+    parser.add_argument("rest", nargs="*", help="records: band and code; collect: the log folder, then the corners")
     arguments = parser.parse_args()
     BENCH_NAME[0] = arguments.bench
     try:
@@ -652,6 +660,14 @@ def main():
             dco_bench()
         elif arguments.bench == "sleep":
             sleep_bench()
+        elif arguments.bench == "records":
+            records = model_records(int(arguments.rest[0]), int(arguments.rest[1]))
+            workdir = os.environ["SIGNOFF_DIR"]
+            with open(os.path.join(workdir, "dco_records.txt"), "w") as handle:
+                handle.write("\n".join(records) + "\n")
+            for record in records:
+                log(record)
+            figure("records", len(records))
         else:
             table_bench()
     except (BenchError, OSError, ValueError, KeyError) as error:
