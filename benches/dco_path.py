@@ -232,7 +232,19 @@ class PathBench(Lane):
                 "before": [f".probe i(xdac,{self.iout_port}) $ DAC output current"]}
 
     def run(self, name, plan, title):
-        self.simulate(path_deck(self.setup, title, plan), name, [output for output, _ in plan["writes"]])
+        outputs = [output for output, _ in plan["writes"]]
+        try:
+            self.simulate(path_deck(self.setup, title, plan), name, outputs)
+        except BenchError as error:
+            # A run with the redesigned DAC has stopped with a vanishing step at tstop itself, after
+            # every point was written. Accept that case only, and only when every output reaches tstop.
+            match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", str(error))
+            if not match or abs(float(match.group(1)) - plan["tstop"]) > 1e-12:
+                raise
+            for output in outputs:
+                self.wave(output, plan["tstop"])
+            log(f"{name}: ngspice stopped at tstop with a vanishing step after writing every point, "
+                "so the run is kept")
 
     def latency(self, prefix, reference=None):
         arguments = ["latency", "--input", f"{prefix}_wake.txt", "--clock", f"{prefix}_clock.txt",
