@@ -5,15 +5,15 @@ CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -Imodel
 BIN := build/bin
 CONFIG := signoff/rudi.toml
 
-MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp
-MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset_measure.h
+MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp
+MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset_measure.h model/clock_measure.h
 LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/rudi_link $(BIN)/logic_bench
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/rudi_link $(BIN)/logic_bench
 
 $(BIN):
 	mkdir -p $@
@@ -53,12 +53,16 @@ $(BIN)/logic_bench: $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_HEADERS) $(VERIL
 $(BIN)/test_offset: $(MEASURE_SOURCES) tests/test_offset.cpp $(MEASURE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_offset.cpp -o $@
 
+$(BIN)/test_clock_measure: $(MEASURE_SOURCES) tests/test_clock_measure.cpp $(MEASURE_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_clock_measure.cpp -o $@
+
 # g++ and script tests
 test: all
 	$(BIN)/test_measure
 	$(BIN)/test_pulse
 	$(BIN)/test_link
 	$(BIN)/test_offset
+	$(BIN)/test_clock_measure
 	python3 tests/channel_pulse.py
 
 # logic lint, synthesis, reset test and directed testbenches
@@ -147,6 +151,18 @@ model-plots: $(BIN)/rudi_link
 	  --label "model, rudi_link train --params model/params/tt.txt --channel long"
 	python3 doc/plots/plot_jtol.py $(MODEL_PLOTS)/jtol_tt.csv \
 	  --label "model, rudi_link jtol --params model/params/tt.txt --channel long"
+
+# DCO table over every band at tt, ss and ff, outside CI (about 17 CPU minutes a corner)
+DCO_TABLE_RUN := build/signoff/dco_table.sim.dco_table/spec/dco_table
+
+dco_table: all
+	@mkdir -p build/dco_table; status=0; for corner in tt ss ff; do \
+	  echo "dco_table: $$corner"; \
+	  signoff sim benches/dco_table.toml dco_table --corner $$corner || status=1; \
+	  cp $(DCO_TABLE_RUN)/$$corner/command.log build/dco_table/$$corner.log || status=1; \
+	done; \
+	python3 benches/dco_path.py collect build/dco_table tt ss ff > build/dco_table/table.md || status=1; \
+	cat build/dco_table/table.md; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,692 @@
+# DCO path decks, benches and table
+
+import argparse
+import os
+import re
+import sys
+
+import lane_decks as decks
+from lane_bench import BenchError, Lane, cpu_seconds, figure, remove_subckts, subckt_names  # noqa: F401
+
+PATH_BLOCKS = ["bias", "ctle", "wakedet", "start_delay", "dco_dac", "dco_ring", "clkbuf"]
+TARGET_HZ = 500e6
+EDGE = 50e-12
+WAKE_CM = 1.45
+WAKE_IDLE = -0.06
+WAKE_HIGH = 0.04
+WAKE_RAMP = 100e-12
+WAKE_SOURCE = 500
+CTLE_CODE = 11
+SD_MID = 64
+SUPPLY_STEP = 0.01
+TEMP_STEP = 10.0
+WARMUP = 24e-9
+
+
+BENCH_NAME = ["dco"]
+
+
+def log(message):
+    print(f"{BENCH_NAME[0]}: {message}", file=sys.stderr, flush=True)
+
+
+def pwl_text(points):
+    """PWL of logic levels, each change a linear edge of EDGE that starts at its time."""
+    words, level = [], None
+    for time, value in points:
+        if level is None:
+            words += ["0", value]
+        elif value != level:
+            words += [f"{time:.6g}", level, f"{time + EDGE:.6g}", value]
+        level = value
+    return "pwl(" + " ".join(words) + ")"
+
+
+def drive(deck, net, levels):
+    """Drive net from a kit buffer whose input follows levels, a list of (time, 0 or 1)."""
+    points = [(time, "{vdd}" if bit else "0") for time, bit in levels]
+    source = f"dc {points[0][1]}" if len({value for _, value in points}) == 1 else pwl_text(points)
+    deck.add(f"V{net} {net}_in 0 {source}",
+             f"X{net} {net}_in 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
+
+
+def drive_bus(deck, name, width, schedule):
+    """Drive name{width-1}..name0 from buffers; schedule is a list of (time, value)."""
+    for bit in range(width):
+        levels = [(time, (value >> bit) & 1) for time, value in schedule]
+        drive(deck, f"{name}{bit}", levels)
+    for time, value in schedule:
+        decks.code_bits(value, width)
+
+
+def path_deck(setup, title, plan):
+    """Bias, CTLE, wakedet, start_delay, DAC, ring and clkbuf as in the top, from one supply.
+
+    plan holds the enable levels, the band, code and start-delay schedules, the supply offsets,
+    the wake edge time (None for none), tstop, maxstep, the wrdata writes and the extra
+    control lines (temperature, probes).
+    """
+    deck = decks.Deck(title, setup)
+    supply = plan.get("supply", [(0.0, 0.0)])
+    words = []
+    for time, offset in supply:
+        level = "{vdd}" if offset == 0 else f"{{vdd+{offset:.6g}}}"
+        words += [f"{time:.6g}", level]
+    deck.add("* analog supply, one rail for every block of the path",
+             f"Vdd_a vdd_a 0 pwl({' '.join(words)})",
+             "")
+
+    deck.add("* enables and codes through kit buffers")
+    for net in ("en_bias", "en_ctle", "en_clk", "arm", "force"):
+        drive(deck, net, plan["levels"][net])
+    drive_bus(deck, "dco_band", 4, plan["band"])
+    drive_bus(deck, "dco_code", 10, plan["code"])
+    drive_bus(deck, "sd_code", 7, plan["sd_code"])
+    deck.add("")
+
+    # wake edge at the wakedet inputs, through about the CTLE's output resistance
+    wake = plan.get("wake")
+    deck.add("* wake edge at the wakedet inputs, about the CTLE's output resistance behind it")
+    for side, sign in (("p", 1), ("n", -1)):
+        idle = WAKE_CM + sign * WAKE_IDLE / 2
+        high = WAKE_CM + sign * WAKE_HIGH / 2
+        if wake is None:
+            source = f"dc {idle:.6g}"
+        else:
+            source = f"pwl(0 {idle:.6g} {wake:.6g} {idle:.6g} {wake + WAKE_RAMP:.6g} {high:.6g})"
+        deck.add(f"Vwake{side} wake{side} 0 {source}",
+                 f"Rwake{side} wake{side} det{side} {WAKE_SOURCE}",
+                 f"Ccw_det{side} det{side} 0 22.5f $ 150 um, as ctlep and ctlen in the top")
+    deck.add("")
+
+    deck.add("* CTLE as the load on ib_ctle, its inputs at the transmitter's idle common mode",
+             "Vrxcm rxcm 0 1.2",
+             "Rrxp rxcm rxp 50 $ transmitter source",
+             "Rrxn rxcm rxn 50 $ transmitter source",
+             decks.wrap(["Xctle vdd_a 0 rxp rxn ctlep ctlen en_ctle tie_lo"]
+                        + decks.tie(decks.code_bits(CTLE_CODE, 4)) + ["ib_ctle ctle"]),
+             "Ccw_ctlep ctlep 0 22.5f $ 150 um, as in the top",
+             "Ccw_ctlen ctlen 0 22.5f $ 150 um, as in the top",
+             "")
+
+    deck.add("* bias, start path, oscillator and clock buffers as in the top",
+             "Xbias vdd_a 0 en_bias ib_ctle ib_det ib_dac bias",
+             "Xdet vdd_a 0 detp detn arm force fire ib_det wakedet",
+             decks.wrap(["Xsd vdd_a 0 fire start"] + decks.bus("sd_code", 6) + ["en_clk start_delay"]),
+             decks.wrap(["Xdac vdd_a 0 en_bias"] + decks.bus("dco_band", 3) + decks.bus("dco_code", 9)
+                        + ["ib_dac iout dco_dac"]),
+             "Xring vdd_a 0 iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
+             decks.wrap(["Xclk vdd_a 0 p7 p6 p5 p4 p3 p2 p1 p0 en_clk"]
+                        + [f"ck_d{k}" for k in (3, 2, 1, 0)] + [f"ck_e{k}" for k in (3, 2, 1, 0)]
+                        + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
+             "")
+
+    deck.add("* wires of the top",
+             "Ccw_fire fire 0 9f $ 60 um, wakedet to start_delay",
+             "Ccw_start start 0 15f $ 100 um, start_delay to ring",
+             "Ccw_iout iout 0 6f $ 40 um, DAC to ring")
+    for k in range(8):
+        deck.add(f"Ccw_p{k} p{k} 0 9f $ 60 um, ring to clkbuf")
+    decks.clock_loads(deck)
+    deck.add("Cload_fire_logic fire 0 2.5f $ one standard-cell input")
+
+    deck.add(*plan.get("before", []))
+    deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
+                 first=plan.get("first", []))
+    return deck
+
+
+
+# start sequence and schedules
+EN_CLK_TIME = 1e-9
+ARM_TIME = 2e-9
+WAKE_TIME = 4e-9
+START_BAND, START_CODE = 7, 512
+RUNNING = (12e-9, 20e-9)
+FREQUENCY_EXPONENT = 0.75
+CANDIDATE_MARGIN = 1.2
+MAX_CANDIDATES = 2
+CODE_SETTLE = 4e-9
+CODE_WINDOW = 7e-9
+LOW_WINDOW = 8e-9
+BAND_SETTLE = 12e-9
+BAND0_END = 30e-9
+BAND0_WINDOW = 14e-9
+SUPPLY_SETTLE = 4e-9
+CARRIES = [(511, 512), (255, 256), (767, 768)]
+TABLE_CODES = [0, 256, 512, 768, 1023]
+SLEEP_EN = 2e-9
+WAKE_CYCLES = 20
+WAKE_BAND_PPM = 75.0
+
+# Every run goes a little past its last window, because a run whose last step landed next to
+# tstop once stopped there with a vanishing time step.
+END_SLACK = 0.5e-9
+
+
+class PathBench(Lane):
+    """Work folder, netlist and measurement tool of a DCO path bench."""
+
+    def __init__(self, blocks, top=False):
+        self.blocks = blocks
+        self.top = top
+        super().__init__("long")
+        self.vdd = float(self.vdd)
+        self.temp = float(os.environ.get("SIGNOFF_TEMP") or self.header_temp())
+        self.maxstep = 20e-12
+
+    def header_temp(self):
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            match = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", handle.read(), re.M)
+        if not match:
+            raise BenchError("no .temp in SIGNOFF_HEADER and SIGNOFF_TEMP is not set")
+        return float(match.group(1))
+
+    # netlist as signoff gives it, with the DAC's iout port number for the current probe
+    def prepare_netlist(self):
+        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        with open(netlist) as handle:
+            text = handle.read()
+        self.defined = set(subckt_names(text))
+        missing = [name for name in self.blocks if name not in self.defined]
+        if missing:
+            raise BenchError(f"the netlist defines no {' '.join(missing)}")
+        match = re.search(r"^\s*\.subckt\s+dco_dac\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.I | re.M)
+        ports = match.group(1).replace("\n+", " ").split() if match else []
+        if "iout" not in ports:
+            raise BenchError("dco_dac has no port iout")
+        self.iout_port = ports.index("iout") + 1
+        return netlist
+
+    def hierarchy(self):
+        return super().hierarchy() if self.top else []
+
+    def measure_running(self, *arguments):
+        """rudi_measure, or None where the signal gives no figure (exit 3, such as a stopped clock)."""
+        import subprocess
+        result = subprocess.run([self.tool] + [str(item) for item in arguments], cwd=self.workdir,
+                                capture_output=True, text=True)
+        if result.returncode == 3:
+            log(f"rudi_measure {arguments[0]}: {result.stderr.strip().splitlines()[-1]}")
+            return None
+        if result.returncode != 0:
+            raise BenchError(f"rudi_measure {arguments[0]} failed: {result.stderr.strip()}")
+        return {match.group(1): float(match.group(2))
+                for match in re.finditer(r"^\s*(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.M)}
+
+    # 10 C toward the middle of the 0 to 105 C range
+    def other_temp(self):
+        return self.temp + TEMP_STEP if self.temp <= 52.5 else self.temp - TEMP_STEP
+
+    def plan(self, band, code, tstop, writes, enables_from=None, armed=None, temp=None, supply=None):
+        """A start through the wakedet input edge; enables_from None starts with bias and CTLE on."""
+        armed = ARM_TIME if armed is None else armed
+        enable = [(0, 1)] if enables_from is None else [(0, 0), (enables_from, 1)]
+        en_clk = EN_CLK_TIME if enables_from is None else armed
+        return {"levels": {"en_bias": enable, "en_ctle": enable, "en_clk": [(0, 0), (en_clk, 1)],
+                           "arm": [(0, 0), (armed, 1)], "force": [(0, 0)]},
+                "band": band, "code": code, "sd_code": [(0, SD_MID)],
+                "wake": armed + WAKE_TIME - ARM_TIME, "tstop": tstop + END_SLACK, "maxstep": self.maxstep,
+                "writes": writes, "supply": supply or [(0.0, 0.0)],
+                "first": [f"option temp={temp:g}"] if temp is not None else [],
+                "before": [f".probe i(xdac,{self.iout_port}) $ DAC output current"]}
+
+    def run(self, name, plan, title):
+        outputs = [output for output, _ in plan["writes"]]
+        try:
+            self.simulate(path_deck(self.setup, title, plan), name, outputs)
+        except BenchError as error:
+            # A run with the redesigned DAC has stopped with a vanishing step at tstop itself, after
+            # every point was written. Accept that case only, and only when every output reaches tstop.
+            match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", str(error))
+            if not match or abs(float(match.group(1)) - plan["tstop"]) > 1e-12:
+                raise
+            for output in outputs:
+                self.wave(output, plan["tstop"])
+            log(f"{name}: ngspice stopped at tstop with a vanishing step after writing every point, "
+                "so the run is kept")
+
+    def latency(self, prefix, reference=None):
+        arguments = ["latency", "--input", f"{prefix}_wake.txt", "--clock", f"{prefix}_clock.txt",
+                     "--after", 0, "--threshold", self.vdd / 2]
+        if reference:
+            arguments += ["--reference-input", f"{reference}_wake.txt", "--reference-clock",
+                          f"{reference}_clock.txt", "--reference-after", 0]
+        return self.measure(*arguments)
+
+
+def start_writes(prefix):
+    return [(f"{prefix}_clock.txt", ["v(ck_d0)"]),
+            (f"{prefix}_clocks.txt", [f"v(ck_d{k})" for k in range(4)]),
+            (f"{prefix}_wake.txt", ["v(detp,detn)"]),
+            (f"{prefix}_nodes.txt", ["v(fire)", "v(start)", "v(iout)", "v(p0)", "v(clk_div)"]),
+            (f"{prefix}_iout.txt", ["xdac:iout#branch"])]
+
+
+def mhz(value):
+    return f"{value / 1e6:.4f}"
+
+
+# DAC current of every band 10 C away, then the ring started there at band 7
+def survey_and_start_away(bench, other):
+    sweeps = []
+    for upper in range(4):
+        sweeps += [f"alter vdco_band2 dc = {bench.vdd * (upper & 1):g}",
+                   f"alter vdco_band3 dc = {bench.vdd * (upper >> 1):g}",
+                   f"dc vdco_band0 0 {bench.vdd:g} {bench.vdd:g} vdco_band1 0 {bench.vdd:g} {bench.vdd:g}",
+                   f"wrdata survey_dc{upper}.txt xdac:iout#branch"]
+    sweeps += [f"alter vdco_band{bit} dc = {bench.vdd * ((START_BAND >> bit) & 1):g}" for bit in range(4)]
+    plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], RUNNING[1], start_writes("temp"), temp=other)
+    plan["first"] += sweeps
+    bench.run("dco_temp", plan, f"RUDI DCO path at {other:g} C, DAC current of every band, then a start at band "
+              f"{START_BAND} code {START_CODE}")
+
+    import numpy as np
+    current = {}
+    for upper in range(4):
+        rows = np.loadtxt(os.path.join(bench.workdir, f"survey_dc{upper}.txt"), ndmin=2)
+        if rows.shape[0] != 4:
+            raise BenchError(f"survey_dc{upper}.txt holds {rows.shape[0]} rows, not 4")
+        for lower in range(4):
+            current[4 * upper + lower] = abs(rows[lower, 1])
+    running = bench.measure("frequency", "--clock", "temp_clock.txt", "--windows",
+                            f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}", "--threshold", bench.vdd / 2)
+    return current, running["frequency_hz_0"]
+
+
+def candidate_bands(current, frequency):
+    """Bands whose code-512 frequency, scaled from band 7 by current to the 0.75 power, lies near 500 MHz."""
+    estimate = {band: frequency * (current[band] / current[START_BAND]) ** FREQUENCY_EXPONENT for band in current}
+    for band in sorted(current):
+        log(f"band {band} code {START_CODE}: DAC current {current[band] * 1e6:.2f} uA, "
+            f"about {estimate[band] / 1e6:.0f} MHz")
+    ranked = sorted(current, key=lambda band: abs(estimate[band] / TARGET_HZ - 1))
+    near = [band for band in ranked if 1 / CANDIDATE_MARGIN <= estimate[band] / TARGET_HZ <= CANDIDATE_MARGIN]
+    return (near or ranked)[:MAX_CANDIDATES]
+
+
+class Schedule:
+    """Band and code steps with their measurement windows."""
+
+    def __init__(self, band, code, start):
+        self.bands, self.codes, self.points, self.time = [(0, band)], [(0, code)], [], start
+
+    def hold(self, band, code, window, settle, label=None):
+        if band != self.bands[-1][1]:
+            self.bands.append((self.time, band))
+        if code != self.codes[-1][1]:
+            self.codes.append((self.time, code))
+        self.points.append((label or (band, code), self.time + settle, self.time + settle + window))
+        self.time += settle + window
+
+    def windows(self):
+        return ",".join(f"{begin:.6g}:{end:.6g}" for _, begin, end in self.points)
+
+
+def table_schedule(bands):
+    """Start at band 7, then the carries and end codes of the best band, a supply step, the next band."""
+    best = bands[0]
+    schedule = Schedule(START_BAND, START_CODE, RUNNING[1])
+    schedule.points.append(("running", RUNNING[0], RUNNING[1]))
+    first_settle = BAND_SETTLE if best != START_BAND else CODE_SETTLE
+    for index, (low, high) in enumerate(CARRIES):
+        schedule.hold(best, low, CODE_WINDOW, first_settle if index == 0 else CODE_SETTLE)
+        schedule.hold(best, high, CODE_WINDOW, CODE_SETTLE)
+    schedule.hold(best, 0, LOW_WINDOW, CODE_SETTLE)
+    schedule.hold(best, 1023, CODE_WINDOW, CODE_SETTLE)
+
+    # supply step at the best band's start code
+    schedule.hold(best, START_CODE, CODE_WINDOW, CODE_SETTLE, label="supply_low")
+    step = schedule.time
+    schedule.time += 1e-9
+    schedule.hold(best, START_CODE, CODE_WINDOW, CODE_SETTLE, label="supply_high")
+    supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
+
+    for band in bands[1:]:
+        schedule.hold(band, 0, LOW_WINDOW, BAND_SETTLE)
+        schedule.hold(band, 1023, CODE_WINDOW, CODE_SETTLE)
+        schedule.hold(band, 511, CODE_WINDOW, CODE_SETTLE)
+        schedule.hold(band, 512, CODE_WINDOW, CODE_SETTLE)
+    return schedule, supply
+
+
+def dco_bench():
+    bench = PathBench(PATH_BLOCKS)
+    log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
+    other = bench.other_temp()
+    current, calibration = survey_and_start_away(bench, other)
+    log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz at {other:g} C")
+    bands = candidate_bands(current, calibration)
+    best = bands[0]
+    log(f"table bands {' '.join(map(str, bands))}")
+
+    # codes stepped after one start at band 7, and band 0 started at its lowest code
+    schedule, supply = table_schedule(bands)
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("table"), supply=supply)
+    bench.run("dco_table", plan, f"RUDI DCO path, start at band {START_BAND}, codes of bands "
+              f"{' '.join(map(str, bands))} and a supply step")
+    bench.run("dco_band0", bench.plan([(0, 0)], [(0, 0)], BAND0_END, start_writes("band0")),
+              "RUDI DCO path, start at band 0 code 0")
+
+    values = bench.measure("frequency", "--clock", "table_clock.txt", "--windows", schedule.windows(),
+                           "--allow-stopped", "--threshold", bench.vdd / 2)
+    frequency, edges = {}, {}
+    for index, (label, begin, end) in enumerate(schedule.points):
+        frequency[label] = values[f"frequency_hz_{index}"]
+        edges[label] = int(values[f"edges_{index}"])
+        drift = values[f"drift_ppm_{index}"]
+        log(f"{label} from {begin * 1e9:.1f} to {end * 1e9:.1f} ns: {frequency[label] / 1e6:.4f} MHz, "
+            f"{edges[label]} edges" + (f", {drift:+.0f} ppm from the first half to the second" if edges[label] >= 3
+                                       else ""))
+
+    # bands that hold 500 MHz, frequencies and steps at the carries
+    holding = [band for band in bands if 0 < frequency[(band, 0)] <= TARGET_HZ <= frequency[(band, 1023)]]
+    log(f"bands holding 500 MHz: {' '.join(map(str, holding)) or 'none'}")
+    figure("bands_holding_500mhz", len(holding))
+    for band in bands:
+        for code in (0, 1023):
+            figure(f"f_b{band}_c{code}_mhz", mhz(frequency[(band, code)]))
+        for low, high in CARRIES:
+            if (band, high) not in frequency:
+                continue
+            figure(f"f_b{band}_c{high}_mhz", mhz(frequency[(band, high)]))
+            if frequency[(band, low)] > 0 and frequency[(band, high)] > 0:
+                step = bench.measure("slope", "--x", f"{low},{high}",
+                                     "--y", f"{frequency[(band, low)]:.12g},{frequency[(band, high)]:.12g}")
+                figure(f"step_b{band}_c{high}_ppm", f"{step['relative_ppm']:.1f}")
+
+    # band 0 at its lowest code, from a start
+    band0 = bench.measure("frequency", "--clock", "band0_clock.txt", "--windows",
+                          f"{BAND0_END - BAND0_WINDOW:.6g}:{BAND0_END:.6g}", "--allow-stopped",
+                          "--threshold", bench.vdd / 2)
+    oscillates = band0["edges_0"] >= 3
+    log(f"band 0 code 0: {band0['edges_0']:.0f} rising edges of ck_d0 from {(BAND0_END - BAND0_WINDOW) * 1e9:.0f} "
+        f"to {BAND0_END * 1e9:.0f} ns after a start")
+    figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
+    figure("band0_oscillates", 1 if oscillates else 0)
+
+    # supply and temperature
+    millivolts = bench.vdd * 1e3
+    supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
+                                 "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
+    figure("supply_ppm_per_mv", f"{supply_slope['relative_ppm_magnitude']:.2f}")
+    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                               "--y", f"{frequency['running']:.12g},{calibration:.12g}")
+    figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
+
+    # start latency and its slope
+    start = bench.latency("table", reference="temp")
+    log(f"start latency at band {START_BAND} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
+        f"{bench.temp:g} C, {start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
+    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
+                                  "--scale", 1e12)
+    figure("start_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
+    figure("start_slope_ps_per_c", f"{latency_slope['slope_magnitude']:.3f}")
+    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+
+
+# the whole receiver in SLEEP
+SLEEP_CODES = {"ctle_code": CTLE_CODE, "dco_band": START_BAND, "dco_code": START_CODE, "sd_code": SD_MID, "trim": 0}
+SLEEP_TSTOP = 2e-9
+
+
+def sleep_top_deck(setup, codes, vdd, resolved=True):
+    deck = decks.Deck("RUDI receiver in SLEEP, every enable low and the codes held", setup)
+    if resolved:
+        # The slicer latches evaluate equal inputs while the clocks are held high, and the operating
+        # point then settles on their balanced state, which a real latch leaves on its mismatch.
+        # Hold each latch resolved for the operating point and release it at the start of the run.
+        for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
+            deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
+        deck.add("")
+    deck.add("* transmitter holding a steady 0, 1.0 Vppd behind 50 ohm a side at 1.2 V",
+             "Vtxp txp 0 0.7",
+             "Vtxn txn 0 1.7",
+             "Rtxp txp rxp 50",
+             "Rtxn txn rxn 50",
+             "")
+    deck.add("* block supplies")
+    for name in decks.SUPPLIES:
+        deck.add(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
+    deck.add("", "* every enable low")
+    for net in ("en_bias", "en_ctle", "en_clk", "arm", "force", "cal"):
+        drive(deck, net, [(0, 0)])
+    deck.add("")
+
+    trims = []
+    for _ in range(8):
+        trims += decks.tie(decks.trim_bits(codes["trim"]))
+    ports = (["rxp", "rxn", "0"] + [f"vdd_{name}" for name in decks.SUPPLIES]
+             + ["en_bias", "en_ctle", "en_clk", "arm", "force", "cal"]
+             + decks.tie(decks.code_bits(codes["ctle_code"], 4))
+             + decks.tie(decks.code_bits(codes["dco_band"], 4))
+             + decks.tie(decks.code_bits(codes["dco_code"], 10))
+             + decks.tie(decks.code_bits(codes["sd_code"], 7))
+             + trims + decks.bus("dat", 7) + decks.bus("edg", 7) + ["clk_div", "fire"])
+    deck.add("* receiver, codes held by tie cells", decks.wrap(["Xrx"] + ports + ["rudi_rx"]), "")
+    deck.add("* logic inputs on the outputs")
+    for net in decks.bus("dat", 7) + decks.bus("edg", 7) + ["clk_div", "fire"]:
+        deck.add(f"Cload_{net} {net} 0 2.5f $ one standard-cell input")
+
+    power = " + ".join(f"v(vdd_{name})*i(vdd_{name})" for name in decks.SUPPLIES)
+    deck.control(SLEEP_TSTOP, 0.2e-9, [], extra=[f"let supply_power = -({power})",
+                                                 "wrdata sleep_power.txt supply_power"])
+    return deck
+
+
+def sleep_bench():
+    bench = PathBench(decks.LEAF_BLOCKS, top=True)
+    log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
+
+    # power of the whole receiver with every enable low
+    bench.simulate(sleep_top_deck(bench.setup, SLEEP_CODES, bench.vdd), "sleep_power", ["sleep_power.txt"])
+    power = bench.measure("average", "--wave", "sleep_power.txt", "--from", SLEEP_TSTOP / 2, "--to", SLEEP_TSTOP,
+                          "--scale", 1e3)
+    figure("power_mw", f"{power['average']:.6f}")
+    bench.simulate(sleep_top_deck(bench.setup, SLEEP_CODES, bench.vdd, resolved=False), "sleep_power_balanced",
+                   ["sleep_power.txt"])
+    balanced = bench.measure("average", "--wave", "sleep_power.txt", "--from", SLEEP_TSTOP / 2, "--to", SLEEP_TSTOP,
+                             "--scale", 1e3)
+    log(f"with the slicer latches left to the solver, {balanced['average']:.4f} mW")
+
+    # wake from SLEEP through the default warm-up, and the same start from settled blocks
+    armed = SLEEP_EN + WARMUP
+    wake_edge = armed + WAKE_TIME - ARM_TIME
+    bands, codes = [(0, START_BAND)], [(0, START_CODE)]
+    tstop = wake_edge + 48e-9
+    bench.run("wake", bench.plan(bands, codes, tstop, start_writes("wake"), enables_from=SLEEP_EN, armed=armed),
+              f"RUDI DCO path waking from SLEEP, band {START_BAND} code {START_CODE}")
+    bench.run("settled", bench.plan(bands, codes, WAKE_TIME + 48e-9, start_writes("settled")),
+              f"RUDI DCO path started settled, band {START_BAND} code {START_CODE}")
+
+    # warm-up: iout against its settled value while the ring is still held
+    settle = bench.measure("settle", "--wave", "wake_iout.txt", "--from", SLEEP_EN, "--to", wake_edge,
+                           "--band-ppm", WAKE_BAND_PPM, "--reference", "settled_iout.txt",
+                           "--reference-window", f"{EN_CLK_TIME / 2:.6g}:{WAKE_TIME:.6g}")
+    if not settle["settled"]:
+        log(f"iout is still {settle['final_error_ppm']:.0f} ppm from its settled value when the wake edge "
+            f"arrives, so warmup_ns is only a lower bound")
+    log(f"iout settled value {abs(settle['settled_value']) * 1e6:.3f} uA, error at the wake edge "
+        f"{settle['final_error_ppm']:.0f} ppm")
+    figure("warmup_ns", f"{settle['settle_s'] * 1e9:.3f}")
+    figure("warmup_settled", int(settle["settled"]))
+    if settle["settle_s"] > WARMUP:
+        log(f"FAIL: the warm-up measured ({settle['settle_s'] * 1e9:.1f} ns) exceeds the default {WARMUP * 1e9:.0f} ns")
+
+    # frequency of the first cycles and the start latency against the settled deck
+    clock = bench.measure_running("latency", "--input", "wake_wake.txt", "--clock", "wake_clock.txt",
+                                  "--after", 0, "--threshold", bench.vdd / 2)
+    figure("wake_ring_started", 0 if clock is None else 1)
+    if clock is None:
+        # Keep the exit code for failed simulations; the rows of the missing figures fail as unmeasured.
+        log(f"FAIL: the ring gives no clock within {(tstop - wake_edge) * 1e9:.0f} ns of the wake edge from SLEEP, "
+            "so wake_freq_error_ppm and wake_start_error_ps do not exist")
+        log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+        return
+    start = bench.latency("wake", reference="settled")
+    error = bench.measure("ppm", "--clock", "wake_clock.txt", "--after", start["crossing_s"],
+                          "--reference", "settled_clock.txt", "--reference-after",
+                          start["reference_crossing_s"], "--cycles", WAKE_CYCLES, "--threshold", bench.vdd / 2)
+    log(f"first {WAKE_CYCLES} cycles: {error['frequency_hz'] / 1e6:.4f} MHz from SLEEP, "
+        f"{error['reference_frequency_hz'] / 1e6:.4f} MHz settled")
+    log(f"start latency {start['latency_s'] * 1e9:.4f} ns from SLEEP, "
+        f"{start['reference_latency_s'] * 1e9:.4f} ns settled")
+    figure("wake_freq_error_ppm", f"{error['error_ppm_magnitude']:.1f}")
+    figure("wake_start_error_ps", f"{start['latency_error_ps_magnitude']:.2f}")
+    figure("wake_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
+    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+
+
+# full table over every band, outside CI
+TABLE_WINDOW = 5e-9
+TABLE_BAND_SETTLE = 12e-9
+
+
+def table_bench():
+    bench = PathBench(PATH_BLOCKS)
+    log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
+    schedule = Schedule(0, TABLE_CODES[0], RUNNING[1])
+    for band in range(16):
+        for index, code in enumerate(TABLE_CODES):
+            schedule.hold(band, code, TABLE_WINDOW, TABLE_BAND_SETTLE if index == 0 and band else CODE_SETTLE)
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("full"))
+    bench.run("dco_full_table", plan, "RUDI DCO path, every band at five codes after one start")
+
+    # four data clocks a quarter period apart give enough edges in a short window
+    records = []
+    for (band, code), begin, end in schedule.points:
+        values = bench.measure_running("edgefit", "--clock", "full_clocks.txt", "--after", begin, "--before", end,
+                                       "--phases", 4, "--threshold", bench.vdd / 2)
+        frequency = values["frequency_hz"] if values else 0.0
+        log(f"band {band} code {code}: " + (f"{frequency / 1e6:.3f} MHz" if values else "no clock"))
+        figure(f"f_b{band}_c{code}_mhz", mhz(frequency))
+        if values:
+            records.append(f"dco {band} {code} {frequency:.9g}")
+    with open(os.path.join(bench.workdir, "dco_table.txt"), "w") as handle:
+        handle.write("\n".join(records) + "\n")
+    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+
+
+# records of the model parameter file, from one deck with two transients
+RECORD_CYCLES = 40
+
+
+def model_records(band, code, table_bands=None):
+    """Records dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle.
+
+    Runs one deck in $SIGNOFF_DIR: a start at band and code through the wakedet input edge, 40 cycles
+    and a settled window, a 10 mV supply step, codes 0, 512 and 1023 of table_bands (default the
+    band and its neighbours), and then the same start 10 C away.
+    """
+    bench = PathBench(PATH_BLOCKS)
+    table_bands = table_bands if table_bands is not None else [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
+    running_end = WAKE_TIME + 12e-9 + (RECORD_CYCLES + 6) * 2.2e-9
+    schedule = Schedule(band, code, running_end)
+    schedule.points.append(("settled", running_end - 5 * 2.2e-9, running_end))
+    window = CODE_WINDOW
+    schedule.hold(band, code, window, CODE_SETTLE, label="supply_low")
+    step = schedule.time
+    schedule.time += 1e-9
+    schedule.hold(band, code, window, SUPPLY_SETTLE, label="supply_high")
+    supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
+    for table_band in table_bands:
+        for index, table_code in enumerate((0, 512, 1023)):
+            schedule.hold(table_band, table_code, LOW_WINDOW if table_code == 0 else window,
+                          BAND_SETTLE if index == 0 else CODE_SETTLE)
+
+    # both temperatures in one deck, the second transient after option temp
+    other = bench.other_temp()
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("records"), supply=supply)
+    plan["extra"] = [f"option temp={other:g}", f"tran 2p {RUNNING[1]:.6g} 0 {bench.maxstep:.3g}"] + [
+        decks.wrap([f"wrdata {name.replace('records', 'records_other')}"] + vectors)
+        for name, vectors in start_writes("records")]
+    bench.simulate(path_deck(bench.setup, f"RUDI DCO path records, band {band} code {code}", plan), "dco_records",
+                   [name for name, _ in start_writes("records")] + ["records_other_clock.txt"])
+
+    values = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", schedule.windows(),
+                           "--allow-stopped", "--threshold", bench.vdd / 2)
+    frequency = {label: values[f"frequency_hz_{index}"] for index, (label, _, _) in enumerate(schedule.points)}
+    start = bench.latency("records", reference="records_other")
+    cycles = bench.measure("cycles", "--clock", "records_clock.txt", "--after", start["crossing_s"],
+                           "--cycles", RECORD_CYCLES, "--settled",
+                           f"{schedule.points[0][1]:.6g}:{schedule.points[0][2]:.6g}", "--threshold", bench.vdd / 2)
+    millivolts = bench.vdd * 1e3
+    supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
+                                 "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
+    window = f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}"
+    here = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", window, "--threshold", bench.vdd / 2)
+    there = bench.measure("frequency", "--clock", "records_other_clock.txt", "--windows", window,
+                          "--threshold", bench.vdd / 2)
+    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                               "--y", f"{here['frequency_hz_0']:.12g},{there['frequency_hz_0']:.12g}")
+    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
+                                  "--scale", 1e12)
+
+    records = [f"dco {band} {code} {frequency['settled']:.9g}"]
+    for label, value in frequency.items():
+        if not isinstance(label, tuple) or label == (band, code):
+            continue
+        if value > 0:
+            records.append(f"dco {label[0]} {label[1]} {value:.9g}")
+        else:
+            log(f"band {label[0]} code {label[1]} gives no clock and has no dco record")
+    records += [f"dco_supply_ppm_per_mv {supply_slope['relative_ppm']:.4g}",
+                f"dco_temp_ppm_per_c {temp_slope['relative_ppm']:.4g}",
+                f"start_slope_ps_per_c {latency_slope['slope']:.4g}"]
+    records += [f"start_cycle {k} {cycles[f'ratio_{k}']:.7f}" for k in range(1, RECORD_CYCLES + 1)]
+    return records
+
+
+def collect(folder, corners):
+    """Markdown table of the dco_table logs, one column a corner."""
+    found = {}
+    for corner in corners:
+        with open(os.path.join(folder, f"{corner}.log")) as handle:
+            for match in re.finditer(r"^f_b(\d+)_c(\d+)_mhz = (\S+)$", handle.read(), re.M):
+                found[(int(match.group(1)), int(match.group(2)), corner)] = match.group(3)
+    lines = [f"| Band | Code | {' | '.join(f'{corner} (MHz)' for corner in corners)} |",
+             "|---|---|" + "---|" * len(corners)]
+    for band in range(16):
+        for code in TABLE_CODES:
+            cells = [found.get((band, code, corner), "missing") for corner in corners]
+            if all(cell == "missing" for cell in cells):
+                raise BenchError(f"no corner has band {band} code {code}")
+            lines.append(f"| {band} | {code} | {' | '.join(cells)} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="RUDI DCO path benches")
+    parser.add_argument("bench", choices=["dco", "sleep", "table", "records", "collect"])
+    parser.add_argument("rest", nargs="*", help="records: band and code; collect: the log folder, then the corners")
+    arguments = parser.parse_args()
+    BENCH_NAME[0] = arguments.bench
+    try:
+        if arguments.bench == "collect":
+            print(f"<!-- generated by make dco_table from the logs in {arguments.rest[0]} -->")
+            print(collect(arguments.rest[0], arguments.rest[1:]))
+            return 0
+        if arguments.bench == "dco":
+            dco_bench()
+        elif arguments.bench == "sleep":
+            sleep_bench()
+        elif arguments.bench == "records":
+            records = model_records(int(arguments.rest[0]), int(arguments.rest[1]))
+            workdir = os.environ["SIGNOFF_DIR"]
+            with open(os.path.join(workdir, "dco_records.txt"), "w") as handle:
+                handle.write("\n".join(records) + "\n")
+            for record in records:
+                log(record)
+            figure("records", len(records))
+        else:
+            table_bench()
+    except (BenchError, OSError, ValueError, KeyError) as error:
+        log(f"FAIL: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
