@@ -5,15 +5,17 @@ CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -Imodel
 BIN := build/bin
 CONFIG := signoff/rudi.toml
 
-MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp
-MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset_measure.h model/clock_measure.h
+MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp \
+	model/lane_compare.cpp
+MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset_measure.h model/clock_measure.h \
+	model/lane_compare.h
 LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
 .PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/rudi_link $(BIN)/logic_bench
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
 $(BIN):
 	mkdir -p $@
@@ -47,11 +49,17 @@ $(VERILATED)/Vrudi_logic__ALL.a: $(RTL)
 $(BIN)/rudi_link: $(LOGIC_SOURCES) model/rudi_link.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)
 	$(CXX) $(LOGIC_CXXFLAGS) $(LOGIC_SOURCES) model/rudi_link.cpp $(LOGIC_LIBS) -o $@
 
+$(BIN)/rudi_lane: $(LOGIC_SOURCES) model/rudi_lane.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)
+	$(CXX) $(LOGIC_CXXFLAGS) $(LOGIC_SOURCES) model/rudi_lane.cpp $(LOGIC_LIBS) -o $@
+
 $(BIN)/logic_bench: $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)
 	$(CXX) $(LOGIC_CXXFLAGS) $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_LIBS) -o $@
 
 $(BIN)/test_offset: $(MEASURE_SOURCES) tests/test_offset.cpp $(MEASURE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_offset.cpp -o $@
+
+$(BIN)/test_lane_compare: $(MEASURE_SOURCES) tests/test_lane_compare.cpp $(MEASURE_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_lane_compare.cpp -o $@
 
 $(BIN)/test_clock_measure: $(MEASURE_SOURCES) tests/test_clock_measure.cpp $(MEASURE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_clock_measure.cpp -o $@
@@ -63,6 +71,7 @@ test: all
 	$(BIN)/test_link
 	$(BIN)/test_offset
 	$(BIN)/test_clock_measure
+	$(BIN)/test_lane_compare
 	python3 tests/channel_pulse.py
 
 # logic lint, synthesis, reset test and directed testbenches

@@ -1,5 +1,6 @@
 // RUDI measurement tool
 #include "clock_measure.h"
+#include "lane_compare.h"
 #include "measure.h"
 #include "pulse.h"
 #include "start_path.h"
@@ -52,7 +53,8 @@ const char* usage_text =
     " --reference-window T0:T1 [--vector 0]\n"
     "  rudi_measure average --wave W.txt --from T0 --to T1 [--vector 0] [--scale S]\n"
     "  rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]\n"
-    "  rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]\n";
+    "  rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]\n"
+    "  rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..\n";
 
 class Options {
 public:
@@ -699,6 +701,42 @@ Figures run_edgefit(const Options& options)
     };
 }
 
+std::vector<double> number_list(const Options& options, const std::string& name)
+{
+    std::vector<double> values;
+    std::stringstream list(options.text(name));
+    std::string item;
+    while (std::getline(list, item, ','))
+        values.push_back(Options::to_number(name, item));
+    if (values.empty())
+        throw rudi::InputError("--" + name + " is empty");
+    return values;
+}
+
+Figures run_model_error(const Options& options)
+{
+    auto eye_of = [&](const std::string& prefix) {
+        std::vector<double> eye = number_list(options, prefix + "-eye");
+        if (eye.size() != 2)
+            throw rudi::InputError("--" + prefix + "-eye needs the height in mV and the width in UI");
+        rudi::EyeSummary summary;
+        summary.height = eye[0];
+        summary.width_ui = eye[1];
+        summary.phases_ui = number_list(options, prefix + "-phases");
+        return summary;
+    };
+    rudi::EyeSummary model = eye_of("model");
+    rudi::EyeSummary lane = eye_of("lane");
+    rudi::ModelError error = rudi::compare_with_lane(model, lane);
+    std::cerr << "model-error: largest phase difference at listed bit " << error.phase_index + 1 << " of "
+              << lane.phases_ui.size() << '\n';
+    return {
+        {"model_eye_height_error_pct", real_text(error.height_pct)},
+        {"model_eye_width_error_pct", real_text(error.width_pct)},
+        {"model_phase_error_ui", real_text(error.phase_ui)},
+    };
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -769,6 +807,9 @@ int main(int argc, char** argv)
             figures = run_slope(Options(argc, argv, {"x", "y", "scale"}, {}));
         } else if (command == "edgefit") {
             figures = run_edgefit(Options(argc, argv, {"clock", "after", "before", "skip", "phases", "threshold"}, {}));
+        } else if (command == "model-error") {
+            figures = run_model_error(
+                Options(argc, argv, {"model-eye", "lane-eye", "model-phases", "lane-phases"}, {}));
         } else {
             std::cerr << "rudi_measure: unknown command '" << command << "'\n" << usage_text;
             return 2;

@@ -1,0 +1,226 @@
+// Model against lane comparison tests
+#include "lane_compare.h"
+#include "measure.h"
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+using rudi::EyeSummary;
+using rudi::InputError;
+using rudi::MeasureError;
+
+const std::string work_dir = "build/test_lane_compare/";
+const std::string tool = "build/bin/rudi_measure";
+
+class CaseFailure : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+void check(bool condition, const std::string& message)
+{
+    if (!condition)
+        throw CaseFailure(message);
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& name)
+{
+    if (!(std::fabs(value - expected) <= tolerance)) {
+        std::ostringstream text;
+        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
+        throw CaseFailure(text.str());
+    }
+}
+
+template <class Error>
+void check_throws(const std::function<void()>& action, const std::string& needle, const std::string& name)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        std::string message = error.what();
+        check(message.find(needle) != std::string::npos,
+              name + ": message '" + message + "' does not contain '" + needle + "'");
+        return;
+    }
+    throw CaseFailure(name + ": no error raised");
+}
+
+EyeSummary eye(double height, double width, std::vector<double> phases)
+{
+    EyeSummary summary;
+    summary.height = height;
+    summary.width_ui = width;
+    summary.phases_ui = phases;
+    return summary;
+}
+
+// Cases on the function
+
+void known_answer()
+{
+    // model eye 10% low in height and 5% wide in width, relative to the lane
+    auto error = rudi::compare_with_lane(eye(450.0, 0.84, {-0.05, 0.02}), eye(500.0, 0.80, {-0.08, -0.01}));
+    check_near(error.height_pct, 10.0, 1e-9, "height error");
+    check_near(error.width_pct, 5.0, 1e-9, "width error");
+    check_near(error.phase_ui, 0.03, 1e-12, "phase error");
+}
+
+void relative_to_lane_not_model()
+{
+    // a factor of 2 either way gives 100% and 50%, so the reference can't be swapped unseen
+    auto high = rudi::compare_with_lane(eye(200.0, 0.8, {0.0}), eye(100.0, 0.8, {0.0}));
+    auto low = rudi::compare_with_lane(eye(100.0, 0.8, {0.0}), eye(200.0, 0.8, {0.0}));
+    check_near(high.height_pct, 100.0, 1e-9, "model twice the lane");
+    check_near(low.height_pct, 50.0, 1e-9, "model half the lane");
+}
+
+void worst_phase_both_orders()
+{
+    auto first = rudi::compare_with_lane(eye(1.0, 1.0, {0.10, 0.0}), eye(1.0, 1.0, {0.0, 0.03}));
+    auto second = rudi::compare_with_lane(eye(1.0, 1.0, {0.0, 0.10}), eye(1.0, 1.0, {0.03, 0.0}));
+    check_near(first.phase_ui, 0.10, 1e-12, "worst first");
+    check(first.phase_index == 0, "worst first at index 0");
+    check_near(second.phase_ui, 0.10, 1e-12, "worst second");
+    check(second.phase_index == 1, "worst second at index 1");
+
+    // a model late and a model early by the same amount count alike
+    auto late = rudi::compare_with_lane(eye(1.0, 1.0, {0.05}), eye(1.0, 1.0, {0.0}));
+    auto early = rudi::compare_with_lane(eye(1.0, 1.0, {-0.05}), eye(1.0, 1.0, {0.0}));
+    check_near(late.phase_ui, 0.05, 1e-12, "late");
+    check_near(early.phase_ui, 0.05, 1e-12, "early");
+}
+
+void bad_inputs()
+{
+    check_throws<MeasureError>([] { rudi::compare_with_lane(eye(1.0, 1.0, {0.0}), eye(0.0, 0.5, {0.0})); },
+                               "lane eye is closed", "closed lane height");
+    check_throws<MeasureError>([] { rudi::compare_with_lane(eye(1.0, 1.0, {0.0}), eye(1.0, 0.0, {0.0})); },
+                               "lane eye is closed", "closed lane width");
+    check_throws<InputError>([] { rudi::compare_with_lane(eye(1.0, 1.0, {0.0, 0.1}), eye(1.0, 1.0, {0.0})); },
+                             "same number", "phase counts differ");
+    check_throws<InputError>([] { rudi::compare_with_lane(eye(1.0, 1.0, {}), eye(1.0, 1.0, {})); },
+                             "at least one", "no phases");
+    check_throws<InputError>([] { rudi::compare_with_lane(eye(NAN, 1.0, {0.0}), eye(1.0, 1.0, {0.0})); },
+                             "model eye height", "not a number");
+}
+
+// Cases on the command line
+
+struct ToolRun {
+    int status = -1;
+    std::string out;
+    std::string err;
+};
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+ToolRun run_tool(const std::string& arguments)
+{
+    check(std::filesystem::exists(tool), tool + " is not built");
+    std::string out_path = work_dir + "stdout.txt";
+    std::string err_path = work_dir + "stderr.txt";
+    int raw = std::system((tool + " " + arguments + " >" + out_path + " 2>" + err_path).c_str());
+    ToolRun run;
+    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    run.out = read_text(out_path);
+    run.err = read_text(err_path);
+    return run;
+}
+
+std::map<std::string, double> figures(const std::string& out)
+{
+    std::map<std::string, double> result;
+    std::istringstream lines(out);
+    std::string name;
+    std::string equals;
+    double value = 0.0;
+    while (lines >> name >> equals >> value)
+        result[name] = value;
+    return result;
+}
+
+void tool_known_answer()
+{
+    ToolRun run = run_tool("model-error --model-eye 550,0.9 --lane-eye 500,0.8 --model-phases 0.01,0.05 "
+                           "--lane-phases -0.02,0.04");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    auto table = figures(run.out);
+    check(table.count("model_eye_height_error_pct") && table.count("model_eye_width_error_pct") &&
+              table.count("model_phase_error_ui"),
+          "figures missing: " + run.out);
+    check_near(table["model_eye_height_error_pct"], 10.0, 1e-6, "height");
+    check_near(table["model_eye_width_error_pct"], 12.5, 1e-6, "width");
+    check_near(table["model_phase_error_ui"], 0.03, 1e-9, "phase");
+}
+
+void tool_bad_inputs()
+{
+    struct Bad {
+        std::string arguments;
+        int status;
+        std::string needle;
+    };
+    std::vector<Bad> cases = {
+        {"model-error --model-eye 550 --lane-eye 500,0.8 --model-phases 0 --lane-phases 0", 2, "height in mV"},
+        {"model-error --model-eye 550,x --lane-eye 500,0.8 --model-phases 0 --lane-phases 0", 2, "not a number"},
+        {"model-error --model-eye 550,0.9 --lane-eye 500,0.8 --model-phases 0,0 --lane-phases 0", 2, "same number"},
+        {"model-error --model-eye 550,0.9 --lane-eye 0,0 --model-phases 0 --lane-phases 0", 3, "closed"},
+        {"model-error --model-eye 550,0.9 --model-phases 0 --lane-phases 0", 2, "lane-eye"},
+    };
+    for (const Bad& bad : cases) {
+        ToolRun run = run_tool(bad.arguments);
+        check(run.status == bad.status, "exit " + std::to_string(run.status) + " for: " + bad.arguments);
+        check(run.out.empty(), "figures printed on failure: " + run.out);
+        check(run.err.find(bad.needle) != std::string::npos, "stderr '" + run.err + "' lacks '" + bad.needle + "'");
+    }
+}
+
+}  // namespace
+
+int main()
+{
+    std::vector<std::pair<std::string, std::function<void()>>> cases = {
+        {"known_answer", known_answer},
+        {"relative_to_lane_not_model", relative_to_lane_not_model},
+        {"worst_phase_both_orders", worst_phase_both_orders},
+        {"bad_inputs", bad_inputs},
+        {"tool_known_answer", tool_known_answer},
+        {"tool_bad_inputs", tool_bad_inputs},
+    };
+
+    std::filesystem::create_directories(work_dir);
+    int passed = 0;
+    int failed = 0;
+    for (const auto& test : cases) {
+        try {
+            test.second();
+            ++passed;
+            std::cout << "pass  " << test.first << std::endl;
+        } catch (const std::exception& failure) {
+            ++failed;
+            std::cout << "FAIL  " << test.first << ": " << failure.what() << std::endl;
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed" << std::endl;
+    return failed == 0 ? 0 : 1;
+}
