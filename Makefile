@@ -13,7 +13,7 @@ LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp 
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
@@ -131,6 +131,14 @@ lane-offset: all
 # record of the slicer-offset and ctle-offset runs, for the model's offset records
 offset-record:
 	python3 benches/offset_record.py --runs $(OFFSET_RUNS)
+
+# long-channel lane at tt started from SLEEP, outside CI
+LANE_SLEEP_RUN := build/signoff/lane_sleep.sim.lane_sleep/spec/lane_sleep/tt
+
+lane_sleep: all
+	signoff sim benches/lane_sleep.toml lane_sleep --corner tt
+	python3 doc/plots/plot_lane_sleep.py $(LANE_SLEEP_RUN) build/lane_sleep.png \
+	  --label "lane_long tt from SLEEP, transistor schematic, make lane_sleep"
 
 # whole sign-off, then the open items
 check: all test

@@ -1,11 +1,11 @@
 #!/bin/bash
-# Lane bench, long or short channel
+# Lane and link model benches
 set -euo pipefail
 
-channel=${1:-}
-case "$channel" in
-  long|short|characterise) ;;
-  *) echo "usage: bash benches/lane.sh long|short|characterise" >&2; exit 2 ;;
+bench=${1:-}
+case "$bench" in
+  long|short|characterise|link_model|sleep) ;;
+  *) echo "usage: bash benches/lane.sh long|short|characterise|link_model|sleep" >&2; exit 2 ;;
 esac
 
 # check the sign-off environment
@@ -16,11 +16,17 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER; do
   fi
 done
 
-# characterisation alone, for the parameter files
-if [ "$channel" = characterise ]; then
-  echo "lane: characterisation at corner $SIGNOFF_CORNER" >&2
-  exec python3 benches/characterise.py
-fi
-
-echo "lane: $channel channel at corner $SIGNOFF_CORNER" >&2
-exec python3 benches/lane_bench.py --channel "$channel"
+case "$bench" in
+  characterise)
+    echo "lane: characterisation at corner $SIGNOFF_CORNER" >&2
+    exec python3 benches/characterise.py ;;
+  link_model)
+    echo "lane: link model at corner $SIGNOFF_CORNER" >&2
+    exec python3 benches/lane_bench.py --link-model ;;
+  sleep)
+    echo "lane: long channel from SLEEP at corner $SIGNOFF_CORNER" >&2
+    exec python3 benches/lane_bench.py --channel long --from-sleep ;;
+  *)
+    echo "lane: $bench channel at corner $SIGNOFF_CORNER" >&2
+    exec python3 benches/lane_bench.py --channel "$bench" ;;
+esac

@@ -12,19 +12,21 @@ import numpy as np
 import lane_decks as decks
 from lane_decks import UI
 
-CTLE_CODES = {"long": [15, 13, 11, 9], "short": [9, 7, 5, 3]}
-AC_STEP = 62.5e6
-AC_POINTS = 192
-LINEAR_EYE_BINS = 128
-EDGE = 60e-12
-TARGET_HZ = 500e6
 MAIN_SEED = 1
-SEARCH_SEED = 3
 IDLE = 12e-9
 EN_CLK_TIME = 3e-9
 ARM_TIME = 5e-9
 FIRST_BIT, LAST_BIT = 40, 127
-CENTRE_BIT = (FIRST_BIT + LAST_BIT) // 2
+
+# wake from SLEEP: the enables at SLEEP_EN, arm after the default warm-up, the wake edge after arm
+SLEEP_EN = 1e-9
+WARMUP = 24e-9
+SLEEP_IDLE = 31e-9
+
+# DCO points measured on transistors around the trained code
+NEIGHBOUR_CODES = 32
+TRAINED_SETTLE = 80e-9
+JTOL_CHANNEL = "long"
 
 
 class BenchError(Exception):
@@ -167,157 +169,64 @@ class Lane:
             raise BenchError(f"tx.py failed: {result.stderr.strip()}")
         return os.path.join(folder, "tx_pwl.sp"), os.path.join(folder, "sent_bits.txt")
 
-    # CTLE code with the best linear eye at the slicer inputs
-    def choose_ctle_code(self):
-        codes = CTLE_CODES[self.channel]
-        deck = decks.ctle_deck(self.setup, self.channel, codes, AC_POINTS, AC_STEP)
-        self.simulate(deck, "ctle_search", ["ctle_ac.txt"])
-
-        # The AC source is 1 V open-circuit differential and a transmitted 1 moves it by 2 V.
-        best = None
-        for index, code in enumerate(codes):
-            pulse_file = f"ctle_pulse_c{code}.txt"
-            pulse = self.measure("pulse", "--ac", "ctle_ac.txt", "--pair", index, "--ui", UI, "--edge", EDGE,
-                                 "--amplitude", 2, "--step", UI / LINEAR_EYE_BINS, "--out", pulse_file)
-            eye = self.measure("linear-eye", "--pulse", pulse_file, "--ui", UI, "--bins", LINEAR_EYE_BINS)
-            height, width, centre = eye["eye_height_v"], eye["eye_width_ui"], eye["eye_centre_s"]
-            log(f"ctle code {code}: pulse peak {pulse['pulse_peak_v'] * 1e3:.1f} mV, linear eye {height * 1e3:.1f} mV, "
-                f"{width:.3f} UI, centre of bit 0 at {centre * 1e9:.3f} ns")
-            if best is None or (height, width) > best[0]:
-                best = ((height, width), code, centre)
-        return best[1], best[2]
-
-    # DCO frequency at one band and code, from ck_d0
-    def dco_frequency(self, band, code):
-        start, tstop = 2e-9, 12e-9
-        name = f"dco_b{band}_c{code}"
-        self.simulate(decks.dco_deck(self.setup, band, code, start, tstop), name, ["dco.txt"])
-        self.wave("dco.txt", tstop)
-        fit = self.measure("frequency", "--clock", "dco.txt", "--windows", f"{start + 3e-9:.6g}:{tstop:.6g}",
-                           "--threshold", self.vdd / 2)
-        frequency = fit["frequency_hz_0"]
-        log(f"dco band {band} code {code}: {frequency / 1e6:.3f} MHz")
-        return frequency
-
-    # band whose centre is nearest 500 MHz, then the fine code by secant steps
+    # DCO codes for the characterisation's start path: the anchor of the DCO records
     def choose_dco_codes(self):
-        centre = {}
-        low, high = 0, 15
-        while low < high:
-            middle = (low + high) // 2
-            centre[middle] = self.dco_frequency(middle, 512)
-            if centre[middle] < TARGET_HZ:
-                low = middle + 1
-            else:
-                high = middle
-        band = low
-        if band not in centre:
-            centre[band] = self.dco_frequency(band, 512)
-        if band > 0 and centre[band] >= TARGET_HZ:
-            if band - 1 not in centre:
-                centre[band - 1] = self.dco_frequency(band - 1, 512)
-            if abs(centre[band - 1] - TARGET_HZ) < abs(centre[band] - TARGET_HZ):
-                band -= 1
+        if not getattr(self, "dco_anchor", None):
+            raise BenchError("the DCO records are not measured yet, so the start path has no DCO codes")
+        return self.dco_anchor
 
-        measured = {512: centre[band]}
-        other = 768 if measured[512] < TARGET_HZ else 256
-        measured[other] = self.dco_frequency(band, other)
-        for _ in range(2):
-            nearest = sorted(measured, key=lambda code: abs(measured[code] - TARGET_HZ))[:2]
-            slope = (measured[nearest[0]] - measured[nearest[1]]) / (nearest[0] - nearest[1])
-            if slope <= 0:
-                raise BenchError(f"DCO frequency does not rise with code in band {band}")
-            code = int(round(nearest[0] + (TARGET_HZ - measured[nearest[0]]) / slope))
-            code = min(max(code, 0), 1023)
-            if code in measured:
-                break
-            measured[code] = self.dco_frequency(band, code)
-        code = min(measured, key=lambda value: abs(measured[value] - TARGET_HZ))
-        error = measured[code] / TARGET_HZ - 1
-        if abs(error) > 0.002:
-            raise BenchError(f"DCO reaches no closer than {error * 1e6:.0f} ppm of 500 MHz")
-        return band, code, measured[code]
+    # run a model tool and read its figures
+    def model_tool(self, tool, *arguments):
+        path = os.path.join(self.root, "build/bin", tool)
+        if not os.access(path, os.X_OK):
+            raise BenchError(f"{path} is missing; build it with make first")
+        before = cpu_seconds()
+        result = subprocess.run([path] + [str(item) for item in arguments], cwd=self.workdir,
+                                capture_output=True, text=True)
+        with open(os.path.join(self.workdir, f"{tool}_{arguments[0]}.log"), "a") as handle:
+            handle.write(result.stderr + result.stdout)
+        if result.returncode != 0:
+            raise BenchError(f"{tool} {arguments[0]} failed: {result.stderr.strip()}")
+        log(f"{tool} {arguments[0]}: {cpu_seconds() - before:.1f} s CPU")
+        values = {}
+        for line in result.stdout.splitlines():
+            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                values[match.group(1)] = float(match.group(2))
+        return values, result.stdout
 
-    # slicer offset and trim step on one slicer, which stands for all eight
-    def choose_trim(self):
-        trims, ramp, tstop, period = [0, 3], 24e-3, 96e-9, 2e-9
-        outputs = ["slicer0.txt", "slicer1.txt", "slicer_clk.txt"]
-        self.simulate(decks.slicer_deck(self.setup, trims, ramp, tstop, period), "slicer_trim", outputs)
-        result = self.measure("trim", "--clock", "slicer_clk.txt", "--slicers", "slicer0.txt,slicer1.txt",
-                              "--trims", ",".join(str(trim) for trim in trims),
-                              "--ramp", f"{-ramp / 2:g},{ramp / 2:g}", "--tstop", f"{tstop:g}",
-                              "--read-delay", f"{0.45 * period:g}", "--threshold", self.vdd / 2)
-        offset, step, trim = result["offset_mv"] * 1e-3, result["step_mv"] * 1e-3, int(result["trim"])
-        log(f"slicer offset {offset * 1e3:.2f} mV, trim step {step * 1e3:.2f} mV, trim {trim}")
-        return trim, offset, step
 
-    # data clock edges for one start-delay code
-    def start_phase(self, codes, centre):
-        tstop = IDLE + centre + 12e-9
-        name = f"start_sd{codes['sd_code']}"
-        writes = [("start_clocks.txt", [f"v(xrx.ck_d{k})" for k in range(4)])]
-        deck = decks.lane_deck(self.setup, self.channel, codes, tstop, writes,
-                               {"en_clk": EN_CLK_TIME, "arm": ARM_TIME})
-        self.simulate(deck, name, ["start_clocks.txt"])
-
-        # fit the data clock edges after the first ring cycle
-        self.wave("start_clocks.txt", tstop)
-        fit = self.measure("edgefit", "--clock", "start_clocks.txt", "--after", IDLE, "--skip", 4,
-                           "--threshold", self.vdd / 2)
-        if fit["edges"] < 6:
-            raise BenchError(f"{name}: the data clocks give {fit['edges']:.0f} edges after the first ring cycle")
-        first, slope, residual = fit["first_edge_s"], fit["spacing_s"], fit["residual_s"]
-        if residual > 50e-12:
-            raise BenchError(f"{name}: data clock edges stray {residual * 1e12:.0f} ps from even spacing")
-        return first, slope
-
-    # start-delay code that puts the data clocks at the eye centre
-    def choose_start_code(self, codes, centre):
-        low, high = 32, 96
-        phases = {}
-        for code in (low, high):
-            first, spacing = self.start_phase(dict(codes, sd_code=code), centre)
-            phases[code] = (first - IDLE - centre) / UI + CENTRE_BIT * (spacing / UI - 1)
-            log(f"start delay code {code}: data clocks {(first - IDLE) * 1e9:.3f} ns after the wake edge, "
-                f"ring period {4 * spacing * 1e9:.4f} ns, phase {phases[code]:.3f} UI at bit {CENTRE_BIT}")
-        slope = (phases[high] - phases[low]) / (high - low)
-        if slope <= 0:
-            raise BenchError("start delay does not grow with its code")
-        options = []
-        for whole in range(-20, 21):
-            code = low + (whole - phases[low]) / slope
-            if 0 <= code <= 127:
-                options.append(int(round(code)))
-        if not options:
-            raise BenchError("no start-delay code reaches the eye centre")
-        code = min(options, key=lambda value: abs(value - 64))
-        log(f"start delay {slope * UI * 1e12:.1f} ps a step, code {code}")
-        return code
-
-    # whole lane
-    def run_lane(self, codes, centre):
-        tstop = IDLE + centre + (LAST_BIT + 27) * UI
-        sent = self.sent
+    # whole lane, from the CTLE biased or from SLEEP
+    def run_lane(self, codes, from_sleep=False):
+        if from_sleep:
+            idle = SLEEP_IDLE
+            timing = {"enables": SLEEP_EN, "en_clk": SLEEP_EN, "arm": SLEEP_EN + WARMUP, "vdd": float(self.vdd)}
+        else:
+            idle = IDLE
+            timing = {"en_clk": EN_CLK_TIME, "arm": ARM_TIME}
+        self.setup["tx"], sent = self.transmitter("tx_lane", MAIN_SEED, idle, LAST_BIT + 40)
+        tstop = idle + self.flight_allowance + (LAST_BIT + 27) * UI
         writes = [("checks.txt", ["v(rxp,rxn)", "v(fire)", "v(xrx.p0)", "v(clk_div)"]),
                   ("words_clock.txt", ["v(clk_div)"]),
                   ("words_data.txt", [f"v(dat{k})" for k in range(8)]),
                   ("eye.txt", ["v(xrx.ctlep,xrx.ctlen)"]),
                   ("clocks.txt", [f"v(xrx.ck_d{k})" for k in range(4)])]
-        deck = decks.lane_deck(self.setup, self.channel, codes, tstop, writes,
-                               {"en_clk": EN_CLK_TIME, "arm": ARM_TIME})
+        if from_sleep:
+            writes.append(("sleep_nodes.txt", ["v(en_bias)", "v(en_clk)", "v(arm)", "v(xrx.iout)", "v(xrx.start)"]))
+        deck = decks.lane_deck(self.setup, self.channel, codes, tstop, writes, timing)
         self.simulate(deck, "lane", [name for name, _ in writes] + ["power.txt"])
 
         # arrival of the wake edge and quiet start-up
         time, values = self.wave("checks.txt", tstop)
         differential = values[:, 0]
-        idle_level = np.interp(IDLE - 0.1e-9, time, differential)
-        after = np.where((time > IDLE - 0.1e-9) & (differential > idle_level + 0.1 * abs(idle_level)))[0]
+        idle_level = np.interp(idle - 0.1e-9, time, differential)
+        after = np.where((time > idle - 0.1e-9) & (differential > idle_level + 0.1 * abs(idle_level)))[0]
         if len(after) == 0:
             raise BenchError("the wake edge never reaches the receiver")
         arrival = time[after[0]]
         log(f"wake edge reaches the receiver at {arrival * 1e9:.3f} ns")
-        if ARM_TIME > arrival - 5e-9:
-            self.failures.append(f"arm rises {(arrival - ARM_TIME) * 1e9:.2f} ns before the wake edge")
+        if timing["arm"] > arrival - 5e-9:
+            self.failures.append(f"arm rises {(arrival - timing['arm']) * 1e9:.2f} ns before the wake edge")
         before = time <= arrival
         for column, name in ((1, "fire"), (2, "p0"), (3, "clk_div")):
             swing = np.ptp(values[before, column])
@@ -337,24 +246,283 @@ class Lane:
         figure("bits_matched", int(aligned["bits_matched"]))
         figure("first_good_ui", int(aligned["first_good_ui"]))
 
-        lane_eye = self.measure("eye", "--wave", "eye.txt", "--sent", sent, "--t-wake", IDLE,
+        lane_eye = self.measure("eye", "--wave", "eye.txt", "--sent", sent, "--t-wake", idle,
                                 "--ui", UI, "--first", FIRST_BIT, "--last", LAST_BIT,
                                 "--max-delay-ui", 16)
         figure("eye_height_mv", f"{lane_eye['eye_height_mv']:.2f}")
         figure("eye_width_ui", f"{lane_eye['eye_width_ui']:.3f}")
 
-        supply_time, power = self.wave("power.txt", tstop)
-        window = supply_time >= arrival
-        average = np.trapezoid(power[window, 0], supply_time[window]) / (tstop - arrival)
-        log(f"average supply power {average * 1e3:.2f} mW after the wake edge")
-        figure("energy_pj_per_bit", f"{average * UI * 1e12:.3f}")
-        figure("simulated_ui", f"{(tstop - IDLE) / UI:.1f}")
+        # power from the wake edge's arrival, as the summed supply power of the analog top
+        supply = self.measure("average", "--wave", "power.txt", "--from", arrival, "--to", tstop)
+        log(f"average supply power {supply['average'] * 1e3:.2f} mW after the wake edge")
+        energy = self.measure("average", "--wave", "power.txt", "--from", arrival, "--to", tstop,
+                              "--scale", UI * 1e12)
+        figure("energy_pj_per_bit", f"{energy['average']:.3f}")
+        figure("simulated_ui", int(round((tstop - idle) / UI)))
 
-        phase = self.measure("phase", "--clock", "clocks.txt", "--t-wake", IDLE, "--ui", UI,
+        phase = self.measure("phase", "--clock", "clocks.txt", "--t-wake", idle, "--ui", UI,
                              "--delay", lane_eye["eye_delay_s"], "--centre", lane_eye["eye_centre_ui"],
                              "--bits", f"{FIRST_BIT},{LAST_BIT}", "--threshold", self.vdd / 2)
-        for bit in (FIRST_BIT, LAST_BIT):
-            figure(f"sampling_phase_bit{bit}_ui", f"{phase[f'sampling_phase_bit{bit}_ui']:.3f}")
+        lane_phases = [phase[f"sampling_phase_bit{bit}_ui"] for bit in (FIRST_BIT, LAST_BIT)]
+        for bit, value in zip((FIRST_BIT, LAST_BIT), lane_phases):
+            figure(f"sampling_phase_bit{bit}_ui", f"{value:.3f}")
+        return lane_eye, lane_phases
+
+    # model eye and sampling phase at the same codes, against the lane's
+    def compare_model(self, params, codes, lane_eye, lane_phases):
+        model, _ = self.model_tool("rudi_link", "eye", "--params", params, "--channel", self.channel,
+                                   "--ctle-code", codes["ctle_code"], "--dco-band", codes["dco_band"],
+                                   "--dco-code", codes["dco_code"], "--sd-code", codes["sd_code"])
+        names = [f"model_sampling_phase_bit{bit}_ui" for bit in (FIRST_BIT, LAST_BIT)]
+        missing = [name for name in ["model_eye_height_mv", "model_eye_width_ui"] + names if name not in model]
+        if missing:
+            raise BenchError(f"rudi_link eye gave no {' '.join(missing)}")
+        figure("model_eye_height_mv", f"{model['model_eye_height_mv']:.2f}")
+        figure("model_eye_width_ui", f"{model['model_eye_width_ui']:.3f}")
+        for bit, name in zip((FIRST_BIT, LAST_BIT), names):
+            figure(f"model_sampling_phase_bit{bit}_ui", f"{model[name]:.3f}")
+        error = self.measure("model-error",
+                             "--model-eye", f"{model['model_eye_height_mv']:.6g},{model['model_eye_width_ui']:.6g}",
+                             "--lane-eye", f"{lane_eye['eye_height_mv']:.6g},{lane_eye['eye_width_ui']:.6g}",
+                             "--model-phases", ",".join(f"{model[name]:.6g}" for name in names),
+                             "--lane-phases", ",".join(f"{value:.6g}" for value in lane_phases))
+        figure("model_eye_height_error_pct", f"{error['model_eye_height_error_pct']:.2f}")
+        figure("model_eye_width_error_pct", f"{error['model_eye_width_error_pct']:.2f}")
+        figure("model_phase_error_ui", f"{error['model_phase_error_ui']:.3f}")
+
+class ModelRun:
+    """Characterisation at the corner, the model's parameter files and the training of the logic."""
+
+    def __init__(self, lane, channels, mismatch):
+        sys.path.insert(0, os.path.join(lane.root, "benches"))
+        import characterise
+        import dco_path
+        import offset_params
+        self.characterise, self.dco_path, self.offset_params = characterise, dco_path, offset_params
+        self.lane = lane
+        self.channels = channels
+        self.mismatch = mismatch
+        # the noise record is taken on the long channel, so its responses are always characterised
+        characterise.CHANNELS = tuple(sorted(set(channels) | {"long"}))
+        self.charac = characterise.Characterisation(lane)
+        self.dco_records = []
+        self.costs = {}
+
+    def step(self, name, action, *arguments):
+        before = cpu_seconds()
+        result = action(*arguments)
+        self.costs[name] = self.costs.get(name, 0.0) + cpu_seconds() - before
+        return result
+
+    # sources of the records that other benches write, checked before any run
+    def check_sources(self):
+        if self.mismatch and not os.path.exists(self.offset_params.RECORD):
+            raise BenchError(f"{os.path.relpath(self.offset_params.RECORD, self.lane.root)} is missing, so the "
+                             "model has no slicer_offset_sigma or ctle_offset_sigma; make slicer-offset ctle-offset "
+                             "offset-record writes it")
+        for name in ("model_records", "survey_and_start_away", "candidate_bands", "Schedule", "PathBench",
+                     "sleep_top_deck", "start_writes"):
+            if not hasattr(self.dco_path, name):
+                raise BenchError(f"benches/dco_path.py has no {name}, so the model has no DCO records")
+        for name in ("trim_step_and_range", "recorded_sigmas"):
+            if not hasattr(self.offset_params, name):
+                raise BenchError(f"benches/offset_params.py has no {name}, so the model has no offset records")
+
+    # DCO records on the bands that the logic's band search can visit
+    def measure_dco_records(self):
+        path = self.dco_path
+        bench = path.PathBench(path.PATH_BLOCKS)
+        current, frequency = path.survey_and_start_away(bench, bench.temp)
+        best = path.candidate_bands(current, frequency)[0]
+
+        # The search tries code 512 at one band a bit, then the band found against the next one up, and
+        # searches the fine code in one of those two. The band found is the nearest to 500 MHz or the one below.
+        visited = set()
+        for holding in (best - 1, best):
+            accepted = 0
+            for bit in (3, 2, 1, 0):
+                visited.add(accepted | (1 << bit))
+                if holding >= (accepted | (1 << bit)):
+                    accepted |= 1 << bit
+            visited.update({accepted, min(accepted + 1, 15)})
+        table = [band for band in (best - 1, best, best + 1) if 0 <= band <= 15]
+        extra = sorted(band for band in visited if band not in table and 0 <= band <= 15)
+        log(f"dco records at band {best} code 512 with bands {' '.join(map(str, table))}, and code 512 of bands "
+            f"{' '.join(map(str, extra)) or 'none'}")
+        self.dco_records = path.model_records(best, 512, table)
+        if extra:
+            measured = self.measure_codes([(band, 512) for band in extra], "dco_search", path.BAND_SETTLE)
+            self.dco_records += [f"dco {band} {code} {value:.9g}" for (band, code), value in measured.items()]
+        anchor = self.dco_records[0].split()
+        self.lane.dco_anchor = (int(anchor[1]), int(anchor[2]), float(anchor[3]))
+
+    # f on transistors at each band and code in turn, one run after a single start
+    def measure_codes(self, points, name, first_settle):
+        path = self.dco_path
+        bench = path.PathBench(path.PATH_BLOCKS)
+        schedule = path.Schedule(points[0][0], points[0][1], path.RUNNING[1])
+        for index, (band, code) in enumerate(points):
+            settle = first_settle if index == 0 else path.BAND_SETTLE if band != points[index - 1][0] \
+                else path.CODE_SETTLE
+            schedule.hold(band, code, path.CODE_WINDOW, settle)
+        plan = bench.plan(schedule.bands, schedule.codes, schedule.time, path.start_writes(name))
+        bench.run(name, plan, "RUDI DCO path, " + ", ".join(f"band {band} code {code}" for band, code in points)
+                  + " after one start")
+        values = bench.measure("frequency", "--clock", f"{name}_clock.txt", "--windows", schedule.windows(),
+                               "--threshold", bench.vdd / 2)
+        measured = {}
+        for index, point in enumerate(points):
+            measured[point] = values[f"frequency_hz_{index}"]
+            log(f"band {point[0]} code {point[1]}: {measured[point] / 1e6:.4f} MHz on transistors")
+        return measured
+
+    # trim step, range and the systematic offset of a slicer without mismatch
+    def measure_offset_records(self, ctle_code):
+        workdir = os.path.join(self.lane.workdir, "offset")
+        os.makedirs(workdir, exist_ok=True)
+        try:
+            span = self.offset_params.trim_step_and_range(self.lane.setup["header"], self.lane.setup["netlist"],
+                                                          workdir)
+            records = dict(span)
+            if self.mismatch:
+                records.update(self.offset_params.recorded_sigmas(self.lane.corner, workdir, ctle_code))
+        except self.offset_params.OffsetError as error:
+            raise BenchError(f"offset records: {error}")
+        thresholds = self.lane.measure("thresholds", "--wave", os.path.join(workdir, "trim.txt"))
+        self.systematic_offset = -thresholds["threshold_zero_mv"] * 1e-3
+        log(f"slicer without mismatch switches at {thresholds['threshold_zero_mv']:.3f} mV, so its offset is "
+            f"{self.systematic_offset * 1e3:.3f} mV; trim step {records['slicer_trim_step'] * 1e3:.3f} mV")
+        figure("slicer_systematic_offset_mv", f"{self.systematic_offset * 1e3:.3f}")
+        return records
+
+    # supply power of the whole receiver in SLEEP with the codes held
+    def measure_sleep_power(self):
+        path = self.dco_path
+        deck = path.sleep_top_deck(self.lane.setup, path.SLEEP_CODES, float(self.lane.vdd))
+        self.lane.simulate(deck, "sleep_power", ["sleep_power.txt"])
+        power = self.lane.measure("average", "--wave", "sleep_power.txt", "--from", path.SLEEP_TSTOP / 2,
+                                  "--to", path.SLEEP_TSTOP)["average"]
+        log(f"SLEEP power {power * 1e6:.2f} uW")
+        return power
+
+    # every record at the corner, then the parameter files
+    def characterise_corner(self):
+        self.check_sources()
+        charac = self.charac
+        self.step("dco records", self.measure_dco_records)
+        self.step("ctle responses", charac.responses)
+        self.step("noise", charac.noise)
+        for channel in self.channels:
+            self.step("start path", charac.start_path, channel)
+        ctle_code = charac.chosen[self.channels[0]]["code"]
+        offsets = self.step("offset records", self.measure_offset_records, ctle_code)
+        sleep_power = self.step("sleep power", self.measure_sleep_power)
+
+        source = "benches/lane_bench.py"
+        for line in self.dco_records:
+            charac.add_record(line, "benches/dco_path.py model_records")
+        for name, value in offsets.items():
+            charac.add_record(f"{name} {value:.6e}", "benches/offset_params.py")
+        charac.add_record(f"power_sleep {sleep_power:.6e}", f"{source}, receiver in SLEEP with the codes held")
+        charac.add_record(f"warmup {WARMUP:.6e}", f"{source}, the logic's default WARMUP_CYCLES of 3")
+
+        # the lane's own file draws no mismatch
+        for name in ("slicer_offset_sigma", "ctle_offset_sigma"):
+            if name not in charac.scalars:
+                charac.add_record(f"{name} 0", f"{source}, no mismatch in the transistor lane")
+        self.params = os.path.join(self.lane.workdir, "params.txt")
+        self.step("write", charac.write, self.params)
+        for name, seconds in charac.costs.items():
+            log(f"characterisation CPU {seconds:.1f} s for {name}")
+
+    # rudi_lane or rudi_link training on a parameter file
+    def train(self, params, channel):
+        if self.mismatch:
+            values, _ = self.lane.model_tool("rudi_link", "train", "--params", params, "--channel", channel)
+        else:
+            values, _ = self.lane.model_tool("rudi_lane", "train", "--params", params, "--channel", channel,
+                                             "--slicer-offset", f"{self.systematic_offset:.6e}")
+        codes = {name: int(values[name]) for name in ("ctle_code", "dco_band", "dco_code", "sd_code")}
+        codes["trims"] = [int(values[f"trim_{name}"]) for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3")]
+        if int(values["offset_flags"]):
+            raise BenchError(f"the model's offset calibration flags slicers {int(values['offset_flags']):#x}")
+        log(f"trained: ctle {codes['ctle_code']}, band {codes['dco_band']} code {codes['dco_code']}, start delay "
+            f"{codes['sd_code']}, trims {' '.join(map(str, codes['trims']))}")
+        return codes
+
+    # f on transistors at the trained band and code and its neighbours, the first settled as in the records
+    def measure_trained_table(self, band, code):
+        codes = [code] + [value for value in (code - NEIGHBOUR_CODES, code + NEIGHBOUR_CODES) if 0 <= value <= 1023]
+        measured = self.measure_codes([(band, value) for value in codes], "dco_trained", TRAINED_SETTLE)
+        return {value: measured[(band, value)] for value in codes}
+
+    # the parameter file with the trained band's points replaced by those measured
+    def settled_params(self, band, measured):
+        kept = []
+        with open(self.params) as handle:
+            for line in handle:
+                words = line.split()
+                if words[:1] == ["dco"] and int(words[1]) == band and int(words[2]) in measured:
+                    continue
+                kept.append(line.rstrip("\n"))
+        kept.append(f"# band {band} near the trained code, measured by benches/lane_bench.py on the DCO path")
+        kept += [f"dco {band} {code} {frequency:.9g}" for code, frequency in sorted(measured.items())]
+        path = os.path.join(self.lane.workdir, "params_settled.txt")
+        with open(path, "w") as handle:
+            handle.write("\n".join(kept) + "\n")
+        return path
+
+    # train, measure the DCO around the trained codes, and train again on that table
+    def trained_codes(self, channel):
+        first = self.step("training", self.train, self.params, channel)
+        measured = self.step("trained table", self.measure_trained_table, first["dco_band"], first["dco_code"])
+        self.settled = self.settled_params(first["dco_band"], measured)
+        codes = self.step("training", self.train, self.settled, channel)
+        if codes["dco_band"] != first["dco_band"] or not (
+                min(measured) <= codes["dco_code"] <= max(measured)):
+            log(f"settled at band {codes['dco_band']} code {codes['dco_code']}, outside the codes measured "
+                f"({first['dco_band']}: {min(measured)} to {max(measured)})")
+        return codes
+
+
+def lane_codes_figures(codes):
+    for name in ("ctle_code", "dco_band", "dco_code", "sd_code"):
+        figure(name, codes[name])
+    for name, trim in zip(("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"), codes["trims"]):
+        figure(f"trim_{name}", trim)
+
+
+def link_model():
+    lane = Lane("long")
+    log(f"link model at {lane.corner}, {float(lane.vdd):g} V, work in {lane.workdir}")
+    model = ModelRun(lane, [JTOL_CHANNEL], mismatch=True)
+    model.characterise_corner()
+    codes = model.trained_codes(JTOL_CHANNEL)
+    lane_codes_figures(codes)
+
+    before = cpu_seconds()
+    jtol, text = lane.model_tool("rudi_link", "jtol", "--params", model.settled, "--channel", JTOL_CHANNEL)
+    for line in text.splitlines():
+        if line.startswith("#"):
+            log(line.lstrip("# "))
+    burst, _ = lane.model_tool("rudi_link", "burst", "--params", model.settled)
+    model.costs["jtol and burst"] = cpu_seconds() - before
+
+    figure("jtol_plus200_uipp", f"{jtol['jtol_plus200_uipp']:.3f}")
+    figure("jtol_minus200_uipp", f"{jtol['jtol_minus200_uipp']:.3f}")
+    figure("jtol_bits_simulated", int(jtol["jtol_bits_simulated"]))
+    figure("jtol_1mhz_uipp", f"{jtol['jtol_1mhz_uipp']:.3f}")
+    figure("power_active_mw", f"{burst['power_active_mw']:.4f}")
+    figure("power_sleep_mw", f"{burst['power_sleep_mw']:.5f}")
+    figure("warmup_ns", f"{burst['warmup_ns']:.1f}")
+    figure("burst_energy_ratio", f"{burst['burst_energy_ratio']:.4f}")
+    report_costs(model)
+
+
+def report_costs(model):
+    for name, seconds in model.costs.items():
+        log(f"CPU {seconds:.1f} s for {name}")
+    figure("cpu_s", f"{cpu_seconds():.0f}")
 
 
 def subckt_names(text):
@@ -379,41 +547,42 @@ def remove_subckts(text, names):
     return "".join(kept)
 
 
-def rising_edges(time, values, threshold):
-    index = np.where((values[:-1] < threshold) & (values[1:] >= threshold))[0]
-    return time[index] + (threshold - values[index]) * (time[index + 1] - time[index]) / (
-        values[index + 1] - values[index])
+def lane_bench(channel, from_sleep):
+    lane = Lane(channel)
+    log(f"{lane.corner} corner, {float(lane.vdd):g} V, {channel} channel, work in {lane.workdir}")
+    model = ModelRun(lane, [channel], mismatch=False)
+    model.characterise_corner()
+    codes = model.trained_codes(channel)
+    lane_codes_figures(codes)
+    lane.flight_allowance = model.charac.chosen[channel]["pulse"]["pulse_peak_s"]
+
+    before = cpu_seconds()
+    lane_eye, lane_phases = lane.run_lane(codes, from_sleep)
+    lane.compare_model(model.settled, codes, lane_eye, lane_phases)
+    model.costs["lane"] = cpu_seconds() - before
+    report_costs(model)
+    return lane
 
 
 def main():
-    parser = argparse.ArgumentParser(description="RUDI lane bench")
-    parser.add_argument("--channel", choices=sorted(decks.CHANNELS), required=True)
+    parser = argparse.ArgumentParser(description="RUDI lane and link model benches")
+    parser.add_argument("--channel", choices=sorted(decks.CHANNELS))
+    parser.add_argument("--link-model", action="store_true", help="characterise, train and estimate on the model")
+    parser.add_argument("--from-sleep", action="store_true", help="start the lane with every enable low")
     arguments = parser.parse_args()
+    if arguments.link_model == bool(arguments.channel):
+        parser.error("give either --channel or --link-model")
+    lane = None
     try:
-        lane = Lane(arguments.channel)
-        log(f"{lane.corner} corner, {lane.vdd:g} V, {arguments.channel} channel, work in {lane.workdir}")
-
-        ctle_code, centre = lane.choose_ctle_code()
-        log(f"chose ctle code {ctle_code}")
-        band, code, frequency = lane.choose_dco_codes()
-        log(f"chose dco band {band} code {code} ({frequency / 1e6:.3f} MHz)")
-        trim, _, _ = lane.choose_trim()
-        log(f"chose slicer trim {trim} for all eight slicers")
-        codes = {"ctle_code": ctle_code, "dco_band": band, "dco_code": code, "trim": trim}
-        lane.setup["tx"], lane.sent = lane.transmitter("tx_lane", MAIN_SEED, IDLE, LAST_BIT + 40)
-        codes["sd_code"] = lane.choose_start_code(codes, centre)
-        log(f"chose start delay code {codes['sd_code']}")
-
-        for name in ("ctle_code", "dco_band", "dco_code", "sd_code"):
-            figure(name, codes[name])
-        figure("slicer_trim", trim)
-
-        lane.run_lane(codes, centre)
+        if arguments.link_model:
+            link_model()
+        else:
+            lane = lane_bench(arguments.channel, arguments.from_sleep)
     except (BenchError, OSError, ValueError, KeyError) as error:
         log(f"FAIL: {error}")
         return 1
-    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
-    if lane.failures:
+    log(f"CPU time of every child process {cpu_seconds():.0f} s")
+    if lane and lane.failures:
         for failure in lane.failures:
             log(f"FAIL: {failure}")
         return 1

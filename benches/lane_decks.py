@@ -106,15 +106,25 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
     deck.add("")
 
     deck.add("* sequenced controls")
+    enables = timing.get("enables", 0)
+    deck.logic_step("en_bias", enables)
+    deck.logic_step("en_ctle", enables)
     deck.logic_step("en_clk", timing["en_clk"])
     deck.logic_step("arm", timing["arm"])
     deck.add("")
+    if enables:
+        # With every enable low the slicer inputs are equal, and the operating point would leave each
+        # latch balanced where a real one resolves on its mismatch, so each latch starts resolved.
+        deck.add("* slicer latches resolved for the operating point")
+        for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
+            deck.add(f".ic v(xrx.xslc.x{name}.outp)={timing['vdd']:g} v(xrx.xslc.x{name}.outn)=0")
+        deck.add("")
 
     trims = []
-    for _ in range(8):
-        trims += tie(trim_bits(codes["trim"]))
+    for trim in codes.get("trims") or [codes["trim"]] * 8:
+        trims += tie(trim_bits(trim))
     ports = (["rxp", "rxn", "0"] + [f"vdd_{name}" for name in SUPPLIES]
-             + ["tie_hi", "tie_hi", "en_clk", "arm", "tie_lo", "tie_lo"]
+             + ["en_bias", "en_ctle", "en_clk", "arm", "tie_lo", "tie_lo"]
              + tie(code_bits(codes["ctle_code"], 4))
              + tie(code_bits(codes["dco_band"], 4))
              + tie(code_bits(codes["dco_code"], 10))
