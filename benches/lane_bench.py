@@ -217,23 +217,20 @@ class Lane:
         self.simulate(deck, "lane", [name for name, _ in writes] + ["power.txt"])
 
         # arrival of the wake edge and quiet start-up
-        time, values = self.wave("checks.txt", tstop)
-        differential = values[:, 0]
-        idle_level = np.interp(idle - 0.1e-9, time, differential)
-        after = np.where((time > idle - 0.1e-9) & (differential > idle_level + 0.1 * abs(idle_level)))[0]
-        if len(after) == 0:
-            raise BenchError("the wake edge never reaches the receiver")
-        arrival = time[after[0]]
+        self.wave("checks.txt", tstop)
+        checks = self.measure("arrival", "--wave", "checks.txt", "--idle-end", idle - 0.1e-9,
+                              "--swing-vectors", "1,2,3")
+        arrival = checks["arrival_s"]
         log(f"wake edge reaches the receiver at {arrival * 1e9:.3f} ns")
         if timing["arm"] > arrival - 5e-9:
             self.failures.append(f"arm rises {(arrival - timing['arm']) * 1e9:.2f} ns before the wake edge")
-        before = time <= arrival
         for column, name in ((1, "fire"), (2, "p0"), (3, "clk_div")):
-            swing = np.ptp(values[before, column])
+            swing = checks[f"swing_{column}_v"]
             if swing > self.vdd / 2:
                 self.failures.append(f"{name} moves before the wake edge arrives")
             log(f"{name} swings {swing * 1e3:.0f} mV before the wake edge")
-        if values[-1, 1] < self.vdd / 2:
+        fire = self.measure("average", "--wave", "checks.txt", "--vector", 1, "--from", tstop - 0.1e-9, "--to", tstop)
+        if fire["average"] < self.vdd / 2:
             self.failures.append("fire never rises")
 
         # words, alignment, eye and phase

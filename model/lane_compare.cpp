@@ -3,6 +3,7 @@
 
 #include "measure.h"
 
+#include <algorithm>
 #include <cmath>
 #include <string>
 
@@ -45,6 +46,47 @@ ModelError compare_with_lane(const EyeSummary& model, const EyeSummary& lane)
         }
     }
     return error;
+}
+
+WakeArrival wake_arrival(const Waveform& wave, int pad_vector, double idle_end, double rise_fraction,
+                         const std::vector<int>& swing_vectors)
+{
+    int count = static_cast<int>(wave.vectors.size());
+    for (int vector : swing_vectors)
+        if (vector < 0 || vector >= count)
+            throw InputError("vector " + std::to_string(vector) + " is not in " + wave.source);
+    if (pad_vector < 0 || pad_vector >= count)
+        throw InputError("vector " + std::to_string(pad_vector) + " is not in " + wave.source);
+    if (!(rise_fraction > 0.0))
+        throw InputError("the rise fraction must be positive");
+
+    // Level at the end of the idle line, then the first sample clearly above it
+    const std::vector<double>& pad = wave.vectors[static_cast<size_t>(pad_vector)];
+    double level = value_at(wave.time, pad, idle_end);
+    double threshold = level + rise_fraction * std::fabs(level);
+    WakeArrival result;
+    bool found = false;
+    for (size_t i = 0; i < wave.time.size(); ++i) {
+        if (wave.time[i] > idle_end && pad[i] > threshold) {
+            result.time = wave.time[i];
+            found = true;
+            break;
+        }
+    }
+    if (!found)
+        throw MeasureError("the wake edge never reaches the receiver in " + wave.source);
+
+    for (int vector : swing_vectors) {
+        const std::vector<double>& values = wave.vectors[static_cast<size_t>(vector)];
+        double low = values[0];
+        double high = values[0];
+        for (size_t i = 0; i < wave.time.size() && wave.time[i] <= result.time; ++i) {
+            low = std::min(low, values[i]);
+            high = std::max(high, values[i]);
+        }
+        result.swings.push_back(high - low);
+    }
+    return result;
 }
 
 }  // namespace rudi

@@ -1,6 +1,8 @@
 // Model against the transistor lane
 #pragma once
 
+#include "measure.h"
+
 #include <vector>
 
 namespace rudi {
@@ -20,5 +22,15 @@ struct ModelError {
 
 // Magnitudes of model less lane, the eye in percent of the lane's figure, the phase at the worst listed bit
 ModelError compare_with_lane(const EyeSummary& model, const EyeSummary& lane);
+
+struct WakeArrival {
+    double time = 0.0;
+    std::vector<double> swings;
+};
+
+// First sample after idle_end where the pad voltage has risen by rise_fraction of its level there, and the
+// peak-to-peak swing of each listed vector up to that instant
+WakeArrival wake_arrival(const Waveform& wave, int pad_vector, double idle_end, double rise_fraction,
+                         const std::vector<int>& swing_vectors);
 
 }  // namespace rudi

@@ -54,7 +54,8 @@ const char* usage_text =
     "  rudi_measure average --wave W.txt --from T0 --to T1 [--vector 0] [--scale S]\n"
     "  rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]\n"
     "  rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]\n"
-    "  rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..\n";
+    "  rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..\n"
+    "  rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swing-vectors 1,2..]\n";
 
 class Options {
 public:
@@ -737,6 +738,24 @@ Figures run_model_error(const Options& options)
     };
 }
 
+Figures run_arrival(const Options& options)
+{
+    rudi::Waveform wave = rudi::read_wrdata(options.text("wave"));
+    std::vector<int> swing_vectors;
+    if (options.has("swing-vectors"))
+        for (double value : number_list(options, "swing-vectors")) {
+            if (value != std::floor(value))
+                throw rudi::InputError("--swing-vectors takes vector numbers, not " + real_text(value));
+            swing_vectors.push_back(static_cast<int>(value));
+        }
+    rudi::WakeArrival arrival = rudi::wake_arrival(wave, options.integer("vector", 0), options.number("idle-end"),
+                                                   options.number("rise", 0.1), swing_vectors);
+    Figures figures = {{"arrival_s", real_text(arrival.time)}};
+    for (size_t k = 0; k < swing_vectors.size(); ++k)
+        figures.emplace_back("swing_" + std::to_string(swing_vectors[k]) + "_v", real_text(arrival.swings[k]));
+    return figures;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -807,6 +826,8 @@ int main(int argc, char** argv)
             figures = run_slope(Options(argc, argv, {"x", "y", "scale"}, {}));
         } else if (command == "edgefit") {
             figures = run_edgefit(Options(argc, argv, {"clock", "after", "before", "skip", "phases", "threshold"}, {}));
+        } else if (command == "arrival") {
+            figures = run_arrival(Options(argc, argv, {"wave", "idle-end", "vector", "rise", "swing-vectors"}, {}));
         } else if (command == "model-error") {
             figures = run_model_error(
                 Options(argc, argv, {"model-eye", "lane-eye", "model-phases", "lane-phases"}, {}));

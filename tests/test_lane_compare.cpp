@@ -118,6 +118,47 @@ void bad_inputs()
                              "model eye height", "not a number");
 }
 
+rudi::Waveform wake_wave(double edge)
+{
+    // pad steps from -0.2 V to +0.2 V at edge, vector 1 rises after it, vector 2 pulses before it
+    rudi::Waveform wave;
+    wave.source = "wake wave";
+    wave.vectors.resize(3);
+    for (int i = 0; i <= 40; ++i) {
+        double time = i * 0.1e-9;
+        wave.time.push_back(time);
+        wave.vectors[0].push_back(time < edge - 1e-15 ? -0.2 : 0.2);
+        wave.vectors[1].push_back(time < edge + 0.6e-9 ? 0.0 : 1.8);
+        wave.vectors[2].push_back(i % 4 == 1 && time < edge - 0.5e-9 ? 1.8 : 0.0);
+    }
+    return wave;
+}
+
+void arrival_known_answer()
+{
+    rudi::WakeArrival early = rudi::wake_arrival(wake_wave(2.0e-9), 0, 1.9e-9, 0.1, {1, 2});
+    rudi::WakeArrival late = rudi::wake_arrival(wake_wave(3.0e-9), 0, 2.9e-9, 0.1, {2, 1});
+    check_near(early.time, 2.0e-9, 1e-15, "arrival at 2 ns");
+    check_near(late.time, 3.0e-9, 1e-15, "arrival at 3 ns");
+    check_near(early.swings[0], 0.0, 1e-12, "quiet vector before the edge");
+    check_near(early.swings[1], 1.8, 1e-12, "pulsing vector before the edge");
+    check_near(late.swings[0], 1.8, 1e-12, "pulsing vector listed first");
+    check_near(late.swings[1], 0.0, 1e-12, "quiet vector listed second");
+}
+
+void arrival_bad_inputs()
+{
+    rudi::Waveform flat = wake_wave(2.0e-9);
+    for (double& value : flat.vectors[0])
+        value = -0.2;
+    check_throws<MeasureError>([&] { rudi::wake_arrival(flat, 0, 1.0e-9, 0.1, {}); }, "never reaches",
+                               "no wake edge");
+    check_throws<InputError>([] { rudi::wake_arrival(wake_wave(2.0e-9), 0, 1.9e-9, 0.1, {3}); }, "vector 3",
+                             "missing vector");
+    check_throws<MeasureError>([] { rudi::wake_arrival(wake_wave(2.0e-9), 0, 9e-9, 0.1, {}); }, "outside",
+                               "idle end past the wave");
+}
+
 // Cases on the command line
 
 struct ToolRun {
@@ -173,6 +214,17 @@ void tool_known_answer()
     check_near(table["model_phase_error_ui"], 0.03, 1e-9, "phase");
 }
 
+void tool_arrival()
+{
+    ToolRun run = run_tool("arrival --wave tests/cases/wake_checks.txt --idle-end 1.9e-9 --swing-vectors 1,2");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    auto table = figures(run.out);
+    check(table.count("arrival_s") && table.count("swing_1_v") && table.count("swing_2_v"), "figures: " + run.out);
+    check_near(table["arrival_s"], 2.0e-9, 1e-15, "arrival");
+    check_near(table["swing_1_v"], 0.0, 1e-9, "fire before the edge");
+    check_near(table["swing_2_v"], 1.8, 1e-9, "p0 before the edge");
+}
+
 void tool_bad_inputs()
 {
     struct Bad {
@@ -186,6 +238,10 @@ void tool_bad_inputs()
         {"model-error --model-eye 550,0.9 --lane-eye 500,0.8 --model-phases 0,0 --lane-phases 0", 2, "same number"},
         {"model-error --model-eye 550,0.9 --lane-eye 0,0 --model-phases 0 --lane-phases 0", 3, "closed"},
         {"model-error --model-eye 550,0.9 --model-phases 0 --lane-phases 0", 2, "lane-eye"},
+        {"arrival --wave tests/cases/wake_checks.txt --idle-end 1.9e-9 --swing-vectors 1.5", 2, "vector numbers"},
+        {"arrival --wave tests/cases/wake_checks.txt --idle-end 1.9e-9 --swing-vectors 7", 2, "vector 7"},
+        {"arrival --wave tests/cases/empty.txt --idle-end 1.9e-9", 2, "empty.txt"},
+        {"arrival --wave tests/cases/bad_token.txt --idle-end 1.9e-9", 2, "bad_token.txt"},
     };
     for (const Bad& bad : cases) {
         ToolRun run = run_tool(bad.arguments);
@@ -204,7 +260,10 @@ int main()
         {"relative_to_lane_not_model", relative_to_lane_not_model},
         {"worst_phase_both_orders", worst_phase_both_orders},
         {"bad_inputs", bad_inputs},
+        {"arrival_known_answer", arrival_known_answer},
+        {"arrival_bad_inputs", arrival_bad_inputs},
         {"tool_known_answer", tool_known_answer},
+        {"tool_arrival", tool_arrival},
         {"tool_bad_inputs", tool_bad_inputs},
     };
 
