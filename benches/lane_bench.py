@@ -301,6 +301,8 @@ class ModelRun:
         self.mismatch = mismatch
         # the noise record is taken on the long channel, so its responses are always characterised
         characterise.CHANNELS = tuple(sorted(set(channels) | {"long"}))
+        # one ngspice run at a time, so that two benches can share the machine's two runs
+        characterise.MAX_RUNS = 1
         self.charac = characterise.Characterisation(lane)
         self.dco_records = []
         self.costs = {}
