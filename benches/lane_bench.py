@@ -27,6 +27,7 @@ SLEEP_IDLE = 31e-9
 NEIGHBOUR_CODES = 32
 TRAINED_SETTLE = 80e-9
 JTOL_CHANNEL = "long"
+RESET_BAND, RESET_CODE = 7, 512
 
 
 class BenchError(Exception):
@@ -336,7 +337,8 @@ class ModelRun:
 
         # The search tries code 512 at one band a bit, then the band found against the next one up, and
         # searches the fine code in one of those two. The band found is the nearest to 500 MHz or the one below.
-        visited = set()
+        # The ring also runs at the reset codes before the search.
+        visited = {RESET_BAND}
         for holding in (best - 1, best):
             accepted = 0
             for bit in (3, 2, 1, 0):
@@ -348,9 +350,9 @@ class ModelRun:
         extra = sorted(band for band in visited if band not in table and 0 <= band <= 15)
         log(f"dco records at band {best} code 512 with bands {' '.join(map(str, table))}, and code 512 of bands "
             f"{' '.join(map(str, extra)) or 'none'}")
-        self.dco_records = path.model_records(best, 512, table)
+        self.dco_records = path.model_records(best, RESET_CODE, table)
         if extra:
-            measured = self.measure_codes([(band, 512) for band in extra], "dco_search", path.BAND_SETTLE)
+            measured = self.measure_codes([(band, RESET_CODE) for band in extra], "dco_search", path.BAND_SETTLE)
             self.dco_records += [f"dco {band} {code} {value:.9g}" for (band, code), value in measured.items()]
         anchor = self.dco_records[0].split()
         self.lane.dco_anchor = (int(anchor[1]), int(anchor[2]), float(anchor[3]))
