@@ -8,7 +8,7 @@ Vlogic vlogic 0 {vdd}
 Xtie 0 0 vlogic vlogic tie_hi tie_lo sky130_fd_sc_hd__conb_1
 
 * drive the inputs through the CTLE's output resistance
-* The CTLE's loads drop 0.32 V at every corner (1.48, 1.39 and 1.55 V at tt, ss and ff in its operating point),
+* The CTLE's loads drop about 0.32 V at every corner (1.48, 1.39 and 1.55 V at tt, ss and ff in its operating point),
 * so the common mode follows the supply. The control script steps the differential sources.
 Vcm cm 0 {vdd - 0.32}
 Vdiffp srcp cm dc 0
