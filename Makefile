@@ -56,7 +56,7 @@ slicer-trim: all
 	    --out $(OFFSET_RUNS)/slicer_trim_$$corner || exit 1; done
 
 lane-offset: all
-	signoff sim $(OFFSET_CONFIG) lane_offset --corner tt -j 1 --out $(OFFSET_RUNS)/lane_offset_tt
+	signoff sim $(OFFSET_CONFIG) lane_offset --corner tt --samples 2 -j $(JOBS) --out $(OFFSET_RUNS)/lane_offset_tt
 
 # record of the slicer-offset and ctle-offset runs, for the model's offset records
 offset-record:

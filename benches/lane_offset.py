@@ -191,8 +191,8 @@ def run_code(lane, code):
         if not match:
             raise BenchError(f"{name}: the deck printed no {key}")
         value = float(match.group(1))
-        figure(f"{key.replace('_mv', '')}_code{code}_mv", f"{abs(value):.4f}")
-        log(f"code {code}: {key} {value:+.4f}")
+        figure(f"{key.replace('_mv', '')}_code{code}_mv", f"{abs(value):.6g}")
+        log(f"code {code}: {key} {value:+.6g}")
 
     # replay each slicer's search
     for slicer in SLICERS:
