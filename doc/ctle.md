@@ -115,14 +115,18 @@ The peaking rises monotonically with the code at every corner. The table comes f
 | 14 | −7.4 dB | 19.8 dB | −7.3 dB | 18.1 dB | −6.6 dB | 15.9 dB |
 | 15 | −10.1 dB | 22.8 dB | −10.1 dB | 21.3 dB | −9.4 dB | 19.2 dB |
 
-The first stage's offset reaches the slicers and is not trimmed. It was taken from 12 mismatch samples of the kit's models (seeds 1 to 12), with both inputs at 1.2 V, as the output difference with cal low less the difference with cal high.
+The first stage's offset reaches the slicers and is not trimmed. The bench `ctle_offset` (benches/ctle_offset.sp) drives the pads from a balanced 50 Ω source at 1.2 V through `rx_term`, loads the CTLE as ctle_ac does with the slicer bank and the wake detector, and drives cal and the code through kit buffers. For codes 0, 12 and 15 it solves the operating point with cal low and with cal high. With cal high only the second stage's offset reaches the outputs, and the offset calibration trims it with the slicers'. The first stage's offset at the slicer inputs is the output difference with cal low less the one with cal high. The bench prints both as magnitudes (`first_stage_codeN_mv`, `cal_residual_codeN_mv`) and with their signs for the statistics.
 
-| Code, corner | Sigma at the slicer inputs | Largest of 12 |
-|---|---|---|
-| 0, tt | 7.8 mV | 19.7 mV |
-| 12, tt | 3.7 mV | 9.2 mV |
-| 12, ss | 3.5 mV | 8.8 mV |
-| 15, tt | 2.4 mV | 6.0 mV |
+The mismatch run is not part of CI. You run it with `make ctle-offset`, which calls `signoff sim signoff/rudi_offset_runs.toml ctle_offset --corner C --samples 12` at tt, ss and ff (about 4 CPU minutes a corner), and `make offset-record` collects the samples into `benches/offset_record.txt`. The sigmas below are sample sigmas of the signed values from `rudi_measure stats`.
+
+| Offset at the slicer inputs (schematic, 12 samples) | tt | ss | ff |
+|---|---|---|---|
+| First stage, code 0, sigma (largest) | 11.1 mV (22.1 mV) | 11.0 mV (21.8 mV) | 12.1 mV (24.2 mV) |
+| First stage, code 12, sigma (largest) | 4.1 mV (9.3 mV) | 4.0 mV (9.0 mV) | 4.3 mV (9.9 mV) |
+| First stage, code 15, sigma (largest) | 2.3 mV (5.7 mV) | 2.3 mV (5.6 mV) | 2.4 mV (6.0 mV) |
+| Second stage with cal high, code 12, sigma (largest) | 5.4 mV (10.8 mV) | 5.3 mV (10.5 mV) | 5.8 mV (11.1 mV) |
+
+Against the 8 mV (3 sigma) that the vertical margin budget of RUDI receiver slice architecture, Budgets allows at ss, code 15 gives 6.8 mV and code 12 gives 12 mV. The first-stage offset grows with the stage 2 gain, so the lower codes of the short channel see far more (33 mV at code 0), though with a much larger eye. An earlier run with seeds of its own gave 3.7 mV sigma at code 12 and 7.8 mV at code 0 (tt). The second stage's offset with cal high, up to 11 mV, is what the slicers' trims take up on top of their own.
 
 A transient check sent 140 bits (16 of preamble, then PRBS7) from the bench transmitter through `channel_long` or `channel_short` and `rx_term` into the CTLE, with 80.5 fF on each output in place of the slicers, the wake detector and the wire. The eye at the CTLE output was taken over bits 20 to 129 at the best sampling phase. It contains no noise and no mismatch, and the output limits at about 1.2 Vppd, so the eye is a check of the equalisation and not a margin.
 
@@ -156,4 +160,4 @@ A transient check sent 140 bits (16 of preamble, then PRBS7) from the bench tran
 ## Open points
 
 - The bias draws 0.41 mW at tt against its budget of 0.2 mW, because the three 50 µA outputs alone take 0.27 mW.
-- The first-stage offset at code 12 (3σ about 11 mV at the slicer inputs) is above the 8 mV allowed in the vertical margin budget of RUDI receiver slice architecture, Budgets. The eye at the CTLE output is far larger than that budget assumes, so the margin holds.
+- The first-stage offset at code 12 (3σ about 12 mV at the slicer inputs at ss, `make ctle-offset`) is above the 8 mV allowed in the vertical margin budget of RUDI receiver slice architecture, Budgets, while code 15 is within it (6.8 mV). The eye at the CTLE output is far larger than that budget assumes, so the margin holds.

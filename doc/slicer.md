@@ -47,11 +47,54 @@ The trim run ramps the differential input slowly up and then down across several
 | mean step, code 31 over 31 (mV) | 1.97 | 1.7 | 2.39 |
 | up minus down switching point (mV) | within one ramp step | two switchings at code ±31 | within one ramp step |
 
-At ss and full trim the slicer shows a memory of about 3 mV: near the threshold, a decision of 1 makes the next decision of 1 harder, so the up-ramp switched twice between +49.6 and +55.6 mV. The cause is not yet isolated. The likely one is the incomplete precharge of an integrating node that carries all 31 units through the 0.8 µm switch in the 0.9 ns low phase at ss. An offset calibration that ends on a large code at ss can settle anywhere in this band.
+At ss and full trim the slicer shows a memory of about 3 mV: near the threshold, a decision of 1 makes the next decision of 1 harder, so the up-ramp switched twice between +49.6 and +55.6 mV. The cause is not yet isolated. The offset bench below finds 1.9 to 2.9 mV of memory at ss at trim 0 too, so the precharge of the trim units alone does not explain it. An offset calibration at ss can settle anywhere in this band, and the bench's trimmed offset includes it.
 
 The input capacitance run is an AC analysis at 1 GHz with clk held low and held high (tt, 1.45 V). Each input presents 3.7 fF while the slicer is in reset and 12.0 fF after a decision, when the input devices are fully on. Half a period in each state gives about 8 fF on average, so the eight slicers of a bank load each CTLE output with about 63 fF plus the 18 fF wire estimate of the bank.
 
-The raw offset sigma has not been simulated yet. The input pair alone gives 6.3 mV from the PDK matching constant of nfet_01v8_lvt (5.46 mV·µm for one device, so 7.7 mV·µm for the pair), and the latch adds its share divided by the gain of the integration.
+### Offset
+
+The offset bench `slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff, 12 samples at each of tt, ss and ff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by one input of a retimer and 40 µm of wire. Its inputs come from two ideal sources through 700 Ω `res_high_po` resistors of the CTLE's load geometry, with the bank's 18 fF of line on each input. The common mode is vdd − 0.32 V, where the CTLE's output sits at every corner (1.48, 1.39 and 1.55 V in its operating point). Kit buffers drive the six trim bits.
+
+The deck runs one transient and pauses it 100 ps after every falling clock edge. At each pause the control script reads the decision of the last rising edge on q and sets the input and the trim for the next edge, so the slicer has one continuous history, as in the receiver. The sequence has three parts.
+
+1. The offset calibration at zero input, as the logic's offset calibration does it: four decisions at each trim, starting at trim 0 and stepping one code a time against the sign of their majority until the majority changes sign (a tie counts as a change), or full scale is reached.
+2. At trim 0, a search by halving steps from ±64 mV down to 0.5 mV, then a ramp in 0.5 mV steps down until four decisions in a row are 0, up until four in a row are 1, and down again until four in a row are 0.
+3. The same at the trim that the calibration chose, with the search ending at 0.25 mV and the ramp in 0.25 mV steps.
+
+The post script `rudi_measure offset` replays the calibration from the recorded decisions and fails if the deck's search strays from it. It then takes every decision at trim 0 and at the chosen trim, whatever part of the sequence they belong to. The offset is the larger magnitude of the lowest input that gave a 1 and the highest input that gave a 0, so a decision that depends on the previous ones widens the offset instead of averaging out. The width of that band is printed as the memory (measurements, offset). The bench prints `offset_raw_mv` and `offset_trimmed_mv` for the rows offset_raw and offset_trimmed, and the memories, signed centres and chosen trim besides.
+
+You run one corner with `signoff sim signoff/rudi.toml slicer_offset --corner tt --samples 12 -j 1`, and all three with `make slicer-offset`. A sample costs 75 s of CPU at ss (895 s for the 12 samples) and about 60 s at tt and ff, for 60 to 130 clock cycles, so the three corners take about 40 CPU minutes.
+
+| Figure (schematic, 12 samples, `make slicer-offset`) | tt | ss | ff |
+|---|---|---|---|
+| Raw offset, sigma of the signed threshold | 8.74 mV | 8.78 mV | 8.76 mV |
+| Raw offset, largest magnitude (row offset_raw) | 19.10 mV | 19.10 mV | 19.07 mV |
+| Chosen trims | −10 to +7 | −12 to +9 | −8 to +6 |
+| Trimmed offset, largest (row offset_trimmed, at most 10 mV) | 2.05 mV | 2.95 mV | 2.54 mV |
+| Trimmed threshold, sigma of the signed value | 1.06 mV | 0.83 mV | 1.37 mV |
+| Memory at trim 0, largest | below 0.5 mV | 2.93 mV | below 0.5 mV |
+| Memory at the chosen trim, largest | 0.49 mV | 3.17 mV | 0.50 mV |
+| Decisions a sample | 58 to 99 | 86 to 129 | 60 to 91 |
+
+The same 12 draws give nearly the same raw offsets at every corner, because signoff draws the mismatch with the same seeds. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV of the slicer's target in RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). The trim range is used to ±12 codes at most. Every trimmed offset is within 3 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
+
+At ss the slicer has 1.9 to 3.2 mV of memory at every trim, trim 0 included: near the threshold a decision of 1 makes the next 1 harder, so the decisions alternate over the band. It is therefore not a full-trim effect, and the trimmed offset at ss carries it in full. At tt and ff the band is below the ramp's step.
+
+### Trim step and range
+
+`slicer_trim` (benches/slicer_trim.sp) measures the thresholds of a nominal slicer at trims 0, +31 and −31 with the same pauses, search and ramp, and `rudi_measure thresholds` gives the mean step and the smaller reach of full scale. You run it with `make slicer-trim`.
+
+TRIM_TABLE
+
+### Records for the model
+
+`benches/offset_params.py` gives the model's records slicer_offset_sigma, slicer_trim_step, slicer_trim_range and ctle_offset_sigma at one corner, in volts. The two sigmas are the sample sigmas (rudi_measure stats) of the recorded 12-sample runs in `benches/offset_record.txt`, which `make offset-record` writes from the runs of `make slicer-offset` and `make ctle-offset`. slicer_offset_sigma is the sigma of the signed raw threshold, and ctle_offset_sigma is that of the CTLE's first-stage offset at the slicer inputs for the CTLE code asked for (a code that was not recorded takes the next lower recorded one, 0, 12 or 15). The trim step and range come from one nominal run of `benches/slicer_trim.sp` with the header and netlist of the calling bench. A characterisation bench calls `offset_records(corner, header, netlist, workdir, ctle_code)`, and `python3 benches/offset_params.py --corner tt` prints the four records in the parameter file's format from a command bench's environment.
+
+### Lane offset calibration
+
+`lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 (0.7 and 1.7 V open circuit behind 50 Ω) through `channel_long`, `rx_term` and the CTLE with cal set, which drives the slicer bank, the wake detector and their wires. All eight slicers are clocked together at 500 MHz through their own sky130_fd_sc_hd__clkbuf_4, and both retimers load them with their clocks held low. For CTLE codes 0 and 15 the deck first solves the operating point with the transmitter idle and again with a balanced transmitter (1.2 V on both sides), and prints the difference at the slicer inputs as the residual. It then runs the calibration of all eight slicers at once with the transmitter idle, and `rudi_measure offset --search-only` replays each slicer's search. You run it with `make lane-offset`, which takes about LANE_CPU of CPU at tt.
+
+LANE_TABLE
 
 ## Retimer
 
@@ -102,3 +145,8 @@ Each entry gives a failure met while the slicer and retimer were designed, its c
 **Memory from a weak precharge.** With 0.6 µm precharge switches on the outputs and integrating nodes, the outputs did not fully recover in the 0.9 ns low phase at ss, and 1 to 2 mV inputs followed the previous decision. The switches are 1 µm on the outputs and 0.8 µm on the integrating nodes.
 
 **Simulation time.** The first bank with static keeper flip-flops in the retimers and a NOR decode took 270 s of CPU for 20 ns of the bank and both retimers at a 5 ps step. The retimer now uses flip-flops without keepers (172 devices instead of 332), and the NAND decode saves ten devices a slicer. The trim logic and its drivers still hold 62 of the 99 devices of a slicer. Even static, they are evaluated at every time step.
+
+**False memory from trapezoidal integration.** The first offset runs used ngspice's default trapezoidal integration at reltol 1e-3. A nominal slicer at tt then decided 0 at zero input through trims +1 to +7 and calibrated to trim +8, and after a +30 mV input it kept deciding 1 at −10 mV for nine cycles, a memory of more than 20 mV. The same stimulus with Gear integration, or with reltol 1e-4, gives 0 at −10 mV from the first cycle and alternating decisions at zero input. The memory was numerical, so the offset decks run Gear integration at reltol 3e-4. On two tt samples the thresholds at reltol 3e-4 lay within 0.4 mV of those at reltol 1e-4, while Gear at reltol 1e-3 moved them by up to 0.8 mV and chose a neighbouring trim code for one sample. Slicer figures from runs with trapezoidal integration should not be trusted for memory or offset.
+
+**Cost of the offset bench.** Restarting the transient for each trim step (alterparam and reset) cost about 1.6 s of CPU a restart, and a ramp over ±64 mV in 0.5 mV steps needs more than 500 clock cycles. The bench therefore runs one transient and steers it at pauses, with a search by halving steps before each ramp, which brings a sample to about 60 to 120 cycles. The retimer that loads q doubles the CPU time of a cycle, because its 172 devices are evaluated at every time step.
+
