@@ -53,7 +53,7 @@ The input capacitance run is an AC analysis at 1 GHz with clk held low and held 
 
 ### Offset
 
-The offset bench `slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff, 12 samples at each of tt, ss and ff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by one input of a retimer and 40 µm of wire. Its inputs come from two ideal sources through 700 Ω `res_high_po` resistors of the CTLE's load geometry, with the bank's 18 fF of line on each input. The common mode is vdd − 0.32 V, where the CTLE's output sits at every corner (1.48, 1.39 and 1.55 V in its operating point). Kit buffers drive the six trim bits.
+The offset bench `slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff, 12 samples at each of tt, ss and ff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by one input of a retimer and 40 µm of wire. Its inputs come from two ideal sources through 700 Ω `res_high_po` resistors of the CTLE's load geometry, with the bank's 18 fF of line on each input. The common mode is vdd − 0.32 V, within 20 mV of the CTLE's output at every corner (1.48, 1.39 and 1.55 V in its operating point). Kit buffers drive the six trim bits.
 
 The deck runs one transient and pauses it 100 ps after every falling clock edge. At each pause the control script reads the decision of the last rising edge on q and sets the input and the trim for the next edge, so the slicer has one continuous history, as in the receiver. The sequence has three parts.
 
@@ -84,7 +84,15 @@ At ss the slicer has 1.9 to 3.2 mV of memory at every trim, trim 0 included: nea
 
 `slicer_trim` (benches/slicer_trim.sp) measures the thresholds of a nominal slicer at trims 0, +31 and −31 with the same pauses, search and ramp, and `rudi_measure thresholds` gives the mean step and the smaller reach of full scale. You run it with `make slicer-trim`.
 
-TRIM_TABLE
+| Figure (schematic, nominal, `make slicer-trim`) | tt | ss | ff |
+|---|---|---|---|
+| Mean trim step | 1.95 mV | 1.49 mV | 2.42 mV |
+| Threshold at trim +31 | −60.4 mV | −46.3 mV | −75.0 mV |
+| Threshold at trim −31 | +60.2 mV | +46.4 mV | +75.0 mV |
+| Trim range, the smaller reach | ±60.2 mV | ±46.3 mV | ±75.0 mV |
+| Largest memory of the three trims | 2.0 mV | 5.4 mV | below 0.25 mV |
+
+At ss the mean step is 1.49 mV, just under the 1.5 mV of the slicer's target, and the range of ±46.3 mV just meets the ±45 mV. At full trim the memory rises to 2.0 mV at tt and 5.4 mV at ss. The calibration used at most 12 codes in the 36 samples, where the memory at ss stays near 3 mV.
 
 ### Records for the model
 
