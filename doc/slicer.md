@@ -96,7 +96,7 @@ At ss the mean step is 1.49 mV, just under the 1.5 mV of the slicer's target, an
 
 ### Records for the model
 
-`benches/offset_params.py` gives the model's records slicer_offset_sigma, slicer_trim_step, slicer_trim_range and ctle_offset_sigma at one corner, in volts. The two sigmas are the sample sigmas (rudi_measure stats) of the recorded 12-sample runs in `benches/offset_record.txt`, which `make offset-record` writes from the runs of `make slicer-offset` and `make ctle-offset`. slicer_offset_sigma is the sigma of the signed raw threshold, and ctle_offset_sigma is that of the CTLE's first-stage offset at the slicer inputs for the CTLE code asked for (a code that was not recorded takes the next lower recorded one, 0, 12 or 15). The trim step and range come from one nominal run of `benches/slicer_trim.sp` with the header and netlist of the calling bench. A characterisation bench calls `offset_records(corner, header, netlist, workdir, ctle_code)`, and `python3 benches/offset_params.py --corner tt` prints the four records in the parameter file's format from a command bench's environment.
+`benches/offset_params.py` gives the model's records slicer_offset_sigma, slicer_trim_step, slicer_trim_range and ctle_offset_sigma at one corner, in volts. The two sigmas are the sample sigmas (rudi_measure stats) of the recorded 12-sample runs in `benches/offset_record.txt`, which `make offset-record` writes from the runs of `make slicer-offset` and `make ctle-offset`. slicer_offset_sigma is the sigma of the signed raw threshold, and ctle_offset_sigma is that of the CTLE's first-stage offset at the slicer inputs for the CTLE code asked for (a code that was not recorded takes the next lower recorded one, 0, 12 or 15). The trim step and range come from one nominal run of `benches/slicer_trim.sp` with the header and netlist of the calling bench. A characterisation bench calls `offset_records(corner, header, netlist, workdir, ctle_code)`, and `python3 benches/offset_params.py --corner tt` prints the four records in the parameter file's format from a command bench's environment. The nominal run costs about 1 CPU minute (62 s at tt, where it printed 8.74 mV, 1.95 mV, 60.2 mV and, for code 13, 4.08 mV).
 
 ### Lane offset calibration
 
