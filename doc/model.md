@@ -122,6 +122,12 @@ A lane is the Verilated logic and the model on the long channel with the mismatc
 
 The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. Its `[[fault]]` entry rebuilds the bench with `make build/bin/logic_bench` in the patched copy.
 
+## Results
+
+`make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record and a short pulse, a pulse superposition with a known answer, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the retimer window, the trim sign, the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the CTLE code choice in both orders and the burst energy of the budget. All 20 pass.
+
+The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `ss.txt` and `ff.txt`, which `make params` writes once the characterisation has every record. They have not been run on committed parameter files, so no figure of them is given here, and `logic_bench` fails while the files are missing.
+
 ## Design notes
 
 **Words before word_valid.** The first bursts were judged from bit 40 and failed by 64 bits each. word_valid rises only once the word domain has left reset and synchronised its release, about bit 60 to 75 of a burst, and the alignment could not reach back that far. Bursts are now aligned on their later half and judged from bit 40 or from the first bit that a valid word carried, whichever is later. The bench prints that bit.
