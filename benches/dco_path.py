@@ -405,14 +405,20 @@ def dco_bench():
     figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
     figure("band0_oscillates", 1 if oscillates else 0)
 
-    # supply and temperature
+    # supply and temperature, where the ring ran in both windows
     millivolts = bench.vdd * 1e3
-    supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
-                                 "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
-    figure("supply_ppm_per_mv", f"{supply_slope['relative_ppm_magnitude']:.2f}")
-    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                               "--y", f"{frequency['running']:.12g},{calibration:.12g}")
-    figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
+    if frequency["supply_low"] > 0 and frequency["supply_high"] > 0:
+        supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
+                                     "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
+        figure("supply_ppm_per_mv", f"{supply_slope['relative_ppm_magnitude']:.2f}")
+    else:
+        log("FAIL: the ring stopped around the supply step, so supply_ppm_per_mv does not exist")
+    if frequency["running"] > 0:
+        temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                   "--y", f"{frequency['running']:.12g},{calibration:.12g}")
+        figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
+    else:
+        log("FAIL: the ring gave no frequency 8 to 16 ns after the start, so temp_ppm_per_c does not exist")
 
     # start latency and its slope
     start = bench.latency("table", reference="temp")

@@ -184,3 +184,61 @@ The half period is 1002 ps. No runt pulse appears, and the ring always stops. On
 - Band 0 at tt and band 2 at ss gave no p0 edge. The cause has not been found, and iout near 0.85 V at the level shifter gates is the first suspect. Use band 3 or above.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.
 - The frequency and stop runs were not repeated with the final clkbuf.
+
+## Testbenches on the DCO path
+
+Two command benches, `dco` and `sleep`, and the table target `make dco_table` simulate the DCO path alone, written by `benches/dco_path.py`. The path deck holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as they are connected in the top, on one analog supply written `{vdd}`. The CTLE is there as the load on ib_ctle, with its inputs at the transmitter's idle common mode (1.2 V behind 50 Ω a side) and its outputs on the top's wire capacitance. The wakedet inputs are driven by a differential step behind 500 Ω a side (about the CTLE's output resistance) at a 1.45 V common mode, from −60 mV to +40 mV in 100 ps. The clocks carry the loads of the lane's DCO deck (28 fF on each ck_d and ck_e, 110 fF on ck_ret and clk_div), and the top's wire capacitors are on fire, start, iout and the phases. Every logic input (en_bias, en_ctle, en_clk, arm, force, band, code and sd_code) comes from a sky130_fd_sc_hd__buf_2 fed by a PWL source with 50 ps edges, so band and code can step within one run. The DAC output current is recorded by ngspice's `.probe` on the iout pin of the dco_dac instance.
+
+Every run uses the lane's simulator settings (Gear integration, reltol 1e-3, 20 ps largest step), because the ring frequency depends on them by up to 0.1%: at tt, band 7, code 512 a 20 ps step gave 504.26 MHz, no step limit 503.55 MHz and trapezoidal integration 504.89 MHz. The DCO figures are therefore those that the lane decks reproduce, not an absolute frequency. All figures here are schematic figures.
+
+### Start sequence
+
+A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
+
+### The dco testbench
+
+`signoff sim signoff/rudi.toml dco --corner tt` runs three decks:
+
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512.
+2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 511, 512, 255, 256, 767, 768, 0 and 1023, then steps the supply by 10 mV at code 512, then measures the next band near 500 MHz at codes 0, 1023, 511 and 512. Every code holds 4 ns to settle and 7 ns to measure (8 ns at code 0), and a new band holds 12 ns to settle.
+3. `dco_band0`, band 0 at code 0, started from its own operating point.
+
+The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
+
+| Figure | Meaning |
+|---|---|
+| `bands_holding_500mhz` | Bands measured with f(code 0) ≤ 500 MHz ≤ f(code 1023) |
+| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window |
+| `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
+| `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
+| `supply_ppm_per_mv` | Magnitude of the frequency change over the 10 mV supply step, per mV |
+| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, over the same window 8 to 16 ns after the wake step at band 7, code 512 |
+| `start_latency_ns` | Start latency at band 7, code 512 |
+| `start_slope_ps_per_c` | Magnitude of the start latency change over 10 °C |
+
+The log gives every window with its edge count and the drift from its first half to its second, which shows whether a point had settled.
+
+### The sleep testbench
+
+`signoff sim signoff/rudi.toml sleep --corner tt` first simulates the whole receiver (spice/rudi_rx.sp) with every enable low and the codes held by tie cells (CTLE code 11, band 7, code 512, sd_code 64, trims 0), the transmitter holding a steady 0. The slicer clocks are high in this state and the slicers see equal inputs, so the operating point settles on the balanced state of their latches, which a real latch leaves on its mismatch. The deck therefore holds each latch resolved with `.ic` for the operating point and lets it go at the start of a 2 ns run. `power_mw` is the power of the seven block supplies averaged over its second nanosecond. The log also gives the power with the latches left balanced.
+
+It then runs the wake on the path deck. The wake deck starts from an operating point with every enable low. en_bias and en_ctle rise at 2 ns, en_clk and arm rise at the end of the default 24 ns warm-up (26 ns), and the wake step arrives 2 ns later. The settled deck is the same with bias and CTLE enabled in its operating point and the start sequence above.
+
+| Figure | Meaning |
+|---|---|
+| `power_mw` | Receiver power in SLEEP |
+| `warmup_ns` | Time from en_bias until the DAC output current stays within 75 ppm of its value in the settled deck while the ring is held (averaged from 0.5 to 4 ns). Only the samples up to the wake step are judged, because the ring draws a different current once it runs. When the current is still outside the band at the wake step, the figure is the whole 26 ns, a lower bound, and `warmup_settled` is 0. |
+| `wake_ring_started` | 1 when ck_d0 rises after the wake step |
+| `wake_freq_error_ppm` | Magnitude of the frequency error over the first 20 cycles after the wake step, against the settled deck |
+| `wake_start_error_ps` | Magnitude of the start latency difference against the settled deck |
+| `wake_latency_ns` | Start latency from SLEEP |
+
+When the ring gives no clock after the wake step, the two error figures do not exist, so their rows fail as unmeasured while the bench still reports the power and the warm-up.
+
+### Records for the model
+
+`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with two analyses. The first starts the ring at the given band and code, runs 40 cycles and a settled window, steps the supply, and measures codes 0, 512 and 1023 of the band and its neighbours. The second repeats the start 10 °C away. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+
+### DCO table
+
+`make dco_table` runs `signoff sim benches/dco_table.toml dco_table` at tt, ss and ff, outside CI, and writes build/dco_table/table.md. One run per corner starts the ring at band 0, code 0 and steps through codes 0, 256, 512, 768 and 1023 of every band, 12 ns after a band change and 4 ns after a code change, then 5 ns of measurement. The frequency comes from the four data clocks together, so a short window holds enough edges. It is good to about 0.1%, enough for the table but not for the steps, which come from the dco bench.
