@@ -150,13 +150,15 @@ CODE_SETTLE = 4e-9
 CODE_WINDOW = 7e-9
 LOW_WINDOW = 8e-9
 BAND_SETTLE = 12e-9
+JUMP_SETTLE = 16e-9
 BAND0_END = 30e-9
 BAND0_WINDOW = 14e-9
 SUPPLY_SETTLE = 4e-9
-CARRIES = [(511, 512), (255, 256), (767, 768)]
+CARRIES = [(255, 256), (767, 768), (511, 512)]
 TABLE_CODES = [0, 256, 512, 768, 1023]
 SLEEP_EN = 2e-9
 WAKE_CYCLES = 20
+WAKE_RUN = 60e-9
 WAKE_BAND_PPM = 75.0
 
 # Every run goes a little past its last window, because a run whose last step landed next to
@@ -324,29 +326,30 @@ class Schedule:
 
 
 def table_schedule(bands):
-    """Start at band 7, then the carries and end codes of the best band, a supply step, the next band."""
+    """Start at band 7, then the best band's end codes and carries, a supply step, the next band's end codes.
+
+    Each carry is approached through its lower code after a long settle, so the upper code follows a
+    one-code step rather than a jump across the band.
+    """
     best = bands[0]
     schedule = Schedule(START_BAND, START_CODE, RUNNING[1])
     schedule.points.append(("running", RUNNING[0], RUNNING[1]))
-    first_settle = BAND_SETTLE if best != START_BAND else CODE_SETTLE
-    for index, (low, high) in enumerate(CARRIES):
-        schedule.hold(best, low, CODE_WINDOW, first_settle if index == 0 else CODE_SETTLE)
+    schedule.hold(best, 0, LOW_WINDOW, BAND_SETTLE)
+    schedule.hold(best, 1023, CODE_WINDOW, JUMP_SETTLE)
+    for low, high in CARRIES:
+        schedule.hold(best, low, CODE_WINDOW, JUMP_SETTLE)
         schedule.hold(best, high, CODE_WINDOW, CODE_SETTLE)
-    schedule.hold(best, 0, LOW_WINDOW, CODE_SETTLE)
-    schedule.hold(best, 1023, CODE_WINDOW, CODE_SETTLE)
 
-    # supply step at the best band's start code
-    schedule.hold(best, START_CODE, CODE_WINDOW, CODE_SETTLE, label="supply_low")
+    # supply step at the best band's start code, which the last carry leaves settled
+    schedule.hold(best, START_CODE, CODE_WINDOW, 0.0, label="supply_low")
     step = schedule.time
     schedule.time += 1e-9
-    schedule.hold(best, START_CODE, CODE_WINDOW, CODE_SETTLE, label="supply_high")
+    schedule.hold(best, START_CODE, CODE_WINDOW, SUPPLY_SETTLE, label="supply_high")
     supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
 
     for band in bands[1:]:
         schedule.hold(band, 0, LOW_WINDOW, BAND_SETTLE)
-        schedule.hold(band, 1023, CODE_WINDOW, CODE_SETTLE)
-        schedule.hold(band, 511, CODE_WINDOW, CODE_SETTLE)
-        schedule.hold(band, 512, CODE_WINDOW, CODE_SETTLE)
+        schedule.hold(band, 1023, CODE_WINDOW, JUMP_SETTLE)
     return schedule, supply
 
 
@@ -500,10 +503,10 @@ def sleep_bench():
     armed = SLEEP_EN + WARMUP
     wake_edge = armed + WAKE_TIME - ARM_TIME
     bands, codes = [(0, START_BAND)], [(0, START_CODE)]
-    tstop = wake_edge + 48e-9
+    tstop = wake_edge + WAKE_RUN
     bench.run("wake", bench.plan(bands, codes, tstop, start_writes("wake"), enables_from=SLEEP_EN, armed=armed),
               f"RUDI DCO path waking from SLEEP, band {START_BAND} code {START_CODE}")
-    bench.run("settled", bench.plan(bands, codes, WAKE_TIME + 48e-9, start_writes("settled")),
+    bench.run("settled", bench.plan(bands, codes, WAKE_TIME + WAKE_RUN, start_writes("settled")),
               f"RUDI DCO path started settled, band {START_BAND} code {START_CODE}")
 
     # warm-up: iout against its settled value while the ring is still held
@@ -531,15 +534,20 @@ def sleep_bench():
         log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
         return
     start = bench.latency("wake", reference="settled")
-    error = bench.measure("ppm", "--clock", "wake_clock.txt", "--after", start["crossing_s"],
-                          "--reference", "settled_clock.txt", "--reference-after",
-                          start["reference_crossing_s"], "--cycles", WAKE_CYCLES, "--threshold", bench.vdd / 2)
-    log(f"first {WAKE_CYCLES} cycles: {error['frequency_hz'] / 1e6:.4f} MHz from SLEEP, "
-        f"{error['reference_frequency_hz'] / 1e6:.4f} MHz settled")
     log(f"start latency {start['latency_s'] * 1e9:.4f} ns from SLEEP, "
         f"{start['reference_latency_s'] * 1e9:.4f} ns settled")
-    figure("wake_freq_error_ppm", f"{error['error_ppm_magnitude']:.1f}")
     figure("wake_start_error_ps", f"{start['latency_error_ps_magnitude']:.2f}")
+    error = bench.measure_running("ppm", "--clock", "wake_clock.txt", "--after", start["crossing_s"],
+                                  "--reference", "settled_clock.txt", "--reference-after",
+                                  start["reference_crossing_s"], "--cycles", WAKE_CYCLES,
+                                  "--threshold", bench.vdd / 2)
+    if error is None:
+        log(f"FAIL: the ring gives fewer than {WAKE_CYCLES} cycles in {WAKE_RUN * 1e9:.0f} ns after the wake "
+            "edge, so wake_freq_error_ppm does not exist")
+    else:
+        log(f"first {WAKE_CYCLES} cycles: {error['frequency_hz'] / 1e6:.4f} MHz from SLEEP, "
+            f"{error['reference_frequency_hz'] / 1e6:.4f} MHz settled")
+        figure("wake_freq_error_ppm", f"{error['error_ppm_magnitude']:.1f}")
     figure("wake_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
 
