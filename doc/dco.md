@@ -200,7 +200,7 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 `signoff sim signoff/rudi.toml dco --corner tt` runs three decks:
 
 1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512.
-2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 511, 512, 255, 256, 767, 768, 0 and 1023, then steps the supply by 10 mV at code 512, then measures the next band near 500 MHz at codes 0, 1023, 511 and 512. Every code holds 4 ns to settle and 7 ns to measure (8 ns at code 0), and a new band holds 12 ns to settle.
+2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, and the upper code of a carry, one code away, for 4 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
 3. `dco_band0`, band 0 at code 0, started from its own operating point.
 
 The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
@@ -208,7 +208,7 @@ The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C 
 | Figure | Meaning |
 |---|---|
 | `bands_holding_500mhz` | Bands measured with f(code 0) ≤ 500 MHz ≤ f(code 1023) |
-| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window |
+| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the first band only. |
 | `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
 | `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
 | `supply_ppm_per_mv` | Magnitude of the frequency change over the 10 mV supply step, per mV |
@@ -242,3 +242,15 @@ When the ring gives no clock after the wake step, the two error figures do not e
 ### DCO table
 
 `make dco_table` runs `signoff sim benches/dco_table.toml dco_table` at tt, ss and ff, outside CI, and writes build/dco_table/table.md. One run per corner starts the ring at band 0, code 0 and steps through codes 0, 256, 512, 768 and 1023 of every band, 12 ns after a band change and 4 ns after a code change, then 5 ns of measurement. The frequency comes from the four data clocks together, so a short window holds enough edges. It is good to about 0.1%, enough for the table but not for the steps, which come from the dco bench.
+
+### Testbench problems met and their fixes
+
+**Band survey by transient.** The first dco bench stepped all sixteen bands at code 512 for 3.5 ns each after one start. The first-cut DAC did not follow a band change within that time (the frequency moved from 497 to 453 MHz over bands 0 to 7 and jumped to 1.1 GHz at band 8), so the survey chose the wrong bands. The bench now takes the DAC current of every band from DC sweeps, which costs about 75 s of CPU, and scales the band 7 frequency by it.
+
+**Balanced slicer latches in SLEEP.** The first SLEEP power came out at 1.05 mW, of which 0.56 mA flowed in the slicer supply. With the clocks held high and equal inputs, the operating point had put every StrongARM latch on its balanced state, with both outputs at 0.80 V. Holding the latches resolved with `.ic` for the operating point gives 0.12 µA in the slicer supply.
+
+**Short windows.** Windows of three or four ck_d0 edges after a 2 ns settle gave steps of up to 1% and drifts of several thousand ppm within a window, because the ring was still recovering from the code jump before it. Each carry is now approached through its lower code after 16 ns, and the upper code is measured 4 ns after a one-code step. The drift column of the log shows what is left.
+
+**End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
+
+**Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The wake decks now run 60 ns past the wake step.
