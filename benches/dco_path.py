@@ -3,10 +3,13 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 
+import numpy as np
+
 import lane_decks as decks
-from lane_bench import BenchError, Lane, cpu_seconds, figure, remove_subckts, subckt_names  # noqa: F401
+from lane_bench import BenchError, Lane, cpu_seconds, figure, subckt_names
 
 PATH_BLOCKS = ["bias", "ctle", "wakedet", "start_delay", "dco_dac", "dco_ring", "clkbuf"]
 TARGET_HZ = 500e6
@@ -21,8 +24,6 @@ SD_MID = 64
 SUPPLY_STEP = 0.01
 TEMP_STEP = 10.0
 WARMUP = 24e-9
-
-
 BENCH_NAME = ["dco"]
 
 
@@ -52,11 +53,11 @@ def drive(deck, net, levels):
 
 def drive_bus(deck, name, width, schedule):
     """Drive name{width-1}..name0 from buffers; schedule is a list of (time, value)."""
+    for _, value in schedule:
+        decks.code_bits(value, width)
     for bit in range(width):
         levels = [(time, (value >> bit) & 1) for time, value in schedule]
         drive(deck, f"{name}{bit}", levels)
-    for time, value in schedule:
-        decks.code_bits(value, width)
 
 
 def path_deck(setup, title, plan):
@@ -84,7 +85,6 @@ def path_deck(setup, title, plan):
     drive_bus(deck, "sd_code", 7, plan["sd_code"])
     deck.add("")
 
-    # wake edge at the wakedet inputs, through about the CTLE's output resistance
     wake = plan.get("wake")
     deck.add("* wake edge at the wakedet inputs, about the CTLE's output resistance behind it")
     for side, sign in (("p", 1), ("n", -1)):
@@ -205,7 +205,6 @@ class PathBench(Lane):
 
     def measure_running(self, *arguments):
         """rudi_measure, or None where the signal gives no figure (exit 3, such as a stopped clock)."""
-        import subprocess
         result = subprocess.run([self.tool] + [str(item) for item in arguments], cwd=self.workdir,
                                 capture_output=True, text=True)
         if result.returncode == 3:
@@ -283,7 +282,6 @@ def survey_and_start_away(bench, other):
     bench.run("dco_temp", plan, f"RUDI DCO path at {other:g} C, DAC current of every band, then a start at band "
               f"{START_BAND} code {START_CODE}")
 
-    import numpy as np
     current = {}
     for upper in range(4):
         rows = np.loadtxt(os.path.join(bench.workdir, f"survey_dc{upper}.txt"), ndmin=2)
