@@ -12,7 +12,7 @@ XM2c core_p vcas m2_d vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * bias the core cascode from its own resistor
 * vcas must not come from the core itself, which would give the core a second, low-current
 * operating point.
-XRcas vdd vcas vss sky130_fd_pr__res_xhigh_po w=0.35 l=180 $ about 1.1 Mohm, 1 uA
+XRcas vdd vcas vss sky130_fd_pr__res_xhigh_po w=0.35 l=360 $ about 2.2 Mohm, 0.4 uA
 XMcas vcas vcas cas_l vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, so vcas moves little with the resistor current
 XMcasl cas_l cas_l vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second diode, about 0.9 V in all
 XRref core_s vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ about 23 kohm
