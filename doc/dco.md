@@ -184,3 +184,108 @@ The half period is 1002 ps. No runt pulse appears, and the ring always stops. On
 - Band 0 at tt and band 2 at ss gave no p0 edge. The cause has not been found, and iout near 0.85 V at the level shifter gates is the first suspect. Use band 3 or above.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.
 - The frequency and stop runs were not repeated with the final clkbuf.
+
+## Testbenches on the DCO path
+
+Two command benches, `dco` and `sleep`, and the table target `make dco_table` simulate the DCO path alone, written by `benches/dco_path.py`. The path deck holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as they are connected in the top, on one analog supply written `{vdd}`. The CTLE is there as the load on ib_ctle, with its inputs at the transmitter's idle common mode (1.2 V behind 50 Ω a side) and its outputs on the top's wire capacitance. The wakedet inputs are driven by a differential step behind 500 Ω a side (about the CTLE's output resistance) at a 1.45 V common mode, from −60 mV to +40 mV in 100 ps. The clocks carry the loads of the lane's DCO deck (28 fF on each ck_d and ck_e, 110 fF on ck_ret and clk_div), and the top's wire capacitors are on fire, start, iout and the phases. Every logic input (en_bias, en_ctle, en_clk, arm, force, band, code and sd_code) comes from a sky130_fd_sc_hd__buf_2 fed by a PWL source with 50 ps edges, so band and code can step within one run. The DAC output current is recorded by ngspice's `.probe` on the iout pin of the dco_dac instance.
+
+Every run uses the lane's simulator settings (Gear integration, reltol 1e-3, 20 ps largest step), because the ring frequency depends on them by up to 0.1%: at tt, band 7, code 512 a 20 ps step gave 504.26 MHz, no step limit 503.55 MHz and trapezoidal integration 504.89 MHz. The DCO figures are therefore those that the lane decks reproduce, not an absolute frequency. All figures here are schematic figures.
+
+### Start sequence
+
+A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
+
+### The dco testbench
+
+`signoff sim signoff/rudi.toml dco --corner tt` runs three decks:
+
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512.
+2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, and the upper code of a carry, one code away, for 4 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
+3. `dco_band0`, band 0 at code 0, started from its own operating point.
+
+The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
+
+| Figure | Meaning |
+|---|---|
+| `bands_holding_500mhz` | Bands measured with f(code 0) ≤ 500 MHz ≤ f(code 1023) |
+| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the first band only. |
+| `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
+| `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
+| `supply_ppm_per_mv` | Magnitude of the frequency change over the 10 mV supply step, per mV |
+| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, over the same window 8 to 16 ns after the wake step at band 7, code 512 |
+| `start_latency_ns` | Start latency at band 7, code 512 |
+| `start_slope_ps_per_c` | Magnitude of the start latency change over 10 °C |
+
+The log gives every window with its edge count and the drift from its first half to its second, which shows whether a point had settled.
+
+### The sleep testbench
+
+`signoff sim signoff/rudi.toml sleep --corner tt` first simulates the whole receiver (spice/rudi_rx.sp) with every enable low and the codes held by tie cells (CTLE code 11, band 7, code 512, sd_code 64, trims 0), the transmitter holding a steady 0. The slicer clocks are high in this state and the slicers see equal inputs, so the operating point settles on the balanced state of their latches, which a real latch leaves on its mismatch. The deck therefore holds each latch resolved with `.ic` for the operating point and lets it go at the start of a 2 ns run. `power_mw` is the power of the seven block supplies averaged over its second nanosecond. The log also gives the power with the latches left balanced.
+
+It then runs the wake on the path deck. The wake deck starts from an operating point with every enable low. en_bias and en_ctle rise at 2 ns, en_clk and arm rise at the end of the default 24 ns warm-up (26 ns), and the wake step arrives 2 ns later. The settled deck is the same with bias and CTLE enabled in its operating point and the start sequence above.
+
+| Figure | Meaning |
+|---|---|
+| `power_mw` | Receiver power in SLEEP |
+| `warmup_ns` | Time from en_bias until the DAC output current stays within 75 ppm of its value in the settled deck while the ring is held (averaged from 0.5 to 4 ns). Only the samples up to the wake step are judged, because the ring draws a different current once it runs. When the current is still outside the band at the wake step, the figure is the whole 26 ns, a lower bound, and `warmup_settled` is 0. |
+| `wake_ring_started` | 1 when ck_d0 rises after the wake step |
+| `wake_freq_error_ppm` | Magnitude of the frequency error over the first 20 cycles after the wake step, against the settled deck |
+| `wake_start_error_ps` | Magnitude of the start latency difference against the settled deck |
+| `wake_latency_ns` | Start latency from SLEEP |
+
+When the ring gives no clock after the wake step, the two error figures do not exist, so their rows fail as unmeasured while the bench still reports the power and the warm-up.
+
+### Records for the model
+
+`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with two analyses. The first starts the ring at the given band and code, runs 40 cycles and a settled window, steps the supply, and measures codes 0, 512 and 1023 of the band and its neighbours. The second repeats the start 10 °C away. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+
+### DCO table
+
+`make dco_table` runs `signoff sim benches/dco_table.toml dco_table` at tt, ss and ff, outside CI, and writes build/dco_table/table.md. One run per corner starts the ring at band 0, code 0 and steps through codes 0, 256, 512, 768 and 1023 of every band, 12 ns after a band change and 4 ns after a code change, then 5 ns of measurement. The frequency comes from the four data clocks together, so a short window holds enough edges. It is good to about 0.1%, enough for the table but not for the steps, which come from the dco bench.
+
+### Results
+
+The runs below are schematic figures of bias and dco_dac as redesigned for the wake (the second redesign merged from the design branch, commit fe33a4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml dco --corner C` or `... sleep --corner C`.
+
+| dco figure | tt | ss | ff |
+|---|---|---|---|
+| Bands holding 500 MHz | 7, 6 | 11, 10 | 1, 0 |
+| First band, code 0 / 1023 (MHz) | 435.41 / 560.99 | 443.85 / 558.39 | 432.31 / 561.51 |
+| Step into code 256 (ppm) | +8116 | +7768 | +8877 |
+| Step into code 512 (ppm) | +7367 | +7282 | +8081 |
+| Step into code 768 (ppm) | +6768 | +6936 | +6963 |
+| Second band, code 0 / 1023 (MHz) | 427.44 / 546.10 | 435.27 / 542.66 | 425.60 / 548.76 |
+| Band 0, code 0, after a start | 362.00 MHz | no clock | 422.04 MHz |
+| supply_ppm_per_mv | 211.9 | 254.1 | 182.7 |
+| temp_ppm_per_c | +273.2 | +291.6 | +127.7 |
+| start_latency_ns (band 7, code 512) | 4.6045 | 5.7699 | 3.7673 |
+| start_slope_ps_per_c | 0.827 | 8.182 | 0.830 |
+| ngspice CPU time (s) | 535 | 443 | 611 |
+
+The carry steps are about 30 times the mean step of 250 ppm, although the DAC current of band 7 steps by only 47 ppm from code 511 to 512 in a DC operating point (ff). In the transient the ring holds 498.8 MHz at code 511, and after the carry it settles within two cycles at 502.6 to 503.2 MHz and stays there for the next 30 ns, so the DAC output after a carry differs from its DC value for longer than the bench waits. The supply figure is taken right after the 511 to 512 carry and is affected by the same slow part. The bands are 3% apart in current at ff (band 0 at 72.8 µA to band 15 at 129.9 µA, code 512), so 500 MHz falls in bands 0 and 1 there.
+
+| sleep figure | tt | ss | ff |
+|---|---|---|---|
+| power_mw | 0.0407 | 0.1818 | 0.0494 |
+| warmup_ns | 26.0, not settled | 26.0, not settled | 26.0, not settled |
+| iout at the wake step against settled | +114 ppm | −35% | +133 ppm |
+| wake_freq_error_ppm | 66.1 | 475.1 | 65.3 |
+| wake_start_error_ps | 0.67 | 72.04 | 2.71 |
+| wake_latency_ns | 4.6039 | 5.6979 | 3.7646 |
+| ngspice CPU time (s) | 273 | 248 | 317 |
+
+At tt the DAC current passes within 75 ppm of its settled value near 20 ns, then drifts back out to 108 ppm at 26 ns and 114 ppm at the wake step, so the warm-up is over 24 ns by a slow part of about 100 ppm. At ss the wake deck holds the ring with iout at 1.11 V and 70 µA, while the deck started settled holds it at 1.37 V and 111 µA, so the held state depends on how it was reached.
+
+The first-cut blocks (before the redesign) showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start.
+
+### Testbench problems met and their fixes
+
+**Band survey by transient.** The first dco bench stepped all sixteen bands at code 512 for 3.5 ns each after one start. The first-cut DAC did not follow a band change within that time (the frequency moved from 497 to 453 MHz over bands 0 to 7 and jumped to 1.1 GHz at band 8), so the survey chose the wrong bands. The bench now takes the DAC current of every band from DC sweeps, which costs about 75 s of CPU, and scales the band 7 frequency by it.
+
+**Balanced slicer latches in SLEEP.** The first SLEEP power came out at 1.05 mW, of which 0.56 mA flowed in the slicer supply. With the clocks held high and equal inputs, the operating point had put every StrongARM latch on its balanced state, with both outputs at 0.80 V. Holding the latches resolved with `.ic` for the operating point gives 0.12 µA in the slicer supply.
+
+**Short windows.** Windows of three or four ck_d0 edges after a 2 ns settle gave steps of up to 1% and drifts of several thousand ppm within a window, because the ring was still recovering from the code jump before it. Each carry is now approached through its lower code after 16 ns, and the upper code is measured 4 ns after a one-code step. The drift column of the log shows what is left.
+
+**End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
+
+**Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The wake decks now run 60 ns past the wake step.
