@@ -1,18 +1,30 @@
 # Lane bench
 
-The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver, and it compares the bits on `dat` with those sent. It first finds, at its own corner and on the blocks it is given, the codes that the logic would otherwise supply: the CTLE code, the DCO band and fine code, the slicer trim and the start-delay code. It then runs the wake sequence once on the full deck and measures the bits, the eye at the slicer inputs, the sampling phase and the energy per bit.
+The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver, and it compares the bits on `dat` with those sent. The codes of the deck are those that the logic sets on silicon. The bench characterises the blocks at its own corner, writes the link model's parameter file, trains the Verilated logic on the model, and then runs the transistor deck once with the trained codes. The same characterisation and training, followed by the model's jitter-tolerance and burst-energy estimates, form the link_model bench.
 
-The bench is `benches/lane.sh`, which checks its environment and runs `benches/lane_bench.py`. The decks are written by `benches/lane_decks.py`. The analog top that the decks instantiate is `spice/rudi_rx.sp`.
+The bench is `benches/lane.sh`, which checks its environment and runs `benches/lane_bench.py`. The lane deck is written by `benches/lane_decks.py`, and the analog top that it instantiates is `spice/rudi_rx.sp`. Every figure is measured by `rudi_measure`, `rudi_link` or `rudi_lane` (see Lane measurements and Link model). The Python only writes decks and files and runs the tools.
 
 ## Running it
 
-signoff runs the bench as `bash benches/lane.sh long` (bench lane_long) or `bash benches/lane.sh short` (lane_short) from the project root. While you work on a block, run it through signoff at one corner:
+| Bench | Command that signoff runs | Figures |
+|---|---|---|
+| lane_long | `bash benches/lane.sh long` | codes, bits, eye, energy, sampling phase and the model comparison on the long channel |
+| lane_short | `bash benches/lane.sh short` | the same on the short channel |
+| link_model | `bash benches/lane.sh link_model` | trained codes, `jtol_1mhz_uipp`, `burst_energy_ratio` |
+| characterise | `bash benches/lane.sh characterise` | the characterisation alone (see Link model characterisation) |
+| lane_sleep | `bash benches/lane.sh sleep`, from `make lane_sleep` | lane_long at tt started from SLEEP, outside CI |
+
+While you work on a block, run one bench at one corner through signoff, after `make` has built the tools:
 
 ```
+make
 signoff sim signoff/rudi.toml lane_long --corner tt
+signoff sim signoff/rudi.toml link_model --corner tt
 ```
 
-You can also run it without signoff. Concatenate the leaf blocks into one netlist and set the variables that signoff would set, with a model header of the corner in place of `tt.spice`:
+signoff clears the bench's run folder when it starts, so two corners of one bench run at once need their own folders (`--out build/runs/lane_long_ff`).
+
+You can also run the bench without signoff. Concatenate the leaf blocks into one netlist and set the variables that signoff would set, with a model header of the corner in place of `tt.spice`:
 
 ```
 cat spice/{rx_term,bias,ctle,wakedet,start_delay,dco_dac,dco_ring,clkbuf,slicer,retimer}.sp > /tmp/leaf.sp
@@ -21,38 +33,80 @@ export SIGNOFF_DIR=/tmp/lane_tt SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=2
 bash benches/lane.sh long
 ```
 
-`build/bin/rudi_measure` must be built first (`make build/bin/rudi_measure`).
-
 | Variable | Meaning |
 |---|---|
 | `SIGNOFF_HEADER` | Model header of the corner. Every deck includes it. |
 | `SIGNOFF_NETLIST` | Leaf blocks. Every deck includes it, or its behavioural copy. |
-| `SIGNOFF_DIR` | Work folder. Decks, logs, waveforms and the `.spiceinit` are written here and nowhere else. |
-| `SIGNOFF_CORNER`, `SIGNOFF_VDD` | Corner name and supply. Without `SIGNOFF_VDD` the supply is read from the header's `vdd` parameter. |
-| `RUDI_BEHAVIOURAL` | Development only. A space-separated list of leaf blocks, or `all`, whose subcircuits are replaced by the models in `benches/behavioural/`. |
+| `SIGNOFF_DIR` | Work folder. Decks, logs, waveforms, parameter files and the `.spiceinit` are written here and nowhere else. |
+| `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` | Corner name, supply and temperature. Without `SIGNOFF_VDD` the supply is read from the header's `vdd` parameter. |
+| `RUDI_BEHAVIOURAL` | Development only. A space-separated list of leaf blocks, or `all`, whose subcircuits are replaced by the models in `benches/behavioural/` in the lane deck. |
 | `RUDI_MEASURE` | Development only. Another `rudi_measure` program to use. |
 
-When `RUDI_BEHAVIOURAL` is set, the bench removes those subcircuits from a copy of the netlist, appends the behavioural files, and prints `behavioural blocks: ...` on stderr. A figure from such a run is not a transistor figure.
+Progress goes to stderr, with the CPU time of each ngspice run and tool. The figures go to stdout as `name = number`. The bench exits with 1 when a simulation, a measurement, a record source or a check fails, and with 2 when it is called wrongly.
 
-Progress goes to stderr, with the CPU time of each ngspice run. The figures go to stdout as `name = number`. The bench exits with 1 when a simulation, a measurement or a check fails, and with 2 when it is called wrongly.
+## Steps
 
-## Codes
+1. **Characterisation at the corner.** The bench measures every record of the model's parameter file on the transistor schematics at its corner and writes `params.txt` in its run folder. The DCO and offset records come from the functions of `benches/dco_path.py` and `benches/offset_params.py`, and the bench fails with the missing file or function named when a source is absent.
+2. **Training on the model.** The Verilated logic is trained on that file (FREQ, OFFSET and START, with the CTLE code chosen by the model's eye). The DCO frequency is then measured on transistors at the trained band and code and 32 codes either side, and those points replace the band's points in `params_settled.txt`. The logic is trained again on that file, and its codes are the ones the bench uses. link_model stops here and prints the model's estimates.
+3. **Transistor deck.** The whole lane runs once with the trained codes, starting with the CTLE biased and `en_clk` and `arm` low (see Lane deck).
+4. **Checks and comparison.** The bench fails if `fire`, `p0` or `clk_div` moves before the wake edge arrives, aligns the received bits with those sent, and compares sent bits 40 to 127. The model's eye and sampling phase at the same codes are compared with the transistor lane's.
 
-No logic drives the deck, so the bench chooses the codes itself. It simulates every code it uses at the corner it runs in, and it keeps no result from one run to the next.
+| Record | Measured by | Deck |
+|---|---|---|
+| `pulse`, `baseline` | `Characterisation.responses` of `benches/characterise.py` | AC sweep of channel, rx_term, bias and the loaded CTLE at every code, on the long channel (and the short one for lane_short) |
+| `slicer_noise_rms` | `Characterisation.noise` | `.noise` at the long channel's best code |
+| `start_latency`, `power_active` | `Characterisation.start_path` | the whole top on the preamble at start-delay codes 32 and 96, with the DCO at the records' anchor point |
+| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c`, `start_cycle` | `model_records` of `benches/dco_path.py` | the DCO path after one start, at the band nearest 500 MHz and the bands either side (codes 0, 512 and 1023), a supply step, and the same start 10 °C away |
+| `dco` of the search bands | `benches/lane_bench.py` on the DCO path | code 512 of every other band that the logic's band search can try |
+| `slicer_trim_step`, `slicer_trim_range` | `trim_step_and_range` of `benches/offset_params.py` | `benches/slicer_trim.sp`, one slicer without mismatch |
+| `slicer_offset_sigma`, `ctle_offset_sigma` | `recorded_sigmas` of `benches/offset_params.py` (link_model) | the recorded mismatch runs in `benches/offset_record.txt` |
+| `power_sleep` | `benches/lane_bench.py` with `sleep_top_deck` of `benches/dco_path.py` | the whole receiver with every enable low and the codes held |
+| `warmup` | the logic's default WARMUP_CYCLES, 3 reference cycles (24 ns) | none |
 
-| Code | How it is chosen |
+The band nearest 500 MHz is picked by the DC survey of the DAC current in every band (`survey_and_start_away`). The logic's band search tries code 512 at one band for each band bit, from band 8 down, then compares the band found with the next one up and searches the fine code in one of the two. The bench measures code 512 of every band that this search can try when the band found is the nearest one or the one below, so that training never asks for a band without a record.
+
+## Codes from training
+
+| Code | Source |
 |---|---|
-| CTLE code | One AC deck holds four copies of channel, rx_term, bias and CTLE, each loaded with a `slicer_bank` (clocks low), a `wakedet` and the top's wire estimate, and each driven by 1 V open-circuit differential behind 50 Ω a side at a 1.2 V common mode. The codes are 15, 13, 11 and 9 on the long channel and 9, 7, 5 and 3 on the short one. The response from 0 Hz to 12 GHz in steps of 62.5 MHz gives the pulse response to one UI with 60 ps edges (`rudi_measure pulse`), and a repeating PRBS7 built from it by superposition gives a linear eye (`rudi_measure linear-eye`). The code with the highest linear eye is kept, and the middle of its open eye is taken as the centre of bit 0 at the slicer inputs. |
-| DCO band | bias, dco_dac, dco_ring and clkbuf are simulated at fine code 512, with each clock output loaded by a capacitor for one slicer clock pin or two retimers and the top's wire. A binary search finds the lowest band that reaches 500 MHz, and the band below is taken instead when its frequency is nearer. The frequency is counted on `ck_d0` from 3 ns after start to 12 ns. |
-| DCO code | A second code (256 or 768) is simulated in that band, and up to two secant steps follow. The simulated code nearest 500 MHz is kept, and the bench fails if it is more than 2000 ppm away. |
-| Slicer trim | Two slicers, at trim 0 and trim +3, see a differential ramp of ±12 mV over 48 clock cycles at a 1.45 V common mode, through 500 Ω per side, and both outputs load one retimer. The switching points give the offset and the trim step, and the trim that cancels the offset is rounded. The deck has no mismatch, so one slicer stands for all eight and every slicer gets the same trim. |
-| Start-delay code | The whole lane deck below runs at start-delay codes 32 and 96, until 12 ns after the eye centre of bit 0 reaches the slicer inputs. In each run the rising edges of `ck_d0` to `ck_d3` after the first ring cycle are fitted to a line, which gives the clock spacing and the phase against the centre of the linear eye. The phase is taken at bit 83, the middle of bits 40 to 127, so the residual frequency error of the DCO is shared over the judged bits. The code is interpolated to a whole number of UI, and of the codes that do so the one nearest 64 is kept to leave range for temperature. |
+| CTLE code | The code with the best model eye among those with a start latency, which is the long (or short) channel's best linear eye |
+| DCO band and code | The logic's frequency acquisition on the model, then again on the table settled by the transistor points |
+| Start-delay code | The logic's start calibration on the model, which centres the data clocks on the model's eye |
+| Trims of d0 to d3 and e0 to e3 | The logic's offset calibration on the model |
 
-The chosen codes are printed as `ctle_code`, `dco_band`, `dco_code`, `sd_code` and `slicer_trim`. The eye figures of the bench come from the transient lane run, not from the linear eye. On the long channel at tt the linear eye centre fell within 1 ps of the centre measured on the transient CTLE output over bits 16 to 39.
+The codes are printed as `ctle_code`, `dco_band`, `dco_code`, `sd_code` and `trim_d0` to `trim_e3`.
+
+The slicers of the transistor lane have no mismatch, so the model that trains the lane must not draw random offsets. For the lane benches the parameter file has `slicer_offset_sigma 0` and `ctle_offset_sigma 0`, and `rudi_lane train --slicer-offset V` gives each of the eight model slicers the systematic offset V of the slicer at the corner. V is measured on the same run of `benches/slicer_trim.sp` that gives the trim step: the input at which a slicer at trim 0 switches is −V (`rudi_measure thresholds`, `threshold_zero_mv`). The first CTLE stage has no mismatch either, and its systematic offset is already in the measured baseline, so the model adds none. `rudi_lane` refuses a file with a non-zero sigma. link_model trains with `rudi_link train`, which draws the mismatch of seed 1 from the recorded sigmas.
+
+## Model against the lane
+
+`rudi_link eye` gives the model's eye at the slicer inputs over bits 40 to 127 at the trained CTLE code, and the sampling phase of its open-loop ring at the trained band, code and start-delay code on the settled table. `rudi_measure model-error` compares them with the lane's eye and sampling phase.
+
+| Figure | Meaning |
+|---|---|
+| `model_eye_height_mv`, `model_eye_width_ui` | Model eye at the slicer inputs, bits 40 to 127 |
+| `model_sampling_phase_bit40_ui`, `model_sampling_phase_bit127_ui` | Model data clock edge less the model eye centre |
+| `model_eye_height_error_pct`, `model_eye_width_error_pct` | Magnitude of model less lane, in percent of the lane's figure |
+| `model_phase_error_ui` | Largest magnitude of model less lane sampling phase, at bits 40 and 127 |
+
+The rows model_eye_height and model_eye_width (at most 20%) read lane_long. The rows model_phase_error_long (lane_long at every corner) and model_phase_error_short (lane_short at tt) hold `model_phase_error_ui` to at most 0.04 UI.
+
+## link_model
+
+link_model runs steps 1 and 2 on the long channel with the recorded mismatch sigmas, then `rudi_link jtol` and `rudi_link burst` on `params_settled.txt`. It fails at once when `benches/offset_record.txt` is missing.
+
+| Figure | Meaning |
+|---|---|
+| `jtol_plus200_uipp`, `jtol_minus200_uipp`, `jtol_1mhz_uipp` | Sinusoidal jitter at 1 MHz that passes at +200 and −200 ppm, and the worse of the two |
+| `jtol_bits_simulated` | Bits simulated by the model for the jitter sweep |
+| `power_active_mw`, `power_sleep_mw`, `warmup_ns` | The inputs of the burst energy, from this run's transistor decks and the default warm-up |
+| `burst_energy_ratio` | Energy per bit at 1% utilisation in 1 µs bursts over the active figure |
+
+The jitter tolerance is an estimate at a bit error rate of 10⁻¹² with 0.02 UI rms random jitter. Each amplitude is one burst of 6000 bits whose data samples after bit 2000 give their deterministic phases against the eye, and the error rate is extrapolated from those phases with Gaussian tails (see Link model, Estimates). It is not a count of errors.
 
 ## Lane deck
 
-The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the channel of `benches/channel.sp` and `rudi_rx`. Each of the seven supplies of `rudi_rx` has its own `{vdd}` source, so every block current can be read. Logic inputs come from kit standard cells: static levels from a `sky130_fd_sc_hd__conb_1` tie cell, and `en_clk` and `arm` from `sky130_fd_sc_hd__buf_2` cells whose inputs step with a 50 ps edge. Every output of `rudi_rx` is loaded with 2.5 fF, one standard-cell input.
+The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the channel of `benches/channel.sp` and `rudi_rx`. Each of the seven supplies of `rudi_rx` has its own `{vdd}` source, so every block current can be read. Logic inputs come from kit standard cells: static levels from a `sky130_fd_sc_hd__conb_1` tie cell, and the enables, `en_clk` and `arm` from `sky130_fd_sc_hd__buf_2` cells whose inputs step with a 50 ps edge. Every output of `rudi_rx` is loaded with 2.5 fF, one standard-cell input. Each slicer gets its own trained trim.
 
 | Time | Event |
 |---|---|
@@ -61,11 +115,11 @@ The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the cha
 | 5 ns | arm rises |
 | 12 ns | wake edge at the transmitter |
 | 12 ns + flight | wake edge at the receiver (about 14.3 ns on the long channel) |
-| end | 27 UI after sent bit 127 reaches the slicer inputs |
+| end | 27 UI after sent bit 127 reaches the peak of its pulse at the slicer inputs |
 
-The wake edge is taken to reach the receiver when the pad voltage `rxp - rxn` has risen by 10% of its idle level. The bench fails when arm rises less than 5 ns before that instant, when `fire`, `p0` or `clk_div` swings by more than vdd/2 before it, or when `fire` is low at the end of the run.
+`rudi_measure arrival` takes the wake edge to reach the receiver at the first sample after 100 ps before the edge leaves the transmitter where the pad voltage `rxp - rxn` has risen by 10% of its level there, and it gives the peak-to-peak swing of `fire`, `p0` and `clk_div` up to that instant. The bench fails when arm rises less than 5 ns before the arrival, when any of the three swings by more than vdd/2 before it, or when `fire` is low at the end of the run.
 
-The bits are then measured with `rudi_measure` (see "Lane measurements"). `words` reads `dat0` to `dat7` at each rising edge of `clk_div`, `align` finds the latency and compares sent bits 40 to 127, `eye` measures the CTLE output over the same bits, and `phase` compares the rising edges of `ck_d0` to `ck_d3` with the eye centre at bits 40 and 127. The energy is the average of the summed supply power of `rudi_rx` from the arrival of the wake edge to the end, divided by 2 Gb/s.
+The bits are then measured with `rudi_measure`. `words` reads `dat0` to `dat7` at each rising edge of `clk_div`, `align` finds the latency and compares sent bits 40 to 127, `eye` measures the CTLE output over the same bits, and `phase` compares the rising edges of `ck_d0` to `ck_d3` with the eye centre at bits 40 and 127. The energy is the average of the summed supply power of `rudi_rx` from the arrival of the wake edge to the end (`average`), times one UI.
 
 | Figure | Meaning |
 |---|---|
@@ -76,30 +130,37 @@ The bits are then measured with `rudi_measure` (see "Lane measurements"). `words
 | `simulated_ui` | UI simulated after the wake edge at the transmitter |
 | `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | Data clock edge less the eye centre, in UI, positive when late |
 
-## Analog top
+## Start from SLEEP
 
-`spice/rudi_rx.sp` holds only instances and wire estimates. The CTLE outputs (`ctlep`, `ctlen`) feed the slicer bank and the wake detector. `fire` drives `start_delay`, whose output `start` releases the ring. clkbuf drives the slicer clocks and both retimers, and the data and edge retimers give `dat` and `edg`.
-
-The DAC is enabled by `en_bias`, as in the WARMUP state, so `iout` has settled before the ring starts. `start_delay` and clkbuf are enabled by `en_clk`. `start_delay` belongs to the start path and takes its supply from `vdd_det`. The wire capacitors `Ccw_` assume 0.15 fF/µm, with the length of each net in its comment.
-
-## Behavioural models
-
-Each leaf block has a model in `benches/behavioural/` with the same subcircuit name and ports. They are built from B sources, resistors and capacitors, and every state node has a 1 GΩ path to `vss` for the operating point. Their digital thresholds are at vdd/2.
-
-| Block | Model |
-|---|---|
-| rx_term | Two 50 Ω legs and 2 pF on the centre tap |
-| bias | 50 µA from each output, settling with a 2 ns pole |
-| ctle | DC gain 0.3, a 1.5 GHz high-pass branch added with a gain of 10.3 × code/15, a 4 GHz pole, 1 Vppd soft limit, 1.45 V common mode and 300 Ω outputs |
-| wakedet | Comparator with a 50 ps pole setting a latch that arm clears. force sets it too. |
-| start_delay | A 1 V/ns ramp compared with 0.25 V + 10 mV × code, so 250 ps plus 10 ps a step |
-| dco_dac | 392 µA × 1.15^(band − 7) × (1 + 0.24 (code − 512)/1024) |
-| dco_ring | A phase accumulator at 1.25 MHz/µA held at −0.1 period while start is low |
-| clkbuf | Each clock from a phase against its complement, and a master-slave divider on p0 reset by en |
-| slicer | The decision tracks the input while clk is low and is copied to q while clk is high, with a 2 mV trim step |
-| retimer | Rising-edge flip-flops: slicers 0 and 1 on ck_ret0, 2 and 3 on ck_ret1, one more ck_ret0 and ck_ret1 stage, and the word launched on the falling edge of clk_div |
+`make lane_sleep` runs lane_long at tt from the state that a burst really starts in: every enable low in the operating point, the slicer latches resolved (with equal inputs the operating point would leave them balanced), the codes of the training held. The enables and `en_clk` rise at 1 ns, as the logic raises them when WARMUP begins, `arm` rises after the default warm-up of 24 ns, and the wake edge leaves the transmitter at 31 ns, so that it arrives more than 5 ns after arm. The bench configuration is `benches/lane_sleep.toml`, and the target plots the waveforms to `build/lane_sleep.png`.
 
 ## Results
+
+Every figure below comes from the transistor schematic (no block is drawn yet), and the model figures come from the link model on the parameter file that the same run wrote. Each run is `signoff sim signoff/rudi.toml BENCH --corner C` on the tree of the commit named.
+
+| Figure | lane_long tt |
+|---|---|
+| Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 510, 67, all 0 |
+| DCO at the trained code, DCO path | 500.036 MHz (code 478: 496.042, code 542: 503.665) |
+| bits_matched, first_good_ui | 88, 8 |
+| Eye at the slicer inputs | 466.1 mV, 0.880 UI |
+| Model eye | 538.3 mV, 0.840 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct | 15.5, 4.6 |
+| Sampling phase at bits 40 and 127, lane | +0.043, −0.371 UI |
+| Sampling phase at bits 40 and 127, model | +0.003, −0.002 UI |
+| model_phase_error_ui | 0.370 (row fails, see Failures met) |
+| energy_pj_per_bit | 3.198 |
+| SLEEP power of the receiver | 40.7 µW |
+| Slicer systematic offset, trim step | 0.000 mV, 1.945 mV |
+| CPU, all child processes | 1595 s |
+
+The tt run was made on commit 95bf156, before the later change of dco_dac was merged.
+
+CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623, CTLE responses 79, noise 7, start path 152, offset records 81, SLEEP power 28, two trainings 2.5, trained-code DCO deck 217, lane deck and its measurements 405, in all 1595 s (26.6 minutes), against 13 CPU minutes planned.
+
+## Earlier runs
+
+The runs below were made before the codes came from training, when the bench searched its own CTLE code, DCO band and code, one trim for all slicers and the start-delay code.
 
 | Run | Transistor blocks | bits_matched | first_good_ui | Eye | Energy | Phase at 40 and 127 | ngspice CPU |
 |---|---|---|---|---|---|---|---|
@@ -125,6 +186,29 @@ The all-transistor run at tt takes 864 s of ngspice CPU and 14.5 minutes of wall
 
 The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from the linear eye centre, which lies 27 ps before the centre of the transient eye at this code, and the rest from the ring running slightly slow in the full deck (the drift to bit 127 is 0.06 UI).
 
+## Analog top
+
+`spice/rudi_rx.sp` holds only instances and wire estimates. The CTLE outputs (`ctlep`, `ctlen`) feed the slicer bank and the wake detector. `fire` drives `start_delay`, whose output `start` releases the ring. clkbuf drives the slicer clocks and both retimers, and the data and edge retimers give `dat` and `edg`.
+
+The DAC is enabled by `en_bias`, as in the WARMUP state, so `iout` has settled before the ring starts. `start_delay` and clkbuf are enabled by `en_clk`. `start_delay` belongs to the start path and takes its supply from `vdd_det`. The wire capacitors `Ccw_` assume 0.15 fF/µm, with the length of each net in its comment.
+
+## Behavioural models
+
+Each leaf block has a model in `benches/behavioural/` with the same subcircuit name and ports. They are built from B sources, resistors and capacitors, and every state node has a 1 GΩ path to `vss` for the operating point. Their digital thresholds are at vdd/2.
+
+| Block | Model |
+|---|---|
+| rx_term | Two 50 Ω legs and 2 pF on the centre tap |
+| bias | 50 µA from each output, settling with a 2 ns pole |
+| ctle | DC gain 0.3, a 1.5 GHz high-pass branch added with a gain of 10.3 × code/15, a 4 GHz pole, 1 Vppd soft limit, 1.45 V common mode and 300 Ω outputs |
+| wakedet | Comparator with a 50 ps pole setting a latch that arm clears. force sets it too. |
+| start_delay | A 1 V/ns ramp compared with 0.25 V + 10 mV × code, so 250 ps plus 10 ps a step |
+| dco_dac | 392 µA × 1.15^(band − 7) × (1 + 0.24 (code − 512)/1024) |
+| dco_ring | A phase accumulator at 1.25 MHz/µA held at −0.1 period while start is low |
+| clkbuf | Each clock from a phase against its complement, and a master-slave divider on p0 reset by en |
+| slicer | The decision tracks the input while clk is low and is copied to q while clk is high, with a 2 mV trim step |
+| retimer | Rising-edge flip-flops: slicers 0 and 1 on ck_ret0, 2 and 3 on ck_ret1, one more ck_ret0 and ck_ret1 stage, and the word launched on the falling edge of clk_div |
+
 ## Failures met
 
 **Singular matrix in the behavioural slicer.** The state nodes of the behavioural flip-flops were fed only by B current sources that switch off in the hold phase, so the operating point had no DC path. Each state node now has 1 GΩ to vss, which holds a state for milliseconds.
@@ -138,3 +222,9 @@ The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from th
 **Lane deck slow on transistors.** With the slicers in transistors, a start-delay run of 25 ns cost 417 s of CPU, and about a third of the analysis time went to the sparse solver. The decks now use KLU and the default charge tolerance (the tighter `chgtol=1e-15` had added a quarter more time points), which halves the time of the same deck.
 
 **Start-delay reference taken at the top of a flat eye.** The linear eye of the chosen code is about 0.9 UI wide and nearly flat on top, so its highest bin lay 86 ps before the centre of the transient eye, and the clocks would have been placed 0.17 UI early. The reference is now the middle of the open run of bins, as in the eye measurement, which puts it within 27 ps of the transient centre.
+
+**Training asked for bands without a record.** The first runs measured the DCO records only around the band nearest 500 MHz, and the model's training stopped at the first band search step with "no dco record for band 4" (tt). The logic's search tries code 512 of band 8, then 4 or 12, and so on, so the bench now measures code 512 of every band that the search can try. At ss and ff training then stopped on band 7, because the model's ring runs at the reset codes (band 7, code 512) before the search. That point is measured too.
+
+**Data clocks d1 and d2 early.** In the first trained run at tt the sampling phase was +0.04 UI at bit 40 and −0.37 UI at bit 127, while the ring ran within 1100 ppm of the table. The rising edges of `ck_d0` to `ck_d3` are not a quarter period apart. At 71 to 73 ns `ck_d1` and `ck_d2` rise about 165 ps (0.33 UI) early against `ck_d0` and `ck_d3` (spacing 331, 505, 661 and 503 ps), and the DCO-path deck of the same run shows the same spacing, so the cause lies in dco_ring or clkbuf and not in the lane deck. Bits 40 and 127 are sampled by different data clocks, which is why the phase differs by 0.41 UI between them. The model assumes even phases, so model_phase_error_ui fails until the clock phases are even.
+
+**Cost of the DCO records.** The DCO path simulates at about 1.5 CPU seconds per nanosecond. The records deck (40 cycles from a start, three bands at three codes, a supply step and a second transient 10 °C away) takes about 480 CPU seconds of the 27 CPU minutes of a lane run, the DC survey that picks the band about 70 s, and the trained-code deck about 220 s.
