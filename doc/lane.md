@@ -138,25 +138,26 @@ The bits are then measured with `rudi_measure`. `words` reads `dat0` to `dat7` a
 
 Every figure below comes from the transistor schematic (no block is drawn yet), and the model figures come from the link model on the parameter file that the same run wrote. Each run is `signoff sim signoff/rudi.toml BENCH --corner C` on the tree of the commit named.
 
-| Figure | lane_long tt |
-|---|---|
-| Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 510, 67, all 0 |
-| DCO at the trained code, DCO path | 500.036 MHz (code 478: 496.042, code 542: 503.665) |
-| bits_matched, first_good_ui | 88, 8 |
-| Eye at the slicer inputs | 466.1 mV, 0.880 UI |
-| Model eye | 538.3 mV, 0.840 UI |
-| model_eye_height_error_pct, model_eye_width_error_pct | 15.5, 4.6 |
-| Sampling phase at bits 40 and 127, lane | +0.043, −0.371 UI |
-| Sampling phase at bits 40 and 127, model | +0.003, −0.002 UI |
-| model_phase_error_ui | 0.370 (row fails, see Failures met) |
-| energy_pj_per_bit | 3.198 |
-| SLEEP power of the receiver | 40.7 µW |
-| Slicer systematic offset, trim step | 0.000 mV, 1.945 mV |
-| CPU, all child processes | 1595 s |
+| Figure | lane_long tt | lane_long ss | lane_long ff |
+|---|---|---|---|
+| Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 510, 67, all 0 | 9, 11, 485, 50, all 0 | 12, 1, 521, 69, all 0 |
+| DCO at the first trained code, DCO path (MHz) | 500.036 (code 510) | 499.962 (code 484) | 500.085 (code 522) |
+| bits_matched, first_good_ui | 88, 8 | 88, 9 | 88, 7 |
+| Eye at the slicer inputs | 466.1 mV, 0.880 UI | 716.0 mV, 0.900 UI | 380.8 mV, 0.900 UI |
+| Model eye | 538.3 mV, 0.840 UI | 849.0 mV, 0.800 UI | 389.6 mV, 0.890 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct | 15.5, 4.6 | 18.6, 11.1 | 2.3, 1.1 |
+| Sampling phase at bits 40 and 127, lane | +0.043, −0.371 UI | −0.439, −0.416 UI | +0.012, +0.010 UI |
+| Sampling phase at bits 40 and 127, model | +0.003, −0.002 UI | +0.008, −0.001 UI | 0.000, +0.006 UI |
+| model_phase_error_ui | 0.370 (fails) | 0.448 (fails) | 0.012 |
+| Quiet start-up | met | fails: p0 and clk_div move when en_clk rises | met |
+| energy_pj_per_bit | 3.198 | 2.928 | 3.913 |
+| SLEEP power of the receiver | 40.7 µW | 181.8 µW | 49.4 µW |
+| Slicer systematic offset, trim step | 0.000 mV, 1.945 mV | 0.000 mV, 1.495 mV | 0.000 mV, 2.418 mV |
+| CPU, all child processes | 1595 s | 1573 s | 1994 s |
 
-The tt run was made on commit 95bf156, before the later change of dco_dac was merged.
+The tt run was made on commit 95bf156, and the ss and ff runs on commit d3b9df4 (ff with `--out build/runs/lane_long_ff`), all before the later change of dco_dac was merged. The systematic offset of a slicer without mismatch is below 1 µV at every corner, so every trained trim is 0. In every run the logic trained in 5 bursts, and the second training on the settled table moved the fine code by at most one step.
 
-CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623, CTLE responses 79, noise 7, start path 152, offset records 81, SLEEP power 28, two trainings 2.5, trained-code DCO deck 217, lane deck and its measurements 405, in all 1595 s (26.6 minutes), against 13 CPU minutes planned.
+CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623, CTLE responses 79, noise 7, start path 152, offset records 81, SLEEP power 28, two trainings 2.5, trained-code DCO deck 217, lane deck and its measurements 405, in all 1595 s (26.6 minutes), against 13 CPU minutes planned. The DCO records are the largest part at every corner (558 s at ss, 816 s at ff).
 
 ## Earlier runs
 
@@ -225,6 +226,8 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 
 **Training asked for bands without a record.** The first runs measured the DCO records only around the band nearest 500 MHz, and the model's training stopped at the first band search step with "no dco record for band 4" (tt). The logic's search tries code 512 of band 8, then 4 or 12, and so on, so the bench now measures code 512 of every band that the search can try. At ss and ff training then stopped on band 7, because the model's ring runs at the reset codes (band 7, code 512) before the search. That point is measured too.
 
-**Data clocks d1 and d2 early.** In the first trained run at tt the sampling phase was +0.04 UI at bit 40 and −0.37 UI at bit 127, while the ring ran within 1100 ppm of the table. The rising edges of `ck_d0` to `ck_d3` are not a quarter period apart. At 71 to 73 ns `ck_d1` and `ck_d2` rise about 165 ps (0.33 UI) early against `ck_d0` and `ck_d3` (spacing 331, 505, 661 and 503 ps), and the DCO-path deck of the same run shows the same spacing, so the cause lies in dco_ring or clkbuf and not in the lane deck. Bits 40 and 127 are sampled by different data clocks, which is why the phase differs by 0.41 UI between them. The model assumes even phases, so model_phase_error_ui fails until the clock phases are even.
+**Data clocks d1 and d2 early.** In the first trained run at tt the sampling phase was +0.04 UI at bit 40 and −0.37 UI at bit 127, while the ring ran within 1100 ppm of the table. The rising edges of `ck_d0` to `ck_d3` are not a quarter period apart. At 71 to 73 ns `ck_d1` and `ck_d2` rise about 165 ps (0.33 UI) early against `ck_d0` and `ck_d3` (spacing 331, 505, 661 and 503 ps), and the DCO-path deck of the same run shows the same spacing, so the cause lies in dco_ring or clkbuf and not in the lane deck. Bits 40 and 127 are sampled by different data clocks, which is why the phase differs by 0.41 UI between them. The same spacing is found at ss (`ck_d1` and `ck_d2` 238 ps early) and ff (155 ps early). At ff bits 40 and 127 happen to fall on `ck_d0` and `ck_d3`, so model_phase_error_ui passes there although the fault is present. The model assumes even phases, so the row fails wherever a judged bit falls on `ck_d1` or `ck_d2`, until the clock phases are even.
+
+**Clock held before the wake edge at ss.** At ss `p0` pulses twice between 2.8 and 4.5 ns, just after en_clk rises at 3 ns, and leaves `clk_div` high, while `fire` stays low until the wake edge arrives at 14.8 ns. The bench fails on it. The bits still match from bit 9, but the divider starts in the other phase, and the slicers that sample bits 40 and 127 change. The pulse comes from the enable of start_delay or clkbuf with the ring held, and it has not been looked into further.
 
 **Cost of the DCO records.** The DCO path simulates at about 1.5 CPU seconds per nanosecond. The records deck (40 cycles from a start, three bands at three codes, a supply step and a second transient 10 °C away) takes about 480 CPU seconds of the 27 CPU minutes of a lane run, the DC survey that picks the band about 70 s, and the trained-code deck about 220 s.
