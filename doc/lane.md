@@ -159,6 +159,22 @@ The tt run was made on commit 95bf156, and the ss and ff runs on commit d3b9df4 
 
 CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623, CTLE responses 79, noise 7, start path 152, offset records 81, SLEEP power 28, two trainings 2.5, trained-code DCO deck 217, lane deck and its measurements 405, in all 1595 s (26.6 minutes), against 13 CPU minutes planned. The DCO records are the largest part at every corner (558 s at ss, 816 s at ff).
 
+### link_model
+
+| Figure | link_model tt |
+|---|---|
+| Trained codes (CTLE, band, code, start delay) | 10, 7, 513, 67 |
+| Trims d0 d1 d2 d3 e0 e1 e2 e3 (mismatch of seed 1) | −6 −7 −6 −1 −6 3 −5 −3 |
+| DCO at the trained code, DCO path (MHz) | 499.976 (code 481: 495.268, code 545: 503.920) |
+| jtol_plus200_uipp, jtol_minus200_uipp | 0.850, 0.875 |
+| jtol_1mhz_uipp | 0.850 (at least 0.3) |
+| jtol_bits_simulated | 144000 |
+| power_active_mw, power_sleep_mw, warmup_ns | 6.453, 0.044, 24 |
+| burst_energy_ratio | 1.72 (at most 3) |
+| CPU, all child processes | 1349 s |
+
+The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286db4, with the merged dco_dac change and the recorded offsets (slicer_offset_sigma 8.74 mV, ctle_offset_sigma 11.07 mV). The jitter figures are model figures on transistor characterisation. The error rate behind them is extrapolated from the 144000 simulated bits with 0.02 UI rms random jitter, not counted. CPU seconds by step: DCO survey, records and search bands 705, CTLE responses 93, noise 10, start path 177, offset records 80, SLEEP power 29, trained-code DCO deck 250, training, jitter tolerance and burst energy 6, in all 1349 s (22.5 minutes), against about 5 planned. link_model was not run at ss and ff, and lane_short was not run with the trained codes, for lack of time.
+
 ## Earlier runs
 
 The runs below were made before the codes came from training, when the bench searched its own CTLE code, DCO band and code, one trim for all slicers and the start-delay code.
