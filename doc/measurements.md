@@ -1,6 +1,6 @@
 # Lane measurements
 
-`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has these subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. For the characterisation that feeds the link model, `pulse` turns an AC response into a sampled pulse response, `linear-eye` builds the eye of a repeating PRBS7 from a pulse, `start-latency` measures the start path, and `average` gives the mean of a waveform over a window. `offset`, `trim` and `thresholds` measure slicer offsets from the slicer's decisions, and `stats` summarises mismatch samples. For the DCO path, `frequency`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average` and `slope` measure clocks, settling and supply power (see Clock and settling measurements). The lane measurements are in `model/measure.cpp`, the pulse and linear eye in `model/pulse.cpp`, the start path in `model/start_path.cpp`, the offset measurements in `model/offset_measure.cpp`, the clock measurements in `model/clock_measure.cpp`, and the command line is in `model/rudi_measure.cpp`.
+`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has these subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. For the characterisation that feeds the link model, `pulse` turns an AC response into a sampled pulse response, `linear-eye` builds the eye of a repeating PRBS7 from a pulse, `start-latency` measures the start path, and `average` gives the mean of a waveform over a window. `offset`, `trim` and `thresholds` measure slicer offsets from the slicer's decisions, and `stats` summarises mismatch samples. `model-error` compares the link model's eye and sampling phase with the lane's, and `arrival` finds the wake edge at the receiver and the swing of the start-up signals before it. For the DCO path, `frequency`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average` and `slope` measure clocks, settling and supply power (see Clock and settling measurements). The lane measurements are in `model/measure.cpp`, the pulse and linear eye in `model/pulse.cpp`, the start path in `model/start_path.cpp`, the offset measurements in `model/offset_measure.cpp`, the clock measurements in `model/clock_measure.cpp`, and the command line is in `model/rudi_measure.cpp`.
 
 Every result is printed on stdout as a `name = number` line. Progress goes to stderr. When a subcommand fails, nothing is printed on stdout.
 
@@ -9,14 +9,15 @@ Every result is printed on stdout as a `name = number` line. Progress goes to st
 You build the tool and its tests with `make`, or with these lines from the project root:
 
 ```
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp tests/test_measure.cpp -o build/bin/test_measure
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp tests/test_pulse.cpp -o build/bin/test_pulse
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp tests/test_offset.cpp -o build/bin/test_offset
-g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp tests/test_clock_measure.cpp -o build/bin/test_clock_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp model/lane_compare.cpp model/rudi_measure.cpp -o build/bin/rudi_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp model/lane_compare.cpp tests/test_measure.cpp -o build/bin/test_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp model/lane_compare.cpp tests/test_pulse.cpp -o build/bin/test_pulse
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp model/lane_compare.cpp tests/test_offset.cpp -o build/bin/test_offset
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp model/lane_compare.cpp tests/test_clock_measure.cpp -o build/bin/test_clock_measure
+g++ -std=c++17 -O2 -Wall -Wextra -Werror -Imodel model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp model/lane_compare.cpp tests/test_lane_compare.cpp -o build/bin/test_lane_compare
 ```
 
-`make test` runs `build/bin/test_measure`, `build/bin/test_pulse`, `build/bin/test_offset` and `build/bin/test_clock_measure` from the project root. `test_pulse` writes under `build/test_pulse/` and prints its cases in the same way, without a list of known misses. The offset tests write only under `build/test_offset/`. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
+`make test` runs `build/bin/test_measure`, `build/bin/test_pulse`, `build/bin/test_offset`, `build/bin/test_clock_measure` and `build/bin/test_lane_compare` from the project root. `test_pulse` writes under `build/test_pulse/` and prints its cases in the same way, without a list of known misses. The offset tests write only under `build/test_offset/`. The tests read `tests/cases/`, write only under `build/test_measure/`, and run the built tool for the command-line cases, so the tool must be built first. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run. The exit code is 0 only when no other case has failed.
 
 ## Input files
 
@@ -297,6 +298,34 @@ rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]
 A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
 
 The g++ tests in `tests/test_clock_measure.cpp` check each function on signals with a known answer: a sampled 500 MHz sine and edge trains whose period changes (frequency, drift sign, both halves of a window), periods that settle over four cycles, two trains 100 ppm apart in both orders, an input that falls through zero before it rises (only the rising crossing counts), a 2.5 ns pole settling from below and from above to 75 ppm in ln(1/75e-6) time constants, a triangle averaged over parts of its span, slopes in both orders, and a line with one late edge. They also check the command line on written files, a stopped clock, a jump after `--to`, and missing, garbled and malformed inputs, each of which must fail.
+
+## model-error
+
+```
+rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..
+```
+
+The model's eye height and width and its sampling phases at the listed bits are compared with the transistor lane's, given in the same order. The eye errors are magnitudes in percent of the lane's figure, and the phase error is the largest magnitude of the differences. The subcommand fails when the lane's eye is closed, when the two phase lists differ in length, and on a value that is not a finite number.
+
+| Result | Meaning |
+|---|---|
+| `model_eye_height_error_pct`, `model_eye_width_error_pct` | abs(model − lane)/lane × 100 |
+| `model_phase_error_ui` | Largest abs(model − lane) over the listed bits |
+
+## arrival
+
+```
+rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swing-vectors 1,2..]
+```
+
+The pad vector's level at `idle-end` is the idle level. The wake edge arrives at the first sample after `idle-end` that exceeds the idle level by `rise` times its magnitude, and the swing of each listed vector is its peak-to-peak value from the start of the file to that sample. The subcommand fails when no sample rises so far, when `idle-end` lies outside the file, and when a listed vector is missing.
+
+| Result | Meaning |
+|---|---|
+| `arrival_s` | Arrival of the wake edge |
+| `swing_K_v` | Peak-to-peak value of vector K before the arrival |
+
+The g++ tests in `tests/test_lane_compare.cpp` check both subcommands: a model eye 10% low and 5% wide, a factor of 2 either way (100% and 50%), the worst phase in both orders and a late and an early model alike, a wake edge at 2 ns and at 3 ns with a quiet and a pulsing vector listed in both orders, and closed, mismatched, garbled, missing and out-of-range inputs, each of which must fail.
 
 ## Exit codes
 
