@@ -27,11 +27,14 @@ std::vector<int> word_bits(const std::vector<unsigned>& words)
 
 Alignment align_received(const std::vector<int>& sent, const std::vector<int>& received, int first, int& first_carried)
 {
-    // word_valid rises only once the word domain runs, so the stream may begin after bit first
+    // Find the latency on the later half, then judge every bit from first, which a word must carry
     int last = static_cast<int>(sent.size()) - 1;
     Alignment coarse = align_bits(sent, received, std::max(first, last / 2), last, 1000);
     first_carried = std::max(0, -coarse.latency_bits);
-    return align_bits(sent, received, std::max(first, first_carried), last, 1000);
+    if (first_carried > first)
+        throw MeasureError("the first word carries bit " + std::to_string(first_carried) + ", after bit " +
+                           std::to_string(first));
+    return align_bits(sent, received, first, last, 1000);
 }
 
 LinkSession::LinkSession(const LinkParams& params, const std::string& channel, LogicPort& logic, BusPort& bus,

@@ -19,7 +19,8 @@ struct TraceRow {
     LogicOutputs outputs;
 };
 
-// Received bits against a burst: the latency from the later half, then every bit from first on that a word carried
+// Received bits against a burst: the latency from the later half, then every bit from first on, which the words
+// must carry
 Alignment align_received(const std::vector<int>& sent, const std::vector<int>& received, int first, int& first_carried);
 
 struct BurstResult {

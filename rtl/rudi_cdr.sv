@@ -15,9 +15,10 @@ module rudi_cdr (
   output logic              start,
   output logic              owns,
   output logic              freeze_ack,
+  output logic              freeze_seen,
   output logic [9:0]        code,
-  output logic signed [5:0] phase_count,
-  output logic [15:0]       word_count
+  output logic [11:0]       fraction,
+  output logic signed [5:0] phase_count
 );
 
   localparam int FRACTION = 12;
@@ -64,7 +65,9 @@ module rudi_cdr (
     .sync_out({release_sync, freeze_sync})
   );
 
-  assign go    = release_sync & ~freeze_sync;
+  assign go          = release_sync & ~freeze_sync;
+  assign freeze_seen = freeze_sync;
+  assign fraction    = integral[FRACTION-1:0];
   assign start = go & ~running;
 
   // Freeze handshake. The acknowledge rises one word after the loop stops,
@@ -164,7 +167,6 @@ module rudi_cdr (
       integral       <= '0;
       sigma          <= '0;
       code           <= '0;
-      word_count     <= '0;
     end else begin
       data_last <= data_word[15];
       edge_last <= edge_word[15];
@@ -183,12 +185,9 @@ module rudi_cdr (
       if (start) begin
         integral       <= integral_loaded;
         code           <= held_code;
-        word_count     <= '0;
         vote_up_held   <= 1'b0;
         vote_down_held <= 1'b0;
       end else if (running) begin
-        if (word_count != 16'hffff)
-          word_count <= word_count + 16'd1;
         if (go && cdr_enable) begin
           integral <= integral_next;
           sigma    <= sigma_sum[SIGMA-1:0];

@@ -3,11 +3,13 @@
 module rudi_deser (
   input  logic        clk_div,
   input  logic        rst_div_n,
+  input  logic        rst_burst_n,
   input  logic [7:0]  dat,
   input  logic [7:0]  edg,
   output logic        word_clk,
   output logic [15:0] data_word,
   output logic [15:0] edge_word,
+  output logic        word_full,
   output logic [15:0] edge_count_gray
 );
 
@@ -15,19 +17,23 @@ module rudi_deser (
   logic [7:0]  edge_first;
   logic [15:0] data_div;
   logic [15:0] edge_div;
+  logic        div_full;
   logic [3:0]  count_low;
   logic [11:0] count_high;
   logic        low_full;
   logic [15:0] edge_count;
 
-  // word clock, and both halves of each word on clk_div
-  always_ff @(posedge clk_div or negedge rst_div_n) begin
-    if (!rst_div_n) begin
+  // Word clock, and both halves of each word on clk_div. The burst reset
+  // holds the divider from each ring stop to the next start, so every
+  // burst begins with the first half of a word.
+  always_ff @(posedge clk_div or negedge rst_burst_n) begin
+    if (!rst_burst_n) begin
       word_clk   <= 1'b0;
       data_first <= '0;
       edge_first <= '0;
       data_div   <= '0;
       edge_div   <= '0;
+      div_full   <= 1'b0;
     end else begin
       word_clk <= ~word_clk;
       if (!word_clk) begin
@@ -36,6 +42,7 @@ module rudi_deser (
       end else begin
         data_div <= {dat, data_first};
         edge_div <= {edg, edge_first};
+        div_full <= 1'b1;
       end
     end
   end
@@ -44,13 +51,15 @@ module rudi_deser (
   // register takes it half a word period later on the rising word clock,
   // so the word logic gets a whole word period, and only clk_div samples
   // the retimer outputs.
-  always_ff @(posedge word_clk or negedge rst_div_n) begin
-    if (!rst_div_n) begin
+  always_ff @(posedge word_clk or negedge rst_burst_n) begin
+    if (!rst_burst_n) begin
       data_word <= '0;
       edge_word <= '0;
+      word_full <= 1'b0;
     end else begin
       data_word <= data_div;
       edge_word <= edge_div;
+      word_full <= div_full;
     end
   end
 

@@ -31,6 +31,8 @@ module rudi_logic (
   logic rst_ref_n;
   logic rst_div_n;
   logic rst_word_n;
+  logic rst_burst_n;
+  logic burst_enable_n;
   logic word_reset;
   logic word_reset_n;
 
@@ -39,6 +41,12 @@ module rudi_logic (
   rudi_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
   rudi_reset_sync div_reset (.clk(clk_div), .rst_n(rst_n), .rst_sync_n(rst_div_n));
   rudi_reset_sync word_reset_sync (.clk(word_clk), .rst_n(word_reset_n), .rst_sync_n(rst_word_n));
+
+  // The burst reset holds the word output from every clock stop until the
+  // second clk_div edge after the ring starts. en_clk changes only while
+  // the ring is held, so its release never meets a clock edge.
+  assign burst_enable_n = rst_n & en_clk;
+  rudi_reset_sync burst_reset_sync (.clk(clk_div), .rst_n(burst_enable_n), .rst_sync_n(rst_burst_n));
 
   // reference domain
   logic        wake;
@@ -65,6 +73,7 @@ module rudi_logic (
   logic        freeze_req;
   logic        cal_req;
   logic        search_token;
+  logic        data_mode;
   logic        freq_start_full;
   logic        freq_start_track;
   logic        freq_abort;
@@ -92,13 +101,18 @@ module rudi_logic (
   logic [15:0] data_word;
   logic [15:0] edge_word;
   logic [15:0] edge_count_gray;
+  logic        word_full;
 
   // word domain
   logic              running;
   logic              start;
   logic              cdr_owns;
   logic              freeze_ack;
+  logic              freeze_seen;
+  logic              stream_stopped;
+  logic              delivering;
   logic [9:0]        cdr_code;
+  logic [11:0]       cdr_fraction;
   logic signed [5:0] phase_count;
   logic [15:0]       burst_words;
   logic [15:0]       burst_errors;
@@ -119,7 +133,7 @@ module rudi_logic (
     .capture_stop, .capture_cal, .sd_restart,
     .word_busy(release_req | freeze_req | cal_req), .pending,
     .freq_write, .freq_band, .freq_code, .freq_error,
-    .cdr_code, .start_proposal, .burst_words, .burst_errors, .burst_locked,
+    .cdr_code, .cdr_fraction, .start_proposal, .burst_words, .burst_errors, .burst_locked,
     .cal_trim, .cal_flags,
     .wake, .train, .pending_write, .refresh_en, .ctle_code,
     .dco_band(band_held), .dco_code(code_held), .sd_code, .trim(trim_held),
@@ -133,7 +147,7 @@ module rudi_logic (
     .pending_value(wdata[2:0]), .refresh_en,
     .refresh_period, .warmup_cycles, .arm_timeout,
     .freeze_ack, .cal_ack, .freq_done, .start_searching, .start_served_token,
-    .en_bias, .en_ctle, .en_clk, .arm, .force_fire(\force ), .cal,
+    .en_bias, .en_ctle, .en_clk, .arm, .force_fire(\force ), .cal, .data_mode,
     .release_req, .freeze_req, .cal_req, .search_token, .word_reset,
     .freq_start_full, .freq_start_track, .freq_abort,
     .capture_stop, .capture_cal, .wake_clear, .arm_timeout_set, .stop_timeout_set,
@@ -150,8 +164,8 @@ module rudi_logic (
   );
 
   rudi_deser deser (
-    .clk_div, .rst_div_n, .dat, .edg,
-    .word_clk, .data_word, .edge_word, .edge_count_gray
+    .clk_div, .rst_div_n, .rst_burst_n, .dat, .edg,
+    .word_clk, .data_word, .edge_word, .word_full, .edge_count_gray
   );
 
   rudi_cdr cdr (
@@ -159,12 +173,12 @@ module rudi_logic (
     .cdr_enable(word_cdr_enable),
     .gain_proportional(word_cdr_gain[3:0]), .gain_integral(word_cdr_gain[7:4]),
     .held_code(word_dco_code), .data_word, .edge_word,
-    .running, .start, .owns(cdr_owns), .freeze_ack,
-    .code(cdr_code), .phase_count, .word_count(burst_words)
+    .running, .start, .owns(cdr_owns), .freeze_ack, .freeze_seen,
+    .code(cdr_code), .fraction(cdr_fraction), .phase_count
   );
 
   rudi_prbs7_chk prbs7_chk (
-    .word_clk, .rst_word_n, .running, .start, .data_word,
+    .word_clk, .rst_burst_n, .delivering, .data_word,
     .error_count(burst_errors), .locked(burst_locked)
   );
 
@@ -188,14 +202,24 @@ module rudi_logic (
   assign dco_code = cdr_owns ? cdr_code : code_held;
   assign trim     = cal_owns ? cal_trim : trim_held;
 
-  // received words
-  always_ff @(posedge word_clk or negedge rst_word_n) begin
-    if (!rst_word_n) begin
-      word       <= '0;
-      word_valid <= 1'b0;
+  // Received words. Every full word of a data burst goes out from the
+  // first clk_div edges on, without waiting for the loops' release, until
+  // the word domain sees the freeze request of the stop.
+  assign delivering = word_full & data_mode & ~stream_stopped & ~freeze_seen;
+
+  always_ff @(posedge word_clk or negedge rst_burst_n) begin
+    if (!rst_burst_n) begin
+      word           <= '0;
+      word_valid     <= 1'b0;
+      stream_stopped <= 1'b0;
+      burst_words    <= '0;
     end else begin
       word       <= data_word;
-      word_valid <= running;
+      word_valid <= delivering;
+      if (freeze_seen)
+        stream_stopped <= 1'b1;
+      if (delivering && burst_words != 16'hffff)
+        burst_words <= burst_words + 16'd1;
     end
   end
 

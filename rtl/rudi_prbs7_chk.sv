@@ -2,9 +2,8 @@
 
 module rudi_prbs7_chk (
   input  logic        word_clk,
-  input  logic        rst_word_n,
-  input  logic        running,
-  input  logic        start,
+  input  logic        rst_burst_n,
+  input  logic        delivering,
   input  logic [15:0] data_word,
   output logic [15:0] error_count,
   output logic        locked
@@ -59,8 +58,8 @@ module rudi_prbs7_chk (
   // error count act two words after the checker sees the word.
   assign error_sum = {1'b0, error_count} + (idle_word ? 17'd0 : 17'(pending_errors));
 
-  always_ff @(posedge word_clk or negedge rst_word_n) begin
-    if (!rst_word_n) begin
+  always_ff @(posedge word_clk or negedge rst_burst_n) begin
+    if (!rst_burst_n) begin
       history        <= '0;
       checked_held   <= '0;
       wrong_held     <= '0;
@@ -79,18 +78,13 @@ module rudi_prbs7_chk (
       checked_held  <= checked;
       wrong_held    <= wrong;
       idle_held     <= data_word == 16'h0000;
-      counted_held  <= running && !start;
+      counted_held  <= delivering;
       checked_count <= checked_sum;
       wrong_count   <= wrong_sum;
       idle_word     <= idle_held;
-      counted       <= counted_held && running && !start;
+      counted       <= counted_held && delivering;
 
-      if (start) begin
-        error_count    <= '0;
-        locked         <= 1'b0;
-        good_bits      <= '0;
-        pending_errors <= '0;
-      end else if (running && counted) begin
+      if (delivering && counted) begin
         pending_errors <= (locked && !idle_word) ? wrong_count : 5'd0;
         if (locked) begin
           // count errors, and drop lock on a burst of them

@@ -33,6 +33,7 @@ module rudi_regs (
 
   // word-domain results, stable whenever a capture strobe is high
   input  logic [9:0]         cdr_code,
+  input  logic [11:0]        cdr_fraction,
   input  logic [6:0]         start_proposal,
   input  logic [15:0]        burst_words,
   input  logic [15:0]        burst_errors,
@@ -85,6 +86,7 @@ module rudi_regs (
   localparam logic [4:0] OFFSET_CAL     = 5'd23;
   localparam logic [4:0] FREQ_ERROR     = 5'd24;
   localparam logic [4:0] CAL_PENDING    = 5'd25;
+  localparam logic [4:0] CDR_FRACTION   = 5'd26;
 
   localparam logic [6:0] SD_MIDDLE = 7'd64;
 
@@ -96,6 +98,7 @@ module rudi_regs (
   logic [7:0]  offset_flags;
   logic [15:0] prbs_errors;
   logic [15:0] word_count;
+  logic [11:0] fraction_held;
   logic        prbs_locked;
   logic        arm_timeout_flag;
   logic        stop_timeout_flag;
@@ -131,6 +134,7 @@ module rudi_regs (
       offset_flags      <= '0;
       prbs_errors       <= '0;
       word_count        <= '0;
+      fraction_held     <= '0;
       prbs_locked       <= 1'b0;
       arm_timeout_flag  <= 1'b0;
       stop_timeout_flag <= 1'b0;
@@ -192,11 +196,12 @@ module rudi_regs (
       end
 
       if (capture_stop) begin
-        dco_code    <= cdr_code;
-        sd_code     <= start_proposal;
-        word_count  <= burst_words;
-        prbs_errors <= error_sum[16] ? 16'hffff : error_sum[15:0];
-        prbs_locked <= burst_locked;
+        dco_code      <= cdr_code;
+        fraction_held <= cdr_fraction;
+        sd_code       <= start_proposal;
+        word_count    <= burst_words;
+        prbs_errors   <= error_sum[16] ? 16'hffff : error_sum[15:0];
+        prbs_locked   <= burst_locked;
       end
 
       if (capture_cal) begin
@@ -255,6 +260,7 @@ module rudi_regs (
       OFFSET_CAL:     rdata = {11'b0, step_words};
       FREQ_ERROR:     rdata = freq_error_held;
       CAL_PENDING:    rdata = {13'b0, pending};
+      CDR_FRACTION:   rdata = {4'b0, fraction_held};
       default: begin
         if (addr >= TRIM_FIRST && addr <= TRIM_LAST)
           rdata = {10'b0, trim[6*trim_index +: 6]};

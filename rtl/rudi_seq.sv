@@ -23,6 +23,7 @@ module rudi_seq (
   output logic        arm,
   output logic        force_fire,
   output logic        cal,
+  output logic        data_mode,
   output logic        release_req,
   output logic        freeze_req,
   output logic        cal_req,
@@ -66,6 +67,8 @@ module rudi_seq (
   logic        freq_pending;
   logic        offset_pending;
   logic        search_pending;
+  logic        search_request;
+  logic        served_copy;
   logic        fire_sync;
   logic        freeze_ack_sync;
   logic        cal_ack_sync;
@@ -282,6 +285,7 @@ module rudi_seq (
       arm              <= 1'b0;
       force_fire       <= 1'b0;
       cal              <= 1'b0;
+      data_mode        <= 1'b0;
       release_req      <= 1'b0;
       freeze_req       <= 1'b0;
       cal_req          <= 1'b0;
@@ -307,6 +311,11 @@ module rudi_seq (
       arm         <= enables[2];
       force_fire  <= enables[1];
       cal         <= enables[0];
+
+      // Data mode changes only while the ring is held or stopped: it rises
+      // with arm on entering ARMED and falls with en_clk.
+      data_mode <= next == ARMED || next == RUN || next == STOP_CHECK || next == STOP_FREEZE
+                   || next == STOP_RELEASE || (next == RING_STOP && data_mode);
       release_req <= next == RUN || next == STOP_CHECK;
       freeze_req  <= next == STOP_FREEZE;
       cal_req     <= next == OFFSET;
@@ -325,7 +334,9 @@ module rudi_seq (
       freq_pending     <= 1'b1;
       offset_pending   <= 1'b1;
       search_pending   <= 1'b1;
-      search_token     <= 1'b1;
+      search_request   <= 1'b1;
+      search_token     <= 1'b0;
+      served_copy      <= 1'b0;
       freq_done_flag   <= 1'b0;
       offset_done_flag <= 1'b0;
       start_done_flag  <= 1'b0;
@@ -333,11 +344,27 @@ module rudi_seq (
     end else begin
       sd_restart <= 1'b0;
 
+      // Set the search token only on entering ARMED, where the word domain
+      // is idle and the last stop has told which token it served. A token
+      // that differs from the served one starts one search, however many
+      // requests came before it, and a cancelled request takes it back. A bus
+      // write in the same cycle is taken after this.
+      if (capture_stop)
+        served_copy <= start_served_token;
+      if (next == ARMED && state != ARMED) begin
+        if (search_request) begin
+          search_token   <= ~served_copy;
+          search_request <= 1'b0;
+        end else if (!search_pending) begin
+          search_token <= served_copy;
+        end
+      end
+
       if (train) begin
         freq_pending     <= 1'b1;
         offset_pending   <= 1'b1;
         search_pending   <= 1'b1;
-        search_token     <= ~search_token;
+        search_request   <= 1'b1;
         freq_done_flag   <= 1'b0;
         offset_done_flag <= 1'b0;
         start_done_flag  <= 1'b0;
@@ -347,8 +374,10 @@ module rudi_seq (
         freq_pending   <= pending_value[0];
         offset_pending <= pending_value[1];
         search_pending <= pending_value[2];
-        if (pending_value[2] && !search_pending)
-          search_token <= ~search_token;
+        if (!pending_value[2])
+          search_request <= 1'b0;
+        else if (!search_pending)
+          search_request <= 1'b1;
       end else begin
         if (state == FREQ && freq_done) begin
           freq_pending   <= 1'b0;
@@ -362,11 +391,18 @@ module rudi_seq (
 
         // The word domain's search state is stable here, because it is
         // frozen and has acknowledged.
-        if (capture_stop && search_pending && !start_searching
+        if (capture_stop && search_pending && !search_request && !start_searching
             && start_served_token == search_token) begin
           search_pending  <= 1'b0;
           start_done_flag <= 1'b1;
         end
+      end
+
+      // a word-domain reset forgets the served token and any search underway
+      if (word_reset_set) begin
+        served_copy <= 1'b0;
+        if (search_pending)
+          search_request <= 1'b1;
       end
     end
   end

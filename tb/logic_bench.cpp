@@ -27,6 +27,9 @@ constexpr uint64_t lane_seed = 1;
 constexpr int default_arm_timeout = 2048;
 constexpr int short_arm_timeout = 64;
 constexpr double freq_limit_ppm = 100.0;
+constexpr double count_ppm = 1e6 / 16384;
+constexpr int settle_bits = 8000;
+constexpr int cdr_fraction_reg = 26;
 constexpr double start_phase_limit_ui = 0.16;
 const char* slicer_names[8] = {"d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"};
 
@@ -53,6 +56,8 @@ public:
 // Word counts of every burst, judged in their own case
 struct WordTally {
     int bursts = 0;
+    int latest_first_carried = 0;
+    int latest_first_good = 0;
     std::vector<std::string> problems;
 };
 
@@ -76,6 +81,8 @@ public:
 
     rudi::CodeChoice choice;
     TrainResult calibrated;
+    TrainResult settled;
+    unsigned settled_fraction = 0;
     TrainResult trained;
 
 private:
@@ -99,8 +106,7 @@ void check_burst(Check& check, const BurstResult& result, const std::string& lab
         if (result.aligned)
             check.expect(result.alignment.bit_errors == 0,
                          label + ": " + std::to_string(result.alignment.bit_errors) + " of " +
-                             std::to_string(result.alignment.bits_compared) + " bits wrong from bit " +
-                             std::to_string(std::max(40, result.first_carried)));
+                             std::to_string(result.alignment.bits_compared) + " bits wrong from bit 40");
         else
             check.expect(false, label + ": the received words do not cover the burst (" + result.alignment_error + ")");
     }
@@ -116,6 +122,10 @@ void check_burst(Check& check, const BurstResult& result, const std::string& lab
 
     // Every word from fire to the stop must be counted
     ++word_tally.bursts;
+    if (result.aligned) {
+        word_tally.latest_first_carried = std::max(word_tally.latest_first_carried, result.first_carried);
+        word_tally.latest_first_good = std::max(word_tally.latest_first_good, result.alignment.first_good_ui);
+    }
     int difference = static_cast<int>(result.word_count) - result.words_seen;
     if (result.ran && std::abs(difference) > 1)
         word_tally.problems.push_back(label + ": WORD_COUNT " + std::to_string(result.word_count) + ", " +
@@ -144,19 +154,45 @@ std::string codes_text(const TrainResult& codes)
 
 void check_frequency(Check& check, Lane& lane, const std::string& corner)
 {
+    const LinkParams& params = lane.params();
+    double vdd = lane.sim().vdd();
+    double temp = lane.sim().temp();
+    double target = ring_target_hz(lane.host());
+    auto hz_at = [&](int band, int code) {
+        return rudi::dco_frequency(params, band, std::min(std::max(code, 0), 1023), vdd, temp);
+    };
+
+    // Acquisition alone: the nearer code to within one long count
     const TrainResult& codes = lane.calibrated;
     check.expect(codes.status & rudi::status::freq_done, corner + ": freq_done is not set");
-    double target = ring_target_hz(lane.host());
-    double hz = rudi::dco_frequency(lane.params(), codes.codes.dco_band, codes.codes.dco_code, lane.sim().vdd(),
-                                    lane.sim().temp());
-    double next = rudi::dco_frequency(lane.params(), codes.codes.dco_band, std::min(codes.codes.dco_code + 1, 1023),
-                                      lane.sim().vdd(), lane.sim().temp());
-    double error_ppm = (hz / target - 1.0) * 1e6;
-    check.note(corner + ": band " + std::to_string(codes.codes.dco_band) + " code " +
-               std::to_string(codes.codes.dco_code) + ", " + number(hz / 1e6, 9) + " MHz, error " +
-               number(error_ppm, 3) + " ppm, one code step " + number((next / hz - 1.0) * 1e6, 3) + " ppm");
-    check.expect(std::fabs(error_ppm) <= freq_limit_ppm,
-                 corner + ": frequency error " + number(error_ppm, 3) + " ppm exceeds 100 ppm");
+    int band = codes.codes.dco_band;
+    int code = codes.codes.dco_code;
+    double hz = hz_at(band, code);
+    double step_ppm = std::max(hz_at(band, code + 1) / hz - 1.0, 1.0 - hz_at(band, code - 1) / hz) * 1e6;
+    double acquired_ppm = (hz / target - 1.0) * 1e6;
+    double acquired_limit = step_ppm / 2 + count_ppm;
+    check.note(corner + ": acquisition band " + std::to_string(band) + " code " + std::to_string(code) + ", " +
+               number(hz / 1e6, 9) + " MHz, error " + number(acquired_ppm, 3) + " ppm (half a step " +
+               number(step_ppm / 2, 3) + " ppm plus a count " + number(count_ppm, 3) + " ppm)");
+    check.expect(std::fabs(acquired_ppm) <= acquired_limit,
+                 corner + ": acquisition error " + number(acquired_ppm, 3) + " ppm exceeds half a step plus a count (" +
+                     number(acquired_limit, 3) + " ppm)");
+
+    // Held frequency after the first training burst: the integral with its fraction, as the sigma-delta
+    // dithers it at the next start
+    const TrainResult& held = lane.settled;
+    unsigned fraction = lane.settled_fraction & 0xfff;
+    int base = held.codes.dco_code - static_cast<int>(fraction >> 11);
+    double dither = static_cast<double>(fraction >> 6) / 64.0;
+    double low = hz_at(held.codes.dco_band, base);
+    double settled_hz = low + dither * (hz_at(held.codes.dco_band, base + 1) - low);
+    double settled_ppm = (settled_hz / target - 1.0) * 1e6;
+    check.note(corner + ": after the first training burst of " + std::to_string(settle_bits) + " bits, band " +
+               std::to_string(held.codes.dco_band) + " code " + std::to_string(base) + " + " + number(dither, 3) +
+               ", " + number(settled_hz / 1e6, 9) + " MHz, error " + number(settled_ppm, 3) + " ppm");
+    check.expect(std::fabs(settled_ppm) <= freq_limit_ppm,
+                 corner + ": frequency error " + number(settled_ppm, 3) +
+                     " ppm after the first training burst exceeds 100 ppm");
 }
 
 void check_offsets(Check& check, Lane& lane, const std::string& corner, int skip = -1)
@@ -217,6 +253,14 @@ void check_start(Check& check, Lane& lane, const std::string& corner)
     }
 }
 
+// Send the first training burst, long enough for the CDR's integral path to settle
+void settle(Lane& lane)
+{
+    lane.session().burst(settle_bits, 0.0);
+    lane.settled = lane.session().read_codes();
+    lane.settled_fraction = lane.host().read(cdr_fraction_reg);
+}
+
 // Bench
 
 class Bench {
@@ -254,7 +298,9 @@ public:
         const LinkParams& params = params_.at(corner);
         std::unique_ptr<Lane> lane(new Lane(params, "long", params.temp));
         lane->calibrated = lane->session().calibrate();
+        settle(*lane);
         lane->trained = lane->session().search_start();
+        ++lane->trained.bursts;
         return *(lanes_[corner] = std::move(lane));
     }
 
@@ -623,7 +669,10 @@ int main(int argc, char** argv)
         check.expect(word_tally.bursts > 0, "no burst was checked");
         for (const auto& problem : word_tally.problems)
             check.problems.push_back(problem);
-        check.note(std::to_string(word_tally.bursts) + " bursts checked");
+        check.note(std::to_string(word_tally.bursts) + " bursts checked, every bit judged from bit 40");
+        check.note("the first word carried bit " + std::to_string(word_tally.latest_first_carried) +
+                   " or earlier, and the bits were right from bit " + std::to_string(word_tally.latest_first_good) +
+                   " or earlier, in every burst");
     });
 
     std::cout << "failures = " << bench.failures << std::endl;

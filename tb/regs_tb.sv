@@ -9,7 +9,7 @@ module regs_tb;
   logic [15:0] value;
 
   // address, reset value, writable bits
-  logic [36:0] registers [26] = '{
+  logic [36:0] registers [27] = '{
     {5'd0, 16'h0010, 16'h0019},
     {5'd1, 16'h0000, 16'h0000},
     {5'd2, 16'h0008, 16'h000f},
@@ -35,7 +35,8 @@ module regs_tb;
     {5'd22, 16'h0044, 16'h0fff},
     {5'd23, 16'h0010, 16'h001f},
     {5'd24, 16'h0000, 16'h0000},
-    {5'd25, 16'h0007, 16'h0007}
+    {5'd25, 16'h0007, 16'h0007},
+    {5'd26, 16'h0000, 16'h0000}
   };
 
   initial begin
@@ -44,7 +45,7 @@ module regs_tb;
     h.reset();
 
     // reset values
-    for (int i = 0; i < 26; i++) begin
+    for (int i = 0; i < 27; i++) begin
       h.read(5'(registers[i][36:32]), value);
       h.check(value == registers[i][31:16],
               $sformatf("register %0d resets to %04h (reads %04h)", registers[i][36:32],
@@ -57,7 +58,7 @@ module regs_tb;
 
     // Write two patterns to every register but CTRL, STATUS and
     // CAL_PENDING, which act on the sequencer, and read them back.
-    for (int i = 0; i < 26; i++) begin
+    for (int i = 0; i < 27; i++) begin
       if (registers[i][36:32] > 1 && registers[i][36:32] != 25) begin
         for (int p = 0; p < 2; p++) begin
           pattern = p == 0 ? 16'ha5a5 : 16'h5a5a;

@@ -17,6 +17,12 @@ module sleep_phase_tb;
   logic        frozen;
   int          code_moves;
   int          ring_drops;
+  int          delivered;
+
+  // count the words delivered with word_valid
+  always @(posedge h.word_clk)
+    if (h.word_valid)
+      delivered++;
 
   always @(posedge h.dut.cdr.running) begin
     run_start = $realtime;
@@ -69,6 +75,7 @@ module sleep_phase_tb;
       h.lane.tx_ppm = real'(ppm);
 
       h.write(h.CTRL, h.WAKE | h.CDR_EN | h.PRBS_CLEAR);
+      delivered = 0;
       h.wait_state(2'd2, 1'b0, 20, reached);
       h.lane.send_burst($realtime + 20.0, bits);
       #(20.0 + request_ns + phase_ps / 1000.0);
@@ -82,16 +89,21 @@ module sleep_phase_tb;
       h.check(int'(value[9:0]) == (rounded > 1023 ? 1023 : rounded),
               $sformatf("burst %0d: held code %0d is the rounded integral %0d", burst, value, rounded));
       h.check(value[9:0] == frozen_code, $sformatf("burst %0d: held code equals the frozen output", burst));
+      h.read(5'd26, value);
+      h.check(value[11:0] == h.dut.cdr.integral[11:0],
+              $sformatf("burst %0d: CDR_FRACTION %0d is the fraction of the frozen integral", burst, value));
 
-      // the word count covers the time the word domain ran
+      // the word count is the words delivered, which cover the time the loops ran
       h.read(h.WORD_COUNT, value);
       expected = int'((run_end - run_start) / 8.0);
-      h.check(int'(value) >= expected - 1 && int'(value) <= expected + 1,
+      h.check(int'(value) == delivered,
+              $sformatf("burst %0d: WORD_COUNT %0d, %0d words delivered", burst, value, delivered));
+      h.check(int'(value) > expected,
               $sformatf("burst %0d: %0d words for %0.1f ns running", burst, value, run_end - run_start));
       h.read(h.PRBS_ERRORS, value);
       h.check(value == 0, $sformatf("burst %0d: no PRBS error", burst));
       $display("sleep_phase_tb: burst %0d, %0d bits at %0d ppm, sleep request %0d.%03d ns after the wake edge: %0d words",
-               burst, bits, ppm, request_ns, phase_ps, expected);
+               burst, bits, ppm, request_ns, phase_ps, delivered);
       #(bits * 0.5);
     end
 
