@@ -108,9 +108,8 @@ TrainResult LinkSession::read_codes()
 
 TrainResult LinkSession::calibrate()
 {
-    // FREQ and OFFSET run at the first wake after reset or after a train request. Writing train straight
-    // after reset would hand start_cal a search token equal to the one it served, so it is written only
-    // once the lane has trained.
+    // FREQ and OFFSET run at the first wake after reset or after a train request. Reset already leaves
+    // every calibration pending, so train is written only on a lane that has trained.
     unsigned status = host_.read(reg::status);
     unsigned request = (status & status::trained) ? ctrl::train : 0u;
     host_.write(reg::ctrl, ctrl::wake | request | ctrl::cdr_en);

@@ -4,7 +4,7 @@ The receiver logic is synthesisable SystemVerilog in rtl/, one module a file, un
 
 | Module | Clock | Function |
 |---|---|---|
-| rudi_logic | | top, code multiplexers, received word |
+| rudi_logic | | top, code multiplexers, received word, word count |
 | rudi_regs | ref | register bus, held codes, word-domain copies |
 | rudi_seq | ref | SLEEP, WARMUP, ARMED, RUN, stop sequence, calibration order, refresh |
 | rudi_freq_acq | ref | band and fine-code search against the reference, refresh tracking |
@@ -21,21 +21,24 @@ There are three clock domains. The reference clock (ref_clk, 125 MHz) always run
 
 rst_n is asynchronous and active low. Each domain has its own reset synchroniser that asserts at once and releases on the second edge of its clock, so a domain whose clock is stopped stays in reset. The word domain's reset also asserts when the sequencer abandons a handshake (see below).
 
+The burst reset is rst_n and en_clk together, synchronised to clk_div. It holds the word clock divider, the word assembly, the word output, the word count and the PRBS checker from every clock stop until the second clk_div edge of the next ring start. en_clk changes only while the ring is held, so the release never meets a clock edge, and every burst starts with the first half of a word.
+
 | Signal | From | To | Crossing |
 |---|---|---|---|
 | fire | wakedet (asynchronous) | ref | two-flop synchroniser |
 | clk_div edge count | clk_div | ref | 16-bit Gray counter, two-flop synchroniser |
 | release, freeze request | ref | word | two-flop synchronisers |
+| data mode | ref | word | quasi-static: rises with arm on entering ARMED while the ring is held, falls with en_clk after the ring has stopped |
 | freeze acknowledge | word | ref | two-flop synchroniser |
 | cal request, cal acknowledge | ref, word | word, ref | two-flop synchronisers |
-| search token | ref | word | two-flop synchroniser |
-| CDR code, start-delay proposal, word count, PRBS errors and lock, search state | word | ref | read only while the freeze acknowledge is high |
+| search token | ref | word | two-flop synchroniser, changed only on entering ARMED |
+| CDR code and fraction, start-delay proposal, word count, PRBS errors and lock, search state | word | ref | read only while the freeze acknowledge is high |
 | calibrated trims and flags | word | ref | read only while the cal acknowledge is high |
 | held DCO and start-delay codes, CDR gains, cdr_en, START_CAL, OFFSET_CAL | ref | word | copies frozen from the edge that raises a request |
 | data and edge words | clk_div | word | same source, the word assembled on clk_div as the word clock falls and registered on its next rise |
 | dco_code, trim outputs | word or ref | analog | multiplexer selected by a word-domain owner flag |
 
-The word domain owns dco_code while the CDR runs and the trims while the offset calibration runs. It hands a code back only after the reference domain has copied its value, so the multiplexer never changes the output value. For the logic flow, ref_clk and clk_div are asynchronous to each other, and the word clock is a generated clock of clk_div divided by two. The word-domain results, the copies for the word domain and the code multiplexers are quasi-static, so they can be constrained as false paths with a maximum delay of one reference period.
+The word domain owns dco_code while the CDR runs and the trims while the offset calibration runs. It hands a code back only after the reference domain has copied its value, so the multiplexer never changes the output value. For the logic flow, ref_clk and clk_div are asynchronous to each other, and the word clock is a generated clock of clk_div divided by two. The word-domain results, the copies for the word domain and the code multiplexers are quasi-static, so they can be constrained as false paths with a maximum delay of one reference period. Data mode must reach the word output within the start latency plus two ring periods, which is more than 3 ns, because arm and data mode rise on the same reference edge and fire can follow arm at once.
 
 ## Register map
 
@@ -55,13 +58,16 @@ Registers are 16 bits in the reference domain. A write takes effect at the next 
 | 16 | ARM_TIMEOUT | rw | 2048 | reference cycles in ARMED; 0 disables the time-out |
 | 17 | OFFSET_FLAGS | r | 0 | [7:0] one bit a slicer, in the order of TRIM |
 | 18 | PRBS_ERRORS | r | 0 | errors of every burst since prbs_clear, saturating |
-| 19 | WORD_COUNT | r | 0 | words of the last burst, saturating |
+| 19 | WORD_COUNT | r | 0 | words delivered with word_valid in the last burst, saturating |
 | 20 | REFRESH_PERIOD | rw | 128 | sleep between refreshes in units of 1024 reference cycles; 0 never refreshes |
 | 21 | FREQ_TARGET | rw | 16384 | clk_div edges in 8192 reference cycles |
 | 22 | START_CAL | rw | 0x044 | [3:0] words summed after the first of a burst, [11:4] deadband in transitions |
 | 23 | OFFSET_CAL | rw | 16 | [4:0] words counted a trim step; 0 is taken as 1 |
 | 24 | FREQ_ERROR | r | 0 | FREQ_TARGET less the last long count (two's complement, 61 ppm a count) |
 | 25 | CAL_PENDING | rw | 7 | [0] FREQ, [1] OFFSET, [2] START pending; write to ask for or cancel each |
+| 26 | CDR_FRACTION | r | 0 | [11:0] fraction of the frozen CDR integral at the last stop, in 1/4096 of a fine step |
+
+The CDR integral at the last stop is DCO_CODE + CDR_FRACTION/4096, less one when bit 11 of CDR_FRACTION is set, because DCO_CODE holds the integral rounded to the nearest step.
 
 ## Wake and stop
 
@@ -83,10 +89,10 @@ The enables are flops set from the sequencer's next state, so they never glitch.
 
 en_clk rises with the bias at the start of WARMUP while the ring is held, so the clk_div divider leaves reset with no clock, and arm rises WARMUP_CYCLES later (24 ns by default), so fire starts cleared. arm stays high through RUN, because arm low resets fire and stops the ring.
 
-The word domain stays frozen from each stop until the sequencer releases it on entering RUN. On release the CDR loads the held DCO code, and the PRBS checker, word count and start calibration start afresh. The stop sequence runs on every way out of RUN:
+The received words do not wait for the loops. From the first full word after the ring starts in ARMED (the second clk_div edge), every word goes out with word_valid and is counted and checked by the PRBS checker, so the data of bit 40 after the wake edge and earlier is delivered. The loops stay frozen from each stop until the sequencer releases them on entering RUN, about 50 ns after fire. On release the CDR loads the held DCO code, and the integral, the sigma-delta and start calibration run. The stop sequence runs on every way out of RUN:
 
 1. The sequencer waits until it sees the freeze acknowledge low in this run, so a level left from an earlier handshake cannot end this one.
-2. It drops the release and raises the freeze request. The CDR drops the proportional term, freezes the integral, the sigma-delta and start_cal, and a word later raises the acknowledge.
+2. It drops the release and raises the freeze request. The CDR drops the proportional term, freezes the integral, the sigma-delta and start_cal, word_valid falls and the word count stops, and a word later the CDR raises the acknowledge.
 3. On the synchronised acknowledge the sequencer copies the frozen code, the start-delay proposal, the word count and the PRBS results, and releases the request.
 4. The word domain lowers the acknowledge and hands the code back. All of this happens while the ring still runs.
 5. arm falls, en_clk one reference cycle later, and the bias one cycle after that.
@@ -99,11 +105,15 @@ An ARMED exit that finds the synchronised fire high is taken as RUN, whatever ma
 
 After reset all three calibrations are pending, and writing train asks for all of them again. They run in the order FREQ, OFFSET, START. FREQ and OFFSET run at the next wake, after the warm-up, with the ring forced. The ring then stops and the lane warms up again into ARMED. START runs over the following bursts. You can ask for or cancel each with CAL_PENDING, for example to load characterised codes.
 
-Frequency acquisition counts clk_div edges over reference windows. It searches the band by successive approximation at fine code 512 with 1024-cycle windows, compares the band found with the next one up, and keeps the one whose code-512 count is nearer the target. It then searches the fine code by successive approximation with 1024-cycle windows and finishes with 8192-cycle windows (61 ppm a count), stepping one code at a time until the count crosses the target, and keeps the nearer code. The result is the nearest code to within one long count, so its error is at most half a fine step plus 61 ppm, and the CDR's integral path removes the rest in the first bursts. A full acquisition takes about 270 to 330 µs.
+Frequency acquisition counts clk_div edges over reference windows. It searches the band by successive approximation at fine code 512 with 1024-cycle windows, compares the band found with the next one up, and keeps the one whose code-512 count is nearer the target. It then searches the fine code by successive approximation with 1024-cycle windows and finishes with 8192-cycle windows (61 ppm a count), stepping one code at a time until the count crosses the target, and keeps the nearer code. The result is the nearest code to within one long count, so its error is at most half a fine step plus 61 ppm, which is up to about 185 ppm with steps of 230 to 250 ppm. A full acquisition takes about 270 to 330 µs.
+
+The CDR's integral path removes the rest in the first training burst, and its fraction is kept between bursts and dithered onto the code LSB by the sigma-delta, so the lane holds a frequency finer than a code step. The logic bench therefore judges the 100 ppm limit on the held frequency after the first training burst (8000 bits, about 500 words, two time constants of the integral path at the default gains), computed from DCO_CODE and CDR_FRACTION as the sigma-delta averages it. This is the frequency that every later burst starts from, and START searches over the same bursts. The bench also holds the acquisition alone to half its local fine step plus one long count, so an acquisition that lands a step or more off fails even though the integral path would pull it in. A frequency error of 185 ppm moves the phase by only 0.015 UI over the five words that start calibration sums, so START is not misled while the integral settles.
 
 Offset calibration starts every slicer at zero trim, with cal set and the ring forced. It counts each slicer's decisions over OFFSET_CAL words (four decisions a word), sets the sign so that the trim opposes the majority, and raises the magnitude one step at a time until the majority changes. It then keeps that step or the one before, whichever split the decisions more evenly. A slicer that still has not changed at magnitude 31 is flagged in OFFSET_FLAGS and left at full scale. Data slicer k gives word bits k, k+4, k+8 and k+12, and the edge slicers follow the same pattern.
 
 Start calibration sums the CDR's phase votes (late minus early transitions) over the first words of each burst. Late sampling means the ring started late, so the code falls. A search starts from the current code (64 after train) with a step of 16 codes (about 240 ps at the slow corner, less than half a UI), and halves the step every burst down to one. It is done after five bursts. From then on every burst moves the code by one step at most, and only when the sum is outside the deadband. The new code is taken at the stop and applies to the next burst.
+
+The sequencer asks for a search with a token that start_cal compares with the last one it served. The token is set only on entering ARMED, where the word domain is idle and the last stop has reported the served token, so any number of requests (reset, train, CAL_PENDING) before a burst start exactly one search, and a request written during a burst starts its search after FREQ and OFFSET have run again. Cancelling START in CAL_PENDING before the next ARMED takes the token back, so a code that you load is kept. A search already underway when you cancel it runs to its end.
 
 ## CDR and PRBS checker
 
@@ -113,7 +123,7 @@ The integral path holds the fine code with 12 fractional bits. A vote adds 2^I/4
 
 The loop runs one stage a word period: the transitions are counted, then the vote updates the integral, then the proportional term and the dither give the code. The code therefore moves three word periods after the word that caused the vote is taken. Each word of delay widens the bang-bang dither by one proportional step of phase, which is 0.015 UI at the default 4 steps of 0.023%. The integral and proportional steps are plain increments or decrements, because a power-of-two step is added by first setting the bits below it.
 
-The PRBS7 checker predicts every bit from bits n−7 and n−6. It registers the checks of a word, counts them a word later and acts on the counts a word after that. It locks after 64 correct bits, counts errors only while locked, and drops lock on a word with eight errors or more. A bit whose seven predecessors are all zero is not checked. Errors of a word are counted a word later and dropped if that word is all zero, because the idle line at the end of a burst breaks the recurrence for up to seven bits while PRBS7 never sends more than six zeros in a row.
+The PRBS7 checker runs on the delivered words from the first word of a burst. It predicts every bit from bits n−7 and n−6. It registers the checks of a word, counts them a word later and acts on the counts a word after that. It locks after 64 correct bits, counts errors only while locked, and drops lock on a word with eight errors or more. A bit whose seven predecessors are all zero is not checked. Errors of a word are counted a word later and dropped if that word is all zero, because the idle line at the end of a burst breaks the recurrence for up to seven bits while PRBS7 never sends more than six zeros in a row.
 
 ## Refresh
 
@@ -121,7 +131,9 @@ With refresh_en set, the sequencer leaves SLEEP every REFRESH_PERIOD × 1024 ref
 
 ## Checks
 
-`make rtl` runs every check below and fails if any of them fails or cannot run. It takes about 95 s.
+`make rtl` runs every check below and fails if any of them fails or cannot run. It takes about 105 s.
+
+The logic bench (benches/logic_bench.sh, the command bench logic_bench) also runs the reset test and every directed testbench but refresh_tb, and counts each testbench as one case, failed when it reports a failed check. refresh_tb stays in `make rtl` alone, because it costs about 50 s of the bench's 2 CPU minutes and the bench's long_sleep_drift case runs the refresh on the model. The whole bench takes about 72 s of CPU time.
 
 | Check | Command |
 |---|---|
@@ -140,18 +152,19 @@ The directed testbenches run the logic against a behavioural lane (tb/lib/rudi_l
 | Testbench | Cases | Checks |
 |---|---|---|
 | reset_tb | reset with clk_div and fire idle | 113 output bits |
-| regs_tb | reset value of every register, two patterns written to every register, train | 81 |
-| burst_tb | one 4000-bit burst from SLEEP with held codes, stop time | 11 |
+| regs_tb | reset value of every register, two patterns written to every register, train | 84 |
+| burst_tb | one 4000-bit burst from SLEEP with held codes: bit 40 delivered in a valid word, every bit right from bit 40 and from the 24th UI, word count equal to the words delivered, stop time | 15 |
 | cdr_tb | 16000-bit bursts at +200 and −200 ppm, starts at both data edges | 30 |
 | arm_timeout_tb | time-out on an idle line: no RUN, no release, no ring start, every register and code output unchanged, flag, wake cleared; a sleep request in ARMED on an idle line; then a clean burst | 95 |
 | stop_race_tb | fire 0 to 3 reference cycles and 0.5 to 6.5 ns before the time-out, each followed by a clean burst | 244 |
-| sleep_phase_tb | 24 bursts with sleep requests at random times (seed 20261) and random offsets within ±200 ppm: held code equals the rounded frozen integral, word count equals the running time, the code never moves while frozen, the ring never stops in RUN | 194 |
+| sleep_phase_tb | 24 bursts with sleep requests at random times (seed 20261) and random offsets within ±200 ppm: held code equals the rounded frozen integral, CDR_FRACTION equals its fraction, word count equals the words delivered and exceeds the running time, the code never moves while frozen, the ring never stops in RUN | 242 |
 | offset_cal_tb | eight slicers in range, then two beyond the trim range | 54 |
 | freq_acq_tb | acquisition at process scales 1.00, 0.91 and 1.09 | 33 |
 | start_cal_tb | search from code 64, then 20 bursts of 6 ps start-path drift | 167 |
 | refresh_tb | 0 to 105 °C from band 8 code 940 in 15 °C steps with bursts between, and a wake during a refresh | 92 |
 | stop_timeout_tb | the ring dies in RUN: the stop times out, flags stop_timeout, keeps the held code and resets the word domain, and the next burst runs cleanly | 18 |
 | training_tb | power-up training: states in the order WARMUP, FREQ, OFFSET, ring stop, WARMUP, ARMED, then START over seven bursts until trained | 49 |
+| train_request_tb | train written with the first wake after reset, and again on the trained lane: START takes five bursts and ends within two codes of the eye centre; START cancelled and a code loaded: the code moves by at most one step a burst | 81 |
 
 ## Results
 
@@ -163,14 +176,15 @@ Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane s
 | Latches, check problems | 0, 0 |
 | Generic cells after synth | about 7700 |
 | reset_unknown_outputs | 0 |
-| Directed checks | 1068, no failure |
+| Directed checks | 1204 in 13 testbenches, no failure |
 | Frequency acquisition at scales 1.00, 0.91, 1.09 | −39, +15, −126 ppm from 500 MHz (234 ppm a step) |
 | Offset residual, slicers in range | at most 1.1 mV with a 2 mV step and 0.3 mV noise |
 | Start-delay search | within two codes of the eye centre after five bursts |
 | Refresh from band 8 code 940 over 0 to 105 °C | within 119 ppm after every refresh, band 9 code 732 at 105 °C |
-| Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.93, +0.35, +0.79 ns (tb/estimate_timing.sh, no sizing) |
+| First bit delivered, first right bit (burst_tb) | bit 19, bit 19 |
+| Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.60, +0.33, +0.71 ns (tb/estimate_timing.sh, no sizing) |
 
-The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then locks the data samples onto the transitions, and every directed testbench that carries data fails (83 failed checks in all): burst_tb, cdr_tb, arm_timeout_tb, stop_race_tb, sleep_phase_tb, start_cal_tb, refresh_tb, stop_timeout_tb and training_tb.
+The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then pushes the data samples onto the transitions, and every directed testbench that carries data fails (85 failed checks in all): arm_timeout_tb, burst_tb, cdr_tb, refresh_tb, sleep_phase_tb, start_cal_tb, stop_race_tb, stop_timeout_tb, train_request_tb and training_tb. Its `[[fault]]` entry rebuilds the logic bench with `make build/bin/logic_bench` in the patched copy and expects the row logic_failures to fail. On development parameter files, which are not committed, the patched bench reports failures = 18 of cases_run = 28 (9 directed testbenches and 9 model cases), against 0 without the patch.
 
 ## Design notes
 
@@ -187,3 +201,10 @@ Each entry gives a failure met while the logic was written, its cause and the fi
 **Word-domain paths three times too long.** A first timing estimate (tb/estimate_timing.sh) gave −7.5 ns in the word domain, −4.3 ns in the reference domain and −1.1 ns on clk_div. The word reached the word domain half a word period before its clock edge, the PRBS checker and the loop filter chained several wide adds in one cycle, and the acquisition decision and the sequencer's time-out compares did the same. A plain register now takes the word into the word domain before any logic, the checker, loop filter, offset decision and start-delay decision are pipelined, the acquisition judges a count over four cycles, the sequencer uses a down-counting timer, and the clk_div edge counter steps its upper bits on a carry decided a cycle ahead. The estimate then met at every clock.
 
 **No reset at time zero.** The first reset test found 76 unknown outputs. The reset was held low from time zero without an edge, so the flops of the stopped clk_div and word domains never saw it. A power-up reset is an edge in the event-driven simulators, and the test now asserts it as one.
+
+**Training asked for at the first wake.** Writing CTRL with train at the first wake after reset made START end after one burst near code 64. Reset had already sent a search token that the word domain had not yet served, and train toggled it back to the value that start_cal held. A CAL_PENDING write that cancelled START could not take back a token either, so a loaded code was still moved by a search. The sequencer now sets the token only on entering ARMED, from the token that the last stop reported as served (train_request_tb, and the logic bench's train_request case).
+
+**Words from bit 57 to 75 only.** word_valid followed the CDR's release, which comes through the fire synchroniser, the sequencer and the word-domain synchroniser, so the first words of a burst were dropped and bit 40 was never delivered. The deserialiser and the word output now run from the burst reset, the first full word after the ring starts, and only the loops wait for the release. burst_tb now checks bit 40, and the logic bench judges every burst from bit 40.
+
+**Frequency case at the fast corner.** The logic bench's frequency case held the acquired code to 100 ppm and failed at −122 ppm, while the acquisition's resolution is half a step of about 250 ppm plus one long count. The case now judges the held frequency after the integral path has settled, as described under Calibration, and holds the acquisition to its own resolution.
+

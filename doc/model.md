@@ -94,20 +94,20 @@ and `burst_energy_ratio` is E / 2000 bits over P_active · UI. The 40 UI are the
 
 ## Logic bench
 
-`benches/logic_bench.sh` is the command bench `logic_bench`. It runs the reset test `tb/reset_tb.sv` in Icarus, then `build/bin/logic_bench` on `model/params/tt.txt`, `ss.txt` and `ff.txt`, and prints `failures` (failed cases), `cases_run` and `reset_unknown_outputs`. It exits non-zero when a file, a tool or a figure is missing. Each case prints its name, its notes and `PASS` or `FAIL` with every reason.
+`benches/logic_bench.sh` is the command bench `logic_bench`. It runs the reset test `tb/reset_tb.sv` and the directed testbenches of the logic (all but refresh_tb, each one case) in Icarus, then `build/bin/logic_bench` on `model/params/tt.txt`, `ss.txt` and `ff.txt`, and prints `failures` (failed cases of both), `cases_run` and `reset_unknown_outputs`. It exits non-zero when a file, a tool or a figure is missing. Each case prints its name, its notes and `PASS` or `FAIL` with every reason.
 
 ```
 make
 signoff sim signoff/rudi.toml logic_bench --corner tt
 ```
 
-A lane is the Verilated logic and the model on the long channel with the mismatch of seed 1. The lanes at tt, ss and ff are trained once (FREQ and OFFSET at the first wake, then bursts of 400 bits until `start_done`) and reused by the cases in the order below. Every burst is judged the same way: ARMED reached, RUN when the burst ends, SLEEP after the sleep request, every bit right from bit 40 or from the first bit that a valid word carried, no ring start before the warm-up or without bias, no clock cut while the ring runs, and the PRBS checker locked with no error.
+A lane is the Verilated logic and the model on the long channel with the mismatch of seed 1. The lanes at tt, ss and ff are trained once (FREQ and OFFSET at the first wake, then a first training burst of 8000 bits and bursts of 400 bits until `start_done`) and reused by the cases in the order below. Every burst is judged the same way: ARMED reached, RUN when the burst ends, SLEEP after the sleep request, every bit right from bit 40, which a word delivered with word_valid must carry, no ring start before the warm-up or without bias, no clock cut while the ring runs, and the PRBS checker locked with no error.
 
 | Case | Lane | Passes when |
 |---|---|---|
 | reset_defaults | new, tt | enables, arm, force, cal and word_valid are low, the ring is stopped, and every register reads its documented reset value |
 | register_access | new, tt | every writable register reads back 0x5555, 0xaaaa and 0xffff within its width, the code outputs follow, each trim reaches its own slicer, and STATUS ignores writes |
-| frequency_acquisition | tt, ss, ff | freq_done is set and the settled DCO frequency at the acquired band and code is within 100 ppm of FREQ_TARGET |
+| frequency_acquisition | tt, ss, ff | freq_done is set, the settled DCO frequency at the acquired band and code is within half the local fine step plus 61 ppm of FREQ_TARGET, and the held frequency after the first training burst (DCO_CODE and CDR_FRACTION, averaged as the sigma-delta dithers them) is within 100 ppm |
 | offset_calibration | tt, ss, ff | offset_done is set and every slicer's offset plus trim is within one trim step plus 3 sigma of noise |
 | offset_out_of_range | new, tt | slicer e1 given 1.5 times the trim range is flagged alone in OFFSET_FLAGS and STATUS and left at −31, and the others calibrate |
 | start_calibration | tt, ss, ff | training finishes with the start-delay code off its ends, and the sampling phase of bits 40 to 47 on the next burst is within 0.16 UI |
@@ -118,7 +118,7 @@ A lane is the Verilated logic and the model on the long channel with the mismatc
 | sleep_random_phase | tt | eight bursts with the sleep request 40 to 56 ns after the last bit pass, and the held DCO code stays within 16 of the trained one |
 | temperature_step_ss, temperature_step_ff | ss, ff | a burst, a sleep across 3 °C (102 °C at ss, 3 °C at ff) and back, each followed by a burst that passes |
 | long_sleep_drift | new, tt at 0 °C | after training at 0 °C the DCO restarts from the edge of the neighbouring band nearest the trained frequency, REFRESH_PERIOD is 1 and the refresh is on, and after each 150 µs sleep of a 0 to 105 °C drift in 3 °C steps a burst passes (36 bursts) |
-| word_count | all bursts | WORD_COUNT is within one of the words delivered with word_valid, and a burst gets at least as many words as it has bits over 16 |
+| word_count | all bursts | WORD_COUNT is within one of the words delivered with word_valid, and a burst gets at least as many words as it has bits over 16; the latest first carried bit and first right bit over all bursts are printed |
 
 The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. Its `[[fault]]` entry rebuilds the bench with `make build/bin/logic_bench` in the patched copy.
 
@@ -130,8 +130,8 @@ The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `
 
 ## Design notes
 
-**Words before word_valid.** The first bursts were judged from bit 40 and failed by 64 bits each. word_valid rises only once the word domain has left reset and synchronised its release, about bit 60 to 75 of a burst, and the alignment could not reach back that far. Bursts are now aligned on their later half and judged from bit 40 or from the first bit that a valid word carried, whichever is later. The bench prints that bit.
+**Words before word_valid.** The first bursts were judged from bit 40 and failed by 64 bits each, because word_valid rose only with the CDR's release, about bit 60 to 75 of a burst. The logic now delivers words from the first full word after the ring starts. Bursts are aligned on their later half and judged from bit 40, and a burst whose first valid word comes after bit 40 fails.
 
-**Training straight after reset.** Writing CTRL with train set at the first wake after reset toggles the start search token back to the value that start_cal has already served, so START ends after one burst without a search and leaves the code near 64. The case train_request shows it. `rudi_link` and the other cases train from reset without the train bit, because reset already sets every calibration pending.
+**Training straight after reset.** Writing CTRL with train set at the first wake after reset toggled the start search token back to the value that start_cal had already served, so START ended after one burst without a search and left the code near 64. The case train_request showed it. The sequencer now sets the token only on entering ARMED, and the case passes.
 
 **Underflow in a parameter.** A pulse sample of −1.5·10⁻³⁰⁸ made strtod report a range error, and the reader refused the file. Underflow now reads as the tiny number, and only an overflow fails.
