@@ -4,12 +4,13 @@ module rudi_deser (
   input  logic        clk_div,
   input  logic        rst_div_n,
   input  logic        rst_burst_n,
+  input  logic        data_mode,
   input  logic [7:0]  dat,
   input  logic [7:0]  edg,
   output logic        word_clk,
   output logic [15:0] data_word,
   output logic [15:0] edge_word,
-  output logic        word_full,
+  output logic        data_valid,
   output logic [15:0] edge_count_gray
 );
 
@@ -17,7 +18,7 @@ module rudi_deser (
   logic [7:0]  edge_first;
   logic [15:0] data_div;
   logic [15:0] edge_div;
-  logic        div_full;
+  logic        div_valid;
   logic [3:0]  count_low;
   logic [11:0] count_high;
   logic        low_full;
@@ -25,7 +26,8 @@ module rudi_deser (
 
   // Word clock, and both halves of each word on clk_div. The burst reset
   // holds the divider from each ring stop to the next start, so every
-  // burst begins with the first half of a word.
+  // burst begins with the first half of a word. A word is valid when it
+  // is whole and was taken in data mode.
   always_ff @(posedge clk_div or negedge rst_burst_n) begin
     if (!rst_burst_n) begin
       word_clk   <= 1'b0;
@@ -33,7 +35,7 @@ module rudi_deser (
       edge_first <= '0;
       data_div   <= '0;
       edge_div   <= '0;
-      div_full   <= 1'b0;
+      div_valid  <= 1'b0;
     end else begin
       word_clk <= ~word_clk;
       if (!word_clk) begin
@@ -42,7 +44,7 @@ module rudi_deser (
       end else begin
         data_div <= {dat, data_first};
         edge_div <= {edg, edge_first};
-        div_full <= 1'b1;
+        div_valid <= data_mode;
       end
     end
   end
@@ -55,11 +57,11 @@ module rudi_deser (
     if (!rst_burst_n) begin
       data_word <= '0;
       edge_word <= '0;
-      word_full <= 1'b0;
+      data_valid <= 1'b0;
     end else begin
       data_word <= data_div;
       edge_word <= edge_div;
-      word_full <= div_full;
+      data_valid <= div_valid;
     end
   end
 

@@ -101,7 +101,8 @@ module rudi_logic (
   logic [15:0] data_word;
   logic [15:0] edge_word;
   logic [15:0] edge_count_gray;
-  logic        word_full;
+  logic        data_mode_div;
+  logic        data_valid;
 
   // word domain
   logic              running;
@@ -163,9 +164,18 @@ module rudi_logic (
     .band_out(freq_band), .code_out(freq_code), .error(freq_error)
   );
 
+  // Data mode changes while the ring is held, and this synchroniser runs
+  // through the burst reset, so it has passed data mode on the second
+  // clk_div edge, two edges before the first word is whole. It takes rst_n
+  // unsynchronised, because clk_div cannot run until the sequencer has
+  // left reset and raised en_clk.
+  rudi_sync mode_sync (
+    .clk(clk_div), .rst_n(rst_n), .async_in(data_mode), .sync_out(data_mode_div)
+  );
+
   rudi_deser deser (
-    .clk_div, .rst_div_n, .rst_burst_n, .dat, .edg,
-    .word_clk, .data_word, .edge_word, .word_full, .edge_count_gray
+    .clk_div, .rst_div_n, .rst_burst_n, .data_mode(data_mode_div), .dat, .edg,
+    .word_clk, .data_word, .edge_word, .data_valid, .edge_count_gray
   );
 
   rudi_cdr cdr (
@@ -205,7 +215,7 @@ module rudi_logic (
   // Received words. Every full word of a data burst goes out from the
   // first clk_div edges on, without waiting for the loops' release, until
   // the word domain sees the freeze request of the stop.
-  assign delivering = word_full & data_mode & ~stream_stopped & ~freeze_seen;
+  assign delivering = data_valid & ~stream_stopped & ~freeze_seen;
 
   always_ff @(posedge word_clk or negedge rst_burst_n) begin
     if (!rst_burst_n) begin

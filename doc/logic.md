@@ -28,7 +28,7 @@ The burst reset is rst_n and en_clk together, synchronised to clk_div. It holds 
 | fire | wakedet (asynchronous) | ref | two-flop synchroniser |
 | clk_div edge count | clk_div | ref | 16-bit Gray counter, two-flop synchroniser |
 | release, freeze request | ref | word | two-flop synchronisers |
-| data mode | ref | word | quasi-static: rises with arm on entering ARMED while the ring is held, falls with en_clk after the ring has stopped |
+| data mode | ref | clk_div | two-flop synchroniser on rst_n, outside the burst reset; data mode rises on entering ARMED and falls with en_clk, both while the ring is held |
 | freeze acknowledge | word | ref | two-flop synchroniser |
 | cal request, cal acknowledge | ref, word | word, ref | two-flop synchronisers |
 | search token | ref | word | two-flop synchroniser, changed only on entering ARMED |
@@ -38,7 +38,7 @@ The burst reset is rst_n and en_clk together, synchronised to clk_div. It holds 
 | data and edge words | clk_div | word | same source, the word assembled on clk_div as the word clock falls and registered on its next rise |
 | dco_code, trim outputs | word or ref | analog | multiplexer selected by a word-domain owner flag |
 
-The word domain owns dco_code while the CDR runs and the trims while the offset calibration runs. It hands a code back only after the reference domain has copied its value, so the multiplexer never changes the output value. For the logic flow, ref_clk and clk_div are asynchronous to each other, and the word clock is a generated clock of clk_div divided by two. The word-domain results, the copies for the word domain and the code multiplexers are quasi-static, so they can be constrained as false paths with a maximum delay of one reference period. Data mode must reach the word output within the start latency plus two ring periods, which is more than 3 ns, because arm and data mode rise on the same reference edge and fire can follow arm at once.
+The word domain owns dco_code while the CDR runs and the trims while the offset calibration runs. It hands a code back only after the reference domain has copied its value, so the multiplexer never changes the output value. For the logic flow, ref_clk and clk_div are asynchronous to each other, and the word clock is a generated clock of clk_div divided by two. The word-domain results, the copies for the word domain and the code multiplexers are quasi-static, so they can be constrained as false paths with a maximum delay of one reference period.
 
 ## Register map
 
@@ -89,7 +89,7 @@ The enables are flops set from the sequencer's next state, so they never glitch.
 
 en_clk rises with the bias at the start of WARMUP while the ring is held, so the clk_div divider leaves reset with no clock, and arm rises WARMUP_CYCLES later (24 ns by default), so fire starts cleared. arm stays high through RUN, because arm low resets fire and stops the ring.
 
-The received words do not wait for the loops. From the first full word after the ring starts in ARMED (the second clk_div edge), every word goes out with word_valid and is counted and checked by the PRBS checker, so the data of bit 40 after the wake edge and earlier is delivered. The loops stay frozen from each stop until the sequencer releases them on entering RUN, about 50 ns after fire. On release the CDR loads the held DCO code, and the integral, the sigma-delta and start calibration run. The stop sequence runs on every way out of RUN:
+The received words do not wait for the loops. From the first full word after the burst reset releases on the second clk_div edge of a burst, every word of a burst in data mode goes out with word_valid and is counted and checked by the PRBS checker, so the data of bit 40 after the wake edge and earlier is delivered. The loops stay frozen from each stop until the sequencer releases them on entering RUN, about 50 ns after fire. On release the CDR loads the held DCO code, and the integral, the sigma-delta and start calibration run. The stop sequence runs on every way out of RUN:
 
 1. The sequencer waits until it sees the freeze acknowledge low in this run, so a level left from an earlier handshake cannot end this one.
 2. It drops the release and raises the freeze request. The CDR drops the proportional term, freezes the integral, the sigma-delta and start_cal, word_valid falls and the word count stops, and a word later the CDR raises the acknowledge.
