@@ -182,7 +182,7 @@ Run with `make rtl` (Icarus 13, Verilator 5.046, Yosys 0.69), behavioural lane s
 | Start-delay search | within two codes of the eye centre after five bursts |
 | Refresh from band 8 code 940 over 0 to 105 °C | within 119 ppm after every refresh, band 9 code 732 at 105 °C |
 | First bit delivered, first right bit (burst_tb) | bit 19, bit 19 |
-| Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.60, +0.33, +0.71 ns (tb/estimate_timing.sh, no sizing) |
+| Setup slack estimate at ss_100C_1v60, ref, clk_div, word | +0.35, +0.33, +0.63 ns (tb/estimate_timing.sh, no sizing) |
 
 The fault tests/faults/cdr_phase_sign.patch swaps the early and late outputs of the phase detector. The loop then pushes the data samples onto the transitions, and every directed testbench that carries data fails (85 failed checks in all): arm_timeout_tb, burst_tb, cdr_tb, refresh_tb, sleep_phase_tb, start_cal_tb, stop_race_tb, stop_timeout_tb, train_request_tb and training_tb. Its `[[fault]]` entry rebuilds the logic bench with `make build/bin/logic_bench` in the patched copy and expects the row logic_failures to fail. On development parameter files, which are not committed, the patched bench reports failures = 18 of cases_run = 28 (9 directed testbenches and 9 model cases), against 0 without the patch.
 
