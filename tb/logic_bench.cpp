@@ -29,6 +29,7 @@ constexpr int short_arm_timeout = 64;
 constexpr double freq_limit_ppm = 100.0;
 constexpr double count_ppm = 1e6 / 16384;
 constexpr int settle_bits = 8000;
+constexpr int cal_pending_reg = 25;
 constexpr int cdr_fraction_reg = 26;
 constexpr double start_phase_limit_ui = 0.16;
 const char* slicer_names[8] = {"d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"};
@@ -444,6 +445,23 @@ void train_request(Check& check, const LinkParams& params, int expected_bursts)
                      std::string("train ") + when + ": START took " + std::to_string(trained.bursts) +
                          " bursts, " + std::to_string(expected_bursts) + " at power-up");
     }
+
+    // Ask again, cancel START and load the trained code, which must then move by one step a burst at most
+    int loaded = static_cast<int>(host.read(rudi::reg::sd_code));
+    host.write(rudi::reg::ctrl, rudi::ctrl::train | rudi::ctrl::cdr_en);
+    host.write(cal_pending_reg, 0x3);
+    host.write(rudi::reg::sd_code, static_cast<unsigned>(loaded));
+    host.write(rudi::reg::ctrl, rudi::ctrl::wake | rudi::ctrl::cdr_en);
+    host.wait_for([](unsigned status) { return (status & rudi::status::state_mask) == rudi::armed_state; }, 20e-3,
+                  1e-6);
+    for (int burst = 0; burst < 2; ++burst)
+        lane.session().burst(400, 0.0);
+    int code = static_cast<int>(host.read(rudi::reg::sd_code));
+    check.note("START cancelled with code " + std::to_string(loaded) + " loaded: code " + std::to_string(code) +
+               " after two bursts");
+    check.expect(std::abs(code - loaded) <= 2, "START cancelled: the loaded code " + std::to_string(loaded) +
+                                                   " moved to " + std::to_string(code) + " in two bursts");
+    check.expect(!(host.read(rudi::reg::status) & rudi::status::start_done), "START cancelled: start_done is set");
 }
 
 void arm_timeout_idle(Check& check, Lane& lane)

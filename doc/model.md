@@ -111,7 +111,7 @@ A lane is the Verilated logic and the model on the long channel with the mismatc
 | offset_calibration | tt, ss, ff | offset_done is set and every slicer's offset plus trim is within one trim step plus 3 sigma of noise |
 | offset_out_of_range | new, tt | slicer e1 given 1.5 times the trim range is flagged alone in OFFSET_FLAGS and STATUS and left at −31, and the others calibrate |
 | start_calibration | tt, ss, ff | training finishes with the start-delay code off its ends, and the sampling phase of bits 40 to 47 on the next burst is within 0.16 UI |
-| train_request | new, tt | training asked for with CTRL train at the first wake after reset, and again on the trained lane, finishes and takes as many START bursts as the power-up training of the tt lane |
+| train_request | new, tt | training asked for with CTRL train at the first wake after reset, and again on the trained lane, finishes and takes as many START bursts as the power-up training of the tt lane; asked for once more with START cancelled in CAL_PENDING and the trained code loaded, the code moves by at most two in two bursts and start_done stays low |
 | burst_plus_200ppm, burst_minus_200ppm | tt | a 2000-bit burst at +200 and at −200 ppm passes |
 | arm_timeout_idle | tt | with ARM_TIMEOUT 64 and an idle line, the lane is back in SLEEP with arm_timeout set, wake cleared, the ring never started and every code unchanged, the flag clears on a write, and the next burst passes |
 | fire_before_timeout | tt | with the wake edge placed so that fire comes 0, 1, 2 and 3 reference cycles before the time-out, each either runs as a burst that passes or returns to SLEEP with arm_timeout set and the codes unchanged, with no clock cut, and the next burst passes |
