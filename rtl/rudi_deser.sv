@@ -42,8 +42,8 @@ module rudi_deser (
         data_first <= dat;
         edge_first <= edg;
       end else begin
-        data_div <= {dat, data_first};
-        edge_div <= {edg, edge_first};
+        data_div  <= {dat, data_first};
+        edge_div  <= {edg, edge_first};
         div_valid <= data_mode;
       end
     end
@@ -55,12 +55,12 @@ module rudi_deser (
   // the retimer outputs.
   always_ff @(posedge word_clk or negedge rst_burst_n) begin
     if (!rst_burst_n) begin
-      data_word <= '0;
-      edge_word <= '0;
+      data_word  <= '0;
+      edge_word  <= '0;
       data_valid <= 1'b0;
     end else begin
-      data_word <= data_div;
-      edge_word <= edge_div;
+      data_word  <= data_div;
+      edge_word  <= edge_div;
       data_valid <= div_valid;
     end
   end

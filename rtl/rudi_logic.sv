@@ -32,7 +32,7 @@ module rudi_logic (
   logic rst_div_n;
   logic rst_word_n;
   logic rst_burst_n;
-  logic burst_enable_n;
+  logic burst_async_n;
   logic word_reset;
   logic word_reset_n;
 
@@ -45,8 +45,8 @@ module rudi_logic (
   // The burst reset holds the word output from every clock stop until the
   // second clk_div edge after the ring starts. en_clk changes only while
   // the ring is held, so its release never meets a clock edge.
-  assign burst_enable_n = rst_n & en_clk;
-  rudi_reset_sync burst_reset_sync (.clk(clk_div), .rst_n(burst_enable_n), .rst_sync_n(rst_burst_n));
+  assign burst_async_n = rst_n & en_clk;
+  rudi_reset_sync burst_reset_sync (.clk(clk_div), .rst_n(burst_async_n), .rst_sync_n(rst_burst_n));
 
   // reference domain
   logic        wake;
