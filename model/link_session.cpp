@@ -27,11 +27,14 @@ std::vector<int> word_bits(const std::vector<unsigned>& words)
 
 Alignment align_received(const std::vector<int>& sent, const std::vector<int>& received, int first, int& first_carried)
 {
-    // word_valid rises only once the word domain runs, so the stream may begin after bit first
+    // Find the latency on the later half, then judge every bit from first, which a word must carry
     int last = static_cast<int>(sent.size()) - 1;
     Alignment coarse = align_bits(sent, received, std::max(first, last / 2), last, 1000);
     first_carried = std::max(0, -coarse.latency_bits);
-    return align_bits(sent, received, std::max(first, first_carried), last, 1000);
+    if (first_carried > first)
+        throw MeasureError("the first word carries bit " + std::to_string(first_carried) + ", after bit " +
+                           std::to_string(first));
+    return align_bits(sent, received, first, last, 1000);
 }
 
 LinkSession::LinkSession(const LinkParams& params, const std::string& channel, LogicPort& logic, BusPort& bus,
@@ -105,9 +108,8 @@ TrainResult LinkSession::read_codes()
 
 TrainResult LinkSession::calibrate()
 {
-    // FREQ and OFFSET run at the first wake after reset or after a train request. Writing train straight
-    // after reset would hand start_cal a search token equal to the one it served, so it is written only
-    // once the lane has trained.
+    // FREQ and OFFSET run at the first wake after reset or after a train request. Reset already leaves
+    // every calibration pending, so train is written only on a lane that has trained.
     unsigned status = host_.read(reg::status);
     unsigned request = (status & status::trained) ? ctrl::train : 0u;
     host_.write(reg::ctrl, ctrl::wake | request | ctrl::cdr_en);

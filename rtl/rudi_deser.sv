@@ -3,11 +3,14 @@
 module rudi_deser (
   input  logic        clk_div,
   input  logic        rst_div_n,
+  input  logic        rst_burst_n,
+  input  logic        data_mode,
   input  logic [7:0]  dat,
   input  logic [7:0]  edg,
   output logic        word_clk,
   output logic [15:0] data_word,
   output logic [15:0] edge_word,
+  output logic        data_valid,
   output logic [15:0] edge_count_gray
 );
 
@@ -15,27 +18,33 @@ module rudi_deser (
   logic [7:0]  edge_first;
   logic [15:0] data_div;
   logic [15:0] edge_div;
+  logic        div_valid;
   logic [3:0]  count_low;
   logic [11:0] count_high;
   logic        low_full;
   logic [15:0] edge_count;
 
-  // word clock, and both halves of each word on clk_div
-  always_ff @(posedge clk_div or negedge rst_div_n) begin
-    if (!rst_div_n) begin
+  // Word clock, and both halves of each word on clk_div. The burst reset
+  // holds the divider from each ring stop to the next start, so every
+  // burst begins with the first half of a word. A word is valid when it
+  // is whole and was taken in data mode.
+  always_ff @(posedge clk_div or negedge rst_burst_n) begin
+    if (!rst_burst_n) begin
       word_clk   <= 1'b0;
       data_first <= '0;
       edge_first <= '0;
       data_div   <= '0;
       edge_div   <= '0;
+      div_valid  <= 1'b0;
     end else begin
       word_clk <= ~word_clk;
       if (!word_clk) begin
         data_first <= dat;
         edge_first <= edg;
       end else begin
-        data_div <= {dat, data_first};
-        edge_div <= {edg, edge_first};
+        data_div  <= {dat, data_first};
+        edge_div  <= {edg, edge_first};
+        div_valid <= data_mode;
       end
     end
   end
@@ -44,13 +53,15 @@ module rudi_deser (
   // register takes it half a word period later on the rising word clock,
   // so the word logic gets a whole word period, and only clk_div samples
   // the retimer outputs.
-  always_ff @(posedge word_clk or negedge rst_div_n) begin
-    if (!rst_div_n) begin
-      data_word <= '0;
-      edge_word <= '0;
+  always_ff @(posedge word_clk or negedge rst_burst_n) begin
+    if (!rst_burst_n) begin
+      data_word  <= '0;
+      edge_word  <= '0;
+      data_valid <= 1'b0;
     end else begin
-      data_word <= data_div;
-      edge_word <= edge_div;
+      data_word  <= data_div;
+      edge_word  <= edge_div;
+      data_valid <= div_valid;
     end
   end
 
