@@ -153,7 +153,8 @@ BAND_SETTLE = 12e-9
 JUMP_SETTLE = 16e-9
 BAND0_END = 30e-9
 BAND0_WINDOW = 14e-9
-SUPPLY_SETTLE = 4e-9
+SUPPLY_SETTLE = 12e-9
+CARRY_SETTLE = 8e-9
 CARRIES = [(255, 256), (767, 768), (511, 512)]
 TABLE_CODES = [0, 256, 512, 768, 1023]
 SLEEP_EN = 2e-9
@@ -336,7 +337,7 @@ def table_schedule(bands):
     schedule.hold(best, 1023, CODE_WINDOW, JUMP_SETTLE)
     for low, high in CARRIES:
         schedule.hold(best, low, CODE_WINDOW, JUMP_SETTLE)
-        schedule.hold(best, high, CODE_WINDOW, CODE_SETTLE)
+        schedule.hold(best, high, CODE_WINDOW, CARRY_SETTLE)
 
     # supply step at the best band's start code, which the last carry leaves settled
     schedule.hold(best, START_CODE, CODE_WINDOW, 0.0, label="supply_low")

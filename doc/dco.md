@@ -200,7 +200,7 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 `signoff sim signoff/rudi.toml dco --corner tt` runs three decks:
 
 1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512.
-2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, and the upper code of a carry, one code away, for 4 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
+2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
 3. `dco_band0`, band 0 at code 0, started from its own operating point.
 
 The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
@@ -284,7 +284,7 @@ The first-cut blocks (before the redesign) showed the failure the sleep bench wa
 
 **Balanced slicer latches in SLEEP.** The first SLEEP power came out at 1.05 mW, of which 0.56 mA flowed in the slicer supply. With the clocks held high and equal inputs, the operating point had put every StrongARM latch on its balanced state, with both outputs at 0.80 V. Holding the latches resolved with `.ic` for the operating point gives 0.12 µA in the slicer supply.
 
-**Short windows.** Windows of three or four ck_d0 edges after a 2 ns settle gave steps of up to 1% and drifts of several thousand ppm within a window, because the ring was still recovering from the code jump before it. Each carry is now approached through its lower code after 16 ns, and the upper code is measured 4 ns after a one-code step. The drift column of the log shows what is left.
+**Short windows.** Windows of three or four ck_d0 edges after a 2 ns settle gave steps of up to 1% and drifts of several thousand ppm within a window, because the ring was still recovering from the code jump before it. Each carry is now approached through its lower code after 16 ns, and the upper code is measured 8 ns after the one-code step, because the redesigned DAC still moves by about 300 ppm for 10 ns after a major carry. The drift column of the log shows what is left.
 
 **End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
 
