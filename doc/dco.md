@@ -245,38 +245,23 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 ### Results
 
-The runs below are schematic figures of bias and dco_dac as redesigned for the wake (the second redesign merged from the design branch, commit fe33a4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml dco --corner C` or `... sleep --corner C`.
-
-| dco figure | tt | ss | ff |
-|---|---|---|---|
-| Bands holding 500 MHz | 7, 6 | 11, 10 | 1, 0 |
-| First band, code 0 / 1023 (MHz) | 435.41 / 560.99 | 443.85 / 558.39 | 432.31 / 561.51 |
-| Step into code 256 (ppm) | +8116 | +7768 | +8877 |
-| Step into code 512 (ppm) | +7367 | +7282 | +8081 |
-| Step into code 768 (ppm) | +6768 | +6936 | +6963 |
-| Second band, code 0 / 1023 (MHz) | 427.44 / 546.10 | 435.27 / 542.66 | 425.60 / 548.76 |
-| Band 0, code 0, after a start | 362.00 MHz | no clock | 422.04 MHz |
-| supply_ppm_per_mv | 211.9 | 254.1 | 182.7 |
-| temp_ppm_per_c | +273.2 | +291.6 | +127.7 |
-| start_latency_ns (band 7, code 512) | 4.6045 | 5.7699 | 3.7673 |
-| start_slope_ps_per_c | 0.827 | 8.182 | 0.830 |
-| ngspice CPU time (s) | 535 | 443 | 611 |
-
-The carry steps are about 30 times the mean step of 250 ppm, although the DAC current of band 7 steps by only 47 ppm from code 511 to 512 in a DC operating point (ff). In the transient the ring holds 498.8 MHz at code 511, and after the carry it settles within two cycles at 502.6 to 503.2 MHz and stays there for the next 30 ns, so the DAC output after a carry differs from its DC value for longer than the bench waits. The supply figure is taken right after the 511 to 512 carry and is affected by the same slow part. The bands are 3% apart in current at ff (band 0 at 72.8 µA to band 15 at 129.9 µA, code 512), so 500 MHz falls in bands 0 and 1 there.
+The runs below are schematic figures of bias and dco_dac as redesigned for the wake (merged from the design branch at commit c3b6d4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`.
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
-| power_mw | 0.0407 | 0.1818 | 0.0494 |
-| warmup_ns | 26.0, not settled | 26.0, not settled | 26.0, not settled |
-| iout at the wake step against settled | +114 ppm | −35% | +133 ppm |
-| wake_freq_error_ppm | 66.1 | 475.1 | 65.3 |
-| wake_start_error_ps | 0.67 | 72.04 | 2.71 |
-| wake_latency_ns | 4.6039 | 5.6979 | 3.7646 |
-| ngspice CPU time (s) | 273 | 248 | 317 |
+| power_mw | 0.0443 | 0.2545 | SLEEP_FF_POWER |
+| warmup_ns | 19.30 | 26.0, not settled | SLEEP_FF_WARMUP |
+| iout at the wake step against settled | 2 ppm | 117 ppm | SLEEP_FF_IOUT |
+| wake_freq_error_ppm | 23.7 | 5.1 | SLEEP_FF_FREQ |
+| wake_start_error_ps | 2.32 | 3.82 | SLEEP_FF_START |
+| wake_latency_ns | 4.6089 | 5.7024 | SLEEP_FF_LATENCY |
+| ngspice CPU time (s) | 281 | 267 | SLEEP_FF_CPU |
 
-At tt the DAC current passes within 75 ppm of its settled value near 20 ns, then drifts back out to 108 ppm at 26 ns and 114 ppm at the wake step, so the warm-up is over 24 ns by a slow part of about 100 ppm. At ss the wake deck holds the ring with iout at 1.11 V and 70 µA, while the deck started settled holds it at 1.37 V and 111 µA, so the held state depends on how it was reached.
+At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is 534 ppm off at the end of the warm-up and 117 ppm off at the wake step, about 2.6 ns a time constant, so the warm-up there is near 31 ns. The SLEEP power at ss is five times the typical figure because the references kept alive leak more at 105 °C.
 
-The first-cut blocks (before the redesign) showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start.
+DCO_RESULTS
+
+The first-cut blocks showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start. The first redesign (commit fe33a4c) started the ring from SLEEP, but at ss its held state depended on how it was reached (iout at 1.11 V and 70 µA after the wake, 1.37 V and 111 µA in the deck started settled), which gave 475 ppm and 72 ps of wake error.
 
 ### Testbench problems met and their fixes
 
