@@ -243,6 +243,29 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 `make dco_table` runs `signoff sim benches/dco_table.toml dco_table` at tt, ss and ff, outside CI, and writes build/dco_table/table.md. One run per corner starts the ring at band 0, code 0 and steps through codes 0, 256, 512, 768 and 1023 of every band, 12 ns after a band change and 4 ns after a code change, then 5 ns of measurement. The frequency comes from the four data clocks together, so a short window holds enough edges. It is good to about 0.1%, enough for the table but not for the steps, which come from the dco bench.
 
+The table below comes from `make dco_table` at tt (`signoff sim benches/dco_table.toml dco_table --corner tt`, 1407 s of ngspice CPU time) on the blocks of commit c3b6d4c, in MHz. The runs at ss and ff were stopped from outside before they finished and have not been repeated, so the target has not yet been run to its end on these blocks.
+
+| Band | code 0 | code 256 | code 512 | code 768 | code 1023 |
+|---|---|---|---|---|---|
+| 0 | 357.5 | 405.7 | 423.6 | 450.6 | 469.7 |
+| 1 | 368.7 | 399.5 | 433.3 | 461.4 | 482.7 |
+| 2 | 377.7 | 424.5 | 454.1 | 472.4 | 494.5 |
+| 3 | 377.2 | 414.9 | 444.7 | 478.8 | 505.6 |
+| 4 | 397.6 | 436.5 | 461.8 | 491.1 | 523.2 |
+| 5 | 408.8 | 438.1 | 479.9 | 505.1 | 532.2 |
+| 6 | 420.4 | 460.9 | 492.9 | 518.2 | 551.3 |
+| 7 | 427.8 | 468.9 | 501.2 | 531.5 | 557.3 |
+| 8 | 440.1 | 481.8 | 520.7 | 552.9 | 585.8 |
+| 9 | 465.6 | 502.5 | 527.5 | 560.0 | 602.8 |
+| 10 | 480.6 | 514.9 | 553.4 | 589.9 | 607.1 |
+| 11 | 497.0 | 535.7 | 571.4 | 594.1 | 636.9 |
+| 12 | 513.0 | 556.6 | 586.2 | 621.9 | 652.1 |
+| 13 | 532.2 | 576.6 | 600.0 | 646.7 | 680.8 |
+| 14 | 552.1 | 590.4 | 632.7 | 667.1 | 701.7 |
+| 15 | 574.0 | 606.9 | 651.0 | 692.9 | 728.2 |
+
+The bands are only 2% to 4% apart, so each band overlaps most of its neighbours, and with the bands switched while the ring runs the frequency does not rise with the band at every code (band 1 at code 256 lies below band 0, band 3 at code 0 below band 2).
+
 ### Results
 
 The runs below are schematic figures of bias and dco_dac as redesigned for the wake (merged from the design branch at commit c3b6d4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`.
@@ -257,7 +280,7 @@ The runs below are schematic figures of bias and dco_dac as redesigned for the w
 | wake_latency_ns | 4.6089 | 5.7024 | SLEEP_FF_LATENCY |
 | ngspice CPU time (s) | 281 | 267 | SLEEP_FF_CPU |
 
-At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is 534 ppm off at the end of the warm-up and 117 ppm off at the wake step, about 2.6 ns a time constant, so the warm-up there is near 31 ns. The SLEEP power at ss is five times the typical figure because the references kept alive leak more at 105 °C.
+At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is 534 ppm off at the end of the warm-up and 117 ppm off at the wake step, about 2.6 ns a time constant, so the warm-up there is near 31 ns. The SLEEP power at ss is about six times the typical figure, and which supply draws it has not been looked at.
 
 DCO_RESULTS
 
