@@ -272,13 +272,13 @@ The runs below are schematic figures of bias and dco_dac as redesigned for the w
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
-| power_mw | 0.0443 | 0.2545 | SLEEP_FF_POWER |
-| warmup_ns | 19.30 | 26.0, not settled | SLEEP_FF_WARMUP |
-| iout at the wake step against settled | 2 ppm | 117 ppm | SLEEP_FF_IOUT |
-| wake_freq_error_ppm | 23.7 | 5.1 | SLEEP_FF_FREQ |
-| wake_start_error_ps | 2.32 | 3.82 | SLEEP_FF_START |
-| wake_latency_ns | 4.6089 | 5.7024 | SLEEP_FF_LATENCY |
-| ngspice CPU time (s) | 281 | 267 | SLEEP_FF_CPU |
+| power_mw | 0.0443 | 0.2545 | 0.0541 |
+| warmup_ns | 19.30 | 26.0, not settled | 15.21 |
+| iout at the wake step against settled | 2 ppm | 117 ppm | 6 ppm |
+| wake_freq_error_ppm | 23.7 | 5.1 | 4.6 |
+| wake_start_error_ps | 2.32 | 3.82 | 2.56 |
+| wake_latency_ns | 4.6089 | 5.7024 | 3.7664 |
+| ngspice CPU time (s) | 281 | 267 | 362 |
 
 At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is 534 ppm off at the end of the warm-up and 117 ppm off at the wake step, about 2.6 ns a time constant, so the warm-up there is near 31 ns. The SLEEP power at ss is about six times the typical figure, and which supply draws it has not been looked at.
 
