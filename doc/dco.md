@@ -284,18 +284,18 @@ At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 n
 
 | dco figure | tt | ss | ff |
 |---|---|---|---|
-| Bands holding 500 MHz | 7, 6 | 11, 10 | DFF_BANDS |
-| First band, code 0 / 1023 (MHz) | 434.85 / 560.55 | 442.42 / 557.81 | DFF_END |
-| Step into code 256 (ppm) | −1999 | −2221 | DFF_256 |
-| Step into code 512 (ppm) | −1823 | −2345 | DFF_512 |
-| Step into code 768 (ppm) | −1812 | −2426 | DFF_768 |
-| Second band, code 0 / 1023 (MHz) | 422.65 / 545.52 | 430.87 / 542.03 | DFF_SECOND |
-| Band 0, code 0, after a start | 361.70 MHz | no clock | DFF_BAND0 |
-| supply_ppm_per_mv | 443.2 | 300.5 | DFF_SUPPLY |
-| temp_ppm_per_c | +268.1 | +376.4 | DFF_TEMP |
-| start_latency_ns (band 7, code 512) | 4.6066 | 5.7062 | DFF_LATENCY |
-| start_slope_ps_per_c | 0.832 | 1.392 | DFF_SLOPE |
-| ngspice CPU time (s) | 551 | not kept | DFF_CPU |
+| Bands holding 500 MHz | 7, 6 | 11, 10 | 1, 0 |
+| First band, code 0 / 1023 (MHz) | 434.85 / 560.55 | 442.42 / 557.81 | 432.07 / 561.05 |
+| Step into code 256 (ppm) | −1999 | −2221 | −3783 |
+| Step into code 512 (ppm) | −1823 | −2345 | −3422 |
+| Step into code 768 (ppm) | −1812 | −2426 | −3366 |
+| Second band, code 0 / 1023 (MHz) | 422.65 / 545.52 | 430.87 / 542.03 | 421.89 / 548.16 |
+| Band 0, code 0, after a start | 361.70 MHz | no clock | 421.71 MHz |
+| supply_ppm_per_mv | 443.2 | 300.5 | 279.9 |
+| temp_ppm_per_c | +268.1 | +376.4 | +127.0 |
+| start_latency_ns (band 7, code 512) | 4.6066 | 5.7062 | 3.7689 |
+| start_slope_ps_per_c | 0.832 | 1.392 | 0.845 |
+| ngspice CPU time (s) | 551 | not kept | 747 |
 
 The CPU time of the ss run was lost with its log, which the next run cleared. The tt column was run with 4 ns before the upper code of each carry and before the supply window, and the ss and ff columns with 8 ns and 12 ns. At tt the ring held 499.7 MHz at code 511 and, after the carry to 512, settled over about 10 ns towards 498.2 MHz, so the major carries step backwards by about 3000 ppm (a dozen mean steps of 250 ppm), while the DAC current of the first redesign stepped by only 47 ppm from code 511 to 512 in a DC operating point. After the 10 mV supply step the frequency rose by 1.4% in two cycles and relaxed over 10 ns to about 0.4% above its value before the step.
 
