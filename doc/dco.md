@@ -200,7 +200,7 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 `signoff sim signoff/rudi.toml dco --corner tt` runs three decks:
 
 1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512.
-2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, and the upper code of a carry, one code away, for 4 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
+2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
 3. `dco_band0`, band 0 at code 0, started from its own operating point.
 
 The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
@@ -243,40 +243,63 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 `make dco_table` runs `signoff sim benches/dco_table.toml dco_table` at tt, ss and ff, outside CI, and writes build/dco_table/table.md. One run per corner starts the ring at band 0, code 0 and steps through codes 0, 256, 512, 768 and 1023 of every band, 12 ns after a band change and 4 ns after a code change, then 5 ns of measurement. The frequency comes from the four data clocks together, so a short window holds enough edges. It is good to about 0.1%, enough for the table but not for the steps, which come from the dco bench.
 
+The table below comes from `make dco_table` at tt (`signoff sim benches/dco_table.toml dco_table --corner tt`, 1407 s of ngspice CPU time) on the blocks of commit c3b6d4c, in MHz. The runs at ss and ff were stopped from outside before they finished and have not been repeated, so the target has not yet been run to its end on these blocks.
+
+| Band | code 0 | code 256 | code 512 | code 768 | code 1023 |
+|---|---|---|---|---|---|
+| 0 | 357.5 | 405.7 | 423.6 | 450.6 | 469.7 |
+| 1 | 368.7 | 399.5 | 433.3 | 461.4 | 482.7 |
+| 2 | 377.7 | 424.5 | 454.1 | 472.4 | 494.5 |
+| 3 | 377.2 | 414.9 | 444.7 | 478.8 | 505.6 |
+| 4 | 397.6 | 436.5 | 461.8 | 491.1 | 523.2 |
+| 5 | 408.8 | 438.1 | 479.9 | 505.1 | 532.2 |
+| 6 | 420.4 | 460.9 | 492.9 | 518.2 | 551.3 |
+| 7 | 427.8 | 468.9 | 501.2 | 531.5 | 557.3 |
+| 8 | 440.1 | 481.8 | 520.7 | 552.9 | 585.8 |
+| 9 | 465.6 | 502.5 | 527.5 | 560.0 | 602.8 |
+| 10 | 480.6 | 514.9 | 553.4 | 589.9 | 607.1 |
+| 11 | 497.0 | 535.7 | 571.4 | 594.1 | 636.9 |
+| 12 | 513.0 | 556.6 | 586.2 | 621.9 | 652.1 |
+| 13 | 532.2 | 576.6 | 600.0 | 646.7 | 680.8 |
+| 14 | 552.1 | 590.4 | 632.7 | 667.1 | 701.7 |
+| 15 | 574.0 | 606.9 | 651.0 | 692.9 | 728.2 |
+
+The bands are only 2% to 4% apart, so each band overlaps most of its neighbours, and with the bands switched while the ring runs the frequency does not rise with the band at every code (band 1 at code 256 lies below band 0, band 3 at code 0 below band 2).
+
 ### Results
 
-The runs below are schematic figures of bias and dco_dac as redesigned for the wake (the second redesign merged from the design branch, commit fe33a4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml dco --corner C` or `... sleep --corner C`.
+The runs below are schematic figures of bias and dco_dac as redesigned for the wake (merged from the design branch at commit c3b6d4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`.
+
+| sleep figure | tt | ss | ff |
+|---|---|---|---|
+| power_mw | 0.0443 | 0.2545 | 0.0541 |
+| warmup_ns | 19.30 | 26.0, not settled | 15.21 |
+| iout at the wake step against settled | 2 ppm | 117 ppm | 6 ppm |
+| wake_freq_error_ppm | 23.7 | 5.1 | 4.6 |
+| wake_start_error_ps | 2.32 | 3.82 | 2.56 |
+| wake_latency_ns | 4.6089 | 5.7024 | 3.7664 |
+| ngspice CPU time (s) | 281 | 267 | 362 |
+
+At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is 534 ppm off at the end of the warm-up and 117 ppm off at the wake step, about 2.6 ns a time constant, so the warm-up there is near 31 ns. The SLEEP power at ss is about six times the typical figure, and which supply draws it has not been looked at.
 
 | dco figure | tt | ss | ff |
 |---|---|---|---|
 | Bands holding 500 MHz | 7, 6 | 11, 10 | 1, 0 |
-| First band, code 0 / 1023 (MHz) | 435.41 / 560.99 | 443.85 / 558.39 | 432.31 / 561.51 |
-| Step into code 256 (ppm) | +8116 | +7768 | +8877 |
-| Step into code 512 (ppm) | +7367 | +7282 | +8081 |
-| Step into code 768 (ppm) | +6768 | +6936 | +6963 |
-| Second band, code 0 / 1023 (MHz) | 427.44 / 546.10 | 435.27 / 542.66 | 425.60 / 548.76 |
-| Band 0, code 0, after a start | 362.00 MHz | no clock | 422.04 MHz |
-| supply_ppm_per_mv | 211.9 | 254.1 | 182.7 |
-| temp_ppm_per_c | +273.2 | +291.6 | +127.7 |
-| start_latency_ns (band 7, code 512) | 4.6045 | 5.7699 | 3.7673 |
-| start_slope_ps_per_c | 0.827 | 8.182 | 0.830 |
-| ngspice CPU time (s) | 535 | 443 | 611 |
+| First band, code 0 / 1023 (MHz) | 434.85 / 560.55 | 442.42 / 557.81 | 432.07 / 561.05 |
+| Step into code 256 (ppm) | −1999 | −2221 | −3783 |
+| Step into code 512 (ppm) | −1823 | −2345 | −3422 |
+| Step into code 768 (ppm) | −1812 | −2426 | −3366 |
+| Second band, code 0 / 1023 (MHz) | 422.65 / 545.52 | 430.87 / 542.03 | 421.89 / 548.16 |
+| Band 0, code 0, after a start | 361.70 MHz | no clock | 421.71 MHz |
+| supply_ppm_per_mv | 443.2 | 300.5 | 279.9 |
+| temp_ppm_per_c | +268.1 | +376.4 | +127.0 |
+| start_latency_ns (band 7, code 512) | 4.6066 | 5.7062 | 3.7689 |
+| start_slope_ps_per_c | 0.832 | 1.392 | 0.845 |
+| ngspice CPU time (s) | 551 | not kept | 747 |
 
-The carry steps are about 30 times the mean step of 250 ppm, although the DAC current of band 7 steps by only 47 ppm from code 511 to 512 in a DC operating point (ff). In the transient the ring holds 498.8 MHz at code 511, and after the carry it settles within two cycles at 502.6 to 503.2 MHz and stays there for the next 30 ns, so the DAC output after a carry differs from its DC value for longer than the bench waits. The supply figure is taken right after the 511 to 512 carry and is affected by the same slow part. The bands are 3% apart in current at ff (band 0 at 72.8 µA to band 15 at 129.9 µA, code 512), so 500 MHz falls in bands 0 and 1 there.
+The CPU time of the ss run was lost with its log, which the next run cleared. The tt column was run with 4 ns before the upper code of each carry and before the supply window, and the ss and ff columns with 8 ns and 12 ns. At tt the ring held 499.7 MHz at code 511 and, after the carry to 512, settled over about 10 ns towards 498.2 MHz, so the major carries step backwards by about 3000 ppm (a dozen mean steps of 250 ppm), while the DAC current of the first redesign stepped by only 47 ppm from code 511 to 512 in a DC operating point. After the 10 mV supply step the frequency rose by 1.4% in two cycles and relaxed over 10 ns to about 0.4% above its value before the step.
 
-| sleep figure | tt | ss | ff |
-|---|---|---|---|
-| power_mw | 0.0407 | 0.1818 | 0.0494 |
-| warmup_ns | 26.0, not settled | 26.0, not settled | 26.0, not settled |
-| iout at the wake step against settled | +114 ppm | −35% | +133 ppm |
-| wake_freq_error_ppm | 66.1 | 475.1 | 65.3 |
-| wake_start_error_ps | 0.67 | 72.04 | 2.71 |
-| wake_latency_ns | 4.6039 | 5.6979 | 3.7646 |
-| ngspice CPU time (s) | 273 | 248 | 317 |
-
-At tt the DAC current passes within 75 ppm of its settled value near 20 ns, then drifts back out to 108 ppm at 26 ns and 114 ppm at the wake step, so the warm-up is over 24 ns by a slow part of about 100 ppm. At ss the wake deck holds the ring with iout at 1.11 V and 70 µA, while the deck started settled holds it at 1.37 V and 111 µA, so the held state depends on how it was reached.
-
-The first-cut blocks (before the redesign) showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start.
+The first-cut blocks showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start. The first redesign (commit fe33a4c) started the ring from SLEEP, but at ss its held state depended on how it was reached (iout at 1.11 V and 70 µA after the wake, 1.37 V and 111 µA in the deck started settled), which gave 475 ppm and 72 ps of wake error.
 
 ### Testbench problems met and their fixes
 
@@ -284,7 +307,7 @@ The first-cut blocks (before the redesign) showed the failure the sleep bench wa
 
 **Balanced slicer latches in SLEEP.** The first SLEEP power came out at 1.05 mW, of which 0.56 mA flowed in the slicer supply. With the clocks held high and equal inputs, the operating point had put every StrongARM latch on its balanced state, with both outputs at 0.80 V. Holding the latches resolved with `.ic` for the operating point gives 0.12 µA in the slicer supply.
 
-**Short windows.** Windows of three or four ck_d0 edges after a 2 ns settle gave steps of up to 1% and drifts of several thousand ppm within a window, because the ring was still recovering from the code jump before it. Each carry is now approached through its lower code after 16 ns, and the upper code is measured 4 ns after a one-code step. The drift column of the log shows what is left.
+**Short windows.** Windows of three or four ck_d0 edges after a 2 ns settle gave steps of up to 1% and drifts of several thousand ppm within a window, because the ring was still recovering from the code jump before it. Each carry is now approached through its lower code after 16 ns, and the upper code is measured 8 ns after the one-code step, because the redesigned DAC still moves by about 300 ppm for 10 ns after a major carry. The drift column of the log shows what is left.
 
 **End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
 
