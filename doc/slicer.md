@@ -104,9 +104,9 @@ At ss the mean step is 1.49 mV, just under the 1.5 mV of the slicer's target, an
 
 | Figure (schematic, tt, `make lane-offset`) | Sample 1 | Sample 2 |
 |---|---|---|
-| Level at the slicer inputs with cal set, code 0 | −6.896 mV | S2_L0 |
-| Residual, idle against balanced transmitter, code 0 | 0.00002 mV | S2_R0 |
-| Trims of d0 to d3 and e0 to e3, code 0 | +5 +7 −2 +4 +3 −1 +11 −2 | S2_T0 |
+| Level at the slicer inputs with cal set, code 0 | −6.896 mV | +5.447 mV |
+| Residual, idle against balanced transmitter, code 0 | 0.00002 mV | 0.00003 mV |
+| Trims of d0 to d3 and e0 to e3, code 0 | +5 +7 −2 +4 +3 −1 +11 −2 | +2 −2 −4 −2 +2 −11 +3 −7 |
 | Level at the slicer inputs with cal set, code 15 | −5.364 mV | S2_L15 |
 | Residual, idle against balanced transmitter, code 15 | 0.00001 mV | S2_R15 |
 | Trims of d0 to d3 and e0 to e3, code 15 | +3 +6 −3 +3 +2 −2 +10 −3 | S2_T15 |
