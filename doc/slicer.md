@@ -100,18 +100,18 @@ At ss the mean step is 1.49 mV, just under the 1.5 mV of the slicer's target, an
 
 ### Lane offset calibration
 
-`lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 (0.7 and 1.7 V open circuit behind 50 Ω) through `channel_long`, `rx_term` and the CTLE with cal set, which drives the slicer bank, the wake detector and their wires. All eight slicers are clocked together at 500 MHz through their own sky130_fd_sc_hd__clkbuf_4, and both retimers load them with their clocks held low. For CTLE codes 0 and 15 the deck first solves the operating point with the transmitter idle and again with a balanced transmitter (1.2 V on both sides), and prints the difference at the slicer inputs as the residual. It then runs the calibration of all eight slicers at once with the transmitter idle, and `rudi_measure offset --search-only` replays each slicer's search. You run it with `make lane-offset`, which draws two mismatch samples at tt through the stretch rows of `signoff/rudi_offset_runs.toml` and takes about 17 CPU minutes a sample.
+`lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 (0.7 and 1.7 V open circuit behind 50 Ω) through `channel_long`, `rx_term` and the CTLE with cal set, which drives the slicer bank, the wake detector and their wires. All eight slicers are clocked together at 500 MHz through their own sky130_fd_sc_hd__clkbuf_4, and both retimers load them with their clocks held low. For CTLE codes 0 and 15 the deck first solves the operating point with the transmitter idle and again with a balanced transmitter (1.2 V on both sides), and prints the difference at the slicer inputs as the residual. It then runs the calibration of all eight slicers at once with the transmitter idle, and `rudi_measure offset --search-only` replays each slicer's search. You run it with `make lane-offset`, which draws two mismatch samples at tt through the stretch rows of `signoff/rudi_offset_runs.toml` and takes about 18 CPU minutes a sample (2192 s for the two).
 
 | Figure (schematic, tt, `make lane-offset`) | Sample 1 | Sample 2 |
 |---|---|---|
 | Level at the slicer inputs with cal set, code 0 | −6.896 mV | +5.447 mV |
 | Residual, idle against balanced transmitter, code 0 | 0.00002 mV | 0.00003 mV |
 | Trims of d0 to d3 and e0 to e3, code 0 | +5 +7 −2 +4 +3 −1 +11 −2 | +2 −2 −4 −2 +2 −11 +3 −7 |
-| Level at the slicer inputs with cal set, code 15 | −5.364 mV | S2_L15 |
-| Residual, idle against balanced transmitter, code 15 | 0.00001 mV | S2_R15 |
-| Trims of d0 to d3 and e0 to e3, code 15 | +3 +6 −3 +3 +2 −2 +10 −3 | S2_T15 |
+| Level at the slicer inputs with cal set, code 15 | −5.364 mV | +2.714 mV |
+| Residual, idle against balanced transmitter, code 15 | 0.00001 mV | 0.00001 mV |
+| Trims of d0 to d3 and e0 to e3, code 15 | +3 +6 −3 +3 +2 −2 +10 −3 | +4 +1 −2 −1 +4 −9 +5 −6 |
 
-With cal set the idle level does not reach the slicers: the residual is far under the 1 mV that Design review findings, R8 asks for. The level that the calibration sees is the second stage's own offset, and the trims of all eight slicers move with it between codes 0 and 15 (1.5 mV, about one code). No slicer ran out of range.
+With cal set the idle level does not reach the slicers: the residual is far under the 1 mV that Design review findings, R8 asks for. The level that the calibration sees is the second stage's own offset, which changes with the code (by 1.5 and 2.7 mV between codes 0 and 15 in the two samples), and the trims of the eight slicers follow it by one or two codes. No slicer ran out of range, and the largest trim was −11.
 
 ## Retimer
 
