@@ -1,8 +1,26 @@
 # DCO, start gate and clock buffers
 
-The clock of the lane comes from three blocks. dco_dac turns the 50 µA reference from the bias block into the ring current set by band and code. dco_ring is a current-fed ring of four pseudo-differential stages that runs at 500 MHz and gives eight phases 250 ps apart, restored to full swing inside the block. clkbuf buffers the phases to the slicer and retimer clock pins and divides p0 by two for clk_div.
+The clock of the lane comes from four blocks. bias keeps a small PTAT and Vgs/R reference running at all times and sinks the DAC reference current, ib_dac, from dco_dac. dco_dac turns that reference into the ring current set by band and code. dco_ring is a current-fed ring of four pseudo-differential stages that runs at 500 MHz and gives eight phases 250 ps apart, restored to full swing inside the block. clkbuf buffers the phases to the slicer and retimer clock pins and divides p0 by two for clk_div.
 
-Every figure in this note comes from the schematic (spice/dco_dac.sp, spice/dco_ring.sp and spice/clkbuf.sp), simulated with junction areas and estimated wire loads. The testbench drives band, code and en through sky130_fd_sc_hd__buf_2 cells, feeds start through the same cell, and takes ib through a 2.6 µm res_xhigh_po from vdd (49 µA at tt). Each ck_d and ck_e output is loaded with 20 fF for the slicer clock pin (spice/slicer.sp) plus 18 fF of wire. ck_ret0, ck_ret1 and clk_div carry the clock pins of two retimers from spice/retimer.sp (10 fF, 5 fF and 9 fF) plus 30 fF of wire. The frequency and stop runs were made with an earlier clkbuf (wider second gates, retimer paths sized for 100 fF), which loads the level shifters slightly more but leaves the ring nodes unchanged. The runs are named in the tables.
+Every figure in this note comes from the schematic, simulated with junction areas and estimated wire loads. The DCO-path testbench holds bias, ctle and wakedet as the real blocks (the CTLE at code 8 on an idle line through rx_term and 50 Ω, wakedet on the CTLE outputs), dco_dac, dco_ring and clkbuf. It drives en and start through sky130_fd_sc_hd__buf_2 cells and ties band and code through sky130_fd_sc_hd__conb_1. Each ck_d and ck_e output carries 28 fF for a slicer clock pin and its wire, and ck_ret0, ck_ret1 and clk_div carry 110 fF each for two retimers and their wire, as in the lane's DCO deck. The settled deck raises en in the operating point. The wake deck starts with every enable low, raises en at 2 ns and start at 26 ns, which is the default warm-up of 24 ns. Both decks use ngspice with reltol = 1e-4 and a 4 ps maximum step.
+
+## Bias
+
+The bias block keeps a small reference core running in SLEEP and switches only its two 50 µA outputs with en. Nothing switches on a node of the core, so the core is never kicked and has nothing to settle at a wake.
+
+The core is a PTAT cell. XM2 (eight units) and XM1 (one unit) run in weak inversion and put their Vgs difference, about 89 mV at tt, across XRref (about 23 kΩ), which sets about 3.9 µA in each branch. Because only 89 mV sits across XRref, any change of the drain voltage of XM2 through DIBL moves the current strongly. XM2 is therefore long (L = 4 µm) and held by the cascode XM2c, whose gate vcas comes from its own resistor and two diodes. vcas must not be derived from the core, because that gives the core a second operating point at a few hundred nA. XMst1 to XMst3 pull core_p down only while core_c is near ground, which starts the core from its zero state.
+
+A third mirror, XMP3, feeds two stacked diodes that make core_c, the gate line of the output cascodes.
+
+| Output | Made of | tt | ss | ff | In SLEEP |
+|---|---|---|---|---|---|
+| ib_dac (sink) | PTAT part XMdac under XMdacc, plus XMdct over XRdac, about Vgs/R | 7.3 µA | 6.3 µA | 8.3 µA | on |
+| ib_ctle (source) | 20 units from pgate through XMs1 | 50 µA | 46 µA | 64 µA | off |
+| ib_det (source) | 20 units from pgate through XMs2 | 50 µA | 46 µA | 64 µA | off |
+
+The Vgs/R part falls with temperature and the PTAT part rises. Mixed as above, ib_dac falls by about 800 ppm/°C at tt. The ring rises by about 850 ppm/°C at a fixed current and follows about the 0.72 power of the current, so the mix cancels roughly two thirds of the ring's drift. pgate is fed by the same mix, so the CTLE and wakedet currents keep roughly the corner spread of the earlier resistor bias.
+
+pgate runs in SLEEP at about 2.5 µA. The outputs use short units (L = 0.15 µm) so that the line is fast, and en closes the drain switches XMs1 and XMs2. Their drains fall by about 1 V when they close, which kicks pgate, and the line recovers within 5 ns.
 
 ## Ring
 
@@ -21,6 +39,8 @@ Stages 1 to 3 carry the same gating and force devices as stage 0, tied on or off
 
 The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
 
+In SLEEP iout is off and every ring node sits at ground. Both inputs of each level shifter are then low, and both latch nodes would float high, where the weak cross pair fights its inverters for about 20 µA a stage. A small detector (XMSDp, XMSDn) raises sleep while iout is below about 0.6 V, and sleep enables one minimum-size pull-down per shifter (XMKL0 to XMKL3). Each pulls the shifter into the state that the held ring gives, so no phase moves when iout comes up in the warm-up. A dummy of the same size sits on the other side of every shifter, because the shifters are ratioed and any unequal load on their two nodes skews the phases.
+
 ## Start and stop
 
 While start is low, hold is high. Stage 0 is then switched off by its series gating devices, and its outputs are forced to a1 = 0 and b1 = 1. The rest of the ring settles into the matching static state (p0, p5, p6 and p7 low, p1 to p4 high), and the ring draws no current of its own.
@@ -29,34 +49,53 @@ A clamp (a 1.4/0.3 µm diode-connected NMOS behind a switch on holdg) takes the 
 
 When start rises, hold falls through one NOR gate and the buffered holdg and rung release stage 0. The first rising edge of p0 follows after about four stage delays plus the level shifter.
 
-When start falls, hold is set only while p1 and p7 are both high. In that window a1 has already fallen and b1 has already risen, so forcing them changes nothing, and the ring stops at the next point where a1 would rise. No phase is cut to a runt pulse. The window is closed again well before a0 falls, so the stop cannot race the next a1 edge. The results of a testbench that drops start at four phases are given under Start latency.
+When start falls, hold is set only while p1 and p7 are both high. In that window a1 has already fallen and b1 has already risen, so forcing them changes nothing, and the ring stops at the next point where a1 would rise. No phase is cut to a runt pulse. The window is closed again well before a0 falls, so the stop cannot race the next a1 edge. The stop testbench that drops start at four phases was run on the earlier DAC and is summarised under Results.
 
 ## Current DAC
 
-The band is a chain of four current mirrors. Each mirror multiplies by 1 or by a factor set by one band bit, so the band current is geometric in the band code.
+dco_dac turns ib_dac into the ring current. ib_dac and the whole input side stay on in SLEEP, and en switches only the output cells. Every output unit then copies a gate line that has been settled for as long as the lane has slept.
 
-| Bit | Factor | Units (base : extra) |
-|---|---|---|
-| band0 | 1.15 | 20 : 3 |
-| band1 | 1.3226 | 31 : 10 |
-| band2 | 1.75 | 12 : 9 |
-| band3 | 3.059 | 17 : 35, on the output and on the fine reference |
+### Input diode and band
 
-The output leg sources 1.17 times the band current into iout. The fine DAC subtracts from it, so iout rises with code. A fine cell is switched in while its bit is low, and the full fine range is 0.296 of the output leg, which is ±17.4% of the current at code 512. The upper five bits are binary cells of one upper unit (1/108 of the output leg). The lower five bits come from a second reference divided by 32 through two mirrors. Every switch is built from unit devices repeated with its cell, so the drop across every switch is equal.
+ib_dac is drawn from a diode of 34 − band units (19 fixed, plus 1, 2, 4 and 8 units switched in while band0 to band3 are low). One output unit therefore carries ib_dac / (34 − band), and every band scales the fine range with it. The units are 0.42/0.15 µm PMOS. Short units keep the gate line fast, and cascodes give the output resistance.
 
-This is a binary first cut. The plan asks for thermometer-coded upper bits on a unit cell, which is needed once mismatch is simulated, because the code-512 carry of a binary DAC depends on a 0.1% ratio between one cell and the rest.
+Each unit, in the diode as at the output, sits under the same cascode (0.42/0.5 µm, gate vcp) and the same switch (0.42/0.15 µm). The diode units therefore see the same drain voltage as the output units whatever vcp does, and the ratio holds while vcp settles. The switch sits above the cascode. An off unit then rests with its drain and the cascode's source at vdd and moves by only about 0.25 V when it turns on.
 
-The mirrors use unit devices of 0.5/2 µm (NMOS) and 1/2 µm (PMOS). en low clamps every mirror gate to its rail and opens the ib switch, which leaves leakage only.
+### Fine code
 
-Note that the ring frequency rises more slowly than the current (about as its 0.7 to 0.8 power), so the fine range at band 7 is about −14% to +13.5% of frequency and the mean step is 0.027%. Adjacent bands are 11% to 17% apart in frequency at tt from band 1 to band 12, so they overlap by roughly 40% to 60%, not by a quarter. A quarter over sixteen bands would need a 16:1 frequency range, and bands above 12 already run out of DAC headroom.
-
-Run dacop measures iout into 1.15 V at band 7 with an ideal 50 µA on ib (op analysis, schematic). The DAC is monotonic at every carry measured.
-
-| Corner | One code (µA) | Carry 31 to 32 (codes) | Carry 511 to 512 (codes) |
+| Cells | Units | Codes | Switched by |
 |---|---|---|---|
-| tt | 0.0290 | 0.73 | 0.73 |
-| ss | 0.0290 | 0.36 | 0.36 |
-| ff | 0.0298 | 0.83 | 0.83 |
+| base | 252 | code 0 at 84% of the band centre | en |
+| seven segments | 12 each | 128 each | code9..code7, thermometer |
+| binary | 6 and 3 | 64 and 32 | code6, code5 |
+| lower cells | 1 to 16 code units | 31 in all, subtracted | code4..code0 low |
+
+The lower five bits come from a sub-reference. Six units feed a cascoded NMOS diode of 62 units (xl), and binary NMOS cells of 1 to 16 units copy it. A cell draws its current from ubase, the drain node of the base units, while its bit is low, so iout rises with code. The cells draw from ubase rather than iout because ubase moves by only 0.25 V at a wake, and because the cells then keep running in SLEEP on their few nA, which leaves xl unkicked. The feed has a second cascode, so it sees the drain voltage of the output units and not that of xl. The 62 diode units (rather than 64) centre the carry steps at all three corners.
+
+### Cascode bias
+
+vcp sets the cascode gates and must track vdd, so that the units' drain voltage does not. In SLEEP a small diode (XMvcp) and a sink copied from vcn hold it. While en is high, XMvcpa and XRvcpa hold it with 80 µA, because the cascodes pull vcp down by about 0.2 V when the outputs turn on and a weak vcp took 500 ns to recover. vcn sets the lower cells' cascodes from eight units into two stacked diodes.
+
+### SLEEP state and wake
+
+| Stays on in SLEEP | Current at tt |
+|---|---|
+| diode line (ib_dac) | 7.3 µA |
+| lower reference and feed | 1.7 µA |
+| vcn branch | 2.2 µA |
+| vcp branch | about 1 µA |
+
+The time constants below are estimated from the device currents and gate loads, and the wake runs under Results check them as a whole.
+
+| Node | Driver while active | Time constant |
+|---|---|---|
+| ib (diode line) | 27 diode units at 7.3 µA against about 380 unit gates | about 1.5 ns |
+| vcp | XMvcpa at 80 µA | about 2 ns |
+| xl | 62 diode units against 93 unit gates | about 2 ns |
+| vcn | eight units into two diodes | about 2.5 ns |
+| iout | the clamp diode, then the ring | under 1 ns |
+
+en switches on the bias outputs and the DAC cells together. From SLEEP the DAC output at tt is within 193 ppm of its settled value 18 ns after en, within 21 ppm 22 ns after en and within 8 ppm at the end of the warm-up.
 
 ## Clock buffers
 
@@ -71,103 +110,110 @@ clk_div comes from a transmission-gate master-slave flop clocked by p0, with its
 
 ## Results
 
-Run check_clocks, tt, band 7, code 512, 30 ns with start at 6 ns, en at 3 ns (schematic):
+The tables below come from the DCO-path testbench described above (schematic). Each figure names its corner and settings. The sleep budget of 50 µW applies at tt.
 
-| Figure | Value |
-|---|---|
-| Frequency | 498.8 MHz |
-| Ring phase spacing error, p0 to p7 | within 0.2 ps |
-| ck_d and ck_e spacing error | within 0.7 ps |
-| ck_ret1 against ck_d1 | −5.8 ps |
-| ck_ret0 against ck_d3 | +2.8 ps |
-| Duty, every ck_d, ck_e and ck_ret | 49.6% to 49.7% |
-| Duty, clk_div | 50.9% |
-| p0 to ck_d0 delay | 186 ps |
-| p0 rising to clk_div rising | 369 ps |
-| p0 or clk_div edges before start | none |
-| dco_dac current, running and held | 173.9 µA (0.313 mW) |
-| dco_ring current, running | 244.1 µA (0.439 mW) |
-| dco_ring current, held | 0.01 µA |
-| clkbuf current, running | 540.5 µA (0.973 mW) |
-| clkbuf current, en low | 0.14 µA |
+### Wake from SLEEP
 
-The DCO (dco_dac and dco_ring) takes 0.75 mW against its 1.4 mW budget. clkbuf takes 0.97 mW against 0.8 mW. About 0.5 mW of that charges the loads themselves (eight slicer clocks of 38 fF and two retimer clocks of about 38 fF at 500 MHz), and the rest is the buffers and the divider.
+The wake deck is compared with the settled deck at the same corner, band and code. The iout error is the DAC output current at 25.9 ns (23.9 ns after en) against the settled deck, measured through a 0 V source between the DAC and the ring. The period is the mean over ring cycles 2 to 22 of ck_d0 after start. The latency runs from start at vdd/2 to the first rising edge of ck_d0.
 
-## Frequency
+| Corner | Band, code | f settled | iout error | Period error, cycles 2 to 22 | Latency difference | ib_ctle, ib_det within 1% after en |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 25 °C | 7, 512 | 499.87 MHz | +7.9 ppm | −0.5 ppm | −4.6 ps | 4.9 ns |
+| ss, 1.71 V, 105 °C | 10, 512 | 487.16 MHz | +317 ppm | −5.8 ppm | −3.9 ps | 6.5 ns |
+| ff, 1.89 V, 0 °C | 3, 512 | 523.48 MHz | −14.4 ppm | +1.0 ppm | −3.1 ps | 4.0 ns |
 
-Run fsweep, 11 ns with start at 1 ns (14 ns for bands below 3), p0 frequency averaged over the cycles after 3.5 ns, code 512 (schematic). At ss and ff only the bands in the table were run. A band marked "no start" gave no p0 edge.
+At tt the DAC output is within 193 ppm of its settled value 18 ns after en and within 21 ppm 22 ns after en (run with the ring stopped until 60 ns). At ss the output current still reads 317 ppm high at the end of the warm-up, although the ring's first 20 periods match the settled deck within 6 ppm.
 
-| Band | tt (MHz) | ss (MHz) | ff (MHz) |
+### Power
+
+| Corner | SLEEP, every enable low | bias, active | dco_dac and dco_ring, running |
 |---|---|---|---|
-| 0 | no start | | |
-| 1 | 260.2 | | |
-| 2 | 288.0 | no start | 382.8 |
-| 3 | 321.1 | | |
-| 4 | 360.3 | | 480.9 |
-| 5 | 401.7 | 323.9 | 535.8 |
-| 6 | 448.4 | | |
-| 7 | 498.6 | 392.5 | 662.2 |
-| 8 | 563.0 | | |
-| 9 | 644.1 | 488.5 | 821.1 |
-| 10 | 689.5 | 538.5 | |
-| 11 | 759.3 | | |
-| 12 | 889.5 | | |
-| 13 | 916.9 | 713.8 | 1191.8 |
-| 14 | 1026.1 | | |
-| 15 | 1044.5 | | |
+| tt | 44.0 µW (bias 11.8 µA, DCO 12.7 µA, the rest under 0.1 µA) | 0.200 mW (110.9 µA) | 0.299 mW (166.1 µA) |
+| ss | 39.5 µW at 1.71 V | 0.179 mW | 0.262 mW |
+| ff | 52.0 µW at 1.89 V | 0.267 mW | 0.353 mW |
 
-Above band 12 the DAC output runs out of headroom at iout near 1.4 V, so bands 13 to 15 add little. The fine range was measured on band 7 at each corner (same run). The step is the mean over all 1023 codes.
+### Supply and temperature
 
-| Corner | f at code 0 (MHz) | f at code 512 (MHz) | f at code 1023 (MHz) | Range | Mean step |
-|---|---|---|---|---|---|
-| tt | 426.9 | 498.6 | 565.8 | −14.4% / +13.5% | 0.027% |
-| ss | 338.0 | 392.5 | 443.0 | −13.9% / +12.8% | 0.026% |
-| ff | 569.1 | 662.2 | 748.8 | −14.1% / +13.1% | 0.027% |
+| Figure | Run | Value |
+|---|---|---|
+| DCO supply sensitivity | settled deck, tt, band 7 code 512, 1.79 V against 1.81 V | 19.8 ppm/mV |
+| Start latency against supply | same runs | −0.19 ps/mV |
+| ib_dac against temperature | bias alone, tt, 15 °C against 35 °C | −790 ppm/°C |
+| Start path latency, line edge to ck_d0 | run slope, tt, band 7 code 512, start-delay code 64, a 0.5 V step through 50 Ω and rx_term into the CTLE (no channel), 25 °C against 35 °C | +0.11 ps/°C (4377.6 ps at 25 °C) |
+| of which wakedet | same runs | +0.0 ps/°C (188 ps) |
+| of which start_delay | same runs | +2.77 ps/°C (2179 ps) |
+| of which ring, start to p0 | same runs | −2.64 ps/°C (1847 ps) |
+| of which clkbuf, p0 to ck_d0 | same runs | −0.03 ps/°C (163 ps) |
 
-Most of the spread between corners comes from ib, which the testbench takes through a resistor (lower at ss, higher at ff). The real bias block will move these figures.
+The ring's start latency falls with temperature because the reference leaves the DCO slightly faster when hot, and this cancels the start-delay line's rise. The step in this run is far larger than the first preamble edge after a channel, so the wakedet part is not representative of the lane.
 
-## Settings for the lane
+### Band and fine range
 
-The code for 500 MHz is interpolated from the code-512 frequency with the mean step of band 7 at the same corner, so expect it to be off by a few tens of codes. 500 MHz falls inside bands 2 to 13 at every corner.
+Run table, tt, band and code stepped in one run after a single start, 12 ns a point, f from ck_d0 after 5 ns (schematic). This run was made with an intermediate ring whose shifters carried unbalanced keepers, and it ran 0.2% fast at band 7 code 512. The code 0 entry of a band follows a band change by only 5 ns and can read up to about 1% off.
 
-| Corner | Band | Code | f at code 512 of that band (MHz) |
+| Band | code 0 (MHz) | code 512 (MHz) | code 1023 (MHz) |
 |---|---|---|---|
-| tt, 1.8 V, 25 °C | 7 | 522 | 498.6 |
-| ss, 1.71 V, 105 °C | 9 | 602 | 488.5 |
-| ff, 1.89 V, 0 °C | 4 | 662 | 480.9 |
+| 0 | 361.9 | 417.8 | 471.3 |
+| 1 | 362.9 | 427.5 | 482.0 |
+| 2 | 371.6 | 437.9 | 493.8 |
+| 3 | 381.4 | 449.8 | 506.8 |
+| 4 | 391.4 | 460.8 | 519.3 |
+| 5 | 404.5 | 473.6 | 533.5 |
+| 6 | 413.2 | 486.3 | 547.6 |
+| 7 | 427.1 | 500.4 | 563.3 |
+| 8 | 448.5 | 517.5 | 579.4 |
+| 9 | 452.3 | 532.4 | 597.2 |
+| 10 | 468.2 | 548.6 | 615.4 |
+| 11 | 485.1 | 567.2 | 636.0 |
+| 12 | 500.5 | 586.3 | 657.1 |
+| 13 | 520.8 | 606.8 | 679.6 |
+| 14 | 538.2 | 629.7 | 703.3 |
+| 15 | 562.1 | 654.4 | 730.5 |
 
-| Power at tt, band 7, code 512 | mW |
-|---|---|
-| dco_dac | 0.313 |
-| dco_ring | 0.439 |
-| clkbuf | 0.973 |
-| Start latency, start to p0 | 1.76 ns (−3.5 ps/°C) |
+At tt every band oscillates, band 0 at code 0 included (362 MHz). 500 MHz lies inside bands 3 to 12, and adjacent bands overlap by far more than a quarter. At band 7 the fine range is −14.6% and +12.6% of the code-512 frequency, a mean step of 0.027%. The lane's own frequency search at tt chose band 7 code 530 at 499.965 MHz.
 
-## Start latency
+At ss and ff only the 500 MHz bands were run as transients (table above). From the DC DAC currents, ib_dac is 0.87 times its tt value at ss and 1.14 times at ff, and the ring needs nearly the same current for 500 MHz at every corner (80 µA at tt, 81 µA at ss, 78 µA at ff, measured with an ideal current). 500 MHz then falls near band 10 at ss and band 3 at ff, and band 0 at code 0 draws 47 µA at ss and 61 µA at ff, above the 40 µA where the level shifters stop at ss.
 
-Run latency, band 7, code 512, start rising at 2 ns through a buf_2 cell, latency measured from the 50% point of start (schematic). At ss and ff band 7 is not the 500 MHz setting, so the ring part of the latency differs from what the lane will see there.
+### Fine DAC carries
 
-| Corner | f (MHz) | start to p0 (ps) | start to ck_d0 (ps) | start to clk_div (ps) |
+Run dacdc, DC, bias and dco_dac with iout held at 1.11 V, band 7 (schematic). The step is given in units of the mean code step of the band.
+
+| Corner | Mean step | 31 to 32 | 127 to 128 | 511 to 512 |
 |---|---|---|---|---|
-| tt, 25 °C | 498.6 | 1755.8 | 1941.9 | 2125.0 |
-| tt, 35 °C | not measured | 1720.5 | 1906.4 | 2090.5 |
-| ss, 105 °C | 392.5 | 2302.5 | 2538.8 | 2798.3 |
-| ff, 0 °C | 662.2 | 1292.7 | 1440.0 | 1580.5 |
+| tt | 25.4 nA | +0.84 | +0.84 | +0.84 |
+| ss | 22.1 nA | +0.84 | +0.84 | +0.84 |
+| ff | 29.1 nA | +0.42 | +0.42 | +0.42 |
 
-The slope at tt is −3.5 ps/°C from start to p0. No p0 or clk_div edge appeared before start at any corner, and the first period after start is within 0.7% of the settled period (2013 ps at tt).
+Every carry of the upper bits is a carry of the lower five bits as well, so the three columns agree. The largest step in frequency is at code 0, where one code moves the frequency by about 0.027%.
 
-Run stoptest drops start at four phases of a running ring at tt (band 7, code 512) and reports the narrowest interval between two edges of p0 to p7, ck_d0, ck_e0, ck_ret0 and clk_div.
+### Clock phases
 
-| start falls at | Narrowest interval | On | Ring edges later than 2.5 ns after the stop |
-|---|---|---|---|
-| 8.30 ns | 986.0 ps | p0 | none |
-| 8.80 ns | 946.1 ps | p0 | none |
-| 9.30 ns | 946.1 ps | p0 | none |
-| 9.80 ns | 946.1 ps | p0 | none |
+Run phase, tt, band 7 code 512, settled, after the last ring change: the eight phases are spaced within 0.2 ps of 250 ps, every phase has a duty of 48.65%, and ck_d and ck_e are spaced within 0.7 ps. The stop test that drops start at four phases was run on the earlier DAC (narrowest interval 946 ps against a half period of 1002 ps, no runt pulse, the ring always stops) and has not been repeated.
 
-The half period is 1002 ps. No runt pulse appears, and the ring always stops. One p0 pulse near the stop is 56 ps short in three of the four cases. The clamp switching on while the last transitions are still in flight is the likely cause, and it has not been checked. Every clock still carries at least 94% of its half period.
+### Lane
+
+signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_matched = 88 of 88, first_good_ui = 8, eye 514 mV and 0.92 UI, 3.209 pJ/bit, 159 UI simulated. The sampling phase moved from −0.184 UI at bit 40 to −0.488 UI at bit 127.
 
 ## Design failures and fixes
+
+**Reference followed the supply.** The first DAC took its reference from a resistor fed from vdd, so the current followed vdd − Vgs and the DCO moved by 1089 ppm/mV. The reference is now the PTAT and Vgs/R mix of the bias block, sunk through cascodes.
+
+**Slow cascade from SLEEP.** The first DAC scaled its reference through five mirrors of long, weakly biased devices, and two of them had not moved 23 ns after en. The input side of the DAC now stays on in SLEEP, and the only active line, the diode line, is made of short units at about 0.27 µA each.
+
+**Core sensitive to its own drain.** The PTAT core sets only 89 mV across XRref, so the DIBL of XM2, whose drain followed vdd, moved the core by 82 ppm/mV. XM2 is now 4 µm long and cascoded.
+
+**Second operating point of the core.** A cascode gate taken from the core's own stack let the core rest at about 0.4 µA, where the cascode starved XM2. vcas now comes from its own resistor and two diodes.
+
+**vcp dragged by the switches.** With the switch between the unit and the cascode, the cascode sources rose by 0.6 V at en and lifted vcp by 0.17 V, which a 0.2 µA sink needed about 1 µs to undo, and the output was 5% low at the end of the warm-up. The switch now sits above the cascode, the diode units carry the same cascode and switch as the output units, and an 80 µA diode holds vcp while en is high.
+
+**Floating cascode gates of the lower cells.** An NMOS pass gate had only 0.55 V of drive to pass vcn, so the lower cascode gates kept whatever a wake left on them and the output ended 120 ppm off the settled deck for good. The pass gates are now PMOS.
+
+**Slow vcn.** The lower cascodes, 2 µm long, loaded vcn with 150 fF on a 0.3 µA branch, a 19 ns time constant that left the output 50 ppm off after the warm-up. The cascodes are 0.5 µm long and the branch runs eight units.
+
+**Lower bits too large.** The feed of the lower reference drained into xl at 0.5 V while the output cells drain into iout at 1.1 V, so through the cascode the feed ran 2 to 4% strong and the carry at code 31 to 32 went backwards at ff. A second cascode holds the feed switch near iout, and the lower diode has 62 units for 64 codes.
+
+**Ring current in SLEEP.** With iout off, both inputs of every level shifter were low and the weak cross pair fought the inverters, 167 µA in all at tt. Keepers that pull one side of each shifter low fixed it, but always-on keepers, or keepers of 0.42/2 µm, loaded one side of these ratioed shifters and skewed the phases by up to 190 ps. The keepers are now minimum size, enabled only while iout is below about 0.6 V, and balanced by dummies.
+
 
 **Frequency drift after start.** The first build let iout rise to vdd while the ring was held. The DAC output legs then left saturation and pulled the 6.5 pF gate line of the output mirror (pref3) through their gate capacitance. After start the line recovered with a time constant of about 20 ns, so the period grew from 1790 ps to 1940 ps over 50 ns, which also showed up as a false 16 ps skew in the phase spacing. The supply clamp now holds iout near its running level, and the period settles within two cycles (2018 ps, then 2005.7 ps).
 
@@ -179,8 +225,13 @@ The half period is 1002 ps. No runt pulse appears, and the ring always stops. On
 
 ## Open items
 
-- The level shifter takes about 460 ps from the ring node to p0, which makes up most of the start latency and of its temperature slope. A faster shifter (a PMOS-input comparator per phase) is the next step.
-- The fine DAC has no thermometer segment yet, and no mismatch run was made.
-- Band 0 at tt and band 2 at ss gave no p0 edge. The cause has not been found, and iout near 0.85 V at the level shifter gates is the first suspect. Use band 3 or above.
+- At ss the DAC output current reads 317 ppm above the settled deck at the end of the warm-up, against 75 ppm. The ring's first 20 periods and the start latency match (−5.8 ppm, −3.9 ps), and the cause of the remaining current tail has not been found.
+- The start latency differs from the settled deck by −4.6 ps at tt and −3.9 ps at ss, close to the 5 ps allowed, although the DAC output has settled. The difference was not traced.
+- The band table was run at tt only, and with an intermediate ring. At ss and ff only the 500 MHz bands were simulated as transients, so band 0's lowest code at ss and ff and the band overlap there rest on DC currents.
+- The supply sensitivity was measured as a transient at tt only. DC runs of an intermediate version gave 30 to 34 ppm/mV of iout current at all three corners.
+- The start path slope was measured at tt only.
+- The fine range is −14.6% and +12.6% rather than ±12%, because the frequency follows about the 0.72 power of the current.
+- No mismatch run was made. The thermometer segments cover code9..code7 only, and the lower five bits come from a sub-reference whose carry depends on a ratio of 62 to 64 diode units.
+- The DC operating point of the ring's hold latch is not unique while start is low and the stop window is closed. With an intermediate ring, the lane's DCO deck landed on the free-running midpoint of the ring at two codes and read 512 MHz. The final ring gave the held state at codes 512, 513, 523 and 300 in that deck, but the latch itself is unchanged.
+- The level shifter takes about 460 ps from the ring node to p0, which makes up most of the start latency and of its temperature slope.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.
-- The frequency and stop runs were not repeated with the final clkbuf.
