@@ -42,8 +42,12 @@ XMvcpa vcpa vcp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XMvcpw vcp en_b vcpa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closes the diode while en is high
 XRvcpa vcp vcpr vss sky130_fd_pr__res_high_po w=1 l=21 $ about 7 kohm, 80 uA
 XMvcpe vcpr en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small drop
+
+* invert enable
 XMIen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum static logic
 XMIen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum static logic
+
+* bias the lower cascodes
 XMvcn vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ eight units, enough current for a fast vcn
 XMvcnd vcn vcn vcnm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ upper diode
 XMvcnl vcnm vcnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ weak inversion, about 1.25 V in all
