@@ -137,8 +137,9 @@ At tt the DAC output is within 193 ppm of its settled value 18 ns after en and w
 | Figure | Run | Value |
 |---|---|---|
 | DCO supply sensitivity | settled deck, tt, band 7 code 512, 1.79 V against 1.81 V | 19.8 ppm/mV |
+| DCO supply sensitivity | settled deck, ss, band 10 code 512, 1.70 V against 1.72 V | 27.8 ppm/mV |
 | DAC output current against supply | DC, bias and dco_dac, iout held at 1.11 V, vdd ±10 mV, tt band 7, ss band 10, ff band 3, code 512 | 28.8, 33.4 and 28.2 ppm/mV |
-| Start latency against supply | same runs | −0.19 ps/mV |
+| Start latency against supply | same runs, tt and ss | −0.19 and −0.38 ps/mV |
 | ib_dac against temperature | bias alone, tt, 15 °C against 35 °C | −790 ppm/°C |
 | Start path latency, line edge to ck_d0 | run slope, tt, band 7 code 512, start-delay code 64, a 0.5 V step through 50 Ω and rx_term into the CTLE (no channel), 25 °C against 35 °C | +0.11 ps/°C (4377.6 ps at 25 °C) |
 | of which wakedet | same runs | +0.0 ps/°C (188 ps) |
@@ -229,7 +230,7 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 - At ss the DAC output current reads 317 ppm above the settled deck at the end of the warm-up, against 75 ppm. The ring's first 20 periods and the start latency match (−5.8 ppm, −3.9 ps), and the cause of the remaining current tail has not been found.
 - The start latency differs from the settled deck by −4.6 ps at tt and −3.9 ps at ss, close to the 5 ps allowed, although the DAC output has settled. The difference was not traced.
 - The band table was run at tt only, and with an intermediate ring. At ss and ff only the 500 MHz bands were simulated as transients, so band 0's lowest code at ss and ff and the band overlap there rest on DC currents.
-- The supply sensitivity of the frequency was measured as a transient at tt only. At ss and ff it rests on the DC current figures (33.4 and 28.2 ppm/mV of current, about 24 and 20 ppm/mV of frequency).
+- The supply sensitivity of the frequency was measured as a transient at tt and ss only. At ff it rests on the DC current figure (28.2 ppm/mV of current, about 20 ppm/mV of frequency).
 - The start path slope was measured at tt only.
 - The fine range is −14.6% and +12.6% rather than ±12%, because the frequency follows about the 0.72 power of the current.
 - No mismatch run was made. The thermometer segments cover code9..code7 only, and the lower five bits come from a sub-reference whose carry depends on a ratio of 62 to 64 diode units.
