@@ -230,7 +230,9 @@ class Lane:
             if swing > self.vdd / 2:
                 self.failures.append(f"{name} moves before the wake edge arrives")
             log(f"{name} swings {swing * 1e3:.0f} mV before the wake edge")
-        fire = self.measure("average", "--wave", "checks.txt", "--vector", 1, "--from", tstop - 0.1e-9, "--to", tstop)
+        # ngspice may end its last step just short of tstop, as wave() allows
+        fire = self.measure("average", "--wave", "checks.txt", "--vector", 1, "--from", 0.999 * tstop - 0.1e-9,
+                            "--to", 0.999 * tstop)
         if fire["average"] < self.vdd / 2:
             self.failures.append("fire never rises")
 

@@ -203,6 +203,22 @@ The all-transistor run at tt takes 864 s of ngspice CPU and 14.5 minutes of wall
 
 The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from the linear eye centre, which lies 27 ps before the centre of the transient eye at this code, and the rest from the ring running slightly slow in the full deck (the drift to bit 127 is 0.06 UI).
 
+### Run from SLEEP
+
+| Figure | lane_long tt from SLEEP |
+|---|---|
+| Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 513, 67, all 0 |
+| Wake edge at the receiver | 33.33 ns, 8.3 ns after arm |
+| fire, p0, clk_div before it | 15 mV, 2 mV, 0 mV of swing |
+| bits_matched, first_good_ui, bit errors | 88, 8, 0 (latency 7 bits) |
+| Eye at the slicer inputs | 466.6 mV, 0.880 UI |
+| Sampling phase at bits 40 and 127, lane | +0.039, −0.369 UI |
+| Model eye, model phase at bits 40 and 127 | 538.1 mV, 0.830 UI, +0.006, +0.012 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct, model_phase_error_ui | 15.3, 5.7, 0.381 |
+| Energy after the wake edge | 3.247 pJ/bit |
+
+The run is `make lane_sleep` on commit 2286db4. The bench stopped with an error before its figures were printed, because the window of its final check of `fire` ended at tstop and the last sample lay a rounding error before it. The figures above were measured on that run's waveforms with the same `rudi_measure` and `rudi_link` calls, and the window now ends at 0.999 of tstop. In the plot (`build/lane_sleep.png`) `iout` settles within about 10 ns of the enables, `arm` rises at 25 ns, `fire` follows the wake edge at 33.3 ns, `start` rises 2.6 ns later, and the data clocks run from 38 ns. From SLEEP the lane gives the same bits, eye and sampling phases as from the biased start, within 0.003 UI at bits 40 and 127. The phase at bit 127 shows the early `ck_d1` and `ck_d2` of Failures met.
+
 ## Analog top
 
 `spice/rudi_rx.sp` holds only instances and wire estimates. The CTLE outputs (`ctlep`, `ctlen`) feed the slicer bank and the wake detector. `fire` drives `start_delay`, whose output `start` releases the ring. clkbuf drives the slicer clocks and both retimers, and the data and edge retimers give `dat` and `edg`.
