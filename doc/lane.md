@@ -217,7 +217,7 @@ The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from th
 | model_eye_height_error_pct, model_eye_width_error_pct, model_phase_error_ui | 15.3, 5.7, 0.381 |
 | Energy after the wake edge | 3.247 pJ/bit |
 
-The run is `make lane_sleep` on commit 2286db4. The bench stopped with an error before its figures were printed, because the window of its final check of `fire` ended at tstop and the last sample lay a rounding error before it. The figures above were measured on that run's waveforms with the same `rudi_measure` and `rudi_link` calls, and the window now ends at 0.999 of tstop. In the plot (`build/lane_sleep.png`) `iout` settles within about 10 ns of the enables, `arm` rises at 25 ns, `fire` follows the wake edge at 33.3 ns, `start` rises 2.6 ns later, and the data clocks run from 38 ns. From SLEEP the lane gives the same bits, eye and sampling phases as from the biased start, within 0.003 UI at bits 40 and 127. The phase at bit 127 shows the early `ck_d1` and `ck_d2` of Failures met.
+The run is `make lane_sleep` on commit 2286db4. The bench stopped with an error before its figures were printed, because the window of its final check of `fire` ended at tstop and the last sample lay a rounding error before it. The figures above were measured on that run's waveforms with the same `rudi_measure` and `rudi_link` calls, and the window now ends at 0.999 of tstop. In the plot (`build/lane_sleep.png`) `iout` settles within about 10 ns of the enables, `arm` rises at 25 ns, `fire` follows the wake edge at 33.3 ns, `start` rises about 2.5 ns later, and the data clocks run from 38 ns. From SLEEP the lane gives the same bits, eye and sampling phases as from the biased start, within 0.003 UI at bits 40 and 127. The phase at bit 127 shows the early `ck_d1` and `ck_d2` of Failures met.
 
 ## Analog top
 
