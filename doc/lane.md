@@ -173,7 +173,7 @@ CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623
 | burst_energy_ratio | 1.72 (at most 3) |
 | CPU, all child processes | 1349 s |
 
-The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286db4, with the merged dco_dac change and the recorded offsets (slicer_offset_sigma 8.74 mV, ctle_offset_sigma 11.07 mV). The jitter figures are model figures on transistor characterisation. The error rate behind them is extrapolated from the 144000 simulated bits with 0.02 UI rms random jitter, not counted. CPU seconds by step: DCO survey, records and search bands 705, CTLE responses 93, noise 10, start path 177, offset records 80, SLEEP power 29, trained-code DCO deck 250, training, jitter tolerance and burst energy 6, in all 1349 s (22.5 minutes), against about 5 planned. link_model at ss (`signoff sim signoff/rudi.toml link_model --corner ss`, commit 48c5d1e's tree before the last merges, 1183 s of CPU) trained CTLE code 9, band 11 code 490 (500.161 MHz at code 491 on the DCO path), start-delay code 50, and gave jtol_1mhz_uipp 0.787 from 132000 model bits, and burst_energy_ratio 5.29 from 5.93 mW active and 254 µW in SLEEP, which misses the row's limit of 3 because of the SLEEP power at ss. link_model was not run at ff, and lane_short was not run with the trained codes, for lack of time.
+The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286db4, with the merged dco_dac change and the recorded offsets (slicer_offset_sigma 8.74 mV, ctle_offset_sigma 11.07 mV). The jitter figures are model figures on transistor characterisation. The error rate behind them is extrapolated from the 144000 simulated bits with 0.02 UI rms random jitter, not counted. CPU seconds by step: DCO survey, records and search bands 705, CTLE responses 93, noise 10, start path 177, offset records 80, SLEEP power 29, trained-code DCO deck 250, training, jitter tolerance and burst energy 6, in all 1349 s (22.5 minutes), against about 5 planned. link_model at ss (`signoff sim signoff/rudi.toml link_model --corner ss`, commit 32e0eb9, 1183 s of CPU) trained CTLE code 9, band 11 code 490 (500.161 MHz at code 491 on the DCO path), start-delay code 50, and gave jtol_1mhz_uipp 0.787 from 132000 model bits, and burst_energy_ratio 5.29 from 5.93 mW active and 254 µW in SLEEP, which misses the row's limit of 3 because of the SLEEP power at ss. link_model was not run at ff, and lane_short was not run with the trained codes, for lack of time.
 
 ## Earlier runs
 
