@@ -173,7 +173,7 @@ CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623
 | burst_energy_ratio | 1.72 (at most 3) |
 | CPU, all child processes | 1349 s |
 
-The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286db4, with the merged dco_dac change and the recorded offsets (slicer_offset_sigma 8.74 mV, ctle_offset_sigma 11.07 mV). The jitter figures are model figures on transistor characterisation. The error rate behind them is extrapolated from the 144000 simulated bits with 0.02 UI rms random jitter, not counted. CPU seconds by step: DCO survey, records and search bands 705, CTLE responses 93, noise 10, start path 177, offset records 80, SLEEP power 29, trained-code DCO deck 250, training, jitter tolerance and burst energy 6, in all 1349 s (22.5 minutes), against about 5 planned. link_model was not run at ss and ff, and lane_short was not run with the trained codes, for lack of time.
+The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286db4, with the merged dco_dac change and the recorded offsets (slicer_offset_sigma 8.74 mV, ctle_offset_sigma 11.07 mV). The jitter figures are model figures on transistor characterisation. The error rate behind them is extrapolated from the 144000 simulated bits with 0.02 UI rms random jitter, not counted. CPU seconds by step: DCO survey, records and search bands 705, CTLE responses 93, noise 10, start path 177, offset records 80, SLEEP power 29, trained-code DCO deck 250, training, jitter tolerance and burst energy 6, in all 1349 s (22.5 minutes), against about 5 planned. link_model at ss (`signoff sim signoff/rudi.toml link_model --corner ss`, commit 32e0eb9, 1183 s of CPU) trained CTLE code 9, band 11 code 490 (500.161 MHz at code 491 on the DCO path), start-delay code 50, and gave jtol_1mhz_uipp 0.787 from 132000 model bits, and burst_energy_ratio 5.29 from 5.93 mW active and 254 µW in SLEEP, which misses the row's limit of 3 because of the SLEEP power at ss. link_model was not run at ff, and lane_short was not run with the trained codes, for lack of time.
 
 ## Earlier runs
 
@@ -202,6 +202,22 @@ Every figure in this table comes from the schematic (no block is drawn yet). The
 The all-transistor run at tt takes 864 s of ngspice CPU and 14.5 minutes of wall time, against about 9 CPU minutes planned. The main transient takes about half of it and each start-delay run about 110 s.
 
 The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from the linear eye centre, which lies 27 ps before the centre of the transient eye at this code, and the rest from the ring running slightly slow in the full deck (the drift to bit 127 is 0.06 UI).
+
+### Run from SLEEP
+
+| Figure | lane_long tt from SLEEP |
+|---|---|
+| Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 513, 67, all 0 |
+| Wake edge at the receiver | 33.33 ns, 8.3 ns after arm |
+| fire, p0, clk_div before it | 15 mV, 2 mV, 0 mV of swing |
+| bits_matched, first_good_ui, bit errors | 88, 8, 0 (latency 7 bits) |
+| Eye at the slicer inputs | 466.6 mV, 0.880 UI |
+| Sampling phase at bits 40 and 127, lane | +0.039, −0.369 UI |
+| Model eye, model phase at bits 40 and 127 | 538.1 mV, 0.830 UI, +0.006, +0.012 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct, model_phase_error_ui | 15.3, 5.7, 0.381 |
+| Energy after the wake edge | 3.247 pJ/bit |
+
+The run is `make lane_sleep` on commit 2286db4. The bench stopped with an error before its figures were printed, because the window of its final check of `fire` ended at tstop and the last sample lay a rounding error before it. The figures above were measured on that run's waveforms with the same `rudi_measure` and `rudi_link` calls, and the window now ends at 0.999 of tstop. In the plot (`build/lane_sleep.png`) `iout` settles within about 10 ns of the enables, `arm` rises at 25 ns, `fire` follows the wake edge at 33.3 ns, `start` rises about 2.5 ns later, and the data clocks run from 38 ns. From SLEEP the lane gives the same bits, eye and sampling phases as from the biased start, within 0.003 UI at bits 40 and 127. The phase at bit 127 shows the early `ck_d1` and `ck_d2` of Failures met.
 
 ## Analog top
 
