@@ -117,7 +117,7 @@ The peaking rises monotonically with the code at every corner. The table comes f
 
 The first stage's offset reaches the slicers and is not trimmed. The bench `ctle_offset` (benches/ctle_offset.sp) drives the pads from a balanced 50 Ω source at 1.2 V through `rx_term`, loads the CTLE as ctle_ac does with the slicer bank and the wake detector, and drives cal and the code through kit buffers. For codes 0, 12 and 15 it solves the operating point with cal low and with cal high. With cal high only the second stage's offset reaches the outputs, and the offset calibration trims it with the slicers'. The first stage's offset at the slicer inputs is the output difference with cal low less the one with cal high. The bench prints both as magnitudes (`first_stage_codeN_mv`, `cal_residual_codeN_mv`) and with their signs for the statistics.
 
-The mismatch run is not part of CI. You run it with `make ctle-offset`, which calls `signoff sim signoff/rudi_offset_runs.toml ctle_offset --corner C --samples 12` at tt, ss and ff (about 4 CPU minutes a corner), and `make offset-record` collects the samples into `benches/offset_record.txt`. The sigmas below are sample sigmas of the signed values from `rudi_measure stats`.
+The mismatch run is not part of CI. You run it with `make ctle-offset`, which calls `signoff sim benches/offset_runs.toml ctle_offset --corner C --samples 12` at tt, ss and ff (about 4 CPU minutes a corner), and `make offset-record` collects the samples into `benches/offset_record.txt`. The sigmas below are sample sigmas of the signed values from `rudi_measure stats`.
 
 | Offset at the slicer inputs (schematic, 12 samples) | tt | ss | ff |
 |---|---|---|---|

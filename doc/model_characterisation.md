@@ -6,15 +6,15 @@ Every figure on this page comes from the transistor schematic (no block is drawn
 
 ## Running it
 
-The characterisation is the first step of `benches/lane.sh`, and it can also run alone as the command bench `characterise`:
+The characterisation is the first step of `benches/lane.sh`. The link_model bench runs it with the DCO records of `benches/dco_path.py`, the offset records of `benches/offset_params.py` and the SLEEP power, trains the logic, and writes the complete parameter file `params_settled.txt` in its run folder:
 
 ```
-make                                                  # builds rudi_measure
-signoff sim signoff/rudi.toml characterise --corner tt
-make params                                           # tt, ss and ff in turn
+make                                                  # builds the tools
+signoff sim signoff/rudi.toml link_model --corner tt
+make params                                           # tt, ss and ff in parallel
 ```
 
-`make params` runs the bench at tt, ss and ff one after the other. When a run writes a complete `params.txt`, the target copies it to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree (`git describe --always --dirty`). When a record is missing, the run fails with the list of missing records, and what was measured is kept in `build/params/CORNER.partial.txt`. The log of each run is copied to `build/params/CORNER.log`. The target fails when any corner is incomplete.
+`make params` runs link_model at tt, ss and ff in parallel and copies each run's `params_settled.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree (`git describe --always --dirty`). The target fails when a corner writes no file. The command bench `characterise` still runs the characterisation of this note alone, but without the DCO and offset records it writes only `params.partial.txt`, and its start path now needs the DCO records first, so it fails on its own. It is kept for the runs recorded below.
 
 Each run uses at most two ngspice processes at once. The bench prints its figures as `name = number` and its progress, with the CPU time of every ngspice run, on stderr.
 

@@ -100,7 +100,7 @@ At ss the mean step is 1.49 mV, just under the 1.5 mV of the slicer's target, an
 
 ### Lane offset calibration
 
-`lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 (0.7 and 1.7 V open circuit behind 50 Ω) through `channel_long`, `rx_term` and the CTLE with cal set, which drives the slicer bank, the wake detector and their wires. All eight slicers are clocked together at 500 MHz through their own sky130_fd_sc_hd__clkbuf_4, and both retimers load them with their clocks held low. For CTLE codes 0 and 15 the deck first solves the operating point with the transmitter idle and again with a balanced transmitter (1.2 V on both sides), and prints the difference at the slicer inputs as the residual. It then runs the calibration of all eight slicers at once with the transmitter idle, and `rudi_measure offset --search-only` replays each slicer's search. You run it with `make lane-offset`, which draws two mismatch samples at tt through the stretch rows of `signoff/rudi_offset_runs.toml` and takes about 18 CPU minutes a sample (2192 s for the two).
+`lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 (0.7 and 1.7 V open circuit behind 50 Ω) through `channel_long`, `rx_term` and the CTLE with cal set, which drives the slicer bank, the wake detector and their wires. All eight slicers are clocked together at 500 MHz through their own sky130_fd_sc_hd__clkbuf_4, and both retimers load them with their clocks held low. For CTLE codes 0 and 15 the deck first solves the operating point with the transmitter idle and again with a balanced transmitter (1.2 V on both sides), and prints the difference at the slicer inputs as the residual. It then runs the calibration of all eight slicers at once with the transmitter idle, and `rudi_measure offset --search-only` replays each slicer's search. You run it with `make lane-offset`, which draws two mismatch samples at tt through the stretch rows of `benches/offset_runs.toml` and takes about 18 CPU minutes a sample (2192 s for the two).
 
 | Figure (schematic, tt, `make lane-offset`) | Sample 1 | Sample 2 |
 |---|---|---|
