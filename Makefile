@@ -141,7 +141,7 @@ lane_sleep: all
 	  --label "lane_long tt from SLEEP, transistor schematic, make lane_sleep"
 
 # whole sign-off, then the open items
-check: all test
+check: all test rtl
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
