@@ -13,7 +13,7 @@ LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp 
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep crossed
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
@@ -103,6 +103,12 @@ params: all
 	    echo "params: $$corner wrote no params_settled.txt, see $$run/command.log"; status=1; \
 	  fi; \
 	done; exit $$status
+
+# crossed corners, outside CI
+CROSSED_BENCHES := ctle_ac dco sleep slicer_offset
+
+crossed: all
+	python3 benches/crossed_corners.py $(CROSSED_BENCHES) --out build/crossed
 
 # offset runs, outside CI; JOBS sets signoff's cores
 JOBS ?= 1

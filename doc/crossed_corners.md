@@ -1,0 +1,47 @@
+# Crossed corners
+
+The locked corners pair slow devices with high R and C, a low supply and heat, and fast devices with low R and C, a high supply and cold. A part can still fail where the specification's ranges cross, so each block's shortest bench is also run once, outside CI, at four crossings:
+
+| Crossing | Devices | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | 0 °C | high |
+| ff_hot_low | ff | 1.71 V | 105 °C | low |
+| ss_low_rc | ss | 1.71 V | 105 °C | low |
+| ff_high_rc | ff | 1.89 V | 0 °C | high |
+
+`make crossed` runs them. `benches/crossed_corners.py` copies `signoff/rudi.toml` without its locked limits into `build/crossed/crossed.toml`, puts the four crossings in place of the locked corners, and runs `signoff sim` on each bench at each crossing. The copy holds no rows, so the figures are judged here against the specification's limits and the project's own rows.
+
+| Block | Bench |
+|---|---|
+| rx_term, ctle | ctle_ac |
+| bias, dco_dac, dco_ring, clkbuf, wakedet, start_delay | dco and sleep (the DCO path with its real bias loads and the start path) |
+| slicer | slicer_offset, nominal slicer without mismatch |
+| retimer | lane_short, not run at the crossings |
+
+## Results
+
+The runs were made on the schematic, with the circuits of commit 5675a7b (the same devices as the release of this note), one crossing a process in parallel.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| ctle_ac peaking at code 15 | at least 14 dB | 22.86 dB | 18.02 dB | 18.54 dB | 24.08 dB |
+| ctle_ac peaking at code 0 | at most 3 dB | 1.09 dB | 0.02 dB | 0.23 dB | 0.85 dB |
+| dco band 0 code 0 | oscillates | 312.7 MHz | **no clock** | 417.3 MHz | 331.2 MHz |
+| dco supply_ppm_per_mv | at most 50 | 336 | 460 | 297 | 280 |
+| dco start_slope_ps_per_c | at most 2 | 1.04 | 0.47 | 1.28 | 0.32 |
+| sleep power_mw | 0.5 at tt only | 0.166 | 0.871 | 0.241 | 0.040 |
+| sleep warmup_ns | at most 24 | 20.6 | 21.3 | **25.1** | 18.4 |
+| sleep wake_freq_error_ppm | at most 75 | 10.2 | 7.1 | 10.2 | 7.3 |
+| sleep wake_start_error_ps | at most 5 | **7.09** | 1.64 | 3.15 | 3.75 |
+| slicer_offset raw offset, nominal | | 1.72 mV | 0.00 mV | 1.23 mV | 0.00 mV |
+
+## What failed
+
+- At ff_hot_low, band 0 codes 0 and 256 and band 1 code 0 give no clock, and the dco bench finds no band that holds 500 MHz in its survey. Every band must oscillate at every corner, so this stays open.
+- At ss_cold the start latency from SLEEP differs from the settled deck by 7.1 ps against 5 ps.
+- At ss_low_rc the warm-up takes 25.1 ns against 24 ns, as at the locked ss corner.
+- supply_ppm_per_mv misses at every crossing, as at the locked corners, where the bench's supply step is not settled (see the open items of the DCO note).
+- SLEEP power reaches 0.87 mW at ff_hot_low. The specification's limit applies at typical, where it is 0.044 mW.
+- The slicer's decision memory (3.4 mV at ss_cold, 2.5 mV at ss_low_rc) shows in the nominal slicer's raw offset figure.
+
+Each of these stands in `signoff/pending`. The retimer's shortest bench is lane_short, about half an hour of CPU a run, and it was not run at the crossings.
