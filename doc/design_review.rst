@@ -195,3 +195,144 @@ built yet, so each stands in ``signoff/pending`` with its rule.
        ARMED exit without fire skips the acknowledge.
      - *later*: a logic-bench case with the time-out swept across the fire
        edge, followed by a time-out without data.
+
+Review of the first transistor lane
+-----------------------------------
+
+The landed lane was read block by block and its DCO path was simulated from
+SLEEP. The plan was changed for each finding below, and a second reading of
+the changed plan added H1 to H5. No requirement was eased. Every run named
+here is on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 36 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - blocker
+     - From SLEEP the DAC's cascaded mirrors had not moved 23 ns after
+       enable and the ring gave no edge, while the lane decks started with
+       the bias settled and hid it.
+     - bias keeps a small PTAT and Vgs/R core alive in SLEEP with nothing
+       switching on its nodes. dco_dac keeps its input diode and lower
+       sub-reference on, and every unit sits under the same cascode and
+       switch, so the ratio holds while the cascode bias settles.
+     - ``sleep`` at tt, ss and ff (``wake_freq_error_ppm``,
+       ``wake_start_error_ps``, ``warmup_ns``), and ``make lane_sleep``, the
+       trained lane_long at tt from SLEEP (88 of 88 bits). The warm-up misses
+       24 ns at ss (open).
+   * - L2
+     - major
+     - The DCO moved by 1089 ppm/mV because its reference followed
+       vdd − Vgs over a resistor.
+     - A supply-independent PTAT and Vgs/R reference for the DAC.
+     - ``dco`` at every corner (``supply_ppm_per_mv``). Two settled DC runs of
+       the DCO path give 20 to 28 ppm/mV, but the bench's supply step reads
+       280 to 460 ppm/mV before it settles, so the row is open.
+   * - L3
+     - major
+     - The DCO table came from a deck that loaded the bias with resistors and
+       counted the first cycles, so the lane's ring ran 500 to 1200 ppm off
+       the table.
+     - The DCO path is characterised with its real bias loads (ctle and
+       wakedet on their outputs), the model takes the period of each of the
+       first 40 cycles, f is measured on transistors at the trained code and
+       its neighbours, and model and lane are compared by sampling phase.
+     - ``lane_long`` at every corner and ``lane_short`` at tt
+       (``model_phase_error_ui``, at most 0.04 UI).
+   * - L4
+     - major
+     - Band 0 at tt and band 2 at ss gave no clock.
+     - The band current keeps every band above the level shifters' stop.
+     - ``dco`` at every corner (``band0_oscillates``). Band 0 code 0 runs at
+       tt and ff but not at ss, nor at ff with 1.71 V and 105 °C (open).
+   * - H1
+     - blocker
+     - 75 ppm at 24 ns needs every pole under 2.5 ns, which a 50 µA diode on
+       2 pF of gates can't give, and a gate held in SLEEP is kicked through
+       Cgd when its output switches on.
+     - The DAC's cascode bias runs from an 80 µA branch while enabled, and no
+       gate of the reference is switched at a wake.
+     - ``sleep`` (``warmup_ns``): 19.3 ns at tt and 15.2 ns at ff, about
+       31 ns at ss (open).
+   * - H2
+     - major
+     - The wake allowances, the start drift and the supply term overfilled
+       the 0.17 UI half-width.
+     - One phase budget for a burst from SLEEP at ss, at 0.16 UI.
+     - ``sleep``, ``dco`` and the lane's model phase, row by row.
+   * - H3
+     - major
+     - An arm time-out on an idle line waited for an acknowledge from a word
+       domain that had never run, and a stale acknowledge could end a later
+       handshake early.
+     - The word domain stays frozen until released on entering RUN, an
+       ARMED exit with fire low skips the handshake, and the handshake on
+       leaving RUN is four-phase.
+     - ``logic_bench`` cases ``arm_timeout_idle`` and
+       ``fire_before_timeout``, and the directed testbenches ``arm_timeout_tb``
+       and ``stop_race_tb`` (fire 0 to 3 reference cycles before the
+       time-out).
+   * - H4
+     - major
+     - CI's CPU budget did not hold the lane runs, the repeated
+       characterisation and a full DCO table.
+     - Cost each bench from one measured run; the full DCO table is a make
+       target outside CI.
+     - The README's CI paragraph. CI is over 150 CPU minutes (open).
+   * - H5
+     - major
+     - start_cal moves one step a burst, so a start path that drifted fast
+       with temperature left too much start error after a long sleep.
+     - The start path's slope is at most 2 ps/°C, a single sleep sees at most
+       3 °C, and start_cal and the DCO refresh track longer drifts.
+     - ``dco`` (``start_slope_ps_per_c``: 0.83, 1.39 and 0.85 ps/°C at tt,
+       ss and ff) and the ``logic_bench`` cases ``temperature_step_ss``, ``temperature_step_ff`` and
+       ``long_sleep_drift``.
+
+Runs of step 2
+--------------
+
+The findings of the plan's first review that were left for step 2 are now
+covered as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Run
+   * - R2, R3
+     - ``lane_long`` prints the lane's sampling phase at bits 40 and 127 on
+       codes trained on the model with f measured on transistors at the
+       trained code. ``dco`` prints f and step at the bands that hold 500 MHz
+       and their major carries, and ``link_model`` prints ``jtol_1mhz_uipp``.
+   * - R5
+     - ``logic_bench`` case ``word_count``: the word count of every burst
+       matches its running time, so the ring runs for the whole burst.
+   * - R6
+     - ``logic_bench`` cases ``sleep_random_phase`` and
+       ``fire_before_timeout``. The ring and clkbuf deck that stops the ring at
+       swept phases is not built yet (``bench_ring_stop``).
+   * - R7, S1
+     - ``logic_bench`` case ``long_sleep_drift`` (0 to 105 °C from a
+       band-edge start, with the DCO refresh), and ``dco``'s temperature
+       slopes at every corner.
+   * - R8
+     - ``make ctle-offset`` (12 samples a corner: first-stage sigma 4.0 to
+       4.3 mV at code 12) and ``make lane-offset`` (residual under 1 µV at
+       codes 0 and 15 at tt).
+   * - R11
+     - ``logic_bench`` case ``frequency_acquisition``: the held frequency
+       after the first training burst within 100 ppm, and the acquisition
+       alone within half its fine step plus 61 ppm.
+   * - S2
+     - ``sleep`` defines ``warmup_ns`` by the DAC output current within
+       75 ppm and fails where it exceeds the 24 ns default.
+   * - S3
+     - ``logic_bench`` case ``fire_before_timeout`` and the directed
+       testbench ``stop_race_tb``.

@@ -20,7 +20,7 @@ The locked corners pair slow devices with high R and C, a low supply and heat, a
 
 ## Results
 
-The runs were made on the schematic, with the circuits of commit 5675a7b (the same devices as the release of this note), one crossing a process in parallel.
+The runs were made on the schematic, with the circuits of commit 5675a7b, which differ from those of this release only in four comment lines of dco_dac. The four crossings ran in parallel, one process each.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
