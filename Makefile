@@ -23,13 +23,14 @@ $(BIN):
 $(BIN)/rudi_measure: $(MEASURE_SOURCES) model/rudi_measure.cpp $(MEASURE_HEADERS) | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) model/rudi_measure.cpp -o $@
 
-$(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS) | $(BIN)
+$(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_measure.cpp -o $@
 
-$(BIN)/test_pulse: $(MEASURE_SOURCES) tests/test_pulse.cpp $(MEASURE_HEADERS) | $(BIN)
+$(BIN)/test_pulse: $(MEASURE_SOURCES) tests/test_pulse.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_pulse.cpp -o $@
 
-$(BIN)/test_link: $(MEASURE_SOURCES) $(LINK_SOURCES) tests/test_link.cpp $(MEASURE_HEADERS) $(LINK_HEADERS) | $(BIN)
+$(BIN)/test_link: $(MEASURE_SOURCES) $(LINK_SOURCES) tests/test_link.cpp $(MEASURE_HEADERS) $(LINK_HEADERS) \
+	tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) $(LINK_SOURCES) tests/test_link.cpp -o $@
 
 # Verilated logic; Verilator's own make builds it with its default flags
@@ -55,13 +56,13 @@ $(BIN)/rudi_lane: $(LOGIC_SOURCES) model/rudi_lane.cpp $(LOGIC_HEADERS) $(VERILA
 $(BIN)/logic_bench: $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrudi_logic__ALL.a | $(BIN)
 	$(CXX) $(LOGIC_CXXFLAGS) $(LOGIC_SOURCES) tb/logic_bench.cpp $(LOGIC_LIBS) -o $@
 
-$(BIN)/test_offset: $(MEASURE_SOURCES) tests/test_offset.cpp $(MEASURE_HEADERS) | $(BIN)
+$(BIN)/test_offset: $(MEASURE_SOURCES) tests/test_offset.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_offset.cpp -o $@
 
-$(BIN)/test_lane_compare: $(MEASURE_SOURCES) tests/test_lane_compare.cpp $(MEASURE_HEADERS) | $(BIN)
+$(BIN)/test_lane_compare: $(MEASURE_SOURCES) tests/test_lane_compare.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_lane_compare.cpp -o $@
 
-$(BIN)/test_clock_measure: $(MEASURE_SOURCES) tests/test_clock_measure.cpp $(MEASURE_HEADERS) | $(BIN)
+$(BIN)/test_clock_measure: $(MEASURE_SOURCES) tests/test_clock_measure.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_clock_measure.cpp -o $@
 
 # g++ and script tests

@@ -1,64 +1,25 @@
 // RUDI clock measurement tests
+#include "check.h"
 #include "clock_measure.h"
-
-#include <sys/wait.h>
 
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <functional>
-#include <iostream>
-#include <map>
-#include <sstream>
 #include <string>
 #include <vector>
 
 namespace {
 
+using namespace rudi_test;
 using rudi::InputError;
 using rudi::MeasureError;
 using rudi::Waveform;
 
 const std::string cases_dir = "tests/cases/";
 const std::string work_dir = "build/test_clock_measure/";
-const std::string tool = "build/bin/rudi_measure";
+const Tool tool("build/bin/rudi_measure", work_dir);
 const double pi = 3.14159265358979323846;
-
-class CaseFailure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw CaseFailure(message);
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& name)
-{
-    if (!(std::fabs(value - expected) <= tolerance)) {
-        std::ostringstream text;
-        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
-        throw CaseFailure(text.str());
-    }
-}
-
-template <class Error>
-void check_throws(const std::function<void()>& action, const std::string& needle, const std::string& name)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              name + ": message '" + message + "' does not contain '" + needle + "'");
-        return;
-    }
-    throw CaseFailure(name + ": no error raised");
-}
 
 // Signal builders
 
@@ -101,51 +62,6 @@ void write_wave(const std::string& path, const Waveform& wave)
         }
         file << '\n';
     }
-}
-
-// Tool runs
-
-struct ToolRun {
-    int status = -1;
-    std::map<std::string, double> figures;
-    std::string err;
-};
-
-ToolRun run_tool(const std::string& arguments)
-{
-    check(std::filesystem::exists(tool), tool + " is not built");
-    std::string out_path = work_dir + "stdout.txt";
-    std::string err_path = work_dir + "stderr.txt";
-    int raw = std::system((tool + " " + arguments + " >" + out_path + " 2>" + err_path).c_str());
-    ToolRun run;
-    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    std::ifstream out(out_path);
-    std::string name;
-    std::string equals;
-    double value = 0.0;
-    while (out >> name >> equals >> value)
-        run.figures[name] = value;
-    std::ifstream err(err_path);
-    std::stringstream text;
-    text << err.rdbuf();
-    run.err = text.str();
-    return run;
-}
-
-double figure(const ToolRun& run, const std::string& name)
-{
-    auto found = run.figures.find(name);
-    check(found != run.figures.end(), "no figure " + name + " (stderr: " + run.err + ")");
-    return found->second;
-}
-
-void check_tool_fails(const std::string& arguments, int status, const std::string& needle)
-{
-    ToolRun run = run_tool(arguments);
-    check(run.status == status, "exit " + std::to_string(run.status) + ", expected " + std::to_string(status) +
-                                    " for: " + arguments);
-    check(run.figures.empty(), "figures printed on failure: " + arguments);
-    check(run.err.find(needle) != std::string::npos, "stderr '" + run.err + "' does not name '" + needle + "'");
 }
 
 // Frequency cases
@@ -314,12 +230,12 @@ void edge_line_with_outlier()
 void tool_frequency_and_cycles()
 {
     write_wave(work_dir + "clock.txt", sine_clock(500e6, 5e-9, 60e-9, 10e-12));
-    ToolRun run = run_tool("frequency --clock " + work_dir + "clock.txt --windows 10e-9:30e-9,30e-9:60e-9");
+    ToolRun run = tool.run("frequency --clock " + work_dir + "clock.txt --windows 10e-9:30e-9,30e-9:60e-9");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(run, "frequency_hz_0"), 500e6, 5e3, "frequency_hz_0");
     check_near(figure(run, "frequency_hz_1"), 500e6, 5e3, "frequency_hz_1");
 
-    run = run_tool("cycles --clock " + work_dir + "clock.txt --after 5e-9 --cycles 3 --settled 30e-9:60e-9");
+    run = tool.run("cycles --clock " + work_dir + "clock.txt --after 5e-9 --cycles 3 --settled 30e-9:60e-9");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(run, "ratio_3"), 1.0, 1e-4, "ratio_3");
     check_near(figure(run, "settled_period_s"), 2e-9, 1e-14, "settled period");
@@ -328,8 +244,8 @@ void tool_frequency_and_cycles()
 void tool_stopped_clock()
 {
     write_wave(work_dir + "stopped.txt", sine_clock(500e6, 50e-9, 60e-9, 10e-12));
-    check_tool_fails("frequency --clock " + work_dir + "stopped.txt --windows 10e-9:40e-9", 3, "only 0 rising edges");
-    ToolRun run = run_tool("frequency --clock " + work_dir + "stopped.txt --windows 10e-9:40e-9 --allow-stopped");
+    tool.check_fails("frequency --clock " + work_dir + "stopped.txt --windows 10e-9:40e-9", 3, "only 0 rising edges");
+    ToolRun run = tool.run("frequency --clock " + work_dir + "stopped.txt --windows 10e-9:40e-9 --allow-stopped");
     check(run.status == 0, "exit " + std::to_string(run.status));
     check_near(figure(run, "frequency_hz_0"), 0.0, 0.0, "frequency of a stopped clock");
     check_near(figure(run, "edges_0"), 0.0, 0.0, "edges of a stopped clock");
@@ -337,14 +253,14 @@ void tool_stopped_clock()
 
 void tool_slope_and_latency()
 {
-    ToolRun run = run_tool("slope --x 1.8,1.81 --y 500e6,500.5e6 --scale 1e-3");
+    ToolRun run = tool.run("slope --x 1.8,1.81 --y 500e6,500.5e6 --scale 1e-3");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(run, "relative_ppm"), 1e5, 1e-3, "relative ppm per volt");
     check_near(figure(run, "slope"), 5e4, 1e-3, "hertz per millivolt");
 
     write_wave(work_dir + "input.txt", Waveform{"input", {0.0, 5e-9, 5.1e-9, 20e-9}, {{-0.06, -0.06, 0.04, 0.04}}});
     write_wave(work_dir + "latency_clock.txt", sine_clock(500e6, 10e-9, 20e-9, 5e-12));
-    run = run_tool("latency --input " + work_dir + "input.txt --clock " + work_dir + "latency_clock.txt --after 1e-9");
+    run = tool.run("latency --input " + work_dir + "input.txt --clock " + work_dir + "latency_clock.txt --after 1e-9");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(run, "crossing_s"), 5.06e-9, 1e-14, "crossing");
     check_near(figure(run, "latency_s"), 10.5e-9 - 5.06e-9, 1e-13, "latency");
@@ -361,7 +277,7 @@ void tool_edgefit_four_clocks()
         clocks.vectors.push_back(one.vectors[0]);
     }
     write_wave(work_dir + "four_clocks.txt", clocks);
-    ToolRun run = run_tool("edgefit --clock " + work_dir + "four_clocks.txt --after 10e-9 --before 20e-9 --phases 4");
+    ToolRun run = tool.run("edgefit --clock " + work_dir + "four_clocks.txt --after 10e-9 --before 20e-9 --phases 4");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(run, "frequency_hz"), 400e6, 40.0, "frequency_hz");
     check_near(figure(run, "spacing_s"), 0.625e-9, 1e-15, "spacing_s");
@@ -387,31 +303,26 @@ void tool_settle_until()
     write_wave(work_dir + "iout_settled.txt", reference);
     std::string common = "settle --wave " + work_dir + "iout.txt --from 2e-9 --band-ppm 75 --reference " + work_dir +
                          "iout_settled.txt --reference-window 1e-9:3e-9";
-    ToolRun run = run_tool(common + " --to 29e-9");
+    ToolRun run = tool.run(common + " --to 29e-9");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(run, "settle_s"), 2e-9 * std::log(1.0 / 75e-6), 10e-12, "settle_s");
     check_near(figure(run, "settled"), 1.0, 0.0, "settled");
-    run = run_tool(common);
+    run = tool.run(common);
     check_near(figure(run, "settled"), 0.0, 0.0, "settled with the jump");
     check_near(figure(run, "final_error_ppm"), -5e5, 1.0, "final error with the jump");
 }
 
 void tool_bad_inputs()
 {
-    check_tool_fails("frequency --clock " + cases_dir + "no_such_clock.txt --windows 0:1", 2, "no_such_clock.txt");
-    check_tool_fails("frequency --clock " + cases_dir + "clock_garbled.txt --windows 0:1", 2, "clock_garbled.txt:3:");
-    check_tool_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2e-9", 2, "is not FROM:TO");
-    check_tool_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2:1", 2, "is empty");
-    check_tool_fails("slope --x 1 --y 1,2", 2, "is not two numbers");
-    check_tool_fails("settle --wave " + cases_dir + "clock_small.txt --from 0 --band-ppm 75", 2, "--reference is required");
-    check_tool_fails("cycles --clock " + cases_dir + "clock_small.txt --after 0 --cycles 0 --settled 0:1", 3,
+    tool.check_fails("frequency --clock " + cases_dir + "no_such_clock.txt --windows 0:1", 2, "no_such_clock.txt");
+    tool.check_fails("frequency --clock " + cases_dir + "clock_garbled.txt --windows 0:1", 2, "clock_garbled.txt:3:");
+    tool.check_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2e-9", 2, "is not FROM:TO");
+    tool.check_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2:1", 2, "is empty");
+    tool.check_fails("slope --x 1 --y 1,2", 2, "is not two numbers");
+    tool.check_fails("settle --wave " + cases_dir + "clock_small.txt --from 0 --band-ppm 75", 2, "--reference is required");
+    tool.check_fails("cycles --clock " + cases_dir + "clock_small.txt --after 0 --cycles 0 --settled 0:1", 3,
                      "only");
 }
-
-struct Case {
-    std::string name;
-    std::function<void()> body;
-};
 
 }  // namespace
 
@@ -439,16 +350,5 @@ int main()
     };
 
     std::filesystem::create_directories(work_dir);
-    int failed = 0;
-    for (const auto& test : cases) {
-        try {
-            test.body();
-            std::cout << "pass  " << test.name << std::endl;
-        } catch (const std::exception& failure) {
-            ++failed;
-            std::cout << "FAIL  " << test.name << ": " << failure.what() << std::endl;
-        }
-    }
-    std::cout << cases.size() - failed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return run_cases(cases);
 }

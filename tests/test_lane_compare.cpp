@@ -1,63 +1,22 @@
 // Model against lane comparison tests
+#include "check.h"
 #include "lane_compare.h"
 #include "measure.h"
 
-#include <sys/wait.h>
-
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
-#include <fstream>
-#include <functional>
-#include <iostream>
-#include <map>
-#include <sstream>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace {
 
+using namespace rudi_test;
 using rudi::EyeSummary;
 using rudi::InputError;
 using rudi::MeasureError;
 
 const std::string work_dir = "build/test_lane_compare/";
-const std::string tool = "build/bin/rudi_measure";
-
-class CaseFailure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw CaseFailure(message);
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& name)
-{
-    if (!(std::fabs(value - expected) <= tolerance)) {
-        std::ostringstream text;
-        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
-        throw CaseFailure(text.str());
-    }
-}
-
-template <class Error>
-void check_throws(const std::function<void()>& action, const std::string& needle, const std::string& name)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              name + ": message '" + message + "' does not contain '" + needle + "'");
-        return;
-    }
-    throw CaseFailure(name + ": no error raised");
-}
+const Tool tool("build/bin/rudi_measure", work_dir);
 
 EyeSummary eye(double height, double width, std::vector<double> phases)
 {
@@ -161,48 +120,9 @@ void arrival_bad_inputs()
 
 // Cases on the command line
 
-struct ToolRun {
-    int status = -1;
-    std::string out;
-    std::string err;
-};
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-ToolRun run_tool(const std::string& arguments)
-{
-    check(std::filesystem::exists(tool), tool + " is not built");
-    std::string out_path = work_dir + "stdout.txt";
-    std::string err_path = work_dir + "stderr.txt";
-    int raw = std::system((tool + " " + arguments + " >" + out_path + " 2>" + err_path).c_str());
-    ToolRun run;
-    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    run.out = read_text(out_path);
-    run.err = read_text(err_path);
-    return run;
-}
-
-std::map<std::string, double> figures(const std::string& out)
-{
-    std::map<std::string, double> result;
-    std::istringstream lines(out);
-    std::string name;
-    std::string equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        result[name] = value;
-    return result;
-}
-
 void tool_known_answer()
 {
-    ToolRun run = run_tool("model-error --model-eye 550,0.9 --lane-eye 500,0.8 --model-phases 0.01,0.05 "
+    ToolRun run = tool.run("model-error --model-eye 550,0.9 --lane-eye 500,0.8 --model-phases 0.01,0.05 "
                            "--lane-phases -0.02,0.04");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
@@ -216,7 +136,7 @@ void tool_known_answer()
 
 void tool_arrival()
 {
-    ToolRun run = run_tool("arrival --wave tests/cases/wake_checks.txt --idle-end 1.9e-9 --swing-vectors 1,2");
+    ToolRun run = tool.run("arrival --wave tests/cases/wake_checks.txt --idle-end 1.9e-9 --swing-vectors 1,2");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
     check(table.count("arrival_s") && table.count("swing_1_v") && table.count("swing_2_v"), "figures: " + run.out);
@@ -243,19 +163,15 @@ void tool_bad_inputs()
         {"arrival --wave tests/cases/empty.txt --idle-end 1.9e-9", 2, "empty.txt"},
         {"arrival --wave tests/cases/bad_token.txt --idle-end 1.9e-9", 2, "bad_token.txt"},
     };
-    for (const Bad& bad : cases) {
-        ToolRun run = run_tool(bad.arguments);
-        check(run.status == bad.status, "exit " + std::to_string(run.status) + " for: " + bad.arguments);
-        check(run.out.empty(), "figures printed on failure: " + run.out);
-        check(run.err.find(bad.needle) != std::string::npos, "stderr '" + run.err + "' lacks '" + bad.needle + "'");
-    }
+    for (const Bad& bad : cases)
+        tool.check_fails(bad.arguments, bad.status, bad.needle);
 }
 
 }  // namespace
 
 int main()
 {
-    std::vector<std::pair<std::string, std::function<void()>>> cases = {
+    const std::vector<Case> cases = {
         {"known_answer", known_answer},
         {"relative_to_lane_not_model", relative_to_lane_not_model},
         {"worst_phase_both_orders", worst_phase_both_orders},
@@ -268,18 +184,5 @@ int main()
     };
 
     std::filesystem::create_directories(work_dir);
-    int passed = 0;
-    int failed = 0;
-    for (const auto& test : cases) {
-        try {
-            test.second();
-            ++passed;
-            std::cout << "pass  " << test.first << std::endl;
-        } catch (const std::exception& failure) {
-            ++failed;
-            std::cout << "FAIL  " << test.first << ": " << failure.what() << std::endl;
-        }
-    }
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return run_cases(cases);
 }

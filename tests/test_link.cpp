@@ -1,4 +1,5 @@
 // RUDI link model tests
+#include "check.h"
 #include "link_channel.h"
 #include "link_dco.h"
 #include "link_energy.h"
@@ -8,51 +9,22 @@
 #include "link_sim.h"
 #include "measure.h"
 
-#include <cmath>
-#include <functional>
-#include <iostream>
-#include <sstream>
 #include <string>
 #include <vector>
 
 namespace {
 
 using rudi::InputError;
+using rudi_test::Case;
+using rudi_test::check;
+using rudi_test::check_throws;
 
 const std::string cases_dir = "tests/cases/";
 
-class CaseFailure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw CaseFailure(message);
-}
-
+// Print twelve digits, since many link tolerances lie far below the sixth
 void check_near(double value, double expected, double tolerance, const std::string& name)
 {
-    if (!(std::fabs(value - expected) <= tolerance)) {
-        std::ostringstream text;
-        text.precision(12);
-        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
-        throw CaseFailure(text.str());
-    }
-}
-
-void check_error(const std::function<void()>& action, const std::string& needle, const std::string& name)
-{
-    try {
-        action();
-    } catch (const InputError& error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              name + ": message '" + message + "' does not contain '" + needle + "'");
-        return;
-    }
-    throw CaseFailure(name + ": no error raised");
+    rudi_test::check_near(value, expected, tolerance, name, 12);
 }
 
 rudi::LinkParams good_params()
@@ -114,41 +86,42 @@ void params_good()
 
 void params_missing_record()
 {
-    check_error([] { rudi::read_link_params(cases_dir + "link_missing.txt"); }, "record warmup is missing",
-                "missing warmup");
+    check_throws<InputError>([] { rudi::read_link_params(cases_dir + "link_missing.txt"); },
+                             "record warmup is missing", "missing warmup");
 }
 
 void params_garbled_number()
 {
-    check_error([] { rudi::read_link_params(cases_dir + "link_garbled.txt"); },
-                "link_garbled.txt:14: slicer_trim_step: '2e-3x' is not a finite number", "garbled number");
+    check_throws<InputError>([] { rudi::read_link_params(cases_dir + "link_garbled.txt"); },
+                             "link_garbled.txt:14: slicer_trim_step: '2e-3x' is not a finite number", "garbled number");
 }
 
 void params_unknown_record()
 {
-    check_error([] { rudi::read_link_params(cases_dir + "link_unknown.txt"); }, "unknown record 'slicer_noise'",
-                "unknown record");
+    check_throws<InputError>([] { rudi::read_link_params(cases_dir + "link_unknown.txt"); },
+                             "unknown record 'slicer_noise'", "unknown record");
 }
 
 void params_short_pulse()
 {
-    check_error([] { rudi::read_link_params(cases_dir + "link_short_pulse.txt"); }, "pulse takes 10 fields, found 9",
-                "short pulse");
+    check_throws<InputError>([] { rudi::read_link_params(cases_dir + "link_short_pulse.txt"); },
+                             "pulse takes 10 fields, found 9", "short pulse");
 }
 
 void params_missing_file()
 {
-    check_error([] { rudi::read_link_params(cases_dir + "no_such_params.txt"); }, "cannot be opened", "missing file");
+    check_throws<InputError>([] { rudi::read_link_params(cases_dir + "no_such_params.txt"); }, "cannot be opened",
+                             "missing file");
 }
 
 void params_missing_lookups()
 {
     rudi::LinkParams params = good_params();
-    check_error([&] { params.pulse("short", 15); }, "no pulse record for short code 15", "pulse lookup");
-    check_error([&] { params.dco_hz(3, 512); }, "no dco record for band 3", "dco band lookup");
-    check_error([&] { params.dco_hz(8, 100); }, "one point only", "dco single point");
-    check_error([&] { params.start_latency("long", 3, 64); }, "no start_latency record for long code 3",
-                "start latency lookup");
+    check_throws<InputError>([&] { params.pulse("short", 15); }, "no pulse record for short code 15", "pulse lookup");
+    check_throws<InputError>([&] { params.dco_hz(3, 512); }, "no dco record for band 3", "dco band lookup");
+    check_throws<InputError>([&] { params.dco_hz(8, 100); }, "one point only", "dco single point");
+    check_throws<InputError>([&] { params.start_latency("long", 3, 64); }, "no start_latency record for long code 3",
+                             "start latency lookup");
 }
 
 // Channel
@@ -340,7 +313,7 @@ void eye_opening_with_margin()
     rudi::EyeOpening margin = rudi::eye_opening(eye, 0.04);
     check_near(margin.left_ui, 0.35, 1e-12, "left at 40 mV");
     check_near(margin.right_ui, 0.25, 1e-12, "right at 40 mV");
-    check_error([] { rudi::eye_opening(rudi::Eye(), 0.0); }, "no phase bins", "empty eye");
+    check_throws<InputError>([] { rudi::eye_opening(rudi::Eye(), 0.0); }, "no phase bins", "empty eye");
 }
 
 // Model eye, clocks and energy
@@ -402,18 +375,15 @@ void burst_energy_budget()
     double expected = (6.2e-3 * 1.044e-6 + 50e-6 * (100e-6 - 1.044e-6)) / 2000.0 / (6.2e-3 * 500e-12);
     check_near(energy.ratio, expected, 1e-9, "ratio");
     check_near(energy.ratio, 1.84, 0.01, "ratio near the budget");
-    check_error([] { rudi::burst_energy(6.2e-3, 50e-6, 24e-9, 500e-12, 1e-6, 1.5); }, "utilisation", "bad use");
+    check_throws<InputError>([] { rudi::burst_energy(6.2e-3, 50e-6, 24e-9, 500e-12, 1e-6, 1.5); }, "utilisation",
+                             "bad use");
 }
 
 }  // namespace
 
 int main()
 {
-    struct Case {
-        const char* name;
-        std::function<void()> body;
-    };
-    std::vector<Case> cases = {
+    const std::vector<Case> cases = {
         {"params_good", params_good},
         {"params_missing_record", params_missing_record},
         {"params_garbled_number", params_garbled_number},
@@ -436,25 +406,5 @@ int main()
         {"burst_energy_budget", burst_energy_budget},
     };
 
-    int passed = 0;
-    int failed = 0;
-    for (const auto& test : cases) {
-        std::string error;
-        try {
-            test.body();
-        } catch (const std::exception& failure) {
-            error = failure.what();
-            if (error.empty())
-                error = "failed";
-        }
-        if (error.empty()) {
-            ++passed;
-            std::cout << "pass  " << test.name << std::endl;
-        } else {
-            ++failed;
-            std::cout << "FAIL  " << test.name << ": " << error << std::endl;
-        }
-    }
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return rudi_test::run_cases(cases);
 }

@@ -1,66 +1,26 @@
 // RUDI measurement tests
+#include "check.h"
 #include "measure.h"
-
-#include <sys/wait.h>
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <functional>
-#include <iostream>
-#include <map>
-#include <set>
-#include <sstream>
 #include <string>
 #include <vector>
 
 namespace {
 
+using namespace rudi_test;
 using rudi::InputError;
 using rudi::MeasureError;
 using rudi::Waveform;
 
 const std::string cases_dir = "tests/cases/";
 const std::string work_dir = "build/test_measure/";
-const std::string tool = "build/bin/rudi_measure";
+const Tool tool("build/bin/rudi_measure", work_dir);
 const double ui = 5e-10;
-
-class CaseFailure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw CaseFailure(message);
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& name)
-{
-    if (!(std::fabs(value - expected) <= tolerance)) {
-        std::ostringstream text;
-        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
-        throw CaseFailure(text.str());
-    }
-}
-
-template <class Error>
-void check_throws(const std::function<void()>& action, const std::string& needle, const std::string& name)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              name + ": message '" + message + "' does not contain '" + needle + "'");
-        return;
-    }
-    throw CaseFailure(name + ": no error raised");
-}
 
 // Signal builders
 
@@ -271,64 +231,6 @@ std::string bit_text(const std::vector<int>& bits)
     return text + "\n";
 }
 
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-// Tool runs
-
-struct ToolRun {
-    int status = -1;
-    std::string out;
-    std::string err;
-};
-
-ToolRun run_tool(const std::string& arguments)
-{
-    check(std::filesystem::exists(tool), tool + " is not built");
-    std::string out_path = work_dir + "tool_stdout.txt";
-    std::string err_path = work_dir + "tool_stderr.txt";
-    std::string command = tool + " " + arguments + " >" + out_path + " 2>" + err_path;
-    int raw = std::system(command.c_str());
-    ToolRun run;
-    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    run.out = read_text(out_path);
-    run.err = read_text(err_path);
-    return run;
-}
-
-std::map<std::string, double> figures(const std::string& out)
-{
-    std::map<std::string, double> result;
-    std::istringstream lines(out);
-    std::string name;
-    std::string equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        result[name] = value;
-    return result;
-}
-
-double figure(const std::map<std::string, double>& table, const std::string& name)
-{
-    auto found = table.find(name);
-    check(found != table.end(), "no figure " + name);
-    return found->second;
-}
-
-void check_tool_fails(const std::string& arguments, int status, const std::string& needle)
-{
-    ToolRun run = run_tool(arguments);
-    check(run.status == status, "exit " + std::to_string(run.status) + ", expected " + std::to_string(status) +
-                                    " for: " + arguments);
-    check(run.out.empty(), "figures printed on failure: " + run.out);
-    check(run.err.find(needle) != std::string::npos, "stderr '" + run.err + "' does not name '" + needle + "'");
-}
-
 // Reader cases
 
 void read_two_vectors()
@@ -432,7 +334,7 @@ void words_default_threshold()
     write_wave(work_dir + "clock_1v71.txt", make_wave(time, {{0, 0, 1.71, 1.71, 0, 0, 1.71, 1.71}}));
     write_wave(work_dir + "data_levels.txt", make_wave(time, {{1.0, 1.0, 1.0, 0.7, 0.7, 0.7, 0.7, 0.7},
                                                             {0.7, 0.7, 0.7, 1.0, 1.0, 1.0, 1.0, 1.0}}));
-    run = run_tool("words --clock " + work_dir + "clock_1v71.txt --data " + work_dir +
+    run = tool.run("words --clock " + work_dir + "clock_1v71.txt --data " + work_dir +
                    "data_levels.txt --bits-per-word 2 --out " + work_dir + "levels_bits.txt");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(figures(run.out), "words"), 2, 0, "words");
@@ -749,7 +651,7 @@ void eye_tool_end_to_end()
     std::vector<int> sent = sent_stream(160);
     write_wave(work_dir + "eye_wave.txt", standard_nrz(sent).sample(110e-9, 3.1e-12));
     write_text(work_dir + "eye_sent.txt", bit_text(sent));
-    ToolRun run = run_tool("eye --wave " + work_dir + "eye_wave.txt --sent " + work_dir +
+    ToolRun run = tool.run("eye --wave " + work_dir + "eye_wave.txt --sent " + work_dir +
                            "eye_sent.txt --t-wake 20e-9 --ui 5e-10 --first 40 --last 127");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
@@ -832,7 +734,7 @@ void phase_no_edge()
 
 void tool_words_small()
 {
-    ToolRun run = run_tool("words --clock " + cases_dir + "clock_small.txt --data " + cases_dir +
+    ToolRun run = tool.run("words --clock " + cases_dir + "clock_small.txt --data " + cases_dir +
                            "data_small.txt --bits-per-word 2 --out " + work_dir + "small_bits.txt");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check(run.out == "words = 2\n", "stdout '" + run.out + "'");
@@ -847,7 +749,7 @@ void tool_align()
     received[101 - 23] ^= 1;
     write_text(work_dir + "align_sent.txt", bit_text(sent));
     write_text(work_dir + "align_received.txt", bit_text(received));
-    ToolRun run = run_tool("align --sent " + work_dir + "align_sent.txt --received " + work_dir +
+    ToolRun run = tool.run("align --sent " + work_dir + "align_sent.txt --received " + work_dir +
                            "align_received.txt --first 40 --last 127 --invert-check");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
@@ -859,7 +761,7 @@ void tool_align()
     check(figure(table, "inverted_matches") < 70, "inverted_matches too high");
 
     write_text(work_dir + "align_short.txt", bit_text(delayed_stream(sent, -23, 80)));
-    check_tool_fails("align --sent " + work_dir + "align_sent.txt --received " + work_dir +
+    tool.check_fails("align --sent " + work_dir + "align_sent.txt --received " + work_dir +
                          "align_short.txt --first 40 --last 127",
                      3, "bit 127 was not captured");
 }
@@ -878,7 +780,7 @@ void tool_phase()
         clocks.push_back(clock_levels(time, rises, 2 * ui, 1.8));
     }
     write_wave(work_dir + "phase_clocks.txt", make_wave(time, clocks));
-    ToolRun run = run_tool("phase --clock " + work_dir + "phase_clocks.txt --t-wake 20e-9 --ui 5e-10 --delay 3.3e-9"
+    ToolRun run = tool.run("phase --clock " + work_dir + "phase_clocks.txt --t-wake 20e-9 --ui 5e-10 --delay 3.3e-9"
                            " --centre 0.5 --bits 40,127");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
@@ -895,45 +797,24 @@ void tool_bad_inputs()
     };
     for (const auto& file : files) {
         std::string name = file.first.substr(0, file.first.find(':'));
-        check_tool_fails("words" + clock + " --data " + cases_dir + name + " --bits-per-word " +
+        tool.check_fails("words" + clock + " --data " + cases_dir + name + " --bits-per-word " +
                              std::to_string(file.second),
                          2, file.first);
     }
-    check_tool_fails("words --clock " + cases_dir + "no_such_clock.txt --data " + cases_dir + "data_small.txt", 2,
+    tool.check_fails("words --clock " + cases_dir + "no_such_clock.txt --data " + cases_dir + "data_small.txt", 2,
                      "no_such_clock.txt");
-    check_tool_fails("words" + clock + " --data " + cases_dir + "data_small.txt", 2, "8 vectors expected, found 2");
-    check_tool_fails("align --sent " + cases_dir + "bad_bits.txt --received " + cases_dir +
+    tool.check_fails("words" + clock + " --data " + cases_dir + "data_small.txt", 2, "8 vectors expected, found 2");
+    tool.check_fails("align --sent " + cases_dir + "bad_bits.txt --received " + cases_dir +
                          "bad_bits.txt --first 0 --last 3",
                      2, "bad_bits.txt:2:");
-    check_tool_fails("eye --wave " + cases_dir + "bad_odd_columns.txt --sent " + cases_dir +
+    tool.check_fails("eye --wave " + cases_dir + "bad_odd_columns.txt --sent " + cases_dir +
                          "bad_bits.txt --t-wake 0 --ui 5e-10 --first 0 --last 1",
                      2, "bad_odd_columns.txt:1:");
-    check_tool_fails("phase --clock " + cases_dir + "clock_small.txt --t-wake 0 --ui 5e-10 --delay 0"
+    tool.check_fails("phase --clock " + cases_dir + "clock_small.txt --t-wake 0 --ui 5e-10 --delay 0"
                                                     " --centre 0.5 --bits 40,x",
                      2, "'x' is not an integer");
-    check_tool_fails("align --sent x --received y --first 40 --last 127 --latency 3", 2, "unknown option --latency");
-    check_tool_fails("eye --wave " + cases_dir + "two_vectors.txt --t-wake 0", 2, "--sent is required");
-}
-
-// Runner
-
-struct Case {
-    std::string name;
-    std::function<void()> body;
-};
-
-std::set<std::string> listed_misses(const std::string& path)
-{
-    std::set<std::string> names;
-    std::ifstream file(path);
-    std::string line;
-    while (std::getline(file, line)) {
-        std::istringstream words(line);
-        std::string name;
-        if (words >> name && name[0] != '#')
-            names.insert(name);
-    }
-    return names;
+    tool.check_fails("align --sent x --received y --first 40 --last 127 --latency 3", 2, "unknown option --latency");
+    tool.check_fails("eye --wave " + cases_dir + "two_vectors.txt --t-wake 0", 2, "--sent is required");
 }
 
 }  // namespace
@@ -979,42 +860,5 @@ int main()
     };
 
     std::filesystem::create_directories(work_dir);
-    std::set<std::string> misses = listed_misses("tests/known_misses.txt");
-
-    int passed = 0;
-    int failed = 0;
-    std::vector<std::string> missed;
-    for (const auto& test : cases) {
-        std::string error;
-        try {
-            test.body();
-        } catch (const std::exception& failure) {
-            error = failure.what();
-            if (error.empty())
-                error = "failed";
-        }
-
-        if (error.empty()) {
-            ++passed;
-            std::cout << "pass  " << test.name;
-            if (misses.count(test.name))
-                std::cout << " (listed as a miss, now passes)";
-            std::cout << std::endl;
-        } else if (misses.count(test.name)) {
-            missed.push_back(test.name);
-            std::cout << "miss  " << test.name << ": " << error << std::endl;
-        } else {
-            ++failed;
-            std::cout << "FAIL  " << test.name << ": " << error << std::endl;
-        }
-    }
-
-    if (!missed.empty()) {
-        std::cout << "listed misses: " << missed.size();
-        for (const auto& name : missed)
-            std::cout << ' ' << name;
-        std::cout << std::endl;
-    }
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return run_cases(cases, listed_misses("tests/known_misses.txt"));
 }

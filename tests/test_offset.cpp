@@ -1,7 +1,6 @@
 // Slicer offset measurement tests
+#include "check.h"
 #include "offset_measure.h"
-
-#include <sys/wait.h>
 
 #include <algorithm>
 #include <cmath>
@@ -9,15 +8,12 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <functional>
-#include <iostream>
-#include <map>
-#include <sstream>
 #include <string>
 #include <vector>
 
 namespace {
 
+using namespace rudi_test;
 using rudi::Decision;
 using rudi::InputError;
 using rudi::MeasureError;
@@ -25,44 +21,10 @@ using rudi::Waveform;
 
 const std::string cases_dir = "tests/cases/";
 const std::string work_dir = "build/test_offset/";
-const std::string tool = "build/bin/rudi_measure";
+const Tool tool("build/bin/rudi_measure", work_dir);
 const double vdd = 1.8;
 const double period = 2e-9;
 const double first_edge = 1e-9;
-
-class CaseFailure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw CaseFailure(message);
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& name)
-{
-    if (!(std::fabs(value - expected) <= tolerance)) {
-        std::ostringstream text;
-        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
-        throw CaseFailure(text.str());
-    }
-}
-
-template <class Error>
-void check_throws(const std::function<void()>& action, const std::string& needle, const std::string& name)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              name + ": message '" + message + "' does not contain '" + needle + "'");
-        return;
-    }
-    throw CaseFailure(name + ": no error raised");
-}
 
 // Behavioural slicer: a decision of 1 raises the next threshold by half the memory
 struct ModelSlicer {
@@ -304,64 +266,6 @@ std::vector<Decision> search_steps(const std::vector<std::pair<int, std::vector<
             decisions.push_back(decision);
         }
     return decisions;
-}
-
-// Tool runs
-
-struct ToolRun {
-    int status = -1;
-    std::string out;
-    std::string err;
-};
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-ToolRun run_tool(const std::string& arguments)
-{
-    check(std::filesystem::exists(tool), tool + " is not built");
-    std::string out_path = work_dir + "tool_stdout.txt";
-    std::string err_path = work_dir + "tool_stderr.txt";
-    std::string command = tool + " " + arguments + " >" + out_path + " 2>" + err_path;
-    int raw = std::system(command.c_str());
-    ToolRun run;
-    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    run.out = read_text(out_path);
-    run.err = read_text(err_path);
-    return run;
-}
-
-std::map<std::string, double> figures(const std::string& out)
-{
-    std::map<std::string, double> result;
-    std::istringstream lines(out);
-    std::string name;
-    std::string equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        result[name] = value;
-    return result;
-}
-
-double figure(const std::map<std::string, double>& table, const std::string& name)
-{
-    auto found = table.find(name);
-    check(found != table.end(), "no figure " + name);
-    return found->second;
-}
-
-void check_tool_fails(const std::string& arguments, int status, const std::string& needle)
-{
-    ToolRun run = run_tool(arguments);
-    check(run.status == status, "exit " + std::to_string(run.status) + ", expected " + std::to_string(status) +
-                                    " for: " + arguments);
-    check(run.out.empty(), "figures printed on failure: " + run.out);
-    check(run.err.find(needle) != std::string::npos, "stderr '" + run.err + "' does not name '" + needle + "'");
 }
 
 // Threshold cases
@@ -629,7 +533,7 @@ void tool_offset_end_to_end()
     slicer.memory = 1e-3;
     std::string path = work_dir + "offset_record.txt";
     write_wave(path, make_record(run_sequence(slicer)));
-    auto run = run_tool("offset --wave " + path);
+    auto run = tool.run("offset --wave " + path);
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
     int trim = static_cast<int>(figure(table, "trim_code"));
@@ -662,7 +566,7 @@ void tool_search_only()
     }
     std::string path = work_dir + "search_record.txt";
     write_wave(path, make_record(search));
-    auto run = run_tool("offset --search-only --wave " + path);
+    auto run = tool.run("offset --search-only --wave " + path);
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
     check(figure(table, "trim_code") == -3, "trim_code " + std::to_string(figure(table, "trim_code")));
@@ -690,44 +594,44 @@ void tool_trim_ramp()
     write_wave(work_dir + "trim_clock.txt", Waveform{"clock", time, {clock}});
     write_wave(work_dir + "trim_q0.txt", Waveform{"q0", time, {q0}});
     write_wave(work_dir + "trim_q1.txt", Waveform{"q1", time, {q1}});
-    auto run = run_tool("trim --clock " + work_dir + "trim_clock.txt --slicers " + work_dir + "trim_q0.txt," +
+    auto run = tool.run("trim --clock " + work_dir + "trim_clock.txt --slicers " + work_dir + "trim_q0.txt," +
                         work_dir + "trim_q1.txt --trims 0,3 --ramp -0.012,0.012 --tstop 9.6e-8");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
     check_near(figure(table, "offset_mv"), 4.0, 0.26, "offset_mv");
     check_near(figure(table, "step_mv"), -2.0, 0.1, "step_mv");
     check(figure(table, "trim") == 2, "trim");
-    check_tool_fails("trim --clock " + work_dir + "trim_clock.txt --slicers " + work_dir + "trim_q0.txt --trims 0,3" +
+    tool.check_fails("trim --clock " + work_dir + "trim_clock.txt --slicers " + work_dir + "trim_q0.txt --trims 0,3" +
                          " --ramp -0.012,0.012 --tstop 9.6e-8",
                      2, "comma-separated");
 }
 
 void tool_stats()
 {
-    auto run = run_tool("stats --values " + cases_dir + "offset_values.txt");
+    auto run = tool.run("stats --values " + cases_dir + "offset_values.txt");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
     check_near(figure(table, "count"), 4, 0, "count");
     check_near(figure(table, "sigma"), 3.109126351029605, 1e-6, "sigma");
     check_near(figure(table, "worst"), 4.0, 1e-9, "worst");
-    check_tool_fails("stats --values " + cases_dir + "bad_token.txt", 2, "not a finite number");
-    check_tool_fails("stats --values " + cases_dir + "empty.txt", 2, "holds no value");
+    tool.check_fails("stats --values " + cases_dir + "bad_token.txt", 2, "not a finite number");
+    tool.check_fails("stats --values " + cases_dir + "empty.txt", 2, "holds no value");
 }
 
 void tool_bad_records()
 {
-    check_tool_fails("offset --wave " + work_dir + "missing.txt", 2, "cannot be opened");
-    check_tool_fails("offset --wave " + cases_dir + "bad_nan.txt", 2, "not a finite number");
-    check_tool_fails("offset --wave " + cases_dir + "two_vectors.txt", 2, "vectors");
-    check_tool_fails("offset --wave " + cases_dir + "offset_no_marker.txt", 2, "no step marker");
-    check_tool_fails("offset", 2, "--wave is required");
+    tool.check_fails("offset --wave " + work_dir + "missing.txt", 2, "cannot be opened");
+    tool.check_fails("offset --wave " + cases_dir + "bad_nan.txt", 2, "not a finite number");
+    tool.check_fails("offset --wave " + cases_dir + "two_vectors.txt", 2, "vectors");
+    tool.check_fails("offset --wave " + cases_dir + "offset_no_marker.txt", 2, "no step marker");
+    tool.check_fails("offset", 2, "--wave is required");
 }
 
 }  // namespace
 
 int main()
 {
-    const std::vector<std::pair<std::string, std::function<void()>>> cases = {
+    const std::vector<Case> cases = {
         {"threshold_known_answer", threshold_known_answer},
         {"threshold_sign_swap", threshold_sign_swap},
         {"threshold_memory_factor", threshold_memory_factor},
@@ -756,18 +660,5 @@ int main()
     };
 
     std::filesystem::create_directories(work_dir);
-    int passed = 0;
-    int failed = 0;
-    for (const auto& test : cases) {
-        try {
-            test.second();
-            ++passed;
-            std::cout << "pass  " << test.first << std::endl;
-        } catch (const std::exception& failure) {
-            ++failed;
-            std::cout << "FAIL  " << test.first << ": " << failure.what() << std::endl;
-        }
-    }
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return run_cases(cases);
 }

@@ -1,24 +1,19 @@
 // RUDI pulse, linear eye and start path tests
+#include "check.h"
 #include "pulse.h"
 #include "start_path.h"
-
-#include <sys/wait.h>
 
 #include <cmath>
 #include <complex>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <functional>
-#include <iostream>
-#include <map>
-#include <sstream>
 #include <string>
 #include <vector>
 
 namespace {
 
+using namespace rudi_test;
 using rudi::InputError;
 using rudi::MeasureError;
 using rudi::Pulse;
@@ -26,43 +21,9 @@ using rudi::Waveform;
 
 const std::string cases_dir = "tests/cases/";
 const std::string work_dir = "build/test_pulse/";
-const std::string tool = "build/bin/rudi_measure";
+const Tool tool("build/bin/rudi_measure", work_dir);
 const double pi = 3.14159265358979323846;
 const double ui = 5e-10;
-
-class CaseFailure : public std::runtime_error {
-public:
-    using std::runtime_error::runtime_error;
-};
-
-void check(bool condition, const std::string& message)
-{
-    if (!condition)
-        throw CaseFailure(message);
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& name)
-{
-    if (!(std::fabs(value - expected) <= tolerance)) {
-        std::ostringstream text;
-        text << name << " = " << value << ", expected " << expected << " +- " << tolerance;
-        throw CaseFailure(text.str());
-    }
-}
-
-template <class Error>
-void check_throws(const std::function<void()>& action, const std::string& needle, const std::string& name)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        std::string message = error.what();
-        check(message.find(needle) != std::string::npos,
-              name + ": message '" + message + "' does not contain '" + needle + "'");
-        return;
-    }
-    throw CaseFailure(name + ": no error raised");
-}
 
 // Single pole with a delay, as a channel and CTLE stand-in
 
@@ -158,64 +119,6 @@ void write_wave(const std::string& path, const Waveform& wave)
         }
         file << '\n';
     }
-}
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-// Tool runs
-
-struct ToolRun {
-    int status = -1;
-    std::string out;
-    std::string err;
-};
-
-ToolRun run_tool(const std::string& arguments)
-{
-    check(std::filesystem::exists(tool), tool + " is not built");
-    std::string out_path = work_dir + "tool_stdout.txt";
-    std::string err_path = work_dir + "tool_stderr.txt";
-    std::string command = tool + " " + arguments + " >" + out_path + " 2>" + err_path;
-    int raw = std::system(command.c_str());
-    ToolRun run;
-    run.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-    run.out = read_text(out_path);
-    run.err = read_text(err_path);
-    return run;
-}
-
-std::map<std::string, double> figures(const std::string& out)
-{
-    std::map<std::string, double> result;
-    std::istringstream lines(out);
-    std::string name;
-    std::string equals;
-    double value = 0.0;
-    while (lines >> name >> equals >> value)
-        result[name] = value;
-    return result;
-}
-
-double figure(const std::map<std::string, double>& table, const std::string& name)
-{
-    auto found = table.find(name);
-    check(found != table.end(), "no figure " + name);
-    return found->second;
-}
-
-void check_tool_fails(const std::string& arguments, int status, const std::string& needle)
-{
-    ToolRun run = run_tool(arguments);
-    check(run.status == status, "exit " + std::to_string(run.status) + ", expected " + std::to_string(status) +
-                                    " for: " + arguments);
-    check(run.out.empty(), "figures printed on failure: " + run.out);
-    check(run.err.find(needle) != std::string::npos, "stderr '" + run.err + "' does not name '" + needle + "'");
 }
 
 // Pulse cases
@@ -468,7 +371,7 @@ void tool_pulse_and_eye()
     SinglePole slower = pole;
     slower.pole = 0.4e9;
     write_response(work_dir + "ac_two.txt", {pole, slower}, 31.25e6, 801);
-    ToolRun run = run_tool("pulse --ac " + work_dir + "ac_two.txt --pair 0 --out " + work_dir + "pulse0.txt");
+    ToolRun run = tool.run("pulse --ac " + work_dir + "ac_two.txt --pair 0 --out " + work_dir + "pulse0.txt");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
     check_near(figure(table, "pulse_peak_v"), pole.pulse(figure(table, "pulse_peak_s"), 2.0, 60e-12), 0.004,
@@ -477,19 +380,19 @@ void tool_pulse_and_eye()
     check_near(figure(table, "pulse_points"), 1024, 0, "pulse_points");
     check_near(figure(table, "pulse_step_s"), 3.125e-11, 1e-20, "pulse_step_s");
 
-    run = run_tool("pulse --ac " + work_dir + "ac_two.txt --pair 1 --out " + work_dir + "pulse1.txt");
+    run = tool.run("pulse --ac " + work_dir + "ac_two.txt --pair 1 --out " + work_dir + "pulse1.txt");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check(figure(figures(run.out), "pulse_peak_v") < 1.5, "the slower pole peaks as high as the fast one");
 
     // Errors against a reference, both ways round
-    run = run_tool("linear-eye --pulse " + work_dir + "pulse1.txt --reference " + work_dir + "pulse0.txt");
+    run = tool.run("linear-eye --pulse " + work_dir + "pulse1.txt --reference " + work_dir + "pulse0.txt");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     table = figures(run.out);
     double slow = figure(table, "eye_height_v");
     double fast = figure(table, "reference_eye_height_v");
     check(slow < fast, "the slower pole gives the taller eye");
     check_near(figure(table, "eye_height_error_pct"), 100.0 * (slow - fast) / fast, 1e-6, "height error");
-    run = run_tool("linear-eye --pulse " + work_dir + "pulse0.txt --reference " + work_dir + "pulse1.txt");
+    run = tool.run("linear-eye --pulse " + work_dir + "pulse0.txt --reference " + work_dir + "pulse1.txt");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     table = figures(run.out);
     check_near(figure(table, "eye_height_error_pct"), 100.0 * (fast - slow) / slow, 1e-6, "reversed height error");
@@ -500,13 +403,13 @@ void tool_start_latency_and_average()
 {
     write_wave(work_dir + "latency_input.txt", make_wave({0, 10e-9, 10.2e-9, 20e-9}, {{-0.1, -0.1, 0.1, 0.1}}));
     write_wave(work_dir + "latency_clock.txt", make_wave({0, 10.3e-9, 10.5e-9, 20e-9}, {{0, 0, 1.8, 1.8}}));
-    ToolRun run = run_tool("start-latency --wave " + work_dir + "latency_input.txt --clock " + work_dir +
+    ToolRun run = tool.run("start-latency --wave " + work_dir + "latency_input.txt --clock " + work_dir +
                            "latency_clock.txt --after 5e-9");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     auto table = figures(run.out);
     check_near(figure(table, "crossing_s"), 10.1e-9, 1e-15, "crossing_s");
     check_near(figure(table, "start_latency_s"), 0.3e-9, 1e-15, "start_latency_s at the default threshold");
-    run = run_tool("average --wave " + work_dir + "latency_clock.txt --from 10e-9 --to 20e-9");
+    run = tool.run("average --wave " + work_dir + "latency_clock.txt --from 10e-9 --to 20e-9");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(figures(run.out), "average"), 1.728, 1e-9, "average");
 }
@@ -514,30 +417,23 @@ void tool_start_latency_and_average()
 void tool_bad_inputs()
 {
     const std::string ac = " --ac " + cases_dir;
-    check_tool_fails("pulse" + ac + "ac_uneven.txt --pair 0 --out " + work_dir + "x.txt", 2, "ac_uneven.txt:3:");
-    check_tool_fails("pulse" + ac + "ac_not_from_zero.txt --pair 0 --out " + work_dir + "x.txt", 2, "not at 0 Hz");
-    check_tool_fails("pulse" + ac + "ac_uneven.txt --pair 0", 2, "--out is required");
-    check_tool_fails("pulse" + ac + "ac_uneven.txt --tran x.txt --pair 0 --out " + work_dir + "x.txt", 2,
+    tool.check_fails("pulse" + ac + "ac_uneven.txt --pair 0 --out " + work_dir + "x.txt", 2, "ac_uneven.txt:3:");
+    tool.check_fails("pulse" + ac + "ac_not_from_zero.txt --pair 0 --out " + work_dir + "x.txt", 2, "not at 0 Hz");
+    tool.check_fails("pulse" + ac + "ac_uneven.txt --pair 0", 2, "--out is required");
+    tool.check_fails("pulse" + ac + "ac_uneven.txt --tran x.txt --pair 0 --out " + work_dir + "x.txt", 2,
                      "exactly one of --ac and --tran");
-    check_tool_fails("pulse --out " + work_dir + "x.txt", 2, "exactly one of --ac and --tran");
-    check_tool_fails("pulse" + ac + "ac_uneven.txt --out " + work_dir + "x.txt", 2, "--pair is required");
-    check_tool_fails("linear-eye --pulse " + cases_dir + "pulse_uneven.txt", 2, "pulse_uneven.txt:4:");
-    check_tool_fails("linear-eye --pulse " + cases_dir + "no_such_pulse.txt", 2, "cannot be opened");
-    check_tool_fails("linear-eye --pulse " + cases_dir + "bad_token.txt", 2, "bad_token.txt:3:");
-    check_tool_fails("start-latency --wave " + cases_dir + "two_vectors.txt --clock " + cases_dir +
+    tool.check_fails("pulse --out " + work_dir + "x.txt", 2, "exactly one of --ac and --tran");
+    tool.check_fails("pulse" + ac + "ac_uneven.txt --out " + work_dir + "x.txt", 2, "--pair is required");
+    tool.check_fails("linear-eye --pulse " + cases_dir + "pulse_uneven.txt", 2, "pulse_uneven.txt:4:");
+    tool.check_fails("linear-eye --pulse " + cases_dir + "no_such_pulse.txt", 2, "cannot be opened");
+    tool.check_fails("linear-eye --pulse " + cases_dir + "bad_token.txt", 2, "bad_token.txt:3:");
+    tool.check_fails("start-latency --wave " + cases_dir + "two_vectors.txt --clock " + cases_dir +
                          "clock_small.txt --after 0",
                      2, "1 vectors expected, found 2");
-    check_tool_fails("start-latency --wave " + cases_dir + "clock_small.txt --clock " + cases_dir + "clock_small.txt",
+    tool.check_fails("start-latency --wave " + cases_dir + "clock_small.txt --clock " + cases_dir + "clock_small.txt",
                      2, "--after is required");
-    check_tool_fails("average --wave " + cases_dir + "clock_small.txt --from 1 --to x", 2, "'x' is not a number");
+    tool.check_fails("average --wave " + cases_dir + "clock_small.txt --from 1 --to x", 2, "'x' is not a number");
 }
-
-// Runner
-
-struct Case {
-    std::string name;
-    std::function<void()> body;
-};
 
 }  // namespace
 
@@ -568,18 +464,5 @@ int main()
     };
 
     std::filesystem::create_directories(work_dir);
-    int passed = 0;
-    int failed = 0;
-    for (const auto& test : cases) {
-        try {
-            test.body();
-            ++passed;
-            std::cout << "pass  " << test.name << std::endl;
-        } catch (const std::exception& failure) {
-            ++failed;
-            std::cout << "FAIL  " << test.name << ": " << failure.what() << std::endl;
-        }
-    }
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return run_cases(cases);
 }
