@@ -1,6 +1,6 @@
 # RUDI
 
-RUDI is a rapid-on/off 2 Gb/s NRZ receiver slice on SKY130 for the SerDes ports of a network-switch chip, from the pad to a 16-bit word at 125 MHz. It sleeps between bursts with every bias off and keeps its DCO code, start-delay code and slicer trims in registers. A wake request warms up the bias and the CTLE, and the first transition of the burst releases a held quarter-rate ring oscillator through a calibrated start-delay line. The first sampling edges then land near the eye centre before any loop has acted, so the lane carries data again within tens of nanoseconds of waking.
+RUDI is a rapid-on/off 2 Gb/s NRZ receiver slice on SKY130 for the SerDes ports of a network-switch chip, from the pad to a 16-bit word at 125 MHz. It sleeps between bursts with its signal path and clocks off and only a small reference core alive, and keeps its DCO code, start-delay code and slicer trims in registers. A wake request warms up the bias and the CTLE, and the first transition of the burst releases a held quarter-rate ring oscillator through a calibrated start-delay line. The first sampling edges then land near the eye centre before any loop has acted, so the lane carries data again within tens of nanoseconds of waking.
 
 ```
  rxp/rxn ─ rx_term ─ ctle (2 stages) ─┬─ 4 data slicers ─ retimer ─ dat[7:0] ─┐
@@ -33,25 +33,36 @@ The tt figures of lane_long come from `signoff sim signoff/rudi.toml lane_long -
 
 ## Use
 
-You need the sign-off tool `signoff`, ngspice 45, g++ and Python 3 with NumPy, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog, Yosys and Python 3 with NumPy, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the measurement tool and runs the lane bench `lane_long` at the typical corner |
-| `make check` | builds everything, runs the g++ and script tests, runs `signoff run signoff/rudi.toml` and prints `signoff/pending` |
-| `make plots` | remakes the channel-loss plot and, from the last `make lane`, the eye plot (needs matplotlib) |
+| `make` | builds `rudi_measure`, the link model tools `rudi_link` and `rudi_lane`, the Verilated logic and the logic bench |
+| `make test` | runs the g++ tests of the measurements and the model, and the channel pulse test |
+| `make rtl` | lints and synthesises the logic, and runs the Icarus reset test and the directed testbenches |
+| `make check` | all of the above, then `signoff run signoff/rudi.toml`, then prints `signoff/pending` |
+| `make lane` | runs `lane_long` at tt |
+| `make params` | runs `link_model` at tt, ss and ff and writes the model's parameter files `model/params/*.txt` |
+| `make lane_sleep` | runs the trained `lane_long` at tt started from SLEEP, outside CI |
+| `make dco_table`, `make crossed` | the full DCO table, and the crossed-corner runs, outside CI |
+| `make slicer-offset`, `make ctle-offset`, `make slicer-trim`, `make lane-offset`, `make offset-record` | the offset runs, outside CI |
+| `make plots`, `make model-plots` | the plots of the documents (need matplotlib) |
 
-`make check` is the test command, and CI runs it through `.ci/run`. A whole run took about 23 minutes on 8 cores, because each lane bench simulates about 14 CPU minutes a corner and the corners run in parallel.
+`make check` is the test command, and CI runs it through `.ci/run`.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| doc/lane.md | the lane bench, its code search, and the lane's design notes |
+| doc/lane.md | the lane bench, link_model, the trained codes and the run from SLEEP |
 | doc/channels.md | the channel models and the bench transmitter |
-| doc/ctle.md | termination, bias and CTLE |
+| doc/ctle.md | termination, CTLE and its offset |
 | doc/start_path.md | wake detector and start-delay line |
-| doc/dco.md | DCO current DAC, ring and clock buffers |
-| doc/slicer.md | slicers, slicer bank and retimer |
+| doc/dco.md | bias, DCO current DAC, ring, clock buffers, and the dco and sleep benches |
+| doc/slicer.md | slicers, slicer bank, retimer and the offset benches |
+| doc/logic.md | the logic, its registers, sequences, calibrations and checks |
+| doc/model.md | the link model and the logic bench |
+| doc/model_characterisation.md | the characterisation that feeds the model |
 | doc/measurements.md | the `rudi_measure` tool |
+| doc/crossed_corners.md | the runs at the crossed corners |
 | doc/design_review.rst | the review findings and the runs that cover them |

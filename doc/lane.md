@@ -260,6 +260,6 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 
 **Data clocks d1 and d2 early.** In the first trained run at tt the sampling phase was +0.04 UI at bit 40 and −0.37 UI at bit 127, while the ring ran within 1100 ppm of the table. The rising edges of `ck_d0` to `ck_d3` are not a quarter period apart. At 71 to 73 ns `ck_d1` and `ck_d2` rise about 165 ps (0.33 UI) early against `ck_d0` and `ck_d3` (spacing 331, 505, 661 and 503 ps), and the DCO-path deck of the same run shows the same spacing, so the cause lies in dco_ring or clkbuf and not in the lane deck. Bits 40 and 127 are sampled by different data clocks, which is why the phase differs by 0.41 UI between them. The same spacing is found at ss (`ck_d1` and `ck_d2` 238 ps early) and ff (155 ps early). At ff bits 40 and 127 happen to fall on `ck_d0` and `ck_d3`, so model_phase_error_ui passes there although the fault is present. The model assumes even phases, so the row fails wherever a judged bit falls on `ck_d1` or `ck_d2`, until the clock phases are even.
 
-**Clock held before the wake edge at ss.** At ss `p0` pulses twice between 2.8 and 4.5 ns, just after en_clk rises at 3 ns, and leaves `clk_div` high, while `fire` stays low until the wake edge arrives at 14.8 ns. The bench fails on it. The bits still match from bit 9, but the divider starts in the other phase, which can change the slicers that sample bits 40 and 127. The pulse comes from the enable of start_delay or clkbuf with the ring held, and it has not been looked into further.
+**Ring released in the operating point.** At ss `p0` pulsed twice between 2.8 and 4.5 ns, just after en_clk rose at 3 ns, and left `clk_div` high, while `fire` stayed low until the wake edge arrived. In the CI run of commit 9109b9e the same happened at tt in the start-path run at start-delay code 96, whose first `ck_d0` edges came at 2.4 and 3.7 ns. With iout on, the ring's stop latch (`hold`, `ylatch`) has a second operating point in which it is released, and the operating point of some decks landed there, so the ring ran a cycle or two until its stop window set the latch. The lane run is defined to start with the ring stopped at its held code, so the lane deck now gives the latch a `.nodeset` in the held state when the bias starts settled. The same start-path deck then gave its first `ck_d0` edge at 12.67 ns, after the wake edge. The deck that starts from SLEEP has no such hint, and it started cleanly at tt.
 
 **Cost of the DCO records.** The DCO path simulates at about 1.5 CPU seconds per nanosecond. The records deck (40 cycles from a start, three bands at three codes, a supply step and a second transient 10 °C away) takes about 480 CPU seconds of the 27 CPU minutes of a lane run, the DC survey that picks the band about 70 s, and the trained-code deck about 220 s.
