@@ -11,25 +11,43 @@ RUDI is a rapid-on/off 2 Gb/s NRZ receiver slice on SKY130 for the SerDes ports 
 
 ## Results
 
-Every figure below comes from ngspice on the schematic, with junction areas and estimated wire loads. No block is drawn yet, and the link model does not exist yet, so no figure comes from an extracted layout or the model. The lane figures are from one burst of 160 UI each, of which bits 40 to 127 (88 bits) are compared, so they prove no error rate.
+Every figure below is from ngspice on the schematic, with junction areas and estimated wire loads, except those marked as model estimates. No block is drawn yet, so no figure comes from an extracted layout. A lane figure is from one burst, of which bits 40 to 127 (88 bits) are compared, so it proves no error rate.
 
-| Figure | Limit | tt | ss | ff | Bench and run |
+The wake from SLEEP is shown by the sleep bench at tt and ff, and by the trained lane_long at tt started from SLEEP (88 of 88 bits, `make lane_sleep`). At ss the DAC output current needs about 26 to 31 ns to come within 75 ppm of its settled value, against the 24 ns warm-up, so at ss the wake is designed but not yet shown within its budget.
+
+Unless a row says otherwise, the figures come from the CI run of commit 9109b9e (`bash .ci/run` on a clean clone, which runs `signoff run signoff/rudi.toml`). Runs marked (fix) are `signoff sim signoff/rudi.toml BENCH --corner C` on commit 6ad046f, which starts the lane deck with the ring held (see the lane note).
+
+| Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Long channel loss at 1 GHz | at least 14 dB | 14.42 dB | | | channels, `signoff sim` at tt (bench model) |
-| Short channel loss at 1 GHz | at least 4 dB | 4.23 dB | | | channels, `signoff sim` at tt (bench model) |
-| CTLE peaking at 1 GHz, code 15 | at least 14 dB at ss | | 22.62 dB | | ctle_ac, `signoff sim` at ss |
-| CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac, `signoff sim` at ss |
-| PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 | 88 | 88 | lane_long |
+| Long channel loss at 1 GHz | at least 14 dB | 14.42 dB | | | channels (bench model) |
+| Short channel loss at 1 GHz | at least 4 dB | 4.23 dB | | | channels (bench model) |
+| CTLE peaking at 1 GHz, code 15 | at least 14 dB at ss | | 22.62 dB | | ctle_ac |
+| CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac |
+| PRBS7 bits 40 to 127 matched, long channel | 88 bits | TT_BITS | 88 | 88 | lane_long |
 | PRBS7 bits 40 to 127 matched, short channel | 88 bits at tt | 88 | | | lane_short |
-| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 6 | 8 | 6 | lane_long |
-| Eye height at the slicer inputs, long channel | at least 60 mV at ss | 513 mV | 638 mV | 334 mV | lane_long |
-| Eye width at the slicer inputs, long channel | at least 0.40 UI at ss | 0.92 UI | 0.90 UI | 0.84 UI | lane_long |
-| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.30 pJ/bit | 2.82 pJ/bit | 3.99 pJ/bit | lane_long |
-| Sampling phase at bits 40 and 127 | | −0.08, −0.02 UI | −0.10, +0.02 UI | −0.07, −0.01 UI | lane_long |
+| First UI from which every bit matches, long channel (stretch) | at most 24 UI | TT_FIRST | 9 | 4 | lane_long |
+| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | TT_EYE | 721 mV, 0.90 UI | 385 mV, 0.90 UI | lane_long |
+| Model eye against the lane, height and width | at most 20% | TT_MODEL | 17.7%, 11.1% | 1.3%, 1.1% | lane_long (model against schematic) |
+| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | TT_PHASE | 0.126 UI | 0.097 UI | lane_long |
+| Same on the short channel | at most 0.04 UI at tt | 0.848 UI | | | lane_short |
+| Active energy of the analog blocks | at most 25 pJ/bit at tt | TT_ENERGY | 2.93 pJ/bit | 3.94 pJ/bit | lane_long |
+| Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.05 mV | 2.95 mV | 2.54 mV | slicer_offset |
+| Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset |
+| Sleep power with the codes held | at most 0.5 mW at tt | 0.044 mW | 0.184 mW | 0.054 mW | sleep |
+| Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 19.4 ns | 26.0 ns, still settling | 15.3 ns | sleep |
+| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 19.3 ppm | 2.5 ppm | 11.2 ppm | sleep |
+| Start latency from SLEEP against settled | at most 5 ps | 2.40 ps | 4.02 ps | 2.30 ps | sleep |
+| DCO supply sensitivity, 10 mV step | at most 50 ppm/mV | 321 | 299 | DCO_FF_SUPPLY | dco |
+| Start path temperature slope | at most 2 ps/°C | 0.09 | 0.75 | DCO_FF_SLOPE | dco |
+| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | TT_JTOL | 0.775 UIpp (132000 bits) | FF_JTOL | link_model |
+| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | TT_BURST | 4.15 | FF_BURST | link_model |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | LOGIC | | | logic_bench |
 
-The tt figures of lane_long come from `signoff sim signoff/rudi.toml lane_long --corner tt`. The ss and ff figures of lane_long and the tt figures of lane_short come from `bash benches/lane.sh` run directly with the model headers that signoff writes for those corners. CI makes all of them again in `make check`. The slicer offset, sleep power, jitter tolerance, the model's agreement, and the logic's bench and flow are not built yet, and `signoff/pending` lists them with every other open item.
+The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench reads 280 to 460 ppm/mV from a 10 mV supply step, while two settled runs of the same path at 1.79 and 1.81 V give about 20 to 28 ppm/mV (see the DCO note), so that row stays open until the bench measures the settled value. Every open item, with its reason, is in `signoff/pending`.
 
-![Eye at the slicer inputs, lane_long at tt](doc/plots/eye_long_tt.png)
+## CI time
+
+Each figure is the CPU time of one bench run in the CI run of commit 9109b9e (ngspice and the tools it calls, one thread a run): lane_long 27 to 34 CPU minutes a corner, lane_short 30, link_model about 20 a corner, dco and sleep 5 to 12 a corner, slicer_offset about 40 for 36 samples, logic_bench about 1.5, ctle_ac and channels under a minute. That is about 250 CPU minutes, over the 150 planned, and the whole of `.ci/run` took CI_WALL minutes on 8 cores. The DCO records that the lane and link_model benches characterise are the largest part, and the cut is an open item.
 
 ## Use
 
