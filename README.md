@@ -37,17 +37,17 @@ Unless a row says otherwise, the figures come from the CI run of commit 9109b9e 
 | Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 19.4 ns | 26.0 ns, still settling | 15.3 ns | sleep |
 | Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 19.3 ppm | 2.5 ppm | 11.2 ppm | sleep |
 | Start latency from SLEEP against settled | at most 5 ps | 2.40 ps | 4.02 ps | 2.30 ps | sleep |
-| DCO supply sensitivity, 10 mV step | at most 50 ppm/mV | 321 | 299 | DCO_FF_SUPPLY | dco |
-| Start path temperature slope | at most 2 ps/°C | 0.09 | 0.75 | DCO_FF_SLOPE | dco |
-| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | TT_JTOL | 0.775 UIpp (132000 bits) | FF_JTOL | link_model |
-| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | TT_BURST | 4.15 | FF_BURST | link_model |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | LOGIC | | | logic_bench |
+| DCO supply sensitivity, 10 mV step | at most 50 ppm/mV | 321 | 299 | 284 | dco |
+| Start path temperature slope | at most 2 ps/°C | 0.09 | 0.75 | 0.004 | dco |
+| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | TT_JTOL | 0.775 UIpp (132000 bits) | 0.825 UIpp (144000 bits) | link_model |
+| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | TT_BURST | 4.15 | 1.72 | link_model |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench, `signoff sim` on commit 6ad046f with the parameter files |
 
 The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench reads 280 to 460 ppm/mV from a 10 mV supply step, while two settled runs of the same path at 1.79 and 1.81 V give about 20 to 28 ppm/mV (see the DCO note), so that row stays open until the bench measures the settled value. Every open item, with its reason, is in `signoff/pending`.
 
 ## CI time
 
-Each figure is the CPU time of one bench run in the CI run of commit 9109b9e (ngspice and the tools it calls, one thread a run): lane_long 27 to 34 CPU minutes a corner, lane_short 30, link_model about 20 a corner, dco and sleep 5 to 12 a corner, slicer_offset about 40 for 36 samples, logic_bench about 1.5, ctle_ac and channels under a minute. That is about 250 CPU minutes, over the 150 planned, and the whole of `.ci/run` took CI_WALL minutes on 8 cores. The DCO records that the lane and link_model benches characterise are the largest part, and the cut is an open item.
+Each figure is the CPU time of one bench run in the CI run of commit 9109b9e (ngspice and the tools it calls, one thread a run): lane_long 27 to 34 CPU minutes a corner, lane_short 30, link_model about 20 a corner, dco and sleep 5 to 12 a corner, slicer_offset about 40 for 36 samples, logic_bench about 1.5, ctle_ac and channels under a minute. That is about 250 CPU minutes, over the 150 planned, and the whole of `.ci/run` took 50 minutes on 8 cores, with other runs sharing the machine. The DCO records that the lane and link_model benches characterise are the largest part, and the cut is an open item.
 
 ## Use
 
