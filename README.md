@@ -23,14 +23,14 @@ Unless a row says otherwise, the figures come from the CI run of commit 9109b9e 
 | Short channel loss at 1 GHz | at least 4 dB | 4.23 dB | | | channels (bench model) |
 | CTLE peaking at 1 GHz, code 15 | at least 14 dB at ss | | 22.62 dB | | ctle_ac |
 | CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac |
-| PRBS7 bits 40 to 127 matched, long channel | 88 bits | TT_BITS | 88 | 88 | lane_long |
+| PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 (fix) | 88 | 88 | lane_long |
 | PRBS7 bits 40 to 127 matched, short channel | 88 bits at tt | 88 | | | lane_short |
-| First UI from which every bit matches, long channel (stretch) | at most 24 UI | TT_FIRST | 9 | 4 | lane_long |
-| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | TT_EYE | 721 mV, 0.90 UI | 385 mV, 0.90 UI | lane_long |
-| Model eye against the lane, height and width | at most 20% | TT_MODEL | 17.7%, 11.1% | 1.3%, 1.1% | lane_long (model against schematic) |
-| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | TT_PHASE | 0.126 UI | 0.097 UI | lane_long |
+| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 7 (fix) | 9 | 4 | lane_long |
+| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 470 mV, 0.88 UI (fix) | 721 mV, 0.90 UI | 385 mV, 0.90 UI | lane_long |
+| Model eye against the lane, height and width | at most 20% | 14.5%, 5.7% (fix) | 17.7%, 11.1% | 1.3%, 1.1% | lane_long (model against schematic) |
+| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | 0.109 UI (fix) | 0.126 UI | 0.097 UI | lane_long |
 | Same on the short channel | at most 0.04 UI at tt | 0.848 UI | | | lane_short |
-| Active energy of the analog blocks | at most 25 pJ/bit at tt | TT_ENERGY | 2.93 pJ/bit | 3.94 pJ/bit | lane_long |
+| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.21 pJ/bit (fix) | 2.93 pJ/bit | 3.94 pJ/bit | lane_long |
 | Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.05 mV | 2.95 mV | 2.54 mV | slicer_offset |
 | Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset |
 | Sleep power with the codes held | at most 0.5 mW at tt | 0.044 mW | 0.184 mW | 0.054 mW | sleep |
@@ -39,8 +39,8 @@ Unless a row says otherwise, the figures come from the CI run of commit 9109b9e 
 | Start latency from SLEEP against settled | at most 5 ps | 2.40 ps | 4.02 ps | 2.30 ps | sleep |
 | DCO supply sensitivity, 10 mV step | at most 50 ppm/mV | 321 | 299 | 284 | dco |
 | Start path temperature slope | at most 2 ps/°C | 0.09 | 0.75 | 0.004 | dco |
-| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | TT_JTOL | 0.775 UIpp (132000 bits) | 0.825 UIpp (144000 bits) | link_model |
-| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | TT_BURST | 4.15 | 1.72 | link_model |
+| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.812 UIpp (144000 bits, fix) | 0.775 UIpp (132000 bits) | 0.825 UIpp (144000 bits) | link_model |
+| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | 1.72 (fix) | 4.15 | 1.72 | link_model |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench, `signoff sim` on commit 6ad046f with the parameter files |
 
 The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench reads 280 to 460 ppm/mV from a 10 mV supply step, while two settled runs of the same path at 1.79 and 1.81 V give about 20 to 28 ppm/mV (see the DCO note), so that row stays open until the bench measures the settled value. Every open item, with its reason, is in `signoff/pending`.
