@@ -21,6 +21,10 @@ PULSE_STEP = UI / 16
 PULSE_TRIM = 1e-3
 NOISE_TOP = 20e9
 START_SD_CODES = (32, 96)
+# The first start-path run goes on for the judged bits and the ring's first cycles in the whole receiver
+TOP_CYCLES = 40
+EYE_FIRST, EYE_LAST = 40, 127
+EYE_MAX_DELAY_UI = 16
 EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
 ARM_LEAD = 5.5e-9
@@ -32,7 +36,7 @@ CHECK_CORNER = "tt"
 SCALARS = ["slicer_offset_sigma", "slicer_trim_step", "slicer_trim_range", "slicer_noise_rms",
            "ctle_offset_sigma", "dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c",
            "power_active", "power_sleep", "warmup"]
-TABLES = ["pulse", "baseline", "dco", "start_latency", "start_cycle"]
+TABLES = ["pulse", "baseline", "dco", "start_latency", "start_crossing", "ctle_delay", "start_cycle"]
 
 
 class CharacteriseError(Exception):
@@ -50,8 +54,9 @@ def figure(name, value):
 class Characterisation:
     def __init__(self, lane):
         self.lane = lane
-        self.records = {"pulse": [], "baseline": [], "dco": [], "start_latency": [],
-                        "start_cycle": []}
+        self.records = {"pulse": [], "baseline": [], "dco": [], "start_latency": [], "start_crossing": [],
+                        "ctle_delay": [], "start_cycle": []}
+        self.top_cycles = []
         self.scalars = {}
         self.sources = {}
         self.costs = {}
@@ -211,20 +216,27 @@ class Characterisation:
         # wake edge at least 5 ns after arm at the receiver, and room for the slowest start and one ring cycle
         flight = chosen["pulse"]["pulse_t0_s"] + UI
         idle = max(2e-9, ARM_TIME + ARM_LEAD - flight)
-        tstop = idle + chosen["pulse"]["pulse_peak_s"] + START_ALLOWANCE + 1e-9 + 1 / frequency
-        lane.setup["tx"], _ = lane.transmitter("tx_start", 1, idle, int(tstop / UI) + 4)
+        first_edge = idle + chosen["pulse"]["pulse_peak_s"] + START_ALLOWANCE
+        tstop = first_edge + 1e-9 + 1 / frequency
+
+        # the first run also covers the judged bits and the ring's first cycles
+        eye_end = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
+        long_tstop = max(eye_end, first_edge + (TOP_CYCLES + 1) / frequency)
+        lane.setup["tx"], sent = lane.transmitter("tx_start", 1, idle, int(long_tstop / UI) + 4)
 
         jobs = []
         for sd_code in START_SD_CODES:
             writes = [(f"start_input_sd{sd_code}.txt", ["v(xrx.ctlep,xrx.ctlen)"]),
                       (f"start_clock_sd{sd_code}.txt", ["v(xrx.ck_d0)"])]
-            deck = decks.lane_deck(lane.setup, channel, dict(codes, sd_code=sd_code), tstop, writes,
+            run_tstop = long_tstop if sd_code == START_SD_CODES[0] else tstop
+            deck = decks.lane_deck(lane.setup, channel, dict(codes, sd_code=sd_code), run_tstop, writes,
                                    {"en_clk": EN_CLK_TIME, "arm": ARM_TIME})
             deck.lines = [line.replace("wrdata power.txt", f"wrdata power_sd{sd_code}.txt") for line in deck.lines]
             jobs.append((deck, f"start_{channel}_sd{sd_code}",
                          [name for name, _ in writes] + [f"power_sd{sd_code}.txt"]))
         self.simulate(jobs, "start path")
 
+        crossings = []
         for sd_code in START_SD_CODES:
             result = self.timed_measure("start path", "start-latency", "--wave", f"start_input_sd{sd_code}.txt",
                                         "--clock", f"start_clock_sd{sd_code}.txt", "--after", ARM_TIME + 1e-9,
@@ -235,10 +247,12 @@ class Characterisation:
             self.records["start_latency"].append(
                 f"start_latency {channel} {chosen['code']} {sd_code} {result['start_latency_s']:.6e}")
             figure(f"start_latency_{channel}_sd{sd_code}_ps", f"{result['start_latency_s'] * 1e12:.1f}")
+            crossings.append(result["crossing_s"] - idle)
 
             # supply power over one ring cycle once the clocks run
             if sd_code != START_SD_CODES[0]:
                 continue
+            self.top_ring(channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"], frequency, band, dco_code)
             start = result["clock_edge_s"] + 1e-9
             end = start + 1 / frequency
             if end > tstop:
@@ -252,6 +266,38 @@ class Characterisation:
                                             f"start-delay code {sd_code}, over one ring cycle from 1 ns after the "
                                             f"first ck_d0 edge")
             figure("power_active_mw", f"{power * 1e3:.3f}")
+
+        # The first crossing of the preamble does not depend on the start delay, so the runs must agree
+        if abs(crossings[0] - crossings[1]) > 1e-12:
+            raise CharacteriseError(f"the first crossing differs by {abs(crossings[0] - crossings[1]) * 1e12:.1f} ps "
+                                    "between the start-path runs")
+        log(f"{channel} code {chosen['code']}: first crossing {crossings[0] * 1e12:.1f} ps after the wake edge "
+            f"leaves the transmitter")
+        self.records["start_crossing"].append(f"start_crossing {channel} {chosen['code']} {crossings[0]:.6e}")
+        figure(f"start_crossing_{channel}_ps", f"{crossings[0] * 1e12:.1f}")
+        self.ctle_delay(channel, f"start_input_sd{START_SD_CODES[0]}.txt", sent, idle)
+
+    # centre of the transient eye in the start-path run against the pulse superposition
+    def ctle_delay(self, channel, wave, sent, idle):
+        chosen = self.chosen[channel]
+        pulse_file = f"pulse_{channel}_c{chosen['code']}.txt"
+        shift = self.timed_measure("start path", "eye-shift", "--wave", wave, "--pulse", pulse_file,
+                                   "--baseline", chosen["baseline"], "--sent", sent, "--t-wake", idle, "--ui", UI,
+                                   "--first", EYE_FIRST, "--last", EYE_LAST, "--max-delay-ui", EYE_MAX_DELAY_UI)
+        log(f"{channel} code {chosen['code']}: transient eye centre {shift['transient_centre_s'] * 1e9:.4f} ns, "
+            f"linear {shift['linear_centre_s'] * 1e9:.4f} ns after the wake edge, bits {EYE_FIRST} to {EYE_LAST}")
+        self.records["ctle_delay"].append(f"ctle_delay {channel} {chosen['code']} {shift['eye_shift_s']:.6e}")
+        figure(f"ctle_delay_{channel}_ps", f"{shift['eye_shift_s'] * 1e12:.1f}")
+
+    # first ring cycles in the whole receiver over the DCO path's settled period at the same codes
+    def top_ring(self, channel, clock, first_edge, frequency, band, dco_code):
+        ratios = self.timed_measure("start path", "ring-cycles", "--clock", clock, "--after", first_edge - 1e-12,
+                                    "--cycles", TOP_CYCLES, "--hz", frequency, "--threshold", self.lane.vdd / 2)
+        self.top_cycles = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}" for k in range(1, TOP_CYCLES + 1)]
+        late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
+        log(f"ring in the whole receiver, band {band} code {dco_code}: cycle 1 at {ratios['ratio_1']:.5f}, cycles "
+            f"21 to {TOP_CYCLES} at {(late - 1) * 1e6:+.0f} ppm of the DCO path's period")
+        figure(f"top_ring_late_ppm_{channel}", f"{(late - 1) * 1e6:.0f}")
 
     # DCO codes for the start path
     def dco_codes(self):
@@ -285,6 +331,8 @@ class Characterisation:
         words = line.split()
         if not words:
             return
+        if words[0] == "start_cycle" and self.top_cycles:
+            return
         if words[0] in TABLES:
             self.records[words[0]].append(line)
         elif words[0] in SCALARS and len(words) == 2:
@@ -309,7 +357,10 @@ class Characterisation:
                 lines.append(f"{name} {self.scalars[name]:.6e}")
             else:
                 missing.append(name)
-        for table in ("dco", "start_latency", "start_cycle"):
+        if self.top_cycles:
+            self.records["start_cycle"] = self.top_cycles
+            lines.append("# start_cycle from the start-path run in the whole receiver, over the DCO path's period")
+        for table in ("dco", "start_latency", "start_crossing", "ctle_delay", "start_cycle"):
             if self.records[table]:
                 lines += self.records[table]
             else:

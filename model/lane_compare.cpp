@@ -89,4 +89,53 @@ WakeArrival wake_arrival(const Waveform& wave, int pad_vector, double idle_end, 
     return result;
 }
 
+Waveform linear_wave(const Pulse& pulse, double baseline, const std::vector<int>& sent, double t_wake, double ui,
+                     double from, double to)
+{
+    if (pulse.values.size() < 2 || !(pulse.step > 0.0))
+        throw InputError("the pulse needs at least two samples and a positive step");
+    if (!(ui > 0.0) || !(to > from))
+        throw InputError("the linear wave needs a positive UI and a window that ends after it starts");
+
+    // Sample on the model's grid, a hundredth of a UI from the wake edge
+    double step = ui / 100.0;
+    double pulse_end = pulse.time(pulse.values.size() - 1);
+    long first = static_cast<long>(std::ceil((from - t_wake) / step));
+    long last = static_cast<long>(std::floor((to - t_wake) / step));
+    Waveform wave;
+    wave.source = "linear wave";
+    wave.vectors.assign(1, {});
+    for (long k = first; k <= last; ++k) {
+        double since = static_cast<double>(k) * step;
+        double value = baseline;
+        long newest = std::min(static_cast<long>(std::floor((since - pulse.t0) / ui)),
+                               static_cast<long>(sent.size()) - 1);
+        long oldest = std::max(0L, static_cast<long>(std::ceil((since - pulse_end) / ui)));
+        for (long n = oldest; n <= newest; ++n)
+            if (sent[static_cast<size_t>(n)])
+                value += pulse.at(since - static_cast<double>(n) * ui);
+        wave.time.push_back(t_wake + since);
+        wave.vectors[0].push_back(value);
+    }
+    if (wave.time.size() < 2)
+        throw InputError("the linear wave window holds under two samples");
+    return wave;
+}
+
+EyeShift eye_shift(const Waveform& transient, const Pulse& pulse, double baseline, const std::vector<int>& sent,
+                   const EyeSettings& settings)
+{
+    if (transient.vectors.size() != 1 || transient.time.size() < 2)
+        throw InputError(transient.source + ": the slicer input needs exactly one vector and two samples");
+
+    EyeShift result;
+    result.transient = measure_eye(transient, sent, settings);
+    Waveform linear = linear_wave(pulse, baseline, sent, settings.t_wake, settings.ui, transient.time.front(),
+                                  transient.time.back());
+    result.linear = measure_eye(linear, sent, settings);
+    auto centre = [&settings](const Eye& eye) { return eye.delay + eye.centre_ui * settings.ui; };
+    result.shift = centre(result.transient) - centre(result.linear);
+    return result;
+}
+
 }  // namespace rudi

@@ -2,6 +2,7 @@
 #pragma once
 
 #include "measure.h"
+#include "pulse.h"
 
 #include <vector>
 
@@ -32,5 +33,18 @@ struct WakeArrival {
 // peak-to-peak swing of each listed vector up to that instant
 WakeArrival wake_arrival(const Waveform& wave, int pad_vector, double idle_end, double rise_fraction,
                          const std::vector<int>& swing_vectors);
+
+// Eye centre of a transient slicer input less that of the linear wave built from a pulse response over the
+// same sent bits, both measured as rudi_measure eye measures the lane
+struct EyeShift {
+    Eye transient;
+    Eye linear;
+    double shift = 0.0;
+};
+
+Waveform linear_wave(const Pulse& pulse, double baseline, const std::vector<int>& sent, double t_wake, double ui,
+                     double from, double to);
+EyeShift eye_shift(const Waveform& transient, const Pulse& pulse, double baseline, const std::vector<int>& sent,
+                   const EyeSettings& settings);
 
 }  // namespace rudi

@@ -54,11 +54,12 @@ double Channel::value(double time, int ctle_code) const
 {
     const PulseResponse& pulse = params_.pulse(name_, ctle_code);
     double sum = params_.baseline(name_, ctle_code);
+    double delay = params_.ctle_delay(name_, ctle_code);
 
     // Add the pulse of every 1 whose response reaches this instant, latest burst first
     for (auto burst_it = bursts_.rbegin(); burst_it != bursts_.rend(); ++burst_it) {
         const Burst& burst = *burst_it;
-        double since = time - burst.start;
+        double since = time - burst.start - delay;
         if (since < pulse.t0)
             continue;
         if (since > burst.ui * static_cast<double>(burst.bits.size()) + pulse.end())
@@ -77,10 +78,11 @@ double Channel::value(double time, int ctle_code) const
 bool Channel::quiet(double from, double to, int ctle_code) const
 {
     const PulseResponse& pulse = params_.pulse(name_, ctle_code);
+    double delay = params_.ctle_delay(name_, ctle_code);
     for (auto burst = bursts_.rbegin(); burst != bursts_.rend(); ++burst) {
-        if (to >= burst->start + pulse.t0 && from <= burst->end() + pulse.end())
+        if (to >= burst->start + delay + pulse.t0 && from <= burst->end() + delay + pulse.end())
             return false;
-        if (from > burst->end() + pulse.end())
+        if (from > burst->end() + delay + pulse.end())
             break;
     }
     return true;

@@ -173,6 +173,24 @@ double LinkParams::start_latency(const std::string& channel, int ctle_code, int 
     return interpolate(found->second, sd_code, source + ": start_latency of " + code_name(channel, ctle_code));
 }
 
+double LinkParams::start_crossing(const std::string& channel, int ctle_code) const
+{
+    auto found = start_crossings.find({channel, ctle_code});
+    if (found == start_crossings.end())
+        throw InputError(source + ": no start_crossing record for " + code_name(channel, ctle_code));
+    return found->second;
+}
+
+double LinkParams::ctle_delay(const std::string& channel, int ctle_code) const
+{
+    auto found = ctle_delays.find({channel, ctle_code});
+    if (found != ctle_delays.end())
+        return found->second;
+    if (start_latencies.count({channel, ctle_code}))
+        throw InputError(source + ": no ctle_delay record for " + code_name(channel, ctle_code));
+    return 0.0;
+}
+
 LinkParams read_link_params(const std::string& path)
 {
     std::ifstream file(path);
@@ -261,6 +279,15 @@ LinkParams read_link_params(const std::string& path)
             if (!codes.emplace(sd_code, record.positive(3)).second)
                 record.fail("start_latency for " + code_name(channel, ctle_code) + " sd code " +
                             std::to_string(sd_code) + " is given twice");
+        } else if (keyword == "start_crossing" || keyword == "ctle_delay") {
+            record.expect(3);
+            std::string channel = record.text(0);
+            int code = record.integer(1, 0, 15);
+            bool crossing = keyword == "start_crossing";
+            auto& table = crossing ? params.start_crossings : params.ctle_delays;
+            double value = crossing ? record.positive(2) : record.number(2);
+            if (!table.emplace(std::make_pair(channel, code), value).second)
+                record.fail(keyword + " for " + code_name(channel, code) + " is given twice");
         } else if (keyword == "start_cycle") {
             record.expect(2);
             int cycle = record.integer(0, 1, start_cycle_count);
@@ -284,6 +311,13 @@ LinkParams read_link_params(const std::string& path)
         throw InputError(path + ": no dco record");
     if (params.start_latencies.empty())
         throw InputError(path + ": no start_latency record");
+    for (const auto& latency : params.start_latencies) {
+        std::string name = code_name(latency.first.first, latency.first.second);
+        if (!params.start_crossings.count(latency.first))
+            throw InputError(path + ": start_latency for " + name + " has no start_crossing record");
+        if (!params.ctle_delays.count(latency.first))
+            throw InputError(path + ": start_latency for " + name + " has no ctle_delay record");
+    }
     for (int cycle = 1; cycle <= start_cycle_count; ++cycle)
         if (!cycles_seen.count(cycle))
             throw InputError(path + ": start_cycle " + std::to_string(cycle) + " is missing");

@@ -41,6 +41,8 @@ struct LinkParams {
     double dco_temp_ppm_per_c = 0.0;
 
     std::map<std::pair<std::string, int>, std::map<int, double>> start_latencies;
+    std::map<std::pair<std::string, int>, double> start_crossings;
+    std::map<std::pair<std::string, int>, double> ctle_delays;
     double start_slope_ps_per_c = 0.0;
     std::vector<double> start_cycles;
 
@@ -54,6 +56,10 @@ struct LinkParams {
     std::vector<int> ctle_codes(const std::string& channel) const;
     double dco_hz(int band, int code) const;
     double start_latency(const std::string& channel, int ctle_code, int sd_code) const;
+    double start_crossing(const std::string& channel, int ctle_code) const;
+
+    // Zero for a code without a start latency, which the lane can't train on and the model only ranks by its eye
+    double ctle_delay(const std::string& channel, int ctle_code) const;
 };
 
 LinkParams read_link_params(const std::string& path);

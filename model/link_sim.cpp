@@ -163,6 +163,30 @@ void LinkSim::fire_at(double time)
 double LinkSim::find_detection(double from, double to)
 {
     int code = outputs_.ctle_code;
+    double crossing = params_.start_crossing(channel_.name(), code);
+    const PulseResponse& pulse = params_.pulse(channel_.name(), code);
+    double delay = params_.ctle_delay(channel_.name(), code);
+
+    // Fire a burst from a steady 0 at its measured first crossing. The linear wave crosses earlier because
+    // the CTLE is compressed at the steady-0 level, so it is only searched outside a burst's first edge.
+    for (const Burst& burst : channel_.bursts()) {
+        double arrival = burst.start + crossing;
+        if (arrival < from)
+            continue;
+        double lead = std::min(to, burst.start + delay + pulse.t0);
+        if (from < lead) {
+            double found = linear_detection(from, lead);
+            if (found < infinity)
+                return found;
+        }
+        return arrival <= to ? arrival : infinity;
+    }
+    return linear_detection(from, to);
+}
+
+double LinkSim::linear_detection(double from, double to)
+{
+    int code = outputs_.ctle_code;
 
     // The comparator is level sensitive: a positive input fires at once
     if (channel_.quiet(from, to, code)) {

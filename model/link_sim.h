@@ -131,6 +131,7 @@ private:
     void load_retimer();
     double settled_hz() const;
     double find_detection(double from, double to);
+    double linear_detection(double from, double to);
     void record_phase(double instant);
 
     const LinkParams& params_;

@@ -208,13 +208,12 @@ int run_eye(const Options& options)
              ", so no sampling phase");
         return 0;
     }
-    rudi::Waveform wave = rudi::model_wave(params, channel, codes.ctle_code, settings.last + 40);
-    double detection = rudi::first_detection(wave);
+    double detection = params.start_crossing(channel, codes.ctle_code);
     double end = eye.delay + (settings.last + 4) * params.ui;
     rudi::Waveform clocks = rudi::model_clocks(params, channel, codes, vdd, temp, detection, end);
     std::vector<double> phases = rudi::sampling_phases(clocks, 0.5, 0.0, params.ui, eye.delay, eye.centre_ui,
                                                        {settings.first, settings.last});
-    note("wake edge detected " + real(detection * 1e9) + " ns after it was sent");
+    note("wake edge detected " + real(detection * 1e9) + " ns after it was sent, at the measured first crossing");
     figure("model_sampling_phase_bit" + std::to_string(settings.first) + "_ui", phases[0]);
     figure("model_sampling_phase_bit" + std::to_string(settings.last) + "_ui", phases[1]);
     return 0;

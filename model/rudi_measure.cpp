@@ -35,6 +35,9 @@ const char* usage_text =
     " [--edge 6e-11] [--amplitude 2] [--step 3.125e-11] [--trim 0] [--tail-limit 0.01]\n"
     "  rudi_measure linear-eye --pulse PULSE.txt [--reference PULSE.txt] [--ui 5e-10] [--bins 128] [--baseline V]\n"
     "  rudi_measure start-latency --wave V.txt --clock CK.txt --after T [--threshold V]\n"
+    "  rudi_measure eye-shift --wave V.txt --pulse PULSE.txt --baseline V --sent SENT.txt --t-wake T --ui 5e-10"
+    " --first 40 --last 127 [--bins 100] [--max-delay-ui 16]\n"
+    "  rudi_measure ring-cycles --clock CK.txt --after T --cycles N --hz F [--threshold V]\n"
     "  rudi_measure offset --wave OFFSET.txt [--per-step 4] [--read-delay 1e-9] [--input-lead 5e-11]"
     " [--guard 5e-4] [--max-gap 6e-4] [--threshold V] [--search-only]\n"
     "  rudi_measure trim --clock CLK.txt --slicers Q0.txt,Q1.txt --trims 0,3 --ramp FROM,TO --tstop T"
@@ -333,6 +336,46 @@ Figures run_start_latency(const Options& options)
         {"clock_edge_s", real_text(result.clock_edge)},
         {"start_latency_s", real_text(result.latency)},
     };
+}
+
+Figures run_eye_shift(const Options& options)
+{
+    rudi::EyeSettings settings;
+    settings.t_wake = options.number("t-wake");
+    settings.ui = options.number("ui");
+    settings.first = options.integer("first");
+    settings.last = options.integer("last");
+    settings.bins = options.integer("bins", 100);
+    settings.max_delay_ui = options.number("max-delay-ui", 16.0);
+    rudi::Waveform wave = rudi::read_wrdata(options.text("wave"), 1);
+    rudi::Pulse pulse = rudi::read_pulse(options.text("pulse"));
+    std::vector<int> sent = rudi::read_bits(options.text("sent"));
+    double baseline = options.number("baseline");
+    std::cerr << "eye-shift: bits " << settings.first << ".." << settings.last << ", baseline " << baseline << " V\n";
+
+    rudi::EyeShift result = rudi::eye_shift(wave, pulse, baseline, sent, settings);
+    auto centre = [&settings](const rudi::Eye& eye) { return eye.delay + eye.centre_ui * settings.ui; };
+    return {
+        {"transient_centre_s", real_text(centre(result.transient))},
+        {"linear_centre_s", real_text(centre(result.linear))},
+        {"transient_eye_height_mv", real_text(result.transient.height * 1e3)},
+        {"linear_eye_height_mv", real_text(result.linear.height * 1e3)},
+        {"eye_shift_s", real_text(result.shift)},
+    };
+}
+
+Figures run_ring_cycles(const Options& options)
+{
+    rudi::Waveform clock = rudi::read_wrdata(options.text("clock"), 1);
+    double threshold = options.number("threshold", 0.5 * clock.max_value());
+    int cycles = options.integer("cycles");
+    std::vector<double> ratios = rudi::cycle_ratios(clock, threshold, options.number("after"), cycles,
+                                                    options.number("hz"));
+    std::cerr << "ring-cycles: " << cycles << " cycles, threshold " << threshold << " V\n";
+    Figures figures;
+    for (size_t k = 0; k < ratios.size(); ++k)
+        figures.emplace_back("ratio_" + std::to_string(k + 1), real_text(ratios[k]));
+    return figures;
 }
 
 std::vector<std::string> split_list(const Options& options, const std::string& name, size_t count)
@@ -828,6 +871,11 @@ int main(int argc, char** argv)
             figures = run_edgefit(Options(argc, argv, {"clock", "after", "before", "skip", "phases", "threshold"}, {}));
         } else if (command == "arrival") {
             figures = run_arrival(Options(argc, argv, {"wave", "idle-end", "vector", "rise", "swing-vectors"}, {}));
+        } else if (command == "eye-shift") {
+            figures = run_eye_shift(Options(argc, argv, {"wave", "pulse", "baseline", "sent", "t-wake", "ui", "first",
+                                                         "last", "bins", "max-delay-ui"}, {}));
+        } else if (command == "ring-cycles") {
+            figures = run_ring_cycles(Options(argc, argv, {"clock", "after", "cycles", "hz", "threshold"}, {}));
         } else if (command == "model-error") {
             figures = run_model_error(
                 Options(argc, argv, {"model-eye", "lane-eye", "model-phases", "lane-phases"}, {}));

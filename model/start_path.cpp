@@ -2,6 +2,7 @@
 #include "start_path.h"
 
 #include <algorithm>
+#include <cmath>
 #include <sstream>
 
 namespace rudi {
@@ -74,6 +75,30 @@ double window_average(const Waveform& wave, double from, double to)
         previous = current;
     }
     return area / (to - from);
+}
+
+std::vector<double> cycle_ratios(const Waveform& clock, double threshold, double after, int cycles,
+                                 double reference_hz)
+{
+    if (clock.vectors.size() != 1)
+        throw InputError(clock.source + ": the clock file must hold exactly one vector");
+    if (cycles < 1)
+        throw InputError("at least one cycle is needed");
+    if (!(reference_hz > 0.0) || !std::isfinite(reference_hz))
+        throw InputError("the reference frequency must be positive");
+
+    // Edges from the first one after the start-up
+    std::vector<double> edges = rising_crossings(clock.time, clock.vectors[0], threshold);
+    auto first = std::find_if(edges.begin(), edges.end(), [after](double t) { return t > after; });
+    long available = static_cast<long>(edges.end() - first) - 1;
+    if (available < cycles)
+        throw MeasureError(clock.source + ": " + std::to_string(std::max(available, 0L)) + " whole cycles after " +
+                           number_text(after) + " s, " + std::to_string(cycles) + " needed");
+
+    std::vector<double> ratios;
+    for (int k = 0; k < cycles; ++k)
+        ratios.push_back((first[k + 1] - first[k]) * reference_hz);
+    return ratios;
 }
 
 }  // namespace rudi

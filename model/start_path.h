@@ -3,6 +3,8 @@
 
 #include "measure.h"
 
+#include <vector>
+
 namespace rudi {
 
 // First upward zero crossing of the slicer input after a time, and the first clock edge after it
@@ -16,5 +18,9 @@ StartLatency start_latency(const Waveform& input, const Waveform& clock, double 
 
 // Mean of a vector over a time window
 double window_average(const Waveform& wave, double from, double to);
+
+// Period of each of the first cycles from the first rising clock edge after a time, over a reference period
+std::vector<double> cycle_ratios(const Waveform& clock, double threshold, double after, int cycles,
+                                 double reference_hz);
 
 }  // namespace rudi

@@ -2,6 +2,8 @@
 #include "check.h"
 #include "lane_compare.h"
 #include "measure.h"
+#include "pulse.h"
+#include "start_path.h"
 
 #include <cmath>
 #include <filesystem>
@@ -118,6 +120,121 @@ void arrival_bad_inputs()
                                "idle end past the wave");
 }
 
+// Pulse two UI wide with no neighbouring cursor, a preamble and PRBS7 after it
+rudi::Pulse smooth_pulse()
+{
+    rudi::Pulse pulse;
+    pulse.t0 = 1e-9;
+    pulse.step = 31.25e-12;
+    for (int i = 0; i <= 32; ++i)
+        pulse.values.push_back(0.2 * (1.0 - std::cos(2.0 * M_PI * i / 32.0)));
+    return pulse;
+}
+
+std::vector<int> burst_bits()
+{
+    std::vector<int> bits;
+    for (int n = 0; n < 16; ++n)
+        bits.push_back(n % 2 == 0 ? 1 : 0);
+    std::vector<int> prbs = rudi::prbs7_period();
+    bits.insert(bits.end(), prbs.begin(), prbs.end());
+    bits.insert(bits.end(), prbs.begin(), prbs.begin() + 24);
+    return bits;
+}
+
+rudi::EyeSettings shift_settings()
+{
+    rudi::EyeSettings settings;
+    settings.t_wake = 2e-9;
+    settings.ui = 500e-12;
+    settings.first = 40;
+    settings.last = 127;
+    settings.max_delay_ui = 16.0;
+    return settings;
+}
+
+rudi::Waveform delayed_wave(double delay)
+{
+    rudi::EyeSettings settings = shift_settings();
+    rudi::Waveform wave = rudi::linear_wave(smooth_pulse(), -0.2, burst_bits(), settings.t_wake, settings.ui, 0.0,
+                                            90e-9);
+    for (double& time : wave.time)
+        time += delay;
+    wave.source = "delayed wave";
+    return wave;
+}
+
+void eye_shift_known_answer()
+{
+    // The pulse peaks 1.5 ns after its bit starts, so the linear eye centre sits there
+    rudi::EyeSettings settings = shift_settings();
+    rudi::EyeShift none = rudi::eye_shift(delayed_wave(0.0), smooth_pulse(), -0.2, burst_bits(), settings);
+    check_near(none.linear.delay + none.linear.centre_ui * settings.ui, 1.5e-9, 5e-12, "linear centre");
+    check_near(none.shift, 0.0, 1e-15, "no delay");
+
+    rudi::EyeShift late = rudi::eye_shift(delayed_wave(40e-12), smooth_pulse(), -0.2, burst_bits(), settings);
+    rudi::EyeShift early = rudi::eye_shift(delayed_wave(-65e-12), smooth_pulse(), -0.2, burst_bits(), settings);
+    check_near(late.shift, 40e-12, 2.5e-12, "transient 40 ps late");
+    check_near(early.shift, -65e-12, 2.5e-12, "transient 65 ps early");
+    check_near(late.transient.height, 0.4, 2e-3, "transient eye height");
+}
+
+void eye_shift_bad_inputs()
+{
+    rudi::EyeSettings settings = shift_settings();
+    rudi::Pulse short_pulse;
+    short_pulse.t0 = 1e-9;
+    short_pulse.step = 31.25e-12;
+    short_pulse.values = {0.1};
+    check_throws<InputError>([&] { rudi::eye_shift(delayed_wave(0.0), short_pulse, -0.2, burst_bits(), settings); },
+                             "two samples", "one-sample pulse");
+    rudi::Waveform two = delayed_wave(0.0);
+    two.vectors.push_back(two.vectors[0]);
+    check_throws<InputError>([&] { rudi::eye_shift(two, smooth_pulse(), -0.2, burst_bits(), settings); },
+                             "exactly one vector", "two vectors");
+}
+
+rudi::Waveform clock_wave(const std::vector<double>& edges)
+{
+    // Rising edges 20 ps long at the listed instants, falling half way to the next
+    rudi::Waveform clock;
+    clock.source = "clock";
+    clock.vectors.assign(1, {});
+    auto add = [&clock](double time, double value) {
+        clock.time.push_back(time);
+        clock.vectors[0].push_back(value);
+    };
+    add(0.0, 0.0);
+    for (size_t k = 0; k < edges.size(); ++k) {
+        double next = k + 1 < edges.size() ? edges[k + 1] : edges[k] + 2e-9;
+        double fall = 0.5 * (edges[k] + next);
+        add(edges[k] - 10e-12, 0.0);
+        add(edges[k] + 10e-12, 1.8);
+        add(fall - 10e-12, 1.8);
+        add(fall + 10e-12, 0.0);
+    }
+    return clock;
+}
+
+void cycle_ratios_known_answer()
+{
+    // One edge before the start-up, then cycles of 2.1, 2.04, 2.0 and 1.98 ns
+    rudi::Waveform clock = clock_wave({1e-9, 5e-9, 7.1e-9, 9.14e-9, 11.14e-9, 13.12e-9});
+    std::vector<double> ratios = rudi::cycle_ratios(clock, 0.9, 2e-9, 4, 500e6);
+    check(ratios.size() == 4, "four ratios expected");
+    check_near(ratios[0], 1.05, 1e-9, "cycle 1");
+    check_near(ratios[1], 1.02, 1e-9, "cycle 2");
+    check_near(ratios[2], 1.00, 1e-9, "cycle 3");
+    check_near(ratios[3], 0.99, 1e-9, "cycle 4");
+    std::vector<double> faster = rudi::cycle_ratios(clock, 0.9, 2e-9, 2, 250e6);
+    check_near(faster[0], 0.525, 1e-9, "cycle 1 against 250 MHz");
+
+    check_throws<MeasureError>([&] { rudi::cycle_ratios(clock, 0.9, 2e-9, 5, 500e6); }, "4 whole cycles",
+                               "too few cycles");
+    check_throws<InputError>([&] { rudi::cycle_ratios(clock, 0.9, 2e-9, 4, 0.0); }, "reference frequency",
+                             "zero reference");
+}
+
 // Cases on the command line
 
 void tool_known_answer()
@@ -162,6 +279,14 @@ void tool_bad_inputs()
         {"arrival --wave tests/cases/wake_checks.txt --idle-end 1.9e-9 --swing-vectors 7", 2, "vector 7"},
         {"arrival --wave tests/cases/empty.txt --idle-end 1.9e-9", 2, "empty.txt"},
         {"arrival --wave tests/cases/bad_token.txt --idle-end 1.9e-9", 2, "bad_token.txt"},
+        {"ring-cycles --clock tests/cases/empty.txt --after 0 --cycles 2 --hz 5e8", 2, "empty.txt"},
+        {"ring-cycles --clock tests/cases/clock_garbled.txt --after 0 --cycles 2 --hz 5e8", 2, "clock_garbled.txt"},
+        {"ring-cycles --clock tests/cases/no_such_clock.txt --after 0 --cycles 2 --hz 5e8", 2, "no_such_clock.txt"},
+        {"ring-cycles --clock tests/cases/clock_small.txt --after 0 --cycles 2", 2, "--hz"},
+        {"eye-shift --wave tests/cases/bad_token.txt --pulse tests/cases/pulse_uneven.txt --baseline 0 --sent "
+         "tests/cases/bad_bits.txt --t-wake 0 --ui 5e-10 --first 40 --last 127", 2, "bad_token.txt"},
+        {"eye-shift --wave tests/cases/no_such_wave.txt --pulse tests/cases/pulse_uneven.txt --baseline 0 --sent "
+         "tests/cases/bad_bits.txt --t-wake 0 --ui 5e-10 --first 40 --last 127", 2, "no_such_wave.txt"},
     };
     for (const Bad& bad : cases)
         tool.check_fails(bad.arguments, bad.status, bad.needle);
@@ -176,6 +301,9 @@ int main()
         {"relative_to_lane_not_model", relative_to_lane_not_model},
         {"worst_phase_both_orders", worst_phase_both_orders},
         {"bad_inputs", bad_inputs},
+        {"eye_shift_known_answer", eye_shift_known_answer},
+        {"eye_shift_bad_inputs", eye_shift_bad_inputs},
+        {"cycle_ratios_known_answer", cycle_ratios_known_answer},
         {"arrival_known_answer", arrival_known_answer},
         {"arrival_bad_inputs", arrival_bad_inputs},
         {"tool_known_answer", tool_known_answer},

@@ -90,6 +90,20 @@ void params_missing_record()
                              "record warmup is missing", "missing warmup");
 }
 
+void params_crossing_and_delay()
+{
+    rudi::LinkParams params = good_params();
+    check_near(params.start_crossing("long", 15), 1.5e-9, 1e-20, "start_crossing long 15");
+    check_near(params.ctle_delay("long", 15), 0.0, 1e-20, "ctle_delay long 15");
+    check_near(params.ctle_delay("long", 3), 0.0, 1e-20, "no delay for a code without a start latency");
+    check_throws<InputError>([&] { params.start_crossing("long", 3); }, "no start_crossing record for long code 3",
+                             "crossing lookup");
+    check_throws<InputError>([] { rudi::read_link_params(cases_dir + "link_no_crossing.txt"); },
+                             "start_latency for long code 15 has no start_crossing record", "missing crossing");
+    check_throws<InputError>([] { rudi::read_link_params(cases_dir + "link_no_delay.txt"); },
+                             "start_latency for long code 15 has no ctle_delay record", "missing delay");
+}
+
 void params_garbled_number()
 {
     check_throws<InputError>([] { rudi::read_link_params(cases_dir + "link_garbled.txt"); },
@@ -148,6 +162,24 @@ void pulse_superposition()
 
     check(channel.quiet(-5e-9, 0.9e-9, 15), "the line should be quiet before the first pulse arrives");
     check(!channel.quiet(-5e-9, 1.1e-9, 15), "the line should not be quiet once bit 0 arrives");
+}
+
+void ctle_delay_shifts_wave()
+{
+    rudi::LinkParams params = good_params();
+    rudi::Channel plain(params, "long");
+    plain.add_burst(0.0, 40, 0.0);
+    rudi::LinkParams delayed = good_params();
+    delayed.ctle_delays[{"long", 15}] = 60e-12;
+    rudi::Channel late(delayed, "long");
+    late.add_burst(0.0, 40, 0.0);
+
+    // The whole wave moves 60 ps later, not earlier
+    for (double time : {1.3e-9, 1.5e-9, 2.1e-9, 2.57e-9})
+        check_near(late.value(time + 60e-12, 15), plain.value(time, 15), 1e-12, "delayed wave");
+    check_near(late.value(1.5e-9, 15), -0.275 + 0.1 + 0.2 * (190.0 / 250.0), 1e-9, "bit 0 before its peak");
+    check(late.quiet(-5e-9, 0.95e-9, 15), "the delayed line should still be quiet at 0.95 ns");
+    check(!late.quiet(-5e-9, 1.07e-9, 15), "the delayed line should not be quiet once bit 0 arrives");
 }
 
 void burst_pattern_matches_transmitter()
@@ -209,8 +241,8 @@ void link_start_latency_and_clock()
     sim.transmitter().add_burst(10e-9, 2000, 0.0);
     sim.run_until(1e-6);
 
-    // First upward crossing 1.46875 ns into bit 0, then 1.32 ns of start latency
-    double start = 10e-9 + 1.46875e-9 + 1.32e-9;
+    // Measured first crossing 1.5 ns into bit 0, not the linear 1.46875 ns, then 1.32 ns of start latency
+    double start = 10e-9 + 1.5e-9 + 1.32e-9;
     double hz = 440e6 + 120e6 * 512.0 / 1023.0;
     check(sim.events().ring_starts == 1, "the ring should start once");
     check_near(sim.ring_start_time(), start, 1e-15, "ring start");
@@ -244,7 +276,7 @@ void link_temperature_moves_start()
     sim.settle();
     sim.transmitter().add_burst(10e-9, 100, 0.0);
     sim.run_until(100e-9);
-    check_near(sim.ring_start_time(), 10e-9 + 1.46875e-9 + 1.335e-9, 1e-15, "ring start at 35 C");
+    check_near(sim.ring_start_time(), 10e-9 + 1.5e-9 + 1.335e-9, 1e-15, "ring start at 35 C");
 }
 
 void slicer_trim_sign()
@@ -391,7 +423,9 @@ int main()
         {"params_short_pulse", params_short_pulse},
         {"params_missing_file", params_missing_file},
         {"params_missing_lookups", params_missing_lookups},
+        {"params_crossing_and_delay", params_crossing_and_delay},
         {"pulse_superposition", pulse_superposition},
+        {"ctle_delay_shifts_wave", ctle_delay_shifts_wave},
         {"burst_pattern_matches_transmitter", burst_pattern_matches_transmitter},
         {"dco_frequency_and_slopes", dco_frequency_and_slopes},
         {"ring_accumulator_start_cycles", ring_accumulator_start_cycles},
