@@ -219,9 +219,11 @@ class Characterisation:
         first_edge = idle + chosen["pulse"]["pulse_peak_s"] + START_ALLOWANCE
         tstop = first_edge + 1e-9 + 1 / frequency
 
-        # the first run also covers the judged bits and the ring's first cycles
+        # The first run also covers the judged bits and the ring's first cycles. These records need the
+        # responses of this characterisation, so a bench that names the code itself gets the latency alone.
+        phase_records = "baseline" in chosen
         eye_end = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
-        long_tstop = max(eye_end, first_edge + (TOP_CYCLES + 1) / frequency)
+        long_tstop = max(eye_end, first_edge + (TOP_CYCLES + 1) / frequency) if phase_records else tstop
         lane.setup["tx"], sent = lane.transmitter("tx_start", 1, idle, int(long_tstop / UI) + 4)
 
         jobs = []
@@ -252,7 +254,9 @@ class Characterisation:
             # supply power over one ring cycle once the clocks run
             if sd_code != START_SD_CODES[0]:
                 continue
-            self.top_ring(channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"], frequency, band, dco_code)
+            if phase_records:
+                self.top_ring(channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"], frequency, band,
+                              dco_code)
             start = result["clock_edge_s"] + 1e-9
             end = start + 1 / frequency
             if end > tstop:
@@ -268,14 +272,15 @@ class Characterisation:
             figure("power_active_mw", f"{power * 1e3:.3f}")
 
         # The first crossing of the preamble does not depend on the start delay, so the runs must agree
-        if abs(crossings[0] - crossings[1]) > 1e-12:
-            raise CharacteriseError(f"the first crossing differs by {abs(crossings[0] - crossings[1]) * 1e12:.1f} ps "
-                                    "between the start-path runs")
+        spread = max(crossings) - min(crossings)
+        if spread > 1e-12:
+            raise CharacteriseError(f"the first crossing differs by {spread * 1e12:.1f} ps between the start-path runs")
         log(f"{channel} code {chosen['code']}: first crossing {crossings[0] * 1e12:.1f} ps after the wake edge "
             f"leaves the transmitter")
         self.records["start_crossing"].append(f"start_crossing {channel} {chosen['code']} {crossings[0]:.6e}")
         figure(f"start_crossing_{channel}_ps", f"{crossings[0] * 1e12:.1f}")
-        self.ctle_delay(channel, f"start_input_sd{START_SD_CODES[0]}.txt", sent, idle)
+        if phase_records:
+            self.ctle_delay(channel, f"start_input_sd{START_SD_CODES[0]}.txt", sent, idle)
 
     # centre of the transient eye in the start-path run against the pulse superposition
     def ctle_delay(self, channel, wave, sent, idle):

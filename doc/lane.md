@@ -55,8 +55,8 @@ Progress goes to stderr, with the CPU time of each ngspice run and tool. The fig
 |---|---|---|
 | `pulse`, `baseline` | `Characterisation.responses` of `benches/characterise.py` | AC sweep of channel, rx_term, bias and the loaded CTLE at every code, on the long channel (and the short one for lane_short) |
 | `slicer_noise_rms` | `Characterisation.noise` | `.noise` at the long channel's best code |
-| `start_latency`, `power_active` | `Characterisation.start_path` | the whole top on the preamble at start-delay codes 32 and 96, with the DCO at the records' anchor point |
-| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c`, `start_cycle` | `model_records` of `benches/dco_path.py` | the DCO path after one start, at the band nearest 500 MHz and the bands either side (codes 0, 512 and 1023), a supply step, and the same start 10 °C away |
+| `start_latency`, `start_crossing`, `ctle_delay`, `start_cycle`, `power_active` | `Characterisation.start_path` | the whole top on the preamble at start-delay codes 32 and 96, with the DCO at the records' anchor point, the run at code 32 through bit 127 and 40 ring cycles |
+| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c` | `model_records` of `benches/dco_path.py` | the DCO path after one start, at the band nearest 500 MHz and the bands either side (codes 0, 512 and 1023), a supply step, and the same start 10 °C away |
 | `dco` of the search bands | `benches/lane_bench.py` on the DCO path | code 512 of every other band that the logic's band search can try |
 | `slicer_trim_step`, `slicer_trim_range` | `trim_step_and_range` of `benches/offset_params.py` | `benches/slicer_trim.sp`, one slicer without mismatch |
 | `slicer_offset_sigma`, `ctle_offset_sigma` | `recorded_sigmas` of `benches/offset_params.py` (link_model) | the recorded mismatch runs in `benches/offset_record.txt` |

@@ -19,7 +19,7 @@ Progress goes to stderr and figures to stdout as `name = number`. The tool exits
 
 ## Parameter file
 
-`model/params/CORNER.txt` holds one record a line, and `#` starts a comment. The reader rejects an unknown record, a record given twice, a field that is not a number and a file that lacks any scalar record, a `start_cycle` or a baseline for a pulse. A lookup that the run needs and the file lacks (a CTLE code, a DCO band, a start latency) fails with the record's name.
+`model/params/CORNER.txt` holds one record a line, and `#` starts a comment. The reader rejects an unknown record, a record given twice, a field that is not a number and a file that lacks any scalar record, a `start_cycle`, a baseline for a pulse, or a `start_crossing` or `ctle_delay` for a code that has a start latency. A lookup that the run needs and the file lacks (a CTLE code, a DCO band, a start latency) fails with the record's name.
 
 | Record | Meaning |
 |---|---|
@@ -30,19 +30,21 @@ Progress goes to stderr and figures to stdout as `name = number`. The tool exits
 | `dco BAND CODE HZ` | Measured points of the DCO table |
 | `dco_supply_ppm_per_mv X`, `dco_temp_ppm_per_c X` | DCO slopes |
 | `start_latency CHANNEL CTLE_CODE SD_CODE S` | First upward zero crossing at the slicer inputs to the first rising edge of ck_d0, end to end on the preamble |
+| `start_crossing CHANNEL CTLE_CODE S` | Wake edge leaving the transmitter to the first upward zero crossing at the slicer inputs, on the preamble from a steady 0 |
+| `ctle_delay CHANNEL CTLE_CODE S` | Centre of the transient eye at the slicer inputs over bits 40 to 127 less the centre of the eye that the pulse gives over the same bits |
 | `start_slope_ps_per_c X` | Start latency slope |
-| `start_cycle K RATIO` | K = 1 to 40, period of ring cycle K after start over the settled period |
+| `start_cycle K RATIO` | K = 1 to 40, period of ring cycle K after start in the whole receiver over the settled period of the DCO path at the same codes |
 | `power_active W`, `power_sleep W`, `warmup S` | Supply power awake and asleep, and the warm-up time from SLEEP |
 
 ## Equations
 
 Time t = 0 is the crossing of a burst's wake edge at the transmitter, and transmitted bit n starts at n·UI_tx. A transmitter offset of p ppm gives UI_tx = UI / (1 + p·10⁻⁶).
 
-**Slicer inputs.** With b_n the transmitted bits and h the pulse at the CTLE code,
+**Slicer inputs.** With b_n the transmitted bits, h the pulse at the CTLE code and d its `ctle_delay`,
 
-v(t) = baseline + Σ_n b_n · h(t − n·UI_tx),
+v(t) = baseline + Σ_n b_n · h(t − d − n·UI_tx),
 
-with h interpolated linearly between its samples and zero outside them. The burst is 16 UI of 1010, then PRBS7 (x⁷ + x⁶ + 1) from state 1, as the bench transmitter sends with seed 1, and steady 0s before and after.
+with h interpolated linearly between its samples and zero outside them. A code without a start latency can't be trained, and its eye is only ranked, so d is 0 there. The burst is 16 UI of 1010, then PRBS7 (x⁷ + x⁶ + 1) from state 1, as the bench transmitter sends with seed 1, and steady 0s before and after.
 
 **Slicers.** Slicer k (d0 to d3, e0 to e3) decides 1 when
 
@@ -50,7 +52,7 @@ v(t_s) + o_ctle + o_k + c_k · trim_step + n > 0,
 
 where o_k is drawn once from N(0, slicer_offset_sigma) and o_ctle from N(0, ctle_offset_sigma) with a fixed seed, c_k is the signed trim (bit 5 set is negative), and n is drawn from N(0, slicer_noise_rms) for every decision. A positive trim raises the input, as on the slicer schematic. While `cal` is high the first CTLE stage is off, so v and o_ctle drop out and calibration sees o_k alone. While `en_ctle` is low v and o_ctle drop out as well.
 
-**Wake detector.** `fire = force + arm · (detection + fire)`. Detection is v(t) ≥ 0 while arm is high and fire low, so fire rises at once if the input is already positive when arm rises. The detector's own delay is inside the start latency, so fire is placed at the zero crossing itself.
+**Wake detector.** `fire = force + arm · (detection + fire)`. A burst that arrives while arm is high is detected at its start plus `start_crossing`, the first crossing measured on transistors. The linear v(t) would cross up to 80 ps sooner, because the CTLE sits compressed at the steady-0 level when the first edge comes. Outside a burst's first edge, detection is v(t) ≥ 0 while arm is high and fire low, so fire rises at once if the input is already positive when arm rises. The detector's own delay is inside the start latency, so fire is placed at the zero crossing itself.
 
 **Ring.** The settled frequency is
 
@@ -70,7 +72,7 @@ The simulator steps from event to event: reference edges, eighths of a ring peri
 
 ## Estimates
 
-**Eye and phase.** `eye` builds v(t) on a 5 ps grid for bits 0 to 166 at the given CTLE code, with no offset, noise or jitter, and measures it with the lane's own `measure_eye` (bits 40 to 127, 100 phase bins, up to 16 UI of delay). The open-loop ring of the given codes starts from the first detection, and `sampling_phases` compares the ck_d0 to ck_d3 edges with the eye centre at bits 40 and 127. Both are the definitions of `rudi_measure eye` and `phase`.
+**Eye and phase.** `eye` builds v(t) on a 5 ps grid for bits 0 to 166 at the given CTLE code, with no offset, noise or jitter, and measures it with the lane's own `measure_eye` (bits 40 to 127, 100 phase bins, up to 16 UI of delay). The open-loop ring of the given codes starts `start_latency` after the measured first crossing, and `sampling_phases` compares the ck_d0 to ck_d3 edges with the eye centre at bits 40 and 127. Both are the definitions of `rudi_measure eye` and `phase`.
 
 **Jitter tolerance.** `jtol` trains the lane on the Verilated logic, then runs one burst of 6000 bits for each amplitude and offset, with 0.02 UI rms random jitter and the slicer noise and offsets active. After bit 2000 each data sample's deterministic phase against the model eye centre, e_i, is recorded (about 4000 samples, two periods of the jitter). The estimate is
 
@@ -86,7 +88,8 @@ and `burst_energy_ratio` is E / 2000 bits over P_active · UI. The 40 UI are the
 
 ## Assumptions
 
-- The channel and CTLE are linear about the steady-0 level. The characterisation shows compression below about code 9, where the pulses overstate the eye.
+- The channel and CTLE are linear about the steady-0 level, apart from a fixed delay. The characterisation shows compression below about code 9, where the pulses overstate the eye.
+- The CTLE delay and the ring's first cycles are measured at one start-delay code and at the DCO codes of the start path, and they are taken to hold at the trained codes.
 - The DCO follows a code change at once, and its DAC settling is not modelled. The supply and temperature slopes are linear.
 - The wake detector has no offset of its own, and its latency spread is inside the start latency.
 - Slicer noise is white and independent from decision to decision. Slicer memory and metastability are not modelled.
@@ -124,7 +127,7 @@ The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. 
 
 ## Results
 
-`make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record and a short pulse, a pulse superposition with a known answer, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the retimer window, the trim sign, the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the CTLE code choice in both orders and the burst energy of the budget. All 20 pass.
+`make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record, a short pulse and a start latency without its crossing or delay, a pulse superposition with a known answer and the same wave under a CTLE delay, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the retimer window, the trim sign, the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the CTLE code choice in both orders and the burst energy of the budget. All 22 pass.
 
 The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `ss.txt` and `ff.txt`. The committed files come from the link_model characterisation: tt from `signoff sim signoff/rudi.toml link_model --corner tt` on commit 6ad046f, ss and ff from the link_model runs of the CI run of commit 9109b9e, each named in its first line. On them `signoff sim signoff/rudi.toml logic_bench --corner tt` gave failures = 0, cases_run = 28 and reset_unknown_outputs = 0, and with `tests/faults/cdr_phase_sign.patch` applied to a copy the same bench gave failures = 18. The two plots have not been made from them yet.
 

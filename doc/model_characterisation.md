@@ -28,7 +28,7 @@ All decks include the corner header, the netlist and the hierarchy files that si
 | `pulse_tran` | As `ac_long` at the chosen code, the transmitter sending one 1 amid 0s with 60 ps edges | Transient to the end of the AC pulse, 10 ps maximum step, at tt only |
 | `noise` | As `ac_long` at the chosen code | `.noise` of v(outp, outn) from 1 MHz to 20 GHz, without KLU |
 | `dco_b*_c*` | The lane bench's DCO deck, bias, DAC, ring and clkbuf with loaded clocks | The lane bench's band and code search for 500 MHz |
-| `start_long_sd32`, `start_long_sd96` | The lane deck: transmitter with the preamble and PRBS7, long channel, the whole `rudi_rx` top at the chosen CTLE code, the DCO codes found above and trim 0 | Transient from the operating point with en_clk and arm low; en_clk rises at 1 ns, arm at 2 ns, and the wake edge reaches the receiver at least 5.5 ns after arm |
+| `start_long_sd32`, `start_long_sd96` | The lane deck: transmitter with the preamble and PRBS7, long channel, the whole `rudi_rx` top at the chosen CTLE code, the DCO codes of the records' anchor point and trim 0 | Transient from the operating point with en_clk and arm low. en_clk rises at 1 ns, arm at 2 ns, and the wake edge reaches the receiver at least 5.5 ns after arm. The run at code 32 goes on past bit 127 at the slicer inputs and the ring's 40th cycle, the run at code 96 stops one cycle after the first ck_d0 edge. |
 
 The two AC decks run in parallel, and so do the two start-path decks. Each AC deck holds one channel copy and takes under 1 GB (0.82 GB at ss), because the codes are stepped by `alter` and every analysis is destroyed once written.
 
@@ -41,8 +41,11 @@ The two AC decks run in parallel, and so do the two start-path decks. Each AC de
 | `baseline CHANNEL CODE` | v(outp) − v(outn) at the operating point with the transmitter at a steady 0 |
 | `slicer_noise_rms` | Output noise of v(outp, outn) of the `noise` deck, integrated from 1 MHz to 20 GHz |
 | `start_latency long CODE SD` | `rudi_measure start-latency` on `start_long_sdSD`, from the first upward zero crossing of v(ctlep, ctlen) after 3 ns to the first rising edge of ck_d0 through vdd/2 |
+| `start_crossing long CODE` | The same crossing, less the instant the wake edge leaves the transmitter. Both runs must agree within 1 ps. |
+| `ctle_delay long CODE` | `rudi_measure eye-shift` on v(ctlep, ctlen) of `start_long_sd32`: the centre of its eye over bits 40 to 127 less the centre of the eye of the pulse and baseline at the code over the same bits, each measured as `rudi_measure eye` measures the lane |
+| `start_cycle` | `rudi_measure ring-cycles` on ck_d0 of `start_long_sd32`: the period of each of the 40 cycles from the first edge, times the DCO path's frequency at the same band and code (the anchor `dco` record) |
 | `power_active` | `rudi_measure average` of the summed supply power of the seven block supplies of `rudi_rx` in `start_long_sd32`, over one ring period from 1 ns after the first ck_d0 edge |
-| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c`, `start_cycle` | From the DCO-path benches, merged by calling `param_records(lane)` in every bench module that defines it |
+| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c` | From the DCO-path benches, merged by calling `param_records(lane)` in every bench module that defines it. Their `start_cycle` records are dropped, because the ring's first cycles in the whole receiver replace them. |
 | `slicer_offset_sigma`, `slicer_trim_step`, `slicer_trim_range`, `ctle_offset_sigma` | From the offset benches, merged the same way |
 | `power_sleep`, `warmup` | From the sleep bench, merged the same way |
 
