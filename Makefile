@@ -12,16 +12,19 @@ MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset
 LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
+START_MODEL_SOURCES := model/link_params.cpp model/start_model.cpp
+START_MODEL_HEADERS := $(START_MODEL_SOURCES:.cpp=.h)
 
 .PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep crossed
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/test_start_model $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
 $(BIN):
 	mkdir -p $@
 
-$(BIN)/rudi_measure: $(MEASURE_SOURCES) model/rudi_measure.cpp $(MEASURE_HEADERS) | $(BIN)
-	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) model/rudi_measure.cpp -o $@
+$(BIN)/rudi_measure: $(MEASURE_SOURCES) $(START_MODEL_SOURCES) model/rudi_measure.cpp $(MEASURE_HEADERS) \
+	$(START_MODEL_HEADERS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) $(START_MODEL_SOURCES) model/rudi_measure.cpp -o $@
 
 $(BIN)/test_measure: $(MEASURE_SOURCES) tests/test_measure.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_measure.cpp -o $@
@@ -65,6 +68,10 @@ $(BIN)/test_lane_compare: $(MEASURE_SOURCES) tests/test_lane_compare.cpp $(MEASU
 $(BIN)/test_clock_measure: $(MEASURE_SOURCES) tests/test_clock_measure.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_clock_measure.cpp -o $@
 
+$(BIN)/test_start_model: $(MEASURE_SOURCES) $(START_MODEL_SOURCES) tests/test_start_model.cpp $(MEASURE_HEADERS) \
+	$(START_MODEL_HEADERS) tests/check.h | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) $(START_MODEL_SOURCES) tests/test_start_model.cpp -o $@
+
 # g++ and script tests
 test: all
 	$(BIN)/test_measure
@@ -73,6 +80,7 @@ test: all
 	$(BIN)/test_offset
 	$(BIN)/test_clock_measure
 	$(BIN)/test_lane_compare
+	$(BIN)/test_start_model
 	python3 tests/channel_pulse.py
 
 # logic lint, synthesis, reset test and directed testbenches

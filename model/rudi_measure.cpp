@@ -3,6 +3,7 @@
 #include "lane_compare.h"
 #include "measure.h"
 #include "pulse.h"
+#include "start_model.h"
 #include "start_path.h"
 #include "offset_measure.h"
 
@@ -55,7 +56,8 @@ const char* usage_text =
     "  rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]\n"
     "  rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]\n"
     "  rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..\n"
-    "  rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swing-vectors 1,2..]\n";
+    "  rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swing-vectors 1,2..]\n"
+    "  rudi_measure start-model --params P.txt --channel long|short --ctle-code C --sd-code S [--transistors T]\n";
 
 class Options {
 public:
@@ -756,6 +758,31 @@ Figures run_arrival(const Options& options)
     return figures;
 }
 
+Figures run_start_model(const Options& options)
+{
+    rudi::LinkParams params = rudi::read_link_params(options.text("params"));
+    std::string channel = options.text("channel");
+    int ctle_code = options.integer("ctle-code");
+    int sd_code = options.integer("sd-code");
+
+    // timing of the file's pulse and the model's latency
+    rudi::PulseTiming timing = rudi::pulse_timing(params, channel, ctle_code);
+    Figures figures = {
+        {"pulse_t0_s", real_text(timing.t0)},
+        {"pulse_peak_s", real_text(timing.peak)},
+        {"model_start_latency_s", real_text(rudi::model_start_latency(params, channel, ctle_code, sd_code))},
+    };
+
+    // error against a transistor run
+    if (options.has("transistors")) {
+        rudi::StartModelCheck check =
+            rudi::start_model_check(params, channel, ctle_code, sd_code, options.number("transistors"));
+        figures.emplace_back("transistor_start_latency_s", real_text(check.transistors));
+        figures.emplace_back("model_start_error_ps", real_text(check.error * 1e12));
+    }
+    return figures;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -828,6 +855,9 @@ int main(int argc, char** argv)
             figures = run_edgefit(Options(argc, argv, {"clock", "after", "before", "skip", "phases", "threshold"}, {}));
         } else if (command == "arrival") {
             figures = run_arrival(Options(argc, argv, {"wave", "idle-end", "vector", "rise", "swing-vectors"}, {}));
+        } else if (command == "start-model") {
+            figures = run_start_model(
+                Options(argc, argv, {"params", "channel", "ctle-code", "sd-code", "transistors"}, {}));
         } else if (command == "model-error") {
             figures = run_model_error(
                 Options(argc, argv, {"model-eye", "lane-eye", "model-phases", "lane-phases"}, {}));

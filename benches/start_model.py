@@ -1,0 +1,125 @@
+# Start model bench
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import characterise
+import lane_bench
+from characterise import CharacteriseError
+from lane_bench import BenchError, cpu_seconds, figure
+
+CHANNEL = "long"
+ANCHOR_CODE = 512
+HELD_RING = ".nodeset v(xrx.xring.hold)={vdd} v(xrx.xring.ylatch)=0"
+
+
+def log(message):
+    print(f"start_model: {message}", file=sys.stderr, flush=True)
+
+
+def read_params(path):
+    if not os.path.exists(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    return lines
+
+
+# DCO codes of the characterisation's start path: the first dco record, taken at the reset code
+def dco_anchor(lines, path):
+    for line in lines:
+        words = line.split()
+        if words[:1] == ["dco"]:
+            if len(words) != 4:
+                raise BenchError(f"{path}: dco record '{line}' is not BAND CODE HZ")
+            band, code, frequency = int(words[1]), int(words[2]), float(words[3])
+            if code != ANCHOR_CODE:
+                raise BenchError(f"{path}: the first dco record is at code {code}, not {ANCHOR_CODE}, so it is not "
+                                 "the start path's DCO point")
+            return band, code, frequency
+    raise BenchError(f"{path}: no dco record")
+
+
+# Clamp the ring's stop latch held with .ic where the lane deck only suggests it with .nodeset. At tt
+# and start-delay code 81 the operating point still lands released, so the ring runs at en_clk and
+# a ck_d0 edge falls after arm, before the wake edge.
+def held_ring(vdd):
+    lane_deck = characterise.decks.lane_deck
+
+    def deck_with_ring_held(*arguments):
+        deck = lane_deck(*arguments)
+        if HELD_RING not in deck.lines:
+            raise BenchError(f"the lane deck has no line '{HELD_RING}' to clamp")
+        deck.lines = [f".ic v(xrx.xring.hold)={vdd:g} v(xrx.xring.ylatch)=0" if line == HELD_RING else line
+                      for line in deck.lines]
+        return deck
+
+    characterise.decks.lane_deck = deck_with_ring_held
+
+
+def start_model():
+    lane = lane_bench.Lane(CHANNEL)
+    params = os.path.join(lane.root, "model", "params", f"{lane.corner}.txt")
+    lines = read_params(params)
+    log(f"{lane.corner} corner, {float(lane.vdd):g} V, work in {lane.workdir}")
+    log(f"parameter file {os.path.relpath(params, lane.root)}: {lines[0]}")
+
+    # train the logic on the committed file
+    model = lane_bench.ModelRun(lane, [CHANNEL], mismatch=True)
+    codes = model.step("training", model.train, params, CHANNEL)
+    sd_code, ctle_code = codes["sd_code"], codes["ctle_code"]
+    log(f"trained start-delay code {sd_code} at ctle code {ctle_code}")
+    figure("sd_code", sd_code)
+    figure("ctle_code", ctle_code)
+
+    # model latency and the pulse timing that places the wake edge
+    before = cpu_seconds()
+    model_values = lane.measure("start-model", "--params", params, "--channel", CHANNEL, "--ctle-code", ctle_code,
+                                "--sd-code", sd_code)
+    band, dco_code, frequency = dco_anchor(lines, params)
+    lane.dco_anchor = (band, dco_code, frequency)
+    charac = model.charac
+    charac.chosen[CHANNEL] = {"code": ctle_code,
+                              "pulse": {name: model_values[name] for name in ("pulse_t0_s", "pulse_peak_s")}}
+    model.costs["model"] = cpu_seconds() - before
+
+    # start path on transistors at the trained code only
+    characterise.START_SD_CODES = (sd_code,)
+    held_ring(float(lane.vdd))
+    model.step("start path", charac.start_path, CHANNEL)
+    record = charac.records["start_latency"][-1].split()
+    if record[1:4] != [CHANNEL, str(ctle_code), str(sd_code)]:
+        raise BenchError(f"the start path wrote '{' '.join(record)}', not the trained codes")
+    transistors = float(record[4])
+
+    # model less transistors
+    before = cpu_seconds()
+    result = lane.measure("start-model", "--params", params, "--channel", CHANNEL, "--ctle-code", ctle_code,
+                          "--sd-code", sd_code, "--transistors", f"{transistors:.9g}")
+    model.costs["model"] += cpu_seconds() - before
+    log(f"start latency at code {sd_code}: transistors {result['transistor_start_latency_s'] * 1e12:.1f} ps, "
+        f"model {result['model_start_latency_s'] * 1e12:.1f} ps")
+    figure("transistor_start_latency_ps", f"{result['transistor_start_latency_s'] * 1e12:.2f}")
+    figure("model_start_latency_ps", f"{result['model_start_latency_s'] * 1e12:.2f}")
+    figure("model_start_error_ps", f"{result['model_start_error_ps']:.2f}")
+
+    for name, seconds in model.costs.items():
+        log(f"CPU {seconds:.1f} s for {name}")
+    figure("cpu_s", f"{cpu_seconds():.1f}")
+
+
+def main():
+    try:
+        start_model()
+    except (BenchError, CharacteriseError, OSError, ValueError, KeyError, IndexError) as error:
+        log(f"FAIL: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
