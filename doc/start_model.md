@@ -7,10 +7,12 @@ The link model places the first ring edge after a wake from the `start_latency` 
 The bench (benches/start_model.py) runs once at each corner, on the schematics of every block in the lane:
 
 1. It reads model/params/CORNER.txt and prints its first line to the log, which names the run that wrote the file.
-2. It trains the logic on that file for the long channel with `rudi_link train --params model/params/CORNER.txt --channel long`, the same training and seed as the logic bench, and prints the trained CTLE and start-delay codes.
+2. It trains the logic on that file for the long channel with `rudi_link train --params model/params/CORNER.txt --channel long` (seed 1), and prints the trained CTLE and start-delay codes.
 3. `rudi_measure start-model` reads the file with the model's own reader and gives the model's start latency at the trained codes, together with the timing of the recorded pulse that places the wake edge in the deck.
 4. It runs the characterisation's end-to-end start-path deck at the trained start-delay code only: the transmitter on the preamble, the long channel, rx_term, the CTLE at the trained code, wakedet, start_delay, the ring and clkbuf up to the slicer clock pins. The DCO runs at the file's first dco record (band B, code 512), which is the point where the start-latency records were measured.
 5. `rudi_measure start-model --transistors` gives the model's latency less the transistor latency.
+
+The committed files carry the offset spreads of the link model, so the mismatch-free `rudi_lane train` refuses them. On copies with both spreads set to 0 it trains the same codes at all three corners.
 
 The start latency runs from the first upward zero crossing at the slicer inputs to the first rising edge of ck_d0, as in the records.
 
@@ -34,7 +36,7 @@ A run costs one ngspice transient of about 90 CPU seconds and a training of abou
 
 ## Results
 
-The figures below come from `signoff sim signoff/rudi.toml start_model --corner CORNER --out build/runs/start_CORNER` on the schematics, against the committed parameter files, which were written from tree 6ad046f.
+The figures below come from `signoff sim signoff/rudi.toml start_model --corner CORNER --out build/runs/start_CORNER` on the schematics, against the committed parameter files. The tt file was written from tree 6ad046f and the ss and ff files from tree 9109b9e.
 
 | Corner | CTLE code | Start-delay code | Transistors (ps) | Model (ps) | Error (ps) | CPU (s) |
 |---|---|---|---|---|---|---|
