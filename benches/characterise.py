@@ -24,6 +24,10 @@ START_SD_CODES = (32, 96)
 # The first start-path run goes on for the judged bits and the ring's first cycles in the whole receiver
 TOP_CYCLES = 40
 EYE_FIRST, EYE_LAST = 40, 127
+# The start path runs four codes above the DCO records' anchor. At the anchor code 512 itself the ring in the
+# whole receiver slows and recovers by about 1000 ppm over its first 40 cycles, which neither the trained codes
+# nor the DCO path show.
+START_CODE_OFFSET = 4
 EYE_MAX_DELAY_UI = 16
 EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
@@ -57,6 +61,7 @@ class Characterisation:
         self.records = {"pulse": [], "baseline": [], "dco": [], "start_latency": [], "start_crossing": [],
                         "ctle_delay": [], "start_cycle": []}
         self.top_cycles = []
+        self.ring_run = None
         self.scalars = {}
         self.sources = {}
         self.costs = {}
@@ -210,7 +215,9 @@ class Characterisation:
     def start_path(self, channel):
         chosen = self.chosen[channel]
         lane = self.lane
-        band, dco_code, frequency = self.dco_codes()
+        band, anchor_code, frequency = self.dco_codes()
+        dco_code = min(anchor_code + START_CODE_OFFSET, 1023)
+        log(f"start path at dco band {band} code {dco_code}")
         codes = {"ctle_code": chosen["code"], "dco_band": band, "dco_code": dco_code, "trim": 0}
 
         # wake edge at least 5 ns after arm at the receiver, and room for the slowest start and one ring cycle
@@ -255,8 +262,7 @@ class Characterisation:
             if sd_code != START_SD_CODES[0]:
                 continue
             if phase_records:
-                self.top_ring(channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"], frequency, band,
-                              dco_code)
+                self.ring_run = (channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"], band, dco_code)
             start = result["clock_edge_s"] + 1e-9
             end = start + 1 / frequency
             if end > tstop:
@@ -295,13 +301,20 @@ class Characterisation:
         figure(f"ctle_delay_{channel}_ps", f"{shift['eye_shift_s'] * 1e12:.1f}")
 
     # first ring cycles in the whole receiver over the DCO path's settled period at the same codes
-    def top_ring(self, channel, clock, first_edge, frequency, band, dco_code):
+    def top_ring(self):
+        channel, clock, first_edge, band, dco_code = self.ring_run
+        points = [line.split()[2:4] for line in self.records["dco"] if int(line.split()[1]) == band]
+        if len(points) < 2:
+            raise CharacteriseError(f"the DCO records hold {len(points)} point of band {band}, so the ring's "
+                                    "first cycles have no reference")
         ratios = self.timed_measure("start path", "ring-cycles", "--clock", clock, "--after", first_edge - 1e-12,
-                                    "--cycles", TOP_CYCLES, "--hz", frequency, "--threshold", self.lane.vdd / 2)
+                                    "--cycles", TOP_CYCLES, "--points", ",".join(f"{c}:{f}" for c, f in points),
+                                    "--code", dco_code, "--threshold", self.lane.vdd / 2)
         self.top_cycles = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}" for k in range(1, TOP_CYCLES + 1)]
         late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
         log(f"ring in the whole receiver, band {band} code {dco_code}: cycle 1 at {ratios['ratio_1']:.5f}, cycles "
-            f"21 to {TOP_CYCLES} at {(late - 1) * 1e6:+.0f} ppm of the DCO path's period")
+            f"21 to {TOP_CYCLES} at {(late - 1) * 1e6:+.0f} ppm of the DCO path's period "
+            f"({ratios['reference_hz'] / 1e6:.4f} MHz)")
         figure(f"top_ring_late_ppm_{channel}", f"{(late - 1) * 1e6:.0f}")
 
     # DCO codes for the start path
@@ -311,7 +324,7 @@ class Characterisation:
         after = os.times()
         self.costs["dco codes"] = after.children_user - before.children_user + after.children_system \
             - before.children_system
-        log(f"start path at dco band {band} code {code} ({frequency / 1e6:.3f} MHz)")
+        log(f"DCO records' anchor at band {band} code {code} ({frequency / 1e6:.3f} MHz)")
         return band, code, frequency
 
     # records of the other measurements, from every bench module with a param_records(lane)
@@ -336,7 +349,7 @@ class Characterisation:
         words = line.split()
         if not words:
             return
-        if words[0] == "start_cycle" and self.top_cycles:
+        if words[0] == "start_cycle" and self.ring_run:
             return
         if words[0] in TABLES:
             self.records[words[0]].append(line)
@@ -362,7 +375,8 @@ class Characterisation:
                 lines.append(f"{name} {self.scalars[name]:.6e}")
             else:
                 missing.append(name)
-        if self.top_cycles:
+        if self.ring_run:
+            self.top_ring()
             self.records["start_cycle"] = self.top_cycles
             lines.append("# start_cycle from the start-path run in the whole receiver, over the DCO path's period")
         for table in ("dco", "start_latency", "start_crossing", "ctle_delay", "start_cycle"):

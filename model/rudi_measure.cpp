@@ -38,7 +38,8 @@ const char* usage_text =
     "  rudi_measure start-latency --wave V.txt --clock CK.txt --after T [--threshold V]\n"
     "  rudi_measure eye-shift --wave V.txt --pulse PULSE.txt --baseline V --sent SENT.txt --t-wake T --ui 5e-10"
     " --first 40 --last 127 [--bins 100] [--max-delay-ui 16]\n"
-    "  rudi_measure ring-cycles --clock CK.txt --after T --cycles N --hz F [--threshold V]\n"
+    "  rudi_measure ring-cycles --clock CK.txt --after T --cycles N (--hz F | --points C:F,C:F.. --code C)"
+    " [--threshold V]\n"
     "  rudi_measure offset --wave OFFSET.txt [--per-step 4] [--read-delay 1e-9] [--input-lead 5e-11]"
     " [--guard 5e-4] [--max-gap 6e-4] [--threshold V] [--search-only]\n"
     "  rudi_measure trim --clock CLK.txt --slicers Q0.txt,Q1.txt --trims 0,3 --ramp FROM,TO --tstop T"
@@ -371,10 +372,29 @@ Figures run_ring_cycles(const Options& options)
     rudi::Waveform clock = rudi::read_wrdata(options.text("clock"), 1);
     double threshold = options.number("threshold", 0.5 * clock.max_value());
     int cycles = options.integer("cycles");
-    std::vector<double> ratios = rudi::cycle_ratios(clock, threshold, options.number("after"), cycles,
-                                                    options.number("hz"));
-    std::cerr << "ring-cycles: " << cycles << " cycles, threshold " << threshold << " V\n";
-    Figures figures;
+
+    // Reference frequency, given or taken between table points
+    if (options.has("hz") == options.has("points"))
+        throw rudi::InputError("give either --hz or --points with --code");
+    double hz = 0.0;
+    if (options.has("hz")) {
+        hz = options.number("hz");
+    } else {
+        std::vector<std::pair<int, double>> points;
+        std::stringstream list(options.text("points"));
+        std::string item;
+        while (std::getline(list, item, ',')) {
+            size_t colon = item.find(':');
+            if (colon == std::string::npos)
+                throw rudi::InputError("--points: '" + item + "' is not CODE:HZ");
+            points.emplace_back(Options::to_integer("points", item.substr(0, colon)),
+                                Options::to_number("points", item.substr(colon + 1)));
+        }
+        hz = rudi::code_frequency(points, options.integer("code"));
+    }
+    std::vector<double> ratios = rudi::cycle_ratios(clock, threshold, options.number("after"), cycles, hz);
+    std::cerr << "ring-cycles: " << cycles << " cycles against " << hz << " Hz, threshold " << threshold << " V\n";
+    Figures figures = {{"reference_hz", real_text(hz)}};
     for (size_t k = 0; k < ratios.size(); ++k)
         figures.emplace_back("ratio_" + std::to_string(k + 1), real_text(ratios[k]));
     return figures;
@@ -902,7 +922,8 @@ int main(int argc, char** argv)
             figures = run_eye_shift(Options(argc, argv, {"wave", "pulse", "baseline", "sent", "t-wake", "ui", "first",
                                                          "last", "bins", "max-delay-ui"}, {}));
         } else if (command == "ring-cycles") {
-            figures = run_ring_cycles(Options(argc, argv, {"clock", "after", "cycles", "hz", "threshold"}, {}));
+            figures = run_ring_cycles(
+                Options(argc, argv, {"clock", "after", "cycles", "hz", "points", "code", "threshold"}, {}));
         } else if (command == "start-model") {
             figures = run_start_model(
                 Options(argc, argv, {"params", "channel", "ctle-code", "sd-code", "transistors"}, {}));

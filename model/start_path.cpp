@@ -101,4 +101,27 @@ std::vector<double> cycle_ratios(const Waveform& clock, double threshold, double
     return ratios;
 }
 
+double code_frequency(const std::vector<std::pair<int, double>>& points, int code)
+{
+    if (points.size() < 2)
+        throw InputError("a code between table points needs at least two points");
+    std::vector<std::pair<int, double>> sorted = points;
+    std::sort(sorted.begin(), sorted.end());
+    for (size_t k = 0; k < sorted.size(); ++k) {
+        if (!(sorted[k].second > 0.0))
+            throw InputError("table point at code " + std::to_string(sorted[k].first) + " is not a positive frequency");
+        if (k > 0 && sorted[k].first == sorted[k - 1].first)
+            throw InputError("code " + std::to_string(sorted[k].first) + " is given twice");
+    }
+
+    // Interpolate between the nearest pair, straight on past the ends
+    size_t upper = 1;
+    while (upper + 1 < sorted.size() && sorted[upper].first < code)
+        ++upper;
+    const auto& low = sorted[upper - 1];
+    const auto& high = sorted[upper];
+    double fraction = static_cast<double>(code - low.first) / (high.first - low.first);
+    return low.second + fraction * (high.second - low.second);
+}
+
 }  // namespace rudi

@@ -3,6 +3,7 @@
 
 #include "measure.h"
 
+#include <utility>
 #include <vector>
 
 namespace rudi {
@@ -22,5 +23,8 @@ double window_average(const Waveform& wave, double from, double to);
 // Period of each of the first cycles from the first rising clock edge after a time, over a reference period
 std::vector<double> cycle_ratios(const Waveform& clock, double threshold, double after, int cycles,
                                  double reference_hz);
+
+// Frequency at a code, linear between the two nearest measured points of one band
+double code_frequency(const std::vector<std::pair<int, double>>& points, int code);
 
 }  // namespace rudi

@@ -7,6 +7,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <string>
 #include <vector>
 
@@ -235,6 +236,35 @@ void cycle_ratios_known_answer()
                              "zero reference");
 }
 
+void code_frequency_between_points()
+{
+    // 50 MHz over the lower 500 codes and 100 MHz over the upper 500, the points out of order
+    std::vector<std::pair<int, double>> points = {{500, 500e6}, {0, 450e6}, {1000, 600e6}};
+    check_near(rudi::code_frequency(points, 504), 500e6 + 4 * 200e3, 1e-3, "four codes above the middle");
+    check_near(rudi::code_frequency(points, 250), 475e6, 1e-3, "lower pair");
+    check_near(rudi::code_frequency(points, 500), 500e6, 1e-6, "on a point");
+    check_near(rudi::code_frequency({{1000, 600e6}, {500, 500e6}}, 1100), 620e6, 1e-3, "past the end");
+    check_throws<InputError>([] { rudi::code_frequency({{500, 500e6}}, 504); }, "two points", "one point");
+    check_throws<InputError>([] { rudi::code_frequency({{500, 500e6}, {500, 510e6}}, 504); }, "given twice",
+                             "same code twice");
+}
+
+void tool_ring_cycles()
+{
+    // ck_d0 of the model ring sampled as a clock file: periods of 2 ns against table points
+    std::ofstream file(work_dir + "ring_clock.txt");
+    rudi::Waveform clock = clock_wave({1e-9, 5e-9, 7.1e-9, 9.14e-9});
+    for (size_t k = 0; k < clock.time.size(); ++k)
+        file << clock.time[k] << ' ' << clock.vectors[0][k] << '\n';
+    file.close();
+    ToolRun run = tool.run("ring-cycles --clock " + work_dir + "ring_clock.txt --after 2e-9 --cycles 2 "
+                           "--points 0:400e6,1000:600e6 --code 500 --threshold 0.9");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "reference_hz"), 500e6, 1e-3, "reference");
+    check_near(figure(run, "ratio_1"), 1.05, 1e-6, "cycle 1");
+    check_near(figure(run, "ratio_2"), 1.02, 1e-6, "cycle 2");
+}
+
 // Cases on the command line
 
 void tool_known_answer()
@@ -283,6 +313,8 @@ void tool_bad_inputs()
         {"ring-cycles --clock tests/cases/clock_garbled.txt --after 0 --cycles 2 --hz 5e8", 2, "clock_garbled.txt"},
         {"ring-cycles --clock tests/cases/no_such_clock.txt --after 0 --cycles 2 --hz 5e8", 2, "no_such_clock.txt"},
         {"ring-cycles --clock tests/cases/clock_small.txt --after 0 --cycles 2", 2, "--hz"},
+        {"ring-cycles --clock tests/cases/clock_small.txt --after 0 --cycles 2 --points 0:4e8,x --code 1", 2, "CODE:HZ"},
+        {"ring-cycles --clock tests/cases/clock_small.txt --after 0 --cycles 2 --points 0:4e8,9:5e8", 2, "--code"},
         {"eye-shift --wave tests/cases/bad_token.txt --pulse tests/cases/pulse_uneven.txt --baseline 0 --sent "
          "tests/cases/bad_bits.txt --t-wake 0 --ui 5e-10 --first 40 --last 127", 2, "bad_token.txt"},
         {"eye-shift --wave tests/cases/no_such_wave.txt --pulse tests/cases/pulse_uneven.txt --baseline 0 --sent "
@@ -304,6 +336,8 @@ int main()
         {"eye_shift_known_answer", eye_shift_known_answer},
         {"eye_shift_bad_inputs", eye_shift_bad_inputs},
         {"cycle_ratios_known_answer", cycle_ratios_known_answer},
+        {"code_frequency_between_points", code_frequency_between_points},
+        {"tool_ring_cycles", tool_ring_cycles},
         {"arrival_known_answer", arrival_known_answer},
         {"arrival_bad_inputs", arrival_bad_inputs},
         {"tool_known_answer", tool_known_answer},
