@@ -91,6 +91,8 @@ The slicers of the transistor lane have no mismatch, so the model that trains th
 
 The rows model_eye_height and model_eye_width (at most 20%) read lane_long. The rows model_phase_error_long (lane_long at every corner) and model_phase_error_short (lane_short at tt) hold `model_phase_error_ui` to at most 0.04 UI.
 
+The model's sampling phase is built from three records that the characterisation measures in the whole receiver on the preamble, in the start-path run at start-delay code 32: the first crossing at the slicer inputs after the wake edge (`start_crossing`), the delay of the transient eye against the pulse superposition (`ctle_delay`) and the periods of the ring's first 40 cycles (`start_cycle`). The start latency then places the first ck_d0 edge, and the settled table at the trained code scales the ring. Every term is thus taken from a transistor run of the same lane, and none is fitted to the lane run that it is compared with.
+
 ## link_model
 
 link_model runs steps 1 and 2 on the long channel with the recorded mismatch sigmas, then `rudi_link jtol` and `rudi_link burst` on `params_settled.txt`. It fails at once when `benches/offset_record.txt` is missing.
@@ -263,3 +265,16 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 **Ring released in the operating point.** At ss `p0` pulsed twice between 2.8 and 4.5 ns, just after en_clk rose at 3 ns, and left `clk_div` high, while `fire` stayed low until the wake edge arrived. In the CI run of commit 9109b9e the same happened at tt in the start-path run at start-delay code 96, whose first `ck_d0` edges came at 2.4 and 3.7 ns. With iout on, the ring's stop latch (`hold`, `ylatch`) has a second operating point in which it is released, and the operating point of some decks landed there, so the ring ran a cycle or two until its stop window set the latch. The lane run is defined to start with the ring stopped at its held code, so the lane deck now gives the latch a `.nodeset` in the held state when the bias starts settled. The same start-path deck then gave its first `ck_d0` edge at 12.67 ns, after the wake edge. The deck that starts from SLEEP has no such hint, and it started cleanly at tt.
 
 **Cost of the DCO records.** The DCO path simulates at about 1.5 CPU seconds per nanosecond. The records deck (40 cycles from a start, three bands at three codes, a supply step and a second transient 10 °C away) takes about 480 CPU seconds of the 27 CPU minutes of a lane run, the DC survey that picks the band about 70 s, and the trained-code deck about 220 s.
+
+**Model sampling phase 0.1 UI early.** On commit 6ad046f, lane_long gave `model_phase_error_ui` 0.109 at tt and 0.126 at ss. The lane sampled at +0.053 and +0.082 UI at bits 40 and 127 at tt, the model at −0.023 and −0.027 UI. The kept waveforms of those runs separate three causes, each measured with `rudi_measure` on the lane's own files:
+
+| Cause (tt, ss) | Lane | Model | Effect on the model's phase |
+|---|---|---|---|
+| First crossing at the slicer inputs after the wake edge leaves the transmitter | 2.580 ns, 2.606 ns | 2.520 ns, 2.527 ns, the linear wave | −0.12 UI, −0.16 UI |
+| Eye centre over bits 40 to 127, after the wake edge | 2.755 ns, 2.788 ns | 2.730 ns, 2.758 ns, the AC pulses | +0.05 UI, +0.06 UI |
+| Ring over cycles 13 to 36 against the DCO table at the trained code | about 350 ppm slow | the DCO path's first cycles | −0.03 UI at bit 127 against bit 40 |
+
+The start latency itself agreed: from the lane's first crossing to its first ck_d0 edge the lane took 4628.4 ps at tt, and the records gave 4627.8 ps at the trained start-delay code (5243.2 and 5239.8 ps at ss). The first crossing comes late because the CTLE sits compressed at the steady-0 level when the first edge arrives, and the eye comes late because the transient CTLE lags its small-signal response at full swing. The characterisation now measures all three on the whole receiver (see Link model characterisation, Records), and the model uses them. Fed with the values from the lane runs themselves, the model reproduced the lane within 0.009 UI at tt and 0.007 UI at ss, which checks the model's use of the records before any new transistor run.
+
+**Ring drift at DCO code 512.** The first characterisation with the new records (lane_long tt, commit d476660) measured the ring's first cycles at the DCO anchor, band 7 code 512. There the ring in the whole receiver ran 2002.9 ps over cycles 5 to 12 and drifted to 2000.9 ps over cycles 31 to 40, while the lane at code 516 settled at 2001.0 ps and then 2000.6 ps. A copy of the start-path deck at code 516 gave 2001.2, 2000.7 and 2000.5 ps, as the lane does, and the DCO path at code 512 settles within 10 cycles. The model's drift from bit 40 to 127 was therefore −0.006 UI against the lane's +0.029 UI. The cause at code 512 was not found. The start path now runs four codes above the anchor, and its reference frequency is taken between the band's table points by `rudi_measure ring-cycles`. Note that the same run failed its quiet start-up check, because `p0` rose once at 2.72 ns, before en_clk, although the deck holds the ring's stop latch with a `.nodeset`.
+

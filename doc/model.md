@@ -137,4 +137,6 @@ The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `
 
 **Training straight after reset.** Writing CTRL with train set at the first wake after reset toggled the start search token back to the value that start_cal had already served, so START ended after one burst without a search and left the code near 64. The case train_request showed it. The sequencer now sets the token only on entering ARMED, and the case passes.
 
+**Sampling phase off the lane's by 0.1 UI.** The model fired at the first crossing of its linear wave, 60 ps (tt) to 79 ps (ss) before the transistor CTLE output crossed, placed its eye centre 25 to 30 ps before the transient eye's, and ran the ring's first cycles as the DCO path does, about 350 ppm faster than the ring in the whole receiver. The model now fires at `start_crossing`, delays its wave by `ctle_delay` and runs the first 40 cycles on the `start_cycle` ratios of the whole receiver, all measured on transistors by the characterisation. Lane bench, Failures met, gives the runs and figures.
+
 **Underflow in a parameter.** A pulse sample of −1.5·10⁻³⁰⁸ made strtod report a range error, and the reader refused the file. Underflow now reads as the tiny number, and only an overflow fails.

@@ -28,7 +28,7 @@ All decks include the corner header, the netlist and the hierarchy files that si
 | `pulse_tran` | As `ac_long` at the chosen code, the transmitter sending one 1 amid 0s with 60 ps edges | Transient to the end of the AC pulse, 10 ps maximum step, at tt only |
 | `noise` | As `ac_long` at the chosen code | `.noise` of v(outp, outn) from 1 MHz to 20 GHz, without KLU |
 | `dco_b*_c*` | The lane bench's DCO deck, bias, DAC, ring and clkbuf with loaded clocks | The lane bench's band and code search for 500 MHz |
-| `start_long_sd32`, `start_long_sd96` | The lane deck: transmitter with the preamble and PRBS7, long channel, the whole `rudi_rx` top at the chosen CTLE code, the DCO codes of the records' anchor point and trim 0 | Transient from the operating point with en_clk and arm low. en_clk rises at 1 ns, arm at 2 ns, and the wake edge reaches the receiver at least 5.5 ns after arm. The run at code 32 goes on past bit 127 at the slicer inputs and the ring's 40th cycle, the run at code 96 stops one cycle after the first ck_d0 edge. |
+| `start_long_sd32`, `start_long_sd96` | The lane deck: transmitter with the preamble and PRBS7, long channel, the whole `rudi_rx` top at the chosen CTLE code, the band of the DCO records' anchor at four codes above it (516) and trim 0 | Transient from the operating point with en_clk and arm low. en_clk rises at 1 ns, arm at 2 ns, and the wake edge reaches the receiver at least 5.5 ns after arm. The run at code 32 goes on past bit 127 at the slicer inputs and the ring's 40th cycle, the run at code 96 stops one cycle after the first ck_d0 edge. |
 
 The two AC decks run in parallel, and so do the two start-path decks. Each AC deck holds one channel copy and takes under 1 GB (0.82 GB at ss), because the codes are stepped by `alter` and every analysis is destroyed once written.
 
@@ -43,7 +43,7 @@ The two AC decks run in parallel, and so do the two start-path decks. Each AC de
 | `start_latency long CODE SD` | `rudi_measure start-latency` on `start_long_sdSD`, from the first upward zero crossing of v(ctlep, ctlen) after 3 ns to the first rising edge of ck_d0 through vdd/2 |
 | `start_crossing long CODE` | The same crossing, less the instant the wake edge leaves the transmitter. Both runs must agree within 1 ps. |
 | `ctle_delay long CODE` | `rudi_measure eye-shift` on v(ctlep, ctlen) of `start_long_sd32`: the centre of its eye over bits 40 to 127 less the centre of the eye of the pulse and baseline at the code over the same bits, each measured as `rudi_measure eye` measures the lane |
-| `start_cycle` | `rudi_measure ring-cycles` on ck_d0 of `start_long_sd32`: the period of each of the 40 cycles from the first edge, times the DCO path's frequency at the same band and code (the anchor `dco` record) |
+| `start_cycle` | `rudi_measure ring-cycles` on ck_d0 of `start_long_sd32`: the period of each of the 40 cycles from the first edge, times the DCO path's frequency at the same band and code, taken between the band's `dco` records |
 | `power_active` | `rudi_measure average` of the summed supply power of the seven block supplies of `rudi_rx` in `start_long_sd32`, over one ring period from 1 ns after the first ck_d0 edge |
 | `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c` | From the DCO-path benches, merged by calling `param_records(lane)` in every bench module that defines it. Their `start_cycle` records are dropped, because the ring's first cycles in the whole receiver replace them. |
 | `slicer_offset_sigma`, `slicer_trim_step`, `slicer_trim_range`, `ctle_offset_sigma` | From the offset benches, merged the same way |
@@ -119,8 +119,12 @@ CPU seconds of each step at tt, from `signoff sim signoff/rudi.toml characterise
 
 The CTLE responses took 138 s at ss and 190 s at ff. Without the transient check and the DCO search, which the DCO table of the DCO-path benches will replace, a corner costs about 290 CPU seconds at tt, 300 at ss and 350 at ff, against the 5 CPU minutes planned.
 
+The start-path run at code 32 now goes on through bit 127 and 40 ring cycles, about 97 ns instead of 18 ns. In lane_long at tt (commit d476660) the start path took 570 CPU seconds instead of 182, of which the long run took about 480.
+
 ## Design notes
 
 **Pulses at half height.** The first run passed the open-circuit swing of one side (1 V) as the pulse amplitude, so every pulse was half its real height. The transient check showed it at once (peak −46%, eye height −50%). The open-circuit differential step of a transmitted 1 is twice the swing of one side, 2 V, and the script now says so by name.
+
+**Start path moved off code 512.** At the DCO anchor, code 512, the ring in the whole receiver slowed by about 1000 ppm at the start and took more than 40 cycles to recover, unlike the trained codes and unlike the DCO path at the same code. Its first cycles would have given the model a drift that the lane does not have. The start path runs at code 516, where a copy of the same deck settles as the lane does (see Lane bench, Failures met).
 
 **Slicer noise from a held clock.** A noise analysis of one slicer with its clock tied high gave 47 mV rms input-referred to 10 GHz. Its operating point is the latched state, not the integration, so the approach was dropped and the record holds the noise at the slicer inputs alone.
