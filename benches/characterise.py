@@ -24,11 +24,11 @@ START_SD_CODES = (32, 96)
 # The first start-path run goes on for the judged bits and the ring's first cycles in the whole receiver
 TOP_CYCLES = 40
 EYE_FIRST, EYE_LAST = 40, 127
+EYE_MAX_DELAY_UI = 16
 # The start path runs four codes above the DCO records' anchor. At the anchor code 512 itself the ring in the
 # whole receiver slows and recovers by about 1000 ppm over its first 40 cycles, which neither the trained codes
 # nor the DCO path show.
 START_CODE_OFFSET = 4
-EYE_MAX_DELAY_UI = 16
 EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
 ARM_LEAD = 5.5e-9
@@ -378,8 +378,9 @@ class Characterisation:
         if self.ring_run:
             self.top_ring()
             self.records["start_cycle"] = self.top_cycles
-            lines.append("# start_cycle from the start-path run in the whole receiver, over the DCO path's period")
         for table in ("dco", "start_latency", "start_crossing", "ctle_delay", "start_cycle"):
+            if table == "start_cycle" and self.ring_run:
+                lines.append("# start_cycle from the start-path run in the whole receiver, over the DCO path's period")
             if self.records[table]:
                 lines += self.records[table]
             else:
