@@ -161,6 +161,23 @@ The tt run was made on commit 95bf156, and the ss and ff runs on commit d3b9df4 
 
 CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623, CTLE responses 79, noise 7, start path 152, offset records 81, SLEEP power 28, two trainings 2.5, trained-code DCO deck 217, lane deck and its measurements 405, in all 1595 s (26.6 minutes), against 13 CPU minutes planned. The DCO records are the largest part at every corner (558 s at ss, 816 s at ff).
 
+### Model against the lane with the start-path records
+
+| Figure | lane_long tt | lane_long ss |
+|---|---|---|
+| Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 516, 79, all 0 | 9, 11, 498, 63, all 0 |
+| `start_crossing`, `ctle_delay` | 2580.5 ps, 25.0 ps | 2605.9 ps, 30.0 ps |
+| Ring in the whole receiver over cycles 21 to 40, against the DCO path at code 516 | 338 ppm slow | 144 ppm slow |
+| Sampling phase at bits 40 and 127, lane | +0.012, +0.052 UI | −0.030, −0.041 UI |
+| Sampling phase at bits 40 and 127, model | −0.005, +0.029 UI | −0.033, −0.037 UI |
+| model_phase_error_ui | 0.022 | 0.004 |
+| Eye, lane and model | 463.6 mV, 0.880 UI and 537.1 mV, 0.830 UI | 700.3 mV, 0.900 UI and 848.5 mV, 0.800 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct | 15.85, 5.68 | 21.17 (misses 20), 11.11 |
+| Quiet start-up, bits_matched, first_good_ui | met, 88, 7 | met, 88, 9 |
+| CPU, all child processes | 2195 s | 2049 s |
+
+Both runs are `signoff sim signoff/rudi.toml lane_long --corner C` on commit 7e0999e, on the schematic. The model figures come from the link model on the parameter file of the same run. The error left at tt is mostly the start latency between the two measured start-delay codes: the lane took 4579 ps from its first crossing to its first ck_d0 edge at code 77 in the run of commit d476660, where the straight line between codes 32 and 96 gives 4586 ps. At ss the model eye is 21% taller than the lane's, because the CTLE compresses at full swing (see Link model characterisation, AC response against a transient pulse), so the row model_eye_height misses there although the phase agrees. lane_long was not run at ff with these records for lack of time.
+
 ### link_model
 
 | Figure | link_model tt |
