@@ -295,5 +295,5 @@ The start latency itself agreed: from the lane's first crossing to its first ck_
 
 **Ring drift at DCO code 512.** The first characterisation with the new records (lane_long tt, commit d476660) measured the ring's first cycles at the DCO anchor, band 7 code 512. There the ring in the whole receiver ran 2002.9 ps over cycles 5 to 12 and drifted to 2000.9 ps over cycles 31 to 40, while the lane at code 516 settled at 2001.0 ps and then 2000.6 ps. A copy of the start-path deck at code 516 gave 2001.2, 2000.7 and 2000.5 ps, as the lane does, and the DCO path at code 512 settles within 10 cycles. The model's drift from bit 40 to 127 was therefore −0.006 UI against the lane's +0.029 UI. The cause at code 512 was not found. The start path now runs four codes above the anchor, and its reference frequency is taken between the band's table points by `rudi_measure ring-cycles`. Note that the same run failed its quiet start-up check, because `p0` rose once at 2.72 ns, before en_clk, although the deck holds the ring's stop latch with a `.nodeset`.
 
-**Short channel ring faster than its start path.** lane_short at tt (commit d476660) trained CTLE code 0, band 7 code 515 and start-delay code 71, and gave `model_phase_error_ui` 0.103 (lane −0.304 and −0.327 UI, model −0.274 and −0.224 UI). The first crossing (750.5 ps in the lane, 750.7 ps recorded), the eye centre (`ctle_delay` 0, and the lane's eye centre equals the model's) and the start latency (4510.7 ps in the lane, 4517.8 ps from the records at code 71) agree, so the early sampling of this lane is predicted by the model. What remains is the ring. In the lane it ran 1999.1 ps over cycles 5 to 12 and 1999.6 ps over cycles 21 to 30, while the start-path deck of the short channel ran 2000.8 and 2001.0 ps at code 516 (a copy of that run's deck), so the model drifts 0.06 UI later than the lane from bit 40 to 127. On the long channel the same comparison agrees within 0.2 ps. The cause of the difference on the short channel, where the CTLE at code 0 swings fully, was not found, so model_phase_error_short still misses.
+**Short channel ring faster than its start path.** lane_short at tt (commit d476660) trained CTLE code 0, band 7 code 515 and start-delay code 71, and gave `model_phase_error_ui` 0.103 (lane −0.304 and −0.327 UI, model −0.274 and −0.224 UI). The first crossing (750.5 ps in the lane, 750.7 ps recorded), the eye centre (`ctle_delay` 0, and the lane's eye centre equals the model's) and the start latency (4510.7 ps in the lane, 4517.8 ps from the records at code 71) agree, so the early sampling of this lane is predicted by the model. What remains is the ring. In the lane it ran 1999.1 ps over cycles 5 to 12 and 1999.6 ps over cycles 21 to 30, while the start-path deck of the short channel ran 2000.8 and 2001.0 ps at code 516 (a copy of that run's deck), so the model drifts about 0.07 UI later than the lane from bit 40 to 127. On the long channel the same comparison agrees within 0.2 ps. The cause of the difference on the short channel, where the CTLE at code 0 swings fully, was not found, so model_phase_error_short still misses.
 
