@@ -74,6 +74,7 @@ test: all
 	$(BIN)/test_clock_measure
 	$(BIN)/test_lane_compare
 	python3 tests/channel_pulse.py
+	python3 tests/charac_cache_test.py
 
 # logic lint, synthesis, reset test and directed testbenches
 rtl:

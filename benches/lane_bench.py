@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+import charac_cache
 import lane_decks as decks
 from lane_decks import UI
 
@@ -298,17 +299,56 @@ class ModelRun:
         import characterise
         import dco_path
         import offset_params
-        self.characterise, self.dco_path, self.offset_params = characterise, dco_path, offset_params
+        self.charac_cache, self.characterise = charac_cache, characterise
+        self.dco_path, self.offset_params = dco_path, offset_params
         self.lane = lane
         self.channels = channels
         self.mismatch = mismatch
-        # the noise record is taken on the long channel, so its responses are always characterised
-        characterise.CHANNELS = tuple(sorted(set(channels) | {"long"}))
         # one ngspice run at a time, so that two benches can share the machine's two runs
         characterise.MAX_RUNS = 1
         self.charac = characterise.Characterisation(lane)
         self.dco_records = []
         self.costs = {}
+        self.pieces = []
+        self.store = self.open_store()
+
+    # store shared by the benches of this corner, keyed on the content of every input
+    def open_store(self):
+        lane, cache = self.lane, self.charac_cache
+        folder = os.environ.get("RUDI_STORE") or os.path.join(lane.root, "build/characterisation")
+        if folder == "off":
+            log("characterisation store turned off by RUDI_STORE")
+            return cache.Bypass()
+        settings = {"corner": lane.corner, "vdd": lane.vdd}
+        for name in ("SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
+            settings[name] = os.environ.get(name, "")
+        netlists = {"netlist": os.path.abspath(os.environ["SIGNOFF_NETLIST"]), "netlist in use": lane.setup["netlist"]}
+        files = sorted(set(lane.setup["hierarchy"]) | set(cache.source_files(
+            lane.root, ["benches/**/*.py", "benches/**/*.sp", "benches/**/*.txt"])))
+        others = {"standard cells": lane.setup["stdcells"], "rudi_measure": lane.tool}
+        inputs = cache.corner_inputs(lane.root, lane.setup["header"], netlists, files, others, settings)
+        log(f"characterisation store in {folder}, keyed on {len(inputs)} inputs")
+        return cache.Store(folder, inputs, lane.workdir)
+
+    # one piece from the store, or measured here and stored
+    def shared(self, piece, arguments, make):
+        value, entry = self.store.fetch(piece, arguments, make)
+        self.pieces.append((piece, entry))
+        return value, entry["hit"]
+
+    # a step of the characterisation, stored as what it adds to the records
+    def charac_piece(self, piece, arguments, action, *values):
+        cache = self.charac_cache
+        skip = ("lane", "costs")
+
+        def make():
+            before = cache.state_of(self.charac, skip)
+            action(*values)
+            return cache.state_changes(before, cache.state_of(self.charac, skip))
+
+        changes, hit = self.shared(piece, arguments, make)
+        if hit:
+            cache.apply_changes(self.charac, changes)
 
     def step(self, name, action, *arguments):
         before = cpu_seconds()
@@ -352,10 +392,15 @@ class ModelRun:
         extra = sorted(band for band in visited if band not in table and 0 <= band <= 15)
         log(f"dco records at band {best} code 512 with bands {' '.join(map(str, table))}, and code 512 of bands "
             f"{' '.join(map(str, extra)) or 'none'}")
-        self.dco_records = path.model_records(best, RESET_CODE, table)
+        records = path.model_records(best, RESET_CODE, table)
         if extra:
             measured = self.measure_codes([(band, RESET_CODE) for band in extra], "dco_search", path.BAND_SETTLE)
-            self.dco_records += [f"dco {band} {code} {value:.9g}" for (band, code), value in measured.items()]
+            records += [f"dco {band} {code} {value:.9g}" for (band, code), value in measured.items()]
+        return records
+
+    def dco_records_piece(self):
+        self.dco_records, _ = self.shared("dco records", {"reset": [RESET_BAND, RESET_CODE]},
+                                          self.measure_dco_records)
         anchor = self.dco_records[0].split()
         self.lane.dco_anchor = (int(anchor[1]), int(anchor[2]), float(anchor[3]))
 
@@ -380,22 +425,33 @@ class ModelRun:
         return measured
 
     # trim step, range and the systematic offset of a slicer without mismatch
-    def measure_offset_records(self, ctle_code):
+    def measure_trim(self):
         workdir = os.path.join(self.lane.workdir, "offset")
         os.makedirs(workdir, exist_ok=True)
         try:
             span = self.offset_params.trim_step_and_range(self.lane.setup["header"], self.lane.setup["netlist"],
                                                           workdir)
-            records = dict(span)
-            if self.mismatch:
-                records.update(self.offset_params.recorded_sigmas(self.lane.corner, workdir, ctle_code))
         except self.offset_params.OffsetError as error:
             raise BenchError(f"offset records: {error}")
         thresholds = self.lane.measure("thresholds", "--wave", os.path.join(workdir, "trim.txt"))
-        self.systematic_offset = -thresholds["threshold_zero_mv"] * 1e-3
+        systematic = -thresholds["threshold_zero_mv"] * 1e-3
         log(f"slicer without mismatch switches at {thresholds['threshold_zero_mv']:.3f} mV, so its offset is "
-            f"{self.systematic_offset * 1e3:.3f} mV; trim step {records['slicer_trim_step'] * 1e3:.3f} mV")
-        figure("slicer_systematic_offset_mv", f"{self.systematic_offset * 1e3:.3f}")
+            f"{systematic * 1e3:.3f} mV; trim step {span['slicer_trim_step'] * 1e3:.3f} mV")
+        figure("slicer_systematic_offset_mv", f"{systematic * 1e3:.3f}")
+        return {"records": span, "systematic_offset": systematic}
+
+    # trim records from the store, the mismatch sigmas of this bench from the recorded runs
+    def measure_offset_records(self, ctle_code):
+        trim, _ = self.shared("trim step and range", {}, self.measure_trim)
+        records = dict(trim["records"])
+        self.systematic_offset = trim["systematic_offset"]
+        if self.mismatch:
+            workdir = os.path.join(self.lane.workdir, "offset")
+            os.makedirs(workdir, exist_ok=True)
+            try:
+                records.update(self.offset_params.recorded_sigmas(self.lane.corner, workdir, ctle_code))
+            except self.offset_params.OffsetError as error:
+                raise BenchError(f"offset records: {error}")
         return records
 
     # supply power of the whole receiver in SLEEP with the codes held
@@ -412,14 +468,21 @@ class ModelRun:
     def characterise_corner(self):
         self.check_sources()
         charac = self.charac
-        self.step("dco records", self.measure_dco_records)
-        self.step("ctle responses", charac.responses)
-        self.step("noise", charac.noise)
+        self.step("dco records", self.dco_records_piece)
+
+        # The noise record is taken on the long channel, so its responses are always characterised.
+        for channel in sorted(set(self.channels) | {"long"}):
+            self.characterise.CHANNELS = (channel,)
+            self.step("ctle responses", self.charac_piece, "ctle responses", {"channel": channel},
+                      charac.responses)
+        self.step("noise", self.charac_piece, "noise", {"ctle_code": charac.chosen["long"]["code"]}, charac.noise)
         for channel in self.channels:
-            self.step("start path", charac.start_path, channel)
+            arguments = {"channel": channel, "chosen": charac.chosen[channel], "dco": list(self.lane.dco_anchor)}
+            self.step("start path", self.charac_piece, "start path", arguments, charac.start_path, channel)
         ctle_code = charac.chosen[self.channels[0]]["code"]
         offsets = self.step("offset records", self.measure_offset_records, ctle_code)
-        sleep_power = self.step("sleep power", self.measure_sleep_power)
+        sleep_power, _ = self.step("sleep power", self.shared, "sleep power", {"codes": self.dco_path.SLEEP_CODES},
+                                   self.measure_sleep_power)
 
         source = "benches/lane_bench.py"
         for line in self.dco_records:
@@ -456,8 +519,14 @@ class ModelRun:
     # f on transistors at the trained band and code and its neighbours, the first settled as in the records
     def measure_trained_table(self, band, code):
         codes = [code] + [value for value in (code - NEIGHBOUR_CODES, code + NEIGHBOUR_CODES) if 0 <= value <= 1023]
-        measured = self.measure_codes([(band, value) for value in codes], "dco_trained", TRAINED_SETTLE)
-        return {value: measured[(band, value)] for value in codes}
+
+        def make():
+            measured = self.measure_codes([(band, value) for value in codes], "dco_trained", TRAINED_SETTLE)
+            return [[value, measured[(band, value)]] for value in codes]
+
+        # benches that trained the same band and code share the run
+        pairs, _ = self.shared("trained table", {"band": band, "codes": codes, "settle": TRAINED_SETTLE}, make)
+        return {value: frequency for value, frequency in pairs}
 
     # the parameter file with the trained band's points replaced by those measured
     def settled_params(self, band, measured):
@@ -525,7 +594,20 @@ def link_model():
 def report_costs(model):
     for name, seconds in model.costs.items():
         log(f"CPU {seconds:.1f} s for {name}")
+    for piece, entry in model.pieces:
+        if entry["hit"]:
+            log(f"{piece} {piece_arguments(entry['arguments'])}: read from the store, made by {entry['run']} "
+                f"in {entry['cpu_s']:.1f} s CPU")
+        else:
+            log(f"{piece} {piece_arguments(entry['arguments'])}: measured here in {entry['cpu_s']:.1f} s CPU")
+    read = sum(1 for _, entry in model.pieces if entry["hit"])
+    log(f"{read} of {len(model.pieces)} characterisation pieces read from the store")
     figure("cpu_s", f"{cpu_seconds():.0f}")
+
+
+def piece_arguments(arguments):
+    return " ".join(f"{name} {value}" for name, value in sorted(arguments.items())
+                    if not isinstance(value, dict)) or "(corner)"
 
 
 def subckt_names(text):
@@ -581,7 +663,7 @@ def main():
             link_model()
         else:
             lane = lane_bench(arguments.channel, arguments.from_sleep)
-    except (BenchError, OSError, ValueError, KeyError) as error:
+    except (BenchError, charac_cache.StoreError, OSError, ValueError, KeyError) as error:
         log(f"FAIL: {error}")
         return 1
     log(f"CPU time of every child process {cpu_seconds():.0f} s")
