@@ -41,6 +41,7 @@ bash benches/lane.sh long
 | `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` | Corner name, supply and temperature. Without `SIGNOFF_VDD` the supply is read from the header's `vdd` parameter. |
 | `RUDI_BEHAVIOURAL` | Development only. A space-separated list of leaf blocks, or `all`, whose subcircuits are replaced by the models in `benches/behavioural/` in the lane deck. |
 | `RUDI_MEASURE` | Development only. Another `rudi_measure` program to use. |
+| `RUDI_STORE` | Folder of the characterisation store (default `build/characterisation`), or `off` to measure every piece in the run folder and store nothing. |
 
 Progress goes to stderr, with the CPU time of each ngspice run and tool. The figures go to stdout as `name = number`. The bench exits with 1 when a simulation, a measurement, a record source or a check fails, and with 2 when it is called wrongly.
 
@@ -64,6 +65,37 @@ Progress goes to stderr, with the CPU time of each ngspice run and tool. The fig
 | `warmup` | the logic's default WARMUP_CYCLES, 3 reference cycles (24 ns) | none |
 
 The band nearest 500 MHz is picked by the DC survey of the DAC current in every band (`survey_and_start_away`). The logic's band search tries code 512 at one band for each band bit, from band 8 down, then compares the band found with the next one up and searches the fine code in one of the two. The bench measures code 512 of every band that this search can try when the band found is the nearest one or the one below, so that training never asks for a band without a record.
+
+## Characterisation store
+
+The characterisation of a corner is the same whichever bench asks for it, so lane_long, lane_short and link_model share it through a store in `build/characterisation/`. Each piece is kept there under the SHA-256 of everything that determines it. A bench that finds its piece reads it, and a bench that does not measures it in its own run folder and stores it. The store lies outside `build/signoff`, so it survives signoff clearing its run folders. Remove the folder to start from an empty store.
+
+| Piece | Arguments in the key | Read by |
+|---|---|---|
+| DCO records, with the DC survey and the search bands | reset band and code | every bench of the corner |
+| CTLE responses | channel | every bench on that channel (the long channel is always characterised) |
+| Noise | CTLE code of the long channel | every bench of the corner |
+| Start path | channel, chosen CTLE code and its pulse, DCO anchor point | benches on the same channel |
+| Trim step and range, and the systematic slicer offset | none | every bench of the corner |
+| SLEEP power | held codes | every bench of the corner |
+| DCO table at the trained codes | band, codes and first settle time | benches whose training gave the same band and code |
+
+The mismatch sigmas of link_model, the training, the lane deck and the model estimates are always made by the bench itself.
+
+Besides the piece's name and arguments, the key covers the content of these inputs:
+
+- `$SIGNOFF_HEADER` and every file it includes, and the standard-cell library
+- `$SIGNOFF_NETLIST` and the netlist in use (its behavioural copy when `RUDI_BEHAVIOURAL` is set), without their comment lines
+- the hierarchy files `spice/slicer_bank.sp` and `spice/rudi_rx.sp`
+- every `.py`, `.sp` and `.txt` file under `benches/`
+- the `rudi_measure` program
+- the corner name, vdd, and `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` and `SIGNOFF_SEED`
+
+Comment lines are left out of the netlists because signoff names the bench in the first line of the netlist it writes. No path is part of the key, so two run folders of one corner share their pieces, while any change to an input (a fault patched into a copy of the project, for example) is a miss.
+
+A piece is made under an exclusive `flock` on `KEY.lock`, so a second bench of the corner that asks for it meanwhile waits and then reads it. The piece is written to a temporary name and renamed into place once its step has finished. When the step fails nothing is stored, and a bench that was waiting measures the piece itself. A stored file that cannot be read is an error that names the file to remove.
+
+Every hit and miss is logged on stderr with the first 16 digits of the key and the run folder that made the piece, and `build/characterisation/store.log` keeps the full keys. On a hit the piece's log lines are repeated after `store: |` and its figures are printed again on stdout, so a bench gives the same figures whether it measured a piece or read it. At the end the bench lists every piece as measured here or read from the store, with the CPU time it cost the run that made it. `make test` runs `tests/charac_cache_test.py`, which checks that a changed netlist, argument, corner or bench source is a miss, that a hit returns the stored piece, that a failed step stores nothing, and that a second run waits for the lock and reads the piece.
 
 ## Codes from training
 
