@@ -207,6 +207,21 @@ CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623
 
 The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286db4, with the merged dco_dac change and the recorded offsets (slicer_offset_sigma 8.74 mV, ctle_offset_sigma 11.07 mV). The jitter figures are model figures on transistor characterisation. The error rate behind them is extrapolated from the 144000 simulated bits with 0.02 UI rms random jitter, not counted. CPU seconds by step: DCO survey, records and search bands 705, CTLE responses 93, noise 10, start path 177, offset records 80, SLEEP power 29, trained-code DCO deck 250, training, jitter tolerance and burst energy 6, in all 1349 s (22.5 minutes), against about 5 planned. link_model at ss (`signoff sim signoff/rudi.toml link_model --corner ss`, commit 32e0eb9, 1183 s of CPU) trained CTLE code 9, band 11 code 490 (500.161 MHz at code 491 on the DCO path), start-delay code 50, and gave jtol_1mhz_uipp 0.787 from 132000 model bits, and burst_energy_ratio 5.29 from 5.93 mW active and 254 µW in SLEEP, which misses the row's limit of 3 because of the SLEEP power at ss. link_model was not run at ff, and lane_short was not run with the trained codes, for lack of time.
 
+### CPU with the characterisation store
+
+The runs below were made with the store on commit 98af495, each with `signoff sim signoff/rudi.toml BENCH --corner tt --out build/runs/NAME`. lane_long and link_model were started at the same time on an empty store, lane_short and a second link_model afterwards on the filled store. The runs without the store are those of commit 6ad046f. CPU is that of every child process of the bench.
+
+| Bench at tt | Pieces read from the store | CPU | CPU without the store |
+|---|---|---|---|
+| link_model, started with lane_long | SLEEP power | 1255 s | 1325 s |
+| lane_long, started with link_model | 6 of 7 (all but SLEEP power) | 440 s | 1734 s |
+| link_model on the filled store | 7 of 7 | 6 s | 1325 s |
+| lane_short on the filled store | 6 of 8 (all but the short channel's responses and start path) | 693 s | about 1800 s (CI run of 9109b9e) |
+
+The two benches started together shared the work: link_model measured the DCO records, the long channel's responses, the noise, the start path, the trim step and the DCO table at the trained codes, lane_long measured the SLEEP power, and each waited for the other's pieces. Both trained band 7 code 516, so the DCO table at the trained codes was measured once. Every figure equals that of the bench run alone on commit 6ad046f. lane_long gave bits_matched 88, first_good_ui 7, an eye of 469.81 mV and 0.880 UI, 3.210 pJ/bit and model_phase_error_ui 0.109, and link_model gave jtol_1mhz_uipp 0.812 and burst_energy_ratio 1.7216 in both of its runs. lane_short gave bits_matched 88 and model_phase_error_ui 0.848, as in the CI run of 9109b9e. The two benches started together cost 1695 s of CPU, against 3059 s alone.
+
+At each corner the first bench pays for the shared pieces, so lane_long costs what it did alone, link_model costs a few seconds when its training gives the same band and code as the lane's (about 4 more minutes for the DCO table otherwise), and lane_short pays only for the short channel's responses and start path and its lane deck.
+
 ## Earlier runs
 
 The runs below were made before the codes came from training, when the bench searched its own CTLE code, DCO band and code, one trim for all slicers and the start-delay code.
