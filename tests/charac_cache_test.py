@@ -39,15 +39,32 @@ def made(calls, value):
     return make
 
 
-# writer that holds the key's lock for a while, then stores its piece
-def slow_writer(folder, netlist_text, ready):
+# writer that holds the key's lock for a while, then stores its piece or fails
+def slow_writer(folder, netlist_text, ready, fail):
     store = charac_cache.Store(os.path.join(folder, "store"), inputs(folder, netlist_text), "run_slow")
 
     def make():
         ready.set()
         time.sleep(1.0)
+        if fail:
+            raise RuntimeError("simulation failed")
         return {"value": "slow"}
-    store.fetch("piece", {"code": 1}, make)
+    try:
+        store.fetch("piece", {"code": 1}, make)
+    except RuntimeError:
+        pass
+
+
+def race(folder, clean, fail, calls):
+    os.makedirs(folder)
+    ready = multiprocessing.Event()
+    writer = multiprocessing.Process(target=slow_writer, args=(folder, clean, ready, fail))
+    writer.start()
+    ready.wait(10)
+    waiting = charac_cache.Store(os.path.join(folder, "store"), inputs(folder, clean), "run_wait")
+    result = waiting.fetch("piece", {"code": 1}, made(calls, "waited"))
+    writer.join()
+    return result
 
 
 def main():
@@ -121,17 +138,12 @@ def main():
 
         # a second run waits for the lock holder and reads its piece
         print("store: two runs of the same key at once", flush=True)
-        fresh = os.path.join(folder, "fresh")
-        os.makedirs(fresh)
-        ready = multiprocessing.Event()
-        writer = multiprocessing.Process(target=slow_writer, args=(fresh, clean, ready))
-        writer.start()
-        ready.wait(10)
-        waiting = charac_cache.Store(os.path.join(fresh, "store"), inputs(fresh, clean), "run_wait")
-        value, entry = waiting.fetch("piece", {"code": 1}, made(calls, 8))
-        writer.join()
+        value, entry = race(os.path.join(folder, "fresh"), clean, False, calls)
         check(entry["hit"] and value == {"value": "slow"} and entry["run"] == "run_slow",
               "a run that finds the key locked waits and reads the piece")
+        value, entry = race(os.path.join(folder, "failed"), clean, True, calls)
+        check(not entry["hit"] and value == {"value": "waited"} and entry["run"] == "run_wait",
+              "a run that waited on a failed writer makes the piece itself")
 
         # garbled file is an error, never a silent pass
         print("store: garbled piece", flush=True)

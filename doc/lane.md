@@ -95,7 +95,7 @@ Comment lines are left out of the netlists because signoff names the bench in th
 
 A piece is made under an exclusive `flock` on `KEY.lock`, so a second bench of the corner that asks for it meanwhile waits and then reads it. The piece is written to a temporary name and renamed into place once its step has finished. When the step fails nothing is stored, and a bench that was waiting measures the piece itself. A stored file that cannot be read is an error that names the file to remove.
 
-Every hit and miss is logged on stderr with the first 16 digits of the key and the run folder that made the piece, and `build/characterisation/store.log` keeps the full keys. On a hit the piece's log lines are repeated after `store: |` and its figures are printed again on stdout, so a bench gives the same figures whether it measured a piece or read it. At the end the bench lists every piece as measured here or read from the store, with the CPU time it cost the run that made it. `make test` runs `tests/charac_cache_test.py`, which checks that a changed netlist, argument, corner or bench source is a miss, that a hit returns the stored piece, that a failed step stores nothing, and that a second run waits for the lock and reads the piece.
+Every hit and miss is logged on stderr with the first 16 digits of the key and the run folder that made the piece, and `build/characterisation/store.log` keeps the full keys. On a hit the piece's log lines are repeated after `store: |` and its figures are printed again on stdout, so a bench gives the same figures whether it measured a piece or read it. At the end the bench lists every piece as measured here or read from the store, with the CPU time it cost the run that made it. `make test` runs `tests/charac_cache_test.py`, which checks that a changed netlist, argument, corner or bench source is a miss, that a hit returns the stored piece, that a failed step stores nothing, and that a second run waits for the lock and then reads the piece, or measures it itself when the first run failed.
 
 ## Codes from training
 
