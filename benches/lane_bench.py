@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -325,7 +326,10 @@ class ModelRun:
         netlists = {"netlist": os.path.abspath(os.environ["SIGNOFF_NETLIST"]), "netlist in use": lane.setup["netlist"]}
         files = sorted(set(lane.setup["hierarchy"]) | set(cache.source_files(
             lane.root, ["benches/**/*.py", "benches/**/*.sp", "benches/**/*.txt"])))
-        others = {"standard cells": lane.setup["stdcells"], "rudi_measure": lane.tool}
+        simulator = shutil.which("ngspice")
+        if not simulator:
+            raise BenchError("ngspice is not on PATH")
+        others = {"standard cells": lane.setup["stdcells"], "rudi_measure": lane.tool, "ngspice": simulator}
         inputs = cache.corner_inputs(lane.root, lane.setup["header"], netlists, files, others, settings)
         log(f"characterisation store in {folder}, keyed on {len(inputs)} inputs")
         return cache.Store(folder, inputs, lane.workdir)

@@ -88,7 +88,7 @@ Besides the piece's name and arguments, the key covers the content of these inpu
 - `$SIGNOFF_NETLIST` and the netlist in use (its behavioural copy when `RUDI_BEHAVIOURAL` is set), without their comment lines
 - the hierarchy files `spice/slicer_bank.sp` and `spice/rudi_rx.sp`
 - every `.py`, `.sp` and `.txt` file under `benches/`
-- the `rudi_measure` program
+- the `rudi_measure` and `ngspice` programs
 - the corner name, vdd, and `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` and `SIGNOFF_SEED`
 
 Comment lines are left out of the netlists because signoff names the bench in the first line of the netlist it writes. No path is part of the key, so two run folders of one corner share their pieces, while any change to an input (a fault patched into a copy of the project, for example) is a miss.
