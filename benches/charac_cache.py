@@ -57,7 +57,7 @@ def corner_inputs(root, header, netlists, project_files, other_files, settings):
     inputs = {f"setting {name}": str(value) for name, value in settings.items()}
     inputs["header"] = file_digest(header)
     for path in included_files(header):
-        inputs[f"kit {path}"] = file_digest(path)
+        inputs[f"kit {path}"] = file_digest(os.path.join(os.path.dirname(header), path))
     for label, path in netlists.items():
         inputs[label] = file_digest(path, skip_comments=True)
     for path in project_files:
