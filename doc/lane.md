@@ -91,7 +91,7 @@ Besides the piece's name and arguments, the key covers the content of these inpu
 - the `rudi_measure` and `ngspice` programs
 - the corner name, vdd, and `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` and `SIGNOFF_SEED`
 
-Comment lines are left out of the netlists because signoff names the bench in the first line of the netlist it writes. No path is part of the key, so two run folders of one corner share their pieces, while any change to an input (a fault patched into a copy of the project, for example) is a miss.
+Comment lines are left out of the netlists because signoff names the bench in the first line of the netlist it writes. No path of the project or of a run folder is part of the key, so two run folders of one corner share their pieces, while any change to an input (a fault patched into a copy of the project, for example) is a miss.
 
 A piece is made under an exclusive `flock` on `KEY.lock`, so a second bench of the corner that asks for it meanwhile waits and then reads it. The piece is written to a temporary name and renamed into place once its step has finished. When the step fails nothing is stored, and a bench that was waiting measures the piece itself. A stored file that cannot be read is an error that names the file to remove.
 
