@@ -209,16 +209,20 @@ The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286
 
 ### CPU with the characterisation store
 
-The runs below were made with the store on commit 98af495, each with `signoff sim signoff/rudi.toml BENCH --corner tt --out build/runs/NAME`. lane_long and link_model were started at the same time on an empty store, lane_short and a second link_model afterwards on the filled store. The runs without the store are those of commit 6ad046f. CPU is that of every child process of the bench.
+The runs below were made with the store, each with `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAME`, the tt runs on commit 98af495 and the ss runs on commit 4a3ee64. At each corner lane_long and link_model were started at the same time on an empty store, and at tt lane_short and a second link_model were run afterwards on the filled store. The runs without the store are those of commit 6ad046f, except link_model at ss (commit 32e0eb9) and lane_short (CI run of commit 9109b9e). CPU is that of every child process of the bench.
 
-| Bench at tt | Pieces read from the store | CPU | CPU without the store |
+| Bench | Pieces read from the store | CPU | CPU without the store |
 |---|---|---|---|
-| link_model, started with lane_long | SLEEP power | 1255 s | 1325 s |
-| lane_long, started with link_model | 6 of 7 (all but SLEEP power) | 440 s | 1734 s |
-| link_model on the filled store | 7 of 7 | 6 s | 1325 s |
-| lane_short on the filled store | 6 of 8 (all but the short channel's responses and start path) | 693 s | about 1800 s (CI run of 9109b9e) |
+| link_model tt, started with lane_long | SLEEP power | 1255 s | 1325 s |
+| lane_long tt, started with link_model | 6 of 7 (all but SLEEP power) | 440 s | 1734 s |
+| link_model tt on the filled store | 7 of 7 | 6 s | 1325 s |
+| lane_short tt on the filled store | 6 of 8 (all but the short channel's responses and start path) | 693 s | about 1800 s |
+| link_model ss, started with lane_long | 4 of 7 | 786 s | 1183 s |
+| lane_long ss, started with link_model | 3 of 7 | 863 s | 1654 s |
 
 The two benches started together shared the work: link_model measured the DCO records, the long channel's responses, the noise, the start path, the trim step and the DCO table at the trained codes, lane_long measured the SLEEP power, and each waited for the other's pieces. Both trained band 7 code 516, so the DCO table at the trained codes was measured once. Every figure equals that of the bench run alone on commit 6ad046f. lane_long gave bits_matched 88, first_good_ui 7, an eye of 469.81 mV and 0.880 UI, 3.210 pJ/bit and model_phase_error_ui 0.109, and link_model gave jtol_1mhz_uipp 0.812 and burst_energy_ratio 1.7216 in both of its runs. lane_short gave bits_matched 88 and model_phase_error_ui 0.848, as in the CI run of 9109b9e. The two benches started together cost 1695 s of CPU, against 3059 s alone.
+
+At ss the two benches split the pieces between them instead of waiting, and both trained band 11 code 499, so the DCO table at the trained codes was again measured once. Every figure of lane_long at ss equals that of commit 6ad046f (bits_matched 88, first_good_ui 9, an eye of 721.17 mV and 0.900 UI, model_phase_error_ui 0.126), and link_model gave jtol_1mhz_uipp 0.775 from 138000 model bits and burst_energy_ratio 4.09. The pair cost 1649 s, against 2837 s alone.
 
 At each corner the first bench pays for the shared pieces, so lane_long costs what it did alone, link_model costs a few seconds when its training gives the same band and code as the lane's (about 4 more minutes for the DCO table otherwise), and lane_short pays only for the short channel's responses and start path and its lane deck.
 
