@@ -82,6 +82,7 @@ test: all
 	$(BIN)/test_lane_compare
 	$(BIN)/test_start_model
 	python3 tests/channel_pulse.py
+	python3 tests/charac_cache_test.py
 
 # logic lint, synthesis, reset test and directed testbenches
 rtl:

@@ -41,6 +41,7 @@ bash benches/lane.sh long
 | `SIGNOFF_CORNER`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` | Corner name, supply and temperature. Without `SIGNOFF_VDD` the supply is read from the header's `vdd` parameter. |
 | `RUDI_BEHAVIOURAL` | Development only. A space-separated list of leaf blocks, or `all`, whose subcircuits are replaced by the models in `benches/behavioural/` in the lane deck. |
 | `RUDI_MEASURE` | Development only. Another `rudi_measure` program to use. |
+| `RUDI_STORE` | Folder of the characterisation store (default `build/characterisation`), or `off` to measure every piece in the run folder and store nothing. |
 
 Progress goes to stderr, with the CPU time of each ngspice run and tool. The figures go to stdout as `name = number`. The bench exits with 1 when a simulation, a measurement, a record source or a check fails, and with 2 when it is called wrongly.
 
@@ -64,6 +65,37 @@ Progress goes to stderr, with the CPU time of each ngspice run and tool. The fig
 | `warmup` | the logic's default WARMUP_CYCLES, 3 reference cycles (24 ns) | none |
 
 The band nearest 500 MHz is picked by the DC survey of the DAC current in every band (`survey_and_start_away`). The logic's band search tries code 512 at one band for each band bit, from band 8 down, then compares the band found with the next one up and searches the fine code in one of the two. The bench measures code 512 of every band that this search can try when the band found is the nearest one or the one below, so that training never asks for a band without a record.
+
+## Characterisation store
+
+The characterisation of a corner is the same whichever bench asks for it, so lane_long, lane_short and link_model share it through a store in `build/characterisation/`. Each piece is kept there under the SHA-256 of everything that determines it. A bench that finds its piece reads it, and a bench that does not measures it in its own run folder and stores it. The store lies outside `build/signoff`, so it survives signoff clearing its run folders. Remove the folder to start from an empty store.
+
+| Piece | Arguments in the key | Read by |
+|---|---|---|
+| DCO records, with the DC survey and the search bands | reset band and code | every bench of the corner |
+| CTLE responses | channel | every bench on that channel (the long channel is always characterised) |
+| Noise | CTLE code of the long channel | every bench of the corner |
+| Start path | channel, chosen CTLE code and its pulse, DCO anchor point | benches on the same channel |
+| Trim step and range, and the systematic slicer offset | none | every bench of the corner |
+| SLEEP power | held codes | every bench of the corner |
+| DCO table at the trained codes | band, codes and first settle time | benches whose training gave the same band and code |
+
+The mismatch sigmas of link_model, the training, the lane deck and the model estimates are always made by the bench itself.
+
+Besides the piece's name and arguments, the key covers the content of these inputs:
+
+- `$SIGNOFF_HEADER` and every file it includes, and the standard-cell library
+- `$SIGNOFF_NETLIST` and the netlist in use (its behavioural copy when `RUDI_BEHAVIOURAL` is set), without their comment lines
+- the hierarchy files `spice/slicer_bank.sp` and `spice/rudi_rx.sp`
+- every `.py`, `.sp` and `.txt` file under `benches/`
+- the `rudi_measure` and `ngspice` programs
+- the corner name, vdd, and `SIGNOFF_PROCESS`, `SIGNOFF_VDD`, `SIGNOFF_TEMP` and `SIGNOFF_SEED`
+
+Comment lines are left out of the netlists because signoff names the bench in the first line of the netlist it writes. No path of the project or of a run folder is part of the key, so two run folders of one corner share their pieces, while any change to an input (a fault patched into a copy of the project, for example) is a miss.
+
+A piece is made under an exclusive `flock` on `KEY.lock`, so a second bench of the corner that asks for it meanwhile waits and then reads it. The piece is written to a temporary name and renamed into place once its step has finished. When the step fails nothing is stored, and a bench that was waiting measures the piece itself. A stored file that cannot be read is an error that names the file to remove.
+
+Every hit and miss is logged on stderr with the first 16 digits of the key and the run folder that made the piece, and `build/characterisation/store.log` keeps the full keys. On a hit the piece's log lines are repeated after `store: |` and its figures are printed again on stdout, so a bench gives the same figures whether it measured a piece or read it. At the end the bench lists every piece as measured here or read from the store, with the CPU time it cost the run that made it. `make test` runs `tests/charac_cache_test.py`, which checks that a changed netlist, argument, corner or bench source is a miss, that a hit returns the stored piece, that a failed step stores nothing, and that a second run waits for the lock and then reads the piece, or measures it itself when the first run failed.
 
 ## Codes from training
 
@@ -174,6 +206,25 @@ CPU seconds by step of lane_long at tt: DCO survey, records and search bands 623
 | CPU, all child processes | 1349 s |
 
 The run is `signoff sim signoff/rudi.toml link_model --corner tt` on commit 2286db4, with the merged dco_dac change and the recorded offsets (slicer_offset_sigma 8.74 mV, ctle_offset_sigma 11.07 mV). The jitter figures are model figures on transistor characterisation. The error rate behind them is extrapolated from the 144000 simulated bits with 0.02 UI rms random jitter, not counted. CPU seconds by step: DCO survey, records and search bands 705, CTLE responses 93, noise 10, start path 177, offset records 80, SLEEP power 29, trained-code DCO deck 250, training, jitter tolerance and burst energy 6, in all 1349 s (22.5 minutes), against about 5 planned. link_model at ss (`signoff sim signoff/rudi.toml link_model --corner ss`, commit 32e0eb9, 1183 s of CPU) trained CTLE code 9, band 11 code 490 (500.161 MHz at code 491 on the DCO path), start-delay code 50, and gave jtol_1mhz_uipp 0.787 from 132000 model bits, and burst_energy_ratio 5.29 from 5.93 mW active and 254 µW in SLEEP, which misses the row's limit of 3 because of the SLEEP power at ss. link_model was not run at ff, and lane_short was not run with the trained codes, for lack of time.
+
+### CPU with the characterisation store
+
+The runs below were made with the store, each with `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAME`, the tt runs on commit 98af495 and the ss runs on commit 4a3ee64. At each corner lane_long and link_model were started at the same time on an empty store, and at tt lane_short and a second link_model were run afterwards on the filled store. The runs without the store are those of commit 6ad046f, except link_model at ss (commit 32e0eb9) and lane_short (CI run of commit 9109b9e). CPU is that of every child process of the bench.
+
+| Bench | Pieces read from the store | CPU | CPU without the store |
+|---|---|---|---|
+| link_model tt, started with lane_long | SLEEP power | 1255 s | 1325 s |
+| lane_long tt, started with link_model | 6 of 7 (all but SLEEP power) | 440 s | 1734 s |
+| link_model tt on the filled store | 7 of 7 | 6 s | 1325 s |
+| lane_short tt on the filled store | 6 of 8 (all but the short channel's responses and start path) | 693 s | about 1800 s |
+| link_model ss, started with lane_long | 4 of 7 | 786 s | 1183 s |
+| lane_long ss, started with link_model | 3 of 7 | 863 s | 1654 s |
+
+The two benches started together shared the work: link_model measured the DCO records, the long channel's responses, the noise, the start path, the trim step and the DCO table at the trained codes, lane_long measured the SLEEP power, and each waited for the other's pieces. Both trained band 7 code 516, so the DCO table at the trained codes was measured once. Every figure equals that of the bench run alone on commit 6ad046f. lane_long gave bits_matched 88, first_good_ui 7, an eye of 469.81 mV and 0.880 UI, 3.210 pJ/bit and model_phase_error_ui 0.109, and link_model gave jtol_1mhz_uipp 0.812 and burst_energy_ratio 1.7216 in both of its runs. lane_short gave bits_matched 88 and model_phase_error_ui 0.848, as in the CI run of 9109b9e. The two benches started together cost 1695 s of CPU, against 3059 s alone.
+
+At ss the two benches split the pieces between them instead of waiting, and both trained band 11 code 499, so the DCO table at the trained codes was again measured once. Every figure of lane_long at ss equals that of commit 6ad046f (bits_matched 88, first_good_ui 9, an eye of 721.17 mV and 0.900 UI, model_phase_error_ui 0.126), and link_model gave jtol_1mhz_uipp 0.775 from 138000 model bits and burst_energy_ratio 4.09. The pair cost 1649 s, against 2837 s alone.
+
+At each corner the first bench pays for the shared pieces, so lane_long costs what it did alone, link_model costs a few seconds when its training gives the same band and code as the lane's (about 4 more minutes for the DCO table otherwise), and lane_short pays only for the short channel's responses and start path and its lane deck.
 
 ## Earlier runs
 
