@@ -63,19 +63,22 @@ def drive_bus(deck, name, width, schedule):
 def path_deck(setup, title, plan):
     """Bias, CTLE, wakedet, start_delay, DAC, ring and clkbuf as in the top, from one supply.
 
-    plan holds the enable levels, the band, code and start-delay schedules, the supply offsets,
-    the wake edge time (None for none), tstop, maxstep, the wrdata writes and the extra
-    control lines (temperature, probes).
+    plan holds the enable levels, the band, code and start-delay schedules, the supply step
+    (time and size, or None), the wake edge time (None for none), tstop, maxstep, the wrdata
+    writes and the extra control lines (temperature, probes, further transients).
     """
     deck = decks.Deck(title, setup)
-    supply = plan.get("supply", [(0.0, 0.0)])
-    words = []
-    for time, offset in supply:
-        level = "{vdd}" if offset == 0 else f"{{vdd+{offset:.6g}}}"
-        words += [f"{time:.6g}", level]
-    deck.add("* analog supply, one rail for every block of the path",
-             f"Vdd_a vdd_a 0 pwl({' '.join(words)})",
-             "")
+    deck.add("* analog supply, one rail for every block of the path")
+    step = plan.get("supply_step")
+    if step is None:
+        deck.add("Vdd_a vdd_a 0 dc {vdd}", "")
+    else:
+        # The step sits in its own source in series, so that alter of Vdd_a moves the whole rail
+        # in a later transient that ends before the step.
+        time, size = step
+        deck.add("Vdd_a vdd_base 0 dc {vdd}",
+                 f"Vdd_step vdd_a vdd_base pwl(0 0 {time:.6g} 0 {time + SUPPLY_RAMP:.6g} {size:.6g})",
+                 "")
 
     deck.add("* enables and codes through kit buffers")
     for net in ("en_bias", "en_ctle", "en_clk", "arm", "force"):
@@ -154,13 +157,20 @@ JUMP_SETTLE = 16e-9
 BAND0_END = 30e-9
 BAND0_WINDOW = 14e-9
 SUPPLY_SETTLE = 12e-9
+SUPPLY_RAMP = 1e-9
 CARRY_SETTLE = 8e-9
 CARRIES = [(255, 256), (767, 768), (511, 512)]
 TABLE_CODES = [0, 256, 512, 768, 1023]
 SLEEP_EN = 2e-9
 WAKE_CYCLES = 20
-WAKE_RUN = 60e-9
+WAKE_RUN = 54e-9
 WAKE_BAND_PPM = 75.0
+
+# Supply and temperature are compared on the same cycles of two starts, each from its own operating
+# point. From 16 ns (12 ns after the wake edge) every period is within 120 ppm of the settled one.
+STEADY_AFTER = 16e-9
+STEADY_CYCLES = 4
+START_END = 28e-9
 
 # Every run goes a little past its last window, because a run whose last step landed next to
 # tstop once stopped there with a vanishing time step.
@@ -220,7 +230,7 @@ class PathBench(Lane):
     def other_temp(self):
         return self.temp + TEMP_STEP if self.temp <= 52.5 else self.temp - TEMP_STEP
 
-    def plan(self, band, code, tstop, writes, enables_from=None, armed=None, temp=None, supply=None):
+    def plan(self, band, code, tstop, writes, enables_from=None, armed=None, temp=None, supply_step=None):
         """A start through the wakedet input edge; enables_from None starts with bias and CTLE on."""
         armed = ARM_TIME if armed is None else armed
         enable = [(0, 1)] if enables_from is None else [(0, 0), (enables_from, 1)]
@@ -229,12 +239,12 @@ class PathBench(Lane):
                            "arm": [(0, 0), (armed, 1)], "force": [(0, 0)]},
                 "band": band, "code": code, "sd_code": [(0, SD_MID)],
                 "wake": armed + WAKE_TIME - ARM_TIME, "tstop": tstop + END_SLACK, "maxstep": self.maxstep,
-                "writes": writes, "supply": supply or [(0.0, 0.0)],
+                "writes": writes, "supply_step": supply_step, "extra": [], "more_outputs": [],
                 "first": [f"option temp={temp:g}"] if temp is not None else [],
                 "before": [f".probe i(xdac,{self.iout_port}) $ DAC output current"]}
 
     def run(self, name, plan, title):
-        outputs = [output for output, _ in plan["writes"]]
+        outputs = [output for output, _ in plan["writes"]] + plan.get("more_outputs", [])
         try:
             self.simulate(path_deck(self.setup, title, plan), name, outputs)
         except BenchError as error:
@@ -243,7 +253,7 @@ class PathBench(Lane):
             match = re.search(r"Timestep too small; time = ([0-9.eE+-]+)", str(error))
             if not match or abs(float(match.group(1)) - plan["tstop"]) > 1e-12:
                 raise
-            for output in outputs:
+            for output, _ in plan["writes"]:
                 self.wave(output, plan["tstop"])
             log(f"{name}: ngspice stopped at tstop with a vanishing step after writing every point, "
                 "so the run is kept")
@@ -255,6 +265,28 @@ class PathBench(Lane):
             arguments += ["--reference-input", f"{reference}_wake.txt", "--reference-clock",
                           f"{reference}_clock.txt", "--reference-after", 0]
         return self.measure(*arguments)
+
+    def restart(self, plan, prefix, changes, tstop=START_END):
+        """Another start in the same deck, from its own operating point after the alter and option lines."""
+        writes = [(f"{prefix}_clock.txt", ["v(ck_d0)"]), (f"{prefix}_wake.txt", ["v(detp,detn)"])]
+        plan["extra"] += changes + [f"tran 2p {tstop + END_SLACK:.6g} 0 {self.maxstep:.3g}"]
+        plan["extra"] += [decks.wrap([f"wrdata {name}"] + vectors) for name, vectors in writes]
+        plan["more_outputs"] += [name for name, _ in writes]
+
+    def steady(self, prefix, reference):
+        """Frequencies over the same steady cycles of two starts, the second the reference."""
+        return self.measure("ppm", "--clock", f"{prefix}_clock.txt", "--after", STEADY_AFTER,
+                            "--reference", f"{reference}_clock.txt", "--reference-after", STEADY_AFTER,
+                            "--cycles", STEADY_CYCLES, "--threshold", self.vdd / 2)
+
+    def supply_slope(self, low, high):
+        """Relative frequency change per mV from low to high, each a frequency at vdd and vdd + SUPPLY_STEP."""
+        millivolts = self.vdd * 1e3
+        return self.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
+                            "--y", f"{low:.12g},{high:.12g}")
+
+    def alter_supply(self, offset):
+        return [f"alter vdd_a dc = {self.vdd + offset:.6g}"]
 
 
 def start_writes(prefix):
@@ -269,8 +301,9 @@ def mhz(value):
     return f"{value / 1e6:.4f}"
 
 
-# DAC current of every band 10 C away, then the ring started there at band 7
-def survey_and_start_away(bench, other):
+# DAC current of every band at a temperature, then the ring started there at band 7
+def survey_and_start_away(bench, other, tstop=RUNNING[1], restarts=()):
+    """restarts holds (prefix, control lines, tstop) of further starts in the same deck."""
     sweeps = []
     for upper in range(4):
         sweeps += [f"alter vdco_band2 dc = {bench.vdd * (upper & 1):g}",
@@ -278,8 +311,10 @@ def survey_and_start_away(bench, other):
                    f"dc vdco_band0 0 {bench.vdd:g} {bench.vdd:g} vdco_band1 0 {bench.vdd:g} {bench.vdd:g}",
                    f"wrdata survey_dc{upper}.txt xdac:iout#branch"]
     sweeps += [f"alter vdco_band{bit} dc = {bench.vdd * ((START_BAND >> bit) & 1):g}" for bit in range(4)]
-    plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], RUNNING[1], start_writes("temp"), temp=other)
+    plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], tstop, start_writes("temp"), temp=other)
     plan["first"] += sweeps
+    for prefix, changes, end in restarts:
+        bench.restart(plan, prefix, changes, end)
     bench.run("dco_temp", plan, f"RUDI DCO path at {other:g} C, DAC current of every band, then a start at band "
               f"{START_BAND} code {START_CODE}")
 
@@ -325,50 +360,48 @@ class Schedule:
 
 
 def table_schedule(bands):
-    """Start at band 7, then the best band's end codes and carries, a supply step, the next band's end codes.
+    """Start at band 7, then the other band's end codes, the best band's end codes and carries, a supply step.
 
     Each carry is approached through its lower code after a long settle, so the upper code follows a
-    one-code step rather than a jump across the band.
+    one-code step rather than a jump across the band. The last carry ends at code 512 of the best band,
+    and its window is the one before the supply step.
     """
     best = bands[0]
-    schedule = Schedule(START_BAND, START_CODE, RUNNING[1])
-    schedule.points.append(("running", RUNNING[0], RUNNING[1]))
-    schedule.hold(best, 0, LOW_WINDOW, BAND_SETTLE)
-    schedule.hold(best, 1023, CODE_WINDOW, JUMP_SETTLE)
+    schedule = Schedule(START_BAND, START_CODE, START_END)
+    schedule.points.append(("running", STEADY_AFTER, START_END))
+    for band in bands[1:] + [best]:
+        schedule.hold(band, 0, LOW_WINDOW, BAND_SETTLE)
+        schedule.hold(band, 1023, CODE_WINDOW, JUMP_SETTLE)
     for low, high in CARRIES:
         schedule.hold(best, low, CODE_WINDOW, JUMP_SETTLE)
         schedule.hold(best, high, CODE_WINDOW, CARRY_SETTLE)
 
-    # supply step at the best band's start code, which the last carry leaves settled
-    schedule.hold(best, START_CODE, CODE_WINDOW, 0.0, label="supply_low")
     step = schedule.time
-    schedule.time += 1e-9
-    schedule.hold(best, START_CODE, CODE_WINDOW, SUPPLY_SETTLE, label="supply_high")
-    supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
-
-    for band in bands[1:]:
-        schedule.hold(band, 0, LOW_WINDOW, BAND_SETTLE)
-        schedule.hold(band, 1023, CODE_WINDOW, JUMP_SETTLE)
-    return schedule, supply
+    schedule.time += SUPPLY_RAMP
+    schedule.hold(best, CARRIES[-1][1], CODE_WINDOW, SUPPLY_SETTLE, label="supply_step")
+    return schedule, (step, SUPPLY_STEP)
 
 
 def dco_bench():
     bench = PathBench(PATH_BLOCKS)
     log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
     other = bench.other_temp()
-    current, calibration = survey_and_start_away(bench, other)
+
+    # survey and a start 10 C away, then band 0 started at its lowest code
+    zero = [f"alter vdco_band{bit} dc = 0" for bit in range(4)] + [f"alter vdco_code{bit} dc = 0" for bit in range(10)]
+    band0 = ("band0", [f"option temp={bench.temp:g}"] + zero, BAND0_END)
+    current, calibration = survey_and_start_away(bench, other, START_END, [band0])
     log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz at {other:g} C")
     bands = candidate_bands(current, calibration)
     best = bands[0]
     log(f"table bands {' '.join(map(str, bands))}")
 
-    # codes stepped after one start at band 7, and band 0 started at its lowest code
-    schedule, supply = table_schedule(bands)
-    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("table"), supply=supply)
+    # codes stepped after one start at band 7, then the same start with the supply 10 mV higher
+    schedule, step = table_schedule(bands)
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("table"), supply_step=step)
+    bench.restart(plan, "supply", bench.alter_supply(SUPPLY_STEP))
     bench.run("dco_table", plan, f"RUDI DCO path, start at band {START_BAND}, codes of bands "
-              f"{' '.join(map(str, bands))} and a supply step")
-    bench.run("dco_band0", bench.plan([(0, 0)], [(0, 0)], BAND0_END, start_writes("band0")),
-              "RUDI DCO path, start at band 0 code 0")
+              f"{' '.join(map(str, bands))}, a supply step, and a start {SUPPLY_STEP * 1e3:g} mV higher")
 
     values = bench.measure("frequency", "--clock", "table_clock.txt", "--windows", schedule.windows(),
                            "--allow-stopped", "--threshold", bench.vdd / 2)
@@ -393,9 +426,9 @@ def dco_bench():
                 continue
             figure(f"f_b{band}_c{high}_mhz", mhz(frequency[(band, high)]))
             if frequency[(band, low)] > 0 and frequency[(band, high)] > 0:
-                step = bench.measure("slope", "--x", f"{low},{high}",
-                                     "--y", f"{frequency[(band, low)]:.12g},{frequency[(band, high)]:.12g}")
-                figure(f"step_b{band}_c{high}_ppm", f"{step['relative_ppm']:.1f}")
+                carry = bench.measure("slope", "--x", f"{low},{high}",
+                                      "--y", f"{frequency[(band, low)]:.12g},{frequency[(band, high)]:.12g}")
+                figure(f"step_b{band}_c{high}_ppm", f"{carry['relative_ppm']:.1f}")
 
     # band 0 at its lowest code, from a start
     band0 = bench.measure("frequency", "--clock", "band0_clock.txt", "--windows",
@@ -407,22 +440,30 @@ def dco_bench():
     figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
     figure("band0_oscillates", 1 if oscillates else 0)
 
-    # supply and temperature, where the ring ran in both windows
-    millivolts = bench.vdd * 1e3
-    if frequency["supply_low"] > 0 and frequency["supply_high"] > 0:
-        supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
-                                     "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
-        figure("supply_ppm_per_mv", f"{supply_slope['relative_ppm_magnitude']:.2f}")
-    else:
-        log("FAIL: the ring stopped around the supply step, so supply_ppm_per_mv does not exist")
-    if frequency["running"] > 0:
-        temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                                   "--y", f"{frequency['running']:.12g},{calibration:.12g}")
-        figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
-    else:
-        log("FAIL: the ring gave no frequency 8 to 16 ns after the start, so temp_ppm_per_c does not exist")
+    # supply, settled: the same cycles of the two starts at band 7
+    supply = bench.steady("supply", "table")
+    settled = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
+    log(f"band {START_BAND} code {START_CODE}, {STEADY_CYCLES} cycles from {STEADY_AFTER * 1e9:g} ns: "
+        f"{supply['reference_frequency_hz'] / 1e6:.4f} MHz at {bench.vdd:g} V, "
+        f"{supply['frequency_hz'] / 1e6:.4f} MHz at {bench.vdd + SUPPLY_STEP:g} V")
+    figure("supply_ppm_per_mv", f"{settled['relative_ppm_magnitude']:.2f}")
 
-    # start latency and its slope
+    # supply step within the run, read 12 ns after the step
+    low, high = frequency[(best, CARRIES[-1][1])], frequency["supply_step"]
+    if low > 0 and high > 0:
+        transient = bench.supply_slope(low, high)
+        log(f"{SUPPLY_STEP * 1e3:g} mV step at {step[0] * 1e9:.1f} ns, band {best} code {CARRIES[-1][1]}: "
+            f"{transient['relative_ppm']:+.1f} ppm/mV after {SUPPLY_SETTLE * 1e9:g} ns, "
+            f"{settled['relative_ppm']:+.1f} ppm/mV settled")
+        figure("supply_step_ppm_per_mv", f"{transient['relative_ppm_magnitude']:.2f}")
+    else:
+        log("FAIL: the ring stopped around the supply step, so supply_step_ppm_per_mv does not exist")
+
+    # temperature and start latency, the same start 10 C away
+    away = bench.steady("temp", "table")
+    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                               "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
+    figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
     start = bench.latency("table", reference="temp")
     log(f"start latency at band {START_BAND} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
         f"{bench.temp:g} C, {start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
@@ -439,15 +480,15 @@ SLEEP_CODES = {"ctle_code": CTLE_CODE, "dco_band": START_BAND, "dco_code": START
 SLEEP_TSTOP = 2e-9
 
 
-def sleep_top_deck(setup, codes, vdd, resolved=True):
+def sleep_top_deck(setup, codes, vdd):
     deck = decks.Deck("RUDI receiver in SLEEP, every enable low and the codes held", setup)
-    if resolved:
-        # The slicer latches evaluate equal inputs while the clocks are held high, and the operating
-        # point then settles on their balanced state, which a real latch leaves on its mismatch.
-        # Hold each latch resolved for the operating point and release it at the start of the run.
-        for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
-            deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
-        deck.add("")
+
+    # The slicer latches evaluate equal inputs while the clocks are held high, and the operating
+    # point then settles on their balanced state, which a real latch leaves on its mismatch.
+    # Hold each latch resolved for the operating point and release it at the start of the run.
+    for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
+        deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
+    deck.add("")
     deck.add("* transmitter holding a steady 0, 1.0 Vppd behind 50 ohm a side at 1.2 V",
              "Vtxp txp 0 0.7",
              "Vtxn txn 0 1.7",
@@ -483,6 +524,24 @@ def sleep_top_deck(setup, codes, vdd, resolved=True):
     return deck
 
 
+def wake_run(bench):
+    """Time after the wake edge that holds the settled deck's start and its first cycles, with two to spare.
+
+    A wake that starts later or runs slower than that fails its error rows by far, so the shorter run
+    loses no case that passes.
+    """
+    clock = bench.measure_running("latency", "--input", "settled_wake.txt", "--clock", "settled_clock.txt",
+                                  "--after", 0, "--threshold", bench.vdd / 2)
+    if clock is None:
+        return WAKE_RUN
+    settled = bench.measure("frequency", "--clock", "settled_clock.txt", "--windows",
+                            f"{clock['edge_s']:.6g}:{WAKE_TIME + WAKE_RUN:.6g}", "--allow-stopped",
+                            "--threshold", bench.vdd / 2)
+    if settled["frequency_hz_0"] <= 0:
+        return WAKE_RUN
+    return min(WAKE_RUN, clock["latency_s"] + (WAKE_CYCLES + 2) / settled["frequency_hz_0"] + 1e-9)
+
+
 def sleep_bench():
     bench = PathBench(decks.LEAF_BLOCKS, top=True)
     log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
@@ -492,21 +551,16 @@ def sleep_bench():
     power = bench.measure("average", "--wave", "sleep_power.txt", "--from", SLEEP_TSTOP / 2, "--to", SLEEP_TSTOP,
                           "--scale", 1e3)
     figure("power_mw", f"{power['average']:.6f}")
-    bench.simulate(sleep_top_deck(bench.setup, SLEEP_CODES, bench.vdd, resolved=False), "sleep_power_balanced",
-                   ["sleep_power.txt"])
-    balanced = bench.measure("average", "--wave", "sleep_power.txt", "--from", SLEEP_TSTOP / 2, "--to", SLEEP_TSTOP,
-                             "--scale", 1e3)
-    log(f"with the slicer latches left to the solver, {balanced['average']:.4f} mW")
 
-    # wake from SLEEP through the default warm-up, and the same start from settled blocks
+    # the start from settled blocks, then the wake from SLEEP through the default warm-up
     armed = SLEEP_EN + WARMUP
     wake_edge = armed + WAKE_TIME - ARM_TIME
     bands, codes = [(0, START_BAND)], [(0, START_CODE)]
-    tstop = wake_edge + WAKE_RUN
-    bench.run("wake", bench.plan(bands, codes, tstop, start_writes("wake"), enables_from=SLEEP_EN, armed=armed),
-              f"RUDI DCO path waking from SLEEP, band {START_BAND} code {START_CODE}")
     bench.run("settled", bench.plan(bands, codes, WAKE_TIME + WAKE_RUN, start_writes("settled")),
               f"RUDI DCO path started settled, band {START_BAND} code {START_CODE}")
+    tstop = wake_edge + wake_run(bench)
+    bench.run("wake", bench.plan(bands, codes, tstop, start_writes("wake"), enables_from=SLEEP_EN, armed=armed),
+              f"RUDI DCO path waking from SLEEP, band {START_BAND} code {START_CODE}")
 
     # warm-up: iout against its settled value while the ring is still held
     settle = bench.measure("settle", "--wave", "wake_iout.txt", "--from", SLEEP_EN, "--to", wake_edge,
@@ -581,74 +635,81 @@ def table_bench():
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
 
 
-# records of the model parameter file, from one deck with two transients
+# records of the model parameter file, from one deck with three starts
 RECORD_CYCLES = 40
+RECORD_LATENCY = 8e-9
+RECORD_PERIOD = 2.1e-9
+RECORD_SETTLED = 5
+RECORD_WINDOW = 5e-9
+
+
+def record_points(band, code, table_bands):
+    """Codes 0, 512 and 1023 of the table bands in the order they are held, the own band first."""
+    points, last = [], code
+    order = [band] if band in table_bands else []
+    for table_band in order + [other for other in table_bands if other != band]:
+        codes = [value for value in (0, 512, 1023) if (table_band, value) != (band, code)]
+        for value in sorted(codes, key=lambda value: abs(value - last)):
+            points.append((table_band, value))
+            last = value
+    return points
 
 
 def model_records(band, code, table_bands=None):
     """Records dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle.
 
     Runs one deck in $SIGNOFF_DIR: a start at band and code through the wakedet input edge, 40 cycles
-    and a settled window, a 10 mV supply step, codes 0, 512 and 1023 of table_bands (default the
-    band and its neighbours), and then the same start 10 C away.
+    and a settled window, then codes 0, 512 and 1023 of table_bands (default the band and its
+    neighbours). Two more starts follow in the same deck, 10 C away and with the supply 10 mV higher.
     """
     bench = PathBench(PATH_BLOCKS)
     table_bands = table_bands if table_bands is not None else [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
-    running_end = WAKE_TIME + 12e-9 + (RECORD_CYCLES + 6) * 2.2e-9
+    running_end = WAKE_TIME + RECORD_LATENCY + (RECORD_CYCLES + 1 + RECORD_SETTLED) * RECORD_PERIOD
     schedule = Schedule(band, code, running_end)
-    schedule.points.append(("settled", running_end - 5 * 2.2e-9, running_end))
-    window = CODE_WINDOW
-    schedule.hold(band, code, window, CODE_SETTLE, label="supply_low")
-    step = schedule.time
-    schedule.time += 1e-9
-    schedule.hold(band, code, window, SUPPLY_SETTLE, label="supply_high")
-    supply = [(0.0, 0.0), (step, 0.0), (step + 1e-9, SUPPLY_STEP)]
-    for table_band in table_bands:
-        for index, table_code in enumerate((0, 512, 1023)):
-            schedule.hold(table_band, table_code, LOW_WINDOW if table_code == 0 else window,
-                          BAND_SETTLE if index == 0 else CODE_SETTLE)
+    schedule.points.append(("settled", running_end - RECORD_SETTLED * RECORD_PERIOD, running_end))
+    previous = band
+    for table_band, table_code in record_points(band, code, table_bands):
+        schedule.hold(table_band, table_code, RECORD_WINDOW, BAND_SETTLE if table_band != previous else CODE_SETTLE)
+        previous = table_band
 
-    # both temperatures in one deck, the second transient after option temp
+    # the same start 10 C away, then at the corner with the supply 10 mV higher
     other = bench.other_temp()
-    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("records"), supply=supply)
-    plan["extra"] = [f"option temp={other:g}", f"tran 2p {RUNNING[1]:.6g} 0 {bench.maxstep:.3g}"] + [
-        decks.wrap([f"wrdata {name.replace('records', 'records_other')}"] + vectors)
-        for name, vectors in start_writes("records")]
-    bench.simulate(path_deck(bench.setup, f"RUDI DCO path records, band {band} code {code}", plan), "dco_records",
-                   [name for name, _ in start_writes("records")] + ["records_other_clock.txt"])
+    plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("records"))
+    bench.restart(plan, "records_other", [f"option temp={other:g}"])
+    bench.restart(plan, "records_supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
+    bench.run("dco_records", plan, f"RUDI DCO path records, band {band} code {code}, then two more starts")
 
-    values = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", schedule.windows(),
-                           "--allow-stopped", "--threshold", bench.vdd / 2)
-    frequency = {label: values[f"frequency_hz_{index}"] for index, (label, _, _) in enumerate(schedule.points)}
+    settled = bench.measure("frequency", "--clock", "records_clock.txt", "--windows",
+                            f"{schedule.points[0][1]:.6g}:{schedule.points[0][2]:.6g}", "--threshold", bench.vdd / 2)
+    records = [f"dco {band} {code} {settled['frequency_hz_0']:.9g}"]
+
+    # table points from the four data clocks, which give enough edges in a short window
+    for (table_band, table_code), begin, end in schedule.points[1:]:
+        values = bench.measure_running("edgefit", "--clock", "records_clocks.txt", "--after", begin, "--before", end,
+                                       "--phases", 4, "--threshold", bench.vdd / 2)
+        if values:
+            records.append(f"dco {table_band} {table_code} {values['frequency_hz']:.9g}")
+        else:
+            log(f"band {table_band} code {table_code} gives no clock and has no dco record")
+
     start = bench.latency("records", reference="records_other")
     cycles = bench.measure("cycles", "--clock", "records_clock.txt", "--after", start["crossing_s"],
                            "--cycles", RECORD_CYCLES, "--settled",
                            f"{schedule.points[0][1]:.6g}:{schedule.points[0][2]:.6g}", "--threshold", bench.vdd / 2)
-    millivolts = bench.vdd * 1e3
-    supply_slope = bench.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
-                                 "--y", f"{frequency['supply_low']:.12g},{frequency['supply_high']:.12g}")
-    window = f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}"
-    here = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", window, "--threshold", bench.vdd / 2)
-    there = bench.measure("frequency", "--clock", "records_other_clock.txt", "--windows", window,
-                          "--threshold", bench.vdd / 2)
+    supply = bench.steady("records_supply", "records")
+    supply_slope = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
+    away = bench.steady("records_other", "records")
     temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                               "--y", f"{here['frequency_hz_0']:.12g},{there['frequency_hz_0']:.12g}")
+                               "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
     latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
                                   "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
                                   "--scale", 1e12)
 
-    records = [f"dco {band} {code} {frequency['settled']:.9g}"]
-    for label, value in frequency.items():
-        if not isinstance(label, tuple) or label == (band, code):
-            continue
-        if value > 0:
-            records.append(f"dco {label[0]} {label[1]} {value:.9g}")
-        else:
-            log(f"band {label[0]} code {label[1]} gives no clock and has no dco record")
     records += [f"dco_supply_ppm_per_mv {supply_slope['relative_ppm']:.4g}",
                 f"dco_temp_ppm_per_c {temp_slope['relative_ppm']:.4g}",
                 f"start_slope_ps_per_c {latency_slope['slope']:.4g}"]
     records += [f"start_cycle {k} {cycles[f'ratio_{k}']:.7f}" for k in range(1, RECORD_CYCLES + 1)]
+    log(f"records deck: ngspice CPU time {cpu_seconds():.0f} s in this process so far")
     return records
 
 

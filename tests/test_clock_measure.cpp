@@ -284,6 +284,30 @@ void tool_edgefit_four_clocks()
     check_near(figure(run, "edges"), 15.0, 0.0, "edges");
 }
 
+void tool_ppm_same_cycles()
+{
+    // Two starts 10 mV apart: 500 MHz and 500.1 MHz, the second starting 2 ps later
+    write_wave(work_dir + "low.txt", sine_clock(500e6, 8e-9, 30e-9, 10e-12));
+    write_wave(work_dir + "high.txt", sine_clock(500.1e6, 8.002e-9, 30e-9, 10e-12));
+    for (bool swapped : {false, true}) {
+        std::string clock = work_dir + (swapped ? "low.txt" : "high.txt");
+        std::string reference = work_dir + (swapped ? "high.txt" : "low.txt");
+        ToolRun run = tool.run("ppm --clock " + clock + " --after 16e-9 --reference " + reference +
+                               " --reference-after 16e-9 --cycles 4");
+        check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+        double error = swapped ? 1e6 * (500e6 / 500.1e6 - 1.0) : 200.0;
+        check_near(figure(run, "frequency_hz"), swapped ? 500e6 : 500.1e6, 2e3, "frequency_hz");
+        check_near(figure(run, "reference_frequency_hz"), swapped ? 500.1e6 : 500e6, 2e3, "reference_frequency_hz");
+        check_near(figure(run, "error_ppm"), error, 4.0, "error_ppm");
+    }
+
+    // Too few cycles after the time, and a garbled reference
+    tool.check_fails("ppm --clock " + work_dir + "high.txt --after 16e-9 --reference " + work_dir +
+                         "low.txt --reference-after 16e-9 --cycles 12", 3, "need 13 rising edges");
+    tool.check_fails("ppm --clock " + work_dir + "high.txt --after 16e-9 --reference " + cases_dir +
+                         "clock_garbled.txt --reference-after 16e-9 --cycles 4", 2, "not a finite number");
+}
+
 void tool_settle_until()
 {
     // iout 2 ns pole from 2 ns, then a jump at 30 ns that --to must leave out
@@ -345,6 +369,7 @@ int main()
         {"tool_stopped_clock", tool_stopped_clock},
         {"tool_slope_and_latency", tool_slope_and_latency},
         {"tool_edgefit_four_clocks", tool_edgefit_four_clocks},
+        {"tool_ppm_same_cycles", tool_ppm_same_cycles},
         {"tool_settle_until", tool_settle_until},
         {"tool_bad_inputs", tool_bad_inputs},
     };

@@ -250,22 +250,24 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 
 ### The dco testbench
 
-`signoff sim signoff/rudi.toml dco --corner tt` runs three decks:
+`signoff sim signoff/rudi.toml dco --corner tt` runs two decks:
 
-1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512.
-2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
-3. `dco_band0`, band 0 at code 0, started from its own operating point.
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
+2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the band nearest 500 MHz, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, 1 ns long, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz. A second transient in the same deck alters the DC value of the supply source (`alter vdd_a dc = ...`) to 10 mV above the corner's and repeats the start at band 7, code 512 from a new operating point. It ends at 28 ns, before the step.
 
 The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
+
+The supply and temperature figures compare two starts, each from its own operating point, over the same four cycles of ck_d0 that follow 16 ns (12 ns after the wake step). The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt. From the fifth cycle on, every period is within 120 ppm of the settled one, and the error alternates in sign from cycle to cycle, so an even number of cycles is taken. A step within one run does not give the settled supply figure, because the DAC and bias relax for far longer than the window after it. The section on results below shows both.
 
 | Figure | Meaning |
 |---|---|
 | `bands_holding_500mhz` | Bands measured with f(code 0) ≤ 500 MHz ≤ f(code 1023) |
-| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the first band only. |
+| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the best band only. |
 | `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
 | `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
-| `supply_ppm_per_mv` | Magnitude of the frequency change over the 10 mV supply step, per mV |
-| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, over the same window 8 to 16 ns after the wake step at band 7, code 512 |
+| `supply_ppm_per_mv` | Magnitude of the frequency change per mV between the start at the corner supply and the start 10 mV higher, band 7, code 512, settled (the row dco_supply) |
+| `supply_step_ppm_per_mv` | Magnitude of the frequency change per mV across the step within the run, 12 ns after the step, at code 512 of the best band. It shows the transient response and is not settled. |
+| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, band 7, code 512 |
 | `start_latency_ns` | Start latency at band 7, code 512 |
 | `start_slope_ps_per_c` | Magnitude of the start latency change over 10 °C |
 
@@ -273,9 +275,9 @@ The log gives every window with its edge count and the drift from its first half
 
 ### The sleep testbench
 
-`signoff sim signoff/rudi.toml sleep --corner tt` first simulates the whole receiver (spice/rudi_rx.sp) with every enable low and the codes held by tie cells (CTLE code 11, band 7, code 512, sd_code 64, trims 0), the transmitter holding a steady 0. The slicer clocks are high in this state and the slicers see equal inputs, so the operating point settles on the balanced state of their latches, which a real latch leaves on its mismatch. The deck therefore holds each latch resolved with `.ic` for the operating point and lets it go at the start of a 2 ns run. `power_mw` is the power of the seven block supplies averaged over its second nanosecond. The log also gives the power with the latches left balanced.
+`signoff sim signoff/rudi.toml sleep --corner tt` first simulates the whole receiver (spice/rudi_rx.sp) with every enable low and the codes held by tie cells (CTLE code 11, band 7, code 512, sd_code 64, trims 0), the transmitter holding a steady 0. The slicer clocks are high in this state and the slicers see equal inputs, so the operating point settles on the balanced state of their latches, which a real latch leaves on its mismatch. The deck therefore holds each latch resolved with `.ic` for the operating point and lets it go at the start of a 2 ns run. `power_mw` is the power of the seven block supplies averaged over its second nanosecond. Left balanced, the latches draw about 1.3 mW more at tt.
 
-It then runs the wake on the path deck. The wake deck starts from an operating point with every enable low. en_bias and en_ctle rise at 2 ns, en_clk and arm rise at the end of the default 24 ns warm-up (26 ns), and the wake step arrives 2 ns later. The settled deck is the same with bias and CTLE enabled in its operating point and the start sequence above.
+It then runs two starts on the path deck. The settled deck has bias and CTLE enabled in its operating point and the start sequence above, and runs 54 ns past the wake step, which holds the start and 20 cycles at the slowest corner. The wake deck starts from an operating point with every enable low. en_bias and en_ctle rise at 2 ns, en_clk and arm rise at the end of the default 24 ns warm-up (26 ns), and the wake step arrives 2 ns later. It runs past the wake step for the settled deck's start latency and 22 of its cycles, plus 1 ns, and at most 54 ns. A wake that needs more than that fails its error rows by far.
 
 | Figure | Meaning |
 |---|---|
@@ -290,7 +292,7 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 ### Records for the model
 
-`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with two analyses. The first starts the ring at the given band and code, runs 40 cycles and a settled window, steps the supply, and measures codes 0, 512 and 1023 of the band and its neighbours. The second repeats the start 10 °C away. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code, runs 40 cycles and a settled window of five cycles, and then holds codes 0, 512 and 1023 of the band and its neighbours. The own band comes first, and each band is entered at the code nearest the last one, so the run has only two band changes. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 5 ns from the four data clocks together. These points are good to a few tenths of a percent, enough to choose a band and a code, and the lane benches measure the trained code again. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
 
 ### DCO table
 
