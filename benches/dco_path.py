@@ -640,18 +640,24 @@ RECORD_CYCLES = 40
 RECORD_LATENCY = 8e-9
 RECORD_PERIOD = 2.1e-9
 RECORD_SETTLED = 5
-RECORD_WINDOW = 5e-9
 
 
 def record_points(band, code, table_bands):
-    """Codes 0, 512 and 1023 of the table bands in the order they are held, the own band first."""
-    points, last = [], code
-    order = [band] if band in table_bands else []
-    for table_band in order + [other for other in table_bands if other != band]:
-        codes = [value for value in (0, 512, 1023) if (table_band, value) != (band, code)]
-        for value in sorted(codes, key=lambda value: abs(value - last)):
-            points.append((table_band, value))
-            last = value
+    """Codes 0, 512 and 1023 of the table bands in the order they are held.
+
+    The own band goes down from its code, then the other bands are crossed from code 0 upwards, and
+    the own band's code 1023 follows a band change, so no code step jumps by more than half the range.
+    """
+    own = band in table_bands
+    lower = [other for other in table_bands if other < band]
+    upper = [other for other in table_bands if other > band]
+    points = [(band, value) for value in (512, 0) if own and value != code]
+    points += [(other, value) for other in lower for value in (0, 512, 1023)]
+    if not lower:
+        points += [(other, value) for other in upper for value in (0, 512, 1023)]
+    points += [(band, 1023)] if own and code != 1023 else []
+    if lower:
+        points += [(other, value) for other in upper for value in (1023, 512, 0)]
     return points
 
 
@@ -669,7 +675,8 @@ def model_records(band, code, table_bands=None):
     schedule.points.append(("settled", running_end - RECORD_SETTLED * RECORD_PERIOD, running_end))
     previous = band
     for table_band, table_code in record_points(band, code, table_bands):
-        schedule.hold(table_band, table_code, RECORD_WINDOW, BAND_SETTLE if table_band != previous else CODE_SETTLE)
+        schedule.hold(table_band, table_code, LOW_WINDOW if table_code == 0 else CODE_WINDOW,
+                      BAND_SETTLE if table_band != previous else CODE_SETTLE)
         previous = table_band
 
     # the same start 10 C away, then at the corner with the supply 10 mV higher
@@ -679,16 +686,12 @@ def model_records(band, code, table_bands=None):
     bench.restart(plan, "records_supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
     bench.run("dco_records", plan, f"RUDI DCO path records, band {band} code {code}, then two more starts")
 
-    settled = bench.measure("frequency", "--clock", "records_clock.txt", "--windows",
-                            f"{schedule.points[0][1]:.6g}:{schedule.points[0][2]:.6g}", "--threshold", bench.vdd / 2)
-    records = [f"dco {band} {code} {settled['frequency_hz_0']:.9g}"]
-
-    # table points from the four data clocks, which give enough edges in a short window
-    for (table_band, table_code), begin, end in schedule.points[1:]:
-        values = bench.measure_running("edgefit", "--clock", "records_clocks.txt", "--after", begin, "--before", end,
-                                       "--phases", 4, "--threshold", bench.vdd / 2)
-        if values:
-            records.append(f"dco {table_band} {table_code} {values['frequency_hz']:.9g}")
+    values = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", schedule.windows(),
+                           "--allow-stopped", "--threshold", bench.vdd / 2)
+    records = [f"dco {band} {code} {values['frequency_hz_0']:.9g}"]
+    for index, ((table_band, table_code), _, _) in enumerate(schedule.points[1:], start=1):
+        if values[f"frequency_hz_{index}"] > 0:
+            records.append(f"dco {table_band} {table_code} {values[f'frequency_hz_{index}']:.9g}")
         else:
             log(f"band {table_band} code {table_code} gives no clock and has no dco record")
 

@@ -292,7 +292,7 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 ### Records for the model
 
-`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code, runs 40 cycles and a settled window of five cycles, and then holds codes 0, 512 and 1023 of the band and its neighbours. The own band comes first, and each band is entered at the code nearest the last one, so the run has only two band changes. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 5 ns from the four data clocks together. These points are good to a few tenths of a percent, enough to choose a band and a code, and the lane benches measure the trained code again. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code, runs 40 cycles and a settled window of five cycles, and then holds codes 0, 512 and 1023 of the band and its neighbours. The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
 
 ### DCO table
 
@@ -366,4 +366,6 @@ The first-cut blocks showed the failure the sleep bench was written for. From SL
 
 **End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
 
-**Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The wake decks now run 60 ns past the wake step.
+**Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The settled deck now runs 54 ns past the wake step, and the wake deck runs as long as the settled deck's start and 22 of its cycles take.
+
+**Supply step within the run.** The first dco bench and the records deck stepped the supply by 10 mV within their run and compared the windows before and 12 ns after the step. They read 280 to 460 ppm/mV in the dco bench and 78 ppm/mV in the records at tt, while two starts at 1.80 V and 1.81 V give 26 ppm/mV. After the step the period shortens by 1.2% to 1.5% within two cycles and then relaxes slowly. In the records run at tt it was still 0.1% short 20 ns after the step, four times its settled change, and in the dco bench, where the step follows the 511 to 512 carry by 7 ns, it stayed 0.35% short. Both benches now repeat the start in the same deck after `alter vdd_a dc = ...` and compare the same cycles. With both starts held for 110 ns at tt, the figure is 26.05, 26.03 and 26.04 ppm/mV over 20 to 40, 40 to 70 and 70 to 108 ns, and 26.48 ppm/mV over the four cycles after 16 ns that the benches use, so these cycles give the settled figure to about 2%.
