@@ -595,8 +595,8 @@ def sleep_bench():
                                   start["reference_crossing_s"], "--cycles", WAKE_CYCLES,
                                   "--threshold", bench.vdd / 2)
     if error is None:
-        log(f"FAIL: the ring gives fewer than {WAKE_CYCLES} cycles in {WAKE_RUN * 1e9:.0f} ns after the wake "
-            "edge, so wake_freq_error_ppm does not exist")
+        log(f"FAIL: the ring gives fewer than {WAKE_CYCLES} cycles in {(tstop - wake_edge) * 1e9:.1f} ns after "
+            "the wake edge, so wake_freq_error_ppm does not exist")
     else:
         log(f"first {WAKE_CYCLES} cycles: {error['frequency_hz'] / 1e6:.4f} MHz from SLEEP, "
             f"{error['reference_frequency_hz'] / 1e6:.4f} MHz settled")

@@ -323,36 +323,51 @@ The bands are only 2% to 4% apart, so each band overlaps most of its neighbours,
 
 ### Results
 
-The runs below are schematic figures of bias and dco_dac as redesigned for the wake (merged from the design branch at commit c3b6d4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`.
+The runs below are schematic figures of the blocks as committed on this branch (bias and dco_dac as redesigned for the wake at commit c3b6d4c). Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`. The CPU time is the ngspice CPU time that the bench prints. The machine ran six to eight simulations at once, so the same deck varies by about 20% in CPU time from run to run. The simulated time of the path decks is given as well, because at the lane's 20 ps step limit it sets the cost (about 52 time points a nanosecond, 1.6 to 2 s of CPU a nanosecond).
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
-| power_mw | 0.0443 | 0.2545 | 0.0541 |
-| warmup_ns | 19.30 | 26.0, not settled | 15.21 |
-| iout at the wake step against settled | 2 ppm | 117 ppm | 6 ppm |
-| wake_freq_error_ppm | 23.7 | 5.1 | 4.6 |
-| wake_start_error_ps | 2.32 | 3.82 | 2.56 |
-| wake_latency_ns | 4.6089 | 5.7024 | 3.7664 |
-| ngspice CPU time (s) | 281 | 267 | 362 |
+| power_mw | 0.0443 | 0.1845 | 0.0541 |
+| warmup_ns | 19.35 | 26.0, not settled | 15.26 |
+| iout at the wake step against settled | 2 ppm | 119 ppm | −6 ppm |
+| wake_freq_error_ppm | 19.3 | 2.5 | 11.2 |
+| wake_start_error_ps | 2.40 | 4.02 | 2.30 |
+| wake_latency_ns | 4.4368 | 5.4286 | 3.6401 |
+| Path decks simulated (settled + wake, ns) | 58.5 + 78.0 | 58.5 + 82.5 | 58.5 + 70.4 |
+| ngspice CPU time (s) | 288 | 236 | 300 |
 
-At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is 534 ppm off at the end of the warm-up and 117 ppm off at the wake step, about 2.6 ns a time constant, so the warm-up there is near 31 ns. The SLEEP power at ss is about six times the typical figure, and which supply draws it has not been looked at.
+At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is still 119 ppm off at the wake step, so the warm-up there is longer than the default. The SLEEP power at ss is about four times the typical figure, and which supply draws it has not been looked at. Before the changes of this section the sleep bench at tt took 338 s (with the balanced-latch run and 64.5 + 88.5 ns of path decks) and gave the same figures.
 
 | dco figure | tt | ss | ff |
 |---|---|---|---|
 | Bands holding 500 MHz | 7, 6 | 11, 10 | 1, 0 |
-| First band, code 0 / 1023 (MHz) | 434.85 / 560.55 | 442.42 / 557.81 | 432.07 / 561.05 |
-| Step into code 256 (ppm) | −1999 | −2221 | −3783 |
-| Step into code 512 (ppm) | −1823 | −2345 | −3422 |
-| Step into code 768 (ppm) | −1812 | −2426 | −3366 |
-| Second band, code 0 / 1023 (MHz) | 422.65 / 545.52 | 430.87 / 542.03 | 421.89 / 548.16 |
-| Band 0, code 0, after a start | 361.70 MHz | no clock | 421.71 MHz |
-| supply_ppm_per_mv | 443.2 | 300.5 | 279.9 |
-| temp_ppm_per_c | +268.1 | +376.4 | +127.0 |
-| start_latency_ns (band 7, code 512) | 4.6066 | 5.7062 | 3.7689 |
-| start_slope_ps_per_c | 0.832 | 1.392 | 0.845 |
-| ngspice CPU time (s) | 551 | not kept | 747 |
+| Best band, code 0 / 1023 (MHz) | 432.79 / 560.40 | 439.84 / 556.84 | 429.83 / 560.41 |
+| Step into code 256 (ppm) | −3024.5 | −2122.8 | −3701.7 |
+| Step into code 512 (ppm) | −2977.1 | −2310.7 | −3399.0 |
+| Step into code 768 (ppm) | −2903.3 | −2312.0 | −3231.3 |
+| Second band, code 0 / 1023 (MHz) | 422.05 / 545.06 | 427.24 / 540.70 | 421.07 / 547.58 |
+| Band 0, code 0, after a start | 361.10 MHz | 336.02 MHz | 421.11 MHz |
+| supply_ppm_per_mv, settled, band 7 code 512 | 25.62 | 26.85 | 4.00 (falls with the supply) |
+| supply_step_ppm_per_mv, 12 ns after a step within the run | 345.91 | 284.25 | 371.77 |
+| temp_ppm_per_c (band 7, code 512) | +244.21 | +216.31 | +104.17 |
+| start_latency_ns (band 7, code 512) | 4.4344 | 5.4326 | 3.6424 |
+| start_slope_ps_per_c | 0.090 | 0.749 | 0.004 |
+| Path decks simulated (ns) | 336 | 336 | 336 |
+| ngspice CPU time (s) | 659, 713 in a second run | 552 | 771 |
 
-The CPU time of the ss run was lost with its log, which the next run cleared. The tt column was run with 4 ns before the upper code of each carry and before the supply window, and the ss and ff columns with 8 ns and 12 ns. At tt the ring held 499.7 MHz at code 511 and, after the carry to 512, settled over about 10 ns towards 498.2 MHz, so the major carries step backwards by about 3000 ppm (a dozen mean steps of 250 ppm), while the DAC current of the first redesign stepped by only 47 ppm from code 511 to 512 in a DC operating point. After the 10 mV supply step the frequency rose by 1.4% in two cycles and relaxed over 10 ns to about 0.4% above its value before the step.
+Before the changes of this section the dco bench at tt took 576 s for 298.5 ns of path decks and gave 321.07 ppm/mV for the step within the run. The settled supply figure costs one more start of 28 ns. The major carries still step backwards by 0.2% to 0.4%, 8 ns after a one-code step, which is the same slow relaxation that the step within the run shows, so these steps are not settled figures either. The DC steps of the DAC current are forward.
+
+| model_records, from a build driver that calls it as the lane characterisation does | tt | ss | ff |
+|---|---|---|---|
+| Band, code | 7, 512 | 11, 512 | 1, 512 |
+| dco_supply_ppm_per_mv | 26.48 | 26.52 | 19.98 |
+| dco_temp_ppm_per_c | 244.2 | 76.43 | 250.6 |
+| start_slope_ps_per_c | −0.090 | 0.973 | −0.033 |
+| Path deck simulated (ns) | 281 | 281 | 281 |
+| ngspice CPU time of the deck (s) | 495 | 434 | 598 |
+| Before the changes: deck simulated (ns), CPU time (s), dco_supply_ppm_per_mv | 295, 501, 77.7 | 295, 459, 98.0 | 295, 678, 63.0 |
+
+The DC survey and band 7 start that the lane characterisation runs before the records took 92 to 119 s. dco_temp_ppm_per_c moved as well (251.7 to 244.2 ppm/°C at tt, 110.5 to 76.4 ppm/°C at ss), because the old window, 8 to 16 ns after the wake step, held the first cycles after the start, whose error from the settled period changes with temperature. The settled supply figure depends on the band: at ff it is 20.0 ppm/mV at band 1, where the lane runs, and 4.0 ppm/mV at band 7 (583 MHz), which the dco bench reports.
 
 The first-cut blocks showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start. The first redesign (commit fe33a4c) started the ring from SLEEP, but at ss its held state depended on how it was reached (iout at 1.11 V and 70 µA after the wake, 1.37 V and 111 µA in the deck started settled), which gave 475 ppm and 72 ps of wake error.
 
