@@ -360,14 +360,15 @@ class Schedule:
 
 
 def table_schedule(bands):
-    """Start at band 7, then the other band's end codes, the best band's end codes and carries, a supply step.
+    """Start at code 512 of the best band, then the other band's end codes, the best band's end codes and
+    carries, and a supply step.
 
     Each carry is approached through its lower code after a long settle, so the upper code follows a
     one-code step rather than a jump across the band. The last carry ends at code 512 of the best band,
     and its window is the one before the supply step.
     """
     best = bands[0]
-    schedule = Schedule(START_BAND, START_CODE, START_END)
+    schedule = Schedule(best, START_CODE, START_END)
     schedule.points.append(("running", STEADY_AFTER, START_END))
     for band in bands[1:] + [best]:
         schedule.hold(band, 0, LOW_WINDOW, BAND_SETTLE)
@@ -390,18 +391,20 @@ def dco_bench():
     # survey and a start 10 C away, then band 0 started at its lowest code
     zero = [f"alter vdco_band{bit} dc = 0" for bit in range(4)] + [f"alter vdco_code{bit} dc = 0" for bit in range(10)]
     band0 = ("band0", [f"option temp={bench.temp:g}"] + zero, BAND0_END)
-    current, calibration = survey_and_start_away(bench, other, START_END, [band0])
+    current, calibration = survey_and_start_away(bench, other, restarts=[band0])
     log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz at {other:g} C")
     bands = candidate_bands(current, calibration)
     best = bands[0]
     log(f"table bands {' '.join(map(str, bands))}")
 
-    # codes stepped after one start at band 7, then the same start with the supply 10 mV higher
+    # codes stepped after one start at the best band, then the same start 10 C away and 10 mV higher
     schedule, step = table_schedule(bands)
     plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("table"), supply_step=step)
-    bench.restart(plan, "supply", bench.alter_supply(SUPPLY_STEP))
-    bench.run("dco_table", plan, f"RUDI DCO path, start at band {START_BAND}, codes of bands "
-              f"{' '.join(map(str, bands))}, a supply step, and a start {SUPPLY_STEP * 1e3:g} mV higher")
+    bench.restart(plan, "away", [f"option temp={other:g}"])
+    bench.restart(plan, "supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
+    bench.run("dco_table", plan, f"RUDI DCO path, start at band {best}, codes of bands "
+              f"{' '.join(map(str, bands))}, a supply step, and the start again 10 C away and "
+              f"{SUPPLY_STEP * 1e3:g} mV higher")
 
     values = bench.measure("frequency", "--clock", "table_clock.txt", "--windows", schedule.windows(),
                            "--allow-stopped", "--threshold", bench.vdd / 2)
@@ -440,10 +443,10 @@ def dco_bench():
     figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
     figure("band0_oscillates", 1 if oscillates else 0)
 
-    # supply, settled: the same cycles of the two starts at band 7
+    # supply, settled: the same cycles of the two starts at the best band
     supply = bench.steady("supply", "table")
     settled = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
-    log(f"band {START_BAND} code {START_CODE}, {STEADY_CYCLES} cycles from {STEADY_AFTER * 1e9:g} ns: "
+    log(f"band {best} code {START_CODE}, {STEADY_CYCLES} cycles from {STEADY_AFTER * 1e9:g} ns: "
         f"{supply['reference_frequency_hz'] / 1e6:.4f} MHz at {bench.vdd:g} V, "
         f"{supply['frequency_hz'] / 1e6:.4f} MHz at {bench.vdd + SUPPLY_STEP:g} V")
     figure("supply_ppm_per_mv", f"{settled['relative_ppm_magnitude']:.2f}")
@@ -460,12 +463,12 @@ def dco_bench():
         log("FAIL: the ring stopped around the supply step, so supply_step_ppm_per_mv does not exist")
 
     # temperature and start latency, the same start 10 C away
-    away = bench.steady("temp", "table")
+    away = bench.steady("away", "table")
     temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
                                "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
     figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
-    start = bench.latency("table", reference="temp")
-    log(f"start latency at band {START_BAND} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
+    start = bench.latency("table", reference="away")
+    log(f"start latency at band {best} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
         f"{bench.temp:g} C, {start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
     latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
                                   "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",

@@ -252,8 +252,8 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 
 `signoff sim signoff/rudi.toml dco --corner tt` runs two decks:
 
-1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
-2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the band nearest 500 MHz, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz. A second transient in the same deck alters the DC value of the supply source (`alter vdd_a dc = ...`) to 10 mV above the corner's and repeats the start at band 7, code 512 from a new operating point. It ends at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512, for the frequency that chooses the bands. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
+2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz. Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
 
 The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
 
@@ -265,10 +265,10 @@ The supply and temperature figures compare two starts, each from its own operati
 | `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the best band only. |
 | `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
 | `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
-| `supply_ppm_per_mv` | Magnitude of the frequency change per mV between the start at the corner supply and the start 10 mV higher, band 7, code 512, settled (the row dco_supply) |
+| `supply_ppm_per_mv` | Magnitude of the frequency change per mV between the start at the corner supply and the start 10 mV higher, code 512 of the best band, settled (the row dco_supply) |
 | `supply_step_ppm_per_mv` | Magnitude of the frequency change per mV across the step within the run, 12 ns after the step, at code 512 of the best band. It shows the transient response and is not settled. |
-| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, band 7, code 512 |
-| `start_latency_ns` | Start latency at band 7, code 512 |
+| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, code 512 of the best band |
+| `start_latency_ns` | Start latency at code 512 of the best band |
 | `start_slope_ps_per_c` | Magnitude of the start latency change over 10 °C |
 
 The log gives every window with its edge count and the drift from its first half to its second, which shows whether a point had settled.
