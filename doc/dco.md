@@ -341,21 +341,21 @@ At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 n
 | dco figure | tt | ss | ff |
 |---|---|---|---|
 | Bands holding 500 MHz | 7, 6 | 11, 10 | 1, 0 |
-| Best band, code 0 / 1023 (MHz) | 432.79 / 560.40 | 439.84 / 556.84 | 429.83 / 560.41 |
-| Step into code 256 (ppm) | −3024.5 | −2122.8 | −3701.7 |
-| Step into code 512 (ppm) | −2977.1 | −2310.7 | −3399.0 |
-| Step into code 768 (ppm) | −2903.3 | −2312.0 | −3231.3 |
-| Second band, code 0 / 1023 (MHz) | 422.05 / 545.06 | 427.24 / 540.70 | 421.07 / 547.58 |
+| Best band, code 0 / 1023 (MHz) | 432.79 / 560.40 | 439.86 / 556.88 | 429.81 / 560.41 |
+| Step into code 256 (ppm) | −3024.5 | −2125.4 | −3752.4 |
+| Step into code 512 (ppm) | −2977.1 | −2200.3 | −3637.4 |
+| Step into code 768 (ppm) | −2903.3 | −2279.9 | −3149.0 |
+| Second band, code 0 / 1023 (MHz) | 422.05 / 545.06 | 428.07 / 540.74 | 421.09 / 547.58 |
 | Band 0, code 0, after a start | 361.10 MHz | 336.02 MHz | 421.11 MHz |
-| supply_ppm_per_mv, settled, band 7 code 512 | 25.62 | 26.85 | 4.00 (falls with the supply) |
-| supply_step_ppm_per_mv, 12 ns after a step within the run | 345.91 | 284.25 | 371.77 |
-| temp_ppm_per_c (band 7, code 512) | +244.21 | +216.31 | +104.17 |
-| start_latency_ns (band 7, code 512) | 4.4344 | 5.4326 | 3.6424 |
-| start_slope_ps_per_c | 0.090 | 0.749 | 0.004 |
-| Path decks simulated (ns) | 336 | 336 | 336 |
-| ngspice CPU time (s) | 659, 713 in a second run | 552 | 771 |
+| supply_ppm_per_mv, settled, best band, code 512 | 25.62 | 26.52 | 19.98 |
+| supply_step_ppm_per_mv, 12 ns after a step within the run | 345.91 | 286.49 | 397.39 |
+| temp_ppm_per_c (best band, code 512) | +244.21 | +76.43 | +250.57 |
+| start_latency_ns (best band, code 512) | 4.4344 | 5.1848 | 3.9639 |
+| start_slope_ps_per_c | 0.090 | 0.973 | 0.033 |
+| Path decks simulated (ns) | 356.5 | 356.5 | 356.5 |
+| ngspice CPU time (s) | 730 | 618 | 843 |
 
-Before the changes of this section the dco bench at tt took 576 s for 298.5 ns of path decks and gave 321.07 ppm/mV for the step within the run. The settled supply figure costs one more start of 28 ns. The major carries still step backwards by 0.2% to 0.4%, 8 ns after a one-code step, which is the same slow relaxation that the step within the run shows, so these steps are not settled figures either. The DC steps of the DAC current are forward.
+Before the changes of this section the dco bench at tt took 576 s for 298.5 ns of path decks and gave 321.07 ppm/mV for the step within the run. The two starts 10 °C away and 10 mV higher at the best band cost 57 ns. With the supply, temperature and start figures taken at band 7 instead (commit be0bbbb, 336 ns), the runs took 659 and 713 s at tt, 552 s at ss and 771 s at ff, and the settled supply figure at band 7 was 25.62, 26.85 and 4.00 ppm/mV (at ff band 7 runs at 583 MHz, and the frequency falls with the supply there). The major carries still step backwards by 0.2% to 0.4%, 8 ns after a one-code step, which is the same slow relaxation that the step within the run shows, so these steps are not settled figures either. The DC steps of the DAC current are forward.
 
 | model_records, from a build driver that calls it as the lane characterisation does | tt | ss | ff |
 |---|---|---|---|
@@ -367,7 +367,7 @@ Before the changes of this section the dco bench at tt took 576 s for 298.5 ns o
 | ngspice CPU time of the deck (s) | 495 | 434 | 598 |
 | Before the changes: deck simulated (ns), CPU time (s), dco_supply_ppm_per_mv | 295, 501, 77.7 | 295, 459, 98.0 | 295, 678, 63.0 |
 
-The DC survey and band 7 start that the lane characterisation runs before the records took 92 to 119 s. dco_temp_ppm_per_c moved as well (251.7 to 244.2 ppm/°C at tt, 110.5 to 76.4 ppm/°C at ss), because the old window, 8 to 16 ns after the wake step, held the first cycles after the start, whose error from the settled period changes with temperature. The settled supply figure depends on the band: at ff it is 20.0 ppm/mV at band 1, where the lane runs, and 4.0 ppm/mV at band 7 (583 MHz), which the dco bench reports.
+The DC survey and band 7 start that the lane characterisation runs before the records took 92 to 119 s. dco_temp_ppm_per_c moved as well (251.7 to 244.2 ppm/°C at tt, 110.5 to 76.4 ppm/°C at ss), because the old window, 8 to 16 ns after the wake step, held the first cycles after the start, whose error from the settled period changes with temperature. The settled supply figure depends on the band: at ff it is 20.0 ppm/mV at band 1, where the lane runs, and 4.0 ppm/mV at band 7 (583 MHz), so the dco bench takes it at the best band.
 
 The first-cut blocks showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start. The first redesign (commit fe33a4c) started the ring from SLEEP, but at ss its held state depended on how it was reached (iout at 1.11 V and 70 µA after the wake, 1.37 V and 111 µA in the deck started settled), which gave 475 ppm and 72 ps of wake error.
 
