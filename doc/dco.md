@@ -323,7 +323,7 @@ The bands are only 2% to 4% apart, so each band overlaps most of its neighbours,
 
 ### Results
 
-The runs below are schematic figures of the blocks as committed on this branch (bias and dco_dac as redesigned for the wake at commit c3b6d4c). Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`. The CPU time is the ngspice CPU time that the bench prints. The machine ran six to eight simulations at once, so the same deck varies by about 20% in CPU time from run to run. The simulated time of the path decks is given as well, because at the lane's 20 ps step limit it sets the cost (about 52 time points a nanosecond, 1.6 to 2 s of CPU a nanosecond).
+The runs below are schematic figures of the blocks as committed with this note (bias and dco_dac as redesigned for the wake at commit c3b6d4c). Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`. The CPU time is the ngspice CPU time that the bench prints. The machine ran six to eight simulations at once, so the same deck varies by up to about 25% in CPU time from run to run. The simulated time of the path decks is given as well, because at the lane's 20 ps step limit it sets the cost (about 52 time points a nanosecond, 1.6 to 2 s of CPU a nanosecond).
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
