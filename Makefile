@@ -6,18 +6,18 @@ BIN := build/bin
 CONFIG := signoff/rudi.toml
 
 MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp model/offset_measure.cpp model/clock_measure.cpp \
-	model/lane_compare.cpp
+	model/lane_compare.cpp model/pulse_width.cpp
 MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset_measure.h model/clock_measure.h \
-	model/lane_compare.h
+	model/lane_compare.h model/pulse_width.h
 LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
 	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 START_MODEL_SOURCES := model/link_params.cpp model/start_model.cpp
 START_MODEL_HEADERS := $(START_MODEL_SOURCES:.cpp=.h)
 
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep crossed
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep crossed ring_stop
 
-all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/test_start_model $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
+all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/test_start_model $(BIN)/test_pulse_width $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
 $(BIN):
 	mkdir -p $@
@@ -68,6 +68,9 @@ $(BIN)/test_lane_compare: $(MEASURE_SOURCES) tests/test_lane_compare.cpp $(MEASU
 $(BIN)/test_clock_measure: $(MEASURE_SOURCES) tests/test_clock_measure.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_clock_measure.cpp -o $@
 
+$(BIN)/test_pulse_width: $(MEASURE_SOURCES) tests/test_pulse_width.cpp $(MEASURE_HEADERS) tests/check.h | $(BIN)
+	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) tests/test_pulse_width.cpp -o $@
+
 $(BIN)/test_start_model: $(MEASURE_SOURCES) $(START_MODEL_SOURCES) tests/test_start_model.cpp $(MEASURE_HEADERS) \
 	$(START_MODEL_HEADERS) tests/check.h | $(BIN)
 	$(CXX) $(CXXFLAGS) $(MEASURE_SOURCES) $(START_MODEL_SOURCES) tests/test_start_model.cpp -o $@
@@ -81,6 +84,7 @@ test: all
 	$(BIN)/test_clock_measure
 	$(BIN)/test_lane_compare
 	$(BIN)/test_start_model
+	$(BIN)/test_pulse_width
 	python3 tests/channel_pulse.py
 
 # logic lint, synthesis, reset test and directed testbenches
@@ -154,6 +158,15 @@ lane_sleep: all
 	signoff sim benches/lane_sleep.toml lane_sleep --corner tt
 	python3 doc/plots/plot_lane_sleep.py $(LANE_SLEEP_RUN) build/lane_sleep.png \
 	  --label "lane_long tt from SLEEP, transistor schematic, make lane_sleep"
+
+# ring stopped at swept phases, outside CI, the three corners at once
+ring_stop: all
+	@status=0; for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) ring_stop --corner $$corner --out build/ring_stop/$$corner >/dev/null 2>&1 & \
+	done; wait; \
+	for corner in tt ss ff; do \
+	  echo "ring_stop $$corner:"; grep -h " = \|FAIL" build/ring_stop/$$corner/spec/ring_stop/$$corner/command.log || status=1; \
+	done; exit $$status
 
 # whole sign-off, then the open items
 check: all test rtl

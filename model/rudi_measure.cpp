@@ -3,6 +3,7 @@
 #include "lane_compare.h"
 #include "measure.h"
 #include "pulse.h"
+#include "pulse_width.h"
 #include "start_model.h"
 #include "start_path.h"
 #include "offset_measure.h"
@@ -57,7 +58,8 @@ const char* usage_text =
     "  rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]\n"
     "  rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..\n"
     "  rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swing-vectors 1,2..]\n"
-    "  rudi_measure start-model --params P.txt --channel long|short --ctle-code C --sd-code S [--transistors T]\n";
+    "  rudi_measure start-model --params P.txt --channel long|short --ctle-code C --sd-code S [--transistors T]\n"
+    "  rudi_measure pulse-widths --wave W.txt[,W2.txt..] --supply V --from T0 --to T1 [--vectors 0|K,L..|all]\n";
 
 class Options {
 public:
@@ -655,6 +657,62 @@ Figures run_average(const Options& options)
     return {{"average", real_text(average * options.number("scale", 1.0))}};
 }
 
+Figures run_pulse_widths(const Options& options)
+{
+    // every listed vector of every listed wave, in that order
+    std::vector<std::string> paths;
+    std::stringstream list(options.text("wave"));
+    for (std::string path; std::getline(list, path, ',');)
+        paths.push_back(path);
+    std::string vectors = options.has("vectors") ? options.text("vectors") : "0";
+    double supply = options.number("supply");
+    double from = options.number("from");
+    double to = options.number("to");
+    std::vector<rudi::PulseWidths> clocks;
+    for (const std::string& path : paths) {
+        rudi::Waveform wave = rudi::read_wrdata(path);
+        std::vector<int> chosen;
+        if (vectors == "all") {
+            for (size_t k = 0; k < wave.vectors.size(); ++k)
+                chosen.push_back(static_cast<int>(k));
+        } else {
+            std::stringstream items(vectors);
+            for (std::string item; std::getline(items, item, ',');)
+                chosen.push_back(Options::to_integer("vectors", item));
+        }
+        for (int vector : chosen) {
+            if (vector < 0 || vector >= static_cast<int>(wave.vectors.size()))
+                throw rudi::InputError("--vectors " + std::to_string(vector) + " is not in " + wave.source);
+            clocks.push_back(rudi::pulse_widths(wave.time, wave.vectors[vector], supply, from, to));
+        }
+    }
+    rudi::PulseWorst worst = rudi::worst_pulses(clocks);
+    std::cerr << "pulse-widths: " << clocks.size() << " clocks in " << paths.size() << " waves\n";
+
+    Figures figures;
+    if (clocks.size() == 1) {
+        const rudi::PulseWidths& widths = clocks.front();
+        figures = {
+            {"high_pulses", integer_text(widths.high_pulses)},
+            {"low_pulses", integer_text(widths.low_pulses)},
+            {"narrowest_high_s", real_text(widths.narrowest_high)},
+            {"narrowest_high_at_s", real_text(widths.narrowest_high_at)},
+            {"narrowest_low_s", real_text(widths.narrowest_low)},
+            {"narrowest_low_at_s", real_text(widths.narrowest_low_at)},
+            {"median_high_s", real_text(widths.median_high)},
+            {"median_low_s", real_text(widths.median_low)},
+            {"final_level", integer_text(widths.final_level)},
+        };
+    }
+    figures.emplace_back("narrowest_pulse_s", real_text(worst.narrowest));
+    figures.emplace_back("narrowest_item", integer_text(worst.narrowest_item));
+    figures.emplace_back("narrowest_ratio", real_text(worst.ratio));
+    figures.emplace_back("narrowest_ratio_item", integer_text(worst.ratio_item));
+    figures.emplace_back("runts", integer_text(worst.runts));
+    figures.emplace_back("final_levels", integer_text(worst.final_levels));
+    return figures;
+}
+
 Figures run_slope(const Options& options)
 {
     auto x = number_pair(options, "x");
@@ -858,6 +916,8 @@ int main(int argc, char** argv)
         } else if (command == "start-model") {
             figures = run_start_model(
                 Options(argc, argv, {"params", "channel", "ctle-code", "sd-code", "transistors"}, {}));
+        } else if (command == "pulse-widths") {
+            figures = run_pulse_widths(Options(argc, argv, {"wave", "supply", "from", "to", "vectors"}, {}));
         } else if (command == "model-error") {
             figures = run_model_error(
                 Options(argc, argv, {"model-eye", "lane-eye", "model-phases", "lane-phases"}, {}));
