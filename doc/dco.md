@@ -250,32 +250,34 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 
 ### The dco testbench
 
-`signoff sim signoff/rudi.toml dco --corner tt` runs three decks:
+`signoff sim signoff/rudi.toml dco --corner tt` runs two decks:
 
-1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512.
-2. `dco_table` at the corner temperature. It starts the ring at band 7, code 512, then steps to the band whose code-512 frequency lies nearest 500 MHz and measures codes 0 and 1023, then the carries 255 to 256, 767 to 768 and 511 to 512, then steps the supply by 10 mV at code 512, and last measures codes 0 and 1023 of the next band near 500 MHz. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz.
-3. `dco_band0`, band 0 at code 0, started from its own operating point.
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512, for the frequency that chooses the bands. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
+2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz. Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
 
 The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
+
+The supply and temperature figures compare two starts, each from its own operating point, over the same four cycles of ck_d0 that follow 16 ns (12 ns after the wake step). The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt. From the fifth cycle on, every period is within 120 ppm of the settled one, and the error alternates in sign from cycle to cycle, so an even number of cycles is taken. A step within one run does not give the settled supply figure, because the DAC and bias relax for far longer than the window after it. The section on results below shows both.
 
 | Figure | Meaning |
 |---|---|
 | `bands_holding_500mhz` | Bands measured with f(code 0) ≤ 500 MHz ≤ f(code 1023) |
-| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the first band only. |
+| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the best band only. |
 | `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
 | `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
-| `supply_ppm_per_mv` | Magnitude of the frequency change over the 10 mV supply step, per mV |
-| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, over the same window 8 to 16 ns after the wake step at band 7, code 512 |
-| `start_latency_ns` | Start latency at band 7, code 512 |
+| `supply_ppm_per_mv` | Magnitude of the frequency change per mV between the start at the corner supply and the start 10 mV higher, code 512 of the best band, settled (the row dco_supply) |
+| `supply_step_ppm_per_mv` | Magnitude of the frequency change per mV across the step within the run, 12 ns after the step, at code 512 of the best band. It shows the transient response and is not settled. |
+| `temp_ppm_per_c` | Frequency change from the corner to 10 °C away, per °C, with its sign, code 512 of the best band |
+| `start_latency_ns` | Start latency at code 512 of the best band |
 | `start_slope_ps_per_c` | Magnitude of the start latency change over 10 °C |
 
 The log gives every window with its edge count and the drift from its first half to its second, which shows whether a point had settled.
 
 ### The sleep testbench
 
-`signoff sim signoff/rudi.toml sleep --corner tt` first simulates the whole receiver (spice/rudi_rx.sp) with every enable low and the codes held by tie cells (CTLE code 11, band 7, code 512, sd_code 64, trims 0), the transmitter holding a steady 0. The slicer clocks are high in this state and the slicers see equal inputs, so the operating point settles on the balanced state of their latches, which a real latch leaves on its mismatch. The deck therefore holds each latch resolved with `.ic` for the operating point and lets it go at the start of a 2 ns run. `power_mw` is the power of the seven block supplies averaged over its second nanosecond. The log also gives the power with the latches left balanced.
+`signoff sim signoff/rudi.toml sleep --corner tt` first simulates the whole receiver (spice/rudi_rx.sp) with every enable low and the codes held by tie cells (CTLE code 11, band 7, code 512, sd_code 64, trims 0), the transmitter holding a steady 0. The slicer clocks are high in this state and the slicers see equal inputs, so the operating point settles on the balanced state of their latches, which a real latch leaves on its mismatch. The deck therefore holds each latch resolved with `.ic` for the operating point and lets it go at the start of a 2 ns run. `power_mw` is the power of the seven block supplies averaged over its second nanosecond. Left balanced, the latches draw about 1.3 mW more at tt.
 
-It then runs the wake on the path deck. The wake deck starts from an operating point with every enable low. en_bias and en_ctle rise at 2 ns, en_clk and arm rise at the end of the default 24 ns warm-up (26 ns), and the wake step arrives 2 ns later. The settled deck is the same with bias and CTLE enabled in its operating point and the start sequence above.
+It then runs two starts on the path deck. The settled deck has bias and CTLE enabled in its operating point and the start sequence above, and runs 54 ns past the wake step, which holds the start and 20 cycles at the slowest corner. The wake deck starts from an operating point with every enable low. en_bias and en_ctle rise at 2 ns, en_clk and arm rise at the end of the default 24 ns warm-up (26 ns), and the wake step arrives 2 ns later. It runs past the wake step for the settled deck's start latency and 22 of its cycles, plus 1 ns, and at most 54 ns. A wake that needs more than that fails its error rows by far.
 
 | Figure | Meaning |
 |---|---|
@@ -290,7 +292,7 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 ### Records for the model
 
-`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with two analyses. The first starts the ring at the given band and code, runs 40 cycles and a settled window, steps the supply, and measures codes 0, 512 and 1023 of the band and its neighbours. The second repeats the start 10 °C away. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code, runs 40 cycles and a settled window of five cycles, and then holds codes 0, 512 and 1023 of the band and its neighbours. The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
 
 ### DCO table
 
@@ -321,36 +323,51 @@ The bands are only 2% to 4% apart, so each band overlaps most of its neighbours,
 
 ### Results
 
-The runs below are schematic figures of bias and dco_dac as redesigned for the wake (merged from the design branch at commit c3b6d4c), with the other blocks as committed. Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`.
+The runs below are schematic figures of the blocks as committed with this note (bias and dco_dac as redesigned for the wake at commit c3b6d4c). Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`. The CPU time is the ngspice CPU time that the bench prints. The machine ran six to eight simulations at once, so the same deck varies by up to about 25% in CPU time from run to run. The simulated time of the path decks is given as well, because at the lane's 20 ps step limit it sets the cost (about 52 time points a nanosecond, 1.6 to 2 s of CPU a nanosecond).
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
-| power_mw | 0.0443 | 0.2545 | 0.0541 |
-| warmup_ns | 19.30 | 26.0, not settled | 15.21 |
-| iout at the wake step against settled | 2 ppm | 117 ppm | 6 ppm |
-| wake_freq_error_ppm | 23.7 | 5.1 | 4.6 |
-| wake_start_error_ps | 2.32 | 3.82 | 2.56 |
-| wake_latency_ns | 4.6089 | 5.7024 | 3.7664 |
-| ngspice CPU time (s) | 281 | 267 | 362 |
+| power_mw | 0.0443 | 0.1845 | 0.0541 |
+| warmup_ns | 19.35 | 26.0, not settled | 15.26 |
+| iout at the wake step against settled | 2 ppm | 119 ppm | −6 ppm |
+| wake_freq_error_ppm | 19.3 | 2.5 | 11.2 |
+| wake_start_error_ps | 2.40 | 4.02 | 2.30 |
+| wake_latency_ns | 4.4368 | 5.4286 | 3.6401 |
+| Path decks simulated (settled + wake, ns) | 58.5 + 78.0 | 58.5 + 82.5 | 58.5 + 70.4 |
+| ngspice CPU time (s) | 288 | 236 | 300 |
 
-At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is 534 ppm off at the end of the warm-up and 117 ppm off at the wake step, about 2.6 ns a time constant, so the warm-up there is near 31 ns. The SLEEP power at ss is about six times the typical figure, and which supply draws it has not been looked at.
+At tt the DAC current settles as a single pole and enters the 75 ppm band 19.3 ns after the enables. At ss it is still 119 ppm off at the wake step, so the warm-up there is longer than the default. The SLEEP power at ss is about four times the typical figure, and which supply draws it has not been looked at. Before the changes of this section the sleep bench at tt took 338 s (with the balanced-latch run and 64.5 + 88.5 ns of path decks) and gave the same figures.
 
 | dco figure | tt | ss | ff |
 |---|---|---|---|
 | Bands holding 500 MHz | 7, 6 | 11, 10 | 1, 0 |
-| First band, code 0 / 1023 (MHz) | 434.85 / 560.55 | 442.42 / 557.81 | 432.07 / 561.05 |
-| Step into code 256 (ppm) | −1999 | −2221 | −3783 |
-| Step into code 512 (ppm) | −1823 | −2345 | −3422 |
-| Step into code 768 (ppm) | −1812 | −2426 | −3366 |
-| Second band, code 0 / 1023 (MHz) | 422.65 / 545.52 | 430.87 / 542.03 | 421.89 / 548.16 |
-| Band 0, code 0, after a start | 361.70 MHz | no clock | 421.71 MHz |
-| supply_ppm_per_mv | 443.2 | 300.5 | 279.9 |
-| temp_ppm_per_c | +268.1 | +376.4 | +127.0 |
-| start_latency_ns (band 7, code 512) | 4.6066 | 5.7062 | 3.7689 |
-| start_slope_ps_per_c | 0.832 | 1.392 | 0.845 |
-| ngspice CPU time (s) | 551 | not kept | 747 |
+| Best band, code 0 / 1023 (MHz) | 432.79 / 560.40 | 439.86 / 556.88 | 429.81 / 560.41 |
+| Step into code 256 (ppm) | −3024.5 | −2125.4 | −3752.4 |
+| Step into code 512 (ppm) | −2977.1 | −2200.3 | −3637.4 |
+| Step into code 768 (ppm) | −2903.3 | −2279.9 | −3149.0 |
+| Second band, code 0 / 1023 (MHz) | 422.05 / 545.06 | 428.07 / 540.74 | 421.09 / 547.58 |
+| Band 0, code 0, after a start | 361.10 MHz | 336.02 MHz | 421.11 MHz |
+| supply_ppm_per_mv, settled, best band, code 512 | 25.62 | 26.52 | 19.98 |
+| supply_step_ppm_per_mv, 12 ns after a step within the run | 345.91 | 286.49 | 397.39 |
+| temp_ppm_per_c (best band, code 512) | +244.21 | +76.43 | +250.57 |
+| start_latency_ns (best band, code 512) | 4.4344 | 5.1848 | 3.9639 |
+| start_slope_ps_per_c | 0.090 | 0.973 | 0.033 |
+| Path decks simulated (ns) | 356.5 | 356.5 | 356.5 |
+| ngspice CPU time (s) | 730 | 618 | 843 |
 
-The CPU time of the ss run was lost with its log, which the next run cleared. The tt column was run with 4 ns before the upper code of each carry and before the supply window, and the ss and ff columns with 8 ns and 12 ns. At tt the ring held 499.7 MHz at code 511 and, after the carry to 512, settled over about 10 ns towards 498.2 MHz, so the major carries step backwards by about 3000 ppm (a dozen mean steps of 250 ppm), while the DAC current of the first redesign stepped by only 47 ppm from code 511 to 512 in a DC operating point. After the 10 mV supply step the frequency rose by 1.4% in two cycles and relaxed over 10 ns to about 0.4% above its value before the step.
+Before the changes of this section the dco bench at tt took 576 s for 298.5 ns of path decks and gave 321.07 ppm/mV for the step within the run. The two starts 10 °C away and 10 mV higher at the best band cost 57 ns. With the supply, temperature and start figures taken at band 7 instead (commit be0bbbb, 336 ns), the runs took 659 and 713 s at tt, 552 s at ss and 771 s at ff, and the settled supply figure at band 7 was 25.62, 26.85 and 4.00 ppm/mV (at ff band 7 runs at 583 MHz, and the frequency falls with the supply there). The major carries still step backwards by 0.2% to 0.4%, 8 ns after a one-code step, which is the same slow relaxation that the step within the run shows, so these steps are not settled figures either. The DC steps of the DAC current are forward.
+
+| model_records, from a build driver that calls it as the lane characterisation does | tt | ss | ff |
+|---|---|---|---|
+| Band, code | 7, 512 | 11, 512 | 1, 512 |
+| dco_supply_ppm_per_mv | 26.48 | 26.52 | 19.98 |
+| dco_temp_ppm_per_c | 244.2 | 76.43 | 250.6 |
+| start_slope_ps_per_c | −0.090 | 0.973 | −0.033 |
+| Path deck simulated (ns) | 281 | 281 | 281 |
+| ngspice CPU time of the deck (s) | 495 | 434 | 598 |
+| Before the changes: deck simulated (ns), CPU time (s), dco_supply_ppm_per_mv | 295, 501, 77.7 | 295, 459, 98.0 | 295, 678, 63.0 |
+
+The DC survey and band 7 start that the lane characterisation runs before the records took 92 to 119 s. dco_temp_ppm_per_c moved as well (251.7 to 244.2 ppm/°C at tt, 110.5 to 76.4 ppm/°C at ss), because the old window, 8 to 16 ns after the wake step, held the first cycles after the start, whose error from the settled period changes with temperature. The settled supply figure depends on the band: at ff it is 20.0 ppm/mV at band 1, where the lane runs, and 4.0 ppm/mV at band 7 (583 MHz), so the dco bench takes it at the best band.
 
 The first-cut blocks showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start. The first redesign (commit fe33a4c) started the ring from SLEEP, but at ss its held state depended on how it was reached (iout at 1.11 V and 70 µA after the wake, 1.37 V and 111 µA in the deck started settled), which gave 475 ppm and 72 ps of wake error.
 
@@ -364,4 +381,6 @@ The first-cut blocks showed the failure the sleep bench was written for. From SL
 
 **End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
 
-**Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The wake decks now run 60 ns past the wake step.
+**Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The settled deck now runs 54 ns past the wake step, and the wake deck runs as long as the settled deck's start and 22 of its cycles take.
+
+**Supply step within the run.** The first dco bench and the records deck stepped the supply by 10 mV within their run and compared the windows before and 12 ns after the step. They read 280 to 460 ppm/mV in the dco bench and 78 ppm/mV in the records at tt, while two starts at 1.80 V and 1.81 V give 26 ppm/mV. After the step the period shortens by 1.2% to 1.5% within two cycles and then relaxes slowly. In the records run at tt it was still 0.1% short 20 ns after the step, four times its settled change, and in the dco bench, where the step follows the 511 to 512 carry by 7 ns, it stayed 0.35% short. Both benches now repeat the start in the same deck after `alter vdd_a dc = ...` and compare the same cycles. With both starts held for 110 ns at tt, the figure is 26.05, 26.03 and 26.04 ppm/mV over 20 to 40, 40 to 70 and 70 to 108 ns, and 26.48 ppm/mV over the four cycles after 16 ns that the benches use, so these cycles give the settled figure to about 2%.
