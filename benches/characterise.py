@@ -261,8 +261,11 @@ class Characterisation:
             # supply power over one ring cycle once the clocks run
             if sd_code != START_SD_CODES[0]:
                 continue
+            # Keep the clock file's full path: the ratios need every DCO record, so they are taken when the file
+            # is written, and a run that reads this step from the store finds the file in the run that made it.
             if phase_records:
-                self.ring_run = (channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"], band, dco_code)
+                clock = os.path.join(lane.workdir, f"start_clock_sd{sd_code}.txt")
+                self.ring_run = (channel, clock, result["clock_edge_s"], band, dco_code)
             start = result["clock_edge_s"] + 1e-9
             end = start + 1 / frequency
             if end > tstop:
@@ -303,6 +306,9 @@ class Characterisation:
     # first ring cycles in the whole receiver over the DCO path's settled period at the same codes
     def top_ring(self):
         channel, clock, first_edge, band, dco_code = self.ring_run
+        if not os.path.exists(clock):
+            raise CharacteriseError(f"{clock} of the start-path run is gone, so the ring's first cycles can't be "
+                                    "measured; clear the characterisation store or rerun the start path")
         points = [line.split()[2:4] for line in self.records["dco"] if int(line.split()[1]) == band]
         if len(points) < 2:
             raise CharacteriseError(f"the DCO records hold {len(points)} point of band {band}, so the ring's "
