@@ -122,9 +122,10 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
     else:
         # With iout on, the ring's stop latch has a second operating point, released, from which the
         # ring runs a cycle or two at en_clk until the stop window sets it. The lane starts with the
-        # ring stopped at its held code, so the latch is started set.
+        # ring stopped at its held code, so the latch is clamped set for the operating point. A
+        # .nodeset was not enough at tt with start-delay code 81.
         deck.add("* ring held for the operating point",
-                 ".nodeset v(xrx.xring.hold)={vdd} v(xrx.xring.ylatch)=0", "")
+                 f".ic v(xrx.xring.hold)={timing['vdd']:g} v(xrx.xring.ylatch)=0", "")
 
     trims = []
     for trim in codes.get("trims") or [codes["trim"]] * 8:

@@ -12,7 +12,6 @@ from lane_bench import BenchError, cpu_seconds, figure
 
 CHANNEL = "long"
 ANCHOR_CODE = 512
-HELD_RING = ".nodeset v(xrx.xring.hold)={vdd} v(xrx.xring.ylatch)=0"
 
 
 def log(message):
@@ -44,23 +43,6 @@ def dco_anchor(lines, path):
     raise BenchError(f"{path}: no dco record")
 
 
-# Clamp the ring's stop latch held with .ic where the lane deck only suggests it with .nodeset. At tt
-# and start-delay code 81 the operating point still lands released, so the ring runs at en_clk and
-# a ck_d0 edge falls after arm, before the wake edge.
-def held_ring(vdd):
-    lane_deck = characterise.decks.lane_deck
-
-    def deck_with_ring_held(*arguments):
-        deck = lane_deck(*arguments)
-        if HELD_RING not in deck.lines:
-            raise BenchError(f"the lane deck has no line '{HELD_RING}' to clamp")
-        deck.lines = [f".ic v(xrx.xring.hold)={vdd:g} v(xrx.xring.ylatch)=0" if line == HELD_RING else line
-                      for line in deck.lines]
-        return deck
-
-    characterise.decks.lane_deck = deck_with_ring_held
-
-
 def start_model():
     lane = lane_bench.Lane(CHANNEL)
     params = os.path.join(lane.root, "model", "params", f"{lane.corner}.txt")
@@ -89,7 +71,6 @@ def start_model():
 
     # start path on transistors at the trained code only
     characterise.START_SD_CODES = (sd_code,)
-    held_ring(float(lane.vdd))
     model.step("start path", charac.start_path, CHANNEL)
     record = charac.records["start_latency"][-1].split()
     if record[1:4] != [CHANNEL, str(ctle_code), str(sd_code)]:

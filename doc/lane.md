@@ -330,7 +330,7 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 
 **Data clocks d1 and d2 early.** In the first trained run at tt the sampling phase was +0.04 UI at bit 40 and −0.37 UI at bit 127, while the ring ran within 1100 ppm of the table. The rising edges of `ck_d0` to `ck_d3` are not a quarter period apart. At 71 to 73 ns `ck_d1` and `ck_d2` rise about 165 ps (0.33 UI) early against `ck_d0` and `ck_d3` (spacing 331, 505, 661 and 503 ps), and the DCO-path deck of the same run shows the same spacing, so the cause lies in dco_ring or clkbuf and not in the lane deck. Bits 40 and 127 are sampled by different data clocks, which is why the phase differs by 0.41 UI between them. The same spacing is found at ss (`ck_d1` and `ck_d2` 238 ps early) and ff (155 ps early). At ff bits 40 and 127 happen to fall on `ck_d0` and `ck_d3`, so model_phase_error_ui passes there although the fault is present. The model assumes even phases, so the row fails wherever a judged bit falls on `ck_d1` or `ck_d2`, until the clock phases are even.
 
-**Ring released in the operating point.** At ss `p0` pulsed twice between 2.8 and 4.5 ns, just after en_clk rose at 3 ns, and left `clk_div` high, while `fire` stayed low until the wake edge arrived. In the CI run of commit 9109b9e the same happened at tt in the start-path run at start-delay code 96, whose first `ck_d0` edges came at 2.4 and 3.7 ns. With iout on, the ring's stop latch (`hold`, `ylatch`) has a second operating point in which it is released, and the operating point of some decks landed there, so the ring ran a cycle or two until its stop window set the latch. The lane run is defined to start with the ring stopped at its held code, so the lane deck now gives the latch a `.nodeset` in the held state when the bias starts settled. The same start-path deck then gave its first `ck_d0` edge at 12.67 ns, after the wake edge. The deck that starts from SLEEP has no such hint, and it started cleanly at tt.
+**Ring released in the operating point.** At ss `p0` pulsed twice between 2.8 and 4.5 ns, just after en_clk rose at 3 ns, and left `clk_div` high, while `fire` stayed low until the wake edge arrived. In the CI run of commit 9109b9e the same happened at tt in the start-path run at start-delay code 96, whose first `ck_d0` edges came at 2.4 and 3.7 ns. With iout on, the ring's stop latch (`hold`, `ylatch`) has a second operating point in which it is released, and the operating point of some decks landed there, so the ring ran a cycle or two until its stop window set the latch. The lane run is defined to start with the ring stopped at its held code, so the lane deck first gave the latch a `.nodeset` in the held state when the bias starts settled. The same start-path deck then gave its first `ck_d0` edge at 12.67 ns, after the wake edge. A `.nodeset` is only a starting guess, and at tt with start-delay code 81 (the start_model bench) and in one lane run at code 516 the operating point still landed released, so the lane deck now clamps `hold` and `ylatch` with `.ic` for the operating point. The deck that starts from SLEEP has no such hint, and it started cleanly at tt.
 
 **Cost of the DCO records.** The DCO path simulates at about 1.5 CPU seconds per nanosecond. The records deck (40 cycles from a start, three bands at three codes, a supply step and a second transient 10 °C away) takes about 480 CPU seconds of the 27 CPU minutes of a lane run, the DC survey that picks the band about 70 s, and the trained-code deck about 220 s.
 
@@ -344,7 +344,7 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 
 The start latency itself agreed: from the lane's first crossing to its first ck_d0 edge the lane took 4628.4 ps at tt, and the records gave 4627.8 ps at the trained start-delay code (5243.2 and 5239.8 ps at ss). The first crossing comes late because the CTLE sits compressed at the steady-0 level when the first edge arrives, and the eye comes late because the transient CTLE lags its small-signal response at full swing. The characterisation now measures all three on the whole receiver (see Link model characterisation, Records), and the model uses them. Fed with the values from the lane runs themselves, the model reproduced the lane within 0.009 UI at tt and 0.007 UI at ss, which checks the model's use of the records before any new transistor run.
 
-**Ring drift at DCO code 512.** The first characterisation with the new records (lane_long tt, commit d476660) measured the ring's first cycles at the DCO anchor, band 7 code 512. There the ring in the whole receiver ran 2002.9 ps over cycles 5 to 12 and drifted to 2000.9 ps over cycles 31 to 40, while the lane at code 516 settled at 2001.0 ps and then 2000.6 ps. A copy of the start-path deck at code 516 gave 2001.2, 2000.7 and 2000.5 ps, as the lane does, and the DCO path at code 512 settles within 10 cycles. The model's drift from bit 40 to 127 was therefore −0.006 UI against the lane's +0.029 UI. The cause at code 512 was not found. The start path now runs four codes above the anchor, and its reference frequency is taken between the band's table points by `rudi_measure ring-cycles`. Note that the same run failed its quiet start-up check, because `p0` rose once at 2.72 ns, before en_clk, although the deck holds the ring's stop latch with a `.nodeset`.
+**Ring drift at DCO code 512.** The first characterisation with the new records (lane_long tt, commit d476660) measured the ring's first cycles at the DCO anchor, band 7 code 512. There the ring in the whole receiver ran 2002.9 ps over cycles 5 to 12 and drifted to 2000.9 ps over cycles 31 to 40, while the lane at code 516 settled at 2001.0 ps and then 2000.6 ps. A copy of the start-path deck at code 516 gave 2001.2, 2000.7 and 2000.5 ps, as the lane does, and the DCO path at code 512 settles within 10 cycles. The model's drift from bit 40 to 127 was therefore −0.006 UI against the lane's +0.029 UI. The cause at code 512 was not found. The start path now runs four codes above the anchor, and its reference frequency is taken between the band's table points by `rudi_measure ring-cycles`. Note that the same run failed its quiet start-up check, because `p0` rose once at 2.72 ns, before en_clk, although the deck then held the ring's stop latch with a `.nodeset` (now an `.ic`, see Ring released in the operating point).
 
 **Short channel ring faster than its start path.** lane_short at tt (commit d476660) trained CTLE code 0, band 7 code 515 and start-delay code 71, and gave `model_phase_error_ui` 0.103 (lane −0.304 and −0.327 UI, model −0.274 and −0.224 UI). The first crossing (750.5 ps in the lane, 750.7 ps recorded), the eye centre (`ctle_delay` 0, and the lane's eye centre equals the model's) and the start latency (4510.7 ps in the lane, 4517.8 ps from the records at code 71) agree, so the early sampling of this lane is predicted by the model. What remains is the ring. In the lane it ran 1999.1 ps over cycles 5 to 12 and 1999.6 ps over cycles 21 to 30, while the start-path deck of the short channel ran 2000.8 and 2001.0 ps at code 516 (a copy of that run's deck), so the model drifts about 0.07 UI later than the lane from bit 40 to 127. On the long channel the same comparison agrees within 0.2 ps. The cause of the difference on the short channel, where the CTLE at code 0 swings fully, was not found, so model_phase_error_short still misses.
 

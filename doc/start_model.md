@@ -54,4 +54,4 @@ tests/faults/start_delay_bits.patch swaps code6 and code5 in the subckt line of 
 
 ## Ring held at the start
 
-The first run at tt failed in rudi_measure start-latency, because ck_d0 rose at 3.04 ns, after the measurement window opened at 3 ns and before the wake edge. The lane deck starts the ring's stop latch set with a `.nodeset` on hold and ylatch, but at code 81 the operating point still settled with the latch released, so the ring ran from en_clk until its stop window set the latch at 3.3 ns. The bench now clamps the same two nodes with `.ic` in its copy of the deck. At code 32 the clamped deck gives 4115.68 ps, the value of the record, so the clamp does not change a start from the held state.
+The first run at tt failed in rudi_measure start-latency, because ck_d0 rose at 3.04 ns, after the measurement window opened at 3 ns and before the wake edge. The lane deck starts the ring's stop latch set with a `.nodeset` on hold and ylatch, but at code 81 the operating point still settled with the latch released, so the ring ran from en_clk until its stop window set the latch at 3.3 ns. The lane deck now clamps the same two nodes with `.ic`, for every bench that uses it. At code 32 the clamped deck gives 4115.68 ps, the value of the record, so the clamp does not change a start from the held state.
