@@ -96,9 +96,11 @@ XMPT3b tb3 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * clamp the ring supply while held
 * The clamp keeps iout near its running level, so the DAC output stays in saturation and the first cycles after start run at the settled frequency.
-* A PMOS diode is used because it has about half the resistance of an NMOS diode at this level, and its level falls with temperature as the ring's does.
-* The DAC puts about 0.5 pF on iout, and the NMOS diode made a 2.7 ns pole at ss that left the DAC current 250 ppm off at the end of the warm-up.
-XMPCL clamp clamp iout iout sky130_fd_pr__pfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 1.4 kohm at 75 uA, level near the running supply at mid band
+* The DAC puts about 0.5 pF on iout. An NMOS diode alone made a 2.7 ns pole at ss, and a wide PMOS diode alone sat
+* 0.1 V low at 105 C. The parallel pair gives about 3.3 kohm at 75 uA, and its level falls by about 0.3 mV/C, which keeps
+* the ring's share of the start latency falling with temperature against the rising start delay line.
+XMPCL clamp clamp iout iout sky130_fd_pr__pfet_01v8 w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lowers the resistance
+XMNCL iout iout clamp vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the level and its drift
 XMNCS clamp holdg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small drop
 
 * add the ring supply wire, 40 um

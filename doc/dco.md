@@ -34,10 +34,13 @@ Each stage is a pair of inverters with a cross-coupled keeper pair between the t
 | Gating NMOS in series (lvt) | 2 / 0.15 | keeps the stack fast |
 | Keeper PMOS / NMOS (lvt) | 1 / 0.15, 0.84 / 0.15 | about half the stage strength |
 | Force NMOS (lvt) and PMOS | 1.68 / 0.15, 2 / 0.15 | hold stage 0, load dummies elsewhere |
+| Pin NMOS and PMOS | 0.42 / 0.15 | fix the inner stack nodes of stage 0 while held, load dummies elsewhere |
 
 Stages 1 to 3 carry the same gating and force devices as stage 0, tied on or off, so every ring node sees the same load. The phases map onto the ring nodes as follows: p0 = a0, p1 = b1, p2 = a2, p3 = b3, and p(k+4) is the other half of the same stage.
 
-The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
+The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS, each in series with a 0.42/0.15 µm PMOS gated by the input that pulls the same node down), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
+
+The series PMOS weakens each pull-up while its node is being pulled down. At ff and 105 °C the ring swings only about 0.82 V at band 0, code 0, and a 1 µm NMOS with that gate drive cannot overcome a 0.42/0.15 µm PMOS with the full supply on its gate. The gated pull-up adds one small PMOS gate to every ring node, which lowers the frequency at a given current by about 4.5% at tt. The duty cycle of the clock outputs is 52.3% at tt (ring with an ideal 80 µA feed and the real clkbuf, schematic), and the phases are spaced within 1.5 ps of 250 ps.
 
 In SLEEP iout is off and every ring node sits at ground. Both inputs of each level shifter are then low, and both latch nodes would float high, where the weak cross pair fights its inverters for about 20 µA a stage. A small detector (XMSDp, XMSDn) raises sleep while iout is below about 0.6 V, and sleep enables one minimum-size pull-down per shifter (XMKL0 to XMKL3). Each pulls the shifter into the state that the held ring gives, so no phase moves when iout comes up in the warm-up. A dummy of the same size sits on the other side of every shifter, because the shifters are ratioed and any unequal load on their two nodes skews the phases.
 
@@ -45,7 +48,16 @@ In SLEEP iout is off and every ring node sits at ground. Both inputs of each lev
 
 While start is low, hold is high. Stage 0 is then switched off by its series gating devices, and its outputs are forced to a1 = 0 and b1 = 1. The rest of the ring settles into the matching static state (p0, p5, p6 and p7 low, p1 to p4 high), and the ring draws no current of its own.
 
-A clamp (a 1.4/0.3 µm diode-connected NMOS behind a switch on holdg) takes the DAC current while the ring is held. It holds iout within 0.04 V of its running level from band 2 to band 13 at tt, so the DAC output stays in saturation and the first cycle after start is within 0.7% of the settled period.
+A clamp takes the DAC current while the ring is held. It is a 3/0.45 µm PMOS diode in parallel with a 1.2/0.3 µm NMOS diode, behind a 4/0.15 µm NMOS switch on holdg. Its resistance sets the pole of iout during the warm-up, where the DAC's output side adds about 0.55 pF to the ring's 0.15 pF. The pair gives about 3.3 kΩ at 75 µA and a time constant of about 2.2 ns at ss (ring with an ideal feed and 0.55 pF in place of the DAC). Its level falls by about 0.3 mV/°C, against about 0.86 mV/°C for the running ring. The difference makes the ring's share of the start latency fall with temperature, which offsets most of the rising delay of the start delay line (about 3 ps/°C at ss).
+
+| Corner, 75 µA | Held iout | Running iout |
+|---|---|---|
+| tt | 1.07 V (estimated) | 1.10 V |
+| ss, 105 °C | 1.10 V | 1.10 V |
+| ss, 0 °C | 1.12 V | 1.20 V |
+| ff, 1.71 V, 105 °C | 1.03 V | 0.94 V |
+
+While the ring is held, the inner stack nodes of stage 0 (sa0, sb0, ta0 and tb0) are pinned by minimum-size devices on holdg and rung, sa0 and ta0 to vss and sb0 and tb0 to iout. These are the levels at which the input devices pass no current, so the held ring still draws nothing of its own. Without the pins the nodes floated, and after a wake from SLEEP they held other charges than in the operating point. Stages 1 to 3 carry the same devices, switched off, as load dummies.
 
 When start rises, hold falls through one NOR gate and the buffered holdg and rung release stage 0. The first rising edge of p0 follows after about four stage delays plus the level shifter.
 
