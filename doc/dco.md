@@ -40,9 +40,9 @@ Stages 1 to 3 carry the same gating and force devices as stage 0, tied on or off
 
 The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS, each in series with a 0.42/0.15 µm PMOS gated by the input that pulls the same node down), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
 
-The series PMOS weakens each pull-up while its node is being pulled down. At ff and 105 °C the ring swings only about 0.82 V at band 0, code 0, and a 1 µm NMOS with that gate drive cannot overcome a 0.42/0.15 µm PMOS with the full supply on its gate. The gated pull-up adds one small PMOS gate to every ring node, which lowers the frequency at a given current by about 4.5% at tt. The duty cycle of the clock outputs is 52.3% at tt (ring with an ideal 80 µA feed and the real clkbuf, schematic), and the phases are spaced within 1.5 ps of 250 ps.
+The series PMOS weakens each pull-up while its node is being pulled down. It sits next to vdd, so the node between the two PMOS stays near vdd while the ring is held. At ff and 105 °C the ring swings only about 0.82 V at band 0, code 0, and a 1 µm NMOS with that gate drive cannot overcome a 0.42/0.15 µm PMOS with the full supply on its gate. The gated pull-up adds one small PMOS gate to every ring node, which lowers the frequency at a given current by about 4.5% at tt. The duty cycle of the clock outputs is 52.3% at tt (ring with an ideal 80 µA feed and the real clkbuf, schematic), and the phases are spaced within 1.5 ps of 250 ps.
 
-In SLEEP iout is off and every ring node sits at ground. Both inputs of each level shifter are then low, and both latch nodes would float high, where the weak cross pair fights its inverters for about 20 µA a stage. A small detector (XMSDp, XMSDn) raises sleep while iout is below about 0.6 V, and sleep enables one minimum-size pull-down per shifter (XMKL0 to XMKL3). Each pulls the shifter into the state that the held ring gives, so no phase moves when iout comes up in the warm-up. A dummy of the same size sits on the other side of every shifter, because the shifters are ratioed and any unequal load on their two nodes skews the phases.
+In SLEEP iout is off and every ring node sits at ground. Both inputs of each level shifter are then low, and both latch nodes would float high, where the weak cross pair fights its inverters for about 20 µA a stage. A small detector (XMSDp, XMSDn) raises sleep while iout is below about 0.6 V, and sleep turns on one minimum-size pull-down per shifter (XMKG0 to XMKG3). Each pulls the shifter into the state that the held ring gives, so no phase moves when iout comes up in the warm-up. A dummy of the same size sits on the other side of every shifter, because the shifters are ratioed and any unequal load on their two nodes skews the phases. Neither has a series device, so no node of the shifters floats while the ring is held.
 
 ## Start and stop
 
@@ -50,12 +50,15 @@ While start is low, hold is high. Stage 0 is then switched off by its series gat
 
 A clamp takes the DAC current while the ring is held. It is a 3/0.45 µm PMOS diode in parallel with a 1.2/0.3 µm NMOS diode, behind a 4/0.15 µm NMOS switch on holdg. Its resistance sets the pole of iout during the warm-up, where the DAC's output side adds about 0.55 pF to the ring's 0.15 pF. The pair gives about 3.3 kΩ at 75 µA and a time constant of about 2.2 ns at ss (ring with an ideal feed and 0.55 pF in place of the DAC). Its level falls by about 0.3 mV/°C, against about 0.86 mV/°C for the running ring. The difference makes the ring's share of the start latency fall with temperature, which offsets most of the rising delay of the start delay line (about 3 ps/°C at ss).
 
-| Corner, 75 µA | Held iout | Running iout |
-|---|---|---|
-| tt | 1.07 V (estimated) | 1.10 V |
-| ss, 105 °C | 1.10 V | 1.10 V |
-| ss, 0 °C | 1.12 V | 1.20 V |
-| ff, 1.71 V, 105 °C | 1.03 V | 0.94 V |
+The table gives the held level just before start and the mean running level 26 to 56 ns after start, at band 7, code 512, from the settled deck of the sleep testbench (schematic, commit 180f06f). The two crossings come from the ring alone with an ideal 75 µA feed and 0.55 pF in place of the DAC.
+
+| Corner | DAC current | Held iout | Running iout |
+|---|---|---|---|
+| tt | 80.6 µA | 1.097 V | 1.112 V |
+| ss | 69.9 µA | 1.085 V | 1.079 V |
+| ff | 92.2 µA | 1.093 V | 1.093 V |
+| ss, 1.71 V, 0 °C | 75 µA | 1.120 V | 1.196 V |
+| ff, 1.71 V, 105 °C | 75 µA | 1.027 V | 0.939 V |
 
 While the ring is held, the inner stack nodes of stage 0 (sa0, sb0, ta0 and tb0) are pinned by minimum-size devices on holdg and rung, sa0 and ta0 to vss and sb0 and tb0 to iout. These are the levels at which the input devices pass no current, so the held ring still draws nothing of its own. Without the pins the nodes floated, and after a wake from SLEEP they held other charges than in the operating point. Stages 1 to 3 carry the same devices, switched off, as load dummies.
 
@@ -97,17 +100,20 @@ vcp sets the cascode gates and must track vdd, so that the units' drain voltage 
 | vcn branch | 2.2 µA |
 | vcp branch | about 1 µA |
 
-The time constants below are estimated from the device currents and gate loads, and the wake runs under Results check them as a whole.
+When en rises, the output units turn on and their drains fall by about 0.3 V. Through the gate overlap of about 300 units this pulls ib down by about 20 mV at ss, and the units then carry up to three times their current until the diode line recovers. XCkick, a 4 fF MIM capacitor from en to ib, puts the same charge back, so ib moves by only about 2 mV.
 
-| Node | Driver while active | Time constant |
+The time constants below were read from the decay of each node in a wake from SLEEP at ss (band 7, code 512, ring held, schematic). They are the slowest of the three locked corners.
+
+| Node | Driver while active | Time constant at ss |
 |---|---|---|
-| ib (diode line) | 27 diode units at 7.3 µA against about 380 unit gates | about 1.5 ns |
-| vcp | XMvcpa at 80 µA | about 2 ns |
-| xl | 62 diode units against 93 unit gates | about 2 ns |
-| vcn | eight units into two diodes | about 2.5 ns |
-| iout | the clamp diode, then the ring | under 1 ns |
+| ib (diode line) | 27 diode units at 6.3 µA against about 380 unit gates | 2.4 ns |
+| vcp | XMvcpa at 80 µA | about 1 ns |
+| iout | the clamp, then the ring | 2.2 ns |
+| xl | 62 diode units against 93 unit gates | about 4 ns |
+| vcn | eight units into two diodes | about 5 ns |
+| core_c (bias) | a third of the core current into two diodes | about 6 ns |
 
-en switches on the bias outputs and the DAC cells together. From SLEEP the DAC output at tt is within 193 ppm of its settled value 18 ns after en, within 21 ppm 22 ns after en and within 8 ppm at the end of the warm-up.
+xl, vcn and core_c are slower than the 2.5 ns that the warm-up budget allows each pole. They carry only small kicks, so their tails stay within the 75 ppm band (about −40 ppm at the wake edge at ss), but they are the first place to look if the warm-up must become shorter.
 
 ## Clock buffers
 
@@ -236,6 +242,16 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 **Retimer clocks late.** With 100 fF assumed on the retimer clocks, ck_ret ran 43 ps behind the slicer clocks. Wider retimer paths brought it to 1 ps, but the real retimer and slicer pins then showed that both loads are close to 38 fF. The retimer paths are now copies of the slicer paths, and the spacing holds within 6 ps. A dummy NAND with its second input at vss gave p7 a 3 ps error, because its input capacitance differs from a gate that is enabled. The dummies are tied to en like the real gates.
 
 **Clock buffer power.** The first chains were a NAND and three inverters per output. Feeding each output from the opposite phase removed one inverter from every path and 45 µA of current.
+
+**Slow iout pole while held.** The first clamp, a 1.4/0.3 µm NMOS diode, has about 4 kΩ at ss. With the 0.55 pF of the DAC's output side on iout it made a 2.7 ns pole, and the DAC current at its pin carried the charging current of that capacitance, 117 to 534 ppm above its settled value at the end of the warm-up at ss. A wide PMOS diode (24/0.3 µm) brought the pole to 1.2 ns, but its level fell by 1.6 mV/°C, sat 0.1 V below the running level at 105 °C, and start_slope_ps_per_c rose to 4.8 at ss. The clamp is now a PMOS and an NMOS diode in parallel, whose level drift was chosen for the start slope (see below).
+
+**Kick on the diode line.** When the output units switch on, their falling drains pull ib down by about 20 mV through the gate overlap. The units then ran up to three times their current, which drove iout 0.16 V above its held level, and ib recovered with a 2.4 ns time constant. With the faster clamp this tail still left the warm-up at 23 ns at ss. XCkick returns the charge from en, and the warm-up at ss is now 19.4 ns.
+
+**Start latency depended on the start state.** While held, sa0, sb0 and tb0 in stage 0 were connected only through devices that were off. After a wake from SLEEP they held other levels than in the operating point (sa0 0.29 V higher, tb0 0.20 V lower at ss and 0 °C), and the first edge came 7 ps earlier than in the settled deck. They are now pinned while held. The first version of the gated shifter pull-ups had the gated PMOS next to the output, and the node between the two PMOS floated in the same way (0.68 V after a wake, 1.20 V in the operating point at tt, 6.6 ps on the first edge), as did the inner node of each keeper and its dummy. The gated PMOS now sits at vdd, and the keepers have no series device.
+
+**Level shifters held at ff and 105 °C.** At ff, 1.71 V and 105 °C the ring swings only 0.82 V at band 0, code 0, and the 1 µm NMOS pull-down of each shifter could not overcome its 0.42/0.15 µm PMOS, so band 0 at codes 0 and 256 and band 1 at code 0 gave no clock. A 1 µm long PMOS let the shifters switch down to 40 µA, but the slow pull-up raised the duty cycle of the clocks to 66% at tt (58% at 0.6 µm, 53% at 0.35 µm, which still failed at 50 µA). Each pull-up now runs through a PMOS gated by the opposite input.
+
+**Start slope held up by the ring.** The start delay line's delay rises by about 3 ps/°C at ss, and the ring's share of the start latency fell by about 1.9 ps/°C with the NMOS clamp, which kept the total at 1.4 ps/°C. A clamp whose level follows the running level removes this offset (2.26 ps/°C at ss with a PMOS and NMOS pair that drifts by −0.8 mV/°C). The clamp is therefore sized so that its level drifts by only about −0.3 mV/°C.
 
 ## Open items
 
