@@ -29,7 +29,7 @@ Ccw_ib ib vss 12f $ 80 um, along the output array
 * When the outputs switch on, their drains fall by about 0.3 V and pull ib down by about 20 mV through the gate
 * overlap of 300 units. The same charge is put back from en through XCkick, so the diode line starts near its value
 * and does not hold the outputs high for several time constants.
-XCkick ib en sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ about 4 fF, close to the overlap charge at every corner
+XCkick ib en sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ about 4 fF, sized on the wake at tt and ss
 
 * bias the output cascodes
 XMvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.3 V below vdd, leaves 0.3 V on the output units

@@ -132,15 +132,32 @@ The tables below come from the DCO-path testbench described above (schematic). E
 
 ### Wake from SLEEP
 
-The wake deck is compared with the settled deck at the same corner, band and code. The iout error is the DAC output current at 25.9 ns (23.9 ns after en) against the settled deck, measured through a 0 V source between the DAC and the ring. The period is the mean over ring cycles 2 to 22 of ck_d0 after start. The latency runs from start at vdd/2 to the first rising edge of ck_d0.
+The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and `signoff sim signoff/rudi.toml dco --corner C` on the blocks of commit 3291fec (schematic). The crossings were run with `python3 benches/crossed_corners.py sleep dco --crossing X`. The iout error is the DAC output current at the wake step against the settled deck.
 
-| Corner | Band, code | f settled | iout error | Period error, cycles 2 to 22 | Latency difference | ib_ctle, ib_det within 1% after en |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 °C | 7, 512 | 499.87 MHz | +7.9 ppm | −0.5 ppm | −4.6 ps | 4.9 ns |
-| ss, 1.71 V, 105 °C | 10, 512 | 487.16 MHz | +317 ppm | −5.8 ppm | −3.9 ps | 6.5 ns |
-| ff, 1.89 V, 0 °C | 3, 512 | 523.48 MHz | −14.4 ppm | +1.0 ppm | −3.1 ps | 4.0 ns |
+| sleep figure | tt | ss | ff |
+|---|---|---|---|
+| warmup_ns | 19.56 | 19.45 | FF_WARMUP |
+| iout error at the wake step | −42 ppm | −40 ppm | FF_IOUT |
+| wake_freq_error_ppm | 40.2 | 5.6 | FF_FREQ |
+| wake_start_error_ps | 2.44 | 0.04 | FF_START |
+| wake_latency_ns | 4.3308 | 5.3721 | FF_LAT |
+| power_mw | 0.0443 | 0.1845 | FF_POWER |
+| ngspice CPU time (s) | 315 | 277 | FF_CPU |
 
-At tt the DAC output is within 193 ppm of its settled value 18 ns after en and within 21 ppm 22 ns after en (run with the ring stopped until 60 ns). At ss the output current still reads 317 ppm high at the end of the warm-up, although the ring's first 20 periods match the settled deck within 6 ppm.
+| dco figure | tt | ss | ff |
+|---|---|---|---|
+| Bands holding 500 MHz | TT_BANDS | 12, 13 | FF_BANDS |
+| First band, code 0 / 1023 (MHz) | TT_FIRST | 435.07 / 551.72 | FF_FIRST |
+| Band 0, code 0, after a start | TT_B0 | 316.40 MHz | FF_B0 |
+| start_latency_ns | TT_LAT | 5.3721 | FF_DLAT |
+| start_slope_ps_per_c | TT_SLOPE | 0.931 | FF_SLOPE |
+| ngspice CPU time (s) | TT_CPU | 539 | FF_DCPU |
+
+The DAC current settles from above and then dips to between −40 and −76 ppm before it returns, because the lower reference (xl) and its cascode line (vcn) are still settling (see SLEEP state and wake). At tt it enters the 75 ppm band at 21.5 ns. The remaining start error at tt comes from the start delay line, whose enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck. The ring's own share differs by 2.6 ps, and by under 0.1 ps with the start edge taken from the settled deck.
+
+| Crossing | warmup_ns | wake_start_error_ps | wake_freq_error_ppm | Band 0, code 0 | start_slope_ps_per_c |
+|---|---|---|---|---|---|
+CROSS_ROWS
 
 ### Power
 
@@ -255,8 +272,11 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 ## Open items
 
-- At ss the DAC output current reads 317 ppm above the settled deck at the end of the warm-up, against 75 ppm. The ring's first 20 periods and the start latency match (−5.8 ppm, −3.9 ps), and the cause of the remaining current tail has not been found.
-- The start latency differs from the settled deck by −4.6 ps at tt and −3.9 ps at ss, close to the 5 ps allowed, although the DAC output has settled. The difference was not traced.
+- xl, vcn and core_c settle with time constants of about 4, 5 and 6 ns at ss, above the 2.5 ns that the warm-up budget gives each pole. They leave the DAC current 40 to 76 ppm low between 20 and 28 ns, which also gives the 40 ppm frequency error of the wake at tt.
+- XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt, and the crossings are the check.
+- The start delay line is enabled 2 ns before the wake step after a wake and 3 ns before it in the settled deck, which leaves about 2.4 ps of start error at tt.
+- The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature while the start delay line's rises by about 3 ps/°C at ss.
+- The gated shifter pull-ups lowered the ring frequency at a given current by about 4.5%, so the band table below is from the earlier ring, and at ss 500 MHz now lies in bands 12 and 13, near the top of bands 2 to 13.
 - The band table was run at tt only, and with an intermediate ring. At ss and ff only the 500 MHz bands were simulated as transients, so band 0's lowest code at ss and ff and the band overlap there rest on DC currents.
 - The supply sensitivity of the frequency was measured as a transient at tt and ss only. At ff it rests on the DC current figure (28.2 ppm/mV of current, about 20 ppm/mV of frequency).
 - The start path slope was measured at tt only.
