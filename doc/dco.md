@@ -136,28 +136,31 @@ The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
-| warmup_ns | 19.56 | 19.45 | FF_WARMUP |
-| iout error at the wake step | −42 ppm | −40 ppm | FF_IOUT |
-| wake_freq_error_ppm | 40.2 | 5.6 | FF_FREQ |
-| wake_start_error_ps | 2.44 | 0.04 | FF_START |
-| wake_latency_ns | 4.3308 | 5.3721 | FF_LAT |
-| power_mw | 0.0443 | 0.1845 | FF_POWER |
-| ngspice CPU time (s) | 315 | 277 | FF_CPU |
+| warmup_ns | 19.56 | 19.45 | 18.74 |
+| iout error at the wake step | −42 ppm | −40 ppm | −23 ppm |
+| wake_freq_error_ppm | 40.2 | 5.6 | 40.9 |
+| wake_start_error_ps | 2.44 | 0.04 | 0.01 |
+| wake_latency_ns | 4.3308 | 5.3721 | 3.5457 |
+| power_mw | 0.0443 | 0.1845 | 0.0541 |
+| ngspice CPU time (s) | 315 | 277 | 406 |
 
 | dco figure | tt | ss | ff |
 |---|---|---|---|
-| Bands holding 500 MHz | TT_BANDS | 12, 13 | FF_BANDS |
-| First band, code 0 / 1023 (MHz) | TT_FIRST | 435.07 / 551.72 | FF_FIRST |
-| Band 0, code 0, after a start | TT_B0 | 316.40 MHz | FF_B0 |
-| start_latency_ns | TT_LAT | 5.3721 | FF_DLAT |
-| start_slope_ps_per_c | TT_SLOPE | 0.931 | FF_SLOPE |
-| ngspice CPU time (s) | TT_CPU | 539 | FF_DCPU |
+| Bands holding 500 MHz | 9, 8 | 12, 13 | 3, 2 |
+| First band, code 0 / 1023 (MHz) | 440.98 / 568.11 | 435.07 / 551.72 | 432.11 / 561.76 |
+| Band 0, code 0, after a start | 344.59 MHz | 316.40 MHz | 400.89 MHz |
+| start_latency_ns | 4.3284 | 5.3721 | 3.5457 |
+| start_slope_ps_per_c | 0.342 | 0.931 | 0.523 |
+| ngspice CPU time (s) | 655 | 539 | 730 |
 
-The DAC current settles from above and then dips to between −40 and −76 ppm before it returns, because the lower reference (xl) and its cascode line (vcn) are still settling (see SLEEP state and wake). At tt it enters the 75 ppm band at 21.5 ns. The remaining start error at tt comes from the start delay line, whose enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck. The ring's own share differs by 2.6 ps, and by under 0.1 ps with the start edge taken from the settled deck.
+The DAC current settles from above and then dips to between −40 and −120 ppm (ff at 16 ns) before it returns, because the lower reference (xl) and its cascode line (vcn) are still settling (see SLEEP state and wake). At tt it enters the 75 ppm band at 21.5 ns. The remaining start error at tt follows the start edge. The start delay line's enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck, and its output edge is shaped differently in the two decks. Every node of the ring held the same level within 1 mV just before start, and the ring's share, from start at vdd/2 to p0, still differed by 2.6 ps.
 
 | Crossing | warmup_ns | wake_start_error_ps | wake_freq_error_ppm | Band 0, code 0 | start_slope_ps_per_c |
 |---|---|---|---|---|---|
-CROSS_ROWS
+| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | not run | not run |
+| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | not run | not run |
+| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | FHL_W | FHL_S | FHL_F | FHL_B0 | FHL_SL |
+| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | not run | not run | not run | not run | not run |
 
 ### Power
 
@@ -272,7 +275,7 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 ## Open items
 
-- xl, vcn and core_c settle with time constants of about 4, 5 and 6 ns at ss, above the 2.5 ns that the warm-up budget gives each pole. They leave the DAC current 40 to 76 ppm low between 20 and 28 ns, which also gives the 40 ppm frequency error of the wake at tt.
+- xl, vcn and core_c settle with time constants of about 4, 5 and 6 ns at ss, above the 2.5 ns that the warm-up budget gives each pole. They leave the DAC current 23 to 120 ppm low between 16 and 28 ns, which also gives the 40 ppm frequency error of the wake at tt and ff.
 - XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt, and the crossings are the check.
 - The start delay line is enabled 2 ns before the wake step after a wake and 3 ns before it in the settled deck, which leaves about 2.4 ps of start error at tt.
 - The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature while the start delay line's rises by about 3 ps/°C at ss.
