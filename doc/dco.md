@@ -40,7 +40,7 @@ Stages 1 to 3 carry the same gating and force devices as stage 0, tied on or off
 
 The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS, each in series with a 0.42/0.15 µm PMOS gated by the input that pulls the same node down), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
 
-The series PMOS weakens each pull-up while its node is being pulled down. It sits next to vdd, so the node between the two PMOS stays near vdd while the ring is held. At ff and 105 °C the ring swings only about 0.82 V at band 0, code 0, and a 1 µm NMOS with that gate drive cannot overcome a 0.42/0.15 µm PMOS with the full supply on its gate. The gated pull-up adds one small PMOS gate to every ring node, which lowers the frequency at a given current by about 4.5% at tt. The duty cycle of the clock outputs is 52.3% at tt (ring with an ideal 80 µA feed and the real clkbuf, schematic), and the phases are spaced within 1.5 ps of 250 ps.
+The series PMOS weakens each pull-up while its node is being pulled down. It sits next to vdd, so the node between the two PMOS stays near vdd while the ring is held. At ff and 105 °C the ring swings only about 0.82 V at band 0, code 0, and a 1 µm NMOS with that gate drive cannot overcome a 0.42/0.15 µm PMOS with the full supply on its gate. The gated pull-up adds one small PMOS gate to every ring node, which lowers the frequency at a given current by about 4% at tt. The duty cycle of the clock outputs is 51.6% at tt (ring with an ideal 80 µA feed and the real clkbuf, schematic), and the phases are spaced within 1.5 ps of 250 ps.
 
 In SLEEP iout is off and every ring node sits at ground. Both inputs of each level shifter are then low, and both latch nodes would float high, where the weak cross pair fights its inverters for about 20 µA a stage. A small detector (XMSDp, XMSDn) raises sleep while iout is below about 0.6 V, and sleep turns on one minimum-size pull-down per shifter (XMKG0 to XMKG3). Each pulls the shifter into the state that the held ring gives, so no phase moves when iout comes up in the warm-up. A dummy of the same size sits on the other side of every shifter, because the shifters are ratioed and any unequal load on their two nodes skews the phases. Neither has a series device, so no node of the shifters floats while the ring is held.
 
@@ -159,7 +159,7 @@ The DAC current settles from above and then dips to between −40 and −120 ppm
 |---|---|---|---|---|---|
 | ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | not run | not run |
 | ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | not run | not run |
-| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | FHL_W | FHL_S | FHL_F | FHL_B0 | FHL_SL |
+| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 21.59 | 0.08 | 5.5 | FHL_B0 | FHL_SL |
 | ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | not run | not run | not run | not run | not run |
 
 ### Power
@@ -271,15 +271,16 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 **Level shifters held at ff and 105 °C.** At ff, 1.71 V and 105 °C the ring swings only 0.82 V at band 0, code 0, and the 1 µm NMOS pull-down of each shifter could not overcome its 0.42/0.15 µm PMOS, so band 0 at codes 0 and 256 and band 1 at code 0 gave no clock. A 1 µm long PMOS let the shifters switch down to 40 µA, but the slow pull-up raised the duty cycle of the clocks to 66% at tt (58% at 0.6 µm, 53% at 0.35 µm, which still failed at 50 µA). Each pull-up now runs through a PMOS gated by the opposite input.
 
-**Start slope held up by the ring.** The start delay line's delay rises by about 3 ps/°C at ss, and the ring's share of the start latency fell by about 1.9 ps/°C with the NMOS clamp, which kept the total at 1.4 ps/°C. A clamp whose level follows the running level removes this offset (2.26 ps/°C at ss with a PMOS and NMOS pair that drifts by −0.8 mV/°C). The clamp is therefore sized so that its level drifts by only about −0.3 mV/°C.
+**Start slope held up by the ring.** The start delay line's delay rises by about 3 ps/°C at ss, and with the NMOS clamp the ring's share of the start latency fell by about 1.9 ps/°C (ss with low R and C), which kept the total at 1.4 ps/°C at ss. A clamp whose level follows the running level removes this offset (2.26 ps/°C at ss with a PMOS and NMOS pair that drifts by −0.8 mV/°C). The clamp is therefore sized so that its level drifts by only about −0.3 mV/°C.
 
 ## Open items
 
 - xl, vcn and core_c settle with time constants of about 4, 5 and 6 ns at ss, above the 2.5 ns that the warm-up budget gives each pole. They leave the DAC current 23 to 120 ppm low between 16 and 28 ns, which also gives the 40 ppm frequency error of the wake at tt and ff.
-- XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt, and the crossings are the check.
+- XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt. The warm-up is 16.2 to 21.6 ns at the three crossings run, and the longest is at ff, 1.71 V and 105 °C.
+- In SLEEP at ss the receiver draws 0.18 to 0.20 mW, of which 84 µA flows in the retimer supply (sleep_top_deck at ss with each supply current printed). Bias and DCO draw 11.6 µA and 10.9 µA there. At ff, 1.71 V and 105 °C the receiver now draws 0.114 mW.
 - The start delay line is enabled 2 ns before the wake step after a wake and 3 ns before it in the settled deck, which leaves about 2.4 ps of start error at tt.
 - The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature while the start delay line's rises by about 3 ps/°C at ss.
-- The gated shifter pull-ups lowered the ring frequency at a given current by about 4.5%, so the band table below is from the earlier ring, and at ss 500 MHz now lies in bands 12 and 13, near the top of bands 2 to 13.
+- The gated shifter pull-ups lowered the ring frequency at a given current by about 4%, so the band table below is from the earlier ring, and at ss 500 MHz now lies in bands 12 and 13, near the top of bands 2 to 13.
 - The band table was run at tt only, and with an intermediate ring. At ss and ff only the 500 MHz bands were simulated as transients, so band 0's lowest code at ss and ff and the band overlap there rest on DC currents.
 - The supply sensitivity of the frequency was measured as a transient at tt and ss only. At ff it rests on the DC current figure (28.2 ppm/mV of current, about 20 ppm/mV of frequency).
 - The start path slope was measured at tt only.
