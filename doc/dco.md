@@ -159,7 +159,7 @@ The DAC current settles from above and then dips to between −40 and −120 ppm
 |---|---|---|---|---|---|
 | ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | not run | not run |
 | ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | not run | not run |
-| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 21.59 | 0.08 | 5.5 | FHL_B0 | FHL_SL |
+| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 21.59 | 0.08 | 5.5 | 431.75 MHz (bands 2 and 1 hold 500 MHz) | 0.544 |
 | ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | not run | not run | not run | not run | not run |
 
 ### Power
