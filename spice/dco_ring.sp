@@ -20,6 +20,14 @@ XMNK0a b1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.24
 XMPK0b a1 b1 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper at half the stage strength
 XMNK0b a1 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper at half the stage strength
 
+* pin the inner stack nodes while held
+* Left floating, sa0, sb0 and tb0 reached other levels after a wake than in the operating point, which moved
+* the first edge by 7 ps at ss and 0 C. Each is pinned to the level where its input device passes no current.
+XMNS0a sa0 holdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while running
+XMNT0a ta0 holdg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while running
+XMPS0b sb0 rung iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while running
+XMPT0b tb0 rung iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, off while running
+
 * build stage 1
 XMPG1a sa1 vss iout iout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input device to keep the stack fast
 XMPI1a a2 a1 sa1 iout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets the rise delay at the ring current
@@ -37,6 +45,10 @@ XMPK1a b2 a2 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMNK1a b2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper at half the stage strength
 XMPK1b a2 b2 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper at half the stage strength
 XMNK1b a2 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper at half the stage strength
+XMNS1a sa1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMNT1a ta1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMPS1b sb1 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMPT1b tb1 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
 
 * build stage 2
 XMPG2a sa2 vss iout iout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input device to keep the stack fast
@@ -55,6 +67,10 @@ XMPK2a b3 a3 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMNK2a b3 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper at half the stage strength
 XMPK2b a3 b3 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper at half the stage strength
 XMNK2b a3 b3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper at half the stage strength
+XMNS2a sa2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMNT2a ta2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMPS2b sb2 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMPT2b tb2 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
 
 * cross stage 3 back to stage 0
 XMPG3a sa3 vss iout iout sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input device to keep the stack fast
@@ -73,31 +89,43 @@ XMPK3a a0 b0 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMNK3a a0 b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper at half the stage strength
 XMPK3b b0 a0 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper at half the stage strength
 XMNK3b b0 a0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ keeper at half the stage strength
+XMNS3a sa3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMNT3a ta3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMPS3b sb3 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
+XMPT3b tb3 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
 
 * clamp the ring supply while held
 * The clamp keeps iout near its running level, so the DAC output stays in saturation and the first cycles after start run at the settled frequency.
-XMNCL iout iout clamp vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ sized for the running supply at mid band
-XMNCS clamp holdg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, small drop
+* The DAC puts about 0.5 pF on iout. An NMOS diode alone made a 2.7 ns pole at ss, and a wide PMOS diode alone sat
+* 0.1 V low at 105 C. The parallel pair gives about 3.3 kohm at 75 uA, and its level falls by about 0.3 mV/C, which keeps
+* the ring's share of the start latency falling with temperature against the rising start delay line.
+XMPCL clamp clamp iout iout sky130_fd_pr__pfet_01v8 w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lowers the resistance
+XMNCL iout iout clamp vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the level and its drift
+XMNCS clamp holdg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small drop
 
 * add the ring supply wire, 40 um
 Ccw_iout iout vss 6f
 
 * detect iout off
 * With iout off in SLEEP both shifter inputs are low, both latch nodes float high and the weak
-* cross pair fought its inverters for 20 uA a stage. sleep enables XMKL0 to XMKL3 only then, and
+* cross pair fought its inverters for 20 uA a stage. sleep enables XMKG0 to XMKG3 only then, and
 * they pull one side of each shifter into the held state. Enabled all the time they skewed the phases.
 XMSDp sleep iout vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, off once iout is up
 XMSDn sleep iout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls sleep low above about 0.6 V
 
 * restore p0 and p4 to full swing
+* Each pull-up of a shifter runs through a PMOS gated by the input that pulls the same node down. At ff and
+* 105 C the ring swings only 0.82 V at band 0, code 0, and plain cross-coupled pull-ups held the shifters.
+* The gated PMOS sits at vdd, so the node between the two stays near vdd while held. The other order left it
+* floating, and it moved the first edge by 7 ps between a wake and the operating point.
 XMNL0a hb0 a0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
 XMNL0b ha0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
-XMPL0a ha0 hb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMPL0b hb0 ha0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMKL0 ha0 hb0 kl0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a larger gate on one side of the shifter skewed the phases
-XMKG0 kl0 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enables the keeper only while iout is off
-XMKD0 hb0 ha0 kd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
-XMKE0 kd0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, always off
+XMPW0a uha0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL0a ha0 hb0 uha0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMPW0b uhb0 a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL0b hb0 ha0 uhb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMKG0 ha0 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on only while iout is off, without a series device whose node would float
+XMKE0 hb0 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
 XMN10a na0 ha0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter
 XMP10a na0 ha0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the shifter
 XMN10b nb0 hb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter
@@ -114,12 +142,12 @@ XMPO0b p4 nb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * restore p5 and p1 to full swing
 XMNL1a hb1 a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
 XMNL1b ha1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
-XMPL1a ha1 hb1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMPL1b hb1 ha1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMKL1 ha1 hb1 kl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a larger gate on one side of the shifter skewed the phases
-XMKG1 kl1 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enables the keeper only while iout is off
-XMKD1 hb1 ha1 kd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
-XMKE1 kd1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, always off
+XMPW1a uha1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL1a ha1 hb1 uha1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMPW1b uhb1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL1b hb1 ha1 uhb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMKG1 ha1 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on only while iout is off, without a series device whose node would float
+XMKE1 hb1 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
 XMN11a na1 ha1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter
 XMP11a na1 ha1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the shifter
 XMN11b nb1 hb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter
@@ -136,12 +164,12 @@ XMPO1b p1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * restore p2 and p6 to full swing
 XMNL2a hb2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
 XMNL2b ha2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
-XMPL2a ha2 hb2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMPL2b hb2 ha2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMKL2 hb2 ha2 kl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a larger gate on one side of the shifter skewed the phases
-XMKG2 kl2 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enables the keeper only while iout is off
-XMKD2 ha2 hb2 kd2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
-XMKE2 kd2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, always off
+XMPW2a uha2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL2a ha2 hb2 uha2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMPW2b uhb2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL2b hb2 ha2 uhb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMKG2 hb2 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on only while iout is off, without a series device whose node would float
+XMKE2 ha2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
 XMN12a na2 ha2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter
 XMP12a na2 ha2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the shifter
 XMN12b nb2 hb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter
@@ -158,12 +186,12 @@ XMPO2b p6 nb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * restore p7 and p3 to full swing
 XMNL3a hb3 a3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
 XMNL3b ha3 b3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide to overpower the pull-up at 1 V gate drive
-XMPL3a ha3 hb3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMPL3b hb3 ha3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and weak so the pull-down wins
-XMKL3 ha3 hb3 kl3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a larger gate on one side of the shifter skewed the phases
-XMKG3 kl3 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enables the keeper only while iout is off
-XMKD3 hb3 ha3 kd3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
-XMKE3 kd3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, always off
+XMPW3a uha3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL3a ha3 hb3 uha3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMPW3b uhb3 a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weakens the pull-up while the input pulls down
+XMPL3b hb3 ha3 uhb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a longer pull-up skewed the duty
+XMKG3 ha3 sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, on only while iout is off, without a series device whose node would float
+XMKE3 hb3 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy, gives the other side the same load
 XMN13a na3 ha3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter
 XMP13a na3 ha3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the shifter
 XMN13b nb3 hb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the shifter

@@ -34,18 +34,33 @@ Each stage is a pair of inverters with a cross-coupled keeper pair between the t
 | Gating NMOS in series (lvt) | 2 / 0.15 | keeps the stack fast |
 | Keeper PMOS / NMOS (lvt) | 1 / 0.15, 0.84 / 0.15 | about half the stage strength |
 | Force NMOS (lvt) and PMOS | 1.68 / 0.15, 2 / 0.15 | hold stage 0, load dummies elsewhere |
+| Pin NMOS and PMOS | 0.42 / 0.15 | fix the inner stack nodes of stage 0 while held, load dummies elsewhere |
 
 Stages 1 to 3 carry the same gating and force devices as stage 0, tied on or off, so every ring node sees the same load. The phases map onto the ring nodes as follows: p0 = a0, p1 = b1, p2 = a2, p3 = b3, and p(k+4) is the other half of the same stage.
 
-The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
+The outputs are restored to full swing inside dco_ring, so p0 to p7 are rail-to-rail logic. Each stage pair drives a level shifter (1 µm NMOS pull-downs, 0.42/0.15 µm cross-coupled PMOS, each in series with a 0.42/0.15 µm PMOS gated by the input that pulls the same node down), an inverter on each side, a weak cross-coupled inverter pair (0.42/0.5 µm) that pulls the two crossings together, and an output inverter. Every phase also carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others.
 
-In SLEEP iout is off and every ring node sits at ground. Both inputs of each level shifter are then low, and both latch nodes would float high, where the weak cross pair fights its inverters for about 20 µA a stage. A small detector (XMSDp, XMSDn) raises sleep while iout is below about 0.6 V, and sleep enables one minimum-size pull-down per shifter (XMKL0 to XMKL3). Each pulls the shifter into the state that the held ring gives, so no phase moves when iout comes up in the warm-up. A dummy of the same size sits on the other side of every shifter, because the shifters are ratioed and any unequal load on their two nodes skews the phases.
+The series PMOS weakens each pull-up while its node is being pulled down. It sits next to vdd, so the node between the two PMOS stays near vdd while the ring is held. At ff and 105 °C the ring swings only about 0.82 V at band 0, code 0, and a 1 µm NMOS with that gate drive cannot overcome a 0.42/0.15 µm PMOS with the full supply on its gate. The gated pull-up adds one small PMOS gate to every ring node, which lowers the frequency at a given current by about 4% at tt. The duty cycle of the clock outputs is 51.6% at tt (ring with an ideal 80 µA feed and the real clkbuf, schematic), and the phases are spaced within 1.5 ps of 250 ps.
+
+In SLEEP iout is off and every ring node sits at ground. Both inputs of each level shifter are then low, and both latch nodes would float high, where the weak cross pair fights its inverters for about 20 µA a stage. A small detector (XMSDp, XMSDn) raises sleep while iout is below about 0.6 V, and sleep turns on one minimum-size pull-down per shifter (XMKG0 to XMKG3). Each pulls the shifter into the state that the held ring gives, so no phase moves when iout comes up in the warm-up. A dummy of the same size sits on the other side of every shifter, because the shifters are ratioed and any unequal load on their two nodes skews the phases. Neither has a series device, so no node of the shifters floats while the ring is held.
 
 ## Start and stop
 
 While start is low, hold is high. Stage 0 is then switched off by its series gating devices, and its outputs are forced to a1 = 0 and b1 = 1. The rest of the ring settles into the matching static state (p0, p5, p6 and p7 low, p1 to p4 high), and the ring draws no current of its own.
 
-A clamp (a 1.4/0.3 µm diode-connected NMOS behind a switch on holdg) takes the DAC current while the ring is held. It holds iout within 0.04 V of its running level from band 2 to band 13 at tt, so the DAC output stays in saturation and the first cycle after start is within 0.7% of the settled period.
+A clamp takes the DAC current while the ring is held. It is a 3/0.45 µm PMOS diode in parallel with a 1.2/0.3 µm NMOS diode, behind a 4/0.15 µm NMOS switch on holdg. Its resistance sets the pole of iout during the warm-up, where the DAC's output side adds about 0.55 pF to the ring's 0.15 pF. The pair gives about 3.3 kΩ at 75 µA and a time constant of about 2.2 ns at ss (ring with an ideal feed and 0.55 pF in place of the DAC). Its level falls by about 0.3 mV/°C, against about 0.86 mV/°C for the running ring. The difference makes the ring's share of the start latency fall with temperature, which offsets most of the rising delay of the start delay line (about 3 ps/°C at ss).
+
+The table gives the held level just before start and the mean running level 26 to 56 ns after start, at band 7, code 512, from the settled deck of the sleep testbench (schematic, commit 180f06f). The two crossings come from the ring alone with an ideal 75 µA feed and 0.55 pF in place of the DAC.
+
+| Corner | DAC current | Held iout | Running iout |
+|---|---|---|---|
+| tt | 80.6 µA | 1.097 V | 1.112 V |
+| ss | 69.9 µA | 1.085 V | 1.079 V |
+| ff | 92.2 µA | 1.093 V | 1.093 V |
+| ss, 1.71 V, 0 °C | 75 µA | 1.120 V | 1.196 V |
+| ff, 1.71 V, 105 °C | 75 µA | 1.027 V | 0.939 V |
+
+While the ring is held, the inner stack nodes of stage 0 (sa0, sb0, ta0 and tb0) are pinned by minimum-size devices on holdg and rung, sa0 and ta0 to vss and sb0 and tb0 to iout. These are the levels at which the input devices pass no current, so the held ring still draws nothing of its own. Without the pins the nodes floated, and after a wake from SLEEP they held other charges than in the operating point. Stages 1 to 3 carry the same devices, switched off, as load dummies.
 
 When start rises, hold falls through one NOR gate and the buffered holdg and rung release stage 0. The first rising edge of p0 follows after about four stage delays plus the level shifter.
 
@@ -85,17 +100,20 @@ vcp sets the cascode gates and must track vdd, so that the units' drain voltage 
 | vcn branch | 2.2 µA |
 | vcp branch | about 1 µA |
 
-The time constants below are estimated from the device currents and gate loads, and the wake runs under Results check them as a whole.
+When en rises, the output units turn on and their drains fall by about 0.3 V. Through the gate overlap of about 300 units this pulls ib down by about 20 mV at ss, and the units then carry up to three times their current until the diode line recovers. XCkick, a 4 fF MIM capacitor from en to ib, puts the same charge back, so ib moves by only about 2 mV.
 
-| Node | Driver while active | Time constant |
+The time constants below were read from the decay of each node in a wake from SLEEP at ss (band 7, code 512, ring held, schematic). They are the slowest of the three locked corners.
+
+| Node | Driver while active | Time constant at ss |
 |---|---|---|
-| ib (diode line) | 27 diode units at 7.3 µA against about 380 unit gates | about 1.5 ns |
-| vcp | XMvcpa at 80 µA | about 2 ns |
-| xl | 62 diode units against 93 unit gates | about 2 ns |
-| vcn | eight units into two diodes | about 2.5 ns |
-| iout | the clamp diode, then the ring | under 1 ns |
+| ib (diode line) | 27 diode units at 6.3 µA against about 380 unit gates | 2.4 ns |
+| vcp | XMvcpa at 80 µA | about 1 ns |
+| iout | the clamp, then the ring | 2.2 ns |
+| xl | 62 diode units against 93 unit gates | about 4 ns |
+| vcn | eight units into two diodes | about 5 ns |
+| core_c (bias) | a third of the core current into two diodes | about 6 ns |
 
-en switches on the bias outputs and the DAC cells together. From SLEEP the DAC output at tt is within 193 ppm of its settled value 18 ns after en, within 21 ppm 22 ns after en and within 8 ppm at the end of the warm-up.
+xl, vcn and core_c are slower than the 2.5 ns that the warm-up budget allows each pole. They carry only small kicks, so their tails stay within the 75 ppm band (about −40 ppm at the wake edge at ss), but they are the first place to look if the warm-up must become shorter.
 
 ## Clock buffers
 
@@ -114,15 +132,35 @@ The tables below come from the DCO-path testbench described above (schematic). E
 
 ### Wake from SLEEP
 
-The wake deck is compared with the settled deck at the same corner, band and code. The iout error is the DAC output current at 25.9 ns (23.9 ns after en) against the settled deck, measured through a 0 V source between the DAC and the ring. The period is the mean over ring cycles 2 to 22 of ck_d0 after start. The latency runs from start at vdd/2 to the first rising edge of ck_d0.
+The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and `signoff sim signoff/rudi.toml dco --corner C` on the blocks of commit 3291fec (schematic). The crossings were run with `python3 benches/crossed_corners.py sleep dco --crossing X`. The iout error is the DAC output current at the wake step against the settled deck.
 
-| Corner | Band, code | f settled | iout error | Period error, cycles 2 to 22 | Latency difference | ib_ctle, ib_det within 1% after en |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V, 25 °C | 7, 512 | 499.87 MHz | +7.9 ppm | −0.5 ppm | −4.6 ps | 4.9 ns |
-| ss, 1.71 V, 105 °C | 10, 512 | 487.16 MHz | +317 ppm | −5.8 ppm | −3.9 ps | 6.5 ns |
-| ff, 1.89 V, 0 °C | 3, 512 | 523.48 MHz | −14.4 ppm | +1.0 ppm | −3.1 ps | 4.0 ns |
+| sleep figure | tt | ss | ff |
+|---|---|---|---|
+| warmup_ns | 19.56 | 19.45 | 18.74 |
+| iout error at the wake step | −42 ppm | −40 ppm | −23 ppm |
+| wake_freq_error_ppm | 40.2 | 5.6 | 40.9 |
+| wake_start_error_ps | 2.44 | 0.04 | 0.01 |
+| wake_latency_ns | 4.3308 | 5.3721 | 3.5457 |
+| power_mw | 0.0443 | 0.1845 | 0.0541 |
+| ngspice CPU time (s) | 315 | 277 | 406 |
 
-At tt the DAC output is within 193 ppm of its settled value 18 ns after en and within 21 ppm 22 ns after en (run with the ring stopped until 60 ns). At ss the output current still reads 317 ppm high at the end of the warm-up, although the ring's first 20 periods match the settled deck within 6 ppm.
+| dco figure | tt | ss | ff |
+|---|---|---|---|
+| Bands holding 500 MHz | 9, 8 | 12, 13 | 3, 2 |
+| First band, code 0 / 1023 (MHz) | 440.98 / 568.11 | 435.07 / 551.72 | 432.11 / 561.76 |
+| Band 0, code 0, after a start | 344.59 MHz | 316.40 MHz | 400.89 MHz |
+| start_latency_ns | 4.3284 | 5.3721 | 3.5457 |
+| start_slope_ps_per_c | 0.342 | 0.931 | 0.523 |
+| ngspice CPU time (s) | 655 | 539 | 730 |
+
+The DAC current settles from above and then dips to between −40 and −120 ppm (ff at 16 ns) before it returns, because the lower reference (xl) and its cascode line (vcn) are still settling (see SLEEP state and wake). At tt it enters the 75 ppm band at 21.5 ns. The remaining start error at tt follows the start edge. The start delay line's enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck, and its output edge is shaped differently in the two decks. Every node of the ring held the same level within 1 mV just before start, and the ring's share, from start at vdd/2 to p0, still differed by 2.6 ps.
+
+| Crossing | warmup_ns | wake_start_error_ps | wake_freq_error_ppm | Band 0, code 0 | start_slope_ps_per_c |
+|---|---|---|---|---|---|
+| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | not run | not run |
+| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | not run | not run |
+| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 21.59 | 0.08 | 5.5 | 431.75 MHz (bands 2 and 1 hold 500 MHz) | 0.544 |
+| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | not run | not run | not run | not run | not run |
 
 ### Power
 
@@ -225,10 +263,24 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 **Clock buffer power.** The first chains were a NAND and three inverters per output. Feeding each output from the opposite phase removed one inverter from every path and 45 µA of current.
 
+**Slow iout pole while held.** The first clamp, a 1.4/0.3 µm NMOS diode, has about 4 kΩ at ss. With the 0.55 pF of the DAC's output side on iout it made a 2.7 ns pole, and the DAC current at its pin carried the charging current of that capacitance, 117 to 534 ppm above its settled value at the end of the warm-up at ss. A wide PMOS diode (24/0.3 µm) brought the pole to 1.2 ns, but its level fell by 1.6 mV/°C, sat 0.1 V below the running level at 105 °C, and start_slope_ps_per_c rose to 4.8 at ss. The clamp is now a PMOS and an NMOS diode in parallel, whose level drift was chosen for the start slope (see below).
+
+**Kick on the diode line.** When the output units switch on, their falling drains pull ib down by about 20 mV through the gate overlap. The units then ran up to three times their current, which drove iout 0.16 V above its held level, and ib recovered with a 2.4 ns time constant. With the faster clamp this tail still left the warm-up at 23 ns at ss. XCkick returns the charge from en, and the warm-up at ss is now 19.4 ns.
+
+**Start latency depended on the start state.** While held, sa0, sb0 and tb0 in stage 0 were connected only through devices that were off. After a wake from SLEEP they held other levels than in the operating point (sa0 0.29 V higher, tb0 0.20 V lower at ss and 0 °C), and the first edge came 7 ps earlier than in the settled deck. They are now pinned while held. The first version of the gated shifter pull-ups had the gated PMOS next to the output, and the node between the two PMOS floated in the same way (0.68 V after a wake, 1.20 V in the operating point at tt, 6.6 ps on the first edge), as did the inner node of each keeper and its dummy. The gated PMOS now sits at vdd, and the keepers have no series device.
+
+**Level shifters held at ff and 105 °C.** At ff, 1.71 V and 105 °C the ring swings only 0.82 V at band 0, code 0, and the 1 µm NMOS pull-down of each shifter could not overcome its 0.42/0.15 µm PMOS, so band 0 at codes 0 and 256 and band 1 at code 0 gave no clock. A 1 µm long PMOS let the shifters switch down to 40 µA, but the slow pull-up raised the duty cycle of the clocks to 66% at tt (58% at 0.6 µm, 53% at 0.35 µm, which still failed at 50 µA). Each pull-up now runs through a PMOS gated by the opposite input.
+
+**Start slope held up by the ring.** The start delay line's delay rises by about 3 ps/°C at ss, and with the NMOS clamp the ring's share of the start latency fell by about 1.9 ps/°C (ss with low R and C), which kept the total at 1.4 ps/°C at ss. A clamp whose level follows the running level removes this offset (2.26 ps/°C at ss with a PMOS and NMOS pair that drifts by −0.8 mV/°C). The clamp is therefore sized so that its level drifts by only about −0.3 mV/°C.
+
 ## Open items
 
-- At ss the DAC output current reads 317 ppm above the settled deck at the end of the warm-up, against 75 ppm. The ring's first 20 periods and the start latency match (−5.8 ppm, −3.9 ps), and the cause of the remaining current tail has not been found.
-- The start latency differs from the settled deck by −4.6 ps at tt and −3.9 ps at ss, close to the 5 ps allowed, although the DAC output has settled. The difference was not traced.
+- xl, vcn and core_c settle with time constants of about 4, 5 and 6 ns at ss, above the 2.5 ns that the warm-up budget gives each pole. They leave the DAC current 23 to 120 ppm low between 16 and 28 ns, which also gives the 40 ppm frequency error of the wake at tt and ff.
+- XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt. The warm-up is 16.2 to 21.6 ns at the three crossings run, and the longest is at ff, 1.71 V and 105 °C.
+- In SLEEP at ss the receiver draws 0.18 to 0.20 mW, of which 84 µA flows in the retimer supply (sleep_top_deck at ss with each supply current printed). Bias and DCO draw 11.6 µA and 10.9 µA there. At ff, 1.71 V and 105 °C the receiver now draws 0.114 mW.
+- The start delay line is enabled 2 ns before the wake step after a wake and 3 ns before it in the settled deck, which leaves about 2.4 ps of start error at tt.
+- The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature while the start delay line's rises by about 3 ps/°C at ss.
+- The gated shifter pull-ups lowered the ring frequency at a given current by about 4%, so the band table below is from the earlier ring, and at ss 500 MHz now lies in bands 12 and 13, near the top of bands 2 to 13.
 - The band table was run at tt only, and with an intermediate ring. At ss and ff only the 500 MHz bands were simulated as transients, so band 0's lowest code at ss and ff and the band overlap there rest on DC currents.
 - The supply sensitivity of the frequency was measured as a transient at tt and ss only. At ff it rests on the DC current figure (28.2 ppm/mV of current, about 20 ppm/mV of frequency).
 - The start path slope was measured at tt only.
