@@ -125,7 +125,7 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
         # ring stopped at its held code, so the latch is clamped set for the operating point. A
         # .nodeset was not enough at tt with start-delay code 81.
         deck.add("* ring held for the operating point",
-                 f".ic v(xrx.xring.hold)={timing['vdd']:g} v(xrx.xring.ylatch)=0", "")
+                 ".ic v(xrx.xring.hold)={vdd} v(xrx.xring.ylatch)=0", "")
 
     trims = []
     for trim in codes.get("trims") or [codes["trim"]] * 8:

@@ -44,4 +44,19 @@ The runs were made on the schematic, with the circuits of commit 5675a7b, which 
 - SLEEP power reaches 0.87 mW at ff_hot_low. The specification's limit applies at typical, where it is 0.044 mW.
 - The slicer's decision memory (3.4 mV at ss_cold, 2.5 mV at ss_low_rc) shows in the nominal slicer's raw offset figure.
 
-Each of these stands in `signoff/pending`. The retimer's shortest bench is lane_short, about half an hour of CPU a run, and it was not run at the crossings.
+## Runs on the redesigned ring
+
+The ring was then given a faster clamp on iout, pinned inner nodes in its held stage and gated level-shifter pull-ups, and the DAC a capacitor that cancels the kick on its diode line at en (see the DCO note, Failures met). The sleep bench was rerun at three crossings and the dco bench at one, with `python3 benches/crossed_corners.py sleep dco --crossing X`, on the blocks of commit 3291fec, before the dco bench measured its supply figure settled.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_low_rc |
+|---|---|---|---|---|
+| sleep warmup_ns | at most 24 | 16.22 | 21.59 | 19.64 |
+| sleep wake_start_error_ps | at most 5 | 0.05 | 0.08 | 0.01 |
+| sleep wake_freq_error_ppm | at most 75 | 2.2 | 5.5 | 2.4 |
+| sleep power_mw | 0.5 at tt only | | 0.114 | |
+| dco band 0 code 0 | oscillates | not run | 431.75 MHz | not run |
+| dco start_slope_ps_per_c | at most 2 | not run | 0.544 | not run |
+
+Every crossing that failed before now meets its limit. Bands 2 and 1 hold 500 MHz at ff_hot_low. The dco bench was not rerun at ss_cold, ss_low_rc and ff_high_rc, the sleep bench not at ff_high_rc, and lane_short at none of them, so those stand in `signoff/pending`.
+
+Each of the items above that is still open stands in `signoff/pending`. The retimer's shortest bench is lane_short, about half an hour of CPU a run, and it was not run at the crossings.
