@@ -254,10 +254,12 @@ class Lane:
         figure("eye_height_mv", f"{lane_eye['eye_height_mv']:.2f}")
         figure("eye_width_ui", f"{lane_eye['eye_width_ui']:.3f}")
 
-        # power from the wake edge's arrival, as the summed supply power of the analog top
-        supply = self.measure("average", "--wave", "power.txt", "--from", arrival, "--to", tstop)
+        # power from the wake edge's arrival, as the summed supply power of the analog top, to the end that
+        # wave() accepts, because the run from SLEEP once ended its last step just short of tstop
+        end = 0.999 * tstop
+        supply = self.measure("average", "--wave", "power.txt", "--from", arrival, "--to", end)
         log(f"average supply power {supply['average'] * 1e3:.2f} mW after the wake edge")
-        energy = self.measure("average", "--wave", "power.txt", "--from", arrival, "--to", tstop,
+        energy = self.measure("average", "--wave", "power.txt", "--from", arrival, "--to", end,
                               "--scale", UI * 1e12)
         figure("energy_pj_per_bit", f"{energy['average']:.3f}")
         figure("simulated_ui", int(round((tstop - idle) / UI)))

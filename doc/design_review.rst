@@ -224,16 +224,18 @@ here is on the schematic.
        switch, so the ratio holds while the cascode bias settles.
      - ``sleep`` at tt, ss and ff (``wake_freq_error_ppm``,
        ``wake_start_error_ps``, ``warmup_ns``), and ``make lane_sleep``, the
-       trained lane_long at tt from SLEEP (88 of 88 bits). The warm-up misses
-       24 ns at ss (open).
+       trained lane_long at tt from SLEEP. On commit 9e8e768 the warm-up is
+       19.6, 19.4 and 18.7 ns at tt, ss and ff, and on commit 4027770 the
+       lane from SLEEP matched 88 of 88 bits (its energy figure then failed,
+       see the lane note).
    * - L2
      - major
      - The DCO moved by 1089 ppm/mV because its reference followed
        vdd − Vgs over a resistor.
      - A supply-independent PTAT and Vgs/R reference for the DAC.
-     - ``dco`` at every corner (``supply_ppm_per_mv``). Two settled DC runs of
-       the DCO path give 20 to 28 ppm/mV, but the bench's supply step reads
-       280 to 460 ppm/mV before it settles, so the row is open.
+     - ``dco`` at every corner (``supply_ppm_per_mv``), from a second start
+       with the supply 10 mV up, each from its own operating point: 2.1, 10.3
+       and 8.3 ppm/mV at tt, ss and ff on commit 9e8e768.
    * - L3
      - major
      - The DCO table came from a deck that loaded the bias with resistors and
@@ -244,13 +246,19 @@ here is on the schematic.
        first 40 cycles, f is measured on transistors at the trained code and
        its neighbours, and model and lane are compared by sampling phase.
      - ``lane_long`` at every corner and ``lane_short`` at tt
-       (``model_phase_error_ui``, at most 0.04 UI).
+       (``model_phase_error_ui``, at most 0.04 UI), and ``start_model`` at
+       every corner, which holds the committed parameter files' start latency
+       to the transistors at the trained start-delay code. On commit 4027770
+       the phase error is 0.177, 0.024 and 0.037 UI at tt, ss and ff and
+       0.052 UI on the short channel (tt and short open), and start_model
+       gives −6.89, 5.43 and 9.46 ps.
    * - L4
      - major
      - Band 0 at tt and band 2 at ss gave no clock.
      - The band current keeps every band above the level shifters' stop.
-     - ``dco`` at every corner (``band0_oscillates``). Band 0 code 0 runs at
-       tt and ff but not at ss, nor at ff with 1.71 V and 105 °C (open).
+     - ``dco`` at every corner (``band0_oscillates``): band 0 code 0 runs at
+       344.6, 316.4 and 400.9 MHz at tt, ss and ff on commit 9e8e768, and at
+       431.8 MHz at ff with 1.71 V and 105 °C (crossed corners).
    * - H1
      - blocker
      - 75 ppm at 24 ns needs every pole under 2.5 ns, which a 50 µA diode on
@@ -258,8 +266,9 @@ here is on the schematic.
        Cgd when its output switches on.
      - The DAC's cascode bias runs from an 80 µA branch while enabled, and no
        gate of the reference is switched at a wake.
-     - ``sleep`` (``warmup_ns``): 19.3 ns at tt and 15.2 ns at ff, about
-       31 ns at ss (open).
+     - ``sleep`` (``warmup_ns``): 19.6, 19.4 and 18.7 ns at tt, ss and ff on
+       commit 9e8e768. Three nodes of the reference still settle more slowly
+       than 2.5 ns at ss (see the DCO note, Open items).
    * - H2
      - major
      - The wake allowances, the start drift and the supply term overfilled
@@ -284,7 +293,8 @@ here is on the schematic.
        characterisation and a full DCO table.
      - Cost each bench from one measured run; the full DCO table is a make
        target outside CI.
-     - The README's CI paragraph. CI is over 150 CPU minutes (open).
+     - The README's CI paragraph. The benches of a corner now share one
+       characterisation, but CI is still over 150 CPU minutes (open).
    * - H5
      - major
      - start_cal moves one step a burst, so a start path that drifted fast
@@ -316,8 +326,12 @@ covered as follows.
        matches its running time, so the ring runs for the whole burst.
    * - R6
      - ``logic_bench`` cases ``sleep_random_phase`` and
-       ``fire_before_timeout``. The ring and clkbuf deck that stops the ring at
-       swept phases is not built yet (``bench_ring_stop``).
+       ``fire_before_timeout``, and ``ring_stop`` (``make ring_stop``), which
+       stops the ring at eight phases of a period at tt, ss and ff. On commit
+       9e8e768 no clk_div pulse was cut (at least 0.981 of its median) and
+       the ring was held alike after every stop. At ss one stop left a 224 ps
+       pulse on ck_e2 after clk_div had stopped (open, see the ring stop
+       note).
    * - R7, S1
      - ``logic_bench`` case ``long_sleep_drift`` (0 to 105 °C from a
        band-edge start, with the DCO refresh), and ``dco``'s temperature

@@ -13,9 +13,9 @@ RUDI is a rapid-on/off 2 Gb/s NRZ receiver slice on SKY130 for the SerDes ports 
 
 Every figure below is from ngspice on the schematic, with junction areas and estimated wire loads, except those marked as model estimates. No block is drawn yet, so no figure comes from an extracted layout. A lane figure is from one burst, of which bits 40 to 127 (88 bits) are compared, so it proves no error rate.
 
-The wake from SLEEP is shown by the sleep bench at tt and ff, and by the trained lane_long at tt started from SLEEP (88 of 88 bits, `make lane_sleep`). At ss the DAC output current needs about 26 to 31 ns to come within 75 ppm of its settled value, against the 24 ns warm-up, so at ss the wake is designed but not yet shown within its budget.
+The wake from SLEEP is shown by the sleep bench at tt, ss and ff, and by the trained lane_long at tt started from SLEEP, which matched 88 of 88 bits (`make lane_sleep` on commit 4027770, see the lane note).
 
-Unless a row says otherwise, the figures come from the CI run of commit 9109b9e (`bash .ci/run` on a clean clone, which runs `signoff run signoff/rudi.toml`). Runs marked (fix) are `signoff sim signoff/rudi.toml BENCH --corner C` on commit 6ad046f, which starts the lane deck with the ring held (see the lane note).
+The lane, link_model, start_model and logic_bench figures come from `signoff sim signoff/rudi.toml BENCH --corner C` on commit 4027770, the dco and sleep figures from the same command on commit 9e8e768, whose circuits are the same. The channels, ctle_ac and slicer_offset figures come from the CI run of commit 9109b9e, whose channel, CTLE and slicer are the same as now.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -23,31 +23,35 @@ Unless a row says otherwise, the figures come from the CI run of commit 9109b9e 
 | Short channel loss at 1 GHz | at least 4 dB | 4.23 dB | | | channels (bench model) |
 | CTLE peaking at 1 GHz, code 15 | at least 14 dB at ss | | 22.62 dB | | ctle_ac |
 | CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac |
-| PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 (fix) | 88 | 88 | lane_long |
+| PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 | 88 | 88 | lane_long |
 | PRBS7 bits 40 to 127 matched, short channel | 88 bits at tt | 88 | | | lane_short |
-| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 7 (fix) | 9 | 4 | lane_long |
-| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 470 mV, 0.88 UI (fix) | 721 mV, 0.90 UI | 385 mV, 0.90 UI | lane_long |
-| Model eye against the lane, height and width | at most 20% | 14.5%, 5.7% (fix) | 17.7%, 11.1% | 1.3%, 1.1% | lane_long (model against schematic) |
-| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | 0.109 UI (fix) | 0.126 UI | 0.097 UI | lane_long |
-| Same on the short channel | at most 0.04 UI at tt | 0.848 UI | | | lane_short |
-| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.21 pJ/bit (fix) | 2.93 pJ/bit | 3.94 pJ/bit | lane_long |
+| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 6 | 8 | 6 | lane_long |
+| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 471.5 mV, 0.88 UI | 698.9 mV, 0.90 UI | 376.5 mV, 0.90 UI | lane_long |
+| Model eye against the lane, height and width | at most 20% | 13.9%, 6.8% | 21.5% (misses), 11.1% | 3.4%, 1.1% | lane_long (model against schematic) |
+| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | 0.177 UI (misses) | 0.024 UI | 0.037 UI | lane_long |
+| Same on the short channel | at most 0.04 UI at tt | 0.052 UI (misses) | | | lane_short |
+| Start latency of the committed parameter file against the transistors | at most 10 ps | −6.89 ps | 5.43 ps | 9.46 ps | start_model (model against schematic) |
+| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.17 pJ/bit | 2.88 pJ/bit | 3.87 pJ/bit | lane_long |
 | Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.05 mV | 2.95 mV | 2.54 mV | slicer_offset |
 | Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset |
 | Sleep power with the codes held | at most 0.5 mW at tt | 0.044 mW | 0.184 mW | 0.054 mW | sleep |
-| Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 19.4 ns | 26.0 ns, still settling | 15.3 ns | sleep |
-| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 19.3 ppm | 2.5 ppm | 11.2 ppm | sleep |
-| Start latency from SLEEP against settled | at most 5 ps | 2.40 ps | 4.02 ps | 2.30 ps | sleep |
-| DCO supply sensitivity, 10 mV step | at most 50 ppm/mV | 321 | 299 | 284 | dco |
-| Start path temperature slope | at most 2 ps/°C | 0.09 | 0.75 | 0.004 | dco |
-| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.812 UIpp (144000 bits, fix) | 0.775 UIpp (132000 bits) | 0.825 UIpp (144000 bits) | link_model |
-| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | 1.72 (fix) | 4.15 | 1.72 | link_model |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench, `signoff sim` on commit 6ad046f with the parameter files |
+| Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 19.6 ns | 19.4 ns | 18.7 ns | sleep |
+| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 40.2 ppm | 5.6 ppm | 40.9 ppm | sleep |
+| Start latency from SLEEP against settled | at most 5 ps | 2.44 ps | 0.04 ps | 0.01 ps | sleep |
+| DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 2.05 | 10.34 | 8.25 | dco |
+| Start path temperature slope | at most 2 ps/°C | 0.63 | 1.56 | 1.34 | dco |
+| Band 0, code 0 | oscillates | 344.6 MHz | 316.4 MHz | 400.9 MHz | dco |
+| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.875 UIpp (144000 bits) | 0.750 UIpp (138000 bits) | 0.850 UIpp (144000 bits) | link_model |
+| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | 1.74 | 4.21 | 1.74 | link_model |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench |
 
-The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench reads 280 to 460 ppm/mV from a 10 mV supply step, while two settled runs of the same path at 1.79 and 1.81 V give about 20 to 28 ppm/mV (see the DCO note), so that row stays open until the bench measures the settled value. Every open item, with its reason, is in `signoff/pending`.
+The ff link_model run was repeated alone on commit 86abe00, because the first one timed out while it waited for a piece of the characterisation that lane_long was making. The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench also prints the frequency 12 ns after a 10 mV supply step inside its run (350, 273 and 377 ppm/mV), which shows how slowly the bias relaxes after a step. Every open item, with its reason, is in `signoff/pending`.
 
 ## CI time
 
-Each figure is the CPU time of one bench run in the CI run of commit 9109b9e (ngspice and the tools it calls, one thread a run): lane_long 27 to 34 CPU minutes a corner, lane_short 30, link_model about 20 a corner, dco and sleep 5 to 12 a corner, slicer_offset about 40 for 36 samples, logic_bench about 1.5, ctle_ac and channels under a minute. That is about 250 CPU minutes, over the 150 planned, and the whole of `.ci/run` took 50 minutes on 8 cores, with other runs sharing the machine. The DCO records that the lane and link_model benches characterise are the largest part, and the cut is an open item.
+The lane_long, lane_short and link_model benches of one corner share their characterisation (the DCO records, CTLE responses, noise, start path, trim records, SLEEP power and the DCO table at trained codes) through a store in `build/characterisation`, keyed on the content of every input, so that a corner is characterised once however many benches need it (see the lane note). `RUDI_STORE=off` turns it off.
+
+Each figure is the CPU time of ngspice and the tools it calls in the runs named in Results, one thread a run: link_model with lane_long about 2000 to 2300 CPU seconds a corner when the two share the store, lane_short about 1000 at tt, dco 590 to 810 a corner, sleep 230 to 290, start_model 85 to 95, logic_bench about 30 for its cases after the Verilator build, ctle_ac and channels under a minute. With slicer_offset (about 40 minutes for 36 samples, CI run of commit 9109b9e) and the three faults (start_model at three corners, ctle_ac and logic_bench again), that is about 225 CPU minutes against the 150 planned, so the budget is an open item. The DCO records deck (about 700 s a corner), the start-path run through bit 127 (about 550 s a channel and corner) and the dco bench are the largest parts.
 
 ## Use
 
@@ -62,7 +66,7 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | `make lane` | runs `lane_long` at tt |
 | `make params` | runs `link_model` at tt, ss and ff and writes the model's parameter files `model/params/*.txt` |
 | `make lane_sleep` | runs the trained `lane_long` at tt started from SLEEP, outside CI |
-| `make dco_table`, `make crossed` | the full DCO table, and the crossed-corner runs, outside CI |
+| `make dco_table`, `make crossed`, `make ring_stop` | the full DCO table, the crossed-corner runs, and the ring stopped at eight phases at tt, ss and ff, outside CI |
 | `make slicer-offset`, `make ctle-offset`, `make slicer-trim`, `make lane-offset`, `make offset-record` | the offset runs, outside CI |
 | `make plots`, `make model-plots` | the plots of the documents (need matplotlib) |
 
@@ -83,4 +87,6 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | doc/model_characterisation.md | the characterisation that feeds the model |
 | doc/measurements.md | the `rudi_measure` tool |
 | doc/crossed_corners.md | the runs at the crossed corners |
+| doc/ring_stop.md | the stop sequence and the ring_stop bench |
+| doc/start_model.md | the start_model bench, which holds the committed parameter files to the transistors |
 | doc/design_review.rst | the review findings and the runs that cover them |

@@ -172,6 +172,29 @@ The bits are then measured with `rudi_measure`. `words` reads `dat0` to `dat7` a
 
 Every figure below comes from the transistor schematic (no block is drawn yet), and the model figures come from the link model on the parameter file that the same run wrote. Each run is `signoff sim signoff/rudi.toml BENCH --corner C` on the tree of the commit named.
 
+### Runs on the redesigned ring
+
+These runs are on commit 4027770, whose ring has the faster clamp on iout, the pinned held stage and the gated level shifters (see the DCO note). Its ring runs about 4% slower at a given current than before, so 500 MHz lies in band 8 at tt, 12 at ss and 3 at ff. The benches of each corner ran at the same time and shared the characterisation store with the link_model runs of `make params`, so each CPU figure holds only the pieces that the bench made itself.
+
+| Figure | lane_long tt | lane_long ss | lane_long ff | lane_short tt |
+|---|---|---|---|---|
+| Trained codes (CTLE, band, code, start delay), trims all 0 | 10, 8, 578, 47 | 9, 12, 540, 59 | 12, 3, 528, 57 | 0, 8, 578, 48 |
+| bits_matched, first_good_ui | 88, 6 | 88, 8 | 88, 6 | 88, 7 |
+| Eye at the slicer inputs | 471.5 mV, 0.880 UI | 698.9 mV, 0.900 UI | 376.5 mV, 0.900 UI | 1137.5 mV, 0.950 UI |
+| Model eye | 537.2 mV, 0.820 UI | 848.9 mV, 0.800 UI | 389.4 mV, 0.890 UI | 1615.7 mV, 0.620 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct | 13.93, 6.82 | 21.46 (misses), 11.11 | 3.43, 1.11 | 42.04, 34.74 |
+| Sampling phase at bits 40 and 127, lane | +0.076, +0.140 UI | −0.045, −0.047 UI | −0.023, −0.084 UI | −0.062, −0.087 UI |
+| Sampling phase at bits 40 and 127, model | −0.004, −0.037 UI | −0.020, −0.038 UI | +0.014, −0.074 UI | −0.109, −0.139 UI |
+| model_phase_error_ui | 0.177 (misses) | 0.024 | 0.037 | 0.052 (misses) |
+| energy_pj_per_bit | 3.166 | 2.884 | 3.868 | 3.179 |
+| CPU, all child processes | 419 s | 598 s | 750 s | 996 s |
+
+At tt the logic first trained band 8 code 556, the DCO table was measured on transistors at codes 524, 556 and 588, and the logic retrained on it to code 578. From bit 40 to bit 127 the lane then drifts 0.064 UI late and the model 0.033 UI early, so the lane's ring runs about 1100 ppm slower than the model's. Code 578 was not measured and lies beyond the carry into code 576, so the straight line between 556 and 588 is the likely cause, but the table there has not been measured. The same codes serve lane_short at tt, which accounts for part of its miss. The rows model_phase_error_long (tt) and model_phase_error_short stay open, and so does model_eye_height at ss, where the small-signal pulse overstates the eye of a compressed CTLE by 21.5%.
+
+`make lane_sleep` on the same commit started the trained lane_long at tt from SLEEP, with the same codes. The wake edge reached the receiver at 33.33 ns, fire, p0 and clk_div swung 15, 2 and 0 mV before it, and the lane matched 88 of 88 bits with first_good_ui 6 and an eye of 472.0 mV and 0.880 UI at the slicer inputs. The bench then stopped in its energy figure, because the averaging window ended at tstop and the run's last sample lay just before it, so the sampling phases and the energy of this run were not printed. The window now ends at 0.999 of tstop, and the run has not been repeated.
+
+### Runs before the DAC change
+
 | Figure | lane_long tt | lane_long ss | lane_long ff |
 |---|---|---|---|
 | Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 510, 67, all 0 | 9, 11, 485, 50, all 0 | 12, 1, 521, 69, all 0 |

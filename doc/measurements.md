@@ -327,6 +327,24 @@ The pad vector's level at `idle-end` is the idle level. The wake edge arrives at
 
 The g++ tests in `tests/test_lane_compare.cpp` check both subcommands: a model eye 10% low and 5% wide, a factor of 2 either way (100% and 50%), the worst phase in both orders and a late and an early model alike, a wake edge at 2 ns and at 3 ns with a quiet and a pulsing vector listed in both orders, and closed, mismatched, garbled, missing and out-of-range inputs, each of which must fail.
 
+## pulse-widths
+
+```
+rudi_measure pulse-widths --wave W.txt[,W2.txt..] --supply V --from T0 --to T1 [--vectors 0|K,L..|all]
+```
+
+Every listed vector of every listed file is a clock. A clock switches high when it reaches 70% of the supply after lying below 30%, and low the other way round, and each edge is timed at its 50% crossing. A pulse counts only when both its edges lie inside the window. An excursion past 30% that falls back without reaching 70%, or the reverse, is a runt. The subcommand fails when a clock has no complete high and low pulse in the window.
+
+| Result | Meaning |
+|---|---|
+| `high_pulses`, `low_pulses` | Complete pulses in the window, one clock only |
+| `narrowest_high_s`, `narrowest_high_at_s`, `narrowest_low_s`, `narrowest_low_at_s` | Narrowest pulse of each level and the time of its first edge, one clock only |
+| `median_high_s`, `median_low_s`, `final_level` | Median width of each level, and 1 when the clock ends high, one clock only |
+| `narrowest_pulse_s`, `narrowest_item` | Narrowest pulse of either level over every clock, and its clock, counted from 0 in file then vector order |
+| `narrowest_ratio`, `narrowest_ratio_item` | Smallest ratio of a clock's narrowest pulse to the median of the same level of the same clock, and its clock |
+| `runts` | Runts over every clock |
+| `final_levels` | Number of distinct end levels, 1 when every clock ends alike |
+
 ## Exit codes
 
 | Code | Meaning |

@@ -129,7 +129,7 @@ The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. 
 
 `make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record, a short pulse and a start latency without its crossing or delay, a pulse superposition with a known answer and the same wave under a CTLE delay, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the retimer window, the trim sign, the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the CTLE code choice in both orders and the burst energy of the budget. All 22 pass.
 
-The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `ss.txt` and `ff.txt`. The committed files come from the link_model characterisation: tt from `signoff sim signoff/rudi.toml link_model --corner tt` on commit 6ad046f, ss and ff from the link_model runs of the CI run of commit 9109b9e, each named in its first line. On them `signoff sim signoff/rudi.toml logic_bench --corner tt` gave failures = 0, cases_run = 28 and reset_unknown_outputs = 0, and with `tests/faults/cdr_phase_sign.patch` applied to a copy the same bench gave failures = 18. The two plots have not been made from them yet.
+The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `ss.txt` and `ff.txt`. The committed files come from the link_model characterisation of commit 4027770: tt and ss from `make params`, ff from the same `signoff sim signoff/rudi.toml link_model --corner ff` run again on commit 86abe00 after the first timed out, each named in its first line. On them `signoff sim signoff/rudi.toml logic_bench --corner tt` gave failures = 0, cases_run = 28 and reset_unknown_outputs = 0. On the files before the start-path records, `tests/faults/cdr_phase_sign.patch` applied to a copy made the same bench give failures = 18. The two plots have not been made from them yet.
 
 ## Design notes
 

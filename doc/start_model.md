@@ -36,21 +36,23 @@ A run costs one ngspice transient of about 90 CPU seconds and a training of abou
 
 ## Results
 
-The figures below come from `signoff sim signoff/rudi.toml start_model --corner CORNER --out build/runs/start_CORNER` on the schematics, against the committed parameter files. The tt file was written from tree 6ad046f and the ss and ff files from tree 9109b9e.
+The figures below come from `signoff sim signoff/rudi.toml start_model --corner CORNER` on the schematics of commit 4027770, with the redesigned ring, against the parameter files that `make params` wrote from the same tree (ff from a repeat of its link_model run, named in the file's first line).
 
 | Corner | CTLE code | Start-delay code | Transistors (ps) | Model (ps) | Error (ps) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 10 | 81 | 4630.2 | 4627.8 | -2.37 | 87 |
-| ss | 9 | 67 | 5230.8 | 5239.8 | 9.03 | 83 |
-| ff | 12 | 85 | 4156.8 | 4157.5 | 0.71 | 94 |
+| tt | 10 | 47 | 4079.5 | 4072.6 | -6.89 | 95 |
+| ss | 9 | 59 | 5091.9 | 5097.4 | 5.43 | 85 |
+| ff | 12 | 57 | 3634.1 | 3643.6 | 9.46 | 95 |
 
-The margin at ss is small. The start delay is not exactly linear between codes 32 and 96, and at ss the circuit at code 67 is 9 ps faster than the straight line through the two records. If a change to the start path makes the row fail at ss, you should add a third start-latency code to the characterisation rather than widen the limit.
+The first runs, on the ring before its redesign and the files of trees 6ad046f and 9109b9e, trained codes 81, 67 and 85 and gave -2.37, 9.03 and 0.71 ps.
+
+The margin is small at ff and at ss. The start delay is not exactly linear between codes 32 and 96, and the circuit can lie up to about 9 ps off the straight line through the two records (ss at code 67 before the ring's redesign, ff at code 57 after it). If a change to the start path makes the row fail, you should add a third start-latency code to the characterisation rather than widen the limit.
 
 Note that the bench holds the circuits to the committed files. After a change to any block of the start path, you must write the files again with `make params`, or the row can fail against the old records.
 
 ## Fault
 
-tests/faults/start_delay_bits.patch swaps code6 and code5 in the subckt line of spice/start_delay.sp, a port-order slip that crosses the two top bits of the start-delay code. The trained codes 81, 67 and 85 all have bit 6 set and bit 5 clear, so each selects the delay of a code 32 lower. Applied to a copy of the tree and run at tt, the start latency at code 81 falls to 4284.1 ps and model_start_error_ps is 343.68 ps (schematic, 99 CPU s), so the row fails.
+tests/faults/start_delay_bits.patch swaps code6 and code5 in the subckt line of spice/start_delay.sp, a port-order slip that crosses the two top bits of the start-delay code. With the codes trained before the ring's redesign (81, 67 and 85, bit 6 set and bit 5 clear) each selects the delay of a code 32 lower. Applied to a copy of the tree and run at tt, the start latency at code 81 fell to 4284.1 ps and model_start_error_ps was 343.68 ps (schematic, 99 CPU s), so the row failed. The codes trained now (47, 59 and 57) have bit 5 set and bit 6 clear, so the patch moves each to the delay of a code 32 higher. That run was not repeated outside CI.
 
 ## Ring held at the start
 
