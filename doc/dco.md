@@ -375,7 +375,20 @@ The bands are only 2% to 4% apart, so each band overlaps most of its neighbours,
 
 ### Results
 
-The runs below are schematic figures of the blocks as committed with this note (bias and dco_dac as redesigned for the wake at commit c3b6d4c). Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`. The CPU time is the ngspice CPU time that the bench prints. The machine ran six to eight simulations at once, so the same deck varies by up to about 25% in CPU time from run to run. The simulated time of the path decks is given as well, because at the lane's 20 ps step limit it sets the cost (about 52 time points a nanosecond, 1.6 to 2 s of CPU a nanosecond).
+The dco bench on the merged blocks of commit 9e8e768, with the redesigned ring and the settled supply figure (`signoff sim signoff/rudi.toml dco --corner C`), gave the figures below. The sleep bench on the same tree gave exactly the sleep figures of commit 3291fec in Results, Wake from SLEEP, in 248, 227 and 289 s of ngspice CPU time.
+
+| dco figure, commit 9e8e768 | tt | ss | ff |
+|---|---|---|---|
+| Bands holding 500 MHz | 2 | 2 | 2 |
+| Band 0, code 0, after a start | 344.59 MHz | 316.40 MHz | 400.89 MHz |
+| supply_ppm_per_mv, settled, best band, code 512 | 2.05 | 10.34 | 8.25 |
+| supply_step_ppm_per_mv, 12 ns after a step within the run | 349.89 | 273.39 | 376.81 |
+| temp_ppm_per_c (best band, code 512) | +190.74 | +15.01 | +342.60 |
+| start_latency_ns (best band, code 512) | 4.2405 | 5.1651 | 3.6958 |
+| start_slope_ps_per_c | 0.628 | 1.560 | 1.339 |
+| ngspice CPU time (s) | 673 | 586 | 807 |
+
+The runs below were made before the ring's redesign, on the blocks of commit c3b6d4c (bias and dco_dac as redesigned for the wake). Each was made with `signoff sim signoff/rudi.toml sleep --corner C` or `... dco --corner C`. The CPU time is the ngspice CPU time that the bench prints. The machine ran six to eight simulations at once, so the same deck varies by up to about 25% in CPU time from run to run. The simulated time of the path decks is given as well, because at the lane's 20 ps step limit it sets the cost (about 52 time points a nanosecond, 1.6 to 2 s of CPU a nanosecond).
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
