@@ -53,6 +53,8 @@ The lane_long, lane_short and link_model benches of one corner share their chara
 
 Each figure is the CPU time of ngspice and the tools it calls in the runs named in Results, one thread a run: link_model with lane_long about 2000 to 2300 CPU seconds a corner when the two share the store, lane_short about 1000 at tt, dco 590 to 810 a corner, sleep 230 to 290, start_model 85 to 95, logic_bench about 30 for its cases after the Verilator build, ctle_ac and channels under a minute. With slicer_offset (about 40 minutes for 36 samples, CI run of commit 9109b9e) and the three faults (start_model at three corners, ctle_ac and logic_bench again), that is about 225 CPU minutes against the 150 planned, so the budget is an open item. The DCO records deck (about 700 s a corner), the start-path run through bit 127 (about 550 s a channel and corner) and the dco bench are the largest parts.
 
+`.ci/run` on a clean clone of commit 4377ba7, with an empty HOME, took 52 minutes on 8 cores and ended in SIGNOFF OPEN with exit 0: the spec check failed only on its pending rows (24 of 32 items passed), and the three faults were caught.
+
 ## Use
 
 You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog, Yosys and Python 3 with NumPy, with the SKY130 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
