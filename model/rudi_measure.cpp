@@ -191,17 +191,33 @@ Figures run_align(const Options& options)
     return figures;
 }
 
-Figures run_eye(const Options& options)
+rudi::EyeSettings eye_settings(const Options& options, double max_delay_ui)
 {
-    std::string wave_path = options.text("wave");
-    std::string sent_path = options.text("sent");
     rudi::EyeSettings settings;
     settings.t_wake = options.number("t-wake");
     settings.ui = options.number("ui");
     settings.first = options.integer("first");
     settings.last = options.integer("last");
     settings.bins = options.integer("bins", 100);
-    settings.max_delay_ui = options.number("max-delay-ui", 40.0);
+    settings.max_delay_ui = options.number("max-delay-ui", max_delay_ui);
+    return settings;
+}
+
+// Items of a comma-separated option
+std::vector<std::string> comma_items(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream list(text);
+    for (std::string item; std::getline(list, item, ',');)
+        items.push_back(item);
+    return items;
+}
+
+Figures run_eye(const Options& options)
+{
+    std::string wave_path = options.text("wave");
+    std::string sent_path = options.text("sent");
+    rudi::EyeSettings settings = eye_settings(options, 40.0);
 
     rudi::Waveform wave = rudi::read_wrdata(wave_path, 1);
     std::vector<int> sent = rudi::read_bits(sent_path);
@@ -345,13 +361,7 @@ Figures run_start_latency(const Options& options)
 
 Figures run_eye_shift(const Options& options)
 {
-    rudi::EyeSettings settings;
-    settings.t_wake = options.number("t-wake");
-    settings.ui = options.number("ui");
-    settings.first = options.integer("first");
-    settings.last = options.integer("last");
-    settings.bins = options.integer("bins", 100);
-    settings.max_delay_ui = options.number("max-delay-ui", 16.0);
+    rudi::EyeSettings settings = eye_settings(options, 16.0);
     rudi::Waveform wave = rudi::read_wrdata(options.text("wave"), 1);
     rudi::Pulse pulse = rudi::read_pulse(options.text("pulse"));
     std::vector<int> sent = rudi::read_bits(options.text("sent"));
@@ -383,9 +393,7 @@ Figures run_ring_cycles(const Options& options)
         hz = options.number("hz");
     } else {
         std::vector<std::pair<int, double>> points;
-        std::stringstream list(options.text("points"));
-        std::string item;
-        while (std::getline(list, item, ',')) {
+        for (const std::string& item : comma_items(options.text("points"))) {
             size_t colon = item.find(':');
             if (colon == std::string::npos)
                 throw rudi::InputError("--points: '" + item + "' is not CODE:HZ");
@@ -404,11 +412,7 @@ Figures run_ring_cycles(const Options& options)
 
 std::vector<std::string> split_list(const Options& options, const std::string& name, size_t count)
 {
-    std::vector<std::string> items;
-    std::stringstream list(options.text(name));
-    std::string item;
-    while (std::getline(list, item, ','))
-        items.push_back(item);
+    std::vector<std::string> items = comma_items(options.text(name));
     if (items.size() != count)
         throw rudi::InputError("--" + name + " needs " + std::to_string(count) + " comma-separated items");
     return items;
@@ -723,10 +727,7 @@ Figures run_average(const Options& options)
 Figures run_pulse_widths(const Options& options)
 {
     // every listed vector of every listed wave, in that order
-    std::vector<std::string> paths;
-    std::stringstream list(options.text("wave"));
-    for (std::string path; std::getline(list, path, ',');)
-        paths.push_back(path);
+    std::vector<std::string> paths = comma_items(options.text("wave"));
     std::string vectors = options.has("vectors") ? options.text("vectors") : "0";
     double supply = options.number("supply");
     double from = options.number("from");
@@ -739,8 +740,7 @@ Figures run_pulse_widths(const Options& options)
             for (size_t k = 0; k < wave.vectors.size(); ++k)
                 chosen.push_back(static_cast<int>(k));
         } else {
-            std::stringstream items(vectors);
-            for (std::string item; std::getline(items, item, ',');)
+            for (const std::string& item : comma_items(vectors))
                 chosen.push_back(Options::to_integer("vectors", item));
         }
         for (int vector : chosen) {
@@ -828,9 +828,7 @@ Figures run_edgefit(const Options& options)
 std::vector<double> number_list(const Options& options, const std::string& name)
 {
     std::vector<double> values;
-    std::stringstream list(options.text(name));
-    std::string item;
-    while (std::getline(list, item, ','))
+    for (const std::string& item : comma_items(options.text(name)))
         values.push_back(Options::to_number(name, item));
     if (values.empty())
         throw rudi::InputError("--" + name + " is empty");
