@@ -294,7 +294,7 @@ class Characterisation:
     # centre of the transient eye in the start-path run against the pulse superposition
     def ctle_delay(self, channel, wave, sent, idle):
         chosen = self.chosen[channel]
-        pulse_file = f"pulse_{channel}_c{chosen['code']}.txt"
+        pulse_file = self.pulse_from_record(channel, chosen["code"])
         shift = self.timed_measure("start path", "eye-shift", "--wave", wave, "--pulse", pulse_file,
                                    "--baseline", chosen["baseline"], "--sent", sent, "--t-wake", idle, "--ui", UI,
                                    "--first", EYE_FIRST, "--last", EYE_LAST, "--max-delay-ui", EYE_MAX_DELAY_UI)
@@ -302,6 +302,21 @@ class Characterisation:
             f"linear {shift['linear_centre_s'] * 1e9:.4f} ns after the wake edge, bits {EYE_FIRST} to {EYE_LAST}")
         self.records["ctle_delay"].append(f"ctle_delay {channel} {chosen['code']} {shift['eye_shift_s']:.6e}")
         figure(f"ctle_delay_{channel}_ps", f"{shift['eye_shift_s'] * 1e12:.1f}")
+
+    # pulse file rewritten from its record, because the responses may come from another run's folder
+    def pulse_from_record(self, channel, code):
+        found = [line.split() for line in self.records["pulse"] if line.split()[1:3] == [channel, str(code)]]
+        if len(found) != 1:
+            raise CharacteriseError(f"{len(found)} pulse records of the {channel} channel at code {code}")
+        t0, step, count = float(found[0][3]), float(found[0][4]), int(found[0][5])
+        values = found[0][6:]
+        if len(values) != count:
+            raise CharacteriseError(f"the pulse record of the {channel} channel at code {code} holds {len(values)} "
+                                    f"of {count} samples")
+        name = f"pulse_{channel}_c{code}_record.txt"
+        with open(os.path.join(self.lane.workdir, name), "w") as handle:
+            handle.writelines(f"{t0 + k * step:.12e} {value}\n" for k, value in enumerate(values))
+        return name
 
     # first ring cycles in the whole receiver over the DCO path's settled period at the same codes
     def top_ring(self):
