@@ -21,8 +21,8 @@ Xsl1p sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 * capture the slicers
 * Slicers 0 and 1 are sampled on ck_ret0 and slicers 2 and 3 on ck_ret1, about 1 ns into their 2 ns valid windows.
 * Every master latch has a clocked keeper, because clkbuf holds the clocks high through SLEEP and a floating
-* master node leaks to mid-rail, where its inverter conducts. The slaves stay dynamic, since a clock is held low
-* only in ARMED, which the arm time-out ends.
+* master node leaks to mid-rail, where its inverter conducts. The slaves stay dynamic, since the held ring leaves
+* ck_ret0 low only through WARMUP and ARMED, which the arm time-out ends.
 Xa0_mtn q0 c0b a0_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate into a small node
 Xa0_mtp q0 c0 a0_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
 Xa0_min a0_m2 a0_m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one pass gate

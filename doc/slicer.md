@@ -123,7 +123,7 @@ With cal set the idle level does not reach the slicers: the residual is far unde
 | clk_div | input | p0 divided by two, used as a select level only |
 | d7 to d0 | output | word, d0 the earliest bit, valid at the rising edge of clk_div |
 
-The retimer contains 16 rising-edge master-slave flip-flops built from pass gates and inverters. Every latch node is rewritten at least every 2 ns, so the flip-flops carry no keepers. Times below are given from a rising edge of p0 at which clk_div rises (T).
+The retimer contains 16 rising-edge master-slave flip-flops built from pass gates and inverters. Each master latch has a clocked keeper, so the retimer holds its state while the clocks are held high (see Retimer in SLEEP). The slave latches are dynamic. Times below are given from a rising edge of p0 at which clk_div rises (T).
 
 | Flip-flops | Clock | Captures |
 |---|---|---|
