@@ -12,15 +12,15 @@ Every figure below comes from the schematic. The sleep runs were made on commit 
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `power_mw` in SLEEP, before the keepers (tree 9e8e768) | 0.044 | 0.1845 | 0.054 |
-| `power_mw` in SLEEP, with the keepers | TT_POWER | 0.0408 | 0.0540 |
-| `warmup_ns`, with the keepers | TT_WARMUP | 19.447 | 18.743 |
-| `wake_freq_error_ppm`, with the keepers | TT_FREQ | 5.6 | 40.9 |
-| `wake_start_error_ps`, with the keepers | TT_START | 0.04 | 0.01 |
+| `power_mw` in SLEEP, before the keepers | 0.044 | 0.1845 | 0.054 |
+| `power_mw` in SLEEP, with the keepers | 0.0442 | 0.0408 | 0.0540 |
+| `warmup_ns`, with the keepers | 19.563 | 19.447 | 18.743 |
+| `wake_freq_error_ppm`, with the keepers | 40.2 | 5.6 | 40.9 |
+| `wake_start_error_ps`, with the keepers | 2.44 | 0.04 | 0.01 |
 | Retimer supply current in the SLEEP operating point, before | 32 nA | 84.1 µA | 75 nA |
 | Retimer supply current in the SLEEP operating point, with the keepers | 12 nA | 0.094 µA | 38 nA |
 
-The sleep figures come from `signoff sim signoff/rudi.toml sleep --corner C --out build/runs/final_sleep_C`. The retimer currents are `i(vdd_ret)` from an `op` of the bench's `sleep_power.sp`, copied from the run folder with the retimer subcircuit of either version. At ff the remaining 54 µW is drawn by the bias and the DCO reference (13.3 µA and 14.9 µA in the same operating point), not by the retimer.
+The sleep figures come from `signoff sim signoff/rudi.toml sleep --corner C --out build/runs/final_sleep_C`. Before the keepers, the ss figure is the same command on commit 550b183 and the tt and ff figures are those recorded for tree 9e8e768. The retimer currents are `i(vdd_ret)` from an `op` of the bench's `sleep_power.sp`, copied from the run folder with the retimer subcircuit of either version. At ff the remaining 54 µW is drawn by the bias and the DCO reference (13.3 µA and 14.9 µA in the same operating point), not by the retimer.
 
 `signoff sim signoff/rudi.toml lane_short --corner tt --out build/runs/lane_short_tt` gave the figures below for 88 compared bits. The word changes about 1.5 ns after each rising edge of clk_div and is stable for about 2.5 ns before the next one in its waveform, as the retimer timing in Slicers and retimer gives.
 
