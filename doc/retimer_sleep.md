@@ -8,7 +8,7 @@ The keepers add one NMOS gate to c0 (or c1) and one PMOS gate to c0b (or c1b) pe
 
 ## Results
 
-Every figure below comes from the schematic. The sleep runs were made on commit 845d3ee and lane_short on commit 37add2a, whose retimer differs from it only in a comment.
+Every figure below comes from the schematic. The sleep runs were made on commit 845d3ee and the lane_short run on commit 27d6db1, which hold the same retimer.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -22,7 +22,7 @@ Every figure below comes from the schematic. The sleep runs were made on commit 
 
 The sleep figures come from `signoff sim signoff/rudi.toml sleep --corner C --out build/runs/final_sleep_C`. Before the keepers, the ss figure is the same command on commit 550b183 and the tt and ff figures are those recorded for tree 9e8e768. The retimer currents are `i(vdd_ret)` from an `op` of the bench's `sleep_power.sp`, copied from the run folder with the retimer subcircuit of either version. At ff the remaining 54 µW is drawn by the bias and the DCO reference (13.3 µA and 14.9 µA in the same operating point), not by the retimer.
 
-`signoff sim signoff/rudi.toml lane_short --corner tt --out build/runs/lane_short_tt` gave the figures below for 88 compared bits. The word changes about 1.5 ns after each rising edge of clk_div and is stable for about 2.5 ns before the next one in its waveform, as the retimer timing in Slicers and retimer gives.
+`signoff sim signoff/rudi.toml lane_short --corner tt --out build/runs/final_lane_short_tt` gave the figures below for 88 compared bits. The word changes about 1.5 ns after each rising edge of clk_div and is stable for about 2.5 ns before the next one in its waveform, as the retimer timing in Slicers and retimer gives.
 
 | Figure | lane_short, tt |
 |---|---|
@@ -32,7 +32,7 @@ The sleep figures come from `signoff sim signoff/rudi.toml sleep --corner C --ou
 | `energy_pj_per_bit` | 3.225 |
 | `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | −0.063, −0.087 |
 | `model_phase_error_ui` | 0.053 |
-| `cpu_s` | 2269 (no characterisation piece came from the store) |
+| `cpu_s` | 431, with every characterisation piece from the store (2269 for the same retimer with none) |
 
 ## Failures met
 
