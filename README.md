@@ -84,6 +84,7 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | doc/start_path.md | wake detector and start-delay line |
 | doc/dco.md | bias, DCO current DAC, ring, clock buffers, and the dco and sleep benches |
 | doc/slicer.md | slicers, slicer bank, retimer and the offset benches |
+| doc/retimer_sleep.md | the retimer's master-latch keepers and its supply current in SLEEP |
 | doc/logic.md | the logic, its registers, sequences, calibrations and checks |
 | doc/model.md | the link model and the logic bench |
 | doc/model_characterisation.md | the characterisation that feeds the model |

@@ -277,7 +277,7 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 - xl, vcn and core_c settle with time constants of about 4, 5 and 6 ns at ss, above the 2.5 ns that the warm-up budget gives each pole. They leave the DAC current 23 to 120 ppm low between 16 and 28 ns, which also gives the 40 ppm frequency error of the wake at tt and ff.
 - XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt. The warm-up is 16.2 to 21.6 ns at the three crossings run, and the longest is at ff, 1.71 V and 105 °C.
-- In SLEEP at ss the receiver draws 0.18 to 0.20 mW, of which 84 µA flows in the retimer supply (sleep_top_deck at ss with each supply current printed). Bias and DCO draw 11.6 µA and 10.9 µA there. At ff, 1.71 V and 105 °C the receiver now draws 0.114 mW.
+- In SLEEP at ss the receiver drew 0.18 to 0.20 mW, of which 84 µA flowed in the retimer supply through master latches that floated while clkbuf held the clocks high. The retimer's clocked keepers removed it (see the retimer note), and the sleep bench at ss now gives 0.041 mW. Bias and DCO draw 11.6 µA and 10.9 µA there. At ff, 1.71 V and 105 °C the receiver drew 0.114 mW with the earlier retimer.
 - The start delay line is enabled 2 ns before the wake step after a wake and 3 ns before it in the settled deck, which leaves about 2.4 ps of start error at tt.
 - The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature while the start delay line's rises by about 3 ps/°C at ss.
 - The gated shifter pull-ups lowered the ring frequency at a given current by about 4%, so the band table below is from the earlier ring, and at ss 500 MHz now lies in bands 12 and 13, near the top of bands 2 to 13.
