@@ -87,6 +87,7 @@ test: all
 	$(BIN)/test_pulse_width
 	python3 tests/channel_pulse.py
 	python3 tests/charac_cache_test.py
+	python3 tests/retimer_load_test.py
 
 # logic lint, synthesis, reset test and directed testbenches
 rtl:

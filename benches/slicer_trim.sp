@@ -37,10 +37,27 @@ Xt2 t2_in 0 0 vlogic vlogic trim2 sky130_fd_sc_hd__buf_2
 Xt1 t1_in 0 0 vlogic vlogic trim1 sky130_fd_sc_hd__buf_2
 Xt0 t0_in 0 0 vlogic vlogic trim0 sky130_fd_sc_hd__buf_2
 
-* slicer under test, loaded by a retimer input
+* slicer under test
 Xslicer vdd 0 inp inn clk q qb trim5 trim4 trim3 trim2 trim1 trim0 slicer
 Ccw_q q 0 6f $ 40 um to the retimer
-Xret vdd 0 tie_lo tie_lo tie_lo q tie_lo tie_lo tie_lo r7 r6 r5 r4 r3 r2 r1 r0 retimer
+
+* load q with the retimer input
+* With the retimer clocks held low, q drives only the open master pass gate of flip-flop a0 and its inverter,
+* whose output ends at the closed slave pass gate. Those devices and the ck_ret0 buffer that holds their gates
+* are copied from the retimer cell. The other 160 devices of a whole retimer are static and more than doubled
+* the CPU time without moving a threshold by 1 uV.
+Xck0an c0b tie_lo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xck0an in the retimer
+Xck0ap c0b tie_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xck0ap in the retimer
+Xck0bn c0 c0b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as Xck0bn in the retimer
+Xck0bp c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Xck0bp in the retimer
+Xa0_mtn q c0b a0_m1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_mtn in the retimer
+Xa0_mtp q c0 a0_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_mtp in the retimer
+Xa0_min a0_m2 a0_m1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_min in the retimer
+Xa0_mip a0_m2 a0_m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xa0_mip in the retimer
+Xa0_stn a0_m2 c0 a0_s1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_stn in the retimer
+Xa0_stp a0_m2 c0b a0_s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_stp in the retimer
+Xa0_qin a0q a0_s1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_qin in the retimer
+Xa0_qip a0q a0_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xa0_qip in the retimer
 
 * mark the step of the sequence for the measurement
 * Vphase drives nothing. Its level is the number of the step that the control script is in.
@@ -52,7 +69,7 @@ save v(clk) v(inp) v(inn) v(q) v(vdd) v(phase) v(trim5) v(trim4) v(trim3) v(trim
 
 * Trapezoidal integration at the default tolerance gave the slicer a false memory of more than 10 mV
 * after a large decision, so the run uses Gear integration.
-option method=gear reltol=3e-4
+option method=gear reltol=3e-4 klu
 
 * The script runs one transient and pauses it 100 ps after each falling clock edge, as in slicer_offset.
 * At trims 0, +31 and -31 in turn it searches for the threshold by halving steps and then ramps the input
