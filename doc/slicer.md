@@ -53,7 +53,7 @@ The input capacitance run is an AC analysis at 1 GHz with clk held low and held 
 
 ### Offset
 
-The offset bench `slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff, 12 samples at each of tt, ss and ff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by one input of a retimer and 40 µm of wire. Its inputs come from two ideal sources through 700 Ω `res_high_po` resistors of the CTLE's load geometry, with the bank's 18 fF of line on each input. The common mode is vdd − 0.32 V, within 20 mV of the CTLE's output at every corner (1.48, 1.39 and 1.55 V in its operating point). Kit buffers drive the six trim bits.
+The offset bench `slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff, 12 samples at each of tt, ss and ff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by 40 µm of wire and by the part of a retimer that q reaches while the retimer's clocks are held low. That part is the open master pass gate of flip-flop a0, its inverter and the closed slave pass gate behind it, with the ck_ret0 buffer that holds their gates, copied device for device from the retimer. `make test` fails when the copy and the retimer differ (tests/retimer_load_test.py). Its inputs come from two ideal sources through 700 Ω `res_high_po` resistors of the CTLE's load geometry, with the bank's 18 fF of line on each input. The common mode is vdd − 0.32 V, within 20 mV of the CTLE's output at every corner (1.48, 1.39 and 1.55 V in its operating point). Kit buffers drive the six trim bits.
 
 The deck runs one transient and pauses it 100 ps after every falling clock edge. At each pause the control script reads the decision of the last rising edge on q and sets the input and the trim for the next edge, so the slicer has one continuous history, as in the receiver. The sequence has three parts.
 
@@ -63,7 +63,7 @@ The deck runs one transient and pauses it 100 ps after every falling clock edge.
 
 The post script `rudi_measure offset` replays the calibration from the recorded decisions and fails if the deck's search strays from it. It then takes every decision at trim 0 and at the chosen trim, whatever part of the sequence they belong to. The offset is the larger magnitude of the lowest input that gave a 1 and the highest input that gave a 0, so a decision that depends on the previous ones widens the offset instead of averaging out. The width of that band is printed as the memory (measurements, offset). The bench prints `offset_raw_mv` and `offset_trimmed_mv` for the rows offset_raw and offset_trimmed, and the memories, signed centres and chosen trim besides.
 
-You run one corner with `signoff sim signoff/rudi.toml slicer_offset --corner tt --samples 12 -j 1`, and all three with `make slicer-offset`. A sample costs 75 s of CPU at ss (895 s for the 12 samples) and about 60 s at tt and ff, for 60 to 130 clock cycles, so the three corners take about 40 CPU minutes.
+You run one corner with `signoff sim signoff/rudi.toml slicer_offset --corner tt --samples 12 -j 1`, and all three with `make slicer-offset`. A sample takes 58 to 133 clock cycles. The CPU time of each corner is given in the table below.
 
 | Figure (schematic, 12 samples, `make slicer-offset`) | tt | ss | ff |
 |---|---|---|---|
@@ -80,17 +80,21 @@ The same 12 draws give nearly the same raw offsets at every corner, because sign
 
 At ss the slicer has 1.9 to 3.2 mV of memory at every trim, trim 0 included: near the threshold a decision of 1 makes the next 1 harder, so the decisions alternate over the band. It is therefore not a full-trim effect, and the trimmed offset at ss carries it in full. At tt and ff the band is below the ramp's step.
 
+The memory at ss comes from the integrating nodes dp and dn, which do not fully recover through their 0.8 µm precharge switches in the low phase. For sample 12 at ss, dp − dn at the rising clock edge is +6 mV after a decision of 1 and −4 mV after a 0. The node that starts higher falls later, so each decision pushes the next one the other way. With the same mismatch draws, the memory of that sample fell from 2.93 mV to 0 at trims 0 and 1 when the bench added either a second 0.8 µm precharge switch on each integrating node or a 0.42 µm PMOS that shorts dp to dn while clk is low. Its raw offset fell from 2.95 to 1.48 mV and its run from 105 to about 60 clock cycles. The slicer itself has not been changed.
+
 ### Trim step and range
 
-`slicer_trim` (benches/slicer_trim.sp) measures the thresholds of a nominal slicer at trims 0, +31 and −31 with the same pauses, search and ramp, and `rudi_measure thresholds` gives the mean step and the smaller reach of full scale. You run it with `make slicer-trim`.
+`slicer_trim` (benches/slicer_trim.sp) measures the thresholds of a nominal slicer at trims 0, +31 and −31 with the same pauses, search and ramp, and `rudi_measure thresholds` gives the mean step and the smaller reach of full scale. You run it with `make slicer-trim`. The nominal run at tt takes about 35 s of CPU.
 
 | Figure (schematic, nominal, `make slicer-trim`) | tt | ss | ff |
 |---|---|---|---|
-| Mean trim step | 1.95 mV | 1.49 mV | 2.42 mV |
+| Mean trim step | 1.95 mV | 1.49 mV | 2.43 mV |
 | Threshold at trim +31 | −60.4 mV | −46.3 mV | −75.0 mV |
-| Threshold at trim −31 | +60.2 mV | +46.4 mV | +75.0 mV |
+| Threshold at trim −31 | +60.2 mV | +46.4 mV | +75.7 mV |
 | Trim range, the smaller reach | ±60.2 mV | ±46.3 mV | ±75.0 mV |
-| Largest memory of the three trims | 2.0 mV | 5.4 mV | below 0.25 mV |
+| Largest memory of the three trims | 2.0 mV | 5.4 mV | 1.5 mV |
+
+At ff and trim −31 one decision at +76.5 mV after a 0 at +72.4 mV came out 0, which gives the 1.5 mV of memory and moves the threshold by 0.77 mV from the run with a whole retimer on q (+74.95 mV and no memory). At reltol 1e-4 both loads give the same decisions, +75.30 mV and no memory, so the difference lies within the error of reltol 3e-4 and the memory at ff is numerical. The other figures agree with those of a whole retimer on q to the precision of the table.
 
 At ss the mean step is 1.49 mV, just under the 1.5 mV of the slicer's target, and the range of ±46.3 mV just meets the ±45 mV. At full trim the memory rises to 2.0 mV at tt and 5.4 mV at ss. The calibration used at most 12 codes in the 36 samples, where the memory at ss stays near 3 mV.
 
@@ -165,5 +169,7 @@ Each entry gives a failure met while the slicer and retimer were designed, its c
 
 **False memory from trapezoidal integration.** The first offset runs used ngspice's default trapezoidal integration at reltol 1e-3. A nominal slicer at tt then decided 0 at zero input through trims +1 to +7 and calibrated to trim +8, and after a +30 mV input it kept deciding 1 at −10 mV for nine cycles, a memory of more than 20 mV. The same stimulus with Gear integration, or with reltol 1e-4, gives 0 at −10 mV from the first cycle and alternating decisions at zero input. The memory was numerical, so the offset decks run Gear integration at reltol 3e-4. On two tt samples the thresholds at reltol 3e-4 lay within 0.4 mV of those at reltol 1e-4, while Gear at reltol 1e-3 moved them by up to 0.8 mV and chose a neighbouring trim code for one sample. Slicer figures from runs with trapezoidal integration should not be trusted for memory or offset.
 
-**Cost of the offset bench.** Restarting the transient for each trim step (alterparam and reset) cost about 1.6 s of CPU a restart, and a ramp over ±64 mV in 0.5 mV steps needs more than 500 clock cycles. The bench therefore runs one transient and steers it at pauses, with a search by halving steps before each ramp, which brings a sample to about 60 to 120 cycles. The retimer that loads q doubles the CPU time of a cycle, because its 172 devices are evaluated at every time step.
+**Cost of the offset bench.** Restarting the transient for each trim step (alterparam and reset) cost about 1.6 s of CPU a restart, and a ramp over ±64 mV in 0.5 mV steps needs more than 500 clock cycles. The bench therefore runs one transient and steers it at pauses, with a search by halving steps before each ramp, which brings a sample to about 60 to 120 cycles. A whole retimer on q more than doubled the CPU time of a cycle, because its 172 devices are evaluated at every time step although they are static. The bench now copies only the 12 devices that q reaches with the retimer's clocks held low, and solves with KLU. This brought tt sample 1 from 47 to 18 s of CPU, with every threshold within 1 µV. Two other changes were tried and dropped. Pausing on the clock source's corner instead of 100 ps after it removed one breakpoint a cycle, but raised the rejected time points from 1335 to 1619. A maximum step of 200 ps instead of 50 ps saved only 6% of the iterations and moved the thresholds of the sample by up to 7 µV and its trimmed memory by 0.24 mV.
+
+**Trim drivers and the mismatch draws.** Replacing the six sky130_fd_sc_hd__buf_2 trim drivers with sky130_fd_sc_hd__inv_1 changed the raw offset of tt sample 1 from 9.5 to 0.5 mV. signoff draws the mismatch in the order of the netlist, so fewer devices ahead of the slicer give it the draws of other devices. Every device ahead of the slicer in the offset and trim decks is therefore kept as it was, and new devices are placed after it.
 
