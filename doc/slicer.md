@@ -80,7 +80,7 @@ The same 12 draws give nearly the same raw offsets at every corner, because sign
 
 At ss the slicer has 1.9 to 3.2 mV of memory at every trim, trim 0 included: near the threshold a decision of 1 makes the next 1 harder, so the decisions alternate over the band. It is therefore not a full-trim effect, and the trimmed offset at ss carries it in full. At tt and ff the band is below the ramp's step.
 
-The memory at ss comes from the integrating nodes dp and dn, which do not fully recover through their 0.8 µm precharge switches in the low phase. For sample 12 at ss, dp − dn at the rising clock edge is +6 mV after a decision of 1 and −4 mV after a 0. The node that starts higher falls later, so each decision pushes the next one the other way. With the same mismatch draws, the memory of that sample fell from 2.93 mV to 0 at trims 0 and 1 when the bench added either a second 0.8 µm precharge switch on each integrating node or a 0.42 µm PMOS that shorts dp to dn while clk is low. Its raw offset fell from 2.95 to 1.48 mV and its run from 105 to about 60 clock cycles. The slicer itself has not been changed.
+The memory at ss comes from the integrating nodes dp and dn, which do not fully recover through their 0.8 µm precharge switches in the low phase. For sample 12 at ss, dp − dn at the rising clock edge is +6 mV after a decision of 1 and −4 mV after a 0. The node that starts higher falls later, so each decision pushes the next one the other way. With the same mismatch draws, the memory of that sample fell from 2.93 mV to 0 at trims 0 and 1 when the bench added either a second 0.8 µm precharge switch on each integrating node or a 0.42 µm PMOS that shorts dp to dn while clk is low. Its raw offset fell from 2.95 to 1.48 mV and its run from 105 to about 60 clock cycles. With the shorting PMOS the nominal slicer at ss also lost its 5.4 mV of memory at full trim in `slicer_trim`, and its trim step rose from 1.49 to 1.60 mV and its range from ±46.3 to ±49.5 mV. The slicer itself has not been changed.
 
 ### Trim step and range
 
