@@ -63,18 +63,21 @@ The deck runs one transient and pauses it 100 ps after every falling clock edge.
 
 The post script `rudi_measure offset` replays the calibration from the recorded decisions and fails if the deck's search strays from it. It then takes every decision at trim 0 and at the chosen trim, whatever part of the sequence they belong to. The offset is the larger magnitude of the lowest input that gave a 1 and the highest input that gave a 0, so a decision that depends on the previous ones widens the offset instead of averaging out. The width of that band is printed as the memory (measurements, offset). The bench prints `offset_raw_mv` and `offset_trimmed_mv` for the rows offset_raw and offset_trimmed, and the memories, signed centres and chosen trim besides.
 
-You run one corner with `signoff sim signoff/rudi.toml slicer_offset --corner tt --samples 12 -j 1`, and all three with `make slicer-offset`. A sample takes 58 to 133 clock cycles. The CPU time of each corner is given in the table below.
+You run one corner with `signoff sim signoff/rudi.toml slicer_offset --corner tt --samples 12 -j 1`, and all three with `make slicer-offset`. A sample takes 58 to 133 decisions, and the CPU time of each corner is given in the table below. CPU time depends on the load of the machine. Run side by side with the deck that placed a whole retimer on q, tt sample 1 took 27 s against 68 s and ss sample 12 took 33 s against 91 s.
 
 | Figure (schematic, 12 samples, `make slicer-offset`) | tt | ss | ff |
 |---|---|---|---|
-| Raw offset, sigma of the signed threshold | 8.74 mV | 8.78 mV | 8.76 mV |
+| Raw offset, sigma of the signed threshold | 8.74 mV | 8.78 mV | 8.74 mV |
 | Raw offset, largest magnitude (row offset_raw) | 19.10 mV | 19.10 mV | 19.07 mV |
 | Chosen trims | −10 to +7 | −12 to +9 | −8 to +6 |
 | Trimmed offset, largest (row offset_trimmed, at most 10 mV) | 2.05 mV | 2.95 mV | 2.54 mV |
-| Trimmed threshold, sigma of the signed value | 1.06 mV | 0.83 mV | 1.37 mV |
+| Trimmed threshold, sigma of the signed value | 1.06 mV | 0.82 mV | 1.35 mV |
 | Memory at trim 0, largest | below 0.5 mV | 2.93 mV | below 0.5 mV |
-| Memory at the chosen trim, largest | 0.49 mV | 3.17 mV | 0.50 mV |
-| Decisions a sample | 58 to 99 | 86 to 129 | 60 to 91 |
+| Memory at the chosen trim, largest | 0.49 mV | 3.17 mV | 0.51 mV |
+| Decisions a sample | 58 to 99 | 86 to 133 | 60 to 95 |
+| CPU time of the 12 samples, `-j 3` on a loaded machine | 318 s | 445 s | 336 s |
+
+Against the CI run of commit 4377ba7, which placed a whole retimer on q, every raw offset of the 36 samples is within 1 µV and every trimmed offset within 0.25 mV. Two trimmed offsets moved by one ramp step, because one decision within a few µV of the threshold came out the other way: tt sample 3 from 0.245 to 0.007 mV and ff sample 4 from 1.780 to 1.530 mV. At reltol 1e-4 the present deck gives 0.007 and 1.277 mV for these samples, so both moves are towards the finer run.
 
 The same 12 draws give nearly the same raw offsets at every corner, because signoff draws the mismatch with the same seeds. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV of the slicer's target in RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). The trim range is used to ±12 codes at most. Every trimmed offset is within 3 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
 
