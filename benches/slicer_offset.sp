@@ -46,8 +46,8 @@ Ccw_q q 0 6f $ 40 um to the retimer
 * load q with the retimer input
 * With the retimer clocks held low, q drives only the open master pass gate of flip-flop a0 and its inverter,
 * whose output ends at the closed slave pass gate. Those devices and the ck_ret0 buffer that holds their gates
-* are copied from the retimer cell. The other 160 devices of a whole retimer are static and more than doubled
-* the CPU time without moving a threshold by 1 uV.
+* are copied from the retimer cell. The other 160 devices of a whole retimer are static. They more than doubled
+* the CPU time, and leaving them out moved the raw offsets of the 36 mismatch samples by less than 1 uV.
 Xck0an c0b tie_lo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xck0an in the retimer
 Xck0ap c0b tie_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xck0ap in the retimer
 Xck0bn c0 c0b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as Xck0bn in the retimer
