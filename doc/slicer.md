@@ -75,7 +75,7 @@ You run one corner with `signoff sim signoff/rudi.toml slicer_offset --corner tt
 | Memory at trim 0, largest | below 0.5 mV | 2.93 mV | below 0.5 mV |
 | Memory at the chosen trim, largest | 0.49 mV | 3.17 mV | 0.51 mV |
 | Decisions a sample | 58 to 99 | 86 to 133 | 60 to 95 |
-| CPU time of the 12 samples, `-j 3` on a loaded machine | 318 s | 445 s | 336 s |
+| User CPU time of the 12 samples, four runs on a shared machine | 243 to 318 s | 345 to 445 s | 274 to 336 s |
 
 Against the CI run of commit 4377ba7, which placed a whole retimer on q, every raw offset of the 36 samples is within 1 µV and every trimmed offset within 0.25 mV. Two trimmed offsets moved by one ramp step, because one decision within a few µV of the threshold came out the other way: tt sample 3 from 0.245 to 0.007 mV and ff sample 4 from 1.780 to 1.530 mV. At reltol 1e-4 the present deck gives 0.007 and 1.277 mV for these samples, so both moves are towards the finer run.
 
