@@ -45,17 +45,23 @@ Ccw_q q 0 6f $ 40 um to the retimer
 
 * load q with the retimer input
 * With the retimer clocks held low, q drives only the open master pass gate of flip-flop a0 and its inverter,
-* whose output ends at the closed slave pass gate. Those devices and the ck_ret0 buffer that holds their gates
-* are copied from the retimer cell. The other 160 devices of a whole retimer are static. They more than doubled
-* the CPU time, and leaving them out moved the raw offsets of the 36 mismatch samples by less than 1 uV.
-Xck0an c0b tie_lo 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xck0an in the retimer
-Xck0ap c0b tie_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xck0ap in the retimer
-Xck0bn c0 c0b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as Xck0bn in the retimer
-Xck0bp c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Xck0bp in the retimer
+* whose output ends at the closed slave pass gate and the keeper's inverter. Those devices and the ck_ret0 buffer that holds their gates
+* are copied from the retimer cell. The master's keeper, whose pass gate is closed, is
+* copied too. The other 220 devices of a whole retimer are static. They more than doubled
+* the CPU time, and leaving them out moved the raw offsets of the 36 mismatch samples by less than 1 uV
+* (retimer without keepers).
+Xck0an c0b tie_lo 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as Xck0an in the retimer
+Xck0ap c0b tie_lo vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Xck0ap in the retimer
+Xck0bn c0 c0b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xck0bn in the retimer
+Xck0bp c0 c0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xck0bp in the retimer
 Xa0_mtn q c0b a0_m1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_mtn in the retimer
 Xa0_mtp q c0 a0_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_mtp in the retimer
 Xa0_min a0_m2 a0_m1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_min in the retimer
 Xa0_mip a0_m2 a0_m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Xa0_mip in the retimer
+Xa0_kin a0_m3 a0_m2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_kin in the retimer
+Xa0_kip a0_m3 a0_m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_kip in the retimer
+Xa0_ktn a0_m3 c0 a0_m1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_ktn in the retimer
+Xa0_ktp a0_m3 c0b a0_m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_ktp in the retimer
 Xa0_stn a0_m2 c0 a0_s1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_stn in the retimer
 Xa0_stp a0_m2 c0b a0_s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_stp in the retimer
 Xa0_qin a0q a0_s1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xa0_qin in the retimer

@@ -112,9 +112,9 @@ def main():
           "a copied device with another width fails")
 
     # Check that a new device on the master node is found
-    keeper = "Xa0_ktn a0_m3 c0 a0_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n"
-    grown = retimer.replace(".ends retimer", keeper + ".ends retimer")
-    check(grown != retimer and any("Xa0_ktn of the retimer is missing" in p for p in compare(bench, grown)),
+    extra = "Xa0_xtn a0_m4 c0 a0_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n"
+    grown = retimer.replace(".ends retimer", extra + ".ends retimer")
+    check(grown != retimer and any("Xa0_xtn of the retimer is missing" in p for p in compare(bench, grown)),
           "a retimer device on the load that the bench lacks fails")
 
     # Check that a garbled line and a missing subcircuit fail
