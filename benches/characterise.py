@@ -148,15 +148,18 @@ class Characterisation:
                 raise CharacteriseError(f"ac_{channel}: baselines for codes {sorted(baselines)} only")
             best = None
             for code in CODES:
+                # Scale the small-signal pulse by the CTLE's compression at the steady levels, which matches that
+                # of a single transient pulse's peak within about 3% on the long channel at ss.
                 pulse_file = f"pulse_{channel}_c{code}.txt"
                 pulse = self.timed_measure("ctle responses", "pulse", "--ac", f"ac_{channel}_c{code}.txt",
                                            "--pair", 0, "--ui", UI, "--edge", EDGE,
-                                           "--amplitude", OPEN_CIRCUIT_STEP,
+                                           "--amplitude", OPEN_CIRCUIT_STEP, "--steady-level", baselines[str(code)],
                                            "--step", PULSE_STEP, "--trim", PULSE_TRIM, "--out", pulse_file)
                 eye = self.timed_measure("ctle responses", "linear-eye", "--pulse", pulse_file, "--ui", UI)
-                log(f"{channel} code {code}: baseline {baselines[str(code)] * 1e3:.1f} mV, pulse peak "
-                    f"{pulse['pulse_peak_v'] * 1e3:.1f} mV at {pulse['pulse_peak_s'] * 1e9:.3f} ns, linear eye "
-                    f"{eye['eye_height_v'] * 1e3:.1f} mV, {eye['eye_width_ui']:.3f} UI")
+                log(f"{channel} code {code}: baseline {baselines[str(code)] * 1e3:.1f} mV, large-signal gain "
+                    f"{pulse['large_signal_gain']:.3f}, pulse peak {pulse['pulse_peak_v'] * 1e3:.1f} mV at "
+                    f"{pulse['pulse_peak_s'] * 1e9:.3f} ns, linear eye {eye['eye_height_v'] * 1e3:.1f} mV, "
+                    f"{eye['eye_width_ui']:.3f} UI")
                 self.records["pulse"].append(pulse_record(channel, code, os.path.join(self.lane.workdir,
                                                                                       pulse_file)))
                 self.records["baseline"].append(f"baseline {channel} {code} {baselines[str(code)]:.6e}")

@@ -13,6 +13,10 @@ namespace {
 
 const double pi = 3.14159265358979323846;
 
+// A gain outside these belongs to a level and a response of different decks, codes or units
+const double min_large_signal_gain = 0.2;
+const double max_large_signal_gain = 1.25;
+
 std::string number_text(double number)
 {
     std::ostringstream text;
@@ -205,6 +209,44 @@ Pulse trim_pulse(const Pulse& pulse, double fraction, double ui)
     trimmed.values.assign(pulse.values.begin() + static_cast<long>(first),
                           pulse.values.begin() + static_cast<long>(last) + 1);
     return trimmed;
+}
+
+double large_signal_gain(const Response& response, double steady_level, double amplitude)
+{
+    if (!(amplitude > 0.0))
+        throw InputError("the amplitude must be positive");
+    if (response.value.empty())
+        throw InputError(response.source + ": the response holds no frequency");
+
+    // Check the response at 0 Hz
+    std::complex<double> direct = response.value.front();
+    if (!(direct.real() > 0.0))
+        throw MeasureError(response.source + ": the response at 0 Hz is " + number_text(direct.real()) +
+                           ", not positive");
+    if (std::fabs(direct.imag()) > 1e-6 * direct.real())
+        throw MeasureError(response.source + ": the response at 0 Hz has an imaginary part of " +
+                           number_text(direct.imag()));
+
+    // A steady 0 lies half the step below the balanced level
+    if (!(steady_level < 0.0))
+        throw MeasureError("the steady-0 level " + number_text(steady_level) +
+                           " V does not lie below the balanced level");
+    double linear = 0.5 * amplitude * direct.real();
+    double gain = -steady_level / linear;
+    if (gain < min_large_signal_gain || gain > max_large_signal_gain)
+        throw MeasureError(response.source + ": the steady-0 level " + number_text(steady_level) +
+                           " V is " + number_text(gain) + " times the small-signal level " + number_text(-linear) +
+                           " V, outside " + number_text(min_large_signal_gain) + " to " +
+                           number_text(max_large_signal_gain));
+    return gain;
+}
+
+Pulse scale_pulse(const Pulse& pulse, double factor)
+{
+    Pulse scaled = pulse;
+    for (double& value : scaled.values)
+        value *= factor;
+    return scaled;
 }
 
 Pulse read_pulse(const std::string& path)

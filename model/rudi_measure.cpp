@@ -34,7 +34,8 @@ const char* usage_text =
     "  rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --bits 40,127"
     " [--threshold V]\n"
     "  rudi_measure pulse (--ac AC.txt --pair K | --tran V.txt --t-edge T) --out PULSE.txt [--ui 5e-10]"
-    " [--edge 6e-11] [--amplitude 2] [--step 3.125e-11] [--trim 0] [--tail-limit 0.01]\n"
+    " [--edge 6e-11] [--amplitude 2] [--step 3.125e-11] [--trim 0] [--tail-limit 0.01]"
+    " [--steady-level V]\n"
     "  rudi_measure linear-eye --pulse PULSE.txt [--reference PULSE.txt] [--ui 5e-10] [--bins 128] [--baseline V]\n"
     "  rudi_measure start-latency --wave V.txt --clock CK.txt --after T [--threshold V]\n"
     "  rudi_measure eye-shift --wave V.txt --pulse PULSE.txt --baseline V --sent SENT.txt --t-wake T --ui 5e-10"
@@ -278,13 +279,23 @@ Figures run_pulse(const Options& options)
     std::string out_path = options.text("out");
     if (options.has("ac") == options.has("tran"))
         throw rudi::InputError("give exactly one of --ac and --tran");
+    if (options.has("steady-level") && !options.has("ac"))
+        throw rudi::InputError("--steady-level needs --ac");
 
     // Transform or resample
     rudi::Pulse pulse;
+    double gain = 1.0;
     if (options.has("ac")) {
         rudi::Response response = rudi::read_response(options.text("ac"), options.integer("pair"));
         std::cerr << "pulse: " << response.value.size() << " frequencies, " << response.step << " Hz apart\n";
         pulse = rudi::pulse_from_response(response, settings);
+
+        // Scale to the measured steady swing
+        if (options.has("steady-level")) {
+            gain = rudi::large_signal_gain(response, options.number("steady-level"), settings.amplitude);
+            std::cerr << "pulse: large-signal gain " << gain << "\n";
+            pulse = rudi::scale_pulse(pulse, gain);
+        }
     } else {
         rudi::Waveform wave = rudi::read_wrdata(options.text("tran"), 1);
         std::cerr << "pulse: " << wave.time.size() << " transient points\n";
@@ -304,6 +315,7 @@ Figures run_pulse(const Options& options)
         {"pulse_t0_s", real_text(pulse.t0)},
         {"pulse_step_s", real_text(pulse.step)},
         {"pulse_points", integer_text(static_cast<long>(pulse.values.size()))},
+        {"large_signal_gain", real_text(gain)},
     };
 }
 
@@ -928,7 +940,7 @@ int main(int argc, char** argv)
         } else if (command == "pulse") {
             figures = run_pulse(Options(argc, argv,
                                         {"ac", "pair", "tran", "t-edge", "out", "ui", "edge", "amplitude", "step",
-                                         "trim", "tail-limit"},
+                                         "trim", "tail-limit", "steady-level"},
                                         {}));
         } else if (command == "linear-eye") {
             figures = run_linear_eye(Options(argc, argv, {"pulse", "reference", "ui", "bins", "baseline"}, {}));

@@ -224,6 +224,64 @@ void pulse_from_transient_wave()
                              "exactly one vector", "two vectors");
 }
 
+// Large-signal gain cases
+
+void large_signal_gain_known()
+{
+    SinglePole pole;
+    pole.gain = 0.5;
+    rudi::Response response = make_response(pole, 31.25e6, 801);
+    check_near(rudi::large_signal_gain(response, -0.4, 2.0), 0.8, 1e-12, "gain at a 2 V step");
+
+    // Scale every sample, the peak and the tail alike
+    Pulse pulse = rudi::pulse_from_response(response, standard_settings());
+    Pulse scaled = rudi::scale_pulse(pulse, 0.8);
+    size_t peak = pulse.peak_index();
+    check(scaled.values.size() == pulse.values.size(), "scaling changed the sample count");
+    check_near(scaled.t0, pulse.t0, 0.0, "t0 after scaling");
+    check_near(scaled.values[peak], 0.8 * pulse.values[peak], 1e-12, "scaled peak (V)");
+    check_near(scaled.values[peak + 64], 0.8 * pulse.values[peak + 64], 1e-12, "scaled tail (V)");
+}
+
+void large_signal_gain_factor_and_sign()
+{
+    SinglePole pole;
+    pole.gain = 0.5;
+    rudi::Response response = make_response(pole, 31.25e6, 801);
+
+    // Half the step gives half the small-signal level, so twice the gain
+    check_near(rudi::large_signal_gain(response, -0.2, 2.0), 0.4, 1e-12, "gain at a 2 V step");
+    check_near(rudi::large_signal_gain(response, -0.2, 1.0), 0.8, 1e-12, "gain at a 1 V step");
+    check_throws<MeasureError>([&] { rudi::large_signal_gain(response, -0.4, 1.0); }, "outside 0.2 to 1.25",
+                               "gain of 1.6");
+
+    // A level above the balance or an inverting response is refused
+    check_throws<MeasureError>([&] { rudi::large_signal_gain(response, 0.4, 2.0); }, "does not lie below",
+                               "steady level of the wrong sign");
+    SinglePole inverted = pole;
+    inverted.gain = -0.5;
+    check_throws<MeasureError>([&] { rudi::large_signal_gain(make_response(inverted, 31.25e6, 801), -0.4, 2.0); },
+                               "not positive", "inverted response");
+}
+
+void large_signal_gain_garbled()
+{
+    SinglePole pole;
+    pole.gain = 0.5;
+    rudi::Response response = make_response(pole, 31.25e6, 801);
+    check_throws<MeasureError>([&] { rudi::large_signal_gain(response, -400.0, 2.0); }, "outside 0.2 to 1.25",
+                               "level in millivolts");
+    check_throws<InputError>([&] { rudi::large_signal_gain(response, -0.4, 0.0); }, "must be positive",
+                             "zero amplitude");
+    rudi::Response skewed = response;
+    skewed.value.front() = {0.5, 0.01};
+    check_throws<MeasureError>([&] { rudi::large_signal_gain(skewed, -0.4, 2.0); }, "imaginary part",
+                               "imaginary part at 0 Hz");
+    rudi::Response empty;
+    empty.source = "empty";
+    check_throws<InputError>([&] { rudi::large_signal_gain(empty, -0.4, 2.0); }, "no frequency", "empty response");
+}
+
 void read_response_garbled()
 {
     check_throws<InputError>([] { rudi::read_response(cases_dir + "ac_not_from_zero.txt", 0); }, "not at 0 Hz",
@@ -399,6 +457,36 @@ void tool_pulse_and_eye()
     check(figure(table, "peak_error_pct") > 0.0, "the faster pole shows a lower peak");
 }
 
+void tool_pulse_steady_level()
+{
+    SinglePole pole;
+    write_response(work_dir + "ac_one.txt", {pole}, 31.25e6, 801);
+    ToolRun run = tool.run("pulse --ac " + work_dir + "ac_one.txt --pair 0 --out " + work_dir + "plain.txt");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    auto plain = figures(run.out);
+    check_near(figure(plain, "large_signal_gain"), 1.0, 0.0, "gain without a steady level");
+
+    run = tool.run("pulse --ac " + work_dir + "ac_one.txt --pair 0 --steady-level -0.75 --out " + work_dir +
+                   "scaled.txt");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    auto scaled = figures(run.out);
+    check_near(figure(scaled, "large_signal_gain"), 0.75, 1e-9, "large_signal_gain");
+    check_near(figure(scaled, "pulse_peak_v"), 0.75 * figure(plain, "pulse_peak_v"), 1e-6, "scaled pulse_peak_v");
+    check_near(figure(scaled, "pulse_peak_s"), figure(plain, "pulse_peak_s"), 0.0, "scaled pulse_peak_s");
+
+    tool.check_fails("pulse --ac " + work_dir + "ac_one.txt --pair 0 --steady-level 0.75 --out " + work_dir +
+                         "x.txt",
+                     3, "does not lie below");
+    tool.check_fails("pulse --ac " + work_dir + "ac_one.txt --pair 0 --amplitude 1 --steady-level -0.75 --out " +
+                         work_dir + "x.txt",
+                     3, "outside 0.2 to 1.25");
+    tool.check_fails("pulse --ac " + work_dir + "ac_one.txt --pair 0 --steady-level x --out " + work_dir + "x.txt",
+                     2, "'x' is not a number");
+    tool.check_fails("pulse --tran " + cases_dir + "clock_small.txt --t-edge 0 --steady-level -0.75 --out " +
+                         work_dir + "x.txt",
+                     2, "--steady-level needs --ac");
+}
+
 void tool_start_latency_and_average()
 {
     write_wave(work_dir + "latency_input.txt", make_wave({0, 10e-9, 10.2e-9, 20e-9}, {{-0.1, -0.1, 0.1, 0.1}}));
@@ -447,6 +535,9 @@ int main()
         {"pulse_tail_wraps", pulse_tail_wraps},
         {"pulse_trimmed_window", pulse_trimmed_window},
         {"pulse_from_transient_wave", pulse_from_transient_wave},
+        {"large_signal_gain_known", large_signal_gain_known},
+        {"large_signal_gain_factor_and_sign", large_signal_gain_factor_and_sign},
+        {"large_signal_gain_garbled", large_signal_gain_garbled},
         {"read_response_garbled", read_response_garbled},
         {"read_pulse_garbled", read_pulse_garbled},
         {"eye_postcursor_both_signs", eye_postcursor_both_signs},
@@ -459,6 +550,7 @@ int main()
         {"latency_clock_first_fails", latency_clock_first_fails},
         {"average_known", average_known},
         {"tool_pulse_and_eye", tool_pulse_and_eye},
+        {"tool_pulse_steady_level", tool_pulse_steady_level},
         {"tool_start_latency_and_average", tool_start_latency_and_average},
         {"tool_bad_inputs", tool_bad_inputs},
     };
