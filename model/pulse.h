@@ -42,8 +42,8 @@ Pulse pulse_from_response(const Response& response, const PulseSettings& setting
 Pulse pulse_from_transient(const Waveform& wave, double t_edge, const PulseSettings& settings);
 Pulse trim_pulse(const Pulse& pulse, double fraction, double ui);
 
-// Measured steady-0 level over the small-signal one, for a transmitter step of the given amplitude; a CTLE in
-// compression gives under 1
+// Measured steady-0 level over the small-signal one for a transmitter step of the given amplitude, under 1 for
+// a CTLE in compression
 double large_signal_gain(const Response& response, double steady_level, double amplitude);
 Pulse scale_pulse(const Pulse& pulse, double factor);
 

@@ -37,7 +37,7 @@ The two AC decks run in parallel, and so do the two start-path decks. Each AC de
 | Record | How it is measured |
 |---|---|
 | `corner`, `vdd`, `temp`, `ui` | From the corner that signoff gives the run |
-| `pulse CHANNEL CODE ...` | `rudi_measure pulse` on the AC response of `ac_CHANNEL` at the code, for a trapezoid of 2 V open-circuit differential (a transmitted 1 amid 0s), one UI long with 60 ps edges, sampled every UI/16 and trimmed to one UI either side of the samples above 0.1% of the peak |
+| `pulse CHANNEL CODE ...` | `rudi_measure pulse` on the AC response of `ac_CHANNEL` at the code, for a trapezoid of 2 V open-circuit differential (a transmitted 1 amid 0s), one UI long with 60 ps edges, sampled every UI/16, trimmed to one UI either side of the samples above 0.1% of the peak and scaled by the code's large-signal gain (see Large-signal gain) |
 | `baseline CHANNEL CODE` | v(outp) − v(outn) at the operating point with the transmitter at a steady 0 |
 | `slicer_noise_rms` | Output noise of v(outp, outn) of the `noise` deck, integrated from 1 MHz to 20 GHz |
 | `start_latency long CODE SD` | `rudi_measure start-latency` on `start_long_sdSD`, from the first upward zero crossing of v(ctlep, ctlen) after 3 ns to the first rising edge of ck_d0 through vdd/2 |
@@ -51,7 +51,7 @@ The two AC decks run in parallel, and so do the two start-path decks. Each AC de
 
 A scalar record is written under a comment line that names its source. The writer knows every record of the format and refuses to write `params.txt` while any of them is missing, so the model never runs on a guessed number.
 
-The pulse and baseline together give the slicer input for any bit pattern as the baseline plus the sum of the pulse over the transmitted 1s. The chosen code of each channel is the one with the tallest linear eye (`rudi_measure linear-eye`, ties to the wider eye), and the start path, the noise and the transient check use the long channel's.
+The pulse and baseline together give the slicer input for any bit pattern as the baseline plus the sum of the pulse over the transmitted 1s. The chosen code of each channel is the one with the tallest linear eye (`rudi_measure linear-eye`, ties to the wider eye), and the start path, the noise and the transient check use the long channel's. The linear eye is taken on the scaled pulse.
 
 ## Results
 
@@ -72,31 +72,45 @@ Each column is one run of `make params` (`signoff sim signoff/rudi.toml characte
 
 The start latency runs from the first upward zero crossing at the slicer inputs to the first rising edge of ck_d0. It holds the wake detector, the start delay, the ring's first cycle and the clock buffer, and at tt it is about 4 ns. Between codes 32 and 96 it grows by 670 ps at tt, 946 ps at ss and 563 ps at ff.
 
-## AC response against a transient pulse
+## Large-signal gain
 
-The AC response is taken at the balanced operating point, so it ignores the limiting of the CTLE. It is checked against a transient pulse through the same deck on the long channel at the chosen code, with both pulses sampled every UI/16 and compared by their linear eyes. The bench runs the check at tt, and `RUDI_CHARACTERISE_CHECK=yes` runs it at any corner.
+The AC response is taken at the balanced operating point, so on its own it ignores the limiting of the CTLE at the transmitter's real swing. Each pulse is therefore scaled by the large-signal gain of its code: the measured steady-0 level (the `baseline` record) over the steady-0 level that the small-signal response gives, which is half the 2 V open-circuit step times the response at 0 Hz. `rudi_measure pulse --steady-level V` computes the gain, prints it as `large_signal_gain` and scales every sample. It refuses a steady-0 level at or above the balanced level, a response at 0 Hz that is not real and positive, and a gain outside 0.2 to 1.25, because such a gain means that the level and the response come from different decks, codes or units.
 
-| Figure (schematic, long channel) | tt, code 10: AC | Transient | Difference | ss, code 9: AC | Transient | Difference |
-|---|---|---|---|---|---|---|
-| Pulse peak | 661 mV | 615 mV | +7.6% | 908 mV | 771 mV | +17.8% |
-| Linear eye height, linear baseline | 512 mV | 508 mV | +0.9% | 753 mV | 698 mV | +8.0% |
-| Linear eye width, linear baseline | 0.867 UI | 0.898 UI | −3.5% | 0.883 UI | 0.906 UI | −2.6% |
-| Linear eye width, steady-0 baseline | 0.813 UI | 0.813 UI | 0 | | | 0 |
-| Eye centre, AC less transient | | | −7.8 ps | | | −25.4 ps |
+The model stays a linear superposition of recorded pulses, so its eye height scales by exactly the gain, and the scaled pulse's cursors add up to the measured swing between steady 0 and steady 1. Both the AC deck and the steady-0 operating point are run at every corner, so the gain costs no extra simulation.
 
-The eye agrees within 4% at tt and 8% at ss, inside the 20% that the model must meet against the transistors, so the AC response is used at every code and corner. The runs were `signoff sim signoff/rudi.toml characterise --corner tt` and `RUDI_CHARACTERISE_CHECK=yes signoff sim signoff/rudi.toml characterise --corner ss`. The lane bench measured transient eyes of 513 mV and 0.92 UI at tt (code 11) and 638 mV and 0.90 UI at ss on the same channel. The error grows where the CTLE limits more, as at ss, where the single pulse peaks 18% below its small-signal height.
+The gain was checked against single transient pulses from a steady 0 (a copy of the `pulse_tran` deck, 10 ps maximum step) on the long channel at ss, on the netlist of commit 4377ba7:
 
-Note that the small-signal response holds only where the CTLE stays linear. The measured steady-0 level against the linear one (minus half the sum of the pulse's cursors) shows how far a code is in compression (tt):
+| Code (schematic, ss, long channel) | Small-signal peak | Large-signal gain | Scaled peak | Transient peak | Transient over small-signal peak |
+|---|---|---|---|---|---|
+| 5 | 1071.0 mV | 0.709 | 758.9 mV | 759.7 mV | 0.709 |
+| 9 | 972.2 mV | 0.871 | 846.4 mV | 857.2 mV | 0.882 |
+| 12 | 906.4 mV | 0.956 | 867.0 mV | 844.0 mV | 0.931 |
 
-| Code | Long, steady-0 level | Long, linear level | Short, steady-0 level | Short, linear level |
+The compression of the main cursor follows the compression of the steady levels within 3% from code 5 to code 12. The tall linear eyes of the low codes shrink most, so the chosen code can move up by one.
+
+Applied to the parameter files of lane_long at commit 4377ba7 (`build/bin/rudi_link eye` at the lane's trained codes), the gain gives these model eyes against the transistor lane:
+
+| Figure (schematic, lane_long at commit 4377ba7) | tt, code 10 | ss, code 9 | ff, code 12 |
+|---|---|---|---|
+| Large-signal gain | 0.917 | 0.871 | 0.970 |
+| Lane eye | 471.5 mV, 0.88 UI | 698.9 mV, 0.90 UI | 376.5 mV, 0.90 UI |
+| Model eye, small-signal pulse | 537.2 mV, 0.82 UI | 848.9 mV, 0.80 UI | 389.4 mV, 0.87 UI |
+| Model eye, scaled pulse | 492.8 mV, 0.89 UI | 737.8 mV, 0.90 UI | 377.8 mV, 0.92 UI |
+| Height error, scaled pulse | 4.5% | 5.6% | 0.3% |
+
+The transient check (`RUDI_CHARACTERISE_CHECK=yes`) still compares the recorded pulse of the chosen code with a transient pulse through the same deck.
+
+The gain shows how far each code is in compression. It falls from about 1 at code 15 to between 0.52 and 0.63 at code 0, where the small-signal steady-0 level is about twice the measured one. The figures below come from the AC decks and operating points of lane_long and lane_short at commit 4377ba7, on the schematic:
+
+| Code | Long, tt | Long, ss | Long, ff | Short, tt |
 |---|---|---|---|---|
-| 0 | −642 mV | −1129 mV | −642 mV | −1156 mV |
-| 3 | −629 mV | −937 mV | −631 mV | −959 mV |
-| 6 | −582 mV | −732 mV | −589 mV | −749 mV |
-| 10 | −428 mV | −462 mV | −439 mV | −473 mV |
-| 15 | −149 mV | −144 mV | −154 mV | −149 mV |
-
-Below about code 9 the steady levels are compressed by 10 to 45%, so the pulses of those codes overstate the eye. The short channel's tallest linear eye is at code 0 (1583 mV against about 1.1 V of real swing), which the lane bench on transistors does not reach. The transient check was not repeated on the short channel.
+| 0 | 0.566 | 0.521 | 0.629 | 0.547 |
+| 3 | 0.667 | 0.621 | 0.734 | 0.648 |
+| 6 | 0.789 | 0.754 | 0.840 | 0.773 |
+| 9 | 0.890 | 0.871 | 0.921 | 0.881 |
+| 10 | 0.917 | 0.903 | 0.940 | 0.910 |
+| 12 | 0.959 | 0.956 | 0.970 | 0.956 |
+| 15 | 1.000 | 1.018 | 0.998 | 1.000 |
 
 ## Noise
 
@@ -128,3 +142,5 @@ The start-path run at code 32 now goes on through bit 127 and 40 ring cycles, ab
 **Start path moved off code 512.** At the DCO anchor, code 512, the ring in the whole receiver slowed by about 1000 ppm at the start and took more than 40 cycles to recover, unlike the trained codes and unlike the DCO path at the same code. Its first cycles would have given the model a drift that the lane does not have. The start path runs at code 516, where a copy of the same deck settles as the lane does (see Lane bench, Failures met).
 
 **Slicer noise from a held clock.** A noise analysis of one slicer with its clock tied high gave 47 mV rms input-referred to 10 GHz. Its operating point is the latched state, not the integration, so the approach was dropped and the record holds the noise at the slicer inputs alone.
+
+**Small-signal pulse in compression.** The model eye was 21.5% taller than the lane's at ss (lane_long at commit 4377ba7), because the AC pulse carries the CTLE's small-signal gain where the lane drives it into compression. A transient pulse from a steady 0 at every code was tried first. On the long channel at ss it took 53 CPU seconds a code at a 10 ps maximum step, against about 120 s allowed for all 16 codes, and a 31 ps step still erred by up to 36 mV. Its model eye at code 9 was 785.9 mV against the lane's 698.9 mV, because a pulse that starts from the steady-0 level holds only the CTLE's recovery from that rail, and superposed it put the zeros after a run of ones about 100 mV below the lane's. The pulse is now the AC one scaled by the large-signal gain, which is symmetric and needs no extra run.
