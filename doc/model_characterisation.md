@@ -98,6 +98,21 @@ Applied to the parameter files of lane_long at commit 4377ba7 (`build/bin/rudi_l
 | Model eye, scaled pulse | 492.8 mV, 0.89 UI | 737.8 mV, 0.90 UI | 377.8 mV, 0.92 UI |
 | Height error, scaled pulse | 4.5% | 5.6% | 0.3% |
 
+With the scaled pulses the characterisation chooses code 11 at tt and code 10 at ss, one above the codes of the small-signal pulses, and the lane trains to them. The columns below are `signoff sim signoff/rudi.toml lane_long --corner C` on commit 93cf796, on the schematic:
+
+| Figure (schematic, lane_long) | tt | ss |
+|---|---|---|
+| Trained codes (CTLE, DCO band and code, start delay) | 11, 8, 578, 51 | 10, 12, 540, 61 |
+| Large-signal gain of the trained code | 0.940 | 0.903 |
+| Lane eye | 521.0 mV, 0.92 UI | 758.9 mV, 0.90 UI |
+| Model eye | 505.0 mV, 0.92 UI | 729.7 mV, 0.89 UI |
+| `model_eye_height_error_pct`, `model_eye_width_error_pct` | 3.07, 0.00 | 3.84, 1.11 |
+| `model_phase_error_ui` | 0.064 | 0.011 |
+| CPU of the CTLE responses | 90.5 s | 62.2 s |
+| `cpu_s` of the whole bench | 2163 | 2065 |
+
+Each lane run simulated 160 UI and judged 88 bits (bits 40 to 127) with no error.
+
 The transient check (`RUDI_CHARACTERISE_CHECK=yes`) still compares the recorded pulse of the chosen code with a transient pulse through the same deck.
 
 The gain shows how far each code is in compression. It falls from about 1 at code 15 to between 0.52 and 0.63 at code 0, where the small-signal steady-0 level is about twice the measured one. The figures below come from the AC decks and operating points of lane_long and lane_short at commit 4377ba7, on the schematic:
