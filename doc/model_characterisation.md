@@ -111,7 +111,9 @@ With the scaled pulses the characterisation chooses code 11 at tt and code 10 at
 | CPU of the CTLE responses | 90.5 s | 62.2 s |
 | `cpu_s` of the whole bench | 2163 | 2065 |
 
-Each lane run simulated 160 UI and judged 88 bits (bits 40 to 127) with no error.
+Each lane run simulated 159 to 160 UI and judged 88 bits (bits 40 to 127) with no error.
+
+On the short channel the tallest small-signal eye was at code 0, where the pulse overstated the real swing by almost a factor of 2. With the scaled pulses `signoff sim signoff/rudi.toml lane_short --corner tt` on commit 93cf796 chose code 5 (1000.4 mV against 1000.0 mV at code 4) and trained to band 8 code 578 and start delay 55. Its lane eye was 1084.6 mV and 0.97 UI against a model eye of 1019.3 mV and 0.98 UI, so `model_eye_height_error_pct` was 6.02 and `model_eye_width_error_pct` 1.03, against 42.04 and 34.74 at code 0 in the lane_short run of commit 4377ba7. The run judged 88 bits with no error, and `model_phase_error_ui` was 0.053.
 
 The transient check (`RUDI_CHARACTERISE_CHECK=yes`) still compares the recorded pulse of the chosen code with a transient pulse through the same deck.
 
