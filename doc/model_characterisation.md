@@ -98,22 +98,22 @@ Applied to the parameter files of lane_long at commit 4377ba7 (`build/bin/rudi_l
 | Model eye, scaled pulse | 492.8 mV, 0.89 UI | 737.8 mV, 0.90 UI | 377.8 mV, 0.92 UI |
 | Height error, scaled pulse | 4.5% | 5.6% | 0.3% |
 
-With the scaled pulses the characterisation chooses code 11 at tt and code 10 at ss, one above the codes of the small-signal pulses, and the lane trains to them. The columns below are `signoff sim signoff/rudi.toml lane_long --corner C` on commit 93cf796, on the schematic:
+With the scaled pulses the characterisation chooses code 11 at tt and code 10 at ss, one above the codes of the small-signal pulses, and code 12 at ff as before. The lane trains to them. The columns below are `signoff sim signoff/rudi.toml lane_long --corner C` on the schematic, with the benches and model of commit 93cf796:
 
-| Figure (schematic, lane_long) | tt | ss |
-|---|---|---|
-| Trained codes (CTLE, DCO band and code, start delay) | 11, 8, 578, 51 | 10, 12, 540, 61 |
-| Large-signal gain of the trained code | 0.940 | 0.903 |
-| Lane eye | 521.0 mV, 0.92 UI | 758.9 mV, 0.90 UI |
-| Model eye | 505.0 mV, 0.92 UI | 729.7 mV, 0.89 UI |
-| `model_eye_height_error_pct`, `model_eye_width_error_pct` | 3.07, 0.00 | 3.84, 1.11 |
-| `model_phase_error_ui` | 0.064 | 0.011 |
-| CPU of the CTLE responses | 90.5 s | 62.2 s |
-| `cpu_s` of the whole bench | 2163 | 2065 |
+| Figure (schematic, lane_long) | tt | ss | ff |
+|---|---|---|---|
+| Trained codes (CTLE, DCO band and code, start delay) | 11, 8, 578, 51 | 10, 12, 540, 61 | 12, 3, 528, 57 |
+| Large-signal gain of the trained code | 0.940 | 0.903 | 0.970 |
+| Lane eye | 521.0 mV, 0.92 UI | 758.9 mV, 0.90 UI | 376.5 mV, 0.90 UI |
+| Model eye | 505.0 mV, 0.92 UI | 729.7 mV, 0.89 UI | 377.8 mV, 0.92 UI |
+| `model_eye_height_error_pct`, `model_eye_width_error_pct` | 3.07, 0.00 | 3.84, 1.11 | 0.35, 2.22 |
+| `model_phase_error_ui` | 0.064 | 0.011 | 0.037 |
+| CPU of the CTLE responses | 90.5 s | 62.2 s | 106.0 s |
+| `cpu_s` of the whole bench | 2163 | 2065 | 2640 |
 
 Each lane run simulated 159 to 160 UI and judged 88 bits (bits 40 to 127) with no error.
 
-On the short channel the tallest small-signal eye was at code 0, where the pulse overstated the real swing by almost a factor of 2. With the scaled pulses `signoff sim signoff/rudi.toml lane_short --corner tt` on commit 93cf796 chose code 5 (1000.4 mV against 1000.0 mV at code 4) and trained to band 8 code 578 and start delay 55. Its lane eye was 1084.6 mV and 0.97 UI against a model eye of 1019.3 mV and 0.98 UI, so `model_eye_height_error_pct` was 6.02 and `model_eye_width_error_pct` 1.03, against 42.04 and 34.74 at code 0 in the lane_short run of commit 4377ba7. The run judged 88 bits with no error, and `model_phase_error_ui` was 0.053.
+On the short channel the tallest small-signal eye was at code 0, where the pulse overstated the real swing by almost a factor of 2. With the scaled pulses `signoff sim signoff/rudi.toml lane_short --corner tt`, with the same benches and model, chose code 5 (1000.4 mV against 1000.0 mV at code 4) and trained to band 8 code 578 and start delay 55. Its lane eye was 1084.6 mV and 0.97 UI against a model eye of 1019.3 mV and 0.98 UI, so `model_eye_height_error_pct` was 6.02 and `model_eye_width_error_pct` 1.03, against 42.04 and 34.74 at code 0 in the lane_short run of commit 4377ba7. The run judged 88 bits with no error, and `model_phase_error_ui` was 0.053.
 
 The transient check (`RUDI_CHARACTERISE_CHECK=yes`) still compares the recorded pulse of the chosen code with a transient pulse through the same deck.
 
