@@ -51,13 +51,25 @@ def drive(deck, net, levels):
              f"X{net} {net}_in 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
 
 
-def drive_bus(deck, name, width, schedule):
-    """Drive name{width-1}..name0 from buffers; schedule is a list of (time, value)."""
+def tie(deck, net, bit):
+    """Hold net at a logic level from its own kit tie cell."""
+    outputs = f"{net} {net}_lo" if bit else f"{net}_hi {net}"
+    deck.add(f"X{net} 0 0 vlogic vlogic {outputs} sky130_fd_sc_hd__conb_1")
+
+
+def drive_bus(deck, name, width, schedule, held=True):
+    """Drive name{width-1}..name0 from buffers; schedule is a list of (time, value).
+
+    With held, a bit that keeps one level through the run comes from a tie cell instead.
+    """
     for _, value in schedule:
         decks.code_bits(value, width)
     for bit in range(width):
         levels = [(time, (value >> bit) & 1) for time, value in schedule]
-        drive(deck, f"{name}{bit}", levels)
+        if held and len({level for _, level in levels}) == 1:
+            tie(deck, f"{name}{bit}", levels[0][1])
+        else:
+            drive(deck, f"{name}{bit}", levels)
 
 
 def path_deck(setup, title, plan):
@@ -80,12 +92,18 @@ def path_deck(setup, title, plan):
                  f"Vdd_step vdd_a vdd_base pwl(0 0 {time:.6g} 0 {time + SUPPLY_RAMP:.6g} {size:.6g})",
                  "")
 
-    deck.add("* enables and codes through kit buffers")
+    # A held input costs a buffer's six transistors on every time step, so it is tied instead,
+    # unless a control line alters its source.
+    deck.add("* enables and codes through kit buffers, held inputs through tie cells")
+    controls = " ".join(plan.get("first", []) + plan.get("extra", [])).lower()
     for net in ("en_bias", "en_ctle", "en_clk", "arm", "force"):
-        drive(deck, net, plan["levels"][net])
-    drive_bus(deck, "dco_band", 4, plan["band"])
-    drive_bus(deck, "dco_code", 10, plan["code"])
-    drive_bus(deck, "sd_code", 7, plan["sd_code"])
+        levels = plan["levels"][net]
+        if len({level for _, level in levels}) == 1 and f"v{net} " not in controls:
+            tie(deck, net, levels[0][1])
+        else:
+            drive(deck, net, levels)
+    for name, width, key in (("dco_band", 4, "band"), ("dco_code", 10, "code"), ("sd_code", 7, "sd_code")):
+        drive_bus(deck, name, width, plan[key], held=f"v{name}" not in controls)
     deck.add("")
 
     wake = plan.get("wake")
@@ -133,6 +151,11 @@ def path_deck(setup, title, plan):
     decks.clock_loads(deck)
     deck.add("Cload_fire_logic fire 0 2.5f $ one standard-cell input")
 
+    # With iout on, the stop latch also has a released operating point, and which one ngspice finds
+    # depends on the deck. A settled start begins with the ring held, so clamp it as the lane deck does.
+    if plan["levels"]["en_bias"][0][1]:
+        deck.add("", "* ring held for the operating point", ".ic v(xring.hold)={vdd} v(xring.ylatch)=0")
+
     deck.add(*plan.get("before", []))
     deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
                  first=plan.get("first", []))
@@ -145,6 +168,7 @@ EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
 WAKE_TIME = 4e-9
 START_BAND, START_CODE = 7, 512
+DIODE_UNITS = 34
 RUNNING = (12e-9, 20e-9)
 FREQUENCY_EXPONENT = 0.75
 CANDIDATE_MARGIN = 1.2
@@ -152,6 +176,10 @@ MAX_CANDIDATES = 2
 CODE_SETTLE = 4e-9
 CODE_WINDOW = 7e-9
 LOW_WINDOW = 8e-9
+# The dco bench fits one period to the four data clocks, so its windows hold at least one period
+# of every clock from 460 MHz (4.5 ns) and 400 MHz (5 ns at code 0).
+PHASE_WINDOW = 4.5e-9
+PHASE_LOW_WINDOW = 5e-9
 BAND_SETTLE = 12e-9
 JUMP_SETTLE = 16e-9
 BAND0_END = 30e-9
@@ -301,30 +329,25 @@ def mhz(value):
     return f"{value / 1e6:.4f}"
 
 
-# DAC current of every band at a temperature, then the ring started there at band 7
+# band 7 started at a temperature, and the DAC current of every band from its held current
 def survey_and_start_away(bench, other, tstop=RUNNING[1], restarts=()):
-    """restarts holds (prefix, control lines, tstop) of further starts in the same deck."""
-    sweeps = []
-    for upper in range(4):
-        sweeps += [f"alter vdco_band2 dc = {bench.vdd * (upper & 1):g}",
-                   f"alter vdco_band3 dc = {bench.vdd * (upper >> 1):g}",
-                   f"dc vdco_band0 0 {bench.vdd:g} {bench.vdd:g} vdco_band1 0 {bench.vdd:g} {bench.vdd:g}",
-                   f"wrdata survey_dc{upper}.txt xdac:iout#branch"]
-    sweeps += [f"alter vdco_band{bit} dc = {bench.vdd * ((START_BAND >> bit) & 1):g}" for bit in range(4)]
+    """restarts holds (prefix, control lines, tstop) of further starts in the same deck.
+
+    The DAC's input diode has DIODE_UNITS - band units, so the current of band b is the held current of band 7
+    times (DIODE_UNITS - 7) / (DIODE_UNITS - b). DC sweeps of every band agreed with this within 0.13% at tt, ss
+    and ff, and cost about 55 s of CPU a run, because every point needs gmin stepping.
+    """
     plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], tstop, start_writes("temp"), temp=other)
-    plan["first"] += sweeps
     for prefix, changes, end in restarts:
         bench.restart(plan, prefix, changes, end)
-    bench.run("dco_temp", plan, f"RUDI DCO path at {other:g} C, DAC current of every band, then a start at band "
-              f"{START_BAND} code {START_CODE}")
+    bench.run("dco_temp", plan, f"RUDI DCO path at {other:g} C, a start at band {START_BAND} code {START_CODE}")
 
-    current = {}
-    for upper in range(4):
-        rows = np.loadtxt(os.path.join(bench.workdir, f"survey_dc{upper}.txt"), ndmin=2)
-        if rows.shape[0] != 4:
-            raise BenchError(f"survey_dc{upper}.txt holds {rows.shape[0]} rows, not 4")
-        for lower in range(4):
-            current[4 * upper + lower] = abs(rows[lower, 1])
+    rows = np.loadtxt(os.path.join(bench.workdir, "temp_iout.txt"), ndmin=2)
+    if rows.shape[0] < 1 or rows[0, 0] != 0:
+        raise BenchError("temp_iout.txt does not begin at the operating point")
+    held = abs(rows[0, 1])
+    log(f"band {START_BAND} code {START_CODE}: DAC current {held * 1e6:.2f} uA in the operating point, ring held")
+    current = {band: held * (DIODE_UNITS - START_BAND) / (DIODE_UNITS - band) for band in range(16)}
     running = bench.measure("frequency", "--clock", "temp_clock.txt", "--windows",
                             f"{RUNNING[0]:.6g}:{RUNNING[1]:.6g}", "--threshold", bench.vdd / 2)
     return current, running["frequency_hz_0"]
@@ -334,7 +357,7 @@ def candidate_bands(current, frequency):
     """Bands whose code-512 frequency, scaled from band 7 by current to the 0.75 power, lies near 500 MHz."""
     estimate = {band: frequency * (current[band] / current[START_BAND]) ** FREQUENCY_EXPONENT for band in current}
     for band in sorted(current):
-        log(f"band {band} code {START_CODE}: DAC current {current[band] * 1e6:.2f} uA, "
+        log(f"band {band} code {START_CODE}: DAC current about {current[band] * 1e6:.2f} uA, "
             f"about {estimate[band] / 1e6:.0f} MHz")
     ranked = sorted(current, key=lambda band: abs(estimate[band] / TARGET_HZ - 1))
     near = [band for band in ranked if 1 / CANDIDATE_MARGIN <= estimate[band] / TARGET_HZ <= CANDIDATE_MARGIN]
@@ -371,15 +394,15 @@ def table_schedule(bands):
     schedule = Schedule(best, START_CODE, START_END)
     schedule.points.append(("running", STEADY_AFTER, START_END))
     for band in bands[1:] + [best]:
-        schedule.hold(band, 0, LOW_WINDOW, BAND_SETTLE)
-        schedule.hold(band, 1023, CODE_WINDOW, JUMP_SETTLE)
+        schedule.hold(band, 0, PHASE_LOW_WINDOW, BAND_SETTLE)
+        schedule.hold(band, 1023, PHASE_WINDOW, JUMP_SETTLE)
     for low, high in CARRIES:
-        schedule.hold(best, low, CODE_WINDOW, JUMP_SETTLE)
-        schedule.hold(best, high, CODE_WINDOW, CARRY_SETTLE)
+        schedule.hold(best, low, PHASE_WINDOW, JUMP_SETTLE)
+        schedule.hold(best, high, PHASE_WINDOW, CARRY_SETTLE)
 
     step = schedule.time
     schedule.time += SUPPLY_RAMP
-    schedule.hold(best, CARRIES[-1][1], CODE_WINDOW, SUPPLY_SETTLE, label="supply_step")
+    schedule.hold(best, CARRIES[-1][1], PHASE_WINDOW, SUPPLY_SETTLE, label="supply_step")
     return schedule, (step, SUPPLY_STEP)
 
 
@@ -406,16 +429,16 @@ def dco_bench():
               f"{' '.join(map(str, bands))}, a supply step, and the start again 10 C away and "
               f"{SUPPLY_STEP * 1e3:g} mV higher")
 
-    values = bench.measure("frequency", "--clock", "table_clock.txt", "--windows", schedule.windows(),
-                           "--allow-stopped", "--threshold", bench.vdd / 2)
+    values = bench.measure("phase-frequency", "--clock", "table_clocks.txt", "--phases", 4, "--windows",
+                           schedule.windows(), "--allow-stopped", "--threshold", bench.vdd / 2)
     frequency, edges = {}, {}
     for index, (label, begin, end) in enumerate(schedule.points):
         frequency[label] = values[f"frequency_hz_{index}"]
         edges[label] = int(values[f"edges_{index}"])
         drift = values[f"drift_ppm_{index}"]
+        trend = f", {drift:+.0f} ppm from the first half to the second" if edges[label] >= 3 else ""
         log(f"{label} from {begin * 1e9:.1f} to {end * 1e9:.1f} ns: {frequency[label] / 1e6:.4f} MHz, "
-            f"{edges[label]} edges" + (f", {drift:+.0f} ppm from the first half to the second" if edges[label] >= 3
-                                       else ""))
+            f"{edges[label]} edges of four clocks{trend}")
 
     # bands that hold 500 MHz, frequencies and steps at the carries
     holding = [band for band in bands if 0 < frequency[(band, 0)] <= TARGET_HZ <= frequency[(band, 1023)]]
@@ -639,10 +662,8 @@ def table_bench():
 
 
 # records of the model parameter file, from one deck with three starts
-RECORD_CYCLES = 40
-RECORD_LATENCY = 8e-9
-RECORD_PERIOD = 2.1e-9
-RECORD_SETTLED = 5
+# From 36 ns the frequency is within 50 ppm of its value at 100 ns (tt, ss and ff).
+ANCHOR_WINDOW = (36e-9, 41e-9)
 
 
 def record_points(band, code, table_bands):
@@ -664,19 +685,21 @@ def record_points(band, code, table_bands):
     return points
 
 
-def model_records(band, code, table_bands=None):
-    """Records dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle.
+def model_records(band, code, table_bands=None, extra_bands=()):
+    """Records dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c and start_slope_ps_per_c.
 
-    Runs one deck in $SIGNOFF_DIR: a start at band and code through the wakedet input edge, 40 cycles
-    and a settled window, then codes 0, 512 and 1023 of table_bands (default the band and its
-    neighbours). Two more starts follow in the same deck, 10 C away and with the supply 10 mV higher.
+    Runs one deck in $SIGNOFF_DIR: a start at band and code through the wakedet input edge and a settled
+    window, then the given code of each of extra_bands, then codes 0, 512 and 1023 of table_bands (default
+    the band and its neighbours). Two more starts follow in the same deck, 10 C away and with the supply
+    10 mV higher. The start_cycle records come from the start-path run in the whole receiver.
     """
     bench = PathBench(PATH_BLOCKS)
     table_bands = table_bands if table_bands is not None else [b for b in (band - 1, band, band + 1) if 0 <= b < 16]
-    running_end = WAKE_TIME + RECORD_LATENCY + (RECORD_CYCLES + 1 + RECORD_SETTLED) * RECORD_PERIOD
-    schedule = Schedule(band, code, running_end)
-    schedule.points.append(("settled", running_end - RECORD_SETTLED * RECORD_PERIOD, running_end))
+    schedule = Schedule(band, code, ANCHOR_WINDOW[1])
     previous = band
+    for extra in extra_bands:
+        schedule.hold(extra, code, CODE_WINDOW, BAND_SETTLE)
+        previous = extra
     for table_band, table_code in record_points(band, code, table_bands):
         schedule.hold(table_band, table_code, LOW_WINDOW if table_code == 0 else CODE_WINDOW,
                       BAND_SETTLE if table_band != previous else CODE_SETTLE)
@@ -689,19 +712,18 @@ def model_records(band, code, table_bands=None):
     bench.restart(plan, "records_supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
     bench.run("dco_records", plan, f"RUDI DCO path records, band {band} code {code}, then two more starts")
 
+    anchor = bench.measure("phase-frequency", "--clock", "records_clocks.txt", "--phases", 4, "--windows",
+                           f"{ANCHOR_WINDOW[0]:.6g}:{ANCHOR_WINDOW[1]:.6g}", "--threshold", bench.vdd / 2)
     values = bench.measure("frequency", "--clock", "records_clock.txt", "--windows", schedule.windows(),
                            "--allow-stopped", "--threshold", bench.vdd / 2)
-    records = [f"dco {band} {code} {values['frequency_hz_0']:.9g}"]
-    for index, ((table_band, table_code), _, _) in enumerate(schedule.points[1:], start=1):
+    records = [f"dco {band} {code} {anchor['frequency_hz_0']:.9g}"]
+    for index, ((table_band, table_code), _, _) in enumerate(schedule.points):
         if values[f"frequency_hz_{index}"] > 0:
             records.append(f"dco {table_band} {table_code} {values[f'frequency_hz_{index}']:.9g}")
         else:
             log(f"band {table_band} code {table_code} gives no clock and has no dco record")
 
     start = bench.latency("records", reference="records_other")
-    cycles = bench.measure("cycles", "--clock", "records_clock.txt", "--after", start["crossing_s"],
-                           "--cycles", RECORD_CYCLES, "--settled",
-                           f"{schedule.points[0][1]:.6g}:{schedule.points[0][2]:.6g}", "--threshold", bench.vdd / 2)
     supply = bench.steady("records_supply", "records")
     supply_slope = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
     away = bench.steady("records_other", "records")
@@ -714,7 +736,6 @@ def model_records(band, code, table_bands=None):
     records += [f"dco_supply_ppm_per_mv {supply_slope['relative_ppm']:.4g}",
                 f"dco_temp_ppm_per_c {temp_slope['relative_ppm']:.4g}",
                 f"start_slope_ps_per_c {latency_slope['slope']:.4g}"]
-    records += [f"start_cycle {k} {cycles[f'ratio_{k}']:.7f}" for k in range(1, RECORD_CYCLES + 1)]
     log(f"records deck: ngspice CPU time {cpu_seconds():.0f} s in this process so far")
     return records
 

@@ -52,6 +52,41 @@ std::vector<double> edges_after(const std::vector<double>& edges, double after, 
     return later;
 }
 
+// Sums of a common least-squares period over the edges of each phase inside a window
+struct PhaseSums {
+    double covariance = 0.0;
+    double variance = 0.0;
+    int edges = 0;
+    int intervals = 0;
+};
+
+PhaseSums phase_sums(const std::vector<std::vector<double>>& phases, double from, double to)
+{
+    PhaseSums sums;
+    for (const std::vector<double>& edges : phases) {
+        std::vector<double> inside;
+        for (double edge : edges)
+            if (edge >= from && edge <= to)
+                inside.push_back(edge);
+        sums.edges += static_cast<int>(inside.size());
+        if (inside.size() < 2)
+            continue;
+        double count = static_cast<double>(inside.size());
+        double mean_index = 0.5 * (count - 1.0);
+        double mean_value = 0.0;
+        for (double edge : inside)
+            mean_value += edge;
+        mean_value /= count;
+        for (size_t i = 0; i < inside.size(); ++i) {
+            double index = static_cast<double>(i) - mean_index;
+            sums.covariance += index * (inside[i] - mean_value);
+            sums.variance += index * index;
+        }
+        sums.intervals += static_cast<int>(inside.size()) - 1;
+    }
+    return sums;
+}
+
 }  // namespace
 
 std::vector<double> rising_edges(const Waveform& wave, int vector, double threshold)
@@ -88,6 +123,31 @@ FrequencyFit fit_frequency(const std::vector<double>& edges, double from, double
     fit_line(inside, 0, middle + 1, first_period, intercept);
     fit_line(inside, middle, inside.size(), second_period, intercept);
     fit.drift_ppm = (first_period / second_period - 1.0) * 1e6;
+    return fit;
+}
+
+FrequencyFit fit_phase_frequency(const std::vector<std::vector<double>>& phases, double from, double to)
+{
+    if (phases.empty())
+        throw InputError("no phases to fit");
+    if (!(to > from))
+        throw InputError("window " + text(from) + " to " + text(to) + " s is empty");
+    PhaseSums all = phase_sums(phases, from, to);
+    if (all.intervals < 2)
+        throw MeasureError("only " + std::to_string(all.intervals) + " periods in " + std::to_string(all.edges) +
+                           " rising edges of " + std::to_string(phases.size()) + " phases between " + text(from) +
+                           " and " + text(to) + " s");
+
+    FrequencyFit fit;
+    fit.edges = all.edges;
+    fit.frequency = all.variance / all.covariance;
+
+    // Compare the two halves of the window where each holds a period
+    double middle = 0.5 * (from + to);
+    PhaseSums first = phase_sums(phases, from, middle);
+    PhaseSums second = phase_sums(phases, middle, to);
+    if (first.intervals > 0 && second.intervals > 0)
+        fit.drift_ppm = (first.covariance / first.variance / (second.covariance / second.variance) - 1.0) * 1e6;
     return fit;
 }
 

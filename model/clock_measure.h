@@ -19,6 +19,10 @@ struct FrequencyFit {
 
 FrequencyFit fit_frequency(const std::vector<double>& edges, double from, double to);
 
+// Frequency from one common period through the edges of several phases inside a window, each phase with
+// its own offset, so a fixed skew between the phases does not bias it
+FrequencyFit fit_phase_frequency(const std::vector<std::vector<double>>& phases, double from, double to);
+
 // Periods of the first count cycles that start after a time
 std::vector<double> cycle_periods(const std::vector<double>& edges, double after, int count);
 

@@ -50,6 +50,8 @@ const char* usage_text =
     "  rudi_measure stats --values VALUES.txt\n"
     "  rudi_measure frequency --clock CK.txt --windows T0:T1[,T2:T3..] [--vector 0] [--threshold V]"
     " [--allow-stopped]\n"
+    "  rudi_measure phase-frequency --clock CKS.txt --windows T0:T1[,T2:T3..] --phases N [--threshold V]"
+    " [--allow-stopped]\n"
     "  rudi_measure cycles --clock CK.txt --after T --cycles N --settled T0:T1 [--vector 0] [--threshold V]\n"
     "  rudi_measure ppm --clock CK.txt --after T --reference REF.txt --reference-after T --cycles N"
     " [--vector 0] [--threshold V]\n"
@@ -607,6 +609,41 @@ Figures run_frequency(const Options& options)
     return figures;
 }
 
+Figures run_phase_frequency(const Options& options)
+{
+    rudi::Waveform clocks = rudi::read_wrdata(options.text("clock"));
+    int count = options.integer("phases");
+    double threshold = options.number("threshold", 0.5 * clocks.max_value());
+    if (count < 1 || count > static_cast<int>(clocks.vectors.size()))
+        throw rudi::InputError(clocks.source + ": --phases " + std::to_string(count) + " but it holds " +
+                               std::to_string(clocks.vectors.size()) + " vectors");
+    std::vector<std::vector<double>> phases;
+    for (int k = 0; k < count; ++k)
+        phases.push_back(rudi::rising_edges(clocks, k, threshold));
+    auto list = windows("windows", options.text("windows"));
+    bool allow_stopped = options.has("allow-stopped");
+
+    Figures figures;
+    for (size_t i = 0; i < list.size(); ++i) {
+        std::string index = std::to_string(i);
+        rudi::FrequencyFit fit;
+        try {
+            fit = rudi::fit_phase_frequency(phases, list[i].first, list[i].second);
+        } catch (const rudi::MeasureError& error) {
+            if (!allow_stopped)
+                throw;
+            std::cerr << "phase-frequency: window " << index << ": " << error.what() << '\n';
+            for (const std::vector<double>& edges : phases)
+                for (double edge : edges)
+                    fit.edges += edge >= list[i].first && edge <= list[i].second;
+        }
+        figures.emplace_back("frequency_hz_" + index, real_text(fit.frequency));
+        figures.emplace_back("edges_" + index, integer_text(fit.edges));
+        figures.emplace_back("drift_ppm_" + index, real_text(fit.drift_ppm));
+    }
+    return figures;
+}
+
 Figures run_cycles(const Options& options)
 {
     rudi::Waveform clock;
@@ -952,6 +989,9 @@ int main(int argc, char** argv)
         } else if (command == "frequency") {
             figures = run_frequency(
                 Options(argc, argv, {"clock", "windows", "vector", "threshold"}, {"allow-stopped"}));
+        } else if (command == "phase-frequency") {
+            figures = run_phase_frequency(
+                Options(argc, argv, {"clock", "windows", "phases", "threshold"}, {"allow-stopped"}));
         } else if (command == "cycles") {
             figures = run_cycles(
                 Options(argc, argv, {"clock", "after", "cycles", "settled", "vector", "threshold"}, {}));

@@ -105,6 +105,63 @@ void frequency_too_few_edges()
     check_throws<InputError>([&] { rudi::fit_frequency(edges, 4e-9, 4e-9); }, "is empty", "empty window");
 }
 
+// Four phases a quarter period apart, each with its own skew in seconds
+std::vector<std::vector<double>> skewed_phases(double start, double period, int count, const std::vector<double>& skew)
+{
+    std::vector<std::vector<double>> phases;
+    for (size_t k = 0; k < skew.size(); ++k) {
+        std::vector<double> edges;
+        for (int i = 0; i < count; ++i)
+            edges.push_back(start + skew[k] + (static_cast<double>(k) / skew.size() + i) * period);
+        phases.push_back(edges);
+    }
+    return phases;
+}
+
+void phase_frequency_ignores_skew()
+{
+    // 500 MHz in a 4.5 ns window, which a line through the merged edges would read off by the skew
+    std::vector<std::vector<double>> phases = skewed_phases(10e-9, 2e-9, 10, {0.0, 0.7e-12, -0.5e-12, 0.3e-12});
+    rudi::FrequencyFit fit = rudi::fit_phase_frequency(phases, 12.1e-9, 16.6e-9);
+    check_near(fit.frequency, 500e6, 1e-3, "frequency");
+    check(fit.edges == 9, "edges " + std::to_string(fit.edges));
+    check_near(fit.drift_ppm, 0.0, 1e-6, "drift_ppm");
+
+    // The same phases in the other order give the same frequency
+    std::vector<std::vector<double>> reversed(phases.rbegin(), phases.rend());
+    check_near(rudi::fit_phase_frequency(reversed, 12.1e-9, 16.6e-9).frequency, 500e6, 1e-3, "reversed");
+}
+
+void phase_frequency_drift_sign()
+{
+    // Each phase follows the same period that shortens or lengthens
+    std::vector<double> rising = edge_train(0.0, 2.0e-9, 11, 2.01e-9, 3.0);
+    std::vector<double> falling = edge_train(0.0, 2.0e-9, 11, 1.99e-9, 3.0);
+    std::vector<std::vector<double>> up, down;
+    for (int k = 0; k < 4; ++k) {
+        up.push_back(rising);
+        down.push_back(falling);
+        for (double& edge : up.back())
+            edge += k * 0.5e-9;
+        for (double& edge : down.back())
+            edge += k * 0.5e-9;
+    }
+    double first = rudi::fit_phase_frequency(up, 0.0, 18e-9).drift_ppm;
+    double second = rudi::fit_phase_frequency(down, 0.0, 18e-9).drift_ppm;
+    check(first > 100.0, "drift of a rising frequency " + std::to_string(first));
+    check(second < -100.0, "drift of a falling frequency " + std::to_string(second));
+}
+
+void phase_frequency_too_few_edges()
+{
+    // One edge in each of three phases holds no period
+    std::vector<std::vector<double>> phases = skewed_phases(0.0, 3e-9, 4, {0.0, 0.0, 0.0});
+    check_throws<MeasureError>([&] { rudi::fit_phase_frequency(phases, 0.5e-9, 3.2e-9); }, "only 0 periods",
+                               "one edge a phase");
+    check_throws<InputError>([&] { rudi::fit_phase_frequency(phases, 2e-9, 2e-9); }, "is empty", "empty window");
+    check_throws<InputError>([] { rudi::fit_phase_frequency({}, 0.0, 1e-9); }, "no phases", "no phases");
+}
+
 // Start cases
 
 void periods_of_first_cycles()
@@ -284,6 +341,34 @@ void tool_edgefit_four_clocks()
     check_near(figure(run, "edges"), 15.0, 0.0, "edges");
 }
 
+void tool_phase_frequency()
+{
+    // Four clocks a quarter period apart at 400 MHz, the third 1 ps late, and a stop after 30 ns
+    Waveform clocks;
+    clocks.source = "clocks";
+    for (int k = 0; k < 4; ++k) {
+        Waveform one = sine_clock(400e6, 5e-9 + k * 0.625e-9 + (k == 2 ? 1e-12 : 0.0), 30e-9, 5e-12);
+        clocks.time = one.time;
+        clocks.vectors.push_back(one.vectors[0]);
+    }
+    write_wave(work_dir + "phase_clocks.txt", clocks);
+    std::string common = "phase-frequency --clock " + work_dir + "phase_clocks.txt --phases 4 --windows ";
+    ToolRun run = tool.run(common + "10e-9:14.5e-9");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "frequency_hz_0"), 400e6, 40.0, "frequency_hz_0");
+    check_near(figure(run, "edges_0"), 8.0, 0.0, "edges_0");
+
+    // A stopped window fails unless it is allowed, and then reads 0
+    tool.check_fails(common + "31e-9:40e-9", 3, "only 0 periods");
+    run = tool.run(common + "10e-9:14.5e-9,31e-9:40e-9 --allow-stopped");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "frequency_hz_1"), 0.0, 0.0, "frequency of a stopped window");
+    tool.check_fails("phase-frequency --clock " + work_dir + "phase_clocks.txt --phases 5 --windows 10e-9:14.5e-9",
+                     2, "holds 4 vectors");
+    tool.check_fails("phase-frequency --clock " + cases_dir + "clock_garbled.txt --phases 1 --windows 0:1", 2,
+                     "clock_garbled.txt:3:");
+}
+
 void tool_ppm_same_cycles()
 {
     // Two starts 10 mV apart: 500 MHz and 500.1 MHz, the second starting 2 ps later
@@ -357,6 +442,9 @@ int main()
         {"frequency_window_picks_edges", frequency_window_picks_edges},
         {"frequency_drift_sign", frequency_drift_sign},
         {"frequency_too_few_edges", frequency_too_few_edges},
+        {"phase_frequency_ignores_skew", phase_frequency_ignores_skew},
+        {"phase_frequency_drift_sign", phase_frequency_drift_sign},
+        {"phase_frequency_too_few_edges", phase_frequency_too_few_edges},
         {"periods_of_first_cycles", periods_of_first_cycles},
         {"ppm_both_orders", ppm_both_orders},
         {"latency_rising_crossing_only", latency_rising_crossing_only},
@@ -369,6 +457,7 @@ int main()
         {"tool_stopped_clock", tool_stopped_clock},
         {"tool_slope_and_latency", tool_slope_and_latency},
         {"tool_edgefit_four_clocks", tool_edgefit_four_clocks},
+        {"tool_phase_frequency", tool_phase_frequency},
         {"tool_ppm_same_cycles", tool_ppm_same_cycles},
         {"tool_settle_until", tool_settle_until},
         {"tool_bad_inputs", tool_bad_inputs},

@@ -292,22 +292,22 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 ## Testbenches on the DCO path
 
-Two command benches, `dco` and `sleep`, and the table target `make dco_table` simulate the DCO path alone, written by `benches/dco_path.py`. The path deck holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as they are connected in the top, on one analog supply written `{vdd}`. The CTLE is there as the load on ib_ctle, with its inputs at the transmitter's idle common mode (1.2 V behind 50 Ω a side) and its outputs on the top's wire capacitance. The wakedet inputs are driven by a differential step behind 500 Ω a side (about the CTLE's output resistance) at a 1.45 V common mode, from −60 mV to +40 mV in 100 ps. The clocks carry the loads of the lane's DCO deck (28 fF on each ck_d and ck_e, 110 fF on ck_ret and clk_div), and the top's wire capacitors are on fire, start, iout and the phases. Every logic input (en_bias, en_ctle, en_clk, arm, force, band, code and sd_code) comes from a sky130_fd_sc_hd__buf_2 fed by a PWL source with 50 ps edges, so band and code can step within one run. The DAC output current is recorded by ngspice's `.probe` on the iout pin of the dco_dac instance.
+Two command benches, `dco` and `sleep`, and the table target `make dco_table` simulate the DCO path alone, written by `benches/dco_path.py`. The path deck holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as they are connected in the top, on one analog supply written `{vdd}`. The CTLE is there as the load on ib_ctle, with its inputs at the transmitter's idle common mode (1.2 V behind 50 Ω a side) and its outputs on the top's wire capacitance. The wakedet inputs are driven by a differential step behind 500 Ω a side (about the CTLE's output resistance) at a 1.45 V common mode, from −60 mV to +40 mV in 100 ps. The clocks carry the loads of the lane's DCO deck (28 fF on each ck_d and ck_e, 110 fF on ck_ret and clk_div), and the top's wire capacitors are on fire, start, iout and the phases. Every logic input (en_bias, en_ctle, en_clk, arm, force, band, code and sd_code) that changes within a run comes from a sky130_fd_sc_hd__buf_2 fed by a PWL source with 50 ps edges, so band and code can step within one run. An input that holds one level through the run, and whose source no control line alters, comes from its own sky130_fd_sc_hd__conb_1 tie cell instead. A buffer adds six transistors to every time step, and tying the held inputs made the settled deck of the sleep bench 14% cheaper with the same figures. The DAC output current is recorded by ngspice's `.probe` on the iout pin of the dco_dac instance.
 
 Every run uses the lane's simulator settings (Gear integration, reltol 1e-3, 20 ps largest step), because the ring frequency depends on them by up to 0.1%: at tt, band 7, code 512 a 20 ps step gave 504.26 MHz, no step limit 503.55 MHz and trapezoidal integration 504.89 MHz. The DCO figures are therefore those that the lane decks reproduce, not an absolute frequency. All figures here are schematic figures.
 
 ### Start sequence
 
-A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
+A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. With iout on, the ring's stop latch has a second, released operating point, so the deck clamps it set with `.ic v(xring.hold)={vdd} v(xring.ylatch)=0`, as the lane deck does. A deck that wakes from SLEEP has iout off in its operating point and is not clamped. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
 
 ### The dco testbench
 
 `signoff sim signoff/rudi.toml dco --corner tt` runs two decks:
 
-1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512, for the frequency that chooses the bands. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It starts the ring at band 7, code 512, for the frequency that chooses the bands, and reads the DAC current of band 7 with the ring held from the operating point of that start. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
 2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz. Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
 
-The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
+The bands to measure are chosen from that start. The DAC's input diode has 34 − band units, so the current of band b is the held current of band 7 times 27 / (34 − b). The band 7 frequency 10 °C away is scaled to each band by that current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. DC sweeps of all sixteen bands agreed with the unit ratio within 0.13% at tt, ss and ff (tree 4377ba7), which moves the estimate by less than 0.1%, while the bands lie 2% to 4% apart. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
 
 The supply and temperature figures compare two starts, each from its own operating point, over the same four cycles of ck_d0 that follow 16 ns (12 ns after the wake step). The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt. From the fifth cycle on, every period is within 120 ppm of the settled one, and the error alternates in sign from cycle to cycle, so an even number of cycles is taken. A step within one run does not give the settled supply figure, because the DAC and bias relax for far longer than the window after it. The section on results below shows both.
 
@@ -344,7 +344,7 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 ### Records for the model
 
-`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code, runs 40 cycles and a settled window of five cycles, and then holds codes 0, 512 and 1023 of the band and its neighbours. The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+`model_records(band, code, table_bands, extra_bands)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c and start_slope_ps_per_c records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code and measures the settled frequency from 36 to 46.5 ns, which lies within 50 ppm of the frequency 100 ns after the start at tt, ss and ff. It then holds the given code of each extra band, and codes 0, 512 and 1023 of the table bands (by default the band and its neighbours). The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. The start_cycle records come from the start-path run in the whole receiver, which the characterisation measures against these dco records, so this deck does not time the ring's first cycles. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
 
 ### DCO table
 
