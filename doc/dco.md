@@ -305,7 +305,7 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 `signoff sim signoff/rudi.toml dco --corner tt` runs two decks:
 
 1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It starts the ring at band 7, code 512, for the frequency that chooses the bands, and reads the DAC current of band 7 with the ring held from the operating point of that start. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
-2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz. Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
+2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 4.5 ns (5 ns at code 0), and its frequency is the one period that best fits the rising edges of the four data clocks, each clock with its own offset (`rudi_measure phase-frequency`), so the fixed skew between the clocks does not bias it. A window then holds at least one period of every clock down to 460 MHz (400 MHz at code 0). Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
 
 The bands to measure are chosen from that start. The DAC's input diode has 34 − band units, so the current of band b is the held current of band 7 times 27 / (34 − b). The band 7 frequency 10 °C away is scaled to each band by that current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. DC sweeps of all sixteen bands agreed with the unit ratio within 0.13% at tt, ss and ff (tree 4377ba7), which moves the estimate by less than 0.1%, while the bands lie 2% to 4% apart. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
 
@@ -314,7 +314,7 @@ The supply and temperature figures compare two starts, each from its own operati
 | Figure | Meaning |
 |---|---|
 | `bands_holding_500mhz` | Bands measured with f(code 0) ≤ 500 MHz ≤ f(code 1023) |
-| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the best band only. |
+| `f_bB_cC_mhz` | Frequency of the four data clocks at band B, code C, one period fitted to their rising edges over the window. The carries are measured on the best band only. |
 | `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
 | `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
 | `supply_ppm_per_mv` | Magnitude of the frequency change per mV between the start at the corner supply and the start 10 mV higher, code 512 of the best band, settled (the row dco_supply) |
@@ -438,7 +438,7 @@ The first-cut blocks showed the failure the sleep bench was written for. From SL
 
 ### Testbench problems met and their fixes
 
-**Band survey by transient.** The first dco bench stepped all sixteen bands at code 512 for 3.5 ns each after one start. The first-cut DAC did not follow a band change within that time (the frequency moved from 497 to 453 MHz over bands 0 to 7 and jumped to 1.1 GHz at band 8), so the survey chose the wrong bands. The bench now takes the DAC current of every band from DC sweeps, which costs about 75 s of CPU, and scales the band 7 frequency by it.
+**Band survey by transient.** The first dco bench stepped all sixteen bands at code 512 for 3.5 ns each after one start. The first-cut DAC did not follow a band change within that time (the frequency moved from 497 to 453 MHz over bands 0 to 7 and jumped to 1.1 GHz at band 8), so the survey chose the wrong bands. The bench then took the DAC current of every band from DC sweeps and scaled the band 7 frequency by it. Every point of those sweeps needed gmin stepping, about 55 s of CPU a run, so the bench now scales band 7's held current by the diode units instead (see The dco testbench).
 
 **Balanced slicer latches in SLEEP.** The first SLEEP power came out at 1.05 mW, of which 0.56 mA flowed in the slicer supply. With the clocks held high and equal inputs, the operating point had put every StrongARM latch on its balanced state, with both outputs at 0.80 V. Holding the latches resolved with `.ic` for the operating point gives 0.12 µA in the slicer supply.
 
@@ -447,5 +447,7 @@ The first-cut blocks showed the failure the sleep bench was written for. From SL
 **End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
 
 **Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The settled deck now runs 54 ns past the wake step, and the wake deck runs as long as the settled deck's start and 22 of its cycles take.
+
+**Released stop latch in a fresh operating point.** With the DC sweeps removed, the operating point of the dco_temp deck at tt landed on the released state of the ring's stop latch (holdg low, p0 high), which the sweeps before it had steered away from. The held DAC current then read 79.33 µA instead of 79.98 µA, and a start from that state would not be a start from the held ring. Every deck that starts settled now clamps the latch with `.ic`, as the lane deck does, and the operating points of all path decks of the runs below hold the ring.
 
 **Supply step within the run.** The first dco bench and the records deck stepped the supply by 10 mV within their run and compared the windows before and 12 ns after the step. They read 280 to 460 ppm/mV in the dco bench and 78 ppm/mV in the records at tt, while two starts at 1.80 V and 1.81 V give 26 ppm/mV. After the step the period shortens by 1.2% to 1.5% within two cycles and then relaxes slowly. In the records run at tt it was still 0.1% short 20 ns after the step, four times its settled change, and in the dco bench, where the step follows the 511 to 512 carry by 7 ns, it stayed 0.35% short. Both benches now repeat the start in the same deck after `alter vdd_a dc = ...` and compare the same cycles. With both starts held for 110 ns at tt, the figure is 26.05, 26.03 and 26.04 ppm/mV over 20 to 40, 40 to 70 and 70 to 108 ns, and 26.48 ppm/mV over the four cycles after 16 ns that the benches use, so these cycles give the settled figure to about 2%.

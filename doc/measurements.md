@@ -1,6 +1,6 @@
 # Lane measurements
 
-`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has these subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. For the characterisation that feeds the link model, `pulse` turns an AC response into a sampled pulse response, `linear-eye` builds the eye of a repeating PRBS7 from a pulse, `start-latency` measures the start path, and `average` gives the mean of a waveform over a window. `offset`, `trim` and `thresholds` measure slicer offsets from the slicer's decisions, and `stats` summarises mismatch samples. `model-error` compares the link model's eye and sampling phase with the lane's, and `arrival` finds the wake edge at the receiver and the swing of the start-up signals before it. For the DCO path, `frequency`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average` and `slope` measure clocks, settling and supply power (see Clock and settling measurements). The lane measurements are in `model/measure.cpp`, the pulse and linear eye in `model/pulse.cpp`, the start path in `model/start_path.cpp`, the offset measurements in `model/offset_measure.cpp`, the clock measurements in `model/clock_measure.cpp`, and the command line is in `model/rudi_measure.cpp`.
+`rudi_measure` turns the waveforms of a lane simulation into the figures that the lane benches report. It reads the text files that ngspice writes with `wrdata` and the bit files of the transmitter, and it has these subcommands. `words` rebuilds the received bit stream from the retimer outputs, `align` compares it with the bits that were sent, `eye` measures the eye at the slicer inputs and `phase` gives the sampling phase of the data-slicer clocks. For the characterisation that feeds the link model, `pulse` turns an AC response into a sampled pulse response, `linear-eye` builds the eye of a repeating PRBS7 from a pulse, `start-latency` measures the start path, and `average` gives the mean of a waveform over a window. `offset`, `trim` and `thresholds` measure slicer offsets from the slicer's decisions, and `stats` summarises mismatch samples. `model-error` compares the link model's eye and sampling phase with the lane's, and `arrival` finds the wake edge at the receiver and the swing of the start-up signals before it. For the DCO path, `frequency`, `phase-frequency`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average` and `slope` measure clocks, settling and supply power (see Clock and settling measurements). The lane measurements are in `model/measure.cpp`, the pulse and linear eye in `model/pulse.cpp`, the start path in `model/start_path.cpp`, the offset measurements in `model/offset_measure.cpp`, the clock measurements in `model/clock_measure.cpp`, and the command line is in `model/rudi_measure.cpp`.
 
 Every result is printed on stdout as a `name = number` line. Progress goes to stderr. When a subcommand fails, nothing is printed on stdout.
 
@@ -266,6 +266,7 @@ These subcommands serve the dco and sleep benches (see the DCO note) and the DCO
 
 ```
 rudi_measure frequency --clock CK.txt --windows T0:T1[,T2:T3..] [--vector 0] [--threshold V] [--allow-stopped]
+rudi_measure phase-frequency --clock CKS.txt --windows T0:T1[,T2:T3..] --phases N [--threshold V] [--allow-stopped]
 rudi_measure cycles --clock CK.txt --after T --cycles N --settled T0:T1 [--vector 0] [--threshold V]
 rudi_measure ppm --clock CK.txt --after T --reference REF.txt --reference-after T --cycles N [--threshold V]
 rudi_measure latency --input IN.txt --clock CK.txt --after T [--input-threshold 0] [--threshold V]
@@ -278,7 +279,9 @@ rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]
 
 `frequency` fits a straight line through the edge times against their index, for the edges inside each window, and takes the inverse of its slope. The line uses every edge, so the error of a single crossing counts far less than in a first-to-last count. The fit is repeated on each half of the window (the halves share the middle edge), and the drift is the frequency of the second half against the first. A window needs at least three edges. With `--allow-stopped` a window with fewer edges gives a frequency of 0 and its edge count, otherwise the subcommand fails.
 
-`cycles` gives the period of each of the first N cycles that begin after `--after`, and each period divided by the settled period, which is the inverse of the `frequency` fit over the `--settled` window. These ratios are the `start_cycle` records of the model's parameter file.
+`phase-frequency` takes the first N vectors of the file as phases of one clock (the four data clocks, for example) and fits one period to the edges of all of them inside each window, each phase with its own offset. A fixed skew between the phases therefore does not bias the period, which a line through the merged edges would pick up in a window of a few periods. A window needs two periods in all, counted over the phases that have at least two edges in it. The drift compares the fits over the two halves of the window and is 0 when a half holds no period. `--allow-stopped` works as for `frequency`, and `edges_K` counts the edges of every phase.
+
+`cycles` gives the period of each of the first N cycles that begin after `--after`, and each period divided by the settled period, which is the inverse of the `frequency` fit over the `--settled` window.
 
 `ppm` counts N cycles from the first edge after `--after` in each file, takes N over their length as the frequency, and gives the error of the first file against the reference in ppm. `latency` finds the first rising crossing of the input vector through `--input-threshold` after `--after` and the first rising clock edge after that crossing. With the reference options it also measures a second pair of files and gives the difference. `edgefit` merges the rising edges of every vector in the file between `--after` and `--before`, drops the first `--skip`, and fits a line through them. Its frequency is the inverse of `--phases` times the spacing, so four clocks a quarter period apart give the ring frequency.
 
@@ -287,6 +290,7 @@ rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]
 | Subcommand | Results |
 |---|---|
 | `frequency` | `frequency_hz_K`, `edges_K`, `drift_ppm_K` for window K, counted from 0 |
+| `phase-frequency` | as `frequency` |
 | `cycles` | `settled_period_s`, `period_s_K` and `ratio_K` for K = 1 to N |
 | `ppm` | `frequency_hz`, `reference_frequency_hz`, `error_ppm`, `error_ppm_magnitude` |
 | `latency` | `latency_s`, `crossing_s`, `edge_s`; with a reference also `reference_latency_s`, `reference_crossing_s`, `latency_error_s`, `latency_error_ps_magnitude` |
@@ -297,7 +301,7 @@ rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]
 
 A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
 
-The g++ tests in `tests/test_clock_measure.cpp` check each function on signals with a known answer: a sampled 500 MHz sine and edge trains whose period changes (frequency, drift sign, both halves of a window), periods that settle over four cycles, two trains 100 ppm apart in both orders, an input that falls through zero before it rises (only the rising crossing counts), a 2.5 ns pole settling from below and from above to 75 ppm in ln(1/75e-6) time constants, a triangle averaged over parts of its span, slopes in both orders, and a line with one late edge. They also check the command line on written files, a stopped clock, a jump after `--to`, and missing, garbled and malformed inputs, each of which must fail.
+The g++ tests in `tests/test_clock_measure.cpp` check each function on signals with a known answer: a sampled 500 MHz sine and edge trains whose period changes (frequency, drift sign, both halves of a window), periods that settle over four cycles, two trains 100 ppm apart in both orders, an input that falls through zero before it rises (only the rising crossing counts), a 2.5 ns pole settling from below and from above to 75 ppm in ln(1/75e-6) time constants, a triangle averaged over parts of its span, slopes in both orders, a line with one late edge, and four phases with fixed skews in a 4.5 ns window, in both orders, with a period that shortens and one that lengthens, and with one edge a phase. They also check the command line on written files, a stopped clock, a jump after `--to`, and missing, garbled and malformed inputs, each of which must fail.
 
 ## model-error
 
