@@ -151,10 +151,9 @@ def path_deck(setup, title, plan):
     decks.clock_loads(deck)
     deck.add("Cload_fire_logic fire 0 2.5f $ one standard-cell input")
 
-    # With iout on, the stop latch also has a released operating point, and which one ngspice finds
-    # depends on the deck. A settled start begins with the ring held, so clamp it as the lane deck does.
-    if plan["levels"]["en_bias"][0][1]:
-        deck.add("", "* ring held for the operating point", ".ic v(xring.hold)={vdd} v(xring.ylatch)=0")
+    # The stop latch also has a released operating point, in SLEEP as with iout on, and which one ngspice
+    # finds depends on the deck. Every burst ends with the latch set, so clamp it set, as the lane deck does.
+    deck.add("", "* ring held for the operating point", ".ic v(xring.hold)={vdd} v(xring.ylatch)=0")
 
     deck.add(*plan.get("before", []))
     deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
@@ -514,7 +513,9 @@ def sleep_top_deck(setup, codes, vdd):
     # Hold each latch resolved for the operating point and release it at the start of the run.
     for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
         deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
-    deck.add("")
+
+    # The last burst's stop leaves the ring's stop latch set, which the operating point may not find alone.
+    deck.add(f".ic v(xrx.xring.hold)={vdd:g} v(xrx.xring.ylatch)=0", "")
     deck.add("* transmitter holding a steady 0, 1.0 Vppd behind 50 ohm a side at 1.2 V",
              "Vtxp txp 0 0.7",
              "Vtxn txn 0 1.7",
