@@ -57,6 +57,27 @@ The ring was then given a faster clamp on iout, pinned inner nodes in its held s
 | dco band 0 code 0 | oscillates | not run | 431.75 MHz | not run |
 | dco start_slope_ps_per_c | at most 2 | not run | 0.544 | not run |
 
-Every crossing that failed before now meets its limit. Bands 2 and 1 hold 500 MHz at ff_hot_low. The dco bench was not rerun at ss_cold, ss_low_rc and ff_high_rc, the sleep bench not at ff_high_rc, and lane_short at none of them, so those stand in `signoff/pending`.
+Every crossing that failed before now meets its limit. Bands 2 and 1 hold 500 MHz at ff_hot_low. The dco bench was not rerun then at ss_cold, ss_low_rc and ff_high_rc, nor the sleep bench at ff_high_rc, and the next section gives those runs. lane_short was run at none of the crossings.
+
+## Runs of the cheaper DCO path benches
+
+The dco bench was then run at ss_cold, ss_low_rc and ff_high_rc and the sleep bench at ff_high_rc, with `python3 benches/crossed_corners.py dco --crossing X --out build/crossed/X` and `python3 benches/crossed_corners.py sleep --crossing ff_high_rc --out build/crossed/ff_high_rc_sleep`, on the tree of commit 8ebf7d9. Its blocks are those of commit 3291fec. Its benches tie the held inputs, clamp the ring's stop latch set for the operating point and fit the dco windows on the four data clocks (see the DCO note, Testbenches on the DCO path).
+
+| Figure | Limit | ss_cold | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|
+| dco bands holding 500 MHz | | 13, 12 | 4, 5 | FF_BANDS |
+| dco band 0 code 0 | oscillates | 299.90 MHz | 399.82 MHz | FF_BAND0 |
+| dco supply_ppm_per_mv | at most 50 | 12.94 | 16.05 | FF_SUPPLY |
+| dco temp_ppm_per_c | | −62.81 | +131.29 | FF_TEMP |
+| dco start_slope_ps_per_c | at most 2 | 0.214 | 1.681 | FF_SLOPE |
+| sleep warmup_ns | at most 24 | | | **26.0, not settled** |
+| sleep iout error at the wake step | | | | −89 ppm |
+| sleep wake_start_error_ps | at most 5 | | | 0.09 |
+| sleep wake_freq_error_ppm | at most 75 | | | 8.8 |
+| sleep power_mw | 0.5 at tt only | | | 0.040 |
+
+Band 0 at code 0 gives only four rising edges of ck_d0 from 16 to 30 ns at ss_cold, one more than the bench asks for. start_slope_ps_per_c at ss_low_rc is 1.68, the closest of all runs to its limit of 2.
+
+At ff_high_rc the DAC current comes up from below and is still 89 ppm low when the wake step arrives at 28 ns (−642 ppm at 18 ns, −221 ppm at 22 ns, −116 ppm at 26 ns), so the warm-up misses 24 ns. The tail is as slow as the lower reference (xl), its cascode line (vcn) and the bias core (core_c) settle when cold and on high R and C (see the DCO note, SLEEP state and wake). The ring still starts from the held state, and the start and frequency errors meet their rows. OLD_SLEEP
 
 Each of the items above that is still open stands in `signoff/pending`. The retimer's shortest bench is lane_short, about half an hour of CPU a run, and it was not run at the crossings.

@@ -298,7 +298,7 @@ Every run uses the lane's simulator settings (Gear integration, reltol 1e-3, 20 
 
 ### Start sequence
 
-A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. With iout on, the ring's stop latch has a second, released operating point, so the deck clamps it set with `.ic v(xring.hold)={vdd} v(xring.ylatch)=0`, as the lane deck does. A deck that wakes from SLEEP has iout off in its operating point and is not clamped. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
+A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. The ring's stop latch has a second, released operating point, with iout on and in SLEEP alike. Every burst ends with the latch set, so every path deck, and the receiver deck in SLEEP, clamps it set for the operating point with `.ic v(xring.hold)={vdd} v(xring.ylatch)=0`, as the lane deck does. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
 
 ### The dco testbench
 
@@ -375,6 +375,38 @@ The bands are only 2% to 4% apart, so each band overlaps most of its neighbours,
 
 ### Results
 
+The tables below come from `signoff sim signoff/rudi.toml dco --corner C` and `... sleep --corner C` on the tree of commit 8ebf7d9, whose blocks are those of commit 9e8e768 (schematic). Against commit 9e8e768, the dco bench fits its table windows on the four data clocks over 4.5 ns (5 ns at code 0) instead of ck_d0 over 7 ns (8 ns), so every later point and the supply step come sooner. The figures that come from the starts (band 0, supply, temperature, start latency and slope) agree with commit 9e8e768 within 4 ppm for band 0 and one count of the last printed digit for the others.
+
+| dco figure, tree 8ebf7d9 | tt | ss | ff |
+|---|---|---|---|
+| Bands holding 500 MHz | 9, 8 | 12, 13 | 3, 2 |
+| Best band, code 0 / 1023 (MHz) | 439.16 / 568.11 | 434.85 / 551.77 | 430.12 / 561.81 |
+| Step into code 256 (ppm) | −3313.5 | −1629.5 | −3551.9 |
+| Step into code 768 (ppm) | −2827.9 | −2279.3 | −3402.0 |
+| Step into code 512 (ppm) | −2833.9 | −1961.6 | −3355.6 |
+| Second band, code 0 / 1023 (MHz) | 427.44 / 551.56 | 451.59 / 569.60 | 420.98 / 547.85 |
+| Band 0, code 0, after a start | 344.59 MHz | 316.40 MHz | 400.89 MHz |
+| supply_ppm_per_mv | 2.04 | 10.33 | 8.25 |
+| supply_step_ppm_per_mv | 305.12 | 245.24 | 342.04 |
+| temp_ppm_per_c | +190.75 | +15.02 | +342.60 |
+| start_latency_ns | 4.2405 | 5.1651 | 3.6958 |
+| start_slope_ps_per_c | 0.627 | 1.560 | 1.339 |
+| ngspice CPU time (s) | 579 | 502 | 731 |
+
+The shorter windows move the code 0 points by up to 0.16% (ss), the code 1023 points by up to 0.01% and the carry steps by up to 550 ppm (ss, code 256), because the frequency still relaxes in the window. The step within the run reads 9% to 13% lower, because it now comes 2.5 ns sooner after the 511 to 512 carry, while the DAC still relaxes.
+
+| sleep figure, tree 8ebf7d9 | tt | ss | ff |
+|---|---|---|---|
+| power_mw | 0.0443 | 0.1845 | 0.0541 |
+| warmup_ns | 19.56 | 19.45 | 18.74 |
+| iout error at the wake step | −42 ppm | −40 ppm | −23 ppm |
+| wake_freq_error_ppm | 37.6 | 5.6 | 28.8 |
+| wake_start_error_ps | 2.14 | 0.04 | 0.01 |
+| wake_latency_ns | 4.3305 | 5.3721 | 3.5457 |
+| ngspice CPU time (s) | 247 | 231 | 305 |
+
+The settled deck gives the figures of commit 9e8e768. The wake deck now takes the held band, code and sd_code bits from tie cells instead of buffers, which moves the first edge after a wake at tt by 0.3 ps and the frequency error of the first 20 cycles by up to 12 ppm (ff). The figures before, with buffers, are in Results, Wake from SLEEP.
+
 The dco bench on the merged blocks of commit 9e8e768, with the redesigned ring and the settled supply figure (`signoff sim signoff/rudi.toml dco --corner C`), gave the figures below. The sleep bench on the same tree gave exactly the sleep figures of commit 3291fec in Results, Wake from SLEEP, in 248, 227 and 289 s of ngspice CPU time.
 
 | dco figure, commit 9e8e768 | tt | ss | ff |
@@ -448,6 +480,6 @@ The first-cut blocks showed the failure the sleep bench was written for. From SL
 
 **Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The settled deck now runs 54 ns past the wake step, and the wake deck runs as long as the settled deck's start and 22 of its cycles take.
 
-**Released stop latch in a fresh operating point.** With the DC sweeps removed, the operating point of the dco_temp deck at tt landed on the released state of the ring's stop latch (holdg low, p0 high), which the sweeps before it had steered away from. The held DAC current then read 79.33 µA instead of 79.98 µA, and a start from that state would not be a start from the held ring. Every deck that starts settled now clamps the latch with `.ic`, as the lane deck does, and the operating points of all path decks of the runs below hold the ring.
+**Released stop latch in the operating point.** With the DC sweeps removed, the operating point of the dco_temp deck at tt landed on the released state of the ring's stop latch (holdg low, p0 high), which the sweeps before it had steered away from. The held DAC current then read 79.33 µA instead of 79.98 µA, and a start from that state is not a start from the held ring. With the held inputs tied, the wake deck at ss found the released latch in SLEEP as well. The ring then ran for about a cycle when iout came up at en, until the stop window set the latch, and the DAC current settled from below, so warmup_ns read 18.70 ns against 19.45 ns (wake_start_error_ps 0.03, wake_freq_error_ppm 5.5). The receiver deck in SLEEP had found the released latch at ss before any of these changes. Every burst ends with the latch set, so every deck now clamps it set with `.ic`, as the lane deck does. The state after power-up is not set by anything, and the first wake after power-up can start from the released latch as in that run.
 
 **Supply step within the run.** The first dco bench and the records deck stepped the supply by 10 mV within their run and compared the windows before and 12 ns after the step. They read 280 to 460 ppm/mV in the dco bench and 78 ppm/mV in the records at tt, while two starts at 1.80 V and 1.81 V give 26 ppm/mV. After the step the period shortens by 1.2% to 1.5% within two cycles and then relaxes slowly. In the records run at tt it was still 0.1% short 20 ns after the step, four times its settled change, and in the dco bench, where the step follows the 511 to 512 carry by 7 ns, it stayed 0.35% short. Both benches now repeat the start in the same deck after `alter vdd_a dc = ...` and compare the same cycles. With both starts held for 110 ns at tt, the figure is 26.05, 26.03 and 26.04 ppm/mV over 20 to 40, 40 to 70 and 70 to 108 ns, and 26.48 ppm/mV over the four cycles after 16 ns that the benches use, so these cycles give the settled figure to about 2%.
