@@ -157,10 +157,12 @@ The DAC current settles from above and then dips to between −40 and −120 ppm
 
 | Crossing | warmup_ns | wake_start_error_ps | wake_freq_error_ppm | Band 0, code 0 | start_slope_ps_per_c |
 |---|---|---|---|---|---|
-| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | not run | not run |
-| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | not run | not run |
+| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | 299.90 MHz (bands 13 and 12 hold 500 MHz) | 0.214 |
+| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | 399.82 MHz (bands 4 and 5) | 1.681 |
 | ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 21.59 | 0.08 | 5.5 | 431.75 MHz (bands 2 and 1 hold 500 MHz) | 0.544 |
-| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | not run | not run | not run | not run | not run |
+| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | **26.0, not settled** | 0.09 | 8.8 | 312.86 MHz (bands 11 and 12) | 1.354 |
+
+The crossings at ss_cold, ss_low_rc and ff_high_rc in the last two columns, and every figure of ff_high_rc, come from tree 8ebf7d9 with the same blocks (see the note on crossed corners). At ff_high_rc the DAC current comes up from below and is still 89 ppm low at the wake step, so the warm-up misses 24 ns there.
 
 ### Power
 
@@ -289,6 +291,8 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 - The DC operating point of the ring's hold latch is not unique while start is low and the stop window is closed. With an intermediate ring, the lane's DCO deck landed on the free-running midpoint of the ring at two codes and read 512 MHz. The final ring gave the held state at codes 512, 513, 523 and 300 in that deck, but the latch itself is unchanged.
 - The level shifter takes about 460 ps from the ring node to p0, which makes up most of the start latency and of its temperature slope.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.
+- At ff, 1.89 V, 0 °C on high R and C the DAC current is still 89 ppm low at the wake step, so the warm-up misses 24 ns at that crossing.
+- Nothing sets the ring's stop latch at power-up. A wake from the released latch runs the ring for about a cycle at en and shifts the warm-up (18.70 ns against 19.45 ns at ss), though the rows were met in that run.
 
 ## Testbenches on the DCO path
 
@@ -344,7 +348,7 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 ### Records for the model
 
-`model_records(band, code, table_bands, extra_bands)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c and start_slope_ps_per_c records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code and measures the settled frequency from 36 to 46.5 ns, which lies within 50 ppm of the frequency 100 ns after the start at tt, ss and ff. It then holds the given code of each extra band, and codes 0, 512 and 1023 of the table bands (by default the band and its neighbours). The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. The start_cycle records come from the start-path run in the whole receiver, which the characterisation measures against these dco records, so this deck does not time the ring's first cycles. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+`model_records(band, code, table_bands, extra_bands)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c and start_slope_ps_per_c records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code and measures the settled frequency from 36 to 41 ns on the four data clocks (`rudi_measure phase-frequency`), which lies within 50 ppm of the frequency 100 ns after the start at tt, ss and ff. It then holds the given code of each extra band, and codes 0, 512 and 1023 of the table bands (by default the band and its neighbours). The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. The start_cycle records come from the start-path run in the whole receiver, which the characterisation measures against these dco records, so this deck does not time the ring's first cycles. Because the table now begins 67.6 ns sooner after the start, its points moved at tt (band 9 as in the lane, tree 8ebf7d9 against commit 4377ba7): band 9 code 0 by −0.17%, band 8 code 512 by −0.15%, band 8 code 1023 and band 10 code 512 by −0.09%, and the others by less than 0.03%. The settled point moved by −10 ppm, and the supply, temperature and start slope records by less than 0.2%. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
 
 ### DCO table
 
@@ -467,6 +471,32 @@ Before the changes of this section the dco bench at tt took 576 s for 298.5 ns o
 The DC survey and band 7 start that the lane characterisation runs before the records took 92 to 119 s. dco_temp_ppm_per_c moved as well (251.7 to 244.2 ppm/°C at tt, 110.5 to 76.4 ppm/°C at ss), because the old window, 8 to 16 ns after the wake step, held the first cycles after the start, whose error from the settled period changes with temperature. The settled supply figure depends on the band: at ff it is 20.0 ppm/mV at band 1, where the lane runs, and 4.0 ppm/mV at band 7 (583 MHz), so the dco bench takes it at the best band.
 
 The first-cut blocks showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start. The first redesign (commit fe33a4c) started the ring from SLEEP, but at ss its held state depended on how it was reached (iout at 1.11 V and 70 µA after the wake, 1.37 V and 111 µA in the deck started settled), which gave 475 ppm and 72 ps of wake error.
+
+### Cost
+
+A path deck costs about 1.6 to 2 s of CPU a simulated nanosecond at the 20 ps step limit, and a DC point of the whole path about 3 s, because each needs gmin stepping. Four changes cut the cost of the dco bench and of the records that the lane characterisation takes from this file (its dco records piece: the band survey, `model_records` and the lane's own deck for the extra bands of the search).
+
+| Change | Saving |
+|---|---|
+| Band survey scaled from band 7's held current instead of 16 DC points | about 55 s in the dco bench and in the records piece |
+| Records deck measures the settled frequency from 36 to 41 ns instead of timing 40 ring cycles first | 67.6 ns of 281 ns of the records deck |
+| Held inputs from tie cells instead of buffers | 14% of a deck whose inputs are all held (the settled sleep deck at tt, side by side), less where band and code step |
+| dco table windows fitted on four clocks, 4.5 ns (5 ns at code 0) instead of 7 ns (8 ns) | 28.5 ns of 305.5 ns of the table deck |
+
+The table gives the ngspice CPU time of the CI run of commit 4377ba7 and of the runs of tree 8ebf7d9. The later runs shared the machine with up to 19 other simulations, and the unchanged SLEEP power deck took 1.5 to 1.8 times as long as in the CI run (47.4 s against 26.2 s at tt), so these figures understate the saving. The runs side by side, on the same load, compare the trees of commits 550b183 and 8ebf7d9 at tt.
+
+| Bench (ngspice CPU time, s) | tt | ss | ff |
+|---|---|---|---|
+| dco, commit 4377ba7 | 655 | 562 | 753 |
+| dco, tree 8ebf7d9 | 579 | 502 | 731 |
+| sleep, commit 4377ba7 | 250 | 241 | 275 |
+| sleep, tree 8ebf7d9 | 247 | 231 | 305 |
+| records piece, commit 4377ba7 | 641 | 616 | 792 |
+| records piece, tree 8ebf7d9 | 501 | | |
+| dco side by side, 550b183 against 8ebf7d9 | AB_DCO | | |
+| records piece side by side, 550b183 against 8ebf7d9 | AB_PIECE | | |
+
+The records piece was run alone by a build driver that calls `ModelRun.measure_dco_records` of the lane bench. The lane then measures code 512 of the extra bands in a deck of its own, which starts the ring again. `model_records` can take these bands as `extra_bands` and holds them after the settled window, 12 ns after each band change as the lane's deck does, which saves that start and its first settle. The lane bench does not pass them yet.
 
 ### Testbench problems met and their fixes
 
