@@ -78,6 +78,6 @@ The dco bench was then run at ss_cold, ss_low_rc and ff_high_rc and the sleep be
 
 Band 0 at code 0 gives only four rising edges of ck_d0 from 16 to 30 ns at ss_cold, one more than the bench asks for. start_slope_ps_per_c at ss_low_rc is 1.68, the closest of all runs to its limit of 2.
 
-At ff_high_rc the DAC current comes up from below and is still 89 ppm low when the wake step arrives at 28 ns (−642 ppm at 18 ns, −221 ppm at 22 ns, −116 ppm at 26 ns), so the warm-up misses 24 ns. The tail is as slow as the lower reference (xl), its cascode line (vcn) and the bias core (core_c) settle when cold and on high R and C (see the DCO note, SLEEP state and wake). The ring still starts from the held state, and the start and frequency errors meet their rows. The sleep bench of commit 550b183, before the changes to the benches, gives the same warm-up there (26.0 ns, not settled, with 0.09 ps and 6.0 ppm of wake error), so the miss comes from the blocks and not from the bench.
+At ff_high_rc the DAC current comes up from below and is still 89 ppm low when the wake step arrives at 28 ns (−642 ppm at 18 ns, −221 ppm at 22 ns, −116 ppm at 26 ns), so the warm-up misses 24 ns. The cause is not isolated. The slow nodes that the DCO note names under SLEEP state and wake (the lower reference xl, its cascode line vcn and the bias core core_c) are the first place to look. The ring still starts from the held state, and the start and frequency errors meet their rows. The sleep bench of commit 550b183, before the changes to the benches, gives the same warm-up there (26.0 ns, not settled, with 0.09 ps and 6.0 ppm of wake error), so the miss comes from the blocks and not from the bench.
 
 Each of the items above that is still open stands in `signoff/pending`. The retimer's shortest bench is lane_short, about half an hour of CPU a run, and it was not run at the crossings.

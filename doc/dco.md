@@ -478,7 +478,7 @@ A path deck costs about 1.6 to 2 s of CPU a simulated nanosecond at the 20 ps st
 
 | Change | Saving |
 |---|---|
-| Band survey scaled from band 7's held current instead of 16 DC points | about 55 s in the dco bench and in the records piece |
+| Band survey scaled from band 7's held current instead of 16 DC points | 55 to 70 s at tt in the dco bench and in the records piece |
 | Records deck measures the settled frequency from 36 to 41 ns instead of timing 40 ring cycles first | 67.6 ns of 281 ns of the records deck |
 | Held inputs from tie cells instead of buffers | 14% of a deck whose inputs are all held (the settled sleep deck at tt, side by side), less where band and code step |
 | dco table windows fitted on four clocks, 4.5 ns (5 ns at code 0) instead of 7 ns (8 ns) | 28.5 ns of 305.5 ns of the table deck |
@@ -493,10 +493,11 @@ The table gives the ngspice CPU time of the CI run of commit 4377ba7 and of the 
 | sleep, tree 8ebf7d9 | 247 | 231 | 305 |
 | records piece, commit 4377ba7 | 641 | 616 | 792 |
 | records piece, tree 8ebf7d9 | 501 | | |
-| dco side by side, 550b183 against 8ebf7d9 | AB_DCO | | |
-| records piece side by side, 550b183 against 8ebf7d9 | AB_PIECE | | |
+| dco side by side, 550b183 against 8ebf7d9 | 731 against 569 | | |
+| sleep side by side, 550b183 against 8ebf7d9 | 221 against 184 | | |
+| records piece side by side, 550b183 against 8ebf7d9 | 765 against 525 | | |
 
-The records piece was run alone by a build driver that calls `ModelRun.measure_dco_records` of the lane bench. The lane then measures code 512 of the extra bands in a deck of its own, which starts the ring again. `model_records` can take these bands as `extra_bands` and holds them after the settled window, 12 ns after each band change as the lane's deck does, which saves that start and its first settle. The lane bench does not pass them yet.
+Side by side the three cost 22% (dco), 17% (sleep) and 31% (records piece) less at tt. Scaled by these ratios, the CI run's 4785 s over tt, ss and ff for the three would come to about 3580 s, about 1200 s less. The records piece was run alone by a build driver that calls `ModelRun.measure_dco_records` of the lane bench. The lane then measures code 512 of the extra bands in a deck of its own, which starts the ring again. `model_records` can take these bands as `extra_bands` and holds them after the settled window, 12 ns after each band change as the lane's deck does, which saves that start and its first settle. The lane bench does not pass them yet. A build driver that passes them took 500 s at tt for the piece against 525 s, but its own band's code 0 then follows a band change and read 0.87% higher, and band 7 code 512 read 580 ppm lower than in the deck of its own.
 
 ### Testbench problems met and their fixes
 
