@@ -157,10 +157,12 @@ The DAC current settles from above and then dips to between −40 and −120 ppm
 
 | Crossing | warmup_ns | wake_start_error_ps | wake_freq_error_ppm | Band 0, code 0 | start_slope_ps_per_c |
 |---|---|---|---|---|---|
-| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | not run | not run |
-| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | not run | not run |
+| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | 299.90 MHz (bands 13 and 12 hold 500 MHz) | 0.214 |
+| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | 399.82 MHz (bands 4 and 5) | 1.681 |
 | ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 21.59 | 0.08 | 5.5 | 431.75 MHz (bands 2 and 1 hold 500 MHz) | 0.544 |
-| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | not run | not run | not run | not run | not run |
+| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | **26.0, not settled** | 0.09 | 8.8 | 312.86 MHz (bands 11 and 12) | 1.354 |
+
+The crossings at ss_cold, ss_low_rc and ff_high_rc in the last two columns, and every figure of ff_high_rc, come from tree 8ebf7d9 with the same blocks (see the note on crossed corners). At ff_high_rc the DAC current comes up from below and is still 89 ppm low at the wake step, so the warm-up misses 24 ns there.
 
 ### Power
 
@@ -289,32 +291,34 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 - The DC operating point of the ring's hold latch is not unique while start is low and the stop window is closed. With an intermediate ring, the lane's DCO deck landed on the free-running midpoint of the ring at two codes and read 512 MHz. The final ring gave the held state at codes 512, 513, 523 and 300 in that deck, but the latch itself is unchanged.
 - The level shifter takes about 460 ps from the ring node to p0, which makes up most of the start latency and of its temperature slope.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.
+- At ff, 1.89 V, 0 °C on high R and C the DAC current is still 89 ppm low at the wake step, so the warm-up misses 24 ns at that crossing.
+- Nothing sets the ring's stop latch at power-up. A wake from the released latch runs the ring for about a cycle at en and shifts the warm-up (18.70 ns against 19.45 ns at ss), though the rows were met in that run.
 
 ## Testbenches on the DCO path
 
-Two command benches, `dco` and `sleep`, and the table target `make dco_table` simulate the DCO path alone, written by `benches/dco_path.py`. The path deck holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as they are connected in the top, on one analog supply written `{vdd}`. The CTLE is there as the load on ib_ctle, with its inputs at the transmitter's idle common mode (1.2 V behind 50 Ω a side) and its outputs on the top's wire capacitance. The wakedet inputs are driven by a differential step behind 500 Ω a side (about the CTLE's output resistance) at a 1.45 V common mode, from −60 mV to +40 mV in 100 ps. The clocks carry the loads of the lane's DCO deck (28 fF on each ck_d and ck_e, 110 fF on ck_ret and clk_div), and the top's wire capacitors are on fire, start, iout and the phases. Every logic input (en_bias, en_ctle, en_clk, arm, force, band, code and sd_code) comes from a sky130_fd_sc_hd__buf_2 fed by a PWL source with 50 ps edges, so band and code can step within one run. The DAC output current is recorded by ngspice's `.probe` on the iout pin of the dco_dac instance.
+Two command benches, `dco` and `sleep`, and the table target `make dco_table` simulate the DCO path alone, written by `benches/dco_path.py`. The path deck holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as they are connected in the top, on one analog supply written `{vdd}`. The CTLE is there as the load on ib_ctle, with its inputs at the transmitter's idle common mode (1.2 V behind 50 Ω a side) and its outputs on the top's wire capacitance. The wakedet inputs are driven by a differential step behind 500 Ω a side (about the CTLE's output resistance) at a 1.45 V common mode, from −60 mV to +40 mV in 100 ps. The clocks carry the loads of the lane's DCO deck (28 fF on each ck_d and ck_e, 110 fF on ck_ret and clk_div), and the top's wire capacitors are on fire, start, iout and the phases. Every logic input (en_bias, en_ctle, en_clk, arm, force, band, code and sd_code) that changes within a run comes from a sky130_fd_sc_hd__buf_2 fed by a PWL source with 50 ps edges, so band and code can step within one run. An input that holds one level through the run, and whose source no control line alters, comes from its own sky130_fd_sc_hd__conb_1 tie cell instead. A buffer adds six transistors to every time step, and tying the held inputs made the settled deck of the sleep bench 14% cheaper with the same figures. The DAC output current is recorded by ngspice's `.probe` on the iout pin of the dco_dac instance.
 
 Every run uses the lane's simulator settings (Gear integration, reltol 1e-3, 20 ps largest step), because the ring frequency depends on them by up to 0.1%: at tt, band 7, code 512 a 20 ps step gave 504.26 MHz, no step limit 503.55 MHz and trapezoidal integration 504.89 MHz. The DCO figures are therefore those that the lane decks reproduce, not an absolute frequency. All figures here are schematic figures.
 
 ### Start sequence
 
-A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
+A run that starts the ring begins from an operating point with the bias and CTLE enabled and en_clk and arm low, so fire and the clk_div divider start cleared. The ring's stop latch has a second, released operating point, with iout on and in SLEEP alike. Every burst ends with the latch set, so every path deck, and the receiver deck in SLEEP, clamps it set for the operating point with `.ic v(xring.hold)={vdd} v(xring.ylatch)=0`, as the lane deck does. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code at 64. The start latency is the time from the upward zero crossing of the differential wakedet input to the first rising edge of ck_d0.
 
 ### The dco testbench
 
 `signoff sim signoff/rudi.toml dco --corner tt` runs two decks:
 
-1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It first records the DAC current of every band at code 512 by DC sweeps of the band inputs with the ring held, then starts the ring at band 7, code 512, for the frequency that chooses the bands. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
-2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 7 ns (8 ns at code 0), which holds at least three rising edges of ck_d0 down to 375 MHz. Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It starts the ring at band 7, code 512, for the frequency that chooses the bands, and reads the DAC current of band 7 with the ring held from the operating point of that start. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
+2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 4.5 ns (5 ns at code 0), and its frequency is the one period that best fits the rising edges of the four data clocks, each clock with its own offset (`rudi_measure phase-frequency`), so the fixed skew between the clocks does not bias it. A window then holds at least one period of every clock down to 460 MHz (400 MHz at code 0). Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
 
-The bands to measure are chosen from the DC survey: the band 7 frequency 10 °C away is scaled to each band by its DAC current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
+The bands to measure are chosen from that start. The DAC's input diode has 34 − band units, so the current of band b is the held current of band 7 times 27 / (34 − b). The band 7 frequency 10 °C away is scaled to each band by that current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. DC sweeps of all sixteen bands agreed with the unit ratio within 0.13% at tt, ss and ff (tree 4377ba7), which moves the estimate by less than 0.1%, while the bands lie 2% to 4% apart. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
 
 The supply and temperature figures compare two starts, each from its own operating point, over the same four cycles of ck_d0 that follow 16 ns (12 ns after the wake step). The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt. From the fifth cycle on, every period is within 120 ppm of the settled one, and the error alternates in sign from cycle to cycle, so an even number of cycles is taken. A step within one run does not give the settled supply figure, because the DAC and bias relax for far longer than the window after it. The section on results below shows both.
 
 | Figure | Meaning |
 |---|---|
 | `bands_holding_500mhz` | Bands measured with f(code 0) ≤ 500 MHz ≤ f(code 1023) |
-| `f_bB_cC_mhz` | Frequency of ck_d0 at band B, code C, from a line through its rising edges over the window. The carries are measured on the best band only. |
+| `f_bB_cC_mhz` | Frequency of the four data clocks at band B, code C, one period fitted to their rising edges over the window. The carries are measured on the best band only. |
 | `step_bB_cC_ppm` | f(C)/f(C − 1) − 1 across the carry into code C |
 | `band0_code0_mhz`, `band0_oscillates` | Band 0 at code 0 from a start; it oscillates when ck_d0 rises at least three times from 16 to 30 ns |
 | `supply_ppm_per_mv` | Magnitude of the frequency change per mV between the start at the corner supply and the start 10 mV higher, code 512 of the best band, settled (the row dco_supply) |
@@ -344,7 +348,7 @@ When the ring gives no clock after the wake step, the two error figures do not e
 
 ### Records for the model
 
-`model_records(band, code)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c, start_slope_ps_per_c and start_cycle records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code, runs 40 cycles and a settled window of five cycles, and then holds codes 0, 512 and 1023 of the band and its neighbours. The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
+`model_records(band, code, table_bands, extra_bands)` in benches/dco_path.py returns the dco, dco_supply_ppm_per_mv, dco_temp_ppm_per_c and start_slope_ps_per_c records of the model's parameter file from one deck with three transients. The first starts the ring at the given band and code and measures the settled frequency from 36 to 41 ns on the four data clocks (`rudi_measure phase-frequency`), which lies within 50 ppm of the frequency 100 ns after the start at tt, ss and ff. It then holds the given code of each extra band, and codes 0, 512 and 1023 of the table bands (by default the band and its neighbours). The own band goes down from its code to code 0, the lower band is crossed upwards, the own band's code 1023 follows a band change, and the upper band is crossed downwards, so no code step jumps by more than half the range. A band change settles for 12 ns and a code change for 4 ns, and each point is then measured over 7 ns (8 ns at code 0) on ck_d0. These points can be about 1% off, because the frequency overshoots a code jump and is still relaxing in the window. That is enough to choose a band and a code, and the lane benches measure the trained code again. A jump across the whole range, with 4 ns to settle, read 1.5% low at tt and is avoided. The second transient repeats the start 10 °C away, and the third at the corner temperature with the supply 10 mV higher, both to 28 ns. dco_supply_ppm_per_mv and dco_temp_ppm_per_c compare the same steady cycles as the dco bench. A point that gives no clock gets no record. The start_cycle records come from the start-path run in the whole receiver, which the characterisation measures against these dco records, so this deck does not time the ring's first cycles. Because the table now begins 67.6 ns sooner after the start, its points moved at tt (band 9 as in the lane, tree 8ebf7d9 against commit 4377ba7): band 9 code 0 by −0.17%, band 8 code 512 by −0.15%, band 8 code 1023 and band 10 code 512 by −0.09%, and the others by less than 0.03%. The settled point moved by −10 ppm, and the supply, temperature and start slope records by less than 0.2%. `signoff sim benches/dco_table.toml dco_records --corner tt` runs it at band 7, code 512 and prints the records in its log.
 
 ### DCO table
 
@@ -374,6 +378,38 @@ The table below comes from `make dco_table` at tt (`signoff sim benches/dco_tabl
 The bands are only 2% to 4% apart, so each band overlaps most of its neighbours, and with the bands switched while the ring runs the frequency does not rise with the band at every code (band 1 at code 256 lies below band 0, band 3 at code 0 below band 2).
 
 ### Results
+
+The tables below come from `signoff sim signoff/rudi.toml dco --corner C` and `... sleep --corner C` on the tree of commit 8ebf7d9, whose blocks are those of commit 9e8e768 (schematic). Against commit 9e8e768, the dco bench fits its table windows on the four data clocks over 4.5 ns (5 ns at code 0) instead of ck_d0 over 7 ns (8 ns), so every later point and the supply step come sooner. The figures that come from the starts (band 0, supply, temperature, start latency and slope) agree with commit 9e8e768 within 4 ppm for band 0 and one count of the last printed digit for the others.
+
+| dco figure, tree 8ebf7d9 | tt | ss | ff |
+|---|---|---|---|
+| Bands holding 500 MHz | 9, 8 | 12, 13 | 3, 2 |
+| Best band, code 0 / 1023 (MHz) | 439.16 / 568.11 | 434.85 / 551.77 | 430.12 / 561.81 |
+| Step into code 256 (ppm) | −3313.5 | −1629.5 | −3551.9 |
+| Step into code 768 (ppm) | −2827.9 | −2279.3 | −3402.0 |
+| Step into code 512 (ppm) | −2833.9 | −1961.6 | −3355.6 |
+| Second band, code 0 / 1023 (MHz) | 427.44 / 551.56 | 451.59 / 569.60 | 420.98 / 547.85 |
+| Band 0, code 0, after a start | 344.59 MHz | 316.40 MHz | 400.89 MHz |
+| supply_ppm_per_mv | 2.04 | 10.33 | 8.25 |
+| supply_step_ppm_per_mv | 305.12 | 245.24 | 342.04 |
+| temp_ppm_per_c | +190.75 | +15.02 | +342.60 |
+| start_latency_ns | 4.2405 | 5.1651 | 3.6958 |
+| start_slope_ps_per_c | 0.627 | 1.560 | 1.339 |
+| ngspice CPU time (s) | 579 | 502 | 731 |
+
+The shorter windows move the code 0 points by up to 0.16% (ss), the code 1023 points by up to 0.01% and the carry steps by up to 550 ppm (ss, code 256), because the frequency still relaxes in the window. The step within the run reads 9% to 13% lower, because it now comes 2.5 ns sooner after the 511 to 512 carry, while the DAC still relaxes.
+
+| sleep figure, tree 8ebf7d9 | tt | ss | ff |
+|---|---|---|---|
+| power_mw | 0.0443 | 0.1845 | 0.0541 |
+| warmup_ns | 19.56 | 19.45 | 18.74 |
+| iout error at the wake step | −42 ppm | −40 ppm | −23 ppm |
+| wake_freq_error_ppm | 37.6 | 5.6 | 28.8 |
+| wake_start_error_ps | 2.14 | 0.04 | 0.01 |
+| wake_latency_ns | 4.3305 | 5.3721 | 3.5457 |
+| ngspice CPU time (s) | 247 | 231 | 305 |
+
+The settled deck gives the figures of commit 9e8e768. The wake deck now takes the held band, code and sd_code bits from tie cells instead of buffers, which moves the first edge after a wake at tt by 0.3 ps and the frequency error of the first 20 cycles by up to 12 ppm (ff). The figures before, with buffers, are in Results, Wake from SLEEP.
 
 The dco bench on the merged blocks of commit 9e8e768, with the redesigned ring and the settled supply figure (`signoff sim signoff/rudi.toml dco --corner C`), gave the figures below. The sleep bench on the same tree gave exactly the sleep figures of commit 3291fec in Results, Wake from SLEEP, in 248, 227 and 289 s of ngspice CPU time.
 
@@ -436,9 +472,36 @@ The DC survey and band 7 start that the lane characterisation runs before the re
 
 The first-cut blocks showed the failure the sleep bench was written for. From SLEEP at tt the DAC output stayed at 0.28 V with no current 26 ns after the enables, and the ring gave no clock within 48 ns of the wake step, while the SLEEP power was 0.3 µW. The dco bench at tt gave no clock at band 0, code 0 after a start. The first redesign (commit fe33a4c) started the ring from SLEEP, but at ss its held state depended on how it was reached (iout at 1.11 V and 70 µA after the wake, 1.37 V and 111 µA in the deck started settled), which gave 475 ppm and 72 ps of wake error.
 
+### Cost
+
+A path deck costs about 1.6 to 2 s of CPU a simulated nanosecond at the 20 ps step limit, and a DC point of the whole path about 3 s, because each needs gmin stepping. Four changes cut the cost of the dco bench and of the records that the lane characterisation takes from this file (its dco records piece: the band survey, `model_records` and the lane's own deck for the extra bands of the search).
+
+| Change | Saving |
+|---|---|
+| Band survey scaled from band 7's held current instead of 16 DC points | 55 to 70 s at tt in the dco bench and in the records piece |
+| Records deck measures the settled frequency from 36 to 41 ns instead of timing 40 ring cycles first | 67.6 ns of 281 ns of the records deck |
+| Held inputs from tie cells instead of buffers | 14% of a deck whose inputs are all held (the settled sleep deck at tt, side by side), less where band and code step |
+| dco table windows fitted on four clocks, 4.5 ns (5 ns at code 0) instead of 7 ns (8 ns) | 28.5 ns of 305.5 ns of the table deck |
+
+The table gives the ngspice CPU time of the CI run of commit 4377ba7 and of the runs of tree 8ebf7d9. The later runs shared the machine with up to 19 other simulations, and the unchanged SLEEP power deck took 1.5 to 1.8 times as long as in the CI run (47.4 s against 26.2 s at tt), so these figures understate the saving. The runs side by side, on the same load, compare the trees of commits 550b183 and 8ebf7d9 at tt.
+
+| Bench (ngspice CPU time, s) | tt | ss | ff |
+|---|---|---|---|
+| dco, commit 4377ba7 | 655 | 562 | 753 |
+| dco, tree 8ebf7d9 | 579 | 502 | 731 |
+| sleep, commit 4377ba7 | 250 | 241 | 275 |
+| sleep, tree 8ebf7d9 | 247 | 231 | 305 |
+| records piece, commit 4377ba7 | 641 | 616 | 792 |
+| records piece, tree 8ebf7d9 | 501 | | |
+| dco side by side, 550b183 against 8ebf7d9 | 731 against 569 | | |
+| sleep side by side, 550b183 against 8ebf7d9 | 221 against 184 | | |
+| records piece side by side, 550b183 against 8ebf7d9 | 765 against 525 | | |
+
+Side by side the three cost 22% (dco), 17% (sleep) and 31% (records piece) less at tt. Scaled by these ratios, the CI run's 4785 s over tt, ss and ff for the three would come to about 3580 s, about 1200 s less. The records piece was run alone by a build driver that calls `ModelRun.measure_dco_records` of the lane bench. The lane then measures code 512 of the extra bands in a deck of its own, which starts the ring again. `model_records` can take these bands as `extra_bands` and holds them after the settled window, 12 ns after each band change as the lane's deck does, which saves that start and its first settle. The lane bench does not pass them yet. A build driver that passes them took 500 s at tt for the piece against 525 s, but its own band's code 0 then follows a band change and read 0.87% higher, and band 7 code 512 read 580 ppm lower than in the deck of its own.
+
 ### Testbench problems met and their fixes
 
-**Band survey by transient.** The first dco bench stepped all sixteen bands at code 512 for 3.5 ns each after one start. The first-cut DAC did not follow a band change within that time (the frequency moved from 497 to 453 MHz over bands 0 to 7 and jumped to 1.1 GHz at band 8), so the survey chose the wrong bands. The bench now takes the DAC current of every band from DC sweeps, which costs about 75 s of CPU, and scales the band 7 frequency by it.
+**Band survey by transient.** The first dco bench stepped all sixteen bands at code 512 for 3.5 ns each after one start. The first-cut DAC did not follow a band change within that time (the frequency moved from 497 to 453 MHz over bands 0 to 7 and jumped to 1.1 GHz at band 8), so the survey chose the wrong bands. The bench then took the DAC current of every band from DC sweeps and scaled the band 7 frequency by it. Every point of those sweeps needed gmin stepping, about 55 s of CPU a run, so the bench now scales band 7's held current by the diode units instead (see The dco testbench).
 
 **Balanced slicer latches in SLEEP.** The first SLEEP power came out at 1.05 mW, of which 0.56 mA flowed in the slicer supply. With the clocks held high and equal inputs, the operating point had put every StrongARM latch on its balanced state, with both outputs at 0.80 V. Holding the latches resolved with `.ic` for the operating point gives 0.12 µA in the slicer supply.
 
@@ -447,5 +510,7 @@ The first-cut blocks showed the failure the sleep bench was written for. From SL
 **End of run.** With the redesigned DAC two table runs stopped with a vanishing time step exactly at tstop, after every point had been written (trouble at the CTLE input source, at 185 ns and again at 185.5 ns with the run extended). A 60 ns run of the same deck ended cleanly. Every run now goes 0.5 ns past its last window, and a run that stops in this way exactly at tstop is kept only when every output file reaches tstop. The cause was not found.
 
 **Twenty cycles at ss.** At ss the ring ran at 449 MHz and started 5.7 ns after the wake step, so 48 ns after the step held only 20 edges and the frequency over the first 20 cycles could not be measured. The settled deck now runs 54 ns past the wake step, and the wake deck runs as long as the settled deck's start and 22 of its cycles take.
+
+**Released stop latch in the operating point.** With the DC sweeps removed, the operating point of the dco_temp deck at tt landed on the released state of the ring's stop latch (holdg low, p0 high), which the sweeps before it had steered away from. The held DAC current then read 79.33 µA instead of 79.98 µA, and a start from that state is not a start from the held ring. With the held inputs tied, the wake deck at ss found the released latch in SLEEP as well. The ring then ran for about a cycle when iout came up at en, until the stop window set the latch, and the DAC current settled from below, so warmup_ns read 18.70 ns against 19.45 ns (wake_start_error_ps 0.03, wake_freq_error_ppm 5.5). The receiver deck in SLEEP had found the released latch at ss before any of these changes. Every burst ends with the latch set, so every deck now clamps it set with `.ic`, as the lane deck does. The state after power-up is not set by anything, and the first wake after power-up can start from the released latch as in that run.
 
 **Supply step within the run.** The first dco bench and the records deck stepped the supply by 10 mV within their run and compared the windows before and 12 ns after the step. They read 280 to 460 ppm/mV in the dco bench and 78 ppm/mV in the records at tt, while two starts at 1.80 V and 1.81 V give 26 ppm/mV. After the step the period shortens by 1.2% to 1.5% within two cycles and then relaxes slowly. In the records run at tt it was still 0.1% short 20 ns after the step, four times its settled change, and in the dco bench, where the step follows the 511 to 512 carry by 7 ns, it stayed 0.35% short. Both benches now repeat the start in the same deck after `alter vdd_a dc = ...` and compare the same cycles. With both starts held for 110 ns at tt, the figure is 26.05, 26.03 and 26.04 ppm/mV over 20 to 40, 40 to 70 and 70 to 108 ns, and 26.48 ppm/mV over the four cycles after 16 ns that the benches use, so these cycles give the settled figure to about 2%.
