@@ -25,9 +25,9 @@ START_SD_CODES = (32, 96)
 TOP_CYCLES = 40
 EYE_FIRST, EYE_LAST = 40, 127
 EYE_MAX_DELAY_UI = 16
-# The start path runs four codes above the DCO records' anchor. At the anchor code 512 itself the ring in the
-# whole receiver slows and recovers by about 1000 ppm over its first 40 cycles, which neither the trained codes
-# nor the DCO path show.
+# Without a measured start point the start path runs four codes above the DCO records' anchor. At the anchor
+# code 512 itself the ring in the whole receiver slows and recovers by about 1000 ppm over its first 40 cycles,
+# which neither the trained codes nor the DCO path show.
 START_CODE_OFFSET = 4
 EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
@@ -61,7 +61,7 @@ class Characterisation:
         self.records = {"pulse": [], "baseline": [], "dco": [], "start_latency": [], "start_crossing": [],
                         "ctle_delay": [], "start_cycle": []}
         self.top_cycles = []
-        self.ring_run = None
+        self.start_point = None
         self.scalars = {}
         self.sources = {}
         self.costs = {}
@@ -211,12 +211,12 @@ class Characterisation:
                                             f"noise is not in it")
         figure("slicer_noise_mv", f"{total * 1e3:.3f}")
 
-    # start path end to end on the preamble, two start-delay codes
-    def start_path(self, channel):
+    # start path end to end on the preamble, two start-delay codes, the first run long for the phase records
+    def start_path(self, channel, sd_codes=None, phase=True):
         chosen = self.chosen[channel]
+        sd_codes = sd_codes or START_SD_CODES
         lane = self.lane
-        band, anchor_code, frequency = self.dco_codes()
-        dco_code = min(anchor_code + START_CODE_OFFSET, 1023)
+        band, dco_code, frequency = self.start_codes()
         log(f"start path at dco band {band} code {dco_code}")
         codes = {"ctle_code": chosen["code"], "dco_band": band, "dco_code": dco_code, "trim": 0}
 
@@ -227,17 +227,21 @@ class Characterisation:
         tstop = first_edge + 1e-9 + 1 / frequency
 
         # The first run also covers the judged bits and the ring's first cycles. These records need the
-        # responses of this characterisation, so a bench that names the code itself gets the latency alone.
-        phase_records = "baseline" in chosen
+        # responses of this characterisation and a measured start point, so a bench that names the codes
+        # itself gets the latency alone.
+        phase_records = phase and "baseline" in chosen
+        if phase_records and not self.start_point:
+            raise CharacteriseError("the start path has no measured DCO point, so the ring's first cycles have no "
+                                    "reference")
         eye_end = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
         long_tstop = max(eye_end, first_edge + (TOP_CYCLES + 1) / frequency) if phase_records else tstop
         lane.setup["tx"], sent = lane.transmitter("tx_start", 1, idle, int(long_tstop / UI) + 4)
 
         jobs = []
-        for sd_code in START_SD_CODES:
+        for sd_code in sd_codes:
             writes = [(f"start_input_sd{sd_code}.txt", ["v(xrx.ctlep,xrx.ctlen)"]),
                       (f"start_clock_sd{sd_code}.txt", ["v(xrx.ck_d0)"])]
-            run_tstop = long_tstop if sd_code == START_SD_CODES[0] else tstop
+            run_tstop = long_tstop if sd_code == sd_codes[0] else tstop
             deck = decks.lane_deck(lane.setup, channel, dict(codes, sd_code=sd_code), run_tstop, writes,
                                    {"en_clk": EN_CLK_TIME, "arm": ARM_TIME})
             deck.lines = [line.replace("wrdata power.txt", f"wrdata power_sd{sd_code}.txt") for line in deck.lines]
@@ -246,7 +250,7 @@ class Characterisation:
         self.simulate(jobs, "start path")
 
         crossings = []
-        for sd_code in START_SD_CODES:
+        for sd_code in sd_codes:
             result = self.timed_measure("start path", "start-latency", "--wave", f"start_input_sd{sd_code}.txt",
                                         "--clock", f"start_clock_sd{sd_code}.txt", "--after", ARM_TIME + 1e-9,
                                         "--threshold", lane.vdd / 2)
@@ -259,13 +263,10 @@ class Characterisation:
             crossings.append(result["crossing_s"] - idle)
 
             # supply power over one ring cycle once the clocks run
-            if sd_code != START_SD_CODES[0]:
+            if sd_code != sd_codes[0]:
                 continue
-            # Keep the clock file's full path: the ratios need every DCO record, so they are taken when the file
-            # is written, and a run that reads this step from the store finds the file in the run that made it.
             if phase_records:
-                clock = os.path.join(lane.workdir, f"start_clock_sd{sd_code}.txt")
-                self.ring_run = (channel, clock, result["clock_edge_s"], band, dco_code)
+                self.top_ring(channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"])
             start = result["clock_edge_s"] + 1e-9
             end = start + 1 / frequency
             if end > tstop:
@@ -289,7 +290,7 @@ class Characterisation:
         self.records["start_crossing"].append(f"start_crossing {channel} {chosen['code']} {crossings[0]:.6e}")
         figure(f"start_crossing_{channel}_ps", f"{crossings[0] * 1e12:.1f}")
         if phase_records:
-            self.ctle_delay(channel, f"start_input_sd{START_SD_CODES[0]}.txt", sent, idle)
+            self.ctle_delay(channel, f"start_input_sd{sd_codes[0]}.txt", sent, idle)
 
     # centre of the transient eye in the start-path run against the pulse superposition
     def ctle_delay(self, channel, wave, sent, idle):
@@ -303,35 +304,28 @@ class Characterisation:
         self.records["ctle_delay"].append(f"ctle_delay {channel} {chosen['code']} {shift['eye_shift_s']:.6e}")
         figure(f"ctle_delay_{channel}_ps", f"{shift['eye_shift_s'] * 1e12:.1f}")
 
-    # first ring cycles in the whole receiver over the DCO path's settled period at the same codes
-    def top_ring(self):
-        channel, clock, first_edge, band, dco_code = self.ring_run
-        if not os.path.exists(clock):
-            raise CharacteriseError(f"{clock} of the start-path run is gone, so the ring's first cycles can't be "
-                                    "measured; clear the characterisation store or rerun the start path")
-        points = [line.split()[2:4] for line in self.records["dco"] if int(line.split()[1]) == band]
-        if len(points) < 2:
-            raise CharacteriseError(f"the DCO records hold {len(points)} point of band {band}, so the ring's "
-                                    "first cycles have no reference")
+    # first ring cycles in the whole receiver over the DCO path's settled period at the start point
+    def top_ring(self, channel, clock, first_edge):
+        band, dco_code, frequency = self.start_point
         ratios = self.timed_measure("start path", "ring-cycles", "--clock", clock, "--after", first_edge - 1e-12,
-                                    "--cycles", TOP_CYCLES, "--points", ",".join(f"{c}:{f}" for c, f in points),
-                                    "--code", dco_code, "--threshold", self.lane.vdd / 2)
+                                    "--cycles", TOP_CYCLES, "--hz", frequency, "--threshold", self.lane.vdd / 2)
         self.top_cycles = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}" for k in range(1, TOP_CYCLES + 1)]
         late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
         log(f"ring in the whole receiver, band {band} code {dco_code}: cycle 1 at {ratios['ratio_1']:.5f}, cycles "
-            f"21 to {TOP_CYCLES} at {(late - 1) * 1e6:+.0f} ppm of the DCO path's period "
-            f"({ratios['reference_hz'] / 1e6:.4f} MHz)")
+            f"21 to {TOP_CYCLES} at {(late - 1) * 1e6:+.0f} ppm of the DCO path's period ({frequency / 1e6:.4f} MHz)")
         figure(f"top_ring_late_ppm_{channel}", f"{(late - 1) * 1e6:.0f}")
 
-    # DCO codes for the start path
-    def dco_codes(self):
+    # DCO codes for the start path: the measured point, or four codes above the records' anchor
+    def start_codes(self):
+        if self.start_point:
+            return tuple(self.start_point)
         before = os.times()
         band, code, frequency = self.lane.choose_dco_codes()
         after = os.times()
         self.costs["dco codes"] = after.children_user - before.children_user + after.children_system \
             - before.children_system
         log(f"DCO records' anchor at band {band} code {code} ({frequency / 1e6:.3f} MHz)")
-        return band, code, frequency
+        return band, min(code + START_CODE_OFFSET, 1023), frequency
 
     # records of the other measurements, from every bench module with a param_records(lane)
     def merge_other_records(self):
@@ -355,7 +349,7 @@ class Characterisation:
         words = line.split()
         if not words:
             return
-        if words[0] == "start_cycle" and self.ring_run:
+        if words[0] == "start_cycle" and self.top_cycles:
             return
         if words[0] in TABLES:
             self.records[words[0]].append(line)
@@ -381,11 +375,10 @@ class Characterisation:
                 lines.append(f"{name} {self.scalars[name]:.6e}")
             else:
                 missing.append(name)
-        if self.ring_run:
-            self.top_ring()
+        if self.top_cycles:
             self.records["start_cycle"] = self.top_cycles
         for table in ("dco", "start_latency", "start_crossing", "ctle_delay", "start_cycle"):
-            if table == "start_cycle" and self.ring_run:
+            if table == "start_cycle" and self.top_cycles:
                 lines.append("# start_cycle from the start-path run in the whole receiver, over the DCO path's period")
             if self.records[table]:
                 lines += self.records[table]

@@ -25,9 +25,10 @@ SLEEP_EN = 1e-9
 WARMUP = 24e-9
 SLEEP_IDLE = 31e-9
 
-# DCO points measured on transistors around the trained code
-NEIGHBOUR_CODES = 32
-TRAINED_SETTLE = 80e-9
+# DCO points on the DCO path, each started from its own operating point and read in a settled window.
+# From 16 ns after the ring starts every period lies within 100 ppm of the one 100 ns after it (tt, band 8).
+SETTLED_WINDOW = (24e-9, 32e-9)
+TABLE_ROUNDS = 4
 JTOL_CHANNEL = "long"
 RESET_BAND, RESET_CODE = 7, 512
 
@@ -430,6 +431,27 @@ class ModelRun:
             log(f"band {point[0]} code {point[1]}: {measured[point] / 1e6:.4f} MHz on transistors")
         return measured
 
+    # f on transistors at each band and code, each from its own operating point with the codes held
+    def measure_settled(self, points, name):
+        path = self.dco_path
+        bench = path.PathBench(path.PATH_BLOCKS)
+        writes = [(f"{name}_0_clock.txt", ["v(ck_d0)"])]
+        plan = bench.plan([(0, points[0][0])], [(0, points[0][1])], SETTLED_WINDOW[1], writes)
+        for index, (band, code) in enumerate(points[1:], start=1):
+            changes = [f"alter vdco_band{bit} dc = {bench.vdd * ((band >> bit) & 1):g}" for bit in range(4)]
+            changes += [f"alter vdco_code{bit} dc = {bench.vdd * ((code >> bit) & 1):g}" for bit in range(10)]
+            bench.restart(plan, f"{name}_{index}", changes, SETTLED_WINDOW[1])
+        bench.run(name, plan, "RUDI DCO path, " + ", ".join(f"band {band} code {code}" for band, code in points)
+                  + ", each started from its operating point")
+        window = f"{SETTLED_WINDOW[0]:.6g}:{SETTLED_WINDOW[1]:.6g}"
+        measured = []
+        for index, (band, code) in enumerate(points):
+            frequency = bench.measure("frequency", "--clock", f"{name}_{index}_clock.txt", "--windows", window,
+                                      "--threshold", bench.vdd / 2)["frequency_hz_0"]
+            log(f"band {band} code {code}: {frequency / 1e6:.4f} MHz settled on transistors")
+            measured.append(frequency)
+        return measured
+
     # trim step, range and the systematic offset of a slicer without mismatch
     def measure_trim(self):
         workdir = os.path.join(self.lane.workdir, "offset")
@@ -482,9 +504,14 @@ class ModelRun:
             self.step("ctle responses", self.charac_piece, "ctle responses", {"channel": channel},
                       charac.responses)
         self.step("noise", self.charac_piece, "noise", {"ctle_code": charac.chosen["long"]["code"]}, charac.noise)
+
+        # The first training only finds the DCO codes, so its start path has the latency runs alone and the
+        # linear pulse's timing.
         for channel in self.channels:
-            arguments = {"channel": channel, "chosen": charac.chosen[channel], "dco": list(self.lane.dco_anchor)}
-            self.step("start path", self.charac_piece, "start path", arguments, charac.start_path, channel)
+            arguments = {"channel": channel, "chosen": charac.chosen[channel], "dco": list(self.lane.dco_anchor),
+                         "phase": False}
+            self.step("start path", self.charac_piece, "first start path", arguments, charac.start_path, channel,
+                      None, False)
         ctle_code = charac.chosen[self.channels[0]]["code"]
         offsets = self.step("offset records", self.measure_offset_records, ctle_code)
         sleep_power, _ = self.step("sleep power", self.shared, "sleep power", {"codes": self.dco_path.SLEEP_CODES},
@@ -502,10 +529,10 @@ class ModelRun:
         for name in ("slicer_offset_sigma", "ctle_offset_sigma"):
             if name not in charac.scalars:
                 charac.add_record(f"{name} 0", f"{source}, no mismatch in the transistor lane")
-        self.params = os.path.join(self.lane.workdir, "params.txt")
+        for channel in self.channels:
+            charac.records["ctle_delay"].append(f"ctle_delay {channel} {charac.chosen[channel]['code']} 0")
+        self.params = os.path.join(self.lane.workdir, "params_first.txt")
         self.step("write", charac.write, self.params)
-        for name, seconds in charac.costs.items():
-            log(f"characterisation CPU {seconds:.1f} s for {name}")
 
     # rudi_lane or rudi_link training on a parameter file
     def train(self, params, channel):
@@ -522,44 +549,81 @@ class ModelRun:
             f"{codes['sd_code']}, trims {' '.join(map(str, codes['trims']))}")
         return codes
 
-    # f on transistors at the trained band and code and its neighbours, the first settled as in the records
-    def measure_trained_table(self, band, code):
-        codes = [code] + [value for value in (code - NEIGHBOUR_CODES, code + NEIGHBOUR_CODES) if 0 <= value <= 1023]
-
+    # f on transistors at the trained band and code, from the DCO path's operating point
+    def measure_trained_point(self, band, code):
         def make():
-            measured = self.measure_codes([(band, value) for value in codes], "dco_trained", TRAINED_SETTLE)
-            return [[value, measured[(band, value)]] for value in codes]
+            return self.measure_settled([(band, code)], f"dco_b{band}_c{code}")[0]
 
         # benches that trained the same band and code share the run
-        pairs, _ = self.shared("trained table", {"band": band, "codes": codes, "settle": TRAINED_SETTLE}, make)
-        return {value: frequency for value, frequency in pairs}
+        frequency, _ = self.shared("trained point", {"band": band, "code": code, "window": list(SETTLED_WINDOW)},
+                                   make)
+        return frequency
 
-    # the parameter file with the trained band's points replaced by those measured
-    def settled_params(self, band, measured):
-        kept = []
+    # the parameter file with the measured points, each in place of a record at the same code
+    def settled_params(self, measured):
+        kept, present = [], set()
         with open(self.params) as handle:
             for line in handle:
                 words = line.split()
-                if words[:1] == ["dco"] and int(words[1]) == band and int(words[2]) in measured:
-                    continue
+                point = (int(words[1]), int(words[2])) if words[:1] == ["dco"] else None
+                if point in measured:
+                    line = f"dco {point[0]} {point[1]} {measured[point]:.9g}"
+                    present.add(point)
                 kept.append(line.rstrip("\n"))
-        kept.append(f"# band {band} near the trained code, measured by benches/lane_bench.py on the DCO path")
-        kept += [f"dco {band} {code} {frequency:.9g}" for code, frequency in sorted(measured.items())]
+        kept.append("# trained points, measured by benches/lane_bench.py on the DCO path from its operating point")
+        kept += [f"dco {band} {code} {frequency:.9g}" for (band, code), frequency in sorted(measured.items())
+                 if (band, code) not in present]
         path = os.path.join(self.lane.workdir, "params_settled.txt")
         with open(path, "w") as handle:
             handle.write("\n".join(kept) + "\n")
         return path
 
-    # train, measure the DCO around the trained codes, and train again on that table
+    # measure the trained point and train again until the trained code is a measured point
+    def settle_codes(self, codes, channel, measured):
+        while (codes["dco_band"], codes["dco_code"]) not in measured:
+            point = (codes["dco_band"], codes["dco_code"])
+            if len(measured) >= TABLE_ROUNDS:
+                log(f"band {point[0]} code {point[1]} is still not a measured point after {TABLE_ROUNDS} rounds, so "
+                    "the model interpolates its frequency")
+                break
+            measured[point] = self.step("trained table", self.measure_trained_point, *point)
+            log(f"round {len(measured)}: band {point[0]} code {point[1]} runs at {measured[point] / 1e6:.4f} MHz")
+            self.settled = self.settled_params(measured)
+            codes = self.step("training", self.train, self.settled, channel)
+        return codes
+
+    # train on the first records, settle the DCO codes, run the start path there and train on every record
     def trained_codes(self, channel):
+        charac = self.charac
+        measured = {}
         first = self.step("training", self.train, self.params, channel)
-        measured = self.step("trained table", self.measure_trained_table, first["dco_band"], first["dco_code"])
-        self.settled = self.settled_params(first["dco_band"], measured)
+        first = self.settle_codes(first, channel, measured)
+
+        # The ring's first cycles and the start latency depend on the DCO codes by more than the model may
+        # miss, so the start path runs where the lane will run, at the start-delay code trained so far.
+        point = (first["dco_band"], first["dco_code"])
+        charac.start_point = (point[0], point[1], measured[point])
+        code = charac.chosen[channel]["code"]
+        for table in ("start_latency", "start_crossing", "ctle_delay"):
+            charac.records[table] = [line for line in charac.records[table]
+                                     if line.split()[1:3] != [channel, str(code)]]
+        sd_codes = (first["sd_code"], 96 if first["sd_code"] < 64 else 32)
+        arguments = {"channel": channel, "chosen": charac.chosen[channel], "dco": list(charac.start_point),
+                     "sd_codes": list(sd_codes)}
+        self.step("start path", self.charac_piece, "start path", arguments, charac.start_path, channel, sd_codes)
+
+        # The start path's point goes first, where the start_model bench looks for it.
+        line = f"dco {point[0]} {point[1]} {measured[point]:.9g}"
+        charac.records["dco"] = [line] + [record for record in charac.records["dco"]
+                                          if record.split()[1:3] != line.split()[1:3]]
+        self.params = os.path.join(self.lane.workdir, "params.txt")
+        self.step("write", charac.write, self.params)
+        for name, seconds in charac.costs.items():
+            log(f"characterisation CPU {seconds:.1f} s for {name}")
+        self.settled = self.settled_params(measured)
         codes = self.step("training", self.train, self.settled, channel)
-        if codes["dco_band"] != first["dco_band"] or not (
-                min(measured) <= codes["dco_code"] <= max(measured)):
-            log(f"settled at band {codes['dco_band']} code {codes['dco_code']}, outside the codes measured "
-                f"({first['dco_band']}: {min(measured)} to {max(measured)})")
+        codes = self.settle_codes(codes, channel, measured)
+        figure("table_rounds", len(measured))
         return codes
 
 
