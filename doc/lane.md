@@ -75,10 +75,11 @@ The characterisation of a corner is the same whichever bench asks for it, so lan
 | DCO records, with the DC survey and the search bands | reset band and code | every bench of the corner |
 | CTLE responses | channel | every bench on that channel (the long channel is always characterised) |
 | Noise | CTLE code of the long channel | every bench of the corner |
-| Start path | channel, chosen CTLE code and its pulse, DCO anchor point | benches on the same channel |
+| First start path (latency runs at the anchor) | channel, chosen CTLE code and its pulse, DCO anchor point | benches on the same channel |
 | Trim step and range, and the systematic slicer offset | none | every bench of the corner |
 | SLEEP power | held codes | every bench of the corner |
-| DCO table at the trained codes | band, codes and first settle time | benches whose training gave the same band and code |
+| Trained point on the DCO path | band, code and measurement window | benches whose training gave the same band and code |
+| Start path at the trained point | channel, chosen CTLE code and its pulse, trained band, code and frequency, start-delay codes | benches on the same channel that trained the same codes |
 
 The mismatch sigmas of link_model, the training, the lane deck and the model estimates are always made by the bench itself.
 
@@ -102,7 +103,7 @@ Every hit and miss is logged on stderr with the first 16 digits of the key and t
 | Code | Source |
 |---|---|
 | CTLE code | The code with the best model eye among those with a start latency, which is the long (or short) channel's best linear eye |
-| DCO band and code | The logic's frequency acquisition on the model, then again on the table settled by the transistor points |
+| DCO band and code | The logic's frequency acquisition on the model, repeated on the table with each trained point measured until the trained code is a measured point, and once more on the records of the start path at that point |
 | Start-delay code | The logic's start calibration on the model, which centres the data clocks on the model's eye |
 | Trims of d0 to d3 and e0 to e3 | The logic's offset calibration on the model |
 
@@ -123,7 +124,7 @@ The slicers of the transistor lane have no mismatch, so the model that trains th
 
 The rows model_eye_height and model_eye_width (at most 20%) read lane_long. The rows model_phase_error_long (lane_long at every corner) and model_phase_error_short (lane_short at tt) hold `model_phase_error_ui` to at most 0.04 UI.
 
-The model's sampling phase is built from three records that the characterisation measures in the whole receiver on the preamble, in the start-path run at start-delay code 32: the first crossing at the slicer inputs after the wake edge (`start_crossing`), the delay of the transient eye against the pulse superposition (`ctle_delay`) and the periods of the ring's first 40 cycles (`start_cycle`). The start latency then places the first ck_d0 edge, and the settled table at the trained code scales the ring. Every term is thus taken from a transistor run of the same lane, and none is fitted to the lane run that it is compared with.
+The model's sampling phase is built from three records that the characterisation measures in the whole receiver on the preamble, in the long start-path run at the trained DCO point and the start-delay code of the first training: the first crossing at the slicer inputs after the wake edge (`start_crossing`), the delay of the transient eye against the pulse superposition (`ctle_delay`) and the periods of the ring's first 40 cycles (`start_cycle`). The start latency then places the first ck_d0 edge, and the settled table at the trained code scales the ring. Every term is thus taken from a transistor run of the same lane, and none is fitted to the lane run that it is compared with.
 
 ## link_model
 
@@ -371,3 +372,12 @@ The start latency itself agreed: from the lane's first crossing to its first ck_
 
 **Short channel ring faster than its start path.** lane_short at tt (commit d476660) trained CTLE code 0, band 7 code 515 and start-delay code 71, and gave `model_phase_error_ui` 0.103 (lane −0.304 and −0.327 UI, model −0.274 and −0.224 UI). The first crossing (750.5 ps in the lane, 750.7 ps recorded), the eye centre (`ctle_delay` 0, and the lane's eye centre equals the model's) and the start latency (4510.7 ps in the lane, 4517.8 ps from the records at code 71) agree, so the early sampling of this lane is predicted by the model. What remains is the ring. In the lane it ran 1999.1 ps over cycles 5 to 12 and 1999.6 ps over cycles 21 to 30, while the start-path deck of the short channel ran 2000.8 and 2001.0 ps at code 516 (a copy of that run's deck), so the model drifts about 0.07 UI later than the lane from bit 40 to 127. On the long channel the same comparison agrees within 0.2 ps. The cause of the difference on the short channel, where the CTLE at code 0 swings fully, was not found, so model_phase_error_short still misses.
 
+**Model phase off at tt with the ring's timing taken at other codes.** In the CI run of commit 4377ba7 lane_long gave `model_phase_error_ui` 0.177 at tt and lane_short 0.052. Both lanes ran band 8 code 578, and against the model the first ck_d0 edge came 30 ps late in the long lane and 21 ps late in the short one. The long lane then drifted a further 2.0 ps a ring cycle late and the short one 0.3 ps. Copies of that run's decks, each at tt on the schematic, gave three causes:
+
+| Cause | Measured | Effect |
+|---|---|---|
+| Code 578 lay between trained points 556 and 588, and 588 was read 4 ns after a 64-code step, while the DAC still settled and the period swung by up to 1% | From its own operating point the DCO path runs code 578 at 499.77 MHz, 570 ppm below the 500.05 MHz of the straight line | model ring fast |
+| The start path ran at band 9 code 516 (507 MHz) | At start-delay code 47 the start-path deck gives 4079.5 ps at band 9 code 516 and 4102.5 ps at band 8 code 578, and at 578 its first eight periods lie within 0.5 ps of the long lane's | first edge early |
+| The ring's timing at reltol 1e-3 depends on the codes and on the channel with its CTLE code | The start-path deck at band 8 code 578 gives 4102.5, 4076.9 and 4073.2 ps of start latency and settled periods near 2001.3, 1999.0 and 1998.1 ps at reltol 1e-3, 1e-4 and 1e-5, and the DCO path at the same codes 2000.9 and 1999.3 ps at 1e-3 and 1e-4 | up to 1000 ppm between decks at other codes |
+
+The characterisation now measures every trained point on the DCO path from its own operating point, until the trained code is a measured point, and it runs the start path at the DCO codes and the start-delay code of that training. The ring's first cycles, the start latency and the eye delay then come from a deck with the lane's codes, channel and tolerance. Note that the absolute ring timing of every deck at reltol 1e-3 is about 1600 ppm slow and 29 ps late against reltol 1e-5, which costs 6 times the CPU. The lane and its model share that error, so the rows that compare them are unaffected, but a figure of absolute DCO frequency carries it.

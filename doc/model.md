@@ -89,7 +89,7 @@ and `burst_energy_ratio` is E / 2000 bits over P_active · UI. The 40 UI are the
 ## Assumptions
 
 - The channel and CTLE are linear about the steady-0 level, apart from a fixed delay. The characterisation shows compression below about code 9, where the pulses overstate the eye.
-- The CTLE delay and the ring's first cycles are measured at one start-delay code and at the DCO codes of the start path, and they are taken to hold at the trained codes.
+- The CTLE delay and the ring's first cycles are measured at one start-delay code and at the DCO codes that the logic trains on the latency runs alone, and they are taken to hold at the final trained codes, which lie at most a few fine steps away.
 - The DCO follows a code change at once, and its DAC settling is not modelled. The supply and temperature slopes are linear.
 - The wake detector has no offset of its own, and its latency spread is inside the start latency.
 - Slicer noise is white and independent from decision to decision. Slicer memory and metastability are not modelled.

@@ -16,6 +16,8 @@ make params                                           # tt, ss and ff in paralle
 
 `make params` runs link_model at tt, ss and ff in parallel and copies each run's `params_settled.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree (`git describe --always --dirty`). The target fails when a corner writes no file. The command bench `characterise` still runs the characterisation of this note alone, but without the DCO and offset records it writes only `params.partial.txt`, and its start path now needs the DCO records first, so it fails on its own. It is kept for the runs recorded below.
 
+The lane benches and link_model characterise in two steps. The latency runs at the DCO records' anchor give a first file, `params_first.txt`, whose CTLE delay is 0 and whose first ring cycles are those of the DCO path. The logic trains on it only to find its DCO codes. Each trained band and code is then measured on the DCO path from its own operating point, and the logic trains again until the trained code is a measured point, with at most four points in all. The start path then runs at that point and at the start-delay code of the first training, `params.txt` is written with its records, and the logic trains once more on `params_settled.txt`, which holds the measured points too. Note that `params_first.txt` must never be used outside this search.
+
 Each run uses at most two ngspice processes at once. The bench prints its figures as `name = number` and its progress, with the CPU time of every ngspice run, on stderr.
 
 ## Decks
@@ -28,7 +30,9 @@ All decks include the corner header, the netlist and the hierarchy files that si
 | `pulse_tran` | As `ac_long` at the chosen code, the transmitter sending one 1 amid 0s with 60 ps edges | Transient to the end of the AC pulse, 10 ps maximum step, at tt only |
 | `noise` | As `ac_long` at the chosen code | `.noise` of v(outp, outn) from 1 MHz to 20 GHz, without KLU |
 | `dco_b*_c*` | The lane bench's DCO deck, bias, DAC, ring and clkbuf with loaded clocks | The lane bench's band and code search for 500 MHz |
-| `start_long_sd32`, `start_long_sd96` | The lane deck: transmitter with the preamble and PRBS7, long channel, the whole `rudi_rx` top at the chosen CTLE code, the band of the DCO records' anchor at four codes above it (516) and trim 0 | Transient from the operating point with en_clk and arm low. en_clk rises at 1 ns, arm at 2 ns, and the wake edge reaches the receiver at least 5.5 ns after arm. The run at code 32 goes on past bit 127 at the slicer inputs and the ring's 40th cycle, the run at code 96 stops one cycle after the first ck_d0 edge. |
+| `start_long_sd32`, `start_long_sd96` | The lane deck: transmitter with the preamble and PRBS7, long channel, the whole `rudi_rx` top at the chosen CTLE code, the band of the DCO records' anchor at four codes above it and trim 0 | Transient from the operating point with en_clk and arm low. en_clk rises at 1 ns, arm at 2 ns, and the wake edge reaches the receiver at least 5.5 ns after arm. Both runs stop one cycle after the first ck_d0 edge. They serve the first training only. |
+| `start_long_sdS`, `start_long_sdF` | The same deck at the band and code of the trained point, S the start-delay code of the first training and F the farther of 32 and 96 | The run at S goes on past bit 127 at the slicer inputs and the ring's 40th cycle, the run at F stops one cycle after the first ck_d0 edge |
+| `dco_bB_cC` | The DCO-path deck of `benches/dco_path.py` at band B and code C | Transient from the operating point with the codes held, started through the wakedet input at 4 ns, the frequency of ck_d0 read from 24 to 32 ns |
 
 The two AC decks run in parallel, and so do the two start-path decks. Each AC deck holds one channel copy and takes under 1 GB (0.82 GB at ss), because the codes are stepped by `alter` and every analysis is destroyed once written.
 
@@ -40,12 +44,12 @@ The two AC decks run in parallel, and so do the two start-path decks. Each AC de
 | `pulse CHANNEL CODE ...` | `rudi_measure pulse` on the AC response of `ac_CHANNEL` at the code, for a trapezoid of 2 V open-circuit differential (a transmitted 1 amid 0s), one UI long with 60 ps edges, sampled every UI/16 and trimmed to one UI either side of the samples above 0.1% of the peak |
 | `baseline CHANNEL CODE` | v(outp) − v(outn) at the operating point with the transmitter at a steady 0 |
 | `slicer_noise_rms` | Output noise of v(outp, outn) of the `noise` deck, integrated from 1 MHz to 20 GHz |
-| `start_latency long CODE SD` | `rudi_measure start-latency` on `start_long_sdSD`, from the first upward zero crossing of v(ctlep, ctlen) after 3 ns to the first rising edge of ck_d0 through vdd/2 |
+| `start_latency long CODE SD` | `rudi_measure start-latency` on `start_long_sdSD` at the trained point, from the first upward zero crossing of v(ctlep, ctlen) after 3 ns to the first rising edge of ck_d0 through vdd/2 |
 | `start_crossing long CODE` | The same crossing, less the instant the wake edge leaves the transmitter. Both runs must agree within 1 ps. |
-| `ctle_delay long CODE` | `rudi_measure eye-shift` on v(ctlep, ctlen) of `start_long_sd32`: the centre of its eye over bits 40 to 127 less the centre of the eye of the pulse and baseline at the code over the same bits, each measured as `rudi_measure eye` measures the lane |
-| `start_cycle` | `rudi_measure ring-cycles` on ck_d0 of `start_long_sd32`: the period of each of the 40 cycles from the first edge, times the DCO path's frequency at the same band and code, taken between the band's `dco` records |
-| `power_active` | `rudi_measure average` of the summed supply power of the seven block supplies of `rudi_rx` in `start_long_sd32`, over one ring period from 1 ns after the first ck_d0 edge |
-| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c` | From the DCO-path benches, merged by calling `param_records(lane)` in every bench module that defines it. Their `start_cycle` records are dropped, because the ring's first cycles in the whole receiver replace them. |
+| `ctle_delay long CODE` | `rudi_measure eye-shift` on v(ctlep, ctlen) of the long run `start_long_sdS`: the centre of its eye over bits 40 to 127 less the centre of the eye of the pulse and baseline at the code over the same bits, each measured as `rudi_measure eye` measures the lane |
+| `start_cycle` | `rudi_measure ring-cycles` on ck_d0 of `start_long_sdS`: the period of each of the 40 cycles from the first edge, times the frequency of the trained point on the DCO path. The ratios are taken as soon as the run ends, so a piece read from the characterisation store holds them. |
+| `power_active` | `rudi_measure average` of the summed supply power of the seven block supplies of `rudi_rx` in `start_long_sdS`, over one ring period from 1 ns after the first ck_d0 edge |
+| `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c`, `start_slope_ps_per_c` | From the DCO-path benches, merged by calling `param_records(lane)` in every bench module that defines it. Their `start_cycle` records are dropped, because the ring's first cycles in the whole receiver replace them. The trained points of `dco_bB_cC` are added, and the one where the start path ran is the first `dco` record of the file. |
 | `slicer_offset_sigma`, `slicer_trim_step`, `slicer_trim_range`, `ctle_offset_sigma` | From the offset benches, merged the same way |
 | `power_sleep`, `warmup` | From the sleep bench, merged the same way |
 
@@ -125,6 +129,6 @@ The start-path run at code 32 now goes on through bit 127 and 40 ring cycles, ab
 
 **Pulses at half height.** The first run passed the open-circuit swing of one side (1 V) as the pulse amplitude, so every pulse was half its real height. The transient check showed it at once (peak −46%, eye height −50%). The open-circuit differential step of a transmitted 1 is twice the swing of one side, 2 V, and the script now says so by name.
 
-**Start path moved off code 512.** At the DCO anchor, code 512, the ring in the whole receiver slowed by about 1000 ppm at the start and took more than 40 cycles to recover, unlike the trained codes and unlike the DCO path at the same code. Its first cycles would have given the model a drift that the lane does not have. The start path runs at code 516, where a copy of the same deck settles as the lane does (see Lane bench, Failures met).
+**Start path moved off code 512.** At the DCO anchor, code 512, the ring in the whole receiver slowed by about 1000 ppm at the start and took more than 40 cycles to recover, unlike the trained codes and unlike the DCO path at the same code. Its first cycles would have given the model a drift that the lane does not have. The latency runs of the first training still run at code 516, where a copy of the same deck settles as the lane does, while the start path of the final records runs at the trained point (see Lane bench, Failures met).
 
 **Slicer noise from a held clock.** A noise analysis of one slicer with its clock tied high gave 47 mV rms input-referred to 10 GHz. Its operating point is the latched state, not the integration, so the approach was dropped and the record holds the noise at the slicer inputs alone.
