@@ -29,6 +29,7 @@ SLEEP_IDLE = 31e-9
 # From 16 ns after the ring starts every period lies within 100 ppm of the one 100 ns after it (tt, band 8).
 SETTLED_WINDOW = (24e-9, 32e-9)
 TABLE_ROUNDS = 4
+START_PATH_ROUNDS = 2
 JTOL_CHANNEL = "long"
 RESET_BAND, RESET_CODE = 7, 512
 
@@ -596,35 +597,56 @@ class ModelRun:
     def trained_codes(self, channel):
         charac = self.charac
         measured = {}
-        first = self.step("training", self.train, self.params, channel)
-        first = self.settle_codes(first, channel, measured)
+        codes = self.step("training", self.train, self.params, channel)
+        codes = self.settle_codes(codes, channel, measured)
 
-        # The ring's first cycles and the start latency depend on the DCO codes by more than the model may
-        # miss, so the start path runs where the lane will run, at the start-delay code trained so far.
-        point = (first["dco_band"], first["dco_code"])
-        charac.start_point = (point[0], point[1], measured[point])
+        # The ring's timing at reltol 1e-3 moves by several hundred ppm when the start-delay code moves the
+        # ring's start against the data, so the start path is run again where a training moved the codes.
+        runs = []
+        while len(runs) < START_PATH_ROUNDS:
+            point = (codes["dco_band"], codes["dco_code"], codes["sd_code"])
+            if runs and point == runs[-1]:
+                break
+            if runs:
+                log(f"the training moved from band {runs[-1][0]} code {runs[-1][1]} start delay {runs[-1][2]} to "
+                    f"band {point[0]} code {point[1]} start delay {point[2]}, so the start path runs again")
+            if point[:2] not in measured:
+                measured[point[:2]] = self.step("trained table", self.measure_trained_point, *point[:2])
+            runs.append(point)
+            self.start_records(channel, point, measured[point[:2]])
+            self.settled = self.settled_params(measured)
+            codes = self.step("training", self.train, self.settled, channel)
+            codes = self.settle_codes(codes, channel, measured)
+        point = (codes["dco_band"], codes["dco_code"], codes["sd_code"])
+        if point != runs[-1]:
+            log(f"the lane runs at band {point[0]} code {point[1]} start delay {point[2]}, and the last start path "
+                f"at band {runs[-1][0]} code {runs[-1][1]} start delay {runs[-1][2]}")
+        figure("table_rounds", len(measured))
+        figure("start_path_rounds", len(runs))
+        return codes
+
+    # start path at the trained band, code and start-delay code, then the parameter file with its records
+    def start_records(self, channel, point, frequency):
+        charac = self.charac
+        band, dco_code, sd_code = point
+        charac.start_point = (band, dco_code, frequency)
         code = charac.chosen[channel]["code"]
         for table in ("start_latency", "start_crossing", "ctle_delay"):
             charac.records[table] = [line for line in charac.records[table]
                                      if line.split()[1:3] != [channel, str(code)]]
-        sd_codes = (first["sd_code"], 96 if first["sd_code"] < 64 else 32)
+        sd_codes = (sd_code, 96 if sd_code < 64 else 32)
         arguments = {"channel": channel, "chosen": charac.chosen[channel], "dco": list(charac.start_point),
                      "sd_codes": list(sd_codes)}
         self.step("start path", self.charac_piece, "start path", arguments, charac.start_path, channel, sd_codes)
 
         # The start path's point goes first, where the start_model bench looks for it.
-        line = f"dco {point[0]} {point[1]} {measured[point]:.9g}"
+        line = f"dco {band} {dco_code} {frequency:.9g}"
         charac.records["dco"] = [line] + [record for record in charac.records["dco"]
                                           if record.split()[1:3] != line.split()[1:3]]
         self.params = os.path.join(self.lane.workdir, "params.txt")
         self.step("write", charac.write, self.params)
         for name, seconds in charac.costs.items():
             log(f"characterisation CPU {seconds:.1f} s for {name}")
-        self.settled = self.settled_params(measured)
-        codes = self.step("training", self.train, self.settled, channel)
-        codes = self.settle_codes(codes, channel, measured)
-        figure("table_rounds", len(measured))
-        return codes
 
 
 def lane_codes_figures(codes):
