@@ -173,12 +173,33 @@ The bits are then measured with `rudi_measure`. `words` reads `dat0` to `dat7` a
 
 Every figure below comes from the transistor schematic (no block is drawn yet), and the model figures come from the link model on the parameter file that the same run wrote. Each run is `signoff sim signoff/rudi.toml BENCH --corner C` on the tree of the commit named.
 
+### Runs with the start path at the trained point
+
+Each run is `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAME` on the schematic, lane_long tt and ss and lane_short tt on commit 92f50b4. lane_long tt started on an empty store, and lane_short tt read the corner's pieces that lane_long tt had made.
+
+| Figure | lane_long tt | lane_long ss, 92f50b4 | lane_short tt |
+|---|---|---|---|
+| Trained codes (CTLE, band, code, start delay), trims all 0 | 10, 8, 580, 45 | 9, 12, 541, 61 | 0, 8, 580, 48 |
+| Start path at (band, code, start delay) | 8, 580, 45 | 12, 541, 57 | 8, 580, 48 |
+| Trained points measured, start paths run | 2, 1 | 2, 1 | 2, 1 |
+| bits_matched, first_good_ui | 88, 7 | 88, 9 | 88, 7 |
+| Eye at the slicer inputs | 460.4 mV, 0.880 UI | 701.4 mV, 0.900 UI | 1140.2 mV, 0.950 UI |
+| Model eye | 537.1 mV, 0.830 UI | 848.5 mV, 0.800 UI | 1615.7 mV, 0.620 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct | 16.66, 5.68 | 20.98 (misses), 11.11 | 41.70, 34.74 |
+| Sampling phase at bits 40 and 127, lane | −0.002, −0.020 UI | +0.004, −0.037 UI | −0.076, −0.114 UI |
+| Sampling phase at bits 40 and 127, model | +0.003, −0.014 UI | +0.010, +0.011 UI | −0.076, −0.113 UI |
+| model_phase_error_ui | 0.006 | 0.049 (misses) | 0.001 |
+| energy_pj_per_bit | 3.161 | 2.889 | 3.179 |
+| CPU, all child processes | 2333 s | 2233 s | 1348 s |
+
+At tt the lane's first 36 ring periods lie within 0.1 ps of those of the start-path run at the same codes, and its start latency equals the record at start-delay code 45. Note what the rows now test. Because the start path runs at the lane's codes, the model's sampling phase reproduces a transistor run of the same receiver at the same codes, and the rows check the model's use of the records (crossing, CTLE delay, latency, first cycles and the settled table) rather than its interpolation between codes. The short lane's model eye is 42% taller than the lane's, because the pulse of code 0 assumes a linear CTLE that compresses at full swing (see Link model characterisation).
+
 ### Runs on the redesigned ring
 
 These runs are on commit 4027770, whose ring has the faster clamp on iout, the pinned held stage and the gated level shifters (see the DCO note). Its ring runs about 4% slower at a given current than before, so 500 MHz lies in band 8 at tt, 12 at ss and 3 at ff. The benches of each corner ran at the same time and shared the characterisation store with the link_model runs of `make params`, so each CPU figure holds only the pieces that the bench made itself.
 
 | Figure | lane_long tt | lane_long ss | lane_long ff | lane_short tt |
-|---|---|---|---|---|
+|---|---|---|---|
 | Trained codes (CTLE, band, code, start delay), trims all 0 | 10, 8, 578, 47 | 9, 12, 540, 59 | 12, 3, 528, 57 | 0, 8, 578, 48 |
 | bits_matched, first_good_ui | 88, 6 | 88, 8 | 88, 6 | 88, 7 |
 | Eye at the slicer inputs | 471.5 mV, 0.880 UI | 698.9 mV, 0.900 UI | 376.5 mV, 0.900 UI | 1137.5 mV, 0.950 UI |
@@ -380,4 +401,4 @@ The start latency itself agreed: from the lane's first crossing to its first ck_
 | The start path ran at band 9 code 516 (507 MHz) | At start-delay code 47 the start-path deck gives 4079.5 ps at band 9 code 516 and 4102.5 ps at band 8 code 578, and at 578 its first eight periods lie within 0.5 ps of the long lane's | first edge early |
 | The ring's timing at reltol 1e-3 depends on the codes and on the channel with its CTLE code | The start-path deck at band 8 code 578 gives 4102.5, 4076.9 and 4073.2 ps of start latency and settled periods near 2001.3, 1999.0 and 1998.1 ps at reltol 1e-3, 1e-4 and 1e-5, and the DCO path at the same codes 2000.9 and 1999.3 ps at 1e-3 and 1e-4 | up to 1000 ppm between decks at other codes |
 
-The characterisation now measures every trained point on the DCO path from its own operating point, until the trained code is a measured point, and it runs the start path at the DCO codes and the start-delay code of that training. The ring's first cycles, the start latency and the eye delay then come from a deck with the lane's codes, channel and tolerance. Note that the absolute ring timing of every deck at reltol 1e-3 is about 1600 ppm slow and 29 ps late against reltol 1e-5, which costs 6 times the CPU. The lane and its model share that error, so the rows that compare them are unaffected, but a figure of absolute DCO frequency carries it.
+The characterisation now measures every trained point on the DCO path from its own operating point, until the trained code is a measured point, and it runs the start path at the DCO codes and the start-delay code of that training, and once more if the next training moves them. At ss on commit 92f50b4 the start path ran at start-delay code 57, the final training moved to 61, and the lane's ring then ran 0.8 ps a cycle faster than that start-path run at the same DCO codes, so the second start path was added. The ring's first cycles, the start latency and the eye delay then come from a deck with the lane's codes, channel and tolerance. Note that the absolute ring timing of every deck at reltol 1e-3 is about 1600 ppm slow and 29 ps late against reltol 1e-5, which costs 6 times the CPU. The lane and its model share that error, so the rows that compare them are unaffected, but a figure of absolute DCO frequency carries it.

@@ -16,7 +16,7 @@ make params                                           # tt, ss and ff in paralle
 
 `make params` runs link_model at tt, ss and ff in parallel and copies each run's `params_settled.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree (`git describe --always --dirty`). The target fails when a corner writes no file. The command bench `characterise` still runs the characterisation of this note alone, but without the DCO and offset records it writes only `params.partial.txt`, and its start path now needs the DCO records first, so it fails on its own. It is kept for the runs recorded below.
 
-The lane benches and link_model characterise in two steps. The latency runs at the DCO records' anchor give a first file, `params_first.txt`, whose CTLE delay is 0 and whose first ring cycles are those of the DCO path. The logic trains on it only to find its DCO codes. Each trained band and code is then measured on the DCO path from its own operating point, and the logic trains again until the trained code is a measured point, with at most four points in all. The start path then runs at that point and at the start-delay code of the first training, `params.txt` is written with its records, and the logic trains once more on `params_settled.txt`, which holds the measured points too. Note that `params_first.txt` must never be used outside this search.
+The lane benches and link_model characterise in two steps. The latency runs at the DCO records' anchor give a first file, `params_first.txt`, whose CTLE delay is 0 and whose first ring cycles are those of the DCO path. The logic trains on it only to find its DCO codes. Each trained band and code is then measured on the DCO path from its own operating point, and the logic trains again until the trained code is a measured point, with at most four points in all. The start path then runs at that point and at the start-delay code of the first training, `params.txt` is written with its records, and the logic trains once more on `params_settled.txt`, which holds the measured points too. Where that training moves the DCO code or the start-delay code, the start path runs once more at the new codes and the logic trains again, so the lane normally runs at exactly the codes of the last start path. Note that `params_first.txt` must never be used outside this search.
 
 Each run uses at most two ngspice processes at once. The bench prints its figures as `name = number` and its progress, with the CPU time of every ngspice run, on stderr.
 
@@ -124,6 +124,21 @@ CPU seconds of each step at tt, from `signoff sim signoff/rudi.toml characterise
 The CTLE responses took 138 s at ss and 190 s at ff. Without the transient check and the DCO search, which the DCO table of the DCO-path benches will replace, a corner costs about 290 CPU seconds at tt, 300 at ss and 350 at ff, against the 5 CPU minutes planned.
 
 The start-path run at code 32 now goes on through bit 127 and 40 ring cycles, about 97 ns instead of 18 ns. In lane_long at tt (commit d476660) the start path took 570 CPU seconds instead of 182, of which the long run took about 480.
+
+With the start path at the trained point, lane_long at tt on an empty store (`signoff sim signoff/rudi.toml lane_long --corner tt`, commit 92f50b4) spent its CPU as below, against the CI run of commit 4377ba7.
+
+| Step of lane_long tt | Commit 4377ba7 (s) | Commit 92f50b4 (s) |
+|---|---|---|
+| DCO records, survey and search bands | 641 | 717 |
+| CTLE responses and noise | 98 | 112 |
+| Latency runs for the first training (two runs of about 18 ns) | | 190 |
+| Start path with the phase records (one run through the ring's 40th cycle and one short run) | 563 | 578 |
+| Trained table: three codes after an 80 ns settle, now one point a round from 24 to 32 ns | 214 | 139 (two rounds) |
+| Offset records, SLEEP power, trainings | 125 | 154 |
+| Lane deck and its measurements | 415 | 443 |
+| In all | 2056 | 2333 |
+
+The trained table costs 70 s a round instead of 214 s, but the latency runs of the first training add 190 s a channel and corner, and a second start path where the last training moves the codes adds about 580 s. The machine was shared by other runs, so the CPU figures of the two commits differ by about 10% on the same step.
 
 ## Design notes
 
