@@ -119,13 +119,13 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
         for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
             deck.add(f".ic v(xrx.xslc.x{name}.outp)={timing['vdd']:g} v(xrx.xslc.x{name}.outn)=0")
         deck.add("")
-    else:
-        # With iout on, the ring's stop latch has a second operating point, released, from which the
-        # ring runs a cycle or two at en_clk until the stop window sets it. The lane starts with the
-        # ring stopped at its held code, so the latch is clamped set for the operating point. A
-        # .nodeset was not enough at tt with start-delay code 81.
-        deck.add("* ring held for the operating point",
-                 ".ic v(xrx.xring.hold)={vdd} v(xrx.xring.ylatch)=0", "")
+
+    # The ring's stop latch has a second operating point, released, with iout on and in SLEEP alike, from
+    # which the ring runs a cycle or two at en_clk until the stop window sets it. Every burst ends with the
+    # latch set, so it is clamped set for the operating point. A .nodeset was not enough at tt with
+    # start-delay code 81.
+    deck.add("* ring held for the operating point",
+             ".ic v(xrx.xring.hold)={vdd} v(xrx.xring.ylatch)=0", "")
 
     trims = []
     for trim in codes.get("trims") or [codes["trim"]] * 8:
