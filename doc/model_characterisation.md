@@ -180,3 +180,5 @@ The trained table costs 70 s a round instead of 214 s, but the latency runs of t
 **Slicer noise from a held clock.** A noise analysis of one slicer with its clock tied high gave 47 mV rms input-referred to 10 GHz. Its operating point is the latched state, not the integration, so the approach was dropped and the record holds the noise at the slicer inputs alone.
 
 **Small-signal pulse in compression.** The model eye was 21.5% taller than the lane's at ss (lane_long at commit 4377ba7), because the AC pulse carries the CTLE's small-signal gain where the lane drives it into compression. A transient pulse from a steady 0 at every code was tried first. On the long channel at ss it took 53 CPU seconds a code at a 10 ps maximum step, against about 120 s allowed for all 16 codes, and a 31 ps step still erred by up to 36 mV. Its model eye at code 9 was 785.9 mV against the lane's 698.9 mV, because a pulse that starts from the steady-0 level holds only the CTLE's recovery from that rail, and superposed it put the zeros after a run of ones about 100 mV below the lane's. The pulse is now the AC one scaled by the large-signal gain, which is symmetric and needs no extra run.
+
+**Files of another run's folder.** The CI run of commit 550b183 failed at tt in lane_long and link_model with `pulse_long_c10.txt: cannot be opened`. lane_short had started first and made the corner's CTLE responses in its own folder, and the start path of the two other benches, which read those responses from the store, looked for the chosen pulse in their own folder. The same CI run of commit 4377ba7 had passed only because lane_long happened to make the responses itself. The start path now writes the chosen pulse from its record into its own folder before it measures the eye shift, and the ring's first cycles are measured when the start path runs, so no stored piece names a file of another run.
