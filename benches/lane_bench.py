@@ -532,6 +532,11 @@ class ModelRun:
                 charac.add_record(f"{name} 0", f"{source}, no mismatch in the transistor lane")
         for channel in self.channels:
             charac.records["ctle_delay"].append(f"ctle_delay {channel} {charac.chosen[channel]['code']} 0")
+
+        # The DCO records time no first cycles, so the first file runs the ring at its settled period
+        if not charac.records["start_cycle"]:
+            for cycle in range(1, self.characterise.TOP_CYCLES + 1):
+                charac.add_record(f"start_cycle {cycle} 1", f"{source}, settled period for the first training")
         self.params = os.path.join(self.lane.workdir, "params_first.txt")
         self.step("write", charac.write, self.params)
 
