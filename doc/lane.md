@@ -175,31 +175,31 @@ Every figure below comes from the transistor schematic (no block is drawn yet), 
 
 ### Runs with the start path at the trained point
 
-Each run is `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAME` on the schematic, lane_long tt and ss and lane_short tt on commit 92f50b4 and the second ss run on commit d4c834c, which runs the start path again where the last training moves the codes. At tt the last training kept the codes of the start path, so commit d4c834c runs the same steps there. lane_long tt started on an empty store, and lane_short tt read the corner's pieces that lane_long tt had made.
+Each run is `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAME` on the schematic, lane_long tt and ss and lane_short tt on commit 92f50b4 and the second ss run and the ff run on commit d4c834c, which runs the start path again where the last training moves the codes. At tt the last training kept the codes of the start path, so commit d4c834c runs the same steps there. lane_long tt started on an empty store, and lane_short tt read the corner's pieces that lane_long tt had made.
 
-| Figure | lane_long tt | lane_long ss, 92f50b4 | lane_long ss, d4c834c | lane_short tt |
-|---|---|---|---|---|
-| Trained codes (CTLE, band, code, start delay), trims all 0 | 10, 8, 580, 45 | 9, 12, 541, 61 | 9, 12, 540, 61 | 0, 8, 580, 48 |
-| Start path at (band, code, start delay) | 8, 580, 45 | 12, 541, 57 | 12, 541, 57, then 12, 541, 61 | 8, 580, 48 |
-| Trained points measured, start paths run | 2, 1 | 2, 1 | 3, 2 | 2, 1 |
-| bits_matched, first_good_ui | 88, 7 | 88, 9 | 88, 8 | 88, 7 |
-| Eye at the slicer inputs | 460.4 mV, 0.880 UI | 701.4 mV, 0.900 UI | 703.2 mV, 0.900 UI | 1140.2 mV, 0.950 UI |
-| Model eye | 537.1 mV, 0.830 UI | 848.5 mV, 0.800 UI | 848.5 mV, 0.800 UI | 1615.7 mV, 0.620 UI |
-| model_eye_height_error_pct, model_eye_width_error_pct | 16.66, 5.68 | 20.98 (misses), 11.11 | 20.67 (misses), 11.11 | 41.70, 34.74 |
-| Sampling phase at bits 40 and 127, lane | −0.002, −0.020 UI | +0.004, −0.037 UI | +0.011, −0.022 UI | −0.076, −0.114 UI |
-| Sampling phase at bits 40 and 127, model | +0.003, −0.014 UI | +0.010, +0.011 UI | +0.015, −0.007 UI | −0.076, −0.113 UI |
-| model_phase_error_ui | 0.006 | 0.049 (misses) | 0.015 | 0.001 |
-| energy_pj_per_bit | 3.161 | 2.889 | 2.887 | 3.179 |
-| CPU, all child processes | 2333 s | 2233 s | 2882 s | 1348 s |
+| Figure | lane_long tt | lane_long ss, 92f50b4 | lane_long ss, d4c834c | lane_long ff, d4c834c | lane_short tt |
+|---|---|---|---|---|---|
+| Trained codes (CTLE, band, code, start delay), trims all 0 | 10, 8, 580, 45 | 9, 12, 541, 61 | 9, 12, 540, 61 | 12, 3, 528, 59 | 0, 8, 580, 48 |
+| Start path at (band, code, start delay) | 8, 580, 45 | 12, 541, 57 | 12, 541, 57, then 12, 541, 61 | 3, 528, 51, then 3, 528, 61 | 8, 580, 48 |
+| Trained points measured, start paths run | 2, 1 | 2, 1 | 3, 2 | 2, 2 | 2, 1 |
+| bits_matched, first_good_ui | 88, 7 | 88, 9 | 88, 8 | 88, 6 | 88, 7 |
+| Eye at the slicer inputs | 460.4 mV, 0.880 UI | 701.4 mV, 0.900 UI | 703.2 mV, 0.900 UI | 377.6 mV, 0.900 UI | 1140.2 mV, 0.950 UI |
+| Model eye | 537.1 mV, 0.830 UI | 848.5 mV, 0.800 UI | 848.5 mV, 0.800 UI | 389.7 mV, 0.900 UI | 1615.7 mV, 0.620 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct | 16.66, 5.68 | 20.98 (misses), 11.11 | 20.67 (misses), 11.11 | 3.19, 0.00 | 41.70, 34.74 |
+| Sampling phase at bits 40 and 127, lane | −0.002, −0.020 UI | +0.004, −0.037 UI | +0.011, −0.022 UI | −0.004, −0.072 UI | −0.076, −0.114 UI |
+| Sampling phase at bits 40 and 127, model | +0.003, −0.014 UI | +0.010, +0.011 UI | +0.015, −0.007 UI | +0.035, +0.003 UI | −0.076, −0.113 UI |
+| model_phase_error_ui | 0.006 | 0.049 (misses) | 0.015 | 0.075 (misses) | 0.001 |
+| energy_pj_per_bit | 3.161 | 2.889 | 2.887 | 3.868 | 3.179 |
+| CPU, all child processes | 2333 s | 2233 s | 2882 s | 3196 s | 1348 s |
 
-At tt the lane's first 36 ring periods lie within 0.1 ps of those of the start-path run at the same codes, and its start latency equals the record at start-delay code 45. At ss the second start path ran at code 541 and start-delay code 61, the last training then moved to code 540, and the lane there still agreed within 0.015 UI. Note what the rows now test. Because the start path runs at the lane's codes, the model's sampling phase reproduces a transistor run of the same receiver at the same codes, and the rows check the model's use of the records (crossing, CTLE delay, latency, first cycles and the settled table) rather than its interpolation between codes. The short lane's model eye is 42% taller than the lane's, because the pulse of code 0 assumes a linear CTLE that compresses at full swing (see Link model characterisation).
+At tt the lane's first 36 ring periods lie within 0.1 ps of those of the start-path run at the same codes, and its start latency equals the record at start-delay code 45. At ss the second start path ran at code 541 and start-delay code 61, the last training then moved to code 540, and the lane there still agreed within 0.015 UI. At ff the second start path ran at start-delay code 61, the last training moved to 59, and the row misses at 0.075 UI: against the model the lane's first ck_d0 edge came about 20 ps early and its ring then ran about 0.8 ps a cycle fast, as at ss on commit 92f50b4. A start-delay code two steps away from the start path's is enough to move the ring's timing at reltol 1e-3 by that much, so model_phase_error_long stays open at ff. Note what the rows now test. Because the start path runs at the lane's codes, the model's sampling phase reproduces a transistor run of the same receiver at the same codes, and the rows check the model's use of the records (crossing, CTLE delay, latency, first cycles and the settled table) rather than its interpolation between codes. The short lane's model eye is 42% taller than the lane's, because the pulse of code 0 assumes a linear CTLE that compresses at full swing (see Link model characterisation).
 
 ### Runs on the redesigned ring
 
 These runs are on commit 4027770, whose ring has the faster clamp on iout, the pinned held stage and the gated level shifters (see the DCO note). Its ring runs about 4% slower at a given current than before, so 500 MHz lies in band 8 at tt, 12 at ss and 3 at ff. The benches of each corner ran at the same time and shared the characterisation store with the link_model runs of `make params`, so each CPU figure holds only the pieces that the bench made itself.
 
 | Figure | lane_long tt | lane_long ss | lane_long ff | lane_short tt |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Trained codes (CTLE, band, code, start delay), trims all 0 | 10, 8, 578, 47 | 9, 12, 540, 59 | 12, 3, 528, 57 | 0, 8, 578, 48 |
 | bits_matched, first_good_ui | 88, 6 | 88, 8 | 88, 6 | 88, 7 |
 | Eye at the slicer inputs | 471.5 mV, 0.880 UI | 698.9 mV, 0.900 UI | 376.5 mV, 0.900 UI | 1137.5 mV, 0.950 UI |
@@ -218,7 +218,7 @@ At tt the logic first trained band 8 code 556, the DCO table was measured on tra
 ### Runs before the DAC change
 
 | Figure | lane_long tt | lane_long ss | lane_long ff |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Trained codes (CTLE, band, code, start delay, trims) | 10, 7, 510, 67, all 0 | 9, 11, 485, 50, all 0 | 12, 1, 521, 69, all 0 |
 | DCO at the first trained code, DCO path (MHz) | 500.036 (code 510) | 499.962 (code 484) | 500.085 (code 522) |
 | bits_matched, first_good_ui | 88, 8 | 88, 9 | 88, 7 |
