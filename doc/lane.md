@@ -192,7 +192,7 @@ Each run is `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAM
 | energy_pj_per_bit | 3.161 | 2.889 | 2.887 | 3.868 | 3.179 |
 | CPU, all child processes | 2333 s | 2233 s | 2882 s | 3196 s | 1348 s |
 
-At tt the lane's first 36 ring periods lie within 0.1 ps of those of the start-path run at the same codes, and its start latency equals the record at start-delay code 45. At ss the second start path ran at code 541 and start-delay code 61, the last training then moved to code 540, and the lane there still agreed within 0.015 UI. At ff the second start path ran at start-delay code 61, the last training moved to 59, and the row misses at 0.075 UI: against the model the lane's first ck_d0 edge came about 20 ps early and its ring then ran about 0.8 ps a cycle fast, as at ss on commit 92f50b4. A start-delay code two steps away from the start path's is enough to move the ring's timing at reltol 1e-3 by that much, so model_phase_error_long stays open at ff. Note what the rows now test. Because the start path runs at the lane's codes, the model's sampling phase reproduces a transistor run of the same receiver at the same codes, and the rows check the model's use of the records (crossing, CTLE delay, latency, first cycles and the settled table) rather than its interpolation between codes. The short lane's model eye is 42% taller than the lane's, because the pulse of code 0 assumes a linear CTLE that compresses at full swing (see Link model characterisation).
+At tt the lane's first 36 ring periods lie within 0.1 ps of those of the start-path run at the same codes, and its start latency equals the record at start-delay code 45. At ss the second start path ran at code 541 and start-delay code 61, the last training then moved to code 540, and the lane there still agreed within 0.015 UI. At ff the second start path ran at start-delay code 61, the last training moved to 59, and the row misses at 0.075 UI: the lane's first ck_d0 edge came 5 ps before the model's (3639.4 ps of start latency against 3644.2 ps), and its ring then ran fast enough to sample 20 ps early at bit 40 and 38 ps early at bit 127, as at ss on commit 92f50b4. A start-delay code two steps away from the start path's is enough to move the ring's timing at reltol 1e-3 by that much, so model_phase_error_long stays open at ff. Note what the rows now test. Because the start path runs at the lane's codes, the model's sampling phase reproduces a transistor run of the same receiver at the same codes, and the rows check the model's use of the records (crossing, CTLE delay, latency, first cycles and the settled table) rather than its interpolation between codes. The short lane's model eye is 42% taller than the lane's, because the pulse of code 0 assumes a linear CTLE that compresses at full swing (see Link model characterisation).
 
 ### Runs on the redesigned ring
 
