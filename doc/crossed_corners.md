@@ -60,3 +60,38 @@ The ring was then given a faster clamp on iout, pinned inner nodes in its held s
 Every crossing that failed before now meets its limit. Bands 2 and 1 hold 500 MHz at ff_hot_low. The dco bench was not rerun at ss_cold, ss_low_rc and ff_high_rc, the sleep bench not at ff_high_rc, and lane_short at none of them, so those stand in `signoff/pending`.
 
 Each of the items above that is still open stands in `signoff/pending`. The retimer's shortest bench is lane_short, about half an hour of CPU a run, and it was not run at the crossings.
+
+## Runs with the retimer keepers
+
+The retimer's master latches then got clocked keepers (see Retimer in SLEEP), so lane_short and sleep were run at the crossings on commit 2737e56, on the schematic. Each crossing ran in its own folder, at most two runs at once:
+
+```
+python3 benches/crossed_corners.py lane_short --crossing X --out build/crossed_X
+python3 benches/crossed_corners.py sleep --crossing ss_cold --crossing ff_hot_low --crossing ss_low_rc --crossing ff_high_rc --out build/crossed_sleep
+```
+
+Every lane_short run characterises the crossing from nothing, because the characterisation store is keyed on the corner, and then trains the logic on the model. The lane compares bits 40 to 127 of the PRBS7, which is 88 bits a run, so a run proves no error rate.
+
+| Figure | Limit | ss_cold | ff_hot_low |
+|---|---|---|---|
+| `bits_matched`, latency, errors | 88 of 88 | 88, 6 bits, 0 | 88, 9 bits, 0 |
+| `first_good_ui` | | 10 | 5 |
+| trained codes (ctle, band, code, start delay) | | 0, 12, 555, 57 | 0, 1, 518, 49 |
+| `eye_height_mv`, `eye_width_ui` | | 976.80, 0.940 | 1046.41, 0.940 |
+| `energy_pj_per_bit` | 25 at tt only | 2.600 | 3.492 |
+| `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | | −0.105, −0.140 | −0.057, −0.105 |
+| `model_eye_height_mv`, `model_eye_width_ui` | | 1807.94, 0.500 | 1241.05, 0.780 |
+| `model_eye_height_error_pct`, `model_eye_width_error_pct` | 20 on lane_long | 85.09, 46.81 | 18.60, 17.02 |
+| `model_phase_error_ui` | 0.04 at tt | **0.080** | 0.034 |
+| `cpu_s` | | 2505 | 2235 |
+
+### Waveforms
+
+At both crossings the lane behaves as at tt. Before the wake edge reaches the receiver (12.57 ns) fire, p0 and clk_div stay quiet, and fire rises about 0.35 ns after it. The four data clocks (ck_d0 to ck_d3) swing from rail to rail, stay 500 ps apart, and are high for about 1.03 ns of their 2 ns period. The first ring cycle is long at ss_cold (2150 ps, against 2076 ps at tt) and short at ff_hot_low (1922 ps), and the period is within 1 ps of 2000 ps from the fifth cycle on. `rudi_measure frequency` on ck_d0 gives 500.21 MHz at ss_cold and 500.28 MHz at ff_hot_low from 40 ns to 60 ns.
+
+The retimed bits change 1.49 ns to 1.62 ns after each rising edge of clk_div at ss_cold and 1.42 ns to 1.50 ns at ff_hot_low, so they are stable for about 2.4 ns before the next edge, as at tt. They swing from rail to rail. The CTLE output on the short channel at code 0 reaches ±0.55 V at ss_cold and ±0.69 V at ff_hot_low, against ±0.66 V at tt.
+
+### What failed
+
+- At ss_cold the model's sampling phase lies 0.080 UI before the lane's at bit 40 and 0.064 UI at bit 127, against the 0.04 UI that the project holds at tt, so `signoff sim` returns 1 for this run. The lane's own bits and eye are clean, so the figure that misses is the model's, not the receiver's. The run would also have to find whether the model's start latency or its ring frequency gives the offset, which this run does not separate.
+- The model's eye on the short channel is 85% taller than the lane's at ss_cold (42% at tt). The CTLE compresses at full swing, most of all at 1.71 V and 0 °C where its output peaks at ±0.55 V, while the model's pulse is measured in small signal. This is the same cause as the miss of model_eye_height on lane_long at ss (see Link model, lane_long).
