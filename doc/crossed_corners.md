@@ -87,11 +87,11 @@ Every lane_short run characterises the crossing from nothing, because the charac
 
 ### Waveforms
 
-At both crossings the lane behaves as at tt. Before the wake edge reaches the receiver (12.57 ns) fire, p0 and clk_div stay quiet, and fire rises about 0.35 ns after it. The four data clocks (ck_d0 to ck_d3) swing from rail to rail, stay 500 ps apart, and are high for about 1.03 ns of their 2 ns period. The first ring cycle is long at ss_cold (2150 ps, against 2076 ps at tt) and short at ff_hot_low (1922 ps), and the period is within 1 ps of 2000 ps from the fifth cycle on. `rudi_measure frequency` on ck_d0 gives 500.21 MHz at ss_cold and 500.28 MHz at ff_hot_low from 40 ns to 60 ns.
+At both crossings the lane behaves as at tt. Before the wake edge reaches the receiver (12.57 ns) fire, p0 and clk_div stay quiet, and fire rises 0.39 ns (ss_cold) and 0.32 ns (ff_hot_low) after it. The four data clocks (ck_d0 to ck_d3) swing from rail to rail, stay 500 ps apart, and are high for about 1.03 ns of their 2 ns period. The first ring cycle is long at ss_cold (2150 ps, against 2076 ps at tt) and short at ff_hot_low (1922 ps), and from the fifth cycle on the period stays within 3 ps of 2000 ps. `rudi_measure frequency` on ck_d0 gives 500.21 MHz at ss_cold and 500.28 MHz at ff_hot_low from 40 ns to 60 ns.
 
 The retimed bits change 1.49 ns to 1.62 ns after each rising edge of clk_div at ss_cold and 1.42 ns to 1.50 ns at ff_hot_low, so they are stable for about 2.4 ns before the next edge, as at tt. They swing from rail to rail. The CTLE output on the short channel at code 0 reaches ±0.55 V at ss_cold and ±0.69 V at ff_hot_low, against ±0.66 V at tt.
 
 ### What failed
 
-- At ss_cold the model's sampling phase lies 0.080 UI before the lane's at bit 40 and 0.064 UI at bit 127, against the 0.04 UI that the project holds at tt, so `signoff sim` returns 1 for this run. The lane's own bits and eye are clean, so the figure that misses is the model's, not the receiver's. The run would also have to find whether the model's start latency or its ring frequency gives the offset, which this run does not separate.
-- The model's eye on the short channel is 85% taller than the lane's at ss_cold (42% at tt). The CTLE compresses at full swing, most of all at 1.71 V and 0 °C where its output peaks at ±0.55 V, while the model's pulse is measured in small signal. This is the same cause as the miss of model_eye_height on lane_long at ss (see Link model, lane_long).
+- At ss_cold the model's sampling phase lies 0.080 UI before the lane's at bit 40 and 0.064 UI at bit 127, against the 0.04 UI that the project holds at tt, so `signoff sim` returns 1 for this run. The lane's own bits and eye are clean, so the figure that misses is the model's, not the receiver's. The offset is already there at the start. `rudi_measure start-latency` on the lane's slicer inputs and ck_d0 gives 4988 ps from the first upward crossing to the first ck_d0 edge, and `rudi_measure start-model` gives 4942 ps from the records at start-delay code 57, so the model releases the ring 46 ps (0.09 UI) early. The start-path records are measured four codes above the DCO records' anchor, which lies at band 13 (513 MHz) at ss_cold, while the logic trained band 12 code 555 (500 MHz). The ring's first edges take longer at the slower code. The same check gives the model 21 ps early at tt (records at band 9, lane at band 8) and 6 ps late at ff_hot_low, where the records and the lane share band 1. Measuring the start path at the trained band and code would likely close this.
+- The model's eye on the short channel is 85% taller than the lane's at ss_cold (42% at tt). The CTLE compresses at full swing, most of all at 1.71 V and 0 °C where its output peaks at ±0.55 V, while the model's pulse is measured in small signal. This is the same cause as the miss of model_eye_height on lane_long at ss (see Link model characterisation, section AC response against a transient pulse).
