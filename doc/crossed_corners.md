@@ -85,6 +85,15 @@ Every lane_short run characterises the crossing from nothing, because the charac
 | `model_phase_error_ui` | 0.04 at tt | **0.080** | 0.034 |
 | `cpu_s` | | 2505 | 2235 |
 
+The sleep bench gave the figures below. Warm-up, start and frequency figures equal those of the runs on the redesigned ring at ss_cold and ff_hot_low, so the keepers change none of them.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| `power_mw` | 0.5 at tt only | 0.0369 | 0.1146 | 0.0556 | running |
+| `warmup_ns` | at most 24 | 16.217 | 21.587 | 19.643 | running |
+| `wake_freq_error_ppm` | at most 75 | 2.2 | 5.5 | 2.4 | running |
+| `wake_start_error_ps` | at most 5 | 0.05 | 0.08 | 0.01 | running |
+
 ### Waveforms
 
 At both crossings the lane behaves as at tt. Before the wake edge reaches the receiver (12.57 ns) fire, p0 and clk_div stay quiet, and fire rises 0.39 ns (ss_cold) and 0.32 ns (ff_hot_low) after it. The four data clocks (ck_d0 to ck_d3) swing from rail to rail, stay 500 ps apart, and are high for about 1.03 ns of their 2 ns period. The first ring cycle is long at ss_cold (2150 ps, against 2076 ps at tt) and short at ff_hot_low (1922 ps), and from the fifth cycle on the period stays within 3 ps of 2000 ps. `rudi_measure frequency` on ck_d0 gives 500.21 MHz at ss_cold and 500.28 MHz at ff_hot_low from 40 ns to 60 ns.
