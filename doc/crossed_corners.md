@@ -85,14 +85,14 @@ Every lane_short run characterises the crossing from nothing, because the charac
 | `model_phase_error_ui` | 0.04 at tt | **0.080** | 0.034 |
 | `cpu_s` | | 2505 | 2235 |
 
-The sleep bench gave the figures below. Warm-up, start and frequency figures equal those of the runs on the redesigned ring at ss_cold and ff_hot_low, so the keepers change none of them.
+The sleep bench gave the figures below. Warm-up, start and frequency figures equal those of the runs on the redesigned ring at ss_cold and ff_hot_low, so the keepers change none of them. ff_high_rc had not been run with the sleep bench before.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| `power_mw` | 0.5 at tt only | 0.0369 | 0.1146 | 0.0556 | running |
-| `warmup_ns` | at most 24 | 16.217 | 21.587 | 19.643 | running |
-| `wake_freq_error_ppm` | at most 75 | 2.2 | 5.5 | 2.4 | running |
-| `wake_start_error_ps` | at most 5 | 0.05 | 0.08 | 0.01 | running |
+| `power_mw` | 0.5 at tt only | 0.0369 | 0.1146 | 0.0556 | 0.0402 |
+| `warmup_ns` | at most 24 | 16.217 | 21.587 | 19.643 | **26.000**, not settled |
+| `wake_freq_error_ppm` | at most 75 | 2.2 | 5.5 | 2.4 | 6.0 |
+| `wake_start_error_ps` | at most 5 | 0.05 | 0.08 | 0.01 | 0.09 |
 
 ### Waveforms
 
