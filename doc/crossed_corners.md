@@ -72,18 +72,20 @@ python3 benches/crossed_corners.py sleep --crossing ss_cold --crossing ff_hot_lo
 
 Every lane_short run characterises the crossing from nothing, because the characterisation store is keyed on the corner, and then trains the logic on the model. The lane compares bits 40 to 127 of the PRBS7, which is 88 bits a run, so a run proves no error rate.
 
-| Figure | Limit | ss_cold | ff_hot_low |
-|---|---|---|---|
-| `bits_matched`, latency, errors | 88 of 88 | 88, 6 bits, 0 | 88, 9 bits, 0 |
-| `first_good_ui` | | 10 | 5 |
-| trained codes (ctle, band, code, start delay) | | 0, 12, 555, 57 | 0, 1, 518, 49 |
-| `eye_height_mv`, `eye_width_ui` | | 976.80, 0.940 | 1046.41, 0.940 |
-| `energy_pj_per_bit` | 25 at tt only | 2.600 | 3.492 |
-| `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | | −0.105, −0.140 | −0.057, −0.105 |
-| `model_eye_height_mv`, `model_eye_width_ui` | | 1807.94, 0.500 | 1241.05, 0.780 |
-| `model_eye_height_error_pct`, `model_eye_width_error_pct` | 20 on lane_long | 85.09, 46.81 | 18.60, 17.02 |
-| `model_phase_error_ui` | 0.04 at tt | **0.080** | 0.034 |
-| `cpu_s` | | 2505 | 2235 |
+| Figure | Limit | ss_cold | ff_hot_low | ss_low_rc |
+|---|---|---|---|---|
+| `bits_matched`, latency, errors | 88 of 88 | 88, 6 bits, 0 | 88, 9 bits, 0 | 88, 6 bits, 0 |
+| `first_good_ui` | | 10 | 5 | 8 |
+| trained codes (ctle, band, code, start delay) | | 0, 12, 555, 57 | 0, 1, 518, 49 | 0, 4, 533, 63 |
+| `eye_height_mv`, `eye_width_ui` | | 976.80, 0.940 | 1046.41, 0.940 | 1079.62, 0.950 |
+| `energy_pj_per_bit` | 25 at tt only | 2.600 | 3.492 | 3.357 |
+| `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | | −0.105, −0.140 | −0.057, −0.105 | −0.048, −0.008 |
+| `model_eye_height_mv`, `model_eye_width_ui` | | 1807.94, 0.500 | 1241.05, 0.780 | 1381.49, 0.740 |
+| `model_eye_height_error_pct`, `model_eye_width_error_pct` | 20 on lane_long | 85.09, 46.81 | 18.60, 17.02 | 27.96, 22.11 |
+| `model_phase_error_ui` | 0.04 at tt | **0.080** | 0.034 | 0.033 |
+| `cpu_s` | | 2505 | 2235 | 2194 |
+
+lane_short was not run at ff_high_rc, because the four runs of about 2300 CPU s each did not fit in the time available at two runs at once.
 
 The sleep bench gave the figures below. At ss_cold, ff_hot_low and ss_low_rc the warm-up, start and frequency figures equal those of the runs on the redesigned ring, so the keepers change none of them. At ff_high_rc the sleep bench had last run before the ring was redesigned, when the warm-up took 18.4 ns.
 
@@ -96,12 +98,12 @@ The sleep bench gave the figures below. At ss_cold, ff_hot_low and ss_low_rc the
 
 ### Waveforms
 
-At both crossings the lane behaves as at tt. Before the wake edge reaches the receiver (12.57 ns) fire, p0 and clk_div stay quiet, and fire rises 0.39 ns (ss_cold) and 0.32 ns (ff_hot_low) after it. The four data clocks (ck_d0 to ck_d3) swing from rail to rail, stay 500 ps apart, and are high for about 1.03 ns of their 2 ns period. The first ring cycle is long at ss_cold (2150 ps, against 2076 ps at tt) and short at ff_hot_low (1922 ps), and from the fifth cycle on the period stays within 3 ps of 2000 ps. `rudi_measure frequency` on ck_d0 gives 500.21 MHz at ss_cold and 500.28 MHz at ff_hot_low from 40 ns to 60 ns.
+At all three crossings the lane behaves as at tt. Before the wake edge reaches the receiver (12.57 ns) fire, p0 and clk_div stay quiet, and fire rises 0.32 ns to 0.39 ns after it. The four data clocks (ck_d0 to ck_d3) swing from rail to rail, stay 500 ps apart, and are high for about 1.03 ns of their 2 ns period. The first ring cycle is long at ss_cold (2150 ps, against 2076 ps at tt) short at ff_hot_low (1922 ps) and 2047 ps at ss_low_rc, and from the fifth cycle on the period stays within 3 ps of 2000 ps. `rudi_measure frequency` on ck_d0 gives 500.21 MHz at ss_cold, 500.28 MHz at ff_hot_low and 499.77 MHz at ss_low_rc from 40 ns to 60 ns.
 
-The retimed bits change 1.49 ns to 1.62 ns after each rising edge of clk_div at ss_cold and 1.42 ns to 1.50 ns at ff_hot_low, so they are stable for about 2.4 ns before the next edge, as at tt. They swing from rail to rail. The CTLE output on the short channel at code 0 reaches ±0.55 V at ss_cold and ±0.69 V at ff_hot_low, against ±0.66 V at tt.
+The retimed bits change 1.49 ns to 1.62 ns after each rising edge of clk_div at ss_cold 1.42 ns to 1.50 ns at ff_hot_low and 1.46 ns to 1.53 ns at ss_low_rc, so they are stable for about 2.4 ns before the next edge, as at tt. They swing from rail to rail. The CTLE output on the short channel at code 0 reaches ±0.55 V at ss_cold and ±0.69 V at ff_hot_low and ss_low_rc, against ±0.66 V at tt.
 
 ### What failed
 
-- At ss_cold the model's sampling phase lies 0.080 UI before the lane's at bit 40 and 0.064 UI at bit 127, against the 0.04 UI that the project holds at tt, so `signoff sim` returns 1 for this run. The lane's own bits and eye are clean, so the figure that misses is the model's, not the receiver's. The offset is already there at the start. `rudi_measure start-latency` on the lane's slicer inputs and ck_d0 gives 4988 ps from the first upward crossing to the first ck_d0 edge, and `rudi_measure start-model` gives 4942 ps from the records at start-delay code 57, so the model releases the ring 46 ps (0.09 UI) early. The start-path records are measured four codes above the DCO records' anchor, which lies at band 13 (513 MHz) at ss_cold, while the logic trained band 12 code 555 (500 MHz). The ring's first edges take longer at the slower code. The same check gives the model 21 ps early at tt (records at band 9, lane at band 8) and 6 ps late at ff_hot_low, where the records and the lane share band 1. Measuring the start path at the trained band and code would likely close this.
+- At ss_cold the model's sampling phase lies 0.080 UI before the lane's at bit 40 and 0.064 UI at bit 127, against the 0.04 UI that the project holds at tt, so `signoff sim` returns 1 for this run. The lane's own bits and eye are clean, so the figure that misses is the model's, not the receiver's. The offset is already there at the start. `rudi_measure start-latency` on the lane's slicer inputs and ck_d0 gives 4988 ps from the first upward crossing to the first ck_d0 edge, and `rudi_measure start-model` gives 4942 ps from the records at start-delay code 57, so the model releases the ring 46 ps (0.09 UI) early. The start-path records are measured four codes above the DCO records' anchor, which lies at band 13 (513 MHz) at ss_cold, while the logic trained band 12 code 555 (500 MHz). The ring's first edges take longer at the slower code. The same check gives the model 21 ps early at tt (records at band 9, lane at band 8) and 6 ps late at ff_hot_low and 4 ps late at ss_low_rc, where the records and the lane share a band (1 and 4). Measuring the start path at the trained band and code would likely close this.
 - The model's eye on the short channel is 85% taller than the lane's at ss_cold (42% at tt). The CTLE compresses at full swing, most of all at 1.71 V and 0 °C where its output peaks at ±0.55 V, while the model's pulse is measured in small signal. This is the same cause as the miss of model_eye_height on lane_long at ss (see Link model characterisation, section AC response against a transient pulse).
 - At ff_high_rc the DAC current is still 89 ppm below the settled deck's when the wake edge arrives, outside the 75 ppm band, so the sleep bench gives `warmup_settled = 0` and the row warmup misses. The block fails, not the bench, because the ring then starts within 0.09 ps and 6 ppm of the settled deck. A copy of the wake deck that holds the ring until 60 ns, with more nodes written, shows two slow tails in the DAC. The lower cascode line (`xdac.vcn`, which the low bits' cascode gates such as `g0` follow) starts 15 mV low after en and decays with a time constant of about 6 ns, and it is still 0.18 mV low 24 ns after en (26 ns in the deck). The lower reference (`xdac.xl`) overshoots by 0.44 mV at 20 ns and decays with about 8 ns. Together they leave iout 115 ppm below its final held value at 26 ns and 67 ppm at 30 ns in the deck. These are the poles that DCO, start gate and clock buffers (section SLEEP state and wake) already gives as slower than the warm-up budget, At the locked ff corner, which differs only in its low R and C, the warm-up takes 18.7 ns, so the kit's high R and C slow these poles. More current in the vcn branch and in the xl reference would shorten both. A longer default warm-up is no fix, because `warmup_ns` is held to 24 ns.
