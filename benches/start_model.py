@@ -5,13 +5,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import characterise
 import lane_bench
 from characterise import CharacteriseError
 from lane_bench import BenchError, cpu_seconds, figure
 
 CHANNEL = "long"
-ANCHOR_CODE = 512
 
 
 def log(message):
@@ -28,17 +26,16 @@ def read_params(path):
     return lines
 
 
-# DCO codes of the characterisation's start path: the first dco record, taken at the reset code
-def dco_anchor(lines, path):
+# DCO point of the characterisation's start path, which the file gives as its first dco record
+def start_point(lines, path):
     for line in lines:
         words = line.split()
         if words[:1] == ["dco"]:
             if len(words) != 4:
                 raise BenchError(f"{path}: dco record '{line}' is not BAND CODE HZ")
             band, code, frequency = int(words[1]), int(words[2]), float(words[3])
-            if code != ANCHOR_CODE:
-                raise BenchError(f"{path}: the first dco record is at code {code}, not {ANCHOR_CODE}, so it is not "
-                                 "the start path's DCO point")
+            if not (0 <= band <= 15 and 0 <= code <= 1023 and frequency > 0):
+                raise BenchError(f"{path}: dco record '{line}' is out of range")
             return band, code, frequency
     raise BenchError(f"{path}: no dco record")
 
@@ -62,16 +59,14 @@ def start_model():
     before = cpu_seconds()
     model_values = lane.measure("start-model", "--params", params, "--channel", CHANNEL, "--ctle-code", ctle_code,
                                 "--sd-code", sd_code)
-    band, dco_code, frequency = dco_anchor(lines, params)
-    lane.dco_anchor = (band, dco_code, frequency)
     charac = model.charac
+    charac.start_point = start_point(lines, params)
     charac.chosen[CHANNEL] = {"code": ctle_code,
                               "pulse": {name: model_values[name] for name in ("pulse_t0_s", "pulse_peak_s")}}
     model.costs["model"] = cpu_seconds() - before
 
     # start path on transistors at the trained code only
-    characterise.START_SD_CODES = (sd_code,)
-    model.step("start path", charac.start_path, CHANNEL)
+    model.step("start path", charac.start_path, CHANNEL, (sd_code,), False)
     record = charac.records["start_latency"][-1].split()
     if record[1:4] != [CHANNEL, str(ctle_code), str(sd_code)]:
         raise BenchError(f"the start path wrote '{' '.join(record)}', not the trained codes")
