@@ -505,6 +505,9 @@ SLEEP_CODES = {"ctle_code": CTLE_CODE, "dco_band": START_BAND, "dco_code": START
 SLEEP_TSTOP = 2e-9
 
 
+RETIMER_FLOPS = [f"{group}{index}" for group, count in (("a", 4), ("e", 4), ("w", 8)) for index in range(count)]
+
+
 def sleep_top_deck(setup, codes, vdd):
     deck = decks.Deck("RUDI receiver in SLEEP, every enable low and the codes held", setup)
 
@@ -515,7 +518,14 @@ def sleep_top_deck(setup, codes, vdd):
         deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
 
     # The last burst's stop leaves the ring's stop latch set, which the operating point may not find alone.
-    deck.add(f".ic v(xrx.xring.hold)={vdd:g} v(xrx.xring.ylatch)=0", "")
+    deck.add(f".ic v(xrx.xring.hold)={vdd:g} v(xrx.xring.ylatch)=0")
+
+    # Each retimer master and its keeper form a latch while clkbuf holds the clocks high, and at ss the
+    # operating point found them balanced near 0.9 V, drawing about 190 uA. The last burst leaves each
+    # one resolved, so each starts resolved.
+    for retimer in ("xretd", "xrete"):
+        deck.add(".ic " + " ".join(f"v(xrx.{retimer}.{flop}_m1)=0" for flop in RETIMER_FLOPS))
+    deck.add("")
     deck.add("* transmitter holding a steady 0, 1.0 Vppd behind 50 ohm a side at 1.2 V",
              "Vtxp txp 0 0.7",
              "Vtxn txn 0 1.7",
