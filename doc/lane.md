@@ -213,7 +213,7 @@ These runs are on commit 4027770, whose ring has the faster clamp on iout, the p
 
 At tt the logic first trained band 8 code 556, the DCO table was measured on transistors at codes 524, 556 and 588, and the logic retrained on it to code 578. From bit 40 to bit 127 the lane then drifts 0.064 UI late and the model 0.033 UI early, so the lane's ring runs about 1100 ppm slower than the model's. Code 578 was not measured and lies beyond the carry into code 576, so the straight line between 556 and 588 is the likely cause, but the table there has not been measured. The same codes serve lane_short at tt, which accounts for part of its miss. The rows model_phase_error_long (tt) and model_phase_error_short stay open, and so does model_eye_height at ss, where the small-signal pulse overstates the eye of a compressed CTLE by 21.5%.
 
-`make lane_sleep` on the same commit started the trained lane_long at tt from SLEEP, with the same codes. The wake edge reached the receiver at 33.33 ns, fire, p0 and clk_div swung 15, 2 and 0 mV before it, and the lane matched 88 of 88 bits with first_good_ui 6 and an eye of 472.0 mV and 0.880 UI at the slicer inputs. The bench then stopped in its energy figure, because the averaging window ended at tstop and the run's last sample lay just before it, so the sampling phases and the energy of this run were not printed. The window now ends at 0.999 of tstop, and the run has not been repeated.
+`make lane_sleep` on the same commit started the trained lane_long at tt from SLEEP, with the same codes. The wake edge reached the receiver at 33.33 ns, fire, p0 and clk_div swung 15, 2 and 0 mV before it, and the lane matched 88 of 88 bits with first_good_ui 6 and an eye of 472.0 mV and 0.880 UI at the slicer inputs. The bench then stopped in its energy figure, because the averaging window ended at tstop and the run's last sample lay just before it. The window now ends at 0.999 of tstop, and the run with the start path at the trained point below gives every figure.
 
 ### Runs before the DAC change
 
@@ -319,6 +319,23 @@ The all-transistor run at tt takes 864 s of ngspice CPU and 14.5 minutes of wall
 The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from the linear eye centre, which lies 27 ps before the centre of the transient eye at this code, and the rest from the ring running slightly slow in the full deck (the drift to bit 127 is 0.06 UI).
 
 ### Run from SLEEP
+
+`make lane_sleep` was run again with the start path at the trained point and the scaled CTLE pulses, on the benches and model of commit 80bb949, on the schematic. The logic trained CTLE code 11, band 8 code 580 and start-delay code 47, with every trim 0. The wake edge reached the receiver at 33.33 ns, and fire, p0 and clk_div swung 15, 2 and 0 mV before it.
+
+| Figure | lane_long tt from SLEEP |
+|---|---|
+| bits_matched, first_good_ui | 88, 6 |
+| Eye at the slicer inputs, lane and model | 511.7 mV and 0.920 UI, 504.8 mV and 0.920 UI |
+| model_eye_height_error_pct, model_eye_width_error_pct | 1.33, 0.00 |
+| Sampling phase at bits 40 and 127, lane and model | −0.012 and −0.070 UI, −0.015 and −0.058 UI |
+| model_phase_error_ui | 0.011 |
+| Energy after the wake edge | 3.207 pJ/bit |
+| CPU, all child processes | 1861 s, with 6 of 10 pieces read from the store |
+
+In the plot (`build/lane_sleep.png`) `iout` settles within about 10 ns of the enables, `arm` rises at 25 ns, `fire` follows the wake edge at 33.3 ns, `start` rises about 2 ns later, and `ck_d0` and `clk_div` run from about 37.5 ns. The `arm` net dips to about 1.6 V for a moment when `fire` rises, which its drivers recover at once.
+
+The earlier run below was made before the trained point was characterised.
+
 
 | Figure | lane_long tt from SLEEP |
 |---|---|
