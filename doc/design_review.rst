@@ -225,9 +225,11 @@ here is on the schematic.
      - ``sleep`` at tt, ss and ff (``wake_freq_error_ppm``,
        ``wake_start_error_ps``, ``warmup_ns``), and ``make lane_sleep``, the
        trained lane_long at tt from SLEEP. On commit 9e8e768 the warm-up is
-       19.6, 19.4 and 18.7 ns at tt, ss and ff, and on commit 4027770 the
-       lane from SLEEP matched 88 of 88 bits (its energy figure then failed,
-       see the lane note).
+       19.6, 19.4 and 18.7 ns at tt, ss and ff. ``make lane_sleep`` on the
+       benches of commit 80bb949 matched 88 of 88 bits from SLEEP with an eye
+       of 511.7 mV and 0.92 UI, 3.207 pJ/bit and a model phase error of
+       0.011 UI. At the crossing ff_high_rc the warm-up is 26.0 ns (open, see
+       the crossed-corner note).
    * - L2
      - major
      - The DCO moved by 1089 ppm/mV because its reference followed
@@ -248,10 +250,13 @@ here is on the schematic.
      - ``lane_long`` at every corner and ``lane_short`` at tt
        (``model_phase_error_ui``, at most 0.04 UI), and ``start_model`` at
        every corner, which holds the committed parameter files' start latency
-       to the transistors at the trained start-delay code. On commit 4027770
-       the phase error is 0.177, 0.024 and 0.037 UI at tt, ss and ff and
-       0.052 UI on the short channel (tt and short open), and start_model
-       gives −6.89, 5.43 and 9.46 ps.
+       to the transistors at the trained start-delay code. Each trained DCO
+       point is now measured from its own operating point until the trained
+       code is a measured point, and the start path runs at the trained
+       point. The CI run of commit a33970b gives the phase errors in the
+       README's results (ff open, see ``ring_tolerance`` in the pending
+       list), and start_model gives 0.00, 0.00 and −4.64 ps at tt, ss and ff
+       on the committed files.
    * - L4
      - major
      - Band 0 at tt and band 2 at ss gave no clock.
@@ -293,8 +298,10 @@ here is on the schematic.
        characterisation and a full DCO table.
      - Cost each bench from one measured run; the full DCO table is a make
        target outside CI.
-     - The README's CI paragraph. The benches of a corner now share one
-       characterisation, but CI is still over 150 CPU minutes (open).
+     - The README's CI paragraph. The benches of a corner share one
+       characterisation, and the DCO path benches and the slicer-offset bench
+       were made cheaper, but the characterisation at the trained point added
+       more than they saved, so CI is still over 150 CPU minutes (open).
    * - H5
      - major
      - start_cal moves one step a burst, so a start path that drifted fast

@@ -13,9 +13,9 @@ RUDI is a rapid-on/off 2 Gb/s NRZ receiver slice on SKY130 for the SerDes ports 
 
 Every figure below is from ngspice on the schematic, with junction areas and estimated wire loads, except those marked as model estimates. No block is drawn yet, so no figure comes from an extracted layout. A lane figure is from one burst, of which bits 40 to 127 (88 bits) are compared, so it proves no error rate.
 
-The wake from SLEEP is shown by the sleep bench at tt, ss and ff, and by the trained lane_long at tt started from SLEEP, which matched 88 of 88 bits (`make lane_sleep` on commit 4027770, see the lane note).
+The wake from SLEEP is shown by the sleep bench at tt, ss and ff, and by the trained lane_long at tt started from SLEEP, which matched 88 of 88 bits with an eye of 511.7 mV and 0.92 UI and 3.207 pJ/bit (`make lane_sleep` on the benches of commit 80bb949, see the lane note).
 
-The lane, link_model, start_model and logic_bench figures come from `signoff sim signoff/rudi.toml BENCH --corner C` on commit 4027770, the dco and sleep figures from the same command on commit 9e8e768, whose circuits are the same. The channels, ctle_ac and slicer_offset figures come from the CI run of commit 9109b9e, whose channel, CTLE and slicer are the same as now.
+Unless a row says otherwise, the figures come from the CI run of commit a33970b (`.ci/run` on a clean clone, which runs `signoff run signoff/rudi.toml`). The jitter tolerance and burst energy come from `make params` on the benches of commit 80bb949, whose link_model runs wrote the committed parameter files.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
