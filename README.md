@@ -30,22 +30,22 @@ Unless a row says otherwise, the figures come from the CI run of commit a33970b 
 | Model eye against the lane, height and width | at most 20% | 13.9%, 6.8% | 21.5% (misses), 11.1% | 3.4%, 1.1% | lane_long (model against schematic) |
 | Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | 0.177 UI (misses) | 0.024 UI | 0.037 UI | lane_long |
 | Same on the short channel | at most 0.04 UI at tt | 0.052 UI (misses) | | | lane_short |
-| Start latency of the committed parameter file against the transistors | at most 10 ps | −6.89 ps | 5.43 ps | 9.46 ps | start_model (model against schematic) |
+| Start latency of the committed parameter file against the transistors | at most 10 ps | 0.00 ps | 0.00 ps | −4.64 ps | start_model (model against schematic) |
 | Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.17 pJ/bit | 2.88 pJ/bit | 3.87 pJ/bit | lane_long |
 | Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.05 mV | 2.95 mV | 2.54 mV | slicer_offset |
 | Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset |
-| Sleep power with the codes held | at most 0.5 mW at tt | 0.044 mW | 0.184 mW | 0.054 mW | sleep |
+| Sleep power with the codes held | at most 0.5 mW at tt | 0.044 mW | 0.041 mW | 0.054 mW | sleep |
 | Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 19.6 ns | 19.4 ns | 18.7 ns | sleep |
-| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 40.2 ppm | 5.6 ppm | 40.9 ppm | sleep |
-| Start latency from SLEEP against settled | at most 5 ps | 2.44 ps | 0.04 ps | 0.01 ps | sleep |
+| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 37.6 ppm | 5.6 ppm | 28.8 ppm | sleep |
+| Start latency from SLEEP against settled | at most 5 ps | 2.14 ps | 0.04 ps | 0.01 ps | sleep |
 | DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 2.05 | 10.34 | 8.25 | dco |
 | Start path temperature slope | at most 2 ps/°C | 0.63 | 1.56 | 1.34 | dco |
 | Band 0, code 0 | oscillates | 344.6 MHz | 316.4 MHz | 400.9 MHz | dco |
-| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.875 UIpp (144000 bits) | 0.750 UIpp (138000 bits) | 0.850 UIpp (144000 bits) | link_model |
-| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | 1.74 | 4.21 | 1.74 | link_model |
+| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.850 UIpp (144000 bits) | 0.762 UIpp (138000 bits) | 0.900 UIpp (156000 bits) | link_model, make params |
+| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | 1.73 | 1.72 (CI run; 7.01 in make params before the SLEEP deck's retimer fix) | 1.73 | link_model |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench |
 
-The ff link_model run was repeated alone on commit 86abe00, because the first one timed out while it waited for a piece of the characterisation that lane_long was making. The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench also prints the frequency 12 ns after a 10 mV supply step inside its run (350, 273 and 377 ppm/mV), which shows how slowly the bias relaxes after a step. Every open item, with its reason, is in `signoff/pending`.
+The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench also prints the frequency 12 ns after a 10 mV supply step inside its run, which shows how slowly the bias relaxes after a step. Every open item, with its reason, is in `signoff/pending`.
 
 ## CI time
 
