@@ -25,20 +25,20 @@ Unless a row says otherwise, the figures come from the CI run of commit a33970b 
 | CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac |
 | PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 | 88 | 88 | lane_long |
 | PRBS7 bits 40 to 127 matched, short channel | 88 bits at tt | 88 | | | lane_short |
-| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 6 | 8 | 6 | lane_long |
-| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 471.5 mV, 0.88 UI | 698.9 mV, 0.90 UI | 376.5 mV, 0.90 UI | lane_long |
-| Model eye against the lane, height and width | at most 20% | 13.9%, 6.8% | 21.5% (misses), 11.1% | 3.4%, 1.1% | lane_long (model against schematic) |
-| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | 0.177 UI (misses) | 0.024 UI | 0.037 UI | lane_long |
-| Same on the short channel | at most 0.04 UI at tt | 0.052 UI (misses) | | | lane_short |
+| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 7 | 9 | 6 | lane_long |
+| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 512.3 mV, 0.92 UI | 768.2 mV, 0.90 UI | 383.1 mV, 0.90 UI | lane_long |
+| Model eye against the lane, height and width | at most 20% | 1.5%, 0.0% | 5.0%, 1.1% | 1.4%, 2.2% | lane_long (model against schematic) |
+| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | 0.004 UI | 0.004 UI | 0.049 UI (misses) | lane_long |
+| Same on the short channel | at most 0.04 UI at tt | 0.027 UI | | | lane_short |
 | Start latency of the committed parameter file against the transistors | at most 10 ps | 0.00 ps | 0.00 ps | −4.64 ps | start_model (model against schematic) |
-| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.17 pJ/bit | 2.88 pJ/bit | 3.87 pJ/bit | lane_long |
+| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.21 pJ/bit | 2.93 pJ/bit | 3.92 pJ/bit | lane_long |
 | Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.05 mV | 2.95 mV | 2.54 mV | slicer_offset |
 | Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset |
 | Sleep power with the codes held | at most 0.5 mW at tt | 0.044 mW | 0.041 mW | 0.054 mW | sleep |
 | Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 19.6 ns | 19.4 ns | 18.7 ns | sleep |
 | Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 37.6 ppm | 5.6 ppm | 28.8 ppm | sleep |
 | Start latency from SLEEP against settled | at most 5 ps | 2.14 ps | 0.04 ps | 0.01 ps | sleep |
-| DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 2.05 | 10.34 | 8.25 | dco |
+| DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 2.04 | 10.33 | 8.25 | dco |
 | Start path temperature slope | at most 2 ps/°C | 0.63 | 1.56 | 1.34 | dco |
 | Band 0, code 0 | oscillates | 344.6 MHz | 316.4 MHz | 400.9 MHz | dco |
 | Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.850 UIpp (144000 bits) | 0.762 UIpp (138000 bits) | 0.900 UIpp (156000 bits) | link_model, make params |
@@ -51,9 +51,9 @@ The slicer_offset figures are each the worst of 12 mismatch samples, with the sl
 
 The lane_long, lane_short and link_model benches of one corner share their characterisation (the DCO records, CTLE responses, noise, start path, trim records, SLEEP power and the DCO table at trained codes) through a store in `build/characterisation`, keyed on the content of every input, so that a corner is characterised once however many benches need it (see the lane note). `RUDI_STORE=off` turns it off.
 
-Each figure is the CPU time of ngspice and the tools it calls in the runs named in Results, one thread a run: link_model with lane_long about 2000 to 2300 CPU seconds a corner when the two share the store, lane_short about 1000 at tt, dco 590 to 810 a corner, sleep 230 to 290, start_model 85 to 95, logic_bench about 30 for its cases after the Verilator build, ctle_ac and channels under a minute. With slicer_offset (about 40 minutes for 36 samples, CI run of commit 9109b9e) and the three faults (start_model at three corners, ctle_ac and logic_bench again), that is about 225 CPU minutes against the 150 planned, so the budget is an open item. The DCO records deck (about 700 s a corner), the start-path run through bit 127 (about 550 s a channel and corner) and the dco bench are the largest parts.
+Each figure is the CPU time of ngspice and the tools it calls in the CI run of commit a33970b, one thread a run. Each lane bench counts only the pieces it made itself. Per corner, lane_long and link_model together took 3137 s at tt, 1900 s at ss and 2924 s at ff, and lane_short took 1953 s at tt. dco took 576, 507 and 664 s, sleep 227, 224 and 281 s, and start_model 90, 84 and 96 s. slicer_offset takes 15 to 19 CPU minutes for its 36 samples (track runs on a shared machine), logic_bench about 30 s after the Verilator build, and ctle_ac and channels under a minute. With the three faults (start_model at three corners, ctle_ac and logic_bench again) that is about 233 CPU minutes against the 150 planned, so the budget stays open. The DCO path benches and the slicer-offset bench were made cheaper, but the characterisation at the trained point, with its extra start path where the training moves the codes, added more than that saved.
 
-`.ci/run` on a clean clone of commit 4377ba7, with an empty HOME, took 52 minutes on 8 cores and ended in SIGNOFF OPEN with exit 0: the spec check failed only on its pending rows (24 of 32 items passed), and the three faults were caught.
+The CI run of commit 550b183 failed because a stored piece named a pulse file in another run's folder (see the characterisation note). `.ci/run` on a clean clone of commit a33970b, with an empty HOME, took about 60 minutes on 8 cores; its verdict is given in the closing record of this round.
 
 ## Use
 
