@@ -53,7 +53,7 @@ The lane_long, lane_short and link_model benches of one corner share their chara
 
 Each figure is the CPU time of ngspice and the tools it calls in the CI run of commit a33970b, one thread a run. Each lane bench counts only the pieces it made itself. Per corner, lane_long and link_model together took 3137 s at tt, 1900 s at ss and 2924 s at ff, and lane_short took 1953 s at tt. dco took 576, 507 and 664 s, sleep 227, 224 and 281 s, and start_model 90, 84 and 96 s. slicer_offset takes 15 to 19 CPU minutes for its 36 samples (track runs on a shared machine), logic_bench about 30 s after the Verilator build, and ctle_ac and channels under a minute. With the three faults (start_model at three corners, ctle_ac and logic_bench again) that is about 233 CPU minutes against the 150 planned, so the budget stays open. The DCO path benches and the slicer-offset bench were made cheaper, but the characterisation at the trained point, with its extra start path where the training moves the codes, added more than that saved.
 
-The CI run of commit 550b183 failed because a stored piece named a pulse file in another run's folder (see the characterisation note). `.ci/run` on a clean clone of commit a33970b, with an empty HOME, took about 60 minutes on 8 cores; its verdict is given in the closing record of this round.
+The CI run of commit 550b183 failed because a stored piece named a pulse file in another run's folder (see the characterisation note). `.ci/run` on a clean clone of commit a33970b, with an empty HOME, took about 60 minutes on 8 cores and ended in SIGNOFF OPEN with exit 0. The spec check failed only on its pending rows (26 of 32 items passed), and the three faults were caught.
 
 ## Use
 
