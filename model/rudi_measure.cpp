@@ -591,34 +591,42 @@ std::vector<double> clock_edges(const Options& options, const std::string& key, 
     return rudi::rising_edges(wave, vector, threshold);
 }
 
-Figures run_frequency(const Options& options)
+// Frequency, edges and drift of each window; a stopped window gives its edge count alone where allowed
+template <typename Fit>
+Figures window_figures(const std::string& name, const std::vector<std::pair<double, double>>& list,
+                       bool allow_stopped, const std::vector<std::vector<double>>& phases, Fit fit_window)
 {
-    rudi::Waveform clock;
-    std::vector<double> edges = clock_edges(options, "clock", clock);
-    auto list = windows("windows", options.text("windows"));
-    bool allow_stopped = options.has("allow-stopped");
-    std::cerr << "frequency: " << edges.size() << " rising edges, " << list.size() << " windows\n";
-
     Figures figures;
     for (size_t i = 0; i < list.size(); ++i) {
         std::string index = std::to_string(i);
         rudi::FrequencyFit fit;
         try {
-            fit = rudi::fit_frequency(edges, list[i].first, list[i].second);
+            fit = fit_window(list[i].first, list[i].second);
         } catch (const rudi::MeasureError& error) {
             if (!allow_stopped)
                 throw;
-            std::cerr << "frequency: window " << index << ": " << error.what() << '\n';
-            int count = 0;
-            for (double edge : edges)
-                count += edge >= list[i].first && edge <= list[i].second;
-            fit.edges = count;
+            std::cerr << name << ": window " << index << ": " << error.what() << '\n';
+            fit.edges = 0;
+            for (const std::vector<double>& edges : phases)
+                for (double edge : edges)
+                    fit.edges += edge >= list[i].first && edge <= list[i].second;
         }
         figures.emplace_back("frequency_hz_" + index, real_text(fit.frequency));
         figures.emplace_back("edges_" + index, integer_text(fit.edges));
         figures.emplace_back("drift_ppm_" + index, real_text(fit.drift_ppm));
     }
     return figures;
+}
+
+Figures run_frequency(const Options& options)
+{
+    rudi::Waveform clock;
+    std::vector<double> edges = clock_edges(options, "clock", clock);
+    auto list = windows("windows", options.text("windows"));
+    std::cerr << "frequency: " << edges.size() << " rising edges, " << list.size() << " windows\n";
+
+    return window_figures("frequency", list, options.has("allow-stopped"), {edges},
+                          [&](double begin, double end) { return rudi::fit_frequency(edges, begin, end); });
 }
 
 Figures run_phase_frequency(const Options& options)
@@ -633,27 +641,8 @@ Figures run_phase_frequency(const Options& options)
     for (int k = 0; k < count; ++k)
         phases.push_back(rudi::rising_edges(clocks, k, threshold));
     auto list = windows("windows", options.text("windows"));
-    bool allow_stopped = options.has("allow-stopped");
-
-    Figures figures;
-    for (size_t i = 0; i < list.size(); ++i) {
-        std::string index = std::to_string(i);
-        rudi::FrequencyFit fit;
-        try {
-            fit = rudi::fit_phase_frequency(phases, list[i].first, list[i].second);
-        } catch (const rudi::MeasureError& error) {
-            if (!allow_stopped)
-                throw;
-            std::cerr << "phase-frequency: window " << index << ": " << error.what() << '\n';
-            for (const std::vector<double>& edges : phases)
-                for (double edge : edges)
-                    fit.edges += edge >= list[i].first && edge <= list[i].second;
-        }
-        figures.emplace_back("frequency_hz_" + index, real_text(fit.frequency));
-        figures.emplace_back("edges_" + index, integer_text(fit.edges));
-        figures.emplace_back("drift_ppm_" + index, real_text(fit.drift_ppm));
-    }
-    return figures;
+    return window_figures("phase-frequency", list, options.has("allow-stopped"), phases,
+                          [&](double begin, double end) { return rudi::fit_phase_frequency(phases, begin, end); });
 }
 
 Figures run_cycles(const Options& options)
