@@ -610,7 +610,7 @@ class ModelRun:
         runs = []
         while len(runs) < START_PATH_ROUNDS:
             point = (codes["dco_band"], codes["dco_code"], codes["sd_code"])
-            if runs and point == runs[-1]:
+            if point in runs:
                 break
             if runs:
                 log(f"the training moved from band {runs[-1][0]} code {runs[-1][1]} start delay {runs[-1][2]} to "
@@ -622,8 +622,15 @@ class ModelRun:
             self.settled = self.settled_params(measured)
             codes = self.step("training", self.train, self.settled, channel)
             codes = self.settle_codes(codes, channel, measured)
+        # Take the records of an earlier start path where the training went back to its codes, because the
+        # lane must run at the trained codes and the model must then use the records measured there.
         point = (codes["dco_band"], codes["dco_code"], codes["sd_code"])
-        if point != runs[-1]:
+        if point != runs[-1] and point in runs:
+            log(f"the last training went back to band {point[0]} code {point[1]} start delay {point[2]}, where start "
+                f"path {runs.index(point) + 1} ran, so the model takes that run's records")
+            self.start_records(channel, point, measured[point[:2]])
+            self.settled = self.settled_params(measured)
+        elif point != runs[-1]:
             log(f"the lane runs at band {point[0]} code {point[1]} start delay {point[2]}, and the last start path "
                 f"at band {runs[-1][0]} code {runs[-1][1]} start delay {runs[-1][2]}")
         figure("table_rounds", len(measured))
