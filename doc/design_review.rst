@@ -253,10 +253,13 @@ here is on the schematic.
        to the transistors at the trained start-delay code. Each trained DCO
        point is now measured from its own operating point until the trained
        code is a measured point, and the start path runs at the trained
-       point. The CI run of commit a33970b gives the phase errors in the
-       README's results (ff open, see ``ring_tolerance`` in the pending
-       list), and start_model gives 0.00, 0.00 and −4.64 ps at tt, ss and ff
-       on the committed files.
+       point. The CI run of commit a33970b gave 0.004, 0.004 and 0.049 UI
+       at tt, ss and ff. At ff the last training went back to the codes of
+       the first start path, and the model used the second one's records.
+       The bench now takes the records of the start path at the lane's
+       codes, and ``lane_long`` at ff on commit 86166e7 gives 0.014 UI.
+       start_model gives 0.00, 0.00 and −4.64 ps at tt, ss and ff on the
+       committed files.
    * - L4
      - major
      - Band 0 at tt and band 2 at ss gave no clock.

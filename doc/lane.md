@@ -173,6 +173,22 @@ The bits are then measured with `rudi_measure`. `words` reads `dat0` to `dat7` a
 
 Every figure below comes from the transistor schematic (no block is drawn yet), and the model figures come from the link model on the parameter file that the same run wrote. Each run is `signoff sim signoff/rudi.toml BENCH --corner C` on the tree of the commit named.
 
+### Start path where the training goes back
+
+In the CI run of commit a33970b the trainings at ff went round between two start-delay codes. The start path at start-delay code 61 led the logic to 59, the start path at 59 led it back to 61, and the lane ran at 61 while the model used the records of the run at 59, so `model_phase_error_ui` was 0.049. The bench now stops when the last training returns to the codes of an earlier start path, and takes that run's records again from the store. The model and the lane then share the start-delay code, and no start path is added.
+
+| Figure | lane_long ff, CI run of a33970b | lane_long ff, commit 86166e7 |
+|---|---|---|
+| Lane codes, start paths run | 12, 3, 528, 61; at 61 and 59 | 12, 3, 528, 61; at 61 and 59 |
+| Records used by the model | start path at 59 | start path at 61 |
+| bits_matched, eye | 88, 383.06 mV, 0.900 UI | 88, 383.06 mV, 0.900 UI |
+| Sampling phase at bits 40 and 127, lane | +0.055, +0.011 UI | +0.055, +0.011 UI |
+| Sampling phase at bits 40 and 127, model | +0.035, −0.038 UI | +0.060, +0.024 UI |
+| model_phase_error_ui | 0.049 (misses) | 0.014 |
+| model_eye_height_error_pct, model_eye_width_error_pct | 1.36, 2.22 | 1.39, 1.11 |
+
+The run on commit 86166e7 is `signoff sim signoff/rudi.toml lane_long --corner ff` on the schematic, on an empty store, and took 3185 s of CPU because it made every piece itself. Its lane run is the same deck as in CI, so its lane figures are equal. The trainings at tt and ss did not go back in the CI run, so the change leaves their runs as they were. Note that at ff the records of each of the two start paths train the logic onto the other's start-delay code, two steps away.
+
 ### Runs with the start path at the trained point
 
 Each run is `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAME` on the schematic, lane_long tt and ss and lane_short tt on commit 92f50b4 and the second ss run and the ff run on commit d4c834c, which runs the start path again where the last training moves the codes. At tt the last training kept the codes of the start path, so commit d4c834c runs the same steps there. lane_long tt started on an empty store, and lane_short tt read the corner's pieces that lane_long tt had made.
@@ -192,7 +208,7 @@ Each run is `signoff sim signoff/rudi.toml BENCH --corner C --out build/runs/NAM
 | energy_pj_per_bit | 3.161 | 2.889 | 2.887 | 3.868 | 3.179 |
 | CPU, all child processes | 2333 s | 2233 s | 2882 s | 3196 s | 1348 s |
 
-At tt the lane's first 36 ring periods lie within 0.1 ps of those of the start-path run at the same codes, and its start latency equals the record at start-delay code 45. At ss the second start path ran at code 541 and start-delay code 61, the last training then moved to code 540, and the lane there still agreed within 0.015 UI. At ff the second start path ran at start-delay code 61, the last training moved to 59, and the row misses at 0.075 UI: the lane's first ck_d0 edge came 5 ps before the model's (3639.4 ps of start latency against 3644.2 ps), and its ring then ran fast enough to sample 20 ps early at bit 40 and 38 ps early at bit 127, as at ss on commit 92f50b4. A start-delay code two steps away from the start path's is enough to move the ring's timing at reltol 1e-3 by that much, so model_phase_error_long stays open at ff. Note what the rows now test. Because the start path runs at the lane's codes, the model's sampling phase reproduces a transistor run of the same receiver at the same codes, and the rows check the model's use of the records (crossing, CTLE delay, latency, first cycles and the settled table) rather than its interpolation between codes. The short lane's model eye is 42% taller than the lane's, because the pulse of code 0 assumes a linear CTLE that compresses at full swing (see Link model characterisation).
+At tt the lane's first 36 ring periods lie within 0.1 ps of those of the start-path run at the same codes, and its start latency equals the record at start-delay code 45. At ss the second start path ran at code 541 and start-delay code 61, the last training then moved to code 540, and the lane there still agreed within 0.015 UI. At ff the second start path ran at start-delay code 61, the last training moved to 59, and the row misses at 0.075 UI: the lane's first ck_d0 edge came 5 ps before the model's (3639.4 ps of start latency against 3644.2 ps), and its ring then ran fast enough to sample 20 ps early at bit 40 and 38 ps early at bit 127, as at ss on commit 92f50b4. A start-delay code two steps away from the start path's is enough to move the ring's timing at reltol 1e-3 by that much. The same two codes went round in the CI run of commit a33970b (see Start path where the training goes back). Note what the rows now test. Because the start path runs at the lane's codes, the model's sampling phase reproduces a transistor run of the same receiver at the same codes, and the rows check the model's use of the records (crossing, CTLE delay, latency, first cycles and the settled table) rather than its interpolation between codes. The short lane's model eye is 42% taller than the lane's, because the pulse of code 0 assumes a linear CTLE that compresses at full swing (see Link model characterisation).
 
 ### Runs on the redesigned ring
 

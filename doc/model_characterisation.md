@@ -16,7 +16,7 @@ make params                                           # tt, ss and ff in paralle
 
 `make params` runs link_model at tt, ss and ff in parallel and copies each run's `params_settled.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree (`git describe --always --dirty`). The target fails when a corner writes no file. The command bench `characterise` still runs the characterisation of this note alone, but without the DCO and offset records it writes only `params.partial.txt`, and its start path now needs the DCO records first, so it fails on its own. It is kept for the runs recorded below.
 
-The lane benches and link_model characterise in two steps. The latency runs at the DCO records' anchor give a first file, `params_first.txt`, whose CTLE delay is 0 and whose ring runs at its settled period from the first cycle, because the DCO records time no first cycles. The logic trains on it only to find its DCO codes. Each trained band and code is then measured on the DCO path from its own operating point, and the logic trains again until the trained code is a measured point, with at most four points in all. The start path then runs at that point and at the start-delay code of the first training, `params.txt` is written with its records, and the logic trains once more on `params_settled.txt`, which holds the measured points too. Where that training moves the DCO code or the start-delay code, the start path runs once more at the new codes and the logic trains again, so the lane normally runs at exactly the codes of the last start path. Note that `params_first.txt` must never be used outside this search.
+The lane benches and link_model characterise in two steps. The latency runs at the DCO records' anchor give a first file, `params_first.txt`, whose CTLE delay is 0 and whose ring runs at its settled period from the first cycle, because the DCO records time no first cycles. The logic trains on it only to find its DCO codes. Each trained band and code is then measured on the DCO path from its own operating point, and the logic trains again until the trained code is a measured point, with at most four points in all. The start path then runs at that point and at the start-delay code of the first training, `params.txt` is written with its records, and the logic trains once more on `params_settled.txt`, which holds the measured points too. Where that training moves the DCO code or the start-delay code, the start path runs once more at the new codes and the logic trains again, so the lane normally runs at exactly the codes of the last start path. Where the last training goes back to the codes of an earlier start path, that run's records are taken again from the store, so the model and the lane still share the codes of one start path. Note that `params_first.txt` must never be used outside this search.
 
 Each run uses at most two ngspice processes at once. The bench prints its figures as `name = number` and its progress, with the CPU time of every ngspice run, on stderr.
 
