@@ -173,9 +173,9 @@ XMSf cfx vss cf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMfx xl vcp cfx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 $ second cascode, holds the switch drain near iout so the feed matches the outputs
 
 * take the lower reference into a diode
-* The diode has the cells' cascode, so its drain sits where the cells' drains sit at every corner.
-XMlc xl vcn yl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=62 $ same cascode as a cell
-XMld yl xl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=62 $ 62 units for 64 codes, which centres the carry steps at every corner
+* The diode has no cascode. One gated from vcn sat in triode, because xl lies far below vcn less a
+* threshold, and its 62 gates coupled vcn into xl and set an 8 ns tail on both lines at a wake.
+XMld xl xl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=62 $ 62 units for 64 codes, which centres the carry steps at every corner
 
 * set the lower cascode gates, vcn while the bit is low
 XMGp0 g0 code0 vcn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS pass, an NMOS had only 0.55 V of drive at vcn
