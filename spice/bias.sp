@@ -20,9 +20,9 @@ XMP1 core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMP2 core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ long for supply rejection, wide for headroom at 1.71 V
 
 * stack two diodes for the cascode line
-XMP3 core_c core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the core current
-XMc1 core_c core_c cas_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper diode, wide to leave XMP3 saturated
-XMc2 cas_m cas_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower diode
+XMP3 core_c core_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ the full core current, three times the gm of one unit for a fast line
+XMc1 core_c core_c cas_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ upper diode, wide to leave XMP3 saturated, one unit per XMP3 unit keeps the level
+XMc2 cas_m cas_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ lower diode, one unit per XMP3 unit
 
 * start the core from its zero state
 XMst1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 0.1 uA once started
