@@ -33,7 +33,7 @@ XCkick ib en sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 $ about 4 fF, sized on the
 
 * bias the output cascodes
 XMvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, about 1.3 V below vdd, leaves 0.3 V on the output units
-XMvcps vcp vcnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of one unit of XMvcnl, a current that does not follow vdd
+XMvcps vcp vcnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ three units of XMvcnl, which carry one source unit's share in SLEEP, a current that does not follow vdd
 * leak vcp to ground through two diodes
 * The pair passes almost nothing at the working vcp but enough near vdd to leave the state where
 * vcp, the feed and xl carry no current.
@@ -54,9 +54,14 @@ XMIen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMIen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum static logic
 
 * bias the lower cascodes
-XMvcn vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ eight units, enough current for a fast vcn
-XMvcnd vcn vcn vcnm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ upper diode
-XMvcnl vcnm vcnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ weak inversion, about 1.25 V in all
+* Only XMvcn stays on in SLEEP. While en is high XMvcna adds twice its current into diodes three times
+* as wide, so the active level is that of the eight-unit branch and the line settles about twice as
+* fast. vcn rests about 0.1 V lower in SLEEP and rises at en.
+XMvcn vcn ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ eight units, the SLEEP current
+XMvcna vcna ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ sixteen units while en is high, three times the gm
+XMvcnw vcn en_b vcna vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch, its drop only trims the drain of XMvcna
+XMvcnd vcn vcn vcnm vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 $ upper diode, one unit per source unit
+XMvcnl vcnm vcnm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 $ weak inversion, about 1.25 V in all, one unit per source unit
 
 * drive the output switches, a NAND of en and the code term each
 XMb_p swbase en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum static logic
