@@ -128,3 +128,21 @@ The retimed bits change 1.49 ns to 1.62 ns after each rising edge of clk_div at 
 - At ss_cold the model's sampling phase lies 0.080 UI before the lane's at bit 40 and 0.064 UI at bit 127, against the 0.04 UI that the project holds at tt, so `signoff sim` returns 1 for this run. The lane's own bits and eye are clean, so the figure that misses is the model's, not the receiver's. The offset is already there at the start. `rudi_measure start-latency` on the lane's slicer inputs and ck_d0 gives 4988 ps from the first upward crossing to the first ck_d0 edge, and `rudi_measure start-model` gives 4942 ps from the records at start-delay code 57, so the model releases the ring 46 ps (0.09 UI) early. The start-path records are measured four codes above the DCO records' anchor, which lies at band 13 (513 MHz) at ss_cold, while the logic trained band 12 code 555 (500 MHz). The ring's first edges take longer at the slower code. The same check gives the model 21 ps early at tt (records at band 9, lane at band 8) and 6 ps late at ff_hot_low and 4 ps late at ss_low_rc, where the records and the lane share a band (1 and 4). Measuring the start path at the trained band and code would likely close this.
 - The model's eye on the short channel is 85% taller than the lane's at ss_cold, 28% at ss_low_rc and 19% at ff_hot_low (42% at tt). The CTLE compresses at full swing, most of all at 1.71 V and 0 °C where its output peaks at ±0.55 V, while the model's pulse is measured in small signal. This is the same cause as the miss of model_eye_height on lane_long at ss (see Link model characterisation, section AC response against a transient pulse).
 - At ff_high_rc the DAC current is still 89 ppm below the settled deck's when the wake edge arrives, outside the 75 ppm band, so the sleep bench gives `warmup_settled = 0` and the row warmup misses. The block fails, not the bench, because the ring then starts within 0.09 ps and 6 ppm of the settled deck. A copy of the wake deck that holds the ring until 60 ns, with more nodes written, shows two slow tails in the DAC. The lower cascode line (`xdac.vcn`, which the low bits' cascode gates such as `g0` follow) starts 15 mV low after en and decays with a time constant of about 6 ns, and it is still 0.18 mV low 24 ns after en (26 ns in the deck). The lower reference (`xdac.xl`) overshoots by 0.44 mV at 20 ns and decays with about 8 ns. Together they leave iout 115 ppm below its final held value at 26 ns and 67 ppm at 30 ns in the deck. These are the poles that DCO, start gate and clock buffers (section SLEEP state and wake) already gives as slower than the warm-up budget, At the locked ff corner, which differs only in its low R and C, the warm-up takes 18.7 ns, so the kit's high R and C slow these poles. More current in the vcn branch and in the xl reference would shorten both. A longer default warm-up is no fix, because `warmup_ns` is held to 24 ns.
+
+## Sleep runs on the faster DAC lines
+
+The DAC's lower diode then lost its cascode, the bias line core_c got the full core current, and vcn got an added current while en is high (see DCO, start gate and clock buffers, section Design failures and fixes). The sleep bench was run at the four crossings on the blocks of commit d8c3627 (schematic), at most four runs at once:
+
+```
+python3 benches/crossed_corners.py sleep --crossing X --out build/crossed3/X_sleep
+```
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| `power_mw` | 0.5 at tt only | 0.0403 | 0.1205 | 0.0617 | 0.0440 |
+| `warmup_ns` | at most 24 | 17.226 | 19.638 | 20.561 | 19.701 |
+| iout error at the wake step | | +1 ppm | −5 ppm | +5 ppm | −4 ppm |
+| `wake_freq_error_ppm` | at most 75 | 0.1 | 0.4 | 0.2 | 2.4 |
+| `wake_start_error_ps` | at most 5 | 0.00 | 0.14 | 0.00 | 0.00 |
+
+Every crossing meets the warm-up, and ff_high_rc, which gave 26.0 ns and did not settle on the earlier blocks, now gives 19.70 ns. There the DAC current still comes up from below, 1.5% low 8 ns after en while ib recovers from its kick, and it stays within 75 ppm from 21.7 ns on. At ff_hot_low it comes down from above, crosses to 1200 ppm below at 14 ns and returns from below. The first cycles after the wake step match those of the settled deck at ss_cold and ff_hot_low (the same first edge of ck_d0 within 1 ps and the same first four periods). The dco bench was not run again at the crossings.

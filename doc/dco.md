@@ -10,7 +10,7 @@ The bias block keeps a small reference core running in SLEEP and switches only i
 
 The core is a PTAT cell. XM2 (eight units) and XM1 (one unit) run in weak inversion and put their Vgs difference, about 89 mV at tt, across XRref (about 23 kΩ), which sets about 3.9 µA in each branch. Because only 89 mV sits across XRref, any change of the drain voltage of XM2 through DIBL moves the current strongly. XM2 is therefore long (L = 4 µm) and held by the cascode XM2c, whose gate vcas comes from its own resistor and two diodes. vcas must not be derived from the core, because that gives the core a second operating point at a few hundred nA. XMst1 to XMst3 pull core_p down only while core_c is near ground, which starts the core from its zero state.
 
-A third mirror, XMP3, feeds two stacked diodes that make core_c, the gate line of the output cascodes.
+A third mirror, XMP3, feeds two stacked diodes (XMc1, XMc2) that make core_c, the gate line of the output cascodes and of the Vgs/R devices XMdct and XMxct. XMP3 and each diode are three units, so the line carries the full core current (about 3.9 µA at tt) at the density of one unit. The level is that of a single unit, and the time constant falls to about half (see SLEEP state and wake), not a third, because the 4 µm long gates of XMdct and XMxct make up much of the load.
 
 | Output | Made of | tt | ss | ff | In SLEEP |
 |---|---|---|---|---|---|
@@ -85,7 +85,7 @@ Each unit, in the diode as at the output, sits under the same cascode (0.42/0.5 
 | binary | 6 and 3 | 64 and 32 | code6, code5 |
 | lower cells | 1 to 16 code units | 31 in all, subtracted | code4..code0 low |
 
-The lower five bits come from a sub-reference. Six units feed a cascoded NMOS diode of 62 units (xl), and binary NMOS cells of 1 to 16 units copy it. A cell draws its current from ubase, the drain node of the base units, while its bit is low, so iout rises with code. The cells draw from ubase rather than iout because ubase moves by only 0.25 V at a wake, and because the cells then keep running in SLEEP on their few nA, which leaves xl unkicked. The feed has a second cascode, so it sees the drain voltage of the output units and not that of xl. The 62 diode units (rather than 64) centre the carry steps at all three corners.
+The lower five bits come from a sub-reference. Six units feed an NMOS diode of 62 units (xl), and binary NMOS cells of 1 to 16 units copy it. A cell draws its current from ubase, the drain node of the base units, while its bit is low, so iout rises with code. The cells draw from ubase rather than iout because ubase moves by only 0.25 V at a wake, and because the cells then keep running in SLEEP on their few nA, which leaves xl unkicked. The feed has a second cascode, so it sees the drain voltage of the output units and not that of xl. The 62 diode units (rather than 64) centre the carry steps at all three corners. The diode has no cascode of its own. One gated from vcn would sit in triode, because xl lies far below vcn less a threshold, so it would only add its gate capacitance between vcn and xl.
 
 ### Cascode bias
 
@@ -102,18 +102,19 @@ vcp sets the cascode gates and must track vdd, so that the units' drain voltage 
 
 When en rises, the output units turn on and their drains fall by about 0.3 V. Through the gate overlap of about 300 units this pulls ib down by about 20 mV at ss, and the units then carry up to three times their current until the diode line recovers. XCkick, a 4 fF MIM capacitor from en to ib, puts the same charge back, so ib moves by only about 2 mV.
 
-The time constants below were read from the decay of each node in a wake from SLEEP at ss (band 7, code 512, ring held, schematic). They are the slowest of the three locked corners.
+The time constants below were fitted to the decay of each node from 12 ns to 22 ns, in a copy of the sleep testbench's wake deck (band 7, code 512, schematic) that keeps arm low until 50 ns and writes the internal nodes. ss is the slowest of the three locked corners, and ff at 1.89 V and 0 °C with high R and C (ff_high_rc) is the crossing where the warm-up once missed 24 ns.
 
-| Node | Driver while active | Time constant at ss |
-|---|---|---|
-| ib (diode line) | 27 diode units at 6.3 µA against about 380 unit gates | 2.4 ns |
-| vcp | XMvcpa at 80 µA | about 1 ns |
-| iout | the clamp, then the ring | 2.2 ns |
-| xl | 62 diode units against 93 unit gates | about 4 ns |
-| vcn | eight units into two diodes | about 5 ns |
-| core_c (bias) | a third of the core current into two diodes | about 6 ns |
+| Node | Driver while active | ss | ff_high_rc |
+|---|---|---|---|
+| ib (diode line) | 27 diode units against about 400 unit gates | 3.0 ns | 2.1 ns |
+| vcp | XMvcpa at 80 µA | 2.8 ns | 2.1 ns |
+| iout (node) | the clamp, then the ring | 2.2 ns | 2.1 ns |
+| xl | 62 diode units against 93 unit gates | 2.7 ns | 2.2 ns |
+| vcn | 24 units into two diodes of 24 units | 2.8 ns | 2.3 ns |
+| core_c (bias) | the full core current into two diodes of three units | 2.5 ns | 2.9 ns |
+| DAC output current | all of the above | 2.2 ns | 2.1 ns |
 
-xl, vcn and core_c are slower than the 2.5 ns that the warm-up budget allows each pole. They carry only small kicks, so their tails stay within the 75 ppm band (about −40 ppm at the wake edge at ss), but they are the first place to look if the warm-up must become shorter.
+Before the lower diode lost its cascode and vcn and core_c got their current, the same fit gave xl about 8 ns, vcn about 6 ns and core_c about 5.3 ns at ff_high_rc, and vcn 5.5 ns at ss. At ss, ib, vcp, xl and vcn still decay with 2.7 ns to 3.0 ns, and core_c does so at ff_high_rc, a little above the 2.5 ns budget, while the DAC output current itself decays with 2.2 ns and 2.1 ns. At ss ib and vcp follow vcn (ib through the drains of XMvcna, vcp through XMvcps), and 20 ns after en ib is 1.0 µV and vcp 2.4 µV from their settled levels. A faster core_c or xl needs more current in SLEEP, because both lines stay on there, and the receiver's SLEEP power is already close to the 50 µW budget at tt (see Power).
 
 ## Clock buffers
 
@@ -132,45 +133,50 @@ The tables below come from the DCO-path testbench described above (schematic). E
 
 ### Wake from SLEEP
 
-The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and `signoff sim signoff/rudi.toml dco --corner C` on the blocks of commit 3291fec (schematic). The crossings were run with `python3 benches/crossed_corners.py sleep dco --crossing X`. The iout error is the DAC output current at the wake step against the settled deck.
+The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and `signoff sim signoff/rudi.toml dco --corner C` on the blocks of commit d8c3627 (schematic). The dco bench was run at tt and ff only, and the ss column of the dco table still comes from the blocks of commit 3291fec. The iout error is the DAC output current at the wake step against the settled deck, as the sleep bench logs it.
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
-| warmup_ns | 19.56 | 19.45 | 18.74 |
-| iout error at the wake step | −42 ppm | −40 ppm | −23 ppm |
-| wake_freq_error_ppm | 40.2 | 5.6 | 40.9 |
-| wake_start_error_ps | 2.44 | 0.04 | 0.01 |
-| wake_latency_ns | 4.3308 | 5.3721 | 3.5457 |
-| power_mw | 0.0443 | 0.1845 | 0.0541 |
-| ngspice CPU time (s) | 315 | 277 | 406 |
+| warmup_ns | 15.68 | 19.83 | 13.15 |
+| iout error at the wake step | 0 ppm | +6 ppm | 0 ppm |
+| wake_freq_error_ppm | 28.6 | 0.1 | 8.2 |
+| wake_start_error_ps | 2.11 | 0.01 | 0.00 |
+| wake_latency_ns | 4.3305 | 5.3720 | 3.5457 |
+| power_mw | 0.0486 | 0.0452 | 0.0593 |
+| ngspice CPU time (s) | 263 | 256 | 340 |
 
-| dco figure | tt | ss | ff |
+| dco figure | tt | ss (commit 3291fec) | ff |
 |---|---|---|---|
 | Bands holding 500 MHz | 9, 8 | 12, 13 | 3, 2 |
-| First band, code 0 / 1023 (MHz) | 440.98 / 568.11 | 435.07 / 551.72 | 432.11 / 561.76 |
-| Band 0, code 0, after a start | 344.59 MHz | 316.40 MHz | 400.89 MHz |
-| start_latency_ns | 4.3284 | 5.3721 | 3.5457 |
-| start_slope_ps_per_c | 0.342 | 0.931 | 0.523 |
-| ngspice CPU time (s) | 655 | 539 | 730 |
+| First band, code 0 / 1023 (MHz) | 440.62 / 568.12 | 435.07 / 551.72 | 431.73 / 561.85 |
+| Step into code 256, 768 and 512 (ppm) | −2219, −2215, −2273 | | −1546, −1909, −1584 |
+| Band 0, code 0, after a start | 344.60 MHz | 316.40 MHz | 400.90 MHz |
+| supply_ppm_per_mv | 5.95 | | 8.23 |
+| temp_ppm_per_c | +167.19 | | +342.65 |
+| start_latency_ns | 4.2404 | 5.3721 | 3.6958 |
+| start_slope_ps_per_c | 0.627 | 0.931 | 1.339 |
+| ngspice CPU time (s) | 608 | 539 | 725 |
 
-The DAC current settles from above and then dips to between −40 and −120 ppm (ff at 16 ns) before it returns, because the lower reference (xl) and its cascode line (vcn) are still settling (see SLEEP state and wake). At tt it enters the 75 ppm band at 21.5 ns. The remaining start error at tt follows the start edge. The start delay line's enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck, and its output edge is shaped differently in the two decks. Every node of the ring held the same level within 1 mV just before start, and the ring's share, from start at vdd/2 to p0, still differed by 2.6 ps.
+The DAC current now comes down from its overshoot at en without a dip, and at tt it is within 3 ppm of the settled deck 22 ns after en. At ss the tail follows the iout node and xl (see SLEEP state and wake). The carry steps, read 8 ns after a one-code step, are still backwards but smaller than on the blocks of commit 3291fec (−3314, −2828 and −2834 ppm at tt), because vcn recovers faster from the charge that the lower cells' cascode gates take from it (see Open items). The remaining start error at tt follows the start edge. The start delay line's enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck, and its output edge is shaped differently in the two decks. Every node of the ring held the same level within 1 mV just before start, and the ring's share, from start at vdd/2 to p0, still differed by 2.6 ps.
 
-| Crossing | warmup_ns | wake_start_error_ps | wake_freq_error_ppm | Band 0, code 0 | start_slope_ps_per_c |
+| Crossing | warmup_ns | iout error at the wake step | wake_start_error_ps | wake_freq_error_ppm | power_mw |
 |---|---|---|---|---|---|
-| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 16.22 | 0.05 | 2.2 | 299.90 MHz (bands 13 and 12 hold 500 MHz) | 0.214 |
-| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 19.64 | 0.01 | 2.4 | 399.82 MHz (bands 4 and 5) | 1.681 |
-| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 21.59 | 0.08 | 5.5 | 431.75 MHz (bands 2 and 1 hold 500 MHz) | 0.544 |
-| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | **26.0, not settled** | 0.09 | 8.8 | 312.86 MHz (bands 11 and 12) | 1.354 |
+| ss, 1.71 V, 0 °C, high R and C (ss_cold) | 17.23 | +1 ppm | 0.00 | 0.1 | 0.0403 |
+| ss, 1.71 V, 105 °C, low R and C (ss_low_rc) | 20.56 | +5 ppm | 0.00 | 0.2 | 0.0617 |
+| ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 19.64 | −5 ppm | 0.14 | 0.4 | 0.1205 |
+| ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | 19.70 | −4 ppm | 0.00 | 2.4 | 0.0440 |
 
-The crossings at ss_cold, ss_low_rc and ff_high_rc in the last two columns, and every figure of ff_high_rc, come from tree 8ebf7d9 with the same blocks (see the note on crossed corners). At ff_high_rc the DAC current comes up from below and is still 89 ppm low at the wake step, so the warm-up misses 24 ns there.
+The crossings come from `python3 benches/crossed_corners.py sleep --crossing X` on the same blocks. The dco bench was not run again at the crossings. On the blocks of commit 3291fec it gave band 0 at code 0 at 299.90, 399.82, 431.75 and 312.86 MHz and start slopes of 0.214, 1.681, 0.544 and 1.354 ps/°C in the order of the table (see the note on crossed corners). At ff_hot_low the DAC current comes down from above, crosses to 1200 ppm below at 14 ns and returns from below.
 
 ### Power
 
 | Corner | SLEEP, every enable low | bias, active | dco_dac and dco_ring, running |
 |---|---|---|---|
-| tt | 44.0 µW (bias 11.8 µA, DCO 12.7 µA, the rest under 0.1 µA) | 0.200 mW (110.9 µA) | 0.299 mW (166.1 µA) |
-| ss | 39.5 µW at 1.71 V | 0.179 mW | 0.262 mW |
-| ff | 52.0 µW at 1.89 V | 0.267 mW | 0.353 mW |
+| tt | 48.6 µW | 0.200 mW (110.9 µA) | 0.299 mW (166.1 µA) |
+| ss | 45.2 µW at 1.71 V | 0.179 mW | 0.262 mW |
+| ff | 59.3 µW at 1.89 V | 0.267 mW | 0.353 mW |
+
+The SLEEP column comes from the sleep testbench on the blocks of commit d8c3627. On the blocks of commit 12b38a8, before core_c carried the full core current, it read 44.2 µW at tt, so the faster lines cost 4.4 µW of the 50 µW budget. The active columns were measured before that change and before the active vcn current. From the unit ratios these add about 2.6 µA to bias and 4.3 µA to dco_dac at tt.
 
 ### Supply and temperature
 
@@ -218,13 +224,16 @@ At ss and ff only the 500 MHz bands were run as transients (table above). From t
 
 ### Fine DAC carries
 
-Run dacdc, DC, bias and dco_dac with iout held at 1.11 V, band 7 (schematic). The step is given in units of the mean code step of the band.
+Run dacdc, DC, bias and dco_dac with iout held at 1.11 V, band 7, on the blocks of commit d8c3627 (schematic, ngspice reltol 1e-5). The step is given in units of the mean code step of the band. The code pins are driven by DC sources in this run.
 
 | Corner | Mean step | 31 to 32 | 127 to 128 | 511 to 512 |
 |---|---|---|---|---|
-| tt | 25.4 nA | +0.84 | +0.84 | +0.84 |
-| ss | 22.1 nA | +0.84 | +0.84 | +0.84 |
-| ff | 29.1 nA | +0.42 | +0.42 | +0.42 |
+| tt | 25.4 nA | +0.91 | +0.91 | +0.91 |
+| ss | 22.0 nA | +0.93 | +0.93 | +0.93 |
+| ff | 29.1 nA | +0.49 | +0.48 | +0.49 |
+| ff_high_rc | 21.6 nA | +0.22 | +0.22 | +0.22 |
+
+Before the lower diode lost its cascode the same run gave +0.84, +0.84 and +0.42 at tt, ss and ff and +0.16 at ff_high_rc. The diode's drain now sits 2.7 mV higher, closer to the drains of the cells, so the lower bits are a little smaller. With gmin 1e-15, abstol 1e-14 and vntol 1e-9 the operating points of this run were wrong and gave false carries of up to +36 steps.
 
 Every carry of the upper bits is a carry of the lower five bits as well, so the three columns agree. The largest step in frequency is at code 0, where one code moves the frequency by about 0.027%.
 
@@ -275,11 +284,15 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 **Start slope held up by the ring.** The start delay line's delay rises by about 3 ps/°C at ss, and with the NMOS clamp the ring's share of the start latency fell by about 1.9 ps/°C (ss with low R and C), which kept the total at 1.4 ps/°C at ss. A clamp whose level follows the running level removes this offset (2.26 ps/°C at ss with a PMOS and NMOS pair that drifts by −0.8 mV/°C). The clamp is therefore sized so that its level drifts by only about −0.3 mV/°C.
 
+**Slow lower reference at a wake.** At ff, 1.89 V and 0 °C with high R and C the DAC current came up from below and was still 89 ppm low at the wake step, so the warm-up missed 24 ns. The lower diode had a cascode gated from vcn, which sat in triode and tied its 62 gates between vcn and xl. The kick of ubase at en pulled vcn 15 mV down, and both lines then relaxed together with about 8 ns. The cascode is removed, which moves the diode's drain by 2.7 mV and leaves the DC carries forward (see Fine DAC carries). The line core_c of the bias now carries the full core current, and vcn gets twice its SLEEP current while en is high, into diodes that keep its level. The warm-up at that crossing is now 19.70 ns, and 19.83 ns at ss, where it was 19.45 ns. With the cascode removed and core_c changed but vcn still on its SLEEP current, vcn had about half its former capacitance, so a major carry, whose lower cascode gates take their charge from vcn, pulled it 0.37 V down instead of 0.24 V. The dco bench at tt then read the carry steps at −0.88% (−0.33% before), and the active vcn current brought them to −0.22%. A MIM capacitor of 80 fF from en_b to iout, tried to cancel the overshoot of iout at en, overcompensated at ss (21% low 4 ns after en, 216 ppm low at the wake step) and was dropped.
+
 ## Open items
 
-- xl, vcn and core_c settle with time constants of about 4, 5 and 6 ns at ss, above the 2.5 ns that the warm-up budget gives each pole. They leave the DAC current 23 to 120 ppm low between 16 and 28 ns, which also gives the 40 ppm frequency error of the wake at tt and ff.
-- XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt. The warm-up is 16.2 to 21.6 ns at the three crossings run, and the longest is at ff, 1.71 V and 105 °C.
-- In SLEEP at ss the receiver drew 0.18 to 0.20 mW, of which 84 µA flowed in the retimer supply through master latches that floated while clkbuf held the clocks high. The retimer's clocked keepers removed it (see the retimer note), and the sleep bench at ss now gives 0.041 mW. Bias and DCO draw 11.6 µA and 10.9 µA there. At ff, 1.71 V and 105 °C the receiver drew 0.114 mW with the earlier retimer.
+- ib, vcp, xl and vcn settle with 2.7 ns to 3.0 ns at ss, and core_c with 2.9 ns at ff_high_rc, a little above the 2.5 ns that the warm-up budget gives each pole (see SLEEP state and wake). The DAC current is within 7 ppm of the settled deck at the wake step at every locked corner.
+- The wake frequency error of 28.6 ppm at tt stays while the DAC current is within 1 ppm at the wake step, so it does not come from the DAC.
+- A major carry switches all five lower cells at once, and their cascode gates take their charge from vcn, which dips by about 0.2 V. In a copy of the settled deck at tt that holds the ring and steps the code from 255 to 256, the DAC current is about 1% low from 4 ns to 6 ns after the step, 0.15% low after 12 ns and within 0.01% after 18 ns, so the dco bench's carry figures, read 8 ns after the step, show a step backwards while the DC carries are forward.
+- XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt. iout still overshoots its held level by 0.2 V to 0.3 V just after en, because the cascode nodes of the output units rest near vdd in SLEEP, and the clamp then sets the warm-up at ss.
+- In SLEEP at ss the receiver drew 0.18 to 0.20 mW, of which 84 µA flowed in the retimer supply through master latches that floated while clkbuf held the clocks high. The retimer's clocked keepers removed it (see the retimer note), and the sleep bench at ss then gave 0.041 mW, with bias and DCO at 11.6 µA and 10.9 µA. With the faster core_c it gives 0.045 mW (commit d8c3627). At ff, 1.71 V and 105 °C the receiver drew 0.114 mW with the earlier retimer.
 - The start delay line is enabled 2 ns before the wake step after a wake and 3 ns before it in the settled deck, which leaves about 2.4 ps of start error at tt.
 - The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature while the start delay line's rises by about 3 ps/°C at ss.
 - The gated shifter pull-ups lowered the ring frequency at a given current by about 4%, so the band table below is from the earlier ring, and at ss 500 MHz now lies in bands 12 and 13, near the top of bands 2 to 13.
@@ -291,7 +304,6 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 - The DC operating point of the ring's hold latch is not unique while start is low and the stop window is closed. With an intermediate ring, the lane's DCO deck landed on the free-running midpoint of the ring at two codes and read 512 MHz. The final ring gave the held state at codes 512, 513, 523 and 300 in that deck, but the latch itself is unchanged.
 - The level shifter takes about 460 ps from the ring node to p0, which makes up most of the start latency and of its temperature slope.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.
-- At ff, 1.89 V, 0 °C on high R and C the DAC current is still 89 ppm low at the wake step, so the warm-up misses 24 ns at that crossing.
 - Nothing sets the ring's stop latch at power-up. A wake from the released latch runs the ring for about a cycle at en and shifts the warm-up (18.70 ns against 19.45 ns at ss), though the rows were met in that run.
 
 ## Testbenches on the DCO path
