@@ -145,4 +145,15 @@ python3 benches/crossed_corners.py sleep --crossing X --out build/crossed3/X_sle
 | `wake_freq_error_ppm` | at most 75 | 0.1 | 0.4 | 0.2 | 2.4 |
 | `wake_start_error_ps` | at most 5 | 0.00 | 0.14 | 0.00 | 0.00 |
 
-Every crossing meets the warm-up, and ff_high_rc, which gave 26.0 ns and did not settle on the earlier blocks, now gives 19.70 ns. There the DAC current still comes up from below, 1.5% low 8 ns after en while ib recovers from its kick, and it stays within 75 ppm from 21.7 ns on. At ff_hot_low it comes down from above, crosses to 1200 ppm below at 14 ns and returns from below. The first cycles after the wake step match those of the settled deck at ss_cold and ff_hot_low (the same first edge of ck_d0 within 1 ps and the same first four periods). The dco bench was not run again at the crossings.
+Every crossing meets the warm-up, and ff_high_rc, which gave 26.0 ns and did not settle on the earlier blocks, now gives 19.70 ns. There the DAC current still comes up from below, 1.5% low 8 ns after en while ib recovers from its kick, and it stays within 75 ppm from 21.7 ns on. At ff_hot_low it comes down from above, crosses to 1200 ppm below at 14 ns and returns from below. The first cycles after the wake step match those of the settled deck at ss_cold and ff_hot_low (the same first edge of ck_d0 within 1 ps and the same first four periods). The dco bench was run on the same blocks at three crossings with `python3 benches/crossed_corners.py dco --crossing X --out build/crossed3/X_dco`. ff_hot_low was not run again.
+
+| Figure | Limit | ss_cold | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|
+| dco bands holding 500 MHz | | 13, 12 | 4, 5 | 11, 12 |
+| dco band 0 code 0 | oscillates | 299.91 MHz | 399.83 MHz | 312.87 MHz |
+| dco supply_ppm_per_mv | at most 50 | 11.83 | 16.37 | 10.42 |
+| dco temp_ppm_per_c | | −62.73 | +130.95 | +244.85 |
+| dco start_slope_ps_per_c | at most 2 | 0.213 | 1.681 | 1.354 |
+| dco carry steps into codes 256, 768 and 512 (ppm) | | −2153, −1847, −1980 | −3536, −3446, −3675 | −1575, −2058, −1495 |
+
+Band 0, the supply and temperature figures and the start slope agree with the earlier blocks within 1.1 ppm/mV and one count of the last printed digit of the slope. The carry steps, read 8 ns after a one-code step while the DAC still relaxes, are larger than at tt and reach −0.37% at ss_low_rc (see the DCO note, Open items).

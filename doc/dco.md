@@ -133,7 +133,7 @@ The tables below come from the DCO-path testbench described above (schematic). E
 
 ### Wake from SLEEP
 
-The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and `signoff sim signoff/rudi.toml dco --corner C` on the blocks of commit d8c3627 (schematic). The dco bench was run at tt and ff only, and the ss column of the dco table still comes from the blocks of commit 3291fec. The iout error is the DAC output current at the wake step against the settled deck, as the sleep bench logs it.
+The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and `signoff sim signoff/rudi.toml dco --corner C` on the blocks of commit d8c3627 (schematic). The iout error is the DAC output current at the wake step against the settled deck, as the sleep bench logs it.
 
 | sleep figure | tt | ss | ff |
 |---|---|---|---|
@@ -145,19 +145,19 @@ The figures below come from `signoff sim signoff/rudi.toml sleep --corner C` and
 | power_mw | 0.0486 | 0.0452 | 0.0593 |
 | ngspice CPU time (s) | 263 | 256 | 340 |
 
-| dco figure | tt | ss (commit 3291fec) | ff |
+| dco figure | tt | ss | ff |
 |---|---|---|---|
 | Bands holding 500 MHz | 9, 8 | 12, 13 | 3, 2 |
-| First band, code 0 / 1023 (MHz) | 440.62 / 568.12 | 435.07 / 551.72 | 431.73 / 561.85 |
-| Step into code 256, 768 and 512 (ppm) | −2219, −2215, −2273 | | −1546, −1909, −1584 |
-| Band 0, code 0, after a start | 344.60 MHz | 316.40 MHz | 400.90 MHz |
-| supply_ppm_per_mv | 5.95 | | 8.23 |
-| temp_ppm_per_c | +167.19 | | +342.65 |
-| start_latency_ns | 4.2404 | 5.3721 | 3.6958 |
-| start_slope_ps_per_c | 0.627 | 0.931 | 1.339 |
-| ngspice CPU time (s) | 608 | 539 | 725 |
+| First band, code 0 / 1023 (MHz) | 440.62 / 568.12 | 435.52 / 551.81 | 431.73 / 561.85 |
+| Step into code 256, 768 and 512 (ppm) | −2219, −2215, −2273 | −3072, −3573, −3380 | −1546, −1909, −1584 |
+| Band 0, code 0, after a start | 344.60 MHz | 316.41 MHz | 400.90 MHz |
+| supply_ppm_per_mv | 5.95 | 10.22 | 8.23 |
+| temp_ppm_per_c | +167.19 | +14.89 | +342.65 |
+| start_latency_ns | 4.2404 | 5.1651 | 3.6958 |
+| start_slope_ps_per_c | 0.627 | 1.560 | 1.339 |
+| ngspice CPU time (s) | 608 | 515 | 725 |
 
-The DAC current now comes down from its overshoot at en without a dip, and at tt it is within 3 ppm of the settled deck 22 ns after en. At ss the tail follows the iout node and xl (see SLEEP state and wake). The carry steps, read 8 ns after a one-code step, are still backwards but smaller than on the blocks of commit 3291fec (−3314, −2828 and −2834 ppm at tt), because vcn recovers faster from the charge that the lower cells' cascode gates take from it (see Open items). The remaining start error at tt follows the start edge. The start delay line's enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck, and its output edge is shaped differently in the two decks. Every node of the ring held the same level within 1 mV just before start, and the ring's share, from start at vdd/2 to p0, still differed by 2.6 ps.
+The DAC current now comes down from its overshoot at en without a dip, and at tt it is within 3 ppm of the settled deck 22 ns after en. At ss the tail follows the iout node and xl (see SLEEP state and wake). The carry steps, read 8 ns after a one-code step, are still backwards. Against the tree of commit 8ebf7d9 (blocks of commit 9e8e768) they are smaller at tt and ff (there −3314 to −2828 and −3552 to −3356 ppm), because vcn recovers faster from the charge that the lower cells' cascode gates take from it, but larger at ss (there −1630 to −2279 ppm), see Open items. The remaining start error at tt follows the start edge. The start delay line's enable rises 2 ns before the wake step after a wake and 3 ns before it in the settled deck, and its output edge is shaped differently in the two decks. Every node of the ring held the same level within 1 mV just before start, and the ring's share, from start at vdd/2 to p0, still differed by 2.6 ps.
 
 | Crossing | warmup_ns | iout error at the wake step | wake_start_error_ps | wake_freq_error_ppm | power_mw |
 |---|---|---|---|---|---|
@@ -166,7 +166,7 @@ The DAC current now comes down from its overshoot at en without a dip, and at tt
 | ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 19.64 | −5 ppm | 0.14 | 0.4 | 0.1205 |
 | ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | 19.70 | −4 ppm | 0.00 | 2.4 | 0.0440 |
 
-The crossings come from `python3 benches/crossed_corners.py sleep --crossing X` on the same blocks. The dco bench was not run again at the crossings. On the blocks of commit 3291fec it gave band 0 at code 0 at 299.90, 399.82, 431.75 and 312.86 MHz and start slopes of 0.214, 1.681, 0.544 and 1.354 ps/°C in the order of the table (see the note on crossed corners). At ff_hot_low the DAC current comes down from above, crosses to 1200 ppm below at 14 ns and returns from below.
+The crossings come from `python3 benches/crossed_corners.py sleep --crossing X` and `python3 benches/crossed_corners.py dco --crossing X` on the same blocks. The dco bench gave band 0 at code 0 at 299.91, 399.83 and 312.87 MHz and start slopes of 0.213, 1.681 and 1.354 ps/°C at ss_cold, ss_low_rc and ff_high_rc, within one count of the last digit of the earlier blocks. It was not run at ff_hot_low, where the blocks of commit 3291fec gave 431.75 MHz and 0.544 ps/°C. At ff_hot_low the DAC current comes down from above, crosses to 1200 ppm below at 14 ns and returns from below.
 
 ### Power
 
@@ -290,7 +290,7 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 - ib, vcp, xl and vcn settle with 2.7 ns to 3.0 ns at ss, and core_c with 2.9 ns at ff_high_rc, a little above the 2.5 ns that the warm-up budget gives each pole (see SLEEP state and wake). The DAC current is within 7 ppm of the settled deck at the wake step at every locked corner.
 - The wake frequency error of 28.6 ppm at tt stays while the DAC current is within 1 ppm at the wake step, so it does not come from the DAC.
-- A major carry switches all five lower cells at once, and their cascode gates take their charge from vcn, which dips by about 0.2 V. In a copy of the settled deck at tt that holds the ring and steps the code from 255 to 256, the DAC current is about 1% low from 4 ns to 6 ns after the step, 0.15% low after 12 ns and within 0.01% after 18 ns, so the dco bench's carry figures, read 8 ns after the step, show a step backwards while the DC carries are forward.
+- A major carry switches all five lower cells at once, and their cascode gates take their charge from vcn, which dips by about 0.2 V. In a copy of the settled deck at tt that holds the ring and steps the code from 255 to 256, the DAC current is about 1% low from 4 ns to 6 ns after the step, 0.15% low after 12 ns and within 0.01% after 18 ns, so the dco bench's carry figures, read 8 ns after the step, show a step backwards while the DC carries are forward. At ss they read −0.31% to −0.36% and at ss_low_rc −0.34% to −0.37%. With 40 units instead of 16 in XMvcna the dip of vcn at ss halved and the current 8 ns after the step was 0.70% low instead of 1.07%, because xl, kicked through the cells' drains, then sets the tail. That variant was not run through the benches.
 - XCkick matches the overlap charge of the output units only as well as a MIM capacitor tracks a gate overlap across corners. It was sized at ss and tt. iout still overshoots its held level by 0.2 V to 0.3 V just after en, because the cascode nodes of the output units rest near vdd in SLEEP, and the clamp then sets the warm-up at ss.
 - In SLEEP at ss the receiver drew 0.18 to 0.20 mW, of which 84 µA flowed in the retimer supply through master latches that floated while clkbuf held the clocks high. The retimer's clocked keepers removed it (see the retimer note), and the sleep bench at ss then gave 0.041 mW, with bias and DCO at 11.6 µA and 10.9 µA. With the faster core_c it gives 0.045 mW (commit d8c3627). At ff, 1.71 V and 105 °C the receiver drew 0.114 mW with the earlier retimer.
 - The start delay line is enabled 2 ns before the wake step after a wake and 3 ns before it in the settled deck, which leaves about 2.4 ps of start error at tt.
