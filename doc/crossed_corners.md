@@ -156,4 +156,4 @@ Every crossing meets the warm-up, and ff_high_rc, which gave 26.0 ns and did not
 | dco start_slope_ps_per_c | at most 2 | 0.213 | 1.681 | 1.354 |
 | dco carry steps into codes 256, 768 and 512 (ppm) | | −2153, −1847, −1980 | −3536, −3446, −3675 | −1575, −2058, −1495 |
 
-Band 0, the supply and temperature figures and the start slope agree with the earlier blocks within 1.1 ppm/mV and one count of the last printed digit of the slope. The carry steps, read 8 ns after a one-code step while the DAC still relaxes, are larger than at tt and reach −0.37% at ss_low_rc (see the DCO note, Open items).
+Band 0 and the start slope agree with the earlier blocks within one count of the last printed digit, and the temperature figure within 0.4 ppm/°C. The supply figure moved by −4.3 to +0.3 ppm/mV (ff_high_rc gave 14.71 before). The carry steps, read 8 ns after a one-code step while the DAC still relaxes, are larger than at tt and reach −0.37% at ss_low_rc (see the DCO note, Open items).

@@ -166,7 +166,7 @@ The DAC current now comes down from its overshoot at en without a dip, and at tt
 | ff, 1.71 V, 105 °C, low R and C (ff_hot_low) | 19.64 | −5 ppm | 0.14 | 0.4 | 0.1205 |
 | ff, 1.89 V, 0 °C, high R and C (ff_high_rc) | 19.70 | −4 ppm | 0.00 | 2.4 | 0.0440 |
 
-The crossings come from `python3 benches/crossed_corners.py sleep --crossing X` and `python3 benches/crossed_corners.py dco --crossing X` on the same blocks. The dco bench gave band 0 at code 0 at 299.91, 399.83 and 312.87 MHz and start slopes of 0.213, 1.681 and 1.354 ps/°C at ss_cold, ss_low_rc and ff_high_rc, within one count of the last digit of the earlier blocks. It was not run at ff_hot_low, where the blocks of commit 3291fec gave 431.75 MHz and 0.544 ps/°C. At ff_hot_low the DAC current comes down from above, crosses to 1200 ppm below at 14 ns and returns from below.
+The crossings come from `python3 benches/crossed_corners.py sleep --crossing X` and `python3 benches/crossed_corners.py dco --crossing X` on the same blocks. The dco bench gave band 0 at code 0 at 299.91, 399.83 and 312.87 MHz and start slopes of 0.213, 1.681 and 1.354 ps/°C at ss_cold, ss_low_rc and ff_high_rc, and band 0 and the start slope are within one count of the last printed digit of the earlier blocks. It was not run at ff_hot_low, where the blocks of commit 3291fec gave 431.75 MHz and 0.544 ps/°C. At ff_hot_low the DAC current comes down from above, crosses to 1200 ppm below at 14 ns and returns from below.
 
 ### Power
 
