@@ -89,7 +89,7 @@ The lower five bits come from a sub-reference. Six units feed an NMOS diode of 6
 
 ### Cascode bias
 
-vcp sets the cascode gates and must track vdd, so that the units' drain voltage does not. In SLEEP a small diode (XMvcp) and a sink copied from vcn hold it. While en is high, XMvcpa and XRvcpa hold it with 80 µA, because the cascodes pull vcp down by about 0.2 V when the outputs turn on and a weak vcp took 500 ns to recover. vcn sets the lower cells' cascodes from eight units into two stacked diodes.
+vcp sets the cascode gates and must track vdd, so that the units' drain voltage does not. In SLEEP a small diode (XMvcp) and a sink copied from vcn hold it. While en is high, XMvcpa and XRvcpa hold it with 80 µA, because the cascodes pull vcp down by about 0.2 V when the outputs turn on and a weak vcp took 500 ns to recover. vcn sets the lower cells' cascodes from two stacked diodes of 24 units. Eight units of ib feed them in SLEEP, and XMvcna adds sixteen while en is high, so the line is fast while active and sits at the same level as with eight units into eight diodes. In SLEEP it rests about 0.1 V lower.
 
 ### SLEEP state and wake
 
@@ -102,7 +102,7 @@ vcp sets the cascode gates and must track vdd, so that the units' drain voltage 
 
 When en rises, the output units turn on and their drains fall by about 0.3 V. Through the gate overlap of about 300 units this pulls ib down by about 20 mV at ss, and the units then carry up to three times their current until the diode line recovers. XCkick, a 4 fF MIM capacitor from en to ib, puts the same charge back, so ib moves by only about 2 mV.
 
-The time constants below were fitted to the decay of each node from 12 ns to 22 ns, in a copy of the sleep testbench's wake deck (band 7, code 512, schematic) that keeps arm low until 50 ns and writes the internal nodes. ss is the slowest of the three locked corners, and ff at 1.89 V and 0 °C with high R and C (ff_high_rc) is the crossing where the warm-up once missed 24 ns.
+The time constants below were fitted to the decay of each node from 12 ns to 22 ns, in a copy of the sleep testbench's wake deck (band 7, code 512, blocks of commit d8c3627, schematic) that keeps arm low until 50 ns and writes the internal nodes. ss is the slowest of the three locked corners, and ff at 1.89 V and 0 °C with high R and C (ff_high_rc) is the crossing where the warm-up once missed 24 ns.
 
 | Node | Driver while active | ss | ff_high_rc |
 |---|---|---|---|
@@ -114,7 +114,7 @@ The time constants below were fitted to the decay of each node from 12 ns to 22 
 | core_c (bias) | the full core current into two diodes of three units | 2.5 ns | 2.9 ns |
 | DAC output current | all of the above | 2.2 ns | 2.1 ns |
 
-Before the lower diode lost its cascode and vcn and core_c got their current, the same fit gave xl about 8 ns, vcn about 6 ns and core_c about 5.3 ns at ff_high_rc, and vcn 5.5 ns at ss. At ss, ib, vcp, xl and vcn still decay with 2.7 ns to 3.0 ns, and core_c does so at ff_high_rc, a little above the 2.5 ns budget, while the DAC output current itself decays with 2.2 ns and 2.1 ns. At ss ib and vcp follow vcn (ib through the drains of XMvcna, vcp through XMvcps), and 20 ns after en ib is 1.0 µV and vcp 2.4 µV from their settled levels. A faster core_c or xl needs more current in SLEEP, because both lines stay on there, and the receiver's SLEEP power is already close to the 50 µW budget at tt (see Power).
+On the blocks of commit 12b38a8 the same fit gave xl about 8 ns and vcn about 6 ns at ff_high_rc. With the cascode removed but before the new currents, core_c gave 5.3 ns there and vcn 5.5 ns at ss. At ss, ib, vcp, xl and vcn still decay with 2.7 ns to 3.0 ns, and core_c does so at ff_high_rc, a little above the 2.5 ns budget, while the DAC output current itself decays with 2.2 ns and 2.1 ns. At ss ib and vcp follow vcn (ib through the drains of XMvcna, vcp through XMvcps), and 20 ns after en ib is 1.0 µV and vcp 2.4 µV from their settled levels. A faster core_c or xl needs more current in SLEEP, because both lines stay on there, and the receiver's SLEEP power is already close to the 50 µW budget at tt (see Power).
 
 ## Clock buffers
 
