@@ -284,7 +284,7 @@ signoff sim signoff/rudi.toml lane_long --corner tt, with these blocks: bits_mat
 
 **Start slope held up by the ring.** The start delay line's delay rises by about 3 ps/°C at ss, and with the NMOS clamp the ring's share of the start latency fell by about 1.9 ps/°C (ss with low R and C), which kept the total at 1.4 ps/°C at ss. A clamp whose level follows the running level removes this offset (2.26 ps/°C at ss with a PMOS and NMOS pair that drifts by −0.8 mV/°C). The clamp is therefore sized so that its level drifts by only about −0.3 mV/°C.
 
-**Slow lower reference at a wake.** At ff, 1.89 V and 0 °C with high R and C the DAC current came up from below and was still 89 ppm low at the wake step, so the warm-up missed 24 ns. The lower diode had a cascode gated from vcn, which sat in triode and tied its 62 gates between vcn and xl. The kick of ubase at en pulled vcn 15 mV down, and both lines then relaxed together with about 8 ns. The cascode is removed, which moves the diode's drain by 2.7 mV and leaves the DC carries forward (see Fine DAC carries). The line core_c of the bias now carries the full core current, and vcn gets twice its SLEEP current while en is high, into diodes that keep its level. The warm-up at that crossing is now 19.70 ns, and 19.83 ns at ss, where it was 19.45 ns. With the cascode removed and core_c changed but vcn still on its SLEEP current, vcn had about half its former capacitance, so a major carry, whose lower cascode gates take their charge from vcn, pulled it 0.37 V down instead of 0.24 V. The dco bench at tt then read the carry steps at −0.88% (−0.33% before), and the active vcn current brought them to −0.22%. A MIM capacitor of 80 fF from en_b to iout, tried to cancel the overshoot of iout at en, overcompensated at ss (21% low 4 ns after en, 216 ppm low at the wake step) and was dropped.
+**Slow lower reference at a wake.** At ff, 1.89 V and 0 °C with high R and C the DAC current came up from below and was still 89 ppm low at the wake step, so the warm-up missed 24 ns. The lower diode had a cascode gated from vcn, which sat in triode and tied its 62 gates between vcn and xl. The kick of ubase at en pulled vcn about 18 mV down, and both lines then relaxed together with about 8 ns. The cascode is removed, which moves the diode's drain by 2.7 mV and leaves the DC carries forward (see Fine DAC carries). The line core_c of the bias now carries the full core current, and vcn gets twice its SLEEP current while en is high, into diodes that keep its level. The warm-up at that crossing is now 19.70 ns, and 19.83 ns at ss, where it was 19.45 ns. With the cascode removed and core_c changed but vcn still on its SLEEP current, vcn had about half its former capacitance, so a major carry, whose lower cascode gates take their charge from vcn, pulled it 0.37 V down instead of 0.24 V. The dco bench at tt then read the carry steps at −0.88% (−0.33% before), and the active vcn current brought them to −0.22%. A MIM capacitor of 80 fF from en_b to iout, tried to cancel the overshoot of iout at en, overcompensated at ss (21% low 4 ns after en, 216 ppm low 22 ns after en, against +80 ppm without it) and was dropped.
 
 ## Open items
 
