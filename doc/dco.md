@@ -102,7 +102,7 @@ vcp sets the cascode gates and must track vdd, so that the units' drain voltage 
 
 When en rises, the output units turn on and their drains fall by about 0.3 V. Through the gate overlap of about 300 units this pulls ib down by about 20 mV at ss, and the units then carry up to three times their current until the diode line recovers. XCkick, a 4 fF MIM capacitor from en to ib, puts the same charge back, so ib moves by only about 2 mV.
 
-The time constants below were fitted to the decay of each node from 12 ns to 22 ns, in a copy of the sleep testbench's wake deck (band 7, code 512, blocks of commit d8c3627, schematic) that keeps arm low until 50 ns and writes the internal nodes. ss is the slowest of the three locked corners, and ff at 1.89 V and 0 °C with high R and C (ff_high_rc) is the crossing where the warm-up once missed 24 ns.
+The time constants below were fitted to the decay of each node from 12 ns to 22 ns, in a copy of the sleep testbench's wake deck (band 7, code 512, blocks of commit d8c3627, schematic) that keeps arm low until 50 ns and writes the internal nodes. ss is the slowest of the three locked corners, and ff at 1.89 V and 0 °C with high R and C (ff_high_rc) is the crossing where the warm-up once missed 24 ns. The fits, like the DC carry runs and the code step below, are design checks made with scratch scripts outside the benches, and no project measurement or test covers them.
 
 | Node | Driver while active | ss | ff_high_rc |
 |---|---|---|---|
