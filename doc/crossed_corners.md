@@ -157,3 +157,39 @@ Every crossing meets the warm-up, and ff_high_rc, which gave 26.0 ns and did not
 | dco carry steps into codes 256, 768 and 512 (ppm) | | −2153, −1847, −1980 | −3536, −3446, −3675 | −1575, −2058, −1495 |
 
 Band 0 and the start slope agree with the earlier blocks within one count of the last printed digit, and the temperature figure within 0.4 ppm/°C. The supply figure moved by −4.3 to +0.3 ppm/mV (ff_high_rc gave 14.71 before). The carry steps, read 8 ns after a one-code step while the DAC still relaxes, are larger than at tt and reach −0.37% at ss_low_rc (see the DCO note, Open items).
+
+## Short lane at ss_cold and ff_high_rc with the start path at the trained point
+
+lane_short was then run at ss_cold and ff_high_rc on commit 86166e7, whose start path runs at the trained DCO point (see Lane bench, Codes from training). Its blocks are those of the runs with the retimer keepers, before the faster DAC lines above, which move the DAC's settled current by under 10 ppm. Each crossing ran in its own folder on the schematic, at the same time as the other:
+
+```
+python3 benches/crossed_corners.py lane_short --crossing X --out /tmp/lead/cross_X
+```
+
+| Figure | Limit | ss_cold | ff_high_rc |
+|---|---|---|---|
+| trained codes (ctle, band, code, start delay) | | 7, 12, 555, 63 | 4, 11, 531, 61 |
+| start paths at (band, code, start delay) | | 12, 555, 81, then 12, 554, 63 | 11, 531, 63, then 11, 531, 65 |
+| `bits_matched`, latency, errors | 88 of 88 | 88, 6 bits, 0 | 88, 9 bits, 0 |
+| `first_good_ui` | | 9 | 6 |
+| `eye_height_mv`, `eye_width_ui` | | 959.55, 0.960 | 1383.25, 0.970 |
+| `energy_pj_per_bit` | 25 at tt only | 2.598 | 3.523 |
+| `model_eye_height_error_pct`, `model_eye_width_error_pct` | 20 on lane_long | 7.69, 2.08 | 6.67, 0.00 |
+| `model_phase_error_ui` | 0.04 at tt | 0.021 | 0.003 |
+| `cpu_s` | | 3078 | 3341 |
+
+Both lanes carry every judged bit, and the model now follows the lane within 0.021 UI at ss_cold, where the start path at the records' anchor had left it 0.080 UI off. fire, p0 and clk_div swing at most 13 mV before the wake edge arrives at 12.57 ns, the four data clocks swing from rail to rail about 500 ps apart, and the first ring periods settle from 2150 ps (ss_cold) and 2058 ps (ff_high_rc) to within 2 ps of 2000 ps by the fifth cycle.
+
+## What failed across the crossings
+
+Over all the runs above, the crossings found four faults of the blocks and one of the model, and each was mended. The dco bench's supply figure also missed at every crossing in the first round, because the bench read it before the supply step had settled, and the bench now measures it settled (12.9 to 16.4 ppm/mV).
+
+| Crossing | What failed | Mended by |
+|---|---|---|
+| ff_hot_low | band 0 gave no clock | the ring's redesign and the DAC's kick capacitor (DCO note), 431.75 MHz |
+| ss_cold | start error from SLEEP 7.1 ps | the same changes, 0.05 ps |
+| ss_low_rc | warm-up 25.1 ns | the same changes, 19.64 ns |
+| ff_high_rc | warm-up 26.0 ns, the DAC's xl and vcn too slow | the faster DAC lines, 19.70 ns |
+| ss_cold | model phase 0.080 UI on the short channel | the start path at the trained point, 0.021 UI |
+
+The last run of each bench at each crossing meets its limits. Of these, the sleep bench at all four crossings and the dco bench at ss_cold, ss_low_rc and ff_high_rc ran on the present DAC lines, and the other runs on the blocks named in their sections. The figures that stay outside the specification at the crossings are those that stay open at the locked corners too (the carry transient and the other items of the DCO budget, the slicer's decision memory), and each stands in `signoff/pending`.
