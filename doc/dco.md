@@ -125,7 +125,7 @@ Every path is a NAND2 with en, then two inverters. A path therefore inverts thre
 | ck_d, ck_e | 0.84 / 0.84 | 0.5 / 1.0 | 1.6 / 3.2 | 38 fF |
 | ck_ret | 0.84 / 0.84 | 0.5 / 1.0 | 1.6 / 3.2 | 35 to 40 fF |
 
-clk_div comes from a transmission-gate master-slave flop clocked by p0, with its data taken from its own inverted output. en low resets the flop (clk_div low), holds every NAND output high and therefore every clock output low, and stops the clkbuf current apart from leakage. After en rises, the first rising edge of p0 raises clk_div.
+clk_div comes from a transmission-gate master-slave flop clocked by p0, with its data taken from its own inverted output. en low resets the flop (clk_div low), holds every NAND output high and therefore, after the two inverters, every clock output high, and stops the clkbuf current apart from leakage. The slicers then sit in their evaluate phase, where a resolved StrongARM draws no current. When en rises, the clocks take the levels of the held ring (ck_d0 and ck_d3 fall, ck_d1 and ck_d2 stay high in the lane run from SLEEP at tt), and the first rising edge of a data clock comes from the ring after start. After en rises, the first rising edge of p0 raises clk_div.
 
 ## Results
 
