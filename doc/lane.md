@@ -336,6 +336,21 @@ The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from th
 
 ### Run from SLEEP
 
+`make lane_sleep` was run again on the faster DAC lines, on the blocks, benches and model of commit a607be4, on the schematic, beside the lane benches of the same tree, whose store gave it all ten characterisation pieces. The logic trained CTLE code 11, band 8 code 580 and start-delay code 49, with every trim 0, and the start paths ran at start-delay codes 57 and 47. The wake edge reached the receiver at 33.33 ns, and fire, p0 and clk_div swung 15, 2 and 0 mV before it.
+
+| Figure | lane_long tt from SLEEP |
+|---|---|
+| bits_matched, first_good_ui, bit errors | 88, 6, 0 (latency 8 bits) |
+| Eye at the slicer inputs, lane and model | 517.3 mV and 0.920 UI, 504.8 mV and 0.920 UI |
+| Sampling phase at bits 40 and 127, lane and model | +0.011 and −0.005 UI, +0.026 and −0.026 UI |
+| model_phase_error_ui | 0.021 |
+| Energy after the wake edge | 3.220 pJ/bit |
+| CPU, all child processes | 544 s |
+
+In the plot (`build/lane_sleep.png`) `iout` overshoots to about 1.35 V after the enables and settles within about 8 ns, `arm` rises at 25 ns, `fire` follows the wake edge at 33.3 ns, `start` rises about 2.3 ns later, and `ck_d0` and `clk_div` run from 37.6 ns. The data clocks are high while en_clk is low, and ck_d0 falls when en_clk rises at 1 ns (see the DCO note, Clock buffers).
+
+The run below was made on the benches and model of commit 80bb949, before the faster DAC lines.
+
 `make lane_sleep` was run again with the start path at the trained point and the scaled CTLE pulses, on the benches and model of commit 80bb949, on the schematic. The logic trained CTLE code 11, band 8 code 580 and start-delay code 47, with every trim 0. The wake edge reached the receiver at 33.33 ns, and fire, p0 and clk_div swung 15, 2 and 0 mV before it.
 
 | Figure | lane_long tt from SLEEP |
@@ -351,7 +366,6 @@ The sampling phase at bit 40 is 0.08 UI early. About 0.05 UI of it comes from th
 In the plot (`build/lane_sleep.png`) `iout` settles within about 10 ns of the enables, `arm` rises at 25 ns, `fire` follows the wake edge at 33.3 ns, `start` rises about 2 ns later, and `ck_d0` and `clk_div` run from about 37.5 ns. The `arm` net dips to about 1.6 V for a moment when `fire` rises, which its drivers recover at once.
 
 The earlier run below was made before the trained point was characterised.
-
 
 | Figure | lane_long tt from SLEEP |
 |---|---|
