@@ -224,12 +224,12 @@ here is on the schematic.
        switch, so the ratio holds while the cascode bias settles.
      - ``sleep`` at tt, ss and ff (``wake_freq_error_ppm``,
        ``wake_start_error_ps``, ``warmup_ns``), and ``make lane_sleep``, the
-       trained lane_long at tt from SLEEP. On commit 9e8e768 the warm-up is
-       19.6, 19.4 and 18.7 ns at tt, ss and ff. ``make lane_sleep`` on the
-       benches of commit 80bb949 matched 88 of 88 bits from SLEEP with an eye
-       of 511.7 mV and 0.92 UI, 3.207 pJ/bit and a model phase error of
-       0.011 UI. At the crossing ff_high_rc the warm-up is 26.0 ns (open, see
-       the crossed-corner note).
+       trained lane_long at tt from SLEEP. In the CI run of commit 939472f
+       the warm-up is 15.7, 19.8 and 13.2 ns at tt, ss and ff, and 17.2 to
+       20.6 ns at the four crossings (crossed-corner note). ``make
+       lane_sleep`` on commit a607be4 matched 88 of 88 bits from SLEEP with
+       an eye of 517.3 mV and 0.92 UI, 3.220 pJ/bit and a model phase error
+       of 0.021 UI.
    * - L2
      - major
      - The DCO moved by 1089 ppm/mV because its reference followed
@@ -257,9 +257,9 @@ here is on the schematic.
        at tt, ss and ff. At ff the last training went back to the codes of
        the first start path, and the model used the second one's records.
        The bench now takes the records of the start path at the lane's
-       codes, and ``lane_long`` at ff on commit 86166e7 gives 0.014 UI.
-       start_model gives 0.00, 0.00 and −4.64 ps at tt, ss and ff on the
-       committed files.
+       codes. The CI run of commit 939472f gives 0.026, 0.004 and 0.020 UI
+       (0.027 UI on the short channel at tt), and start_model gives 2.02,
+       0.00 and 5.07 ps at tt, ss and ff on the committed files.
    * - L4
      - major
      - Band 0 at tt and band 2 at ss gave no clock.
@@ -274,9 +274,11 @@ here is on the schematic.
        Cgd when its output switches on.
      - The DAC's cascode bias runs from an 80 µA branch while enabled, and no
        gate of the reference is switched at a wake.
-     - ``sleep`` (``warmup_ns``): 19.6, 19.4 and 18.7 ns at tt, ss and ff on
-       commit 9e8e768. Three nodes of the reference still settle more slowly
-       than 2.5 ns at ss (see the DCO note, Open items).
+     - ``sleep`` (``warmup_ns``): 15.7, 19.8 and 13.2 ns at tt, ss and ff in
+       the CI run of commit 939472f, after the lower diode lost its cascode
+       and vcn and the bias core got more current while enabled. The DAC
+       current settles with 2.2 ns at ss, while ib, vcp, xl and vcn still
+       take 2.7 to 3.0 ns (see the DCO note, Open items).
    * - H2
      - major
      - The wake allowances, the start drift and the supply term overfilled
@@ -304,7 +306,10 @@ here is on the schematic.
      - The README's CI paragraph. The benches of a corner share one
        characterisation, and the DCO path benches and the slicer-offset bench
        were made cheaper, but the characterisation at the trained point added
-       more than they saved, so CI is still over 150 CPU minutes (open).
+       more than they saved. The CI run of commit 939472f costs about 222
+       CPU minutes, and the runs that the rows judge take about 138 alone
+       with the present decks, so the budget stays open
+       (``ci_cpu_time``).
    * - H5
      - major
      - start_cal moves one step a burst, so a start path that drifted fast

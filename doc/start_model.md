@@ -36,6 +36,16 @@ A run costs one ngspice transient of about 90 CPU seconds and a training of abou
 
 ## Results
 
+In the CI run of commit 939472f the bench ran on the files that `make params` wrote from the blocks and benches of commit a607be4, whose start paths run at the trained DCO point.
+
+| Corner | CTLE code | Start-delay code | Transistors (ps) | Model (ps) | Error (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 11 | 49 | 4111.4 | 4113.4 | 2.02 | 97 |
+| ss | 10 | 65 | 5175.2 | 5175.2 | 0.00 | 91 |
+| ff | 12 | 59 | 3639.3 | 3644.4 | 5.07 | 100 |
+
+At ss the trained code is the code of the file's start path, so the record itself is compared. At tt and ff the trained code lies two codes from it, and the error is that of the straight line through the record and code 96.
+
 The figures below come from `signoff sim signoff/rudi.toml start_model --corner CORNER` on the schematics of commit 4027770, with the redesigned ring, against the parameter files that `make params` wrote from the same tree (ff from a repeat of its link_model run, named in the file's first line).
 
 | Corner | CTLE code | Start-delay code | Transistors (ps) | Model (ps) | Error (ps) | CPU (s) |
