@@ -158,14 +158,14 @@ Every crossing meets the warm-up, and ff_high_rc, which gave 26.0 ns and did not
 
 Band 0 and the start slope agree with the earlier blocks within one count of the last printed digit, and the temperature figure within 0.4 ppm/°C. The supply figure moved by −4.3 to +0.3 ppm/mV (ff_high_rc gave 14.71 before). The carry steps, read 8 ns after a one-code step while the DAC still relaxes, are larger than at tt and reach −0.37% at ss_low_rc (see the DCO note, Open items).
 
-The dco bench was then run at ff_hot_low on commit 33cc95c, which holds the same blocks, with `python3 benches/crossed_corners.py dco --crossing ff_hot_low --out /tmp/lead/cross_fhl`. Bands 2 and 1 hold 500 MHz, band 0 code 0 runs at 431.82 MHz, and the start slope is 0.008 ps/°C. The supply figure is 49.33 ppm/mV, just within its limit of 50 and three times that of any other corner, and the temperature figure is +756.5 ppm/°C. The carry steps into codes 256, 768 and 512 read −2228, −2694 and −2381 ppm. Its cause was not looked into.
+The dco bench was then run at ff_hot_low on commit 33cc95c, which holds the same blocks, with `python3 benches/crossed_corners.py dco --crossing ff_hot_low --out OUT`. Bands 2 and 1 hold 500 MHz, band 0 code 0 runs at 431.82 MHz, and the start slope is 0.008 ps/°C. The supply figure is 49.33 ppm/mV, just within its limit of 50 and three times that of any other corner, and its cause was not looked into. The temperature figure is +756.5 ppm/°C, and the carry steps into codes 256, 768 and 512 read −2228, −2694 and −2381 ppm.
 
 ## Short lane at ss_cold and ff_high_rc with the start path at the trained point
 
 lane_short was then run at ss_cold and ff_high_rc on commit 86166e7, whose start path runs at the trained DCO point (see Lane bench, Codes from training). Its blocks are those of the runs with the retimer keepers, before the faster DAC lines above, which move the DAC's settled current by under 10 ppm. Each crossing ran in its own folder on the schematic, at the same time as the other:
 
 ```
-python3 benches/crossed_corners.py lane_short --crossing X --out /tmp/lead/cross_X
+python3 benches/crossed_corners.py lane_short --crossing X --out OUT_X
 ```
 
 | Figure | Limit | ss_cold | ff_high_rc |
