@@ -1,16 +1,15 @@
 # Link model characterisation
 
-import argparse
+import concurrent.futures
 import os
 import re
-import subprocess
-import sys
 
+import dco_path
 import lane_decks as decks
-from lane_decks import UI
+import offset_params
+from lane_decks import UI, BenchError, cpu_seconds, figure
 
 CODES = list(range(16))
-CHANNELS = ("long", "short")
 AC_STEP = 31.25e6
 AC_POINTS = 256
 EDGE = 60e-12
@@ -20,420 +19,539 @@ OPEN_CIRCUIT_STEP = 2 * (TRANSMIT_HIGH - TRANSMIT_LOW)
 PULSE_STEP = UI / 16
 PULSE_TRIM = 1e-3
 NOISE_TOP = 20e9
-START_SD_CODES = (32, 96)
-# The first start-path run goes on for the judged bits and the ring's first cycles in the whole receiver
 TOP_CYCLES = 40
 EYE_FIRST, EYE_LAST = 40, 127
 EYE_MAX_DELAY_UI = 16
-# Without a measured start point the start path runs four codes above the DCO records' anchor. At the anchor
-# code 512 itself the ring in the whole receiver slows and recovers by about 1000 ppm over its first 40 cycles,
-# which neither the trained codes nor the DCO path show.
-START_CODE_OFFSET = 4
+WARMUP = 24e-9
+
+# The start path runs at start-delay codes fixed here, which the training never chooses, so the lane at its
+# trained code tests the model's interpolation. The first code's run is long, for the ring's first cycles and
+# the transient eye.
+START_SD_CODES = (64, 0, 127)
 EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
 ARM_LEAD = 5.5e-9
-START_ALLOWANCE = 7e-9
-MAX_RUNS = 2
-CHECK_CORNER = "tt"
+START_ALLOWANCE = 5e-9
+# the first cycles' run holds 40 periods of a ring down to 480 MHz
+LONGEST_PERIOD = 1 / 480e6
+# The start path loads the CTLE with the slicer bank's input capacitance, measured at 1 GHz at the CTLE's
+# output common mode with the clocks low, as in the CTLE's AC decks.
+LOAD_FREQUENCY = 1e9
+LOAD_COMMON_MODE = 1.45
+# supply power over one ring cycle from 1 ns after the first ck_d0 edge
+POWER_START = 1e-9
 
-# Records of the parameter file, in the order written
+# The logic's band search starts from the reset codes and tries code 512 of a band a step.
+RESET_BAND, RESET_CODE = 7, 512
+
+# DCO runs. Each starts the ring through the wakedet input edge at about 4.5 ns and reads its first window
+# from START_SETTLE. Coarse points follow code jumps and band changes, stepped points one-code steps, after
+# which the DAC is within 10% of its move in 5 ns.
+TARGET_HZ = 500e6
+START_SETTLE = 20e-9
+COARSE_SETTLE = 7e-9
+COARSE_WINDOW = 4e-9
+AIM_STEP = 16
+STEP_SETTLE = 4e-9
+STEP_WINDOW = 5e-9
+# f is measured at every code within REACH of the code that holds 500 MHz, which the training bursts can reach
+REACH = 4
+
 SCALARS = ["slicer_offset_sigma", "slicer_trim_step", "slicer_trim_range", "slicer_noise_rms",
            "ctle_offset_sigma", "dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c",
            "power_active", "power_sleep", "warmup"]
-TABLES = ["pulse", "baseline", "dco", "start_latency", "start_crossing", "ctle_delay", "start_cycle"]
-
-
-class CharacteriseError(Exception):
-    pass
-
-
-def log(message):
-    print(f"characterise: {message}", file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    print(f"{name} = {value}", flush=True)
+START_TABLES = ["start_latency", "start_crossing", "ctle_delay", "start_cycle"]
+TABLES = ["pulse", "baseline", "dco"] + START_TABLES
 
 
 class Characterisation:
-    def __init__(self, lane):
-        self.lane = lane
-        self.records = {"pulse": [], "baseline": [], "dco": [], "start_latency": [], "start_crossing": [],
-                        "ctle_delay": [], "start_cycle": []}
-        self.top_cycles = []
-        self.start_point = None
-        self.scalars = {}
-        self.sources = {}
-        self.costs = {}
+    """Records of the link model at one corner, and the logic trained on them."""
+
+    def __init__(self, workspace, channel, mismatch):
+        self.space = workspace
+        self.channel = channel
+        self.mismatch = mismatch
+        self.records = {table: [] for table in TABLES}
+        self.scalars, self.sources = {}, {}
         self.chosen = {}
+        self.costs = {}
+        self.systematic_offset = 0.0
 
-    # up to two ngspice runs at once, each with its CPU time
-    def simulate(self, jobs, step):
-        pending = list(jobs)
-        running = {}
-        spent = 0.0
-        failures = []
-        while pending or running:
-            while pending and len(running) < MAX_RUNS:
-                deck, name, outputs = pending.pop(0)
-                path = os.path.join(self.lane.workdir, f"{name}.sp")
-                deck.write(path)
-                for output in outputs:
-                    if os.path.exists(os.path.join(self.lane.workdir, output)):
-                        os.remove(os.path.join(self.lane.workdir, output))
-                handle = open(os.path.join(self.lane.workdir, f"{name}.log"), "w")
-                process = subprocess.Popen(["ngspice", "-b", path], cwd=self.lane.workdir,
-                                           stdout=handle, stderr=subprocess.STDOUT)
-                running[process.pid] = (process, name, outputs, handle)
-            pid, status, usage = os.wait4(-1, 0)
-            if pid not in running:
-                continue
-            process, name, outputs, handle = running.pop(pid)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            handle.close()
-            cpu = usage.ru_utime + usage.ru_stime
-            spent += cpu
-            log(f"{name}: {cpu:.1f} s CPU")
-            failure = self.check_run(name, outputs, process.returncode)
-            if failure:
-                failures.append(failure)
-        self.costs[step] = self.costs.get(step, 0.0) + spent
-        if failures:
-            raise CharacteriseError("; ".join(failures))
-
-    def check_run(self, name, outputs, code):
-        with open(os.path.join(self.lane.workdir, f"{name}.log")) as handle:
-            text = handle.read()
-        trouble = re.search(r"^.*(error|timestep too small|aborted|singular matrix).*$", text, re.I | re.M)
-        if code != 0 or trouble:
-            detail = trouble.group(0).strip() if trouble else f"exit code {code}"
-            return f"{name}: ngspice failed ({detail}), see {name}.log"
-        for output in outputs:
-            if not os.path.exists(os.path.join(self.lane.workdir, output)):
-                return f"{name}: ngspice wrote no {output}"
-        return None
-
-    def echoed(self, name, label):
-        """Values that a deck echoed as 'label KEY VALUE'."""
-        values = {}
-        with open(os.path.join(self.lane.workdir, f"{name}.log")) as handle:
-            for line in handle:
-                match = re.match(rf"^{label}\s+(\S+)\s+(\S+)\s*$", line.strip())
-                if match:
-                    values[match.group(1)] = float(match.group(2))
-        if not values:
-            raise CharacteriseError(f"{name}: no '{label}' line in the log")
-        return values
+    def log(self, message):
+        self.space.log(message)
 
     def measure(self, *arguments):
-        return self.lane.measure(*arguments)
+        return self.space.measure(*arguments)
 
-    def timed_measure(self, step, *arguments):
-        before = os.times()
-        values = self.measure(*arguments)
-        after = os.times()
-        self.costs[step] = self.costs.get(step, 0.0) + (after.children_user - before.children_user
-                                                        + after.children_system - before.children_system)
-        return values
+    def add_scalar(self, name, value, source):
+        self.scalars[name] = value
+        self.sources[name] = source
+
+    # two branches at once, each timed by the ngspice runs that it logs
+    def parallel(self, *branches):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(branches)) as pool:
+            futures = [pool.submit(branch) for branch in branches]
+            return [future.result() for future in futures]
+
+    # every record that needs no trained code
+    def corner_records(self):
+        self.parallel(self.dco_records, self.front_records)
+
+    def front_records(self):
+        self.responses([self.channel])
+        self.noise()
+        self.slicer_load()
+        self.offset_records()
+        self.sleep_power()
+
+    # input capacitance of the slicer bank at the CTLE's output common mode, clocks low
+    def slicer_load(self):
+        self.space.simulate(slicer_load_deck(self.space.setup), "slicer_load", [])
+        values = self.echoed("slicer_load", "load")
+        self.slicer_load_f = {side: values[side] for side in ("p", "n")}
+        if not all(0 < value < 1e-12 for value in self.slicer_load_f.values()):
+            raise BenchError(f"slicer_load: input capacitance {self.slicer_load_f} is not between 0 and 1 pF")
+        self.log(f"slicer bank input {self.slicer_load_f['p'] * 1e15:.1f} fF and {self.slicer_load_f['n'] * 1e15:.1f} "
+                 f"fF at {LOAD_FREQUENCY / 1e9:g} GHz")
 
     # pulse responses and baselines at every code
-    def responses(self):
-        jobs = [(ac_deck(self.lane.setup, channel, self.lane.vdd), f"ac_{channel}",
-                 [f"ac_{channel}_c{code}.txt" for code in CODES]) for channel in CHANNELS]
-        self.simulate(jobs, "ctle responses")
+    def responses(self, channels):
+        jobs = [(ac_deck(self.space.setup, channel, self.space.vdd), f"ac_{channel}",
+                 [f"ac_{channel}_c{code}.txt" for code in CODES]) for channel in channels]
+        self.space.simulate_all(jobs)
 
-        for channel in CHANNELS:
+        for channel in channels:
             baselines = self.echoed(f"ac_{channel}", "baseline")
             if sorted(int(code) for code in baselines) != CODES:
-                raise CharacteriseError(f"ac_{channel}: baselines for codes {sorted(baselines)} only")
+                raise BenchError(f"ac_{channel}: baselines for codes {sorted(baselines)} only")
             best = None
             for code in CODES:
                 # Scale the small-signal pulse by the CTLE's compression at the steady levels, which matches that
                 # of a single transient pulse's peak within about 3% on the long channel at ss.
                 pulse_file = f"pulse_{channel}_c{code}.txt"
-                pulse = self.timed_measure("ctle responses", "pulse", "--ac", f"ac_{channel}_c{code}.txt",
-                                           "--pair", 0, "--ui", UI, "--edge", EDGE,
-                                           "--amplitude", OPEN_CIRCUIT_STEP, "--steady-level", baselines[str(code)],
-                                           "--step", PULSE_STEP, "--trim", PULSE_TRIM, "--out", pulse_file)
-                eye = self.timed_measure("ctle responses", "linear-eye", "--pulse", pulse_file, "--ui", UI)
-                log(f"{channel} code {code}: baseline {baselines[str(code)] * 1e3:.1f} mV, large-signal gain "
-                    f"{pulse['large_signal_gain']:.3f}, pulse peak {pulse['pulse_peak_v'] * 1e3:.1f} mV at "
-                    f"{pulse['pulse_peak_s'] * 1e9:.3f} ns, linear eye {eye['eye_height_v'] * 1e3:.1f} mV, "
-                    f"{eye['eye_width_ui']:.3f} UI")
-                self.records["pulse"].append(pulse_record(channel, code, os.path.join(self.lane.workdir,
+                pulse = self.measure("pulse", "--ac", f"ac_{channel}_c{code}.txt", "--pair", 0, "--ui", UI,
+                                     "--edge", EDGE, "--amplitude", OPEN_CIRCUIT_STEP,
+                                     "--steady-level", baselines[str(code)], "--step", PULSE_STEP,
+                                     "--trim", PULSE_TRIM, "--out", pulse_file)
+                eye = self.measure("linear-eye", "--pulse", pulse_file, "--ui", UI)
+                self.log(f"{channel} code {code}: baseline {baselines[str(code)] * 1e3:.1f} mV, large-signal gain "
+                         f"{pulse['large_signal_gain']:.3f}, pulse peak {pulse['pulse_peak_v'] * 1e3:.1f} mV at "
+                         f"{pulse['pulse_peak_s'] * 1e9:.3f} ns, linear eye {eye['eye_height_v'] * 1e3:.1f} mV, "
+                         f"{eye['eye_width_ui']:.3f} UI")
+                self.records["pulse"].append(pulse_record(channel, code, os.path.join(self.space.workdir,
                                                                                       pulse_file)))
                 self.records["baseline"].append(f"baseline {channel} {code} {baselines[str(code)]:.6e}")
                 if best is None or (eye["eye_height_v"], eye["eye_width_ui"]) > best[0]:
                     best = ((eye["eye_height_v"], eye["eye_width_ui"]), code, pulse, eye)
             self.chosen[channel] = {"code": best[1], "pulse": best[2], "eye": best[3],
                                     "baseline": baselines[str(best[1])]}
-            log(f"{channel} channel: code {best[1]} gives the best linear eye")
-            figure(f"ctle_code_{channel}", best[1])
+            self.log(f"{channel} channel: code {best[1]} gives the best linear eye")
             figure(f"linear_eye_height_{channel}_mv", f"{best[3]['eye_height_v'] * 1e3:.2f}")
             figure(f"linear_eye_width_{channel}_ui", f"{best[3]['eye_width_ui']:.3f}")
 
-    # transient pulse against the AC one, once at the check corner
-    def transient_check(self):
-        chosen = self.chosen["long"]
-        edge_time = 1e-9
-        pulse_file = os.path.join(self.lane.workdir, f"pulse_long_c{chosen['code']}.txt")
-        with open(pulse_file) as handle:
-            last = float(handle.read().split()[-2])
-        tstop = edge_time + last + 1e-9
-        deck = transient_deck(self.lane.setup, "long", chosen["code"], edge_time, tstop)
-        self.simulate([(deck, "pulse_tran", ["pulse_tran_wave.txt"])], "transient check")
-        self.timed_measure("transient check", "pulse", "--tran", "pulse_tran_wave.txt", "--t-edge", edge_time,
-                           "--ui", UI, "--step", PULSE_STEP, "--trim", PULSE_TRIM, "--out", "pulse_tran.txt")
-        linear = self.timed_measure("transient check", "linear-eye", "--pulse", pulse_file,
-                                    "--reference", "pulse_tran.txt", "--ui", UI)
-        fixed = self.timed_measure("transient check", "linear-eye", "--pulse", pulse_file,
-                                   "--reference", "pulse_tran.txt", "--ui", UI, "--baseline", chosen["baseline"])
-        log(f"AC against transient pulse, long code {chosen['code']}: peak {linear['peak_error_pct']:+.2f}%, "
-            f"linear eye height {linear['eye_height_error_pct']:+.2f}%, width {linear['eye_width_error_pct']:+.2f}%, "
-            f"centre {linear['centre_difference_s'] * 1e12:+.1f} ps")
-        log(f"with the steady-0 baseline {chosen['baseline'] * 1e3:.1f} mV: height "
-            f"{fixed['eye_height_error_pct']:+.2f}%, width {fixed['eye_width_error_pct']:+.2f}%")
-        figure("ac_tran_peak_error_pct", f"{linear['peak_error_pct']:.2f}")
-        figure("ac_tran_eye_height_error_pct", f"{linear['eye_height_error_pct']:.2f}")
-        figure("ac_tran_eye_width_error_pct", f"{linear['eye_width_error_pct']:.2f}")
-        figure("ac_tran_baseline_eye_height_error_pct", f"{fixed['eye_height_error_pct']:.2f}")
-        figure("ac_tran_baseline_eye_width_error_pct", f"{fixed['eye_width_error_pct']:.2f}")
+    def echoed(self, name, label):
+        """Values that a deck echoed as 'label KEY VALUE'."""
+        values = {}
+        with open(os.path.join(self.space.workdir, f"{name}.log")) as handle:
+            for line in handle:
+                match = re.match(rf"^{label}\s+(\S+)\s+(\S+)\s*$", line.strip())
+                if match:
+                    values[match.group(1)] = float(match.group(2))
+        if not values:
+            raise BenchError(f"{name}: no '{label}' line in the log")
+        return values
 
     # noise at the slicer inputs
     def noise(self):
-        code = self.chosen["long"]["code"]
-        self.simulate([(noise_deck(self.lane.setup, "long", code), "noise", [])], "noise")
+        channel = self.channel
+        code = self.chosen[channel]["code"]
+        self.space.simulate(noise_deck(self.space.setup, channel, code), "noise", [])
         total = self.echoed("noise", "noise").get("total")
         if total is None or not total > 0:
-            raise CharacteriseError("noise: no positive total in the log")
-        log(f"noise at the slicer inputs, long code {code}: {total * 1e3:.3f} mV rms from 1 MHz to "
-            f"{NOISE_TOP / 1e9:g} GHz")
-        self.scalars["slicer_noise_rms"] = total
-        self.sources["slicer_noise_rms"] = (f"noise deck at long-channel code {code}, output noise at the slicer "
-                                            f"inputs from 1 MHz to {NOISE_TOP / 1e9:g} GHz; the slicer's own "
-                                            f"noise is not in it")
+            raise BenchError("noise: no positive total in the log")
+        self.log(f"noise at the slicer inputs, {channel} code {code}: {total * 1e3:.3f} mV rms from 1 MHz to "
+                 f"{NOISE_TOP / 1e9:g} GHz")
+        self.add_scalar("slicer_noise_rms", total,
+                        f"noise deck at {channel}-channel code {code}, output noise at the slicer inputs from 1 MHz "
+                        f"to {NOISE_TOP / 1e9:g} GHz; the slicer's own noise is not in it")
         figure("slicer_noise_mv", f"{total * 1e3:.3f}")
 
-    # start path end to end on the preamble, two start-delay codes, the first run long for the phase records
-    def start_path(self, channel, sd_codes=None, phase=True):
+    # trim step and range, and the offset of a slicer without mismatch
+    def offset_records(self):
+        workdir = os.path.join(self.space.workdir, "offset")
+        os.makedirs(workdir, exist_ok=True)
+        try:
+            span = offset_params.trim_step_and_range(self.space.setup["header"], self.space.setup["netlist"],
+                                                     workdir)
+        except offset_params.OffsetError as error:
+            raise BenchError(f"offset records: {error}")
+        thresholds = self.measure("thresholds", "--wave", os.path.join(workdir, "trim.txt"))
+        self.systematic_offset = -thresholds["threshold_zero_mv"] * 1e-3
+        self.log(f"slicer without mismatch switches at {thresholds['threshold_zero_mv']:.3f} mV; trim step "
+                 f"{span['slicer_trim_step'] * 1e3:.3f} mV")
+        figure("slicer_systematic_offset_mv", f"{self.systematic_offset * 1e3:.3f}")
+        for name, value in span.items():
+            self.add_scalar(name, value, "benches/offset_params.py, nominal run of benches/slicer_trim.sp")
+
+    # recorded mismatch sigmas, for the model's own estimates
+    def recorded_sigmas(self):
+        workdir = os.path.join(self.space.workdir, "offset")
+        os.makedirs(workdir, exist_ok=True)
+        try:
+            sigmas = offset_params.recorded_sigmas(self.space.corner, workdir, self.chosen[self.channel]["code"])
+        except offset_params.OffsetError as error:
+            raise BenchError(f"offset records: {error}")
+        return sigmas
+
+    # supply power of the whole receiver in SLEEP with the codes held
+    def sleep_power(self):
+        path = dco_path
+        deck = path.sleep_top_deck(self.space.setup, path.SLEEP_CODES, self.space.vdd)
+        self.space.simulate(deck, "sleep_power", ["sleep_power.txt"])
+        power = self.measure("average", "--wave", "sleep_power.txt", "--from", path.SLEEP_TSTOP / 2,
+                             "--to", path.SLEEP_TSTOP)["average"]
+        self.log(f"SLEEP power {power * 1e6:.2f} uW")
+        self.add_scalar("power_sleep", power, "benches/dco_path.py sleep_top_deck, receiver in SLEEP with the "
+                                              "codes held")
+        self.add_scalar("warmup", WARMUP, "the logic's default WARMUP_CYCLES of 3")
+
+    # DCO records on the bands that the logic's band search can visit
+    def dco_records(self):
+        path = dco_path
+        bench = path.PathBench(path.PATH_BLOCKS)
+        current, frequency = path.survey_and_start_away(bench, bench.temp)
+        best = path.candidate_bands(current, frequency)[0]
+
+        # The search tries code 512 at one band a bit, then the band found against the next one up, and
+        # searches the fine code in one of those two. The band found is the nearest to 500 MHz or the one below.
+        visited = set()
+        for holding in (best - 1, best):
+            accepted = 0
+            for bit in (3, 2, 1, 0):
+                visited.add(accepted | (1 << bit))
+                if holding >= (accepted | (1 << bit)):
+                    accepted |= 1 << bit
+            visited.update({accepted, min(accepted + 1, 15)})
+        table = [band for band in (best - 1, best, best + 1) if 0 <= band <= 15]
+        extra = sorted(band for band in visited if band not in table and 0 <= band <= 15)
+        points = [(band, code) for band, code in path.record_points(best, RESET_CODE, table)]
+        points += [(band, RESET_CODE) for band in extra]
+        self.log(f"dco records at band {best} code 512, codes 0, 512 and 1023 of bands {' '.join(map(str, table))}, "
+                 f"and code 512 of bands {' '.join(map(str, extra)) or 'none'}")
+        measured = self.dco_run("dco_records", [(best, RESET_CODE)] + points, COARSE_SETTLE, COARSE_WINDOW,
+                                slopes=True)
+        self.records["dco"] = [f"dco {band} {code} {hz:.9g}" for (band, code), hz in measured.items()]
+
+    # f at each band and code in turn after one start, four data clocks fitted in each window
+    def dco_run(self, name, points, settle, window, first_hold=None, slopes=False):
+        path = dco_path
+        bench = path.PathBench(path.PATH_BLOCKS)
+        schedule = path.Schedule(points[0][0], points[0][1], 0.0)
+        for index, (band, code) in enumerate(points):
+            if index == 0:
+                schedule.hold(band, code, window, first_hold or START_SETTLE)
+            else:
+                step = band == points[index - 1][0] and abs(code - points[index - 1][1]) == 1
+                schedule.hold(band, code, window, settle if step else COARSE_SETTLE)
+        plan = bench.plan(schedule.bands, schedule.codes, schedule.time, path.start_writes(name))
+
+        # the same start 10 C away, then at the corner with the supply 10 mV higher
+        other = bench.other_temp()
+        if slopes:
+            bench.restart(plan, f"{name}_other", [f"option temp={other:g}"])
+            bench.restart(plan, f"{name}_supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(path.SUPPLY_STEP))
+        bench.run(name, plan, f"RUDI DCO path, {len(points)} points after one start")
+        if slopes:
+            self.slope_records(bench, name, other)
+        values = bench.measure("phase-frequency", "--clock", f"{name}_clocks.txt", "--phases", 4, "--windows",
+                               schedule.windows(), "--threshold", bench.vdd / 2)
+        measured = {}
+        for index, point in enumerate(points):
+            hz = values[f"frequency_hz_{index}"]
+            if not hz > 0:
+                raise BenchError(f"{name}: band {point[0]} code {point[1]} gives no clock")
+            if point not in measured:
+                measured[point] = hz
+            self.log(f"{name}: band {point[0]} code {point[1]}: {hz / 1e6:.4f} MHz on transistors")
+        return measured
+
+    # supply and temperature slopes of f and of the start latency, on the same cycles of three starts
+    def slope_records(self, bench, name, other):
+        start = bench.latency(name, reference=f"{name}_other")
+        supply = bench.steady(f"{name}_supply", name)
+        supply_slope = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
+        away = bench.steady(f"{name}_other", name)
+        temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                   "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
+        latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                      "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
+                                      "--scale", 1e12)
+        source = f"three starts of the {name} run on the DCO path, 10 C and 10 mV apart"
+        self.add_scalar("dco_supply_ppm_per_mv", supply_slope["relative_ppm"], source)
+        self.add_scalar("dco_temp_ppm_per_c", temp_slope["relative_ppm"], source)
+        self.add_scalar("start_slope_ps_per_c", latency_slope["slope"], source)
+
+    # the code that holds 500 MHz, from two points of one start near the training's code
+    def aim(self, band, code):
+        other = code + AIM_STEP if code + AIM_STEP <= 1023 else code - AIM_STEP
+        measured = self.dco_run("dco_aim", [(band, code), (band, other)], COARSE_SETTLE, STEP_WINDOW + 1e-9)
+        slope = (measured[(band, other)] - measured[(band, code)]) / (other - code)
+        if not slope > 0:
+            raise BenchError(f"band {band}: f falls from code {code} to code {other}")
+        centre = int(round(code + (TARGET_HZ - measured[(band, code)]) / slope))
+        self.log(f"band {band}: {slope / TARGET_HZ * 1e6:.0f} ppm a code near code {code}, so 500 MHz lies at about "
+                 f"code {centre}")
+        if not REACH <= centre <= 1023 - REACH:
+            raise BenchError(f"500 MHz lies at code {centre} of band {band}, too near the end of its fine range")
+        return centre, measured
+
+    # every code within REACH of centre, one-code steps after a start at centre that runs its first cycles
+    def stepped(self, band, centre):
+        codes = [centre] + list(range(centre + 1, centre + REACH + 1)) + list(range(centre - 1, centre - REACH - 1, -1))
+        first_hold = START_SETTLE + TOP_CYCLES * LONGEST_PERIOD
+        measured = self.dco_run("dco_stepped", [(band, code) for code in codes], STEP_SETTLE, STEP_WINDOW, first_hold)
+
+        # first cycles after the start over the frequency at the end of the same hold
+        bench = dco_path.PathBench(dco_path.PATH_BLOCKS)
+        edge = bench.latency("dco_stepped")["edge_s"]
+        ratios = self.measure("ring-cycles", "--clock", "dco_stepped_clock.txt", "--after", edge - 1e-12,
+                              "--cycles", TOP_CYCLES, "--hz", measured[(band, centre)],
+                              "--threshold", self.space.vdd / 2)
+        self.records["start_cycle"] = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}"
+                                       for k in range(1, TOP_CYCLES + 1)]
+        late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
+        self.log(f"band {band} code {centre}: cycle 1 at {ratios['ratio_1']:.5f}, cycles 21 to {TOP_CYCLES} at "
+                 f"{(late - 1) * 1e6:+.0f} ppm of the window after them")
+        figure("first_cycles_late_ppm", f"{(late - 1) * 1e6:.0f}")
+        return measured
+
+    # start path end to end on the preamble, at the fixed start-delay codes in one run
+    def start_path(self, band, dco_code, sd_codes=START_SD_CODES, long_first=True):
+        space, channel = self.space, self.channel
         chosen = self.chosen[channel]
-        sd_codes = sd_codes or START_SD_CODES
-        lane = self.lane
-        band, dco_code, frequency = self.start_codes()
-        log(f"start path at dco band {band} code {dco_code}")
-        codes = {"ctle_code": chosen["code"], "dco_band": band, "dco_code": dco_code, "trim": 0}
+        codes = {"ctle_code": chosen["code"], "dco_band": band, "dco_code": dco_code}
 
         # wake edge at least 5 ns after arm at the receiver, and room for the slowest start and one ring cycle
         flight = chosen["pulse"]["pulse_t0_s"] + UI
         idle = max(2e-9, ARM_TIME + ARM_LEAD - flight)
         first_edge = idle + chosen["pulse"]["pulse_peak_s"] + START_ALLOWANCE
-        tstop = first_edge + 1e-9 + 1 / frequency
+        tstop = first_edge + 0.5e-9
+        long_tstop = first_edge + POWER_START + LONGEST_PERIOD if long_first else tstop
+        space.setup["tx"], sent = space.transmitter("tx_start", 1, idle, int(long_tstop / UI) + 4)
 
-        # The first run also covers the judged bits and the ring's first cycles. These records need the
-        # responses of this characterisation and a measured start point, so a bench that names the codes
-        # itself gets the latency alone.
-        phase_records = phase and "baseline" in chosen
-        if phase_records and not self.start_point:
-            raise CharacteriseError("the start path has no measured DCO point, so the ring's first cycles have no "
-                                    "reference")
-        eye_end = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
-        long_tstop = max(eye_end, first_edge + (TOP_CYCLES + 1) / frequency) if phase_records else tstop
-        lane.setup["tx"], sent = lane.transmitter("tx_start", 1, idle, int(long_tstop / UI) + 4)
+        runs = []
+        for index, sd_code in enumerate(sd_codes):
+            writes = [(f"start_input_sd{sd_code}.txt", ["v(ctlep,ctlen)"]),
+                      (f"start_clock_sd{sd_code}.txt", ["v(ck_d0)"])]
+            runs.append((sd_code, long_tstop if index == 0 else tstop, writes))
+        deck = decks.start_path_deck(space.setup, channel, codes, runs,
+                                     {"en_clk": EN_CLK_TIME, "arm": ARM_TIME, "vdd": space.vdd},
+                                     self.slicer_load_f)
+        outputs = [name for _, _, writes in runs for name, _ in writes] + [f"start_power_sd{sd_codes[0]}.txt"]
+        self.log(f"start path at ctle code {chosen['code']}, dco band {band} code {dco_code}, start-delay codes "
+                 f"{' '.join(map(str, sd_codes))}")
+        space.simulate(deck, "start_path", outputs)
 
-        jobs = []
+        latencies, crossings = {}, []
         for sd_code in sd_codes:
-            writes = [(f"start_input_sd{sd_code}.txt", ["v(xrx.ctlep,xrx.ctlen)"]),
-                      (f"start_clock_sd{sd_code}.txt", ["v(xrx.ck_d0)"])]
-            run_tstop = long_tstop if sd_code == sd_codes[0] else tstop
-            deck = decks.lane_deck(lane.setup, channel, dict(codes, sd_code=sd_code), run_tstop, writes,
-                                   {"en_clk": EN_CLK_TIME, "arm": ARM_TIME})
-            deck.lines = [line.replace("wrdata power.txt", f"wrdata power_sd{sd_code}.txt") for line in deck.lines]
-            jobs.append((deck, f"start_{channel}_sd{sd_code}",
-                         [name for name, _ in writes] + [f"power_sd{sd_code}.txt"]))
-        self.simulate(jobs, "start path")
-
-        crossings = []
-        for sd_code in sd_codes:
-            result = self.timed_measure("start path", "start-latency", "--wave", f"start_input_sd{sd_code}.txt",
-                                        "--clock", f"start_clock_sd{sd_code}.txt", "--after", ARM_TIME + 1e-9,
-                                        "--threshold", lane.vdd / 2)
-            log(f"{channel} code {chosen['code']}, start delay {sd_code}: zero crossing at "
-                f"{result['crossing_s'] * 1e9:.3f} ns, ck_d0 at {result['clock_edge_s'] * 1e9:.3f} ns, "
-                f"latency {result['start_latency_s'] * 1e12:.1f} ps")
-            self.records["start_latency"].append(
-                f"start_latency {channel} {chosen['code']} {sd_code} {result['start_latency_s']:.6e}")
-            figure(f"start_latency_{channel}_sd{sd_code}_ps", f"{result['start_latency_s'] * 1e12:.1f}")
+            result = self.measure("start-latency", "--wave", f"start_input_sd{sd_code}.txt",
+                                  "--clock", f"start_clock_sd{sd_code}.txt", "--after", ARM_TIME + 1e-9,
+                                  "--threshold", space.vdd / 2)
+            self.log(f"{channel} code {chosen['code']}, start delay {sd_code}: zero crossing at "
+                     f"{result['crossing_s'] * 1e9:.3f} ns, ck_d0 at {result['clock_edge_s'] * 1e9:.3f} ns, "
+                     f"latency {result['start_latency_s'] * 1e12:.1f} ps")
+            latencies[sd_code] = result
             crossings.append(result["crossing_s"] - idle)
-
-            # supply power over one ring cycle once the clocks run
-            if sd_code != sd_codes[0]:
-                continue
-            if phase_records:
-                self.top_ring(channel, f"start_clock_sd{sd_code}.txt", result["clock_edge_s"])
-            start = result["clock_edge_s"] + 1e-9
-            end = start + 1 / frequency
-            if end > tstop:
-                raise CharacteriseError(f"the run stops {(end - tstop) * 1e9:.2f} ns before the end of the power "
-                                        "window")
-            power = self.timed_measure("start path", "average", "--wave", f"power_sd{sd_code}.txt",
-                                       "--from", start, "--to", end)["average"]
-            log(f"supply power {power * 1e3:.3f} mW from {start * 1e9:.2f} to {end * 1e9:.2f} ns")
-            self.scalars["power_active"] = power
-            self.sources["power_active"] = (f"mean supply power of the analog top in the start-path run at "
-                                            f"start-delay code {sd_code}, over one ring cycle from 1 ns after the "
-                                            f"first ck_d0 edge")
-            figure("power_active_mw", f"{power * 1e3:.3f}")
+            figure(f"start_latency_sd{sd_code}_ps", f"{result['start_latency_s'] * 1e12:.1f}")
 
         # The first crossing of the preamble does not depend on the start delay, so the runs must agree
         spread = max(crossings) - min(crossings)
         if spread > 1e-12:
-            raise CharacteriseError(f"the first crossing differs by {spread * 1e12:.1f} ps between the start-path runs")
-        log(f"{channel} code {chosen['code']}: first crossing {crossings[0] * 1e12:.1f} ps after the wake edge "
-            f"leaves the transmitter")
-        self.records["start_crossing"].append(f"start_crossing {channel} {chosen['code']} {crossings[0]:.6e}")
-        figure(f"start_crossing_{channel}_ps", f"{crossings[0] * 1e12:.1f}")
-        if phase_records:
-            self.ctle_delay(channel, f"start_input_sd{sd_codes[0]}.txt", sent, idle)
+            raise BenchError(f"the first crossing differs by {spread * 1e12:.1f} ps between the start-path runs")
+        return {"latencies": latencies, "crossing": crossings[0], "idle": idle, "sent": sent,
+                "first_code": sd_codes[0], "tstop": tstop}
 
-    # centre of the transient eye in the start-path run against the pulse superposition
-    def ctle_delay(self, channel, wave, sent, idle):
+    # start records of the parameter file from the start-path run
+    def start_records(self, run, frequency):
+        channel, code = self.channel, self.chosen[self.channel]["code"]
+        for sd_code, result in sorted(run["latencies"].items()):
+            self.records["start_latency"].append(
+                f"start_latency {channel} {code} {sd_code} {result['start_latency_s']:.6e}")
+        self.records["start_crossing"].append(f"start_crossing {channel} {code} {run['crossing']:.6e}")
+        figure(f"start_crossing_{channel}_ps", f"{run['crossing'] * 1e12:.1f}")
+
+        # supply power over one ring cycle once the clocks run
+        first = run["first_code"]
+        start = run["latencies"][first]["clock_edge_s"] + POWER_START
+        power = self.measure("average", "--wave", f"start_power_sd{first}.txt", "--from", start,
+                             "--to", start + 1 / frequency)["average"]
+        self.log(f"start path supply power {power * 1e3:.3f} mW, without slicer clocks or retimers")
+        self.add_scalar("power_active", power, f"start-path deck at start-delay code {first}, over one ring cycle "
+                                               "from 1 ns after the first ck_d0 edge, without slicer clocks or "
+                                               "retimers")
+
+    # transient eye centre of the CTLE on the burst against the pulse superposition
+    def ctle_delay(self):
+        space, channel = self.space, self.channel
         chosen = self.chosen[channel]
-        pulse_file = self.pulse_from_record(channel, chosen["code"])
-        shift = self.timed_measure("start path", "eye-shift", "--wave", wave, "--pulse", pulse_file,
-                                   "--baseline", chosen["baseline"], "--sent", sent, "--t-wake", idle, "--ui", UI,
-                                   "--first", EYE_FIRST, "--last", EYE_LAST, "--max-delay-ui", EYE_MAX_DELAY_UI)
-        log(f"{channel} code {chosen['code']}: transient eye centre {shift['transient_centre_s'] * 1e9:.4f} ns, "
-            f"linear {shift['linear_centre_s'] * 1e9:.4f} ns after the wake edge, bits {EYE_FIRST} to {EYE_LAST}")
-        self.records["ctle_delay"].append(f"ctle_delay {channel} {chosen['code']} {shift['eye_shift_s']:.6e}")
+        code = chosen["code"]
+        idle = 2e-9
+        tstop = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
+        setup = dict(space.setup)
+        setup["tx"], sent = space.transmitter("tx_ctle", 1, idle, int(tstop / UI) + 4)
+        space.simulate(ctle_transient_deck(setup, channel, code, tstop), "ctle_tran", ["ctle_tran.txt"])
+        pulse_file = self.pulse_from_record(channel, code)
+        shift = self.measure("eye-shift", "--wave", "ctle_tran.txt", "--pulse", pulse_file,
+                             "--baseline", chosen["baseline"], "--sent", sent, "--t-wake", idle, "--ui", UI,
+                             "--first", EYE_FIRST, "--last", EYE_LAST, "--max-delay-ui", EYE_MAX_DELAY_UI)
+        self.log(f"{channel} code {code}: transient eye centre {shift['transient_centre_s'] * 1e9:.4f} ns, "
+                 f"linear {shift['linear_centre_s'] * 1e9:.4f} ns after the wake edge")
+        self.records["ctle_delay"] = [f"ctle_delay {channel} {code} {shift['eye_shift_s']:.6e}"]
         figure(f"ctle_delay_{channel}_ps", f"{shift['eye_shift_s'] * 1e12:.1f}")
 
-    # pulse file rewritten from its record, because the responses may come from another run's folder
+    # pulse file rewritten from its record
     def pulse_from_record(self, channel, code):
         found = [line.split() for line in self.records["pulse"] if line.split()[1:3] == [channel, str(code)]]
         if len(found) != 1:
-            raise CharacteriseError(f"{len(found)} pulse records of the {channel} channel at code {code}")
+            raise BenchError(f"{len(found)} pulse records of the {channel} channel at code {code}")
         t0, step, count = float(found[0][3]), float(found[0][4]), int(found[0][5])
         values = found[0][6:]
         if len(values) != count:
-            raise CharacteriseError(f"the pulse record of the {channel} channel at code {code} holds {len(values)} "
-                                    f"of {count} samples")
+            raise BenchError(f"the pulse record of the {channel} channel at code {code} holds {len(values)} "
+                             f"of {count} samples")
         name = f"pulse_{channel}_c{code}_record.txt"
-        with open(os.path.join(self.lane.workdir, name), "w") as handle:
+        with open(os.path.join(self.space.workdir, name), "w") as handle:
             handle.writelines(f"{t0 + k * step:.12e} {value}\n" for k, value in enumerate(values))
         return name
 
-    # first ring cycles in the whole receiver over the DCO path's settled period at the start point
-    def top_ring(self, channel, clock, first_edge):
-        band, dco_code, frequency = self.start_point
-        ratios = self.timed_measure("start path", "ring-cycles", "--clock", clock, "--after", first_edge - 1e-12,
-                                    "--cycles", TOP_CYCLES, "--hz", frequency, "--threshold", self.lane.vdd / 2)
-        self.top_cycles = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}" for k in range(1, TOP_CYCLES + 1)]
-        late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
-        log(f"ring in the whole receiver, band {band} code {dco_code}: cycle 1 at {ratios['ratio_1']:.5f}, cycles "
-            f"21 to {TOP_CYCLES} at {(late - 1) * 1e6:+.0f} ppm of the DCO path's period ({frequency / 1e6:.4f} MHz)")
-        figure(f"top_ring_late_ppm_{channel}", f"{(late - 1) * 1e6:.0f}")
-
-    # DCO codes for the start path: the measured point, or four codes above the records' anchor
-    def start_codes(self):
-        if self.start_point:
-            return tuple(self.start_point)
-        before = os.times()
-        band, code, frequency = self.lane.choose_dco_codes()
-        after = os.times()
-        self.costs["dco codes"] = after.children_user - before.children_user + after.children_system \
-            - before.children_system
-        log(f"DCO records' anchor at band {band} code {code} ({frequency / 1e6:.3f} MHz)")
-        return band, min(code + START_CODE_OFFSET, 1023), frequency
-
-    # records of the other measurements, from every bench module with a param_records(lane)
-    def merge_other_records(self):
-        folder = os.path.join(self.lane.root, "benches")
-        for filename in sorted(os.listdir(folder)):
-            if not filename.endswith(".py") or filename == "characterise.py":
-                continue
-            with open(os.path.join(folder, filename)) as handle:
-                if "\ndef param_records(" not in handle.read():
-                    continue
-            module = __import__(filename[:-3])
-            before = os.times()
-            for line in module.param_records(self.lane):
-                self.add_record(line, f"benches/{filename}")
-            after = os.times()
-            self.costs[filename[:-3]] = after.children_user - before.children_user + after.children_system \
-                - before.children_system
-            log(f"merged the records of benches/{filename}")
-
-    def add_record(self, line, source):
-        words = line.split()
-        if not words:
-            return
-        if words[0] == "start_cycle" and self.top_cycles:
-            return
-        if words[0] in TABLES:
-            self.records[words[0]].append(line)
-        elif words[0] in SCALARS and len(words) == 2:
-            self.scalars[words[0]] = float(words[1])
-            self.sources[words[0]] = source
+    # a parameter file; the first one has no start records yet
+    def write(self, name, start=True, sigmas=None, measured=None, first_point=None):
+        space = self.space
+        lines = [f"# Link model parameters from benches/characterise.py at corner {space.corner}",
+                 f"corner {space.corner}", f"vdd {space.vdd:g}", f"temp {space.temp:g}", f"ui {UI:g}"]
+        lines += self.records["pulse"] + self.records["baseline"]
+        scalars = dict(self.scalars)
+        sources = dict(self.sources)
+        if sigmas:
+            for key, value in sigmas.items():
+                scalars[key] = value
+                sources[key] = "benches/offset_record.txt, the recorded 12-sample runs of make offset-record"
         else:
-            raise CharacteriseError(f"{source} gave an unknown record: {line}")
+            for key in ("slicer_offset_sigma", "ctle_offset_sigma"):
+                scalars[key] = 0.0
+                sources[key] = "no mismatch, as in the transistor lane"
+        missing = [name for name in SCALARS if name not in scalars and (start or name != "power_active")]
+        for key in SCALARS:
+            if key in scalars:
+                lines += [f"# {key} from {sources[key]}", f"{key} {scalars[key]:.6e}"]
 
-    def write(self, path):
-        lane = self.lane
-        lines = [f"# Link model parameters from benches/characterise.py at corner {lane.corner}",
-                 f"corner {lane.corner}",
-                 f"vdd {float(lane.vdd):g}",
-                 f"temp {self.temperature():g}",
-                 f"ui {UI:g}"]
-        missing = []
-        for table in ("pulse", "baseline"):
-            lines += self.records[table]
-        for name in SCALARS:
-            if name in self.scalars:
-                lines.append(f"# {name} from {self.sources[name]}")
-                lines.append(f"{name} {self.scalars[name]:.6e}")
-            else:
-                missing.append(name)
-        if self.top_cycles:
-            self.records["start_cycle"] = self.top_cycles
-        for table in ("dco", "start_latency", "start_crossing", "ctle_delay", "start_cycle"):
-            if table == "start_cycle" and self.top_cycles:
-                lines.append("# start_cycle from the start-path run in the whole receiver, over the DCO path's period")
-            if self.records[table]:
-                lines += self.records[table]
-            else:
+        # The first dco record is the start path's point, where the start_model bench looks for it.
+        dco = list(self.records["dco"])
+        if measured:
+            lines.append("# dco points of one stepped run on the DCO path, the start path's point first")
+            points = sorted(measured.items(), key=lambda item: item[0] != first_point)
+            lines += [f"dco {band} {code} {hz:.9g}" for (band, code), hz in points]
+            dco = [line for line in dco if (int(line.split()[1]), int(line.split()[2])) not in measured]
+        lines += dco
+        tables = START_TABLES if start else []
+        for table in tables:
+            if not self.records[table]:
                 missing.append(table)
-
-        text = "\n".join(lines) + "\n"
+            lines += self.records[table]
         if missing:
-            partial = os.path.join(os.path.dirname(path), "params.partial.txt")
-            with open(partial, "w") as handle:
-                handle.write(text)
-            if os.path.exists(path):
-                os.remove(path)
-            raise CharacteriseError(f"no params.txt: missing {' '.join(missing)} (what was measured is in "
-                                    f"{partial})")
+            raise BenchError(f"no {name}: missing {' '.join(missing)}")
+        path = os.path.join(space.workdir, name)
         with open(path, "w") as handle:
-            handle.write(text)
-        log(f"wrote {path}")
+            handle.write("\n".join(lines) + "\n")
+        self.log(f"wrote {name}")
+        return path
 
-    def temperature(self):
-        value = os.environ.get("SIGNOFF_TEMP")
-        if not value:
-            raise CharacteriseError("SIGNOFF_TEMP is not set")
-        return float(value)
+    # the logic on the model: rudi_lane for the mismatch-free lane, rudi_link with mismatch
+    def train(self, params, *options):
+        if self.mismatch:
+            values, _ = self.space.model_tool("rudi_link", "train", "--params", params, "--channel", self.channel,
+                                              *options)
+        else:
+            values, _ = self.space.model_tool("rudi_lane", "train", "--params", params, "--channel", self.channel,
+                                              "--slicer-offset", f"{self.systematic_offset:.6e}", *options)
+        return values
 
-    def run(self, check):
-        self.responses()
-        if check:
-            self.transient_check()
-        self.noise()
-        self.start_path("long")
-        self.merge_other_records()
-        for step, seconds in self.costs.items():
-            log(f"CPU {seconds:.1f} s for {step}")
-            figure(f"cpu_{step.replace(' ', '_')}_s", f"{seconds:.1f}")
-        figure("cpu_total_s", f"{sum(self.costs.values()):.1f}")
-        self.write(os.path.join(self.lane.workdir, "params.txt"))
+    # one pass: records, frequency-only training, f around 500 MHz and the start path, then the full training
+    def run(self):
+        before = cpu_seconds()
+        self.corner_records()
+        self.costs["corner records"] = cpu_seconds() - before
+
+        # the band and code that the search finds on the first records
+        before = cpu_seconds()
+        found = self.train(self.write("params_first.txt", start=False), "--freq-only")
+        band, code = int(found["dco_band"]), int(found["dco_code"])
+        if int(found["ctle_code"]) != self.chosen[self.channel]["code"]:
+            self.log(f"the model eye chose ctle code {int(found['ctle_code'])}, the linear eye "
+                     f"{self.chosen[self.channel]['code']}; the start path runs at the model's")
+            self.chosen[self.channel] = dict(self.chosen[self.channel], code=int(found["ctle_code"]),
+                                             baseline=self.baseline(self.channel, int(found["ctle_code"])))
+        self.log(f"frequency-only training on the first records: band {band} code {code}")
+        centre, measured = self.aim(band, code)
+        self.costs["aim"] = cpu_seconds() - before
+
+        # every code near 500 MHz, the start path and the CTLE transient, at once
+        before = cpu_seconds()
+        stepped, run, _ = self.parallel(lambda: self.stepped(band, centre), lambda: self.start_path(band, centre),
+                                        self.ctle_delay)
+        measured.update(stepped)
+        self.start_records(run, stepped[(band, centre)])
+        self.costs["stepped run, start path and CTLE transient"] = cpu_seconds() - before
+
+        # the search again, now on the measured points
+        found = self.train(self.write("params_points.txt", start=False, measured=measured,
+                                      first_point=(band, centre)), "--freq-only")
+        code = int(found["dco_code"])
+        if int(found["dco_band"]) != band or (band, code) not in stepped:
+            raise BenchError(f"the search on the measured points ends at band {int(found['dco_band'])} code {code}, "
+                             f"outside the stepped run (band {band}, codes {centre - REACH} to {centre + REACH})")
+        self.freq_codes = (band, code)
+        self.log(f"frequency-only training on the measured points: band {band} code {code}")
+        figure("freq_dco_band", band)
+        figure("freq_dco_code", code)
+
+        params = self.write("params.txt", measured=measured, first_point=(band, centre))
+        model_params = self.write("params_mismatch.txt", sigmas=self.recorded_sigmas(), measured=measured,
+                                  first_point=(band, centre))
+
+        # the full training from the same band and code
+        before = cpu_seconds()
+        values = self.train(model_params if self.mismatch else params, "--dco-band", band, "--dco-code", code)
+        trained = trained_codes(values)
+        self.costs["training"] = cpu_seconds() - before
+        reached = (int(values.get("dco_code_min", trained["dco_code"])),
+                   int(values.get("dco_code_max", trained["dco_code"])))
+        self.log(f"trained: ctle {trained['ctle_code']}, band {trained['dco_band']} code {trained['dco_code']}, "
+                 f"start delay {trained['sd_code']}, trims {' '.join(map(str, trained['trims']))}; the held code "
+                 f"took {reached[0]} to {reached[1]}")
+        figure("dco_code_min", reached[0])
+        figure("dco_code_max", reached[1])
+        if trained["dco_band"] != band or not all((band, value) in stepped for value in reached + (
+                trained["dco_code"],)):
+            raise BenchError(f"the training left band {band} codes {centre - REACH} to {centre + REACH}, where f was "
+                             f"measured (band {trained['dco_band']}, codes {reached[0]} to {reached[1]}, held "
+                             f"{trained['dco_code']})")
+        if int(values["offset_flags"]):
+            raise BenchError(f"the model's offset calibration flags slicers {int(values['offset_flags']):#x}")
+        return trained, params, model_params
+
+    def baseline(self, channel, code):
+        for line in self.records["baseline"]:
+            words = line.split()
+            if words[1:3] == [channel, str(code)]:
+                return float(words[3])
+        raise BenchError(f"no baseline record of the {channel} channel at code {code}")
+
+
+def trained_codes(values):
+    codes = {name: int(values[name]) for name in ("ctle_code", "dco_band", "dco_code", "sd_code")}
+    codes["trims"] = [int(values[f"trim_{name}"]) for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3")]
+    return codes
 
 
 def pulse_record(channel, code, path):
@@ -442,11 +560,11 @@ def pulse_record(channel, code, path):
         for line in handle:
             words = line.split()
             if len(words) != 2:
-                raise CharacteriseError(f"{path}: line '{line.strip()}' is not a time and a value")
+                raise BenchError(f"{path}: line '{line.strip()}' is not a time and a value")
             times.append(words[0])
             values.append(words[1])
     if len(values) < 2:
-        raise CharacteriseError(f"{path}: under two samples")
+        raise BenchError(f"{path}: under two samples")
     t0 = float(times[0])
     step = float(times[1]) - t0
     return " ".join([f"pulse {channel} {code} {t0:.6e} {step:.6e} {len(values)}"] +
@@ -464,14 +582,14 @@ def load(deck, channel):
              "")
 
 
-def front(deck, channel, sources, code_nets):
+def front(deck, channel, sources, code_nets, source_resistors=True):
     deck.add(f".include {deck.setup['channel']}",
              "",
              "Vdd_a vdd_a 0 {vdd}",
              "")
-    deck.add("* transmitter, channel and termination", *sources,
-             "Rsrcp srcp txp 50 $ transmitter source",
-             "Rsrcn srcn txn 50 $ transmitter source",
+    resistors = ["Rsrcp srcp txp 50 $ transmitter source",
+                 "Rsrcn srcn txn 50 $ transmitter source"] if source_resistors else []
+    deck.add("* transmitter, channel and termination", *sources, *resistors,
              f"Xchannel txp txn rxp rxn 0 {decks.CHANNELS[channel]}",
              "Xterm rxp rxn vcm 0 rx_term",
              "Xbias vdd_a 0 tie_hi ib_ctle ib_det ib_dac bias",
@@ -510,16 +628,30 @@ def ac_deck(setup, channel, vdd):
     return deck
 
 
-def transient_deck(setup, channel, code, edge_time, tstop):
-    """One transmitted 1 amid steady 0s through the same loaded CTLE."""
-    deck = decks.Deck(f"RUDI characterisation, transient pulse on the {channel} channel", setup)
-    rise = [edge_time - EDGE / 2, edge_time + EDGE / 2, edge_time + UI - EDGE / 2, edge_time + UI + EDGE / 2]
-    points = lambda low, high: " ".join(f"{t:.6g} {v}" for t, v in
-                                        zip([0] + rise, [low, low, high, high, low]))
-    sources = [f"Vsrcp srcp 0 pwl({points(TRANSMIT_LOW, TRANSMIT_HIGH)})",
-               f"Vsrcn srcn 0 pwl({points(TRANSMIT_HIGH, TRANSMIT_LOW)})"]
-    front(deck, channel, sources, decks.tie(decks.code_bits(code, 4)))
-    deck.control(tstop, 10e-12, [("pulse_tran_wave.txt", ["v(outp,outn)"])])
+def ctle_transient_deck(setup, channel, code, tstop):
+    """The bench transmitter's burst through the same loaded CTLE."""
+    deck = decks.Deck(f"RUDI characterisation, CTLE transient on the {channel} channel", setup)
+    deck.add(f".include {setup['tx']}")
+    front(deck, channel, ["Xtx txp txn 0 tx"], decks.tie(decks.code_bits(code, 4)), source_resistors=False)
+    deck.control(tstop, 20e-12, [("ctle_tran.txt", ["v(outp,outn)"])])
+    return deck
+
+
+def slicer_load_deck(setup):
+    """The slicer bank alone, its clocks low, driven differentially at the CTLE's output common mode."""
+    deck = decks.Deck("RUDI characterisation, input capacitance of the slicer bank", setup)
+    deck.add("Vdd_a vdd_a 0 {vdd}",
+             f"Vinp inp 0 dc {LOAD_COMMON_MODE} ac 0.5",
+             f"Vinn inn 0 dc {LOAD_COMMON_MODE} ac 0.5 180",
+             decks.wrap(["Xslc vdd_a 0 inp inn"] + ["tie_lo"] * 56 + [f"q{k}" for k in range(8)] + ["slicer_bank"]),
+             ".options klu",
+             ".control",
+             f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
+             f"let loadp = -imag(i(vinp)) / (2 * pi * {LOAD_FREQUENCY:g} * 0.5)",
+             f"let loadn = imag(i(vinn)) / (2 * pi * {LOAD_FREQUENCY:g} * 0.5)",
+             "echo load p $&loadp",
+             "echo load n $&loadn",
+             "quit", ".endc", ".end")
     return deck
 
 
@@ -537,29 +669,3 @@ def noise_deck(setup, channel, code):
              "echo noise total $&total",
              "quit", ".endc", ".end")
     return deck
-
-
-def main():
-    parser = argparse.ArgumentParser(description="RUDI link model characterisation")
-    parser.add_argument("--check", choices=["auto", "yes", "no"],
-                        default=os.environ.get("RUDI_CHARACTERISE_CHECK", "auto"),
-                        help="transient check of the AC pulse (auto: at the tt corner only); "
-                             "RUDI_CHARACTERISE_CHECK sets the default")
-    arguments = parser.parse_args()
-    if arguments.check not in ("auto", "yes", "no"):
-        parser.error(f"RUDI_CHARACTERISE_CHECK is '{arguments.check}', not auto, yes or no")
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import lane_bench
-    try:
-        lane = lane_bench.Lane("long")
-        log(f"{lane.corner} corner, {float(lane.vdd):g} V, work in {lane.workdir}")
-        check = arguments.check == "yes" or (arguments.check == "auto" and lane.corner == CHECK_CORNER)
-        Characterisation(lane).run(check)
-    except (CharacteriseError, lane_bench.BenchError, OSError, ValueError, KeyError) as error:
-        log(f"FAIL: {error}")
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 import lane_decks as decks
-from lane_bench import BenchError, Lane, cpu_seconds, figure, subckt_names
+from lane_decks import BenchError, Workspace, cpu_seconds, figure, subckt_names
 
 PATH_BLOCKS = ["bias", "ctle", "wakedet", "start_delay", "dco_dac", "dco_ring", "clkbuf"]
 TARGET_HZ = 500e6
@@ -157,7 +157,7 @@ def path_deck(setup, title, plan):
 
     deck.add(*plan.get("before", []))
     deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
-                 first=plan.get("first", []))
+                 first=plan.get("first", []), method=decks.RING_METHOD)
     return deck
 
 
@@ -204,23 +204,14 @@ START_END = 28e-9
 END_SLACK = 0.5e-9
 
 
-class PathBench(Lane):
+class PathBench(Workspace):
     """Work folder, netlist and measurement tool of a DCO path bench."""
 
     def __init__(self, blocks, top=False):
         self.blocks = blocks
         self.top = top
-        super().__init__("long")
-        self.vdd = float(self.vdd)
-        self.temp = float(os.environ.get("SIGNOFF_TEMP") or self.header_temp())
-        self.maxstep = 20e-12
-
-    def header_temp(self):
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            match = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", handle.read(), re.M)
-        if not match:
-            raise BenchError("no .temp in SIGNOFF_HEADER and SIGNOFF_TEMP is not set")
-        return float(match.group(1))
+        super().__init__(BENCH_NAME[0])
+        self.maxstep = decks.RING_MAXSTEP
 
     # netlist as signoff gives it, with the DAC's iout port number for the current probe
     def prepare_netlist(self):
@@ -406,6 +397,7 @@ def table_schedule(bands):
 
 
 def dco_bench():
+    """The rows' figures alone: band 0 at its lowest code, and the supply and temperature slopes."""
     bench = PathBench(PATH_BLOCKS)
     log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
     other = bench.other_temp()
@@ -415,18 +407,69 @@ def dco_bench():
     band0 = ("band0", [f"option temp={bench.temp:g}"] + zero, BAND0_END)
     current, calibration = survey_and_start_away(bench, other, restarts=[band0])
     log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz at {other:g} C")
+    best = candidate_bands(current, calibration)[0]
+
+    # a start at the best band, then the same start 10 C away and 10 mV higher
+    plan = bench.plan([(0, best)], [(0, START_CODE)], START_END, start_writes("table"))
+    bench.restart(plan, "away", [f"option temp={other:g}"])
+    bench.restart(plan, "supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
+    bench.run("dco_slopes", plan, f"RUDI DCO path, a start at band {best} code {START_CODE}, then the same start "
+              f"10 C away and {SUPPLY_STEP * 1e3:g} mV higher")
+    band0_figures(bench)
+    slope_figures(bench, best, other)
+    log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+    figure("cpu_s", f"{cpu_seconds():.0f}")
+
+
+def band0_figures(bench):
+    band0 = bench.measure("frequency", "--clock", "band0_clock.txt", "--windows",
+                          f"{BAND0_END - BAND0_WINDOW:.6g}:{BAND0_END:.6g}", "--allow-stopped",
+                          "--threshold", bench.vdd / 2)
+    oscillates = band0["edges_0"] >= 3
+    log(f"band 0 code 0: {band0['edges_0']:.0f} rising edges of ck_d0 from {(BAND0_END - BAND0_WINDOW) * 1e9:.0f} "
+        f"to {BAND0_END * 1e9:.0f} ns after a start")
+    figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
+    figure("band0_oscillates", 1 if oscillates else 0)
+
+
+# supply, temperature and start latency on the same cycles of the starts at the best band
+def slope_figures(bench, best, other):
+    supply = bench.steady("supply", "table")
+    settled = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
+    log(f"band {best} code {START_CODE}, {STEADY_CYCLES} cycles from {STEADY_AFTER * 1e9:g} ns: "
+        f"{supply['reference_frequency_hz'] / 1e6:.4f} MHz at {bench.vdd:g} V, "
+        f"{supply['frequency_hz'] / 1e6:.4f} MHz at {bench.vdd + SUPPLY_STEP:g} V")
+    figure("supply_ppm_per_mv", f"{settled['relative_ppm_magnitude']:.2f}")
+
+    away = bench.steady("away", "table")
+    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                               "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
+    figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
+    start = bench.latency("table", reference="away")
+    log(f"start latency at band {best} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
+        f"{bench.temp:g} C, {start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
+    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
+                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
+                                  "--scale", 1e12)
+    figure("start_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
+    figure("start_slope_ps_per_c", f"{latency_slope['slope_magnitude']:.3f}")
+
+
+def carries_bench():
+    """Band ends, major carries and a supply step at the candidate bands, outside CI."""
+    bench = PathBench(PATH_BLOCKS)
+    log(f"{bench.corner} corner, {bench.vdd:g} V, {bench.temp:g} C, work in {bench.workdir}")
+    other = bench.other_temp()
+    current, calibration = survey_and_start_away(bench, other)
     bands = candidate_bands(current, calibration)
     best = bands[0]
     log(f"table bands {' '.join(map(str, bands))}")
 
-    # codes stepped after one start at the best band, then the same start 10 C away and 10 mV higher
+    # codes stepped after one start at the best band
     schedule, step = table_schedule(bands)
     plan = bench.plan(schedule.bands, schedule.codes, schedule.time, start_writes("table"), supply_step=step)
-    bench.restart(plan, "away", [f"option temp={other:g}"])
-    bench.restart(plan, "supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
-    bench.run("dco_table", plan, f"RUDI DCO path, start at band {best}, codes of bands "
-              f"{' '.join(map(str, bands))}, a supply step, and the start again 10 C away and "
-              f"{SUPPLY_STEP * 1e3:g} mV higher")
+    bench.run("dco_carries", plan, f"RUDI DCO path, start at band {best}, codes of bands "
+              f"{' '.join(map(str, bands))} and a supply step")
 
     values = bench.measure("phase-frequency", "--clock", "table_clocks.txt", "--phases", 4, "--windows",
                            schedule.windows(), "--allow-stopped", "--threshold", bench.vdd / 2)
@@ -455,48 +498,15 @@ def dco_bench():
                                       "--y", f"{frequency[(band, low)]:.12g},{frequency[(band, high)]:.12g}")
                 figure(f"step_b{band}_c{high}_ppm", f"{carry['relative_ppm']:.1f}")
 
-    # band 0 at its lowest code, from a start
-    band0 = bench.measure("frequency", "--clock", "band0_clock.txt", "--windows",
-                          f"{BAND0_END - BAND0_WINDOW:.6g}:{BAND0_END:.6g}", "--allow-stopped",
-                          "--threshold", bench.vdd / 2)
-    oscillates = band0["edges_0"] >= 3
-    log(f"band 0 code 0: {band0['edges_0']:.0f} rising edges of ck_d0 from {(BAND0_END - BAND0_WINDOW) * 1e9:.0f} "
-        f"to {BAND0_END * 1e9:.0f} ns after a start")
-    figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
-    figure("band0_oscillates", 1 if oscillates else 0)
-
-    # supply, settled: the same cycles of the two starts at the best band
-    supply = bench.steady("supply", "table")
-    settled = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
-    log(f"band {best} code {START_CODE}, {STEADY_CYCLES} cycles from {STEADY_AFTER * 1e9:g} ns: "
-        f"{supply['reference_frequency_hz'] / 1e6:.4f} MHz at {bench.vdd:g} V, "
-        f"{supply['frequency_hz'] / 1e6:.4f} MHz at {bench.vdd + SUPPLY_STEP:g} V")
-    figure("supply_ppm_per_mv", f"{settled['relative_ppm_magnitude']:.2f}")
-
     # supply step within the run, read 12 ns after the step
     low, high = frequency[(best, CARRIES[-1][1])], frequency["supply_step"]
     if low > 0 and high > 0:
         transient = bench.supply_slope(low, high)
         log(f"{SUPPLY_STEP * 1e3:g} mV step at {step[0] * 1e9:.1f} ns, band {best} code {CARRIES[-1][1]}: "
-            f"{transient['relative_ppm']:+.1f} ppm/mV after {SUPPLY_SETTLE * 1e9:g} ns, "
-            f"{settled['relative_ppm']:+.1f} ppm/mV settled")
+            f"{transient['relative_ppm']:+.1f} ppm/mV after {SUPPLY_SETTLE * 1e9:g} ns")
         figure("supply_step_ppm_per_mv", f"{transient['relative_ppm_magnitude']:.2f}")
     else:
-        log("FAIL: the ring stopped around the supply step, so supply_step_ppm_per_mv does not exist")
-
-    # temperature and start latency, the same start 10 C away
-    away = bench.steady("away", "table")
-    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                               "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
-    figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
-    start = bench.latency("table", reference="away")
-    log(f"start latency at band {best} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
-        f"{bench.temp:g} C, {start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
-    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
-                                  "--scale", 1e12)
-    figure("start_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
-    figure("start_slope_ps_per_c", f"{latency_slope['slope_magnitude']:.3f}")
+        raise BenchError("the ring stopped around the supply step, so supply_step_ppm_per_mv does not exist")
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
 
 
@@ -640,6 +650,7 @@ def sleep_bench():
         figure("wake_freq_error_ppm", f"{error['error_ppm_magnitude']:.1f}")
     figure("wake_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
+    figure("cpu_s", f"{cpu_seconds():.0f}")
 
 
 # full table over every band, outside CI
@@ -771,7 +782,7 @@ def collect(folder, corners):
 
 def main():
     parser = argparse.ArgumentParser(description="RUDI DCO path benches")
-    parser.add_argument("bench", choices=["dco", "sleep", "table", "records", "collect"])
+    parser.add_argument("bench", choices=["dco", "sleep", "table", "carries", "records", "collect"])
     parser.add_argument("rest", nargs="*", help="records: band and code; collect: the log folder, then the corners")
     arguments = parser.parse_args()
     BENCH_NAME[0] = arguments.bench
@@ -784,6 +795,8 @@ def main():
             dco_bench()
         elif arguments.bench == "sleep":
             sleep_bench()
+        elif arguments.bench == "carries":
+            carries_bench()
         elif arguments.bench == "records":
             records = model_records(int(arguments.rest[0]), int(arguments.rest[1]))
             workdir = os.environ["SIGNOFF_DIR"]

@@ -4,8 +4,8 @@ set -euo pipefail
 
 bench=${1:-}
 case "$bench" in
-  long|short|characterise|link_model|sleep) ;;
-  *) echo "usage: bash benches/lane.sh long|short|characterise|link_model|sleep" >&2; exit 2 ;;
+  long|short|link_model|sleep) ;;
+  *) echo "usage: bash benches/lane.sh long|short|link_model|sleep" >&2; exit 2 ;;
 esac
 
 # check the sign-off environment
@@ -17,9 +17,6 @@ for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER; do
 done
 
 case "$bench" in
-  characterise)
-    echo "lane: characterisation at corner $SIGNOFF_CORNER" >&2
-    exec python3 benches/characterise.py ;;
   link_model)
     echo "lane: link model at corner $SIGNOFF_CORNER" >&2
     exec python3 benches/lane_bench.py --link-model ;;

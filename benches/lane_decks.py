@@ -1,6 +1,13 @@
-# Lane deck writer
+# Deck writer and runner
 
 import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
 
 UI = 500e-12
 LEAF_BLOCKS = ["rx_term", "bias", "ctle", "wakedet", "start_delay",
@@ -8,6 +15,61 @@ LEAF_BLOCKS = ["rx_term", "bias", "ctle", "wakedet", "start_delay",
 STDCELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = ["bias", "ctle", "det", "dco", "clk", "slc", "ret"]
 CHANNELS = {"long": "channel_long", "short": "channel_short"}
+
+# Every deck that times the ring integrates trapezoidally with a largest step of 10 ps. Gear at 20 ps ran
+# the ring about 1700 ppm slow and 9 ps late on the DCO path at tt, and other activity in a deck moved its
+# period by about 200 ppm. The slicer decks keep Gear, because trapezoidal integration gave the slicer a
+# false decision memory there.
+RING_METHOD = "trap"
+RING_MAXSTEP = 10e-12
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(message, prefix="lane"):
+    print(f"{prefix}: {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def subckt_names(text):
+    return [match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)]
+
+
+def remove_subckts(text, names):
+    kept, depth, dropping = [], 0, False
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if depth == 0:
+                dropping = len(words) > 1 and words[1].lower() in names
+            depth += 1
+        if not dropping:
+            kept.append(line)
+        if keyword == ".ends":
+            depth -= 1
+            if depth == 0:
+                dropping = False
+    return "".join(kept)
 
 
 def bus(name, high, low=0):
@@ -72,9 +134,9 @@ class Deck:
         self.add(f"V{net} {net}_in 0 pwl(0 0 {rise_time:.4g} 0 {rise_time + 50e-12:.4g} {{vdd}})",
                  f"X{net} {net}_in 0 0 vlogic vlogic {net} sky130_fd_sc_hd__buf_2")
 
-    def control(self, tstop, maxstep, writes, extra=(), options="reltol=1e-3", first=()):
+    def control(self, tstop, maxstep, writes, extra=(), options="reltol=1e-3", first=(), method="gear"):
         self.add("",
-                 f".options klu method=gear {options} abstol=1e-10 vntol=1e-5",
+                 f".options klu method={method} {options} abstol=1e-10 vntol=1e-5",
                  ".control",
                  *first,
                  f"tran 2p {tstop:.6g} 0 {maxstep:.3g}")
@@ -144,66 +206,89 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
         deck.add(f"Cload_{net} {net} 0 2.5f $ one standard-cell input")
 
     power = " + ".join(f"v(vdd_{name})*i(vdd_{name})" for name in SUPPLIES)
-    deck.control(tstop, 20e-12, writes, extra=[f"let supply_power = -({power})",
-                                               "wrdata power.txt supply_power"])
+    deck.control(tstop, RING_MAXSTEP, writes, extra=[f"let supply_power = -({power})",
+                                                     "wrdata power.txt supply_power"], method=RING_METHOD)
     return deck
 
 
-def ctle_deck(setup, channel, codes, points, step):
-    """One channel, termination and CTLE per code, each with its own load, for an AC sweep.
+def start_path_deck(setup, channel, codes, runs, timing, slicer_load):
+    """Transmitter, channel and the receiver's start path, without slicers or retimers.
 
-    Each source is 1 V open-circuit differential at the transmitter's common mode, behind 50 ohm a side.
+    runs holds (sd_code, tstop, writes) of each start, in one ngspice run, each from its own operating point.
     """
-    deck = Deck(f"RUDI CTLE code search, {channel} channel", setup)
-    deck.add(f".include {setup['channel']}",
-             "",
-             "Vdd_a vdd_a 0 {vdd}",
+    deck = Deck(f"RUDI start path, {channel} channel", setup)
+    deck.add(f".include {setup['tx']}",
+             f".include {setup['channel']}",
              "")
-    responses = []
-    for index, code in enumerate(codes):
-        deck.add(f"* code {code}",
-                 f"Vsrcp{index} srcp{index} 0 dc 1.2 ac 0.5",
-                 f"Vsrcn{index} srcn{index} 0 dc 1.2 ac 0.5 180",
-                 f"Rsrcp{index} srcp{index} txp{index} 50 $ transmitter source",
-                 f"Rsrcn{index} srcn{index} txn{index} 50 $ transmitter source",
-                 f"Xchannel{index} txp{index} txn{index} rxp{index} rxn{index} 0 {CHANNELS[channel]}",
-                 f"Xterm{index} rxp{index} rxn{index} vcm{index} 0 rx_term",
-                 f"Xbias{index} vdd_a 0 tie_hi ib_ctle{index} ib_det{index} ib_dac{index} bias",
-                 wrap([f"Xctle{index} vdd_a 0 rxp{index} rxn{index} outp{index} outn{index} tie_hi tie_lo"]
-                      + tie(code_bits(code, 4)) + [f"ib_ctle{index} ctle"]),
-                 f"Xdet{index} vdd_a 0 outp{index} outn{index} tie_lo tie_lo fire{index} ib_det{index} wakedet",
-                 wrap([f"Xslc{index} vdd_a 0 outp{index} outn{index}"] + ["tie_lo"] * 56
-                      + [f"q{index}_{k}" for k in range(8)] + ["slicer_bank"]),
-                 f"Rdac{index} ib_dac{index} 0 14k $ stands for the DAC's diode input",
-                 f"Ccw_outp{index} outp{index} 0 22.5f $ 150 um, as in the top",
-                 f"Ccw_outn{index} outn{index} 0 22.5f $ 150 um, as in the top",
-                 "")
-        responses += [f"real(v(outp{index},outn{index}))", f"imag(v(outp{index},outn{index}))"]
-    deck.add(".control",
-             f"ac lin {points + 1} 0 {points * step:.6g}",
-             wrap(["wrdata ctle_ac.txt"] + responses),
-             "quit", ".endc", ".end")
-    return deck
 
-
-def dco_deck(setup, band, code, start_time, tstop):
-    """Bias, DAC, ring and clock buffers, the clocks loaded as in the top."""
-    deck = Deck(f"RUDI DCO, band {band} code {code}", setup)
-    deck.add("Vdd_a vdd_a 0 {vdd}")
-    deck.logic_step("start_in", start_time)
-    deck.add("",
-             "Xbias vdd_a 0 tie_hi ib_ctle ib_det ib_dac bias",
-             "Rctle ib_ctle 0 14k $ stands for the CTLE's diode input",
-             "Rdet ib_det 0 14k $ stands for the wakedet diode input",
-             wrap(["Xdac vdd_a 0 tie_hi"] + tie(code_bits(band, 4)) + tie(code_bits(code, 10))
-                  + ["ib_dac iout dco_dac"]),
-             "Xring vdd_a 0 iout start_in p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
-             wrap(["Xclk vdd_a 0 p7 p6 p5 p4 p3 p2 p1 p0 tie_hi"]
-                  + [f"ck_d{k}" for k in (3, 2, 1, 0)] + [f"ck_e{k}" for k in (3, 2, 1, 0)]
-                  + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
+    deck.add("* transmitter and channel",
+             "Xtx txp txn 0 tx",
+             f"Xchannel txp txn rxp rxn 0 {CHANNELS[channel]}",
              "")
+
+    deck.add("* block supplies")
+    for name in SUPPLIES:
+        deck.add(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
+    deck.add("")
+
+    deck.add("* sequenced controls, the start-delay code set by alter")
+    deck.logic_step("en_bias", 0)
+    deck.logic_step("en_ctle", 0)
+    deck.logic_step("en_clk", timing["en_clk"])
+    deck.logic_step("arm", timing["arm"])
+    for bit in range(7):
+        level = "{vdd}" if (runs[0][0] >> bit) & 1 else "0"
+        deck.add(f"Vsd_code{bit} sd_code{bit}_in 0 dc {level}",
+                 f"Xsd_code{bit} sd_code{bit}_in 0 0 vlogic vlogic sd_code{bit} sky130_fd_sc_hd__buf_2")
+    deck.add("")
+
+    deck.add("* ring held for the operating point, as in the lane deck",
+             ".ic v(xring.hold)={vdd} v(xring.ylatch)=0", "")
+
+    deck.add("* termination, bias and equaliser",
+             "Xterm rxp rxn vcm 0 rx_term",
+             "Xbias vdd_bias 0 en_bias ib_ctle ib_det ib_dac bias",
+             wrap(["Xctle vdd_ctle 0 rxp rxn ctlep ctlen en_ctle tie_lo"] + tie(code_bits(codes["ctle_code"], 4))
+                  + ["ib_ctle ctle"]),
+             "")
+
+    deck.add("* start path, oscillator and clock buffers as in the top",
+             "Xdet vdd_det 0 ctlep ctlen arm tie_lo fire ib_det wakedet",
+             wrap(["Xsd vdd_det 0 fire start"] + bus("sd_code", 6) + ["en_clk start_delay"]),
+             wrap(["Xdac vdd_dco 0 en_bias"] + tie(code_bits(codes["dco_band"], 4))
+                  + tie(code_bits(codes["dco_code"], 10)) + ["ib_dac iout dco_dac"]),
+             "Xring vdd_dco 0 iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
+             wrap(["Xclk vdd_clk 0 p7 p6 p5 p4 p3 p2 p1 p0 en_clk"] + [f"ck_d{k}" for k in (3, 2, 1, 0)]
+                  + [f"ck_e{k}" for k in (3, 2, 1, 0)] + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
+             "")
+
+    # The slicer bank's 790 transistors would double the deck's cost, so its measured input capacitance
+    # stands in for it on the CTLE outputs.
+    deck.add("* slicer bank input, measured at this corner",
+             f"Cslc_p ctlep 0 {slicer_load['p']:.4g}",
+             f"Cslc_n ctlen 0 {slicer_load['n']:.4g}",
+             "")
+
+    deck.add("* wires of the top",
+             "Ccw_ctlep ctlep 0 22.5f $ 150 um, CTLE to slicer bank and wakedet",
+             "Ccw_ctlen ctlen 0 22.5f $ 150 um, CTLE to slicer bank and wakedet",
+             "Ccw_fire fire 0 9f $ 60 um, wakedet to start_delay",
+             "Ccw_start start 0 15f $ 100 um, start_delay to ring",
+             "Ccw_iout iout 0 6f $ 40 um, DAC to ring")
+    for k in range(8):
+        deck.add(f"Ccw_p{k} p{k} 0 9f $ 60 um, ring to clkbuf")
     clock_loads(deck)
-    deck.control(tstop, 10e-12, [("dco.txt", ["v(ck_d0)"])])
+    deck.add("Cload_fire fire 0 2.5f $ one standard-cell input", "")
+
+    # one start a code
+    power = " + ".join(f"v(vdd_{name})*i(vdd_{name})" for name in SUPPLIES)
+    first_code, first_tstop, first_writes = runs[0]
+    extra = [f"let supply_power = -({power})", f"wrdata start_power_sd{first_code}.txt supply_power"]
+    for sd_code, tstop, writes in runs[1:]:
+        extra += [f"alter vsd_code{bit} dc = {timing['vdd'] if (sd_code >> bit) & 1 else 0:g}" for bit in range(7)]
+        extra.append(f"tran 2p {tstop:.6g} 0 {RING_MAXSTEP:.3g}")
+        extra += [wrap([f"wrdata {name}"] + vectors) for name, vectors in writes]
+    deck.control(first_tstop, RING_MAXSTEP, first_writes, extra=extra, method=RING_METHOD)
     return deck
 
 
@@ -214,33 +299,6 @@ def clock_loads(deck):
                  f"Cload_e{k} ck_e{k} 0 28f $ slicer clock pin and 120 um")
     for net in ("ck_ret1", "ck_ret0", "clk_div"):
         deck.add(f"Cload_{net} {net} 0 110f $ two retimers and 200 um")
-
-
-def slicer_deck(setup, trims, ramp, tstop, period=2e-9):
-    """Slicers on one slow differential ramp at the CTLE's common mode."""
-    deck = Deck("RUDI slicer offset and trim step", setup)
-    deck.add("Vdd_a vdd_a 0 {vdd}",
-             f"Vclk clk_in 0 pulse(0 {{vdd}} {period/2:.4g} 50p 50p {period/2 - 50e-12:.4g} {period:.4g})",
-             "Xclk clk_in 0 0 vlogic vlogic clk sky130_fd_sc_hd__clkbuf_4",
-             f"Vdiffp srcp 0 pwl(0 {1.45 - ramp/4:.6g} {tstop:.6g} {1.45 + ramp/4:.6g})",
-             f"Vdiffn srcn 0 pwl(0 {1.45 + ramp/4:.6g} {tstop:.6g} {1.45 - ramp/4:.6g})",
-             "Rsrcp srcp inp 500 $ about the CTLE output resistance",
-             "Rsrcn srcn inn 500",
-             "")
-    writes = []
-    for index, trim in enumerate(trims):
-        deck.add(f"* trim {trim}",
-                 wrap([f"Xslicer{index} vdd_a 0 inp inn clk q{index} qb{index}"] + tie(trim_bits(trim))
-                      + ["slicer"]),
-                 f"Ccw_q{index} q{index} 0 12f $ 80 um, as in the top",
-                 "")
-        writes.append((f"slicer{index}.txt", [f"v(q{index})"]))
-    deck.add("* one retimer loads both outputs, its clocks held low",
-             "Xret vdd_a 0 tie_lo tie_lo q1 q0 tie_lo tie_lo tie_lo " + " ".join(f"r{k}" for k in range(8))
-             + " retimer")
-    writes.append(("slicer_clk.txt", ["v(clk)"]))
-    deck.control(tstop, 20e-12, writes)
-    return deck
 
 
 def spiceinit(root):
@@ -255,3 +313,173 @@ def spiceinit(root):
 
 def stdcell_path():
     return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+
+
+class Workspace:
+    """Run folder, netlist and tools of one bench at one corner."""
+
+    def __init__(self, prefix="lane"):
+        self.prefix = prefix
+        self.root = os.getcwd()
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set")
+        self.workdir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or self.header_value(r"\.param\s+vdd\s*=", "vdd"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP") or self.header_value(r"\.temp\s+", "temp"))
+        self.tool = os.environ.get("RUDI_MEASURE") or os.path.join(self.root, "build/bin/rudi_measure")
+        if not os.access(self.tool, os.X_OK):
+            raise BenchError(f"{self.tool} is missing; build it with make first")
+        os.makedirs(self.workdir, exist_ok=True)
+        with open(os.path.join(self.workdir, ".spiceinit"), "w") as handle:
+            handle.write(spiceinit(self.root))
+        self.setup = {"header": os.path.abspath(os.environ["SIGNOFF_HEADER"]),
+                      "stdcells": stdcell_path(),
+                      "netlist": self.prepare_netlist(),
+                      "channel": os.path.join(self.root, "benches/channel.sp")}
+        self.setup["hierarchy"] = self.hierarchy()
+        self.failures = []
+
+    def log(self, message):
+        log(message, self.prefix)
+
+    # a setting from the header when signoff's variable is absent
+    def header_value(self, pattern, name):
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            match = re.search(r"^\s*" + pattern + r"\s*([0-9.eE+-]+)", handle.read(), re.M)
+        if not match:
+            raise BenchError(f"no {name} in SIGNOFF_HEADER and SIGNOFF_{name.upper()} is not set")
+        return match.group(1)
+
+    # netlist, with behavioural blocks in place of the listed ones
+    def prepare_netlist(self):
+        netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+        with open(netlist) as handle:
+            text = handle.read()
+        requested = os.environ.get("RUDI_BEHAVIOURAL", "").split()
+        if requested == ["all"]:
+            requested = list(LEAF_BLOCKS)
+        unknown = [name for name in requested if name not in LEAF_BLOCKS]
+        if unknown:
+            raise BenchError(f"RUDI_BEHAVIOURAL names unknown blocks: {' '.join(unknown)}")
+
+        if requested:
+            self.log(f"behavioural blocks: {' '.join(requested)}")
+            text = remove_subckts(text, requested)
+            for name in requested:
+                with open(os.path.join(self.root, "benches/behavioural", f"{name}.sp")) as handle:
+                    text += "\n" + handle.read()
+            netlist = os.path.join(self.workdir, "netlist_behavioural.sp")
+            with open(netlist, "w") as handle:
+                handle.write(text)
+
+        self.defined = set(subckt_names(text))
+        missing = [name for name in self.blocks_needed() if name not in self.defined]
+        if missing:
+            raise BenchError(f"the netlist defines no {' '.join(missing)}")
+        return netlist
+
+    def blocks_needed(self):
+        return LEAF_BLOCKS
+
+    # hierarchy files, included through the project root
+    def hierarchy(self):
+        files = []
+        for name in ("slicer_bank", "rudi_rx"):
+            path = f"spice/{name}.sp"
+            if os.path.exists(os.path.join(self.root, path)):
+                files.append(path)
+            elif name not in self.defined:
+                raise BenchError(f"{path} is missing")
+        return files
+
+    # ngspice runs, at most max_runs at once, each checked and timed; each child is waited for by its own
+    # pid, because other threads of the bench run their own children
+    def simulate_all(self, jobs, max_runs=1):
+        pending, running, failures, spent = list(jobs), {}, [], 0.0
+        while pending or running:
+            while pending and len(running) < max_runs:
+                deck, name, outputs = pending.pop(0)
+                path = os.path.join(self.workdir, f"{name}.sp")
+                deck.write(path)
+                for output in outputs:
+                    if os.path.exists(os.path.join(self.workdir, output)):
+                        os.remove(os.path.join(self.workdir, output))
+                handle = open(os.path.join(self.workdir, f"{name}.log"), "w")
+                process = subprocess.Popen(["ngspice", "-b", path], cwd=self.workdir, stdout=handle,
+                                           stderr=subprocess.STDOUT)
+                running[process.pid] = (name, outputs, handle, process)
+            for pid in list(running):
+                done, status, usage = os.wait4(pid, os.WNOHANG)
+                if done == 0:
+                    continue
+                name, outputs, handle, process = running.pop(pid)
+                handle.close()
+                process.returncode = os.waitstatus_to_exitcode(status)
+                cpu = usage.ru_utime + usage.ru_stime
+                spent += cpu
+                self.log(f"{name}: {cpu:.1f} s CPU")
+                failure = self.check_run(name, outputs, process.returncode)
+                if failure:
+                    failures.append(failure)
+            if running:
+                time.sleep(0.2)
+        if failures:
+            raise BenchError("; ".join(failures))
+        return spent
+
+    def simulate(self, deck, name, outputs):
+        return self.simulate_all([(deck, name, outputs)])
+
+    def check_run(self, name, outputs, code):
+        with open(os.path.join(self.workdir, f"{name}.log")) as handle:
+            text = handle.read()
+        trouble = re.search(r"^.*(error|timestep too small|aborted|singular matrix).*$", text, re.I | re.M)
+        if code != 0 or trouble:
+            detail = trouble.group(0).strip() if trouble else f"exit code {code}"
+            return f"{name}: ngspice failed ({detail}), see {name}.log"
+        for output in outputs:
+            if not os.path.exists(os.path.join(self.workdir, output)):
+                return f"{name}: ngspice wrote no {output}"
+        return None
+
+    def wave(self, filename, tstop):
+        path = os.path.join(self.workdir, filename)
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[0] < 10 or data[-1, 0] < 0.999 * tstop:
+            raise BenchError(f"{filename} stops at {data[-1, 0]:.4g} s, before {tstop:.4g} s")
+        return data[:, 0], data[:, 1::2]
+
+    def measure(self, *arguments):
+        result = subprocess.run([self.tool] + [str(item) for item in arguments], cwd=self.workdir,
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"rudi_measure {arguments[0]} failed: {result.stderr.strip()}")
+        return read_figures(result.stdout)
+
+    def transmitter(self, name, seed, idle, bits):
+        folder = os.path.join(self.workdir, name)
+        os.makedirs(folder, exist_ok=True)
+        result = subprocess.run([sys.executable, os.path.join(self.root, "benches/tx.py"),
+                                 "--out-dir", folder, "--seed", str(seed),
+                                 "--idle-ns", f"{idle * 1e9:g}", "--bits", str(bits)],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"tx.py failed: {result.stderr.strip()}")
+        return os.path.join(folder, "tx_pwl.sp"), os.path.join(folder, "sent_bits.txt")
+
+    # a model tool's figures, with its log kept in the run folder
+    def model_tool(self, tool, *arguments):
+        path = os.path.join(self.root, "build/bin", tool)
+        if not os.access(path, os.X_OK):
+            raise BenchError(f"{path} is missing; build it with make first")
+        before = cpu_seconds()
+        result = subprocess.run([path] + [str(item) for item in arguments], cwd=self.workdir,
+                                capture_output=True, text=True)
+        with open(os.path.join(self.workdir, f"{tool}_{arguments[0]}.log"), "a") as handle:
+            handle.write(result.stderr + result.stdout)
+        if result.returncode != 0:
+            raise BenchError(f"{tool} {arguments[0]} failed: {result.stderr.strip()}")
+        self.log(f"{tool} {arguments[0]}: {cpu_seconds() - before:.1f} s CPU")
+        return read_figures(result.stdout), result.stdout

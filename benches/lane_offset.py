@@ -5,7 +5,7 @@ import re
 import sys
 
 import lane_decks as decks
-from lane_bench import BenchError, Lane, figure, log
+from lane_decks import BenchError, Workspace, figure, log
 
 CODES = [0, 15]
 SLICERS = ["d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"]
@@ -206,7 +206,7 @@ def run_code(lane, code):
 
 def main():
     try:
-        lane = Lane("long")
+        lane = Workspace("lane_offset")
         log(f"{lane.corner} corner, {lane.vdd:g} V, work in {lane.workdir}")
         for code in CODES:
             run_code(lane, code)

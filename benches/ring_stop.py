@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import dco_path as path
-from lane_bench import BenchError, cpu_seconds
+from lane_decks import BenchError, cpu_seconds
 
 STOPS = 8
 RUN_BEFORE_STOP = 12e-9

@@ -5,9 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import lane_bench
-from characterise import CharacteriseError
-from lane_bench import BenchError, cpu_seconds, figure
+from characterise import Characterisation
+from lane_decks import BenchError, Workspace, cpu_seconds, figure
 
 CHANNEL = "long"
 
@@ -41,57 +40,46 @@ def start_point(lines, path):
 
 
 def start_model():
-    lane = lane_bench.Lane(CHANNEL)
-    params = os.path.join(lane.root, "model", "params", f"{lane.corner}.txt")
+    space = Workspace("start_model")
+    params = os.path.join(space.root, "model", "params", f"{space.corner}.txt")
     lines = read_params(params)
-    log(f"{lane.corner} corner, {float(lane.vdd):g} V, work in {lane.workdir}")
-    log(f"parameter file {os.path.relpath(params, lane.root)}: {lines[0]}")
+    log(f"{space.corner} corner, {space.vdd:g} V, work in {space.workdir}")
+    log(f"parameter file {os.path.relpath(params, space.root)}: {lines[0]}")
 
     # train the logic on the committed file
-    model = lane_bench.ModelRun(lane, [CHANNEL], mismatch=True)
-    codes = model.step("training", model.train, params, CHANNEL)
-    sd_code, ctle_code = codes["sd_code"], codes["ctle_code"]
+    charac = Characterisation(space, CHANNEL, mismatch=True)
+    codes = charac.train(params)
+    sd_code, ctle_code = int(codes["sd_code"]), int(codes["ctle_code"])
     log(f"trained start-delay code {sd_code} at ctle code {ctle_code}")
     figure("sd_code", sd_code)
     figure("ctle_code", ctle_code)
 
     # model latency and the pulse timing that places the wake edge
-    before = cpu_seconds()
-    model_values = lane.measure("start-model", "--params", params, "--channel", CHANNEL, "--ctle-code", ctle_code,
-                                "--sd-code", sd_code)
-    charac = model.charac
-    charac.start_point = start_point(lines, params)
+    model_values = space.measure("start-model", "--params", params, "--channel", CHANNEL, "--ctle-code", ctle_code,
+                                 "--sd-code", sd_code)
     charac.chosen[CHANNEL] = {"code": ctle_code,
                               "pulse": {name: model_values[name] for name in ("pulse_t0_s", "pulse_peak_s")}}
-    model.costs["model"] = cpu_seconds() - before
 
     # start path on transistors at the trained code only
-    model.step("start path", charac.start_path, CHANNEL, (sd_code,), False)
-    record = charac.records["start_latency"][-1].split()
-    if record[1:4] != [CHANNEL, str(ctle_code), str(sd_code)]:
-        raise BenchError(f"the start path wrote '{' '.join(record)}', not the trained codes")
-    transistors = float(record[4])
+    band, dco_code, _ = start_point(lines, params)
+    run = charac.start_path(band, dco_code, sd_codes=(sd_code,), long_first=False)
+    transistors = run["latencies"][sd_code]["start_latency_s"]
 
     # model less transistors
-    before = cpu_seconds()
-    result = lane.measure("start-model", "--params", params, "--channel", CHANNEL, "--ctle-code", ctle_code,
-                          "--sd-code", sd_code, "--transistors", f"{transistors:.9g}")
-    model.costs["model"] += cpu_seconds() - before
+    result = space.measure("start-model", "--params", params, "--channel", CHANNEL, "--ctle-code", ctle_code,
+                           "--sd-code", sd_code, "--transistors", f"{transistors:.9g}")
     log(f"start latency at code {sd_code}: transistors {result['transistor_start_latency_s'] * 1e12:.1f} ps, "
         f"model {result['model_start_latency_s'] * 1e12:.1f} ps")
     figure("transistor_start_latency_ps", f"{result['transistor_start_latency_s'] * 1e12:.2f}")
     figure("model_start_latency_ps", f"{result['model_start_latency_s'] * 1e12:.2f}")
     figure("model_start_error_ps", f"{result['model_start_error_ps']:.2f}")
-
-    for name, seconds in model.costs.items():
-        log(f"CPU {seconds:.1f} s for {name}")
     figure("cpu_s", f"{cpu_seconds():.1f}")
 
 
 def main():
     try:
         start_model()
-    except (BenchError, CharacteriseError, OSError, ValueError, KeyError, IndexError) as error:
+    except (BenchError, OSError, ValueError, KeyError, IndexError) as error:
         log(f"FAIL: {error}")
         return 1
     return 0
