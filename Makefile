@@ -10,7 +10,8 @@ MEASURE_SOURCES := model/measure.cpp model/pulse.cpp model/start_path.cpp model/
 MEASURE_HEADERS := model/measure.h model/pulse.h model/start_path.h model/offset_measure.h model/clock_measure.h \
 	model/lane_compare.h model/pulse_width.h
 LINK_SOURCES := model/link_params.cpp model/link_channel.cpp model/link_dco.cpp model/link_sim.cpp \
-	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp
+	model/link_jtol.cpp model/link_host.cpp model/link_eye.cpp model/link_energy.cpp model/link_session.cpp \
+	model/link_train.cpp
 LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 START_MODEL_SOURCES := model/link_params.cpp model/start_model.cpp
 START_MODEL_HEADERS := $(START_MODEL_SOURCES:.cpp=.h)

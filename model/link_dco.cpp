@@ -39,9 +39,9 @@ void Ring::start(double time)
 
 double Ring::frequency(double settled_hz) const
 {
-    int index = cycle();
-    if (index <= start_cycle_count)
-        return settled_hz / params_.start_cycles[static_cast<size_t>(index - 1)];
+    size_t index = static_cast<size_t>(cycle());
+    if (index <= params_.start_cycles.size())
+        return settled_hz / params_.start_cycles[index - 1];
     return settled_hz;
 }
 

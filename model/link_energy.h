@@ -6,9 +6,8 @@ namespace rudi {
 struct BurstEnergy {
     double burst = 1e-6;
     double utilisation = 0.01;
-    double first_good_ui = 40.0;
+    double awake = 0.0;
     double period = 0.0;
-    double overhead = 0.0;
     double bits = 0.0;
     double energy = 0.0;
     double per_bit = 0.0;
@@ -16,8 +15,8 @@ struct BurstEnergy {
     double ratio = 0.0;
 };
 
-// Active through the warm-up, the first UI before good data and the burst, asleep for the rest of the period
-BurstEnergy burst_energy(double power_active, double power_sleep, double warmup, double ui, double burst = 1e-6,
-                         double utilisation = 0.01, double first_good_ui = 40.0);
+// Active for the awake time around each burst, asleep for the rest of the period
+BurstEnergy burst_energy(double power_active, double power_sleep, double awake, double ui, double burst = 1e-6,
+                         double utilisation = 0.01);
 
 }  // namespace rudi

@@ -23,7 +23,15 @@ constexpr int prbs_errors = 18;
 constexpr int word_count = 19;
 constexpr int refresh_period = 20;
 constexpr int freq_target = 21;
+constexpr int freq_error = 24;
+constexpr int cal_pending = 25;
 }  // namespace reg
+
+namespace pending {
+constexpr unsigned freq = 1u << 0;
+constexpr unsigned offset = 1u << 1;
+constexpr unsigned start = 1u << 2;
+}  // namespace pending
 
 namespace ctrl {
 constexpr unsigned wake = 1u << 0;

@@ -66,4 +66,61 @@ double extrapolated_ber(const std::vector<double>& errors_ui, const EyeOpening& 
     return transition_density * sum / static_cast<double>(errors_ui.size());
 }
 
+AmplitudeSearch search_amplitude(const std::function<bool(double)>& passes, double step, double top, int refinements)
+{
+    if (!(step > 0.0 && top >= step) || refinements < 0)
+        throw InputError("the amplitude search needs a positive step no larger than the top");
+    AmplitudeSearch search;
+    std::vector<double> measured;
+    auto measure = [&](double amplitude) {
+        ++search.points;
+        measured.push_back(amplitude);
+        return passes(amplitude);
+    };
+    auto was_measured = [&](double amplitude) {
+        for (double done : measured)
+            if (std::fabs(done - amplitude) < 1e-9 * step)
+                return true;
+        return false;
+    };
+
+    // Step up to the first failure
+    double passed = 0.0;
+    double failed = -1.0;
+    int steps = static_cast<int>(std::floor(top / step + 1e-9));
+    for (int k = 1; k <= steps; ++k) {
+        double amplitude = k * step;
+        if (!measure(amplitude)) {
+            failed = amplitude;
+            break;
+        }
+        passed = amplitude;
+    }
+    search.tolerance = passed;
+    if (failed < 0.0)
+        return search;
+
+    // Halve the interval
+    double first_failure = failed;
+    for (int k = 0; k < refinements; ++k) {
+        double middle = 0.5 * (passed + failed);
+        if (measure(middle))
+            passed = middle;
+        else
+            failed = middle;
+    }
+
+    // Check the next fine step above the edge that has not failed yet, and the next coarse step
+    double fine = failed - passed;
+    double next_fine = failed + fine;
+    while (was_measured(next_fine))
+        next_fine += fine;
+    for (double above : {next_fine, first_failure + step})
+        if (!was_measured(above) && measure(above))
+            search.passes_above_failure.push_back(above);
+    search.tolerance = passed;
+    search.failure = failed;
+    return search;
+}
+
 }  // namespace rudi

@@ -191,7 +191,7 @@ double LinkParams::ctle_delay(const std::string& channel, int ctle_code) const
     return 0.0;
 }
 
-LinkParams read_link_params(const std::string& path)
+LinkParams read_link_params(const std::string& path, ParamsUse use)
 {
     std::ifstream file(path);
     if (!file)
@@ -302,25 +302,34 @@ LinkParams read_link_params(const std::string& path)
         throw InputError(path + ": read failed");
 
     // Check that every record is there
+    const std::set<std::string> later = {"start_slope_ps_per_c", "power_active", "power_sleep", "warmup"};
+    bool any_start = !params.start_latencies.empty() || !params.start_crossings.empty() ||
+                     !params.ctle_delays.empty() || !cycles_seen.empty();
+    bool frequency_only = use == ParamsUse::frequency_only && !any_start;
+    if (!frequency_only && params.start_latencies.empty())
+        throw InputError(path + ": no start_latency record, which only a frequency-only training can do without");
     for (const auto& scalar : scalars)
-        if (!seen.count(scalar.first))
+        if (!seen.count(scalar.first) && !(frequency_only && later.count(scalar.first)))
             throw InputError(path + ": record " + scalar.first + " is missing");
     if (params.pulses.empty())
         throw InputError(path + ": no pulse record");
     if (params.dco.empty())
         throw InputError(path + ": no dco record");
-    if (params.start_latencies.empty())
-        throw InputError(path + ": no start_latency record");
-    for (const auto& latency : params.start_latencies) {
-        std::string name = code_name(latency.first.first, latency.first.second);
-        if (!params.start_crossings.count(latency.first))
-            throw InputError(path + ": start_latency for " + name + " has no start_crossing record");
-        if (!params.ctle_delays.count(latency.first))
-            throw InputError(path + ": start_latency for " + name + " has no ctle_delay record");
+    if (frequency_only) {
+        params.start_records = false;
+        params.start_cycles.clear();
+    } else {
+        for (const auto& latency : params.start_latencies) {
+            std::string name = code_name(latency.first.first, latency.first.second);
+            if (!params.start_crossings.count(latency.first))
+                throw InputError(path + ": start_latency for " + name + " has no start_crossing record");
+            if (!params.ctle_delays.count(latency.first))
+                throw InputError(path + ": start_latency for " + name + " has no ctle_delay record");
+        }
+        for (int cycle = 1; cycle <= start_cycle_count; ++cycle)
+            if (!cycles_seen.count(cycle))
+                throw InputError(path + ": start_cycle " + std::to_string(cycle) + " is missing");
     }
-    for (int cycle = 1; cycle <= start_cycle_count; ++cycle)
-        if (!cycles_seen.count(cycle))
-            throw InputError(path + ": start_cycle " + std::to_string(cycle) + " is missing");
     for (const auto& pulse : params.pulses)
         if (!params.baselines.count(pulse.first))
             throw InputError(path + ": pulse for " + code_name(pulse.first.first, pulse.first.second) +

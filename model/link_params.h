@@ -50,6 +50,9 @@ struct LinkParams {
     double power_sleep = 0.0;
     double warmup = 0.0;
 
+    // False for a file read for a frequency-only training without the start path's records
+    bool start_records = true;
+
     // Lookups; each throws InputError naming the record that is missing
     const PulseResponse& pulse(const std::string& channel, int ctle_code) const;
     double baseline(const std::string& channel, int ctle_code) const;
@@ -62,6 +65,9 @@ struct LinkParams {
     double ctle_delay(const std::string& channel, int ctle_code) const;
 };
 
-LinkParams read_link_params(const std::string& path);
+// A frequency-only training reads a file from before the start-path run, which may lack the start path's records
+// and the power and warm-up records. A file that holds any start record must hold all of them.
+enum class ParamsUse { full, frequency_only };
+LinkParams read_link_params(const std::string& path, ParamsUse use = ParamsUse::full);
 
 }  // namespace rudi

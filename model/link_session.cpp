@@ -1,7 +1,9 @@
 // A lane of the link model under register control
 #include "link_session.h"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdint>
 
 namespace rudi {
 
@@ -50,6 +52,15 @@ void LinkSession::observe(double time, const LogicOutputs& before, const LogicOu
 {
     if (after.arm && !before.arm)
         last_arm_rise_ = time;
+    if (after.en_bias && !before.en_bias)
+        last_bias_rise_ = time;
+    if (!after.en_bias && before.en_bias)
+        last_bias_fall_ = time;
+    if (tracking_codes_ && sim_.ring_running()) {
+        run_code_min_ = std::min(run_code_min_, after.dco_code);
+        run_code_max_ = std::max(run_code_max_, after.dco_code);
+        band_moved_ = band_moved_ || after.dco_band != tracked_band_;
+    }
 
     // Take the word present at the rising edge of word_clk
     if (collecting_ && after.word_clk && !before.word_clk && before.word_valid)
@@ -102,6 +113,8 @@ TrainResult LinkSession::read_codes()
         result.trims[static_cast<size_t>(k)] = (field & 0x20) ? -magnitude : magnitude;
     }
     result.offset_flags = host_.read(reg::offset_flags) & 0xff;
+    result.freq_error = static_cast<int16_t>(host_.read(reg::freq_error) & 0xffff);
+    result.restored = restored_;
     result.time = sim_.now();
     return result;
 }
@@ -112,24 +125,82 @@ TrainResult LinkSession::calibrate()
     // every calibration pending, so train is written only on a lane that has trained.
     unsigned status = host_.read(reg::status);
     unsigned request = (status & status::trained) ? ctrl::train : 0u;
+    restored_ = false;
     host_.write(reg::ctrl, ctrl::wake | request | ctrl::cdr_en);
     host_.wait_for([](unsigned status) { return (status & status::state_mask) == armed_state; }, 20e-3, 1e-6);
     return read_codes();
 }
 
+TrainResult LinkSession::calibrate_from(int band, int code)
+{
+    // Ask for every calibration, cancel FREQ and load the codes, so that OFFSET runs and START searches from them
+    host_.write(reg::ctrl, ctrl::train | ctrl::cdr_en);
+    host_.write(reg::cal_pending, pending::offset | pending::start);
+    host_.write(reg::dco_band, static_cast<unsigned>(band));
+    host_.write(reg::dco_code, static_cast<unsigned>(code));
+    restored_ = true;
+    host_.write(reg::ctrl, ctrl::wake | ctrl::cdr_en);
+    bool armed =
+        host_.wait_for([](unsigned status) { return (status & status::state_mask) == armed_state; }, 20e-3, 1e-6);
+    TrainResult result = read_codes();
+    if (!armed)
+        throw MeasureError("the lane did not reach ARMED after OFFSET (status " + std::to_string(result.status) + ")");
+    if (result.codes.dco_band != band || result.codes.dco_code != code || (result.status & status::freq_done))
+        throw MeasureError("the logic holds band " + std::to_string(result.codes.dco_band) + " code " +
+                           std::to_string(result.codes.dco_code) + " before START, not the loaded band " +
+                           std::to_string(band) + " code " + std::to_string(code));
+    return result;
+}
+
 TrainResult LinkSession::search_start(int max_bursts)
 {
-    // START moves the start-delay code over the bursts that follow
+    // Follow the held code and the code at the DCO over the START bursts
     int bursts = 0;
+    int held = static_cast<int>(host_.read(reg::dco_code));
+    int held_min = held;
+    int held_max = held;
+    tracked_band_ = static_cast<int>(host_.read(reg::dco_band));
+    band_moved_ = false;
+    run_code_min_ = INT_MAX;
+    run_code_max_ = INT_MIN;
+    tracking_codes_ = true;
+
+    // START moves the start-delay code over the bursts that follow
     while (bursts < max_bursts && !(host_.read(reg::status) & status::start_done)) {
         burst(400, 0.0);
         ++bursts;
+        held = static_cast<int>(host_.read(reg::dco_code));
+        held_min = std::min(held_min, held);
+        held_max = std::max(held_max, held);
     }
+    tracking_codes_ = false;
+
     TrainResult result = read_codes();
+    if (band_moved_ || result.codes.dco_band != tracked_band_)
+        throw MeasureError("the DCO band moved from " + std::to_string(tracked_band_) + " during START");
     result.bursts = bursts;
-    result.trained = (result.status & status::start_done) && (result.status & status::freq_done) &&
-                     (result.status & status::offset_done);
+    result.held_code_min = held_min;
+    result.held_code_max = held_max;
+    if (run_code_min_ <= run_code_max_) {
+        result.run_code_min = run_code_min_;
+        result.run_code_max = run_code_max_;
+    }
+    bool frequency = (result.status & status::freq_done) || restored_;
+    result.trained = (result.status & status::start_done) && (result.status & status::offset_done) && frequency;
     return result;
+}
+
+TrainResult LinkSession::train_from(int band, int code, int max_bursts)
+{
+    calibrate_from(band, code);
+    return search_start(max_bursts);
+}
+
+void LinkSession::restore(const LinkCodes& codes)
+{
+    host_.write(reg::dco_band, static_cast<unsigned>(codes.dco_band));
+    host_.write(reg::dco_code, static_cast<unsigned>(codes.dco_code));
+    host_.write(reg::sd_code, static_cast<unsigned>(codes.sd_code));
 }
 
 TrainResult LinkSession::train(int max_bursts)
@@ -171,6 +242,11 @@ void LinkSession::finish(BurstResult& result, unsigned extra_ctrl, double sleep_
     result.slept = host_.wait_for(
         [](unsigned status) { return (status & status::state_mask) == sleep_state && !(status & status::stopping); },
         20e-6, 8e-9);
+    conclude(result, sent);
+}
+
+void LinkSession::conclude(BurstResult& result, const Burst& sent)
+{
     collecting_ = false;
     result.words_seen = static_cast<int>(words_.size());
     result.word_count = host_.read(reg::word_count);
@@ -202,44 +278,108 @@ BurstResult LinkSession::burst(int bits, double ppm, unsigned extra_ctrl, double
 }
 
 JitterPoint LinkSession::jitter_point(double ppm, double amplitude_uipp, const Eye& eye, const EyeOpening& opening,
-                                      double random_ui, int bits, int settle_bits)
+                                      double random_ui, int bits, int first_bit, double phase)
 {
     JitterPoint point;
     point.ppm = ppm;
     point.amplitude_uipp = amplitude_uipp;
     point.bits = bits;
 
-    // Record the sampling phase of every data slicer after the loop has settled
-    Jitter jitter;
-    jitter.sinusoid_uipp = amplitude_uipp;
-    jitter.sinusoid_hz = 1e6;
-    jitter.random_ui = random_ui;
-    sim_.set_jitter(jitter);
+    // Record the sampling phase of every data slicer from first_bit
     PhaseRecord& record = sim_.phase_record();
-    record.enabled = true;
     record.delay = eye.delay;
     record.centre_ui = eye.centre_ui;
-    record.first_bit = settle_bits;
+    record.first_bit = first_bit;
     record.errors_ui.clear();
     record.bit_numbers.clear();
 
-    BurstResult result = burst(bits, ppm);
+    BurstResult result = wake();
+    if (result.armed) {
+        double start = sim_.now() + 20e-9;
+        Jitter jitter;
+        jitter.sinusoid_uipp = amplitude_uipp;
+        jitter.sinusoid_hz = 1e6;
+        jitter.phase = phase;
+        jitter.origin = start;
+        jitter.random_ui = random_ui;
+        sim_.set_jitter(jitter);
+        record.enabled = true;
+        send(result, bits, ppm, start);
+        finish(result);
+    }
     record.enabled = false;
     sim_.set_jitter(Jitter());
     point.recorded = static_cast<int>(record.errors_ui.size());
 
-    // Count errors after the settling bits, then extrapolate
-    const Burst& sent = sim_.transmitter().bursts().back();
-    try {
-        int first_carried = 0;
-        Alignment alignment = align_received(sent.bits, result.received, settle_bits, first_carried);
-        point.bit_errors = alignment.bit_errors;
-    } catch (const std::exception&) {
-        point.bit_errors = bits - settle_bits;
+    // Count errors from first_bit, then extrapolate
+    point.bit_errors = bits - first_bit;
+    if (result.armed) {
+        const Burst& sent = sim_.transmitter().bursts().back();
+        try {
+            int first_carried = 0;
+            Alignment alignment = align_received(sent.bits, result.received, first_bit, first_carried);
+            point.bit_errors = alignment.bit_errors;
+        } catch (const std::exception&) {
+        }
     }
     point.ber = record.errors_ui.empty() ? 1.0 : extrapolated_ber(record.errors_ui, opening, random_ui);
     point.pass = result.ran && point.bit_errors == 0 && point.ber <= 1e-12;
     return point;
+}
+
+AwakeBurst LinkSession::awake_burst(int bits, double arm_lead)
+{
+    AwakeBurst run;
+    BurstResult& result = run.burst;
+    if (host_.read(reg::cal_pending) != 0 || host_.state() != sleep_state)
+        throw InputError("the awake time needs a trained lane in SLEEP");
+    result.events_before = sim_.events();
+
+    // Ask for the wake and follow the enables until arm rises
+    last_bias_rise_ = last_bias_fall_ = last_arm_rise_ = -1.0;
+    host_.write(reg::ctrl, ctrl::wake | ctrl::cdr_en | ctrl::prbs_clear);
+    double limit = sim_.now() + 20e-6;
+    while (!sim_.outputs().arm && sim_.now() < limit)
+        sim_.run_until(sim_.now() + 1e-9);
+    result.armed = sim_.outputs().arm;
+    if (!result.armed)
+        throw MeasureError("arm did not rise within 20 us of the wake request");
+    run.bias_rise = last_bias_rise_;
+    run.arm_rise = last_arm_rise_;
+
+    // Send the burst so that its wake edge reaches the detector arm_lead after arm rose
+    double crossing = params_.start_crossing(channel_, sim_.outputs().ctle_code);
+    run.edge_arrival = run.arm_rise + arm_lead;
+    if (run.edge_arrival < sim_.now())
+        throw InputError("an arm lead of " + std::to_string(arm_lead) + " s has passed before the burst is sent");
+    send(result, bits, 0.0, run.edge_arrival - crossing);
+    const Burst& sent = sim_.transmitter().bursts().back();
+
+    // Find the latency once most of the burst has arrived, then wait for the word with the last bit
+    int last = bits - 1;
+    sim_.run_until(sent.end());
+    Alignment early = align_bits(sent.bits, word_bits(words_), 40, last - 200, 1000);
+    limit = sim_.now() + 1e-6;
+    while (static_cast<int>(words_.size()) * 16 <= last + early.latency_bits && sim_.now() < limit)
+        host_.wait(ref_period);
+    if (static_cast<int>(words_.size()) * 16 <= last + early.latency_bits)
+        throw MeasureError("the word with the last bit did not come within 1 us of the burst's end");
+    result.ran = true;
+
+    // Ask for sleep and wait for the bias to fall
+    run.sleep_request = sim_.now();
+    host_.write(reg::ctrl, ctrl::cdr_en);
+    limit = sim_.now() + 20e-6;
+    while (sim_.outputs().en_bias && sim_.now() < limit)
+        sim_.run_until(sim_.now() + 1e-9);
+    if (sim_.outputs().en_bias)
+        throw MeasureError("en_bias was still high 20 us after the sleep request");
+    run.bias_fall = last_bias_fall_;
+    result.slept = host_.wait_for(
+        [](unsigned status) { return (status & status::state_mask) == sleep_state && !(status & status::stopping); },
+        20e-6, 8e-9);
+    conclude(result, sent);
+    return run;
 }
 
 }  // namespace rudi

@@ -156,20 +156,28 @@ void LinkSim::fire_at(double time)
     inputs_.fire = true;
     ++events_.fires;
     stop_pending_ = false;
-    if (!ring_.running() && pending_start_ == infinity)
+    if (ring_.running() || pending_start_ != infinity)
+        return;
+
+    // A file without start records serves a frequency-only training, whose FREQ and OFFSET start the ring by
+    // force. FREQ opens its first count 16 reference cycles later and OFFSET judges whole words, so the ring
+    // starts at once there, and any other start still needs the records.
+    if (!params_.start_records && outputs_.force)
+        pending_start_ = time;
+    else
         pending_start_ = time + start_delay(params_, channel_.name(), outputs_.ctle_code, outputs_.sd_code, temp_);
 }
 
 double LinkSim::find_detection(double from, double to)
 {
     int code = outputs_.ctle_code;
-    double crossing = params_.start_crossing(channel_.name(), code);
-    const PulseResponse& pulse = params_.pulse(channel_.name(), code);
-    double delay = params_.ctle_delay(channel_.name(), code);
 
     // Fire a burst from a steady 0 at its measured first crossing. The linear wave crosses earlier because
     // the CTLE is compressed at the steady-0 level, so it is only searched outside a burst's first edge.
     for (const Burst& burst : channel_.bursts()) {
+        double crossing = params_.start_crossing(channel_.name(), code);
+        const PulseResponse& pulse = params_.pulse(channel_.name(), code);
+        double delay = params_.ctle_delay(channel_.name(), code);
         double arrival = burst.start + crossing;
         if (arrival < from)
             continue;
@@ -301,7 +309,8 @@ void LinkSim::ring_event(double time)
     int slot = phase % 2 == 0 ? phase / 2 : 4 + phase / 2;
     double instant = time;
     if (jitter_.sinusoid_uipp != 0.0)
-        instant += 0.5 * jitter_.sinusoid_uipp * params_.ui * std::sin(2.0 * pi * jitter_.sinusoid_hz * time);
+        instant += 0.5 * jitter_.sinusoid_uipp * params_.ui *
+                   std::sin(2.0 * pi * jitter_.sinusoid_hz * (time - jitter_.origin) + jitter_.phase);
     if (is_data_slot(slot) && phase_record_.enabled)
         record_phase(instant);
     if (jitter_.random_ui != 0.0)

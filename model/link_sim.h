@@ -65,9 +65,12 @@ public:
     virtual LogicOutputs evaluate(const LogicInputs& inputs) = 0;
 };
 
+// Sinusoid of sinusoid_uipp peak to peak, at phase radians when the clock is at origin seconds
 struct Jitter {
     double sinusoid_uipp = 0.0;
     double sinusoid_hz = 1e6;
+    double phase = 0.0;
+    double origin = 0.0;
     double random_ui = 0.0;
 };
 

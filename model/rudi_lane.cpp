@@ -3,30 +3,44 @@
 #include "link_logic.h"
 #include "link_params.h"
 #include "link_session.h"
+#include "link_train.h"
 
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
 #include <map>
+#include <set>
 #include <string>
 
 namespace {
 
 const char* usage_text =
     "usage:\n"
-    "  rudi_lane train --params P.txt --channel long|short --slicer-offset V [--seed 1]\n";
+    "  rudi_lane train --params P.txt --channel long|short --slicer-offset V [--freq-only | --dco-band B --dco-code C]\n"
+    "                  [--seed 1]\n"
+    "\n"
+    "--freq-only runs the power-up calibration up to ARMED on a file that may lack the start path's records.\n"
+    "--dco-band and --dco-code cancel FREQ and load the band and code before the first wake, so that the\n"
+    "training's START search starts from them.\n";
 
 std::map<std::string, std::string> parse(int argc, char** argv)
 {
+    const std::set<std::string> known = {"--params", "--channel", "--slicer-offset", "--seed", "--dco-band",
+                                         "--dco-code"};
     std::map<std::string, std::string> values;
-    for (int i = 2; i < argc; i += 2) {
+    for (int i = 2; i < argc; ++i) {
         std::string name = argv[i];
-        if (name != "--params" && name != "--channel" && name != "--slicer-offset" && name != "--seed")
+        if (name == "--freq-only") {
+            values["freq-only"] = "";
+            continue;
+        }
+        if (!known.count(name))
             throw rudi::InputError("unknown option " + name);
         if (i + 1 >= argc)
             throw rudi::InputError(name + " needs a value");
-        values[name.substr(2)] = argv[i + 1];
+        values[name.substr(2)] = argv[++i];
     }
     for (const char* name : {"params", "channel", "slicer-offset"})
         if (!values.count(name))
@@ -43,6 +57,16 @@ double number(const std::string& name, const std::string& text)
     return value;
 }
 
+int code(const std::string& name, const std::string& text, int highest)
+{
+    errno = 0;
+    char* end = nullptr;
+    long value = std::strtol(text.c_str(), &end, 10);
+    if (text.empty() || *end != '\0' || errno == ERANGE || value < 0 || value > highest)
+        throw rudi::InputError("--" + name + ": '" + text + "' is not a code from 0 to " + std::to_string(highest));
+    return static_cast<int>(value);
+}
+
 void figure(const std::string& name, double value)
 {
     char text[64];
@@ -52,7 +76,20 @@ void figure(const std::string& name, double value)
 
 int run_train(const std::map<std::string, std::string>& values)
 {
-    rudi::LinkParams params = rudi::read_link_params(values.at("params"));
+    rudi::TrainPlan plan;
+    plan.frequency_only = values.count("freq-only") != 0;
+    if (values.count("dco-band") != values.count("dco-code"))
+        throw rudi::InputError("--dco-band and --dco-code go together");
+    if (values.count("dco-band")) {
+        plan.restore = true;
+        plan.dco_band = code("dco-band", values.at("dco-band"), 15);
+        plan.dco_code = code("dco-code", values.at("dco-code"), 1023);
+    }
+    if (plan.frequency_only && plan.restore)
+        throw rudi::InputError("--freq-only takes no --dco-band or --dco-code");
+
+    rudi::LinkParams params = rudi::read_link_params(
+        values.at("params"), plan.frequency_only ? rudi::ParamsUse::frequency_only : rudi::ParamsUse::full);
     std::string channel = values.at("channel");
     if (channel != "long" && channel != "short")
         throw rudi::InputError("--channel must be long or short");
@@ -70,25 +107,10 @@ int run_train(const std::map<std::string, std::string>& values)
         session.sim().set_slicer_offset(k, offset);
     std::cerr << "rudi_lane: every slicer offset " << offset * 1e3 << " mV, no CTLE offset\n";
 
-    // CTLE code by the model eye, then FREQ, OFFSET and START on the logic
-    rudi::EyeSettings settings = rudi::model_eye_settings(params);
-    rudi::CodeChoice choice = rudi::best_ctle_code(params, channel, settings, true);
-    std::cerr << "rudi_lane: chose ctle code " << choice.ctle_code << '\n';
-    session.power_up(choice.ctle_code);
-    rudi::TrainResult result = session.train();
-    std::cerr << "rudi_lane: training took " << result.bursts << " bursts and " << result.time * 1e6 << " us\n";
-    if (!result.trained)
-        throw rudi::MeasureError("training did not finish (status " + std::to_string(result.status) + ")");
-
-    figure("ctle_code", result.codes.ctle_code);
-    figure("dco_band", result.codes.dco_band);
-    figure("dco_code", result.codes.dco_code);
-    figure("sd_code", result.codes.sd_code);
-    const char* names[8] = {"d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"};
-    for (int k = 0; k < 8; ++k)
-        figure(std::string("trim_") + names[k], result.trims[static_cast<size_t>(k)]);
-    figure("offset_flags", result.offset_flags);
-    figure("training_time_us", result.time * 1e6);
+    rudi::Trained trained = rudi::train_lane(session, params, plan,
+                                             [](const std::string& text) { std::cerr << "rudi_lane: " << text << '\n'; });
+    for (const auto& entry : rudi::training_figures(trained.result, plan))
+        figure(entry.first, entry.second);
     return 0;
 }
 

@@ -9,6 +9,11 @@
 #include "link_sim.h"
 #include "measure.h"
 
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -18,8 +23,15 @@ using rudi::InputError;
 using rudi_test::Case;
 using rudi_test::check;
 using rudi_test::check_throws;
+using rudi_test::figure;
+using rudi_test::Tool;
+using rudi_test::ToolRun;
 
 const std::string cases_dir = "tests/cases/";
+const std::string work_dir = "build/test_link/";
+const Tool link_tool("build/bin/rudi_link", work_dir);
+const Tool lane_tool("build/bin/rudi_lane", work_dir);
+constexpr double pi = 3.14159265358979323846;
 
 // Print twelve digits, since many link tolerances lie far below the sixth
 void check_near(double value, double expected, double tolerance, const std::string& name)
@@ -136,6 +148,40 @@ void params_missing_lookups()
     check_throws<InputError>([&] { params.dco_hz(8, 100); }, "one point only", "dco single point");
     check_throws<InputError>([&] { params.start_latency("long", 3, 64); }, "no start_latency record for long code 3",
                              "start latency lookup");
+}
+
+void params_frequency_only()
+{
+    // The strict reader refuses a file from before the start-path run
+    std::string path = cases_dir + "link_freq_only.txt";
+    check_throws<InputError>([&] { rudi::read_link_params(path); }, "no start_latency record", "strict reader");
+
+    rudi::LinkParams params = rudi::read_link_params(path, rudi::ParamsUse::frequency_only);
+    check(!params.start_records, "a file without start records should say so");
+    check(params.start_cycles.empty(), "no start_cycle ratios should be held");
+    check_near(params.power_active, 0.0, 0.0, "power_active is absent");
+    check_near(params.dco_hz(7, 1023), 560e6, 1e-3, "dco band 7 code 1023");
+    check_throws<InputError>([&] { params.start_latency("long", 15, 64); }, "no start_latency record for long code 15",
+                             "latency lookup");
+
+    // A full file keeps its records, and a partial set of start records still fails
+    rudi::LinkParams full = rudi::read_link_params(cases_dir + "link_good.txt", rudi::ParamsUse::frequency_only);
+    check(full.start_records && full.start_cycles.size() == 40, "a full file read for FREQ keeps its start records");
+    check_throws<InputError>(
+        [] { rudi::read_link_params(cases_dir + "link_no_crossing.txt", rudi::ParamsUse::frequency_only); },
+        "start_latency for long code 15 has no start_crossing record", "partial start records");
+
+    // Every other record is still required
+    std::ifstream source(path);
+    std::ofstream stripped(work_dir + "link_freq_no_noise.txt");
+    std::string line;
+    while (std::getline(source, line))
+        if (line.rfind("slicer_noise_rms", 0) != 0)
+            stripped << line << '\n';
+    stripped.close();
+    check_throws<InputError>(
+        [] { rudi::read_link_params(work_dir + "link_freq_no_noise.txt", rudi::ParamsUse::frequency_only); },
+        "record slicer_noise_rms is missing", "missing noise");
 }
 
 // Channel
@@ -303,6 +349,104 @@ void slicer_trim_sign()
     check_near(sim.slicer_input(0, -1e-9), -0.275 + sim.ctle_offset() + sim.slicer_offset(0), 1e-12, "idle input");
 }
 
+void forced_start_without_records()
+{
+    double hz = 440e6 + 120e6 * 512.0 / 1023.0;
+    for (bool records : {false, true}) {
+        rudi::LinkParams params = records ? good_params()
+                                          : rudi::read_link_params(cases_dir + "link_freq_only.txt",
+                                                                   rudi::ParamsUse::frequency_only);
+        FixedLogic logic = awake_logic(7, 512, 64);
+        logic.fixed.force = true;
+        rudi::LinkSim sim(params, "long", logic, 1);
+        logic.sim = &sim;
+        sim.settle();
+        sim.run_until(1e-6);
+
+        // Without records the forced ring starts at once and runs at the table frequency from its first cycle
+        std::string name = records ? "with start records" : "without start records";
+        double start = records ? 1.32e-9 : 0.0;
+        double stretch = records ? 0.03 : 0.0;
+        check(sim.events().ring_starts == 1, name + ": the ring should start once");
+        check_near(sim.ring_start_time(), start, 1e-15, name + ": ring start");
+        check_near(logic.rise_times.at(100), start + (200 + stretch) / hz, 1e-15, name + ": clk_div edge 100");
+    }
+
+    // A burst still needs the measured crossing
+    rudi::LinkParams params = rudi::read_link_params(cases_dir + "link_freq_only.txt", rudi::ParamsUse::frequency_only);
+    FixedLogic logic = awake_logic(7, 512, 64);
+    rudi::LinkSim sim(params, "long", logic, 1);
+    sim.settle();
+    sim.transmitter().add_burst(10e-9, 100, 0.0);
+    check_throws<InputError>([&] { sim.run_until(100e-9); }, "no start_crossing record for long code 15",
+                             "detection without records");
+}
+
+// Data sampling instants recorded from bit 40 of a 2000-bit burst, rebuilt from the phase record
+std::vector<double> recorded_instants(const rudi::Jitter& jitter)
+{
+    rudi::LinkParams params = good_params();
+    FixedLogic logic = awake_logic(7, 512, 64);
+    rudi::LinkSim sim(params, "long", logic, 1);
+    logic.sim = &sim;
+    sim.set_jitter(jitter);
+    rudi::PhaseRecord& record = sim.phase_record();
+    record.enabled = true;
+    record.delay = 1.5e-9;
+    record.centre_ui = 0.5;
+    record.first_bit = 40;
+    sim.settle();
+    sim.transmitter().add_burst(10e-9, 2000, 0.0);
+    sim.run_until(1.1e-6);
+
+    std::vector<double> instants;
+    for (size_t i = 0; i < record.errors_ui.size(); ++i) {
+        double position = static_cast<double>(record.bit_numbers[i]) + record.centre_ui + record.errors_ui[i];
+        instants.push_back(10e-9 + record.delay + position * 500e-12);
+    }
+    return instants;
+}
+
+void jitter_sinusoid_at_sampling_instants()
+{
+    // Ring from 12.82 ns at band 7 code 512; data slicer k samples at (m + 0.03 + k/4) periods after its start
+    double hz = 440e6 + 120e6 * 512.0 / 1023.0;
+    double start = 10e-9 + 1.5e-9 + 1.32e-9;
+    auto quarter = [&](double instant) { return ((instant - start) * hz - 0.03) / 0.25; };
+
+    // Without jitter every recorded instant lies on the ring's own data phases
+    std::vector<double> quiet = recorded_instants(rudi::Jitter());
+    check(quiet.size() > 1900 && quiet.size() < 2000, std::to_string(quiet.size()) + " phases recorded");
+    for (double instant : quiet) {
+        double steps = quarter(instant);
+        check_near(steps, std::round(steps), 1e-6, "quarter periods of a recorded instant");
+    }
+    check_near(quiet.front(), start + (std::round(quarter(quiet.front())) * 0.25 + 0.03) / hz, 1e-15,
+               "first recorded instant");
+
+    // 0.2 UIpp at 1 MHz moves each instant by 0.1 UI sin(2 pi f (t - origin) + phase), with both signs
+    rudi::Jitter jitter;
+    jitter.sinusoid_uipp = 0.2;
+    jitter.sinusoid_hz = 1e6;
+    jitter.phase = 0.7;
+    jitter.origin = 10e-9;
+    std::vector<double> moved = recorded_instants(jitter);
+    check(moved.size() > 1900, std::to_string(moved.size()) + " jittered phases recorded");
+    int early = 0;
+    int late = 0;
+    double largest = 0.0;
+    for (double instant : moved) {
+        double grid = start + (std::round(quarter(instant)) * 0.25 + 0.03) / hz;
+        double expected = 0.1 * 500e-12 * std::sin(2.0 * pi * 1e6 * (grid - jitter.origin) + jitter.phase);
+        check_near(instant - grid, expected, 1e-15, "jitter at " + std::to_string(grid * 1e9) + " ns");
+        early += expected < -40e-12;
+        late += expected > 40e-12;
+        largest = std::max(largest, std::fabs(instant - grid));
+    }
+    check(early > 100 && late > 100, "the sinusoid should move samples both ways");
+    check_near(largest, 50e-12, 0.5e-12, "largest displacement, half of 0.2 UIpp");
+}
+
 // Jitter tolerance extrapolation
 
 void q_function_known_values()
@@ -346,6 +490,43 @@ void eye_opening_with_margin()
     check_near(margin.left_ui, 0.35, 1e-12, "left at 40 mV");
     check_near(margin.right_ui, 0.25, 1e-12, "right at 40 mV");
     check_throws<InputError>([] { rudi::eye_opening(rudi::Eye(), 0.0); }, "no phase bins", "empty eye");
+}
+
+void amplitude_search_edges()
+{
+    // A clean edge at 0.63: 0.1 to 0.6 pass, 0.7 fails, then 0.65 fail, 0.625 pass, 0.6375 fail
+    std::vector<double> asked;
+    auto edge = [&](double amplitude) {
+        asked.push_back(amplitude);
+        return amplitude <= 0.63;
+    };
+    rudi::AmplitudeSearch clean = rudi::search_amplitude(edge, 0.1, 4.0, 3);
+    check_near(clean.tolerance, 0.625, 1e-12, "tolerance of a clean edge");
+    check_near(clean.failure, 0.6375, 1e-12, "failure of a clean edge");
+    check(clean.passes_above_failure.empty(), "a clean edge has no pass above a failure");
+    check(clean.points == 12 && asked.size() == 12, std::to_string(clean.points) + " points, 12 expected");
+    check_near(asked[10], 0.65 + 0.0125, 1e-12, "next fine step above the edge");
+    check_near(asked[11], 0.8, 1e-12, "next coarse step above the first failure");
+
+    // A pass above the edge is listed and leaves the figure where it was
+    rudi::AmplitudeSearch patchy =
+        rudi::search_amplitude([](double amplitude) { return amplitude <= 0.63 || std::fabs(amplitude - 0.8) < 1e-9; },
+                               0.1, 4.0, 3);
+    check_near(patchy.tolerance, 0.625, 1e-12, "tolerance with a pass above the edge");
+    check(patchy.passes_above_failure.size() == 1 && std::fabs(patchy.passes_above_failure[0] - 0.8) < 1e-9,
+          "the pass at 0.8 should be listed");
+
+    // A pass below a failure that the coarse steps skipped does not raise the edge either
+    rudi::AmplitudeSearch early = rudi::search_amplitude(
+        [](double amplitude) { return amplitude <= 0.33 || (amplitude > 0.36 && amplitude < 0.38); }, 0.1, 4.0, 3);
+    check_near(early.tolerance, 0.325, 1e-12, "tolerance of an edge at 0.33");
+
+    // Nothing fails up to the top
+    rudi::AmplitudeSearch none = rudi::search_amplitude([](double) { return true; }, 0.1, 0.45, 3);
+    check_near(none.tolerance, 0.4, 1e-12, "tolerance without a failure");
+    check(none.failure < 0.0 && none.points == 4, "no failure in four points");
+    check_throws<InputError>([] { rudi::search_amplitude([](double) { return true; }, 0.0, 1.0, 3); }, "positive step",
+                             "zero step");
 }
 
 // Model eye, clocks and energy
@@ -400,15 +581,160 @@ void best_ctle_code_both_orders()
 
 void burst_energy_budget()
 {
-    // 6.2 mW active, 50 uW asleep and 24 ns warm-up give about 1.84 times the active energy
-    rudi::BurstEnergy energy = rudi::burst_energy(6.2e-3, 50e-6, 24e-9, 500e-12);
-    check_near(energy.overhead, 44e-9, 1e-18, "overhead");
+    // 6.2 mW awake for 1.044 us and 50 uW asleep for the rest of 100 us give about 1.84 times the active energy
+    rudi::BurstEnergy energy = rudi::burst_energy(6.2e-3, 50e-6, 1.044e-6, 500e-12);
     check_near(energy.bits, 2000.0, 1e-9, "bits");
+    check_near(energy.period, 100e-6, 1e-15, "period");
     double expected = (6.2e-3 * 1.044e-6 + 50e-6 * (100e-6 - 1.044e-6)) / 2000.0 / (6.2e-3 * 500e-12);
     check_near(energy.ratio, expected, 1e-9, "ratio");
     check_near(energy.ratio, 1.84, 0.01, "ratio near the budget");
-    check_throws<InputError>([] { rudi::burst_energy(6.2e-3, 50e-6, 24e-9, 500e-12, 1e-6, 1.5); }, "utilisation",
+
+    // 130 ns more awake adds 130 ns of active power less sleep power
+    rudi::BurstEnergy longer = rudi::burst_energy(6.2e-3, 50e-6, 1.174e-6, 500e-12);
+    check_near(longer.ratio - energy.ratio, (6.2e-3 - 50e-6) * 130e-9 / 2000.0 / (6.2e-3 * 500e-12), 1e-9,
+               "130 ns more awake");
+    check_throws<InputError>([] { rudi::burst_energy(6.2e-3, 50e-6, 1.044e-6, 500e-12, 1e-6, 1.5); }, "utilisation",
                              "bad use");
+    check_throws<InputError>([] { rudi::burst_energy(6.2e-3, 50e-6, 0.9e-6, 500e-12); }, "shorter than the burst",
+                             "awake shorter than the burst");
+}
+
+// Tools on the committed typical corner
+
+// Copy of a parameter file without the records that match
+std::string filtered_params(const std::string& source, const std::string& name, const std::regex& dropped,
+                            bool mismatch_free)
+{
+    std::ifstream in(source);
+    check(static_cast<bool>(in), source + " cannot be read");
+    std::ofstream out(work_dir + name);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (std::regex_search(line, dropped))
+            continue;
+        if (mismatch_free && line.rfind("slicer_offset_sigma ", 0) == 0)
+            line = "slicer_offset_sigma 0";
+        if (mismatch_free && line.rfind("ctle_offset_sigma ", 0) == 0)
+            line = "ctle_offset_sigma 0";
+        out << line << '\n';
+    }
+    return work_dir + name;
+}
+
+const std::regex start_records("^(start_latency|start_crossing|ctle_delay|start_cycle) ");
+const std::string tt_params = "model/params/tt.txt";
+
+void tool_frequency_only_training()
+{
+    std::string first = filtered_params(tt_params, "tt_freq.txt", start_records, false);
+    ToolRun run = link_tool.run("train --params " + first + " --channel long --freq-only");
+    check(run.status == 0, "rudi_link train --freq-only failed: " + run.err);
+    double band = figure(run, "dco_band");
+    double code = figure(run, "dco_code");
+    check(band >= 0 && band <= 15 && code >= 64 && code <= 959, "FREQ gave band " + std::to_string(band) +
+                                                                    " code " + std::to_string(code));
+    figure(run, "ctle_code");
+    figure(run, "trim_e3");
+    check(rudi_test::figures(run.out).count("sd_code") == 0, "a frequency-only training has no sd_code");
+
+    // The same file fails without the option, and the option takes no codes
+    link_tool.check_fails("train --params " + first + " --channel long", 2, "no start_latency record");
+    link_tool.check_fails("train --params " + first + " --channel long --freq-only --dco-band 8 --dco-code 500", 2,
+                          "--freq-only takes no --dco-band");
+    link_tool.check_fails("jtol --params " + tt_params + " --channel long --freq-only", 2, "unknown option --freq-only");
+
+    // rudi_lane on the mismatch-free copy gives the same band
+    std::string lane_first = filtered_params(tt_params, "tt_freq_lane.txt", start_records, true);
+    ToolRun lane = lane_tool.run("train --params " + lane_first + " --channel long --slicer-offset 0 --freq-only");
+    check(lane.status == 0, "rudi_lane train --freq-only failed: " + lane.err);
+    check_near(figure(lane, "dco_band"), band, 0.0, "rudi_lane band");
+    lane_tool.check_fails("train --params " + lane_first + " --channel long --slicer-offset 0", 2,
+                          "no start_latency record");
+}
+
+void tool_training_from_codes()
+{
+    // Load a code six steps below the FREQ result and find it at the first arm of the trace
+    ToolRun first = link_tool.run("train --params " + tt_params + " --channel long");
+    check(first.status == 0, "rudi_link train failed: " + first.err);
+    int band = static_cast<int>(figure(first, "dco_band"));
+    int code = static_cast<int>(figure(first, "dco_code")) - 6;
+    std::string codes = " --dco-band " + std::to_string(band) + " --dco-code " + std::to_string(code);
+    ToolRun run = link_tool.run("train --params " + tt_params + " --channel long" + codes + " --trace " + work_dir +
+                                "trace_from_codes.csv");
+    check(run.status == 0, "rudi_link train from codes failed: " + run.err);
+    check(run.err.find("FREQ cancelled") != std::string::npos, "the training should say that FREQ was cancelled");
+    check_near(figure(run, "dco_band"), band, 0.0, "band after training");
+    check(figure(run, "dco_code_min") <= code && figure(run, "dco_code_max") >= code,
+          "the held code range should hold the loaded code");
+    check(figure(run, "dco_code_run_min") <= figure(run, "dco_code_min") + 2, "the run range starts near the held");
+
+    std::ifstream trace(work_dir + "trace_from_codes.csv");
+    std::string line;
+    bool found = false;
+    while (!found && std::getline(trace, line)) {
+        if (line.empty() || line[0] == '#' || line[0] == 't')
+            continue;
+        std::vector<std::string> cells;
+        std::stringstream row(line);
+        std::string cell;
+        while (std::getline(row, cell, ','))
+            cells.push_back(cell);
+        check(cells.size() >= 11, "short trace row: " + line);
+        if (cells[4] == "1") {
+            check(std::stoi(cells[8]) == band && std::stoi(cells[9]) == code,
+                  "first arm at band " + cells[8] + " code " + cells[9] + ", loaded " + std::to_string(band) + " " +
+                      std::to_string(code));
+            found = true;
+        }
+    }
+    check(found, "arm never rose in the trace");
+
+    // rudi_lane takes the same codes; a lone code or a band past 15 fails
+    std::string lane_params = filtered_params(tt_params, "tt_lane.txt", std::regex("^$^"), true);
+    ToolRun lane = lane_tool.run("train --params " + lane_params + " --channel long --slicer-offset 0" + codes);
+    check(lane.status == 0, "rudi_lane train from codes failed: " + lane.err);
+    check(figure(lane, "dco_code_min") <= code, "rudi_lane should start from the loaded code");
+    link_tool.check_fails("train --params " + tt_params + " --channel long --dco-code 500", 2, "go together");
+    lane_tool.check_fails("train --params " + lane_params + " --channel long --slicer-offset 0 --dco-band 16 "
+                          "--dco-code 500", 2, "not a code from 0 to 15");
+}
+
+void tool_burst_awake_time()
+{
+    ToolRun run = link_tool.run("burst --params " + tt_params + " --channel long");
+    check(run.status == 0, "rudi_link burst failed: " + run.err);
+    check(run.out.find("# method: awake time from the rise to the fall of en_bias") != std::string::npos,
+          "the burst should name the enable it timed");
+
+    // Default warm-up of 3 reference cycles and the 5 ns arm lead, a 2040-bit burst and the stop sequence
+    double awake = figure(run, "awake_ns") * 1e-9;
+    check_near(figure(run, "bias_to_wake_edge_ns"), 29.0, 1e-6, "en_bias to the wake edge");
+    double stop = figure(run, "sleep_request_to_bias_off_ns");
+    check(stop > 100.0 && stop < 200.0, "en_bias fell " + std::to_string(stop) + " ns after the sleep request");
+    check(awake > 1020e-9 + 29e-9 + stop * 1e-9 && awake < 1020e-9 + 29e-9 + stop * 1e-9 + 60e-9,
+          "awake time " + std::to_string(awake * 1e9) + " ns");
+
+    // The ratio follows the awake time and the power given
+    auto expected_ratio = [&](double active, double sleep) {
+        return (active * awake + sleep * (100e-6 - awake)) / 2000.0 / (active * 500e-12);
+    };
+    double sleep = figure(run, "power_sleep_mw") * 1e-3;
+    double active = figure(run, "power_active_mw") * 1e-3;
+    check_near(figure(run, "burst_energy_ratio"), expected_ratio(active, sleep), 1e-5, "ratio from the file's power");
+
+    ToolRun given = link_tool.run("burst --params " + tt_params + " --channel long --power-active 0.0125");
+    check(given.status == 0, "rudi_link burst --power-active failed: " + given.err);
+    check_near(figure(given, "power_active_mw"), 12.5, 1e-9, "power given");
+    check_near(figure(given, "awake_ns") * 1e-9, awake, 1e-15, "the same awake time");
+    check_near(figure(given, "burst_energy_ratio"), expected_ratio(12.5e-3, sleep), 1e-5, "ratio from the power given");
+    check(figure(given, "burst_energy_ratio") < figure(run, "burst_energy_ratio"),
+          "more active power should lower the ratio");
+
+    link_tool.check_fails("burst --params " + tt_params + " --channel long --power-active 5mW", 2, "not a number");
+    link_tool.check_fails("burst --params " + tt_params + " --channel long --power-active -1e-3", 2,
+                          "not a positive power");
+    link_tool.check_fails("burst --params " + tt_params, 2, "--channel is required");
 }
 
 }  // namespace
@@ -424,6 +750,7 @@ int main()
         {"params_missing_file", params_missing_file},
         {"params_missing_lookups", params_missing_lookups},
         {"params_crossing_and_delay", params_crossing_and_delay},
+        {"params_frequency_only", params_frequency_only},
         {"pulse_superposition", pulse_superposition},
         {"ctle_delay_shifts_wave", ctle_delay_shifts_wave},
         {"burst_pattern_matches_transmitter", burst_pattern_matches_transmitter},
@@ -432,13 +759,20 @@ int main()
         {"link_start_latency_and_clock", link_start_latency_and_clock},
         {"link_temperature_moves_start", link_temperature_moves_start},
         {"slicer_trim_sign", slicer_trim_sign},
+        {"forced_start_without_records", forced_start_without_records},
+        {"jitter_sinusoid_at_sampling_instants", jitter_sinusoid_at_sampling_instants},
         {"q_function_known_values", q_function_known_values},
         {"ber_known_gaussian", ber_known_gaussian},
         {"eye_opening_with_margin", eye_opening_with_margin},
         {"model_detection_and_clocks", model_detection_and_clocks},
         {"best_ctle_code_both_orders", best_ctle_code_both_orders},
+        {"amplitude_search_edges", amplitude_search_edges},
         {"burst_energy_budget", burst_energy_budget},
+        {"tool_frequency_only_training", tool_frequency_only_training},
+        {"tool_training_from_codes", tool_training_from_codes},
+        {"tool_burst_awake_time", tool_burst_awake_time},
     };
 
+    std::filesystem::create_directories(work_dir);
     return rudi_test::run_cases(cases);
 }
