@@ -24,12 +24,14 @@ def read_points(path):
     with open(path) as handle:
         rows = [line for line in handle if not line.startswith("#")]
     reader = csv.DictReader(rows)
-    missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+    missing = [name for name in ["figure"] + COLUMNS if name not in (reader.fieldnames or [])]
     if missing:
         fail(f"{path} has no column {' '.join(missing)}")
-    points = [{name: float(row[name]) for name in COLUMNS} for row in reader]
+
+    # The settled figure alone, one burst a point; the in-burst rows are one a jitter phase
+    points = [{name: float(row[name]) for name in COLUMNS} for row in reader if row["figure"] == "settled"]
     if not points:
-        fail(f"{path} holds no point")
+        fail(f"{path} holds no settled point")
     return points
 
 

@@ -6,20 +6,29 @@ Every figure of the model is a model figure. It is exactly as good as the parame
 
 ## Running it
 
-`make` builds `build/bin/rudi_link` and `build/bin/logic_bench`. Both link the Verilated logic from `build/verilated/`, which `make` builds from `rtl/*.sv` with Verilator's own flags.
+`make` builds `build/bin/rudi_link`, `build/bin/rudi_lane` and `build/bin/logic_bench`. All three link the Verilated logic from `build/verilated/`, which `make` builds from `rtl/*.sv` with Verilator's own flags.
 
 | Command | What it does | Figures |
 |---|---|---|
-| `rudi_link train --params P --channel long [--trace T.csv] [--seed 1]` | Chooses the CTLE code with the highest model eye among those with a start latency, resets the logic, writes the code, wakes the lane and sends training bursts until STATUS shows `start_done` | `ctle_code`, `dco_band`, `dco_code`, `sd_code`, `trim_d0` to `trim_e3`, `offset_flags`, `training_time_us` |
+| `rudi_link train --params P --channel long [--trace T.csv] [--seed 1]` | Chooses the CTLE code with the highest model eye among those with a start latency, resets the logic, writes the code, wakes the lane and sends training bursts until STATUS shows `start_done` | `ctle_code`, `dco_band`, `dco_code`, `sd_code`, `trim_d0` to `trim_e3`, `offset_flags`, `dco_code_min`, `dco_code_max`, `dco_code_run_min`, `dco_code_run_max`, `training_time_us` |
+| `rudi_link train --params P --channel long --freq-only` | Runs the power-up calibration (FREQ, then OFFSET) up to ARMED on a file that may lack the start path's records, with the CTLE code of the highest model eye | `ctle_code`, `dco_band`, `dco_code`, `freq_error_counts`, and where OFFSET finished `trim_d0` to `trim_e3` and `offset_flags`, then `training_time_us` |
+| `rudi_link train --params P --channel long --dco-band B --dco-code C` | The whole training without FREQ, from band B and code C | as `train` |
+| `rudi_lane train --params P --channel long --slicer-offset V [--freq-only \| --dco-band B --dco-code C]` | The same trainings for the transistor lane, on a file without mismatch and with every slicer offset set to V | as `rudi_link train` |
 | `rudi_link eye --params P --channel long --ctle-code C --dco-band B --dco-code D --sd-code S [--vdd V] [--temp T]` | Model eye at the slicer inputs over bits 40 to 127, and the sampling phase of the open-loop ring at bits 40 and 127 where the parameter file holds a start latency for the code (otherwise stderr says so and the phase figures are left out) | `model_eye_height_mv`, `model_eye_width_ui`, `model_eye_delay_s`, `model_eye_centre_ui`, `model_sampling_phase_bit40_ui`, `model_sampling_phase_bit127_ui` |
-| `rudi_link jtol --params P --channel long [--points J.csv]` | Trains, then sweeps sinusoidal jitter at 1 MHz with the transmitter at +200 and −200 ppm | `jtol_plus200_uipp`, `jtol_minus200_uipp`, `jtol_bits_simulated`, `jtol_1mhz_uipp` |
-| `rudi_link burst --params P` | Energy per bit at 1% utilisation in 1 µs bursts | the formula inputs and `burst_energy_ratio` |
+| `rudi_link jtol --params P --channel long [--dco-band B --dco-code C] [--points J.csv]` | Trains, then sweeps sinusoidal jitter at 1 MHz with the transmitter at +200 and −200 ppm, settled and in a burst | the training's figures, `jtol_plus200_uipp`, `jtol_minus200_uipp`, `jtol_burst_plus200_uipp`, `jtol_burst_minus200_uipp`, `jtol_passes_above_failure`, `jtol_settled_bits_simulated`, `jtol_burst_bits_simulated`, `jtol_bits_simulated`, `jtol_1mhz_uipp`, `jtol_burst_1mhz_uipp` |
+| `rudi_link burst --params P --channel long [--dco-band B --dco-code C] [--power-active W]` | Trains, times the logic's enables over one burst from SLEEP, and gives the energy per bit at 1% utilisation in 1 µs bursts | `power_active_mw`, `power_sleep_mw`, `awake_ns`, `bias_to_wake_edge_ns`, `sleep_request_to_bias_off_ns`, `burst_us`, `period_us`, `burst_pj_per_bit`, `active_pj_per_bit`, `burst_energy_ratio` |
 
-Progress goes to stderr and figures to stdout as `name = number`. The tool exits with 2 on a bad argument or parameter file, 3 when a figure can't be made (training that does not finish, an eye that never opens) and 1 on an internal error. The training trace holds one row each time an enable, a code or a trim changes, and `dco_code` at most every 20 ns. `make model-plots` runs `train` and `jtol` at tt and draws the two plots below.
+`--dco-band` and `--dco-code` go together, and every command that trains takes them. The host then asks for every calibration, cancels FREQ in CAL_PENDING and writes DCO_BAND and DCO_CODE before the first wake, so FREQ never runs. OFFSET runs at that wake, and START searches from the loaded codes over the training bursts. The training fails if the logic holds other codes when it reaches ARMED. `--power-active` replaces the file's `power_active` (in W), for example with the lane deck's measured active power.
+
+`dco_code_min` and `dco_code_max` are the lowest and highest DCO_CODE over the START bursts, read before the first and after each. The held code moves only at a burst's stop, when the CDR's frozen code is copied back. `dco_code_run_min` and `dco_code_run_max` are the lowest and highest code that the DCO saw while the ring ran in those bursts, which the proportional path and the sigma-delta move a few steps about the held code. The band does not change during START, and the training fails if it does.
+
+Progress goes to stderr and figures to stdout as `name = number`, and `# method:` lines on stdout say how `jtol` and `burst` made their figures. The tool exits with 2 on a bad argument or parameter file, 3 when a figure can't be made (training that does not finish, an eye that never opens) and 1 on an internal error. The training trace holds one row each time an enable, a code or a trim changes, and `dco_code` at most every 20 ns. `make model-plots` runs `train` and `jtol` at tt and draws the two plots below.
 
 ## Parameter file
 
 `model/params/CORNER.txt` holds one record a line, and `#` starts a comment. The reader rejects an unknown record, a record given twice, a field that is not a number and a file that lacks any scalar record, a `start_cycle`, a baseline for a pulse, or a `start_crossing` or `ctle_delay` for a code that has a start latency. A lookup that the run needs and the file lacks (a CTLE code, a DCO band, a start latency) fails with the record's name.
+
+With `--freq-only` the reader also takes a file written before the start-path run, without any `start_latency`, `start_crossing`, `ctle_delay` or `start_cycle` record, and without `start_slope_ps_per_c`, `power_active`, `power_sleep` and `warmup`. A file that holds some start records must still hold all of them. Without start records, the ring that FREQ and OFFSET start by force starts at once and runs at its settled frequency from the first cycle, because FREQ opens its first count 16 reference cycles later and OFFSET judges whole words. Any other start of the ring still needs the records, so a burst on such a file fails.
 
 | Record | Meaning |
 |---|---|
@@ -74,17 +83,22 @@ The simulator steps from event to event: reference edges, eighths of a ring peri
 
 **Eye and phase.** `eye` builds v(t) on a 5 ps grid for bits 0 to 166 at the given CTLE code, with no offset, noise or jitter, and measures it with the lane's own `measure_eye` (bits 40 to 127, 100 phase bins, up to 16 UI of delay). The open-loop ring of the given codes starts `start_latency` after the measured first crossing, and `sampling_phases` compares the ck_d0 to ck_d3 edges with the eye centre at bits 40 and 127. Both are the definitions of `rudi_measure eye` and `phase`.
 
-**Jitter tolerance.** `jtol` trains the lane on the Verilated logic, then runs one burst of 6000 bits for each amplitude and offset, with 0.02 UI rms random jitter and the slicer noise and offsets active. After bit 2000 each data sample's deterministic phase against the model eye centre, e_i, is recorded (about 4000 samples, two periods of the jitter). The estimate is
+**Jitter tolerance.** `jtol` trains the lane on the Verilated logic with the slicer noise and offsets of its seed, then measures two figures at each offset. Sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter are added to every sampling instant, and DCO_BAND, DCO_CODE and SD_CODE are written back to the trained codes before every burst, so a burst never starts from codes that a failing one left. Note that CDR_FRACTION can be read but not written, so a burst starts from the fraction that the last one left, which moves the loaded code by up to half a fine step.
+
+- `jtol_1mhz_uipp` (settled) is one burst of 102,000 bits a point. The loop settles over the first 2000 bits, and bits 2000 to 101,999 (50 µs, 50 jitter periods) are judged.
+- `jtol_burst_1mhz_uipp` (in a burst) is judged on bits 40 to 1999 of 2000-bit bursts (1 µs) from the held codes after a wake, 16 bursts a point with the sinusoid's phase at bit 0 stepped by 22.5°. A point passes only if all 16 pass.
+
+For each judged data sample the deterministic phase against the model eye centre, e_i, is recorded, and the estimate is
 
 BER = 0.5 · mean_i [Q((w_r − e_i)/σ) + Q((w_l + e_i)/σ)], σ = 0.02 UI,
 
-where w_l and w_r are the half-widths of the noise-free eye where it is open by at least 3 · ctle_offset_sigma + trim_step/2 + 7.03 · slicer_noise_rms either side of zero, and 0.5 is the transition density. An amplitude passes when the burst has no wrong bit from bit 2000 and the estimate is at most 10⁻¹². The amplitude rises by 0.1 UIpp to the first failure, then three halvings narrow the edge. The figure is the worst of the two offsets. The count of bits simulated is printed, and the error rate is an extrapolation of these bits, not a count.
+where w_l and w_r are the half-widths of the noise-free eye where it is open by at least 3 · ctle_offset_sigma + trim_step/2 + 7.03 · slicer_noise_rms either side of zero, and 0.5 is the transition density. A burst passes when no judged bit is wrong and the estimate is at most 10⁻¹². The amplitude rises by 0.1 UIpp to the first failure, then three halvings narrow the edge. Pass and fail need not be monotonic in amplitude, so two more points are run above the edge: the next 0.0125 UIpp step above the lowest failure that was not already run, and the next 0.1 UIpp step above the first failure. A pass there is reported on stderr and counted in `jtol_passes_above_failure`, and it never raises the figure, which stays the highest amplitude that passed below every failure. Each figure is the worst of the two offsets. The bits simulated are printed, and the error rate is an extrapolation from these bits, not a count.
 
-**Burst energy.** With a 1 µs burst every 100 µs,
+**Burst energy.** `burst` trains the lane and then times one burst from SLEEP on the Verilated logic: the wake request, the warm-up, arm, a burst of 2040 bits whose wake edge reaches the detector 5 ns after arm rises (as in the lane deck), the sleep request once the word that carries the last bit has arrived, and the stop sequence. The awake time t_a runs from the rise to the fall of `en_bias`, which `en_ctle` follows and which outlasts every other enable. Bits 0 to 39 come before data must be correct, so the burst carries 2000 good bits (1 µs). With one such burst every 100 µs,
 
-E = P_active · (1 µs + warmup + 40 UI) + P_sleep · (100 µs − 1 µs − warmup − 40 UI),
+E = P_active · t_a + P_sleep · (100 µs − t_a),
 
-and `burst_energy_ratio` is E / 2000 bits over P_active · UI. The 40 UI are the bits before data must be correct.
+and `burst_energy_ratio` is E / 2000 bits over P_active · UI. The timed burst must deliver every bit from bit 40 and reach SLEEP, otherwise `burst` fails. P_active is taken for the whole awake time, although the ring is stopped during the warm-up and the stop sequence.
 
 ## Assumptions
 
@@ -127,7 +141,7 @@ The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. 
 
 ## Results
 
-`make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record, a short pulse and a start latency without its crossing or delay, a pulse superposition with a known answer and the same wave under a CTLE delay, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the retimer window, the trim sign, the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the CTLE code choice in both orders and the burst energy of the budget. All 22 pass.
+`make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record, a short pulse and a start latency without its crossing or delay, the frequency-only reading, a pulse superposition with a known answer and the same wave under a CTLE delay, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the forced start without start records, the retimer window, the trim sign, the sinusoidal jitter at known sampling instants (amplitude, sign and phase), the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the amplitude search on a clean and a broken edge, the CTLE code choice in both orders and the burst energy of the budget. It also runs `rudi_link` and `rudi_lane` on `model/params/tt.txt`: a frequency-only training on a copy without start records, a training from a code six steps below FREQ's that must hold that code at the first arm, and a timed burst with and without `--power-active`. All 29 pass.
 
 The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `ss.txt` and `ff.txt`. The committed files come from the link_model characterisation of commit 4027770: tt and ss from `make params`, ff from the same `signoff sim signoff/rudi.toml link_model --corner ff` run again on commit 86abe00 after the first timed out, each named in its first line. On them `signoff sim signoff/rudi.toml logic_bench --corner tt` gave failures = 0, cases_run = 28 and reset_unknown_outputs = 0. On the files before the start-path records, `tests/faults/cdr_phase_sign.patch` applied to a copy made the same bench give failures = 18. The two plots have not been made from them yet.
 
