@@ -54,8 +54,9 @@ COARSE_WINDOW = 4e-9
 AIM_STEP = 16
 STEP_SETTLE = 4e-9
 STEP_WINDOW = 5e-9
-# f is measured at every code within REACH of the code that holds 500 MHz, which the training bursts can reach
-REACH = 4
+# f is measured at every code within REACH of the code that holds 500 MHz. On the model the held code moved by
+# one code at most in training, and the DCO ran within five codes of it during a burst.
+REACH = 6
 
 SCALARS = ["slicer_offset_sigma", "slicer_trim_step", "slicer_trim_range", "slicer_noise_rms",
            "ctle_offset_sigma", "dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c",
@@ -305,14 +306,30 @@ class Characterisation:
             raise BenchError(f"500 MHz lies at code {centre} of band {band}, too near the end of its fine range")
         return centre, measured
 
-    # every code within REACH of centre, one-code steps after a start at centre that runs its first cycles
+    # every code within REACH of centre, one-code steps after a start at centre whose first hold runs the
+    # ring's first cycles and reads its frequency over the last ten of them
     def stepped(self, band, centre):
         codes = [centre] + list(range(centre + 1, centre + REACH + 1)) + list(range(centre - 1, centre - REACH - 1, -1))
-        first_hold = START_SETTLE + TOP_CYCLES * LONGEST_PERIOD
-        measured = self.dco_run("dco_stepped", [(band, code) for code in codes], STEP_SETTLE, STEP_WINDOW, first_hold)
+        path = dco_path
+        bench = path.PathBench(path.PATH_BLOCKS)
+        settle = path.WAKE_TIME + 1e-9 + (TOP_CYCLES - 10) * LONGEST_PERIOD
+        schedule = path.Schedule(band, centre, 0.0)
+        schedule.hold(band, centre, 11 * LONGEST_PERIOD, settle)
+        for index, code in enumerate(codes[1:], start=1):
+            schedule.hold(band, code, STEP_WINDOW, STEP_SETTLE if abs(code - codes[index - 1]) == 1 else COARSE_SETTLE)
+        plan = bench.plan(schedule.bands, schedule.codes, schedule.time, path.start_writes("dco_stepped"))
+        bench.run("dco_stepped", plan, f"RUDI DCO path, band {band} codes {centre - REACH} to {centre + REACH} after "
+                  "one start")
+        values = bench.measure("phase-frequency", "--clock", "dco_stepped_clocks.txt", "--phases", 4, "--windows",
+                               schedule.windows(), "--threshold", bench.vdd / 2)
+        measured = {}
+        for index, code in enumerate(codes):
+            measured[(band, code)] = values[f"frequency_hz_{index}"]
+            if not measured[(band, code)] > 0:
+                raise BenchError(f"dco_stepped: band {band} code {code} gives no clock")
+            self.log(f"dco_stepped: band {band} code {code}: {measured[(band, code)] / 1e6:.4f} MHz on transistors")
 
         # first cycles after the start over the frequency at the end of the same hold
-        bench = dco_path.PathBench(dco_path.PATH_BLOCKS)
         edge = bench.latency("dco_stepped")["edge_s"]
         ratios = self.measure("ring-cycles", "--clock", "dco_stepped_clock.txt", "--after", edge - 1e-12,
                               "--cycles", TOP_CYCLES, "--hz", measured[(band, centre)],
@@ -321,7 +338,7 @@ class Characterisation:
                                        for k in range(1, TOP_CYCLES + 1)]
         late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
         self.log(f"band {band} code {centre}: cycle 1 at {ratios['ratio_1']:.5f}, cycles 21 to {TOP_CYCLES} at "
-                 f"{(late - 1) * 1e6:+.0f} ppm of the window after them")
+                 f"{(late - 1) * 1e6:+.0f} ppm of the mean over cycles 30 to 41")
         figure("first_cycles_late_ppm", f"{(late - 1) * 1e6:.0f}")
         return measured
 

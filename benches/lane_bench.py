@@ -140,7 +140,11 @@ def model_figures(space, charac, model_params, power_active=None):
         if line.startswith("#"):
             space.log(line.lstrip("# "))
     options = ["--power-active", f"{power_active:.6e}"] if power_active else []
-    burst, _ = space.model_tool("rudi_link", "burst", "--params", model_params, *options)
+    burst, text = space.model_tool("rudi_link", "burst", "--params", model_params, "--channel", charac.channel,
+                                   "--dco-band", band, "--dco-code", code, *options)
+    for line in text.splitlines():
+        if line.startswith("#"):
+            space.log(line.lstrip("# "))
     charac.costs["jitter tolerance and burst"] = cpu_seconds() - before
 
     for name in ("jtol_plus200_uipp", "jtol_minus200_uipp", "jtol_1mhz_uipp", "jtol_burst_1mhz_uipp"):
