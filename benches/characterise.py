@@ -56,11 +56,14 @@ STEP_SETTLE = 4e-9
 STEP_WINDOW = 5e-9
 # f is measured at every code within REACH of the code that holds 500 MHz. On the model the held code moved by
 # one code at most in training, and the DCO ran within five codes of it during a burst.
-REACH = 6
+REACH = 5
 
 SCALARS = ["slicer_offset_sigma", "slicer_trim_step", "slicer_trim_range", "slicer_noise_rms",
            "ctle_offset_sigma", "dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c",
            "power_active", "power_sleep", "warmup"]
+# The supply and temperature slopes serve only a model run away from the corner, so the lane benches leave
+# them out.
+DRIFT = ["dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c"]
 START_TABLES = ["start_latency", "start_crossing", "ctle_delay", "start_cycle"]
 TABLES = ["pulse", "baseline", "dco"] + START_TABLES
 
@@ -68,10 +71,11 @@ TABLES = ["pulse", "baseline", "dco"] + START_TABLES
 class Characterisation:
     """Records of the link model at one corner, and the logic trained on them."""
 
-    def __init__(self, workspace, channel, mismatch):
+    def __init__(self, workspace, channel, mismatch, drift=False):
         self.space = workspace
         self.channel = channel
         self.mismatch = mismatch
+        self.drift = drift
         self.records = {table: [] for table in TABLES}
         self.scalars, self.sources = {}, {}
         self.chosen = {}
@@ -225,7 +229,8 @@ class Characterisation:
 
         # The search tries code 512 at one band a bit, then the band found against the next one up, and
         # searches the fine code in one of those two. The band found is the nearest to 500 MHz or the one below.
-        visited = set()
+        # The ring also runs at the reset codes before the search.
+        visited = {RESET_BAND}
         for holding in (best - 1, best):
             accepted = 0
             for bit in (3, 2, 1, 0):
@@ -240,7 +245,7 @@ class Characterisation:
         self.log(f"dco records at band {best} code 512, codes 0, 512 and 1023 of bands {' '.join(map(str, table))}, "
                  f"and code 512 of bands {' '.join(map(str, extra)) or 'none'}")
         measured = self.dco_run("dco_records", [(best, RESET_CODE)] + points, COARSE_SETTLE, COARSE_WINDOW,
-                                slopes=True)
+                                slopes=self.drift)
         self.records["dco"] = [f"dco {band} {code} {hz:.9g}" for (band, code), hz in measured.items()]
 
     # f at each band and code in turn after one start, four data clocks fitted in each window
@@ -457,7 +462,8 @@ class Characterisation:
             for key in ("slicer_offset_sigma", "ctle_offset_sigma"):
                 scalars[key] = 0.0
                 sources[key] = "no mismatch, as in the transistor lane"
-        missing = [name for name in SCALARS if name not in scalars and (start or name != "power_active")]
+        optional = ([] if start else ["power_active"]) + ([] if self.drift else DRIFT)
+        missing = [name for name in SCALARS if name not in scalars and name not in optional]
         for key in SCALARS:
             if key in scalars:
                 lines += [f"# {key} from {sources[key]}", f"{key} {scalars[key]:.6e}"]

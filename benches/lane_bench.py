@@ -165,7 +165,7 @@ def report_costs(space, charac):
 def link_model():
     lane = Lane(JTOL_CHANNEL)
     lane.log(f"link model at {lane.corner}, {lane.vdd:g} V, work in {lane.workdir}")
-    charac = Characterisation(lane, JTOL_CHANNEL, mismatch=True)
+    charac = Characterisation(lane, JTOL_CHANNEL, mismatch=True, drift=True)
     codes, _, model_params = charac.run()
     codes_figures(codes)
     model_figures(lane, charac, model_params)

@@ -7,8 +7,21 @@
 
 namespace rudi {
 
+namespace {
+
+// A file without the drift records serves its own corner only
+void check_drift(const LinkParams& params, double vdd, double temp)
+{
+    if (!params.drift_records && (vdd != params.vdd || temp != params.temp))
+        throw InputError(params.source + ": no drift records, so the lane can't run at " + std::to_string(vdd) +
+                         " V and " + std::to_string(temp) + " C");
+}
+
+}  // namespace
+
 double dco_frequency(const LinkParams& params, int band, int code, double vdd, double temp)
 {
+    check_drift(params, vdd, temp);
     double supply = params.dco_supply_ppm_per_mv * 1e-6 * (vdd - params.vdd) * 1e3;
     double heat = params.dco_temp_ppm_per_c * 1e-6 * (temp - params.temp);
     return params.dco_hz(band, code) * (1.0 + supply + heat);
@@ -17,6 +30,7 @@ double dco_frequency(const LinkParams& params, int band, int code, double vdd, d
 double start_delay(const LinkParams& params, const std::string& channel, int ctle_code, int sd_code,
                    double temp)
 {
+    check_drift(params, params.vdd, temp);
     double delay = params.start_latency(channel, ctle_code, sd_code) +
                    params.start_slope_ps_per_c * 1e-12 * (temp - params.temp);
     if (!(delay > 0.0))

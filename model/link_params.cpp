@@ -308,8 +308,23 @@ LinkParams read_link_params(const std::string& path, ParamsUse use)
     bool frequency_only = use == ParamsUse::frequency_only && !any_start;
     if (!frequency_only && params.start_latencies.empty())
         throw InputError(path + ": no start_latency record, which only a frequency-only training can do without");
+
+    // The drift records come together, the start slope later for a frequency-only training
+    std::set<std::string> drift = {"dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c"};
+    if (frequency_only)
+        drift.erase("start_slope_ps_per_c");
+    int drift_seen = 0;
+    for (const auto& name : drift)
+        drift_seen += static_cast<int>(seen.count(name));
+    if (drift_seen != 0 && drift_seen != static_cast<int>(drift.size()))
+        throw InputError(path + ": the drift records dco_supply_ppm_per_mv, dco_temp_ppm_per_c and "
+                                "start_slope_ps_per_c come together or not at all");
+    params.drift_records = drift_seen != 0;
+    if (!params.drift_records)
+        drift.insert("start_slope_ps_per_c");
     for (const auto& scalar : scalars)
-        if (!seen.count(scalar.first) && !(frequency_only && later.count(scalar.first)))
+        if (!seen.count(scalar.first) && !(frequency_only && later.count(scalar.first)) &&
+            !(!params.drift_records && drift.count(scalar.first)))
             throw InputError(path + ": record " + scalar.first + " is missing");
     if (params.pulses.empty())
         throw InputError(path + ": no pulse record");

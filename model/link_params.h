@@ -53,6 +53,10 @@ struct LinkParams {
     // False for a file read for a frequency-only training without the start path's records
     bool start_records = true;
 
+    // False for a file without the supply and temperature slopes, which serves the corner's own supply and
+    // temperature only
+    bool drift_records = true;
+
     // Lookups; each throws InputError naming the record that is missing
     const PulseResponse& pulse(const std::string& channel, int ctle_code) const;
     double baseline(const std::string& channel, int ctle_code) const;

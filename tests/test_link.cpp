@@ -252,6 +252,48 @@ void dco_frequency_and_slopes()
     check_near(rudi::start_delay(params, "long", 15, 0, 25.0), 0.68e-9, 1e-18, "start latency, extrapolated");
 }
 
+// A file without the drift records, written from the good one less the lines that start with the given names
+std::string without_records(const std::string& name, const std::vector<std::string>& records)
+{
+    std::ifstream source(cases_dir + "link_good.txt");
+    std::string path = work_dir + name;
+    std::ofstream stripped(path);
+    std::string line;
+    while (std::getline(source, line)) {
+        bool dropped = false;
+        for (const auto& record : records)
+            dropped = dropped || line.rfind(record + " ", 0) == 0;
+        if (!dropped)
+            stripped << line << '\n';
+    }
+    return path;
+}
+
+void dco_without_drift_records()
+{
+    // The corner's own supply and temperature need no slopes
+    std::string path = without_records("link_no_drift.txt",
+                                       {"dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c"});
+    rudi::LinkParams params = rudi::read_link_params(path);
+    check(!params.drift_records, "a file without drift records should say so");
+    double table = 440e6 + 120e6 * 512.0 / 1023.0;
+    check_near(rudi::dco_frequency(params, 7, 512, 1.8, 25.0), table, 1e-3, "band 7 code 512 at the corner");
+    check_near(rudi::start_delay(params, "long", 15, 64, 25.0), 1.32e-9, 1e-18, "start latency at the corner");
+
+    // Any other supply or temperature must fail, in both directions
+    check_throws<InputError>([&] { rudi::dco_frequency(params, 7, 512, 1.81, 25.0); }, "no drift records",
+                             "10 mV up");
+    check_throws<InputError>([&] { rudi::dco_frequency(params, 7, 512, 1.8, 15.0); }, "no drift records",
+                             "10 C down");
+    check_throws<InputError>([&] { rudi::start_delay(params, "long", 15, 64, 35.0); }, "no drift records",
+                             "start latency 10 C up");
+
+    // One slope without the others is refused
+    std::string partial = without_records("link_one_drift.txt", {"dco_temp_ppm_per_c"});
+    check_throws<InputError>([&] { rudi::read_link_params(partial); }, "come together or not at all",
+                             "a partial set of drift records");
+}
+
 void ring_accumulator_start_cycles()
 {
     rudi::LinkParams params = good_params();
@@ -755,6 +797,7 @@ int main()
         {"ctle_delay_shifts_wave", ctle_delay_shifts_wave},
         {"burst_pattern_matches_transmitter", burst_pattern_matches_transmitter},
         {"dco_frequency_and_slopes", dco_frequency_and_slopes},
+        {"dco_without_drift_records", dco_without_drift_records},
         {"ring_accumulator_start_cycles", ring_accumulator_start_cycles},
         {"link_start_latency_and_clock", link_start_latency_and_clock},
         {"link_temperature_moves_start", link_temperature_moves_start},
