@@ -88,14 +88,20 @@ test: all
 	python3 tests/channel_pulse.py
 	python3 tests/charac_cache_test.py
 	python3 tests/retimer_load_test.py
+	python3 tests/follow_logs_test.py
 
 # logic lint, synthesis, reset test and directed testbenches
 rtl:
 	bash tb/run_rtl_checks.sh
 
+# progress lines of the bench logs under a run folder, around a command
+FOLLOW := python3 benches/follow_logs.py
+
 # lane at the typical corner
+LANE_OUT := build/signoff/rudi.sim.lane_long
+
 lane: all
-	signoff sim $(CONFIG) lane_long --corner tt
+	$(FOLLOW) $(LANE_OUT) -- signoff sim $(CONFIG) lane_long --corner tt --out $(LANE_OUT)
 
 # link model parameter files from the link_model characterisation, the corners in parallel
 PARAMS_CORNERS := tt ss ff
@@ -105,8 +111,8 @@ PARAMS_RUN := build/params/runs
 params: all
 	@mkdir -p build/params model/params
 	@status=0; tree=$$(git describe --always --dirty); \
-	signoff sim $(CONFIG) link_model --corner $$(echo $(PARAMS_CORNERS) | tr ' ' ,) -j $(PARAMS_JOBS) \
-	  --out $(PARAMS_RUN) || status=1; \
+	$(FOLLOW) $(PARAMS_RUN) -- signoff sim $(CONFIG) link_model --corner $$(echo $(PARAMS_CORNERS) | tr ' ' ,) \
+	  -j $(PARAMS_JOBS) --out $(PARAMS_RUN) || status=1; \
 	for corner in $(PARAMS_CORNERS); do \
 	  run=$(PARAMS_RUN)/spec/link_model/$$corner; \
 	  if [ -f $$run/params_settled.txt ]; then \
@@ -171,8 +177,10 @@ ring_stop: all
 	done; exit $$status
 
 # whole sign-off, then the open items
+CHECK_OUT := build/signoff/rudi
+
 check: all test rtl
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; $(FOLLOW) $(CHECK_OUT) -- signoff run $(CONFIG) || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
@@ -180,7 +188,7 @@ pending:
 	@cat signoff/pending
 
 # plots for the docs (matplotlib); the eye comes from the last make lane
-LANE_RUN := build/signoff/rudi.sim.lane_long/spec/lane_long/tt
+LANE_RUN := $(LANE_OUT)/spec/lane_long/tt
 
 plots:
 	python3 doc/plots/plot_channels.py

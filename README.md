@@ -62,7 +62,7 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | Command | What it does |
 |---|---|
 | `make` | builds `rudi_measure`, the link model tools `rudi_link` and `rudi_lane`, the Verilated logic and the logic bench |
-| `make test` | runs the g++ tests of the measurements and the model, and the channel pulse test |
+| `make test` | runs the g++ tests of the measurements and the model, the channel pulse test and the script tests |
 | `make rtl` | lints and synthesises the logic, and runs the Icarus reset test and the directed testbenches |
 | `make check` | all of the above, then `signoff run signoff/rudi.toml`, then prints `signoff/pending` |
 | `make lane` | runs `lane_long` at tt |
@@ -71,6 +71,8 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | `make dco_table`, `make crossed`, `make ring_stop` | the full DCO table, the crossed-corner runs, and the ring stopped at eight phases at tt, ss and ff, outside CI |
 | `make slicer-offset`, `make ctle-offset`, `make slicer-trim`, `make lane-offset`, `make offset-record` | the offset runs, outside CI |
 | `make plots`, `make model-plots` | the plots of the documents (need matplotlib) |
+
+`make check`, `make lane` and `make params` print the benches' progress lines while they run, and each full log stays in the bench's `command.log` under `build/signoff` or `build/params/runs`.
 
 `make check` is the test command, and CI runs it through `.ci/run`.
 
