@@ -177,6 +177,7 @@ ring_stop: all
 	done; exit $$status
 
 # whole sign-off, then the open items
+# CHECK_OUT must stay signoff run's default folder, because signoff run is given no --out.
 CHECK_OUT := build/signoff/rudi
 
 check: all test rtl
