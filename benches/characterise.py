@@ -421,7 +421,8 @@ class Characterisation:
         tstop = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
         setup = dict(space.setup)
         setup["tx"], sent = space.transmitter("tx_ctle", 1, idle, int(tstop / UI) + 4)
-        space.simulate(ctle_transient_deck(setup, channel, code, tstop), "ctle_tran", ["ctle_tran.txt"])
+        space.simulate(ctle_transient_deck(setup, channel, code, tstop, self.slicer_load_f), "ctle_tran",
+                       ["ctle_tran.txt"])
         pulse_file = self.pulse_from_record(channel, code)
         shift = self.measure("eye-shift", "--wave", "ctle_tran.txt", "--pulse", pulse_file,
                              "--baseline", chosen["baseline"], "--sent", sent, "--t-wake", idle, "--ui", UI,
@@ -594,18 +595,24 @@ def pulse_record(channel, code, path):
                     [f"{float(value):.5e}" for value in values])
 
 
-def load(deck, channel):
-    """CTLE load as in the top: slicer bank with clocks low, wake detector and the wires."""
+def load(deck, channel, slicer_load=None):
+    """CTLE load as in the top: slicer bank with clocks low, or its measured capacitance, wake detector and
+    the wires."""
+    if slicer_load:
+        bank = [f"Cslc_p outp 0 {slicer_load['p']:.4g} $ slicer bank input, measured at this corner",
+                f"Cslc_n outn 0 {slicer_load['n']:.4g} $ slicer bank input, measured at this corner"]
+    else:
+        bank = [decks.wrap(["Xslc vdd_a 0 outp outn"] + ["tie_lo"] * 56 + [f"q{k}" for k in range(8)]
+                           + ["slicer_bank"])]
     deck.add("Xdet vdd_a 0 outp outn tie_lo tie_lo fire ib_det wakedet",
-             decks.wrap(["Xslc vdd_a 0 outp outn"] + ["tie_lo"] * 56 + [f"q{k}" for k in range(8)]
-                        + ["slicer_bank"]),
+             *bank,
              "Rdac ib_dac 0 14k $ stands for the DAC's diode input",
              "Ccw_outp outp 0 22.5f $ 150 um, as in the top",
              "Ccw_outn outn 0 22.5f $ 150 um, as in the top",
              "")
 
 
-def front(deck, channel, sources, code_nets, source_resistors=True):
+def front(deck, channel, sources, code_nets, source_resistors=True, slicer_load=None):
     deck.add(f".include {deck.setup['channel']}",
              "",
              "Vdd_a vdd_a 0 {vdd}",
@@ -618,7 +625,7 @@ def front(deck, channel, sources, code_nets, source_resistors=True):
              "Xbias vdd_a 0 tie_hi ib_ctle ib_det ib_dac bias",
              decks.wrap(["Xctle vdd_a 0 rxp rxn outp outn tie_hi tie_lo"] + code_nets + ["ib_ctle ctle"]),
              "")
-    load(deck, channel)
+    load(deck, channel, slicer_load)
 
 
 def ac_deck(setup, channel, vdd):
@@ -651,11 +658,12 @@ def ac_deck(setup, channel, vdd):
     return deck
 
 
-def ctle_transient_deck(setup, channel, code, tstop):
-    """The bench transmitter's burst through the same loaded CTLE."""
+def ctle_transient_deck(setup, channel, code, tstop, slicer_load):
+    """The bench transmitter's burst through the CTLE, loaded by wakedet and the slicer bank's capacitance."""
     deck = decks.Deck(f"RUDI characterisation, CTLE transient on the {channel} channel", setup)
     deck.add(f".include {setup['tx']}")
-    front(deck, channel, ["Xtx txp txn 0 tx"], decks.tie(decks.code_bits(code, 4)), source_resistors=False)
+    front(deck, channel, ["Xtx txp txn 0 tx"], decks.tie(decks.code_bits(code, 4)), source_resistors=False,
+          slicer_load=slicer_load)
     deck.control(tstop, 20e-12, [("ctle_tran.txt", ["v(outp,outn)"])])
     return deck
 

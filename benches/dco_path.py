@@ -249,10 +249,13 @@ class PathBench(Workspace):
         return self.temp + TEMP_STEP if self.temp <= 52.5 else self.temp - TEMP_STEP
 
     def plan(self, band, code, tstop, writes, enables_from=None, armed=None, temp=None, supply_step=None):
-        """A start through the wakedet input edge; enables_from None starts with bias and CTLE on."""
+        """A start through the wakedet input edge; enables_from None starts with bias and CTLE on.
+
+        From SLEEP, en_clk rises with the other enables, as the logic raises it on entering WARMUP.
+        """
         armed = ARM_TIME if armed is None else armed
         enable = [(0, 1)] if enables_from is None else [(0, 0), (enables_from, 1)]
-        en_clk = EN_CLK_TIME if enables_from is None else armed
+        en_clk = EN_CLK_TIME if enables_from is None else enables_from
         return {"levels": {"en_bias": enable, "en_ctle": enable, "en_clk": [(0, 0), (en_clk, 1)],
                            "arm": [(0, 0), (armed, 1)], "force": [(0, 0)]},
                 "band": band, "code": code, "sd_code": [(0, SD_MID)],
