@@ -45,18 +45,19 @@ POWER_START = 1e-9
 RESET_BAND, RESET_CODE = 7, 512
 
 # DCO runs. Each starts the ring through the wakedet input edge at about 4.5 ns and reads its first window
-# from START_SETTLE. Coarse points follow code jumps and band changes, stepped points one-code steps, after
-# which the DAC is within 10% of its move in 5 ns.
+# from START_SETTLE. Coarse points follow code jumps and band changes. The points around 500 MHz each start
+# from their own operating point and are read over the same window as the first point of every run, because
+# after a major carry the DAC relaxes for about 18 ns.
 TARGET_HZ = 500e6
 START_SETTLE = 20e-9
+START_WINDOW = 6e-9
 COARSE_SETTLE = 7e-9
 COARSE_WINDOW = 4e-9
 AIM_STEP = 16
-STEP_SETTLE = 4e-9
-STEP_WINDOW = 5e-9
-# f is measured at every code within REACH of the code that holds 500 MHz. On the model the held code moved by
-# one code at most in training, and the DCO ran within five codes of it during a burst.
-REACH = 5
+AIM_SETTLE = 14e-9
+# f is measured at every code within REACH of the code that holds 500 MHz, where the search lands within a code
+# and the training then moved the held code by one code at most on the model.
+REACH = 2
 
 SCALARS = ["slicer_offset_sigma", "slicer_trim_step", "slicer_trim_range", "slicer_noise_rms",
            "ctle_offset_sigma", "dco_supply_ppm_per_mv", "dco_temp_ppm_per_c", "start_slope_ps_per_c",
@@ -255,10 +256,9 @@ class Characterisation:
         schedule = path.Schedule(points[0][0], points[0][1], 0.0)
         for index, (band, code) in enumerate(points):
             if index == 0:
-                schedule.hold(band, code, window, first_hold or START_SETTLE)
+                schedule.hold(band, code, START_WINDOW, first_hold or START_SETTLE)
             else:
-                step = band == points[index - 1][0] and abs(code - points[index - 1][1]) == 1
-                schedule.hold(band, code, window, settle if step else COARSE_SETTLE)
+                schedule.hold(band, code, window, settle)
         plan = bench.plan(schedule.bands, schedule.codes, schedule.time, path.start_writes(name))
 
         # the same start 10 C away, then at the corner with the supply 10 mV higher
@@ -300,7 +300,7 @@ class Characterisation:
     # the code that holds 500 MHz, from two points of one start near the training's code
     def aim(self, band, code):
         other = code + AIM_STEP if code + AIM_STEP <= 1023 else code - AIM_STEP
-        measured = self.dco_run("dco_aim", [(band, code), (band, other)], COARSE_SETTLE, STEP_WINDOW + 1e-9)
+        measured = self.dco_run("dco_aim", [(band, code), (band, other)], AIM_SETTLE, START_WINDOW)
         slope = (measured[(band, other)] - measured[(band, code)]) / (other - code)
         if not slope > 0:
             raise BenchError(f"band {band}: f falls from code {code} to code {other}")
@@ -311,39 +311,40 @@ class Characterisation:
             raise BenchError(f"500 MHz lies at code {centre} of band {band}, too near the end of its fine range")
         return centre, measured
 
-    # every code within REACH of centre, one-code steps after a start at centre whose first hold runs the
-    # ring's first cycles and reads its frequency over the last ten of them
-    def stepped(self, band, centre):
-        codes = [centre] + list(range(centre + 1, centre + REACH + 1)) + list(range(centre - 1, centre - REACH - 1, -1))
+    # every code within REACH of centre, each started from its own operating point in one run, the first start
+    # held on for the ring's first cycles
+    def points(self, band, centre):
+        codes = [centre] + [code for code in range(centre - REACH, centre + REACH + 1) if code != centre]
         path = dco_path
         bench = path.PathBench(path.PATH_BLOCKS)
-        settle = path.WAKE_TIME + 1e-9 + (TOP_CYCLES - 10) * LONGEST_PERIOD
-        schedule = path.Schedule(band, centre, 0.0)
-        schedule.hold(band, centre, 11 * LONGEST_PERIOD, settle)
+        window = f"{START_SETTLE:.6g}:{START_SETTLE + START_WINDOW:.6g}"
+        first_end = path.WAKE_TIME + 1e-9 + (TOP_CYCLES + 1) * LONGEST_PERIOD
+        plan = bench.plan([(0, band)], [(0, centre)], first_end, [("dco_points_0_clock.txt", ["v(ck_d0)"]),
+                                                                  ("dco_points_0_wake.txt", ["v(detp,detn)"])])
         for index, code in enumerate(codes[1:], start=1):
-            schedule.hold(band, code, STEP_WINDOW, STEP_SETTLE if abs(code - codes[index - 1]) == 1 else COARSE_SETTLE)
-        plan = bench.plan(schedule.bands, schedule.codes, schedule.time, path.start_writes("dco_stepped"))
-        bench.run("dco_stepped", plan, f"RUDI DCO path, band {band} codes {centre - REACH} to {centre + REACH} after "
-                  "one start")
-        values = bench.measure("phase-frequency", "--clock", "dco_stepped_clocks.txt", "--phases", 4, "--windows",
-                               schedule.windows(), "--threshold", bench.vdd / 2)
+            changes = [f"alter vdco_code{bit} dc = {bench.vdd * ((code >> bit) & 1):g}" for bit in range(10)]
+            bench.restart(plan, f"dco_points_{index}", changes, START_SETTLE + START_WINDOW)
+        bench.run("dco_points", plan, f"RUDI DCO path, band {band} codes {codes[1]} to {codes[-1]}, each started "
+                  "from its operating point")
         measured = {}
         for index, code in enumerate(codes):
-            measured[(band, code)] = values[f"frequency_hz_{index}"]
-            if not measured[(band, code)] > 0:
-                raise BenchError(f"dco_stepped: band {band} code {code} gives no clock")
-            self.log(f"dco_stepped: band {band} code {code}: {measured[(band, code)] / 1e6:.4f} MHz on transistors")
+            hz = bench.measure("frequency", "--clock", f"dco_points_{index}_clock.txt", "--windows", window,
+                               "--threshold", bench.vdd / 2)["frequency_hz_0"]
+            if not hz > 0:
+                raise BenchError(f"dco_points: band {band} code {code} gives no clock")
+            measured[(band, code)] = hz
+            self.log(f"dco_points: band {band} code {code}: {hz / 1e6:.4f} MHz on transistors")
 
-        # first cycles after the start over the frequency at the end of the same hold
-        edge = bench.latency("dco_stepped")["edge_s"]
-        ratios = self.measure("ring-cycles", "--clock", "dco_stepped_clock.txt", "--after", edge - 1e-12,
+        # first cycles after the start over the frequency of the window
+        edge = bench.latency("dco_points_0")["edge_s"]
+        ratios = self.measure("ring-cycles", "--clock", "dco_points_0_clock.txt", "--after", edge - 1e-12,
                               "--cycles", TOP_CYCLES, "--hz", measured[(band, centre)],
                               "--threshold", self.space.vdd / 2)
         self.records["start_cycle"] = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}"
                                        for k in range(1, TOP_CYCLES + 1)]
         late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
         self.log(f"band {band} code {centre}: cycle 1 at {ratios['ratio_1']:.5f}, cycles 21 to {TOP_CYCLES} at "
-                 f"{(late - 1) * 1e6:+.0f} ppm of the mean over cycles 30 to 41")
+                 f"{(late - 1) * 1e6:+.0f} ppm of the window from {START_SETTLE * 1e9:g} ns")
         figure("first_cycles_late_ppm", f"{(late - 1) * 1e6:.0f}")
         return measured
 
@@ -472,7 +473,7 @@ class Characterisation:
         # The first dco record is the start path's point, where the start_model bench looks for it.
         dco = list(self.records["dco"])
         if measured:
-            lines.append("# dco points of one stepped run on the DCO path, the start path's point first")
+            lines.append("# dco points near 500 MHz on the DCO path, each from a start, the start path's point first")
             points = sorted(measured.items(), key=lambda item: item[0] != first_point)
             lines += [f"dco {band} {code} {hz:.9g}" for (band, code), hz in points]
             dco = [line for line in dco if (int(line.split()[1]), int(line.split()[2])) not in measured]
@@ -521,19 +522,19 @@ class Characterisation:
 
         # every code near 500 MHz, the start path and the CTLE transient, at once
         before = cpu_seconds()
-        stepped, run, _ = self.parallel(lambda: self.stepped(band, centre), lambda: self.start_path(band, centre),
-                                        self.ctle_delay)
-        measured.update(stepped)
-        self.start_records(run, stepped[(band, centre)])
-        self.costs["stepped run, start path and CTLE transient"] = cpu_seconds() - before
+        near, run, _ = self.parallel(lambda: self.points(band, centre), lambda: self.start_path(band, centre),
+                                     self.ctle_delay)
+        measured.update(near)
+        self.start_records(run, near[(band, centre)])
+        self.costs["points, start path and CTLE transient"] = cpu_seconds() - before
 
         # the search again, now on the measured points
         found = self.train(self.write("params_points.txt", start=False, measured=measured,
                                       first_point=(band, centre)), "--freq-only")
         code = int(found["dco_code"])
-        if int(found["dco_band"]) != band or (band, code) not in stepped:
+        if int(found["dco_band"]) != band or (band, code) not in near:
             raise BenchError(f"the search on the measured points ends at band {int(found['dco_band'])} code {code}, "
-                             f"outside the stepped run (band {band}, codes {centre - REACH} to {centre + REACH})")
+                             f"outside the measured codes (band {band}, codes {centre - REACH} to {centre + REACH})")
         self.freq_codes = (band, code)
         self.log(f"frequency-only training on the measured points: band {band} code {code}")
         figure("freq_dco_band", band)
@@ -555,7 +556,7 @@ class Characterisation:
                  f"took {reached[0]} to {reached[1]}")
         figure("dco_code_min", reached[0])
         figure("dco_code_max", reached[1])
-        if trained["dco_band"] != band or not all((band, value) in stepped for value in reached + (
+        if trained["dco_band"] != band or not all((band, value) in near for value in reached + (
                 trained["dco_code"],)):
             raise BenchError(f"the training left band {band} codes {centre - REACH} to {centre + REACH}, where f was "
                              f"measured (band {trained['dco_band']}, codes {reached[0]} to {reached[1]}, held "
