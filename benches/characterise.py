@@ -31,13 +31,13 @@ START_SD_CODES = (64, 0, 127)
 EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
 ARM_LEAD = 5.5e-9
-START_ALLOWANCE = 5e-9
+START_ALLOWANCE = 7e-9
 # the first cycles' run holds 40 periods of a ring down to 480 MHz
 LONGEST_PERIOD = 1 / 480e6
-# The start path loads the CTLE with the slicer bank's input capacitance, measured at 1 GHz at the CTLE's
-# output common mode with the clocks low, as in the CTLE's AC decks.
-LOAD_FREQUENCY = 1e9
-LOAD_COMMON_MODE = 1.45
+# The points and the ring's first cycles are read over the same window after the first ck_d0 edge of a start.
+# On the DCO path that edge follows the wakedet input edge by at most 6.5 ns at start-delay code 64.
+CYCLES_WINDOW = (12e-9, 18e-9)
+POINTS_LATENCY = 6.5e-9
 # supply power over one ring cycle from 1 ns after the first ck_d0 edge
 POWER_START = 1e-9
 
@@ -106,19 +106,8 @@ class Characterisation:
     def front_records(self):
         self.responses([self.channel])
         self.noise()
-        self.slicer_load()
         self.offset_records()
         self.sleep_power()
-
-    # input capacitance of the slicer bank at the CTLE's output common mode, clocks low
-    def slicer_load(self):
-        self.space.simulate(slicer_load_deck(self.space.setup), "slicer_load", [])
-        values = self.echoed("slicer_load", "load")
-        self.slicer_load_f = {side: values[side] for side in ("p", "n")}
-        if not all(0 < value < 1e-12 for value in self.slicer_load_f.values()):
-            raise BenchError(f"slicer_load: input capacitance {self.slicer_load_f} is not between 0 and 1 pF")
-        self.log(f"slicer bank input {self.slicer_load_f['p'] * 1e15:.1f} fF and {self.slicer_load_f['n'] * 1e15:.1f} "
-                 f"fF at {LOAD_FREQUENCY / 1e9:g} GHz")
 
     # pulse responses and baselines at every code
     def responses(self, channels):
@@ -311,41 +300,29 @@ class Characterisation:
             raise BenchError(f"500 MHz lies at code {centre} of band {band}, too near the end of its fine range")
         return centre, measured
 
-    # every code within REACH of centre, each started from its own operating point in one run, the first start
-    # held on for the ring's first cycles
+    # every code within REACH of centre, each started from its own operating point in one run
     def points(self, band, centre):
-        codes = [centre] + [code for code in range(centre - REACH, centre + REACH + 1) if code != centre]
+        codes = list(range(centre - REACH, centre + REACH + 1))
         path = dco_path
         bench = path.PathBench(path.PATH_BLOCKS)
-        window = f"{START_SETTLE:.6g}:{START_SETTLE + START_WINDOW:.6g}"
-        first_end = path.WAKE_TIME + 1e-9 + (TOP_CYCLES + 1) * LONGEST_PERIOD
-        plan = bench.plan([(0, band)], [(0, centre)], first_end, [("dco_points_0_clock.txt", ["v(ck_d0)"]),
-                                                                  ("dco_points_0_wake.txt", ["v(detp,detn)"])])
+        tstop = path.WAKE_TIME + POINTS_LATENCY + CYCLES_WINDOW[1]
+        plan = bench.plan([(0, band)], [(0, codes[0])], tstop, [("dco_points_0_clock.txt", ["v(ck_d0)"]),
+                                                                ("dco_points_0_wake.txt", ["v(detp,detn)"])])
         for index, code in enumerate(codes[1:], start=1):
             changes = [f"alter vdco_code{bit} dc = {bench.vdd * ((code >> bit) & 1):g}" for bit in range(10)]
-            bench.restart(plan, f"dco_points_{index}", changes, START_SETTLE + START_WINDOW)
-        bench.run("dco_points", plan, f"RUDI DCO path, band {band} codes {codes[1]} to {codes[-1]}, each started "
+            bench.restart(plan, f"dco_points_{index}", changes, tstop)
+        bench.run("dco_points", plan, f"RUDI DCO path, band {band} codes {codes[0]} to {codes[-1]}, each started "
                   "from its operating point")
         measured = {}
         for index, code in enumerate(codes):
+            edge = bench.latency(f"dco_points_{index}")["edge_s"]
+            window = f"{edge + CYCLES_WINDOW[0]:.6g}:{edge + CYCLES_WINDOW[1]:.6g}"
             hz = bench.measure("frequency", "--clock", f"dco_points_{index}_clock.txt", "--windows", window,
                                "--threshold", bench.vdd / 2)["frequency_hz_0"]
             if not hz > 0:
                 raise BenchError(f"dco_points: band {band} code {code} gives no clock")
             measured[(band, code)] = hz
             self.log(f"dco_points: band {band} code {code}: {hz / 1e6:.4f} MHz on transistors")
-
-        # first cycles after the start over the frequency of the window
-        edge = bench.latency("dco_points_0")["edge_s"]
-        ratios = self.measure("ring-cycles", "--clock", "dco_points_0_clock.txt", "--after", edge - 1e-12,
-                              "--cycles", TOP_CYCLES, "--hz", measured[(band, centre)],
-                              "--threshold", self.space.vdd / 2)
-        self.records["start_cycle"] = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}"
-                                       for k in range(1, TOP_CYCLES + 1)]
-        late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
-        self.log(f"band {band} code {centre}: cycle 1 at {ratios['ratio_1']:.5f}, cycles 21 to {TOP_CYCLES} at "
-                 f"{(late - 1) * 1e6:+.0f} ppm of the window from {START_SETTLE * 1e9:g} ns")
-        figure("first_cycles_late_ppm", f"{(late - 1) * 1e6:.0f}")
         return measured
 
     # start path end to end on the preamble, at the fixed start-delay codes in one run
@@ -359,7 +336,8 @@ class Characterisation:
         idle = max(2e-9, ARM_TIME + ARM_LEAD - flight)
         first_edge = idle + chosen["pulse"]["pulse_peak_s"] + START_ALLOWANCE
         tstop = first_edge + 0.5e-9
-        long_tstop = first_edge + POWER_START + LONGEST_PERIOD if long_first else tstop
+        eye_end = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
+        long_tstop = max(eye_end, first_edge + (TOP_CYCLES + 1) * LONGEST_PERIOD) if long_first else tstop
         space.setup["tx"], sent = space.transmitter("tx_start", 1, idle, int(long_tstop / UI) + 4)
 
         runs = []
@@ -368,8 +346,7 @@ class Characterisation:
                       (f"start_clock_sd{sd_code}.txt", ["v(ck_d0)"])]
             runs.append((sd_code, long_tstop if index == 0 else tstop, writes))
         deck = decks.start_path_deck(space.setup, channel, codes, runs,
-                                     {"en_clk": EN_CLK_TIME, "arm": ARM_TIME, "vdd": space.vdd},
-                                     self.slicer_load_f)
+                                     {"en_clk": EN_CLK_TIME, "arm": ARM_TIME, "vdd": space.vdd})
         outputs = [name for _, _, writes in runs for name, _ in writes] + [f"start_power_sd{sd_codes[0]}.txt"]
         self.log(f"start path at ctle code {chosen['code']}, dco band {band} code {dco_code}, start-delay codes "
                  f"{' '.join(map(str, sd_codes))}")
@@ -395,7 +372,7 @@ class Characterisation:
                 "first_code": sd_codes[0], "tstop": tstop}
 
     # start records of the parameter file from the start-path run
-    def start_records(self, run, frequency):
+    def start_records(self, run):
         channel, code = self.channel, self.chosen[self.channel]["code"]
         for sd_code, result in sorted(run["latencies"].items()):
             self.records["start_latency"].append(
@@ -403,35 +380,38 @@ class Characterisation:
         self.records["start_crossing"].append(f"start_crossing {channel} {code} {run['crossing']:.6e}")
         figure(f"start_crossing_{channel}_ps", f"{run['crossing'] * 1e12:.1f}")
 
-        # supply power over one ring cycle once the clocks run
+        # first ring cycles over the frequency of the window that the DCO points are read in
         first = run["first_code"]
-        start = run["latencies"][first]["clock_edge_s"] + POWER_START
-        power = self.measure("average", "--wave", f"start_power_sd{first}.txt", "--from", start,
-                             "--to", start + 1 / frequency)["average"]
-        self.log(f"start path supply power {power * 1e3:.3f} mW, without slicer clocks or retimers")
-        self.add_scalar("power_active", power, f"start-path deck at start-delay code {first}, over one ring cycle "
-                                               "from 1 ns after the first ck_d0 edge, without slicer clocks or "
-                                               "retimers")
+        clock = f"start_clock_sd{first}.txt"
+        edge = run["latencies"][first]["clock_edge_s"]
+        window = self.measure("frequency", "--clock", clock, "--windows",
+                              f"{edge + CYCLES_WINDOW[0]:.6g}:{edge + CYCLES_WINDOW[1]:.6g}",
+                              "--threshold", self.space.vdd / 2)["frequency_hz_0"]
+        ratios = self.measure("ring-cycles", "--clock", clock, "--after", edge - 1e-12, "--cycles", TOP_CYCLES,
+                              "--hz", window, "--threshold", self.space.vdd / 2)
+        self.records["start_cycle"] = [f"start_cycle {k} {ratios[f'ratio_{k}']:.7f}"
+                                       for k in range(1, TOP_CYCLES + 1)]
+        late = sum(ratios[f"ratio_{k}"] for k in range(21, TOP_CYCLES + 1)) / (TOP_CYCLES - 20)
+        self.log(f"start path ring: cycle 1 at {ratios['ratio_1']:.5f}, cycles 21 to {TOP_CYCLES} at "
+                 f"{(late - 1) * 1e6:+.0f} ppm of the window ({window / 1e6:.4f} MHz)")
+        figure("first_cycles_late_ppm", f"{(late - 1) * 1e6:.0f}")
 
-    # transient eye centre of the CTLE on the burst against the pulse superposition
-    def ctle_delay(self):
-        space, channel = self.space, self.channel
-        chosen = self.chosen[channel]
-        code = chosen["code"]
-        idle = 2e-9
-        tstop = idle + chosen["pulse"]["pulse_peak_s"] + (EYE_LAST + EYE_MAX_DELAY_UI + 2) * UI
-        setup = dict(space.setup)
-        setup["tx"], sent = space.transmitter("tx_ctle", 1, idle, int(tstop / UI) + 4)
-        space.simulate(ctle_transient_deck(setup, channel, code, tstop, self.slicer_load_f), "ctle_tran",
-                       ["ctle_tran.txt"])
+        # transient eye centre at the slicer inputs against the pulse superposition
         pulse_file = self.pulse_from_record(channel, code)
-        shift = self.measure("eye-shift", "--wave", "ctle_tran.txt", "--pulse", pulse_file,
-                             "--baseline", chosen["baseline"], "--sent", sent, "--t-wake", idle, "--ui", UI,
-                             "--first", EYE_FIRST, "--last", EYE_LAST, "--max-delay-ui", EYE_MAX_DELAY_UI)
-        self.log(f"{channel} code {code}: transient eye centre {shift['transient_centre_s'] * 1e9:.4f} ns, "
-                 f"linear {shift['linear_centre_s'] * 1e9:.4f} ns after the wake edge")
+        shift = self.measure("eye-shift", "--wave", f"start_input_sd{first}.txt", "--pulse", pulse_file,
+                             "--baseline", self.chosen[channel]["baseline"], "--sent", run["sent"],
+                             "--t-wake", run["idle"], "--ui", UI, "--first", EYE_FIRST, "--last", EYE_LAST,
+                             "--max-delay-ui", EYE_MAX_DELAY_UI)
         self.records["ctle_delay"] = [f"ctle_delay {channel} {code} {shift['eye_shift_s']:.6e}"]
         figure(f"ctle_delay_{channel}_ps", f"{shift['eye_shift_s'] * 1e12:.1f}")
+
+        # supply power over one ring cycle once the clocks run
+        start = edge + POWER_START
+        power = self.measure("average", "--wave", f"start_power_sd{first}.txt", "--from", start,
+                             "--to", start + 1 / window)["average"]
+        self.log(f"start path supply power {power * 1e3:.3f} mW, without the retimers")
+        self.add_scalar("power_active", power, f"start-path deck at start-delay code {first}, over one ring cycle "
+                                               "from 1 ns after the first ck_d0 edge, without the retimers")
 
     # pulse file rewritten from its record
     def pulse_from_record(self, channel, code):
@@ -522,11 +502,10 @@ class Characterisation:
 
         # every code near 500 MHz, the start path and the CTLE transient, at once
         before = cpu_seconds()
-        near, run, _ = self.parallel(lambda: self.points(band, centre), lambda: self.start_path(band, centre),
-                                     self.ctle_delay)
+        near, run = self.parallel(lambda: self.points(band, centre), lambda: self.start_path(band, centre))
         measured.update(near)
-        self.start_records(run, near[(band, centre)])
-        self.costs["points, start path and CTLE transient"] = cpu_seconds() - before
+        self.start_records(run)
+        self.costs["points and start path"] = cpu_seconds() - before
 
         # the search again, now on the measured points
         found = self.train(self.write("params_points.txt", start=False, measured=measured,
@@ -596,37 +575,31 @@ def pulse_record(channel, code, path):
                     [f"{float(value):.5e}" for value in values])
 
 
-def load(deck, channel, slicer_load=None):
-    """CTLE load as in the top: slicer bank with clocks low, or its measured capacitance, wake detector and
-    the wires."""
-    if slicer_load:
-        bank = [f"Cslc_p outp 0 {slicer_load['p']:.4g} $ slicer bank input, measured at this corner",
-                f"Cslc_n outn 0 {slicer_load['n']:.4g} $ slicer bank input, measured at this corner"]
-    else:
-        bank = [decks.wrap(["Xslc vdd_a 0 outp outn"] + ["tie_lo"] * 56 + [f"q{k}" for k in range(8)]
-                           + ["slicer_bank"])]
+def load(deck, channel):
+    """CTLE load as in the top: slicer bank with clocks low, wake detector and the wires."""
     deck.add("Xdet vdd_a 0 outp outn tie_lo tie_lo fire ib_det wakedet",
-             *bank,
+             decks.wrap(["Xslc vdd_a 0 outp outn"] + ["tie_lo"] * 56 + [f"q{k}" for k in range(8)]
+                        + ["slicer_bank"]),
              "Rdac ib_dac 0 14k $ stands for the DAC's diode input",
              "Ccw_outp outp 0 22.5f $ 150 um, as in the top",
              "Ccw_outn outn 0 22.5f $ 150 um, as in the top",
              "")
 
 
-def front(deck, channel, sources, code_nets, source_resistors=True, slicer_load=None):
+def front(deck, channel, sources, code_nets):
     deck.add(f".include {deck.setup['channel']}",
              "",
              "Vdd_a vdd_a 0 {vdd}",
              "")
-    resistors = ["Rsrcp srcp txp 50 $ transmitter source",
-                 "Rsrcn srcn txn 50 $ transmitter source"] if source_resistors else []
-    deck.add("* transmitter, channel and termination", *sources, *resistors,
+    deck.add("* transmitter, channel and termination", *sources,
+             "Rsrcp srcp txp 50 $ transmitter source",
+             "Rsrcn srcn txn 50 $ transmitter source",
              f"Xchannel txp txn rxp rxn 0 {decks.CHANNELS[channel]}",
              "Xterm rxp rxn vcm 0 rx_term",
              "Xbias vdd_a 0 tie_hi ib_ctle ib_det ib_dac bias",
              decks.wrap(["Xctle vdd_a 0 rxp rxn outp outn tie_hi tie_lo"] + code_nets + ["ib_ctle ctle"]),
              "")
-    load(deck, channel, slicer_load)
+    load(deck, channel)
 
 
 def ac_deck(setup, channel, vdd):
@@ -656,34 +629,6 @@ def ac_deck(setup, channel, vdd):
                  f"wrdata ac_{channel}_c{code}.txt real(v(outp,outn)) imag(v(outp,outn))",
                  "destroy all")
     deck.add("quit", ".endc", ".end")
-    return deck
-
-
-def ctle_transient_deck(setup, channel, code, tstop, slicer_load):
-    """The bench transmitter's burst through the CTLE, loaded by wakedet and the slicer bank's capacitance."""
-    deck = decks.Deck(f"RUDI characterisation, CTLE transient on the {channel} channel", setup)
-    deck.add(f".include {setup['tx']}")
-    front(deck, channel, ["Xtx txp txn 0 tx"], decks.tie(decks.code_bits(code, 4)), source_resistors=False,
-          slicer_load=slicer_load)
-    deck.control(tstop, 20e-12, [("ctle_tran.txt", ["v(outp,outn)"])])
-    return deck
-
-
-def slicer_load_deck(setup):
-    """The slicer bank alone, its clocks low, driven differentially at the CTLE's output common mode."""
-    deck = decks.Deck("RUDI characterisation, input capacitance of the slicer bank", setup)
-    deck.add("Vdd_a vdd_a 0 {vdd}",
-             f"Vinp inp 0 dc {LOAD_COMMON_MODE} ac 0.5",
-             f"Vinn inn 0 dc {LOAD_COMMON_MODE} ac 0.5 180",
-             decks.wrap(["Xslc vdd_a 0 inp inn"] + ["tie_lo"] * 56 + [f"q{k}" for k in range(8)] + ["slicer_bank"]),
-             ".options klu",
-             ".control",
-             f"ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}",
-             f"let loadp = -imag(i(vinp)) / (2 * pi * {LOAD_FREQUENCY:g} * 0.5)",
-             f"let loadn = imag(i(vinn)) / (2 * pi * {LOAD_FREQUENCY:g} * 0.5)",
-             "echo load p $&loadp",
-             "echo load n $&loadn",
-             "quit", ".endc", ".end")
     return deck
 
 

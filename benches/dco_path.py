@@ -157,7 +157,7 @@ def path_deck(setup, title, plan):
 
     deck.add(*plan.get("before", []))
     deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
-                 first=plan.get("first", []), method=decks.RING_METHOD)
+                 first=plan.get("first", []), method=plan.get("method", decks.RING_METHOD))
     return deck
 
 
@@ -192,6 +192,7 @@ SLEEP_EN = 2e-9
 WAKE_CYCLES = 20
 WAKE_RUN = 54e-9
 WAKE_BAND_PPM = 75.0
+WARMUP_MAXSTEP = 20e-12
 
 # Supply and temperature are compared on the same cycles of two starts, each from its own operating
 # point. From 16 ns (12 ns after the wake edge) every period is within 120 ppm of the settled one.
@@ -612,8 +613,16 @@ def sleep_bench():
     bench.run("wake", bench.plan(bands, codes, tstop, start_writes("wake"), enables_from=SLEEP_EN, armed=armed),
               f"RUDI DCO path waking from SLEEP, band {START_BAND} code {START_CODE}")
 
+    # Time the warm-up on a deck of its own with Gear at 20 ps, which follows the slow tail of the DAC current
+    # as trapezoidal integration at 2 ps does. Trapezoidal integration at 10 ps, right for the ring's timing,
+    # left that tail about 150 ppm off until arm rose.
+    plan = bench.plan(bands, codes, wake_edge, [("warmup_iout.txt", ["xdac:iout#branch"])], enables_from=SLEEP_EN,
+                      armed=armed)
+    plan.update(method="gear", maxstep=WARMUP_MAXSTEP)
+    bench.run("warmup", plan, f"RUDI DCO path waking from SLEEP to the wake edge, band {START_BAND} code {START_CODE}")
+
     # warm-up: iout against its settled value while the ring is still held
-    settle = bench.measure("settle", "--wave", "wake_iout.txt", "--from", SLEEP_EN, "--to", wake_edge,
+    settle = bench.measure("settle", "--wave", "warmup_iout.txt", "--from", SLEEP_EN, "--to", wake_edge,
                            "--band-ppm", WAKE_BAND_PPM, "--reference", "settled_iout.txt",
                            "--reference-window", f"{EN_CLK_TIME / 2:.6g}:{WAKE_TIME:.6g}")
     if not settle["settled"]:

@@ -211,8 +211,8 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
     return deck
 
 
-def start_path_deck(setup, channel, codes, runs, timing, slicer_load):
-    """Transmitter, channel and the receiver's start path, without slicers or retimers.
+def start_path_deck(setup, channel, codes, runs, timing):
+    """Transmitter, channel and the receiver's start path and clocks with the slicer bank, without retimers.
 
     runs holds (sd_code, tstop, writes) of each start, in one ngspice run, each from its own operating point.
     """
@@ -252,7 +252,9 @@ def start_path_deck(setup, channel, codes, runs, timing, slicer_load):
                   + ["ib_ctle ctle"]),
              "")
 
-    deck.add("* start path, oscillator and clock buffers as in the top",
+    # The slicers load the CTLE and clkbuf as in the lane. Their held clocks before the start and their
+    # kickback once the clocks run each moved the start and the eye by 10 to 20 ps against a capacitor.
+    deck.add("* start path, oscillator, clock buffers and slicers as in the top",
              "Xdet vdd_det 0 ctlep ctlen arm tie_lo fire ib_det wakedet",
              wrap(["Xsd vdd_det 0 fire start"] + bus("sd_code", 6) + ["en_clk start_delay"]),
              wrap(["Xdac vdd_dco 0 en_bias"] + tie(code_bits(codes["dco_band"], 4))
@@ -260,13 +262,9 @@ def start_path_deck(setup, channel, codes, runs, timing, slicer_load):
              "Xring vdd_dco 0 iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
              wrap(["Xclk vdd_clk 0 p7 p6 p5 p4 p3 p2 p1 p0 en_clk"] + [f"ck_d{k}" for k in (3, 2, 1, 0)]
                   + [f"ck_e{k}" for k in (3, 2, 1, 0)] + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
-             "")
-
-    # The slicer bank's 790 transistors would double the deck's cost, so its measured input capacitance
-    # stands in for it on the CTLE outputs.
-    deck.add("* slicer bank input, measured at this corner",
-             f"Cslc_p ctlep 0 {slicer_load['p']:.4g}",
-             f"Cslc_n ctlen 0 {slicer_load['n']:.4g}",
+             wrap(["Xslc vdd_slc 0 ctlep ctlen"] + [f"ck_d{k}" for k in (3, 2, 1, 0)]
+                  + [f"ck_e{k}" for k in (3, 2, 1, 0)] + ["tie_lo"] * 48 + [f"q{k}" for k in range(8)]
+                  + ["slicer_bank"]),
              "")
 
     deck.add("* wires of the top",
@@ -277,7 +275,13 @@ def start_path_deck(setup, channel, codes, runs, timing, slicer_load):
              "Ccw_iout iout 0 6f $ 40 um, DAC to ring")
     for k in range(8):
         deck.add(f"Ccw_p{k} p{k} 0 9f $ 60 um, ring to clkbuf")
-    clock_loads(deck)
+    for k in range(4):
+        deck.add(f"Ccw_ck_d{k} ck_d{k} 0 18f $ 120 um, clkbuf to slicer bank",
+                 f"Ccw_ck_e{k} ck_e{k} 0 18f $ 120 um, clkbuf to slicer bank")
+    for k in range(8):
+        deck.add(f"Ccw_q{k} q{k} 0 12f $ 80 um, slicer to retimer")
+    for net in ("ck_ret1", "ck_ret0", "clk_div"):
+        deck.add(f"Cload_{net} {net} 0 110f $ two retimers and 200 um")
     deck.add("Cload_fire fire 0 2.5f $ one standard-cell input", "")
 
     # one start a code
