@@ -35,9 +35,9 @@ With `--freq-only` the reader also takes a file written before the start-path ru
 | `corner NAME`, `vdd V`, `temp C`, `ui S` | Corner, its supply and temperature, and the UI |
 | `pulse CHANNEL CODE T0 STEP N v1 .. vN` | Differential volts at the slicer inputs for one transmitted 1 (1.0 Vppd) amid steady 0s, less the steady-0 level, sampled from T0 after the transmitter's edge, STEP apart |
 | `baseline CHANNEL CODE V` | Differential level at the slicer inputs for a steady 0 |
-| `slicer_offset_sigma V`, `slicer_trim_step V`, `slicer_trim_range V`, `slicer_noise_rms V`, `ctle_offset_sigma V` | Slicer offset spread, trim step and range, noise at the slicer inputs, the first CTLE stage's offset at the slicer inputs |
+| `slicer_offset_sigma V`, `slicer_trim_step V`, `slicer_trim_range V`, `slicer_noise_rms V`, `ctle_offset_sigma V` | Slicer offset spread, trim step and range, noise at the slicer inputs, the first CTLE stage's offset at the slicer inputs. The two spreads are not simulated by the bench that writes the file: they come from `benches/offset_record.txt`, the committed record of the 12-sample runs of `make slicer-offset ctle-offset offset-record` (see the slicer note), and they are 0 in the lane benches' own mismatch-free file. |
 | `dco BAND CODE HZ` | Measured points of the DCO table |
-| `dco_supply_ppm_per_mv X`, `dco_temp_ppm_per_c X` | DCO slopes |
+| `dco_supply_ppm_per_mv X`, `dco_temp_ppm_per_c X` | DCO slopes. With `start_slope_ps_per_c` they come together or not at all. A file without them serves its own corner only, and the model fails at any other supply or temperature. |
 | `start_latency CHANNEL CTLE_CODE SD_CODE S` | First upward zero crossing at the slicer inputs to the first rising edge of ck_d0, end to end on the preamble |
 | `start_crossing CHANNEL CTLE_CODE S` | Wake edge leaving the transmitter to the first upward zero crossing at the slicer inputs, on the preamble from a steady 0 |
 | `ctle_delay CHANNEL CTLE_CODE S` | Centre of the transient eye at the slicer inputs over bits 40 to 127 less the centre of the eye that the pulse gives over the same bits |
@@ -141,7 +141,7 @@ The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. 
 
 ## Results
 
-`make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record, a short pulse and a start latency without its crossing or delay, the frequency-only reading, a pulse superposition with a known answer and the same wave under a CTLE delay, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the forced start without start records, the retimer window, the trim sign, the sinusoidal jitter at known sampling instants (amplitude, sign and phase), the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the amplitude search on a clean and a broken edge, the CTLE code choice in both orders and the burst energy of the budget. It also runs `rudi_link` and `rudi_lane` on `model/params/tt.txt`: a frequency-only training on a copy without start records, a training from a code six steps below FREQ's that must hold that code at the first arm, and a timed burst with and without `--power-active`. All 29 pass.
+`make test` runs `build/bin/test_link`, which checks the parameter reader on a good file and on files with a missing record, a garbled number, an unknown record, a short pulse and a start latency without its crossing or delay, the frequency-only reading, a pulse superposition with a known answer and the same wave under a CTLE delay, the transmitter pattern against `benches/tx.py`, the DCO frequency with its slopes, the ring's start cycles and start latency, the forced start without start records, the retimer window, the trim sign, the sinusoidal jitter at known sampling instants (amplitude, sign and phase), the Q function and the extrapolated error rate on known Gaussians, the eye opening at a margin, the amplitude search on a clean and a broken edge, the CTLE code choice in both orders and the burst energy of the budget, a file without the drift records at its own corner and away from it (both directions, and one slope alone), and it also runs `rudi_link` and `rudi_lane` on `model/params/tt.txt`: a frequency-only training on a copy without start records, a training from a code six steps below FREQ's that must hold that code at the first arm, and a timed burst with and without `--power-active`. All 30 pass.
 
 The logic bench, `train`, `jtol` and the two plots need `model/params/tt.txt`, `ss.txt` and `ff.txt`. The committed files come from the link_model characterisation of commit 4027770: tt and ss from `make params`, ff from the same `signoff sim signoff/rudi.toml link_model --corner ff` run again on commit 86abe00 after the first timed out, each named in its first line. On them `signoff sim signoff/rudi.toml logic_bench --corner tt` gave failures = 0, cases_run = 28 and reset_unknown_outputs = 0. On the files before the start-path records, `tests/faults/cdr_phase_sign.patch` applied to a copy made the same bench give failures = 18. The two plots have not been made from them yet.
 
