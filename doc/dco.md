@@ -318,10 +318,12 @@ A run that starts the ring begins from an operating point with the bias and CTLE
 
 ### The dco testbench
 
-`signoff sim signoff/rudi.toml dco --corner tt` runs two decks:
+`signoff sim signoff/rudi.toml dco --corner tt` runs only what its rows read, in two decks:
 
-1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block before its analyses, which ngspice applies to every analysis that follows. It starts the ring at band 7, code 512, for the frequency that chooses the bands, and reads the DAC current of band 7 with the ring held from the operating point of that start. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
-2. `dco_table` at the corner temperature. It starts the ring at code 512 of the band nearest 500 MHz (the best band), then measures codes 0 and 1023 of the second band near 500 MHz, codes 0 and 1023 of the best band, and the carries 255 to 256, 767 to 768 and 511 to 512 of that band. Last, the supply steps by 10 mV within the run, with a 1 ns ramp, at code 512. A new band settles for 12 ns. A jump within the band (to code 1023 and to the lower code of each carry) settles for 16 ns, the upper code of a carry, one code away, for 8 ns, and the supply step for 12 ns. Each window is 4.5 ns (5 ns at code 0), and its frequency is the one period that best fits the rising edges of the four data clocks, each clock with its own offset (`rudi_measure phase-frequency`), so the fixed skew between the clocks does not bias it. A window then holds at least one period of every clock down to 460 MHz (400 MHz at code 0). Two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one at the corner temperature with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). Both end at 28 ns, before the step. Both supply changes move the analog rail vdd_a only, and the kit buffers that drive the logic inputs stay on the corner's supply.
+1. `dco_temp`, 10 °C from the corner toward the middle of the range (35 °C at tt, 95 °C at ss, 10 °C at ff). The corner header sets the temperature with `.temp`, so the deck sets the other temperature with `option temp=...` in its control block. It starts the ring at band 7, code 512, for the frequency that chooses the band, and reads the DAC current of band 7 with the ring held from the operating point of that start. A second transient, back at the corner temperature with every band and code input altered to 0, starts band 0 at code 0 from its own operating point.
+2. `dco_slopes` at the corner temperature starts the ring at code 512 of the band nearest 500 MHz (the best band), and two more transients in the same deck repeat the start, each from its own operating point: one 10 °C away, and one with the DC value of the supply source altered to 10 mV above the corner's (`alter vdd_a dc = ...`). All three end at 28 ns. The supply change moves the analog rail vdd_a only.
+
+The band ends, the major carries and a supply step within one run are no longer in the CI bench. `make dco_carries` runs them at tt, ss and ff outside CI (`signoff sim benches/dco_table.toml dco_carries`), with the windows and settling times described under DCO table below, and `make dco_table` runs the full table.
 
 The bands to measure are chosen from that start. The DAC's input diode has 34 − band units, so the current of band b is the held current of band 7 times 27 / (34 − b). The band 7 frequency 10 °C away is scaled to each band by that current to the power 0.75, and the two bands nearest 500 MHz within a factor of 1.2 are taken. DC sweeps of all sixteen bands agreed with the unit ratio within 0.13% at tt, ss and ff (tree 4377ba7), which moves the estimate by less than 0.1%, while the bands lie 2% to 4% apart. This estimate only chooses the bands. Whether a band holds 500 MHz is decided on its measured frequencies at codes 0 and 1023.
 
