@@ -49,8 +49,6 @@ The slicer_offset figures are each the worst of 12 mismatch samples, with the sl
 
 ## CI time
 
-The lane_long, lane_short and link_model benches of one corner share their characterisation (the DCO records, CTLE responses, noise, start path, trim records, SLEEP power and the DCO table at trained codes) through a store in `build/characterisation`, keyed on the content of every input, so that a corner is characterised once however many benches need it (see the lane note). `RUDI_STORE=off` turns it off.
-
 Each figure is the CPU time of ngspice and the tools it calls in the CI run of commit 939472f, one thread a run. Each lane bench counts only the pieces it made itself. Per corner, lane_long and link_model together took 2524 s at tt, 1940 s at ss and 2882 s at ff, and lane_short took 1827 s at tt. dco took 549, 473 and 616 s at tt, ss and ff, sleep 240, 231 and 296 s, and start_model 97, 91 and 100 s. slicer_offset takes 15 to 19 CPU minutes for its 36 samples (track runs on a shared machine), logic_bench about 30 s after the Verilator build, and ctle_ac and channels under a minute. With the three faults (start_model at three corners, ctle_ac and logic_bench again) that is about 222 CPU minutes against the 150 planned, so the budget stays open. With the present decks the runs that the rows judge take about 138 CPU minutes alone, and `signoff/pending` gives the breakdown (`ci_cpu_time`).
 
 `.ci/run` on a clean clone of commit 939472f, with an empty HOME, took about 60 minutes on 8 cores and ended in SIGNOFF OPEN with exit 0. The spec check failed only on its pending rows, the five flow rows (27 of 32 items passed), and the three faults were caught.
@@ -68,7 +66,7 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | `make lane` | runs `lane_long` at tt |
 | `make params` | runs `link_model` at tt, ss and ff and writes the model's parameter files `model/params/*.txt` |
 | `make lane_sleep` | runs the trained `lane_long` at tt started from SLEEP, outside CI |
-| `make dco_table`, `make crossed`, `make ring_stop` | the full DCO table, the crossed-corner runs, and the ring stopped at eight phases at tt, ss and ff, outside CI |
+| `make dco_table`, `make dco_carries`, `make crossed`, `make ring_stop` | the full DCO table, the band ends and major carries, the crossed-corner runs, and the ring stopped at eight phases at tt, ss and ff, outside CI |
 | `make slicer-offset`, `make ctle-offset`, `make slicer-trim`, `make lane-offset`, `make offset-record` | the offset runs, outside CI |
 | `make plots`, `make model-plots` | the plots of the documents (need matplotlib) |
 
