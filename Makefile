@@ -15,7 +15,7 @@ LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 START_MODEL_SOURCES := model/link_params.cpp model/start_model.cpp
 START_MODEL_HEADERS := $(START_MODEL_SOURCES:.cpp=.h)
 
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep crossed ring_stop
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep crossed ring_stop ring-timing
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/test_start_model $(BIN)/test_pulse_width $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
@@ -169,6 +169,18 @@ ring_stop: all
 	for corner in tt ss ff; do \
 	  echo "ring_stop $$corner:"; grep -h " = \|FAIL" build/ring_stop/$$corner/spec/ring_stop/$$corner/command.log || status=1; \
 	done; exit $$status
+
+# lane copies at trapezoidal 10 ps against the Gear 20 ps lane runs at tt, outside CI
+RING_TIMING_LONG ?= build/conv/gear_long/spec/lane_long/tt
+RING_TIMING_SHORT ?= build/conv/gear_short/spec/lane_short/tt
+RING_TIMING_OUT := build/ring_timing
+
+ring-timing: all
+	python3 tests/ring_timing_test.py
+	python3 benches/ring_timing.py lane --run $(RING_TIMING_LONG) --out $(RING_TIMING_OUT)/long \
+	  --settings gear:20,trap:10 --jobs 2
+	python3 benches/ring_timing.py lane --run $(RING_TIMING_SHORT) --out $(RING_TIMING_OUT)/short \
+	  --settings gear:20,trap:10 --jobs 2
 
 # whole sign-off, then the open items
 check: all test rtl
