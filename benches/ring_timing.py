@@ -17,9 +17,10 @@ SLICERS = ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3")
 METHODS = {"gear": "gear", "trap": "trap"}
 MAX_JOBS = 4
 
-# The slicer integrates its input over a short aperture after the clock edge, so an input counts as contrary
-# only if it stays on the other side of zero from 20 ps before to 40 ps after the edge.
-APERTURE = (20e-12, 40e-12)
+# The slicer decides on its input a little after the clock edge. The delay is fitted as the one, from -20 to
+# 60 ps in 2 ps steps, at which the fewest decisions disagree with the input's sign.
+APERTURE_DELAYS = np.arange(-20, 61, 2) * 1e-12
+SMALL_INPUT = 10e-3
 
 # ring period read over the last part of each run
 LANE_PERIOD_SPAN = 40e-9
@@ -150,18 +151,24 @@ def decisions(time, clock, output, threshold):
     return edges[:-1], (levels > threshold).astype(int)
 
 
-# how far the input stayed against each decision over the aperture, positive when contrary throughout
-def contrary_margins(time, wave, edges, bits):
-    margins = np.empty(len(edges))
-    for k, (edge, bit) in enumerate(zip(edges, bits)):
-        start, end = edge - APERTURE[0], edge + APERTURE[1]
-        if start < time[0] or end > time[-1]:
-            raise TimingError(f"the clock edge at {edge:.4g} s lies outside the input wave")
-        inside = wave[(time > start) & (time < end)]
-        values = np.concatenate([np.interp([start, end], time, wave), inside])
-        sign = 1.0 if bit else -1.0
-        margins[k] = np.min(-sign * values)
-    return margins
+# decisions against the sign of the input at the fitted delay after each edge, and the largest input among them
+def aperture_fit(time, wave, slicers):
+    best = None
+    for delay in APERTURE_DELAYS:
+        wrong, largest = 0, 0.0
+        for edges, bits in slicers:
+            if len(edges) and (edges[0] + delay < time[0] or edges[-1] + delay > time[-1]):
+                raise TimingError(f"a clock edge {delay * 1e12:+.0f} ps lies outside the input wave")
+            values = np.interp(edges + delay, time, wave)
+            against = (values > 0) != (bits == 1)
+            wrong += int(np.count_nonzero(against))
+            if against.any():
+                largest = max(largest, float(np.abs(values[against]).max()))
+        if best is None or (wrong, largest) < best[:2]:
+            best = (wrong, largest, delay)
+    small = sum(int(np.count_nonzero(np.abs(np.interp(edges + best[2], time, wave)) < SMALL_INPUT))
+                for edges, _ in slicers)
+    return best[2], best[0], best[1], small
 
 
 def count_differences(first, second):
@@ -225,6 +232,23 @@ def prepare(run, deck_name, folder, method, step, tstop, extra_writes):
     text, tstop = rewrite_deck(text, method, step, tstop, extra_writes)
     with open(os.path.join(folder, deck_name), "w") as handle:
         handle.write(text)
+    return text, tstop
+
+
+# an earlier copy, which must hold this setting and a finished run
+def read_copy(run, folder, method, step):
+    path = os.path.join(folder, "lane.sp")
+    if not os.path.exists(path):
+        raise TimingError(f"{path} is missing")
+    with open(path) as handle:
+        text = handle.read()
+    with open(os.path.join(run, "lane.sp")) as handle:
+        expected, tstop = rewrite_deck(handle.read(), method, step, None, EXTRA_WRITES)
+    if text != expected.replace(os.path.abspath(run), os.path.abspath(folder)):
+        raise TimingError(f"{path} is not the copy of {run} at {method} {step * 1e12:g} ps")
+    failure = check_run(folder, LANE_OUTPUTS, 0)
+    if failure:
+        raise TimingError(failure)
     return text, tstop
 
 
@@ -339,12 +363,19 @@ def lane(arguments, tools):
     runs, tstops, vdd = [], {}, None
     for (method, step), name in zip(settings, names):
         folder = os.path.join(out, name)
-        text, tstops[name] = prepare(run, "lane.sp", folder, method, step, None, EXTRA_WRITES)
+        if arguments.measure_only:
+            text, tstops[name] = read_copy(run, folder, method, step)
+        else:
+            text, tstops[name] = prepare(run, "lane.sp", folder, method, step, None, EXTRA_WRITES)
         vdd = header_vdd(text)
         if abs(rise_time(text, "arm") - ARM_TIME) > 1e-12:
             raise TimingError(f"{run} is not a lane run started with the bias settled (arm at {ARM_TIME:g} s)")
         runs.append((folder, "lane.sp", LANE_OUTPUTS))
-    spent = simulate(runs, arguments.jobs)
+    if arguments.measure_only:
+        log("measuring the copies of an earlier call, so no CPU time is known")
+        spent = {folder: float("nan") for folder, _, _ in runs}
+    else:
+        spent = simulate(runs, arguments.jobs)
 
     # original run's received bits
     tools.measure(run, "words", "--clock", "words_clock.txt", "--data", "words_data.txt",
@@ -358,8 +389,8 @@ def lane(arguments, tools):
         figures = lane_figures(tools, folder, sent, tstops[name], vdd)
         slicers = slicer_decisions(folder, vdd)
         time, wave = read_wave(os.path.join(folder, "eye.txt"), 1)
-        margins = np.concatenate([contrary_margins(time, wave[:, 0], *slicers[slicer]) for slicer in SLICERS])
-        results[name] = (figures, slicers, read_bits(os.path.join(folder, "received_bits.txt")), margins)
+        aperture = aperture_fit(time, wave[:, 0], [slicers[slicer] for slicer in SLICERS])
+        results[name] = (figures, slicers, read_bits(os.path.join(folder, "received_bits.txt")))
 
         log(f"{name}:")
         for key, value in figures.items():
@@ -368,8 +399,11 @@ def lane(arguments, tools):
         figure(f"{name}.cpu_s", f"{spent[folder]:.0f}")
         figure(f"{name}.simulated_ui", int(round((tstops[name] - IDLE) / UI)))
         figure(f"{name}.bits_received", len(results[name][2]))
-        figure(f"{name}.largest_contrary_input_mv", f"{margins.max() * 1e3:.2f}")
-        figure(f"{name}.decisions", len(margins))
+        figure(f"{name}.decisions", sum(len(slicers[slicer][1]) for slicer in SLICERS))
+        figure(f"{name}.aperture_delay_ps", f"{aperture[0] * 1e12:.0f}")
+        figure(f"{name}.decisions_against_input", aperture[1])
+        figure(f"{name}.largest_input_against_mv", f"{aperture[2] * 1e3:.2f}")
+        figure(f"{name}.decisions_below_{SMALL_INPUT * 1e3:g}mv", aperture[3])
         differ, common, extra = count_differences(results[name][2], original)
         log(f"{name}: {differ} of {common} received bits differ from the original run, {extra:+d} bits in length")
         figure(f"{name}.received_bits_differing_from_original", differ)
@@ -377,7 +411,7 @@ def lane(arguments, tools):
     # against the reference copy
     reference = names[0]
     for name in names[1:]:
-        figures, slicers, received, _ = results[name]
+        figures, slicers, received = results[name]
         differ, common, extra = count_differences(received, results[reference][2])
         figure(f"{name}.received_bits_differing", differ)
         log(f"{name}: {differ} of {common} received bits differ from {reference}, {extra:+d} bits in length")
@@ -459,6 +493,8 @@ def main():
     commands = parser.add_subparsers(dest="command", required=True)
     lane_parser = commands.add_parser("lane", help="copies of a finished lane run")
     lane_parser.add_argument("--run", required=True, help="lane run folder with lane.sp and tx_lane")
+    lane_parser.add_argument("--measure-only", action="store_true",
+                             help="measure the finished copies in --out again without running ngspice")
     start_parser = commands.add_parser("start", help="copies of a start-path deck")
     start_parser.add_argument("--deck", required=True, help="start-path deck in its run folder")
     start_parser.add_argument("--tstop", type=float, help="shorter stop time, in seconds")

@@ -93,18 +93,31 @@ def test_decisions():
     check(len(found) == 0, "a stopped clock gives no decision")
 
 
-def test_contrary():
-    time = np.linspace(0, 2e-9, 2001)
-    wave = np.where(time < 1e-9, 0.050, -0.012)
-    margins = rt.contrary_margins(time, wave, np.array([0.5e-9, 1.5e-9, 1.5e-9]), np.array([1, 1, 0]))
-    check(abs(margins[0] + 0.050) < 1e-9, "a decision with its input has a negative margin")
-    check(abs(margins[1] - 0.012) < 1e-9, "a 1 on a steady -12 mV input is contrary by 12 mV")
-    check(abs(margins[2] + 0.012) < 1e-9, "a 0 on the same input follows it")
-    edge = np.array([1e-9 - 30e-12])
-    check(rt.contrary_margins(time, wave, edge, np.array([0]))[0] < 0,
-          "an input that crosses within the aperture is not contrary")
-    fails(lambda: rt.contrary_margins(time, wave, np.array([1.99e-9]), np.array([1])),
-          "an edge whose aperture leaves the wave fails")
+def test_aperture():
+    # input of 40 mV amplitude crossing zero every 0.5 ns, decided 24 ps after each edge
+    time = np.linspace(0, 40e-9, 40001)
+    wave = 0.040 * np.sin(2 * np.pi * time / 1e-9 + 0.3)
+    edges = np.arange(1e-9, 39e-9, 0.37e-9)
+    bits = (np.interp(edges + 24e-12, time, wave) > 0).astype(int)
+    delay, wrong, largest, small = rt.aperture_fit(time, wave, [(edges, bits)])
+    check(abs(delay - 24e-12) < 1.5e-12 and wrong == 0, "aperture delay of 24 ps found, every decision with its input")
+    values = np.abs(np.interp(edges + 24e-12, time, wave))
+    check(small == int(np.count_nonzero(values < 0.010)) and small > 0, "decisions on inputs below 10 mV counted")
+
+    # Flip a strong 1 into a 0 and a weaker 0 into a 1, so the larger of the two is reported.
+    flipped = bits.copy()
+    strong = int(np.argmax(np.where(bits == 1, values, 0)))
+    weak = int(np.argmin(np.where((bits == 0) & (values > 0.015), values, 1)))
+    flipped[strong], flipped[weak] = 0, 1
+    for order in ([(edges, flipped)], [(edges[:strong + 1], flipped[:strong + 1]),
+                                       (edges[strong + 1:], flipped[strong + 1:])]):
+        delay, wrong, largest, _ = rt.aperture_fit(time, wave, order)
+        check(wrong == 2 and abs(largest - values[strong]) < 1e-4,
+              f"two decisions against the input, the larger input {values[strong] * 1e3:.1f} mV reported")
+    delay, wrong, largest, _ = rt.aperture_fit(time, wave, [(edges, 1 - bits)])
+    check(wrong > len(bits) // 2, "inverted decisions stay against the input at every delay")
+    fails(lambda: rt.aperture_fit(time, wave, [(np.array([39.99e-9]), np.array([1]))]),
+          "an edge beyond the input wave fails")
 
 
 def test_differences():
@@ -151,7 +164,7 @@ def main():
     test_deck()
     test_edges()
     test_decisions()
-    test_contrary()
+    test_aperture()
     test_differences()
     with tempfile.TemporaryDirectory() as folder:
         test_files(folder)
