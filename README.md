@@ -69,6 +69,7 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | `make params` | runs `link_model` at tt, ss and ff and writes the model's parameter files `model/params/*.txt` |
 | `make lane_sleep` | runs the trained `lane_long` at tt started from SLEEP, outside CI |
 | `make dco_table`, `make crossed`, `make ring_stop` | the full DCO table, the crossed-corner runs, and the ring stopped at eight phases at tt, ss and ff, outside CI |
+| `make ring-timing` | reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps and compares them, outside CI |
 | `make slicer-offset`, `make ctle-offset`, `make slicer-trim`, `make lane-offset`, `make offset-record` | the offset runs, outside CI |
 | `make plots`, `make model-plots` | the plots of the documents (need matplotlib) |
 
@@ -91,5 +92,6 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | doc/measurements.md | the `rudi_measure` tool |
 | doc/crossed_corners.md | the runs at the crossed corners |
 | doc/ring_stop.md | the stop sequence and the ring_stop bench |
+| doc/ring_timing.md | how the integration method and the largest step set the ring's timing in the lane and start-path decks |
 | doc/start_model.md | the start_model bench, which holds the committed parameter files to the transistors |
 | doc/design_review.rst | the review findings and the runs that cover them |

@@ -1,0 +1,44 @@
+# Ring timing in the transistor decks
+
+The ring's period and first edge in a transistor deck are set mainly by the integration method and the largest time step (Notes on the tools and the kit, ngspice). Every deck that times the ring (the lane, the start path, the trained-point frequency runs and start_model) must run trapezoidal integration with a largest step of at most 10 ps. The slicer decks (slicer_offset, slicer_trim, lane_offset) keep Gear integration, because trapezoidal integration gave a lone slicer a false decision memory of more than 10 mV. The lane holds the ring and eight slicers, so its slicer decisions are checked below.
+
+The decks measured here come from commit 8ce81ee, which still ran every deck with Gear at 20 ps. `benches/ring_timing.py` copies a finished deck, changes only the method and the largest step, runs it and compares the figures. `make ring-timing` runs its test (`tests/ring_timing_test.py`), then reruns both Gear lane runs at trapezoidal 10 ps. Every figure is from the schematic at tt.
+
+## Lane
+
+The Gear runs are `signoff sim signoff/rudi.toml lane_long --corner tt --out build/conv/gear_long` and the same for lane_short, on commit 8ce81ee. Both trained band 8 code 580 with every trim 0, and CTLE and start-delay codes 11 and 49 (long) and 5 and 55 (short). The copies are `python3 benches/ring_timing.py lane --run RUN --out build/conv/lane_CHANNEL --settings gear:20,trap:10,gear:10,trap:5` (gear:20,trap:10 on the short channel) on commit 8928ec8, and the decision figures come from `--measure-only` on commit 7abc8d0. Each run covers 159 UI (156 on the short channel) and judges bits 40 to 127.
+
+| Channel, setting | Bits matched of 88 | Eye (mV, UI) | First good UI | Phase at bit 40, 127 (UI) | Ring frequency against trap 5 ps | First ck_d0 against trap 5 ps | Edge decisions differing | CPU |
+|---|---|---|---|---|---|---|---|---|
+| long, Gear 20 ps | 88 | 517.9, 0.92 | 6 | +0.019, +0.000 | −1474 ppm | +26.5 ps | reference | 461 s |
+| long, Gear 10 ps | 88 | 507.4, 0.92 | 6 | −0.030, −0.130 | −559 ppm | +8.9 ps | 54 of 144 | 720 s |
+| long, trap 10 ps | 88 | 509.5, 0.92 | 3 | −0.058, −0.186 | −185 ppm | +3.0 ps | 59 of 144 | 700 s |
+| long, trap 5 ps | 88 | 513.3, 0.91 | 7 | −0.074, −0.217 | 0 | 0 | 63 of 144 | 1166 s |
+| short, Gear 20 ps | 88 | 1080.3, 0.97 | 7 | +0.030, −0.045 | −926 ppm against trap 10 ps | +26.7 ps against trap 10 ps | reference | 451 s |
+| short, trap 10 ps | 88 | 1109.3, 0.97 | 7 | −0.030, −0.156 | | | 49 of 144 | 642 s |
+
+Each Gear 20 ps copy reproduced its original run. The eye height moved by up to 2.7% with the setting and the width by 0.01 UI at most. No data-slicer decision changed in any run. The edge decisions changed because the faster ring moved the clocks by 78 to 130 ps by the end of the run. At the fitted aperture delay (24 to 26 ps after the clock edge) no decision went against the sign of its input, but only 2 to 7 decisions a run saw less than 10 mV, so a memory of a few millivolts is not ruled out.
+
+Note that the codes were trained on Gear records, so the trapezoidal lanes run a ring 900 to 1300 ppm faster than the training assumed, which shows in their phases at bit 127.
+
+## Start-path deck
+
+The deck is the long-channel start path at start-delay code 47 that the lane_long run wrote, cut from 97.06 to 42 ns, about 30 ns after the ring starts. The run is `python3 benches/ring_timing.py start --deck build/conv/gear_long/spec/lane_long/tt/start_long_sd47.sp --tstop 42e-9 --out build/conv/start_sd47 --settings gear:20,trap:20,trap:10,trap:7,trap:5` on commit 8928ec8. The period is fitted over the last 10 ns.
+
+| Setting | First ck_d0 (ns) | Against trap 5 ps | Settled period (ps) | Against trap 5 ps | CPU |
+|---|---|---|---|---|---|
+| Gear 20 ps | 11.94744 | +25.63 ps | 1999.605 | +1431 ppm | 214 s |
+| trap 20 ps | 11.93743 | +15.62 ps | 1997.983 | +619 ppm | 196 s |
+| trap 10 ps | 11.92429 | +2.47 ps | 1997.078 | +165 ppm | 282 s |
+| trap 7 ps | 11.92269 | +0.88 ps | 1996.856 | +54 ppm | 397 s |
+| trap 5 ps | 11.92181 | | 1996.747 | | 540 s |
+
+From 10 ps down the differences fall with the square of the step, which puts trap 5 ps itself about 0.8 ps and 55 ppm from the converged result (an extrapolation, not a run). In the whole receiver the first edge at trap 10 ps is 2.5 to 3 ps late against trap 5 ps, far more than the 0.06 ps that the DCO path gave in the same notes.
+
+## Slicer state before the first clock edge
+
+The clocks are held high until the ring starts, so every slicer evaluates from the operating point, where q is high on all eight slicers of the long lane and six of the short lane, although the idle input is −374 mV (−604 mV). With Gear q holds until the first clock edge. With trapezoidal integration three slicers of the long lane (six at 5 ps) fall near 1 ns, which changed received bits 13 and 14 of the first word and moved first good UI. The judged bits were not affected.
+
+## Not run
+
+Only tt was run, the short channel only at Gear 20 ps and trapezoidal 10 ps, and only one start-path deck. No training or characterisation ran at trapezoidal integration. No error rate is claimed from these short runs.
