@@ -67,4 +67,6 @@ echo "logic_bench: $model_cases model cases with $model_failures failed, $direct
 echo "failures = $((model_failures + directed_failures))"
 echo "cases_run = $((model_cases + directed_cases))"
 echo "reset_unknown_outputs = $unknown"
-times | tail -n 1 | awk '{ split($1, usr, "m"); split($2, sys, "m"); printf "cpu_s = %.0f\n", usr[1] * 60 + usr[2] + sys[1] * 60 + sys[2] }'
+# The CPU time of the children needs the shell's own times, so it is written to a file, not piped
+times > "$work/times.txt"
+tail -n 1 "$work/times.txt" | awk '{ split($1, usr, "m"); split($2, sys, "m"); printf "cpu_s = %.0f\n", usr[1] * 60 + usr[2] + sys[1] * 60 + sys[2] }'
