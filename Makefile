@@ -16,11 +16,7 @@ LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 START_MODEL_SOURCES := model/link_params.cpp model/start_model.cpp
 START_MODEL_HEADERS := $(START_MODEL_SOURCES:.cpp=.h)
 
-<<<<<<< HEAD
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table dco_carries lane_sleep crossed ring_stop
-=======
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table lane_sleep crossed ring_stop ring-timing
->>>>>>> track-conv
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table dco_carries lane_sleep crossed ring_stop ring-timing
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/test_start_model $(BIN)/test_pulse_width $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
