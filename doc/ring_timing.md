@@ -6,7 +6,7 @@ The decks measured here come from commit 8ce81ee, which still ran every deck wit
 
 ## Lane
 
-The Gear runs are `signoff sim signoff/rudi.toml lane_long --corner tt --out build/conv/gear_long` and the same for lane_short, on commit 8ce81ee. Both trained band 8 code 580 with every trim 0, and CTLE and start-delay codes 11 and 49 (long) and 5 and 55 (short). The copies are `python3 benches/ring_timing.py lane --run RUN --out build/conv/lane_CHANNEL --settings gear:20,trap:10,gear:10,trap:5` (gear:20,trap:10 on the short channel) on commit 8928ec8, and the decision figures come from `--measure-only` on commit 7abc8d0. Each run covers 159 UI (156 on the short channel) and judges bits 40 to 127.
+The Gear runs are `signoff sim signoff/rudi.toml lane_long --corner tt --out build/conv/gear_long` and the same for lane_short, on commit 8ce81ee. Both trained band 8 code 580 with every trim 0, and CTLE and start-delay codes 11 and 49 (long) and 5 and 55 (short). The copies are `python3 benches/ring_timing.py lane --run RUN --out build/conv/lane_CHANNEL --settings gear:20,trap:10,gear:10,trap:5` (gear:20,trap:10 on the short channel) on commit 8928ec8, and the decision figures come from `--measure-only` on commit 7abc8d0. Each run covers 159 UI (156 on the short channel) and judges bits 40 to 127. `make ring-timing` on commit 422a3c2 gave the same figures for its two settings, with 462 to 739 s of CPU a run.
 
 | Channel, setting | Bits matched of 88 | Eye (mV, UI) | First good UI | Phase at bit 40, 127 (UI) | Ring frequency against trap 5 ps | First ck_d0 against trap 5 ps | Edge decisions differing | CPU |
 |---|---|---|---|---|---|---|---|---|
