@@ -1,8 +1,6 @@
 # Ring timing in the transistor decks
 
-The ring's period and first edge in a transistor deck are set mainly by the integration method and the largest time step (Notes on the tools and the kit, ngspice). Every deck that times the ring (the lane, the start path, the trained-point frequency runs and start_model) must run trapezoidal integration with a largest step of at most 10 ps. The slicer decks (slicer_offset, slicer_trim, lane_offset) keep Gear integration, because trapezoidal integration gave a lone slicer a false decision memory of more than 10 mV. The lane holds the ring and eight slicers, so its slicer decisions are checked below.
-
-The decks measured here come from commit 8ce81ee, which still ran every deck with Gear at 20 ps. `benches/ring_timing.py` copies a finished deck, changes only the method and the largest step, runs it and compares the figures. `make ring-timing` runs its test (`tests/ring_timing_test.py`), then reruns both Gear lane runs at trapezoidal 10 ps. Every figure is from the schematic at tt.
+The ring's period and first edge in a transistor deck are set mainly by the integration method and the largest time step (Notes on the tools and the kit, ngspice). Every deck that times the ring therefore integrates trapezoidally with a largest step of 10 ps (`RING_METHOD` and `RING_MAXSTEP` in `benches/lane_decks.py`): the lane, the start path, every DCO path deck (the characterisation's records, aim and points, the dco, sleep and ring_stop benches) and start_model. Three kinds of deck keep Gear. The slicer decks (slicer_offset, slicer_trim, lane_offset) keep it because trapezoidal integration gave a lone slicer a false decision memory of more than 10 mV. The CTLE's AC, noise and SLEEP decks time no ring. The sleep bench times its warm-up on a Gear deck of its own, because trapezoidal integration at 10 ps leaves the DAC's slow settling tail wrong (see DAC current during the warm-up). The lane holds the ring and eight slicers, so its slicer decisions are checked below.
 
 ## Lane
 
@@ -42,3 +40,16 @@ The clocks are held high until the ring starts, so every slicer evaluates from t
 ## Not run
 
 Only tt was run, the short channel only at Gear 20 ps and trapezoidal 10 ps, and only one start-path deck. No training or characterisation ran at trapezoidal integration. No error rate is claimed from these short runs.
+
+## DAC current during the warm-up
+
+The sleep bench's wake deck (DCO path, band 7 code 512, enables at 2 ns and arm at 26 ns, tt) was run to 28 ns at three settings on commit f5fee28, and the DAC output current was read against the settled deck's 80.5833 µA. Trapezoidal integration at 2 ps and Gear at 20 ps agree within 0.1 ppm, and trapezoidal integration at 10 ps leaves the tail about 150 ppm off until arm rises, when it snaps to the settled value.
+
+| Setting | iout at 14 ns | at 20 ns | at 24 ns | at 25.5 ns |
+|---|---|---|---|---|
+| trap 2 ps | 80.6265 µA | 80.5851 µA | 80.5835 µA | 80.5834 µA |
+| Gear 20 ps | 80.6258 µA | 80.5851 µA | 80.5835 µA | 80.5834 µA |
+| trap 10 ps | 80.6463 µA | 80.6014 µA | 80.5965 µA | 80.5953 µA |
+
+So at trapezoidal 10 ps the sleep bench read a warm-up of 24.0 ns, the time arm rises, against 15.7 ns on the Gear deck. A trapezoidal run damped with `xmu=0.45` followed the tail as well, but it ran the ring 930 ppm fast and started it 4.9 ps early against trapezoidal 2 ps, and `xmu=0.4` 2080 ppm and 12.8 ps, so damping is no answer for the ring. The sleep bench now reads the warm-up on a Gear deck from SLEEP to the wake edge, and reads the wake's ring against the settled deck on trapezoidal decks. The DCO points of the characterisation start from their own operating points, where the DAC current is settled, and no DCO figure is read during an enable's settling tail.
+
