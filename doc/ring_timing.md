@@ -43,7 +43,7 @@ Only tt was run, the short channel only at Gear 20 ps and trapezoidal 10 ps, and
 
 ## DAC current during the warm-up
 
-The sleep bench's wake deck (DCO path, band 7 code 512, enables at 2 ns and arm at 26 ns, tt) was run to 28 ns at three settings on commit f5fee28, and the DAC output current was read against the settled deck's 80.5833 µA. Trapezoidal integration at 2 ps and Gear at 20 ps agree within 0.1 ppm, and trapezoidal integration at 10 ps leaves the tail about 150 ppm off until arm rises, when it snaps to the settled value.
+The sleep bench's wake deck (DCO path, band 7 code 512, enables at 2 ns and arm at 26 ns, tt) was run to 28 ns at three settings on commit f5fee28, and the DAC output current was read against the settled deck's 80.5833 µA. Trapezoidal integration at 2 ps and Gear at 20 ps agree within 9 ppm at 14 ns and within 1 ppm from 20 ns on, and trapezoidal integration at 10 ps leaves the tail about 150 ppm off until arm rises, when it snaps to the settled value.
 
 | Setting | iout at 14 ns | at 20 ns | at 24 ns | at 25.5 ns |
 |---|---|---|---|---|
