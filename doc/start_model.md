@@ -1,6 +1,6 @@
 # Start model check
 
-The link model places the first ring edge after a wake from the `start_latency` records of the parameter file, which the characterisation measures on the transistors at start-delay codes 32 and 96 and the model interpolates linearly in code. The logic bench trains the Verilated logic on the committed files in model/params, so those files must still describe the circuits. The start_model bench checks this at the one code that matters, the start-delay code that the logic trains on the committed file.
+The link model places the first ring edge after a wake from the `start_latency` records of the parameter file, which the characterisation measures on the transistors at start-delay codes 0, 64 and 127 and the model interpolates linearly in code. The logic bench trains the Verilated logic on the committed files in model/params, so those files must still describe the circuits. The start_model bench checks this at the one code that matters, the start-delay code that the logic trains on the committed file.
 
 ## How the bench works
 
@@ -9,7 +9,7 @@ The bench (benches/start_model.py) runs once at each corner, on the schematics o
 1. It reads model/params/CORNER.txt and prints its first line to the log, which names the run that wrote the file.
 2. It trains the logic on that file for the long channel with `rudi_link train --params model/params/CORNER.txt --channel long` (seed 1), and prints the trained CTLE and start-delay codes.
 3. `rudi_measure start-model` reads the file with the model's own reader and gives the model's start latency at the trained codes, together with the timing of the recorded pulse that places the wake edge in the deck.
-4. It runs the characterisation's end-to-end start-path deck at the trained start-delay code only: the transmitter on the preamble, the long channel, rx_term, the CTLE at the trained code, wakedet, start_delay, the ring and clkbuf up to the slicer clock pins. The DCO runs at the file's first dco record (band B, code 512), which is the point where the start-latency records were measured.
+4. It runs the characterisation's end-to-end start-path deck at the trained start-delay code only: the transmitter on the preamble, the long channel, rx_term, the CTLE at the trained code, wakedet, start_delay, the DAC, the ring, clkbuf and the slicer bank on the real clocks, without retimers. The DCO runs at the file's first dco record, which is the point where the start-latency records were measured.
 5. `rudi_measure start-model --transistors` gives the model's latency less the transistor latency.
 
 The committed files carry the offset spreads of the link model, so the mismatch-free `rudi_lane train` refuses them. On copies with both spreads set to 0 it trains the same codes at all three corners.
