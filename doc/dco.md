@@ -528,3 +528,7 @@ Side by side the three cost 22% (dco), 17% (sleep) and 31% (records piece) less 
 **Released stop latch in the operating point.** With the DC sweeps removed, the operating point of the dco_temp deck at tt landed on the released state of the ring's stop latch (holdg low, p0 high), which the sweeps before it had steered away from. The held DAC current then read 79.33 µA instead of 79.98 µA, and a start from that state is not a start from the held ring. With the held inputs tied, the wake deck at ss found the released latch in SLEEP as well. The ring then ran for about a cycle when iout came up at en, until the stop window set the latch, and the DAC current settled from below, so warmup_ns read 18.70 ns against 19.45 ns (wake_start_error_ps 0.03, wake_freq_error_ppm 5.5). The receiver deck in SLEEP had found the released latch at ss before any of these changes. Every burst ends with the latch set, so every deck now clamps it set with `.ic`, as the lane deck does. The state after power-up is not set by anything, and the first wake after power-up can start from the released latch as in that run.
 
 **Supply step within the run.** The first dco bench and the records deck stepped the supply by 10 mV within their run and compared the windows before and 12 ns after the step. They read 280 to 460 ppm/mV in the dco bench and 78 ppm/mV in the records at tt, while two starts at 1.80 V and 1.81 V give 26 ppm/mV. After the step the period shortens by 1.2% to 1.5% within two cycles and then relaxes slowly. In the records run at tt it was still 0.1% short 20 ns after the step, four times its settled change, and in the dco bench, where the step follows the 511 to 512 carry by 7 ns, it stayed 0.35% short. Both benches now repeat the start in the same deck after `alter vdd_a dc = ...` and compare the same cycles. With both starts held for 110 ns at tt, the figure is 26.05, 26.03 and 26.04 ppm/mV over 20 to 40, 40 to 70 and 70 to 108 ns, and 26.48 ppm/mV over the four cycles after 16 ns that the benches use, so these cycles give the settled figure to about 2%.
+
+**en_clk late in the wake from SLEEP.** The sleep bench raised en_clk with arm, 24 ns after the other enables, while the logic raises it on entering WARMUP with the bias. The wake deck now raises it with the other enables, so the clock buffers and the start-delay line warm up as they do in the lane.
+
+**Warm-up read at trapezoidal 10 ps.** With every DCO path deck moved to trapezoidal integration at 10 ps, the sleep bench read a warm-up of 24.0 ns at tt, the time arm rises, because that setting leaves the DAC current's slow tail about 150 ppm off (see Ring timing in the transistor decks). The warm-up is now read on a Gear deck of its own from SLEEP to the wake edge, which gave 15.7 ns at tt and agrees with trapezoidal integration at 2 ps.
