@@ -365,3 +365,102 @@ covered as follows.
    * - S3
      - ``logic_bench`` case ``fire_before_timeout`` and the directed
        testbench ``stop_race_tb``.
+
+Review of the wake, logic and model landing
+-------------------------------------------
+
+The landing that brought the wake from SLEEP, the logic and the link model was
+read again with its CI run. The findings below on CI's cost, the model and the
+training are covered as follows. W1 to W5, G1 to G5 and P2 to P4 belong to the
+repairs of the ring, the bias and the logic, which come later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 36 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - major
+     - The lane benches of a corner shared their characterisation through a
+       content-keyed store, against the rule that benches share no results,
+       and without it the training rounds on transistors cost about 3000 CPU s
+       a bench.
+     - The store is gone. Each lane bench characterises its corner once, in
+       one pass with no training rounds on transistors, on decks smaller than
+       the receiver, and every deck that times the ring integrates
+       trapezoidally at 10 ps. The dco and sleep benches run only what their
+       rows read.
+     - Each command bench prints ``cpu_s``, and the README's CI paragraph
+       gives them from the clean-clone CI run. The budget of 150 CPU minutes
+       is still missed (``ci_cpu_time``).
+   * - M1
+     - major
+     - The model's sampling phase took the start path and the ring's first
+       cycles from a run at the lane's own codes, so the row checked
+       consistency rather than prediction.
+     - The start path runs at start-delay codes 0, 64 and 127, fixed and never
+       chosen by the training, and the model interpolates. The DCO points come
+       from their own starts on the DCO path, and the ring's first cycles from
+       the start path at code 64.
+     - ``model_phase_error_ui`` of lane_long at every corner and lane_short at
+       tt. On the run at tt of commit 849c8e6 the lane trained start-delay
+       code 49 and the model predicted its phase within 0.006 UI.
+   * - M2
+     - major
+     - A doubled injected sinusoid and a flipped sign of the recorded phase
+       passed every case of ``test_link``.
+     - ``test_link`` case ``jitter_sinusoid_at_sampling_instants`` checks a
+       known sinusoid's amplitude, sign and phase at known sampling instants on
+       a fixed logic.
+     - ``make test``. The doubled sinusoid, the swapped phase difference and
+       the swapped displacement were each applied to a scratch copy of
+       ``model/link_sim.cpp``, and the case failed on each.
+   * - M3
+     - minor
+     - The tolerance was judged only after bit 2000 of a settled loop.
+     - ``jtol_burst_1mhz_uipp`` judges bits 40 to 1999 of 2000-bit bursts from
+       the held codes after a wake, worst of 16 jitter phases, with the trained
+       codes loaded before every burst, and the project row
+       ``jtol_burst_1mhz`` holds it to at least 0.3 UIpp at every corner.
+     - lane_long at every corner.
+   * - M4
+     - minor
+     - The 1e-12 estimate came from about 4000 phase samples, and the search
+       assumed a pass and fail monotonic in amplitude.
+     - Each settled point judges 100,000 bits, 50 jitter periods, and two more
+       points above the edge are run. A pass above a failure is counted in
+       ``jtol_passes_above_failure`` and never raises the figure. The method is
+       printed beside the figures.
+     - lane_long (``jtol_bits_simulated`` and the ``# method:`` lines in its
+       log), and the amplitude-search cases of ``test_link``.
+   * - M5
+     - minor
+     - The burst energy counted a fixed awake time while the logic keeps
+       ``en_bias`` high about 130 ns after the sleep request.
+     - ``rudi_link burst`` times ``en_bias`` on the Verilated logic over one
+       burst from SLEEP, and lane_long gives it its lane's own power.
+     - lane_long (``burst_energy_ratio``, ``awake_ns``) and ``test_link``
+       case ``tool_burst_awake_time``.
+   * - P1
+     - major
+     - A second FREQ and the training bursts moved the held code to codes
+       whose frequency was never measured.
+     - A frequency-only training, an aim at the code that holds 500 MHz, the
+       points within two codes of it each from its own start, a second
+       frequency-only training that must end on a point, and the full training
+       from that code with FREQ cancelled. The bench fails when the held code
+       leaves the points.
+     - lane_long and lane_short print ``freq_dco_code``, ``dco_code_min`` and
+       ``dco_code_max``.
+   * - P5
+     - major
+     - link_model and lane_long each characterised every corner, and the
+       locked rows read link_model.
+     - lane_long prints the jitter tolerance and the burst energy from its own
+       characterisation, link_model serves ``make params`` only, and the
+       dco bench's carries and the full table are make targets.
+     - The locked rows ``jtol_1mhz`` and ``burst_energy_ratio`` read lane_long.
