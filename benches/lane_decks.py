@@ -150,9 +150,9 @@ class Deck:
             handle.write("\n".join(self.lines) + "\n")
 
 
-def lane_deck(setup, channel, codes, tstop, writes, timing):
-    """The transmitter, a channel and the whole analog top."""
-    deck = Deck(f"RUDI lane, {channel} channel", setup)
+def transmitter_and_supplies(deck, channel):
+    """The bench transmitter, a channel and one supply for each block of the top."""
+    setup = deck.setup
     deck.add(f".include {setup['tx']}",
              f".include {setup['channel']}",
              "")
@@ -166,6 +166,12 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
     for name in SUPPLIES:
         deck.add(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
     deck.add("")
+
+
+def lane_deck(setup, channel, codes, tstop, writes, timing):
+    """The transmitter, a channel and the whole analog top."""
+    deck = Deck(f"RUDI lane, {channel} channel", setup)
+    transmitter_and_supplies(deck, channel)
 
     deck.add("* sequenced controls")
     enables = timing.get("enables", 0)
@@ -217,19 +223,7 @@ def start_path_deck(setup, channel, codes, runs, timing):
     runs holds (sd_code, tstop, writes) of each start, in one ngspice run, each from its own operating point.
     """
     deck = Deck(f"RUDI start path, {channel} channel", setup)
-    deck.add(f".include {setup['tx']}",
-             f".include {setup['channel']}",
-             "")
-
-    deck.add("* transmitter and channel",
-             "Xtx txp txn 0 tx",
-             f"Xchannel txp txn rxp rxn 0 {CHANNELS[channel]}",
-             "")
-
-    deck.add("* block supplies")
-    for name in SUPPLIES:
-        deck.add(f"Vdd_{name} vdd_{name} 0 {{vdd}}")
-    deck.add("")
+    transmitter_and_supplies(deck, channel)
 
     deck.add("* sequenced controls, the start-delay code set by alter")
     deck.logic_step("en_bias", 0)
