@@ -50,11 +50,11 @@ def main():
 
     # Find the wave and the bits sent
     wave_file = arguments.run / "eye.txt"
-    sent_files = sorted(arguments.run.rglob("sent_bits.txt"))
+    sent_files = [arguments.run / "tx_lane" / "sent_bits.txt"]
     if not wave_file.is_file():
         fail(f"{wave_file} is missing")
-    if not sent_files:
-        fail(f"no sent_bits.txt below {arguments.run}")
+    if not sent_files[0].is_file():
+        fail(f"{sent_files[0]} is missing")
     print(f"plot_eye: reading {wave_file}", flush=True)
     data = np.loadtxt(wave_file)
     if data.ndim != 2 or data.shape[1] < 2:
