@@ -500,7 +500,7 @@ class Characterisation:
         centre, measured = self.aim(band, code)
         self.costs["aim"] = cpu_seconds() - before
 
-        # every code near 500 MHz, the start path and the CTLE transient, at once
+        # every code near 500 MHz and the start path, at once
         before = cpu_seconds()
         near, run = self.parallel(lambda: self.points(band, centre), lambda: self.start_path(band, centre))
         measured.update(near)
@@ -528,8 +528,7 @@ class Characterisation:
         values = self.train(model_params if self.mismatch else params, "--dco-band", band, "--dco-code", code)
         trained = trained_codes(values)
         self.costs["training"] = cpu_seconds() - before
-        reached = (int(values.get("dco_code_min", trained["dco_code"])),
-                   int(values.get("dco_code_max", trained["dco_code"])))
+        reached = (int(values["dco_code_min"]), int(values["dco_code_max"]))
         self.log(f"trained: ctle {trained['ctle_code']}, band {trained['dco_band']} code {trained['dco_code']}, "
                  f"start delay {trained['sd_code']}, trims {' '.join(map(str, trained['trims']))}; the held code "
                  f"took {reached[0]} to {reached[1]}")
