@@ -395,8 +395,10 @@ repairs of the ring, the bias and the logic, which come later.
        trapezoidally at 10 ps. The dco and sleep benches run only what their
        rows read.
      - Each command bench prints ``cpu_s``, and the README's CI paragraph
-       gives them from the clean-clone CI run. The budget of 150 CPU minutes
-       is still missed (``ci_cpu_time``).
+       gives them from the clean-clone CI run of commit 13b039a: about 230 CPU
+       minutes in all and 49 minutes on 8 cores, with each lane bench about
+       40 CPU minutes, so the budget of 150 is still missed
+       (``ci_cpu_time``).
    * - M1
      - major
      - The model's sampling phase took the start path and the ring's first
@@ -407,8 +409,9 @@ repairs of the ring, the bias and the logic, which come later.
        from their own starts on the DCO path, and the ring's first cycles from
        the start path at code 64.
      - ``model_phase_error_ui`` of lane_long at every corner and lane_short at
-       tt. On the run at tt of commit 849c8e6 the lane trained start-delay
-       code 49 and the model predicted its phase within 0.006 UI.
+       tt. In the CI run of commit 13b039a the lanes trained start-delay codes
+       49, 61 and 57 at tt, ss and ff (53 on the short channel), and the model
+       predicted their phase within 0.006, 0.003 and 0.005 UI (0.016 UI).
    * - M2
      - major
      - A doubled injected sinusoid and a flipped sign of the recorded phase
@@ -426,7 +429,9 @@ repairs of the ring, the bias and the logic, which come later.
        the held codes after a wake, worst of 16 jitter phases, with the trained
        codes loaded before every burst, and the project row
        ``jtol_burst_1mhz`` holds it to at least 0.3 UIpp at every corner.
-     - lane_long at every corner.
+     - lane_long at every corner: 0.525, 0.500 and 0.550 UIpp at tt, ss and
+       ff in the CI run of commit 13b039a (model estimates with 0.02 UI rms
+       random jitter), beside 0.825, 0.775 and 0.875 UIpp settled.
    * - M4
      - minor
      - The 1e-12 estimate came from about 4000 phase samples, and the search
@@ -444,7 +449,9 @@ repairs of the ring, the bias and the logic, which come later.
      - ``rudi_link burst`` times ``en_bias`` on the Verilated logic over one
        burst from SLEEP, and lane_long gives it its lane's own power.
      - lane_long (``burst_energy_ratio``, ``awake_ns``) and ``test_link``
-       case ``tool_burst_awake_time``.
+       case ``tool_burst_awake_time``. In the CI run of commit 13b039a the
+       logic kept ``en_bias`` high for 1208 to 1216 ns around a burst, and the
+       ratio was 1.96 to 1.97.
    * - P1
      - major
      - A second FREQ and the training bursts moved the held code to codes
@@ -455,7 +462,9 @@ repairs of the ring, the bias and the logic, which come later.
        from that code with FREQ cancelled. The bench fails when the held code
        leaves the points.
      - lane_long and lane_short print ``freq_dco_code``, ``dco_code_min`` and
-       ``dco_code_max``.
+       ``dco_code_max``. In the CI run of commit 13b039a the held code stayed
+       at 574 at tt, moved from 536 to 535 and back at ss and stayed at 519 at
+       ff, each a measured point.
    * - P5
      - major
      - link_model and lane_long each characterised every corner, and the

@@ -15,7 +15,7 @@ Every figure below is from ngspice on the schematic, with junction areas and est
 
 The wake from SLEEP is shown by the sleep bench at tt, ss and ff, and by the trained lane_long at tt started from SLEEP, which matched 88 of 88 bits with an eye of 517.3 mV and 0.92 UI and 3.220 pJ/bit (`make lane_sleep` on the blocks and benches of commit a607be4, see the lane note).
 
-The figures come from the CI run of commit 939472f (`.ci/run` on a clean clone, which runs `signoff run signoff/rudi.toml`). The link_model runs of `make params` on the blocks and benches of commit a607be4, which wrote the committed parameter files, gave the same jitter tolerance and burst energy.
+The figures come from the CI run of commit 13b039a (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/rudi.toml`). The committed parameter files in `model/params` were written by `make params` (link_model at tt, ss and ff) on the benches of commit 849c8e6, which characterise as that CI run does.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -25,33 +25,35 @@ The figures come from the CI run of commit 939472f (`.ci/run` on a clean clone, 
 | CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac |
 | PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 | 88 | 88 | lane_long |
 | PRBS7 bits 40 to 127 matched, short channel | 88 bits at tt | 88 | | | lane_short |
-| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 6 | 7 | 6 | lane_long |
-| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 517.9 mV, 0.92 UI | 768.2 mV, 0.90 UI | 382.9 mV, 0.90 UI | lane_long |
-| Model eye against the lane, height and width | at most 20% | 2.5%, 0.0% | 5.0%, 1.1% | 1.3%, 1.1% | lane_long (model against schematic) |
-| Model sampling phase against the lane at bits 40 and 127 | at most 0.04 UI | 0.026 UI | 0.004 UI | 0.020 UI | lane_long |
-| Same on the short channel | at most 0.04 UI at tt | 0.027 UI | | | lane_short |
-| Start latency of the committed parameter file against the transistors | at most 10 ps | 2.02 ps | 0.00 ps | 5.07 ps | start_model (model against schematic) |
-| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.22 pJ/bit | 2.93 pJ/bit | 3.93 pJ/bit | lane_long |
+| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 7 | 9 | 6 | lane_long |
+| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 514.9 mV, 0.92 UI | 706.7 mV, 0.90 UI | 376.6 mV, 0.90 UI | lane_long |
+| Model eye against the lane, height and width | at most 20% | 1.9%, 0.0% | 4.4%, 0.0% | 0.3%, 2.2% | lane_long (model against schematic) |
+| Model sampling phase against the lane at bits 40 and 127, predicted | at most 0.04 UI | 0.006 UI | 0.003 UI | 0.005 UI | lane_long |
+| Same on the short channel | at most 0.04 UI at tt | 0.016 UI | | | lane_short |
+| Start latency of the committed parameter file against the transistors | at most 10 ps | 1.35 ps | 0.37 ps | 2.29 ps | start_model (model against schematic) |
+| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.21 pJ/bit | 2.93 pJ/bit | 3.92 pJ/bit | lane_long |
 | Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.05 mV | 2.95 mV | 2.29 mV | slicer_offset |
 | Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset |
-| Sleep power with the codes held | at most 0.5 mW at tt | 0.049 mW | 0.045 mW | 0.059 mW | sleep |
+| Sleep power with the codes held | at most 0.5 mW at tt | 0.049 mW | | | sleep |
 | Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 15.7 ns | 19.8 ns | 13.2 ns | sleep |
-| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 28.6 ppm | 0.1 ppm | 8.2 ppm | sleep |
-| Start latency from SLEEP against settled | at most 5 ps | 2.11 ps | 0.01 ps | 0.00 ps | sleep |
-| DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 5.95 | 10.22 | 8.23 | dco |
-| Start path temperature slope | at most 2 ps/°C | 0.63 | 1.56 | 1.34 | dco |
-| Band 0, code 0 | oscillates | 344.6 MHz | 316.4 MHz | 400.9 MHz | dco |
-| Jitter tolerance at 1 MHz, ±200 ppm (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.838 UIpp (144000 bits) | 0.738 UIpp (132000 bits) | 0.875 UIpp (144000 bits) | link_model |
-| Energy per bit at 1% utilisation over active (stretch, model on transistor powers) | at most 3 | 1.80 | 1.80 | 1.79 | link_model |
+| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 0.0 ppm | 0.1 ppm | 0.0 ppm | sleep |
+| Start latency from SLEEP against settled | at most 5 ps | 0.00 ps | 0.01 ps | 0.00 ps | sleep |
+| DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 2.96 | 9.48 | 6.96 | dco |
+| Start path temperature slope | at most 2 ps/°C | 0.02 | 1.65 | 1.25 | dco |
+| Band 0, code 0 | oscillates | 344.9 MHz | 316.5 MHz | 401.5 MHz | dco |
+| Jitter tolerance at 1 MHz, ±200 ppm, settled (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.825 UIpp | 0.775 UIpp | 0.875 UIpp | lane_long |
+| The same judged from bit 40 of 1 µs bursts, worst of 16 jitter phases (model estimate) | at least 0.3 UIpp | 0.525 UIpp | 0.500 UIpp | 0.550 UIpp | lane_long |
+| Bits that the model simulated for the two figures | | 3,560,000 | 3,356,000 | 3,560,000 | lane_long |
+| Energy per bit at 1% utilisation over active (stretch, model on the lane's power and the logic's awake time) | at most 3 | 1.96 | 1.97 | 1.96 | lane_long |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench |
 
-The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The dco bench also prints the frequency 12 ns after a 10 mV supply step inside its run, which shows how slowly the bias relaxes after a step. Every open item, with its reason, is in `signoff/pending`.
+The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The model's mismatch spreads, used by its jitter tolerance and by the logic bench, are not simulated in CI: they come from `benches/offset_record.txt`, the committed record of the 12-sample runs of `make slicer-offset ctle-offset offset-record` (see the slicer note). The wake figures of the sleep bench changed from the earlier runs because every DCO path deck now integrates trapezoidally at 10 ps, which times the ring of the wake and the settled deck alike (see Ring timing in the transistor decks). Every open item, with its reason, is in `signoff/pending`.
 
 ## CI time
 
-Each figure is the CPU time of ngspice and the tools it calls in the CI run of commit 939472f, one thread a run. Each lane bench counts only the pieces it made itself. Per corner, lane_long and link_model together took 2524 s at tt, 1940 s at ss and 2882 s at ff, and lane_short took 1827 s at tt. dco took 549, 473 and 616 s at tt, ss and ff, sleep 240, 231 and 296 s, and start_model 97, 91 and 100 s. slicer_offset takes 15 to 19 CPU minutes for its 36 samples (track runs on a shared machine), logic_bench about 30 s after the Verilator build, and ctle_ac and channels under a minute. With the three faults (start_model at three corners, ctle_ac and logic_bench again) that is about 222 CPU minutes against the 150 planned, so the budget stays open. With the present decks the runs that the rows judge take about 138 CPU minutes alone, and `signoff/pending` gives the breakdown (`ci_cpu_time`).
+Each lane bench characterises its own corner, in one pass, and no bench reads what another bench's run wrote. Each command bench prints its own CPU time (`cpu_s`, ngspice and the tools it calls, one thread a run). In the CI run of commit 13b039a, with every bench of the run sharing the 8 cores, lane_long took 2495, 2480 and 2589 s at tt, ss and ff and lane_short 2368 s at tt. Of lane_long at tt, the corner records took 571 s (the DCO survey and records 393 s, the AC responses 89 s), the aim 117 s, the DCO points and the start path 1121 s (the start path alone 757 s), the lane deck 659 s and the model's estimates 25 s. dco took 322, 316 and 344 s, sleep 367, 359 and 382 s, start_model 85, 82 and 95 s, and logic_bench 72 s. The deck benches print no CPU time, and slicer_offset took 15 to 19 CPU minutes in earlier runs. That is about 230 CPU minutes in all, against the 150 planned, and each lane bench takes about 40 CPU minutes against 20, so the budget stays open (`ci_cpu_time`).
 
-`.ci/run` on a clean clone of commit 939472f, with an empty HOME, took about 60 minutes on 8 cores and ended in SIGNOFF OPEN with exit 0. The spec check failed only on its pending rows, the five flow rows (27 of 32 items passed), and the three faults were caught.
+`.ci/run` on that clean clone took 49 minutes on 8 cores, of which signoff's spec check took 38 minutes, and ended in SIGNOFF OPEN with exit 0. The spec check failed only on its pending rows, the five flow rows (28 of 33 items passed), and the three faults were caught.
 
 ## Use
 
