@@ -259,7 +259,9 @@ here is on the schematic.
        The bench now takes the records of the start path at the lane's
        codes. The CI run of commit 939472f gives 0.026, 0.004 and 0.020 UI
        (0.027 UI on the short channel at tt), and start_model gives 2.02,
-       0.00 and 5.07 ps at tt, ss and ff on the committed files.
+       0.00 and 5.07 ps at tt, ss and ff on the committed files. The
+       rows now hold a prediction rather than a run at the lane's codes (see
+       M1 and P1).
    * - L4
      - major
      - Band 0 at tt and band 2 at ss gave no clock.
@@ -310,6 +312,8 @@ here is on the schematic.
        CPU minutes, and the runs that the rows judge take about 138 alone
        with the present decks, so the budget stays open
        (``ci_cpu_time``).
+       The store was later removed because benches share no results (see
+       C1).
    * - H5
      - major
      - start_cal moves one step a burst, so a start path that drifted fast
