@@ -1,7 +1,6 @@
 # Lane and link model benches
 
 import argparse
-import os
 import sys
 
 import lane_decks as decks
