@@ -73,3 +73,21 @@ Each leaf block has a model in `benches/behavioural/` with the same subcircuit n
 - **Ring timing set by the integration.** Gear at a 20 ps largest step ran the ring 1700 ppm slow and 9 ps late against a converged run, and the codes trained on such records left the lane 0.19 UI off at bit 127 once the ring was timed correctly. Every deck that times the ring now integrates trapezoidally at 10 ps (see Ring timing in transistor decks).
 
 ## Results
+
+The CI run of commit 13b039a (`.ci/run` on a clean clone) gave the figures below, each from the transistor schematic except the model's. Each lane compares 88 bits of one burst, so no error rate is claimed.
+
+| Figure | lane_long tt | lane_long ss | lane_long ff | lane_short tt |
+|---|---|---|---|---|
+| Codes (CTLE, band, code, start delay), trims all 0 | 11, 8, 574, 49 | 9, 12, 536, 61 | 12, 3, 519, 57 | 4, 8, 574, 53 |
+| bits_matched, first_good_ui | 88, 7 | 88, 9 | 88, 6 | 88, 6 |
+| Eye at the slicer inputs | 514.9 mV, 0.92 UI | 706.7 mV, 0.90 UI | 376.6 mV, 0.90 UI | 1110.0 mV, 0.96 UI |
+| Model eye error, height and width | 1.9%, 0.0% | 4.4%, 0.0% | 0.3%, 2.2% | 7.8%, 0.0% |
+| Sampling phase at bits 40 and 127, lane | −0.007, −0.007 UI | −0.029, −0.046 UI | −0.010, −0.010 UI | −0.019, −0.023 UI |
+| Sampling phase at bits 40 and 127, model | −0.003, −0.001 UI | −0.026, −0.043 UI | −0.008, −0.004 UI | −0.009, −0.007 UI |
+| model_phase_error_ui | 0.006 | 0.003 | 0.005 | 0.016 |
+| energy_pj_per_bit | 3.209 | 2.928 | 3.923 | 3.225 |
+| jtol_1mhz_uipp, jtol_burst_1mhz_uipp (model) | 0.825, 0.525 | 0.775, 0.500 | 0.875, 0.550 | |
+| burst_energy_ratio (model) | 1.96 | 1.97 | 1.96 | |
+| cpu_s | 2495 | 2480 | 2589 | 2368 |
+
+The eyes at tt, ss and ff are in `doc/plots/eye_long_CORNER.png`, made by `doc/plots/plot_eye.py` from the run folders of that CI run.
