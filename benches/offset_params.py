@@ -35,12 +35,7 @@ def measure(workdir, *arguments):
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise OffsetError(f"rudi_measure {arguments[0]} failed: {result.stderr.strip()}")
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
+    return decks.read_figures(result.stdout)
 
 
 def recorded_values(corner, figure, record=RECORD):
