@@ -399,9 +399,9 @@ repairs of the ring, the bias and the logic, which come later.
        trapezoidally at 10 ps. The dco and sleep benches run only what their
        rows read.
      - Each command bench prints ``cpu_s``, and the README's CI paragraph
-       gives them from the clean-clone CI run of commit 13b039a: about 230 CPU
-       minutes in all and 49 minutes on 8 cores, with each lane bench about
-       40 CPU minutes, so the budget of 150 is still missed
+       gives them from the clean-clone CI run of commit 846f462: about 210 CPU
+       minutes in all and 42 minutes on 8 cores, with each lane bench about
+       37 CPU minutes, so the budget of 150 is still missed
        (``ci_cpu_time``).
    * - M1
      - major

@@ -51,9 +51,9 @@ The slicer_offset figures are each the worst of 12 mismatch samples, with the sl
 
 ## CI time
 
-Each lane bench characterises its own corner, in one pass, and no bench reads what another bench's run wrote. Each command bench prints its own CPU time (`cpu_s`, ngspice and the tools it calls, one thread a run). In the CI run of commit 13b039a, with every bench of the run sharing the 8 cores, lane_long took 2495, 2480 and 2589 s at tt, ss and ff and lane_short 2368 s at tt. Of lane_long at tt, the corner records took 571 s (the DCO survey and records 393 s, the AC responses 89 s), the aim 117 s, the DCO points and the start path 1121 s (the start path alone 757 s), the lane deck 659 s and the model's estimates 25 s. dco took 322, 316 and 344 s, sleep 367, 359 and 382 s, start_model 85, 82 and 95 s, and logic_bench 72 s. The deck benches print no CPU time, and slicer_offset took 15 to 19 CPU minutes in earlier runs. That is about 230 CPU minutes in all, against the 150 planned, and each lane bench takes about 40 CPU minutes against 20, so the budget stays open (`ci_cpu_time`).
+Each lane bench characterises its own corner, in one pass, and no bench reads what another bench's run wrote. Each command bench prints its own CPU time (`cpu_s`, ngspice and the tools it calls, one thread a run). In the CI run of commit 846f462, with every bench of the run sharing the 8 cores, lane_long took 2228, 2214 and 2305 s at tt, ss and ff and lane_short 2139 s at tt. Of lane_long at tt, the corner records took 516 s (the DCO survey and records 365 s, the AC responses 80 s), the aim 100 s, the DCO points and the start path 984 s (the start path alone 660 s), the lane deck 604 s and the model's estimates 22 s. dco took 309, 266 and 264 s, sleep 341, 334 and 355 s, start_model 73, 75 and 85 s, and logic_bench 54 s. The deck benches print no CPU time, and slicer_offset took 15 to 19 CPU minutes in earlier runs. That is about 210 CPU minutes in all, against the 150 planned, and each lane bench takes about 37 CPU minutes against 20, so the budget stays open (`ci_cpu_time`).
 
-`.ci/run` on that clean clone took 49 minutes on 8 cores, of which signoff's spec check took 38 minutes, and ended in SIGNOFF OPEN with exit 0. The spec check failed only on its pending rows, the five flow rows (28 of 33 items passed), and the three faults were caught.
+`.ci/run` on a clean clone of commit 846f462, with an empty HOME, took 42 minutes on 8 cores, of which signoff's spec check took 34 minutes, and ended in SIGNOFF OPEN with exit 0. The spec check failed only on its pending rows, the five flow rows (28 of 33 items passed), and the three faults were caught. Every figure of the results table above was the same in that run as in the run of commit 13b039a.
 
 ## Use
 
