@@ -272,19 +272,11 @@ class Characterisation:
 
     # supply and temperature slopes of f and of the start latency, on the same cycles of three starts
     def slope_records(self, bench, name, other):
-        start = bench.latency(name, reference=f"{name}_other")
-        supply = bench.steady(f"{name}_supply", name)
-        supply_slope = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
-        away = bench.steady(f"{name}_other", name)
-        temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                                   "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
-        latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                                      "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
-                                      "--scale", 1e12)
+        slopes = bench.slopes(name, f"{name}_supply", f"{name}_other", other)
         source = f"three starts of the {name} run on the DCO path, 10 C and 10 mV apart"
-        self.add_scalar("dco_supply_ppm_per_mv", supply_slope["relative_ppm"], source)
-        self.add_scalar("dco_temp_ppm_per_c", temp_slope["relative_ppm"], source)
-        self.add_scalar("start_slope_ps_per_c", latency_slope["slope"], source)
+        self.add_scalar("dco_supply_ppm_per_mv", slopes["supply_slope"]["relative_ppm"], source)
+        self.add_scalar("dco_temp_ppm_per_c", slopes["temp_slope"]["relative_ppm"], source)
+        self.add_scalar("start_slope_ps_per_c", slopes["latency_slope"]["slope"], source)
 
     # the code that holds 500 MHz, from two points of one start near the training's code
     def aim(self, band, code):

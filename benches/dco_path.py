@@ -307,6 +307,21 @@ class PathBench(Workspace):
         return self.measure("slope", "--x", f"{millivolts:g},{millivolts + SUPPLY_STEP * 1e3:g}",
                             "--y", f"{low:.12g},{high:.12g}")
 
+    def slopes(self, reference, supply, away, other):
+        """Supply, temperature and start-latency slopes from a start and its two restarts, 10 mV and 10 C away."""
+        start = self.latency(reference, reference=away)
+        supply_steady = self.steady(supply, reference)
+        away_steady = self.steady(away, reference)
+        return {"start": start, "supply": supply_steady, "away": away_steady,
+                "supply_slope": self.supply_slope(supply_steady["reference_frequency_hz"],
+                                                  supply_steady["frequency_hz"]),
+                "temp_slope": self.measure("slope", "--x", f"{self.temp:g},{other:g}",
+                                           "--y", f"{away_steady['reference_frequency_hz']:.12g},"
+                                                  f"{away_steady['frequency_hz']:.12g}"),
+                "latency_slope": self.measure("slope", "--x", f"{self.temp:g},{other:g}",
+                                              "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
+                                              "--scale", 1e12)}
+
     def alter_supply(self, offset):
         return [f"alter vdd_a dc = {self.vdd + offset:.6g}"]
 
@@ -438,25 +453,18 @@ def band0_figures(bench):
 
 # supply, temperature and start latency on the same cycles of the starts at the best band
 def slope_figures(bench, best, other):
-    supply = bench.steady("supply", "table")
-    settled = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
+    slopes = bench.slopes("table", "supply", "away", other)
+    supply = slopes["supply"]
     log(f"band {best} code {START_CODE}, {STEADY_CYCLES} cycles from {STEADY_AFTER * 1e9:g} ns: "
         f"{supply['reference_frequency_hz'] / 1e6:.4f} MHz at {bench.vdd:g} V, "
         f"{supply['frequency_hz'] / 1e6:.4f} MHz at {bench.vdd + SUPPLY_STEP:g} V")
-    figure("supply_ppm_per_mv", f"{settled['relative_ppm_magnitude']:.2f}")
-
-    away = bench.steady("away", "table")
-    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                               "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
-    figure("temp_ppm_per_c", f"{temp_slope['relative_ppm']:.2f}")
-    start = bench.latency("table", reference="away")
+    figure("supply_ppm_per_mv", f"{slopes['supply_slope']['relative_ppm_magnitude']:.2f}")
+    figure("temp_ppm_per_c", f"{slopes['temp_slope']['relative_ppm']:.2f}")
+    start = slopes["start"]
     log(f"start latency at band {best} code {START_CODE}: {start['latency_s'] * 1e9:.4f} ns at "
         f"{bench.temp:g} C, {start['reference_latency_s'] * 1e9:.4f} ns at {other:g} C")
-    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
-                                  "--scale", 1e12)
     figure("start_latency_ns", f"{start['latency_s'] * 1e9:.4f}")
-    figure("start_slope_ps_per_c", f"{latency_slope['slope_magnitude']:.3f}")
+    figure("start_slope_ps_per_c", f"{slopes['latency_slope']['slope_magnitude']:.3f}")
 
 
 def carries_bench():
@@ -757,15 +765,8 @@ def model_records(band, code, table_bands=None, extra_bands=()):
         else:
             log(f"band {table_band} code {table_code} gives no clock and has no dco record")
 
-    start = bench.latency("records", reference="records_other")
-    supply = bench.steady("records_supply", "records")
-    supply_slope = bench.supply_slope(supply["reference_frequency_hz"], supply["frequency_hz"])
-    away = bench.steady("records_other", "records")
-    temp_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                               "--y", f"{away['reference_frequency_hz']:.12g},{away['frequency_hz']:.12g}")
-    latency_slope = bench.measure("slope", "--x", f"{bench.temp:g},{other:g}",
-                                  "--y", f"{start['latency_s']:.12g},{start['reference_latency_s']:.12g}",
-                                  "--scale", 1e12)
+    slopes = bench.slopes("records", "records_supply", "records_other", other)
+    supply_slope, temp_slope, latency_slope = slopes["supply_slope"], slopes["temp_slope"], slopes["latency_slope"]
 
     records += [f"dco_supply_ppm_per_mv {supply_slope['relative_ppm']:.4g}",
                 f"dco_temp_ppm_per_c {temp_slope['relative_ppm']:.4g}",
