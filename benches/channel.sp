@@ -1,8 +1,9 @@
 * RUDI bench channels
 
 * RLGC section
-* The whole-line values rskin and gdiel are given at 1 GHz. The weights 0.51826 and 0.73294
-* make cells spaced sqrt(10) apart sum to R rising as sqrt(f) and G rising as f. The factors
+* The weights 0.51826 and 0.73294 make cells spaced sqrt(10) apart sum to R rising as sqrt(f)
+* and G rising as f. At 1 GHz the cells realise only 0.930 of rskin and 0.933 of gdiel, so the
+* losses given below are those of this netlist as the channels bench measures them. The factors
 * 1.52391 and 2.5 are the cells' summed inductive and capacitive share at 1 GHz, which is
 * taken out of lline and cline to keep the section at 50 ohm there.
 .subckt channel_section a b vss sections=20 delay=0.2n rdc=1 rskin=10 gdiel=1m

@@ -571,7 +571,7 @@ def load(deck, channel):
     deck.add("Xdet vdd_a 0 outp outn tie_lo tie_lo fire ib_det wakedet",
              decks.wrap(["Xslc vdd_a 0 outp outn"] + ["tie_lo"] * 56 + [f"q{k}" for k in range(8)]
                         + ["slicer_bank"]),
-             "Rdac ib_dac 0 14k $ stands for the DAC's diode input",
+             "Xdac_diode ib_dac ib_dac vdd_a vdd_a sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 $ the DAC's diode input at band 8",
              "Ccw_outp outp 0 22.5f $ 150 um, as in the top",
              "Ccw_outn outn 0 22.5f $ 150 um, as in the top",
              "")

@@ -31,7 +31,7 @@ Xbuf_code0 code0_in 0 0 vlogic vlogic code0 sky130_fd_sc_hd__buf_2
 
 * bias the CTLE and the wake detector
 Xbias vdd 0 tie_hi ib_ctle ib_det ib_dac bias
-Xdac_diode ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stands for the DAC input diode
+Xdac_diode ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 $ the DAC's diode input at band 8
 
 * equalise
 Xctle vdd 0 rxp rxn outp outn tie_hi cal code3 code2 code1 code0 ib_ctle ctle

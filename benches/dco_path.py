@@ -18,7 +18,7 @@ WAKE_CM = 1.45
 WAKE_IDLE = -0.06
 WAKE_HIGH = 0.04
 WAKE_RAMP = 100e-12
-WAKE_SOURCE = 500
+WAKE_SOURCE = 700
 CTLE_CODE = 11
 SD_MID = 64
 SUPPLY_STEP = 0.01
@@ -107,7 +107,9 @@ def path_deck(setup, title, plan):
     deck.add("")
 
     wake = plan.get("wake")
-    deck.add("* wake edge at the wakedet inputs, about the CTLE's output resistance behind it")
+    # Drive the wake edge from the CTLE's 700 ohm output loads into the slicer bank's inputs and wires, so
+    # that the wakedet input edge is as slow as in the lane (about 75 ps) rather than 13 ps.
+    deck.add("* wake edge at the wakedet inputs, the CTLE's output resistance behind it")
     for side, sign in (("p", 1), ("n", -1)):
         idle = WAKE_CM + sign * WAKE_IDLE / 2
         high = WAKE_CM + sign * WAKE_HIGH / 2
@@ -117,7 +119,9 @@ def path_deck(setup, title, plan):
             source = f"pwl(0 {idle:.6g} {wake:.6g} {idle:.6g} {wake + WAKE_RAMP:.6g} {high:.6g})"
         deck.add(f"Vwake{side} wake{side} 0 {source}",
                  f"Rwake{side} wake{side} det{side} {WAKE_SOURCE}",
-                 f"Ccw_det{side} det{side} 0 22.5f $ 150 um, as ctlep and ctlen in the top")
+                 f"Ccw_det{side} det{side} 0 22.5f $ 150 um, as ctlep and ctlen in the top",
+                 f"Ccw_bank{side} det{side} 0 18f $ 120 um, the slicer bank's input wire",
+                 f"Cload_bank{side} det{side} 0 70f $ eight slicer inputs, half evaluating as with the ring held")
     deck.add("")
 
     deck.add("* CTLE as the load on ib_ctle, its inputs at the transmitter's idle common mode",

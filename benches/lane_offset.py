@@ -143,8 +143,7 @@ def offset_deck(setup, code):
              "Vdd_a vdd_a 0 {vdd}",
              "Xterm rxp rxn vcm 0 rx_term",
              "Xbias vdd_a 0 tie_hi ib_ctle ib_det ib_dac bias",
-             "Xdac_diode ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"
-             " $ stands for the DAC input diode",
+             "Xdac_diode ib_dac ib_dac vdd_a vdd_a sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 $ the DAC's diode input at band 8",
              decks.wrap(["Xctle vdd_a 0 rxp rxn ctlep ctlen tie_hi tie_hi"] + decks.tie(decks.code_bits(code, 4))
                         + ["ib_ctle ctle"]),
              "Xdet vdd_a 0 ctlep ctlen tie_lo tie_lo fire ib_det wakedet",
