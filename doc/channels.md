@@ -32,7 +32,7 @@ The models hold no temperature coefficients, so their loss is the same at every 
 
 The bench `channels` (`benches/channels.sp`) drives each channel from 50 Ω a side into 50 Ω a side and prints `long_loss_db` and `short_loss_db`, the loss at 1 GHz as a positive number. You can run it with `signoff sim signoff/rudi.toml channels --corner tt`. The deck also writes its 10 MHz to 5 GHz sweep to `channels_sdd21.dat` in its run folder, which `doc/plots/plot_channels.py` reads.
 
-All figures below come from ngspice on the channel netlist (schematic). The loss at 1 GHz is from `signoff sim ... channels --corner tt`, the other losses are from the sweep of the same deck, and the group delay is from the AC phase around 1 GHz.
+Every figure below comes from ngspice on the channel netlist. The loss at 1 GHz is from `signoff sim ... channels --corner tt` (the same in the CI run of commit 13b039a), the other losses from the sweep of the same deck, and the group delay from the AC phase around 1 GHz.
 
 | Figure | `channel_long` | `channel_short` |
 |---|---|---|
@@ -46,11 +46,11 @@ All figures below come from ngspice on the channel netlist (schematic). The loss
 | Single-bit pulse peak (1 V source, 500 ps) | 204 mV | 400 mV |
 | Pulse peak after the centre of the sent pulse | 2.54 ns | 0.78 ns |
 
-The loss at 1 GHz must be 14.0 to 14.8 dB for the long channel and 4.0 to 4.6 dB for the short channel. The specification's rows ask for at least 14 dB and 4 dB. Note that the group delay rises at low frequency because of the skin cells' internal inductance and the dielectric branches, so the pulse response has a slow tail.
+The loss at 1 GHz must be 14.0 to 14.8 dB for the long channel and 4.0 to 4.6 dB for the short channel. Note that the impedance and the group delay rise below 100 MHz (89 Ω and 3.4 ns at 10 MHz on the long channel), so the pulse response has a slow tail.
 
 ![Sdd21 of both channels](plots/channel_loss.png)
 
-The plot is made by `python3 doc/plots/plot_channels.py` (or `make plots`) from ngspice AC of `benches/channels.sp` on the schematic netlist.
+`make plots` draws it with `doc/plots/plot_channels.py` from the sweep of `benches/channels.sp`.
 
 ## Bench transmitter
 
@@ -71,29 +71,15 @@ python3 benches/tx.py --out-dir DIR --seed N --idle-ns T --bits K [--ui-ps 500] 
 | `--amplitude` | 1.0 | V peak to peak differential into 100 Ω |
 | `--vcm` | 1.2 | common mode in V |
 
-The line idles at 0 (outp below outn). Bits 0 to 15 are 1010101010101010 and bit 16 onwards is PRBS7 (x<sup>7</sup> + x<sup>6</sup> + 1). The generator shifts the XOR of state bits 6 and 5 into bit 0 and sends each new bit, so every PRBS bit from bit 23 on is the XOR of the bits 6 and 7 places earlier. After the last bit the line returns to 0.
-
-Every edge is centred on its UI boundary. The differential zero crossing of the wake edge is therefore at exactly idle-ns, and bit n occupies the interval from idle-ns + n UI to idle-ns + (n+1) UI. The PWL holds one breakpoint pair for each transition. The script exits with status 2 and a message when the seed is negative or gives a zero state, when idle-ns is not longer than half an edge, when the edge is not shorter than the UI, when the amplitude is not positive or when the folder does not exist.
-
-With seed 1, 5 ns of idle and 40 bits into 50 Ω a side, an ngspice transient gives ±500 mV differential, a 1.200 V common mode, the first rising zero crossing at 5.000 ns and the last falling crossing at 25.000 ns.
+The line idles at 0 (outp below outn). Bits 0 to 15 are 1010101010101010 and bit 16 onwards is PRBS7 (x<sup>7</sup> + x<sup>6</sup> + 1), after which the line returns to 0. Every edge is centred on its UI boundary, so the zero crossing of the wake edge is at exactly idle-ns and bit n occupies the interval from idle-ns + n UI to idle-ns + (n+1) UI. The script exits with status 2 on a zero or negative seed state, an idle time not longer than half an edge, an edge not shorter than the UI, an amplitude that is not positive or a missing folder.
 
 ## Pulse test
 
-`tests/channel_pulse.py` runs under `make test`. For each channel it runs an AC sweep (800 points of 25 MHz) and a transient of a 500 ps pulse with 60 ps edges at a 2 ps maximum step, both through 50 Ω a side into 50 Ω a side. It multiplies the AC response by the spectrum of the source pulse and takes the inverse FFT. The peaks must agree within 5 % in amplitude and 20 ps in time. The test also checks that a doubled, halved or 50 ps late prediction is flagged, and that a missing file, a wrong header, a non-numeric or short row, a NaN, a truncated table, an off-grid sweep and a failed ngspice run are rejected. It prints each check and ends with `N passed, M failed`.
+`tests/channel_pulse.py` runs under `make test`. For each channel it compares the inverse FFT of an AC sweep (800 points of 25 MHz), multiplied by the spectrum of a 500 ps pulse with 60 ps edges, with a transient of that pulse at a 2 ps maximum step. The peaks must agree within 5 % in amplitude and 20 ps in time, and a doubled, halved or 50 ps late prediction and malformed or missing inputs must be rejected.
 
 | Channel | Peak | Amplitude error | Time error | Largest difference over 40 ns |
 |---|---|---|---|---|
 | `channel_long` | 203.9 mV at 3.823 ns | +0.23 % | 0.0 ps | 0.27 % of the peak |
 | `channel_short` | 400.2 mV at 2.059 ns | +0.04 % | −0.5 ps | 0.09 % of the peak |
 
-The transient at a 2 ps step follows the AC result over the whole window, so the T line and the ladder are well behaved at that step. The whole test takes about 25 s.
-
-## Simulation cost
-
-The long channel adds about 1040 nodes and 640 inductor currents to a deck, and the short channel about half as many. A 40 ns transient of `channel_long` alone at a 2 ps maximum step takes about 16 s of CPU, so you should expect the long channel to cost about 0.4 s for each simulated nanosecond of a lane run.
-
-## Design notes
-
-**Undefined parameter in the section.** The first `channel_section` wrote `2*pi` in its `.param` lines. The numparam expressions of ngspice 45 do not know `pi`, so every value that depended on it was undefined and the deck stopped. The section now defines `twopi` as a number.
-
-**Dielectric dispersion in a short ladder.** The first cut had a 0.6 ns ladder of 30 sections with dielectric branches from 30 MHz, and it used the plain 50 Ω values for `Lline` and `Cline`. An ABCD calculation of it showed that the branch capacitors added 1.8 times the line capacitance at low frequency and left the ladder at 45 Ω from 1 to 3 GHz. The cause is that the ladder carries the whole loss over a shortened electrical length, which gives it a loss tangent of about 0.35. The ladder was lengthened to 1.0 ns over 40 sections, the dielectric branches start at 100 MHz, and `Lline` and `Cline` are reduced by the cells' share at 1 GHz. The same calculation now gives 50.8 Ω at 1 GHz and 49.8 Ω at 3 GHz. Below 100 MHz the impedance still rises (89 Ω at 10 MHz) and the group delay with it (3.4 ns at 10 MHz), which gives the slow tail of the pulse response.
+The long channel adds about 1040 nodes and 640 inductor currents to a deck, about 0.4 s of CPU for each simulated nanosecond of a lane run at a 2 ps step, and the short channel about half as much.
