@@ -1,6 +1,6 @@
 # Link model
 
-The link model simulates the receiver bit by bit around the real logic. The logic is `rtl/rudi_logic.sv` compiled by Verilator, and the analog side is a few equations fed by a parameter file that the characterisation writes for each corner from the transistor schematics (see Lane bench, Characterisation). The model trains the lane as the logic would on silicon, runs bursts, sleeps and temperature drift, and estimates the jitter tolerance and the energy of a burst. Its eye and sampling phase are measured with the same code as the transistor lane, so the two compare like for like. Every figure of the model is a model figure, exactly as good as its parameter file and the assumptions listed below.
+The link model simulates the receiver bit by bit around the real logic, `rtl/rudi_logic.sv` compiled by Verilator. The analog side is a few equations fed by a parameter file that the characterisation writes for each corner from the transistor schematics (see Lane bench, Characterisation). The model trains the lane, runs bursts, sleeps and temperature drift, and estimates the jitter tolerance and the energy of a burst. Its eye and sampling phase are measured with the same code as the transistor lane. Every figure of the model is a model figure, as good as its parameter file and the assumptions below.
 
 ## Results
 
@@ -18,21 +18,19 @@ The lane figures of the model (eye, sampling phase, jitter tolerance, burst ener
 
 | Command | What it does |
 |---|---|
-| `rudi_link train --params P --channel long [--trace T.csv] [--seed 1]` | Chooses the CTLE code with the highest model eye among those with a start latency, wakes the lane and sends training bursts until STATUS shows `start_done`, then prints the codes, trims and `training_time_us` |
-| `rudi_link train ... --freq-only` | Runs FREQ and then OFFSET up to ARMED, on a file that may lack the start path's records |
+| `rudi_link train --params P --channel long [--seed 1]` | Chooses the CTLE code of the highest model eye, wakes the lane and sends training bursts until STATUS shows `start_done`, then prints the codes and trims |
+| `rudi_link train ... --freq-only` | FREQ and OFFSET only, on a file that may lack the start path's records |
 | `rudi_link train ... --dco-band B --dco-code C` | The whole training without FREQ, from band B and code C |
-| `rudi_lane train --params P --channel long --slicer-offset V [...]` | The same trainings for the transistor lane, on a file without mismatch and with every slicer offset set to V |
-| `rudi_link eye --params P --channel long --ctle-code C --dco-band B --dco-code D --sd-code S [--vdd V] [--temp T]` | Model eye over bits 40 to 127 and the sampling phase of the open-loop ring at bits 40 and 127 |
-| `rudi_link jtol --params P --channel long [--dco-band B --dco-code C] [--points J.csv]` | Trains, then sweeps sinusoidal jitter at 1 MHz at +200 and −200 ppm, settled and in a burst |
-| `rudi_link burst --params P --channel long [--dco-band B --dco-code C] [--power-active W]` | Trains, times the logic's enables over one burst from SLEEP, and gives the energy per bit at 1% utilisation in 1 µs bursts |
+| `rudi_lane train ... --slicer-offset V` | The same trainings for the transistor lane, without mismatch |
+| `rudi_link eye ... --ctle-code C --dco-band B --dco-code D --sd-code S` | Model eye over bits 40 to 127 and the open-loop sampling phase at bits 40 and 127 |
+| `rudi_link jtol ...` | Trains, then sweeps sinusoidal jitter at 1 MHz at ±200 ppm, settled and in a burst |
+| `rudi_link burst ... [--power-active W]` | Trains, times one burst from SLEEP and gives the energy per bit at 1% utilisation |
 
-With `--dco-band` and `--dco-code` the host asks for every calibration, cancels FREQ in CAL_PENDING and writes DCO_BAND and DCO_CODE before the first wake. The training fails if the logic holds other codes when it reaches ARMED, or if the band changes during START. `dco_code_min` and `dco_code_max` are the lowest and highest held DCO_CODE over the START bursts, and `dco_code_run_min` and `dco_code_run_max` the range that the DCO saw while the ring ran. `--power-active` replaces the file's `power_active` (in W).
-
-Progress goes to stderr and figures to stdout as `name = number`, and `# method:` lines say how `jtol` and `burst` made their figures. The tools exit with 2 on a bad argument or parameter file, 3 when a figure can't be made and 1 on an internal error. `make model-plots` runs `train` and `jtol` at tt and draws the training and jitter plots.
+With `--dco-band` and `--dco-code` the host cancels FREQ in CAL_PENDING and writes DCO_BAND and DCO_CODE before the first wake, and the training fails if the logic holds other codes at ARMED. `dco_code_min` and `dco_code_max` are the lowest and highest held DCO_CODE over the START bursts. Figures go to stdout as `name = number`, with `# method:` lines for `jtol` and `burst`. The tools exit with 2 on a bad argument or parameter file, 3 when a figure can't be made and 1 on an internal error. `make model-plots` draws the training and jitter plots at tt.
 
 ## Parameter file
 
-`model/params/CORNER.txt` holds one record a line, and `#` starts a comment. The reader rejects an unknown record, a record given twice, a field that is not a number, and a file that lacks a scalar record, a `start_cycle`, a pulse's baseline, or a `start_crossing` or `ctle_delay` for a code that has a start latency. With `--freq-only` it also takes a file without the start-path records, the drift slopes and the power records, and the ring that FREQ and OFFSET start by force then runs at its settled frequency from the first cycle.
+`model/params/CORNER.txt` holds one record a line, and `#` starts a comment. The reader rejects an unknown, repeated or garbled record and a file that lacks any record that the run needs. With `--freq-only` it also takes a file without the start-path, drift and power records.
 
 | Record | Meaning | Measured by |
 |---|---|---|
@@ -50,41 +48,31 @@ Progress goes to stderr and figures to stdout as `name = number`, and `# method:
 | `start_cycle K RATIO` | Period of ring cycle K (1 to 40) after start over the settled period | `rudi_measure ring-cycles` on the first start |
 | `power_active W`, `power_sleep W`, `warmup S` | Power awake and asleep, warm-up from SLEEP | one ring cycle of the first start, the SLEEP deck, the logic's default of 24 ns |
 
-A scalar record is written under a comment that names its source, and the writer refuses a file while any record is missing.
-
 ## Equations
 
-Time t = 0 is the crossing of a burst's wake edge at the transmitter, and transmitted bit n starts at n·UI_tx, with UI_tx = UI / (1 + p·10⁻⁶) at an offset of p ppm.
+Time t = 0 is the crossing of a burst's wake edge at the transmitter. The slicer input is v(t) = baseline + Σ_n b_n · h(t − d − n·UI_tx), with h the pulse at the CTLE code, d its `ctle_delay` and UI_tx the UI at the transmitter's ppm offset. The burst is 16 UI of 1010, then PRBS7 from state 1.
 
-**Slicer inputs.** v(t) = baseline + Σ_n b_n · h(t − d − n·UI_tx), with h the pulse at the CTLE code, interpolated linearly, and d its `ctle_delay`. The burst is 16 UI of 1010, then PRBS7 from state 1, as the bench transmitter sends with seed 1.
+Slicer k decides 1 when v + o_ctle + o_k + c_k · trim_step + n > 0. o_k and o_ctle are drawn once from their sigmas with a fixed seed, c_k is the signed trim, and n is drawn from slicer_noise_rms for every decision. While `cal` or `en_ctle` is low, v and o_ctle drop out. The wake detector gives fire = force + arm · (detection + fire), and a burst is detected at its start plus `start_crossing`, because the CTLE sits compressed at the steady-0 level and the linear v(t) would cross up to 80 ps sooner.
 
-**Slicers.** Slicer k decides 1 when v(t_s) + o_ctle + o_k + c_k · trim_step + n > 0. o_k is drawn once from N(0, slicer_offset_sigma) and o_ctle from N(0, ctle_offset_sigma) with a fixed seed, c_k is the signed trim (bit 5 set is negative), and n is drawn from N(0, slicer_noise_rms) for every decision. While `cal` or `en_ctle` is low, v and o_ctle drop out.
-
-**Wake detector.** fire = force + arm · (detection + fire). A burst that arrives while arm is high is detected at its start plus `start_crossing`, the first crossing measured on transistors, because the CTLE sits compressed at the steady-0 level and the linear v(t) would cross up to 80 ps sooner. The detector's own delay is inside the start latency.
-
-**Ring.** f = f_table(band, code) · (1 + dco_supply_ppm_per_mv · 10⁻⁶ · ΔV_mV + dco_temp_ppm_per_c · 10⁻⁶ · ΔT), with f_table linear in code between the band's measured points. The phase φ counts ring periods from the first rising edge of ck_d0, and dφ/dt = f / r_K in cycle K ≤ 40 (the `start_cycle` ratios) and f after. The first edge comes t_start = t_fire + start_latency + start_slope_ps_per_c · 10⁻¹² · ΔT after fire, with the latency linear in sd_code between the measured codes. Data slicer k samples at φ = m + k/4 and edge slicer k at φ = m + k/4 + 1/8, each instant with sinusoidal and Gaussian jitter added. When fire falls, the ring stops at the next whole period. A ring start while `en_bias` is low, or sooner than `warmup` after it rose, is counted.
-
-**Retimer and clk_div.** clk_div toggles on every ck_d0 edge while `en_clk` is high. dat and edg change 1.5 ns after each rising edge of clk_div and then hold the decisions of the two ring periods that began 4 ns and 2 ns before that edge, as the retimer schematic delivers them. ref_clk is 125 MHz, rising at 4 ns and every 8 ns after.
-
-The simulator steps from event to event (reference edges, eighths of a ring period, ring starts and detections), and the logic is evaluated after every input change until both sides settle.
+The ring runs at f = f_table(band, code) · (1 + dco_supply_ppm_per_mv · 10⁻⁶ · ΔV_mV + dco_temp_ppm_per_c · 10⁻⁶ · ΔT), with f_table linear in code between measured points. Cycle K ≤ 40 after a start lasts r_K / f (the `start_cycle` ratios). The first ck_d0 edge comes `start_latency` + `start_slope_ps_per_c` · ΔT after fire, linear in sd_code between the measured codes. Data slicer k samples at phase m + k/4 and edge slicer k at m + k/4 + 1/8, with the jitter added. When fire falls the ring stops at the next whole period. dat and edg change 1.5 ns after each rising edge of clk_div and hold the two ring periods that began 4 ns and 2 ns before it. ref_clk is 125 MHz. The simulator steps from event to event, and the logic is evaluated after every input change until both sides settle.
 
 ## Estimates
 
-**Eye and phase.** `eye` builds v(t) on a 5 ps grid for bits 0 to 166 with no offset, noise or jitter, and measures it with the lane's own `measure_eye`. The open-loop ring starts `start_latency` after the first crossing, and its ck_d0 to ck_d3 edges are compared with the eye centre at bits 40 and 127.
+**Eye and phase.** `eye` builds v(t) on a 5 ps grid with no offset, noise or jitter and measures it with the lane's own `measure_eye` and sampling phase.
 
-**Jitter tolerance.** `jtol` trains the lane with the slicer noise and offsets of its seed, then adds sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter to every sampling instant. DCO_BAND, DCO_CODE and SD_CODE are written back to the trained codes before every burst. Note that CDR_FRACTION can be read but not written, so a burst starts from the fraction that the last one left, which moves the loaded code by up to half a fine step.
+**Jitter tolerance.** `jtol` trains the lane with the slicer noise and offsets of its seed, then adds sinusoidal jitter at 1 MHz and 0.02 UI rms of random jitter to every sampling instant. The trained codes are written back before every burst. Note that CDR_FRACTION can't be written, so a burst starts from the fraction that the last one left, up to half a fine step away.
 
 - `jtol_1mhz_uipp` (settled) judges bits 2000 to 101,999 (50 µs, 50 jitter periods) of one burst a point.
 - `jtol_burst_1mhz_uipp` judges bits 40 to 1999 of 2000-bit bursts from the held codes after a wake, 16 bursts a point with the sinusoid's phase stepped by 22.5°. A point passes only if all 16 pass.
 
-For each judged data sample the deterministic phase against the eye centre, e_i, is recorded, and the estimate is BER = 0.5 · mean_i [Q((w_r − e_i)/σ) + Q((w_l + e_i)/σ)] with σ = 0.02 UI. w_l and w_r are the half-widths of the noise-free eye where it is open by at least 3 · ctle_offset_sigma + trim_step/2 + 7.03 · slicer_noise_rms. A burst passes when no judged bit is wrong and the estimate is at most 10⁻¹². The amplitude rises by 0.1 UIpp to the first failure, and three halvings narrow the edge. Two more points are run above the edge, and a pass there is counted in `jtol_passes_above_failure` but never raises the figure. Each figure is the worst of the two offsets. The error rate is an extrapolation from the bits simulated, which are printed, not a count.
+For each judged data sample the deterministic phase against the eye centre, e_i, is recorded, and the estimate is BER = 0.5 · mean_i [Q((w_r − e_i)/σ) + Q((w_l + e_i)/σ)] with σ = 0.02 UI. w_l and w_r are the half-widths of the noise-free eye where it is open by at least 3 · ctle_offset_sigma + trim_step/2 + 7.03 · slicer_noise_rms. A burst passes when no judged bit is wrong and the estimate is at most 10⁻¹². The amplitude rises by 0.1 UIpp to the first failure and three halvings narrow the edge. Two more points above the edge are run, and a pass there is counted in `jtol_passes_above_failure` but never raises the figure. Each figure is the worst of the two offsets, and the error rate is an extrapolation from the bits simulated, not a count.
 
-**Burst energy.** `burst` times one burst from SLEEP on the Verilated logic, from the wake request through a burst of 2040 bits to the stop sequence. The awake time t_a runs from the rise to the fall of `en_bias`. With one burst of 2000 good bits (1 µs) every 100 µs, E = P_active · t_a + P_sleep · (100 µs − t_a), and `burst_energy_ratio` is E / 2000 bits over P_active · UI. P_active is taken for the whole awake time, although the ring is stopped during the warm-up and the stop sequence.
+**Burst energy.** `burst` times one burst of 2040 bits from SLEEP on the Verilated logic, and the awake time t_a runs from the rise to the fall of `en_bias`. With 2000 good bits (1 µs) every 100 µs, E = P_active · t_a + P_sleep · (100 µs − t_a), and `burst_energy_ratio` is E / 2000 bits over P_active · UI. P_active is taken for the whole awake time, although the ring is stopped during the warm-up and the stop.
 
 ## Assumptions
 
 - The channel and CTLE are linear about the steady-0 level, apart from a fixed delay. The characterisation shows compression below about code 9, where the pulses overstate the eye.
-- The CTLE delay and the ring's first cycles are measured at one start-delay code and at the DCO codes of the latency runs, and taken to hold at the final trained codes a few fine steps away.
+- The CTLE delay and the ring's first cycles are measured at one start-delay code and taken to hold at the trained codes.
 - The DCO follows a code change at once, and its supply and temperature slopes are linear.
 - The wake detector has no offset, and its latency spread is inside the start latency.
 - Slicer noise is white and independent between decisions, and slicer memory and metastability are not modelled.
@@ -92,45 +80,37 @@ For each judged data sample the deterministic phase against the eye centre, e_i,
 
 ## Logic bench
 
-`benches/logic_bench.sh` is the command bench `logic_bench`. It runs the reset test `tb/reset_tb.sv` and the directed testbenches of the logic (all but refresh_tb) in Icarus, then `build/bin/logic_bench` on `model/params/tt.txt`, `ss.txt` and `ff.txt`, and prints `failures`, `cases_run` and `reset_unknown_outputs`. It exits non-zero when a file, a tool or a figure is missing.
+`benches/logic_bench.sh` runs the reset test `tb/reset_tb.sv` and the directed testbenches (all but refresh_tb) in Icarus, then `build/bin/logic_bench` on the committed files of tt, ss and ff, and prints `failures`, `cases_run` and `reset_unknown_outputs`.
 
 ```
 make
 signoff sim signoff/rudi.toml logic_bench --corner tt
 ```
 
-A lane is the Verilated logic and the model on the long channel with the mismatch of seed 1. The lanes at tt, ss and ff are trained once and reused by the cases in the order below. Every burst must reach ARMED, be in RUN when it ends and in SLEEP after the sleep request, deliver every bit right from bit 40 in words with word_valid, start no ring before the warm-up or without bias, cut no clock while the ring runs, and keep the PRBS checker locked with no error.
+A lane is the Verilated logic and the model on the long channel with the mismatch of seed 1, trained once a corner and reused by the cases. Every burst must pass through ARMED, RUN and SLEEP, deliver every bit right from bit 40, start no ring before the warm-up, cut no clock, and keep the PRBS checker locked.
 
 | Case | Lane | Passes when |
 |---|---|---|
-| reset_defaults | new, tt | enables, arm, force, cal and word_valid are low, the ring is stopped, and every register reads its reset value |
-| register_access | new, tt | every writable register reads back 0x5555, 0xaaaa and 0xffff within its width, the code outputs follow, and STATUS ignores writes |
-| frequency_acquisition | tt, ss, ff | the acquired frequency is within half the local fine step plus 61 ppm of FREQ_TARGET, and the held frequency after the first training burst within 100 ppm |
+| reset_defaults | new, tt | every output and register is at its reset value and the ring is stopped |
+| register_access | new, tt | every writable register reads back 0x5555, 0xaaaa and 0xffff, and STATUS ignores writes |
+| frequency_acquisition | tt, ss, ff | the acquired frequency is within half a fine step plus 61 ppm of FREQ_TARGET, and within 100 ppm after the first burst |
 | offset_calibration | tt, ss, ff | every slicer's offset plus trim is within one trim step plus 3 sigma of noise |
-| offset_out_of_range | new, tt | slicer e1 given 1.5 times the trim range is flagged alone in OFFSET_FLAGS and STATUS and left at −31 |
-| start_calibration | tt, ss, ff | the start-delay code ends off its ends, and the sampling phase of bits 40 to 47 on the next burst is within 0.16 UI |
-| train_request | new, tt | training asked for with CTRL train finishes in as many START bursts as the power-up training, and with START cancelled the code moves by at most two in two bursts |
-| burst_plus_200ppm, burst_minus_200ppm | tt | a 2000-bit burst at +200 and at −200 ppm passes |
-| arm_timeout_idle | tt | with ARM_TIMEOUT 64 and an idle line, the lane returns to SLEEP with arm_timeout set, the ring never started and every code unchanged |
-| fire_before_timeout | tt | with fire 0 to 3 reference cycles before the time-out, each burst passes or returns to SLEEP with arm_timeout set, with no clock cut |
-| sleep_random_phase | tt | eight bursts with the sleep request 40 to 56 ns after the last bit pass, and the held DCO code stays within 16 of the trained one |
-| temperature_step_ss, temperature_step_ff | ss, ff | a burst, a sleep across 3 °C and back, each followed by a burst that passes |
-| long_sleep_drift | new, tt at 0 °C | from the edge of the neighbouring band, with REFRESH_PERIOD 1, a burst passes after each 150 µs sleep of a 0 to 105 °C drift in 3 °C steps (36 bursts) |
-| word_count | all bursts | WORD_COUNT is within one of the words delivered, and a burst gets at least its bits over 16 in words |
+| offset_out_of_range | new, tt | slicer e1 given 1.5 times the trim range is flagged alone and left at −31 |
+| start_calibration | tt, ss, ff | the start-delay code ends off its ends, and bits 40 to 47 of the next burst sample within 0.16 UI |
+| train_request | new, tt | CTRL train retrains in as many START bursts as the power-up training |
+| burst_plus_200ppm, burst_minus_200ppm | tt | a 2000-bit burst at ±200 ppm passes |
+| arm_timeout_idle | tt | an idle line returns the lane to SLEEP with arm_timeout set and the codes unchanged |
+| fire_before_timeout | tt | fire 0 to 3 reference cycles before the time-out gives a good burst or a clean time-out |
+| sleep_random_phase | tt | eight bursts with the sleep request 40 to 56 ns after the last bit pass |
+| temperature_step_ss, temperature_step_ff | ss, ff | bursts pass after a sleep across 3 °C and back |
+| long_sleep_drift | new, tt at 0 °C | from a band edge, with the refresh on, 36 bursts pass over a 0 to 105 °C drift in 150 µs sleeps |
+| word_count | all bursts | WORD_COUNT is within one of the words delivered |
 
-The logic's fault `tests/faults/cdr_phase_sign.patch` must make the bench fail. Its `[[fault]]` entry rebuilds the bench with `make build/bin/logic_bench` in the patched copy. On the files before the start-path records, the patch gave failures = 18.
+The fault `tests/faults/cdr_phase_sign.patch` must make the bench fail, and its `[[fault]]` entry rebuilds the bench in the patched copy. On the files before the start-path records it gave failures = 18.
 
 ## Start model check
 
-The logic bench trains the logic on the committed files in model/params, so those files must still describe the circuits. The start_model bench (benches/start_model.py) checks this at the start-delay code that the logic trains on each committed file.
-
-1. It reads model/params/CORNER.txt and prints its first line, which names the run that wrote it.
-2. It trains the logic on that file for the long channel with `rudi_link train` (seed 1).
-3. `rudi_measure start-model` gives the model's start latency at the trained codes.
-4. It runs the characterisation's start-path deck at the trained start-delay code only, with the DCO at the file's first dco record.
-5. `rudi_measure start-model --transistors` gives the model's latency less the transistors'.
-
-The row model_start_error holds `model_start_error_ps` within ±10 ps at every corner, which is 0.02 UI, half of the 0.04 UI that the specification allows for the model's sampling phase. A run costs one ngspice transient of about 90 CPU seconds.
+The logic bench trains on the committed files in model/params, so those files must still describe the circuits. The start_model bench (benches/start_model.py) prints the file's first line, which names the run that wrote it, trains the logic on it with `rudi_link train`, and runs the characterisation's start-path deck at the trained start-delay code with the DCO at the file's first dco record. `rudi_measure start-model --transistors` gives the model's latency less the transistors'. The row model_start_error holds it within ±10 ps, 0.02 UI, half of the 0.04 UI that the specification allows for the model's sampling phase. A run costs about 90 CPU seconds.
 
 ```
 signoff sim signoff/rudi.toml start_model --corner tt --out build/runs/start_tt
@@ -138,4 +118,4 @@ signoff sim signoff/rudi.toml start_model --corner tt --out build/runs/start_tt
 
 The margin is small, because the start delay is not exactly linear between codes 32 and 96 and the circuit has lain up to about 9 ps off the straight line through two records. If a change to the start path makes the row fail, you should add a third start-latency code to the characterisation rather than widen the limit. After a change to any block of the start path, you must write the files again with `make params`, or the row can fail against the old records.
 
-`tests/faults/start_delay_bits.patch` swaps code6 and code5 in the subckt line of spice/start_delay.sp, which crosses the two top bits of the start-delay code. With codes 81, 67 and 85 trained before the ring's redesign, a patched copy at tt gave a start latency of 4284.1 ps at code 81 and `model_start_error_ps` of 343.68 ps, so the row failed. The codes trained since have bit 5 set and bit 6 clear, so the patch moves each to the delay of a code 32 higher. That run was not repeated outside CI.
+`tests/faults/start_delay_bits.patch` swaps code6 and code5 in the subckt line of spice/start_delay.sp. With codes 81, 67 and 85 trained before the ring's redesign, a patched copy at tt gave `model_start_error_ps` of 343.68 ps, so the row failed. The codes trained since have bit 5 set and bit 6 clear, so the patch moves each to the delay of a code 32 higher, which was not run outside CI.
