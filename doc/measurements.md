@@ -40,7 +40,7 @@ rudi_measure eye --wave V.txt --sent SENT.txt --t-wake T --ui 5e-10 --first 40 -
 rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --bits 40,127 [--threshold V]
 ```
 
-`words` reads `d0` to `d7` at every rising crossing of `clk_div`, d0 first, and prints `words`. `align` finds the latency L at which received bit i is sent bit i − L, trying every L within ±max-offset that covers sent bits first to last and keeping the one with the most matches. A tie goes to the smallest |L|, then to the positive one. It fails with `bit LAST was not captured` when no latency covers bit last. Note that a stream cut short before the true latency is still aligned at a wrong one, so you should check `latency_bits` against the expected flight and retimer delay.
+`words` reads `d0` to `d7` at every rising crossing of `clk_div`, d0 first. `align` keeps the latency L within ±max-offset with the most matches over sent bits first to last (a tie goes to the smallest |L|), and fails with `bit LAST was not captured` when no latency covers bit last. Note that a stream cut short before the true latency is still aligned at a wrong one, so you should check `latency_bits` against the expected delay.
 
 | Result | Meaning |
 |---|---|
@@ -49,7 +49,7 @@ rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --b
 | `first_good_ui` | Smallest n, from the first bit received, such that every sent bit from n to last matches (last + 1 when bit last is wrong) |
 | `inverted_matches` | With `--invert-check`, the most matches of the complemented stream, for diagnosing a polarity swap |
 
-`eye` takes the differential voltage at the slicer inputs. The wave of sent bit n is the window from t_wake + delay + n·UI to one UI later, divided into phase bins. The delay is first the one of greatest correlation between the mid-window samples and the sent bits. The window is then moved by the distance from the eye centre to mid-UI and measured again, up to 10 times, until the move is less than one bin and never more than half a UI from the correlation delay, because the correlation peak of a channel with a long tail lies late in the bit. In each bin, low1 is the lowest value over the 1 bits and high0 the highest over the 0 bits, taken at the bin centre and at every stored sample inside the bin. A bin is open when low1 > 0 and high0 < 0.
+`eye` takes the differential voltage at the slicer inputs. The wave of sent bit n is the window from t_wake + delay + n·UI to one UI later, divided into phase bins. The delay starts at the greatest correlation with the sent bits, and the window is then moved to centre the eye, up to 10 times and never more than half a UI, because the correlation peak of a channel with a long tail lies late in the bit. In each bin, low1 is the lowest value over the 1 bits and high0 the highest over the 0 bits, at the bin centre and at every stored sample inside it. A bin is open when low1 > 0 and high0 < 0.
 
 | Result | Meaning |
 |---|---|
@@ -57,7 +57,7 @@ rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --b
 | `eye_width_ui` | Length of the run of open bins that holds the tallest bin, wrapping at the UI boundary |
 | `eye_delay_s`, `eye_centre_ui` | The final delay, and the middle of that run as a fraction of the UI |
 
-`phase` gathers the rising edges of every clock vector (normally `ck_d0` to `ck_d3`). For each listed bit n it takes the edge nearest to t_wake + D + (n + C)·UI, with `eye_delay_s` as D and `eye_centre_ui` as C, and prints `sampling_phase_bit<n>_ui`, (edge − ideal)/UI, positive when the clock is late.
+`phase` takes the clock edge (of `ck_d0` to `ck_d3`) nearest to t_wake + D + (n + C)·UI for each listed bit n, with `eye_delay_s` as D and `eye_centre_ui` as C, and prints `sampling_phase_bit<n>_ui`, positive when the clock is late.
 
 ## Pulse and linear eye
 
@@ -66,9 +66,7 @@ rudi_measure pulse (--ac AC.txt --pair K | --tran V.txt --t-edge T) --out PULSE.
 rudi_measure linear-eye --pulse PULSE.txt [--reference PULSE.txt] [--ui 5e-10] [--bins 128] [--baseline V]
 ```
 
-With `--ac`, the evenly spaced sweep from 0 Hz is multiplied by the spectrum of a trapezoid one UI long with linear edges, and the real inverse transform is summed at every multiple of `step` over one period. Time 0 is the middle of the transmitter's rising edge. The subcommand fails when any sample of the last UI of the period exceeds `tail-limit` of the peak, because the response then wraps round, and asks for a finer frequency step. With `--tran` the wave is resampled from `t-edge`, less its value there. `--trim F` keeps one UI either side of the samples of at least F times the peak.
-
-`linear-eye` superposes the pulse over the 127-bit PRBS7 repeated without end, at `bins` phases across one UI around the pulse peak. The baseline is minus half the sum of the cursors, or the given `--baseline`. It prints `eye_height_v`, `eye_width_ui` (without wrapping), `eye_centre_s` and `eye_baseline_v`, and with `--reference` the errors of the pulse's eye against the reference's in percent.
+With `--ac`, the evenly spaced sweep from 0 Hz is multiplied by the spectrum of a trapezoid one UI long and transformed back, with time 0 at the middle of the transmitter's rising edge. It fails when the last UI of the period exceeds `tail-limit` of the peak, because the response then wraps round. With `--tran` a transient answer is resampled from `t-edge`. `linear-eye` superposes the pulse over a repeating PRBS7 and prints `eye_height_v`, `eye_width_ui`, `eye_centre_s` and `eye_baseline_v`, and with `--reference` the errors against a second pulse in percent.
 
 ## Start path and model comparison
 
@@ -78,7 +76,7 @@ rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swin
 rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..
 ```
 
-`start-latency` finds the first rising zero crossing of the slicer input after `after` and the first rising edge of `ck_d0` after it, and prints `crossing_s`, `clock_edge_s` and `start_latency_s`. It fails when the clock rises between `after` and the crossing, because the ring then started without data. `arrival` takes the pad level at `idle-end` as idle, places the wake edge at the first later sample that exceeds it by `rise` times its magnitude, and gives the peak-to-peak swing of each listed vector before it. `model-error` prints `model_eye_height_error_pct` and `model_eye_width_error_pct`, abs(model − lane)/lane × 100, and `model_phase_error_ui`, the largest abs(model − lane) over the listed bits. It fails on a closed lane eye or phase lists of unequal length.
+`start-latency` prints `start_latency_s` from the first rising zero crossing of the slicer input after `after` to the next rising edge of `ck_d0`, and fails when the clock rises before the crossing, because the ring then started without data. `arrival` places the wake edge at the pad and gives the swing of each listed vector before it. `model-error` prints `model_eye_height_error_pct` and `model_eye_width_error_pct`, abs(model − lane)/lane × 100, and `model_phase_error_ui`, the largest abs(model − lane) over the listed bits.
 
 ## Slicer decisions
 
@@ -89,13 +87,11 @@ rudi_measure trim --clock CLK.txt --slicers Q0.txt,Q1.txt --trims 0,3 --ramp FRO
 rudi_measure stats --values VALUES.txt
 ```
 
-An offset record holds ten vectors: clk at the slicer pin, the differential input, q, the step marker, and trim5 to trim0. A decision belongs to a rising clock edge. Its input is taken `--input-lead` before the edge and its value is q at `--read-delay` after it, which must lie above 80% or below 20% of twice the threshold. The first decision is dropped, because it follows the operating point rather than a precharge. The step marker is 0 for the calibration's trim search, and the trim of a decision is decoded from the six trim bits in sign and magnitude.
+An offset record holds clk, the differential input, q, a step marker (0 for the calibration's search) and trim5 to trim0. A decision's input is taken `--input-lead` before the clock edge and its value is q `--read-delay` after it, which must be resolved to below 20% or above 80%. The first decision follows the operating point and is dropped.
 
 For a set of decisions, L is the lowest input that gave a 1 and H the highest input that gave a 0. The offset is max(|L|, |H|), the centre (L + H)/2, and the memory max(0, H − L), the width of the band where the decision depends on history. The measurement fails when there is no 0 at least `--guard` below the band or no 1 at least `--guard` above it, or when two neighbouring inputs near the band are more than `--max-gap` apart, so a threshold outside the sweep fails.
 
-`offset` first replays the calibration on the decisions marked 0. Each run of equal trim must hold exactly `--per-step` decisions, the first must be at trim 0, and each run steps the trim by one code against the first run's majority sign until the sign changes or code ±31 is reached. Any run that strays from that order fails the measurement. It then prints `offset_raw_mv`, `offset_trimmed_mv`, the memories, the signed centres, `trim_code`, `trim_out_of_range`, `search_steps` and `decisions`. With `--search-only` only the replay is made, and `search_input_mv` gives the mean input of the search.
-
-`thresholds` reads a record at trims 0, +31 and −31 and prints `trim_step_mv`, (centre at −31 − centre at +31)/62, and `trim_range_mv`, the smaller reach of full scale from trim 0. `trim` serves a deck that ramps the input linearly under two slicers with the trims given. `stats` prints `count`, `mean`, `sigma` (with n − 1) and `worst`, the largest magnitude.
+`offset` first replays the calibration on the decisions marked 0, in runs of `--per-step` decisions from trim 0, one code a run against the first run's majority sign, and fails when the record strays from it. It prints `offset_raw_mv`, `offset_trimmed_mv`, the memories and signed centres, `trim_code` and `trim_out_of_range`, or with `--search-only` the replay alone. `thresholds` reads trims 0, +31 and −31 and prints `trim_step_mv` and `trim_range_mv`, the smaller reach of full scale. `stats` prints `count`, `mean`, `sigma` (with n − 1) and `worst`.
 
 ## Clocks and settling
 
@@ -111,13 +107,13 @@ rudi_measure average --wave W.txt --from T0 --to T1 [--vector 0] [--scale S]
 rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]
 ```
 
-`frequency` fits a straight line through the edge times in each window against their index and prints `frequency_hz_K`, `edges_K` and `drift_ppm_K`, the second half of the window against the first. `phase-frequency` fits one period to the edges of N phases together, each phase with its own offset, so a fixed skew between the phases does not bias the period. With `--allow-stopped` a window with too few edges gives a frequency of 0. `cycles` gives each of the first N periods after `--after` over the settled period, and `ppm` the error of N cycles of one file against a reference. `latency` times the first clock edge after the input's first rising crossing, against a reference pair if given. `edgefit` fits a line through the merged edges of every vector. `settle` gives the time from `--from` to the last crossing out of ±B ppm around the reference's mean, with `settled` 0 when the last sample is still outside the band, so the time is then a lower bound. `average` integrates a vector by the trapezoid rule, and `slope` gives (Y2 − Y1)/(X2 − X1) and the same relative to Y1 in ppm. A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
+`frequency` fits a line through the edge times of each window and prints `frequency_hz_K`, `edges_K` and `drift_ppm_K`. `phase-frequency` fits one period to N phases together, each with its own offset, so a fixed skew does not bias the period. `cycles` gives the first N periods over the settled one, `ppm` the error of N cycles against a reference, and `latency` the first clock edge after an input crossing. `settle` gives the time to the last crossing out of ±B ppm around the reference's mean, with `settled` 0 when the last sample is still outside, so the time is then a lower bound. `average` integrates by the trapezoid rule, and `slope` gives the slope and the same in ppm of Y1. A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
 
 ```
 rudi_measure pulse-widths --wave W.txt[,W2.txt..] --supply V --from T0 --to T1 [--vectors 0|K,L..|all]
 ```
 
-`pulse-widths` treats every listed vector as a clock that switches high at 70% of the supply after lying below 30%, and low the other way round, with each edge timed at 50%. An excursion past one level that turns back before the other is a runt. It prints the narrowest and median pulses of each level, `narrowest_ratio` (the smallest ratio of a clock's narrowest pulse to its own median), `runts` and `final_levels`, the number of distinct end levels.
+`pulse-widths` treats every listed vector as a clock that switches at 70% and 30% of the supply, timed at 50%, and counts an excursion that turns back between the levels as a runt. It prints the narrowest and median pulses, `narrowest_ratio` against the clock's own median, `runts` and `final_levels`.
 
 ## Tests
 
