@@ -1,8 +1,6 @@
 # Lane bench
 
-The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver in transistors, and compares the bits on `dat` with those sent. The deck's codes are those that the logic would set on silicon. The bench characterises its own corner on the transistor schematics, trains the Verilated logic on the model, and runs the transistor deck once with the trained codes. The model then predicts the lane's eye and sampling phase, and lane_long also prints the model's jitter tolerance and burst energy from the same characterisation.
-
-The bench is `benches/lane.sh`, which checks its environment and runs `benches/lane_bench.py`. The characterisation is `benches/characterise.py`, every deck is written and run by `benches/lane_decks.py`, and every figure is measured by `rudi_measure`, `rudi_link` or `rudi_lane`.
+The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver in transistors, and compares the bits on `dat` with those sent. The bench characterises its own corner on the transistor schematics, trains the Verilated logic on the model, and runs the transistor deck once with the codes that the logic found. The model then predicts the lane's eye and sampling phase, and lane_long also prints the model's jitter tolerance and burst energy. The bench is `benches/lane.sh`, which runs `benches/lane_bench.py`, `benches/characterise.py` and the decks of `benches/lane_decks.py`.
 
 ## Results
 
@@ -39,18 +37,18 @@ make lane                                      # lane_long at tt, with progress 
 signoff sim signoff/rudi.toml lane_short --corner tt
 ```
 
-signoff clears a bench's run folder when it starts, so two corners of one bench run at once need their own folders (`--out build/runs/lane_long_ff`). The bench needs `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR` and `SIGNOFF_CORNER`, and reads `SIGNOFF_VDD` and `SIGNOFF_TEMP`. For development only, `RUDI_BEHAVIOURAL` names leaf blocks (or `all`) that the lane deck takes from `benches/behavioural/`, and `RUDI_MEASURE` another `rudi_measure`. Progress and the CPU time of every ngspice run go to stderr, and the figures go to stdout as `name = number`, with `cpu_s` last. The bench exits with 1 when a simulation, a measurement or a check fails.
+signoff clears a bench's run folder when it starts, so two corners of one bench run at once need their own folders (`--out build/runs/lane_long_ff`). For development only, `RUDI_BEHAVIOURAL` names leaf blocks (or `all`) that the deck takes from `benches/behavioural/`, where each block has a model of B sources, resistors and capacitors that no row reads. Progress goes to stderr and the figures to stdout, with `cpu_s` last. The bench exits with 1 when a simulation, a measurement or a check fails.
 
 ## Steps
 
-1. **Characterisation and training** at the bench's corner, in one pass with no training rounds on transistors (below). The lane benches train with `rudi_lane`, whose model slicers have the trim run's systematic offset and no mismatch, as the transistor lane has none.
-2. **Lane deck.** The whole receiver runs once with the trained codes, starting with the CTLE biased and `en_clk` and `arm` low.
-3. **Checks and comparison.** The bench fails if `fire`, `p0` or `clk_div` moves before the wake edge arrives, if arm rises less than 5 ns before it, or if `fire` is low at the end. The received bits are aligned with those sent and bits 40 to 127 compared, and the model's eye and sampling phase at the same codes are compared with the lane's.
-4. **Model estimates** (lane_long). `rudi_link jtol` on `params_mismatch.txt` from the frequency-only codes, and `rudi_link burst` with the lane's own supply power after the wake edge.
+1. **Characterisation and training** at the bench's corner (below). The lane benches train with `rudi_lane`, whose slicers have no mismatch, as the transistor lane has none.
+2. **Lane deck.** The whole receiver runs once with the trained codes.
+3. **Checks.** The bench fails if `fire`, `p0` or `clk_div` moves before the wake edge arrives, if arm rises less than 5 ns before it, or if `fire` is low at the end. Bits 40 to 127 are compared, and the model's eye and sampling phase at the same codes are compared with the lane's.
+4. **Model estimates** (lane_long). `rudi_link jtol` on `params_mismatch.txt`, and `rudi_link burst` with the lane's own supply power.
 
 ## Characterisation
 
-`benches/characterise.py` measures the model's parameter file at the bench's corner and trains the logic on it. No bench reads what another bench's run wrote. `make params` runs link_model at tt, ss and ff and copies each run's `params_mismatch.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree. Those committed files serve the logic bench, start_model and ring_stop.
+The characterisation measures the model's parameter file at the bench's corner in one pass, with no training rounds on transistors, and no bench reads what another bench's run wrote. `make params` runs link_model at tt, ss and ff and copies each `params_mismatch.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree. Those committed files serve the logic bench, start_model and ring_stop.
 
 1. **Corner records**, two branches at once. The DCO branch runs the DAC survey and one stepped run on the DCO path (see DCO, start path and clock buffers, Records for the model), at the band nearest 500 MHz, its neighbours, the reset band 7 and every band that the logic's band search can try. The other branch runs the AC responses, the noise, the nominal trim run and the receiver in SLEEP.
 2. **Frequency-only training.** `rudi_lane train --freq-only` (`rudi_link` for link_model) runs FREQ on `params_first.txt`, which has no start records yet.
@@ -59,16 +57,7 @@ signoff clears a bench's run folder when it starts, so two corners of one bench 
 5. **Frequency-only training again** on `params_points.txt` must end on a measured point.
 6. **Full training.** `rudi_lane train --dco-band B --dco-code C` on `params.txt` runs OFFSET and START from that point with FREQ cancelled. The bench fails unless the held code stays on a measured point through every training burst (`dco_code_min`, `dco_code_max`).
 
-| Deck | Contents and analysis |
-|---|---|
-| `ac_CHANNEL` | Transmitter source, channel, rx_term, bias and the CTLE loaded by the slicer bank with its clocks low, wakedet and 22.5 fF of wire. An operating point at a steady 0 for each code, then `ac lin 257 0 8G`. |
-| `noise` | As `ac_CHANNEL` at the chosen code, `.noise` of v(outp, outn) from 1 MHz to 20 GHz |
-| `dco_records`, `dco_aim`, `dco_points` | The DCO path deck |
-| `start_path` | Transmitter with the preamble and PRBS7, channel, rx_term, bias, the CTLE, wakedet, start_delay, DAC, ring, clkbuf and the slicer bank on the real clocks, without retimers. Three starts, the first past bit 127 and the ring's 40th cycle. |
-| `offset/slicer_trim` | One slicer without mismatch, Gear as every slicer deck |
-| `sleep_power` | The whole receiver in SLEEP for 2 ns |
-
-The start path holds the slicer bank because its held clocks before the start and its kickback once the clocks run moved the first crossing, the start latency and the eye centre by 10 to 20 ps each against a plain capacitor. The records that each deck gives, and how the model uses them, are listed in Link model, Parameter file. The lane benches leave out the drift slopes, so the model then refuses any supply or temperature but the corner's, and they set both offset spreads to 0 in `params.txt`. In `params_mismatch.txt` the spreads come from `benches/offset_record.txt`, not from the bench's run.
+The `ac_CHANNEL` and `noise` decks hold the channel, rx_term, bias and the CTLE loaded by the slicer bank, wakedet and wire. The `start_path` deck holds the transmitter, channel, rx_term, bias, the CTLE, wakedet, start_delay, DAC, ring, clkbuf and the slicer bank on the real clocks, without retimers, because the bank's held clocks and kickback moved the first crossing and the eye centre by 10 to 20 ps against a plain capacitor. The records and how the model uses them are listed in Link model, Parameter file. The lane benches leave out the drift slopes and set both offset spreads to 0 in `params.txt`.
 
 ## Lane deck
 
@@ -82,19 +71,7 @@ The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the cha
 | 12 ns | Wake edge at the transmitter, about 2.3 ns before it reaches the receiver on the long channel |
 | end | 27 UI after sent bit 127 reaches the peak of its pulse at the slicer inputs |
 
-| Figure | Meaning |
-|---|---|
-| `bits_matched` | Sent bits 40 to 127 that match on `dat` |
-| `first_good_ui` | First sent bit from which every bit up to 127 matches |
-| `eye_height_mv`, `eye_width_ui` | Eye at the slicer inputs over bits 40 to 127 |
-| `energy_pj_per_bit` | Supply energy of the analog blocks per bit after the wake edge |
-| `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | Data clock edge less the eye centre, positive when late |
-| `model_eye_height_error_pct`, `model_eye_width_error_pct` | Magnitude of model less lane, in percent of the lane's figure |
-| `model_phase_error_ui` | Largest magnitude of model less lane sampling phase at bits 40 and 127 |
-| `jtol_1mhz_uipp`, `jtol_burst_1mhz_uipp` | Jitter tolerance at 1 MHz and ±200 ppm, settled and in a 1 µs burst (model estimates) |
-| `burst_energy_ratio` | Energy per bit at 1% utilisation in 1 µs bursts over the active figure (model on the lane's power) |
-
-The model's sampling phase is a prediction. Its start latency is interpolated between start-delay codes 0, 64 and 127, and its ring follows the DCO points, each measured from its own start, with the first 40 cycles of the start path. None of those decks holds the lane's start-delay code.
+`energy_pj_per_bit` is the supply energy of the analog blocks per bit after the wake edge, and the sampling phase is the data clock edge less the eye centre, positive when late. The model's eye errors are magnitudes in percent of the lane's figure. The model's sampling phase is a prediction. Its start latency is interpolated between start-delay codes 0, 64 and 127, and its ring follows the DCO points, each measured from its own start, with the first 40 cycles of the start path. None of those decks holds the lane's start-delay code.
 
 ## Start from SLEEP
 
@@ -104,7 +81,7 @@ The model's sampling phase is a prediction. Its start latency is interpolated be
 
 The ring's period and first edge in a transistor deck are set mainly by the integration method and the largest time step (Notes on the tools and the kit, ngspice). Every deck that times the ring therefore integrates trapezoidally with a largest step of 10 ps (`RING_METHOD` and `RING_MAXSTEP` in `benches/lane_decks.py`). These are the lane, the start path, every DCO path deck and start_model. The slicer decks keep Gear, because trapezoidal integration gave a lone slicer a false decision memory of more than 10 mV. The sleep bench times its warm-up on a Gear deck, and the CTLE's AC, noise and SLEEP decks time no ring.
 
-`python3 benches/ring_timing.py` reruns a lane run or a start-path deck at other settings, and `make ring-timing` reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps. The lane runs below were Gear runs of lane_long at tt on commit 8ce81ee (band 8 code 580, CTLE and start-delay codes 11 and 49), copied at each setting on commit 8928ec8. Each covers 159 UI and judges bits 40 to 127.
+`python3 benches/ring_timing.py` reruns a lane run or a start-path deck at other settings, and `make ring-timing` reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps. The lane runs below copy a Gear run of lane_long at tt on commit 8ce81ee at each setting (commit 8928ec8).
 
 | lane_long at tt, setting | Bits matched of 88 | Eye | Ring frequency against trap 5 ps | First ck_d0 against trap 5 ps | CPU |
 |---|---|---|---|---|---|
@@ -113,7 +90,7 @@ The ring's period and first edge in a transistor deck are set mainly by the inte
 | trap 10 ps | 88 | 509.5 mV, 0.92 UI | −185 ppm | +3.0 ps | 700 s |
 | trap 5 ps | 88 | 513.3 mV, 0.91 UI | 0 | 0 | 1166 s |
 
-No data-slicer decision changed in any run, and on the short channel trapezoidal 10 ps also matched 88 bits. The edge decisions changed because the faster ring moved the clocks by 78 to 130 ps by the end of the run. The long-channel start-path deck at start-delay code 47, cut to 42 ns, gave the figures below (period fitted over the last 10 ns).
+No data-slicer decision changed in any run, and on the short channel trapezoidal 10 ps also matched 88 bits. The long-channel start-path deck at start-delay code 47, cut to 42 ns, gave the figures below.
 
 | Start path, setting | First ck_d0 against trap 5 ps | Settled period against trap 5 ps | CPU |
 |---|---|---|---|
@@ -123,18 +100,6 @@ No data-slicer decision changed in any run, and on the short channel trapezoidal
 | trap 7 ps | +0.88 ps | +54 ppm | 397 s |
 | trap 5 ps | 11.92181 ns | 1996.747 ps | 540 s |
 
-From 10 ps down the differences fall with the square of the step, which puts trap 5 ps itself about 0.8 ps and 55 ppm from the converged result (an extrapolation, not a run). Only tt was run, and no training or characterisation ran at trapezoidal integration.
+From 10 ps down the differences fall with the square of the step, which puts trap 5 ps about 0.8 ps and 55 ppm from the converged result (an extrapolation). Only tt was run, and no training ran at trapezoidal integration. Note that with trapezoidal integration three slicers of the long lane fall near 1 ns while their clocks are held high, which changed bits 13 and 14 of the first word but not the judged bits.
 
-The clocks are held high until the ring starts, so every slicer evaluates from the operating point. With Gear q holds until the first clock edge. With trapezoidal integration three slicers of the long lane fall near 1 ns, which changed received bits 13 and 14 of the first word and moved first good UI, but not the judged bits.
-
-Trapezoidal integration at 10 ps does not follow the DAC's slow settling tail. The sleep bench's wake deck (tt, band 7, code 512) run to 28 ns on commit f5fee28 gave the DAC output current below, against the settled deck's 80.5833 µA. At trapezoidal 10 ps the sleep bench read a warm-up of 24.0 ns, the time arm rises, against 15.7 ns on the Gear deck. Damping with `xmu=0.45` followed the tail but ran the ring 930 ppm fast, so it is no answer for the ring.
-
-| Setting | iout at 14 ns | at 20 ns | at 25.5 ns |
-|---|---|---|---|
-| trap 2 ps | 80.6265 µA | 80.5851 µA | 80.5834 µA |
-| Gear 20 ps | 80.6258 µA | 80.5851 µA | 80.5834 µA |
-| trap 10 ps | 80.6463 µA | 80.6014 µA | 80.5953 µA |
-
-## Behavioural models
-
-Each leaf block has a model in `benches/behavioural/` with the same subcircuit name and ports, built from B sources, resistors and capacitors, with a 1 GΩ path to `vss` on every state node. They serve development only, and no row reads them.
+Trapezoidal integration at 10 ps does not follow the DAC's slow settling tail. In the sleep bench's wake deck at tt (commit f5fee28) it left the DAC current 150 ppm above the settled 80.5833 µA at 24 ns (80.5965 µA), while trapezoidal 2 ps and Gear 20 ps agreed within 1 ppm from 20 ns on. The sleep bench therefore reads the warm-up on a Gear deck. Damping with `xmu=0.45` followed the tail but ran the ring 930 ppm fast.
