@@ -50,9 +50,9 @@ None but slicer_offset runs in CI.
 
 ## Slicer
 
-The input pair (nfet_01v8_lvt, 5/0.3 µm) discharges the two integrating nodes dp and dn from vdd through a clocked lvt tail (8/0.15 µm). When the nodes have fallen by a threshold, the cross-coupled NMOS (3/0.15 µm) and PMOS (2/0.15 µm) pairs regenerate the outputs outn and outp. PMOS switches precharge all four nodes while clk is low (1 µm on the outputs, 0.8 µm on the integrating nodes). Each output drives two inverters before the NAND SR latch, because the latch loads the output that is about to flip more than the other, which adds 3 to 5 mV of hysteresis when it sits directly on the outputs. The first inverter is skewed high (1.2/0.42 µm) so that it switches early, and its threshold stays below the 0.84 V common-mode dip of the outputs at ss.
+The input pair (nfet_01v8_lvt, 5/0.3 µm) discharges the integrating nodes dp and dn through a clocked lvt tail, and cross-coupled NMOS and PMOS pairs then regenerate the outputs. PMOS switches precharge all four nodes while clk is low (1 µm on the outputs, 0.8 µm on dp and dn). Each output drives two inverters before the NAND SR latch, because the latch loads the output that is about to flip, which adds 3 to 5 mV of hysteresis. The first inverter is skewed high so that it switches early.
 
-Each integrating node carries five binary groups of minimum nfet_01v8 units (1, 2, 4, 8 and 16 units). A unit has its gate on a control line and its channel on the integrating node, so it inverts only after the node has fallen a threshold below the line. An asserted line therefore adds capacitance late in the integration, which keeps one unit near 2 mV of input-referred offset. Every control line is driven by an inverter scaled with its bit (0.42/0.84 µm times 2^k), and a NAND of the magnitude bit and the sign selects the line.
+Each integrating node carries five binary groups of minimum nfet_01v8 units (1 to 16 units), with the gate on a control line and the channel on the node. A unit inverts only after the node has fallen a threshold below the line, so it adds capacitance late in the integration, about 2 mV of input-referred offset. Every line is driven by an inverter scaled with its bit, selected by a NAND of the magnitude bit and the sign.
 
 | trim5 | Lines asserted | Threshold |
 |---|---|---|
@@ -75,42 +75,30 @@ The retimer contains 16 rising-edge master-slave flip-flops of pass gates and in
 
 The word flip-flops load at T + 1.5 ns, when d0 to d3 hold the ring cycle that started at T − 4 ns and d4 to d7 the cycle that started at T − 2 ns. The word then holds until T + 5.5 ns, so the logic sees it at the clk_div edge T + 4 ns with about 2.3 ns of setup. A slicer 0 decision reaches the logic 16 UI after its sampling edge. clk_div only selects, so it may lag the ck_ret clocks by up to about 1 ns, and its phase against the p0 pairs only moves the word boundary by four bits. A late or odd-phase clk_div has not been simulated.
 
-Each master latch has a clocked keeper. An inverter from the master's output node (`_m2`) drives a pass gate back onto its input node (`_m1`), and that pass gate conducts only while the flip-flop's clock is high, so it never fights a write. All four keeper devices are minimum size. clkbuf holds every clock high in SLEEP, so every master is closed and holds its level statically, and every slave is open and follows it, so no node floats and the word is kept. The slaves are dynamic. In WARMUP and ARMED the held ring leaves ck_ret0 low, so the slaves of the 14 flip-flops on ck_ret0 float until the burst arrives or the arm time-out (16 µs by default) ends the state. The c0 buffers are 1.5/3 µm and 2/4 µm to drive the keepers, and the retimer holds 236 devices.
+Each master latch has a clocked keeper of minimum devices, an inverter from the master's output node (`_m2`) through a pass gate back onto its input node (`_m1`). The pass gate conducts only while the clock is high, so it never fights a write. clkbuf holds every clock high in SLEEP, so every master holds its level statically and every open slave follows it, and the word is kept. The slaves are dynamic. Note that in WARMUP and ARMED the held ring leaves ck_ret0 low, so the slaves of the 14 flip-flops on ck_ret0 float until the burst arrives or the arm time-out (16 µs by default) ends the state.
 
-The retimer run drives four data slicers of a bank with a PRBS7 pattern of ±50 mV a side behind 500 Ω, takes every clock from sky130_fd_sc_hd__clkbuf_4 cells with 50 ps source edges, and places both retimers, each word bit driving a kit inverter. The words read at the rising edges of clk_div are compared with the sent bits over the best latency, which is 16 bits at every corner. The SLEEP currents in the results table are `i(vdd_ret)` from an `op` of the sleep bench's `sleep_power.sp`.
+The retimer run drives four data slicers with a PRBS7 of ±50 mV a side behind 500 Ω and every clock from sky130_fd_sc_hd__clkbuf_4 cells, and compares the words with the sent bits at a latency of 16 bits. The SLEEP currents are `i(vdd_ret)` from an `op` of the sleep bench's `sleep_power.sp`.
 
 ## Offset benches
 
-`slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by 40 µm of wire and by the part of a retimer that q reaches while the retimer's clocks are held low, copied device for device from the retimer (`make test` fails when the copy and the retimer differ, tests/retimer_load_test.py). Its inputs come from two ideal sources through 700 Ω `res_high_po` resistors of the CTLE's load geometry, with 18 fF of line on each input, at a common mode of vdd − 0.32 V, within 20 mV of the CTLE's output at every corner. Kit buffers drive the six trim bits.
-
-The deck runs one transient and pauses it 100 ps after every falling clock edge. At each pause the control script reads the last decision and sets the input and trim for the next edge, so the slicer has one continuous history, as in the receiver. The sequence has three parts.
+`slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by 40 µm of wire and by the part of a retimer that q reaches with the retimer's clocks low, copied from the retimer (tests/retimer_load_test.py fails when they differ). Its inputs come through 700 Ω `res_high_po` resistors like the CTLE's loads, at a common mode within 20 mV of the CTLE's output. The deck runs one transient and pauses it 100 ps after every falling clock edge, where the control script reads the last decision and sets the input and trim for the next edge, so the slicer has one continuous history. The sequence has three parts.
 
 1. The offset calibration at zero input, as the logic does it. Four decisions are taken at each trim, starting at trim 0 and stepping one code a time against the sign of their majority until the majority changes sign (a tie counts as a change) or full scale is reached.
 2. At trim 0, a search by halving steps from ±64 mV down to 0.5 mV, then a ramp in 0.5 mV steps down until four decisions in a row are 0, up until four in a row are 1, and down again.
 3. The same at the chosen trim, ending at 0.25 mV, with a ramp in 0.25 mV steps.
 
-`rudi_measure offset` replays the calibration from the recorded decisions and fails if the deck strays from it. The offset is the larger magnitude of the lowest input that gave a 1 and the highest input that gave a 0, so a decision that depends on the previous ones widens the offset instead of averaging out, and the width of that band is printed as the memory (see Lane measurements, offset). A sample takes 58 to 133 decisions, and 12 samples take 243 to 445 s of user CPU time a corner on a shared machine. Note that signoff draws the mismatch in netlist order, so every device ahead of the slicer in the offset and trim decks must stay as it is, and new devices go after it.
+`rudi_measure offset` replays the calibration and takes the offset as the larger magnitude of the lowest input that gave a 1 and the highest that gave a 0, so a decision that depends on history widens the offset instead of averaging out (see Lane measurements, Slicer decisions). 12 samples take 243 to 445 s of user CPU time a corner. Note that signoff draws the mismatch in netlist order, so every device ahead of the slicer in the offset and trim decks must stay as it is.
 
 The same 12 draws give nearly the same raw offsets at every corner, because signoff uses the same seeds. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV target of RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). Every trimmed offset is within 3 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
 
-`slicer_trim` (benches/slicer_trim.sp) measures a nominal slicer at trims 0, +31 and −31 with the same pauses, search and ramp, and `rudi_measure thresholds` gives the mean step and the smaller reach of full scale. At ss the step of 1.49 mV is just under the slicer's target of 1.5 mV, and the range of ±46.3 mV just meets the ±45 mV. `benches/offset_params.py` gives the model's records slicer_offset_sigma, slicer_trim_step, slicer_trim_range and ctle_offset_sigma. The two sigmas are the sample sigmas of `benches/offset_record.txt`, and the step and range come from one nominal slicer_trim run (about 1 CPU minute).
+`slicer_trim` (benches/slicer_trim.sp) measures a nominal slicer at trims 0, +31 and −31 in the same way. At ss the step of 1.49 mV is just under the slicer's target of 1.5 mV (`slicer_trim_ss`), and the range of ±46.3 mV just meets the ±45 mV. `benches/offset_params.py` gives the model's offset and trim records, the sigmas from `benches/offset_record.txt` and the step and range from one nominal slicer_trim run.
 
-`lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 through `channel_long`, `rx_term` and the CTLE with cal set, which drives the slicer bank, the wake detector and their wires, and both retimers load the slicers. For CTLE codes 0 and 15 the deck solves the operating point with the transmitter idle and balanced, and then calibrates all eight slicers at once with the transmitter idle. Two samples at tt took 2192 s.
-
-| Figure (tt, `make lane-offset`) | Sample 1 | Sample 2 |
-|---|---|---|
-| Level at the slicer inputs with cal set, code 0 | −6.896 mV | +5.447 mV |
-| Residual, idle against balanced transmitter, code 0 | 0.00002 mV | 0.00003 mV |
-| Level at the slicer inputs with cal set, code 15 | −5.364 mV | +2.714 mV |
-| Residual, idle against balanced transmitter, code 15 | 0.00001 mV | 0.00001 mV |
-| Largest trim, codes 0 and 15 | +11 | −11 |
-
-The residual is far under the 1 mV that Design review findings, R8, asks for. The level that the calibration sees is the second CTLE stage's own offset, which changes with the code, and the trims follow it by one or two codes. No slicer ran out of range.
+`lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 through `channel_long`, `rx_term` and the CTLE with cal set, and all eight slicers calibrate at once. In two samples at tt (`make lane-offset`, 2192 s) the idle level moved the slicer inputs by at most 0.00003 mV against a balanced transmitter at codes 0 and 15, far under the 1 mV that Design review findings, R8, asks for. The calibration sees the second CTLE stage's own offset (−6.896 and +5.447 mV at code 0), and no trim went beyond ±11.
 
 ## Decision memory at ss
 
-At ss the slicer has 1.9 to 3.2 mV of memory at every trim, trim 0 included. Near the threshold a decision of 1 makes the next 1 harder, so the decisions alternate over the band, and the trimmed offset at ss carries it in full. At full trim the nominal slicer's memory reaches 5.4 mV at ss and 2.0 mV at tt, but the calibration used at most 12 codes in the 36 samples. At tt and ff the band is below the ramp's step.
+At ss the slicer has 1.9 to 3.2 mV of memory at every trim, trim 0 included (`slicer_memory`). Near the threshold a decision of 1 makes the next 1 harder, so the decisions alternate over the band, and the trimmed offset at ss carries it in full. At full trim it reaches 5.4 mV, but the calibration used at most 12 codes in the 36 samples.
 
-The memory comes from the integrating nodes dp and dn, which do not fully recover through their 0.8 µm precharge switches in the low phase. For sample 12 at ss, dp − dn at the rising clock edge is +6 mV after a decision of 1 and −4 mV after a 0, and the node that starts higher falls later. With the same draws, the memory of that sample fell from 2.93 mV to 0 at trims 0 and 1 when the bench added either a second 0.8 µm precharge switch on each integrating node or a 0.42 µm PMOS that shorts dp to dn while clk is low. With the shorting PMOS the nominal slicer at ss also lost its 5.4 mV at full trim, and its trim step rose from 1.49 to 1.60 mV. The slicer itself has not been changed.
+The memory comes from dp and dn, which do not fully recover through their 0.8 µm precharge switches. For sample 12 at ss, dp − dn at the rising clock edge is +6 mV after a 1 and −4 mV after a 0. The memory of that sample fell from 2.93 mV to 0 at trims 0 and 1 with either a second 0.8 µm precharge switch on each node or a 0.42 µm PMOS that shorts dp to dn while clk is low, and with the shorting PMOS the nominal trim step at ss rose from 1.49 to 1.60 mV. The slicer itself has not been changed.
 
 Note that slicer figures from runs with trapezoidal integration must not be trusted for memory or offset. The offset decks run Gear integration at reltol 3e-4 (see Failures, Slicer).
