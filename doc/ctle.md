@@ -39,20 +39,20 @@ Both blocks also have vss, and the CTLE has vdd.
 
 ## Termination
 
-Each leg is one `res_generic_po` of w = 8 µm and l = 6.2 µm. The kit model of this resistor has no head term, so the two heads are added through the model's `r` parameter as 2 rcp1/23, where rcp1 is the kit's resistance of one poly contact and each head has 23 contacts across its width. The centre tap goes only to a 34 µm × 34 µm `cap_mim_m3_1` (2.33 pF at tt), so the common mode at the pads is the transmitter's.
+Each leg is one `res_generic_po` of w = 8 µm and l = 6.2 µm. Note that the kit model of this resistor has no head term, so the two heads are added through the model's `r` parameter as 2 rcp1/23 (23 contacts across each head). The centre tap goes only to a 34 µm × 34 µm `cap_mim_m3_1`, so the common mode at the pads is the transmitter's.
 
 ## CTLE
 
-Each stage is an NMOS pair with `res_high_po` loads and one tail on each side. The tails mirror the ib diode and are switched at their sources by NMOS switches with full gate drive, and the diode has a matching always-on switch, so the mirror ratio holds. The degeneration between the two sources of a stage contains:
+Each stage is an NMOS pair with `res_high_po` loads and one tail on each side. The tails mirror the ib diode and are switched at their sources, with a matching always-on switch in the diode. The degeneration between the two sources of a stage contains:
 
 - a fixed resistor Rf, which alone sets the degeneration at code 15;
 - a fixed MIM capacitor C0, which gives code 0 a small zero;
 - four binary-weighted resistor legs, each a poly resistor split around an NMOS switch, switched in when its code bit is 0;
 - four binary-weighted pairs of MIM capacitors from each source to ground, switched in when the code bit is 1.
 
-A higher code therefore raises the degeneration resistance, lowers the DC gain and moves the zero down, while the gain at 1 GHz stays roughly constant. Both stages take the same code. With cal high the first stage's tails are off, its outputs rise to vdd through matched loads, and the second stage sees equal inputs. Its own offset then reaches the slicers, where the offset calibration trims it together with the slicers' offsets.
+A higher code raises the degeneration resistance, lowers the DC gain and moves the zero down, while the gain at 1 GHz stays roughly constant. Both stages take the same code. With cal high the first stage's outputs rise to vdd through matched loads, so only the second stage's offset reaches the slicers, where the offset calibration trims it.
 
-The loads hold the drop I × RL near 0.32 V at tt, and the pair is sized for gm/ID of about 13, so the high-frequency gain of a stage is about (gm/ID) × 0.32 V, close to 4. The tails use L = 0.35 µm, which balances their gate area, which the 50 µA from bias must charge at turn-on, against their current mismatch, which the degeneration turns into offset. At ss the tails keep at least 0.19 V between Vds and Vdsat.
+The loads hold the drop near 0.32 V at tt, and the pair runs at gm/ID of about 13, so a stage's high-frequency gain is close to 4. The tails use L = 0.35 µm, which balances the gate area that the 50 µA reference must charge at turn-on against the current mismatch that the degeneration turns into offset. At ss the tails keep at least 0.19 V above Vdsat.
 
 | Device | Stage 1 | Stage 2 |
 |---|---|---|
@@ -66,7 +66,7 @@ The loads hold the drop I × RL near 0.32 V at tt, and the pair is sized for gm/
 | C0 (between the sources) | 150 fF | 193 fF |
 | Capacitor pairs to ground, bit 0 to bit 3 | 20, 40, 80, 160 fF a side | 26, 52, 104, 208 fF a side |
 
-`benches/ctle_ac.sp` drives the pads from 50 Ω a side through rx_term, biases the CTLE and the wake detector from bias, and loads each output with eight slicer instances, one wakedet and 150 µm of wire (22.5 fF). The slicer clocks, trims, arm and force are held low through kit buffers, so the slicers present their input capacitance in reset. An AC sweep of all 16 codes in that circuit shows the peaking rising monotonically with the code at every corner.
+`benches/ctle_ac.sp` drives the pads from 50 Ω a side through rx_term and loads each output with eight slicers in reset, one wakedet and 22.5 fF of wire. An AC sweep of all 16 codes in that circuit shows the peaking rising monotonically with the code at every corner.
 
 | Code | DC gain, ss | Peaking, ss | DC gain, tt | Peaking, tt | DC gain, ff | Peaking, ff |
 |---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The loads hold the drop I × RL near 0.32 V at tt, and the pair is sized for gm/
 | 12 | −3.4 dB | 15.1 dB | −3.2 dB | 13.2 dB | −2.3 dB | 10.9 dB |
 | 15 | −10.1 dB | 22.8 dB | −10.1 dB | 21.3 dB | −9.4 dB | 19.2 dB |
 
-A transient check sent 140 bits (16 of preamble, then PRBS7) from the bench transmitter through a channel and rx_term into the CTLE, with 80.5 fF on each output in place of its loads. The eye at the CTLE output over bits 20 to 129 contains no noise and no mismatch, and the output limits at about 1.2 Vppd, so it checks the equalisation and is not a margin.
+A transient check sent 140 bits from the bench transmitter through a channel into the CTLE with 80.5 fF on each output. The eye over bits 20 to 129 has no noise or mismatch, and the output limits at about 1.2 Vppd, so it checks the equalisation and is not a margin.
 
 | Channel, corner, code | Eye height | Eye width |
 |---|---|---|
@@ -89,7 +89,7 @@ A transient check sent 140 bits (16 of preamble, then PRBS7) from the bench tran
 
 ## Offset
 
-The first stage's offset reaches the slicers and is not trimmed. `ctle_offset` (benches/ctle_offset.sp) drives the pads from a balanced 50 Ω source at 1.2 V, loads the CTLE as ctle_ac does, and for codes 0, 12 and 15 solves the operating point with cal low and with cal high. The first stage's offset is the output difference with cal low less that with cal high. The bench prints both (`first_stage_codeN_mv`, `cal_residual_codeN_mv`) as magnitudes and with their signs. The sigmas below are sample sigmas of the signed values from `rudi_measure stats`.
+The first stage's offset reaches the slicers and is not trimmed. `ctle_offset` (benches/ctle_offset.sp) drives the pads from a balanced source, loads the CTLE as ctle_ac does, and for codes 0, 12 and 15 takes the first stage's offset as the output difference with cal low less that with cal high. It prints `first_stage_codeN_mv` and `cal_residual_codeN_mv`. The sigmas below are sample sigmas of the signed values.
 
 | Offset at the slicer inputs (12 samples) | tt | ss | ff |
 |---|---|---|---|
@@ -98,8 +98,8 @@ The first stage's offset reaches the slicers and is not trimmed. `ctle_offset` (
 | First stage, code 15, sigma (largest) | 2.3 mV (5.7 mV) | 2.3 mV (5.6 mV) | 2.4 mV (6.0 mV) |
 | Second stage with cal high, code 12, sigma (largest) | 5.4 mV (10.8 mV) | 5.3 mV (10.5 mV) | 5.8 mV (11.1 mV) |
 
-The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.8 mV and code 12 gives 12 mV, above the budget. The eye at the CTLE output is far larger than that budget assumes, so the margin holds. The first-stage offset grows with the stage 2 gain, so the lower codes of the short channel see far more (33 mV at code 0), with a much larger eye. The second stage's offset with cal high, up to 11 mV, is taken up by the slicers' trims on top of their own.
+The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.8 mV and code 12 gives 12 mV, above the budget (`ctle_offset`), though the eye at the CTLE output is far larger than that budget assumes. The lower codes of the short channel see far more (33 mV at code 0) with a much larger eye. The slicers' trims take up the second stage's offset, up to 11 mV, on top of their own.
 
 ## Fault
 
-`tests/faults/ctle_degeneration_bit.patch` drives the bit-3 resistor legs of both stages from code3 in place of codeb3, so the widest leg is in at code 15 and out at code 0. On a patched copy the ctle_ac bench at ss printed 9.3 dB of peaking at code 15 and 5.6 dB at code 0, so it fails both peaking rows.
+`tests/faults/ctle_degeneration_bit.patch` drives the bit-3 resistor legs from code3 in place of codeb3. On a patched copy ctle_ac at ss printed 9.3 dB of peaking at code 15 and 5.6 dB at code 0, so it fails both rows.
