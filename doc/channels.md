@@ -11,7 +11,7 @@ Each leg is a single-ended line to `vss`. It contains a pad capacitor, an RLGC l
 | `channel_long` | inp inn outp outn vss |
 | `channel_short` | inp inn outp outn vss |
 
-A ladder section (`channel_section`) has a series arm and a shunt arm. The series arm is the DC resistance, the line inductance `Lline` and seven parallel R-L skin cells with corners from 10 MHz to 10 GHz, two a decade. The shunt arm is the line capacitance `Cline` and five series R-C dielectric branches with corners from 100 MHz to 10 GHz. A skin cell with corner f<sub>k</sub> has R<sub>k</sub> = 0.518 (rskin/N) √(f<sub>k</sub>/1 GHz), so the cells sum to rskin √(f/1 GHz) between the corners. A dielectric branch has conductance 0.733 (gdiel/N) f<sub>k</sub>/1 GHz and the same capacitor as every other branch, so the branches sum to gdiel f/1 GHz. The constants 0.518 and 0.733 come from summing the cell responses over a grid of √10 steps. `Lline` and `Cline` are the 50 Ω line values less the share that the cells add at 1 GHz, so the ladder is matched to the T line at 1 GHz.
+A ladder section (`channel_section`) has a series arm of the DC resistance, the line inductance `Lline` and seven parallel R-L skin cells with corners from 10 MHz to 10 GHz, and a shunt arm of the line capacitance `Cline` and five series R-C dielectric branches with corners from 100 MHz to 10 GHz. A skin cell with corner f<sub>k</sub> has R<sub>k</sub> = 0.518 (rskin/N) √(f<sub>k</sub>/1 GHz) and a dielectric branch a conductance of 0.733 (gdiel/N) f<sub>k</sub>/1 GHz, so the cells sum to rskin √(f/1 GHz) and the branches to gdiel f/1 GHz (the constants come from summing the cells over a grid of √10 steps). `Lline` and `Cline` are the 50 Ω values less the cells' share at 1 GHz, so the ladder is matched to the T line there.
 
 | Parameter | `channel_long` | `channel_short` |
 |---|---|---|
@@ -30,7 +30,7 @@ The models hold no temperature coefficients, so their loss is the same at every 
 
 ## Loss and flight time
 
-The bench `channels` (`benches/channels.sp`) drives each channel from 50 Ω a side into 50 Ω a side and prints `long_loss_db` and `short_loss_db`, the loss at 1 GHz as a positive number. You can run it with `signoff sim signoff/rudi.toml channels --corner tt`. The deck also writes its 10 MHz to 5 GHz sweep to `channels_sdd21.dat` in its run folder, which `doc/plots/plot_channels.py` reads.
+The bench `channels` (`benches/channels.sp`) drives each channel from 50 Ω a side into 50 Ω a side and prints `long_loss_db` and `short_loss_db`, the loss at 1 GHz. You run it with `signoff sim signoff/rudi.toml channels --corner tt`. It also writes its sweep to `channels_sdd21.dat` in its run folder, from which `make plots` draws the plot below with `doc/plots/plot_channels.py`.
 
 Every figure below comes from ngspice on the channel netlist. The loss at 1 GHz is from `signoff sim ... channels --corner tt` (the same in the CI run of commit 13b039a), the other losses from the sweep of the same deck, and the group delay from the AC phase around 1 GHz.
 
@@ -50,8 +50,6 @@ The loss at 1 GHz must be 14.0 to 14.8 dB for the long channel and 4.0 to 4.6 dB
 
 ![Sdd21 of both channels](plots/channel_loss.png)
 
-`make plots` draws it with `doc/plots/plot_channels.py` from the sweep of `benches/channels.sp`.
-
 ## Bench transmitter
 
 `benches/tx.py` writes a subcircuit `tx outp outn vss` to `DIR/tx_pwl.sp` and the bits it sends to `DIR/sent_bits.txt` (one line of 0 and 1, bit 0 first). Each side is a PWL source behind 50 Ω with open-circuit levels of vcm ± amplitude/2, so a matched 100 Ω load sees the amplitude peak to peak.
@@ -60,16 +58,7 @@ The loss at 1 GHz must be 14.0 to 14.8 dB for the long channel and 4.0 to 4.6 dB
 python3 benches/tx.py --out-dir DIR --seed N --idle-ns T --bits K [--ui-ps 500] [--edge-ps 60] [--amplitude 1.0] [--vcm 1.2]
 ```
 
-| Option | Default | Meaning |
-|---|---|---|
-| `--out-dir` | | existing folder for the two files |
-| `--seed` | | PRBS7 start state is the seed modulo 128 and must not be 0 |
-| `--idle-ns` | | time at a steady 0 before the wake edge |
-| `--bits` | | number of bits sent |
-| `--ui-ps` | 500 | unit interval |
-| `--edge-ps` | 60 | linear edge, 0 to 100 % |
-| `--amplitude` | 1.0 | V peak to peak differential into 100 Ω |
-| `--vcm` | 1.2 | common mode in V |
+The defaults give the specification's transmitter (500 ps UI, 60 ps edges, 1.0 Vppd, 1.2 V common mode), and the PRBS7 start state is the seed modulo 128.
 
 The line idles at 0 (outp below outn). Bits 0 to 15 are 1010101010101010 and bit 16 onwards is PRBS7 (x<sup>7</sup> + x<sup>6</sup> + 1), after which the line returns to 0. Every edge is centred on its UI boundary, so the zero crossing of the wake edge is at exactly idle-ns and bit n occupies the interval from idle-ns + n UI to idle-ns + (n+1) UI. The script exits with status 2 on a zero or negative seed state, an idle time not longer than half an edge, an edge not shorter than the UI, an amplitude that is not positive or a missing folder.
 
@@ -77,9 +66,6 @@ The line idles at 0 (outp below outn). Bits 0 to 15 are 1010101010101010 and bit
 
 `tests/channel_pulse.py` runs under `make test`. For each channel it compares the inverse FFT of an AC sweep (800 points of 25 MHz), multiplied by the spectrum of a 500 ps pulse with 60 ps edges, with a transient of that pulse at a 2 ps maximum step. The peaks must agree within 5 % in amplitude and 20 ps in time, and a doubled, halved or 50 ps late prediction and malformed or missing inputs must be rejected.
 
-| Channel | Peak | Amplitude error | Time error | Largest difference over 40 ns |
-|---|---|---|---|---|
-| `channel_long` | 203.9 mV at 3.823 ns | +0.23 % | 0.0 ps | 0.27 % of the peak |
-| `channel_short` | 400.2 mV at 2.059 ns | +0.04 % | −0.5 ps | 0.09 % of the peak |
+The long channel's peak agrees within +0.23 % and 0.0 ps, and the short channel's within +0.04 % and −0.5 ps.
 
 The long channel adds about 1040 nodes and 640 inductor currents to a deck, about 0.4 s of CPU for each simulated nanosecond of a lane run at a 2 ps step, and the short channel about half as much.
