@@ -43,7 +43,7 @@ The figures below are not sign-off rows. They come from `signoff sim signoff/rud
 | Start latency from SLEEP | 4.3305 ns | 5.3720 ns | 3.5457 ns |
 | Receiver power in SLEEP | 48.6 µW | 45.2 µW | 59.3 µW |
 
-The start path blocks were characterised by block testbenches that are not part of the repository, with the lane's corner headers. No mismatch run was made for either block.
+The start path blocks were characterised by block testbenches that are not part of the repository. No mismatch run was made for either block.
 
 | Figure (block testbench run) | tt | ss | ff |
 |---|---|---|---|
@@ -62,9 +62,8 @@ The start path blocks were characterised by block testbenches that are not part 
 | `make ring_stop` | The stop at eight ring phases at tt, ss and ff, outside CI |
 | `make dco_carries` | Band ends, major carries and a supply step within a run at tt, ss and ff, outside CI |
 | `make dco_table` | The full band and code table, outside CI, into build/dco_table/table.md |
-| `signoff sim benches/dco_table.toml dco_records --corner tt` | The model's DCO records at band 7, code 512 |
 
-The crossed corners are run by `benches/crossed_corners.py` (see Crossed corners).
+The crossed corners are run by `benches/crossed_corners.py` (see Crossed corners), and `signoff sim benches/dco_table.toml dco_records --corner tt` prints the model's DCO records.
 
 ## Bias
 
@@ -109,7 +108,7 @@ Each stage is a pair of inverters (input PMOS 2/0.15 µm, lvt input NMOS 1/0.15 
 
 Each stage pair drives a level shifter, an inverter on each side, a weak cross-coupled inverter pair that pulls the two crossings together, and an output inverter. Each cross-coupled PMOS of the shifter is in series with a PMOS next to vdd that the opposite input gates. Every phase carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others. The shifter takes about 460 ps from the ring node to p0, which is most of the start latency and of its temperature slope.
 
-In SLEEP every ring node sits at ground, where both latch nodes of each shifter would float high and draw about 20 µA a stage. A detector raises sleep while iout is below about 0.6 V, and sleep turns on one minimum-size pull-down per shifter into the held ring's state, with a dummy of the same size on the other side to keep these ratioed shifters balanced. In run phase (tt, band 7, code 512, settled) the eight phases are spaced within 0.2 ps of 250 ps, and every phase has a duty cycle of 48.65%.
+In SLEEP every ring node sits at ground, where the shifters would float and draw about 20 µA a stage. A detector raises sleep while iout is below about 0.6 V and turns on one minimum-size pull-down per shifter into the held ring's state, balanced by a dummy on the other side. In run phase (tt, settled) the eight phases are spaced within 0.2 ps of 250 ps with a duty cycle of 48.65%.
 
 ## Start and stop
 
@@ -131,7 +130,7 @@ The detector is a continuous-time comparator followed by a set-reset latch. Thre
 
 The latch computes fire = force + arm · (o4 + fire), so arm low clears fire unless force is high. A weak keeper holds fire_b high while the detector waits. Once fire is latched, switches in the sources of all four tails open, so the comparator draws only leakage and ignores later data. ib takes 50 µA into a 4/0.5 µm NMOS diode, and the tails are 4, 4, 4 and 6 copies of it. Note that fire rises at once if inp − inn is already positive when arm rises. The line idles at a steady 0, so this does not happen in normal operation.
 
-In run wd_cases the input comes from a PWL source with 60 ps edges behind 700 Ω a side, with 68 fF of load on each input, and the latency runs from the zero crossing at the pins to fire at vdd/2. The first real edge peaks at 30 to 45 mV on the long channel, and over that range the latency changes by 11 ps at tt, 15 ps at ss and 8 ps at ff, within the 15 ps budget for the spread. fire stays below 11 mV for 7 ns of a steady −50 mV input with arm high. The comparator draws 0.70, 0.57 and 0.90 mA at tt, ss and ff while it waits, and settles within 0.2% 10 ns after the bias is enabled at ss (run wd_turnon).
+In run wd_cases the input comes from a PWL source with 60 ps edges behind 700 Ω a side, and the latency runs from the zero crossing at the pins to fire at vdd/2. The first real edge peaks at 30 to 45 mV on the long channel, and over that range the latency changes by at most 15 ps (ss), within the budget for the spread. fire stays below 11 mV for 7 ns of a steady −50 mV input with arm high. The comparator draws 0.70 mA at tt while it waits, and settles within 0.2% 10 ns after the bias is enabled at ss (run wd_turnon).
 
 The latency exceeds 250 ps at ss for steps of 20 mV and less (`wakedet_latency`). start_cal relies on the latency that the characterisation measures on the real preamble. The input offset was not simulated, and it must stay well inside the 50 mV idle margin and the 30 mV first-edge peak.
 
@@ -147,15 +146,15 @@ In run sd_codes out carries 17 fF for the ring and its wire. Run sd_sweep_ss ste
 
 In SLEEP only the bias core and the DAC's diode line (7.3 µA at tt), lower reference (1.7 µA), vcn branch (2.2 µA) and vcp branch (about 1 µA) stay on. The warm-up budget of 24 ns for 75 ppm gives each pole about 2.5 ns. The time constants below were fitted to each node's decay from 12 ns to 22 ns in a copy of the sleep bench's wake deck (band 7, code 512, blocks of commit d8c3627) that keeps arm low until 50 ns. The fits, like the DC carry run and the code step under Open items, are design checks made with scratch scripts outside the benches, and no project measurement or test covers them.
 
-| Node | Driver while active | ss | ff_high_rc |
-|---|---|---|---|
-| ib (diode line) | 27 diode units against about 400 unit gates | 3.0 ns | 2.1 ns |
-| vcp | XMvcpa at 80 µA | 2.8 ns | 2.1 ns |
-| iout (node) | the clamp, then the ring | 2.2 ns | 2.1 ns |
-| xl | 62 diode units against 93 unit gates | 2.7 ns | 2.2 ns |
-| vcn | 24 units into two diodes of 24 units | 2.8 ns | 2.3 ns |
-| core_c (bias) | the full core current into two diodes of three units | 2.5 ns | 2.9 ns |
-| DAC output current | all of the above | 2.2 ns | 2.1 ns |
+| Node | ss | ff_high_rc |
+|---|---|---|
+| ib (diode line) | 3.0 ns | 2.1 ns |
+| vcp | 2.8 ns | 2.1 ns |
+| iout (node) | 2.2 ns | 2.1 ns |
+| xl | 2.7 ns | 2.2 ns |
+| vcn | 2.8 ns | 2.3 ns |
+| core_c (bias) | 2.5 ns | 2.9 ns |
+| DAC output current | 2.2 ns | 2.1 ns |
 
 A faster core_c or xl needs more current in SLEEP, where the power is already close to its 50 µW budget at tt. While active, bias draws 0.200, 0.179 and 0.267 mW and dco_dac with dco_ring 0.299, 0.262 and 0.353 mW at tt, ss and ff, measured before core_c and vcn got their added currents (about 2.6 µA and 4.3 µA more at tt from the unit ratios).
 
@@ -171,7 +170,7 @@ A start begins from an operating point with the bias and CTLE enabled, en_clk an
 
 The dco bench runs two decks. `dco_temp`, 10 °C from the corner toward the middle of the range, starts the ring at band 7, code 512 and reads band 7's held DAC current, and a second transient at the corner temperature starts band 0 at code 0. `dco_slopes` starts the ring at code 512 of the band nearest 500 MHz (the best band), then repeats the start 10 °C away and with the analog rail 10 mV higher (`alter vdd_a dc = ...`), each from its own operating point.
 
-The current of band b is band 7's held current times 27 / (34 − b), which DC sweeps of all sixteen bands confirmed within 0.13% (tree 4377ba7), and the frequency is scaled by that current to the power 0.75 to choose the two bands to measure. The supply and temperature figures compare the four cycles of ck_d0 after 16 ns of each start. The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt, and later periods are within 120 ppm of the settled one with the error alternating in sign, so an even number of cycles is taken. With both starts held for 110 ns at tt these cycles give the settled figure to about 2%.
+The current of band b is band 7's held current times 27 / (34 − b), which DC sweeps confirmed within 0.13% (tree 4377ba7), and the frequency is scaled by that current to the power 0.75 to choose the two bands to measure. The supply and temperature figures compare the four cycles of ck_d0 after 16 ns of each start. The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt, and later errors alternate in sign, so an even number of cycles is taken. These cycles give the settled figure of two starts held for 110 ns at tt to about 2%.
 
 | Figure | Meaning |
 |---|---|
@@ -202,7 +201,7 @@ When the ring gives no clock after the wake step (`wake_ring_started` 0), the tw
 
 ### Records, table and stop
 
-`model_records(band, code, table_bands, extra_bands)` in benches/dco_path.py gives the model's `dco`, `dco_supply_ppm_per_mv`, `dco_temp_ppm_per_c` and `start_slope_ps_per_c` records from one deck with three transients. The first measures the settled frequency from 36 to 41 ns after a start, within 50 ppm of the frequency 100 ns after the start, and then steps through codes 0, 512 and 1023 of the table bands. Those points can be about 1% off, which is enough to choose a band and a code. `make dco_table` steps one run a corner through five codes of every band, good to about 0.1%. It was last run to its end at tt only, on the blocks of commit c3b6d4c before the ring's redesign (`dco_table`).
+`model_records` in benches/dco_path.py gives the model's DCO and drift records from one deck. It measures the settled frequency from 36 to 41 ns after a start (within 50 ppm of the frequency 100 ns later) and then steps through codes 0, 512 and 1023 of the table bands, points that can be about 1% off but serve to choose a band and a code. `make dco_table` steps one run a corner through five codes of every band, good to about 0.1%. It was last run to its end at tt only, on the blocks of commit c3b6d4c before the ring's redesign (`dco_table`).
 
 `ring_stop` (`benches/ring_stop.py`) has no row and runs outside CI. Each corner takes the band and code of the first DCO record of `model/params/CORNER.txt` and runs eight decks. Every deck starts the ring at 4 ns, drops arm 12 ns later plus one eighth of a ring period more in each deck, and drops en_clk 8 ns after arm. `rudi_measure pulse-widths` then takes every complete pulse of the slicer, retimer and clk_div clocks. The bench fails when the narrowest clk_div pulse is below 0.9 of the median of its level, on any runt, when p0 ends in more than one state, or when p0 still moves in the last 4 ns before en_clk falls. The slicer and retimer clocks are reported only, because a short pulse after clk_div has stopped reaches no word.
 
@@ -213,7 +212,7 @@ When the ring gives no clock after the wake step (`wake_ring_started` 0), the tw
 | `narrowest_clock_pulse_ratio` | 0.990 | 0.204 | 0.989 |
 | `runts`, `held_states` | 0, 1 | 0, 1 | 0, 1 |
 
-These runs used the parameter files then committed (band 7 at tt, band 11 at ss, band 1 at ff, code 512), where that ring ran near 480 MHz. At ss the stop at phase 6 of 8 leaves one extra pulse of 224 ps on ck_e2 about 0.9 ns after clk_div's last falling edge. No word samples it, but it is a glitch on an edge slicer clock (`ring_stop_glitch`). Note that every clock rises when en_clk falls, so the retimers are clocked once more after the word domain has frozen.
+These runs used the parameter files then committed, where that ring ran near 480 MHz. At ss the stop at phase 6 of 8 leaves one extra pulse of 224 ps on ck_e2 about 0.9 ns after clk_div's last falling edge, a glitch that no word samples (`ring_stop_glitch`). Note that every clock rises when en_clk falls, so the retimers are clocked once more after the word domain has frozen.
 
 ## Open items
 
