@@ -47,15 +47,9 @@ Every figure is from the schematic. Each column gives the last run of the bench 
 | Model eye error, height and width | 20% on lane_long | 7.69%, 2.08% | 18.60%, 17.02% | 27.96%, 22.11% | 6.67%, 0.00% |
 | `model_phase_error_ui` | 0.04 at tt | 0.021 | 0.034 | 0.033 | 0.003 |
 
-| ctle_ac and slicer_offset, circuits of commit 5675a7b | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
-|---|---|---|---|---|---|
-| Peaking at code 15 | at least 14 dB | 22.86 dB | 18.02 dB | 18.54 dB | 24.08 dB |
-| Peaking at code 0 | at most 3 dB | 1.09 dB | 0.02 dB | 0.23 dB | 0.85 dB |
-| Nominal slicer raw offset | | 1.72 mV | 0.00 mV | 1.23 mV | 0.00 mV |
+On the circuits of commit 5675a7b, ctle_ac gave 18.02 to 24.08 dB of peaking at code 15 and 0.02 to 1.09 dB at code 0 over the four crossings, and the nominal slicer's raw offset was at most 1.72 mV (ss_cold), which is its decision memory.
 
-The last run of each bench at each crossing meets its limits. At ff_hot_low the supply figure of 49.33 ppm/mV is just within its limit and three times that of any other corner, and its cause was not looked into. Band 0 at code 0 gives only four rising edges of ck_d0 from 16 to 30 ns at ss_cold, one more than the bench asks for, and the start slope at ss_low_rc is the closest of all runs to its limit. The nominal slicer's raw offset at ss_cold and ss_low_rc is its decision memory (see Slicers and retimer, Decision memory at ss).
-
-The model's eye on the short channel is taller than the lane's at ss_low_rc and ff_hot_low, because the CTLE compresses at full swing while the model's pulse is measured in small signal. lane_short at ff_hot_low and ss_low_rc ran before the start path moved to the trained DCO point, and at ss_cold that earlier bench had left the model phase 0.080 UI off. Every lane_short run characterises the crossing from nothing, so each costs about 2200 to 3300 CPU s.
+The last run of each bench at each crossing meets its limits. At ff_hot_low the supply figure of 49.33 ppm/mV is just within its limit and three times that of any other corner, and its cause was not looked into. Band 0 at code 0 gives only four rising edges of ck_d0 from 16 to 30 ns at ss_cold, one more than the bench asks for. The model's eye on the short channel is taller than the lane's at ss_low_rc and ff_hot_low, because the CTLE compresses at full swing while the model's pulse is measured in small signal. lane_short at those two crossings ran before the start path moved to the trained DCO point. Each lane_short run costs about 2200 to 3300 CPU s.
 
 ## Faults found
 

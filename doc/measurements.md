@@ -12,7 +12,7 @@
 | `frequency`, `phase-frequency`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average`, `slope` | Clocks, settling and supply power on the DCO path | `model/clock_measure.cpp` |
 | `pulse-widths` | Clock pulses and runts after a stop | `model/pulse_width.cpp` |
 
-`make` builds the tool into `build/bin/rudi_measure`, and `make test` runs its g++ tests from the project root. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run.
+`rudi_measure --help` prints the usage of every subcommand with its options. `make` builds the tool into `build/bin/rudi_measure`, and `make test` runs its g++ tests from the project root. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run.
 
 | Exit code | Meaning |
 |---|---|
@@ -25,7 +25,7 @@ A bench must treat any exit code other than 0 as a failed check.
 
 ## Input files
 
-A waveform file is the output of `wrdata` with `wr_vecnames` unset. For one vector there are two columns (time and value), and for several ngspice repeats the time column before each value. Every repeated time column must agree with the first to 1 part in 10^12. A file is rejected when it is missing or empty, holds a token that is not a finite number, has an odd or changing number of columns, has fewer than two time points, has a time that does not increase, or has the wrong number of vectors for its role. The message names the file and the line (`wave.txt:812: time does not increase`).
+A waveform file is the output of `wrdata` with `wr_vecnames` unset, with the time column repeated before each value. A file is rejected when it is missing or empty, holds a token that is not a finite number, has an odd or changing number of columns, has fewer than two time points, has a time that does not increase, or has the wrong number of vectors for its role. The message names the file and the line (`wave.txt:812: time does not increase`).
 
 A bit file holds only `0` and `1`, and whitespace is ignored. Sent bit n is the bit of UI n, counted from the wake edge.
 
@@ -95,23 +95,7 @@ For a set of decisions, L is the lowest input that gave a 1 and H the highest in
 
 ## Clocks and settling
 
-```
-rudi_measure frequency --clock CK.txt --windows T0:T1[,T2:T3..] [--vector 0] [--threshold V] [--allow-stopped]
-rudi_measure phase-frequency --clock CKS.txt --windows T0:T1[,T2:T3..] --phases N [--threshold V] [--allow-stopped]
-rudi_measure cycles --clock CK.txt --after T --cycles N --settled T0:T1 [--vector 0] [--threshold V]
-rudi_measure ppm --clock CK.txt --after T --reference REF.txt --reference-after T --cycles N [--threshold V]
-rudi_measure latency --input IN.txt --clock CK.txt --after T [--input-threshold 0] [--reference-input IN.txt --reference-clock CK.txt --reference-after T]
-rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]
-rudi_measure settle --wave W.txt --from T [--to T] --band-ppm B --reference REF.txt --reference-window T0:T1
-rudi_measure average --wave W.txt --from T0 --to T1 [--vector 0] [--scale S]
-rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]
-```
-
 `frequency` fits a line through the edge times of each window and prints `frequency_hz_K`, `edges_K` and `drift_ppm_K`. `phase-frequency` fits one period to N phases together, each with its own offset, so a fixed skew does not bias the period. `cycles` gives the first N periods over the settled one, `ppm` the error of N cycles against a reference, and `latency` the first clock edge after an input crossing. `settle` gives the time to the last crossing out of ±B ppm around the reference's mean, with `settled` 0 when the last sample is still outside, so the time is then a lower bound. `average` integrates by the trapezoid rule, and `slope` gives the slope and the same in ppm of Y1. A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
-
-```
-rudi_measure pulse-widths --wave W.txt[,W2.txt..] --supply V --from T0 --to T1 [--vectors 0|K,L..|all]
-```
 
 `pulse-widths` treats every listed vector as a clock that switches at 70% and 30% of the supply, timed at 50%, and counts an excursion that turns back between the levels as a runt. It prints the narrowest and median pulses, `narrowest_ratio` against the clock's own median, `runts` and `final_levels`.
 
