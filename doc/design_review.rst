@@ -2,10 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before design work began, by reviewers who had only the
-specification and the plan, and it was changed for every finding below. Each
-table keeps the failing case, its severity, the fix and the test or run that
-covers it. Every run named here is on the schematic, and a figure from the
-model is marked as an estimate. An item that is still open stands in
+specification and the plan, and it was changed for every finding below. Every
+run named here is on the schematic, and an item that is still open stands in
 ``signoff/pending`` under the key given.
 
 Plan review
@@ -26,45 +24,42 @@ Plan review
        was still on the wire and only bits up to about 90 had reached dat.
      - UI n is the interval of transmitted bit n. The deck runs until bit 127
        has reached dat, and the received bits are aligned by correlation.
-     - ``lane_long`` at every corner, which fails when ``rudi_measure align``
-       finds bit 127 not captured. 88 of 88 bits matched at tt, ss and ff in
-       the CI run of commit 13b039a.
+     - ``lane_long`` at every corner fails when bit 127 is not captured. 88
+       of 88 bits matched in the CI run of commit 13b039a.
    * - R2
      - blocker
      - The phase budget stopped at UI 40, so start error and open-loop drift
        could push the sampling point out of the eye by bit 127.
      - Start error plus drift to bit 127 is budgeted against the eye width at
        the slicer's ±15 mV (0.12 UI in all), with f measured on transistors.
-     - ``lane_long`` prints ``sampling_phase_bit40_ui`` and
-       ``sampling_phase_bit127_ui`` on codes trained with f measured on
-       transistors at the trained code. At most 0.046 UI in the CI run of
-       commit 13b039a.
+     - ``lane_long`` prints the sampling phase at bits 40 and 127, at most
+       0.046 UI in the CI run of commit 13b039a.
    * - R3
      - blocker
      - A plain 10-bit DAC could not give a DCO step under 0.1% over its range,
        and a word-rate bang-bang loop failed jitter tolerance at that step.
      - A 4-bit band and a 10-bit fine DAC of ±12% range, so a step is at most
        0.03%.
-     - ``dco`` prints f and the carry steps at the bands that hold 500 MHz,
-       and ``lane_long`` prints ``jtol_1mhz_uipp`` (model estimate). The range
-       is −14.6% to +12.6% (``dco_budget``).
+     - ``dco`` (f and carry steps of the bands that hold 500 MHz) and
+       ``jtol_1mhz_uipp`` of ``lane_long`` (model estimate). The range is
+       −14.6% to +12.6% (``dco_budget``).
    * - R4
      - blocker at ss
      - The start path characterised on a step fired 40 to 130 ps late on the
        real first edge, which peaks at only 30 to 45 mV.
      - The start path is characterised end to end on the real preamble at two
        or more start-delay codes.
-     - The characterisation of ``lane_long`` runs the start path on the
-       preamble at start-delay codes 0, 64 and 127, and the bench prints
-       ``sd_code``, ``first_good_ui`` and the phase at bit 40 at every corner.
+     - ``lane_long`` characterises the start path on the preamble at
+       start-delay codes 0, 64 and 127 and prints ``first_good_ui`` and the
+       phase at bit 40.
    * - R5
      - major
      - arm low cleared fire, so a RUN without arm stopped the ring 16 to 24 ns
        into every burst.
      - arm stays high through RUN, and the comparator turns itself off once
        fire is latched.
-     - The lane deck keeps arm high to the end, and the ``logic_bench`` case
-       ``word_count`` matches every burst's word count to its running time.
+     - The lane deck keeps arm high, and the ``logic_bench`` case
+       ``word_count`` checks every burst's words.
    * - R6
      - major
      - A stop at any ring phase could cut a clock pulse, upset clk_div and
@@ -72,9 +67,8 @@ Plan review
      - A stop sequence with a freeze handshake while the ring runs, a start
        gate that closes at stage 0's held state, and en_clk one reference
        cycle later. An ARMED exit with fire high is taken as RUN.
-     - ``make ring_stop`` at tt, ss and ff on commit 9e8e768 cut no clk_div
-       pulse (at least 0.981 of its median) and held the ring alike after
-       every stop. One 224 ps pulse on ck_e2 at ss stays open
+     - ``make ring_stop`` on commit 9e8e768 cut no clk_div pulse (at least
+       0.981 of its median), with one 224 ps pulse on ck_e2 at ss open
        (``ring_stop_glitch``). ``logic_bench`` cases ``sleep_random_phase``
        and ``fire_before_timeout``.
    * - R7
@@ -92,9 +86,8 @@ Plan review
        the idle level and never saw the CTLE's own offset.
      - cal turns off the first stage's tails, and the first stage's offset is
        budgeted and given to the model.
-     - ``make ctle-offset`` (first-stage sigma 4.0 to 4.3 mV at code 12, over
-       its budget, ``ctle_offset``) and ``make lane-offset`` (residual under
-       1 µV at codes 0 and 15 at tt).
+     - ``make ctle-offset`` (4.0 to 4.3 mV sigma at code 12, over budget,
+       ``ctle_offset``) and ``make lane-offset`` (residual under 1 µV).
    * - R9
      - minor
      - A deck starting in ARMED had two DC solutions for fire and the divider,
@@ -108,8 +101,7 @@ Plan review
      - ctle_ac loaded the CTLE with the slicers alone, overstating the peaking
        by about 0.4 dB.
      - The CTLE's load is eight slicers, the wake detector and their wires.
-     - ``ctle_ac`` at ss, 22.96 dB at code 15 and 1.14 dB at code 0 in the CI
-       run of commit 13b039a.
+     - ``ctle_ac``, 22.96 and 1.14 dB at ss in the CI run of commit 13b039a.
    * - R11
      - minor
      - Frequency acquisition over 1024 reference cycles could land 2000 ppm
@@ -118,24 +110,22 @@ Plan review
      - ``logic_bench`` case ``frequency_acquisition``.
    * - S1
      - major
-     - The DCO's temperature slope has no budget. A part trained at 0 °C near
-       a band edge runs out of fine range by 105 °C above about 290 ppm/°C,
-       and a long sleep with a 20 °C change at 100 ppm/°C puts 0.08 UI of
-       error on bit 40 against the 0.05 UI left.
-     - Bench the DCO's slope at every corner, refresh band and code against
-       the reference during long sleeps, and test drift from a band-edge
-       start.
+     - The DCO's temperature slope has no budget. Above about 290 ppm/°C a
+       part trained at 0 °C near a band edge runs out of fine range by
+       105 °C, and a 20 °C sleep at 100 ppm/°C puts 0.08 UI on bit 40
+       against 0.05 UI left.
+     - Bench the slope at every corner, refresh band and code during long
+       sleeps, and test drift from a band-edge start.
      - ``dco`` (``temp_ppm_per_c``) and the ``logic_bench`` case
-       ``long_sleep_drift``, from a band-edge start with the DCO refresh.
+       ``long_sleep_drift``.
    * - S2
      - major
      - Warm-up is specified to 1% bias settling, but the ring needs its
        frequency within about 150 ppm. A 0.5% residue on the DAC current puts
        0.2 UI of error on bit 40, and no deck starts the ring from sleep.
-     - ``warmup_ns`` is the time from SLEEP until the ring is within the wake
-       budget, and the sleep deck fails where it exceeds the default warm-up.
-     - ``sleep`` defines ``warmup_ns`` by the DAC output current within
-       75 ppm and fails above the 24 ns default.
+     - ``warmup_ns`` runs until the ring is within the wake budget, and fails
+       above the default warm-up.
+     - ``sleep`` (``warmup_ns``, DAC current within 75 ppm by 24 ns).
    * - S3
      - major
      - A freeze acknowledge left high after a stop lets a later stop proceed
@@ -172,36 +162,33 @@ eased.
        switching on its nodes. dco_dac keeps its input diode and lower
        sub-reference on, and every unit sits under the same cascode and
        switch.
-     - ``sleep`` at tt, ss and ff, with warm-ups of 15.7, 19.8 and 13.2 ns in
-       the CI run of commit 13b039a and 17.2 to 20.6 ns at the four crossings.
-       ``make lane_sleep`` on commit a607be4 matched 88 of 88 bits from SLEEP.
+     - ``sleep``, 15.7, 19.8 and 13.2 ns in the CI run of commit 13b039a and
+       17.2 to 20.6 ns at the crossings. ``make lane_sleep`` on commit
+       a607be4 matched 88 of 88 bits from SLEEP.
    * - L2
      - major
      - The DCO moved by 1089 ppm/mV because its reference followed
        vdd − Vgs over a resistor.
      - A supply-independent PTAT and Vgs/R reference for the DAC.
-     - ``dco`` (``supply_ppm_per_mv``, two starts 10 mV apart), 2.96, 9.48 and
-       6.96 ppm/mV at tt, ss and ff in the CI run of commit 13b039a.
+     - ``dco`` (``supply_ppm_per_mv``), 2.96, 9.48 and 6.96 ppm/mV in the CI
+       run of commit 13b039a.
    * - L3
      - major
      - The DCO table came from a deck that loaded the bias with resistors and
        counted the first cycles, so the lane's ring ran 500 to 1200 ppm off
        the table.
      - The DCO path is characterised with its real bias loads, the model takes
-       the period of each of the first 40 cycles, f is measured on transistors
-       at the trained code and its neighbours, and model and lane are compared
-       by sampling phase.
-     - ``model_phase_error_ui`` of ``lane_long`` at every corner and
-       ``lane_short`` at tt (at most 0.04 UI), and ``start_model``, which holds
-       the committed files' start latency to the transistors. In the CI run of
-       commit 13b039a 0.006, 0.003 and 0.005 UI (0.016 UI short) and 1.35,
-       0.37 and 2.29 ps.
+       the first 40 periods, f is measured at the trained code, and model and
+       lane are compared by sampling phase.
+     - ``model_phase_error_ui`` (0.006, 0.003 and 0.005 UI, 0.016 UI short)
+       and ``start_model`` (1.35, 0.37 and 2.29 ps), CI run of commit
+       13b039a.
    * - L4
      - major
      - Band 0 at tt and band 2 at ss gave no clock.
      - The band current keeps every band above the level shifters' stop.
-     - ``dco`` (``band0_oscillates``), 344.9, 316.5 and 401.5 MHz at tt, ss
-       and ff in the CI run of commit 13b039a, and 431.8 MHz at ff_hot_low.
+     - ``dco`` (``band0_oscillates``), 344.9, 316.5 and 401.5 MHz in the CI
+       run of commit 13b039a, and 431.8 MHz at ff_hot_low.
    * - H1
      - blocker
      - 75 ppm at 24 ns needs every pole under 2.5 ns, which a 50 µA diode on
@@ -209,9 +196,8 @@ eased.
        Cgd when its output switches on.
      - The DAC's cascode bias runs from an 80 µA branch while enabled, and no
        gate of the reference is switched at a wake.
-     - ``sleep`` (``warmup_ns``), as for L1. The DAC current settles with
-       2.2 ns at ss, while ib, vcp, xl and vcn take 2.7 to 3.0 ns (DCO, start
-       path and clock buffers, Open items).
+     - ``sleep``, as for L1. ib, vcp, xl and vcn still take 2.7 to 3.0 ns at
+       ss (DCO, start path and clock buffers, Open items).
    * - H2
      - major
      - The wake allowances, the start drift and the supply term overfilled
@@ -235,19 +221,16 @@ eased.
        characterisation and a full DCO table.
      - Cost each bench from one measured run, and make the full DCO table a
        target outside CI.
-     - Each command bench prints ``cpu_s``, and the README gives them. The CI
-       run of commit 846f462 cost about 210 CPU minutes, so the budget stays
-       open (``ci_cpu_time``).
+     - ``cpu_s`` of every bench. The CI run of commit 846f462 cost about 210
+       CPU minutes (``ci_cpu_time``).
    * - H5
      - major
      - start_cal moves one step a burst, so a start path that drifted fast
        with temperature left too much start error after a long sleep.
      - The start path's slope is at most 2 ps/°C, a single sleep sees at most
        3 °C, and start_cal and the DCO refresh track longer drifts.
-     - ``dco`` (``start_slope_ps_per_c``, 0.02, 1.65 and 1.25 ps/°C in the CI
-       run of commit 13b039a) and the ``logic_bench`` cases
-       ``temperature_step_ss``, ``temperature_step_ff`` and
-       ``long_sleep_drift``.
+     - ``dco`` (``start_slope_ps_per_c``, at most 1.65 ps/°C in the CI run of
+       commit 13b039a) and the ``logic_bench`` temperature cases.
 
 Review of the wake, logic and model landing
 -------------------------------------------
@@ -267,16 +250,13 @@ repairs of the ring, the bias and the logic, which come later.
      - Covered by
    * - C1
      - major
-     - The lane benches of a corner shared their characterisation through a
-       content-keyed store, against the rule that benches share no results,
-       and without it the training rounds on transistors cost about 3000 CPU s
-       a bench.
-     - The store is gone. Each lane bench characterises its corner once, in
-       one pass with no training rounds on transistors, and the dco and sleep
-       benches run only what their rows read.
-     - ``cpu_s`` of every command bench. The clean-clone CI run of commit
-       846f462 took about 210 CPU minutes and 42 minutes on 8 cores, each lane
-       bench about 37 CPU minutes (``ci_cpu_time``).
+     - The lane benches shared their characterisation through a store,
+       against the rule that benches share no results, and without it the
+       training rounds on transistors cost about 3000 CPU s a bench.
+     - The store is gone, and each lane bench characterises its corner in one
+       pass with no training rounds on transistors.
+     - ``cpu_s``. The CI run of commit 846f462 took 42 minutes on 8 cores,
+       each lane bench about 37 CPU minutes (``ci_cpu_time``).
    * - M1
      - major
      - The model's sampling phase took the start path and the ring's first
@@ -285,26 +265,24 @@ repairs of the ring, the bias and the logic, which come later.
      - The start path runs at start-delay codes 0, 64 and 127, which the
        training never chooses, and the model interpolates. The DCO points come
        from their own starts on the DCO path.
-     - ``model_phase_error_ui``. In the CI run of commit 13b039a the lanes
-       trained codes 49, 61 and 57 (53 short), and the model predicted their
-       phase within 0.006, 0.003 and 0.005 UI (0.016 UI).
+     - ``model_phase_error_ui``, as for L3, on trained codes 49, 61, 57 and
+       53.
    * - M2
      - major
      - A doubled injected sinusoid and a flipped sign of the recorded phase
        passed every case of ``test_link``.
      - ``test_link`` case ``jitter_sinusoid_at_sampling_instants`` checks a
        known sinusoid's amplitude, sign and phase at known sampling instants.
-     - ``make test``. The doubled sinusoid, the swapped phase difference and
-       the swapped displacement were each applied to a scratch copy of
-       ``model/link_sim.cpp``, and the case failed on each.
+     - ``make test``. The case failed on each of the three slips applied to a
+       scratch copy of ``model/link_sim.cpp``.
    * - M3
      - minor
      - The tolerance was judged only after bit 2000 of a settled loop.
      - ``jtol_burst_1mhz_uipp`` judges bits 40 to 1999 of 2000-bit bursts from
        the held codes after a wake, worst of 16 jitter phases, and the project
        row ``jtol_burst_1mhz`` holds it to at least 0.3 UIpp.
-     - ``lane_long``, 0.525, 0.500 and 0.550 UIpp at tt, ss and ff in the CI
-       run of commit 13b039a (model estimates with 0.02 UI rms random jitter).
+     - ``lane_long``, 0.525, 0.500 and 0.550 UIpp in the CI run of commit
+       13b039a (model estimates, 0.02 UI rms random jitter).
    * - M4
      - minor
      - The 1e-12 estimate came from about 4000 phase samples, and the search
@@ -320,10 +298,9 @@ repairs of the ring, the bias and the logic, which come later.
        ``en_bias`` high about 130 ns after the sleep request.
      - ``rudi_link burst`` times ``en_bias`` on the Verilated logic over one
        burst from SLEEP, with the lane's own power.
-     - ``lane_long`` (``burst_energy_ratio``, ``awake_ns``) and the
-       ``test_link`` case ``tool_burst_awake_time``. In the CI run of commit
-       13b039a ``en_bias`` stayed high 1208 to 1216 ns and the ratio was 1.96
-       to 1.97 (model).
+     - ``lane_long`` (``burst_energy_ratio``, 1.96 to 1.97 in the CI run of
+       commit 13b039a, model) and ``test_link`` case
+       ``tool_burst_awake_time``.
    * - P1
      - major
      - A second FREQ and the training bursts moved the held code to codes
@@ -333,8 +310,7 @@ repairs of the ring, the bias and the logic, which come later.
        must end on a point, and the full training from that code with FREQ
        cancelled.
      - ``lane_long`` and ``lane_short`` fail when the held code leaves the
-       points (``dco_code_min``, ``dco_code_max``). In the CI run of commit
-       13b039a it stayed on measured points at every corner.
+       points (``dco_code_min``, ``dco_code_max``).
    * - P5
      - major
      - link_model and lane_long each characterised every corner, and the
