@@ -57,8 +57,7 @@ The loads hold the drop near 0.32 V at tt, and the pair runs at gm/ID of about 1
 | Device | Stage 1 | Stage 2 |
 |---|---|---|
 | Input pair (each side) | 36/0.15 µm, nf = 4 | 44/0.15 µm, nf = 4 |
-| Current a side at tt (ss) | 337 µA (284 µA) | 457 µA (382 µA) |
-| gm a side at tt (ss) | 4.7 mS (3.7 mS) | 6.2 mS (4.9 mS) |
+| Current and gm a side at tt | 337 µA, 4.7 mS | 457 µA, 6.2 mS |
 | Load (`res_high_po`, w = 4 µm) | 900 Ω | 700 Ω |
 | Tail (each side) | 13 units of 2.1/0.35 µm | 17 units of 2.1/0.35 µm |
 | Rf | 2.46 kΩ | 1.92 kΩ |
@@ -68,13 +67,13 @@ The loads hold the drop near 0.32 V at tt, and the pair runs at gm/ID of about 1
 
 `benches/ctle_ac.sp` drives the pads from 50 Ω a side through rx_term and loads each output with eight slicers in reset, one wakedet and 22.5 fF of wire. An AC sweep of all 16 codes in that circuit shows the peaking rising monotonically with the code at every corner.
 
-| Code | DC gain, ss | Peaking, ss | DC gain, tt | Peaking, tt | DC gain, ff | Peaking, ff |
-|---|---|---|---|---|---|---|
-| 0 | 7.3 dB | 1.3 dB | 7.5 dB | 0.6 dB | 8.9 dB | 0.1 dB |
-| 4 | 5.0 dB | 4.3 dB | 5.2 dB | 2.9 dB | 6.5 dB | 1.7 dB |
-| 8 | 1.9 dB | 8.5 dB | 2.0 dB | 6.7 dB | 3.1 dB | 4.9 dB |
-| 12 | −3.4 dB | 15.1 dB | −3.2 dB | 13.2 dB | −2.3 dB | 10.9 dB |
-| 15 | −10.1 dB | 22.8 dB | −10.1 dB | 21.3 dB | −9.4 dB | 19.2 dB |
+| Code | Peaking, ss | Peaking, tt | Peaking, ff | DC gain, tt |
+|---|---|---|---|---|
+| 0 | 1.3 dB | 0.6 dB | 0.1 dB | 7.5 dB |
+| 4 | 4.3 dB | 2.9 dB | 1.7 dB | 5.2 dB |
+| 8 | 8.5 dB | 6.7 dB | 4.9 dB | 2.0 dB |
+| 12 | 15.1 dB | 13.2 dB | 10.9 dB | −3.2 dB |
+| 15 | 22.8 dB | 21.3 dB | 19.2 dB | −10.1 dB |
 
 A transient check sent 140 bits from the bench transmitter through a channel into the CTLE with 80.5 fF on each output. The eye over bits 20 to 129 has no noise or mismatch, and the output limits at about 1.2 Vppd, so it checks the equalisation and is not a margin.
 

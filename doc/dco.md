@@ -89,7 +89,7 @@ ib_dac is drawn from a diode of 34 − band units (19 fixed, plus 1, 2, 4 and 8 
 
 The lower five bits come from a sub-reference. Six units feed an NMOS diode of 62 units (xl), whose 1 to 16 unit copies draw from ubase, the drain node of the base units, while their bit is low. ubase moves by only 0.25 V at a wake, and the cells keep running in SLEEP, so xl is not kicked. The feed has a second cascode, and the 62 units (rather than 64) centre the carry steps at all three corners.
 
-vcp must track vdd. In SLEEP a small diode and a sink copied from vcn hold it, and while en is high XMvcpa and XRvcpa hold it with 80 µA. vcn sets the lower cascodes from two stacked diodes of 24 units, fed by eight units of ib in SLEEP and sixteen more from XMvcna while en is high. XCkick, a 4 fF MIM capacitor from en to ib, returns the charge that the output units' falling drains pull through their gate overlap at en.
+vcp, which must track vdd, is held by a small diode in SLEEP and by XMvcpa and XRvcpa at 80 µA while en is high. vcn sets the lower cascodes from two stacked diodes, fed by eight units of ib in SLEEP and sixteen more from XMvcna while en is high. XCkick, a 4 fF MIM capacitor from en to ib, returns the charge that the output units' falling drains pull through their gate overlap at en.
 
 The DC carries below come from run dacdc (bias and dco_dac with iout held at 1.11 V, band 7, blocks of commit d8c3627, reltol 1e-5), in units of the mean code step. Every upper carry is also a carry of the lower five bits, so the columns agree. Note that gmin 1e-15, abstol 1e-14 and vntol 1e-9 gave wrong operating points and false carries of up to +36 steps.
 
@@ -203,7 +203,7 @@ When the ring gives no clock after the wake step (`wake_ring_started` 0), the tw
 
 `model_records` in benches/dco_path.py gives the model's DCO and drift records from one deck. It measures the settled frequency from 36 to 41 ns after a start (within 50 ppm of the frequency 100 ns later) and then steps through codes 0, 512 and 1023 of the table bands, points that can be about 1% off but serve to choose a band and a code. `make dco_table` steps one run a corner through five codes of every band, good to about 0.1%. It was last run to its end at tt only, on the blocks of commit c3b6d4c before the ring's redesign (`dco_table`).
 
-`ring_stop` (`benches/ring_stop.py`) has no row and runs outside CI. Each corner takes the band and code of the first DCO record of `model/params/CORNER.txt` and runs eight decks. Every deck starts the ring at 4 ns, drops arm 12 ns later plus one eighth of a ring period more in each deck, and drops en_clk 8 ns after arm. `rudi_measure pulse-widths` then takes every complete pulse of the slicer, retimer and clk_div clocks. The bench fails when the narrowest clk_div pulse is below 0.9 of the median of its level, on any runt, when p0 ends in more than one state, or when p0 still moves in the last 4 ns before en_clk falls. The slicer and retimer clocks are reported only, because a short pulse after clk_div has stopped reaches no word.
+`ring_stop` (`benches/ring_stop.py`) has no row and runs outside CI. At the first DCO record of `model/params/CORNER.txt` it runs eight decks that drop arm one eighth of a ring period later each, and `rudi_measure pulse-widths` takes every pulse of the clocks. The bench fails when the narrowest clk_div pulse is below 0.9 of the median of its level, on any runt, when p0 ends in more than one state, or when p0 still moves in the last 4 ns before en_clk falls. The slicer and retimer clocks are reported only, because a short pulse after clk_div has stopped reaches no word.
 
 | `make ring_stop`, tree of commit 9e8e768 | tt | ss | ff |
 |---|---|---|---|
@@ -218,8 +218,7 @@ These runs used the parameter files then committed, where that ring ran near 480
 
 - ib, vcp, xl and vcn settle with 2.7 ns to 3.0 ns at ss, and core_c with 2.9 ns at ff_high_rc, a little above the 2.5 ns that the warm-up budget gives each pole. The DAC current is still within 7 ppm of the settled deck at the wake step at every locked corner.
 - A major carry switches all five lower cells at once, and their cascode gates pull vcn down by about 0.2 V. With the ring held at tt, a step from code 255 to 256 leaves the DAC current about 1% low 4 ns to 6 ns after the step and within 0.01% after 18 ns, so the carry steps read 8 ns after a step are backwards while the DC carries are forward (`dco_budget`). With 40 units instead of 16 in XMvcna the current 8 ns after the step at ss was 0.70% low instead of 1.07%, a variant not run through the benches.
-- XCkick was sized at ss and tt and tracks the overlap charge only as well as a MIM capacitor tracks a gate overlap. iout still overshoots its held level by 0.2 V to 0.3 V just after en.
-- The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature while the start-delay line's rises.
-- No mismatch run was made on the DCO path.
+- XCkick was sized at ss and tt, and iout still overshoots its held level by 0.2 V to 0.3 V just after en.
+- The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature. No mismatch run was made on the DCO path.
 - Nothing sets the ring's stop latch at power-up (`stop_latch_power_up`). A wake from the released latch runs the ring for about a cycle at en and shifted the warm-up at ss from 19.45 ns to 18.70 ns, though the rows were met in that run.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.

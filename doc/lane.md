@@ -50,12 +50,12 @@ signoff clears a bench's run folder when it starts, so two corners of one bench 
 
 The characterisation measures the model's parameter file at the bench's corner in one pass, with no training rounds on transistors, and no bench reads what another bench's run wrote. `make params` runs link_model at tt, ss and ff and copies each `params_mismatch.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree. Those committed files serve the logic bench, start_model and ring_stop.
 
-1. **Corner records**, two branches at once. The DCO branch runs the DAC survey and one stepped run on the DCO path (see DCO, start path and clock buffers, Records for the model), at the band nearest 500 MHz, its neighbours, the reset band 7 and every band that the logic's band search can try. The other branch runs the AC responses, the noise, the nominal trim run and the receiver in SLEEP.
-2. **Frequency-only training.** `rudi_lane train --freq-only` (`rudi_link` for link_model) runs FREQ on `params_first.txt`, which has no start records yet.
-3. **Aim.** One start on the DCO path at that code, then 16 codes away after 14 ns, gives the local slope and places the code where the ring holds 500 MHz.
-4. **Points and start path**, at once. The DCO path is started from its own operating point at every code within two of the aimed code, and each frequency is read from 12 to 18 ns after the first ck_d0 edge. The start path runs at the aimed code and at start-delay codes 64, 0 and 127, fixed and never chosen by the training, in one ngspice run of three starts.
-5. **Frequency-only training again** on `params_points.txt` must end on a measured point.
-6. **Full training.** `rudi_lane train --dco-band B --dco-code C` on `params.txt` runs OFFSET and START from that point with FREQ cancelled. The bench fails unless the held code stays on a measured point through every training burst (`dco_code_min`, `dco_code_max`).
+1. **Corner records.** The DCO records of the DCO path (see DCO, start path and clock buffers, Records, table and stop) at the band nearest 500 MHz, its neighbours, band 7 and every band that the band search can try, and at once the AC responses, the noise, the nominal trim run and the receiver in SLEEP.
+2. **Frequency-only training** (`rudi_lane train --freq-only`) on `params_first.txt`, which has no start records yet.
+3. **Aim.** One start at that code, then 16 codes away, places the code where the ring holds 500 MHz.
+4. **Points and start path.** The DCO path is started from its own operating point at every code within two of the aimed code. The start path runs at the aimed code and at start-delay codes 64, 0 and 127, fixed and never chosen by the training.
+5. **Frequency-only training again** must end on a measured point.
+6. **Full training** (`rudi_lane train --dco-band B --dco-code C`) runs OFFSET and START with FREQ cancelled, and the bench fails unless the held code stays on a measured point (`dco_code_min`, `dco_code_max`).
 
 The `ac_CHANNEL` and `noise` decks hold the channel, rx_term, bias and the CTLE loaded by the slicer bank, wakedet and wire. The `start_path` deck holds the transmitter, channel, rx_term, bias, the CTLE, wakedet, start_delay, DAC, ring, clkbuf and the slicer bank on the real clocks, without retimers, because the bank's held clocks and kickback moved the first crossing and the eye centre by 10 to 20 ps against a plain capacitor. The records and how the model uses them are listed in Link model, Parameter file. The lane benches leave out the drift slopes and set both offset spreads to 0 in `params.txt`.
 
@@ -83,22 +83,22 @@ The ring's period and first edge in a transistor deck are set mainly by the inte
 
 `python3 benches/ring_timing.py` reruns a lane run or a start-path deck at other settings, and `make ring-timing` reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps. The lane runs below copy a Gear run of lane_long at tt on commit 8ce81ee at each setting (commit 8928ec8).
 
-| lane_long at tt, setting | Bits matched of 88 | Eye | Ring frequency against trap 5 ps | First ck_d0 against trap 5 ps | CPU |
-|---|---|---|---|---|---|
-| Gear 20 ps | 88 | 517.9 mV, 0.92 UI | −1474 ppm | +26.5 ps | 461 s |
-| Gear 10 ps | 88 | 507.4 mV, 0.92 UI | −559 ppm | +8.9 ps | 720 s |
-| trap 10 ps | 88 | 509.5 mV, 0.92 UI | −185 ppm | +3.0 ps | 700 s |
-| trap 5 ps | 88 | 513.3 mV, 0.91 UI | 0 | 0 | 1166 s |
+| lane_long at tt, setting | Bits matched of 88 | Eye | Ring frequency against trap 5 ps | First ck_d0 against trap 5 ps |
+|---|---|---|---|---|
+| Gear 20 ps | 88 | 517.9 mV, 0.92 UI | −1474 ppm | +26.5 ps |
+| Gear 10 ps | 88 | 507.4 mV, 0.92 UI | −559 ppm | +8.9 ps |
+| trap 10 ps | 88 | 509.5 mV, 0.92 UI | −185 ppm | +3.0 ps |
+| trap 5 ps | 88 | 513.3 mV, 0.91 UI | 0 | 0 |
 
 No data-slicer decision changed in any run, and on the short channel trapezoidal 10 ps also matched 88 bits. The long-channel start-path deck at start-delay code 47, cut to 42 ns, gave the figures below.
 
-| Start path, setting | First ck_d0 against trap 5 ps | Settled period against trap 5 ps | CPU |
-|---|---|---|---|
-| Gear 20 ps | +25.63 ps | +1431 ppm | 214 s |
-| trap 20 ps | +15.62 ps | +619 ppm | 196 s |
-| trap 10 ps | +2.47 ps | +165 ppm | 282 s |
-| trap 7 ps | +0.88 ps | +54 ppm | 397 s |
-| trap 5 ps | 11.92181 ns | 1996.747 ps | 540 s |
+| Start path, setting | First ck_d0 against trap 5 ps | Settled period against trap 5 ps |
+|---|---|---|
+| Gear 20 ps | +25.63 ps | +1431 ppm |
+| trap 20 ps | +15.62 ps | +619 ppm |
+| trap 10 ps | +2.47 ps | +165 ppm |
+| trap 7 ps | +0.88 ps | +54 ppm |
+| trap 5 ps | 11.92181 ns | 1996.747 ps |
 
 From 10 ps down the differences fall with the square of the step, which puts trap 5 ps about 0.8 ps and 55 ppm from the converged result (an extrapolation). Only tt was run, and no training ran at trapezoidal integration. Note that with trapezoidal integration three slicers of the long lane fall near 1 ns while their clocks are held high, which changed bits 13 and 14 of the first word but not the judged bits.
 

@@ -18,7 +18,7 @@ The lane figures of the model (eye, sampling phase, jitter tolerance, burst ener
 
 | Command | What it does |
 |---|---|
-| `rudi_link train --params P --channel long [--seed 1]` | Chooses the CTLE code of the highest model eye, wakes the lane and sends training bursts until STATUS shows `start_done`, then prints the codes and trims |
+| `rudi_link train --params P --channel long [--seed 1]` | Chooses the CTLE code of the highest model eye and trains until STATUS shows `start_done` |
 | `rudi_link train ... --freq-only` | FREQ and OFFSET only, on a file that may lack the start path's records |
 | `rudi_link train ... --dco-band B --dco-code C` | The whole training without FREQ, from band B and code C |
 | `rudi_lane train ... --slicer-offset V` | The same trainings for the transistor lane, without mismatch |
@@ -26,7 +26,7 @@ The lane figures of the model (eye, sampling phase, jitter tolerance, burst ener
 | `rudi_link jtol ...` | Trains, then sweeps sinusoidal jitter at 1 MHz at ±200 ppm, settled and in a burst |
 | `rudi_link burst ... [--power-active W]` | Trains, times one burst from SLEEP and gives the energy per bit at 1% utilisation |
 
-With `--dco-band` and `--dco-code` the host cancels FREQ in CAL_PENDING and writes DCO_BAND and DCO_CODE before the first wake, and the training fails if the logic holds other codes at ARMED. `dco_code_min` and `dco_code_max` are the lowest and highest held DCO_CODE over the START bursts. Figures go to stdout as `name = number`, with `# method:` lines for `jtol` and `burst`. The tools exit with 2 on a bad argument or parameter file, 3 when a figure can't be made and 1 on an internal error. `make model-plots` draws the training and jitter plots at tt.
+With `--dco-band` and `--dco-code` the host cancels FREQ in CAL_PENDING and writes the codes before the first wake. `dco_code_min` and `dco_code_max` are the lowest and highest held DCO_CODE over the START bursts. Figures go to stdout as `name = number`, with `# method:` lines for `jtol` and `burst`. The tools exit with 2 on a bad argument or parameter file, 3 when a figure can't be made and 1 on an internal error. `make model-plots` draws the training and jitter plots at tt.
 
 ## Parameter file
 

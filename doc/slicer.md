@@ -73,7 +73,7 @@ The retimer contains 16 rising-edge master-slave flip-flops of pass gates and in
 | d0 to d3 | ck_ret0, loads only while clk_div is high | e0 to e3 |
 | d4 to d7 | ck_ret0, loads only while clk_div is high | a0 to a3 |
 
-The word flip-flops load at T + 1.5 ns, when d0 to d3 hold the ring cycle that started at T − 4 ns and d4 to d7 the cycle that started at T − 2 ns. The word then holds until T + 5.5 ns, so the logic sees it at the clk_div edge T + 4 ns with about 2.3 ns of setup. A slicer 0 decision reaches the logic 16 UI after its sampling edge. clk_div only selects, so it may lag the ck_ret clocks by up to about 1 ns, and its phase against the p0 pairs only moves the word boundary by four bits. A late or odd-phase clk_div has not been simulated.
+The word flip-flops load at T + 1.5 ns, when d0 to d3 hold the ring cycle that started at T − 4 ns and d4 to d7 the cycle that started at T − 2 ns, and the logic reads the word at T + 4 ns with about 2.3 ns of setup. clk_div only selects, so it may lag the ck_ret clocks by up to about 1 ns, and its phase against the p0 pairs only moves the word boundary by four bits. A late or odd-phase clk_div has not been simulated.
 
 Each master latch has a clocked keeper of minimum devices, an inverter from the master's output node (`_m2`) through a pass gate back onto its input node (`_m1`). The pass gate conducts only while the clock is high, so it never fights a write. clkbuf holds every clock high in SLEEP, so every master holds its level statically and every open slave follows it, and the word is kept. The slaves are dynamic. Note that in WARMUP and ARMED the held ring leaves ck_ret0 low, so the slaves of the 14 flip-flops on ck_ret0 float until the burst arrives or the arm time-out (16 µs by default) ends the state.
 
@@ -83,9 +83,9 @@ The retimer run drives four data slicers with a PRBS7 of ±50 mV a side behind 5
 
 `slicer_offset` (benches/slicer_offset.sp) measures one slicer for each mismatch sample of signoff. The slicer is clocked at 500 MHz through sky130_fd_sc_hd__clkbuf_4 and loaded by 40 µm of wire and by the part of a retimer that q reaches with the retimer's clocks low, copied from the retimer (tests/retimer_load_test.py fails when they differ). Its inputs come through 700 Ω `res_high_po` resistors like the CTLE's loads, at a common mode within 20 mV of the CTLE's output. The deck runs one transient and pauses it 100 ps after every falling clock edge, where the control script reads the last decision and sets the input and trim for the next edge, so the slicer has one continuous history. The sequence has three parts.
 
-1. The offset calibration at zero input, as the logic does it. Four decisions are taken at each trim, starting at trim 0 and stepping one code a time against the sign of their majority until the majority changes sign (a tie counts as a change) or full scale is reached.
-2. At trim 0, a search by halving steps from ±64 mV down to 0.5 mV, then a ramp in 0.5 mV steps down until four decisions in a row are 0, up until four in a row are 1, and down again.
-3. The same at the chosen trim, ending at 0.25 mV, with a ramp in 0.25 mV steps.
+1. The offset calibration at zero input, as the logic does it, with four decisions at each trim from trim 0, one code a time against their majority until it changes sign or full scale is reached.
+2. At trim 0, a search by halving steps from ±64 mV to 0.5 mV, then a ramp in 0.5 mV steps down, up and down again until four decisions in a row agree.
+3. The same at the chosen trim, in 0.25 mV steps.
 
 `rudi_measure offset` replays the calibration and takes the offset as the larger magnitude of the lowest input that gave a 1 and the highest that gave a 0, so a decision that depends on history widens the offset instead of averaging out (see Lane measurements, Slicer decisions). 12 samples take 243 to 445 s of user CPU time a corner. Note that signoff draws the mismatch in netlist order, so every device ahead of the slicer in the offset and trim decks must stay as it is.
 
