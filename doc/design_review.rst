@@ -2,22 +2,24 @@ Design review findings
 ======================
 
 The plan was reviewed before design work began, by reviewers who had only the
-specification and the plan, and it was changed for every finding below. Every
-run named here is on the schematic, and an item that is still open stands in
-``signoff/pending`` under the key given.
+specification and the plan, and it was changed for every finding below. The
+step (1 to 4 of the plan's build order) says when the covering test arrived.
+Every run named here is on the schematic, and an item that is still open
+stands in ``signoff/pending`` under the key given.
 
 Plan review
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 10 34 30 34
+   :widths: 6 10 34 30 34 6
 
    * - ID
      - Severity
      - Failing case
      - Fix
      - Covered by
+     - Step
    * - R1
      - blocker
      - The lane stopped 127 UI after the transmitter's wake edge, when bit 127
@@ -26,6 +28,7 @@ Plan review
        has reached dat, and the received bits are aligned by correlation.
      - ``lane_long`` at every corner fails when bit 127 is not captured. 88
        of 88 bits matched in the CI run of commit 13b039a.
+     - 1
    * - R2
      - blocker
      - The phase budget stopped at UI 40, so start error and open-loop drift
@@ -34,6 +37,7 @@ Plan review
        the slicer's ±15 mV (0.12 UI in all), with f measured on transistors.
      - ``lane_long`` prints the sampling phase at bits 40 and 127, at most
        0.046 UI in the CI run of commit 13b039a.
+     - 1, 2
    * - R3
      - blocker
      - A plain 10-bit DAC could not give a DCO step under 0.1% over its range,
@@ -43,6 +47,7 @@ Plan review
      - ``dco`` (f and carry steps of the bands that hold 500 MHz) and
        ``jtol_1mhz_uipp`` of ``lane_long`` (model estimate). The range is
        −14.6% to +12.6% (``dco_budget``).
+     - 2
    * - R4
      - blocker at ss
      - The start path characterised on a step fired 40 to 130 ps late on the
@@ -52,6 +57,7 @@ Plan review
      - ``lane_long`` characterises the start path on the preamble at
        start-delay codes 0, 64 and 127 and prints ``first_good_ui`` and the
        phase at bit 40.
+     - 1
    * - R5
      - major
      - arm low cleared fire, so a RUN without arm stopped the ring 16 to 24 ns
@@ -60,6 +66,7 @@ Plan review
        fire is latched.
      - The lane deck keeps arm high, and the ``logic_bench`` case
        ``word_count`` checks every burst's words.
+     - 2
    * - R6
      - major
      - A stop at any ring phase could cut a clock pulse, upset clk_div and
@@ -71,6 +78,7 @@ Plan review
        0.981 of its median), with one 224 ps pulse on ck_e2 at ss open
        (``ring_stop_glitch``). ``logic_bench`` cases ``sleep_random_phase``
        and ``fire_before_timeout``.
+     - 2
    * - R7
      - major
      - start_cal ran on training bursts only, while the start path moves 0.13
@@ -80,6 +88,7 @@ Plan review
        ff.
      - ``logic_bench`` case ``long_sleep_drift`` (0 to 105 °C) and the
        temperature slopes of ``dco`` at every corner.
+     - 2
    * - R8
      - major
      - Offset calibration with the CTLE outputs shorted trimmed the slicers to
@@ -88,6 +97,7 @@ Plan review
        budgeted and given to the model.
      - ``make ctle-offset`` (4.0 to 4.3 mV sigma at code 12, over budget,
        ``ctle_offset``) and ``make lane-offset`` (residual under 1 µV).
+     - 2
    * - R9
      - minor
      - A deck starting in ARMED had two DC solutions for fire and the divider,
@@ -96,18 +106,37 @@ Plan review
        least 5 ns before the wake edge arrives.
      - ``lane_long`` fails when fire, p0 or clk_div moves before the wake edge
        arrives.
+     - 1
    * - R10
      - minor
      - ctle_ac loaded the CTLE with the slicers alone, overstating the peaking
        by about 0.4 dB.
      - The CTLE's load is eight slicers, the wake detector and their wires.
      - ``ctle_ac``, 22.96 and 1.14 dB at ss in the CI run of commit 13b039a.
+     - 1
    * - R11
      - minor
      - Frequency acquisition over 1024 reference cycles could land 2000 ppm
        off.
      - The last steps count over 8192 reference cycles.
      - ``logic_bench`` case ``frequency_acquisition``.
+     - 2
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan raised three more cases, and each was taken into
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
    * - S1
      - major
      - The DCO's temperature slope has no budget. Above about 290 ppm/°C a
