@@ -42,20 +42,11 @@ rudi_measure phase --clock CK.txt --t-wake T --ui 5e-10 --delay D --centre C --b
 
 `words` reads `d0` to `d7` at every rising crossing of `clk_div`, d0 first. `align` keeps the latency L within ±max-offset with the most matches over sent bits first to last (a tie goes to the smallest |L|), and fails with `bit LAST was not captured` when no latency covers bit last. Note that a stream cut short before the true latency is still aligned at a wrong one, so you should check `latency_bits` against the expected delay.
 
-| Result | Meaning |
-|---|---|
-| `bits_matched`, `bits_compared`, `bit_errors` | Matches over bits first to last at the chosen latency, last − first + 1, and their difference |
-| `latency_bits` | The chosen L |
-| `first_good_ui` | Smallest n, from the first bit received, such that every sent bit from n to last matches (last + 1 when bit last is wrong) |
-| `inverted_matches` | With `--invert-check`, the most matches of the complemented stream, for diagnosing a polarity swap |
+It prints `bits_matched`, `bits_compared`, `bit_errors`, `latency_bits` and `first_good_ui`, the smallest n from which every sent bit up to last matches (last + 1 when bit last is wrong). `--invert-check` adds the matches of the complemented stream, to diagnose a polarity swap.
 
 `eye` takes the differential voltage at the slicer inputs. The wave of sent bit n is the window from t_wake + delay + n·UI to one UI later, divided into phase bins. The delay starts at the greatest correlation with the sent bits, and the window is then moved to centre the eye, up to 10 times and never more than half a UI, because the correlation peak of a channel with a long tail lies late in the bit. In each bin, low1 is the lowest value over the 1 bits and high0 the highest over the 0 bits, at the bin centre and at every stored sample inside it. A bin is open when low1 > 0 and high0 < 0.
 
-| Result | Meaning |
-|---|---|
-| `eye_height_mv` | Greatest low1 − high0 over the bins, negative for a closed eye |
-| `eye_width_ui` | Length of the run of open bins that holds the tallest bin, wrapping at the UI boundary |
-| `eye_delay_s`, `eye_centre_ui` | The final delay, and the middle of that run as a fraction of the UI |
+`eye_height_mv` is the greatest low1 − high0, negative for a closed eye, and `eye_width_ui` the length of the run of open bins that holds the tallest bin. `eye_delay_s` and `eye_centre_ui` give the final delay and the middle of that run.
 
 `phase` takes the clock edge (of `ck_d0` to `ck_d3`) nearest to t_wake + D + (n + C)·UI for each listed bit n, with `eye_delay_s` as D and `eye_centre_ui` as C, and prints `sampling_phase_bit<n>_ui`, positive when the clock is late.
 
@@ -101,4 +92,4 @@ For a set of decisions, L is the lowest input that gave a 1 and H the highest in
 
 ## Tests
 
-The g++ tests check every subcommand on signals with a known answer, tight enough to catch a factor of 2, a swapped edge or a sign. Where a subcommand picks a worst, they give unequal values in both orders, and missing, garbled and malformed inputs must fail. Test eye_long_tail covers the repeated eye window: on an ngspice wave of a two-pole RC channel at 2 Gb/s a single pass gave 0.78 UI, because the correlation peak lay 0.22 UI inside the open eye, while the repeated window gives 0.99 UI and 943.7 mV against a 944.3 mV brute-force check.
+The g++ tests check every subcommand on signals with a known answer, tight enough to catch a factor of 2, a swapped edge or a sign, give unequal values in both orders wherever a subcommand picks a worst, and must fail on missing, garbled and malformed inputs. Test eye_long_tail covers the repeated eye window, which gives 0.99 UI and 943.7 mV on a two-pole RC wave against a 944.3 mV brute-force check.

@@ -7,7 +7,7 @@ The link model simulates the receiver bit by bit around the real logic, `rtl/rud
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Start latency of the committed file against the transistors (at most 10 ps) | 1.35 ps | 0.37 ps | 2.29 ps | start_model, CI run of commit 13b039a |
-| Logic bench failures, cases run, unknown outputs after reset | 0, 28, 0 | | | logic_bench, CI run of commit 13b039a, on the files of tt, ss and ff |
+| Logic bench failures, cases run, unknown outputs after reset (files of all three corners) | 0, 28, 0 | | | logic_bench, CI run of commit 13b039a |
 | g++ cases of `test_link` passed | 30 of 30 | | | `make test` |
 
 The lane figures of the model (eye, sampling phase, jitter tolerance, burst energy) are in Lane bench, Results.
@@ -116,6 +116,6 @@ The logic bench trains on the committed files in model/params, so those files mu
 signoff sim signoff/rudi.toml start_model --corner tt --out build/runs/start_tt
 ```
 
-The margin is small, because the start delay is not exactly linear between codes 32 and 96 and the circuit has lain up to about 9 ps off the straight line through two records. If a change to the start path makes the row fail, you should add a third start-latency code to the characterisation rather than widen the limit. After a change to any block of the start path, you must write the files again with `make params`, or the row can fail against the old records.
+The start delay is not exactly linear in code, and the circuit has lain up to about 9 ps off the straight line through two records. If a change to the start path makes the row fail, you should add a start-latency code to the characterisation rather than widen the limit. After a change to any block of the start path, you must write the files again with `make params`.
 
 `tests/faults/start_delay_bits.patch` swaps code6 and code5 in the subckt line of spice/start_delay.sp. With codes 81, 67 and 85 trained before the ring's redesign, a patched copy at tt gave `model_start_error_ps` of 343.68 ps, so the row failed. The codes trained since have bit 5 set and bit 6 clear, so the patch moves each to the delay of a code 32 higher, which was not run outside CI.

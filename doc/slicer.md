@@ -34,19 +34,15 @@ Both blocks also have vdd and vss.
 | Retimer errors over the compared bits, minimum setup to clk_div | 0 of 36, 2.31 ns | 0 of 30, 2.23 ns | 0 of 30, 2.35 ns | retimer run |
 | Retimer supply current in SLEEP | 12 nA | 0.094 µA | 38 nA | SLEEP operating point, commit 845d3ee |
 
-The resolution time at tt is 275 ps at a 1.45 V common mode. Each slicer input presents 3.7 fF in reset and 12.0 fF after a decision (AC at 1 GHz, tt), so the eight slicers of a bank load each CTLE output with about 63 fF plus the 18 fF of bank wire.
+The resolution time at tt is 275 ps at a 1.45 V common mode. Each input presents 3.7 fF in reset and 12.0 fF after a decision (AC at 1 GHz, tt), about 63 fF on each CTLE output for the bank.
 
 ## Running the benches
 
 | Command | What it runs |
 |---|---|
-| `signoff sim signoff/rudi.toml slicer_offset --corner tt --samples 12 -j 1` | The offset bench at one corner, 12 mismatch samples |
-| `make slicer-offset` | The same at tt, ss and ff |
-| `make slicer-trim` | Trim step and range of a nominal slicer |
-| `make lane-offset` | The offset calibration of the whole bank behind the channel and CTLE, two samples at tt |
-| `make ctle-offset offset-record` | The CTLE offset runs, then `benches/offset_record.txt` from both sets of runs |
-
-None but slicer_offset runs in CI.
+| `signoff sim signoff/rudi.toml slicer_offset --corner tt --samples 12 -j 1` | The offset bench at one corner, in CI |
+| `make slicer-offset`, `make slicer-trim`, `make lane-offset` | The offset bench at tt, ss and ff, the nominal trim, and the whole bank's calibration at tt, outside CI |
+| `make ctle-offset offset-record` | The CTLE offset runs, then `benches/offset_record.txt` from both sets |
 
 ## Slicer
 
