@@ -9,12 +9,7 @@ The locked corners pair slow devices with high R and C, a low supply and heat, a
 | ss_low_rc | ss | 1.71 V | 105 °C | low |
 | ff_high_rc | ff | 1.89 V | 0 °C | high |
 
-| Block | Bench |
-|---|---|
-| rx_term, ctle | ctle_ac |
-| bias, dco_dac, dco_ring, clkbuf, wakedet, start_delay | dco and sleep |
-| slicer | slicer_offset, nominal slicer without mismatch |
-| retimer | lane_short |
+The benches are ctle_ac, dco, sleep, slicer_offset on a nominal slicer, and lane_short for the retimer.
 
 `make crossed` runs them all, and you run one bench at one crossing with `python3 benches/crossed_corners.py BENCH --crossing X --out DIR`. The script copies `signoff/rudi.toml` without its locked limits into `build/crossed/crossed.toml` and puts the crossings in place of the locked corners. The copy holds no rows, so the figures are judged here against the specification's limits and the project's own rows.
 

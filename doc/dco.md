@@ -126,7 +126,7 @@ Every path is a NAND2 with en, then two inverters, so each output is fed from th
 
 ## Wake detector
 
-The detector is a continuous-time comparator followed by a set-reset latch. Three resistively loaded NMOS pairs (input pair 6/0.15 µm) amplify the CTLE outputs, and the third stage's larger load drop brings its common mode down to about 1.3 V for the fourth stage, an NMOS pair with a PMOS mirror load. Its output o4 drives the set stack of the latch gate directly, because each logic stage cost about 35 ps at ss.
+The detector is a continuous-time comparator followed by a set-reset latch. Three resistively loaded NMOS pairs amplify the CTLE outputs, and the fourth stage, an NMOS pair with a PMOS mirror load, drives the set stack of the latch gate directly, because each logic stage cost about 35 ps at ss.
 
 The latch computes fire = force + arm · (o4 + fire), so arm low clears fire unless force is high. A weak keeper holds fire_b high while the detector waits. Once fire is latched, switches in the sources of all four tails open, so the comparator draws only leakage and ignores later data. ib takes 50 µA into a 4/0.5 µm NMOS diode, and the tails are 4, 4, 4 and 6 copies of it. Note that fire rises at once if inp − inn is already positive when arm rises. The line idles at a steady 0, so this does not happen in normal operation.
 
@@ -136,11 +136,11 @@ The latency exceeds 250 ps at ss for steps of 20 mV and less (`wakedet_latency`)
 
 ## Start-delay line
 
-The line is a chain of eight delay stages between an input NAND, gated by en, and an output driver. In each stage a driver inverter charges a loaded node x, and a light inverter passes the edge on. A rising in makes every x node fall, so only the driver NMOS times the delay. Each x node carries 6 fixed units and a set of switched units, each a 0.84/0.15 PMOS switch in series with a 1 × 1 µm NMOS gate capacitor. The MOS gate tracks the driver's oxide, so the step varies less across corners than with MIM units, which vary by 1.37 to 1.75 times between ss and ff in the PDK. The ss to ff step ratio must stay under 2.5 to meet both the step and the span limit.
+The line is a chain of eight delay stages between an input NAND, gated by en, and an output driver. In each stage a driver inverter charges a loaded node x, which falls on a rising in, so only the driver NMOS times the delay. Each x node carries 6 fixed units and a set of switched units, each a PMOS switch in series with a 1 × 1 µm NMOS gate capacitor. The MOS gate tracks the driver's oxide, so the step varies less across corners than with MIM units, and the ss to ff step ratio must stay under 2.5 to meet both the step and the span limit.
 
 code6 to code4 select seven thermometer segments of 15.5 units on stages 1 to 7, and code3 to code0 switch 8, 4, 2 and 1 units on stage 8. Every select is driven by the same inverter, so the segment weights agree. The line is static CMOS, and a falling in also propagates, so the stop sequence can close the start gate.
 
-In run sd_codes out carries 17 fF for the ring and its wire. Run sd_sweep_ss steps through all 128 codes at ss, where the delay is monotonic and the step lies between 12.4 and 16.1 ps against the 20 ps limit. At ff the step lies between 7.2 and 9.7 ps over codes 0 to 17 and at every segment boundary (run sd_bounds_ff). The span at ff is 1118 ps against the 1 ns limit. Mismatch between the stage drivers can move a segment weight by an estimated 1 to 2%, and monotonicity under mismatch has not been simulated.
+Run sd_sweep_ss steps through all 128 codes at ss, where the delay is monotonic and the step lies between 12.4 and 16.1 ps against the 20 ps limit, and at ff the step lies between 7.2 and 9.7 ps at every segment boundary (run sd_bounds_ff). The span at ff is 1118 ps against the 1 ns limit. Monotonicity under mismatch has not been simulated.
 
 ## SLEEP and wake
 

@@ -130,7 +130,7 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **en_clk late in the wake.** The sleep bench raised en_clk with arm. It rises with the other enables, as in the logic.
 
-**Warm-up at trapezoidal 10 ps.** The DAC's slow tail stayed 150 ppm off and the warm-up read 24.0 ns at tt. It is read on a Gear deck (15.7 ns).
+**Warm-up at trapezoidal 10 ps.** In the wake deck at tt (commit f5fee28) the DAC current read 80.5965 µA at 24 ns against the settled 80.5833 µA, while trapezoidal 2 ps and Gear 20 ps agreed within 1 ppm from 20 ns on, so the warm-up read 24.0 ns. It is read on a Gear deck (15.7 ns), because damping with `xmu=0.45` ran the ring 930 ppm fast.
 
 **Cost.** Scaling the band survey, a shorter settled window, tie cells and windows on four clocks made the dco, sleep and records decks 22%, 17% and 31% cheaper at tt (trees 550b183 and 8ebf7d9 side by side).
 

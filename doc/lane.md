@@ -102,4 +102,4 @@ No data-slicer decision changed in any run, and on the short channel trapezoidal
 
 From 10 ps down the differences fall with the square of the step, which puts trap 5 ps about 0.8 ps and 55 ppm from the converged result (an extrapolation). Only tt was run, and no training ran at trapezoidal integration. Note that with trapezoidal integration three slicers of the long lane fall near 1 ns while their clocks are held high, which changed bits 13 and 14 of the first word but not the judged bits.
 
-Trapezoidal integration at 10 ps does not follow the DAC's slow settling tail. In the sleep bench's wake deck at tt (commit f5fee28) it left the DAC current about 150 ppm above the settled 80.5833 µA at 24 ns (80.5965 µA), while trapezoidal 2 ps and Gear 20 ps agreed within 1 ppm from 20 ns on. The sleep bench therefore reads the warm-up on a Gear deck. Damping with `xmu=0.45` followed the tail but ran the ring 930 ppm fast.
+Trapezoidal integration at 10 ps does not follow the DAC's slow settling tail, so the sleep bench reads its warm-up on a Gear deck (see Failures, DCO path benches).
