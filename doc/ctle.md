@@ -50,7 +50,7 @@ Each stage is an NMOS pair with `res_high_po` loads and one tail on each side. T
 - four binary-weighted resistor legs, each a poly resistor split around an NMOS switch, switched in when its code bit is 0;
 - four binary-weighted pairs of MIM capacitors from each source to ground, switched in when the code bit is 1.
 
-A higher code raises the degeneration resistance, lowers the DC gain and moves the zero down, while the gain at 1 GHz stays roughly constant. Both stages take the same code. With cal high the first stage's outputs rise to vdd through matched loads, so only the second stage's offset reaches the slicers, where the offset calibration trims it.
+A higher code raises the degeneration, lowers the DC gain and moves the zero down, while the gain at 1 GHz stays roughly constant. Both stages take the same code. With cal high only the second stage's offset reaches the slicers, where the offset calibration trims it.
 
 The loads hold the drop near 0.32 V at tt, and the pair runs at gm/ID of about 13, so a stage's high-frequency gain is close to 4. The tails use L = 0.35 µm, which balances the gate area that the 50 µA reference must charge at turn-on against the current mismatch that the degeneration turns into offset. At ss the tails keep at least 0.19 V above Vdsat.
 
@@ -97,7 +97,7 @@ The first stage's offset reaches the slicers and is not trimmed. `ctle_offset` (
 | First stage, code 15, sigma (largest) | 2.3 mV (5.7 mV) | 2.3 mV (5.6 mV) | 2.4 mV (6.0 mV) |
 | Second stage with cal high, code 12, sigma (largest) | 5.4 mV (10.8 mV) | 5.3 mV (10.5 mV) | 5.8 mV (11.1 mV) |
 
-The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.8 mV and code 12 gives 12 mV, above the budget (`ctle_offset`), though the eye at the CTLE output is far larger than that budget assumes. The lower codes of the short channel see far more (33 mV at code 0) with a much larger eye. The slicers' trims take up the second stage's offset, up to 11 mV, on top of their own.
+The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.8 mV and code 12 gives 12 mV, above the budget (`ctle_offset`), though the eye at the CTLE output is far larger than that budget assumes, and the low codes of the short channel see 33 mV at code 0 with a much larger eye.
 
 ## Fault
 

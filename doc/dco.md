@@ -220,5 +220,5 @@ These runs used the parameter files then committed, where that ring ran near 480
 - A major carry switches all five lower cells at once, and their cascode gates pull vcn down by about 0.2 V. With the ring held at tt, a step from code 255 to 256 leaves the DAC current about 1% low 4 ns to 6 ns after the step and within 0.01% after 18 ns, so the carry steps read 8 ns after a step are backwards while the DC carries are forward (`dco_budget`). With 40 units instead of 16 in XMvcna the current 8 ns after the step at ss was 0.70% low instead of 1.07%, a variant not run through the benches.
 - XCkick was sized at ss and tt, and iout still overshoots its held level by 0.2 V to 0.3 V just after en.
 - The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature. No mismatch run was made on the DCO path.
-- Nothing sets the ring's stop latch at power-up (`stop_latch_power_up`). A wake from the released latch runs the ring for about a cycle at en and shifted the warm-up at ss from 19.45 ns to 18.70 ns, though the rows were met in that run.
+- Nothing sets the ring's stop latch at power-up (`stop_latch_power_up`). A wake from the released latch runs the ring for about a cycle at en and shifted the warm-up at ss from 19.45 ns to 18.70 ns.
 - clkbuf is over its 0.8 mW budget by 0.17 mW.

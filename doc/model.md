@@ -65,17 +65,16 @@ The ring runs at f = f_table(band, code) · (1 + dco_supply_ppm_per_mv · 10⁻�
 - `jtol_1mhz_uipp` (settled) judges bits 2000 to 101,999 (50 µs, 50 jitter periods) of one burst a point.
 - `jtol_burst_1mhz_uipp` judges bits 40 to 1999 of 2000-bit bursts from the held codes after a wake, 16 bursts a point with the sinusoid's phase stepped by 22.5°. A point passes only if all 16 pass.
 
-For each judged data sample the deterministic phase against the eye centre, e_i, is recorded, and the estimate is BER = 0.5 · mean_i [Q((w_r − e_i)/σ) + Q((w_l + e_i)/σ)] with σ = 0.02 UI. w_l and w_r are the half-widths of the noise-free eye where it is open by at least 3 · ctle_offset_sigma + trim_step/2 + 7.03 · slicer_noise_rms. A burst passes when no judged bit is wrong and the estimate is at most 10⁻¹². The amplitude rises by 0.1 UIpp to the first failure and three halvings narrow the edge. Two more points above the edge are run, and a pass there is counted in `jtol_passes_above_failure` but never raises the figure. Each figure is the worst of the two offsets, and the error rate is an extrapolation from the bits simulated, not a count.
+With e_i the deterministic phase of each judged data sample against the eye centre, the estimate is BER = 0.5 · mean_i [Q((w_r − e_i)/σ) + Q((w_l + e_i)/σ)] with σ = 0.02 UI. w_l and w_r are the half-widths of the noise-free eye where it is open by at least 3 · ctle_offset_sigma + trim_step/2 + 7.03 · slicer_noise_rms. A burst passes when no judged bit is wrong and the estimate is at most 10⁻¹². The amplitude rises by 0.1 UIpp to the first failure and three halvings narrow the edge. Two more points above the edge are run, and a pass there is counted in `jtol_passes_above_failure` but never raises the figure. Each figure is the worst of the two offsets, and the error rate is an extrapolation from the bits simulated, not a count.
 
-**Burst energy.** `burst` times one burst of 2040 bits from SLEEP on the Verilated logic, and the awake time t_a runs from the rise to the fall of `en_bias`. With 2000 good bits (1 µs) every 100 µs, E = P_active · t_a + P_sleep · (100 µs − t_a), and `burst_energy_ratio` is E / 2000 bits over P_active · UI. P_active is taken for the whole awake time, although the ring is stopped during the warm-up and the stop.
+**Burst energy.** `burst` times one burst from SLEEP on the Verilated logic, with the awake time t_a from the rise to the fall of `en_bias`. With 2000 good bits (1 µs) every 100 µs, E = P_active · t_a + P_sleep · (100 µs − t_a), and `burst_energy_ratio` is E / 2000 bits over P_active · UI. P_active is taken for the whole awake time, though the ring is stopped for part of it.
 
 ## Assumptions
 
 - The channel and CTLE are linear about the steady-0 level, apart from a fixed delay. The characterisation shows compression below about code 9, where the pulses overstate the eye.
 - The CTLE delay and the ring's first cycles are measured at one start-delay code and taken to hold at the trained codes.
-- The DCO follows a code change at once, and its supply and temperature slopes are linear.
-- The wake detector has no offset, and its latency spread is inside the start latency.
-- Slicer noise is white and independent between decisions, and slicer memory and metastability are not modelled.
+- The DCO follows a code change at once, with linear supply and temperature slopes.
+- The wake detector has no offset, and slicer noise is white. Slicer memory and metastability are not modelled.
 - At ±200 ppm only the bit spacing changes.
 
 ## Logic bench

@@ -85,7 +85,7 @@ The retimer run drives four data slicers with a PRBS7 of ±50 mV a side behind 5
 
 `rudi_measure offset` replays the calibration and takes the offset as the larger magnitude of the lowest input that gave a 1 and the highest that gave a 0, so a decision that depends on history widens the offset instead of averaging out (see Lane measurements, Slicer decisions). 12 samples take 243 to 445 s of user CPU time a corner. Note that signoff draws the mismatch in netlist order, so every device ahead of the slicer in the offset and trim decks must stay as it is.
 
-The same 12 draws give nearly the same raw offsets at every corner, because signoff uses the same seeds. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV target of RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). Every trimmed offset is within 3 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
+The same seeds give nearly the same raw offsets at every corner. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV target of RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). Every trimmed offset is within 3 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
 
 `slicer_trim` (benches/slicer_trim.sp) measures a nominal slicer at trims 0, +31 and −31 in the same way. At ss the step of 1.49 mV is just under the slicer's target of 1.5 mV (`slicer_trim_ss`), and the range of ±46.3 mV just meets the ±45 mV. `benches/offset_params.py` gives the model's offset and trim records, the sigmas from `benches/offset_record.txt` and the step and range from one nominal slicer_trim run.
 
