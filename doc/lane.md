@@ -50,7 +50,7 @@ signoff clears a bench's run folder when it starts, so two corners of one bench 
 
 The characterisation measures the model's parameter file at the bench's corner in one pass, with no training rounds on transistors, and no bench reads what another bench's run wrote. `make params` runs link_model at tt, ss and ff and copies each `params_mismatch.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree. Those committed files serve the logic bench, start_model and ring_stop.
 
-1. **Corner records.** The DCO records of the DCO path (see DCO, start path and clock buffers, Records, table and stop) at the band nearest 500 MHz, its neighbours, band 7 and every band that the band search can try, and at once the AC responses, the noise, the nominal trim run and the receiver in SLEEP.
+1. **Corner records.** The DCO records (see DCO, start path and clock buffers, Records, table and stop) are taken at the band nearest 500 MHz, its neighbours, band 7 and every band that the band search can try. The AC responses, the noise, the nominal trim run and the receiver in SLEEP run beside them.
 2. **Frequency-only training** (`rudi_lane train --freq-only`) on `params_first.txt`, which has no start records yet.
 3. **Aim.** One start at that code, then 16 codes away, places the code where the ring holds 500 MHz.
 4. **Points and start path.** The DCO path is started from its own operating point at every code within two of the aimed code. The start path runs at the aimed code and at start-delay codes 64, 0 and 127, fixed and never chosen by the training.
