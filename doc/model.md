@@ -52,7 +52,7 @@ With `--dco-band` and `--dco-code` the host cancels FREQ in CAL_PENDING and writ
 
 Time t = 0 is the crossing of a burst's wake edge at the transmitter. The slicer input is v(t) = baseline + Σ_n b_n · h(t − d − n·UI_tx), with h the pulse at the CTLE code, d its `ctle_delay` and UI_tx the UI at the transmitter's ppm offset. The burst is 16 UI of 1010, then PRBS7 from state 1.
 
-Slicer k decides 1 when v + o_ctle + o_k + c_k · trim_step + n > 0. o_k and o_ctle are drawn once from their sigmas with a fixed seed, c_k is the signed trim, and n is drawn from slicer_noise_rms for every decision. While `cal` or `en_ctle` is low, v and o_ctle drop out. The wake detector gives fire = force + arm · (detection + fire), and a burst is detected at its start plus `start_crossing`, because the CTLE sits compressed at the steady-0 level and the linear v(t) would cross up to 80 ps sooner.
+Slicer k decides 1 when v + o_ctle + o_k + c_k · trim_step + n > 0. o_k and o_ctle are drawn once from their sigmas with a fixed seed, c_k is the signed trim, and n is drawn from slicer_noise_rms for every decision. While `cal` is high or `en_ctle` is low, v and o_ctle drop out. The wake detector gives fire = force + arm · (detection + fire), and a burst is detected at its start plus `start_crossing`, because the CTLE sits compressed at the steady-0 level and the linear v(t) would cross up to 80 ps sooner.
 
 The ring runs at f = f_table(band, code) · (1 + dco_supply_ppm_per_mv · 10⁻⁶ · ΔV_mV + dco_temp_ppm_per_c · 10⁻⁶ · ΔT), with f_table linear in code between measured points. Cycle K ≤ 40 after a start lasts r_K / f (the `start_cycle` ratios). The first ck_d0 edge comes `start_latency` + `start_slope_ps_per_c` · ΔT after fire, linear in sd_code between the measured codes. Data slicer k samples at phase m + k/4 and edge slicer k at m + k/4 + 1/8, with the jitter added. When fire falls the ring stops at the next whole period. dat and edg change 1.5 ns after each rising edge of clk_div and hold the two ring periods that began 4 ns and 2 ns before it. ref_clk is 125 MHz. The simulator steps from event to event, and the logic is evaluated after every input change until both sides settle.
 
