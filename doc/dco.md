@@ -19,7 +19,7 @@ Every block also has vdd and vss (1.71 to 1.89 V).
 
 ## Results
 
-The sign-off figures come from the CI run of commit 13b039a, on the DCO path deck described under Benches.
+The sign-off figures come from the CI run of commit 13b039a, on the decks described under Benches.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|

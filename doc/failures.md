@@ -100,6 +100,8 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **Weak precharge.** 0.6 µm switches left 1 to 2 mV of memory at ss. They are 1 µm and 0.8 µm.
 
+**Slow bank.** Static keeper flip-flops and a NOR decode cost 270 s of CPU for 20 ns of the bank. The retimer lost those keepers and the decode became NAND.
+
 **False memory from trapezoidal integration.** At reltol 1e-3 a nominal slicer showed more than 20 mV of memory. The offset decks run Gear at reltol 3e-4.
 
 **Cost of the offset bench.** A restart for each trim step and a whole retimer on q made a sample cost minutes. One steered transient, a halving search, the 12 devices that q reaches and KLU brought tt sample 1 from 47 to 18 s.
