@@ -58,7 +58,7 @@ The loss at 1 GHz must be 14.0 to 14.8 dB for the long channel and 4.0 to 4.6 dB
 python3 benches/tx.py --out-dir DIR --seed N --idle-ns T --bits K [--ui-ps 500] [--edge-ps 60] [--amplitude 1.0] [--vcm 1.2]
 ```
 
-The defaults give the specification's transmitter (500 ps UI, 60 ps edges, 1.0 Vppd, 1.2 V common mode), and the PRBS7 start state is the seed modulo 128.
+The defaults are a 500 ps UI, 60 ps edges, 1.0 Vppd into 100 Ω and a 1.2 V common mode, and the PRBS7 start state is the seed modulo 128, which must not be 0.
 
 The line idles at 0 (outp below outn). Bits 0 to 15 are 1010101010101010 and bit 16 onwards is PRBS7 (x<sup>7</sup> + x<sup>6</sup> + 1), after which the line returns to 0. Every edge is centred on its UI boundary, so the zero crossing of the wake edge is at exactly idle-ns and bit n occupies the interval from idle-ns + n UI to idle-ns + (n+1) UI. The script exits with status 2 on a zero or negative seed state, an idle time not longer than half an edge, an edge not shorter than the UI, an amplitude that is not positive or a missing folder.
 
