@@ -1,80 +1,10 @@
 # Lane bench
 
-The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver, and compares the bits on `dat` with those sent. The codes of the deck are those that the logic sets on silicon: the bench characterises its own corner, trains the Verilated logic on the model, and runs the transistor deck once with the trained codes. The model then predicts the lane's eye and sampling phase, and lane_long prints the model's jitter tolerance and burst energy from the same characterisation.
-
-The bench is `benches/lane.sh`, which checks its environment and runs `benches/lane_bench.py`. The characterisation is `benches/characterise.py` (see Link model characterisation), and every deck is written and run by `benches/lane_decks.py`. Every figure is measured by `rudi_measure`, `rudi_link` or `rudi_lane`.
-
-## Running it
-
-| Bench | Command that signoff runs | Figures |
-|---|---|---|
-| lane_long | `bash benches/lane.sh long` | codes, bits, eye, energy, sampling phase, the model comparison, jitter tolerance and burst energy |
-| lane_short | `bash benches/lane.sh short` | the same on the short channel, without jitter tolerance and burst energy |
-| link_model | `bash benches/lane.sh link_model` | the characterisation with the recorded mismatch and the drift slopes, the codes, jitter tolerance and burst energy, for design work and `make params` |
-| lane_sleep | `bash benches/lane.sh sleep`, from `make lane_sleep` | lane_long at tt started from SLEEP, outside CI |
-
-```
-make
-make lane                                      # lane_long at tt, with progress lines
-signoff sim signoff/rudi.toml lane_short --corner tt
-```
-
-signoff clears a bench's run folder when it starts, so two corners of one bench run at once need their own folders (`--out build/runs/lane_long_ff`). The bench needs `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR` and `SIGNOFF_CORNER` (and reads `SIGNOFF_VDD` and `SIGNOFF_TEMP`). For development only, `RUDI_BEHAVIOURAL` names leaf blocks (or `all`) that the lane deck takes from `benches/behavioural/`, and `RUDI_MEASURE` another `rudi_measure`. Progress and the CPU time of every ngspice run go to stderr, and the figures go to stdout as `name = number`, with `cpu_s` last. The bench exits with 1 when a simulation, a measurement or a check fails.
-
-## Steps
-
-1. **Characterisation and training** at the bench's corner, in one pass with no training rounds on transistors (see Link model characterisation). The lane benches train with `rudi_lane`, whose model slicers have the systematic offset of the trim run and no mismatch, as the transistor lane has none.
-2. **Lane deck.** The whole receiver runs once with the trained codes, starting with the CTLE biased and `en_clk` and `arm` low.
-3. **Checks and comparison.** The bench fails if `fire`, `p0` or `clk_div` moves before the wake edge arrives, if arm rises less than 5 ns before it, or if `fire` is low at the end. The received bits are aligned with those sent and bits 40 to 127 compared, and the model's eye and sampling phase at the same codes are compared with the lane's.
-4. **Model estimates** (lane_long). `rudi_link jtol` on `params_mismatch.txt` from the frequency-only codes, and `rudi_link burst` with the lane's own supply power after the wake edge.
-
-## Lane deck
-
-The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the channel of `benches/channel.sp` and `rudi_rx`. Each of the seven supplies has its own `{vdd}` source. Static logic levels come from a `conb_1` tie cell, and the enables, `en_clk` and `arm` from `buf_2` cells whose inputs step with a 50 ps edge. Every output is loaded with 2.5 fF. The deck integrates trapezoidally with a largest step of 10 ps.
-
-| Time | Event |
-|---|---|
-| 0 | en_bias and en_ctle high, settled in the operating point. en_clk, arm, force and cal low, the ring's stop latch clamped set. |
-| 3 ns | en_clk rises |
-| 5 ns | arm rises |
-| 12 ns | wake edge at the transmitter (it reaches the receiver about 2.3 ns later on the long channel) |
-| end | 27 UI after sent bit 127 reaches the peak of its pulse at the slicer inputs |
-
-| Figure | Meaning |
-|---|---|
-| `bits_matched` | Sent bits 40 to 127 that match on `dat` |
-| `first_good_ui` | First sent bit from which every bit up to 127 matches |
-| `eye_height_mv`, `eye_width_ui` | Eye at the slicer inputs over bits 40 to 127 |
-| `energy_pj_per_bit` | Supply energy of the analog blocks per bit after the wake edge |
-| `sampling_phase_bit40_ui`, `sampling_phase_bit127_ui` | Data clock edge less the eye centre, positive when late |
-| `model_eye_height_error_pct`, `model_eye_width_error_pct` | Magnitude of model less lane, in percent of the lane's figure |
-| `model_phase_error_ui` | Largest magnitude of model less lane sampling phase, at bits 40 and 127 |
-| `jtol_1mhz_uipp`, `jtol_burst_1mhz_uipp` | Jitter tolerance at 1 MHz and ±200 ppm, settled and in a 1 µs burst (model estimates at 10⁻¹² with 0.02 UI rms random jitter) |
-| `burst_energy_ratio` | Energy per bit at 1% utilisation in 1 µs bursts over the active figure, with the awake time that the logic's `en_bias` gives (model on the lane's power) |
-
-The model's sampling phase is a prediction. Its start latency is interpolated between start-delay codes 0, 64 and 127, which the training does not choose, and its ring follows the DCO points, each measured from its own start on the DCO path, with the first 40 cycles of the start path. None of those decks holds the lane's start-delay code.
-
-## Start from SLEEP
-
-`make lane_sleep` runs lane_long at tt from the state that a burst really starts in: every enable low in the operating point, the slicer latches resolved, the trained codes held. The enables and `en_clk` rise at 1 ns, as the logic raises them on entering WARMUP, `arm` rises after the default warm-up of 24 ns, and the wake edge leaves the transmitter at 31 ns. The target plots the waveforms to `build/lane_sleep.png`.
-
-## Behavioural models
-
-Each leaf block has a model in `benches/behavioural/` with the same subcircuit name and ports, built from B sources, resistors and capacitors, with a 1 GΩ path to `vss` on every state node. They serve development only, and no row reads them.
-
-## Failures met
-
-- **Singular matrix in the behavioural slicer.** Its state nodes had no DC path. Each now has 1 GΩ to vss.
-- **Slow deck from logic loads.** Buffers on every output doubled the matrix load time. The outputs now carry 2.5 fF each and the levels come from one tie cell.
-- **Start-delay reference at the top of a flat eye.** The highest bin of a flat linear eye lay 86 ps before the transient centre. The reference is now the middle of the open run of bins.
-- **Training asked for bands without a record.** The band search tries code 512 of bands 8, 4 or 12 and so on, and the ring runs at the reset codes first. The DCO records now hold every band that the search can try and band 7.
-- **Ring released in the operating point.** The stop latch has a second, released operating point, and some decks ran the ring a cycle at en_clk. The lane and start-path decks clamp it set for the operating point.
-- **Records shared through a store.** A content-keyed store let lane_long, lane_short and link_model share a corner's characterisation, against the rule that benches share no results. Without it the characterisation with its training rounds on transistors cost about 3000 CPU s a bench. It was removed, and the characterisation now runs once a bench, in one pass.
-- **Ring timing set by the integration.** Gear at a 20 ps largest step ran the ring 1700 ppm slow and 9 ps late against a converged run, and the codes trained on such records left the lane 0.19 UI off at bit 127 once the ring was timed correctly. Every deck that times the ring now integrates trapezoidally at 10 ps (see Ring timing in transistor decks).
+The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver in transistors, and compares the bits on `dat` with those sent. The bench characterises its own corner on the transistor schematics, trains the Verilated logic on the model, and runs the transistor deck once with the codes that the logic found. The model then predicts the lane's eye and sampling phase, and lane_long also prints the model's jitter tolerance and burst energy. The bench is `benches/lane.sh`, which runs `benches/lane_bench.py`, `benches/characterise.py` and the decks of `benches/lane_decks.py`.
 
 ## Results
 
-The CI run of commit 13b039a (`.ci/run` on a clean clone) gave the figures below, each from the transistor schematic except the model's. Each lane compares 88 bits of one burst, so no error rate is claimed.
+The figures come from the CI run of commit 13b039a, on the transistor schematic except those marked as the model's. Each lane compares 88 bits of one burst, so no error rate is claimed.
 
 | Figure | lane_long tt | lane_long ss | lane_long ff | lane_short tt |
 |---|---|---|---|---|
@@ -86,8 +16,90 @@ The CI run of commit 13b039a (`.ci/run` on a clean clone) gave the figures below
 | Sampling phase at bits 40 and 127, model | −0.003, −0.001 UI | −0.026, −0.043 UI | −0.008, −0.004 UI | −0.009, −0.007 UI |
 | model_phase_error_ui | 0.006 | 0.003 | 0.005 | 0.016 |
 | energy_pj_per_bit | 3.209 | 2.928 | 3.923 | 3.225 |
-| jtol_1mhz_uipp, jtol_burst_1mhz_uipp (model) | 0.825, 0.525 | 0.775, 0.500 | 0.875, 0.550 | |
+| jtol_1mhz_uipp, jtol_burst_1mhz_uipp (model estimate, 1e-12, 0.02 UI rms random jitter) | 0.825, 0.525 | 0.775, 0.500 | 0.875, 0.550 | |
 | burst_energy_ratio (model) | 1.96 | 1.97 | 1.96 | |
 | cpu_s | 2495 | 2480 | 2589 | 2368 |
 
-The eyes at tt, ss and ff are in `doc/plots/eye_long_CORNER.png`, made by `doc/plots/plot_eye.py` from the run folders of that CI run.
+The eyes at tt, ss and ff are in `doc/plots/eye_long_CORNER.png`, drawn by `doc/plots/plot_eye.py` from the run folders of that CI run.
+
+## Running it
+
+| Bench | Command that signoff runs | Figures |
+|---|---|---|
+| lane_long | `bash benches/lane.sh long` | codes, bits, eye, energy, sampling phase, the model comparison, jitter tolerance and burst energy |
+| lane_short | `bash benches/lane.sh short` | the same on the short channel, without jitter tolerance and burst energy |
+| link_model | `bash benches/lane.sh link_model` | the characterisation with the recorded mismatch and the drift slopes, the codes, jitter tolerance and burst energy, for `make params` |
+| lane_sleep | `bash benches/lane.sh sleep`, from `make lane_sleep` | lane_long at tt started from SLEEP, outside CI |
+
+```
+make
+make lane                                      # lane_long at tt, with progress lines
+signoff sim signoff/rudi.toml lane_short --corner tt
+```
+
+signoff clears a bench's run folder when it starts, so two corners of one bench run at once need their own folders (`--out build/runs/lane_long_ff`). For development only, `RUDI_BEHAVIOURAL` names leaf blocks (or `all`) that the deck takes from `benches/behavioural/`, where each block has a model of B sources, resistors and capacitors that no row reads. Progress goes to stderr and the figures to stdout, with `cpu_s` last. The bench exits with 1 when a simulation, a measurement or a check fails.
+
+## Steps
+
+1. **Characterisation and training** at the bench's corner (below). The lane benches train with `rudi_lane`, whose slicers have no mismatch, as the transistor lane has none.
+2. **Lane deck.** The whole receiver runs once with the trained codes.
+3. **Checks.** The bench fails if `fire`, `p0` or `clk_div` moves before the wake edge arrives, if arm rises less than 5 ns before it, or if `fire` is low at the end. Bits 40 to 127 are compared, and the model's eye and sampling phase at the same codes are compared with the lane's.
+4. **Model estimates** (lane_long). `rudi_link jtol` on `params_mismatch.txt`, and `rudi_link burst` with the lane's own supply power.
+
+## Characterisation
+
+The characterisation measures the model's parameter file at the bench's corner in one pass, with no training rounds on transistors, and no bench reads what another bench's run wrote. `make params` runs link_model at tt, ss and ff and copies each `params_mismatch.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree. Those committed files serve the logic bench, start_model and ring_stop.
+
+1. **Corner records.** The DCO records (see DCO, start path and clock buffers, Records, table and stop) are taken at the band nearest 500 MHz, its neighbours, band 7 and every band that the band search can try. The AC responses, the noise, the nominal trim run and the receiver in SLEEP run beside them.
+2. **Frequency-only training** (`rudi_lane train --freq-only`) on `params_first.txt`, which has no start records yet.
+3. **Aim.** One start at that code, then 16 codes away, places the code where the ring holds 500 MHz.
+4. **Points and start path.** The DCO path is started from its own operating point at every code within two of the aimed code. The start path runs at the aimed code and at start-delay codes 64, 0 and 127, fixed and never chosen by the training.
+5. **Frequency-only training again** must end on a measured point.
+6. **Full training** (`rudi_lane train --dco-band B --dco-code C`) runs OFFSET and START with FREQ cancelled, and the bench fails unless the held code stays on a measured point (`dco_code_min`, `dco_code_max`).
+
+The `ac_CHANNEL` and `noise` decks hold the channel, rx_term, bias and the CTLE loaded by the slicer bank, wakedet and wire. The `start_path` deck holds the transmitter, channel, rx_term, bias, the CTLE, wakedet, start_delay, DAC, ring, clkbuf and the slicer bank on the real clocks, without retimers, because the bank's held clocks and kickback moved the first crossing and the eye centre by 10 to 20 ps against a plain capacitor. The records and how the model uses them are listed in Link model, Parameter file. The lane benches leave out the drift slopes and set both offset spreads to 0 in `params.txt`.
+
+## Lane deck
+
+The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the channel of `benches/channel.sp` and `rudi_rx`. Each of the seven supplies has its own source. Static logic levels come from a `conb_1` tie cell, and the enables, `en_clk` and `arm` from `buf_2` cells with 50 ps input edges. Every output is loaded with 2.5 fF.
+
+| Time | Event |
+|---|---|
+| 0 | en_bias and en_ctle high, settled in the operating point. en_clk, arm, force and cal low, the ring's stop latch clamped set. |
+| 3 ns | en_clk rises |
+| 5 ns | arm rises |
+| 12 ns | Wake edge at the transmitter, about 2.3 ns before it reaches the receiver on the long channel |
+| end | 27 UI after sent bit 127 reaches the peak of its pulse at the slicer inputs |
+
+`energy_pj_per_bit` is the supply energy of the analog blocks per bit after the wake edge, and the sampling phase is the data clock edge less the eye centre, positive when late. The model's eye errors are magnitudes in percent of the lane's figure. The model's sampling phase is a prediction. Its start latency is interpolated between start-delay codes 0, 64 and 127, and its ring follows the DCO points, each measured from its own start, with the first 40 cycles of the start path. None of those decks holds the lane's start-delay code.
+
+## Start from SLEEP
+
+`make lane_sleep` runs lane_long at tt from the state that a burst really starts in, with every enable low in the operating point, the slicer latches resolved and the trained codes held. The enables and `en_clk` rise at 1 ns, as the logic raises them on entering WARMUP, `arm` rises after the default warm-up of 24 ns, and the wake edge leaves the transmitter at 31 ns. The target plots the waveforms to `build/lane_sleep.png`. On the blocks and benches of commit a607be4 it matched 88 of 88 bits with an eye of 517.3 mV and 0.92 UI, 3.220 pJ/bit and a model phase error of 0.021 UI.
+
+## Ring timing
+
+The ring's period and first edge in a transistor deck are set mainly by the integration method and the largest time step (Notes on the tools and the kit, ngspice). Every deck that times the ring therefore integrates trapezoidally with a largest step of 10 ps (`RING_METHOD` and `RING_MAXSTEP` in `benches/lane_decks.py`). These are the lane, the start path, every DCO path deck and start_model. The slicer decks keep Gear, because trapezoidal integration gave a lone slicer a false decision memory of more than 10 mV. The sleep bench times its warm-up on a Gear deck, and the CTLE's AC, noise and SLEEP decks time no ring.
+
+`python3 benches/ring_timing.py` reruns a lane run or a start-path deck at other settings, and `make ring-timing` reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps. The lane runs below copy a Gear run of lane_long at tt on commit 8ce81ee at each setting (commit 8928ec8).
+
+| lane_long at tt, setting | Bits matched of 88 | Eye | Ring frequency against trap 5 ps | First ck_d0 against trap 5 ps |
+|---|---|---|---|---|
+| Gear 20 ps | 88 | 517.9 mV, 0.92 UI | −1474 ppm | +26.5 ps |
+| Gear 10 ps | 88 | 507.4 mV, 0.92 UI | −559 ppm | +8.9 ps |
+| trap 10 ps | 88 | 509.5 mV, 0.92 UI | −185 ppm | +3.0 ps |
+| trap 5 ps | 88 | 513.3 mV, 0.91 UI | 0 | 0 |
+
+No data-slicer decision changed in any run, and on the short channel trapezoidal 10 ps also matched 88 bits. The long-channel start-path deck at start-delay code 47, cut to 42 ns, gave the figures below.
+
+| Start path, setting | First ck_d0 against trap 5 ps | Settled period against trap 5 ps |
+|---|---|---|
+| Gear 20 ps | +25.63 ps | +1431 ppm |
+| trap 20 ps | +15.62 ps | +619 ppm |
+| trap 10 ps | +2.47 ps | +165 ppm |
+| trap 7 ps | +0.88 ps | +54 ppm |
+| trap 5 ps | 11.92181 ns | 1996.747 ps |
+
+From 10 ps down the differences fall with the square of the step, which puts trap 5 ps about 0.8 ps and 55 ppm from the converged result (an extrapolation). Only tt was run, and no training ran at trapezoidal integration. Note that with trapezoidal integration three slicers of the long lane fall near 1 ns while their clocks are held high, which changed bits 13 and 14 of the first word but not the judged bits.
+
+Trapezoidal integration at 10 ps does not follow the DAC's slow settling tail, so the sleep bench reads its warm-up on a Gear deck (see Failures, DCO path benches).
