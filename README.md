@@ -47,7 +47,7 @@ The figures come from the CI run of commit 13b039a (`.ci/run` on a clean clone w
 | Energy per bit at 1% utilisation over active (stretch, model on the lane's power and the logic's awake time) | at most 3 | 1.96 | 1.97 | 1.96 | lane_long |
 | Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench |
 
-The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The model's mismatch spreads, used by its jitter tolerance and by the logic bench, are not simulated in CI: they come from `benches/offset_record.txt`, the committed record of the 12-sample runs of `make slicer-offset ctle-offset offset-record` (see the slicer note). The wake figures of the sleep bench changed from the earlier runs because every DCO path deck now integrates trapezoidally at 10 ps, which times the ring of the wake and the settled deck alike (see Ring timing in the transistor decks). Every open item, with its reason, is in `signoff/pending`.
+The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The model's mismatch spreads, used by its jitter tolerance and by the logic bench, are not simulated in CI: they come from `benches/offset_record.txt`, the committed record of the 12-sample runs of `make slicer-offset ctle-offset offset-record` (see the slicer note). The wake figures of the sleep bench changed from the earlier runs because every DCO path deck now integrates trapezoidally at 10 ps, which times the ring of the wake and the settled deck alike (see the lane note, Ring timing). Every open item, with its reason, is in `signoff/pending`.
 
 ## CI time
 
@@ -81,19 +81,14 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 
 | Document | Contents |
 |---|---|
-| doc/lane.md | the lane bench, link_model, the trained codes and the run from SLEEP |
+| doc/lane.md | the lane bench, link_model, the characterisation that feeds the model, the ring timing of the decks and the run from SLEEP |
 | doc/channels.md | the channel models and the bench transmitter |
 | doc/ctle.md | termination, CTLE and its offset |
-| doc/start_path.md | wake detector and start-delay line |
-| doc/dco.md | bias, DCO current DAC, ring, clock buffers, and the dco and sleep benches |
+| doc/dco.md | bias, wake detector, start-delay line, DCO current DAC, ring, stop sequence, clock buffers, and the dco, sleep, ring_stop and power_up benches |
 | doc/slicer.md | slicers, slicer bank, retimer and the offset benches |
-| doc/retimer_sleep.md | the retimer's master-latch keepers and its supply current in SLEEP |
 | doc/logic.md | the logic, its registers, sequences, calibrations and checks |
-| doc/model.md | the link model and the logic bench |
-| doc/model_characterisation.md | the characterisation that feeds the model |
+| doc/model.md | the link model, the logic bench and the start_model bench |
 | doc/measurements.md | the `rudi_measure` tool |
 | doc/crossed_corners.md | the runs at the crossed corners |
-| doc/ring_stop.md | the stop sequence and the ring_stop bench |
-| doc/ring_timing.md | how the integration method and the largest step set the ring's timing in the lane and start-path decks |
-| doc/start_model.md | the start_model bench, which holds the committed parameter files to the transistors |
+| doc/failures.md | the design failures met, each with its cause and its fix |
 | doc/design_review.rst | the review findings and the runs that cover them |
