@@ -90,6 +90,7 @@ test: all
 	python3 tests/retimer_load_test.py
 	python3 tests/follow_logs_test.py
 	python3 tests/ring_timing_test.py
+	python3 tests/power_up_test.py
 
 # logic lint, synthesis, reset test and directed testbenches
 rtl:

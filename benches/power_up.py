@@ -1,5 +1,6 @@
 # Power-up bench
 
+import argparse
 import os
 import re
 import sys
@@ -28,6 +29,7 @@ OP_AGREEMENT = 1e-3
 MIN_SAMPLES = 20
 CTLE_CODE = 11
 DCO_BAND, DCO_CODE = 7, 512
+# core current, in the body of XRref
 CORE = "@r.xbias.xrref.rbody[i]"
 STEPS = {100e-9: 2e-9, 10e-6: 50e-9, 100e-6: 200e-9}
 
@@ -94,11 +96,8 @@ def settling_time(time, value, supply_up, band=BAND, hold=HOLD):
 
     # last sample outside the band, then its crossing
     outside = np.nonzero(np.abs(error) > band)[0]
-    if outside.size == 0 or time[outside[-1]] < supply_up:
-        crossing = supply_up
-        if outside.size and outside[-1] + 1 < time.size and time[outside[-1] + 1] > supply_up:
-            crossing = band_crossing(time, error, outside[-1], band)
-        return max(0.0, crossing - supply_up), final
+    if outside.size == 0:
+        return 0.0, final
     return max(0.0, band_crossing(time, error, outside[-1], band) - supply_up), final
 
 
@@ -190,7 +189,7 @@ def power_up_deck(bench, name, ramp, maxstep):
     deck.add("", ".probe " + " ".join(f"i(xbias,{bias_ports.index(port) + 1})" for port in ("ib_ctle", "ib_det", "ib_dac")))
 
     writes = [(f"{name}_core.txt", ["v(vdd_a)", CORE, "v(xbias.start)", "v(xbias.core_n)", "v(xbias.core_c)",
-                            "xbias:ib_dac#branch"])]
+                            "xbias:ib_ctle#branch", "xbias:ib_det#branch", "xbias:ib_dac#branch"])]
     first = [f"save all {CORE}", "op", f"print {CORE} > {name}_op.txt"]
     deck.control(tstop, maxstep, writes, options="reltol=1e-4", first=first)
     return deck, up, tstop
@@ -205,39 +204,62 @@ def op_current(path):
     return float(match.group(1))
 
 
+def ramp_name(ramp):
+    return f"ramp_{ramp * 1e9:.0f}ns" if ramp < 1e-6 else f"ramp_{ramp * 1e6:.0f}us"
+
+
+def worst_settle(settles):
+    """Name and time of the slowest ramp, from (name, time) pairs."""
+    if not settles:
+        raise BenchError("no ramp was measured")
+    return max(settles, key=lambda item: item[1])
+
+
 def main():
+    parser = argparse.ArgumentParser(description="bias core settling after supply ramps from 0 V")
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="factor on every largest time step, to show that the reading is converged")
+    arguments = parser.parse_args()
+    if not 0 < arguments.step_scale <= 1:
+        log("FAIL: --step-scale must lie in (0, 1]")
+        return 1
     try:
         bench = PowerUpBench()
         log(f"{bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, ramps of "
-            f"{', '.join(f'{ramp * 1e6:g}' for ramp in RAMPS)} us from 0 V")
+            f"{', '.join(f'{ramp * 1e6:g}' for ramp in RAMPS)} us from 0 V, largest steps "
+            f"{', '.join(f'{STEPS[ramp] * arguments.step_scale * 1e9:g}' for ramp in RAMPS)} ns")
 
         jobs, plans = [], []
         for ramp in RAMPS:
-            name = f"ramp_{ramp * 1e6:g}us".replace(".", "p")
-            deck, up, tstop = power_up_deck(bench, name, ramp, STEPS[ramp])
+            name = ramp_name(ramp)
+            deck, up, tstop = power_up_deck(bench, name, ramp, STEPS[ramp] * arguments.step_scale)
             jobs.append((deck, name, [f"{name}_core.txt", f"{name}_op.txt"]))
             plans.append((name, ramp, up, tstop))
         bench.simulate_all(jobs, max_runs=1)
 
-        worst = 0.0
+        settles = []
         for name, ramp, up, tstop in plans:
-            time, values = read_wave(os.path.join(bench.workdir, f"{name}_core.txt"), 6)
+            time, values = read_wave(os.path.join(bench.workdir, f"{name}_core.txt"), 8)
             if time[-1] < 0.999 * tstop:
                 raise BenchError(f"{name}_core.txt stops at {time[-1]:.4g} s, before {tstop:.4g} s")
             settle, final = settling_time(time, values[:, 1], up)
             at_op = op_current(os.path.join(bench.workdir, f"{name}_op.txt"))
-            log(f"{ramp * 1e6:g} us ramp: core {abs(final) * 1e6:.4f} uA settled, {abs(at_op) * 1e6:.4f} uA in the "
-                f"operating point, within 1% {settle * 1e9:.1f} ns after the supply is up, start node "
-                f"{values[-1, 2] * 1e3:.1f} mV at the end")
+            after = time >= up
+            log(f"{name.removeprefix('ramp_')} ramp: core {abs(final) * 1e6:.4f} uA settled, {abs(at_op) * 1e6:.4f} uA in the "
+                f"operating point, {np.max(np.abs(values[after, 1] / final - 1)) * 100:.2f}% off at most after the "
+                f"supply is up and within 1% {settle * 1e9:.1f} ns after it; start node {values[-1, 2] * 1e3:.1f} mV "
+                f"and ib_dac {abs(values[-1, 7]) * 1e6:.3f} uA at the end")
             if abs(final / at_op - 1) > OP_AGREEMENT:
                 raise BenchError(f"{name}: the core settled at {final:.6g} A, not at the operating point's {at_op:.6g} A")
-            figure(f"settle_{name}_us", f"{settle * 1e6:.4f}")
-            worst = max(worst, settle)
+            figure(f"settle_{name.removeprefix('ramp_')}_us", f"{settle * 1e6:.4f}")
+            settles.append((name, settle))
 
+        slowest, worst = worst_settle(settles)
         figure("power_up_us", f"{worst * 1e6:.4f}")
         figure("cpu_s", f"{cpu_seconds():.0f}")
         if worst > LIMIT:
-            log(f"FAIL: the core takes {worst * 1e6:.3f} us to settle, more than {LIMIT * 1e6:g} us")
+            log(f"FAIL: after the {slowest.removeprefix('ramp_')} ramp the core takes {worst * 1e6:.3f} us to settle, more than "
+                f"{LIMIT * 1e6:g} us")
         return 0
     except (BenchError, OSError, ValueError) as error:
         log(f"FAIL: {error}")

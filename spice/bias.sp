@@ -25,11 +25,12 @@ XMc1 core_c core_c cas_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 p
 XMc2 cas_m cas_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 $ lower diode, one unit per XMP3 unit
 
 * start the core from its zero state
-* XMst2 is a half unit of XM1, so it outsinks the pull-up only once the core carries about a third of its
-* current. A release sensed on the cascode line came at nanoamps, where the core then took up to 20 us to
-* reach its current.
+* XMst2 is half of XM1, so it outsinks the pull-up only once the core carries 20% (ss) to 56% (ff, 0 C and
+* high R) of its current. A release sensed on the cascode line came at nanoamps, and the core then took
+* up to 20 us to settle. On a 100 ns supply ramp the channel charge of XMst1 holds start below ground, so
+* the start pulse begins only once the supply is up.
 XMst1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about 0.55 uA
-XMst2 start core_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a core unit, about 1.8 uA once started
+XMst2 start core_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XM1, up to 1.8 uA, holds start near 25 mV
 XMst3 core_p start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, only from zero
 
 * sink the DAC reference, PTAT part plus Vgs over XRdac
