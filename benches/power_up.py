@@ -141,7 +141,7 @@ def ring_line(ports):
 
 def power_up_deck(bench, name, ramp, maxstep):
     """Bias, its loads, the DAC and the ring from 0 V, the supply rising over ramp through a source resistance."""
-    deck = decks.Deck(f"RUDI power-up, {ramp * 1e6:g} us supply ramp", bench.setup)
+    deck = decks.Deck(f"RUDI power-up, {ramp_name(ramp).removeprefix('ramp_')} supply ramp", bench.setup)
     up = RAMP_DELAY + ramp
     tstop = up + AFTER_RAMP
 
@@ -225,8 +225,8 @@ def main():
         return 1
     try:
         bench = PowerUpBench()
-        log(f"{bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, ramps of "
-            f"{', '.join(f'{ramp * 1e6:g}' for ramp in RAMPS)} us from 0 V, largest steps "
+        log(f"{bench.corner}: {bench.vdd:g} V, {bench.temp:g} C, supply ramps of "
+            f"{', '.join(ramp_name(ramp).removeprefix('ramp_') for ramp in RAMPS)} from 0 V, largest steps "
             f"{', '.join(f'{STEPS[ramp] * arguments.step_scale * 1e9:g}' for ramp in RAMPS)} ns")
 
         jobs, plans = [], []
