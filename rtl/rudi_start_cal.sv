@@ -37,7 +37,7 @@ module rudi_start_cal (
   assign limit = searching ? 10'sd0 : signed'({2'b00, deadband});
 
   assign phase_total = phase_sum + 10'(phase_count);
-  assign judge_word  = {1'b0, observe_words} + 5'd1;
+  assign judge_word  = {1'b0, observe_words} + 5'd2;
 
   // Late sampling means the ring starts late, so the delay code falls.
   always_comb begin
@@ -76,9 +76,10 @@ module rudi_start_cal (
         step <= 7'd1;
       end
     end else if (running && !decided) begin
-      // sum the phase corrections of the first words, the first one skipped
+      // Sum the phase corrections of the first words. phase_count lags the
+      // words by two, so the first two values are the CDR pipeline's zeros.
       words_seen <= words_seen + 5'd1;
-      if (words_seen != 0 && words_seen < judge_word)
+      if (words_seen > 5'd1 && words_seen < judge_word)
         phase_sum <= phase_total;
 
       // judge the sum, then move the code a word later
