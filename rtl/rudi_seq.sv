@@ -1,6 +1,8 @@
 // Wake and sleep sequencer
 
-module rudi_seq (
+module rudi_seq #(
+  parameter int REFRESH_SHIFT = 10
+) (
   input  logic        ref_clk,
   input  logic        rst_ref_n,
   input  logic        fire,
@@ -61,7 +63,10 @@ module rudi_seq (
   logic [15:0] timer;
   logic [15:0] timer_limit;
   logic        expired;
-  logic [25:0] refresh_count;
+  localparam int REFRESH_BITS = 16 + REFRESH_SHIFT;
+
+  logic [REFRESH_BITS-1:0] refresh_count;
+  logic [REFRESH_BITS-1:0] refresh_due;
   logic        return_to_warmup;
   logic        return_next;
   logic        freq_pending;
@@ -97,6 +102,7 @@ module rudi_seq (
     endcase
   end
 
+  assign refresh_due    = REFRESH_BITS'(refresh_period) << REFRESH_SHIFT;
   assign expired        = timer == 0;
   assign warm           = expired;
   assign timed_out      = arm_timeout != 0 && expired;
@@ -120,7 +126,7 @@ module rudi_seq (
       SLEEP: begin
         if (wake)
           next = WARMUP;
-        else if (refresh_en && refresh_count == {refresh_period, 10'd0})
+        else if (refresh_en && refresh_period != 0 && refresh_count == refresh_due)
           next = REFRESH_WARMUP;
       end
 
@@ -277,7 +283,7 @@ module rudi_seq (
     if (!rst_ref_n) begin
       state            <= SLEEP;
       timer            <= '0;
-      refresh_count    <= 26'd1;
+      refresh_count    <= REFRESH_BITS'(1);
       return_to_warmup <= 1'b0;
       en_bias          <= 1'b0;
       en_ctle          <= 1'b0;
@@ -300,9 +306,9 @@ module rudi_seq (
         timer <= timer - 16'd1;
 
       if (state == SLEEP && next == SLEEP && refresh_en)
-        refresh_count <= refresh_count + 26'd1;
+        refresh_count <= refresh_count + REFRESH_BITS'(1);
       else
-        refresh_count <= 26'd1;
+        refresh_count <= REFRESH_BITS'(1);
 
       // enables follow the next state, so every output is a flop
       en_bias     <= enables[4];
