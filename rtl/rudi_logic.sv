@@ -83,6 +83,7 @@ module rudi_logic (
   logic        arm_timeout_set;
   logic        stop_timeout_set;
   logic        sd_restart;
+  logic        arm_entry;
   logic [1:0]  state_code;
   logic        stopping;
   logic        calibrating;
@@ -131,7 +132,7 @@ module rudi_logic (
     .state_code, .stopping, .calibrating, .refreshing,
     .freq_done_flag, .offset_done_flag, .start_done_flag,
     .wake_clear, .arm_timeout_set, .stop_timeout_set,
-    .capture_stop, .capture_cal, .sd_restart,
+    .capture_stop, .capture_cal, .sd_restart, .arm_entry,
     .word_busy(release_req | freeze_req | cal_req), .pending,
     .freq_write, .freq_band, .freq_code, .freq_error,
     .cdr_code, .cdr_fraction, .start_proposal, .burst_words, .burst_errors, .burst_locked,
@@ -152,7 +153,7 @@ module rudi_logic (
     .release_req, .freeze_req, .cal_req, .search_token, .word_reset,
     .freq_start_full, .freq_start_track, .freq_abort,
     .capture_stop, .capture_cal, .wake_clear, .arm_timeout_set, .stop_timeout_set,
-    .sd_restart, .state_code, .stopping, .calibrating, .refreshing,
+    .sd_restart, .arm_entry, .state_code, .stopping, .calibrating, .refreshing,
     .freq_done_flag, .offset_done_flag, .start_done_flag, .pending
   );
 

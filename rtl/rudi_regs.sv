@@ -22,6 +22,7 @@ module rudi_regs (
   input  logic               capture_stop,
   input  logic               capture_cal,
   input  logic               sd_restart,
+  input  logic               arm_entry,
   input  logic               word_busy,
   input  logic [2:0]         pending,
 
@@ -100,6 +101,7 @@ module rudi_regs (
   logic [15:0] word_count;
   logic [11:0] fraction_held;
   logic        prbs_locked;
+  logic        restart_owed;
   logic        arm_timeout_flag;
   logic        stop_timeout_flag;
   logic signed [15:0] freq_error_held;
@@ -136,6 +138,7 @@ module rudi_regs (
       word_count        <= '0;
       fraction_held     <= '0;
       prbs_locked       <= 1'b0;
+      restart_owed      <= 1'b0;
       arm_timeout_flag  <= 1'b0;
       stop_timeout_flag <= 1'b0;
       freq_error_held   <= '0;
@@ -163,7 +166,10 @@ module rudi_regs (
           DCO_BAND:       dco_band <= wdata[3:0];
           DCO_CODE:       dco_code <= wdata[9:0];
           CDR_GAIN:       cdr_gain <= wdata[7:0];
-          SD_CODE:        sd_code <= wdata[6:0];
+          SD_CODE: begin
+            sd_code      <= wdata[6:0];
+            restart_owed <= 1'b0;
+          end
           WARMUP_CYCLES:  warmup_cycles <= wdata == 0 ? 16'd1 : wdata;
           ARM_TIMEOUT:    arm_timeout <= wdata;
           REFRESH_PERIOD: refresh_period <= wdata;
@@ -173,6 +179,10 @@ module rudi_regs (
             deadband      <= wdata[11:4];
           end
           OFFSET_CAL:     step_words <= wdata[4:0] == 0 ? 5'd1 : wdata[4:0];
+          CAL_PENDING: begin
+            if (!wdata[2])
+              restart_owed <= 1'b0;
+          end
           default: ;
         endcase
         if (write_trim)
@@ -186,8 +196,14 @@ module rudi_regs (
         arm_timeout_flag <= 1'b1;
       if (stop_timeout_set)
         stop_timeout_flag <= 1'b1;
-      if (sd_restart)
-        sd_code <= SD_MIDDLE;
+      // A train restarts START from the middle code at once, and again on
+      // the next entry to ARMED, because a stop's capture in between
+      // overwrites the code. A later write of SD_CODE or a cancelled START
+      // takes the second restart back.
+      if (sd_restart) begin
+        sd_code      <= SD_MIDDLE;
+        restart_owed <= 1'b1;
+      end
 
       if (freq_write) begin
         dco_band        <= freq_band;
@@ -202,6 +218,11 @@ module rudi_regs (
         word_count    <= burst_words;
         prbs_errors   <= error_sum[16] ? 16'hffff : error_sum[15:0];
         prbs_locked   <= burst_locked;
+      end
+
+      if (arm_entry && restart_owed && !sd_restart) begin
+        sd_code      <= SD_MIDDLE;
+        restart_owed <= 1'b0;
       end
 
       if (capture_cal) begin

@@ -40,6 +40,7 @@ module rudi_seq #(
   output logic        arm_timeout_set,
   output logic        stop_timeout_set,
   output logic        sd_restart,
+  output logic        arm_entry,
   output logic [1:0]  state_code,
   output logic        stopping,
   output logic        calibrating,
@@ -413,7 +414,8 @@ module rudi_seq #(
     end
   end
 
-  assign pending = {search_pending, offset_pending, freq_pending};
+  assign pending   = {search_pending, offset_pending, freq_pending};
+  assign arm_entry = next == ARMED && state != ARMED;
 
   // status
   always_comb begin
