@@ -9,6 +9,7 @@ module rudi_cdr (
   input  logic [3:0]        gain_proportional,
   input  logic [3:0]        gain_integral,
   input  logic [9:0]        held_code,
+  input  logic [11:0]       held_fraction,
   input  logic [15:0]       data_word,
   input  logic [15:0]       edge_word,
   output logic              running,
@@ -148,12 +149,13 @@ module rudi_cdr (
   assign code_sum  = {1'b0, total[WIDTH-1:FRACTION]} + 11'(sigma_sum[SIGMA]);
 
   // The frozen code is the integral rounded to the nearest step. The
-  // fraction stays here, and a load takes the rounding back out, so a code
-  // handed back unchanged restores the integral exactly.
+  // register block keeps the fraction with the code, and a load takes the
+  // rounding back out, so a code handed back unchanged restores the
+  // integral exactly.
   assign code_rounded    = {1'b0, integral[WIDTH-1:FRACTION]} + 11'(integral[FRACTION-1]);
-  assign integral_loaded = !integral[FRACTION-1] ? {held_code, integral[FRACTION-1:0]}
-                         : held_code == 10'd0    ? '0
-                         : {held_code, integral[FRACTION-1:0]} - WIDTH'(1 << FRACTION);
+  assign integral_loaded = !held_fraction[FRACTION-1] ? {held_code, held_fraction}
+                         : held_code == 10'd0         ? '0
+                         : {held_code, held_fraction} - WIDTH'(1 << FRACTION);
 
   always_ff @(posedge word_clk or negedge rst_word_n) begin
     if (!rst_word_n) begin

@@ -64,6 +64,7 @@ module rudi_logic (
   logic        word_cdr_enable;
   logic [7:0]  word_cdr_gain;
   logic [9:0]  word_dco_code;
+  logic [11:0] word_fraction;
   logic [6:0]  word_sd_code;
   logic [3:0]  word_observe_words;
   logic [7:0]  word_deadband;
@@ -140,7 +141,7 @@ module rudi_logic (
     .wake, .train, .pending_write, .refresh_en, .ctle_code,
     .dco_band(band_held), .dco_code(code_held), .sd_code, .trim(trim_held),
     .warmup_cycles, .arm_timeout, .refresh_period, .freq_target,
-    .word_cdr_enable, .word_cdr_gain, .word_dco_code, .word_sd_code,
+    .word_cdr_enable, .word_cdr_gain, .word_dco_code, .word_fraction, .word_sd_code,
     .word_observe_words, .word_deadband, .word_step_words
   );
 
@@ -183,7 +184,7 @@ module rudi_logic (
     .word_clk, .rst_word_n, .release_req, .freeze_req,
     .cdr_enable(word_cdr_enable),
     .gain_proportional(word_cdr_gain[3:0]), .gain_integral(word_cdr_gain[7:4]),
-    .held_code(word_dco_code), .data_word, .edge_word,
+    .held_code(word_dco_code), .held_fraction(word_fraction), .data_word, .edge_word,
     .running, .start, .owns(cdr_owns), .freeze_ack, .freeze_seen,
     .code(cdr_code), .fraction(cdr_fraction), .phase_count
   );

@@ -61,6 +61,7 @@ module rudi_regs (
   output logic               word_cdr_enable,
   output logic [7:0]         word_cdr_gain,
   output logic [9:0]         word_dco_code,
+  output logic [11:0]        word_fraction,
   output logic [6:0]         word_sd_code,
   output logic [3:0]         word_observe_words,
   output logic [7:0]         word_deadband,
@@ -205,6 +206,12 @@ module rudi_regs (
         restart_owed <= 1'b1;
       end
 
+      // a held code that changes takes no fraction
+      if ((we && addr == DCO_BAND && wdata[3:0] != dco_band)
+          || (we && addr == DCO_CODE && wdata[9:0] != dco_code)
+          || (freq_write && (freq_band != dco_band || freq_code != dco_code)))
+        fraction_held <= '0;
+
       if (freq_write) begin
         dco_band        <= freq_band;
         dco_code        <= freq_code;
@@ -240,6 +247,7 @@ module rudi_regs (
       word_cdr_enable    <= 1'b1;
       word_cdr_gain      <= 8'h6e;
       word_dco_code      <= 10'd512;
+      word_fraction      <= '0;
       word_sd_code       <= SD_MIDDLE;
       word_observe_words <= 4'd4;
       word_deadband      <= 8'd4;
@@ -248,6 +256,7 @@ module rudi_regs (
       word_cdr_enable    <= cdr_enable;
       word_cdr_gain      <= cdr_gain;
       word_dco_code      <= dco_code;
+      word_fraction      <= fraction_held;
       word_sd_code       <= sd_code;
       word_observe_words <= observe_words;
       word_deadband      <= deadband;

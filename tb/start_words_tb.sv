@@ -28,7 +28,7 @@ module start_words_tb;
 
   rudi_cdr cdr (
     .word_clk, .rst_word_n, .release_req, .freeze_req(1'b0), .cdr_enable(1'b1),
-    .gain_proportional(4'd14), .gain_integral(4'd6), .held_code(10'd512),
+    .gain_proportional(4'd14), .gain_integral(4'd6), .held_code(10'd512), .held_fraction(12'd0),
     .data_word, .edge_word, .running, .start, .owns, .freeze_ack, .freeze_seen,
     .code, .fraction, .phase_count
   );
