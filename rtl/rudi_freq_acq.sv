@@ -47,6 +47,9 @@ module rudi_freq_acq (
   logic        have_previous;
   logic [9:0]  previous_code;
   logic signed [17:0] previous_error;
+  logic               refreshing;
+  logic [3:0]         band_before;
+  logic [9:0]         code_before;
 
   logic [15:0]        target_short;
   logic signed [17:0] track_error;
@@ -138,6 +141,9 @@ module rudi_freq_acq (
       have_previous  <= 1'b0;
       previous_code  <= '0;
       previous_error <= '0;
+      refreshing     <= 1'b0;
+      band_before    <= '0;
+      code_before    <= '0;
     end else begin
       done      <= 1'b0;
       write     <= 1'b0;
@@ -147,6 +153,7 @@ module rudi_freq_acq (
         IDLE: begin
           if (start_full) begin
             // try the top band bit at the middle code
+            refreshing    <= 1'b0;
             phase         <= BAND_SEARCH;
             bit_index     <= 4'd3;
             band_accepted <= '0;
@@ -159,6 +166,9 @@ module rudi_freq_acq (
             state         <= SETTLE;
           end else if (start_track) begin
             // a refresh starts with a short count to catch large drifts
+            refreshing    <= 1'b1;
+            band_before   <= band_in;
+            code_before   <= code_in;
             phase         <= TRACK;
             band_out      <= band_in;
             code_out      <= code_in;
@@ -335,8 +345,16 @@ module rudi_freq_acq (
         default: state <= IDLE;
       endcase
 
+      // A refresh cut short hands back the band and code it started from,
+      // because its trial codes can lie far from the target.
       if (abort && state != IDLE) begin
         state <= IDLE;
+        done  <= 1'b0;
+        if (refreshing) begin
+          band_out <= band_before;
+          code_out <= code_before;
+          write    <= 1'b1;
+        end
       end
     end
   end

@@ -149,16 +149,18 @@ module rudi_lane_stub (
         period = 1.0 / ring_ghz();
         t0     = $realtime;
         // skip the slicers on an idle line
-        for (int j = 0; j < 4; j++) begin
-          if (!cal && (tx_arrival < 0.0 || t0 > tx_arrival + 0.5 * tx_bits + 1.0)) begin
-            data_bits[4*parity + j] = 1'b0;
-            edge_bits[4*parity + j] = 1'b0;
-          end else if (cal) begin
-            data_bits[4*parity + j] = cal_decision(j);
-            edge_bits[4*parity + j] = cal_decision(j + 4);
-          end else begin
-            data_bits[4*parity + j] = line_at(t0 + period * j / 4.0);
-            edge_bits[4*parity + j] = line_at(t0 + period * j / 4.0 + period / 8.0);
+        if (!cal && (tx_arrival < 0.0 || t0 > tx_arrival + 0.5 * tx_bits + 1.0)) begin
+          data_bits[4*parity +: 4] = 4'b0000;
+          edge_bits[4*parity +: 4] = 4'b0000;
+        end else begin
+          for (int j = 0; j < 4; j++) begin
+            if (cal) begin
+              data_bits[4*parity + j] = cal_decision(j);
+              edge_bits[4*parity + j] = cal_decision(j + 4);
+            end else begin
+              data_bits[4*parity + j] = line_at(t0 + period * j / 4.0);
+              edge_bits[4*parity + j] = line_at(t0 + period * j / 4.0 + period / 8.0);
+            end
           end
         end
         #(period);
