@@ -32,11 +32,10 @@ run_tb reset_tb
 unknown=$(sed -n 's/^reset_unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/reset_tb.log")
 [ -n "$unknown" ] || { echo "logic_bench: reset_tb printed no reset_unknown_outputs" >&2; exit 1; }
 
-# Run the directed testbenches, one case each. refresh_tb stays in make rtl
-# alone, because it costs 50 s and long_sleep_drift covers the refresh.
+# run the directed testbenches, one case each
 directed_cases=0
 directed_failures=0
-for tb in $(ls tb/*_tb.sv | xargs -n1 basename | sed 's/\.sv$//' | grep -v -e '^reset_tb$' -e '^refresh_tb$'); do
+for tb in $(ls tb/*_tb.sv | xargs -n1 basename | sed 's/\.sv$//' | grep -v '^reset_tb$'); do
   echo "logic_bench: directed testbench $tb in Icarus" >&2
   run_tb "$tb"
   line=$(grep -E "^$tb: checks = [0-9]+ failures = [0-9]+$" "$work/$tb.log" || true)

@@ -55,6 +55,9 @@ constexpr unsigned prbs_locked = 1u << 9;
 
 enum State { sleep_state = 0, warmup_state = 1, armed_state = 2, run_state = 3 };
 
+// reference cycles from reset for which the sequencer holds the first wake
+constexpr int power_on_cycles = 16384;
+
 // Register bus and reset of the logic
 class BusPort {
 public:

@@ -97,6 +97,9 @@ void LinkSession::power_up(int ctle_code)
 {
     host_.reset();
     host_.write(reg::ctle_code, static_cast<unsigned>(ctle_code));
+
+    // wait out the power-on count, so that the first wake is taken at once
+    host_.wait(power_on_cycles * ref_period);
 }
 
 TrainResult LinkSession::read_codes()

@@ -1,7 +1,8 @@
 // Wake and sleep sequencer
 
 module rudi_seq #(
-  parameter int REFRESH_SHIFT = 10
+  parameter int REFRESH_SHIFT   = 10,
+  parameter int POWER_ON_CYCLES = 16384
 ) (
   input  logic        ref_clk,
   input  logic        rst_ref_n,
@@ -66,6 +67,10 @@ module rudi_seq #(
   logic        expired;
   localparam int REFRESH_BITS = 16 + REFRESH_SHIFT;
 
+  localparam int POWER_BITS   = $clog2(POWER_ON_CYCLES + 1);
+
+  logic [POWER_BITS-1:0]   power_count;
+  logic                    powered;
   logic [REFRESH_BITS-1:0] refresh_count;
   logic [REFRESH_BITS-1:0] refresh_due;
   logic        return_to_warmup;
@@ -125,7 +130,9 @@ module rudi_seq #(
 
     case (state)
       SLEEP: begin
-        if (wake)
+        if (!powered)
+          next = SLEEP;
+        else if (wake)
           next = WARMUP;
         else if (refresh_en && refresh_period != 0 && refresh_count == refresh_due)
           next = REFRESH_WARMUP;
@@ -277,6 +284,18 @@ module rudi_seq #(
       ARMED, RUN, STOP_CHECK, STOP_FREEZE, STOP_RELEASE: enables = 5'b11100;
       default:                                          enables = 5'b00000;
     endcase
+  end
+
+  // Hold the first wake after reset until the bias core has started on the
+  // slowest supply ramp, whatever point of the ramp the reset was released at.
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      power_count <= '0;
+      powered     <= 1'b0;
+    end else if (!powered) begin
+      power_count <= power_count + POWER_BITS'(1);
+      powered     <= power_count == POWER_BITS'(POWER_ON_CYCLES - 1);
+    end
   end
 
   // state, counters and enables

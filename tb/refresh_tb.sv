@@ -65,8 +65,8 @@ module refresh_tb;
     burst();
 
     h.write(h.CTRL, h.CDR_EN | h.REFRESH_EN);
+    // each step starts in SLEEP just after a refresh or a burst
     for (int step = 1; step <= 7; step++) begin
-      wait_refresh(reached);
       h.lane.temperature = 15.0 * step;
       wait_refresh(reached);
       h.check(reached, "refresh completed");

@@ -97,12 +97,20 @@ module rudi_harness;
     return dut.state_code;
   endfunction
 
-  task automatic reset();
+  localparam int POWER_ON_CYCLES = 16384;
+
+  task automatic release_reset();
     rst_n = 1'b1;
     #1 rst_n = 1'b0;
     repeat (4) @(posedge ref_clk);
     #1 rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
+  endtask
+
+  // reset, then wait out the power-on count that holds the first wake
+  task automatic reset();
+    release_reset();
+    repeat (POWER_ON_CYCLES) @(posedge ref_clk);
   endtask
 
   // wait for a state, up to a number of reference cycles
