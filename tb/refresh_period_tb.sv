@@ -4,7 +4,7 @@
 
 module refresh_period_tb;
 
-  localparam int SHIFT = 1;
+  localparam int SHIFT = 0;
 
   logic        ref_clk = 1'b0;
   logic        rst_ref_n;
