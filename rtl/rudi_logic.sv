@@ -64,6 +64,7 @@ module rudi_logic (
   logic        word_cdr_enable;
   logic [7:0]  word_cdr_gain;
   logic [9:0]  word_dco_code;
+  logic [11:0] word_fraction;
   logic [6:0]  word_sd_code;
   logic [3:0]  word_observe_words;
   logic [7:0]  word_deadband;
@@ -83,6 +84,7 @@ module rudi_logic (
   logic        arm_timeout_set;
   logic        stop_timeout_set;
   logic        sd_restart;
+  logic        arm_entry;
   logic [1:0]  state_code;
   logic        stopping;
   logic        calibrating;
@@ -131,7 +133,7 @@ module rudi_logic (
     .state_code, .stopping, .calibrating, .refreshing,
     .freq_done_flag, .offset_done_flag, .start_done_flag,
     .wake_clear, .arm_timeout_set, .stop_timeout_set,
-    .capture_stop, .capture_cal, .sd_restart,
+    .capture_stop, .capture_cal, .sd_restart, .arm_entry,
     .word_busy(release_req | freeze_req | cal_req), .pending,
     .freq_write, .freq_band, .freq_code, .freq_error,
     .cdr_code, .cdr_fraction, .start_proposal, .burst_words, .burst_errors, .burst_locked,
@@ -139,7 +141,7 @@ module rudi_logic (
     .wake, .train, .pending_write, .refresh_en, .ctle_code,
     .dco_band(band_held), .dco_code(code_held), .sd_code, .trim(trim_held),
     .warmup_cycles, .arm_timeout, .refresh_period, .freq_target,
-    .word_cdr_enable, .word_cdr_gain, .word_dco_code, .word_sd_code,
+    .word_cdr_enable, .word_cdr_gain, .word_dco_code, .word_fraction, .word_sd_code,
     .word_observe_words, .word_deadband, .word_step_words
   );
 
@@ -152,7 +154,7 @@ module rudi_logic (
     .release_req, .freeze_req, .cal_req, .search_token, .word_reset,
     .freq_start_full, .freq_start_track, .freq_abort,
     .capture_stop, .capture_cal, .wake_clear, .arm_timeout_set, .stop_timeout_set,
-    .sd_restart, .state_code, .stopping, .calibrating, .refreshing,
+    .sd_restart, .arm_entry, .state_code, .stopping, .calibrating, .refreshing,
     .freq_done_flag, .offset_done_flag, .start_done_flag, .pending
   );
 
@@ -182,7 +184,7 @@ module rudi_logic (
     .word_clk, .rst_word_n, .release_req, .freeze_req,
     .cdr_enable(word_cdr_enable),
     .gain_proportional(word_cdr_gain[3:0]), .gain_integral(word_cdr_gain[7:4]),
-    .held_code(word_dco_code), .data_word, .edge_word,
+    .held_code(word_dco_code), .held_fraction(word_fraction), .data_word, .edge_word,
     .running, .start, .owns(cdr_owns), .freeze_ack, .freeze_seen,
     .code(cdr_code), .fraction(cdr_fraction), .phase_count
   );

@@ -22,6 +22,7 @@ module rudi_regs (
   input  logic               capture_stop,
   input  logic               capture_cal,
   input  logic               sd_restart,
+  input  logic               arm_entry,
   input  logic               word_busy,
   input  logic [2:0]         pending,
 
@@ -60,6 +61,7 @@ module rudi_regs (
   output logic               word_cdr_enable,
   output logic [7:0]         word_cdr_gain,
   output logic [9:0]         word_dco_code,
+  output logic [11:0]        word_fraction,
   output logic [6:0]         word_sd_code,
   output logic [3:0]         word_observe_words,
   output logic [7:0]         word_deadband,
@@ -100,6 +102,7 @@ module rudi_regs (
   logic [15:0] word_count;
   logic [11:0] fraction_held;
   logic        prbs_locked;
+  logic        restart_owed;
   logic        arm_timeout_flag;
   logic        stop_timeout_flag;
   logic signed [15:0] freq_error_held;
@@ -136,6 +139,7 @@ module rudi_regs (
       word_count        <= '0;
       fraction_held     <= '0;
       prbs_locked       <= 1'b0;
+      restart_owed      <= 1'b0;
       arm_timeout_flag  <= 1'b0;
       stop_timeout_flag <= 1'b0;
       freq_error_held   <= '0;
@@ -163,7 +167,10 @@ module rudi_regs (
           DCO_BAND:       dco_band <= wdata[3:0];
           DCO_CODE:       dco_code <= wdata[9:0];
           CDR_GAIN:       cdr_gain <= wdata[7:0];
-          SD_CODE:        sd_code <= wdata[6:0];
+          SD_CODE: begin
+            sd_code      <= wdata[6:0];
+            restart_owed <= 1'b0;
+          end
           WARMUP_CYCLES:  warmup_cycles <= wdata == 0 ? 16'd1 : wdata;
           ARM_TIMEOUT:    arm_timeout <= wdata;
           REFRESH_PERIOD: refresh_period <= wdata;
@@ -173,6 +180,10 @@ module rudi_regs (
             deadband      <= wdata[11:4];
           end
           OFFSET_CAL:     step_words <= wdata[4:0] == 0 ? 5'd1 : wdata[4:0];
+          CAL_PENDING: begin
+            if (!wdata[2])
+              restart_owed <= 1'b0;
+          end
           default: ;
         endcase
         if (write_trim)
@@ -186,8 +197,20 @@ module rudi_regs (
         arm_timeout_flag <= 1'b1;
       if (stop_timeout_set)
         stop_timeout_flag <= 1'b1;
-      if (sd_restart)
-        sd_code <= SD_MIDDLE;
+      // A train restarts START from the middle code at once, and again on
+      // the next entry to ARMED, because a stop's capture in between
+      // overwrites the code. A later write of SD_CODE or a cancelled START
+      // takes the second restart back.
+      if (sd_restart) begin
+        sd_code      <= SD_MIDDLE;
+        restart_owed <= 1'b1;
+      end
+
+      // a held code that changes takes no fraction
+      if ((we && addr == DCO_BAND && wdata[3:0] != dco_band)
+          || (we && addr == DCO_CODE && wdata[9:0] != dco_code)
+          || (freq_write && (freq_band != dco_band || freq_code != dco_code)))
+        fraction_held <= '0;
 
       if (freq_write) begin
         dco_band        <= freq_band;
@@ -202,6 +225,11 @@ module rudi_regs (
         word_count    <= burst_words;
         prbs_errors   <= error_sum[16] ? 16'hffff : error_sum[15:0];
         prbs_locked   <= burst_locked;
+      end
+
+      if (arm_entry && restart_owed && !sd_restart) begin
+        sd_code      <= SD_MIDDLE;
+        restart_owed <= 1'b0;
       end
 
       if (capture_cal) begin
@@ -219,6 +247,7 @@ module rudi_regs (
       word_cdr_enable    <= 1'b1;
       word_cdr_gain      <= 8'h6e;
       word_dco_code      <= 10'd512;
+      word_fraction      <= '0;
       word_sd_code       <= SD_MIDDLE;
       word_observe_words <= 4'd4;
       word_deadband      <= 8'd4;
@@ -227,6 +256,7 @@ module rudi_regs (
       word_cdr_enable    <= cdr_enable;
       word_cdr_gain      <= cdr_gain;
       word_dco_code      <= dco_code;
+      word_fraction      <= fraction_held;
       word_sd_code       <= sd_code;
       word_observe_words <= observe_words;
       word_deadband      <= deadband;

@@ -1,6 +1,9 @@
 // Wake and sleep sequencer
 
-module rudi_seq (
+module rudi_seq #(
+  parameter int REFRESH_SHIFT   = 10,
+  parameter int POWER_ON_CYCLES = 16384
+) (
   input  logic        ref_clk,
   input  logic        rst_ref_n,
   input  logic        fire,
@@ -38,6 +41,7 @@ module rudi_seq (
   output logic        arm_timeout_set,
   output logic        stop_timeout_set,
   output logic        sd_restart,
+  output logic        arm_entry,
   output logic [1:0]  state_code,
   output logic        stopping,
   output logic        calibrating,
@@ -61,7 +65,14 @@ module rudi_seq (
   logic [15:0] timer;
   logic [15:0] timer_limit;
   logic        expired;
-  logic [25:0] refresh_count;
+  localparam int REFRESH_BITS = 16 + REFRESH_SHIFT;
+
+  localparam int POWER_BITS   = $clog2(POWER_ON_CYCLES + 1);
+
+  logic [POWER_BITS-1:0]   power_count;
+  logic                    powered;
+  logic [REFRESH_BITS-1:0] refresh_count;
+  logic [REFRESH_BITS-1:0] refresh_due;
   logic        return_to_warmup;
   logic        return_next;
   logic        freq_pending;
@@ -97,6 +108,7 @@ module rudi_seq (
     endcase
   end
 
+  assign refresh_due    = REFRESH_BITS'(refresh_period) << REFRESH_SHIFT;
   assign expired        = timer == 0;
   assign warm           = expired;
   assign timed_out      = arm_timeout != 0 && expired;
@@ -118,9 +130,11 @@ module rudi_seq (
 
     case (state)
       SLEEP: begin
-        if (wake)
+        if (!powered)
+          next = SLEEP;
+        else if (wake)
           next = WARMUP;
-        else if (refresh_en && refresh_count == {refresh_period, 10'd0})
+        else if (refresh_en && refresh_period != 0 && refresh_count == refresh_due)
           next = REFRESH_WARMUP;
       end
 
@@ -272,12 +286,24 @@ module rudi_seq (
     endcase
   end
 
+  // Hold the first wake after reset until the bias core has started on the
+  // slowest supply ramp, whatever point of the ramp the reset was released at.
+  always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      power_count <= '0;
+      powered     <= 1'b0;
+    end else if (!powered) begin
+      power_count <= power_count + POWER_BITS'(1);
+      powered     <= power_count == POWER_BITS'(POWER_ON_CYCLES - 1);
+    end
+  end
+
   // state, counters and enables
   always_ff @(posedge ref_clk or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       state            <= SLEEP;
       timer            <= '0;
-      refresh_count    <= 26'd1;
+      refresh_count    <= REFRESH_BITS'(1);
       return_to_warmup <= 1'b0;
       en_bias          <= 1'b0;
       en_ctle          <= 1'b0;
@@ -300,9 +326,9 @@ module rudi_seq (
         timer <= timer - 16'd1;
 
       if (state == SLEEP && next == SLEEP && refresh_en)
-        refresh_count <= refresh_count + 26'd1;
+        refresh_count <= refresh_count + REFRESH_BITS'(1);
       else
-        refresh_count <= 26'd1;
+        refresh_count <= REFRESH_BITS'(1);
 
       // enables follow the next state, so every output is a flop
       en_bias     <= enables[4];
@@ -407,7 +433,8 @@ module rudi_seq (
     end
   end
 
-  assign pending = {search_pending, offset_pending, freq_pending};
+  assign pending   = {search_pending, offset_pending, freq_pending};
+  assign arm_entry = next == ARMED && state != ARMED;
 
   // status
   always_comb begin
