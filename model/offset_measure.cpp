@@ -76,6 +76,27 @@ std::vector<double> decision_edges(const Waveform& clock, double threshold, cons
     return kept;
 }
 
+// First crossing of a level in one direction between two instants, or -1
+double crossing_between(const std::vector<double>& time, const std::vector<double>& value, double level, bool rising,
+                        double from, double to)
+{
+    for (size_t i = 1; i < time.size(); ++i) {
+        if (time[i] < from)
+            continue;
+        if (time[i - 1] > to)
+            break;
+        double before = value[i - 1] - level;
+        double after = value[i] - level;
+        bool crosses = rising ? (before < 0.0 && after >= 0.0) : (before > 0.0 && after <= 0.0);
+        if (!crosses)
+            continue;
+        double instant = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after);
+        if (instant >= from && instant <= to)
+            return instant;
+    }
+    return -1.0;
+}
+
 }  // namespace
 
 std::vector<Decision> record_decisions(const Waveform& record, const DecisionSettings& settings)
@@ -354,6 +375,70 @@ std::vector<double> read_values(const std::string& path)
     if (values.empty())
         throw InputError(path + ": holds no value");
     return values;
+}
+
+DecisionTime decision_time(const std::vector<Waveform>& records, const DecisionTimeSettings& settings)
+{
+    if (records.empty())
+        throw InputError("no decision record");
+    if (!(settings.smallest > 0.0) || settings.largest < settings.smallest)
+        throw InputError("the input window must be positive and in order");
+
+    DecisionTime result;
+    bool rose = false;
+    bool fell = false;
+    for (const Waveform& record : records) {
+        if (record.vectors.size() != 5)
+            throw InputError(record.source + ": " + std::to_string(record.vectors.size()) +
+                             " vectors, expected clk, input, q, outp and outn");
+        double threshold = clock_threshold(record, settings.decision);
+        double supply = 2.0 * threshold;
+        const auto& time = record.time;
+        const auto& q = record.vectors[2];
+
+        // latch outputs apart
+        std::vector<double> apart(time.size());
+        for (size_t i = 0; i < time.size(); ++i)
+            apart[i] = std::fabs(record.vectors[3][i] - record.vectors[4][i]);
+
+        for (double edge : decision_edges(record, threshold, settings.decision, time.back())) {
+            double input = value_at(time, record.vectors[1], edge - settings.decision.input_lead);
+            double read = edge + settings.decision.read_delay;
+            int value = logic_level(value_at(time, q, read), supply, "the decision", read);
+            double magnitude = std::fabs(input);
+            if (magnitude >= settings.smallest && magnitude <= settings.largest) {
+                if (value != (input > 0.0 ? 1 : 0))
+                    throw MeasureError(record.source + ": an input of " + millivolts(input) + " at " +
+                                       nanoseconds(edge) + " was decided " + std::to_string(value));
+                double resolved = crossing_between(time, apart, threshold, true, edge, read);
+                if (resolved < 0.0)
+                    throw MeasureError(record.source + ": the latch outputs are not half the supply apart " +
+                                       "within the read delay of the edge at " + nanoseconds(edge));
+                result.resolve = std::max(result.resolve, resolved - edge);
+                ++result.decisions;
+
+                // q holds the previous decision until the new one reaches it
+                int previous = logic_level(value_at(time, q, edge), supply, "q at the clock edge", edge);
+                if (value != previous) {
+                    double followed = crossing_between(time, q, threshold, value == 1, edge, read);
+                    if (followed < 0.0)
+                        throw MeasureError(record.source + ": q does not cross half the supply after the edge at " +
+                                           nanoseconds(edge));
+                    if (value == 1) {
+                        result.rise = std::max(result.rise, followed - edge);
+                        rose = true;
+                    } else {
+                        result.fall = std::max(result.fall, followed - edge);
+                        fell = true;
+                    }
+                    ++result.reversals;
+                }
+            }
+        }
+    }
+    if (!rose || !fell)
+        throw MeasureError(std::string("no small input reversed q ") + (rose ? "downwards" : "upwards"));
+    return result;
 }
 
 Statistics summarise(const std::vector<double>& values)

@@ -98,6 +98,23 @@ struct TrimChoice {
 
 TrimChoice choose_trim(const Threshold& at_zero, const Threshold& at_other, int other_trim);
 
+// Decision time for small inputs, from records with the vectors clk, input, q, outp and outn
+struct DecisionTimeSettings {
+    DecisionSettings decision;
+    double smallest = 0.9e-3;
+    double largest = 1.1e-3;
+};
+
+struct DecisionTime {
+    double rise = 0.0;
+    double fall = 0.0;
+    double resolve = 0.0;
+    int decisions = 0;
+    int reversals = 0;
+};
+
+DecisionTime decision_time(const std::vector<Waveform>& records, const DecisionTimeSettings& settings);
+
 // Mean, sample sigma and largest magnitude of a list of values
 struct Statistics {
     int count = 0;

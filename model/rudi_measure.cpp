@@ -48,6 +48,8 @@ const char* usage_text =
     " [--read-delay 9e-10] [--guard 5e-4] [--max-gap 6e-4] [--threshold V]\n"
     "  rudi_measure thresholds --wave TRIM.txt [--read-delay 1e-9] [--input-lead 5e-11] [--guard 5e-4]"
     " [--max-gap 6e-4] [--threshold V]\n"
+    "  rudi_measure decision --wave D.txt[,D2.txt..] [--smallest 9e-4] [--largest 1.1e-3] [--read-delay 1e-9]"
+    " [--input-lead 5e-11] [--threshold V]\n"
     "  rudi_measure stats --values VALUES.txt\n"
     "  rudi_measure frequency --clock CK.txt --windows T0:T1[,T2:T3..] [--vector 0] [--threshold V]"
     " [--allow-stopped]\n"
@@ -540,6 +542,31 @@ Figures run_thresholds(const Options& options)
     };
 }
 
+Figures run_decision(const Options& options)
+{
+    rudi::DecisionTimeSettings settings;
+    settings.decision.threshold = options.number("threshold", 0.0);
+    settings.decision.read_delay = options.number("read-delay", settings.decision.read_delay);
+    settings.decision.input_lead = options.number("input-lead", settings.decision.input_lead);
+    settings.smallest = options.number("smallest", settings.smallest);
+    settings.largest = options.number("largest", settings.largest);
+
+    std::vector<rudi::Waveform> records;
+    for (const std::string& path : comma_items(options.text("wave")))
+        records.push_back(rudi::read_wrdata(path));
+    rudi::DecisionTime timing = rudi::decision_time(records, settings);
+    std::cerr << "decision: " << timing.decisions << " small-input decisions, " << timing.reversals
+              << " reversals\n";
+    return {
+        {"clk_to_q_ps", real_text(std::max(timing.rise, timing.fall) * 1e12)},
+        {"clk_to_q_rise_ps", real_text(timing.rise * 1e12)},
+        {"clk_to_q_fall_ps", real_text(timing.fall * 1e12)},
+        {"resolve_ps", real_text(timing.resolve * 1e12)},
+        {"decisions", integer_text(timing.decisions)},
+        {"reversals", integer_text(timing.reversals)},
+    };
+}
+
 Figures run_stats(const Options& options)
 {
     std::vector<double> values = rudi::read_values(options.text("values"));
@@ -985,6 +1012,9 @@ int main(int argc, char** argv)
         } else if (command == "thresholds") {
             figures = run_thresholds(Options(
                 argc, argv, {"wave", "read-delay", "input-lead", "guard", "max-gap", "threshold"}, {}));
+        } else if (command == "decision") {
+            figures = run_decision(Options(
+                argc, argv, {"wave", "smallest", "largest", "read-delay", "input-lead", "threshold"}, {}));
         } else if (command == "stats") {
             figures = run_stats(Options(argc, argv, {"values"}, {}));
         } else if (command == "frequency") {

@@ -627,6 +627,172 @@ void tool_bad_records()
     tool.check_fails("offset", 2, "--wave is required");
 }
 
+
+// Decision time cases
+
+// One cycle of a slicer with set delays: q moves q_delay after the edge when the decision changes, and the
+// latch outputs are half the supply apart resolve after the edge
+struct TimedCycle {
+    double input;
+    int value;
+    double q_delay;
+    double resolve;
+};
+
+Waveform timed_record(const std::vector<TimedCycle>& cycles)
+{
+    const double ramp = 10e-12;
+    const double half = 0.5 * period;
+    int count = static_cast<int>(cycles.size());
+    double end = first_edge + (count - 1) * period + 1.5e-9;
+    auto edge_of = [](int k) { return first_edge + k * period; };
+    auto fraction = [&](double t, double centre) { return std::clamp((t - centre) / ramp + 0.5, 0.0, 1.0); };
+
+    Waveform wave;
+    wave.source = "timed";
+    wave.vectors.resize(5);
+    for (double t = 0.0; t <= end; t += 1e-12) {
+        wave.time.push_back(t);
+
+        // clock crossing half the supply on each edge
+        double phase = std::fmod(t - first_edge + 10 * period, period);
+        double clock = phase < half ? fraction(phase, 0.0) : 1.0 - fraction(phase, half);
+        if (phase > period - ramp)
+            clock = fraction(phase - period, 0.0);
+        wave.vectors[0].push_back(vdd * clock);
+
+        int held = std::clamp(static_cast<int>(std::lround((t - first_edge) / period)), 0, count - 1);
+        wave.vectors[1].push_back(cycles[held].input);
+
+        int k = static_cast<int>(std::floor((t - first_edge) / period));
+        double q = cycles[0].value;
+        double outp = 1.0;
+        double outn = 1.0;
+        if (k >= 0) {
+            k = std::min(k, count - 1);
+            const TimedCycle& cycle = cycles[k];
+            int before = k > 0 ? cycles[k - 1].value : cycle.value;
+            q = before + (cycle.value - before) * fraction(t, edge_of(k) + cycle.q_delay);
+            if (t - edge_of(k) < half) {
+                double losing = 1.0 - fraction(t, edge_of(k) + cycle.resolve);
+                (cycle.value ? outn : outp) = losing;
+            }
+        }
+        wave.vectors[2].push_back(vdd * q);
+        wave.vectors[3].push_back(vdd * outp);
+        wave.vectors[4].push_back(vdd * outn);
+    }
+    return wave;
+}
+
+std::vector<TimedCycle> timed_cycles(double rise, double fall, double resolve)
+{
+    return {{30e-3, 1, 0.0, 100e-12},  {-1e-3, 0, fall, resolve},  {1e-3, 1, rise, resolve},
+            {-1e-3, 0, fall, resolve}, {-30e-3, 0, 0.0, 100e-12}, {1e-3, 1, rise, resolve},
+            {30e-3, 1, 0.0, 100e-12},  {-1e-3, 0, fall, resolve}};
+}
+
+void decision_known_answer()
+{
+    auto result = rudi::decision_time({timed_record(timed_cycles(300e-12, 350e-12, 200e-12))}, {});
+    check_near(result.rise, 300e-12, 1e-12, "rise");
+    check_near(result.fall, 350e-12, 1e-12, "fall");
+    check_near(result.resolve, 200e-12, 1e-12, "resolve");
+    check(result.decisions == 5, "small-input decisions " + std::to_string(result.decisions));
+    check(result.reversals == 5, "reversals " + std::to_string(result.reversals));
+
+    auto swapped = rudi::decision_time({timed_record(timed_cycles(350e-12, 300e-12, 200e-12))}, {});
+    check_near(swapped.rise, 350e-12, 1e-12, "rise, slower than the fall");
+    check_near(swapped.fall, 300e-12, 1e-12, "fall, faster than the rise");
+}
+
+// The slowest reversal of each direction wins, early or late in the record and in either record
+void decision_slowest_both_orders()
+{
+    auto early = timed_cycles(300e-12, 350e-12, 200e-12);
+    early[1].q_delay = 420e-12;
+    early[2].q_delay = 380e-12;
+    auto late = timed_cycles(300e-12, 350e-12, 200e-12);
+    late[7].q_delay = 420e-12;
+    late[5].q_delay = 380e-12;
+    late[5].resolve = 260e-12;
+    for (const auto& order : {std::vector<Waveform>{timed_record(early), timed_record(late)},
+                              std::vector<Waveform>{timed_record(late), timed_record(early)}}) {
+        auto result = rudi::decision_time(order, {});
+        check_near(result.rise, 380e-12, 1e-12, "slowest rise");
+        check_near(result.fall, 420e-12, 1e-12, "slowest fall");
+        check_near(result.resolve, 260e-12, 1e-12, "slowest resolution");
+    }
+    for (const auto& alone : {early, late}) {
+        auto result = rudi::decision_time({timed_record(alone)}, {});
+        check_near(result.fall, 420e-12, 1e-12, "slowest fall of one record");
+    }
+}
+
+// A slow reversal at a large input lies outside the window
+void decision_large_inputs_ignored()
+{
+    auto cycles = timed_cycles(300e-12, 350e-12, 200e-12);
+    cycles[4].q_delay = 480e-12;
+    cycles[6].q_delay = 470e-12;
+    auto result = rudi::decision_time({timed_record(cycles)}, {});
+    check_near(result.rise, 300e-12, 1e-12, "rise without the 30 mV reversal");
+    check_near(result.fall, 350e-12, 1e-12, "fall without the -30 mV reversal");
+}
+
+void decision_bad_records()
+{
+    auto wrong = timed_cycles(300e-12, 350e-12, 200e-12);
+    wrong[5].value = 0;
+    check_throws<MeasureError>([&] { rudi::decision_time({timed_record(wrong)}, {}); }, "was decided",
+                               "1 mV decided 0");
+
+    std::vector<TimedCycle> rising_only = {{-30e-3, 0, 0.0, 100e-12}, {1e-3, 1, 300e-12, 200e-12},
+                                           {1e-3, 1, 0.0, 200e-12}, {30e-3, 1, 0.0, 100e-12}};
+    check_throws<MeasureError>([&] { rudi::decision_time({timed_record(rising_only)}, {}); }, "downwards",
+                               "no falling reversal");
+
+    auto late = timed_cycles(300e-12, 350e-12, 200e-12);
+    late[3].q_delay = 1.0e-9;
+    check_throws<MeasureError>([&] { rudi::decision_time({timed_record(late)}, {}); }, "between the logic levels",
+                               "q still moving at the read instant");
+
+    auto unresolved = timed_cycles(300e-12, 350e-12, 200e-12);
+    unresolved[2].resolve = 1.5e-9;
+    check_throws<MeasureError>([&] { rudi::decision_time({timed_record(unresolved)}, {}); }, "half the supply apart",
+                               "latch outputs never apart");
+
+    Waveform short_record = timed_record(timed_cycles(300e-12, 350e-12, 200e-12));
+    short_record.vectors.pop_back();
+    check_throws<InputError>([&] { rudi::decision_time({short_record}, {}); }, "vectors", "four vectors");
+    check_throws<InputError>([&] { rudi::decision_time({}, {}); }, "no decision record", "no record");
+}
+
+void tool_decision()
+{
+    auto early = timed_cycles(300e-12, 350e-12, 200e-12);
+    early[2].q_delay = 380e-12;
+    auto late = timed_cycles(300e-12, 350e-12, 200e-12);
+    late[7].q_delay = 420e-12;
+    write_wave(work_dir + "decision_a.txt", timed_record(early));
+    write_wave(work_dir + "decision_b.txt", timed_record(late));
+    auto run = tool.run("decision --wave " + work_dir + "decision_a.txt," + work_dir + "decision_b.txt");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    auto table = figures(run.out);
+    check_near(figure(table, "clk_to_q_ps"), 420, 1, "clk_to_q_ps");
+    check_near(figure(table, "clk_to_q_rise_ps"), 380, 1, "clk_to_q_rise_ps");
+    check_near(figure(table, "clk_to_q_fall_ps"), 420, 1, "clk_to_q_fall_ps");
+    check_near(figure(table, "resolve_ps"), 200, 1, "resolve_ps");
+    check(figure(table, "decisions") == 10, "decisions");
+
+    tool.check_fails("decision --wave " + work_dir + "missing.txt", 2, "cannot be opened");
+    tool.check_fails("decision --wave " + cases_dir + "bad_nan.txt", 2, "not a finite number");
+    tool.check_fails("decision --wave " + cases_dir + "two_vectors.txt", 2, "vectors");
+    tool.check_fails("decision --wave " + work_dir + "decision_a.txt --smallest 2e-3 --largest 1e-3", 2,
+                     "input window");
+    tool.check_fails("decision", 2, "--wave is required");
+}
+
 }  // namespace
 
 int main()
@@ -657,6 +823,11 @@ int main()
         {"tool_trim_ramp", tool_trim_ramp},
         {"tool_stats", tool_stats},
         {"tool_bad_records", tool_bad_records},
+        {"decision_known_answer", decision_known_answer},
+        {"decision_slowest_both_orders", decision_slowest_both_orders},
+        {"decision_large_inputs_ignored", decision_large_inputs_ignored},
+        {"decision_bad_records", decision_bad_records},
+        {"tool_decision", tool_decision},
     };
 
     std::filesystem::create_directories(work_dir);
