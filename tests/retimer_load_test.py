@@ -6,7 +6,8 @@ import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 RETIMER = os.path.join(ROOT, "spice/retimer.sp")
-BENCHES = [os.path.join(ROOT, "benches/slicer_offset.sp"), os.path.join(ROOT, "benches/slicer_trim.sp")]
+BENCHES = [os.path.join(ROOT, "benches/slicer_offset.sp"), os.path.join(ROOT, "benches/slicer_trim.sp"),
+           os.path.join(ROOT, "benches/slicer_decision.sp")]
 
 # Nets of flip-flop a0 that the slicer's q reaches with the retimer clocks held low
 LOAD_NETS = {"q0", "a0_m1", "a0_m2", "a0_s1"}
