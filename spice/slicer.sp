@@ -124,6 +124,6 @@ Xbpb qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * equalise the integrating nodes while clk is low
 * Xeqd shorts dp to dn so that every evaluation starts with them equal. Without it they do not fully recover through Xrdp and Xrdn at ss,
 * and each decision pushes the next one the other way by 2 to 5 mV. It is placed last so that every other device keeps its mismatch draw.
-Xeqd dp clk dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, adds the least load and clock overlap; off while clk is high, since its gate is then above both nodes
+Xeqd dp clk dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size for the least load on dp and dn, gated by clk like the precharge switches and off while clk is high because its gate is then above both nodes
 
 .ends slicer
