@@ -92,12 +92,12 @@ The first stage's offset reaches the slicers and is not trimmed. `ctle_offset` (
 
 | Offset at the slicer inputs (12 samples) | tt | ss | ff |
 |---|---|---|---|
-| First stage, code 0, sigma (largest) | 11.1 mV (22.1 mV) | 11.0 mV (21.8 mV) | 12.1 mV (24.2 mV) |
-| First stage, code 12, sigma (largest) | 4.1 mV (9.3 mV) | 4.0 mV (9.0 mV) | 4.3 mV (9.9 mV) |
-| First stage, code 15, sigma (largest) | 2.3 mV (5.7 mV) | 2.3 mV (5.6 mV) | 2.4 mV (6.0 mV) |
-| Second stage with cal high, code 12, sigma (largest) | 5.4 mV (10.8 mV) | 5.3 mV (10.5 mV) | 5.8 mV (11.1 mV) |
+| First stage, code 0, sigma (largest) | 6.7 mV (11.9 mV) | 7.1 mV (12.6 mV) | 7.4 mV (12.9 mV) |
+| First stage, code 12, sigma (largest) | 3.2 mV (6.2 mV) | 3.2 mV (5.8 mV) | 3.5 mV (6.6 mV) |
+| First stage, code 15, sigma (largest) | 2.3 mV (4.5 mV) | 2.2 mV (4.6 mV) | 2.4 mV (5.0 mV) |
+| Second stage with cal high, code 12, sigma (largest) | 3.5 mV (5.7 mV) | 3.7 mV (6.3 mV) | 3.7 mV (6.2 mV) |
 
-The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.8 mV and code 12 gives 12 mV, above the budget (`ctle_offset`), though the eye at the CTLE output is far larger than that budget assumes, and the low codes of the short channel see 33 mV at code 0 with a much larger eye.
+These are the ctle_offset runs of tree ae53929 (`make ctle-offset`), as recorded in `benches/offset_record.txt`. The draws differ from earlier records because the bias, which comes first in the deck, has been redesigned since. The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.7 mV and code 12 gives 9.6 to 10.5 mV, above the budget (`ctle_offset`), though the eye at the CTLE output is far larger than that budget assumes.
 
 ## Fault
 

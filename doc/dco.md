@@ -67,7 +67,7 @@ The crossed corners are run by `benches/crossed_corners.py` (see Crossed corners
 
 ## Bias
 
-The core is a PTAT cell. XM2 (eight units) and XM1 (one unit) run in weak inversion and put their Vgs difference, about 89 mV at tt, across XRref (about 23 kΩ), which sets about 3.9 µA in each branch. Only 89 mV sits across XRref, so XM2 is 4 µm long and held by the cascode XM2c against DIBL. Its gate vcas comes from its own resistor and two diodes. Note that vcas must not be derived from the core, because that gives the core a second operating point at a few hundred nA. XMst1 to XMst3 pull core_p down only while core_c is near ground, which starts the core. A third mirror, XMP3, feeds two stacked diodes that make core_c, the gate line of the output cascodes and of the Vgs/R devices, with the full core current.
+The core is a PTAT cell. XM2 (eight units) and XM1 (one unit) run in weak inversion and put their Vgs difference, about 89 mV at tt, across XRref (about 23 kΩ), which sets about 3.5 µA in each branch (3.51 µA at tt in the operating point). Only 89 mV sits across XRref, so XM2 is 4 µm long and held by the cascode XM2c against DIBL. Its gate vcas comes from its own resistor and two diodes. Note that vcas must not be derived from the core, because that gives the core a second operating point at a few hundred nA. XMst1 to XMst3 start the core from its zero state. XMst1 is a weak pull-up on the start node (0.55, 0.37 and 0.76 µA at tt, ss and ff), and while start is high XMst3 pulls core_p down, so the mirrors push current into the core. XMst2, half of XM1 on core_n, senses the core current itself and outsinks the pull-up once the core carries 20% (ss) to 40% (ff) of its current, which ends the start pulse with start near 25 mV. A third mirror, XMP3, feeds two stacked diodes that make core_c, the gate line of the output cascodes and of the Vgs/R devices, with the full core current.
 
 | Output | Made of | tt | ss | ff | In SLEEP |
 |---|---|---|---|---|---|

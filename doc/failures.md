@@ -30,6 +30,10 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **Second operating point.** A cascode gate from the core's own stack let the core rest at about 0.4 µA. vcas has its own resistor and diodes.
 
+**Start released at nanoamps.** XMst2 took its gate from core_c, which two weak-inversion diodes lift past its threshold at a few nA, so after a 100 ns supply ramp the core needed 6 to 20 µs to settle. XMst2 is half of XM1 on core_n, so the start ends only at 20 to 40% of the core current, and the core settles within 0.42 µs.
+
+**A final value that hides drift.** A final value taken from the end of a power-up run makes a current that still drifts look settled. The power_up bench requires its last microsecond to be flat to 0.1% and equal to the operating point.
+
 ## Current DAC
 
 **Slow cascade from SLEEP.** Two of five weakly biased mirrors had not moved 23 ns after en. The input side stays on in SLEEP.
@@ -108,6 +112,10 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **Mismatch draws.** Replacing the trim buffers moved tt sample 1's raw offset from 9.5 to 0.5 mV, because signoff draws in netlist order. Devices ahead of the slicer stay as they are.
 
+**Memory from the integrating nodes.** At ss dp and dn did not fully recover through their precharge switches, which gave 1.9 to 3.2 mV of memory at every trim. Xeqd shorts them while clk is low, and the ss trim step rose from 1.49 to 1.60 mV with it.
+
+**Decision times from a coarse step.** With steps of up to 50 ps the 1 mV decisions at ss came out about 25 ps early. slicer_decision runs at 5 ps, which agrees with 2 ps within 1 ps.
+
 ## Retimer
 
 **Current in SLEEP at ss.** Master nodes holding a 0 were held by leakage alone and drew 84 µA at ss. The masters have clocked keepers (0.094 µA).
@@ -137,6 +145,8 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 **Cost.** Scaling the band survey, a shorter settled window, tie cells and windows on four clocks made the dco, sleep and records decks 22%, 17% and 31% cheaper at tt (trees 550b183 and 8ebf7d9 side by side).
 
 **Ring stop criterion.** Judging every clock failed a 0.82 last pulse on ck_e2 after clk_div had stopped. The bench judges clk_div, runts and the held state.
+
+**Fast wake edge.** The DCO path decks drove wakedet from 500 Ω with only 22.5 fF, a 13 ps input edge against about 75 ps in the lane. They drive it from the CTLE's 700 Ω with the slicer bank's 18 fF of wire and 70 fF of inputs (AC at tt with half of the slicers evaluating), and the start latency at tt rose from 4.2186 to 4.2368 ns.
 
 ## Lane bench and characterisation
 
@@ -169,6 +179,18 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 **Sampling phase off by 0.1 UI.** The model fired at its linear crossing and ran the DCO path's first cycles. It uses `start_crossing`, `ctle_delay` and `start_cycle` from the whole receiver.
 
 **Underflow in a parameter.** A sample of −1.5·10⁻³⁰⁸ was refused as a range error. Underflow reads as the tiny number.
+
+**Refresh cut short.** A wake during a refresh that had changed band left the search's trial code held (+35,798 ppm). The refresh writes back the band and code it started from.
+
+**Start calibration one word short.** The first sum was the CDR pipeline's zero, so START_CAL 1 switched the search off. The sums start one word later.
+
+**Refresh at period 0.** The 26-bit count wrapped after 0.54 s. A refresh needs a non-zero period.
+
+**Stale fraction.** A new DCO code was loaded with the old CDR fraction (675 loaded as 674.61). Every change of band or code clears it.
+
+**Train in RUN.** The stop's capture overwrote the restart at code 64. The restart stays owed until the next entry to ARMED.
+
+**First wake during power-up.** The sequencer allowed a wake 24 ns after reset. It holds the wake for 16384 reference cycles.
 
 ## Measurements
 

@@ -22,19 +22,19 @@ Both blocks also have vdd and vss.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Offset after trim, worst of 12 samples (at most 10 mV) | 2.05 mV | 2.95 mV | 2.29 mV | slicer_offset, CI run of commit 13b039a |
-| Offset before trim, worst of 12 samples | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset, CI run of commit 13b039a |
-| Raw offset, sigma of the signed threshold | 8.74 mV | 8.78 mV | 8.74 mV | `make slicer-offset` |
-| Trimmed threshold, sigma | 1.06 mV | 0.82 mV | 1.35 mV | `make slicer-offset` |
-| Chosen trims | −10 to +7 | −12 to +9 | −8 to +6 | `make slicer-offset` |
-| Decision memory at the chosen trim, largest | 0.49 mV | 3.17 mV | 0.51 mV | `make slicer-offset` |
-| Mean trim step, nominal | 1.95 mV | 1.49 mV | 2.43 mV | `make slicer-trim` |
-| Trim range, the smaller reach | ±60.2 mV | ±46.3 mV | ±75.0 mV | `make slicer-trim` |
-| Resolution, 1 mV, q falling, 1.6 V common mode | | 364 ps | 204 ps | resolution run |
+| Offset after trim, worst of 12 samples (at most 10 mV) | 2.55 mV | 1.51 mV | 2.29 mV | `make slicer-offset`, tree ae53929 |
+| Offset before trim, worst of 12 samples | 19.1 mV | 18.6 mV | 19.1 mV | `make slicer-offset`, tree ae53929 |
+| Raw offset, sigma of the signed threshold | 8.74 mV | 8.67 mV | 8.75 mV | `make slicer-offset`, tree ae53929 |
+| Chosen trims | −10 to +7 | −12 to +9 | −8 to +6 | `make slicer-offset`, tree ae53929 |
+| Decision memory at the chosen trim, largest | 0.505 mV | 0 | 0.505 mV | `make slicer-offset`, tree ae53929 |
+| Mean trim step, nominal | 1.97 mV | 1.60 mV | 2.42 mV | `make slicer-trim`, tree f04e8e8 |
+| Trim range, the smaller reach | ±60.9 mV | ±49.5 mV | ±74.9 mV | `make slicer-trim`, tree f04e8e8 |
+| Latch outputs half the supply apart, 1 mV input (at most 400 ps) | 197 ps | 270 ps | 147 ps | slicer_decision, tree 33a8656 |
+| Clock to q, 1 mV input, slower sign (at most 500 ps) | 314.8 ps | 435.0 ps | 237.5 ps | slicer_decision, tree 33a8656 |
 | Retimer errors over the compared bits, minimum setup to clk_div | 0 of 36, 2.31 ns | 0 of 30, 2.23 ns | 0 of 30, 2.35 ns | retimer run |
 | Retimer supply current in SLEEP | 12 nA | 0.094 µA | 38 nA | SLEEP operating point, commit 845d3ee |
 
-The resolution time at tt is 275 ps at a 1.45 V common mode. Each input presents 3.7 fF in reset and 12.0 fF after a decision (AC at 1 GHz, tt), about 63 fF on each CTLE output for the bank.
+The two memories of 0.505 mV are two 0.25 mV ramp steps in one sample each, and both read 0 when the sample is rerun at reltol 1e-4 or at a 10 ps step, so they are numerical. The slicer_decision times are the worst of three common modes (the CTLE's, 1.3 V and 1.6 V), always at 1.3 V, and you run the bench with `signoff sim benches/offset_runs.toml slicer_decision --corner tt` (about 35 CPU s). The resolution time at tt is 275 ps at a 1.45 V common mode. Each input presents 3.7 fF in reset and 12.0 fF after a decision (AC at 1 GHz, tt), about 63 fF on each CTLE output for the bank.
 
 ## Running the benches
 
@@ -46,7 +46,7 @@ The resolution time at tt is 275 ps at a 1.45 V common mode. Each input presents
 
 ## Slicer
 
-The input pair (nfet_01v8_lvt, 5/0.3 µm) discharges the integrating nodes dp and dn through a clocked lvt tail, and cross-coupled NMOS and PMOS pairs then regenerate the outputs. PMOS switches precharge all four nodes while clk is low (1 µm on the outputs, 0.8 µm on dp and dn). Each output drives two inverters before the NAND SR latch, because the latch loads the output that is about to flip, which adds 3 to 5 mV of hysteresis. The first inverter is skewed high so that it switches early.
+The input pair (nfet_01v8_lvt, 5/0.3 µm) discharges the integrating nodes dp and dn through a clocked lvt tail, and cross-coupled NMOS and PMOS pairs then regenerate the outputs. PMOS switches precharge all four nodes while clk is low (1 µm on the outputs, 0.8 µm on dp and dn). A minimum PMOS (Xeqd, 0.42/0.15 µm) with its gate on clk also shorts dp to dn while clk is low, so that every evaluation starts with the two nodes equal, and it is off while clk is high. It removed the decision memory at ss and costs about 20 ps of clock to q there, through conduction while the clock rises. Each output drives two inverters before the NAND SR latch, because the latch loads the output that is about to flip, which adds 3 to 5 mV of hysteresis. The first inverter is skewed high so that it switches early.
 
 Each integrating node carries five binary groups of minimum nfet_01v8 units (1 to 16 units), with the gate on a control line and the channel on the node. A unit inverts only after the node has fallen a threshold below the line, so it adds capacitance late in the integration, about 2 mV of input-referred offset. Every line is driven by an inverter scaled with its bit, selected by a NAND of the magnitude bit and the sign.
 
@@ -85,16 +85,14 @@ The retimer run drives four data slicers with a PRBS7 of ±50 mV a side behind 5
 
 `rudi_measure offset` replays the calibration and takes the offset as the larger magnitude of the lowest input that gave a 1 and the highest that gave a 0, so a decision that depends on history widens the offset instead of averaging out (see Lane measurements, Slicer decisions). 12 samples take 243 to 445 s of user CPU time a corner. Note that signoff draws the mismatch in netlist order, so every device ahead of the slicer in the offset and trim decks must stay as it is.
 
-The same seeds give nearly the same raw offsets at every corner. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV target of RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). Every trimmed offset is within 3 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
+The same seeds give nearly the same raw offsets at every corner. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV target of RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). Every trimmed offset is within 2.6 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
 
-`slicer_trim` (benches/slicer_trim.sp) measures a nominal slicer at trims 0, +31 and −31 in the same way. At ss the step of 1.49 mV is just under the slicer's target of 1.5 mV (`slicer_trim_ss`), and the range of ±46.3 mV just meets the ±45 mV. `benches/offset_params.py` gives the model's offset and trim records, the sigmas from `benches/offset_record.txt` and the step and range from one nominal slicer_trim run.
+`slicer_trim` (benches/slicer_trim.sp) measures a nominal slicer at trims 0, +31 and −31 in the same way. At ss the step of 1.60 mV and the range of ±49.5 mV meet the slicer's targets of 1.5 mV and ±45 mV. `benches/offset_params.py` gives the model's offset and trim records, the sigmas from `benches/offset_record.txt` and the step and range from one nominal slicer_trim run.
 
 `lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 through `channel_long`, `rx_term` and the CTLE with cal set, and all eight slicers calibrate at once. In two samples at tt (`make lane-offset`, 2192 s) the idle level moved the slicer inputs by at most 0.00003 mV against a balanced transmitter at codes 0 and 15, far under the 1 mV that Design review findings, R8, asks for. The calibration sees the second CTLE stage's own offset (−6.896 and +5.447 mV at code 0), and no trim went beyond ±11.
 
-## Decision memory at ss
+## Decision memory
 
-At ss the slicer has 1.9 to 3.2 mV of memory at every trim, trim 0 included (`slicer_memory`). Near the threshold a decision of 1 makes the next 1 harder, so the decisions alternate over the band, and the trimmed offset at ss carries it in full. At full trim it reaches 5.4 mV, but the calibration used at most 12 codes in the 36 samples.
-
-The memory comes from dp and dn, which do not fully recover through their 0.8 µm precharge switches. For sample 12 at ss, dp − dn at the rising clock edge is +6 mV after a 1 and −4 mV after a 0. The memory of that sample fell from 2.93 mV to 0 at trims 0 and 1 with either a second 0.8 µm precharge switch on each node or a 0.42 µm PMOS that shorts dp to dn while clk is low, and with the shorting PMOS the nominal trim step at ss rose from 1.49 to 1.60 mV. The slicer itself has not been changed.
+Before the equaliser the slicer had 1.9 to 3.2 mV of memory at ss at every trim, because dp and dn did not fully recover through their precharge switches (see Failures, Slicer). With Xeqd the memory at ss is 0 in all 12 samples. One sample each at tt and ff still shows 0.505 mV at the offset deck's settings, which reads 0 at reltol 1e-4 or a 10 ps step, so `slicer_memory` stays open until the figure at the deck's own settings is under 0.5 mV.
 
 Note that slicer figures from runs with trapezoidal integration must not be trusted for memory or offset. The offset decks run Gear integration at reltol 3e-4 (see Failures, Slicer).
