@@ -103,9 +103,6 @@ XMPCL clamp clamp iout iout sky130_fd_pr__pfet_01v8 w=3 l=0.45 ad=0.87 as=0.87 p
 XMNCL iout iout clamp vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.3 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the level and its drift
 XMNCS clamp holdg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, small drop
 
-* add the ring supply wire, 40 um
-Ccw_iout iout vss 6f
-
 * detect iout off
 * With iout off in SLEEP both shifter inputs are low, both latch nodes float high and the weak
 * cross pair fought its inverters for 20 uA a stage. sleep enables XMKG0 to XMKG3 only then, and
@@ -247,5 +244,40 @@ XMNH3 hold1 hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMPH3 hold1 hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ predriver
 XMNH4 holdg hold1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stiff against coupling from the stage
 XMPH4 holdg hold1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stiff against coupling from the stage
+
+* wire loads from the floorplan
+Ccw_iout iout vss 12f $ 80 um, supply along the stage row with stubs to the stages and the clamp
+Ccw_a0 a0 vss 9f $ 60 um, crosses back from stage 3 over the whole row
+Ccw_b0 b0 vss 9f $ 60 um, crosses back from stage 3 over the whole row
+Ccw_a1 a1 vss 3f $ 20 um, stage 0 to stage 1 and its shifter
+Ccw_b1 b1 vss 3f $ 20 um, stage 0 to stage 1 and its shifter
+Ccw_a2 a2 vss 3f $ 20 um, stage 1 to stage 2 and its shifter
+Ccw_b2 b2 vss 3f $ 20 um, stage 1 to stage 2 and its shifter
+Ccw_a3 a3 vss 3f $ 20 um, stage 2 to stage 3 and its shifter
+Ccw_b3 b3 vss 3f $ 20 um, stage 2 to stage 3 and its shifter
+Ccw_ha0 ha0 vss 1.2f $ 8 um, across shifter 0
+Ccw_hb0 hb0 vss 1.2f $ 8 um, across shifter 0
+Ccw_ha1 ha1 vss 1.2f $ 8 um, across shifter 1
+Ccw_hb1 hb1 vss 1.2f $ 8 um, across shifter 1
+Ccw_ha2 ha2 vss 1.2f $ 8 um, across shifter 2
+Ccw_hb2 hb2 vss 1.2f $ 8 um, across shifter 2
+Ccw_ha3 ha3 vss 1.2f $ 8 um, across shifter 3
+Ccw_hb3 hb3 vss 1.2f $ 8 um, across shifter 3
+Ccw_na0 na0 vss 0.9f $ 6 um, shifter 0 inverter to its driver and cross pair
+Ccw_nb0 nb0 vss 0.9f $ 6 um, shifter 0 inverter to its driver and cross pair
+Ccw_na1 na1 vss 0.9f $ 6 um, shifter 1 inverter to its driver and cross pair
+Ccw_nb1 nb1 vss 0.9f $ 6 um, shifter 1 inverter to its driver and cross pair
+Ccw_na2 na2 vss 0.9f $ 6 um, shifter 2 inverter to its driver and cross pair
+Ccw_nb2 nb2 vss 0.9f $ 6 um, shifter 2 inverter to its driver and cross pair
+Ccw_na3 na3 vss 0.9f $ 6 um, shifter 3 inverter to its driver and cross pair
+Ccw_nb3 nb3 vss 0.9f $ 6 um, shifter 3 inverter to its driver and cross pair
+Ccw_p0 p0 vss 1.5f $ 10 um, driver and tap to the ring's edge
+Ccw_p1 p1 vss 1.5f $ 10 um, driver and tap to the ring's edge
+Ccw_p2 p2 vss 1.5f $ 10 um, driver and tap to the ring's edge
+Ccw_p3 p3 vss 1.5f $ 10 um, driver and tap to the ring's edge
+Ccw_p4 p4 vss 1.5f $ 10 um, driver and tap to the ring's edge
+Ccw_p5 p5 vss 1.5f $ 10 um, driver and tap to the ring's edge
+Ccw_p6 p6 vss 1.5f $ 10 um, driver and tap to the ring's edge
+Ccw_p7 p7 vss 1.5f $ 10 um, driver and tap to the ring's edge
 
 .ends dco_ring
