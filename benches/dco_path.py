@@ -136,7 +136,7 @@ def path_deck(setup, title, plan):
              decks.wrap(["Xsd vdd_a 0 fire start"] + decks.bus("sd_code", 6) + ["en_clk start_delay"]),
              decks.wrap(["Xdac vdd_a 0 en_bias"] + decks.bus("dco_band", 3) + decks.bus("dco_code", 9)
                         + ["ib_dac iout dco_dac"]),
-             "Xring vdd_a 0 iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
+             "Xring vdd_a 0 en_clk iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
              decks.wrap(["Xclk vdd_a 0 p7 p6 p5 p4 p3 p2 p1 p0 en_clk"]
                         + [f"ck_d{k}" for k in (3, 2, 1, 0)] + [f"ck_e{k}" for k in (3, 2, 1, 0)]
                         + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
@@ -150,10 +150,6 @@ def path_deck(setup, title, plan):
         deck.add(f"Ccw_p{k} p{k} 0 9f $ 60 um, ring to clkbuf")
     decks.clock_loads(deck)
     deck.add("Cload_fire_logic fire 0 2.5f $ one standard-cell input")
-
-    # The stop latch also has a released operating point, in SLEEP as with iout on, and which one ngspice
-    # finds depends on the deck. Every burst ends with the latch set, so clamp it set, as the lane deck does.
-    deck.add("", "* ring held for the operating point", ".ic v(xring.hold)={vdd} v(xring.ylatch)=0")
 
     deck.add(*plan.get("before", []))
     deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
@@ -538,9 +534,6 @@ def sleep_top_deck(setup, codes, vdd):
     # Hold each latch resolved for the operating point and release it at the start of the run.
     for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
         deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
-
-    # The last burst's stop leaves the ring's stop latch set, which the operating point may not find alone.
-    deck.add(f".ic v(xrx.xring.hold)={vdd:g} v(xrx.xring.ylatch)=0")
 
     # Each retimer master and its keeper form a latch while clkbuf holds the clocks high, and at ss the
     # operating point found them balanced near 0.9 V, drawing about 190 uA. The last burst leaves each

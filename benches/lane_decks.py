@@ -188,13 +188,6 @@ def lane_deck(setup, channel, codes, tstop, writes, timing):
             deck.add(f".ic v(xrx.xslc.x{name}.outp)={timing['vdd']:g} v(xrx.xslc.x{name}.outn)=0")
         deck.add("")
 
-    # The ring's stop latch has a second operating point, released, with iout on and in SLEEP alike, from
-    # which the ring runs a cycle or two at en_clk until the stop window sets it. Every burst ends with the
-    # latch set, so it is clamped set for the operating point. A .nodeset was not enough at tt with
-    # start-delay code 81.
-    deck.add("* ring held for the operating point",
-             ".ic v(xrx.xring.hold)={vdd} v(xrx.xring.ylatch)=0", "")
-
     trims = []
     for trim in codes.get("trims") or [codes["trim"]] * 8:
         trims += tie(trim_bits(trim))
@@ -236,9 +229,6 @@ def start_path_deck(setup, channel, codes, runs, timing):
                  f"Xsd_code{bit} sd_code{bit}_in 0 0 vlogic vlogic sd_code{bit} sky130_fd_sc_hd__buf_2")
     deck.add("")
 
-    deck.add("* ring held for the operating point, as in the lane deck",
-             ".ic v(xring.hold)={vdd} v(xring.ylatch)=0", "")
-
     deck.add("* termination, bias and equaliser",
              "Xterm rxp rxn vcm 0 rx_term",
              "Xbias vdd_bias 0 en_bias ib_ctle ib_det ib_dac bias",
@@ -253,7 +243,7 @@ def start_path_deck(setup, channel, codes, runs, timing):
              wrap(["Xsd vdd_det 0 fire start"] + bus("sd_code", 6) + ["en_clk start_delay"]),
              wrap(["Xdac vdd_dco 0 en_bias"] + tie(code_bits(codes["dco_band"], 4))
                   + tie(code_bits(codes["dco_code"], 10)) + ["ib_dac iout dco_dac"]),
-             "Xring vdd_dco 0 iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
+             "Xring vdd_dco 0 en_clk iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
              wrap(["Xclk vdd_clk 0 p7 p6 p5 p4 p3 p2 p1 p0 en_clk"] + [f"ck_d{k}" for k in (3, 2, 1, 0)]
                   + [f"ck_e{k}" for k in (3, 2, 1, 0)] + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
              wrap(["Xslc vdd_slc 0 ctlep ctlen"] + [f"ck_d{k}" for k in (3, 2, 1, 0)]

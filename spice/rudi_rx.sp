@@ -27,7 +27,7 @@ Xsd vdd_det vss fire start sd_code6 sd_code5 sd_code4 sd_code3 sd_code2 sd_code1
 * oscillator, the DAC enabled with the bias so iout is settled before start
 Xdac vdd_dco vss en_bias dco_band3 dco_band2 dco_band1 dco_band0 dco_code9 dco_code8 dco_code7
 + dco_code6 dco_code5 dco_code4 dco_code3 dco_code2 dco_code1 dco_code0 ib_dac iout dco_dac
-Xring vdd_dco vss iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring
+Xring vdd_dco vss en_clk iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring
 
 * clock distribution
 Xclk vdd_clk vss p7 p6 p5 p4 p3 p2 p1 p0 en_clk ck_d3 ck_d2 ck_d1 ck_d0 ck_e3 ck_e2 ck_e1 ck_e0

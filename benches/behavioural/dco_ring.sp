@@ -1,5 +1,5 @@
 * dco_ring, behavioural
-.subckt dco_ring vdd vss iout start p7 p6 p5 p4 p3 p2 p1 p0
+.subckt dco_ring vdd vss en iout start p7 p6 p5 p4 p3 p2 p1 p0
 
 * current input, 400 uA gives 500 MHz
 Rload iout vss 1k $ 0.4 V at 400 uA
@@ -7,6 +7,7 @@ Rload iout vss 1k $ 0.4 V at 400 uA
 * start gate
 Bstart starta vss V = 0.5*(1 + tanh((v(start,vss) - 0.5*v(vdd,vss))/0.05))
 Cstart start vss 5f $ start gate input
+Cen en vss 2f $ enable input, the preset is not modelled
 
 * phase accumulator, one volt a period
 * While start is low the phase is held at -0.1 period, so p0 first rises 0.1 period after start.
