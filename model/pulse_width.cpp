@@ -109,12 +109,20 @@ PulseWidths pulse_widths(const std::vector<double>& time, const std::vector<doub
     return result;
 }
 
-PulseWorst worst_pulses(const std::vector<PulseWidths>& clocks)
+PulseWorst worst_pulses(const std::vector<PulseWidths>& clocks, const std::vector<double>& half_periods)
 {
     if (clocks.empty())
         throw InputError("no clock to judge");
+    if (!half_periods.empty() && half_periods.size() != clocks.size())
+        throw InputError(std::to_string(half_periods.size()) + " half periods for " + std::to_string(clocks.size()) +
+                         " clocks");
+    for (double half : half_periods)
+        if (!(half > 0.0) || !std::isfinite(half))
+            throw InputError("a nominal half period must be a positive time");
     PulseWorst worst;
     worst.narrowest = worst.ratio = INFINITY;
+    if (!half_periods.empty())
+        worst.nominal_ratio = INFINITY;
     bool ends_high = false;
     bool ends_low = false;
     for (size_t i = 0; i < clocks.size(); ++i) {
@@ -129,11 +137,40 @@ PulseWorst worst_pulses(const std::vector<PulseWidths>& clocks)
             worst.ratio = ratio;
             worst.ratio_item = static_cast<int>(i);
         }
+        if (!half_periods.empty() && narrowest / half_periods[i] < worst.nominal_ratio) {
+            worst.nominal_ratio = narrowest / half_periods[i];
+            worst.nominal_item = static_cast<int>(i);
+        }
         worst.runts += clock.runts;
         (clock.final_level ? ends_high : ends_low) = true;
     }
     worst.final_levels = ends_high + ends_low;
     return worst;
+}
+
+std::vector<int> levels_at(const std::vector<double>& time, const std::vector<double>& value, double supply,
+                           const std::vector<double>& instants, const PulseLevels& levels)
+{
+    if (time.size() != value.size() || time.size() < 2)
+        throw InputError("a clock needs at least two samples and one value a sample");
+    if (!(supply > 0.0) || !std::isfinite(supply))
+        throw InputError("the supply must be a positive voltage");
+    std::vector<int> result;
+    for (double instant : instants) {
+        if (!(instant >= time.front() && instant <= time.back()))
+            throw InputError("instant " + std::to_string(instant) + " s lies outside the wave");
+        size_t i = std::upper_bound(time.begin(), time.end(), instant) - time.begin();
+        i = std::min(std::max<size_t>(i, 1), time.size() - 1);
+        double span = time[i] - time[i - 1];
+        double v = span > 0.0 ? value[i - 1] + (value[i] - value[i - 1]) * (instant - time[i - 1]) / span : value[i];
+        if (v >= levels.high * supply)
+            result.push_back(1);
+        else if (v <= levels.low * supply)
+            result.push_back(0);
+        else
+            throw MeasureError("the clock is between its switching levels at " + std::to_string(instant) + " s");
+    }
+    return result;
 }
 
 }  // namespace rudi

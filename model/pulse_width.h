@@ -35,10 +35,17 @@ struct PulseWorst {
     int narrowest_item = -1;
     double ratio = 0.0;
     int ratio_item = -1;
+    double nominal_ratio = 0.0;  // narrowest against its clock's nominal half period, when given
+    int nominal_item = -1;
     int runts = 0;
     int final_levels = 0;  // distinct end levels, 1 when every clock ends alike
 };
 
-PulseWorst worst_pulses(const std::vector<PulseWidths>& clocks);
+// half_periods holds one nominal half period a clock, or nothing
+PulseWorst worst_pulses(const std::vector<PulseWidths>& clocks, const std::vector<double>& half_periods = {});
+
+// Settled logic level (0 or 1) of a clock at each instant
+std::vector<int> levels_at(const std::vector<double>& time, const std::vector<double>& value, double supply,
+                           const std::vector<double>& instants, const PulseLevels& levels = PulseLevels());
 
 }  // namespace rudi

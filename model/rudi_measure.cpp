@@ -66,7 +66,8 @@ const char* usage_text =
     "  rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..\n"
     "  rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swing-vectors 1,2..]\n"
     "  rudi_measure start-model --params P.txt --channel long|short --ctle-code C --sd-code S [--transistors T]\n"
-    "  rudi_measure pulse-widths --wave W.txt[,W2.txt..] --supply V --from T0 --to T1 [--vectors 0|K,L..|all]\n";
+    "  rudi_measure pulse-widths --wave W.txt[,W2.txt..] --supply V --from T0 --to T1 [--vectors 0|K,L..|all]"
+    " [--half-periods H|H1,H2..] [--held-at T1,T2..]\n";
 
 class Options {
 public:
@@ -762,6 +763,16 @@ Figures run_average(const Options& options)
     return {{"average", real_text(average * options.number("scale", 1.0))}};
 }
 
+std::vector<double> number_list(const Options& options, const std::string& name)
+{
+    std::vector<double> values;
+    for (const std::string& item : comma_items(options.text(name)))
+        values.push_back(Options::to_number(name, item));
+    if (values.empty())
+        throw rudi::InputError("--" + name + " is empty");
+    return values;
+}
+
 Figures run_pulse_widths(const Options& options)
 {
     // every listed vector of every listed wave, in that order
@@ -770,7 +781,9 @@ Figures run_pulse_widths(const Options& options)
     double supply = options.number("supply");
     double from = options.number("from");
     double to = options.number("to");
+    std::vector<double> instants = options.has("held-at") ? number_list(options, "held-at") : std::vector<double>();
     std::vector<rudi::PulseWidths> clocks;
+    std::vector<std::string> states(instants.size());
     for (const std::string& path : paths) {
         rudi::Waveform wave = rudi::read_wrdata(path);
         std::vector<int> chosen;
@@ -785,10 +798,23 @@ Figures run_pulse_widths(const Options& options)
             if (vector < 0 || vector >= static_cast<int>(wave.vectors.size()))
                 throw rudi::InputError("--vectors " + std::to_string(vector) + " is not in " + wave.source);
             clocks.push_back(rudi::pulse_widths(wave.time, wave.vectors[vector], supply, from, to));
+            std::vector<int> held = rudi::levels_at(wave.time, wave.vectors[vector], supply, instants);
+            for (size_t k = 0; k < held.size(); ++k)
+                states[k] += held[k] ? '1' : '0';
         }
     }
-    rudi::PulseWorst worst = rudi::worst_pulses(clocks);
+
+    // one half period for every clock, or one a clock
+    std::vector<double> half_periods;
+    if (options.has("half-periods")) {
+        half_periods = number_list(options, "half-periods");
+        if (half_periods.size() == 1)
+            half_periods.assign(clocks.size(), half_periods.front());
+    }
+    rudi::PulseWorst worst = rudi::worst_pulses(clocks, half_periods);
     std::cerr << "pulse-widths: " << clocks.size() << " clocks in " << paths.size() << " waves\n";
+    for (size_t k = 0; k < states.size(); ++k)
+        std::cerr << "pulse-widths: levels at " << instants[k] << " s: " << states[k] << "\n";
 
     Figures figures;
     if (clocks.size() == 1) {
@@ -809,8 +835,20 @@ Figures run_pulse_widths(const Options& options)
     figures.emplace_back("narrowest_item", integer_text(worst.narrowest_item));
     figures.emplace_back("narrowest_ratio", real_text(worst.ratio));
     figures.emplace_back("narrowest_ratio_item", integer_text(worst.ratio_item));
+    if (!half_periods.empty()) {
+        figures.emplace_back("nominal_ratio", real_text(worst.nominal_ratio));
+        figures.emplace_back("nominal_ratio_item", integer_text(worst.nominal_item));
+    }
     figures.emplace_back("runts", integer_text(worst.runts));
     figures.emplace_back("final_levels", integer_text(worst.final_levels));
+    if (!instants.empty()) {
+        std::set<std::string> distinct(states.begin(), states.end());
+        figures.emplace_back("held_states", integer_text(static_cast<int>(distinct.size())));
+        if (clocks.size() > 62)
+            throw rudi::InputError("--held-at reads at most 62 clocks");
+        for (size_t k = 0; k < states.size(); ++k)
+            figures.emplace_back("held_state_" + std::to_string(k), integer_text(std::stol(states[k], nullptr, 2)));
+    }
     return figures;
 }
 
@@ -861,16 +899,6 @@ Figures run_edgefit(const Options& options)
         {"edges", integer_text(static_cast<long>(edges.size()))},
         {"frequency_hz", real_text(1.0 / (phases * line.spacing))},
     };
-}
-
-std::vector<double> number_list(const Options& options, const std::string& name)
-{
-    std::vector<double> values;
-    for (const std::string& item : comma_items(options.text(name)))
-        values.push_back(Options::to_number(name, item));
-    if (values.empty())
-        throw rudi::InputError("--" + name + " is empty");
-    return values;
 }
 
 Figures run_model_error(const Options& options)
@@ -1025,7 +1053,8 @@ int main(int argc, char** argv)
             figures = run_start_model(
                 Options(argc, argv, {"params", "channel", "ctle-code", "sd-code", "transistors"}, {}));
         } else if (command == "pulse-widths") {
-            figures = run_pulse_widths(Options(argc, argv, {"wave", "supply", "from", "to", "vectors"}, {}));
+            figures = run_pulse_widths(
+                Options(argc, argv, {"wave", "supply", "from", "to", "vectors", "half-periods", "held-at"}, {}));
         } else if (command == "model-error") {
             figures = run_model_error(
                 Options(argc, argv, {"model-eye", "lane-eye", "model-phases", "lane-phases"}, {}));

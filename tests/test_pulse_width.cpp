@@ -189,6 +189,89 @@ void worst_ratio_against_median()
     check_throws<InputError>([] { rudi::worst_pulses({}); }, "no clock", "empty list");
 }
 
+
+// Against the nominal half period
+
+// a full period passed for the half period reads half the ratio
+void nominal_ratio_known_and_doubled()
+{
+    rudi::PulseWidths even = widths_of(-1, true, 0.0);
+    rudi::PulseWorst exact = rudi::worst_pulses({even}, {1e-9});
+    check_near(exact.nominal_ratio, 1.0, 1e-4, "even clock against 1 ns");
+    check(exact.nominal_item == 0, "nominal item");
+    rudi::PulseWorst doubled = rudi::worst_pulses({even}, {2e-9});
+    check_near(doubled.nominal_ratio, 0.5, 1e-4, "even clock against 2 ns");
+    rudi::PulseWorst none = rudi::worst_pulses({even});
+    check(none.nominal_item == -1, "no half periods, no nominal item");
+}
+
+// a cut high and a cut low pulse are both found, first or last in the list
+void nominal_ratio_both_orders()
+{
+    rudi::PulseWidths even = widths_of(-1, true, 0.0);
+    for (bool cut_high : {true, false}) {
+        rudi::PulseWidths cut = widths_of(6, cut_high, cut_high ? 0.3e-9 : 0.45e-9);
+        for (bool cut_first : {true, false}) {
+            std::vector<rudi::PulseWidths> clocks = cut_first ? std::vector<rudi::PulseWidths>{cut, even}
+                                                              : std::vector<rudi::PulseWidths>{even, cut};
+            rudi::PulseWorst worst = rudi::worst_pulses(clocks, {1e-9, 1e-9});
+            std::string name = std::string(cut_high ? "high" : "low") + (cut_first ? " cut first" : " cut last");
+            check_near(worst.nominal_ratio, cut_high ? 0.3 : 0.45, 1e-4, name + " nominal ratio");
+            check(worst.nominal_item == (cut_first ? 0 : 1), name + " nominal item");
+        }
+    }
+}
+
+// a divided clock is judged against its own half period, and swapped half periods are caught
+void nominal_ratio_own_half_period()
+{
+    rudi::PulseWidths fast = widths_of(-1, true, 0.0);
+    Clock slow_clock = clock_from({{0.0, 0.0}, {1e-9, supply}, {3e-9, 0.0}, {5e-9, supply}, {7e-9, 0.0},
+                                   {9e-9, supply}, {11e-9, 0.0}},
+                                  14e-9);
+    rudi::PulseWidths slow = rudi::pulse_widths(slow_clock.time, slow_clock.value, supply, 0.0, 14e-9);
+    rudi::PulseWorst right = rudi::worst_pulses({fast, slow}, {1e-9, 2e-9});
+    check_near(right.nominal_ratio, 1.0, 1e-4, "each against its own");
+    rudi::PulseWorst swapped = rudi::worst_pulses({fast, slow}, {2e-9, 1e-9});
+    check_near(swapped.nominal_ratio, 0.5, 1e-4, "half periods swapped");
+    check(swapped.nominal_item == 0, "swapped item");
+
+    // a divided pulse cut to 1.6 ns is the worst against its own 2 ns, though longer than the fast half period
+    Clock cut_clock = clock_from({{0.0, 0.0}, {1e-9, supply}, {3e-9, 0.0}, {5e-9, supply}, {6.6e-9, 0.0},
+                                  {9e-9, supply}, {11e-9, 0.0}},
+                                 14e-9);
+    rudi::PulseWidths cut = rudi::pulse_widths(cut_clock.time, cut_clock.value, supply, 0.0, 14e-9);
+    rudi::PulseWorst divided = rudi::worst_pulses({fast, cut}, {1e-9, 2e-9});
+    check_near(divided.nominal_ratio, 0.8, 1e-4, "cut divided clock");
+    check(divided.nominal_item == 1, "cut divided clock item");
+}
+
+void nominal_bad_input_fails()
+{
+    rudi::PulseWidths even = widths_of(-1, true, 0.0);
+    check_throws<InputError>([&] { rudi::worst_pulses({even, even}, {1e-9}); }, "half periods for",
+                             "one half period for two clocks");
+    check_throws<InputError>([&] { rudi::worst_pulses({even}, {0.0}); }, "positive time", "zero half period");
+    check_throws<InputError>([&] { rudi::worst_pulses({even}, {-1e-9}); }, "positive time", "negative half period");
+}
+
+// Held levels
+
+void levels_at_instants()
+{
+    Clock clock = clock_from({{0.0, 0.0}, {1e-9, supply}, {2e-9, 0.0}}, 4e-9);
+    std::vector<int> levels = rudi::levels_at(clock.time, clock.value, supply, {0.5e-9, 1.5e-9, 3.5e-9});
+    check(levels == std::vector<int>({0, 1, 0}), "levels low, high, low");
+    std::vector<int> reversed = rudi::levels_at(clock.time, clock.value, supply, {3.5e-9, 1.5e-9});
+    check(reversed == std::vector<int>({0, 1}), "instants in falling order");
+    check_throws<MeasureError>([&] { rudi::levels_at(clock.time, clock.value, supply, {1e-9 + edge / 2}); },
+                               "between its switching levels", "instant on an edge");
+    check_throws<InputError>([&] { rudi::levels_at(clock.time, clock.value, supply, {5e-9}); }, "outside",
+                             "instant after the wave");
+    check_throws<InputError>([&] { rudi::levels_at(clock.time, {0.0}, supply, {1e-9}); }, "one value a sample",
+                             "sizes differ");
+}
+
 // Tool
 
 void tool_prints_figures()
@@ -228,6 +311,34 @@ void tool_fails_on_bad_input()
                      "--vectors 2");
 }
 
+
+void tool_nominal_and_held()
+{
+    write_clock(work_dir + "cut.txt", clock_with_pulse(3, true, 0.25e-9));
+    write_clock(work_dir + "even.txt", clock_with_pulse(-1, true, 0.0));
+    std::string both = "pulse-widths --wave " + work_dir + "even.txt," + work_dir + "cut.txt --supply 1.8 --from 0"
+                       " --to 30e-9 --vectors all";
+    ToolRun run = tool.run(both + " --half-periods 1e-9 --held-at 0.5e-9,22e-9");
+    check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+    check_near(figure(run, "nominal_ratio"), 0.25, 1e-4, "nominal_ratio");
+    check_near(figure(run, "nominal_ratio_item"), 1, 0, "nominal_ratio_item");
+    check_near(figure(run, "held_states"), 1, 0, "both low at both instants");
+    check_near(figure(run, "held_state_0"), 0, 0, "held_state_0");
+
+    // the cut clock is high at 8.5 ns and the even one low
+    ToolRun split = tool.run(both + " --half-periods 2e-9,1e-9 --held-at 1.5e-9,8.5e-9");
+    check(split.status == 0, "exit " + std::to_string(split.status) + ": " + split.err);
+    check_near(figure(split, "nominal_ratio"), 0.25, 1e-4, "nominal_ratio, one half period a clock");
+    check_near(figure(split, "held_states"), 2, 0, "two held states");
+    check_near(figure(split, "held_state_0"), 3, 0, "both high at 1.5 ns");
+    check_near(figure(split, "held_state_1"), 1, 0, "only the second high at 8.5 ns");
+
+    tool.check_fails(both + " --half-periods 1e-9,x", 2, "half-periods");
+    tool.check_fails(both + " --half-periods 1e-9,1e-9,1e-9", 2, "3 half periods for 2 clocks");
+    tool.check_fails(both + " --held-at 50e-9", 2, "outside");
+    tool.check_fails(both + " --held-at 1.025e-9", 3, "between its switching levels");
+}
+
 }  // namespace
 
 int main()
@@ -243,6 +354,12 @@ int main()
         {"worst_ratio_against_median", worst_ratio_against_median},
         {"tool_prints_figures", tool_prints_figures},
         {"tool_fails_on_bad_input", tool_fails_on_bad_input},
+        {"nominal_ratio_known_and_doubled", nominal_ratio_known_and_doubled},
+        {"nominal_ratio_both_orders", nominal_ratio_both_orders},
+        {"nominal_ratio_own_half_period", nominal_ratio_own_half_period},
+        {"nominal_bad_input_fails", nominal_bad_input_fails},
+        {"levels_at_instants", levels_at_instants},
+        {"tool_nominal_and_held", tool_nominal_and_held},
     };
     std::filesystem::create_directories(work_dir);
     return run_cases(cases);
