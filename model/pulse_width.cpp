@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <string>
 
 namespace rudi {
@@ -16,6 +17,13 @@ double median(std::vector<double> values)
     std::sort(values.begin(), values.end());
     size_t middle = values.size() / 2;
     return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
+}
+
+std::string time_text(double seconds)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", seconds);
+    return text;
 }
 
 double crossing_time(double t0, double v0, double t1, double v1, double level)
@@ -158,7 +166,7 @@ std::vector<int> levels_at(const std::vector<double>& time, const std::vector<do
     std::vector<int> result;
     for (double instant : instants) {
         if (!(instant >= time.front() && instant <= time.back()))
-            throw InputError("instant " + std::to_string(instant) + " s lies outside the wave");
+            throw InputError("instant " + time_text(instant) + " s lies outside the wave");
         size_t i = std::upper_bound(time.begin(), time.end(), instant) - time.begin();
         i = std::min(std::max<size_t>(i, 1), time.size() - 1);
         double span = time[i] - time[i - 1];
@@ -168,7 +176,7 @@ std::vector<int> levels_at(const std::vector<double>& time, const std::vector<do
         else if (v <= levels.low * supply)
             result.push_back(0);
         else
-            throw MeasureError("the clock is between its switching levels at " + std::to_string(instant) + " s");
+            throw MeasureError("the clock is between its switching levels at " + time_text(instant) + " s");
     }
     return result;
 }
