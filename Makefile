@@ -16,7 +16,7 @@ LINK_HEADERS := $(LINK_SOURCES:.cpp=.h)
 START_MODEL_SOURCES := model/link_params.cpp model/start_model.cpp
 START_MODEL_HEADERS := $(START_MODEL_SOURCES:.cpp=.h)
 
-.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table dco_carries lane_sleep crossed ring_stop ring-timing
+.PHONY: all test lane params check pending plots model-plots clean rtl slicer-offset ctle-offset lane-offset slicer-trim offset-record dco_table dco_carries lane_sleep crossed ring_stop ring_stop_sweep ring-timing
 
 all: $(BIN)/rudi_measure $(BIN)/test_measure $(BIN)/test_pulse $(BIN)/test_link $(BIN)/test_offset $(BIN)/test_clock_measure $(BIN)/test_lane_compare $(BIN)/test_start_model $(BIN)/test_pulse_width $(BIN)/rudi_link $(BIN)/rudi_lane $(BIN)/logic_bench
 
@@ -176,6 +176,14 @@ ring_stop: all
 	for corner in tt ss ff; do \
 	  echo "ring_stop $$corner:"; grep -h " = \|FAIL" build/ring_stop/$$corner/spec/ring_stop/$$corner/command.log || status=1; \
 	done; exit $$status
+
+# stop instant in 1 ps steps across the first stop flop's clock edge at ss, outside CI
+RING_STOP_SWEEP := build/ring_stop_sweep
+
+ring_stop_sweep: all
+	@status=0; signoff sim benches/ring_stop_sweep.toml ring_stop_sweep --corner ss --out $(RING_STOP_SWEEP) \
+	  >/dev/null 2>&1 || status=1; \
+	grep -h "stop \| = \|FAIL" $(RING_STOP_SWEEP)/spec/ring_stop_sweep/ss/command.log || status=1; exit $$status
 
 # lane copies at trapezoidal 10 ps against the Gear 20 ps lane runs at tt, outside CI
 RING_TIMING_LONG ?= build/conv/gear_long/spec/lane_long/tt

@@ -1,5 +1,6 @@
 # Ring stop bench
 
+import argparse
 import os
 import sys
 
@@ -8,15 +9,31 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import dco_path as path
 from lane_decks import BenchError, cpu_seconds
 
-STOPS = 8
-RUN_BEFORE_STOP = 12e-9
+STOPS = 16
+FIRST_START = 2e-9
+# The stop is timed by the ring alone, so the shortest start delay keeps the run short.
+SD_CODE = 0
+# force high covers start_delay and about half a ring period of running before the earliest stop
+START_HIGH = 2.5e-9
+# the first start runs three periods longer, and the nominal half period is read from its cycles
+FREQUENCY_PERIODS = 3
+FREQUENCY_SETTLE = 1.5e-9
+# the ring runs on for start_delay and at least three quarters of a period after force falls
+FREQUENCY_AFTER = 1.8e-9
+# A stop ends within 1.75 ring periods and a set-path delay of start's fall, and the stages settle within
+# another quarter period. The gap allows for a ring up to a tenth slower than its parameter file's record.
+GAP_PERIODS = 2.25
+GAP_EXTRA = 0.6e-9
 EN_CLK_DELAY = 8e-9
 AFTER_EN_CLK = 2e-9
-HELD_QUIET = 4e-9
-# A clk_div pulse shorter than this share of its median counts as cut. The slicer and retimer clocks are
-# reported, and their waveforms must be read, because a short last pulse after clk_div has stopped is harmless.
-CUT_RATIO = 0.9
-CLOCKS = [f"ck_d{k}" for k in range(4)] + [f"ck_e{k}" for k in range(4)] + ["ck_ret0", "ck_ret1", "clk_div"]
+HELD_LEAD = 0.05e-9
+EDGE_GUARD = 0.1e-9
+MIN_RATIO = 0.9
+
+CLOCKS = [f"ck_d{k}" for k in range(4)] + [f"ck_e{k}" for k in range(4)] + ["ck_ret0", "ck_ret1"]
+PHASES = [f"p{k}" for k in range(8)]
+FAST = CLOCKS + PHASES
+NAMES = FAST + ["clk_div"]
 
 
 def log(message):
@@ -27,91 +44,162 @@ def figure(name, value):
     print(f"{name} = {value}", flush=True)
 
 
-# band and code of the corner's parameter file, at the first DCO record
+# band and code of the corner's parameter file, or of its process corner for a crossed corner
 def running_point(root, corner):
-    params = os.path.join(root, "model", "params", f"{corner}.txt")
-    if not os.path.exists(params):
-        raise BenchError(f"model/params/{corner}.txt is missing, so the bench has no band for 500 MHz")
-    with open(params) as handle:
-        for line in handle:
-            words = line.split()
-            if words[:1] == ["dco"]:
-                return int(words[1]), int(words[2]), float(words[3])
-    raise BenchError(f"model/params/{corner}.txt holds no dco record")
+    names = [corner]
+    process = os.environ.get("SIGNOFF_PROCESS")
+    if process and process != corner:
+        names.append(process)
+    for name in names:
+        params = os.path.join(root, "model", "params", f"{name}.txt")
+        if not os.path.exists(params):
+            continue
+        with open(params) as handle:
+            for line in handle:
+                words = line.split()
+                if words[:1] == ["dco"]:
+                    if name != corner:
+                        log(f"no parameter file for {corner}, so the band and code come from model/params/{name}.txt")
+                    return int(words[1]), int(words[2]), float(words[3])
+        raise BenchError(f"model/params/{name}.txt holds no dco record")
+    raise BenchError(f"model/params/{corner}.txt is missing, so the bench has no band for 500 MHz")
 
 
-# one start, then arm low at the given time and en_clk low one reference cycle later
-def stop_plan(bench, band, code, stop):
-    en_clk_low = stop + EN_CLK_DELAY
-    tstop = en_clk_low + AFTER_EN_CLK
-    plan = bench.plan([(0, band)], [(0, code)], tstop, [])
-    plan["levels"]["arm"] = [(0, 0), (path.ARM_TIME, 1), (stop, 0)]
+def stop_times(period, highs, frequency_periods=FREQUENCY_PERIODS):
+    """Rise and fall of force for each start, force high for each of highs.
+
+    The first start runs whole periods longer, so its stop keeps its place among the others.
+    """
+    rises, falls = [], []
+    rise = FIRST_START
+    gap = GAP_PERIODS * period + GAP_EXTRA
+    for index, high in enumerate(highs):
+        rises.append(rise)
+        falls.append(rise + high + (frequency_periods * period if index == 0 else 0))
+        rise = falls[-1] + gap
+    return rises, falls, falls[-1] + EN_CLK_DELAY
+
+
+def stop_plan(bench, band, code, rises, falls, en_clk_low):
+    plan = bench.plan([(0, band)], [(0, code)], en_clk_low + AFTER_EN_CLK, [])
+    plan["levels"]["arm"] = [(0, 0)]
     plan["levels"]["en_clk"] = [(0, 0), (path.EN_CLK_TIME, 1), (en_clk_low, 0)]
-    return plan, en_clk_low, plan["tstop"]
+    force = [(0, 0)]
+    for rise, fall in zip(rises, falls):
+        force += [(rise, 1), (fall, 0)]
+    plan["levels"]["force"] = force
+    plan["wake"] = None
+    plan["sd_code"] = [(0, SD_CODE)]
+    plan["writes"] = [("stop_clocks.txt", [f"v({name})" for name in CLOCKS]),
+                      ("stop_phases.txt", [f"v({name})" for name in PHASES]),
+                      ("stop_divided.txt", ["v(clk_div)"]),
+                      ("stop_force.txt", ["v(force)"]),
+                      ("stop_start.txt", ["v(start)"]),
+                      ("stop_en_clk.txt", ["v(en_clk)"])]
+    return plan
 
 
-def run_stop(bench, index, band, code, stop):
-    name = f"stop{index}"
-    plan, en_clk_low, tstop = stop_plan(bench, band, code, stop)
-    plan["writes"] = [(f"{name}_clocks.txt", [f"v({clock})" for clock in CLOCKS]),
-                      (f"{name}_ring.txt", ["v(p0)", "v(start)", "v(arm)"])]
-    bench.run(name, plan, f"RUDI ring stop, band {band} code {code}, arm low at {stop * 1e9:.3f} ns")
-
-    # the ring must be held well before en_clk falls
-    edges = bench.measure("frequency", "--clock", f"{name}_ring.txt", "--windows",
-                          f"{en_clk_low - HELD_QUIET:.6g}:{tstop:.6g}", "--allow-stopped",
-                          "--threshold", bench.vdd / 2)
-    clk_div = bench.measure("pulse-widths", "--wave", f"{name}_clocks.txt", "--vectors", CLOCKS.index("clk_div"),
-                            "--supply", bench.vdd, "--from", plan["wake"], "--to", tstop)
-    log(f"stop {index} at {stop * 1e9:.3f} ns: clk_div narrowest high {clk_div['narrowest_high_s'] * 1e12:.1f} ps "
-        f"and low {clk_div['narrowest_low_s'] * 1e12:.1f} ps, {int(edges['edges_0'])} p0 edges in the last "
-        f"{HELD_QUIET * 1e9:g} ns before en_clk falls")
-    return f"{name}_clocks.txt", f"{name}_ring.txt", plan["wake"], int(edges["edges_0"])
+def locate(bench, band, code, period):
+    """Force high time at which start falls on the first flop's clock edge, from one start of its own."""
+    high = START_HIGH + period / 2
+    rises, falls, _ = stop_times(period, [high], frequency_periods=0)
+    end = falls[0] + GAP_PERIODS * period + GAP_EXTRA
+    plan = stop_plan(bench, band, code, rises, falls, end)
+    plan["writes"] = [("locate_start.txt", ["v(vdd_a,start)"]), ("locate_clock.txt", ["v(xring.sck1)"])]
+    bench.run("locate", plan, f"RUDI ring stopped once to find the first flop's clock edge, band {band} code {code}")
+    edge = bench.measure("latency", "--input", "locate_start.txt", "--input-threshold", bench.vdd / 2,
+                         "--clock", "locate_clock.txt", "--after", falls[0], "--threshold", bench.vdd / 2)
+    log(f"start falls {(edge['crossing_s'] - falls[0]) * 1e12:.1f} ps after force and "
+        f"{edge['latency_s'] * 1e12:.1f} ps before the first flop's clock edge")
+    return high + edge["latency_s"]
 
 
 def main():
+    parser = argparse.ArgumentParser(description="RUDI ring stopped at spread phases in one run")
+    parser.add_argument("--stops", type=int, default=STOPS)
+    parser.add_argument("--sweep", type=float, metavar="STEP_PS",
+                        help="sweep the stop in steps of STEP_PS across the first flop's clock edge, after a start "
+                             "of its own that finds the edge, in place of a spread over a period")
+    arguments = parser.parse_args()
     try:
         bench = path.PathBench(path.PATH_BLOCKS)
         band, code, frequency = running_point(bench.root, bench.corner)
         period = 1 / frequency
+        if arguments.sweep:
+            centre = locate(bench, band, code, period)
+            step = arguments.sweep * 1e-12
+            offsets = [(index - (arguments.stops - 1) // 2) * step for index in range(arguments.stops)]
+            highs = [START_HIGH] + [centre + offset for offset in offsets]
+            log(f"sweep of {arguments.stops} stops in {arguments.sweep:g} ps steps around force high for "
+                f"{centre * 1e12:.1f} ps, after a first start for the frequency")
+        else:
+            highs = [START_HIGH + index * period / arguments.stops for index in range(arguments.stops)]
+        rises, falls, en_clk_low = stop_times(period, highs)
         log(f"{bench.corner}: band {band} code {code} ({frequency / 1e6:.3f} MHz in the parameter file), "
-            f"{STOPS} stops over one ring period")
+            f"{len(falls)} stops in one run of {(en_clk_low + AFTER_EN_CLK) * 1e9:.1f} ns")
 
-        failures = []
-        clocks, rings = [], []
-        for index in range(STOPS):
-            stop = path.WAKE_TIME + RUN_BEFORE_STOP + index * period / STOPS
-            clock_file, ring_file, wake, late_edges = run_stop(bench, index, band, code, stop)
-            clocks.append(clock_file)
-            rings.append(ring_file)
-            if late_edges:
-                failures.append(f"stop {index}: the ring still ran {HELD_QUIET * 1e9:g} ns before en_clk fell")
+        # starts and stops through force, with arm low and the wake input idle
+        plan = stop_plan(bench, band, code, rises, falls, en_clk_low)
+        bench.run("stops", plan, f"RUDI ring stopped {len(falls)} times, band {band} code {code}")
+        tstop = plan["tstop"]
 
-        # worst over every stop, clk_div and the slicer and retimer clocks apart
-        window = ["--supply", bench.vdd, "--from", wake, "--to", 1.0]
-        others = ",".join(str(k) for k, clock in enumerate(CLOCKS) if clock != "clk_div")
-        divided = bench.measure("pulse-widths", "--wave", ",".join(clocks), "--vectors", CLOCKS.index("clk_div"),
-                                *window)
-        fast = bench.measure("pulse-widths", "--wave", ",".join(clocks), "--vectors", others, *window)
-        held = bench.measure("pulse-widths", "--wave", ",".join(rings), "--vectors", 0, *window)
-        item = int(fast["narrowest_ratio_item"])
-        per_stop = len(CLOCKS) - 1
-        fast_names = [clock for clock in CLOCKS if clock != "clk_div"]
-        log(f"narrowest slicer or retimer clock pulse against its median: {fast_names[item % per_stop]} at stop "
-            f"{item // per_stop}")
+        # nominal half period from the first start's steady cycles
+        running = bench.measure("frequency", "--clock", "stop_phases.txt", "--windows",
+                                f"{rises[0] + FREQUENCY_SETTLE:.6g}:{falls[0] + FREQUENCY_AFTER:.6g}", "--vector", 0,
+                                "--threshold", bench.vdd / 2)
+        ring = running["frequency_hz_0"]
+        half = 0.5 / ring
+        log(f"ring at {ring / 1e6:.3f} MHz over the first start, nominal half period {half * 1e12:.1f} ps")
 
-        figure("narrowest_clk_div_pulse_ps", f"{divided['narrowest_pulse_s'] * 1e12:.1f}")
-        figure("clk_div_pulse_ratio", f"{divided['narrowest_ratio']:.3f}")
-        figure("narrowest_clock_pulse_ratio", f"{fast['narrowest_ratio']:.3f}")
-        figure("runts", int(divided["runts"] + fast["runts"]))
-        figure("held_states", int(held["final_levels"]))
+        # held levels just before each later start, before en_clk falls and at the end
+        held = []
+        for rise in rises[1:]:
+            start = bench.measure("latency", "--input", "stop_force.txt", "--input-threshold", bench.vdd / 2,
+                                  "--clock", "stop_start.txt", "--after", rise - EDGE_GUARD,
+                                  "--threshold", bench.vdd / 2)
+            held.append(start["edge_s"] - HELD_LEAD)
+        held += [en_clk_low - HELD_LEAD, tstop - HELD_LEAD]
+
+        # each stop on its own, without clk_div, because one start holds too few of its pulses
+        waves = "stop_clocks.txt,stop_phases.txt"
+        reference = None
+        for index, (rise, fall, instant) in enumerate(zip(rises, falls, held)):
+            if index == len(falls) - 1:
+                instant = held[-2]
+            stop = bench.measure("pulse-widths", "--wave", waves, "--vectors", "all", "--supply", bench.vdd,
+                                 "--from", rise, "--to", instant, "--half-periods", half, "--held-at", instant)
+            state = format(int(stop["held_state_0"]), f"0{len(FAST)}b")
+            reference = reference or state
+            place = (f"{(highs[index] - centre) * 1e12:+.0f} ps from the edge" if arguments.sweep and index
+                     else f"{((fall - rises[0]) * ring) % 1:.3f} of a period")
+            log(f"stop {index}: force high {(fall - rise) * 1e12:.1f} ps ({place}), shortest ring-rate pulse "
+                f"{stop['narrowest_pulse_s'] * 1e12:.1f} ps on {FAST[int(stop['nominal_ratio_item'])]} "
+                f"({stop['nominal_ratio']:.3f}), held "
+                f"{'alike' if state == reference else 'otherwise'} ({state})")
+
+        # every clock and phase over the whole run, clk_div at twice the ring's half period
+        halves = ",".join(f"{2 * half if name == 'clk_div' else half:.6g}" for name in NAMES)
+        widths = bench.measure("pulse-widths", "--wave", waves + ",stop_divided.txt", "--vectors", "all",
+                               "--supply", bench.vdd, "--from", rises[0], "--to", tstop, "--half-periods", halves,
+                               "--held-at", ",".join(f"{instant:.6g}" for instant in held))
+        worst = NAMES[int(widths["nominal_ratio_item"])]
+        log(f"shortest pulse {widths['narrowest_pulse_s'] * 1e12:.1f} ps on {NAMES[int(widths['narrowest_item'])]}, "
+            f"lowest against its nominal half period on {worst}")
+
+        figure("min_clock_pulse_ratio", f"{widths['nominal_ratio']:.3f}")
+        figure("shortest_pulse_ps", f"{widths['narrowest_pulse_s'] * 1e12:.1f}")
+        figure("nominal_half_period_ps", f"{half * 1e12:.1f}")
+        figure("runts", int(widths["runts"]))
+        figure("held_states", int(widths["held_states"]))
+        figure("stops", len(falls))
         figure("cpu_s", f"{cpu_seconds():.0f}")
 
-        if divided["narrowest_ratio"] < CUT_RATIO:
-            failures.append(f"a clk_div pulse is cut below {CUT_RATIO:g} of its median width")
-        if divided["runts"] + fast["runts"]:
+        failures = []
+        if widths["nominal_ratio"] < MIN_RATIO:
+            failures.append(f"a pulse on {worst} is shorter than {MIN_RATIO:g} of its nominal half period")
+        if widths["runts"]:
             failures.append("runt pulses on the clocks")
-        if held["final_levels"] != 1:
+        if widths["held_states"] != 1:
             failures.append("the ring is held in different states after different stops")
         for failure in failures:
             log(f"FAIL: {failure}")
