@@ -279,6 +279,20 @@ Slope two_point_slope(double x1, double y1, double x2, double y2)
     return result;
 }
 
+Crossing line_crossing(double x1, double y1, double x2, double y2, double level)
+{
+    if (!std::isfinite(x1) || !std::isfinite(y1) || !std::isfinite(x2) || !std::isfinite(y2) || !std::isfinite(level))
+        throw InputError("a crossing needs finite points and level");
+    if (x1 == x2)
+        throw InputError("a crossing needs two different abscissae");
+    if (y1 == y2)
+        throw InputError("a flat line reaches no level");
+    Crossing result;
+    result.x = x1 + (level - y1) * (x2 - x1) / (y2 - y1);
+    result.between = result.x >= std::min(x1, x2) && result.x <= std::max(x1, x2);
+    return result;
+}
+
 EdgeLine fit_edge_line(const std::vector<double>& edges)
 {
     if (edges.size() < 3)

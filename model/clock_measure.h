@@ -67,6 +67,14 @@ struct Slope {
 
 Slope two_point_slope(double x1, double y1, double x2, double y2);
 
+// Abscissa where the line through two points reaches a level, and whether it lies between them
+struct Crossing {
+    double x = 0.0;
+    bool between = false;
+};
+
+Crossing line_crossing(double x1, double y1, double x2, double y2, double level);
+
 // Straight line through edge times against their index
 struct EdgeLine {
     double first = 0.0;

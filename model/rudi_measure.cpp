@@ -62,6 +62,7 @@ const char* usage_text =
     " --reference-window T0:T1 [--vector 0]\n"
     "  rudi_measure average --wave W.txt --from T0 --to T1 [--vector 0] [--scale S]\n"
     "  rudi_measure slope --x X1,X2 --y Y1,Y2 [--scale S]\n"
+    "  rudi_measure crossing --x X1,X2 --y Y1,Y2 --level L [--full-scale S]\n"
     "  rudi_measure edgefit --clock CK.txt --after T [--before T] [--skip K] [--phases N] [--threshold V]\n"
     "  rudi_measure model-error --model-eye MV,UI --lane-eye MV,UI --model-phases P1,P2.. --lane-phases P1,P2..\n"
     "  rudi_measure arrival --wave W.txt --idle-end T [--vector 0] [--rise 0.1] [--swing-vectors 1,2..]\n"
@@ -814,6 +815,22 @@ Figures run_pulse_widths(const Options& options)
     return figures;
 }
 
+Figures run_crossing(const Options& options)
+{
+    auto x = number_pair(options, "x");
+    auto y = number_pair(options, "y");
+    double level = options.number("level");
+    double full_scale = options.number("full-scale", 1.0);
+    if (!(full_scale > 0.0))
+        throw rudi::InputError("--full-scale must be positive");
+    rudi::Crossing crossing = rudi::line_crossing(x.first, y.first, x.second, y.second, level);
+    return {
+        {"crossing_x", real_text(crossing.x)},
+        {"position", real_text(crossing.x / full_scale)},
+        {"between", integer_text(crossing.between ? 1 : 0)},
+    };
+}
+
 Figures run_slope(const Options& options)
 {
     auto x = number_pair(options, "x");
@@ -1009,6 +1026,8 @@ int main(int argc, char** argv)
                 Options(argc, argv, {"wave", "from", "to", "band-ppm", "reference", "reference-window", "vector"}, {}));
         } else if (command == "average") {
             figures = run_average(Options(argc, argv, {"wave", "from", "to", "vector", "scale"}, {}));
+        } else if (command == "crossing") {
+            figures = run_crossing(Options(argc, argv, {"x", "y", "level", "full-scale"}, {}));
         } else if (command == "slope") {
             figures = run_slope(Options(argc, argv, {"x", "y", "scale"}, {}));
         } else if (command == "edgefit") {

@@ -268,6 +268,30 @@ void slope_both_orders()
     check_throws<InputError>([] { rudi::two_point_slope(1.0, 1.0, 1.0, 2.0); }, "two different", "same x");
 }
 
+void crossing_both_orders()
+{
+    // rising line, 480 MHz at code 256 and 510 MHz at code 512
+    rudi::Crossing up = rudi::line_crossing(256.0, 480e6, 512.0, 510e6, 500e6);
+    rudi::Crossing down = rudi::line_crossing(512.0, 510e6, 256.0, 480e6, 500e6);
+    check_near(up.x, 256.0 + 256.0 * 2.0 / 3.0, 1e-9, "crossing");
+    check_near(down.x, up.x, 1e-9, "crossing, swapped");
+    check(up.between && down.between, "a crossing between the points is flagged outside");
+
+    // falling line, and a level beyond either point
+    rudi::Crossing falling = rudi::line_crossing(256.0, 520e6, 512.0, 490e6, 500e6);
+    check_near(falling.x, 256.0 + 256.0 * 2.0 / 3.0, 1e-9, "falling crossing");
+    rudi::Crossing beyond = rudi::line_crossing(256.0, 480e6, 512.0, 490e6, 500e6);
+    check_near(beyond.x, 768.0, 1e-9, "extrapolated crossing");
+    check(!beyond.between, "an extrapolated crossing is flagged between");
+    rudi::Crossing below = rudi::line_crossing(256.0, 505e6, 512.0, 510e6, 500e6);
+    check_near(below.x, 0.0, 1e-9, "crossing below the first point");
+    check(!below.between, "a crossing below both points is flagged between");
+
+    check_throws<InputError>([] { rudi::line_crossing(1.0, 1.0, 2.0, 1.0, 1.5); }, "flat", "flat line");
+    check_throws<InputError>([] { rudi::line_crossing(1.0, 1.0, 1.0, 2.0, 1.5); }, "two different", "same x");
+    check_throws<InputError>([] { rudi::line_crossing(1.0, NAN, 2.0, 2.0, 1.5); }, "finite", "not a number");
+}
+
 void edge_line_with_outlier()
 {
     std::vector<double> edges;
@@ -310,6 +334,12 @@ void tool_stopped_clock()
 
 void tool_slope_and_latency()
 {
+    ToolRun crossing = tool.run("crossing --x 512,256 --y 510e6,480e6 --level 500e6 --full-scale 1023");
+    check(crossing.status == 0, "exit " + std::to_string(crossing.status) + ": " + crossing.err);
+    check_near(figure(crossing, "crossing_x"), 256.0 + 256.0 * 2.0 / 3.0, 1e-6, "crossing code");
+    check_near(figure(crossing, "position"), (256.0 + 256.0 * 2.0 / 3.0) / 1023.0, 1e-9, "position");
+    check_near(figure(crossing, "between"), 1.0, 0.0, "between");
+
     ToolRun run = tool.run("slope --x 1.8,1.81 --y 500e6,500.5e6 --scale 1e-3");
     check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
     check_near(figure(run, "relative_ppm"), 1e5, 1e-3, "relative ppm per volt");
@@ -428,6 +458,9 @@ void tool_bad_inputs()
     tool.check_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2e-9", 2, "is not FROM:TO");
     tool.check_fails("frequency --clock " + cases_dir + "clock_small.txt --windows 2:1", 2, "is empty");
     tool.check_fails("slope --x 1 --y 1,2", 2, "is not two numbers");
+    tool.check_fails("crossing --x 0,1023 --y 400e6,600e6", 2, "--level");
+    tool.check_fails("crossing --x 0,1023 --y 400e6,6x0e6 --level 500e6", 2, "6x0e6");
+    tool.check_fails("crossing --x 0,1023 --y 400e6,600e6 --level 500e6 --full-scale 0", 2, "--full-scale");
     tool.check_fails("settle --wave " + cases_dir + "clock_small.txt --from 0 --band-ppm 75", 2, "--reference is required");
     tool.check_fails("cycles --clock " + cases_dir + "clock_small.txt --after 0 --cycles 0 --settled 0:1", 3,
                      "only");
@@ -452,6 +485,7 @@ int main()
         {"settle_not_reached", settle_not_reached},
         {"average_of_sparse_triangle", average_of_sparse_triangle},
         {"slope_both_orders", slope_both_orders},
+        {"crossing_both_orders", crossing_both_orders},
         {"edge_line_with_outlier", edge_line_with_outlier},
         {"tool_frequency_and_cycles", tool_frequency_and_cycles},
         {"tool_stopped_clock", tool_stopped_clock},
