@@ -167,10 +167,11 @@ EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
 WAKE_TIME = 4e-9
 START_BAND, START_CODE = 7, 512
-DIODE_UNITS = 34
+DIODE_UNITS = 25
 RUNNING = (12e-9, 20e-9)
 FREQUENCY_EXPONENT = 0.75
 CANDIDATE_MARGIN = 1.2
+POSITION_STEP = 256
 MAX_CANDIDATES = 2
 CODE_SETTLE = 4e-9
 CODE_WINDOW = 7e-9
@@ -343,8 +344,8 @@ def survey_and_start_away(bench, other, tstop=RUNNING[1], restarts=()):
     """restarts holds (prefix, control lines, tstop) of further starts in the same deck.
 
     The DAC's input diode has DIODE_UNITS - band units, so the current of band b is the held current of band 7
-    times (DIODE_UNITS - 7) / (DIODE_UNITS - b). DC sweeps of every band agreed with this within 0.13% at tt, ss
-    and ff, and cost about 55 s of CPU a run, because every point needs gmin stepping.
+    times (DIODE_UNITS - 7) / (DIODE_UNITS - b). The bench uses this ratio rather than DC sweeps of every band,
+    which cost about 55 s of CPU a run, because every point needs gmin stepping.
     """
     plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], tstop, start_writes("temp"), temp=other)
     for prefix, changes, end in restarts:
@@ -428,13 +429,20 @@ def dco_bench():
     log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz at {other:g} C")
     best = candidate_bands(current, calibration)[0]
 
+    # The start holds code 512 and then the quarter code on the side where 500 MHz is expected, so that
+    # 500 MHz is placed between two measured codes. The two restarts end before that code step.
+    estimate = calibration * (current[best] / current[START_BAND]) ** FREQUENCY_EXPONENT
+    side_code = START_CODE - POSITION_STEP if estimate > TARGET_HZ else START_CODE + POSITION_STEP
+    side_window = (START_END + BAND_SETTLE, START_END + BAND_SETTLE + PHASE_WINDOW)
+
     # a start at the best band, then the same start 10 C away and 10 mV higher
-    plan = bench.plan([(0, best)], [(0, START_CODE)], START_END, start_writes("table"))
+    plan = bench.plan([(0, best)], [(0, START_CODE), (START_END, side_code)], side_window[1], start_writes("table"))
     bench.restart(plan, "away", [f"option temp={other:g}"])
     bench.restart(plan, "supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
     bench.run("dco_slopes", plan, f"RUDI DCO path, a start at band {best} code {START_CODE}, then the same start "
               f"10 C away and {SUPPLY_STEP * 1e3:g} mV higher")
     band0_figures(bench)
+    position_figures(bench, best, side_code, side_window)
     slope_figures(bench, best, other)
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
     figure("cpu_s", f"{cpu_seconds():.0f}")
@@ -449,6 +457,22 @@ def band0_figures(bench):
         f"to {BAND0_END * 1e9:.0f} ns after a start")
     figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
     figure("band0_oscillates", 1 if oscillates else 0)
+
+
+# code of 500 MHz in the best band, from code 512 and the quarter code beside it
+def position_figures(bench, best, side_code, side_window):
+    values = bench.measure("phase-frequency", "--clock", "table_clocks.txt", "--phases", 4, "--windows",
+                           f"{STEADY_AFTER:.6g}:{START_END:.6g},{side_window[0]:.6g}:{side_window[1]:.6g}",
+                           "--threshold", bench.vdd / 2)
+    middle, side = values["frequency_hz_0"], values["frequency_hz_1"]
+    log(f"band {best}: {middle / 1e6:.4f} MHz at code {START_CODE}, {side / 1e6:.4f} MHz at code {side_code}")
+    crossing = bench.measure("crossing", "--x", f"{START_CODE},{side_code}", "--y", f"{middle:.12g},{side:.12g}",
+                             "--level", f"{TARGET_HZ:.12g}", "--full-scale", 1023)
+    if not crossing["between"]:
+        log(f"500 MHz lies outside codes {START_CODE} to {side_code}, so its code is extrapolated")
+    figure("band_500mhz", best)
+    figure("code_500mhz", f"{crossing['crossing_x']:.1f}")
+    figure("fine_position_500mhz", f"{crossing['position']:.4f}")
 
 
 # supply, temperature and start latency on the same cycles of the starts at the best band

@@ -5,12 +5,12 @@
 * take the reference into the diode, sized by band
 * The diode and everything on ib stay on in SLEEP (ib comes from the bias core), so the line is
 * settled before en rises. Each diode unit has the cascode and switch of an output unit, so both
-* see the same drain voltage whatever vcp does, and one output unit carries ib / (34 - band).
+* see the same drain voltage whatever vcp does, and one output unit carries ib / (25 - band).
 * The switch sits above the cascode. An off unit then rests with both its nodes at vdd and moves
 * only about 0.2 V when it turns on, which pulls vcp down, the direction XMvcp restores fast.
-XMUd0 ud0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=19 $ short for a fast gate line
-XMCd0 cd0 vcp ud0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=19 $ cascode, matches the outputs
-XMSd0 ib vss cd0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=19 $ always on, matches the output switches
+XMUd0 ud0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10 $ short for a fast gate line
+XMCd0 cd0 vcp ud0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10 $ cascode, matches the outputs
+XMSd0 ib vss cd0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10 $ always on, matches the output switches
 XMUd1 ud1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ band0 low adds one unit
 XMCd1 cd1 vcp ud1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cascode, one per unit
 XMSd1 ib band0 cd1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one switch per unit, equal drop
