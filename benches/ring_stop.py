@@ -20,10 +20,11 @@ FREQUENCY_PERIODS = 3
 FREQUENCY_SETTLE = 1.5e-9
 # the ring runs on for start_delay and at least three quarters of a period after force falls
 FREQUENCY_AFTER = 1.8e-9
-# A stop ends within 1.75 ring periods and a set-path delay of start's fall, and the stages settle within
-# another quarter period. The gap allows for a ring up to a tenth slower than its parameter file's record.
-GAP_PERIODS = 2.25
-GAP_EXTRA = 0.6e-9
+# A stop ends within 1.75 ring periods and a set-path delay of start's fall, and the rest of the ring
+# settles within another half period and a level shifter's delay. The gap allows for a ring a tenth slower
+# than its parameter file's record.
+GAP_PERIODS = 2.5
+GAP_EXTRA = 1.0e-9
 EN_CLK_DELAY = 8e-9
 AFTER_EN_CLK = 2e-9
 HELD_LEAD = 0.05e-9
@@ -180,17 +181,35 @@ def main():
         # every clock and phase over the whole run, clk_div at twice the ring's half period
         halves = ",".join(f"{2 * half if name == 'clk_div' else half:.6g}" for name in NAMES)
         widths = bench.measure("pulse-widths", "--wave", waves + ",stop_divided.txt", "--vectors", "all",
-                               "--supply", bench.vdd, "--from", rises[0], "--to", tstop, "--half-periods", halves,
-                               "--held-at", ",".join(f"{instant:.6g}" for instant in held))
+                               "--supply", bench.vdd, "--from", rises[0], "--to", tstop, "--half-periods", halves)
+
+        # held alike before every later start and before en_clk falls, and the phases still after it
+        # clk_div is left out, because its level after a stop follows the number of cycles run.
+        before = ",".join(f"{instant:.6g}" for instant in held[:-1])
+        alike = bench.measure("pulse-widths", "--wave", waves, "--vectors", "all", "--supply", bench.vdd,
+                              "--from", rises[0], "--to", tstop, "--held-at", before)
+        ring_alike = bench.measure("pulse-widths", "--wave", "stop_phases.txt", "--vectors", "all",
+                                   "--supply", bench.vdd, "--from", rises[0], "--to", tstop,
+                                   "--held-at", ",".join(f"{instant:.6g}" for instant in held))
         worst = NAMES[int(widths["nominal_ratio_item"])]
+
+        # the clock outputs and the ring phases apart, for reading
+        outputs = bench.measure("pulse-widths", "--wave", "stop_clocks.txt,stop_divided.txt", "--vectors", "all",
+                                "--supply", bench.vdd, "--from", rises[0], "--to", tstop,
+                                "--half-periods", ",".join([f"{half:.6g}"] * len(CLOCKS) + [f"{2 * half:.6g}"]))
+        phases = bench.measure("pulse-widths", "--wave", "stop_phases.txt", "--vectors", "all", "--supply", bench.vdd,
+                               "--from", rises[0], "--to", tstop, "--half-periods", half)
         log(f"shortest pulse {widths['narrowest_pulse_s'] * 1e12:.1f} ps on {NAMES[int(widths['narrowest_item'])]}, "
             f"lowest against its nominal half period on {worst}")
 
         figure("min_clock_pulse_ratio", f"{widths['nominal_ratio']:.3f}")
+        figure("output_pulse_ratio", f"{outputs['nominal_ratio']:.3f}")
+        figure("phase_pulse_ratio", f"{phases['nominal_ratio']:.3f}")
         figure("shortest_pulse_ps", f"{widths['narrowest_pulse_s'] * 1e12:.1f}")
         figure("nominal_half_period_ps", f"{half * 1e12:.1f}")
         figure("runts", int(widths["runts"]))
-        figure("held_states", int(widths["held_states"]))
+        figure("held_states", int(alike["held_states"]))
+        figure("phase_held_states", int(ring_alike["held_states"]))
         figure("stops", len(falls))
         figure("cpu_s", f"{cpu_seconds():.0f}")
 
@@ -199,8 +218,8 @@ def main():
             failures.append(f"a pulse on {worst} is shorter than {MIN_RATIO:g} of its nominal half period")
         if widths["runts"]:
             failures.append("runt pulses on the clocks")
-        if widths["held_states"] != 1:
-            failures.append("the ring is held in different states after different stops")
+        if alike["held_states"] != 1 or ring_alike["held_states"] != 1:
+            failures.append("the ring is held in different states after different stops or after en_clk falls")
         for failure in failures:
             log(f"FAIL: {failure}")
         return 1 if failures else 0
