@@ -172,7 +172,7 @@ def main():
             state = format(int(stop["held_state_0"]), f"0{len(FAST)}b")
             reference = reference or state
             place = (f"{(highs[index] - centre) * 1e12:+.0f} ps from the edge" if arguments.sweep and index
-                     else f"{((fall - rises[0]) * ring) % 1:.3f} of a period")
+                     else f"{((fall - rise) * ring) % 1:.3f} of a period after its own force edge")
             log(f"stop {index}: force high {(fall - rise) * 1e12:.1f} ps ({place}), shortest ring-rate pulse "
                 f"{stop['narrowest_pulse_s'] * 1e12:.1f} ps on {FAST[int(stop['nominal_ratio_item'])]} "
                 f"({stop['nominal_ratio']:.3f}), held "
