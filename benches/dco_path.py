@@ -140,7 +140,7 @@ def path_deck(setup, title, plan):
              decks.wrap(["Xsd vdd_a 0 fire start"] + decks.bus("sd_code", 6) + ["en_clk start_delay"]),
              decks.wrap(["Xdac vdd_a 0 en_bias"] + decks.bus("dco_band", 3) + decks.bus("dco_code", 9)
                         + ["ib_dac iout dco_dac"]),
-             "Xring vdd_a 0 iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
+             "Xring vdd_a 0 en_clk iout start p7 p6 p5 p4 p3 p2 p1 p0 dco_ring",
              decks.wrap(["Xclk vdd_a 0 p7 p6 p5 p4 p3 p2 p1 p0 en_clk"]
                         + [f"ck_d{k}" for k in (3, 2, 1, 0)] + [f"ck_e{k}" for k in (3, 2, 1, 0)]
                         + ["ck_ret1 ck_ret0 clk_div clkbuf"]),
@@ -155,10 +155,6 @@ def path_deck(setup, title, plan):
     decks.clock_loads(deck)
     deck.add("Cload_fire_logic fire 0 2.5f $ one standard-cell input")
 
-    # The stop latch also has a released operating point, in SLEEP as with iout on, and which one ngspice
-    # finds depends on the deck. Every burst ends with the latch set, so clamp it set, as the lane deck does.
-    deck.add("", "* ring held for the operating point", ".ic v(xring.hold)={vdd} v(xring.ylatch)=0")
-
     deck.add(*plan.get("before", []))
     deck.control(plan["tstop"], plan["maxstep"], plan["writes"], extra=plan.get("extra", []),
                  first=plan.get("first", []), method=plan.get("method", decks.RING_METHOD))
@@ -171,10 +167,11 @@ EN_CLK_TIME = 1e-9
 ARM_TIME = 2e-9
 WAKE_TIME = 4e-9
 START_BAND, START_CODE = 7, 512
-DIODE_UNITS = 34
+DIODE_UNITS = 25
 RUNNING = (12e-9, 20e-9)
 FREQUENCY_EXPONENT = 0.75
 CANDIDATE_MARGIN = 1.2
+POSITION_STEP = 256
 MAX_CANDIDATES = 2
 CODE_SETTLE = 4e-9
 CODE_WINDOW = 7e-9
@@ -347,8 +344,8 @@ def survey_and_start_away(bench, other, tstop=RUNNING[1], restarts=()):
     """restarts holds (prefix, control lines, tstop) of further starts in the same deck.
 
     The DAC's input diode has DIODE_UNITS - band units, so the current of band b is the held current of band 7
-    times (DIODE_UNITS - 7) / (DIODE_UNITS - b). DC sweeps of every band agreed with this within 0.13% at tt, ss
-    and ff, and cost about 55 s of CPU a run, because every point needs gmin stepping.
+    times (DIODE_UNITS - 7) / (DIODE_UNITS - b). The bench uses this ratio rather than DC sweeps of every band,
+    which cost about 55 s of CPU a run, because every point needs gmin stepping.
     """
     plan = bench.plan([(0, START_BAND)], [(0, START_CODE)], tstop, start_writes("temp"), temp=other)
     for prefix, changes, end in restarts:
@@ -432,13 +429,20 @@ def dco_bench():
     log(f"band {START_BAND} code {START_CODE} runs at {calibration / 1e6:.3f} MHz at {other:g} C")
     best = candidate_bands(current, calibration)[0]
 
+    # The start holds code 512 and then the quarter code on the side where 500 MHz is expected, so that
+    # 500 MHz is placed between two measured codes. The two restarts end before that code step.
+    estimate = calibration * (current[best] / current[START_BAND]) ** FREQUENCY_EXPONENT
+    side_code = START_CODE - POSITION_STEP if estimate > TARGET_HZ else START_CODE + POSITION_STEP
+    side_window = (START_END + BAND_SETTLE, START_END + BAND_SETTLE + PHASE_WINDOW)
+
     # a start at the best band, then the same start 10 C away and 10 mV higher
-    plan = bench.plan([(0, best)], [(0, START_CODE)], START_END, start_writes("table"))
+    plan = bench.plan([(0, best)], [(0, START_CODE), (START_END, side_code)], side_window[1], start_writes("table"))
     bench.restart(plan, "away", [f"option temp={other:g}"])
     bench.restart(plan, "supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
     bench.run("dco_slopes", plan, f"RUDI DCO path, a start at band {best} code {START_CODE}, then the same start "
               f"10 C away and {SUPPLY_STEP * 1e3:g} mV higher")
     band0_figures(bench)
+    position_figures(bench, best, side_code, side_window)
     slope_figures(bench, best, other)
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
     figure("cpu_s", f"{cpu_seconds():.0f}")
@@ -453,6 +457,22 @@ def band0_figures(bench):
         f"to {BAND0_END * 1e9:.0f} ns after a start")
     figure("band0_code0_mhz", mhz(band0["frequency_hz_0"]) if oscillates else 0)
     figure("band0_oscillates", 1 if oscillates else 0)
+
+
+# code of 500 MHz in the best band, from code 512 and the quarter code beside it
+def position_figures(bench, best, side_code, side_window):
+    values = bench.measure("phase-frequency", "--clock", "table_clocks.txt", "--phases", 4, "--windows",
+                           f"{STEADY_AFTER:.6g}:{START_END:.6g},{side_window[0]:.6g}:{side_window[1]:.6g}",
+                           "--threshold", bench.vdd / 2)
+    middle, side = values["frequency_hz_0"], values["frequency_hz_1"]
+    log(f"band {best}: {middle / 1e6:.4f} MHz at code {START_CODE}, {side / 1e6:.4f} MHz at code {side_code}")
+    crossing = bench.measure("crossing", "--x", f"{START_CODE},{side_code}", "--y", f"{middle:.12g},{side:.12g}",
+                             "--level", f"{TARGET_HZ:.12g}", "--full-scale", 1023)
+    if not crossing["between"]:
+        log(f"500 MHz lies outside codes {START_CODE} to {side_code}, so its code is extrapolated")
+    figure("band_500mhz", best)
+    figure("code_500mhz", f"{crossing['crossing_x']:.1f}")
+    figure("fine_position_500mhz", f"{crossing['position']:.4f}")
 
 
 # supply, temperature and start latency on the same cycles of the starts at the best band
@@ -542,9 +562,6 @@ def sleep_top_deck(setup, codes, vdd):
     # Hold each latch resolved for the operating point and release it at the start of the run.
     for name in ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3"):
         deck.add(f".ic v(xrx.xslc.x{name}.outp)={vdd:g} v(xrx.xslc.x{name}.outn)=0")
-
-    # The last burst's stop leaves the ring's stop latch set, which the operating point may not find alone.
-    deck.add(f".ic v(xrx.xring.hold)={vdd:g} v(xrx.xring.ylatch)=0")
 
     # Each retimer master and its keeper form a latch while clkbuf holds the clocks high, and at ss the
     # operating point found them balanced near 0.9 V, drawing about 190 uA. The last burst leaves each
