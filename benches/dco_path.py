@@ -327,12 +327,16 @@ class PathBench(Workspace):
         return [f"alter vdd_a dc = {self.vdd + offset:.6g}"]
 
 
-def start_writes(prefix):
-    return [(f"{prefix}_clock.txt", ["v(ck_d0)"]),
-            (f"{prefix}_clocks.txt", [f"v(ck_d{k})" for k in range(4)]),
-            (f"{prefix}_wake.txt", ["v(detp,detn)"]),
-            (f"{prefix}_nodes.txt", ["v(fire)", "v(start)", "v(iout)", "v(p0)", "v(clk_div)"]),
-            (f"{prefix}_iout.txt", ["xdac:iout#branch"])]
+def start_writes(prefix, phases=False):
+    writes = [(f"{prefix}_clock.txt", ["v(ck_d0)"]),
+              (f"{prefix}_clocks.txt", [f"v(ck_d{k})" for k in range(4)]),
+              (f"{prefix}_wake.txt", ["v(detp,detn)"]),
+              (f"{prefix}_nodes.txt", ["v(fire)", "v(start)", "v(iout)", "v(p0)", "v(clk_div)"]),
+              (f"{prefix}_iout.txt", ["xdac:iout#branch"])]
+    # every slicer clock in the order of its place in the period, an eighth apart
+    if phases:
+        writes.append((f"{prefix}_phases.txt", [f"v(ck_{group}{k})" for k in range(4) for group in "de"]))
+    return writes
 
 
 def mhz(value):
@@ -436,13 +440,15 @@ def dco_bench():
     side_window = (START_END + BAND_SETTLE, START_END + BAND_SETTLE + PHASE_WINDOW)
 
     # a start at the best band, then the same start 10 C away and 10 mV higher
-    plan = bench.plan([(0, best)], [(0, START_CODE), (START_END, side_code)], side_window[1], start_writes("table"))
+    plan = bench.plan([(0, best)], [(0, START_CODE), (START_END, side_code)], side_window[1],
+                      start_writes("table", phases=True))
     bench.restart(plan, "away", [f"option temp={other:g}"])
     bench.restart(plan, "supply", [f"option temp={bench.temp:g}"] + bench.alter_supply(SUPPLY_STEP))
     bench.run("dco_slopes", plan, f"RUDI DCO path, a start at band {best} code {START_CODE}, then the same start "
               f"10 C away and {SUPPLY_STEP * 1e3:g} mV higher")
     band0_figures(bench)
     position_figures(bench, best, side_code, side_window)
+    phase_figures(bench, best, side_code, side_window)
     slope_figures(bench, best, other)
     log(f"ngspice CPU time {cpu_seconds():.0f} s in all")
     figure("cpu_s", f"{cpu_seconds():.0f}")
@@ -473,6 +479,20 @@ def position_figures(bench, best, side_code, side_window):
     figure("band_500mhz", best)
     figure("code_500mhz", f"{crossing['crossing_x']:.1f}")
     figure("fine_position_500mhz", f"{crossing['position']:.4f}")
+
+
+# slicer clocks against their places an eighth of a period apart, at both codes of the best band
+def phase_figures(bench, best, side_code, side_window):
+    windows = [(START_CODE, STEADY_AFTER, START_END), (side_code, *side_window)]
+    spacing = bench.measure("phase-spacing", "--clock", "table_phases.txt", "--windows",
+                            ",".join(f"{begin:.6g}:{end:.6g}" for _, begin, end in windows),
+                            "--threshold", bench.vdd / 2)
+    names = [f"ck_{group}{k}" for k in range(4) for group in "de"]
+    for index, (code, _, _) in enumerate(windows):
+        log(f"band {best} code {code}: {names[int(spacing[f'worst_phase_{index}'])]} is "
+            f"{spacing[f'error_ps_{index}']:+.1f} ps from its place after ck_d0, worst of "
+            f"{spacing[f'cycles_{index}']:.0f} cycles")
+    figure("phase_spacing_error_ps", f"{spacing['error_ps_magnitude']:.1f}")
 
 
 # supply, temperature and start latency on the same cycles of the starts at the best band

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <sstream>
 
 namespace rudi {
@@ -302,6 +303,46 @@ EdgeLine fit_edge_line(const std::vector<double>& edges)
     for (size_t i = 0; i < edges.size(); ++i)
         line.residual = std::max(line.residual, std::fabs(edges[i] - line.first - line.spacing * i));
     return line;
+}
+
+PhaseSpacing phase_spacing(const std::vector<std::vector<double>>& phases, double from, double to)
+{
+    if (phases.size() < 2)
+        throw InputError("phase spacing needs at least 2 phases, found " + std::to_string(phases.size()));
+    PhaseSpacing spacing;
+    spacing.period = 1.0 / fit_phase_frequency(phases, from, to).frequency;
+    double count = static_cast<double>(phases.size());
+    spacing.mean_error.assign(phases.size(), 0.0);
+
+    // Take each later phase's edge nearest its place, so a swapped or missing phase shows as a large offset
+    for (double first : phases[0]) {
+        double last_place = first + (count - 1.0) / count * spacing.period;
+        if (first < from || last_place + 0.5 * spacing.period / count > to)
+            continue;
+        for (size_t k = 1; k < phases.size(); ++k) {
+            double place = first + static_cast<double>(k) / count * spacing.period;
+            double nearest = std::numeric_limits<double>::infinity();
+            for (double edge : phases[k])
+                if (std::fabs(edge - place) < std::fabs(nearest - place))
+                    nearest = edge;
+            double error = nearest - place;
+            if (!(std::fabs(error) < 0.5 * spacing.period))
+                throw MeasureError("phase " + std::to_string(k) + " has no rising edge within half a period of " +
+                                   text(place) + " s");
+            spacing.mean_error[k] += error;
+            if (std::fabs(error) > std::fabs(spacing.worst_error)) {
+                spacing.worst_error = error;
+                spacing.worst_phase = static_cast<int>(k);
+            }
+        }
+        ++spacing.cycles;
+    }
+    if (spacing.cycles == 0)
+        throw MeasureError("no cycle of phase 0 with every later phase lies between " + text(from) + " and " +
+                           text(to) + " s");
+    for (double& error : spacing.mean_error)
+        error /= spacing.cycles;
+    return spacing;
 }
 
 }  // namespace rudi

@@ -84,4 +84,16 @@ struct EdgeLine {
 
 EdgeLine fit_edge_line(const std::vector<double>& edges);
 
+// Offsets of phases from k/count of a common period after phase 0, on every phase-0 edge of a window
+// that has all the later phases' edges within the window
+struct PhaseSpacing {
+    double period = 0.0;
+    int cycles = 0;
+    std::vector<double> mean_error;  // one a phase, phase 0 first and zero
+    double worst_error = 0.0;        // signed, largest magnitude over every phase and cycle
+    int worst_phase = 0;
+};
+
+PhaseSpacing phase_spacing(const std::vector<std::vector<double>>& phases, double from, double to);
+
 }  // namespace rudi

@@ -55,6 +55,7 @@ const char* usage_text =
     " [--allow-stopped]\n"
     "  rudi_measure phase-frequency --clock CKS.txt --windows T0:T1[,T2:T3..] --phases N [--threshold V]"
     " [--allow-stopped]\n"
+    "  rudi_measure phase-spacing --clock CKS.txt --windows T0:T1[,T2:T3..] [--threshold V]\n"
     "  rudi_measure cycles --clock CK.txt --after T --cycles N --settled T0:T1 [--vector 0] [--threshold V]\n"
     "  rudi_measure ppm --clock CK.txt --after T --reference REF.txt --reference-after T --cycles N"
     " [--vector 0] [--threshold V]\n"
@@ -674,6 +675,40 @@ Figures run_phase_frequency(const Options& options)
                           [&](double begin, double end) { return rudi::fit_phase_frequency(phases, begin, end); });
 }
 
+Figures run_phase_spacing(const Options& options)
+{
+    rudi::Waveform clocks = rudi::read_wrdata(options.text("clock"));
+    double threshold = options.number("threshold", 0.5 * clocks.max_value());
+    std::vector<std::vector<double>> phases;
+    for (size_t k = 0; k < clocks.vectors.size(); ++k)
+        phases.push_back(rudi::rising_edges(clocks, static_cast<int>(k), threshold));
+
+    Figures figures;
+    double worst = 0.0;
+    size_t worst_window = 0;
+    auto list = windows("windows", options.text("windows"));
+    for (size_t i = 0; i < list.size(); ++i) {
+        rudi::PhaseSpacing spacing = rudi::phase_spacing(phases, list[i].first, list[i].second);
+        std::string index = std::to_string(i);
+        std::cerr << "phase-spacing: window " << index << ", " << spacing.cycles << " cycles of "
+                  << spacing.period << " s, mean offsets (ps)";
+        for (double error : spacing.mean_error)
+            std::cerr << ' ' << error * 1e12;
+        std::cerr << '\n';
+        figures.emplace_back("period_s_" + index, real_text(spacing.period));
+        figures.emplace_back("cycles_" + index, integer_text(spacing.cycles));
+        figures.emplace_back("error_ps_" + index, real_text(spacing.worst_error * 1e12));
+        figures.emplace_back("worst_phase_" + index, integer_text(spacing.worst_phase));
+        if (i == 0 || std::fabs(spacing.worst_error) > worst) {
+            worst = std::fabs(spacing.worst_error);
+            worst_window = i;
+        }
+    }
+    figures.emplace_back("error_ps_magnitude", real_text(worst * 1e12));
+    figures.emplace_back("worst_window", integer_text(static_cast<long>(worst_window)));
+    return figures;
+}
+
 Figures run_cycles(const Options& options)
 {
     rudi::Waveform clock;
@@ -1068,6 +1103,8 @@ int main(int argc, char** argv)
         } else if (command == "phase-frequency") {
             figures = run_phase_frequency(
                 Options(argc, argv, {"clock", "windows", "phases", "threshold"}, {"allow-stopped"}));
+        } else if (command == "phase-spacing") {
+            figures = run_phase_spacing(Options(argc, argv, {"clock", "windows", "threshold"}, {}));
         } else if (command == "cycles") {
             figures = run_cycles(
                 Options(argc, argv, {"clock", "after", "cycles", "settled", "vector", "threshold"}, {}));

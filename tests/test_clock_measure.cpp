@@ -2,6 +2,7 @@
 #include "check.h"
 #include "clock_measure.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -47,6 +48,39 @@ Waveform sine_clock(double frequency, double delay, double end, double step)
         wave.time.push_back(t);
         double v = t < delay ? 0.0 : 0.9 - 0.9 * std::cos(2.0 * pi * frequency * (t - delay));
         wave.vectors[0].push_back(v);
+    }
+    return wave;
+}
+
+// Eight phases a period apart from 1 ns, phase k placed k/8 of a period after phase 0 plus its offset
+std::vector<std::vector<double>> eight_phases(double period, int cycles, const std::vector<double>& offsets)
+{
+    std::vector<std::vector<double>> phases(8);
+    for (int k = 0; k < 8; ++k)
+        for (int n = 0; n < cycles; ++n)
+            phases[k].push_back(1e-9 + (n + k / 8.0) * period + offsets[k]);
+    return phases;
+}
+
+// Trapezoid clocks rising through 0.9 V at the given edges, 20 ps ramps, high for half a period, 2 ps samples
+Waveform ramp_clocks(const std::vector<std::vector<double>>& phases, double period, double end)
+{
+    const double ramp = 20e-12;
+    Waveform wave;
+    wave.source = "ramp clocks";
+    wave.vectors.resize(phases.size());
+    for (int i = 0; i * 2e-12 <= end; ++i)
+        wave.time.push_back(i * 2e-12);
+    for (size_t k = 0; k < phases.size(); ++k) {
+        for (double t : wave.time) {
+            double level = 0.0;
+            for (double edge : phases[k]) {
+                double rise = (t - edge) / ramp + 0.5;
+                double fall = (edge + 0.5 * period - t) / ramp + 0.5;
+                level = std::max(level, std::min({rise, fall, 1.0}));
+            }
+            wave.vectors[k].push_back(1.8 * level);
+        }
     }
     return wave;
 }
@@ -306,6 +340,56 @@ void edge_line_with_outlier()
     check_throws<MeasureError>([] { rudi::fit_edge_line({1e-9, 2e-9}); }, "at least 3", "two edges");
 }
 
+void phase_spacing_known_offsets()
+{
+    // 500 MHz, phase 1 3 ps late and phase 2 7 ps early, then the larger offset on the other phase
+    for (bool swapped : {false, true}) {
+        std::vector<double> offsets(8, 0.0);
+        offsets[1] = swapped ? -7e-12 : 3e-12;
+        offsets[2] = swapped ? 3e-12 : -7e-12;
+        rudi::PhaseSpacing spacing = rudi::phase_spacing(eight_phases(2e-9, 12, offsets), 2e-9, 22e-9);
+        check_near(spacing.period, 2e-9, 1e-15, "period");
+        check_near(spacing.worst_error, -7e-12, 1e-15, "worst error");
+        check(spacing.worst_phase == (swapped ? 1 : 2), "worst phase " + std::to_string(spacing.worst_phase));
+        check_near(spacing.mean_error[1], offsets[1], 1e-15, "mean error of phase 1");
+        check_near(spacing.mean_error[2], offsets[2], 1e-15, "mean error of phase 2");
+        check_near(spacing.mean_error[5], 0.0, 1e-15, "mean error of phase 5");
+        check(spacing.cycles == 9, "cycles " + std::to_string(spacing.cycles));
+    }
+}
+
+void phase_spacing_catches_wrong_order()
+{
+    // Phases a sixteenth of a period apart, as from a ring of twice the stages
+    std::vector<double> offsets(8, 0.0);
+    for (int k = 0; k < 8; ++k)
+        offsets[k] = -k * 2e-9 / 16.0;
+    rudi::PhaseSpacing half = rudi::phase_spacing(eight_phases(2e-9, 12, offsets), 2e-9, 22e-9);
+    check_near(half.worst_error, -7.0 * 2e-9 / 16.0, 1e-15, "worst error of half spacing");
+    check(half.worst_phase == 7, "worst phase of half spacing " + std::to_string(half.worst_phase));
+
+    // Phases 3 and 4 swapped
+    std::vector<std::vector<double>> phases = eight_phases(2e-9, 12, std::vector<double>(8, 0.0));
+    std::swap(phases[3], phases[4]);
+    rudi::PhaseSpacing swapped = rudi::phase_spacing(phases, 2e-9, 22e-9);
+    check_near(std::fabs(swapped.worst_error), 250e-12, 1e-15, "worst error of swapped phases");
+    check_near(swapped.mean_error[3], 250e-12, 1e-15, "phase 3 of swapped phases");
+    check_near(swapped.mean_error[4], -250e-12, 1e-15, "phase 4 of swapped phases");
+}
+
+void phase_spacing_missing_phase()
+{
+    std::vector<std::vector<double>> phases = eight_phases(2e-9, 12, std::vector<double>(8, 0.0));
+    phases[6].clear();
+    check_throws<MeasureError>([&] { rudi::phase_spacing(phases, 2e-9, 22e-9); }, "phase 6 has no rising edge",
+                               "missing phase");
+    phases.resize(1);
+    check_throws<InputError>([&] { rudi::phase_spacing(phases, 2e-9, 22e-9); }, "at least 2 phases", "one phase");
+    phases = eight_phases(2e-9, 12, std::vector<double>(8, 0.0));
+    check_throws<MeasureError>([&] { rudi::phase_spacing(phases, 2e-9, 3.5e-9); }, "only", "short window");
+    check_throws<MeasureError>([&] { rudi::phase_spacing(phases, 30e-9, 40e-9); }, "only 0 periods", "no edges");
+}
+
 // Tool cases
 
 void tool_frequency_and_cycles()
@@ -399,6 +483,39 @@ void tool_phase_frequency()
                      "clock_garbled.txt:3:");
 }
 
+void tool_phase_spacing()
+{
+    // Eight clocks at 500 MHz, phase 2 6 ps late before 20 ns and phase 5 9 ps early after it
+    std::vector<std::vector<double>> phases = eight_phases(2e-9, 19, std::vector<double>(8, 0.0));
+    for (int k : {2, 5})
+        for (double& edge : phases[k])
+            if (k == 2 ? edge < 20e-9 : edge > 20e-9)
+                edge += k == 2 ? 6e-12 : -9e-12;
+    write_wave(work_dir + "eight_clocks.txt", ramp_clocks(phases, 2e-9, 40e-9));
+    std::string common = "phase-spacing --clock " + work_dir + "eight_clocks.txt --windows ";
+    for (bool later_first : {false, true}) {
+        ToolRun run = tool.run(common + (later_first ? "24e-9:36e-9,4e-9:16e-9" : "4e-9:16e-9,24e-9:36e-9"));
+        check(run.status == 0, "exit " + std::to_string(run.status) + ": " + run.err);
+        std::string early = later_first ? "1" : "0";
+        std::string late = later_first ? "0" : "1";
+        check_near(figure(run, "error_ps_" + early), 6.0, 0.05, "error_ps of the early window");
+        check_near(figure(run, "worst_phase_" + early), 2.0, 0.0, "worst phase of the early window");
+        check_near(figure(run, "error_ps_" + late), -9.0, 0.05, "error_ps of the late window");
+        check_near(figure(run, "worst_phase_" + late), 5.0, 0.0, "worst phase of the late window");
+        check_near(figure(run, "period_s_0"), 2e-9, 1e-15, "period_s_0");
+        check_near(figure(run, "error_ps_magnitude"), 9.0, 0.05, "error_ps_magnitude");
+        check_near(figure(run, "worst_window"), later_first ? 0.0 : 1.0, 0.0, "worst_window");
+    }
+
+    // Missing, garbled and single-vector files, and a window past the last edge
+    tool.check_fails("phase-spacing --clock " + cases_dir + "no_such_clock.txt --windows 0:1", 2, "no_such_clock.txt");
+    tool.check_fails("phase-spacing --clock " + cases_dir + "clock_garbled.txt --windows 0:1", 2,
+                     "clock_garbled.txt:3:");
+    tool.check_fails("phase-spacing --clock " + cases_dir + "clock_small.txt --windows 0:1", 2, "at least 2 phases");
+    tool.check_fails(common + "41e-9:50e-9", 3, "only 0 periods");
+    tool.check_fails("phase-spacing --clock " + work_dir + "eight_clocks.txt", 2, "--windows");
+}
+
 void tool_ppm_same_cycles()
 {
     // Two starts 10 mV apart: 500 MHz and 500.1 MHz, the second starting 2 ps later
@@ -487,11 +604,15 @@ int main()
         {"slope_both_orders", slope_both_orders},
         {"crossing_both_orders", crossing_both_orders},
         {"edge_line_with_outlier", edge_line_with_outlier},
+        {"phase_spacing_known_offsets", phase_spacing_known_offsets},
+        {"phase_spacing_catches_wrong_order", phase_spacing_catches_wrong_order},
+        {"phase_spacing_missing_phase", phase_spacing_missing_phase},
         {"tool_frequency_and_cycles", tool_frequency_and_cycles},
         {"tool_stopped_clock", tool_stopped_clock},
         {"tool_slope_and_latency", tool_slope_and_latency},
         {"tool_edgefit_four_clocks", tool_edgefit_four_clocks},
         {"tool_phase_frequency", tool_phase_frequency},
+        {"tool_phase_spacing", tool_phase_spacing},
         {"tool_ppm_same_cycles", tool_ppm_same_cycles},
         {"tool_settle_until", tool_settle_until},
         {"tool_bad_inputs", tool_bad_inputs},
