@@ -9,7 +9,7 @@
 | `start-latency`, `arrival`, `model-error`, `eye-shift`, `ring-cycles` | Start path, wake edge arrival, model against lane, and the characterisation's `ctle_delay` and `start_cycle` records | `model/start_path.cpp`, `model/lane_compare.cpp` |
 | `start-model` | The model's start latency from a parameter file, against the transistors with `--transistors` | `model/start_model.cpp` |
 | `offset`, `trim`, `thresholds`, `stats` | Slicer offset, trim and memory from the slicer's decisions, mismatch statistics | `model/offset_measure.cpp` |
-| `frequency`, `phase-frequency`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average`, `slope` | Clocks, settling and supply power on the DCO path | `model/clock_measure.cpp` |
+| `frequency`, `phase-frequency`, `phase-spacing`, `cycles`, `ppm`, `latency`, `edgefit`, `settle`, `average`, `slope` | Clocks, settling and supply power on the DCO path | `model/clock_measure.cpp` |
 | `pulse-widths` | Clock pulses and runts after a stop | `model/pulse_width.cpp` |
 
 `rudi_measure --help` prints the usage of every subcommand with its options. `make` builds the tool into `build/bin/rudi_measure`, and `make test` runs its g++ tests from the project root. Each case prints one line as it runs, and the last line is `N passed, M failed`. A case named in `tests/known_misses.txt` that fails is printed as a listed miss and does not fail the run.
@@ -86,7 +86,7 @@ For a set of decisions, L is the lowest input that gave a 1 and H the highest in
 
 ## Clocks and settling
 
-`frequency` fits a line through the edge times of each window and prints `frequency_hz_K`, `edges_K` and `drift_ppm_K`. `phase-frequency` fits one period to N phases together, each with its own offset, so a fixed skew does not bias the period. `cycles` gives the first N periods over the settled one, `ppm` the error of N cycles against a reference, and `latency` the first clock edge after an input crossing. `settle` gives the time to the last crossing out of ±B ppm around the reference's mean, with `settled` 0 when the last sample is still outside, so the time is then a lower bound. `average` integrates by the trapezoid rule, and `slope` gives the slope and the same in ppm of Y1. A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
+`frequency` fits a line through the edge times of each window and prints `frequency_hz_K`, `edges_K` and `drift_ppm_K`. `phase-frequency` fits one period to N phases together, each with its own offset, so a fixed skew does not bias the period. `phase-spacing` takes the vectors of a file as phases placed k/N of a period after the first, in file order, and gives for each window the offset of largest magnitude over every cycle and phase (`error_ps_K`, positive when late), the phase that has it and the fitted period. Each place is matched to the nearest edge of its phase, so a swapped or missing phase shows as an offset of at least an Nth of a period or fails. `error_ps_magnitude` is the largest over the windows. `cycles` gives the first N periods over the settled one, `ppm` the error of N cycles against a reference, and `latency` the first clock edge after an input crossing. `settle` gives the time to the last crossing out of ±B ppm around the reference's mean, with `settled` 0 when the last sample is still outside, so the time is then a lower bound. `average` integrates by the trapezoid rule, and `slope` gives the slope and the same in ppm of Y1. A figure judged against a lone maximum is taken from a `_magnitude` result, because a signed error would meet the maximum by its sign alone.
 
 `pulse-widths` treats every listed vector as a clock that switches at 70% and 30% of the supply, timed at 50%, and counts an excursion that turns back between the levels as a runt. It prints the narrowest and median pulses, `narrowest_ratio` against the clock's own median, `runts` and `final_levels`.
 
