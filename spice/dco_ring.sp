@@ -73,18 +73,19 @@ XMPS2b sb2 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMPT2b tb2 vdd iout iout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load dummy, matches stage 0
 
 * cross stage 3 back to stage 0
-* Stage 3 is 1.5 times as wide as stage 0 because its outputs run the row's whole length back to stage 0,
+* Stage 3 is 1.45 times as wide as stage 0 because its outputs run the row's whole length back to stage 0,
 * and stage 2 is 1.1 times as wide to drive it. At equal sizes the schematic put p3 and p7 71 ps early at ff.
-XMPG3a sa3 vss iout iout sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the input device, 1.5x for the return to stage 0
-XMPI3a b0 a3 sa3 iout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rise delay, 1.5x to drive the 60 um return to stage 0
-XMNI3a b0 a3 ta3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, 1.5x to drive the 60 um return to stage 0
-XMNG3a ta3 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the input device, 1.5x for the return to stage 0
+* The fixed wire is a larger share of the load at ff, so 1.5 left ss 14 ps late at p3 and 1.4 left ff 13 ps early.
+XMPG3a sa3 vss iout iout sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ twice the input device, 1.45x for the return to stage 0
+XMPI3a b0 a3 sa3 iout sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ rise delay, 1.45x to drive the 60 um return to stage 0
+XMNI3a b0 a3 ta3 vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ lvt, 1.45x to drive the 60 um return to stage 0
+XMNG3a ta3 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ twice the input device, 1.45x for the return to stage 0
 XMNF3a b0 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ load dummy, matches stage 0
 XMPF3a b0 vdd iout iout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load dummy, matches stage 0
-XMPG3b sb3 vss iout iout sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the input device, 1.5x for the return to stage 0
-XMPI3b a0 b3 sb3 iout sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rise delay, 1.5x to drive the 60 um return to stage 0
-XMNI3b a0 b3 tb3 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, 1.5x to drive the 60 um return to stage 0
-XMNG3b tb3 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the input device, 1.5x for the return to stage 0
+XMPG3b sb3 vss iout iout sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ twice the input device, 1.45x for the return to stage 0
+XMPI3b a0 b3 sb3 iout sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ rise delay, 1.45x to drive the 60 um return to stage 0
+XMNI3b a0 b3 tb3 vss sky130_fd_pr__nfet_01v8_lvt w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ lvt, 1.45x to drive the 60 um return to stage 0
+XMNG3b tb3 vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ twice the input device, 1.45x for the return to stage 0
 XMNF3b a0 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ load dummy, matches stage 0
 XMPF3b a0 vdd iout iout sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load dummy, matches stage 0
 XMPK3a a0 b0 iout iout sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper as in stage 0, so every stage node has the same keeper load
