@@ -265,8 +265,8 @@ Review of the wake, logic and model landing
 -------------------------------------------
 
 The landing that brought the wake from SLEEP, the logic and the link model was
-read again with its CI run. W1 to W5, G1 to G5 and P2 to P4 belong to the
-repairs of the ring, the bias and the logic, which come later.
+read again with its CI run. W1 to W5, G1 to G5 and P2 to P4 are covered in
+the next section.
 
 .. list-table::
    :header-rows: 1
@@ -348,3 +348,116 @@ repairs of the ring, the bias and the logic, which come later.
        characterisation, and link_model serves ``make params`` only.
      - The locked rows ``jtol_1mhz`` and ``burst_energy_ratio`` read
        ``lane_long``.
+
+Repairs of the ring, the bias and the logic
+-------------------------------------------
+
+The findings W1 to W5, G1 to G5 and P2 to P4 of the same review were repaired
+block by block. Every run named here is on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - major
+     - The ring's stage nodes and level-shifter nets had no wire load, and
+       with 3 fF on each stage node 500 MHz sat on the last code at ss.
+     - Every ring net carries its wire from a floorplan of four stages in a
+       row, a0 and b0 returning over the row's length (60 µm, 9 fF). The DAC's
+       input diode has 10 fixed units instead of 19, and stages 2 and 3 are
+       wider so that the phases keep their spacing against the long return.
+     - dco (``band_500mhz``, ``fine_position_500mhz``,
+       ``phase_spacing_error_ps``) at tt, ss and ff, and the crossings
+       (RING_RESULTS).
+   * - W2
+     - major
+     - After a 100 ns ramp from 0 V the bias core took 6 to 20 µs to settle,
+       because its start released at nanoamps.
+     - XMst2, half of XM1 on core_n, ends the start pulse only at 20 to 40% of
+       the core current. The sequencer holds the first wake for 16384
+       reference cycles (P3).
+     - power_up at tt, ss and ff (row ``power_up``): 0.30, 0.42 and 0.24 µs
+       after a 100 ns ramp, 0 after 10 µs and 100 µs ramps, tree e1e3413.
+   * - W3
+     - major
+     - The stop window opened about 540 ps after raw b1 at ss, so a stop cut
+       stage 0 and left pulses of 364 to 386 ps.
+     - The window is open while p7 and p4 are high, and start's fall reaches
+       it only through two flops (P4). The set path lands 146 ps (ss) to
+       500 ps (ff) before stage 0's next transition.
+     - ring_stop at tt, ss and ff (row ``min_clock_pulse_ratio``), 16 stops in
+       one run (STOP_RESULTS).
+   * - W4
+     - minor
+     - The stop latch had a released operating point in SLEEP, and decks
+       clamped it with ``.ic``.
+     - The latch is preset while en (from en_clk) is low, and every ``.ic`` on
+       the latch is gone from the decks.
+     - sleep at tt from an operating point with every enable low, tree
+       0a76582: no p0 or clk_div edge before start, warmup 16.1 ns, wake errors
+       0.0 ps and 0.0 ppm.
+   * - W5
+     - minor
+     - The DCO path decks drove wakedet from 500 Ω with 22.5 fF, and the CTLE
+       decks had a resistor or an NMOS diode on ib_dac.
+     - wakedet is driven from the CTLE's 700 Ω into the slicer bank's 18 fF of
+       wire and 70 fF of inputs, and ib_dac sees the DAC's own PMOS diode.
+     - dco at tt on tree d5918ab: the start latency rose from 4.2186 to
+       4.2368 ns and start_slope was 0.004 ps/°C.
+   * - G1
+     - major
+     - A wake during a band-changing refresh left the search's trial code.
+     - The refresh writes back the band and code it started from.
+     - ``refresh_wake_tb`` in logic_bench, a wake after each of 13 codes of a
+       refresh from band 8 to band 9, then two bursts that lock. Before the fix
+       22 of 233 checks failed.
+   * - G2
+     - minor
+     - start_cal summed one word fewer than START_CAL.
+     - The sums start one word later.
+     - ``start_words_tb`` at settings 1, 2 and 4 (8 of 15 checks failed
+       before the fix).
+   * - G3
+     - minor
+     - REFRESH_PERIOD 0 still refreshed after 0.54 s.
+     - A refresh needs a non-zero period.
+     - ``refresh_period_tb`` on a 16-bit count.
+   * - G4
+     - minor
+     - A new DCO code was loaded with the stale CDR fraction.
+     - Every change of band or code clears the fraction.
+     - ``fraction_tb`` (a host write, FREQ and a refresh; 6 of 49 checks
+       failed before the fix).
+   * - G5
+     - minor
+     - train written in RUN did not restart START from 64.
+     - The restart stays owed until the next entry to ARMED.
+     - ``train_run_tb`` (2 of 30 checks failed before the fix).
+   * - P2
+     - major
+     - The lane deck starts with the bias on and en_clk low, where the stop
+       latch had a released operating point.
+     - As W4, the ring's en pin presets the latch.
+     - lane_long and lane_short fail if fire, p0 or clk_div moves before the
+       wake edge, with no ``.ic`` on the latch.
+   * - P3
+     - major
+     - A reset released halfway up a 100 µs ramp was not covered.
+     - power_up includes the 100 µs ramp, and the power-on count is 16384
+       reference cycles.
+     - power_up, and ``power_on_tb`` in logic_bench (a wake written 15 cycles
+       after reset is taken at cycle 16388).
+   * - P4
+     - minor
+     - start's fall reached the window asynchronously.
+     - start's fall passes a flop clocked from p1 and a flop clocked from p5,
+       which changes a quarter period before the window opens.
+     - ``make ring_stop_sweep`` at ss, tree 724e506: 41 stops in 1 ps steps
+       across the first flop's clock edge, every one held alike with no runt.
+

@@ -53,6 +53,9 @@ module rudi_seq #(
 );
 
   localparam logic [15:0] STOP_LIMIT = 16'd64;
+  // Keep en_clk two reference cycles after arm falls. A stop passes start's fall through the ring's two
+  // start flops and can end about 9.3 ns after arm at ss and the longest start delay.
+  localparam logic [15:0] RING_STOP_CYCLES = 16'd2;
   localparam logic [15:0] CAL_LIMIT  = 16'd16384;
 
   typedef enum logic [3:0] {
@@ -104,6 +107,7 @@ module rudi_seq #(
       OFFSET:                                     timer_limit = CAL_LIMIT - 16'd1;
       OFFSET_RELEASE, STOP_CHECK, STOP_FREEZE,
       STOP_RELEASE:                               timer_limit = STOP_LIMIT - 16'd1;
+      RING_STOP:                                  timer_limit = RING_STOP_CYCLES - 16'd1;
       default:                                    timer_limit = '0;
     endcase
   end
@@ -241,7 +245,10 @@ module rudi_seq #(
         end
       end
 
-      RING_STOP: next = CLOCK_STOP;
+      RING_STOP: begin
+        if (expired)
+          next = CLOCK_STOP;
+      end
 
       CLOCK_STOP: begin
         if (return_to_warmup && wake)

@@ -11,37 +11,27 @@ Every block also has vdd and vss (1.71 to 1.89 V).
 | Block | Inputs | Outputs |
 |---|---|---|
 | bias | en (high sources ib_ctle and ib_det) | ib_ctle, ib_det (50 µA sources, off in SLEEP), ib_dac (sink, 7.3 µA at tt, on in SLEEP) |
-| dco_dac | en (output cells), band3 to band0 (input diode of 34 − band units), code9 to code0 (fine code), ib (from ib_dac) | iout (ring current) |
-| dco_ring | iout, start (high runs, low holds after a whole cycle) | p0 to p7 (p(k+4) is the complement of pk) |
+| dco_dac | en (output cells), band3 to band0 (input diode of 25 − band units), code9 to code0 (fine code), ib (from ib_dac) | iout (ring current) |
+| dco_ring | en (from en_clk, low presets the stop latch), iout, start (high runs at once, a fall holds the ring after two flops and a window) | p0 to p7 (p(k+4) is the complement of pk) |
 | clkbuf | p0 to p7, en (low holds every clock high and clk_div low) | ck_d0 to ck_d3, ck_e0 to ck_e3 (slicers), ck_ret0, ck_ret1 (retimers), clk_div (p0 / 2) |
 | wakedet | inp, inn (CTLE outputs, common mode 1.3 to 1.6 V), arm (low clears fire), force (raises fire without data), ib (50 µA) | fire (latched detection) |
 | start_delay | in (fire), code6 to code0 (delay code), en (low holds out low) | out (start of dco_ring) |
 
 ## Results
 
-The sign-off figures come from the CI run of commit 13b039a, on the decks described under Benches.
+The sign-off figures of the sleep, dco, ring_stop and power_up benches are in the README's results table with their CI run. The figures below come from `signoff sim signoff/rudi.toml dco --corner C` and, for the crossed corners, `python3 benches/crossed_corners.py dco --crossing X`, on tree 1a0e26d.
 
-| Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| Warm-up from SLEEP, DAC current within 75 ppm (at most 24 ns) | 15.7 ns | 19.8 ns | 13.2 ns | sleep |
-| Ring frequency over 20 cycles from SLEEP against settled (at most 75 ppm) | 0.0 ppm | 0.1 ppm | 0.0 ppm | sleep |
-| Start latency from SLEEP against settled (at most 5 ps) | 0.00 ps | 0.01 ps | 0.00 ps | sleep |
-| Receiver power in SLEEP, codes held (at most 0.5 mW at tt) | 0.049 mW | | | sleep |
-| DCO supply sensitivity, settled after 10 mV (at most 50 ppm/mV) | 2.96 | 9.48 | 6.96 | dco |
-| Start path temperature slope (at most 2 ps/°C) | 0.02 | 1.65 | 1.25 | dco |
-| Band 0, code 0 (must oscillate) | 344.9 MHz | 316.5 MHz | 401.5 MHz | dco |
+| Figure | tt | ss | ff | ss_low_rc | ff_hot_low |
+|---|---|---|---|---|---|
+| Band and code holding 500 MHz | 7, 589 | 10, 490.1 | 4, 484.7 | 5, 416.2 | 3, 446.9 |
+| `fine_position_500mhz` (0.25 to 0.75) | 0.576 | 0.479 | 0.474 | 0.407 | 0.437 |
+| `phase_spacing_error_ps` (at most 10) | 2.4 | 8.5 | 8.1 | 8.6 | 5.4 |
+| `supply_ppm_per_mv` (at most 50) | 12.83 | 21.72 | 17.09 | 28.06 | 29.63 |
+| `temp_ppm_per_c` | +268.78 | −11.86 | +381.16 | +83.79 | +437.27 |
+| `start_latency_ns` | 4.1984 | 5.0916 | 3.5783 | 5.0631 | 3.9411 |
+| `start_slope_ps_per_c` (at most 2) | 0.505 | 1.943 | 0.324 | 1.769 | 0.77 |
 
-The figures below are not sign-off rows. They come from `signoff sim signoff/rudi.toml dco --corner C` and `... sleep --corner C` on the blocks of commit d8c3627, on Gear decks at a 20 ps largest step, before every DCO path deck moved to trapezoidal integration.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Bands holding 500 MHz | 9, 8 | 12, 13 | 3, 2 |
-| First band, code 0 and 1023 | 440.62, 568.12 MHz | 435.52, 551.81 MHz | 431.73, 561.85 MHz |
-| Step into codes 256, 768 and 512, 8 ns after the step | −2219, −2215, −2273 ppm | −3072, −3573, −3380 ppm | −1546, −1909, −1584 ppm |
-| Temperature coefficient, best band, code 512 | +167.19 ppm/°C | +14.89 ppm/°C | +342.65 ppm/°C |
-| Start latency, best band, code 512 | 4.2404 ns | 5.1651 ns | 3.6958 ns |
-| Start latency from SLEEP | 4.3305 ns | 5.3720 ns | 3.5457 ns |
-| Receiver power in SLEEP | 48.6 µW | 45.2 µW | 59.3 µW |
+On tree de06539, before stages 2 and 3 were widened, ss_cold and ff_high_rc held 500 MHz in band 10 at 0.552 and band 9 at 0.585, and the sleep bench at tt and the four crossings gave warm-ups of 14.1 to 20.9 ns, wake errors of at most 0.02 ps and 0.2 ppm, and 44 to 125 µW in SLEEP (125 µW at ff_hot_low).
 
 The start path blocks were characterised by block testbenches that are not part of the repository. No mismatch run was made for either block.
 
@@ -78,7 +68,7 @@ The mix makes ib_dac fall by about 800 ppm/°C at tt (−790 ppm/°C from 15 °C
 
 ## Current DAC
 
-ib_dac is drawn from a diode of 34 − band units (19 fixed, plus 1, 2, 4 and 8 units switched in while band0 to band3 are low), so one output unit carries ib_dac / (34 − band) and every band scales the fine range with it. The units are 0.42/0.15 µm PMOS. Every unit, in the diode as at the output, sits under the same cascode (0.42/0.5 µm, gate vcp) and the same switch above it, so the ratio holds while vcp settles.
+ib_dac is drawn from a diode of 25 − band units (10 fixed, plus 1, 2, 4 and 8 units switched in while band0 to band3 are low), so one output unit carries ib_dac / (25 − band) and every band scales the fine range with it. The units are 0.42/0.15 µm PMOS. Every unit, in the diode as at the output, sits under the same cascode (0.42/0.5 µm, gate vcp) and the same switch above it, so the ratio holds while vcp settles.
 
 | Cells | Units | Codes | Switched by |
 |---|---|---|---|
@@ -100,25 +90,41 @@ The DC carries below come from run dacdc (bias and dco_dac with iout held at 1.1
 | ff | 29.1 nA | +0.49 | +0.48 | +0.49 |
 | ff_high_rc | 21.6 nA | +0.22 | +0.22 | +0.22 |
 
-At band 7 the fine range is −14.6% and +12.6% of the code-512 frequency, and the largest step is about 0.027% at code 0. The bands lie 2% to 4% apart (full table at tt on the blocks of commit c3b6d4c), so every band overlaps most of its neighbours.
+At band 7 the fine range was −14.6% and +12.6% of the code-512 frequency with 19 fixed diode units, and the largest step about 0.027% at code 0. With 10 fixed units a band step is 4.2% to 10% of the current, so the fine range still overlaps the next band by more than half. The fixed units were cut from 19 to 10 when the ring got its wire loads, which brought 500 MHz from above band 15 at ss back into bands 3 to 10 (see Failures, Current DAC).
 
 ## Ring
 
-Each stage is a pair of inverters (input PMOS 2/0.15 µm, lvt input NMOS 1/0.15 µm) with a cross-coupled keeper pair of about half their strength. The PMOS sources sit on iout, which settles where the ring draws exactly the DAC current (1.11 V at 500 MHz, tt). The pull-downs are lvt because the gate drive is only about 1.1 V. Stage 0 carries series gating devices, force devices and pins, and stages 1 to 3 carry the same devices tied off, so every ring node sees the same load. The phases are p0 = a0, p1 = b1, p2 = a2, p3 = b3, and p(k+4) is the other half of the same stage.
+Each stage is a pair of inverters (input PMOS 2/0.15 µm, lvt input NMOS 1/0.15 µm) with a cross-coupled keeper pair. The PMOS sources sit on iout, which settles where the ring draws exactly the DAC current (about 1.22 V at 500 MHz, tt). The pull-downs are lvt because the gate drive is only about 1.1 V. Stage 0 carries series gating devices, force devices and pins, and stages 1 to 3 carry the same devices tied off, so every ring node sees the same load. The phases are p0 = a0, p1 = b1, p2 = a2, p3 = b3, and p(k+4) is the other half of the same stage.
 
-Each stage pair drives a level shifter, an inverter on each side, a weak cross-coupled inverter pair that pulls the two crossings together, and an output inverter. Each cross-coupled PMOS of the shifter is in series with a PMOS next to vdd that the opposite input gates. Every phase carries one tap inverter, so p1 and p7, which feed the stop logic, see the same load as the others. The shifter takes about 460 ps from the ring node to p0, which is most of the start latency and of its temperature slope.
+The four stages are placed in a row at a 12 µm pitch, with each level shifter and its taps beside its stage and the stop logic, clamp and sleep detector at the stage-0 end. The pair that crosses back from stage 3 to stage 0 (a0, b0) runs the row's whole length. Every ring net carries its wire at 0.15 fF/µm.
 
-In SLEEP every ring node sits at ground, where the shifters would float and draw about 20 µA a stage. A detector raises sleep while iout is below about 0.6 V and turns on one minimum-size pull-down per shifter into the held ring's state, balanced by a dummy on the other side. In run phase (tt, settled) the eight phases are spaced within 0.2 ps of 250 ps with a duty cycle of 48.65%.
+| Net | Length | Load |
+|---|---|---|
+| a0, b0 | 60 µm | 9 fF |
+| a1 to a3, b1 to b3 | 20 µm | 3 fF |
+| ha0 to ha3, hb0 to hb3 | 8 µm | 1.2 fF |
+| na0 to na3, nb0 to nb3 | 6 µm | 0.9 fF |
+| p0 to p7, to the ring's edge | 10 µm | 1.5 fF |
+| iout | 80 µm | 12 fF |
+
+Stage 3 drives about 6 fF more wire on each output than the other stages, so it is 1.45 times as wide as stages 0 and 1, and stage 2 is 1.1 times as wide to drive stage 3's inputs. The keepers and load dummies keep their stage-0 sizes. The dco bench prints `phase_spacing_error_ps`, the largest offset of any slicer clock from its place k/8 of a period after ck_d0, which must stay within ±10 ps.
+
+Each stage pair drives a level shifter, an inverter on each side, a weak cross-coupled inverter pair that pulls the two crossings together, and an output inverter. Each cross-coupled PMOS of the shifter is in series with a PMOS next to vdd that the opposite input gates. Every phase carries one tap inverter. The shifter takes about 460 ps from the ring node to p0, which is most of the start latency and of its temperature slope. In SLEEP every ring node sits at ground, where the shifters would float and draw about 20 µA a stage. A detector raises sleep while iout is below about 0.6 V and turns on one minimum pull-down per shifter into the held ring's state, balanced by a dummy on the other side.
 
 ## Start and stop
 
-While start is low, hold is high. Stage 0 is switched off by its series gating devices and forced to a1 = 0 and b1 = 1, and the rest of the ring settles into the matching static state. The inner stack nodes of stage 0 are pinned at the levels where the input devices pass no current. A clamp takes the DAC current while the ring is held. It is a 3/0.45 µm PMOS diode in parallel with a 1.2/0.3 µm NMOS diode, behind a switch on holdg, and with the 0.55 pF that the DAC adds to iout it makes a pole of about 2.2 ns at ss. It holds iout near its running level (1.097 V held against 1.112 V running at tt, commit 180f06f).
+While hold is high, stage 0 is switched off by its series gating devices and forced to a1 = 0 and b1 = 1, and the rest of the ring settles with p1 to p4 high and p5, p6, p7 and p0 low. The inner stack nodes of stage 0 are pinned at the levels where the input devices pass no current. A clamp takes the DAC current while the ring is held. It is a 3/0.45 µm PMOS diode in parallel with a 1.2/0.3 µm NMOS diode behind a switch on holdg, and with the 0.55 pF that the DAC adds to iout it makes a pole of about 2.2 ns at ss. Its level falls by about 0.3 mV/°C, against about 0.86 mV/°C for the running ring, so the ring's share of the start latency falls with temperature and offsets most of the start-delay line's rise.
 
-The clamp's level falls by about 0.3 mV/°C, against about 0.86 mV/°C for the running ring, so the ring's share of the start latency falls with temperature and offsets most of the start-delay line's rise. In the slope run (tt, band 7, code 512, start-delay code 64, a 0.5 V step into the CTLE, 25 °C against 35 °C) the start-delay line rose by +2.77 ps/°C, the ring's share fell by −2.64 ps/°C, and the whole path of 4377.6 ps moved by +0.11 ps/°C.
+start's rise clears hold at once through one NOR gate, and the first rising edge of p0 follows after about four stage delays plus the level shifter. start's fall never sets the latch directly. It is registered by a flop clocked from p1 and then by a flop clocked from p5, both minimum static master-slave flops that start's rise sets at once, and the second flop's output enables the set path. The set path conducts only while p7 and p4 are both high, the stage in which stage 0 already sits in its held state, so the ring stops at the next point where a1 would rise and no phase is cut. The second flop changes a quarter period before the window opens, so the window never sees a level that is still resolving. A stop ends within 1.75 ring periods, a set-path delay and about half a period of settling after start's fall. While en (en_clk) is low the latch is preset and the ring stays held, in SLEEP, at the end of the stop sequence and at the start of every lane deck, so no deck needs an `.ic` on it.
 
-When start rises, hold falls through one NOR gate and the first rising edge of p0 follows after about four stage delays plus the level shifter. The stop sequence ends every burst. After the word domain has frozen, arm falls, fire clears, and start falls through the start-delay line. hold is then set only while p1 and p7 are both high, where a1 has already fallen and b1 risen, so the ring stops at the next point where a1 would rise and no phase is cut. en_clk falls one reference cycle (8 ns) after arm and resets clk_div low. Every clk_div pulse must stay whole at any phase of the stop, because a cut pulse could upset the word domain while it updates the held DCO code.
+| Stop margins (probe decks, tree c2b7f0d) | tt | ss | ff | ff_hot_low |
+|---|---|---|---|---|
+| Window width | 257 ps | 188 ps | 298 ps | 280 ps |
+| Set path, window rise to holdg and rung | 239 ps | 311 ps | 186 ps | 227 ps |
+| Hold ahead of stage 0's next transition | 326 ps | 146 ps | 500 ps | 396 ps |
+| Second flop ahead of the window | 295 ps | 216 ps | 364 ps | 335 ps |
 
-The stop latch has a second, released operating point. Every burst ends with the latch set, so every deck clamps it set for the operating point with `.ic v(xring.hold)={vdd} v(xring.ylatch)=0`.
+After the word domain has frozen, arm falls, fire clears, and start falls through the start-delay line. At ss and start-delay code 127 start falls about 4.4 ns after arm and the stop can take about 4.9 ns more, so en_clk falls two reference cycles (16 ns) after arm rather than one, and then resets clk_div low.
 
 ## Clock buffers
 
@@ -144,33 +150,21 @@ Run sd_sweep_ss steps through all 128 codes at ss, where the delay is monotonic 
 
 ## SLEEP and wake
 
-In SLEEP only the bias core and the DAC's diode line (7.3 µA at tt), lower reference (1.7 µA), vcn branch (2.2 µA) and vcp branch (about 1 µA) stay on. The warm-up budget of 24 ns for 75 ppm gives each pole about 2.5 ns. The time constants below were fitted to each node's decay from 12 ns to 22 ns in a copy of the sleep bench's wake deck (band 7, code 512, blocks of commit d8c3627) that keeps arm low until 50 ns. The fits, like the DC carry run and the code step under Open items, are design checks made with scratch scripts outside the benches, and no project measurement or test covers them.
-
-| Node | ss | ff_high_rc |
-|---|---|---|
-| ib (diode line) | 3.0 ns | 2.1 ns |
-| vcp | 2.8 ns | 2.1 ns |
-| iout (node) | 2.2 ns | 2.1 ns |
-| xl | 2.7 ns | 2.2 ns |
-| vcn | 2.8 ns | 2.3 ns |
-| core_c (bias) | 2.5 ns | 2.9 ns |
-| DAC output current | 2.2 ns | 2.1 ns |
-
-A faster core_c or xl needs more current in SLEEP, where the power is already close to its 50 µW budget at tt. While active, bias draws 0.200, 0.179 and 0.267 mW and dco_dac with dco_ring 0.299, 0.262 and 0.353 mW at tt, ss and ff, measured before core_c and vcn got their added currents (about 2.6 µA and 4.3 µA more at tt from the unit ratios).
+In SLEEP only the bias core and the DAC's diode line (7.3 µA at tt), lower reference (1.7 µA), vcn branch (2.2 µA) and vcp branch (about 1 µA) stay on. The warm-up budget of 24 ns for 75 ppm gives each pole about 2.5 ns. The time constants of these nodes were last fitted on the blocks of commit d8c3627 (2.1 to 3.0 ns at ss and ff_high_rc), with scratch scripts outside the benches, and have not been fitted with 10 fixed diode units.
 
 ## Benches
 
 ### DCO path deck
 
-`benches/dco_path.py` writes the deck that the dco, sleep and ring_stop benches, `make dco_table` and the characterisation's DCO records share. It holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as the top connects them, on one analog supply. The CTLE loads ib_ctle, with its inputs at the transmitter's idle common mode, and the wakedet inputs get a step from −60 mV to +40 mV in 100 ps behind 500 Ω a side. Each ck_d and ck_e output carries 28 fF and ck_ret0, ck_ret1 and clk_div 110 fF each. A logic input that changes within a run comes from a sky130_fd_sc_hd__buf_2, and a held one from a sky130_fd_sc_hd__conb_1 tie cell. The DAC output current is recorded by `.probe` on the iout pin of dco_dac. Every deck that times the ring integrates trapezoidally at a 10 ps largest step (see Lane bench, Ring timing).
+`benches/dco_path.py` writes the deck that the dco, sleep and ring_stop benches, `make dco_table` and the characterisation's DCO records share. It holds bias, ctle, wakedet, start_delay, dco_dac, dco_ring and clkbuf as the top connects them, on one analog supply. The CTLE loads ib_ctle, with its inputs at the transmitter's idle common mode, and the wakedet inputs get a step from −60 mV to +40 mV in 100 ps behind 700 Ω a side (the CTLE's output loads), into 22.5 fF of wire, the slicer bank's 18 fF of input wire and 70 fF of slicer inputs (AC at tt with half of the slicers evaluating, as with the ring held), so the input edge is as slow as in the lane. Each ck_d and ck_e output carries 28 fF and ck_ret0, ck_ret1 and clk_div 110 fF each. A logic input that changes within a run comes from a sky130_fd_sc_hd__buf_2, and a held one from a sky130_fd_sc_hd__conb_1 tie cell. The DAC output current is recorded by `.probe` on the iout pin of dco_dac. Every deck that times the ring integrates trapezoidally at a 10 ps largest step (see Lane bench, Ring timing).
 
-A start begins from an operating point with the bias and CTLE enabled, en_clk and arm low and the stop latch clamped set. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code 64. The start latency runs from the upward zero crossing of the wakedet input to the first rising edge of ck_d0.
+A start begins from an operating point with the bias and CTLE enabled and en_clk and arm low, where en presets the stop latch. en_clk rises at 1 ns, arm at 2 ns and the wake step at 4 ns, with sd_code 64. The start latency runs from the upward zero crossing of the wakedet input to the first rising edge of ck_d0.
 
 ### dco bench
 
 The dco bench runs two decks. `dco_temp`, 10 °C from the corner toward the middle of the range, starts the ring at band 7, code 512 and reads band 7's held DAC current, and a second transient at the corner temperature starts band 0 at code 0. `dco_slopes` starts the ring at code 512 of the band nearest 500 MHz (the best band), then repeats the start 10 °C away and with the analog rail 10 mV higher (`alter vdd_a dc = ...`), each from its own operating point.
 
-The current of band b is band 7's held current times 27 / (34 − b), which DC sweeps confirmed within 0.13% (tree 4377ba7), and the frequency is scaled by that current to the power 0.75 to choose the two bands to measure. The supply and temperature figures compare the four cycles of ck_d0 after 16 ns of each start. The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt, and later errors alternate in sign, so an even number of cycles is taken. These cycles give the settled figure of two starts held for 110 ns at tt to about 2%.
+The current of band b is band 7's held current times 18 / (25 − b), and the frequency is scaled by that current to the power 0.75 to choose the two bands to measure. The supply and temperature figures compare the four cycles of ck_d0 after 16 ns of each start. The first four cycles after a start are 2.6%, 0.7%, 0.17% and 0.07% long at tt, and later errors alternate in sign, so an even number of cycles is taken. These cycles give the settled figure of two starts held for 110 ns at tt to about 2%.
 
 | Figure | Meaning |
 |---|---|
@@ -180,6 +174,8 @@ The current of band b is band 7's held current times 27 / (34 − b), which DC s
 | `supply_ppm_per_mv` | Magnitude of the settled frequency change per mV (row dco_supply) |
 | `temp_ppm_per_c` | Signed frequency change per °C |
 | `start_latency_ns`, `start_slope_ps_per_c` | Start latency at code 512 of the best band, and the magnitude of its change per °C |
+| `band_500mhz`, `code_500mhz`, `fine_position_500mhz` | Band and fine code that hold 500 MHz, from code 512 and the quarter code (256 or 768) on the side of 500 MHz held after 28 ns, and the code over 1023 (must lie from 0.25 to 0.75) |
+| `phase_spacing_error_ps` | Largest offset of any slicer clock from k/8 of the fitted period after ck_d0, over both windows |
 
 `make dco_carries` also measures a supply step within one run, which reads 280 to 460 ppm/mV and is not a settled figure, because the period then relaxes for tens of nanoseconds.
 
@@ -203,22 +199,34 @@ When the ring gives no clock after the wake step (`wake_ring_started` 0), the tw
 
 `model_records` in benches/dco_path.py gives the model's DCO and drift records from one deck. It measures the settled frequency from 36 to 41 ns after a start (within 50 ppm of the frequency 100 ns later) and then steps through codes 0, 512 and 1023 of the table bands, points that can be about 1% off but serve to choose a band and a code. `make dco_table` steps one run a corner through five codes of every band, good to about 0.1%. It was last run to its end at tt only, on the blocks of commit c3b6d4c before the ring's redesign (`dco_table`).
 
-`ring_stop` (`benches/ring_stop.py`) has no row and runs outside CI. At the first DCO record of `model/params/CORNER.txt` it runs eight decks that drop arm one eighth of a ring period later each, and `rudi_measure pulse-widths` takes every pulse of the clocks. The bench fails when the narrowest clk_div pulse is below 0.9 of the median of its level, on any runt, when p0 ends in more than one state, or when p0 still moves in the last 4 ns before en_clk falls. The slicer and retimer clocks are reported only, because a short pulse after clk_div has stopped reaches no word.
+`ring_stop` (`benches/ring_stop.py`) runs the ring at the band and code of `model/params/CORNER.txt` and stops it 16 times in one run, each stop a sixteenth of a ring period later in its cycle, through force with the wake input idle and start-delay code 0. `rudi_measure pulse-widths` takes every pulse of the eight phases and of every clkbuf output and prints the shortest against the nominal half period as `min_clock_pulse_ratio` (row, at least 0.9), with `output_pulse_ratio` and `phase_pulse_ratio` for the two groups. It fails on any runt and checks that every stop leaves the ring in one held state (`held_states`, clk_div left out, because its level depends on the cycles run). `make ring_stop_sweep` sweeps the stop at ss in 1 ps steps across the first flop's clock edge, the only point where a stop is decided asynchronously.
 
-| `make ring_stop`, tree of commit 9e8e768 | tt | ss | ff |
+| ring_stop | tt | ss | ff | ff_hot_low |
+|---|---|---|---|---|
+| Tree | 0a76582 | 0a76582 | 0a76582 | 724e506 |
+| Ring frequency of the run | 509.2 MHz | 536.7 MHz | 481.0 MHz | |
+| `min_clock_pulse_ratio` | 0.915 | 0.867 | 0.936 | 0.877 |
+| `output_pulse_ratio` | 0.938 | 0.894 | 0.952 | 0.882 |
+| `runts`, `held_states` | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| CPU | 372 s | 363 s | 398 s | 381 s |
+
+In every run the shortest pulse of each stop equals the steady running pulse of that clock, so no stop cuts a pulse, and at ss and ff_hot_low the row fails on the running duty (DUTY_TEXT). In the sweep at ss (tree 724e506) all 41 stops from −20 to +20 ps around the flop's edge held alike with no runt, at 1044 CPU s.
+
+The power_up bench (`benches/power_up.py`) powers bias, dco_dac and the held ring from 0 V through 5 Ω of source resistance, with the CTLE on ib_ctle and wakedet on ib_det and every enable held low by tie cells that ramp with the supply. For ramps of 100 ns, 10 µs and 100 µs it prints the time from the supply's final value until the current in XRref stays within 1% of its final value, and `power_up_us`, the worst (row, at most 1 µs). The final value is the mean of the run's last microsecond, which must be flat to 0.1% and equal to the operating point at the full supply within 0.1%.
+
+| power_up, tree e1e3413 | tt | ss | ff |
 |---|---|---|---|
-| `narrowest_clk_div_pulse_ps` | 2072.9 | 2028.2 | 2096.1 |
-| `clk_div_pulse_ratio` | 0.981 | 0.989 | 0.985 |
-| `narrowest_clock_pulse_ratio` | 0.990 | 0.204 | 0.989 |
-| `runts`, `held_states` | 0, 1 | 0, 1 | 0, 1 |
+| 100 ns ramp | 0.298 µs | 0.416 µs | 0.243 µs |
+| 10 µs and 100 µs ramps | 0 | 0 | 0 |
+| CPU | 32 s | 34 s | 33 s |
 
-These runs used the parameter files then committed, where that ring ran near 480 MHz. At ss the stop at phase 6 of 8 leaves one extra pulse of 224 ps on ck_e2 about 0.9 ns after clk_div's last falling edge, a glitch that no word samples (`ring_stop_glitch`). Note that every clock rises when en_clk falls, so the retimers are clocked once more after the word domain has frozen.
+On the slow ramps the core follows the supply and is within 0.1% when the supply arrives. With every largest step a quarter the 100 ns figures read 0.299, 0.416 and 0.243 µs.
 
 ## Open items
 
-- ib, vcp, xl and vcn settle with 2.7 ns to 3.0 ns at ss, and core_c with 2.9 ns at ff_high_rc, a little above the 2.5 ns that the warm-up budget gives each pole. The DAC current is still within 7 ppm of the settled deck at the wake step at every locked corner.
-- A major carry switches all five lower cells at once, and their cascode gates pull vcn down by about 0.2 V. With the ring held at tt, a step from code 255 to 256 leaves the DAC current about 1% low 4 ns to 6 ns after the step and within 0.01% after 18 ns, so the carry steps read 8 ns after a step are backwards while the DC carries are forward (`dco_budget`). With 40 units instead of 16 in XMvcna the current 8 ns after the step at ss was 0.70% low instead of 1.07%, a variant not run through the benches.
+- ib, vcp, xl and vcn settle with 2.7 ns to 3.0 ns at ss, and core_c with 2.9 ns at ff_high_rc, a little above the 2.5 ns that the warm-up budget gives each pole. The DAC current is still within 7 ppm of the settled deck at the wake step at every locked corner. With 10 fixed diode units the poles have not been fitted again, and only `warmup_ns` (14.1 to 20.9 ns at tt and the crossings, tree de06539) covers them.
+- A major carry switches all five lower cells at once, and their cascode gates pull vcn down by about 0.2 V, so the carry steps read 8 ns after a step are backwards while the DC carries are forward (`dco_budget`).
 - XCkick was sized at ss and tt, and iout still overshoots its held level by 0.2 V to 0.3 V just after en.
-- The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature. No mismatch run was made on the DCO path.
-- Nothing sets the ring's stop latch at power-up (`stop_latch_power_up`). A wake from the released latch runs the ring for about a cycle at en and shifted the warm-up at ss from 19.45 ns to 18.70 ns.
-- clkbuf is over its 0.8 mW budget by 0.17 mW.
+- The start slope stays under 2 ps/°C only because the ring's share of the start latency falls with temperature, and at ss it is 1.94 ps/°C (tree 1a0e26d). No mismatch run was made on the DCO path.
+- The receiver draws about 53 µW in SLEEP at tt against the 50 µW budget (limit 0.5 mW), because the DAC branches that mirror ib in SLEEP carry 1.5 times their old current with 10 fixed diode units.
+- clkbuf is over its 0.8 mW budget by about 0.17 mW.

@@ -192,6 +192,8 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **First wake during power-up.** The sequencer allowed a wake 24 ns after reset. It holds the wake for 16384 reference cycles.
 
+**en_clk before the stop ends.** With start's fall passing the ring's two start flops, a stop at ss and start-delay code 127 can end about 9.3 ns after arm, after en_clk fell one reference cycle later. The sequencer keeps en_clk two reference cycles (`clock_stop_tb`).
+
 ## Measurements
 
 **Eye width cut by the correlation delay.** The correlation peak lies late in the bit, and one window gave 0.78 UI on an eye of about 0.99 UI. The window is moved to the eye centre and measured again.

@@ -62,9 +62,9 @@ After reset the sequencer holds the lane in SLEEP for a power-on count of 16384 
 | RUN | 1 | 1 | 1 | 0 | 0 | sleep request |
 | refresh warm-up, refresh | 1 | 1 | 0, 1 | 0, 1 | 0 | tracking done, or wake |
 | stop handshake | 1 | 1 | 1 | 0 | 0 | acknowledge low |
-| ring stop, clock stop | 1 | 1, 0 | 0 | 0 | 0 | next cycle |
+| ring stop, clock stop | 1 | 1, 0 | 0 | 0 | 0 | two cycles, then one |
 
-The loops are released on entering RUN. On every way out of RUN the sequencer raises the freeze request and, on the acknowledge, copies the frozen DCO code and fraction, the start-delay proposal, the word count and the PRBS results. arm then falls, en_clk a reference cycle later and the bias a cycle after that. Without an acknowledge within 64 reference cycles, stop_timeout is set and the held codes stay. An ARMED exit with fire high is taken as RUN, and one with fire low returns to SLEEP with the codes unchanged. An arm time-out also clears CTRL wake.
+The loops are released on entering RUN. On every way out of RUN the sequencer raises the freeze request and, on the acknowledge, copies the frozen DCO code and fraction, the start-delay proposal, the word count and the PRBS results. arm then falls, en_clk two reference cycles later, so that a stop through the ring's two start flops ends first (`clock_stop_tb`), and the bias a cycle after that. Without an acknowledge within 64 reference cycles, stop_timeout is set and the held codes stay. An ARMED exit with fire high is taken as RUN, and one with fire low returns to SLEEP with the codes unchanged. An arm time-out also clears CTRL wake.
 
 ## Calibration
 
