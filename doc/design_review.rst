@@ -373,8 +373,10 @@ block by block. Every run named here is on the schematic.
        input diode has 10 fixed units instead of 19, and stages 2 and 3 are
        wider so that the phases keep their spacing against the long return.
      - dco (``band_500mhz``, ``fine_position_500mhz``,
-       ``phase_spacing_error_ps``) at tt, ss and ff, and the crossings
-       (RING_RESULTS).
+       ``phase_spacing_error_ps``) at tt, ss and ff and at the crossings.
+       On tree 1a0e26d 500 MHz lay at fine positions 0.576, 0.479 and 0.474
+       at tt, ss and ff and 0.407 to 0.585 at the crossings, with the slicer
+       clocks within 8.6 ps of their places.
    * - W2
      - major
      - After a 100 ns ramp from 0 V the bias core took 6 to 20 µs to settle,

@@ -64,7 +64,7 @@ The core is a PTAT cell. XM2 (eight units) and XM1 (one unit) run in weak invers
 | ib_dac (sink) | PTAT part XMdac under XMdacc, plus XMdct over XRdac (about Vgs/R) | 7.3 µA | 6.3 µA | 8.3 µA | on |
 | ib_ctle, ib_det (sources) | 20 units each from pgate through XMs1 and XMs2 | 50 µA | 46 µA | 64 µA | off |
 
-The mix makes ib_dac fall by about 800 ppm/°C at tt (−790 ppm/°C from 15 °C to 35 °C, bias alone). The ring rises by about 850 ppm/°C at a fixed current and follows about the 0.72 power of the current, so the mix cancels roughly two thirds of the ring's drift. pgate recovers within 5 ns from the kick of the drain switches at en.
+The mix makes ib_dac fall by about 800 ppm/°C at tt, which cancels roughly two thirds of the ring's drift at a fixed current (about +850 ppm/°C). pgate recovers within 5 ns from the kick of the drain switches at en.
 
 ## Current DAC
 
@@ -177,8 +177,6 @@ The current of band b is band 7's held current times 18 / (25 − b), and the fr
 | `band_500mhz`, `code_500mhz`, `fine_position_500mhz` | Band and fine code that hold 500 MHz, from code 512 and the quarter code (256 or 768) on the side of 500 MHz held after 28 ns, and the code over 1023 (must lie from 0.25 to 0.75) |
 | `phase_spacing_error_ps` | Largest offset of any slicer clock from k/8 of the fitted period after ck_d0, over both windows |
 
-`make dco_carries` also measures a supply step within one run, which reads 280 to 460 ppm/mV and is not a settled figure, because the period then relaxes for tens of nanoseconds.
-
 ### sleep bench
 
 The sleep bench first simulates the whole receiver (spice/rudi_rx.sp) for 2 ns with every enable low, the codes held by tie cells (CTLE code 11, band 7, code 512, sd_code 64, trims 0) and the transmitter at a steady 0. The slicers see equal inputs with their clocks high, so the deck holds each latch resolved with `.ic`, because a balanced latch draws about 1.3 mW more at tt. `power_mw` averages the seven block supplies over the second nanosecond.
@@ -197,7 +195,7 @@ When the ring gives no clock after the wake step (`wake_ring_started` 0), the tw
 
 ### Records, table and stop
 
-`model_records` in benches/dco_path.py gives the model's DCO and drift records from one deck. It measures the settled frequency from 36 to 41 ns after a start (within 50 ppm of the frequency 100 ns later) and then steps through codes 0, 512 and 1023 of the table bands, points that can be about 1% off but serve to choose a band and a code. `make dco_table` steps one run a corner through five codes of every band, good to about 0.1%. It was last run to its end at tt only, on the blocks of commit c3b6d4c before the ring's redesign (`dco_table`).
+`model_records` in benches/dco_path.py gives the model's DCO and drift records from one deck, settled 36 to 41 ns after a start and then stepped through codes 0, 512 and 1023 of the table bands, which can be about 1% off but serve to choose a band and a code. `make dco_table` steps one run a corner through five codes of every band, and no full table of the present ring exists (`dco_table`).
 
 `ring_stop` (`benches/ring_stop.py`) runs the ring at the band and code of `model/params/CORNER.txt` and stops it 16 times in one run, each stop a sixteenth of a ring period later in its cycle, through force with the wake input idle and start-delay code 0. `rudi_measure pulse-widths` takes every pulse of the eight phases and of every clkbuf output and prints the shortest against the nominal half period as `min_clock_pulse_ratio` (row, at least 0.9), with `output_pulse_ratio` and `phase_pulse_ratio` for the two groups. It fails on any runt and checks that every stop leaves the ring in one held state (`held_states`, clk_div left out, because its level depends on the cycles run). `make ring_stop_sweep` sweeps the stop at ss in 1 ps steps across the first flop's clock edge, the only point where a stop is decided asynchronously.
 
