@@ -103,7 +103,7 @@ XMPret1gb ret1_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMNret11 ret1_1 ret1_g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the slicer path
 XMPret11 ret1_1 ret1_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the slicer path
 XMNret12 ck_ret1 ret1_1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 40 fF of retimer clock load
-XMPret12 ck_ret1 ret1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 40 fF of retimer clock load
+XMPret12 ck_ret1 ret1_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 2.25 times the NMOS, so ck_ret rises as fast as it falls under its heavier load
 
 * buffer p2 to ck_ret0
 XMNret0ga ret0_g p2 xret0g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second gate, same on every phase
@@ -113,7 +113,7 @@ XMPret0gb ret0_g en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMNret01 ret0_1 ret0_g vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as the slicer path
 XMPret01 ret0_1 ret0_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the slicer path
 XMNret02 ck_ret0 ret0_1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 40 fF of retimer clock load
-XMPret02 ck_ret0 ret0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 40 fF of retimer clock load
+XMPret02 ck_ret0 ret0_1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ 2.25 times the NMOS, so ck_ret rises as fast as it falls under its heavier load
 
 * load the other phases with dummy gates
 XMNs1ga s1_g p1 xs1g vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second gate, same on every phase
