@@ -394,7 +394,9 @@ block by block. Every run named here is on the schematic.
        it only through two flops (P4). The set path lands 146 ps (ss) to
        500 ps (ff) before stage 0's next transition.
      - ring_stop at tt, ss and ff (row ``min_clock_pulse_ratio``), 16 stops in
-       one run (STOP_RESULTS).
+       one run. On tree 9d48e67 the ratio was 0.970, 0.932 and 0.973, no stop
+       cut a pulse, and ff_hot_low read 0.892 from the ring's short first
+       periods after a start (``ring_first_cycles``).
    * - W4
      - minor
      - The stop latch had a released operating point in SLEEP, and decks

@@ -199,16 +199,15 @@ When the ring gives no clock after the wake step (`wake_ring_started` 0), the tw
 
 `ring_stop` (`benches/ring_stop.py`) runs the ring at the band and code of `model/params/CORNER.txt` and stops it 16 times in one run, each stop a sixteenth of a ring period later in its cycle, through force with the wake input idle and start-delay code 0. `rudi_measure pulse-widths` takes every pulse of the eight phases and of every clkbuf output and prints the shortest against the nominal half period as `min_clock_pulse_ratio` (row, at least 0.9), with `output_pulse_ratio` and `phase_pulse_ratio` for the two groups. It fails on any runt and checks that every stop leaves the ring in one held state (`held_states`, clk_div left out, because its level depends on the cycles run). `make ring_stop_sweep` sweeps the stop at ss in 1 ps steps across the first flop's clock edge, the only point where a stop is decided asynchronously.
 
-| ring_stop | tt | ss | ff | ff_hot_low |
+| ring_stop, tree 9d48e67 | tt | ss | ff | ff_hot_low |
 |---|---|---|---|---|
-| Tree | 0a76582 | 0a76582 | 0a76582 | 724e506 |
-| Ring frequency of the run | 509.2 MHz | 536.7 MHz | 481.0 MHz | |
-| `min_clock_pulse_ratio` | 0.915 | 0.867 | 0.936 | 0.877 |
-| `output_pulse_ratio` | 0.938 | 0.894 | 0.952 | 0.882 |
+| Ring frequency of the run | 519.6 MHz | 559.9 MHz | 486.1 MHz | 518.9 MHz |
+| `min_clock_pulse_ratio` (at least 0.9) | 0.970 | 0.932 | 0.973 | 0.892 |
+| `output_pulse_ratio` | 0.970 | 0.971 | 0.973 | 0.906 |
 | `runts`, `held_states` | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
-| CPU | 372 s | 363 s | 398 s | 381 s |
+| CPU | 419 s | 396 s | 467 s | 414 s |
 
-In every run the shortest pulse of each stop equals the steady running pulse of that clock, so no stop cuts a pulse, and at ss and ff_hot_low the row fails on the running duty (DUTY_TEXT). In the sweep at ss (tree 724e506) all 41 stops from −20 to +20 ps around the flop's edge held alike with no runt, at 1044 CPU s.
+These runs held the band and code of parameter files made before the DAC's re-centring, so the ring ran off 500 MHz. In every run the shortest pulse of each stop equals a running pulse of that clock, so no stop cuts a pulse. At ff_hot_low the shortest pulse is the first p5 high after a start, because the ring's first periods after a start are up to 8% short there (1807 ps, then 1898, 1948 and 1966 ps), which points at the held clamp level on iout (`ring_first_cycles`). Each level shifter's latch node rises only after the other side has fallen through the two-high pull-up, which left the p phases at 43% duty at ss. The first shifter inverters have NMOS as wide as their PMOS and the phase drivers PMOS three times their NMOS, which brings the duty to 47.6% at ss and 49% to 50% at tt, ff and ff_hot_low (probe decks). In the sweep at ss (tree 724e506) all 41 stops from −20 to +20 ps around the flop's edge held alike with no runt, at 1044 CPU s.
 
 The power_up bench (`benches/power_up.py`) powers bias, dco_dac and the held ring from 0 V through 5 Ω of source resistance, with the CTLE on ib_ctle and wakedet on ib_det and every enable held low by tie cells that ramp with the supply. For ramps of 100 ns, 10 µs and 100 µs it prints the time from the supply's final value until the current in XRref stays within 1% of its final value, and `power_up_us`, the worst (row, at most 1 µs). The final value is the mean of the run's last microsecond, which must be flat to 0.1% and equal to the operating point at the full supply within 0.1%.
 

@@ -68,6 +68,14 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **Level shifters held at ff and 105 °C.** At a 0.82 V swing the shifter NMOS could not overcome its PMOS, and band 0 gave no clock. A long PMOS raised the duty cycle to 66%. Each pull-up runs through a PMOS gated by the opposite input.
 
+**Phases bunched by the long return.** The 60 µm a0 and b0 return made stage 3 slow, and at ff p1 to p3 came 29 to 71 ps early. Stage 3 is 1.45 times and stage 2 1.1 times as wide, and at 1.5 times ss went 14 ps the other way.
+
+**Ring too slow with its wire loads.** The floorplan put about 71 fF on the ring, and band 15 reached only about 419 MHz at ss. The DAC's fixed diode units went from 19 to 10.
+
+**Short phases at ss.** A shifter's latch node rises only after the other side has fallen through the two-high pull-up, which left the phases at 43% duty at ss. The inverters after it are skewed toward a long high phase.
+
+**Stop window too narrow.** At ss the one-stage window was above half the supply for only 133 ps and the latch never set. The window pull-ups, the set stack and hold's pull-up are wider.
+
 ## Clock buffers
 
 **Retimer clocks late.** 100 fF assumed on the retimer clocks made ck_ret 43 ps late, but the real loads are close to 38 fF. The retimer paths copy the slicer paths, and the dummy NANDs are tied to en.
@@ -134,7 +142,7 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **Twenty cycles at ss.** The deck ended after 20 edges at ss. The settled deck runs 54 ns past the wake step.
 
-**Released stop latch.** Operating points landed on the ring's released latch, which shifted the held current and the warm-up and, at code 81, ran the start_model ring before the wake edge despite a `.nodeset`. Every deck clamps the latch set with `.ic`.
+**Released stop latch.** Operating points landed on the ring's released latch, which shifted the held current and the warm-up and, at code 81, ran the start_model ring before the wake edge despite a `.nodeset`. The decks first clamped the latch set with `.ic`, which hid the state, and the ring's en now presets it while en_clk is low.
 
 **Supply step within the run.** A 10 mV step read 280 to 460 ppm/mV against 26 ppm/mV from two starts. Both benches compare two starts.
 
