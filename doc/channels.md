@@ -4,14 +4,14 @@ The lane benches drive the receiver from a bench transmitter through one of two 
 
 ## Channel model
 
-Each leg is a single-ended line to `vss`. It contains a pad capacitor, an RLGC ladder, a lossless T line and a second pad capacitor. The legs are not coupled, so Sdd21 with a 100 Ω differential reference equals the S21 of one leg with a 50 Ω reference. The ladder carries all of the loss and the T line (`rel=10`) carries the bulk of the delay, which keeps the ladder and its node count small. LTRA, TXL and CPL are not used, because LTRA stalls and TXL and CPL give no valid AC result.
+Each leg is a single-ended line to `vss`, made of a pad capacitor, an RLGC ladder, a lossless T line and a second pad capacitor. The legs are not coupled, so Sdd21 equals the S21 of one leg with a 50 Ω reference. The ladder carries all of the loss and the T line (`rel=10`) the bulk of the delay, which keeps the ladder small. LTRA, TXL and CPL are not used, because LTRA stalls and TXL and CPL give no valid AC result.
 
 | Subcircuit | Ports |
 |---|---|
 | `channel_long` | inp inn outp outn vss |
 | `channel_short` | inp inn outp outn vss |
 
-A ladder section (`channel_section`) has a series arm of the DC resistance, the line inductance `Lline` and seven parallel R-L skin cells with corners from 10 MHz to 10 GHz, and a shunt arm of the line capacitance `Cline` and five series R-C dielectric branches with corners from 100 MHz to 10 GHz. A skin cell with corner f<sub>k</sub> has R<sub>k</sub> = 0.518 (rskin/N) √(f<sub>k</sub>/1 GHz) and a dielectric branch a conductance of 0.733 (gdiel/N) f<sub>k</sub>/1 GHz, so the cells sum to rskin √(f/1 GHz) and the branches to gdiel f/1 GHz (the constants come from summing the cells over a grid of √10 steps). `Lline` and `Cline` are the 50 Ω values less the cells' share at 1 GHz, so the ladder is matched to the T line there.
+A ladder section (`channel_section`) has a series arm of the DC resistance, the line inductance `Lline` and seven parallel R-L skin cells with corners from 10 MHz to 10 GHz, and a shunt arm of the line capacitance `Cline` and five series R-C dielectric branches with corners from 100 MHz to 10 GHz. A skin cell with corner f<sub>k</sub> has R<sub>k</sub> = 0.518 (rskin/N) √(f<sub>k</sub>/1 GHz) and a dielectric branch a conductance of 0.733 (gdiel/N) f<sub>k</sub>/1 GHz, so the cells sum to rskin √(f/1 GHz) and the branches to gdiel f/1 GHz over the grid of √10 steps that gave the constants. `Lline` and `Cline` are the 50 Ω values less the cells' share at 1 GHz, so the ladder is matched to the T line there.
 
 | Parameter | `channel_long` | `channel_short` |
 |---|---|---|
@@ -30,9 +30,9 @@ The models hold no temperature coefficients, so their loss is the same at every 
 
 ## Loss and flight time
 
-The bench `channels` (`benches/channels.sp`) drives each channel from 50 Ω a side into 50 Ω a side and prints `long_loss_db` and `short_loss_db`, the loss at 1 GHz. You run it with `signoff sim signoff/rudi.toml channels --corner tt`. It also writes its sweep to `channels_sdd21.dat` in its run folder, from which `make plots` draws the plot below with `doc/plots/plot_channels.py`.
+The bench `channels` (`benches/channels.sp`) drives each channel from 50 Ω a side into 50 Ω a side and prints `long_loss_db` and `short_loss_db`, the loss at 1 GHz. You run it with `signoff sim signoff/rudi.toml channels --corner tt`. Its sweep goes to `channels_sdd21.dat` in the run folder, from which `make plots` draws the plot below with `doc/plots/plot_channels.py`.
 
-Every figure below comes from ngspice on the channel netlist. The loss at 1 GHz is from `signoff sim ... channels --corner tt` (the same in the CI run of commit 13b039a), the other losses from the sweep of the same deck, and the group delay from the AC phase around 1 GHz.
+The loss at 1 GHz is from that run (the same in the CI run of commit 13b039a), the other losses from its sweep, and the group delay from the AC phase around 1 GHz.
 
 | Figure | `channel_long` | `channel_short` |
 |---|---|---|
@@ -52,20 +52,16 @@ The loss at 1 GHz must be 14.0 to 14.8 dB for the long channel and 4.0 to 4.6 dB
 
 ## Bench transmitter
 
-`benches/tx.py` writes a subcircuit `tx outp outn vss` to `DIR/tx_pwl.sp` and the bits it sends to `DIR/sent_bits.txt` (one line of 0 and 1, bit 0 first). Each side is a PWL source behind 50 Ω with open-circuit levels of vcm ± amplitude/2, so a matched 100 Ω load sees the amplitude peak to peak.
+`benches/tx.py` writes a subcircuit `tx outp outn vss` to `DIR/tx_pwl.sp` and the bits it sends to `DIR/sent_bits.txt` (one line, bit 0 first). Each side is a PWL source behind 50 Ω with open-circuit levels of vcm ± amplitude/2, so a matched 100 Ω load sees the amplitude peak to peak.
 
 ```
 python3 benches/tx.py --out-dir DIR --seed N --idle-ns T --bits K [--ui-ps 500] [--edge-ps 60] [--amplitude 1.0] [--vcm 1.2]
 ```
 
-The defaults are a 500 ps UI, 60 ps edges, 1.0 Vppd into 100 Ω and a 1.2 V common mode, and the PRBS7 start state is the seed modulo 128, which must not be 0.
-
-The line idles at 0 (outp below outn). Bits 0 to 15 are 1010101010101010 and bit 16 onwards is PRBS7 (x<sup>7</sup> + x<sup>6</sup> + 1), after which the line returns to 0. Every edge is centred on its UI boundary, so the zero crossing of the wake edge is at exactly idle-ns and bit n occupies the interval from idle-ns + n UI to idle-ns + (n+1) UI. The script exits with status 2 on a zero or negative seed state, an idle time not longer than half an edge, an edge not shorter than the UI, an amplitude that is not positive or a missing folder.
+The PRBS7 start state is the seed modulo 128, which must not be 0. The line idles at 0 (outp below outn). Bits 0 to 15 are 1010101010101010 and bit 16 onwards is PRBS7 (x<sup>7</sup> + x<sup>6</sup> + 1), after which the line returns to 0. Every edge is centred on its UI boundary, so the wake edge crosses zero at exactly idle-ns and bit n occupies the UI from idle-ns + n UI. The script exits with status 2 on a zero or negative seed state, an idle time not longer than half an edge, an edge not shorter than the UI, an amplitude that is not positive or a missing folder.
 
 ## Pulse test
 
-`tests/channel_pulse.py` runs under `make test`. For each channel it compares the inverse FFT of an AC sweep (800 points of 25 MHz), multiplied by the spectrum of a 500 ps pulse with 60 ps edges, with a transient of that pulse at a 2 ps maximum step. The peaks must agree within 5 % in amplitude and 20 ps in time, and a doubled, halved or 50 ps late prediction and malformed or missing inputs must be rejected.
-
-The long channel's peak agrees within +0.23 % and 0.0 ps, and the short channel's within +0.04 % and −0.5 ps.
+`tests/channel_pulse.py` runs under `make test`. For each channel it compares the inverse FFT of an AC sweep (800 points of 25 MHz), multiplied by the spectrum of a 500 ps pulse with 60 ps edges, with a transient of that pulse at a 2 ps maximum step. The peaks must agree within 5 % in amplitude and 20 ps in time, and a doubled, halved or 50 ps late prediction and malformed or missing inputs must be rejected. The long channel's peak agrees within +0.23 % and 0.0 ps, and the short channel's within +0.04 % and −0.5 ps.
 
 The long channel adds about 1040 nodes and 640 inductor currents to a deck, about 0.4 s of CPU for each simulated nanosecond of a lane run at a 2 ps step, and the short channel about half as much.

@@ -1,6 +1,6 @@
 # Termination and CTLE
 
-The receiver input is a 100 Ω termination (rx_term) followed by a two-stage, source-degenerated CTLE (ctle) that drives the eight slicers and the wake detector. The CTLE takes its 50 µA reference from bias (see DCO, start path and clock buffers, Bias). Every figure in this note comes from ngspice on the schematic. Corners are tt (1.8 V, 25 °C), ss (1.71 V, 105 °C, res and cap high) and ff (1.89 V, 0 °C, res and cap low).
+The receiver input is a 100 Ω termination (rx_term) followed by a two-stage, source-degenerated CTLE (ctle) that drives the eight slicers and the wake detector. The CTLE takes its 50 µA reference from bias (see DCO, start path and clock buffers, Bias). The figures come from ngspice on the schematic at tt (1.8 V, 25 °C), ss (1.71 V, 105 °C, res and cap high) and ff (1.89 V, 0 °C, res and cap low).
 
 ## Ports
 
@@ -35,20 +35,15 @@ Both blocks also have vss, and the CTLE has vdd.
 
 ## Running the benches
 
-`signoff sim signoff/rudi.toml ctle_ac --corner ss` runs the AC bench, which prints `peaking_top_db` and `peaking_bottom_db`, the gain from the pads to the outputs at 1 GHz over that at 1 MHz, for codes 15 and 0. `make ctle-offset` runs the mismatch bench at tt, ss and ff outside CI (about 4 CPU minutes a corner), and `make offset-record` collects its samples into `benches/offset_record.txt`.
+`signoff sim signoff/rudi.toml ctle_ac --corner ss` prints `peaking_top_db` and `peaking_bottom_db`, the gain from the pads to the outputs at 1 GHz over that at 1 MHz, for codes 15 and 0. `make ctle-offset` runs the mismatch bench at tt, ss and ff outside CI (about 4 CPU minutes a corner), and `make offset-record` collects its samples into `benches/offset_record.txt`.
 
 ## Termination
 
-Each leg is one `res_generic_po` of w = 8 µm and l = 6.2 µm. Note that the kit model of this resistor has no head term, so the two heads are added through the model's `r` parameter as 2 rcp1/23 (23 contacts across each head). The centre tap goes only to a 34 µm × 34 µm `cap_mim_m3_1`, so the common mode at the pads is the transmitter's.
+Each leg is one `res_generic_po` of w = 8 µm and l = 6.2 µm. The kit model of this resistor has no head term, so the two heads are added through the model's `r` parameter as 2 rcp1/23 (23 contacts across each head). The centre tap goes only to a 34 µm × 34 µm `cap_mim_m3_1`, so the transmitter sets the common mode at the pads.
 
 ## CTLE
 
-Each stage is an NMOS pair with `res_high_po` loads and one tail on each side. The tails mirror the ib diode and are switched at their sources, with a matching always-on switch in the diode. The degeneration between the two sources of a stage contains:
-
-- a fixed resistor Rf, which alone sets the degeneration at code 15;
-- a fixed MIM capacitor C0, which gives code 0 a small zero;
-- four binary-weighted resistor legs, each a poly resistor split around an NMOS switch, switched in when its code bit is 0;
-- four binary-weighted pairs of MIM capacitors from each source to ground, switched in when the code bit is 1.
+Each stage is an NMOS pair with `res_high_po` loads and one tail on each side. The tails mirror the ib diode and are switched at their sources, with a matching always-on switch in the diode. Between the two sources of a stage, the fixed resistor Rf alone sets the degeneration at code 15, and the fixed MIM capacitor C0 gives code 0 a small zero. Four binary-weighted resistor legs, each a poly resistor split around an NMOS switch, are switched in when their code bit is 0. Four binary-weighted pairs of MIM capacitors from each source to ground are switched in when their code bit is 1.
 
 A higher code raises the degeneration, lowers the DC gain and moves the zero down, while the gain at 1 GHz stays roughly constant. Both stages take the same code. With cal high only the second stage's offset reaches the slicers, where the offset calibration trims it.
 
@@ -65,7 +60,7 @@ The loads hold the drop near 0.32 V at tt, and the pair runs at gm/ID of about 1
 | C0 (between the sources) | 150 fF | 193 fF |
 | Capacitor pairs to ground, bit 0 to bit 3 | 20, 40, 80, 160 fF a side | 26, 52, 104, 208 fF a side |
 
-`benches/ctle_ac.sp` drives the pads from 50 Ω a side through rx_term and loads each output with eight slicers in reset, one wakedet and 22.5 fF of wire. An AC sweep of all 16 codes in that circuit shows the peaking rising monotonically with the code at every corner.
+`benches/ctle_ac.sp` drives the pads from 50 Ω a side through rx_term and loads each output with eight slicers in reset, one wakedet and 22.5 fF of wire. In that circuit the peaking rises monotonically over all 16 codes at every corner.
 
 | Code | Peaking, ss | Peaking, tt | Peaking, ff | DC gain, tt |
 |---|---|---|---|---|
@@ -75,7 +70,7 @@ The loads hold the drop near 0.32 V at tt, and the pair runs at gm/ID of about 1
 | 12 | 15.1 dB | 13.2 dB | 10.9 dB | −3.2 dB |
 | 15 | 22.8 dB | 21.3 dB | 19.2 dB | −10.1 dB |
 
-A transient check sent 140 bits from the bench transmitter through a channel into the CTLE with 80.5 fF on each output. The eye over bits 20 to 129 has no noise or mismatch, and the output limits at about 1.2 Vppd, so it checks the equalisation and is not a margin.
+A transient check sent 140 bits from the bench transmitter through a channel into the CTLE with 80.5 fF on each output. The eye over bits 20 to 129 has no noise or mismatch, and the output limits at about 1.2 Vppd, so the eye checks the equalisation and is not a margin.
 
 | Channel, corner, code | Eye height | Eye width |
 |---|---|---|
@@ -88,7 +83,7 @@ A transient check sent 140 bits from the bench transmitter through a channel int
 
 ## Offset
 
-The first stage's offset reaches the slicers and is not trimmed. `ctle_offset` (benches/ctle_offset.sp) drives the pads from a balanced source, loads the CTLE as ctle_ac does, and for codes 0, 12 and 15 takes the first stage's offset as the output difference with cal low less that with cal high. It prints `first_stage_codeN_mv` and `cal_residual_codeN_mv`. The sigmas below are sample sigmas of the signed values.
+The first stage's offset reaches the slicers untrimmed. `ctle_offset` (benches/ctle_offset.sp) drives the pads from a balanced source, loads the CTLE as ctle_ac does, and for codes 0, 12 and 15 takes the first stage's offset as the output difference with cal low less that with cal high. It prints `first_stage_codeN_mv` and `cal_residual_codeN_mv`. The table gives sample sigmas of the signed values.
 
 | Offset at the slicer inputs (12 samples) | tt | ss | ff |
 |---|---|---|---|
@@ -97,8 +92,8 @@ The first stage's offset reaches the slicers and is not trimmed. `ctle_offset` (
 | First stage, code 15, sigma (largest) | 2.3 mV (4.5 mV) | 2.2 mV (4.6 mV) | 2.4 mV (5.0 mV) |
 | Second stage with cal high, code 12, sigma (largest) | 3.5 mV (5.7 mV) | 3.7 mV (6.3 mV) | 3.7 mV (6.2 mV) |
 
-These are the ctle_offset runs of tree ae53929 (`make ctle-offset`), as recorded in `benches/offset_record.txt`. The draws differ from earlier records because the bias, which comes first in the deck, has been redesigned since. The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.7 mV and code 12 gives 9.6 to 10.5 mV, above the budget (`ctle_offset`), though the eye at the CTLE output is far larger than that budget assumes.
+These are the ctle_offset runs of tree ae53929 (`make ctle-offset`), as recorded in `benches/offset_record.txt`. The vertical margin budget of RUDI receiver slice architecture, Budgets, allows 8 mV (3 sigma) at ss. Code 15 gives 6.7 mV, and code 12 gives 9.6 to 10.5 mV, above the budget, though the eye at the CTLE output is far larger than that budget assumes.
 
 ## Fault
 
-`tests/faults/ctle_degeneration_bit.patch` drives the bit-3 resistor legs from code3 in place of codeb3. On a patched copy ctle_ac at ss printed 9.3 dB of peaking at code 15 and 5.6 dB at code 0, so it fails both rows.
+`tests/faults/ctle_degeneration_bit.patch` drives the bit-3 resistor legs from code3 in place of codeb3. On a patched copy ctle_ac at ss printed 9.3 dB of peaking at code 15 and 5.6 dB at code 0, failing both rows.

@@ -1,6 +1,6 @@
 # Lane bench
 
-The lane bench carries a PRBS7 burst from the bench transmitter through a channel and the whole receiver in transistors, and compares the bits on `dat` with those sent. The bench characterises its own corner on the transistor schematics, trains the Verilated logic on the model, and runs the transistor deck once with the codes that the logic found. The model then predicts the lane's eye and sampling phase, and lane_long also prints the model's jitter tolerance and burst energy. The bench is `benches/lane.sh`, which runs `benches/lane_bench.py`, `benches/characterise.py` and the decks of `benches/lane_decks.py`.
+The lane bench sends a PRBS7 burst from the bench transmitter through a channel into the whole receiver in transistors, and compares the bits on `dat` with those sent. The codes come from the Verilated logic trained on the model at the same corner, and the model predicts the lane's eye and sampling phase. The bench is `benches/lane.sh`, which runs `benches/lane_bench.py`, `benches/characterise.py` and the decks of `benches/lane_decks.py`.
 
 ## Results
 
@@ -20,15 +20,15 @@ The figures come from the CI run of commit 13b039a, on the transistor schematic 
 | burst_energy_ratio (model) | 1.96 | 1.97 | 1.96 | |
 | cpu_s | 2495 | 2480 | 2589 | 2368 |
 
-The eyes at tt, ss and ff are in `doc/plots/eye_long_CORNER.png`, drawn by `doc/plots/plot_eye.py` from the run folders of that CI run.
+`energy_pj_per_bit` is the supply energy of the analog blocks per bit after the wake edge. The sampling phase is the data clock edge less the eye centre, positive when late, and the model's eye errors are magnitudes in percent of the lane's figure. `doc/plots/plot_eye.py` draws the eyes at tt, ss and ff from the run folders of that CI run into `doc/plots/eye_long_CORNER.png`.
 
 ## Running it
 
 | Bench | Command that signoff runs | Figures |
 |---|---|---|
-| lane_long | `bash benches/lane.sh long` | codes, bits, eye, energy, sampling phase, the model comparison, jitter tolerance and burst energy |
+| lane_long | `bash benches/lane.sh long` | every row of Results |
 | lane_short | `bash benches/lane.sh short` | the same on the short channel, without jitter tolerance and burst energy |
-| link_model | `bash benches/lane.sh link_model` | the characterisation with the recorded mismatch and the drift slopes, the codes, jitter tolerance and burst energy, for `make params` |
+| link_model | `bash benches/lane.sh link_model` | the characterisation with the recorded mismatch and drift slopes, the codes, jitter tolerance and burst energy, for `make params` |
 | lane_sleep | `bash benches/lane.sh sleep`, from `make lane_sleep` | lane_long at tt started from SLEEP, outside CI |
 
 ```
@@ -37,31 +37,28 @@ make lane                                      # lane_long at tt, with progress 
 signoff sim signoff/rudi.toml lane_short --corner tt
 ```
 
-signoff clears a bench's run folder when it starts, so two corners of one bench run at once need their own folders (`--out build/runs/lane_long_ff`). For development only, `RUDI_BEHAVIOURAL` names leaf blocks (or `all`) that the deck takes from `benches/behavioural/`, where each block has a model of B sources, resistors and capacitors that no row reads. Progress goes to stderr and the figures to stdout, with `cpu_s` last. The bench exits with 1 when a simulation, a measurement or a check fails.
+signoff clears a bench's run folder when it starts, so give each of two corners run at once its own folder (`--out build/runs/lane_long_ff`). For development only, `RUDI_BEHAVIOURAL` names leaf blocks (or `all`) to take from the behavioural models in `benches/behavioural/`, and no row reads such a run. Figures go to stdout with `cpu_s` last. The bench exits with 1 when a simulation, a measurement or a check fails.
 
 ## Steps
 
-1. **Characterisation and training** at the bench's corner (below). The lane benches train with `rudi_lane`, whose slicers have no mismatch, as the transistor lane has none.
-2. **Lane deck.** The whole receiver runs once with the trained codes.
-3. **Checks.** The bench fails if `fire`, `p0` or `clk_div` moves before the wake edge arrives, if arm rises less than 5 ns before it, or if `fire` is low at the end. Bits 40 to 127 are compared, and the model's eye and sampling phase at the same codes are compared with the lane's.
-4. **Model estimates** (lane_long). `rudi_link jtol` on `params_mismatch.txt`, and `rudi_link burst` with the lane's own supply power.
+The bench characterises its corner and trains the logic there (below), with `rudi_lane`, whose slicers have no mismatch, like the transistor lane. It then runs the lane deck once with the trained codes and compares bits 40 to 127, and the model's eye and sampling phase at the same codes, with the lane's. The bench fails if `fire`, `p0` or `clk_div` moves before the wake edge arrives, if arm rises less than 5 ns before it, or if `fire` is low at the end. Last, lane_long runs `rudi_link jtol` on `params_mismatch.txt` and `rudi_link burst` with the lane's own supply power.
 
 ## Characterisation
 
-The characterisation measures the model's parameter file at the bench's corner in one pass, with no training rounds on transistors, and no bench reads what another bench's run wrote. `make params` runs link_model at tt, ss and ff and copies each `params_mismatch.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree. Those committed files serve the logic bench, start_model and ring_stop.
+The characterisation measures the model's parameter file at the bench's corner in one pass, with no training rounds on transistors. No bench reads what another bench's run wrote. `make params` runs link_model at tt, ss and ff and copies each `params_mismatch.txt` to `model/params/CORNER.txt` behind a first line that names the command, the corner and the tree. The logic bench, start_model and ring_stop read those committed files.
 
-1. **Corner records.** The DCO records (see DCO, start path and clock buffers, Records, table and stop) are taken at the band nearest 500 MHz, its neighbours, band 7 and every band that the band search can try. The AC responses, the noise, the nominal trim run and the receiver in SLEEP run beside them.
-2. **Frequency-only training** (`rudi_lane train --freq-only`) on `params_first.txt`, which has no start records yet.
+1. **Corner records.** The DCO records (see DCO, start path and clock buffers, Records, table and stop) are taken at the band nearest 500 MHz, its neighbours, band 7 and every band that the band search can try. The AC responses, the noise, the nominal trim run and the SLEEP deck run beside them.
+2. **Frequency-only training** (`rudi_lane train --freq-only`) runs on `params_first.txt`, which has no start records yet.
 3. **Aim.** One start at that code, then 16 codes away, places the code where the ring holds 500 MHz.
-4. **Points and start path.** The DCO path is started from its own operating point at every code within two of the aimed code. The start path runs at the aimed code and at start-delay codes 64, 0 and 127, fixed and never chosen by the training.
+4. **Points and start path.** The DCO path is started from its own operating point at every code within two of the aimed code. The start path runs at the aimed code and at start-delay codes 64, 0 and 127, which are fixed and never chosen by the training.
 5. **Frequency-only training again** must end on a measured point.
 6. **Full training** (`rudi_lane train --dco-band B --dco-code C`) runs OFFSET and START with FREQ cancelled, and the bench fails unless the held code stays on a measured point (`dco_code_min`, `dco_code_max`).
 
-The `ac_CHANNEL` and `noise` decks hold the channel, rx_term, bias and the CTLE loaded by the slicer bank, wakedet and wire. The `start_path` deck holds the transmitter, channel, rx_term, bias, the CTLE, wakedet, start_delay, DAC, ring, clkbuf and the slicer bank on the real clocks, without retimers, because the bank's held clocks and kickback moved the first crossing and the eye centre by 10 to 20 ps against a plain capacitor. The records and how the model uses them are listed in Link model, Parameter file. The lane benches leave out the drift slopes and set both offset spreads to 0 in `params.txt`.
+The `ac_CHANNEL` and `noise` decks hold the channel, rx_term, bias and the CTLE, loaded by the slicer bank, wakedet and wire. The `start_path` deck adds the transmitter, wakedet, start_delay, DAC, ring and clkbuf, with the slicer bank on the real clocks and no retimers. The bank is needed because its held clocks and kickback moved the first crossing and the eye centre by 10 to 20 ps against a plain capacitor. Link model, Parameter file lists the records. The lane benches leave out the drift slopes and set both offset spreads to 0 in `params.txt`.
 
 ## Lane deck
 
-The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the channel of `benches/channel.sp` and `rudi_rx`. Each of the seven supplies has its own source. Static logic levels come from a `conb_1` tie cell, and the enables, `en_clk` and `arm` from `buf_2` cells with 50 ps input edges. Every output is loaded with 2.5 fF.
+The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the channel of `benches/channel.sp` and `rudi_rx`. Each of the seven supplies has its own source. Static levels come from a `conb_1` tie cell, and the enables, `en_clk` and `arm` from `buf_2` cells with 50 ps input edges. Every output carries 2.5 fF.
 
 | Time | Event |
 |---|---|
@@ -71,17 +68,17 @@ The deck contains the transmitter of `benches/tx.py` (seed 1, 167 bits), the cha
 | 12 ns | Wake edge at the transmitter, about 2.3 ns before it reaches the receiver on the long channel |
 | end | 27 UI after sent bit 127 reaches the peak of its pulse at the slicer inputs |
 
-`energy_pj_per_bit` is the supply energy of the analog blocks per bit after the wake edge, and the sampling phase is the data clock edge less the eye centre, positive when late. The model's eye errors are magnitudes in percent of the lane's figure. The model's sampling phase is a prediction. Its start latency is interpolated between start-delay codes 0, 64 and 127, and its ring follows the DCO points, each measured from its own start, with the first 40 cycles of the start path. None of those decks holds the lane's start-delay code.
+The model interpolates the start latency between start-delay codes 0, 64 and 127, and its ring follows the DCO points and the first 40 cycles of the start path. None of those decks holds the lane's start-delay code.
 
 ## Start from SLEEP
 
-`make lane_sleep` runs lane_long at tt from the state that a burst really starts in, with every enable low in the operating point, the slicer latches resolved and the trained codes held. The enables and `en_clk` rise at 1 ns, as the logic raises them on entering WARMUP, `arm` rises after the default warm-up of 24 ns, and the wake edge leaves the transmitter at 31 ns. The target plots the waveforms to `build/lane_sleep.png`. On the blocks and benches of commit a607be4 it matched 88 of 88 bits with an eye of 517.3 mV and 0.92 UI, 3.220 pJ/bit and a model phase error of 0.021 UI.
+`make lane_sleep` runs lane_long at tt from the state that a burst really starts in, with every enable low, the slicer latches resolved and the trained codes held. The enables and `en_clk` rise at 1 ns, as on entering WARMUP, `arm` rises after the default warm-up of 24 ns, and the wake edge leaves the transmitter at 31 ns. The waveforms are plotted to `build/lane_sleep.png`. On the blocks and benches of commit a607be4 it matched 88 of 88 bits with an eye of 517.3 mV and 0.92 UI, 3.220 pJ/bit and a model phase error of 0.021 UI.
 
 ## Ring timing
 
-The ring's period and first edge in a transistor deck are set mainly by the integration method and the largest time step (Notes on the tools and the kit, ngspice). Every deck that times the ring therefore integrates trapezoidally with a largest step of 10 ps (`RING_METHOD` and `RING_MAXSTEP` in `benches/lane_decks.py`). These are the lane, the start path, every DCO path deck and start_model. The slicer decks keep Gear, because trapezoidal integration gave a lone slicer a false decision memory of more than 10 mV. The sleep bench times its warm-up on a Gear deck, and the CTLE's AC, noise and SLEEP decks time no ring.
+The ring's period and first edge in a transistor deck depend mainly on the integration method and the largest time step (Notes on the tools and the kit, ngspice). The lane, the start path, every DCO path deck and start_model therefore integrate trapezoidally with a largest step of 10 ps (`RING_METHOD` and `RING_MAXSTEP` in `benches/lane_decks.py`). The slicer decks keep Gear, because trapezoidal integration gave a lone slicer a false decision memory of more than 10 mV. The sleep bench reads its warm-up on a Gear deck, because trapezoidal integration at 10 ps does not follow the DAC's slow settling tail (see Failures, DCO path benches). The CTLE's AC, noise and SLEEP decks time no ring.
 
-`python3 benches/ring_timing.py` reruns a lane run or a start-path deck at other settings, and `make ring-timing` reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps. The lane runs below copy a Gear run of lane_long at tt on commit 8ce81ee at each setting (commit 8928ec8).
+`python3 benches/ring_timing.py` reruns a lane run or a start-path deck at other settings, and `make ring-timing` reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps. The table reruns a Gear run of lane_long at tt on commit 8ce81ee at each setting (commit 8928ec8).
 
 | lane_long at tt, setting | Bits matched of 88 | Eye | Ring frequency against trap 5 ps | First ck_d0 against trap 5 ps |
 |---|---|---|---|---|
@@ -90,7 +87,7 @@ The ring's period and first edge in a transistor deck are set mainly by the inte
 | trap 10 ps | 88 | 509.5 mV, 0.92 UI | −185 ppm | +3.0 ps |
 | trap 5 ps | 88 | 513.3 mV, 0.91 UI | 0 | 0 |
 
-No data-slicer decision changed in any run, and on the short channel trapezoidal 10 ps also matched 88 bits. The long-channel start-path deck at start-delay code 47, cut to 42 ns, gave the figures below.
+No data-slicer decision changed, and on the short channel trapezoidal 10 ps also matched 88 bits. The long-channel start-path deck at start-delay code 47, cut to 42 ns, gave these figures.
 
 | Start path, setting | First ck_d0 against trap 5 ps | Settled period against trap 5 ps |
 |---|---|---|
@@ -100,6 +97,4 @@ No data-slicer decision changed in any run, and on the short channel trapezoidal
 | trap 7 ps | +0.88 ps | +54 ppm |
 | trap 5 ps | 11.92181 ns | 1996.747 ps |
 
-From 10 ps down the differences fall with the square of the step, which puts trap 5 ps about 0.8 ps and 55 ppm from the converged result (an extrapolation). Only tt was run, and no training ran at trapezoidal integration. Note that with trapezoidal integration three slicers of the long lane fall near 1 ns while their clocks are held high, which changed bits 13 and 14 of the first word but not the judged bits.
-
-Trapezoidal integration at 10 ps does not follow the DAC's slow settling tail, so the sleep bench reads its warm-up on a Gear deck (see Failures, DCO path benches).
+From 10 ps down the differences fall with the square of the step, so by extrapolation trap 5 ps lies about 0.8 ps and 55 ppm from the converged result. Only tt was run, and no training ran at trapezoidal integration. With trapezoidal integration three slicers of the long lane fall near 1 ns while their clocks are held high, which changed bits 13 and 14 of the first word but not the judged bits.
