@@ -23,14 +23,11 @@ Both blocks also have vss, and the CTLE has vdd.
 |---|---|---|---|---|
 | Peaking at 1 GHz over DC, code 15 (at least 14 dB at ss) | | 22.96 dB | | ctle_ac, CI run of commit 13b039a |
 | Peaking at 1 GHz over DC, code 0 (at most 3 dB at ss) | | 1.14 dB | | ctle_ac, CI run of commit 13b039a |
-| Peaking, code 15 | 21.3 dB | 22.8 dB | 19.2 dB | ctle_ac, `signoff sim` |
-| Peaking, code 0 | 0.57 dB | 1.28 dB | 0.14 dB | ctle_ac, `signoff sim` |
-| DC gain, code 15 | −10.1 dB | −10.1 dB | −9.5 dB | ctle_ac, `signoff sim` |
-| DC gain, code 0 | 7.5 dB | 7.4 dB | 8.8 dB | ctle_ac, `signoff sim` |
+| DC gain, code 15 and code 0 | | −9.66 dB, 8.06 dB | | ctle_ac, `signoff sim`, tree d5918ab |
 | Output common mode (cal high) | 1.48 V (1.47 V) | 1.39 V (1.38 V) | 1.55 V (1.54 V) | operating point |
 | CTLE current, bias excluded | 1.59 mA | 1.33 mA | 2.01 mA | operating point |
 | CTLE current with en low | 1.0 nA | 10 nA | 2.5 nA | operating point |
-| First-stage offset at the slicer inputs, code 15, sigma | 2.3 mV | 2.3 mV | 2.4 mV | `make ctle-offset`, 12 samples |
+| First-stage offset at the slicer inputs, code 15, sigma | 2.3 mV | 2.2 mV | 2.4 mV | `make ctle-offset`, 12 samples, tree ae53929 |
 | Termination leg resistance | 50.2 Ω | 66.8 Ω | 37.2 Ω | operating point |
 
 ## Running the benches
