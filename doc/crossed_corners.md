@@ -17,20 +17,22 @@ The benches are ctle_ac, dco, sleep, slicer_offset on a nominal slicer, and lane
 
 Every figure is from the schematic. Each column gives the last run of the bench at that crossing, on the blocks named in the caption.
 
-| sleep, blocks of commit d8c3627 | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+| sleep, tree ada19bd | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| `warmup_ns` | at most 24 | 17.226 | 19.638 | 20.561 | 19.701 |
-| `wake_freq_error_ppm` | at most 75 | 0.1 | 0.4 | 0.2 | 2.4 |
-| `wake_start_error_ps` | at most 5 | 0.00 | 0.14 | 0.00 | 0.00 |
-| `power_mw` | 0.5 at tt only | 0.0403 | 0.1205 | 0.0617 | 0.0440 |
+| `warmup_ns` | at most 24 | 14.266 | 19.289 | 20.902 | 20.648 |
+| `wake_freq_error_ppm` | at most 75 | 0.3 | 0.0 | 0.2 | 0.1 |
+| `wake_start_error_ps` | at most 5 | 0.02 | 0.01 | 0.01 | 0.02 |
+| `power_mw` | 0.5 at tt only | 0.0441 | 0.1257 | 0.0665 | 0.0481 |
 
-| dco, blocks of commit d8c3627 (ff_hot_low on commit 33cc95c, same blocks) | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
+| dco, tree ada19bd | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| Bands holding 500 MHz | | 13, 12 | 2, 1 | 4, 5 | 11, 12 |
-| Band 0, code 0 | oscillates | 299.91 MHz | 431.82 MHz | 399.83 MHz | 312.87 MHz |
-| `supply_ppm_per_mv` | at most 50 | 11.83 | 49.33 | 16.37 | 10.42 |
-| `temp_ppm_per_c` | | −62.73 | +756.5 | +130.95 | +244.85 |
-| `start_slope_ps_per_c` | at most 2 | 0.213 | 0.008 | 1.681 | 1.354 |
+| Band and code holding 500 MHz | | 10, 511.9 | 3, 445.0 | 5, 413.2 | 9, 570.5 |
+| `fine_position_500mhz` | 0.25 to 0.75 | 0.500 | 0.435 | 0.404 | 0.558 |
+| `phase_spacing_error_ps` | at most 10 | 3.2 | 5.7 | 8.4 | 7.1 |
+| Band 0, code 0 | oscillates | 285.87 MHz | 410.12 MHz | 384.96 MHz | 295.96 MHz |
+| `supply_ppm_per_mv` | at most 50 | 21.73 | 28.81 | 28.24 | 12.50 |
+| `temp_ppm_per_c` | | +34.73 | +439.96 | +83.61 | +302.22 |
+| `start_slope_ps_per_c` | at most 2 | 0.462 | 0.821 | 1.818 | 0.172 |
 
 | lane_short, 88 bits compared | Limit | ss_cold | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
@@ -44,7 +46,7 @@ Every figure is from the schematic. Each column gives the last run of the bench 
 
 On the circuits of commit 5675a7b, ctle_ac gave 18.02 to 24.08 dB of peaking at code 15 and 0.02 to 1.09 dB at code 0 over the four crossings, and the nominal slicer's raw offset was at most 1.72 mV (ss_cold), which is its decision memory.
 
-The last run of each bench at each crossing meets its limits. At ff_hot_low the supply figure of 49.33 ppm/mV is just within its limit and three times that of any other corner, and its cause was not looked into. Band 0 at code 0 gives only four rising edges of ck_d0 from 16 to 30 ns at ss_cold, one more than the bench asks for. The model's eye on the short channel is taller than the lane's at ss_low_rc and ff_hot_low, because the CTLE compresses at full swing while the model's pulse is measured in small signal. lane_short at those two crossings ran before the start path moved to the trained DCO point. Each lane_short run costs about 2200 to 3300 CPU s.
+The sleep and dco runs were made with `python3 benches/crossed_corners.py dco sleep --crossing X`, and every figure meets its limit. ring_stop at ff_hot_low (tree 9d48e67) read 0.892 against 0.9, from the ring's short first periods after a start (`ring_first_cycles`). The model's eye on the short channel is taller than the lane's at ss_low_rc and ff_hot_low, because the CTLE compresses at full swing while the model's pulse is measured in small signal. lane_short at those two crossings ran before the start path moved to the trained DCO point. Each lane_short run costs about 2200 to 3300 CPU s.
 
 ## Faults found
 
