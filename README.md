@@ -68,7 +68,7 @@ You need the sign-off tool `signoff`, ngspice 45, g++, Verilator, Icarus Verilog
 | `make lane` | runs `lane_long` at tt |
 | `make params` | runs `link_model` at tt, ss and ff and writes the model's parameter files `model/params/*.txt` |
 | `make lane_sleep` | runs the trained `lane_long` at tt started from SLEEP, outside CI |
-| `make dco_table`, `make dco_carries`, `make crossed`, `make ring_stop` | the full DCO table, the band ends and major carries, the crossed-corner runs, and the ring stopped at eight phases at tt, ss and ff, outside CI |
+| `make dco_table`, `make dco_carries`, `make crossed`, `make ring_stop`, `make ring_stop_sweep` | the full DCO table, the band ends and major carries, the crossed-corner runs, the ring_stop bench at tt, ss and ff, and the stop swept in 1 ps steps across the first start flop's clock edge at ss, outside CI |
 | `make ring-timing` | reruns the Gear 20 ps lane runs of `build/conv` at trapezoidal 10 ps and compares them, outside CI |
 | `make slicer-offset`, `make ctle-offset`, `make slicer-trim`, `make lane-offset`, `make offset-record` | the offset runs, outside CI |
 | `make plots`, `make model-plots` | the plots of the documents (need matplotlib) |
