@@ -13,7 +13,7 @@ RUDI is a rapid-on/off 2 Gb/s NRZ receiver slice on SKY130 for the SerDes ports 
 
 Every figure below is from ngspice on the schematic, with junction areas and estimated wire loads, except those marked as model estimates. No block is drawn yet, so no figure comes from an extracted layout. A lane figure is from one burst, of which bits 40 to 127 (88 bits) are compared, so it proves no error rate.
 
-The wake from SLEEP is shown by the sleep bench at tt, ss and ff, and by the trained lane_long at tt started from SLEEP, which matched 88 of 88 bits with an eye of 517.3 mV and 0.92 UI and 3.220 pJ/bit (`make lane_sleep` on the blocks and benches of commit a607be4, see the lane note).
+The wake from SLEEP is shown by the sleep bench at tt, ss and ff, and by the trained lane_long at tt started from SLEEP, which matched 88 of 88 bits with an eye of 516.3 mV and 0.92 UI and 3.313 pJ/bit (`make lane_sleep` on tree 1299e60, see the lane note).
 
 The figures come from the CI run of commit 13b039a (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/rudi.toml`). The committed parameter files in `model/params` were written by `make params` (link_model at tt, ss and ff) on the benches of commit 849c8e6, which characterise as that CI run does.
 

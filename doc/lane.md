@@ -72,7 +72,7 @@ The model interpolates the start latency between start-delay codes 0, 64 and 127
 
 ## Start from SLEEP
 
-`make lane_sleep` runs lane_long at tt from the state that a burst really starts in, with every enable low, the slicer latches resolved and the trained codes held. The enables and `en_clk` rise at 1 ns, as on entering WARMUP, `arm` rises after the default warm-up of 24 ns, and the wake edge leaves the transmitter at 31 ns. The waveforms are plotted to `build/lane_sleep.png`. On the blocks and benches of commit a607be4 it matched 88 of 88 bits with an eye of 517.3 mV and 0.92 UI, 3.220 pJ/bit and a model phase error of 0.021 UI.
+`make lane_sleep` runs lane_long at tt from the state that a burst really starts in, with every enable low, the slicer latches resolved and the trained codes held. The enables and `en_clk` rise at 1 ns, as on entering WARMUP, `arm` rises after the default warm-up of 24 ns, and the wake edge leaves the transmitter at 31 ns. The waveforms are plotted to `build/lane_sleep.png`. On tree 1299e60, with the repaired ring, DAC, bias and slicer, it matched 88 of 88 bits from UI 6 with an eye of 516.3 mV and 0.92 UI, 3.313 pJ/bit and a model phase error of 0.008 UI, for 2910 CPU s.
 
 ## Ring timing
 
