@@ -15,45 +15,49 @@ Every figure below is from ngspice on the schematic, with junction areas and est
 
 The wake from SLEEP is shown by the sleep bench at tt, ss and ff, and by the trained lane_long at tt started from SLEEP, which matched 88 of 88 bits with an eye of 516.3 mV and 0.92 UI and 3.313 pJ/bit (`make lane_sleep` on tree 1299e60, see the lane note).
 
-The figures come from the CI run of commit 13b039a (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/rudi.toml`). The committed parameter files in `model/params` were written by `make params` (link_model at tt, ss and ff) on the benches of commit 849c8e6, which characterise as that CI run does.
+The figures come from the CI run of commit 821cea3 (`.ci/run` on a clean clone with an empty HOME, which runs `signoff run signoff/rudi.toml`). The committed parameter files in `model/params` were written by `make params` (link_model at tt, ss and ff) on tree ada19bd, whose blocks and benches that CI run used.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Long channel loss at 1 GHz | at least 14 dB | 14.42 dB | | | channels (bench model) |
 | Short channel loss at 1 GHz | at least 4 dB | 4.23 dB | | | channels (bench model) |
 | CTLE peaking at 1 GHz, code 15 | at least 14 dB at ss | | 22.96 dB | | ctle_ac |
-| CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.14 dB | | ctle_ac |
+| CTLE peaking at 1 GHz, code 0 | at most 3 dB at ss | | 1.13 dB | | ctle_ac |
 | PRBS7 bits 40 to 127 matched, long channel | 88 bits | 88 | 88 | 88 | lane_long |
 | PRBS7 bits 40 to 127 matched, short channel | 88 bits at tt | 88 | | | lane_short |
-| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 7 | 9 | 6 | lane_long |
-| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 514.9 mV, 0.92 UI | 706.7 mV, 0.90 UI | 376.6 mV, 0.90 UI | lane_long |
-| Model eye against the lane, height and width | at most 20% | 1.9%, 0.0% | 4.4%, 0.0% | 0.3%, 2.2% | lane_long (model against schematic) |
-| Model sampling phase against the lane at bits 40 and 127, predicted | at most 0.04 UI | 0.006 UI | 0.003 UI | 0.005 UI | lane_long |
-| Same on the short channel | at most 0.04 UI at tt | 0.016 UI | | | lane_short |
-| Start latency of the committed parameter file against the transistors | at most 10 ps | 1.35 ps | 0.37 ps | 2.29 ps | start_model (model against schematic) |
-| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.21 pJ/bit | 2.93 pJ/bit | 3.92 pJ/bit | lane_long |
-| Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.05 mV | 2.95 mV | 2.29 mV | slicer_offset |
-| Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 19.1 mV | 19.1 mV | slicer_offset |
-| Sleep power with the codes held | at most 0.5 mW at tt | 0.049 mW | | | sleep |
-| Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 15.7 ns | 19.8 ns | 13.2 ns | sleep |
-| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 0.0 ppm | 0.1 ppm | 0.0 ppm | sleep |
-| Start latency from SLEEP against settled | at most 5 ps | 0.00 ps | 0.01 ps | 0.00 ps | sleep |
-| DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 2.96 | 9.48 | 6.96 | dco |
-| Start path temperature slope | at most 2 ps/°C | 0.02 | 1.65 | 1.25 | dco |
-| Band 0, code 0 | oscillates | 344.9 MHz | 316.5 MHz | 401.5 MHz | dco |
-| Jitter tolerance at 1 MHz, ±200 ppm, settled (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.825 UIpp | 0.775 UIpp | 0.875 UIpp | lane_long |
-| The same judged from bit 40 of 1 µs bursts, worst of 16 jitter phases (model estimate) | at least 0.3 UIpp | 0.525 UIpp | 0.500 UIpp | 0.550 UIpp | lane_long |
-| Bits that the model simulated for the two figures | | 3,560,000 | 3,356,000 | 3,560,000 | lane_long |
-| Energy per bit at 1% utilisation over active (stretch, model on the lane's power and the logic's awake time) | at most 3 | 1.96 | 1.97 | 1.96 | lane_long |
-| Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 0, 28, 0 (on model/params of tt, ss and ff) | | | logic_bench |
+| First UI from which every bit matches, long channel (stretch) | at most 24 UI | 7 | 7 | 6 | lane_long |
+| Eye at the slicer inputs, long channel | at least 60 mV and 0.40 UI at ss | 515.9 mV, 0.92 UI | 710.5 mV, 0.90 UI | 379.3 mV, 0.90 UI | lane_long |
+| Model eye against the lane, height and width | at most 20% | 2.1%, 0.0% | 4.0%, 0.0% | 0.4%, 2.2% | lane_long (model against schematic) |
+| Model sampling phase against the lane at bits 40 and 127, predicted | at most 0.04 UI | 0.006 UI | 0.016 UI | 0.022 UI | lane_long |
+| Same on the short channel | at most 0.04 UI at tt | 0.010 UI | | | lane_short |
+| Start latency of the committed parameter file against the transistors | at most 10 ps | 0.02 ps | 5.48 ps | 2.77 ps | start_model (model against schematic) |
+| Active energy of the analog blocks | at most 25 pJ/bit at tt | 3.31 pJ/bit | 3.02 pJ/bit | 4.03 pJ/bit | lane_long |
+| Slicer offset after trim, worst of 12 samples | at most 10 mV | 2.55 mV | 1.51 mV | 2.29 mV | slicer_offset |
+| Slicer offset before trim, worst of 12 samples (stretch) | | 19.1 mV | 18.6 mV | 19.1 mV | slicer_offset |
+| Sleep power with the codes held | at most 0.5 mW at tt | 0.053 mW | | | sleep |
+| Warm-up from SLEEP, DAC current within 75 ppm | at most 24 ns | 16.1 ns | 20.5 ns | 14.2 ns | sleep |
+| Ring frequency over 20 cycles from SLEEP against settled | at most 75 ppm | 0.0 ppm | 0.2 ppm | 0.1 ppm | sleep |
+| Start latency from SLEEP against settled | at most 5 ps | 0.01 ps | 0.03 ps | 0.01 ps | sleep |
+| Bias core within 1% after a 100 ns, 10 µs or 100 µs ramp from 0 V (project row) | at most 1 µs | 0.30 µs | 0.42 µs | 0.24 µs | power_up |
+| DCO supply sensitivity, settled after 10 mV | at most 50 ppm/mV | 12.53 | 21.16 | 16.21 | dco |
+| Start path temperature slope | at most 2 ps/°C | 0.61 | 1.98 | 0.25 | dco |
+| Band 0, code 0 | oscillates | 328.6 MHz | 305.1 MHz | 379.9 MHz | dco |
+| Fine position of 500 MHz in its band (project row) | 0.25 to 0.75 | 0.574 | 0.476 | 0.473 | dco |
+| Slicer clocks off their places (project row) | at most 10 ps | 2.6 ps | 8.3 ps | 8.3 ps | dco |
+| Shortest clock pulse over 16 stops against the half period (project row) | at least 0.9 | 0.971 | 0.942 | 0.973 | ring_stop |
+| Jitter tolerance at 1 MHz, ±200 ppm, settled (model estimate, BER 1e-12, 0.02 UI rms random jitter) | at least 0.3 UIpp | 0.800 UIpp | 0.750 UIpp | 0.787 UIpp | lane_long |
+| The same judged from bit 40 of 1 µs bursts, worst of 16 jitter phases (model estimate) | at least 0.3 UIpp | 0.537 UIpp | 0.537 UIpp | 0.525 UIpp | lane_long |
+| Bits that the model simulated for the two figures | | 3,560,000 | 3,356,000 | 3,458,000 | lane_long |
+| Energy per bit at 1% utilisation over active (stretch, model on the lane's power and the logic's awake time) | at most 3 | 2.01 | 2.01 | 2.02 | lane_long |
+| Logic bench failures, cases, unknown outputs after reset | 0, at least 10, 0 | 1, 37, 0 (on model/params of tt, ss and ff), missed | | | logic_bench |
 
-The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The model's mismatch spreads, used by its jitter tolerance and by the logic bench, are not simulated in CI: they come from `benches/offset_record.txt`, the committed record of the 12-sample runs of `make slicer-offset ctle-offset offset-record` (see the slicer note). The wake figures of the sleep bench changed from the earlier runs because every DCO path deck now integrates trapezoidally at 10 ps, which times the ring of the wake and the settled deck alike (see the lane note, Ring timing). Every open item, with its reason, is in `signoff/pending`.
+The slicer_offset figures are each the worst of 12 mismatch samples, with the slicer's decision memory included. The model's mismatch spreads, used by its jitter tolerance and by the logic bench, are not simulated in CI: they come from `benches/offset_record.txt`, the committed record of the 12-sample runs of `make slicer-offset ctle-offset offset-record` (see the slicer note). Every open item, with its reason, is in `signoff/pending`.
 
 ## CI time
 
-Each lane bench characterises its own corner, in one pass, and no bench reads what another bench's run wrote. Each command bench prints its own CPU time (`cpu_s`, ngspice and the tools it calls, one thread a run). In the CI run of commit 846f462, with every bench of the run sharing the 8 cores, lane_long took 2228, 2214 and 2305 s at tt, ss and ff and lane_short 2139 s at tt. Of lane_long at tt, the corner records took 516 s (the DCO survey and records 365 s, the AC responses 80 s), the aim 100 s, the DCO points and the start path 984 s (the start path alone 660 s), the lane deck 604 s and the model's estimates 22 s. dco took 309, 266 and 264 s, sleep 341, 334 and 355 s, start_model 73, 75 and 85 s, and logic_bench 54 s. The deck benches print no CPU time, and slicer_offset took 15 to 19 CPU minutes in earlier runs. That is about 210 CPU minutes in all, against the 150 planned, and each lane bench takes about 37 CPU minutes against 20, so the budget stays open (`ci_cpu_time`).
+Each lane bench characterises its own corner, in one pass, and no bench reads what another bench's run wrote. Each command bench prints its own CPU time (`cpu_s`, ngspice and the tools it calls, one thread a run). In the CI run of commit 821cea3, with a `make lane_sleep` running beside it on the same 8 cores, lane_long took 2932, 2838 and 3040 s at tt, ss and ff and lane_short 2767 s. dco took 419 to 451 s a corner, sleep 467 to 487 s, ring_stop 421 to 452 s, power_up 49 to 59 s, start_model 109 to 114 s and logic_bench 184 s. The run took 56 minutes and about 310 CPU minutes in all, against 150 planned and 20 for a lane bench, so the budget stays open (`ci_cpu_time`).
 
-`.ci/run` on a clean clone of commit 846f462, with an empty HOME, took 42 minutes on 8 cores, of which signoff's spec check took 34 minutes, and ended in SIGNOFF OPEN with exit 0. The spec check failed only on its pending rows, the five flow rows (28 of 33 items passed), and the three faults were caught. Every figure of the results table above was the same in that run as in the run of commit 13b039a.
+`.ci/run` on a clean clone of commit 821cea3, with an empty HOME, ended in SIGNOFF FAIL with exit 2. The spec check passed 31 of 37 items and failed on the five pending flow rows and on `logic_failures`, where the logic bench's case long_sleep_drift failed on the new parameter files. Two of the three faults were caught, and the third, cdr_phase_sign, could not be judged while the logic bench fails without it. Both are now listed in `signoff/pending`, and the whole CI has not been run again since.
 
 ## Use
 
