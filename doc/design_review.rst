@@ -420,7 +420,10 @@ block by block. Every run named here is on the schematic.
      - The refresh writes back the band and code it started from.
      - ``refresh_wake_tb`` in logic_bench, a wake after each of 13 codes of a
        refresh from band 8 to band 9, then two bursts that lock. Before the fix
-       22 of 233 checks failed.
+       22 of 233 checks failed. On the parameter files of tree ada19bd the
+       case long_sleep_drift fails, because each wake after its 150 µs sleeps
+       cuts a refresh short and the restore stops the tracking
+       (``rudi:spec:logic_failures``, open).
    * - G2
      - minor
      - start_cal summed one word fewer than START_CAL.

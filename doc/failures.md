@@ -190,6 +190,8 @@ Each entry gives a failure met while a block or bench was designed, its cause an
 
 **Refresh cut short.** A wake during a refresh that had changed band left the search's trial code held (+35,798 ppm). The refresh writes back the band and code it started from.
 
+**Restore that stops the tracking (open).** With the re-centred DAC's parameter files, every wake in long_sleep_drift cuts a refresh short, and the restore keeps the starting code, so 20 of 36 bursts failed. The case passed in a scratch copy without the restore. The refresh must finish within such a sleep or keep its best measured code.
+
 **Start calibration one word short.** The first sum was the CDR pipeline's zero, so START_CAL 1 switched the search off. The sums start one word later.
 
 **Refresh at period 0.** The 26-bit count wrapped after 0.54 s. A refresh needs a non-zero period.
