@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 import lane_decks as decks
-from lane_decks import BenchError, Workspace, cpu_seconds, figure, subckt_names
+from lane_decks import BenchError, Workspace, cpu_seconds, figure, subckt_names, subckt_ports
 
 PATH_BLOCKS = ["bias", "ctle", "wakedet", "start_delay", "dco_dac", "dco_ring", "clkbuf"]
 TARGET_HZ = 500e6
@@ -224,8 +224,7 @@ class PathBench(Workspace):
         missing = [name for name in self.blocks if name not in self.defined]
         if missing:
             raise BenchError(f"the netlist defines no {' '.join(missing)}")
-        match = re.search(r"^\s*\.subckt\s+dco_dac\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.I | re.M)
-        ports = match.group(1).replace("\n+", " ").split() if match else []
+        ports = subckt_ports(text, "dco_dac") or []
         if "iout" not in ports:
             raise BenchError("dco_dac has no port iout")
         self.iout_port = ports.index("iout") + 1

@@ -54,6 +54,12 @@ def subckt_names(text):
     return [match.group(1).lower() for match in re.finditer(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)]
 
 
+def subckt_ports(text, name):
+    """Port list of subcircuit name in a netlist's text, continuation lines joined, or None."""
+    match = re.search(r"^\s*\.subckt\s+" + re.escape(name) + r"\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.I | re.M)
+    return match.group(1).replace("\n+", " ").split() if match else None
+
+
 def remove_subckts(text, names):
     kept, depth, dropping = [], 0, False
     for line in text.splitlines(keepends=True):

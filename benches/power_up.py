@@ -122,11 +122,10 @@ class PowerUpBench(Workspace):
     # port list of a leaf block in the netlist
     def ports(self, name):
         with open(self.setup["netlist"]) as handle:
-            text = handle.read()
-        match = re.search(r"^\s*\.subckt\s+" + name + r"\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.I | re.M)
-        if not match:
+            ports = decks.subckt_ports(handle.read(), name)
+        if ports is None:
             raise BenchError(f"the netlist defines no {name}")
-        return match.group(1).replace("\n+", " ").split()
+        return ports
 
 
 def ring_line(ports):

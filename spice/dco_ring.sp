@@ -229,7 +229,7 @@ XMPT7 tap7 p7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * register start's fall on p1, then on p5
 * The second flop takes p5, a quarter period ahead of the window, so it changes only while the window is shut,
 * and the first has half a period to resolve a fall that came with its clock edge. Both on one phase cost a
-* whole period more, and the stop must end before en_clk falls one reference cycle after arm at the longest
+* whole period more, and the stop must end before en_clk falls two reference cycles after arm at the longest
 * start delay. start sets both at once, so a short burst is stopped through them too.
 XMNSB startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on start
 XMPSB startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, light load on start
