@@ -470,3 +470,23 @@ block by block. Every run named here is on the schematic.
      - ``make ring_stop_sweep`` at ss, tree 724e506: 41 stops in 1 ps steps
        across the first flop's clock edge, every one held alike with no runt.
 
+
+Reading of the datasheet and notes
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 34
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - minor
+     - The documents promised held codes after any sleep, an internal line
+       common mode, and the undrawn slicer's trim range.
+     - They give the 3 °C limit, DC coupling at 1.2 V and the drawn slicer's
+       trim.
+     - ``make slicer-trim``, extracted, commit 530ac77.

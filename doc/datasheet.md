@@ -33,7 +33,7 @@ The analog top is `rudi_rx` (spice/rudi_rx.sp) and the logic top is `rudi_logic`
 
 At tt the receiver draws 0.053 mW in SLEEP (sleep bench) and 7.04 mW in RUN (lane_long), both schematic figures with extracted slicers.
 
-After reset the lane holds SLEEP for 16384 reference cycles (131 µs), so the bias core has started even on a 100 µs supply ramp. The first wake after reset runs FREQ and OFFSET, and the next bursts run the start-delay search (START). Set CTRL train to run all three again. The codes found are held in registers through SLEEP, so a burst needs no acquisition.
+After reset the lane holds SLEEP for 16384 reference cycles (131 µs), so the bias core has started even on a 100 µs supply ramp. The first wake after reset runs FREQ and OFFSET, and the next bursts run the start-delay search (START). Set CTRL train to run all three again. The codes found are held in registers through SLEEP, so a burst needs no acquisition as long as the die moves by no more than 3 °C between bursts (the logic bench's cases temperature_step_ss and temperature_step_ff). For longer sleeps you must set CTRL refresh_en, which is off at reset, so that the refresh keeps the DCO on its target while start_cal follows the start delay (the case long_sleep_drift, 0 to 105 °C with the refresh on). With the refresh off, a die that warms by tens of degrees across a sleep leaves the ring off frequency at the held code, and bits after UI 40 can be wrong until the CDR has pulled the ring in. No logic bench case runs that drift with the refresh off.
 
 ## Ports
 
@@ -41,7 +41,7 @@ After reset the lane holds SLEEP for 16384 reference cycles (131 µs), so the bi
 
 | Port | Direction | Description |
 |---|---|---|
-| rxp, rxn | in | Line input, 100 Ω differential termination to an internal common mode |
+| rxp, rxn | in | Line input, 100 Ω differential termination. The centre tap holds only a capacitor, so the line must be DC-coupled from a transmitter that sets the common mode at 1.2 V. |
 | vdd_bias, vdd_ctle, vdd_det, vdd_dco, vdd_clk, vdd_slc, vdd_ret, vss | supply | 1.71 to 1.89 V, one rail per block group so that each can be measured |
 | en_bias, en_ctle, en_clk | in | Block enables from the sequencer |
 | arm, force, cal | in | Wake detector arm and force, CTLE offset calibration (inputs shorted) |

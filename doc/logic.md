@@ -1,6 +1,6 @@
 # Logic
 
-The receiver logic is synthesisable SystemVerilog in rtl/ under the top rudi_logic. It wakes and stops the lane, calibrates the DCO frequency, the slicer offsets and the start delay, deserialises the slicer bits into 16-bit words, closes a bang-bang CDR onto the DCO fine code and checks PRBS7. Every analog code is held in a register, so a burst from SLEEP needs no acquisition.
+The receiver logic is synthesisable SystemVerilog in rtl/ under the top rudi_logic. It wakes and stops the lane, calibrates the DCO frequency, the slicer offsets and the start delay, deserialises the slicer bits into 16-bit words, closes a bang-bang CDR onto the DCO fine code and checks PRBS7. Every analog code is held in a register, so a burst from SLEEP needs no acquisition while the die moves by no more than 3 °C between bursts. Longer drifts need CTRL refresh_en, which is off at reset (RUDI receiver slice datasheet, Modes).
 
 | Module | Clock | Function |
 |---|---|---|

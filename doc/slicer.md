@@ -27,8 +27,6 @@ Both blocks also have vdd and vss.
 | Raw offset, sigma of the signed threshold | 8.74 mV | 8.67 mV | 8.75 mV | `make slicer-offset`, tree ae53929 |
 | Chosen trims | −10 to +7 | −12 to +9 | −8 to +6 | `make slicer-offset`, tree ae53929 |
 | Decision memory at the chosen trim, largest | 0.505 mV | 0 | 0.505 mV | `make slicer-offset`, tree ae53929 |
-| Mean trim step, nominal | 1.97 mV | 1.60 mV | 2.42 mV | `make slicer-trim`, tree f04e8e8 |
-| Trim range, the smaller reach | ±60.9 mV | ±49.5 mV | ±74.9 mV | `make slicer-trim`, tree f04e8e8 |
 | Latch outputs half the supply apart, 1 mV input (at most 400 ps) | 200.7 ps | 275.0 ps | 150.8 ps | slicer_decision `--schematic`, commit 4b8a064 |
 | Clock to q, 1 mV input, slower sign (at most 500 ps) | 276.8 ps | 378.6 ps | 208.2 ps | slicer_decision `--schematic`, commit 4b8a064 |
 | Retimer errors over the compared bits, minimum setup to clk_div | 0 of 36, 2.31 ns | 0 of 30, 2.23 ns | 0 of 30, 2.35 ns | retimer run |
@@ -80,6 +78,8 @@ Run the layout checks with `make layout` and `signoff run signoff/rudi_slicer.to
 | Clock to q, 1 mV, tt / ss / ff (at most 500 ps) | 276.8 / 378.6 / 208.2 ps | 371.1 / 493.0 / 276.9 ps | slicer_decision, commit 4b8a064 |
 | Systematic offset at trim 0, no mismatch, tt / ss | 0.000 / 0.000 mV | −0.002 / −0.001 mV | slicer_offset `--samples 0`, working tree of commit 4b8a064 |
 | Decision memory at trim 0, no mismatch, ss | 0 | 1.44 mV | slicer_offset `--samples 0`, working tree of commit 4b8a064 |
+| Mean trim step, nominal, tt / ss / ff | | 1.70 / 1.36 / 2.10 mV | `make slicer-trim`, commit 530ac77 |
+| Trim range, the smaller reach, tt / ss / ff | | ±52.5 / ±42.1 / ±65.0 mV | `make slicer-trim`, commit 530ac77 |
 | Offset after trim, worst of 12 samples at three corners | 2.55 mV | 2.57 mV | CI runs of commits c70969c and c14ed88 |
 | Long-channel lane at tt, bits and eye | 88, 515.9 mV, 0.92 UI | 88, 503.9 mV, 0.92 UI | CI runs of commits c70969c and c14ed88 |
 | Long-channel lane at ss, bits and eye | 88, 710.5 mV, 0.90 UI | 88, 751.0 mV, 0.88 UI | CI runs of commits c70969c and c14ed88 |
@@ -117,7 +117,7 @@ The retimer run drives four data slicers with a PRBS7 of ±50 mV a side behind 5
 
 The same seeds give nearly the same raw offsets at every corner. The raw sigma of 8.7 to 8.8 mV is a little above the 8 mV target of RUDI receiver slice architecture, Blocks, which 12 samples cannot tell apart from it (the true sigma lies between 0.75 and 1.55 times a 12-sample sigma with 90% confidence). Every trimmed offset is within 2.6 mV, memory included, against the specification's 10 mV and the 3 mV of the vertical margin budget (RUDI receiver slice architecture, Budgets).
 
-`slicer_trim` (benches/slicer_trim.sp) measures a nominal slicer at trims 0, +31 and −31 in the same way. At ss the step of 1.60 mV and the range of ±49.5 mV meet the slicer's targets of 1.5 mV and ±45 mV. `benches/offset_params.py` gives the model's offset and trim records, the sigmas from `benches/offset_record.txt` and the step and range from one nominal slicer_trim run.
+`slicer_trim` (benches/slicer_trim.sp) measures a nominal slicer at trims 0, +31 and −31 in the same way. On the drawn slicer (see Layout) the range at ss is short of the ±45 mV that RUDI receiver slice architecture, Blocks, asks of the slicer, and the step is under its 1.5 mV. The trim moves the threshold by a ratio of capacitances, so the wiring that the layout adds to dp and dn shrinks both. The worst raw offset at ss, 19.1 mV in the CI run of commit c14ed88, is under half of that reach, and the trimmed offsets stay within 2.6 mV. `benches/offset_params.py` gives the model's offset and trim records, the sigmas from `benches/offset_record.txt` and the step and range from one nominal slicer_trim run.
 
 `lane_offset` (benches/lane_offset.py) checks that the offset calibration does not see the transmitter's idle level. The transmitter idles at a steady 0 through `channel_long`, `rx_term` and the CTLE with cal set, and all eight slicers calibrate at once. In two samples at tt (`make lane-offset`, 2192 s) the idle level moved the slicer inputs by at most 0.00003 mV against a balanced transmitter at codes 0 and 15, far under the 1 mV that Design review findings, R8, asks for. The calibration sees the second CTLE stage's own offset (−6.896 and +5.447 mV at code 0), and no trim went beyond ±11.
 
